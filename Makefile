@@ -1,0 +1,53 @@
+# Fortiq build, tests and sign-off.
+#   make            build the C++ edge measurement and its tests
+#   make test       run the measurement's tests
+#   make check      build, test, then `signoff run` on every configuration in signoff/;
+#                   fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN
+#   make lock       the typical-corner transistor loop (signoff's bench `loop`) and
+#                   docs/plots/lock_typ.png, the phase error against time
+#   make powerup    the power-up bench (design-review R6) at slow, typical and fast; outside CI
+SHELL     := /bin/bash
+CXX       ?= g++
+CXXFLAGS  := -std=c++17 -O2 -Wall -Wextra -Werror -Imeasure
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PDK := ihp-sg13g2
+
+.PHONY: all test check lock powerup plotdeps clean
+
+all: build/bin/edges build/bin/test_edges
+
+build/bin/edges: measure/edges.cpp measure/edges_main.cpp measure/edges.hpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ measure/edges.cpp measure/edges_main.cpp
+
+build/bin/test_edges: measure/edges.cpp measure/tests/test_edges.cpp measure/edges.hpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ measure/edges.cpp measure/tests/test_edges.cpp
+
+test: build/bin/test_edges
+	build/bin/test_edges
+
+# Each configuration is run whole; its verdict is the last line of its output.
+check: all test
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
+	@set -e; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.txt; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.txt); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "make check: $$config ended in '$$verdict'"; exit 1;; esac; \
+	done
+
+plotdeps:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
+
+lock: all plotdeps
+	signoff sim signoff/fortiq.toml loop --corner typ | tee build/lock_typ.txt
+	python3 benches/plot_lock.py build/lock_typ.txt docs/plots/lock_typ.png
+
+powerup:
+	python3 benches/powerup.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,56 @@
+* helper_unit: the helper loop's divider chain div2_cml -> cml2cmos -> div_tspc, loaded as in the
+* loop (div32 into pfd_dz, ckcnt into a kit flip-flop standing for the logic's first counter flop).
+* Source: d4 as a 6.4 GHz differential sine, 250 mV a side around vdd, through 25 ohm a side
+* (the drain line's 50 ohm termination in parallel with the line). Bias: 50 uA into each ib pin
+* from a current source with 1 Mohm across it. Corner lines and fin are edited by the run
+* script (benches/run_helper.sh); this file holds the typical corner at 6.4 GHz.
+* Measures (ngspice wrdata, reduced by the run script): division ratio, chain delay, duty of the
+* 3.2 GHz CMOS clock, supply current of each cell.
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2 fin=6.4g
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../circuits/div2_cml.sp
+.include ../circuits/cml2cmos.sp
+.include ../circuits/div_tspc.sp
+.include ../circuits/pfd_dz.sp
+
+* separate supplies so each cell's current is read on its own source
+vdd1 vd1 0 {vdd}
+vdd2 vd2 0 {vdd}
+vdd3 vd3 0 {vdd}
+vdd4 vd4 0 {vdd}
+* d4 source: 0.25 V peak a side at the pins (0.5 V open-circuit into 25 ohm and the pin's own
+* small load is about 0.25 V at the pin only if loaded; here the source is stiff: 0.25 V behind 25 ohm)
+vsp sp 0 dc {vdd} sin({vdd} 0.25 {fin} 0 0 0)
+vsn sn 0 dc {vdd} sin({vdd} 0.25 {fin} 0 0 180)
+rsp sp d4p 25
+rsn sn d4n 25
+* bias currents
+iba vd4 iba 50u
+rba vd4 iba 1meg
+ibb vd4 ibb 50u
+rbb vd4 ibb 1meg
+
+Xdiv d4p d4n iba c32p c32n vd1 0 div2_cml
+Xc2c c32p c32n ibb ck32 vd2 0 cml2cmos
+Xtspc ck32 div32 ckcnt vd3 0 div_tspc
+* loads: the PFD (its ref driven by a 200 MHz CMOS source through 100 ohm), the counter flop
+vref refs 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+rref refs ref 100
+Xpfd ref div32 up dn vd4 0 pfd_dz
+Xcnt cq ckcnt cqb vd4 vd4 0 sg13g2_dfrbpq_1
+
+.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option interp
+tran 1p 42n 0 3p
+wrdata helper_unit.dat v(d4p) v(d4n) v(c32p) v(c32n) v(ck32) v(div32) v(ckcnt) i(vdd1) i(vdd2) i(vdd3)
+quit
+.endc
+.end

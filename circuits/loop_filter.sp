@@ -1,0 +1,69 @@
+* loop_filter: the SSPLL's RC filter, its precharge and the window comparator (Fortiq
+* architecture, "Loop filter and dynamics").
+*
+* Ports: vctl    top node: R + C1 and C2 to vss; both pumps drive it, the oscillator reads it
+*        vref    0.6 V (vdd/2) from bias_gen: precharge level
+*        pre     high: vctl and the C1 node (c1) are held at vref through transmission gates
+*        ib      50 uA sourced in by bias_gen, sunk here in Nb
+*        rail_hi high when c1 is above 0.92 V (0.767 vdd)   CMOS, continuous-time
+*        rail_lo high when c1 is below 0.28 V (0.233 vdd)
+* The window comes from an rppd ladder on vdd, so it sits at vref +/- 0.32 V (vdd/2 +/- 0.267 vdd),
+* ratiometric like vref and the steering pair's fine range of vref +/- 0.3 V.
+* Values: R 4.8 kohm, C1 52 pF (8 x 6.5 pF), C2 1.1 pF: zero at fc/6, pole at 8fc for a 3.8 MHz
+* crossover at Kpd 1.25 uA/rad, Kvco 0.64 GHz/V.
+*
+* Devices: 22 transistors, 4 rppd, 9 cap_cmim.
+.subckt loop_filter vctl vref pre ib rail_hi rail_lo vdd vss
+
+* ---- filter ----
+XR vctl c1 vss rppd w=2u l=36.7u          ; 4.8 kohm, 2 um wide for matching to bias_gen's rppd
+XC1a c1 vss cap_cmim w=65.8u l=65.8u      ; C1 = 8 x 6.5 pF
+XC1b c1 vss cap_cmim w=65.8u l=65.8u
+XC1c c1 vss cap_cmim w=65.8u l=65.8u
+XC1d c1 vss cap_cmim w=65.8u l=65.8u
+XC1e c1 vss cap_cmim w=65.8u l=65.8u
+XC1f c1 vss cap_cmim w=65.8u l=65.8u
+XC1g c1 vss cap_cmim w=65.8u l=65.8u
+XC1h c1 vss cap_cmim w=65.8u l=65.8u
+XC2 vctl vss cap_cmim w=27.1u l=27.1u     ; C2 = 1.1 pF
+
+* ---- precharge: transmission gates vref -> vctl and vref -> c1 ----
+XPpi preb pre vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.2u ps=1.2u
+XNpi preb pre vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.9u
+XNt1 vctl pre vref vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u  ; vctl side: only C2, small and 2x L for low leakage
+XPt1 vctl preb vref vdd sg13_lv_pmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XNt2 c1 pre vref vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u        ; c1 side: ~1.5 kohm, 80 ns on 52 pF
+XPt2 c1 preb vref vdd sg13_lv_pmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u
+
+* ---- window thresholds: rppd ladder 34k / 84k / 32k (8 uA), set so the comparators trip at 0.925 / 0.275 V typical ----
+XRl1 vdd vth_hi vss rppd w=0.5u l=64.7u
+XRl2 vth_hi vth_lo vss rppd w=0.5u l=161.8u
+XRl3 vth_lo vss vss rppd w=0.5u l=61.6u
+
+* ---- bias: ib 50 uA -> 5 uA tails ----
+XNb ib ib vss vss sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u       ; diode for bias_gen's 50 uA
+XNt th ib vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u   ; 5 uA tail of the high comparator
+XNm pb ib vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u   ; 5 uA into the PMOS diode
+XPb pb pb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XPt tl pb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u       ; 5 uA tail of the low comparator
+
+* ---- rail_hi: NMOS pair (inputs near 0.92 V), PMOS mirror load ----
+XMh1 ah c1 th vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u       ; L 0.5u: offset a few mV
+XMh2 oh vth_hi th vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMh3 ah ah vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMh4 oh ah vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u      ; oh rises when c1 > vth_hi
+XIh1p ohb oh vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.2u ps=1.2u
+XIh1n ohb oh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.9u
+XIh2p rail_hi ohb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.2u ps=1.2u
+XIh2n rail_hi ohb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.9u
+
+* ---- rail_lo: PMOS pair (inputs near 0.28 V), NMOS mirror load ----
+XMl1 al c1 tl vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+XMl2 ol vth_lo tl vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+XMl3 al al vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMl4 ol al vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u      ; ol falls when c1 < vth_lo
+XIlp rail_lo ol vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.2u ps=1.2u
+XIln rail_lo ol vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.9u
+
+Cwc1 c1 vss 5f   ; ~50 um from the C1 array to the comparators
+.ends loop_filter

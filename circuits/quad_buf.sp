@@ -1,0 +1,70 @@
+* quad_buf: quadrature tap buffer and CML driver with a 4-bit switched-capacitance skew trim.
+* Fortiq architecture, Quadrature path. One instance on the I tap (g1), one on the Q tap (g3).
+*
+* inp/inn : gate-line tap, about 250 mV a side at 6.4 GHz around the gate line's DC bias
+*           (0.6..0.8 V, set by the oscillator); the input DC is taken from the tap.
+* ib      : 50 uA sourced in by bias_gen; it flows through rbias into the diode MB0, so the pin
+*           sits near 0.85 V (it also biases the driver's gates).
+* trim3..0: CMOS code, binary, trim3 the MSB; code 8 sits near the middle of the range. Each set
+*           bit adds capacitance on both sides of the driver's input: a higher code, a later output.
+* outp/outn: CML, into 100 fF a side (interpolators) and the phase comparator.
+*
+* Tap buffer: the input devices XM1/XM2 are two sg13_lv_nmos w=4u l=0.13u ng=4 as source
+* followers, drains on vdd; the oscillator's dummy tap loads copy exactly these two devices with
+* their sources on the same rppd, so do not resize them without telling the oscillator. A
+* follower needs no tail headroom, so it works across the whole 0.6..0.8 V tap bias, where a
+* tailed pair of these devices starves (failure note "quad_buf: tap pair starved"); its gate sees
+* Cgd + Cgs(1-A), about 2 fF. It is AC coupled into the driver, whose bias is its own.
+* Trim node: the driver's gate, driven through the follower's 1/gm (about 250 ohm) and Cc.
+* Driver: 2.5 mA tail into 200 ohm loads: 0.25 V a side, pole near 7 GHz with 100 fF.
+* Supply at typical: about 0.05 + 2 x 0.25 (followers) + 2.5 = 3.05 mA.
+* Devices: 14 MOS (sg13_lv_nmos), 9 rppd, 10 cap_cmim, 4 wire loads.
+
+.subckt quad_buf inp inn ib trim0 trim1 trim2 trim3 outp outn vdd vss
+
+* ---- bias: ib through rbias (6 kohm, 0.3 V) into a diode; v(ib) biases the driver's gates
+XRBI ib nb vss rppd w=1u l=23u                                              $ 6 kohm: lifts the driver gates 0.3 V above the diode
+XMB0 nb nb vss vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ 25 uA a finger of 1u/0.26u
+XMT2 tl2 nb vss vss sg13_lv_nmos w=100u l=0.26u ng=100 ad=15p as=15.3p pd=80u ps=81.6u $ 50 fingers per 1: 2.5 mA driver tail
+
+* ---- tap buffer: two source followers (input devices fixed by the oscillator's dummy loads)
+XM1 vdd inp fp vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u   $ fixed: copied by the dummy tap loads
+XM2 vdd inn fn vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u   $ fixed: copied by the dummy tap loads
+XRS1 fp vss vss rppd w=2u l=4.6u    $ 600 ohm source load: about 0.25 mA at a 0.7 V tap, needs no headroom
+XRS2 fn vss vss rppd w=2u l=4.6u    $ 600 ohm
+XCC1 fp gp cap_cmim w=8.2u l=8.2u   $ 100 fF coupling: 4x the trim node's C, 80 MHz high-pass with XRB
+XCC2 fn gn cap_cmim w=8.2u l=8.2u   $ 100 fF
+XRB1 gp ib vss rppd w=0.5u l=38u    $ 20 kohm bias feed to the driver gate
+XRB2 gn ib vss rppd w=0.5u l=38u    $ 20 kohm
+cwa1 gp vss 4f                      $ wire estimate: 40 um of M2/M3 from the coupling cap to the driver and trim bank
+cwa2 gn vss 4f                      $ wire estimate: same route, mirrored
+
+* ---- skew trim on the driver's input: each bit a cap_cmim to an NMOS switch to vss, on both
+* ---- sides; binary areas and switch widths, so the off-state (cap in series with the switch's
+* ---- junction) keeps the same share in every bit and the steps stay binary
+XC0n gp c0n cap_cmim w=1.2u l=1.2u
+XMS0n c0n trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u     $ LSB: its off C sets the step to about 2/3 of the cap
+XC0p gn c0p cap_cmim w=1.2u l=1.2u
+XMS0p c0p trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u     $ same on the other side: no duty skew
+XC1n gp c1n cap_cmim w=1.7u l=1.7u
+XMS1n c1n trim1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ 2x LSB
+XC1p gn c1p cap_cmim w=1.7u l=1.7u
+XMS1p c1p trim1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ 2x LSB
+XC2n gp c2n cap_cmim w=2.4u l=2.4u
+XMS2n c2n trim2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ 4x LSB
+XC2p gn c2p cap_cmim w=2.4u l=2.4u
+XMS2p c2p trim2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ 4x LSB
+XC3n gp c3n cap_cmim w=3.4u l=3.4u
+XMS3n c3n trim3 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u       $ 8x LSB
+XC3p gn c3p cap_cmim w=3.4u l=3.4u
+XMS3p c3p trim3 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u       $ 8x LSB
+
+* ---- CML driver into 100 fF a side
+XM3 outn gp tl2 vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u   $ 0.16 mA/um at rest; about 10 fF on the trim node
+XM4 outp gn tl2 vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u   $ matched to XM3
+XR3 vdd outn vss rppd w=4u l=3.0u   $ 200 ohm: 0.25 V a side, pole near 7 GHz with 100 fF + 10 fF
+XR4 vdd outp vss rppd w=4u l=3.0u   $ 200 ohm
+cwo1 outp vss 5f                    $ wire estimate: 50 um to the interpolator bus tap
+cwo2 outn vss 5f                    $ wire estimate: same route
+
+.ends quad_buf

@@ -1,0 +1,63 @@
+* ref_buf: 200 MHz reference receiver: AC-coupled self-biased CMOS input, complementary
+* rail-to-rail ref / refb that cross together
+*
+* Fortiq architecture, "Bias, reference path and start-up": always on, no bias input, so it
+* runs as soon as the supply does (design-review R6).  refin comes from a 50 ohm source
+* (0.4 V amplitude sine or a square with 100 ps edges).  ref is in phase with refin; it drives
+* the sampler's hold edge (rising), the PFD and ref_div2; refb drives the sampler's track.
+*
+* Chain: CC (2 pF) couples refin to a; MI1 (inverter) with rppd RF from its output back to a
+*   sets a at the inverter's own trip point; MI2, MI3 square the edge; at n3 the path splits:
+*   ref side  n3 -> TG (MT1/MT2, always on, stands in for one inverter's delay) -> MA -> p
+*   refb side n3 -> MB -> MC -> q
+*   MX1/MX2 (weak cross-coupled inverters) pull p and q to cross at mid-rail together;
+*   equal two-stage drivers MD1/MD2 (p -> ref) and ME1/ME2 (q -> refb), sized for about 60 fF
+*   each (sampler and dummy clock inputs, PFD, ref_div2, wire).
+* Input high-pass: CC against RF/(1 + A1) (A1 about 5): corner near 0.5 MHz, far below 200 MHz;
+*   the coupling charges in about 10 ns at power-up.
+* Devices: 26 MOS, 1 rppd, 1 cap_cmim, 2 wire-load estimates.
+* Junctions: finger strips 0.30 um long, per docs/interfaces.md, Conventions.
+
+.subckt ref_buf refin ref refb vdd vss
+* CC: 2 pF cap_cmim (36.5 um square), >> the input's 5 fF, so the 0.4 V swing arrives whole
+XCC refin a cap_cmim w=36.5u l=36.5u
+* RF: rppd about 40 kohm (w = 0.5u, 154 squares): self-bias of MI1, high enough not to load n1
+XRF n1 a vss rppd w=0.5u l=77u b=0
+* MI1: input inverter biased at its trip point; L = 0.2u for gain, small W for low class-A
+* current (P/N 2.5 to centre the trip near vdd/2)
+XMI1N n1 a vss vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMI1P n1 a vdd vdd sg13_lv_pmos w=2.5u l=0.2u ng=1 ad=0.75p as=0.75p pd=3.1u ps=3.1u
+* MI2, MI3: squaring stages, minimum L, taper x1 then x2
+XMI2N n2 n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMI2P n2 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+XMI3N n3 n2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+XMI3P n3 n2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
+* ref side: TG always on (matches MB's delay), then MA
+XMT1 t vdd n3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+XMT2 t vss n3 vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
+XMAN p t vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+XMAP p t vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
+* refb side: MB, MC as MA
+XMBN u n3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+XMBP u n3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
+XMCN q u vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+XMCP q u vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
+* MX1, MX2: weak cross-coupled pair (a quarter of MA): aligns p and q's crossing without
+* slowing their edges much
+XMX1N q p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
+XMX1P q p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMX2N p q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
+XMX2P p q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+* drivers, equal on both sides: x3 taper into about 60 fF
+XMD1N pd p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+XMD1P pd p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
+XMD2N ref pd vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u
+XMD2P ref pd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.8p as=2.7p pd=7.2u ps=10.8u
+XME1N qd q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+XME1P qd q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
+XME2N refb qd vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u
+XME2P refb qd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.8p as=2.7p pd=7.2u ps=10.8u
+* cwp, cwq: the split nodes' local wiring, equal by layout symmetry: about 2 fF each
+cwp p vss 2f
+cwq q vss 2f
+.ends ref_buf
