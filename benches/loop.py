@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Fortiq loop bench: the whole analog deck (circuits/fortiq_analog.sp, every block on SG13G2
+transistors) at one corner, closed through the sub-sampling detector after handover: FLL pump off
+(fll_en low), sampler pump on (ss_en high), codes tied to rails, started from a preset band and
+vctl (.ic on vctl and C1) with a phase error, and run until the error has settled.
+
+Figures (Fortiq limits, "Closed loop on transistors"):
+  step_ps    the phase error at the first reference cycle less the settled phase, as measured
+  wander_ps  peak-to-peak phase error over the last ten reference cycles
+  power_mw   supply power of every analog block in lock, I and Q loaded with 100 fF a side
+and, printed for the record: the preset vctl, the free-running frequency there, the band, the
+settled vctl and the run's length.
+
+How the preset is found, within this bench (benches share no results):
+  1. open runs (ss_en low, so the loop is open; everything else as in the closed run) of the
+     corner's band at two vctl values give the free-running frequency and Kvco there; the preset
+     is the vctl for 6.4 GHz, checked by a third open run;
+  2. the third open run also gives the oscillator's phase against the reference grid before the
+     first hold; the closed run delays the reference so that the sampler's stable zero crossing is
+     missed by the applied error (PHASE_ERROR_PS) at the first hold;
+  3. the closed run, RUN_NS long, from the same initial state with ss_en high.
+Phase is measured by build/bin/edges on the stable crossing of d4 against ref's rising edges.
+"""
+
+import math
+
+from benchlib import BenchError, corner, edges, includes, main, measured, run
+
+F_TARGET = 6.4e9
+T_REF = 5e-9
+N = 32
+T_VCO = T_REF / N
+PHASE_ERROR_PS = -30.0     # applied error: the stable crossing arrives this early at the first hold
+RUN_NS = 400               # closed run after the first hold (linear model: a 25 ps step settles to 0.3 ps p-p in 50 ns by 400 ns)
+OPEN_NS = 30               # open runs: oscillator start-up, then frequency over the last 10 ns
+REF_DELAY = 20e-9          # first reference rising edge: after the oscillator's start-up
+# Corner: (band code, first vctl guess). From the oscillator bench's tuning curves.
+PRESET = {"typ": (3, 0.60), "slow": (3, 0.60), "fast": (3, 0.60)}
+# The loop's sign: ss_pump pushes current into vctl while its held inp is above inn (pump sign
+# +1) and the sampler passes d4 without inversion. With Kvco > 0 the stable lock point is then
+# the falling zero crossing of d4p - d4n (rising of d4n - d4p); with Kvco < 0 the rising one.
+PUMP_SIGN = +1
+
+
+def deck(c, band, vctl, ref_delay, tstop, closed, amp_ic=None):
+    bits = [("vdd" if band >> k & 1 else "0") for k in range(3)]
+    ics = f".ic v(vctl)={vctl:.6f} v(xtop.xlf.c1)={vctl:.6f}"
+    return f"""* Fortiq loop bench: {c['name']} corner, band {band}, vctl {vctl:.4f} V, {'closed' if closed else 'open'} loop
+{includes(c, ('circuits/dvco.sp', 'circuits/fortiq_analog.sp'), stdcells=True)}
+vdd vdd 0 {c['vdd']}
+* reference: a 0.8 V peak-to-peak square with 100 ps edges through 50 ohm and a 100 fF pad
+vrs refs 0 pulse(-0.4 0.4 {ref_delay:.6e} 100p 100p 2.4n 5n)
+rrs refs refin 50
+crs refin 0 100f
+* osc_en rises after the operating point, so the oscillator starts from the bias alone
+vosc osc_en 0 pwl(0 0 0.2n 0 0.3n {c['vdd']})
+vss_en ss_en 0 {c['vdd'] if closed else 0}
+* codes and enables tied to rails: bias on, no precharge, FLL pump off (after handover), band,
+* I trim at the mid code 8, Q trim at 8, comparator not chopped
+xtop refin vdd osc_en 0 0 ss_en {' '.join(bits)} 0 0 0 vdd 0 0 0 vdd 0 ip in qp qn clk ckcnt rail_hi rail_lo pe vctl vdd 0 fortiq_analog
+* the lanes' interpolators: 100 fF a side on I and Q
+cli ip 0 100f
+cln in 0 100f
+cqi qp 0 100f
+cqn qn 0 100f
+* the logic's inputs: clk, ckcnt, rail flags and pe each drive about 5 fF
+clk clk 0 5f
+cck ckcnt 0 5f
+chi rail_hi 0 5f
+clo rail_lo 0 5f
+cpe pe 0 5f
+{ics}
+.options method=trap
+.save v(xtop.d4p) v(xtop.d4n) v(xtop.ref) v(vctl) i(vdd)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 3p {tstop:.6e} 0 3p
+wrdata run.wrdata v(xtop.d4p) v(xtop.d4n) v(xtop.ref) v(vctl)
+meas tran idd_avg avg i(vdd) from={tstop - 50e-9:.6e} to={tstop:.6e}
+meas tran vctl_end avg v(vctl) from={tstop - 50e-9:.6e} to={tstop:.6e}
+.endc
+.end
+"""
+
+
+def open_run(c, band, vctl, tag):
+    tstop = REF_DELAY + OPEN_NS * 1e-9
+    run(c, f"open_{tag}", deck(c, band, vctl, REF_DELAY, tstop, closed=False))
+    f = edges("period", c["dir"] / "run.wrdata", "v(xtop.d4p)-v(xtop.d4n)", "--from", tstop - 10e-9)["f_ghz"] * 1e9
+    return f, c["dir"] / "run.wrdata"
+
+
+def bench():
+    c = corner()
+    band, v0 = PRESET[c["name"]]
+    v1 = v0 + 0.03
+    f0, _ = open_run(c, band, v0, "a")
+    f1, _ = open_run(c, band, v1, "b")
+    kvco = (f1 - f0) / (v1 - v0)
+    if abs(kvco) < 1e7:
+        raise BenchError(f"band {band}: Kvco of {kvco / 1e9:.3g} GHz/V near vctl {v0} V: no fine tuning")
+    vstar = v0 + (F_TARGET - f0) / kvco
+    if not 0.25 < vstar < 0.95:
+        raise BenchError(f"band {band} reaches 6.4 GHz only at vctl {vstar:.3f} V (f = {f0 / 1e9:.4f} GHz at {v0} V)")
+    fstar, data = open_run(c, band, vstar, "c")
+    if abs(fstar - F_TARGET) > 3e6:
+        vstar += (F_TARGET - fstar) / kvco
+        fstar, data = open_run(c, band, vstar, "d")
+    # the stable crossing: rising edge of d4p - d4n when the pump and Kvco have opposite signs
+    stable = "v(xtop.d4p)-v(xtop.d4n)" if PUMP_SIGN * kvco < 0 else "v(xtop.d4n)-v(xtop.d4p)"
+    # phase of the open run's oscillator against the reference grid, before the first hold
+    free = edges("phase", data, stable, "v(xtop.ref)", "--div", N, "--from", REF_DELAY - 1e-9)
+    phase_ps = free["step_ps"] + free["phase_final_ps"]  # phase at the first reference cycle
+    # delay the reference so that the stable crossing is PHASE_ERROR_PS from the first hold:
+    # delaying ref by d moves the measured phase by -d
+    shift = ((phase_ps - PHASE_ERROR_PS) * 1e-12) % T_VCO
+    ref_delay = REF_DELAY + shift
+    tstop = ref_delay + RUN_NS * 1e-9
+    log = run(c, "closed", deck(c, band, vstar, ref_delay, tstop, closed=True), minutes=170)
+    lock = edges("phase", c["dir"] / "run.wrdata", stable, "v(xtop.ref)", "--div", N, "--from", ref_delay - 1e-9,
+                 "--out", c["dir"] / "phase.csv")
+    idd = measured(log, "idd_avg")
+    return {
+        "step_ps": abs(lock["step_ps"]),
+        "step_signed_ps": lock["step_ps"],
+        "wander_ps": lock["wander_ps"],
+        "power_mw": abs(idd) * c["vdd"] * 1e3,
+        "band": band,
+        "vctl_preset_v": vstar,
+        "f_free_ghz": fstar / 1e9,
+        "kvco_ghz_per_v": kvco / 1e9,
+        "vctl_end_v": measured(log, "vctl_end"),
+        "run_ns": RUN_NS,
+    }
+
+
+if __name__ == "__main__":
+    main(bench)
