@@ -337,6 +337,9 @@ int main(int argc, char** argv) {
         const std::string garb = g_dir + "/garbled.dat";
         write_text(garb, good + " 6.00000000e-10  1.2O000000e+00 \n");
         expect_error("garbled row", {"period", garb, "x"}, "is not a number");
+        const std::string word = g_dir + "/word.dat";
+        write_text(word, good + " 6.00000000e-10  x1.2 \n");
+        expect_error("a word in a row", {"period", word, "x"}, "'x1.2' is not a number");
         const std::string nan = g_dir + "/nan.dat";
         write_text(nan, good + " 6.00000000e-10  nan \n");
         expect_error("nan in a row", {"period", nan, "x"}, "is not a number");
