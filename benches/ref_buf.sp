@@ -67,18 +67,22 @@ meas tran q_bf when v(refbq)=$vh fall=1 td=20n
 meas tran q_rf when v(refq)=$vh fall=1 td=20n
 meas tran q_br when v(refbq)=$vh rise=1 td=20n
 meas tran q_in when v(sq)=0 rise=1 td=20n
-meas tran s_r20 when v(refs)=$&v(vdd)[0]*0.2 rise=1 td=20n
-meas tran s_r80 when v(refs)=$&v(vdd)[0]*0.8 rise=1 td=20n
+let v20 = v(vdd)[0]*0.2
+let v80 = v(vdd)[0]*0.8
+set v20 = "$&v20"
+set v80 = "$&v80"
+meas tran s_r20 when v(refs)=$v20 rise=1 td=20n
+meas tran s_r80 when v(refs)=$v80 rise=1 td=20n
 meas tran idd_s avg i(vds) from=20n to=30n
 meas tran idd_q avg i(vdq) from=20n to=30n
 let sine_skew_rise_ps = (s_rr - s_bf)*1e12
 let sine_skew_fall_ps = (s_br - s_rf)*1e12
-let sine_duty_pct = ((s_rf > s_rr) ? (s_rf - s_rr) : (s_rf - s_rr + 5e-9))/5e-9*100
-let sine_delay_ps = ((s_rr > s_in) ? (s_rr - s_in) : (s_rr2 - s_in))*1e12
+let sine_duty_pct = ((s_rf gt s_rr) ? (s_rf - s_rr) : (s_rf - s_rr + 5e-9))/5e-9*100
+let sine_delay_ps = ((s_rr gt s_in) ? (s_rr - s_in) : (s_rr2 - s_in))*1e12
 let sine_rise_ps = (s_r80 - s_r20)*1e12
 let sq_skew_rise_ps = (q_rr - q_bf)*1e12
 let sq_skew_fall_ps = (q_br - q_rf)*1e12
-let sq_duty_pct = ((q_rf > q_rr) ? (q_rf - q_rr) : (q_rf - q_rr + 5e-9))/5e-9*100
+let sq_duty_pct = ((q_rf gt q_rr) ? (q_rf - q_rr) : (q_rf - q_rr + 5e-9))/5e-9*100
 let sine_idd_ua = -idd_s*1e6
 let sq_idd_ua = -idd_q*1e6
 print sine_skew_rise_ps sine_skew_fall_ps sine_duty_pct sine_delay_ps sine_rise_ps sine_idd_ua

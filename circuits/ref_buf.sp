@@ -48,15 +48,16 @@ XMX1N q p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=
 XMX1P q p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
 XMX2N p q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 XMX2P p q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
-* drivers, equal on both sides: x3 taper into about 60 fF
+* drivers, equal on both sides: x3 taper into about 60 fF; P/N 2.7 (not 2) balances ref's
+* rising edge against refb's falling one (benches/ref_buf.sp)
 XMD1N pd p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
-XMD1P pd p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
+XMD1P pd p vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=0.81p as=1.62p pd=3.3u ps=6.6u
 XMD2N ref pd vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u
-XMD2P ref pd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.8p as=2.7p pd=7.2u ps=10.8u
+XMD2P ref pd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
 XME1N qd q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
-XME1P qd q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
+XME1P qd q vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=0.81p as=1.62p pd=3.3u ps=6.6u
 XME2N refb qd vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u
-XME2P refb qd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.8p as=2.7p pd=7.2u ps=10.8u
+XME2P refb qd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
 * cwp, cwq: the split nodes' local wiring, equal by layout symmetry: about 2 fF each
 cwp p vss 2f
 cwq q vss 2f

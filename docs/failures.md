@@ -17,3 +17,9 @@ Figures are from schematic simulations (ngspice, SG13G2 models) unless an entry 
 - Run: `g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imeasure` build of `test_edges`, 29 passed and 4
   failed before the fix (the other failure was a wrong expected cycle count in the window case:
   13 edges give 12 cycles); 34 passed and 0 failed after.
+
+## ref_buf: ref and refb crossed 7 ps apart
+Symptom: on benches/ref_buf.sp (typ, sine input) refb rose 7 ps before ref fell (ref rising vs refb falling: 1.9 ps).
+Cause: the two output drivers had P/N = 2; their PMOS edges are slower than their NMOS ones, and each side's rising edge is paired with the other side's falling edge, so the duty error of the drivers appears as skew.
+Fix: driver PMOS widened to P/N 2.7 (5.4u/2u, 16u/6u): skews 4.3 and 0.8 ps. Upsizing only ref's last PMOS (19u) made it worse (6.7 and 5.4 ps): the larger gate slowed the stage before it.
+Run: benches/run_corners.sh ref_buf typ.
