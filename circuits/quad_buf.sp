@@ -23,17 +23,18 @@
 .subckt quad_buf inp inn ib trim0 trim1 trim2 trim3 outp outn vdd vss
 
 * ---- bias: ib through rbias (6 kohm, 0.3 V) into a diode; v(ib) biases the driver's gates
-XRBI ib nb vss rppd w=1u l=23u                                              $ 6 kohm: lifts the driver gates 0.3 V above the diode
+XRBI ib nb vss rppd w=1u l=29u                                              $ 7.5 kohm: lifts the driver gates 0.37 V above the diode
 XMB0 nb nb vss vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ 25 uA a finger of 1u/0.26u
 XMT2 tl2 nb vss vss sg13_lv_nmos w=100u l=0.26u ng=100 ad=15p as=15.3p pd=80u ps=81.6u $ 50 fingers per 1: 2.5 mA driver tail
 
-* ---- tap buffer: two source followers (input devices fixed by the oscillator's dummy loads)
-XM1 vdd inp fp vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u   $ fixed: copied by the dummy tap loads
-XM2 vdd inn fn vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u   $ fixed: copied by the dummy tap loads
-XRS1 fp vss vss rppd w=2u l=4.6u    $ 600 ohm source load: about 0.25 mA at a 0.7 V tap, needs no headroom
-XRS2 fn vss vss rppd w=2u l=4.6u    $ 600 ohm
-XCC1 fp gp cap_cmim w=8.2u l=8.2u   $ 100 fF coupling: 4x the trim node's C, 80 MHz high-pass with XRB
-XCC2 fn gn cap_cmim w=8.2u l=8.2u   $ 100 fF
+* ---- tap buffer: two common-source devices, sources on vss (input devices fixed by the
+* ---- oscillator's dummy loads). No tail: a tailed pair of these devices starves at a 0.6 V tap.
+XM1 sn inp vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u   $ fixed: copied by the dummy tap loads; 0.18 mA at a 0.7 V tap
+XM2 sp inn vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u   $ fixed: copied by the dummy tap loads
+XR1 vdd sn vss rppd w=1u l=2.7u     $ 700 ohm: gain about 1.3 at 6.4 GHz into the coupling cap; 0.13 V DC drop at a 0.7 V tap
+XR2 vdd sp vss rppd w=1u l=2.7u     $ 700 ohm
+XCC1 sn gn cap_cmim w=10u l=10u     $ 150 fF coupling: 3x the trim node's C, 50 MHz high-pass with XRB; removes stage-1 offset
+XCC2 sp gp cap_cmim w=10u l=10u     $ 150 fF
 XRB1 gp ib vss rppd w=0.5u l=38u    $ 20 kohm bias feed to the driver gate
 XRB2 gn ib vss rppd w=0.5u l=38u    $ 20 kohm
 cwa1 gp vss 4f                      $ wire estimate: 40 um of M2/M3 from the coupling cap to the driver and trim bank
@@ -60,8 +61,8 @@ XC3p gn c3p cap_cmim w=3.4u l=3.4u
 XMS3p c3p trim3 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u       $ 8x LSB
 
 * ---- CML driver into 100 fF a side
-XM3 outn gp tl2 vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u   $ 0.16 mA/um at rest; about 10 fF on the trim node
-XM4 outp gn tl2 vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u   $ matched to XM3
+XM3 outn gp tl2 vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.4p as=2.7p pd=12.8u ps=14.4u   $ 78 uA/um at rest: Vgs 0.78, leaves the tail 0.15 V
+XM4 outp gn tl2 vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.4p as=2.7p pd=12.8u ps=14.4u   $ matched to XM3
 XR3 vdd outn vss rppd w=4u l=3.0u   $ 200 ohm: 0.25 V a side, pole near 7 GHz with 100 fF + 10 fF
 XR4 vdd outp vss rppd w=4u l=3.0u   $ 200 ohm
 cwo1 outp vss 5f                    $ wire estimate: 50 um to the interpolator bus tap

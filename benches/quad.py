@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+"""quad: the quadrature path on transistors, one corner and mismatch sample a run.
+
+Fortiq architecture, Quadrature path. The oscillator (circuits/dvco.sp) drives the I buffer from
+its g1 tap and the Q buffer from g3; both buffers drive 100 fF a side and the phase comparator.
+One ngspice transient runs the whole trim search, pausing at each step to read pe and set the Q
+buffer's code (rail-tied sources, altered at each pause; the sample's mismatch is kept):
+
+    step 1 .. 4   plain search (inv low), successive approximation from the MSB, code 8 first
+    step 5 .. 8   chopped search (inv high: XOR becomes XNOR; pe is inverted as the logic does)
+    final         the mean code, (plain + chopped + 1) // 2
+
+A trial bit is kept when the (un-chopped) decision says that Q is early (spacing under 90
+degrees): a set bit adds capacitance, so delay, to the Q driver's input. The I buffer holds
+code 8. The edge tool measures I and Q (differential crossings) in two windows: at the end of
+step 1 (code 8, before trim) and after the final code has settled.
+
+Prints: iq_raw_deg, iq_err_deg, duty_min_pct, duty_max_pct (I and Q before trim), code_plain,
+code_chop, code_final, f_ghz. Any failed simulation or measurement exits non-zero.
+
+Hand runs before the oscillator lands (not a signoff bench): --source-iq SKEW_DEG drives the
+buffers from a differential 6.4 GHz I/Q source through 25 ohm (the tap's impedance), with Q
+lagging I by 90 + SKEW_DEG degrees; --hand CORNER SEED builds the header itself.
+"""
+
+import argparse
+import os
+import shutil
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import benchlib  # noqa: E402
+from benchlib import BenchError  # noqa: E402
+
+ROOT = benchlib.ROOT
+F_OSC = 6.4e9
+T_START = 20e-9      # oscillator start and first averaging (step 1 ends here)
+T_STEP = 20e-9       # one SAR step: about 4.5 averager time constants
+T_CHOP = 30e-9       # first chopped step: the averagers swing from one side to the other
+T_FINAL = 8e-9       # final code: settle 3 ns, measure 5 ns
+W_MEAS = 5e-9        # measurement windows
+CORNERS = {
+    "typ": ("tt", "typ", 27, 1.2),
+    "slow": ("ss", "wcs", 125, 1.14),
+    "fast": ("ff", "bcs", -40, 1.26),
+}
+
+
+def hand_corner(name, seed, folder):
+    """A header like signoff's for hand runs: the corner's models with mismatch and a seed."""
+    mos, rc, temp, vdd = CORNERS[name]
+    folder.mkdir(parents=True, exist_ok=True)
+    lib = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+    header = folder / "header.spi"
+    header.write_text(os.path.expandvars(
+        f".lib {lib}/cornerMOSlv.lib mos_{mos}_mismatch\n"
+        f".lib {lib}/cornerRES.lib res_{rc}_mismatch\n"
+        f".lib {lib}/cornerCAP.lib cap_{rc}_mismatch\n"
+        f".option seed={seed}\n.temp {temp}\n.param vdd={vdd}\n"))
+    netlist = folder / "cells.spi"
+    netlist.write_text("".join(f'.include "{ROOT / "circuits" / c}.sp"\n' for c in ("quad_buf", "phase_cmp")))
+    init = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
+    shutil.copy(init, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as f:
+        f.write("set num_threads=1\n")
+    os.environ.setdefault("PDK", "ihp-sg13g2")
+    return {"name": name, "vdd": vdd, "header": str(header), "netlist": str(netlist), "dir": folder,
+            "seed": str(seed)}
+
+
+def source_block(skew_deg):
+    """Hand runs only: the two gate-line taps as a 6.4 GHz source of 25 ohm, 250 mV a side at 0.7 V."""
+    q = 90.0 + skew_deg
+    return f"""* I/Q source standing in for the oscillator's g1/g3 taps (hand run): 25 ohm, Q lags {q:g} deg
+vgip sgip 0 dc 0.7 sin(0.7 0.25 {F_OSC:g} 0 0 0)
+vgin sgin 0 dc 0.7 sin(0.7 0.25 {F_OSC:g} 0 0 180)
+vgqp sgqp 0 dc 0.7 sin(0.7 0.25 {F_OSC:g} 0 0 {-q:g})
+vgqn sgqn 0 dc 0.7 sin(0.7 0.25 {F_OSC:g} 0 0 {180 - q:g})
+rgip sgip g1p 25
+rgin sgin g1n 25
+rgqp sgqp g3p 25
+rgqn sgqn g3n 25
+"""
+
+
+def dvco_block():
+    """The oscillator parent at mid band and vctl = vref, loaded on d4 by a copy of div2_cml."""
+    return """* oscillator: band 4 (mid), vctl held at vref through 1 kohm (the filter's R stands in)
+vvref vref 0 0.6
+vvctl svctl 0 0.6
+rvctl svctl vctl 1k
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 {vdd}
+vosc osc_en 0 {vdd}
+iosc vdd ib_osc 50u
+xosc g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd 0 dvco
+* d4's load: a copy of the divider's input (sampler and its dummy are inside the parent's budget)
+idiv vdd ib_div 50u
+xdiv d4p d4n ib_div dvp dvn vdd 0 div2_cml
+"""
+
+
+def deck(c, drive):
+    tp = T_START + 3 * T_STEP + T_CHOP + 3 * T_STEP
+    t_end = tp + T_FINAL
+    parents = () if drive != "dvco" else ("circuits/dvco.sp",)
+    with open(c["netlist"]) as f:
+        has_cells = ".subckt sg13g2_inv_1" in f.read().lower()
+    inc = benchlib.includes(c, parents=parents, stdcells=not has_cells)
+    # clk: 100 MHz, rising 1 ns before each step ends (the steps are whole clk periods)
+    return f"""* quad bench: I/Q buffers, phase comparator, trim search ({c['name']}, seed {c['seed']})
+{inc}
+vdd vdd 0 {{vdd}}
+{source_block(drive) if drive != 'dvco' else dvco_block()}
+* bias (bias_gen's 50 uA outputs)
+iqi vdd ib_qi 50u
+iqq vdd ib_qq 50u
+icm vdd ib_cmp 50u
+* trim codes as rail-tied sources: I at code 8, Q altered by the search
+vti0 ti0 0 0
+vti1 ti1 0 0
+vti2 ti2 0 0
+vti3 ti3 0 {{vdd}}
+vtq0 tq0 0 0
+vtq1 tq1 0 0
+vtq2 tq2 0 0
+vtq3 tq3 0 {{vdd}}
+vinv inv 0 0
+* 100 MHz comparator clock through 100 ohm, 50 ps edges (ref_div2's output stands in)
+vclk sclk 0 pulse(0 {{vdd}} 9n 50p 50p 4.95n 10n)
+rclk sclk clk 100
+xqi g1p g1n ib_qi ti0 ti1 ti2 ti3 ip in vdd 0 quad_buf
+xqq g3p g3n ib_qq tq0 tq1 tq2 tq3 qp qn vdd 0 quad_buf
+* loads: the lane interpolators, 100 fF a side
+cli1 ip 0 100f
+cli2 in 0 100f
+clq1 qp 0 100f
+clq2 qn 0 100f
+xpc ip in qp qn inv clk ib_cmp pe vdd 0 phase_cmp
+* pe's load: a logic input
+xpl pel pe vdd 0 sg13g2_inv_1
+.control
+set num_threads=1
+option method=trap
+save ip in qp qn pe v(xpc.ap) v(xpc.an)
+let tnext = {T_START:g}
+let chop = 0
+let started = 0
+let code_plain = 0
+let code_chop = 0
+while chop < 2
+  let code = 0
+  let bit = 8
+  while bit >= 1
+    let trial = code + bit
+    let b0 = trial % 2
+    let b1 = floor(trial / 2) % 2
+    let b2 = floor(trial / 4) % 2
+    let b3 = floor(trial / 8) % 2
+    let v0 = b0 * {c['vdd']}
+    let v1 = b1 * {c['vdd']}
+    let v2 = b2 * {c['vdd']}
+    let v3 = b3 * {c['vdd']}
+    alter vtq0 dc=$&v0
+    alter vtq1 dc=$&v1
+    alter vtq2 dc=$&v2
+    alter vtq3 dc=$&v3
+    delete all
+    stop when time > $&tnext
+    if started = 0
+      let started = 1
+      tran 1p {t_end:g} 0 3p
+    else
+      resume
+    end
+    let pe_now = pe[length(pe) - 1]
+    let late = pe_now > {c['vdd'] / 2}
+    if chop = 1
+      let late = pe_now < {c['vdd'] / 2}
+    end
+    echo step chop $&chop trial $&trial pe $&pe_now
+    if late = 0
+      let code = trial
+    end
+    let bit = floor(bit / 2)
+    let tnext = tnext + {T_STEP:g}
+  end
+  if chop = 0
+    let code_plain = code
+    alter vinv dc={c['vdd']}
+    let tnext = tnext - {T_STEP:g} + {T_CHOP:g}
+  else
+    let code_chop = code
+  end
+  let chop = chop + 1
+end
+let code_final = floor((code_plain + code_chop + 1) / 2)
+let b0 = code_final % 2
+let b1 = floor(code_final / 2) % 2
+let b2 = floor(code_final / 4) % 2
+let b3 = floor(code_final / 8) % 2
+let v0 = b0 * {c['vdd']}
+let v1 = b1 * {c['vdd']}
+let v2 = b2 * {c['vdd']}
+let v3 = b3 * {c['vdd']}
+alter vtq0 dc=$&v0
+alter vtq1 dc=$&v1
+alter vtq2 dc=$&v2
+alter vtq3 dc=$&v3
+alter vinv dc=0
+delete all
+resume
+echo code_plain = $&code_plain
+echo code_chop = $&code_chop
+echo code_final = $&code_final
+set wr_singlescale
+set wr_vecnames
+wrdata quad.wrdata ip in qp qn
+.endc
+.end
+""", tp
+
+
+def bench(args):
+    if args.hand:
+        c = hand_corner(args.hand[0], int(args.hand[1]), Path(args.dir or f"/tmp/run/quad/{args.hand[0]}_{args.hand[1]}"))
+    else:
+        c = benchlib.corner()
+    if args.source_iq is not None:
+        drive = args.source_iq
+    else:
+        if not (ROOT / "circuits" / "dvco.sp").exists():
+            raise BenchError("circuits/dvco.sp is not there yet: the quad bench runs on the oscillator's taps")
+        drive = "dvco"
+    text, tp = deck(c, drive)
+    log = benchlib.run(c, "quad", text, minutes=20)
+    code_plain = benchlib.measured(log, "code_plain")
+    code_chop = benchlib.measured(log, "code_chop")
+    code_final = benchlib.measured(log, "code_final")
+    data = c["dir"] / "quad.wrdata"
+    raw = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", T_START - W_MEAS, "--to", T_START)
+    fin = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", tp + T_FINAL - W_MEAS, "--to", tp + T_FINAL)
+    per = benchlib.edges("period", data, "ip-in", "--from", T_START - W_MEAS, "--to", T_START)
+    duties = [raw["duty_i_pct"], raw["duty_q_pct"]]
+    return {
+        "iq_raw_deg": raw["iq_err_deg"],
+        "iq_err_deg": fin["iq_err_deg"],
+        "duty_min_pct": min(duties),
+        "duty_max_pct": max(duties),
+        "code_plain": code_plain,
+        "code_chop": code_chop,
+        "code_final": code_final,
+        "f_ghz": per["f_ghz"],
+    }
+
+
+if __name__ == "__main__":
+    p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    p.add_argument("--source-iq", type=float, metavar="SKEW_DEG", help="hand run: I/Q source in place of the oscillator")
+    p.add_argument("--hand", nargs=2, metavar=("CORNER", "SEED"), help="hand run: build the corner's header here")
+    p.add_argument("--dir", help="hand run folder (default /tmp/run/quad/CORNER_SEED)")
+    a = p.parse_args()
+    benchlib.main(lambda: bench(a))
