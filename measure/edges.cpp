@@ -297,6 +297,132 @@ IQ iq(const Edges& i, const Edges& q) {
     return r;
 }
 
+Offset offset(const std::vector<double>& sig_rise, double t0) {
+    const auto k = std::lower_bound(sig_rise.begin(), sig_rise.end(), t0);
+    if (k == sig_rise.end())
+        throw Error("offset: no signal rising edge at or after the reference edge at " +
+                    fmt(t0 * 1e9) + " ns");
+    // A first P from up to 10 edges each side of t1, then the edges within
+    // t0 +/- 10 P.
+    const auto lo0 = k - std::min<std::ptrdiff_t>(10, k - sig_rise.begin());
+    const auto hi0 = k + std::min<std::ptrdiff_t>(10, sig_rise.end() - 1 - k);
+    if (hi0 - lo0 < 2)
+        throw Error("offset: " + std::to_string(hi0 - lo0 + 1) +
+                    " signal rising edges in the file, need at least 3");
+    const double p0 = (*hi0 - *lo0) / static_cast<double>(hi0 - lo0);
+    const auto a = std::lower_bound(sig_rise.begin(), sig_rise.end(), t0 - 10 * p0);
+    const auto b = std::upper_bound(a, sig_rise.end(), t0 + 10 * p0);
+    if (b - a < 3)
+        throw Error("offset: " + std::to_string(b - a) +
+                    " signal rising edges within 10 periods of the reference edge,"
+                    " need at least 3");
+    Offset o;
+    o.t_ref = t0;
+    o.sig_edges = static_cast<int>(b - a);
+    o.sig_period = (*(b - 1) - *a) / static_cast<double>(b - a - 1);
+    o.offset = wrap(*k - t0, o.sig_period);
+    return o;
+}
+
+Spur spur(const std::vector<double>& sig_rise, const std::vector<double>& ref_rise) {
+    if (ref_rise.size() < 5)
+        throw Error("spur: " + std::to_string(ref_rise.size()) +
+                    " reference rising edges, need at least 5 (4 whole cycles)");
+    Spur r;
+    r.ref_cycles = static_cast<int>(ref_rise.size() - 1);
+    const double r0 = ref_rise.front(), T = period(ref_rise).mean;
+    const auto a = std::lower_bound(sig_rise.begin(), sig_rise.end(), r0);
+    const auto b = std::lower_bound(a, sig_rise.end(), ref_rise.back());
+    const size_t M = static_cast<size_t>(b - a);
+    r.sig_edges = static_cast<int>(M);
+    r.ref_period = T;
+    // 2 f_ref is seen without aliasing only above 4 edges a reference cycle.
+    if (M <= 4 * static_cast<size_t>(r.ref_cycles))
+        throw Error("spur: " + std::to_string(M) + " signal rising edges in " +
+                    std::to_string(r.ref_cycles) +
+                    " reference cycles, need more than 4 a cycle");
+    const std::vector<double> t(a, b);
+    r.sig_period = period(t).mean;
+
+    // Least squares on the basis 1, u, u^2 - <u^2> of the odd integers
+    // u_i = 2i - (M - 1), orthogonal over the edges: no system to solve, and
+    // a train exactly linear in times that sum exactly leaves d_i = 0.
+    std::vector<double> y(M), u(M), q(M), d(M);
+    double su2 = 0;
+    for (size_t i = 0; i < M; ++i) {
+        y[i] = t[i] - t[0];
+        u[i] = 2.0 * static_cast<double>(i) - static_cast<double>(M - 1);
+        su2 += u[i] * u[i];
+    }
+    const double mu2 = su2 / static_cast<double>(M);
+    double s0 = 0, s1 = 0, s2 = 0, sq2 = 0;
+    for (size_t i = 0; i < M; ++i) {
+        q[i] = u[i] * u[i] - mu2;
+        s0 += y[i];
+        s1 += y[i] * u[i];
+        s2 += y[i] * q[i];
+        sq2 += q[i] * q[i];
+    }
+    const double c0 = s0 / static_cast<double>(M), c1 = s1 / su2, c2 = s2 / sq2;
+    double lo = std::numeric_limits<double>::infinity(), hi = -lo;
+    for (size_t i = 0; i < M; ++i) {
+        d[i] = y[i] - (c0 + c1 * u[i] + c2 * q[i]);
+        lo = std::min(lo, d[i]);
+        hi = std::max(hi, d[i]);
+    }
+    r.jitter_pp = hi - lo;
+
+    // |c| at harmonic h of f_ref, and the spur it makes.
+    auto tone = [&](int h, double& pm, double& dbc) {
+        double re = 0, im = 0;
+        for (size_t i = 0; i < M; ++i) {
+            const double w = 2 * M_PI * h * std::fmod((t[i] - r0) / T, 1.0);
+            re += d[i] * std::cos(w);
+            im -= d[i] * std::sin(w);
+        }
+        pm = 2.0 / static_cast<double>(M) * std::hypot(re, im);
+        if (pm == 0)
+            throw Error("spur: the edge residuals have nothing at " +
+                        std::string(h == 1 ? "f_ref" : "2 f_ref") +
+                        " (|c| = 0 exactly), no spur level in dBc");
+        const double beta = 2 * M_PI * pm / r.sig_period;
+        dbc = 20 * std::log10(beta / 2);
+    };
+    tone(1, r.pm, r.spur_dbc);
+    tone(2, r.pm2, r.spur2_dbc);
+    return r;
+}
+
+Halves halves(const std::vector<double>& sig_rise, const Edges& ref) {
+    // REF's crossings in time order; true for a rising one.
+    std::vector<std::pair<double, bool>> x;
+    for (double e : ref.rise) x.push_back({e, true});
+    for (double e : ref.fall) x.push_back({e, false});
+    std::sort(x.begin(), x.end());
+    Halves h{};
+    double sum_lo = 0, sum_hi = 0;
+    for (size_t i = 0; i + 1 < sig_rise.size(); ++i) {
+        const double ta = sig_rise[i], tb = sig_rise[i + 1];
+        // The last REF crossing at or before ta and the first after it.
+        const auto nx = std::upper_bound(x.begin(), x.end(), std::make_pair(ta, true));
+        if (nx == x.begin() || nx == x.end()) continue;  // half not bounded on both sides
+        const auto pv = nx - 1;
+        if (tb > nx->first || pv->second == nx->second) continue;  // across an edge
+        if (pv->second)
+            sum_hi += tb - ta, ++h.periods_high;
+        else
+            sum_lo += tb - ta, ++h.periods_low;
+    }
+    if (h.periods_low < 10 || h.periods_high < 10)
+        throw Error("halves: " + std::to_string(h.periods_low) +
+                    " signal periods while REF is low and " + std::to_string(h.periods_high) +
+                    " while high lie wholly inside a half, need at least 10 in each");
+    h.f_low = h.periods_low / sum_lo;
+    h.f_high = h.periods_high / sum_hi;
+    h.df = h.f_high - h.f_low;
+    return h;
+}
+
 double parse_value(const std::string& s) {
     const char* p = s.c_str();
     char* end = nullptr;
@@ -326,6 +452,9 @@ const char* const kUsage =
     "       edges duty   FILE SIG [--from T] [--to T]\n"
     "       edges phase  FILE SIG REF [--div N] [--from T] [--to T] [--out CSV]\n"
     "       edges iq     FILE IP-IN QP-QN [--from T] [--to T]\n"
+    "       edges offset FILE SIG REF [--from T]\n"
+    "       edges spur   FILE SIG REF [--from T] [--to T]\n"
+    "       edges halves FILE SIG REF [--from T] [--to T]\n"
     "  SIG is a vector (v(x) or x) crossing --thr V (default --vdd V / 2, else 0.6),\n"
     "  or a difference P-N crossing 0. Times in s, SPICE suffixes allowed (10n).\n";
 
@@ -344,10 +473,12 @@ int run_cli(int argc, const char* const* argv, std::ostream& out, std::ostream& 
         size_t npos;
         if (cmd == "period" || cmd == "duty")
             npos = 2;
-        else if (cmd == "phase" || cmd == "iq")
+        else if (cmd == "phase" || cmd == "iq" || cmd == "offset" || cmd == "spur" ||
+                 cmd == "halves")
             npos = 3;
         else
-            throw Error("unknown command '" + cmd + "' (period, duty, phase, iq)");
+            throw Error("unknown command '" + cmd +
+                        "' (period, duty, phase, iq, offset, spur, halves)");
 
         std::vector<std::string> pos;
         double from = -std::numeric_limits<double>::infinity();
@@ -366,7 +497,7 @@ int run_cli(int argc, const char* const* argv, std::ostream& out, std::ostream& 
             const std::string v = argv[++a];
             if (o == "--from")
                 from = parse_value(v);
-            else if (o == "--to")
+            else if (o == "--to" && cmd != "offset")
                 to = parse_value(v);
             else if (o == "--thr") {
                 thr = parse_value(v);
@@ -395,6 +526,9 @@ int run_cli(int argc, const char* const* argv, std::ostream& out, std::ostream& 
         const Traces tr = read_wrdata(pos[0], specs, thr);
         std::vector<Edges> e;
         for (size_t s = 0; s < specs.size(); ++s) e.push_back(crossings(tr.t, tr.sig[s], from, to));
+        // offset measures SIG's period about the reference edge from all the file holds.
+        if (cmd == "offset")
+            e[0] = crossings(tr.t, tr.sig[0], -std::numeric_limits<double>::infinity(), to);
 
         std::string o;
         if (cmd == "period") {
@@ -413,6 +547,30 @@ int run_cli(int argc, const char* const* argv, std::ostream& out, std::ostream& 
             line(o, "iq_err_deg", r.err_deg);
             line(o, "duty_i_pct", r.duty_i_pct);
             line(o, "duty_q_pct", r.duty_q_pct);
+        } else if (cmd == "offset") {
+            if (e[1].rise.empty())
+                throw Error("offset: no reference rising edge" +
+                            (std::isfinite(from) ? " after --from " + fmt(from * 1e9) + " ns"
+                                                 : std::string(" in the file")));
+            const Offset r = offset(e[0].rise, e[1].rise.front());
+            line(o, "offset_ps", r.offset * 1e12);
+            line(o, "sig_period_ps", r.sig_period * 1e12);
+            line(o, "t_ref_ns", r.t_ref * 1e9);
+        } else if (cmd == "spur") {
+            const Spur r = spur(e[0].rise, e[1].rise);
+            line(o, "spur_dbc", r.spur_dbc);
+            line(o, "pm_ps", r.pm * 1e12);
+            line(o, "spur2_dbc", r.spur2_dbc);
+            line(o, "pm2_ps", r.pm2 * 1e12);
+            line(o, "ref_cycles", r.ref_cycles);
+            line(o, "jitter_pp_ps", r.jitter_pp * 1e12);
+        } else if (cmd == "halves") {
+            const Halves r = halves(e[0].rise, e[1]);
+            line(o, "f_low_ghz", r.f_low * 1e-9);
+            line(o, "f_high_ghz", r.f_high * 1e-9);
+            line(o, "df_mhz", r.df * 1e-6);
+            line(o, "periods_low", r.periods_low);
+            line(o, "periods_high", r.periods_high);
         } else {
             const Phase ph = phase(e[0].rise, e[1].rise, div);
             line(o, "div", ph.div);

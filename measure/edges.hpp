@@ -1,6 +1,7 @@
 // Edge extraction from ngspice wrdata files: crossings, period, phase against a
-// reference, I-to-Q spacing and duty cycle. Used by the benches through the
-// `edges` command (docs/interfaces.md, "Edge measurement").
+// reference, I-to-Q spacing, duty cycle, the phase at one reference edge, the
+// reference spur and the frequency in each reference half. Used by the benches
+// through the `edges` command (docs/interfaces.md, "Edge measurement").
 //
 // All times are in seconds. A signal is turned into a trace that crosses zero
 // where the signal crosses its threshold: v - thr for a single vector, P - N
@@ -80,6 +81,42 @@ struct IQ {
     double rise_deg, fall_deg, err_deg, duty_i_pct, duty_q_pct;
 };
 IQ iq(const Edges& i, const Edges& q);
+
+struct Offset {
+    double offset;      // s, t1 - t0 wrapped into [-P/2, P/2)
+    double sig_period;  // P, s
+    double t_ref;       // t0, s
+    int sig_edges;      // edges P was measured over
+};
+// The oscillator's phase at the reference edge t0: t1 is sig's first rising
+// edge at or after t0, P sig's mean period over its rising edges within
+// [t0 - 10 P, t0 + 10 P] (those the file has; at least 3).
+Offset offset(const std::vector<double>& sig_rise, double t0);
+
+struct Spur {
+    double spur_dbc, spur2_dbc;  // dBc at f_osc +/- f_ref and +/- 2 f_ref
+    double pm, pm2;              // s, |c| at f_ref and 2 f_ref
+    double jitter_pp;            // s, max - min of the residuals
+    double ref_period, sig_period;  // T and P, s
+    int ref_cycles, sig_edges;      // K and M
+};
+// Reference spur from edge times: sig's rising edges over the K whole
+// reference cycles between ref's first and last rising edge (K >= 4, more than
+// 4 sig edges a cycle), less a least-squares quadratic in the edge index; the
+// residuals' DFT at f_ref and 2 f_ref, c = (2/M) sum d_i exp(-j 2 pi h t_i / T),
+// is narrow-band PM of beta = 2 pi |c| / P, a spur of 20 log10(beta / 2) dBc.
+Spur spur(const std::vector<double>& sig_rise, const std::vector<double>& ref_rise);
+
+struct Halves {
+    double f_low, f_high;  // Hz, 1 / mean period while ref is low, high
+    double df;             // Hz, f_high - f_low
+    int periods_low, periods_high;
+};
+// Sig's frequency while ref is low and while it is high, from the sig periods
+// (rising edge to rising edge) that lie wholly inside one ref half, between
+// two of ref's crossings; periods across a ref edge are left out. Needs 10
+// periods in each half.
+Halves halves(const std::vector<double>& sig_rise, const Edges& ref);
 
 // A time or voltage with an optional SPICE scale suffix (f p n u m k meg g).
 double parse_value(const std::string& s);

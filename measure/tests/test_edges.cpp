@@ -61,9 +61,10 @@ double value(const Square& s, double t) {
 }
 
 // Write a wrdata file (ngspice's layout) holding the waves on the union of
-// their ramp ends and a coarse grid, from 0 to t_end.
+// their ramp ends and a coarse grid, from 0 to t_end; numbers in `num`
+// (ngspice's own is " %.8e").
 std::string write_waves(const std::string& file, const std::vector<Square>& w, double t_end,
-                        double grid) {
+                        double grid, const char* num = " %.15e") {
     std::vector<double> ts;
     for (double t = 0; t <= t_end; t += grid) ts.push_back(t);
     for (const auto& s : w)
@@ -84,8 +85,8 @@ std::string write_waves(const std::string& file, const std::vector<Square>& w, d
     std::fprintf(f, "\n");
     // Waves are evaluated edge by edge; keep it simple, the files are small.
     for (double t : ts) {
-        std::fprintf(f, " %.15e", t);
-        for (const auto& s : w) std::fprintf(f, " %.15e", value(s, t));
+        std::fprintf(f, num, t);
+        for (const auto& s : w) std::fprintf(f, num, value(s, t));
         std::fprintf(f, " \n");
     }
     std::fclose(f);
@@ -115,6 +116,12 @@ Run run(const std::vector<std::string>& args) {
     double x;
     while (is >> name >> eq >> x) r.v[name] = x;
     return r;
+}
+
+// A figure from a run, NaN when missing (so every comparison with it fails).
+double get(const Run& r, const std::string& k) {
+    const auto it = r.v.find(k);
+    return it == r.v.end() ? std::nan("") : it->second;
 }
 
 // Expect success and each named figure within tol of its known value.
@@ -304,6 +311,218 @@ int main(int argc, char** argv) {
                      "need at least 12");
     }
 
+    // ---- offset: a sine's rising crossing a known time after a 200 MHz ref edge
+    {
+        // Sine of period P about 0.6 V, sampled 200 points a 6.4 GHz cycle,
+        // rising through 0.6 V at 1 ns + off + k P; ref rises through 0.6 V at
+        // 1 ns + k 5 ns on a 40 ps ramp (both ramp ends on the grid: exact).
+        auto sine_ref = [&](const std::string& file, double P, double off) {
+            const std::string path = g_dir + "/" + file;
+            std::FILE* f = std::fopen(path.c_str(), "w");
+            std::fprintf(f, " time            v(osc)          v(ref)          \n");
+            const double h = T64 / 200;
+            for (int i = 0; i <= 15360; ++i) {  // 0 to 12 ns
+                const double t = i * h;
+                const double x = std::fmod(t - 1e-9 + 20e-12 + 5e-9, 5e-9);  // into the ref cycle
+                const double ref = x < 40e-12 ? 1.2 * x / 40e-12
+                                   : x < 2.5e-9 ? 1.2
+                                   : x < 2.54e-9 ? 1.2 - 1.2 * (x - 2.5e-9) / 40e-12 : 0.0;
+                std::fprintf(f, " %.15e  %.15e  %.15e \n", t,
+                             0.6 + 0.4 * std::sin(2 * M_PI * (t - 1e-9 - off) / P), ref);
+            }
+            std::fclose(f);
+            return path;
+        };
+        const std::string a = sine_ref("offset_p40.dat", T64, 40e-12);
+        expect("offset +40 ps", {"offset", a, "osc", "ref"},
+               {{"offset_ps", 40}, {"sig_period_ps", 156.25}, {"t_ref_ns", 1}}, 1e-3);
+        expect("offset at the ref edge after --from", {"offset", a, "osc", "ref", "--from", "2n"},
+               {{"offset_ps", 40}, {"sig_period_ps", 156.25}, {"t_ref_ns", 6}}, 1e-3);
+        // The crossing 3 ps before the ref edge: t1 is 153.25 ps after it.
+        const std::string b = sine_ref("offset_m3.dat", T64, -3e-12);
+        expect("offset -3 ps (crossing just before the ref edge)", {"offset", b, "osc", "ref"},
+               {{"offset_ps", -3}, {"sig_period_ps", 156.25}}, 1e-3);
+        // 100 ps after is past P/2: -56.25 ps.
+        const std::string c = sine_ref("offset_p100.dat", T64, 100e-12);
+        expect("offset +100 ps wraps to -56.25 ps", {"offset", c, "osc", "ref"},
+               {{"offset_ps", -56.25}}, 1e-3);
+        // 80 ps would wrap at 6.4 GHz (P/2 = 78.125 ps) but not at 6.1 GHz
+        // (81.97 ps): the period is measured, not assumed.
+        const std::string d = sine_ref("offset_61.dat", 1 / 6.1e9, 80e-12);
+        expect("offset +80 ps at 6.1 GHz (measured period)", {"offset", d, "osc", "ref"},
+               {{"offset_ps", 80}, {"sig_period_ps", 1e12 / 6.1e9}}, 1e-3);
+        expect_error("offset with no ref edge after --from",
+                     {"offset", a, "osc", "ref", "--from", "11.5n"},
+                     "no reference rising edge after");
+        expect_error("offset takes no --to", {"offset", a, "osc", "ref", "--to", "5n"},
+                     "unknown option --to for offset");
+    }
+
+    // ---- spur: 6.4 GHz edges phase-modulated at 200 MHz, over a slow drift
+    {
+        const double T = 5e-9, f_ref = 1 / T;
+        const int K = 40;
+        Square ref{"v(ref)", {}, {}};
+        for (int k = 0; k <= K; ++k)
+            ref.rise.push_back(1e-9 + k * T), ref.fall.push_back(3.5e-9 + k * T);
+        ref.w = 50e-12;
+        // Edge i at 1.04 ns + tn + a1 sin(2 pi f_ref tn + 0.7)
+        // + a2 sin(4 pi f_ref tn + 0.2), tn = i T64 + 30 ps (i / 1280)^2. Returns the
+        // file and P, the mean period the spur is scaled by (edges in
+        // [1 ns, 201 ns)).
+        auto train = [&](const std::string& file, double a1, double a2, double& P,
+                         const char* num = " %.15e") {
+            Square sig{"v(osc)", {}, {}};
+            sig.w = 8e-12;
+            std::vector<double> in;
+            for (int i = -5; i < 32 * K + 5; ++i) {
+                // The modulation runs on the drifted time, as an oscillator's would.
+                const double tn = i * T64 + 30e-12 * (i / 1280.0) * (i / 1280.0);
+                const double te = 1.04e-9 + tn + a1 * std::sin(2 * M_PI * f_ref * tn + 0.7) +
+                                  a2 * std::sin(4 * M_PI * f_ref * tn + 0.2);
+                sig.rise.push_back(te), sig.fall.push_back(te + T64 / 2);
+                if (te >= 1e-9 && te < 1e-9 + K * T) in.push_back(te);
+            }
+            P = (in.back() - in.front()) / (in.size() - 1);
+            return write_waves(file, {ref, sig}, 1e-9 + (K + 0.6) * T, 40e-12, num);
+        };
+        auto dbc = [](double pm, double P) { return 20 * std::log10(M_PI * pm / P); };
+        double P1, P2, P0;
+        const std::string f1 = train("spur_05ps.dat", 0.5e-12, 0, P1);
+        // 20 log10(pi 6.4e9 0.5e-12) = -39.97 dBc at P = T64; P here is the
+        // drift's 0.023 ps longer. The quadratic fit takes a part of order
+        // 1/K^2 of the tone with it (0.003 dB at K = 40, 0.009 dB at 20), and
+        // tilts the residuals by a part of order 1/K (1.6% of the pp here).
+        expect("spur of 0.5 ps PM at 200 MHz over a quadratic drift", {"spur", f1, "osc", "ref"},
+               {{"spur_dbc", dbc(0.5e-12, P1)}, {"ref_cycles", K}}, 0.02);
+        expect("spur: 0.5 ps PM amplitude", {"spur", f1, "osc", "ref"}, {{"pm_ps", 0.5}}, 2e-3);
+        expect("spur: peak-to-peak residual of the 0.5 ps PM", {"spur", f1, "osc", "ref"},
+               {{"jitter_pp_ps", 1.0}}, 0.03);
+        expect("spur in a --from/--to window of 20 cycles",
+               {"spur", f1, "osc", "ref", "--from", "50n", "--to", "152n"},
+               {{"spur_dbc", dbc(0.5e-12, P1)}, {"ref_cycles", 20}}, 0.02);
+        {
+            const Run r = run({"spur", f1, "osc", "ref"});
+            report("spur: no second harmonic reads below -90 dBc",
+                   r.status == 0 && get(r, "spur2_dbc") < -90,
+                   "spur2_dbc = " + std::to_string(get(r, "spur2_dbc")) + " " + r.err);
+        }
+        // Doubled PM: +6.02 dB (catches a factor of 2); 0.1 ps at 400 MHz.
+        const std::string f2 = train("spur_1ps.dat", 1e-12, 0.1e-12, P2);
+        // The fit leaks 5.5e-4 of the f_ref tone into 2 f_ref: 0.1 dB on a
+        // tone 20 dB down.
+        expect("spur of 1 ps PM (+6.02 dB)", {"spur", f2, "osc", "ref"},
+               {{"spur_dbc", dbc(1e-12, P2)}}, 0.02);
+        expect("spur: 1 ps and 0.1 ps PM amplitudes", {"spur", f2, "osc", "ref"},
+               {{"pm_ps", 1.0}, {"pm2_ps", 0.1}}, 2e-3);
+        expect("spur2 of 0.1 ps PM at 2 f_ref (-53.93 dBc)", {"spur", f2, "osc", "ref"},
+               {{"spur2_dbc", dbc(0.1e-12, P2)}}, 0.1);
+        {
+            const Run r1 = run({"spur", f1, "osc", "ref"}), r2 = run({"spur", f2, "osc", "ref"});
+            const double step = get(r2, "spur_dbc") - get(r1, "spur_dbc");
+            report("spur: doubled PM reads 6.02 dB higher", std::fabs(step - 6.0206) < 2e-3,
+                   "step " + std::to_string(step) + " dB");
+        }
+        // Unmodulated: the residuals are the file's time resolution, so the
+        // figure is printed and lies far below any real spur.
+        const std::string f0 = train("spur_none.dat", 0, 0, P0);
+        {
+            const Run r = run({"spur", f0, "osc", "ref"});
+            const bool ok = r.status == 0 && get(r, "spur_dbc") < -150 &&
+                            get(r, "spur2_dbc") < -150 && get(r, "jitter_pp_ps") < 1e-6;
+            char b[160];
+            std::snprintf(b, sizeof b, "spur_dbc = %.4g, spur2_dbc = %.4g, jitter_pp_ps = %.3g",
+                          get(r, "spur_dbc"), get(r, "spur2_dbc"), get(r, "jitter_pp_ps"));
+            report("spur of an unmodulated train reads below -150 dBc", ok,
+                   b + std::string(" ") + r.err);
+        }
+        // The same in ngspice's 9 digits: times rounded to 1 fs near 200 ns
+        // set a floor of -130 to -150 dBc, still far below a real spur.
+        const std::string f9 = train("spur_none_9digits.dat", 0, 0, P0, " %.8e");
+        {
+            const Run r = run({"spur", f9, "osc", "ref"});
+            const bool ok =
+                r.status == 0 && get(r, "spur_dbc") < -120 && get(r, "spur2_dbc") < -120;
+            char b[160];
+            std::snprintf(b, sizeof b, "spur_dbc = %.4g, spur2_dbc = %.4g, jitter_pp_ps = %.3g",
+                          get(r, "spur_dbc"), get(r, "spur2_dbc"), get(r, "jitter_pp_ps"));
+            report("spur of an unmodulated train in 9 digits reads below -120 dBc", ok,
+                   b + std::string(" ") + r.err);
+        }
+        // Exactly linear edges (dyadic times): residuals of exactly 0, |c| = 0.
+        {
+            std::vector<double> sig, rr{0, 1, 2, 3, 4, 5};
+            for (int i = 0; i < 80; ++i) sig.push_back((i + 0.5) / 16);
+            std::string what;
+            try {
+                edges::spur(sig, rr);
+            } catch (const edges::Error& e) {
+                what = e.what();
+            }
+            report("spur of exactly linear edges is an error, not -inf",
+                   what.find("|c| = 0") != std::string::npos, what);
+        }
+        expect_error("spur with 3 reference cycles", {"spur", f1, "osc", "ref", "--to", "16.5n"},
+                     "need at least 5 (4 whole cycles)");
+    }
+
+    // ---- halves: period 156.0 ps while ref is high, 156.5 ps while low
+    {
+        const double T = 5e-9;
+        Square ref{"v(ref)", {}, {}};
+        for (int k = 0; k < 20; ++k)
+            ref.rise.push_back(1e-9 + k * T), ref.fall.push_back(3.5e-9 + k * T);
+        ref.w = 50e-12;
+        // Edges one period apart at the rate of the half they are in: within
+        // a half each period is exactly p_hi or p_lo, across an edge between.
+        auto make = [&](const std::string& file, double p_hi, double p_lo, int& n_lo, int& n_hi) {
+            std::vector<std::pair<double, bool>> x{{0, false}};  // ref low before 1 ns
+            for (int k = 0; k < 20; ++k)
+                x.push_back({ref.rise[k], true}), x.push_back({ref.fall[k], false});
+            x.push_back({1e300, false});
+            Square sig{"v(osc)", {}, {}};
+            sig.w = 8e-12;
+            double t = 0.2e-9;
+            size_t seg = 0;  // x[seg].first <= t < x[seg + 1].first
+            while (t < 1e-9 + 20 * T) {
+                sig.rise.push_back(t), sig.fall.push_back(t + 78e-12);
+                double left = 1;  // of a cycle
+                for (;;) {
+                    const double p = x[seg].second ? p_hi : p_lo;
+                    if (t + left * p <= x[seg + 1].first) {
+                        t += left * p;
+                        break;
+                    }
+                    left -= (x[seg + 1].first - t) / p;
+                    t = x[seg + 1].first;
+                    ++seg;
+                }
+            }
+            // Periods wholly inside a bounded half (both its ref edges present).
+            n_lo = n_hi = 0;
+            for (size_t i = 0; i + 1 < sig.rise.size(); ++i)
+                for (size_t j = 1; j + 2 < x.size(); ++j)
+                    if (x[j].first <= sig.rise[i] && sig.rise[i + 1] <= x[j + 1].first)
+                        ++(x[j].second ? n_hi : n_lo);
+            return write_waves(file, {ref, sig}, 1e-9 + 20 * T, 40e-12);
+        };
+        int lo, hi;
+        const std::string a = make("halves_hi_fast.dat", 156.0e-12, 156.5e-12, lo, hi);
+        // 1/156.0 ps - 1/156.5 ps = 20.48 MHz
+        expect("halves: 156.0 ps high, 156.5 ps low", {"halves", a, "osc", "ref"},
+               {{"f_high_ghz", 1e3 / 156.0}, {"f_low_ghz", 1e3 / 156.5},
+                {"df_mhz", 1e6 / 156.0 - 1e6 / 156.5}, {"periods_low", lo}, {"periods_high", hi}},
+               1e-6);
+        const std::string b = make("halves_lo_fast.dat", 156.5e-12, 156.0e-12, lo, hi);
+        expect("halves reversed: df negative", {"halves", b, "osc", "ref"},
+               {{"f_high_ghz", 1e3 / 156.5}, {"f_low_ghz", 1e3 / 156.0},
+                {"df_mhz", 1e6 / 156.5 - 1e6 / 156.0}, {"periods_low", lo}, {"periods_high", hi}},
+               1e-6);
+        // 1 ns to 4 ns: one high half bounded by its edges, no bounded low half.
+        expect_error("halves with too few periods", {"halves", a, "osc", "ref", "--to", "4n"},
+                     "need at least 10 in each");
+    }
+
     // ---- a real ngspice wrdata file (tests/cases/edges_ngspice_tiny.*)
     {
         const std::string f = root + "/tests/cases/edges_ngspice_tiny.dat";
@@ -313,6 +532,10 @@ int main(int argc, char** argv) {
                {{"f_ghz", 1}, {"cycles", 2}}, 1e-6);
         expect("ngspice file: spacing of the pulse after the sine", {"iq", f, "v(a)", "v(b)"},
                {{"iq_rise_deg", 39.6}, {"iq_fall_deg", 39.6}, {"duty_q_pct", 50}}, 1e-6);
+        // The pulse's first rising edge after the sine's at 1 ns: 110 ps, P
+        // from the three pulse edges the file holds.
+        expect("ngspice file: offset of the pulse at the sine's edge", {"offset", f, "b", "a"},
+               {{"offset_ps", 110}, {"sig_period_ps", 1000}, {"t_ref_ns", 1}}, 1e-6);
     }
 
     // ---- bad input: exit status 2 and one clear line, never a zero

@@ -23,3 +23,38 @@ Symptom: on benches/ref_buf.sp (typ, sine input) refb rose 7 ps before ref fell 
 Cause: the two output drivers had P/N = 2; their PMOS edges are slower than their NMOS ones, and each side's rising edge is paired with the other side's falling edge, so the duty error of the drivers appears as skew.
 Fix: driver PMOS widened to P/N 2.7 (5.4u/2u, 16u/6u): skews 4.3 and 0.8 ps. Upsizing only ref's last PMOS (19u) made it worse (6.7 and 5.4 ps): the larger gate slowed the stage before it.
 Run: benches/run_corners.sh ref_buf typ.
+
+## Edge measurement: spur tests tighter than the method
+
+- Symptom: `test_edges`, first run of the `spur` cases: 0.5 ps PM at 200 MHz read -39.9583 dBc for
+  -39.9553 (K = 40) and -39.9647 dBc in a 20-cycle window; jitter_pp_ps 1.015 for 1.0; a 0.1 ps tone
+  at 2 f_ref read -53.977 dBc for -53.935.
+- Cause: the quadratic fit is not orthogonal to a tone over K whole cycles. It takes a part of order
+  1/K^2 of the tone with it (3e-4 at K = 40, 1e-3 at K = 20), leaks 5.5e-4 of the f_ref tone into
+  2 f_ref, and leaves a tilt of order 1/K in the residuals. Tolerances of 0.002 dB and 0.005 ps
+  ignored that. The test's generator also ran the modulation on the undrifted edge time, while the
+  measurement's DFT runs on the edge times themselves (0.6 % at 2 f_ref with 30 ps of drift).
+- Fix: the generator modulates on the drifted time, as an oscillator does; tolerances from the
+  method: 0.02 dB on spur_dbc, 0.002 ps on pm_ps and pm2_ps, 0.1 dB on a 2 f_ref tone 20 dB down,
+  0.03 ps on jitter_pp_ps; the doubled modulation is still checked at 6.02 dB within 0.002 dB. The
+  bias is stated in docs/interfaces.md.
+- Run: `g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imeasure` build of `test_edges`, 49 passed and 4
+  failed before the fix; 58 passed and 0 failed after.
+
+## ss_sampler: kick on d4 of 5.8 fC a side at each reference edge
+Symptom: with d4 at DC (no sine), 5.75 fC (ref rise) and 5.64 fC (ref fall) flowed from each of d4+ and d4- into the main and dummy samplers in the 350 ps after the edge; differential part below 0.001 fC (budget about 2 fC).
+Cause: at track start the bootstrap puts Cb's bottom plate on the switch input through Mb, so the switch's gate charge (2 um switch, about 6 fC) is drawn through the 100 fF coupling cap from d4; the cell turning off at the same edge returns only part of its channel charge.
+Fix: switch 2 um -> 1 um, Cb 60 -> 40 fF, discharge devices halved: 4.34 / 4.20 fC a side, still common mode and still above 2 fC. Open: bootstrapping from the hold side, or a smaller switch traded against held amplitude.
+Run: benches/sspd_sweep.sh typ (zero-amplitude run), schematic, typical corner.
+
+## ss_pump: Kpd 0.82 uA/rad where 1.25 was planned, with Gm 5.0 uS
+Symptom: the phase sweep gave a fitted Kpd of 0.82 uA/rad with the pump's static Gm at 5.0 uS.
+Cause: the held swing is 0.8 of d4's (100 fF coupling against 20 fF hold and parasitics), and the pump delivers only about half its static Gm times the held difference averaged over the 2.5 ns hold window (its output mirrors run at 2 uA and settle slowly; cause not yet isolated).
+Fix: Rd 33 -> 19 -> 11 kohm (static Gm about 11 uS) gave Kpd 0.87 then 1.00 uA/rad (fitted), 1.03 local slope at the lock zero; still 20% short. Open: faster output mirrors (more current at the output, k = 0.2) before lowering Rd further.
+Run: benches/sspd_sweep.sh typ, schematic, typical corner.
+
+## loop_filter: rail_lo tripped 19 mV above its ladder tap
+Symptom: with the ladder at 0.2795 V the low comparator flagged below 0.298 V (rail_hi at 0.915 V for a 0.920 V tap).
+Cause: the 5-transistor comparator's balanced output sits away from the inverter's switching point, a systematic input offset of its limited gain.
+Fix: ladder re-ratioed (taps 0.930 / 0.257 V): trips at 0.925 / 0.276 V typical.
+Run: benches/sspd_dc.sp (DC sweep of vctl), typical corner.

@@ -68,6 +68,11 @@ nothing on stdout, and exits with status 2.
                                                         wander_ps, phase_final_ps
     edges iq     FILE IP-IN QP-QN [--from T] [--to T]   iq_rise_deg, iq_fall_deg, iq_err_deg,
                                                         duty_i_pct, duty_q_pct
+    edges offset FILE SIG REF [--from T]                offset_ps, sig_period_ps, t_ref_ns
+    edges spur   FILE SIG REF [--from T] [--to T]       spur_dbc, pm_ps, spur2_dbc, pm2_ps,
+                                                        ref_cycles, jitter_pp_ps
+    edges halves FILE SIG REF [--from T] [--to T]       f_low_ghz, f_high_ghz, df_mhz,
+                                                        periods_low, periods_high
 
 `phase`: T is REF's mean period from its rising edges, N is `--div` or else the rounded ratio of T
 to SIG's mean period. For each REF rising edge t_r that has a next one, SIG's rising edges in
@@ -81,6 +86,34 @@ error. `--out` writes `t_ref_ns,phase_ps` rows after a first line `# generated b
 that I cycle (to I's next rising edge); averaged and put in (-180, 180], so I and Q swapped read
 -90. Falling edges likewise. iq_err_deg is the worse of |rise - 90| and |fall - 90|, since a
 half-rate receiver samples on both edges.
+
+`offset`: the oscillator's phase at one reference edge (needs one REF rising edge, where `phase`
+needs 12). t0 is REF's first rising edge at or after `--from`, t1 SIG's first rising edge at or
+after t0, and P SIG's mean period over its rising edges within [t0 - 10 P, t0 + 10 P] (P first
+estimated from up to 10 edges each side of t1), taken from the whole file whatever `--from` says,
+as many as it holds there but at least 3. offset_ps is t1 - t0 put in [-P/2, P/2), sig_period_ps
+is P and t_ref_ns is t0. `--to` is refused.
+
+`spur`: the reference spur of an oscillator in lock, from its edge times. REF's rising edges in the
+window span K whole cycles (K >= 4) of mean period T; SIG's M rising edges t_i in [first REF edge,
+first + K T) (more than 4 a cycle, so 2 f_ref does not alias) are fitted against i by least squares
+with a quadratic (mean period, phase and a slow settling drift), leaving residuals d_i. Their DFT
+at harmonic h of f_ref, c_h = (2/M) sum d_i exp(-j 2 pi h t_i / T), is a phase modulation of
+beta = 2 pi |c_h| / P rad (P SIG's mean period over those edges), a narrow-band PM spur at
+f_osc +/- h f_ref of 20 log10(beta / 2) dBc: spur_dbc and pm_ps = |c_1| for h = 1, spur2_dbc and
+pm2_ps for h = 2. jitter_pp_ps is max - min of the d_i. The fit takes a part of order 1/K^2 of a
+tone with it (0.003 dB at K = 40, 0.01 dB at K = 20) and leaves a tilt of order 1/K in the
+residuals, so jitter_pp_ps reads a few percent above the modulation's peak to peak. An
+unmodulated train is not refused: it reads the floor of the file's time resolution, -130 to -150 dBc
+for ngspice's 9-digit times around 200 ns (1 fs steps) and below -250 dBc for 16 digits; residuals
+of exactly zero (|c| = 0) are an error, not -inf.
+
+`halves`: SIG's frequency while REF is low and while it is high (design-review R5). Each SIG
+period, rising edge to rising edge, that lies wholly inside one REF half, between a REF crossing
+and the next (both in the window), counts toward the low set after a falling crossing and toward
+the high set after a rising one; periods across a REF edge are left out. f_low_ghz and f_high_ghz
+are 1 / the mean period of each set, df_mhz = f_high - f_low (signed), and periods_low,
+periods_high the counts; it needs 10 periods in each set.
 
 Tests: `build/bin/test_edges [PROJECT_ROOT]` (synthetic edges with known answers, written to a
 temporary folder, and the ngspice file `tests/cases/edges_ngspice_tiny.dat` made by
