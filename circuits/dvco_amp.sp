@@ -30,5 +30,5 @@ xma2 o2 rp ot vss sg13_lv_nmos w=8u l=0.26u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u
 xmat ot ib_osc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u  ; 20 uA amplifier tail
 xma3 o2 o2 vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u  ; mirror load diode
 xma4 ns o2 vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u  ; mirror load, output side
-xcc ns vss cap_cmim w=18u l=18u  ; 0.5 pF: the loop's dominant pole (with the amplifier's output resistance)
+xcc ns vss cap_cmim w=10u l=10u  ; 0.5 pF: the loop's dominant pole (with the amplifier's output resistance)
 .ends dvco_amp

@@ -26,29 +26,29 @@ xma1p d1n ga1p sa1 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=
 xma1n d1p ga1n sa1 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair A, g- drains into d+
 xmb1p d1n g1p sb1 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair B, g+ drains into d-
 xmb1n d1p g1n sb1 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair B, g- drains into d+
-xmta1 sa1 nda vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=4.8p as=6p pd=18.4u ps=23u  ; tail A, 32x the mirror diode: 2.25 mA at vctl = vref; short for Vdsat < 0.2 V
-xmtb1 sb1 ndb vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=4.8p as=6p pd=18.4u ps=23u  ; tail B, same
+xmta1 sa1 nda vss vss sg13_lv_nmos w=48u l=0.13u ng=12 ad=7.2p as=8.4p pd=27.6u ps=32.2u  ; tail A, 32x the mirror diode: 2.25 mA at vctl = vref; short and wide for Vdsat near 0.15 V
+xmtb1 sb1 ndb vss vss sg13_lv_nmos w=48u l=0.13u ng=12 ad=7.2p as=8.4p pd=27.6u ps=32.2u  ; tail B, same
 * ---- section 2: DLT
 xma2p d2n g2p sa2 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair A, g+ drains into d- (non-inverting); 40u: gm near 25 mS a pair at 2.25 mA, gate C about 30 fF of the 378 fF section
 xma2n d2p g2n sa2 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair A, g- drains into d+
 xmb2p da2n g2p sb2 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair B, g+ drains into d-
 xmb2n da2p g2n sb2 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair B, g- drains into d+
-xmta2 sa2 nda vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=4.8p as=6p pd=18.4u ps=23u  ; tail A, 32x the mirror diode: 2.25 mA at vctl = vref; short for Vdsat < 0.2 V
-xmtb2 sb2 ndb vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=4.8p as=6p pd=18.4u ps=23u  ; tail B, same
+xmta2 sa2 nda vss vss sg13_lv_nmos w=48u l=0.13u ng=12 ad=7.2p as=8.4p pd=27.6u ps=32.2u  ; tail A, 32x the mirror diode: 2.25 mA at vctl = vref; short and wide for Vdsat near 0.15 V
+xmtb2 sb2 ndb vss vss sg13_lv_nmos w=48u l=0.13u ng=12 ad=7.2p as=8.4p pd=27.6u ps=32.2u  ; tail B, same
 * ---- section 3: GLT
 xma3p d3n ga3p sa3 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair A, g+ drains into d- (non-inverting); 40u: gm near 25 mS a pair at 2.25 mA, gate C about 30 fF of the 378 fF section
 xma3n d3p ga3n sa3 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair A, g- drains into d+
 xmb3p d3n g3p sb3 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair B, g+ drains into d-
 xmb3n d3p g3n sb3 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair B, g- drains into d+
-xmta3 sa3 nda vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=4.8p as=6p pd=18.4u ps=23u  ; tail A, 32x the mirror diode: 2.25 mA at vctl = vref; short for Vdsat < 0.2 V
-xmtb3 sb3 ndb vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=4.8p as=6p pd=18.4u ps=23u  ; tail B, same
+xmta3 sa3 nda vss vss sg13_lv_nmos w=48u l=0.13u ng=12 ad=7.2p as=8.4p pd=27.6u ps=32.2u  ; tail A, 32x the mirror diode: 2.25 mA at vctl = vref; short and wide for Vdsat near 0.15 V
+xmtb3 sb3 ndb vss vss sg13_lv_nmos w=48u l=0.13u ng=12 ad=7.2p as=8.4p pd=27.6u ps=32.2u  ; tail B, same
 * ---- section 4: DLT
 xma4p d4n g4p sa4 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair A, g+ drains into d- (non-inverting); 40u: gm near 25 mS a pair at 2.25 mA, gate C about 30 fF of the 378 fF section
 xma4n d4p g4n sa4 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair A, g- drains into d+
 xmb4p da4n g4p sb4 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair B, g+ drains into d-
 xmb4n da4p g4n sb4 vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.6p pd=26u ps=28.6u  ; pair B, g- drains into d+
-xmta4 sa4 nda vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=4.8p as=6p pd=18.4u ps=23u  ; tail A, 32x the mirror diode: 2.25 mA at vctl = vref; short for Vdsat < 0.2 V
-xmtb4 sb4 ndb vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=4.8p as=6p pd=18.4u ps=23u  ; tail B, same
+xmta4 sa4 nda vss vss sg13_lv_nmos w=48u l=0.13u ng=12 ad=7.2p as=8.4p pd=27.6u ps=32.2u  ; tail A, 32x the mirror diode: 2.25 mA at vctl = vref; short and wide for Vdsat near 0.15 V
+xmtb4 sb4 ndb vss vss sg13_lv_nmos w=48u l=0.13u ng=12 ad=7.2p as=8.4p pd=27.6u ps=32.2u  ; tail B, same
 * ---- steering: long-channel pair (2x min L) outside the RF stack, vctl against vref
 xmsc pda vctl cs vss sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u  ; vctl side feeds the A tails (shorter path); wide for headroom at vref = 0.6 V
 xmsr pdb vref cs vss sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u  ; vref side feeds the B tails
@@ -58,8 +58,8 @@ xmpda pda pda vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.6p as=0.6p pd=2.6u ps=
 xmpma nda pda vdd vdd sg13_lv_pmos w=7u l=0.26u ng=2 ad=1.05p as=2.1p pd=4.1u ps=8.2u  ; mirror x3.5 into the A diode
 xmpdb pdb pdb vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u  ; PMOS diode for B
 xmpmb ndb pdb vdd vdd sg13_lv_pmos w=7u l=0.26u ng=2 ad=1.05p as=2.1p pd=4.1u ps=8.2u  ; mirror into the B diode
-xmnda nda nda vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u  ; A tail diode, 70 uA at balance
-xmndb ndb ndb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u  ; B tail diode
+xmnda nda nda vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u  ; A tail diode, 70 uA at balance
+xmndb ndb ndb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u  ; B tail diode
 xcnda nda vss cap_cmim w=15u l=15u  ; 0.34 pF bypass: tail gates quiet at 2f
 xcndb ndb vss cap_cmim w=15u l=15u  ; 0.34 pF bypass
 xmib ib_osc ib_osc vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.5p as=1.5p pd=5.6u ps=5.6u  ; bias diode for the 50 uA from bias_gen; long for matching

@@ -274,10 +274,10 @@ xrq_d4n rq_d4n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rise
 * ---- gate-line termination at g4: rppd 50 ohm (4u x 0.5u) to the gate bias vbg
 xrtg_p g4p vbg vss rppd w=4u l=0.5u  ; 50 ohm matches the line
 xrtg_n g4n vbg vss rppd w=4u l=0.5u  ; 50 ohm matches the line
-* gate bias vbg = 0.8 vdd from an rppd divider (12 k / 48 k, 20 uA), bypassed:
+* gate bias vbg = 0.85 vdd from an rppd divider (9 k / 51 k, 20 uA), bypassed:
 * high enough for tail headroom, low enough that the RF pair stays saturated at the peaks
-xrbg1 vdd vbg vss rppd w=0.5u l=23u  ; ~12 kohm
-xrbg2 vbg vss vss rppd w=0.5u l=92u  ; ~48 kohm
+xrbg1 vdd vbg vss rppd w=0.5u l=17u  ; ~9 kohm
+xrbg2 vbg vss vss rppd w=0.5u l=98u  ; ~51 kohm
 xcbg vbg vss cap_cmim w=40u l=40u  ; 2.4 pF: vbg stays an AC ground for both terminations
 * ---- drain-line termination at d0: rppd 50 ohm through cap_cmim to vdd (AC only)
 xrtd_p d0p tdp vss rppd w=4u l=0.5u  ; 50 ohm

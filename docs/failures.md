@@ -24,6 +24,24 @@ Cause: the two output drivers had P/N = 2; their PMOS edges are slower than thei
 Fix: driver PMOS widened to P/N 2.7 (5.4u/2u, 16u/6u): skews 4.3 and 0.8 ps. Upsizing only ref's last PMOS (19u) made it worse (6.7 and 5.4 ps): the larger gate slowed the stage before it.
 Run: benches/run_corners.sh ref_buf typ.
 
+## dvco: steering pair has no headroom around vref = 0.6 V
+Symptom: a PMOS steering pair (4u to 12u x 0.26u, 100 uA) needs its sources at 1.15..1.25 V with vctl = vref = 0.6 V (dc sweep, typical, slow, fast): above the 1.14 V supply.
+Cause: SG13G2 lv devices need Vgs of 0.45..0.65 V at these densities; a pair centred on 0.6 V fits neither a PMOS (source above vdd) nor a strong-inversion NMOS (source below 0.1 V).
+Fix: NMOS pair 4u x 0.26u in weak inversion (source near 0.2 V), turned round by PMOS mirrors into the tail diodes. Its linear range is only about +/-0.1 V around vref, so Kvco is peaked at 0.6 V and flat beyond +/-0.15 V.
+Run: hand dc sweeps of the pair, vctl 0.3..0.9 V, tt/27 C, ss/125 C, ff/-40 C, ss/-40 C.
+
+## dvco: the 720-degree mode grew with the fundamental
+Symptom: first transient (typical, band 3) beat between about 6 GHz and 13..20 GHz; the loop broken at the coupler (.ac, Middlebrook) crossed 0 degrees at 20.5 GHz with gain 2.1 and at 7.6 GHz with 1.7.
+Cause: each section's coil is split at the tuning tap, which raises the lines' cutoff; the 720-degree mode sits below it with more gain than the fundamental. The line C was also short (fundamental 7.2..7.6 GHz).
+Fix: line padding x1.5, RF pairs 40u (more C, more gm), and frequency-selective loss: the padding cap_cmim on every main node of both lines returns through a 20 ohm rppd, so its loss rises as f^2. Broken loop now 0 degrees at 6.46 GHz with gain 1.82 and at 17.5 GHz with 0.74.
+Run: hand .ac of the broken loop at typical, osc_en high, amplitude loop railed (start-up bias).
+
+## dvco: stage tails leave saturation at the crossings
+Symptom: osc bench start run at typical: the tails' Vds - Vdsat dipped to -28..-43 mV over a cycle (pairs 171 mV and up).
+Cause: gate bias at 0.8 vdd left the pairs' common source near 0.2 V at the zero crossings, below the 32u x 0.13u tails' Vdsat at 2.25 mA.
+Fix: gate bias 0.85 vdd and tails 48u (Vdsat lower); the pairs keep over 100 mV.
+Run: benches/osc.py start run, typical.
+
 ## Edge measurement: spur tests tighter than the method
 
 - Symptom: `test_edges`, first run of the `spur` cases: 0.5 ps PM at 200 MHz read -39.9583 dBc for
