@@ -33,28 +33,28 @@ XCvb vb vss cap_cmim w=18.3u l=18.3u
 * ---- side p ----
 XCcp inp ap cap_cmim w=8.16u l=8.16u       ; 100 fF coupling: 0.8 of d4's swing reaches the hold cap
 XRfp ap vb vss rppd w=0.5u l=38.5u          ; 20 kohm feed: DC level only, 0.6% of Cc's reactance load
-XMswp ap gp outp vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   ; switch: ~600 ohm at Vgs 1.05 V, 13 GHz with 20 fF
+XMswp ap gp outp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   ; switch: ~1.2 kohm at Vgs 1.05 V; its gate charge (~3 fC) is what the bootstrap draws from d4 at track start
 XChp outp vss cap_cmim w=3.65u l=3.65u     ; 20 fF hold: kT/C 0.45 mV
-XCbp tp bp cap_cmim w=6.32u l=6.32u        ; 60 fF bootstrap: 8x the gate-side parasitics
+XCbp tp bp cap_cmim w=5.16u l=5.16u        ; 40 fF bootstrap: 8x the gate-side parasitics
 XMbp bp gp ap vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u  ; Cb bottom to the input while tracking; small to keep the kick small
 XMc1p bp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u ; Cb bottom to vss while holding
 XMc2p tp gp vdd tp sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u   ; Cb top to vdd while holding; off once the gate is boosted
 XMonp gp clkb tp tp sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u      ; Cb top onto the gate at track start: sets the track edge
-XMcsp gp vdd cp vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u       ; cascode: Moff sees at most vdd-Vt of the boosted gate
-XMofp cp clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     ; gate discharge: sets the hold instant, ~20 ps fall
+XMcsp gp vdd cp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u       ; cascode: Moff sees at most vdd-Vt of the boosted gate
+XMofp cp clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u     ; gate discharge: sets the hold instant
 
 * ---- side n (same) ----
 XCcn inn an cap_cmim w=8.16u l=8.16u
 XRfn an vb vss rppd w=0.5u l=38.5u
-XMswn an gn outn vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+XMswn an gn outn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
 XChn outn vss cap_cmim w=3.65u l=3.65u
-XCbn tn bn cap_cmim w=6.32u l=6.32u
+XCbn tn bn cap_cmim w=5.16u l=5.16u
 XMbn bn gn an vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 XMc1n bn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 XMc2n tn gn vdd tn sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 XMonn gn clkb tn tn sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
-XMcsn gn vdd cn vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
-XMofn cn clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+XMcsn gn vdd cn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMofn cn clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
 
 * wire loads
 Cwap ap vss 2f   ; ~20 um of M2 from the coupling cap to the switch
