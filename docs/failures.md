@@ -76,3 +76,9 @@ Symptom: with the ladder at 0.2795 V the low comparator flagged below 0.298 V (r
 Cause: the 5-transistor comparator's balanced output sits away from the inverter's switching point, a systematic input offset of its limited gain.
 Fix: ladder re-ratioed (taps 0.930 / 0.257 V): trips at 0.925 / 0.276 V typical.
 Run: benches/sspd_dc.sp (DC sweep of vctl), typical corner.
+
+## dvco: the coarse bank does not move the frequency
+Symptom: osc bench, typical: the eight bands sit within 0.1% of each other (band 0 at vctl 0.6 V: 6.318 GHz, band 7: 6.324 GHz); the broken-loop .ac crosses 0 degrees at 6.38 GHz for both band 3 and band 7.
+Cause: not found yet. The switch nodes between the bank's cap_cmim pairs have no DC path; a first guess (gate leakage floats them up so the switch never turns on) was tried with 40 kohm rppd pull-downs, which lowered every band to 5.74 GHz and still left band 0 equal to band 7, so the cause lies elsewhere. Not in the committed cells.
+Fix: open. Coverage at typical currently comes from the fine range alone.
+Run: benches/osc.py at typical (hand-set SIGNOFF_* variables); hand .ac of the broken loop, band 0, 3 and 7.
