@@ -26,12 +26,12 @@ op
 let r_ohm = -1/i(Vr1)
 print r_ohm
 dc Vdp -0.4 0.4 0.005
-let iout=-i(Vo)
+let iout=i(Vo)    ; + into Vo from vctl = what the pump puts into vctl
 let gm=deriv(iout)
 meas dc i0_ua find iout at=0
 meas dc gm0_us find gm at=0
 dc Vo 0 1.26 0.01 Vdp 0 0 1
-let io=-i(Vo)
+let io=i(Vo)
 meas dc iq_0p3 find io at=0.3
 meas dc iq_0p6 find io at=0.6
 meas dc iq_0p9 find io at=0.9

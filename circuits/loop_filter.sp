@@ -12,7 +12,7 @@
 * Values: R 4.8 kohm, C1 52 pF (8 x 6.5 pF), C2 1.1 pF: zero at fc/6, pole at 8fc for a 3.8 MHz
 * crossover at Kpd 1.25 uA/rad, Kvco 0.64 GHz/V.
 *
-* Devices: 22 transistors, 4 rppd, 9 cap_cmim.
+* Devices: 25 transistors, 4 rppd, 9 cap_cmim.
 .subckt loop_filter vctl vref pre ib rail_hi rail_lo vdd vss
 
 * ---- filter ----

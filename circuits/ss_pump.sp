@@ -16,7 +16,7 @@
 * Output DC range for a linear current: vctl from about 0.25 V to 0.95 V at 1.2 V (bench ss_pump
 * sweep in the datasheet). Quiescent currents: 2 x 2 uA at the output, about 0.13 mA in all.
 *
-* Devices: 21 transistors, 1 rppd.
+* Devices: 19 transistors, 1 rppd.
 .subckt ss_pump inp inn en ib vctl vdd vss
 
 * ---- bias: ib 50 uA -> 20 uA PMOS tails ----

@@ -22,7 +22,7 @@
 * A second instance with clk and clkb exchanged, its outputs on nothing but its own hold caps,
 * is the dummy that keeps d4's load equal in track and hold (design review R5).
 *
-* Devices: 16 transistors, 4 rppd, 7 cap_cmim.
+* Devices: 14 transistors, 4 rppd, 7 cap_cmim.
 .subckt ss_sampler inp inn clk clkb outp outn vdd vss
 
 * switch-side bias vb = 0.35 V: 70k/30k divider (12 uA), decoupled by 0.5 pF
