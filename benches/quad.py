@@ -35,7 +35,7 @@ from benchlib import BenchError  # noqa: E402
 
 ROOT = benchlib.ROOT
 F_OSC = 6.4e9
-T_START = 20e-9      # oscillator start and first averaging (step 1 ends here)
+T_START = 30e-9      # oscillator start and first averaging (step 1 ends here)
 T_STEP = 20e-9       # one SAR step: about 4.5 averager time constants
 T_CHOP = 30e-9       # first chopped step: the averagers swing from one side to the other
 T_FINAL = 8e-9       # final code: settle 3 ns, measure 5 ns

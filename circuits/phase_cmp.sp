@@ -27,14 +27,14 @@ XMT  tx nb vss vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u 
 XIV1 invb inv vdd vss sg13g2_inv_1
 
 * ---- crossbars: PMOS at the buffers' 1.0 V common mode (Vgs -1 V when on, about 400 ohm)
-XPI1 ip lip  vss vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I straight, always on
-XPI2 in lin  vss vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I straight, always on
-XPI3 ip lin  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I cross, always off: matches the Q crossbar's load
-XPI4 in lip  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I cross, always off
-XPQ1 qp uqp  inv  vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q straight, on while inv low
-XPQ2 qn uqn  inv  vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q straight
-XPQ3 qp uqn  invb vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q cross, on while inv high
-XPQ4 qn uqp  invb vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q cross
+XPI1 ip vss lip vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I straight, always on
+XPI2 in vss lin vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I straight, always on
+XPI3 ip vdd lin vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I cross, always off: matches the Q crossbar's load
+XPI4 in vdd lip vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I cross, always off
+XPQ1 qp inv uqp vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q straight, on while inv low
+XPQ2 qn inv uqn vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q straight
+XPQ3 qp invb uqn vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q cross, on while inv high
+XPQ4 qn invb uqp vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q cross
 
 * ---- I onto the lower pair: AC coupled, biased at v(ib) (about 0.7 V)
 XCI1 lip gip cap_cmim w=6u l=6u     $ 54 fF: 4x the lower gate's C

@@ -33,38 +33,38 @@ XM1 sn inp vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8
 XM2 sp inn vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u   $ fixed: copied by the dummy tap loads
 XR1 vdd sn vss rppd w=1u l=2.7u     $ 700 ohm: gain about 1.3 at 6.4 GHz into the coupling cap; 0.13 V DC drop at a 0.7 V tap
 XR2 vdd sp vss rppd w=1u l=2.7u     $ 700 ohm
-XCC1 sn gn cap_cmim w=10u l=10u     $ 150 fF coupling: 3x the trim node's C, 50 MHz high-pass with XRB; removes stage-1 offset
-XCC2 sp gp cap_cmim w=10u l=10u     $ 150 fF
-XRB1 gp ib vss rppd w=0.5u l=38u    $ 20 kohm bias feed to the driver gate
-XRB2 gn ib vss rppd w=0.5u l=38u    $ 20 kohm
+XCC1 sn gn cap_cmim w=13u l=13u     $ 250 fF coupling: 3x the trim node's C, 80 MHz high-pass with XRB; removes stage-1 offset
+XCC2 sp gp cap_cmim w=13u l=13u     $ 250 fF
+XRB1 gp ib vss rppd w=0.5u l=15.4u  $ 8 kohm bias feed to the driver gate: settles the coupling in 2 ns
+XRB2 gn ib vss rppd w=0.5u l=15.4u  $ 8 kohm
 cwa1 gp vss 4f                      $ wire estimate: 40 um of M2/M3 from the coupling cap to the driver and trim bank
 cwa2 gn vss 4f                      $ wire estimate: same route, mirrored
 
 * ---- skew trim on the driver's input: each bit a cap_cmim to an NMOS switch to vss, on both
 * ---- sides; binary areas and switch widths, so the off-state (cap in series with the switch's
 * ---- junction) keeps the same share in every bit and the steps stay binary
-XC0n gp c0n cap_cmim w=1.2u l=1.2u
-XMS0n c0n trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u     $ LSB: its off C sets the step to about 2/3 of the cap
-XC0p gn c0p cap_cmim w=1.2u l=1.2u
-XMS0p c0p trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u     $ same on the other side: no duty skew
-XC1n gp c1n cap_cmim w=1.7u l=1.7u
-XMS1n c1n trim1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ 2x LSB
-XC1p gn c1p cap_cmim w=1.7u l=1.7u
-XMS1p c1p trim1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ 2x LSB
-XC2n gp c2n cap_cmim w=2.4u l=2.4u
-XMS2n c2n trim2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ 4x LSB
-XC2p gn c2p cap_cmim w=2.4u l=2.4u
-XMS2p c2p trim2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ 4x LSB
-XC3n gp c3n cap_cmim w=3.4u l=3.4u
-XMS3n c3n trim3 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u       $ 8x LSB
-XC3p gn c3p cap_cmim w=3.4u l=3.4u
-XMS3p c3p trim3 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u       $ 8x LSB
+XC0n gp c0n cap_cmim w=1.7u l=1.7u
+XMS0n c0n trim0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ LSB: its off C sets the step to about 2/3 of the cap
+XC0p gn c0p cap_cmim w=1.7u l=1.7u
+XMS0p c0p trim0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ same on the other side: no duty skew
+XC1n gp c1n cap_cmim w=2.4u l=2.4u
+XMS1n c1n trim1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ 2x LSB
+XC1p gn c1p cap_cmim w=2.4u l=2.4u
+XMS1p c1p trim1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ 2x LSB
+XC2n gp c2n cap_cmim w=3.4u l=3.4u
+XMS2n c2n trim2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u     $ 4x LSB
+XC2p gn c2p cap_cmim w=3.4u l=3.4u
+XMS2p c2p trim2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u     $ 4x LSB
+XC3n gp c3n cap_cmim w=4.8u l=4.8u
+XMS3n c3n trim3 vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.4p as=2.7p pd=12.8u ps=14.4u       $ 8x LSB
+XC3p gn c3p cap_cmim w=4.8u l=4.8u
+XMS3p c3p trim3 vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.4p as=2.7p pd=12.8u ps=14.4u       $ 8x LSB
 
 * ---- CML driver into 100 fF a side
-XM3 outn gp tl2 vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.4p as=2.7p pd=12.8u ps=14.4u   $ 78 uA/um at rest: Vgs 0.78, leaves the tail 0.15 V
-XM4 outp gn tl2 vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.4p as=2.7p pd=12.8u ps=14.4u   $ matched to XM3
-XR3 vdd outn vss rppd w=4u l=3.0u   $ 200 ohm: 0.25 V a side, pole near 7 GHz with 100 fF + 10 fF
-XR4 vdd outp vss rppd w=4u l=3.0u   $ 200 ohm
+XM3 outn gp tl2 vss sg13_lv_nmos w=24u l=0.26u ng=24 ad=3.6p as=3.9p pd=19.2u ps=20.4u   $ l=2x min: the kit's 2 nm length mismatch does not shrink with w, and sets duty; Vgs 0.75
+XM4 outp gn tl2 vss sg13_lv_nmos w=24u l=0.26u ng=24 ad=3.6p as=3.9p pd=19.2u ps=20.4u   $ matched to XM3
+XR3 vdd outn vss rppd w=8u l=6.0u   $ 200 ohm: 0.25 V a side, pole near 7 GHz with 100 fF; 48 um2 for matching
+XR4 vdd outp vss rppd w=8u l=6.0u   $ 200 ohm
 cwo1 outp vss 5f                    $ wire estimate: 50 um to the interpolator bus tap
 cwo2 outn vss 5f                    $ wire estimate: same route
 

@@ -82,3 +82,39 @@ Symptom: osc bench, typical: the eight bands sit within 0.1% of each other (band
 Cause: not found yet. The switch nodes between the bank's cap_cmim pairs have no DC path; a first guess (gate leakage floats them up so the switch never turns on) was tried with 40 kohm rppd pull-downs, which lowered every band to 5.74 GHz and still left band 0 equal to band 7, so the cause lies elsewhere. Not in the committed cells.
 Fix: open. Coverage at typical currently comes from the fine range alone.
 Run: benches/osc.py at typical (hand-set SIGNOFF_* variables); hand .ac of the broken loop, band 0, 3 and 7.
+
+## quad_buf: tap pair starved
+Symptom: with a tailed NMOS input pair (w=4u l=0.13u ng=4) on a 0.7 V tap, the tail node sat at 0.05 V and stage 1 drew 0.28 of its 0.7 mA; the driver's output swung 65 mV a side.
+Cause: the kit's L=0.13u NMOS carries only 18 uA/um at Vgs 0.6 V and 45 uA/um at 0.7 V (halo devices: L=0.26u carries more at these biases), so a gate line biased at 0.6..0.8 V leaves no room for a tail.
+Fix: the input devices became common-source with sources on vss, AC coupled (cap_cmim) into a driver biased from ib through a 7.5 kohm lift; the driver pair went to l=0.26u.
+Run: hand decks in /tmp/run/quad/t1 (op at tap bias 0.6/0.7/0.8 V, 3 ns transient at 6.4 GHz), typical.
+
+## quad_buf: duty set by length mismatch
+Symptom: output duty spread 48.7..51.4% over six mismatch seeds with a w=16u l=0.13u driver pair; doubling its width changed nothing.
+Cause: the kit's mismatch has a 2 nm length term that does not shrink with width (1.5% of L at 0.13u); it set the driver's offset.
+Fix: driver pair w=24u l=0.26u: duty 49.07..50.24% over the same seeds (buffer alone, source drive). The larger gate halved the trim range; the trim caps were doubled (range 3.1 ps, 7 degrees, LSB 0.47 degree).
+Run: /tmp/run/quad/t1/duty.sp, seeds 1..6, typical with mismatch.
+
+## quad bench: Q buffer not settled at the first window
+Symptom: Q duty 72% (10-15 ns) and 61% (15-20 ns), iq_raw 21 degrees, in the first full bench run.
+Cause: the Q source starts at -90 degrees, so its buffer's coupling cap starts 0.15 V away from its running charge; 20 kohm x 250 fF settles too slowly.
+Fix: bias feed of the driver gate 8 kohm (2 ns); first window moved to 25-30 ns.
+Run: benches/quad.py --hand typ 1 --source-iq 0 (hand run, I/Q source in place of the oscillator).
+
+## phase_cmp: crossbar PMOS wired with gate and source exchanged
+Symptom: no phase sensitivity at the XOR (averaged output 6 uV at every spacing).
+Cause: the crossbar's sg13_lv_pmos lines were written as d s g b; the kit's port order is d g s b.
+Fix: lines reordered; the XOR then reads -13.8/-11.4/-8.8 mV at 84/90/96 degrees and chopping flips the sign.
+Run: /tmp/run/quad/x/xor.sp, typical, nominal models.
+
+## phase_cmp: stacked XOR's lower input far slower than the upper
+Symptom: at 90 degrees the averaged XOR output is -11.4 mV against a slope of 0.41 mV/degree (28 degrees, about 12 ps of apparent skew), and it flips sign with inv, so chopping keeps it.
+Cause: the lower pair's current enters the upper quad's sources through 1/gm of devices at 50 uA each (about 1 kohm) into about 30 fF; at 6.4 GHz that lags the lower (I) input by tens of degrees against the upper (Q).
+Fix: not done. Proposed: exchange I and Q between the XOR's ports in the chopped search through matched switches (the asymmetry then changes sign and the mean code cancels it), and run the upper quad at more current.
+Run: /tmp/run/quad/x/xor.sp, typical, nominal models, CML sources 0.1 V a side through 200 ohm.
+
+## phase_cmp: comparator decides one way
+Symptom: pe high at every spacing and both inv states, with -13.8..+13.8 mV between its inputs.
+Cause: not found in the time given (nominal models, so not mismatch): the StrongARM's on node falls every cycle.
+Fix: open.
+Run: /tmp/run/quad/x/xor3.sp, typical.
