@@ -14,7 +14,9 @@
 * The weak L=0.13u NMOS (18 uA/um at Vgs 0.6 V) sets low current densities in the stack:
 * 10 uA/um keeps Vgs near 0.55 V so lower pair and tail both stay saturated at 1.14 V.
 * Supply at typical: 0.05 + 0.2 mA static; the comparator and latch draw only on clk edges.
-* Devices: 31 MOS (sg13_lv), 7 rppd, 4 cap_cmim, kit cells 2 nand2_1, 3 inv_1, 1 buf_2.
+* Devices: 27 MOS (sg13_lv), 7 rppd, 4 cap_cmim, 2 wire loads, kit cells 2 nand2_1, 3 inv_1, 1 buf_2.
+* Known open (docs/failures.md): the stacked XOR's lower (I) input lags by tens of degrees, which
+* chopping keeps; the comparator decided one way in the first runs.
 
 .subckt phase_cmp ip in qp qn inv clk ib pe vdd vss
 

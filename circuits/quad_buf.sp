@@ -9,16 +9,16 @@
 *           bit adds capacitance on both sides of the driver's input: a higher code, a later output.
 * outp/outn: CML, into 100 fF a side (interpolators) and the phase comparator.
 *
-* Tap buffer: the input devices XM1/XM2 are two sg13_lv_nmos w=4u l=0.13u ng=4 as source
-* followers, drains on vdd; the oscillator's dummy tap loads copy exactly these two devices with
-* their sources on the same rppd, so do not resize them without telling the oscillator. A
-* follower needs no tail headroom, so it works across the whole 0.6..0.8 V tap bias, where a
-* tailed pair of these devices starves (failure note "quad_buf: tap pair starved"); its gate sees
-* Cgd + Cgs(1-A), about 2 fF. It is AC coupled into the driver, whose bias is its own.
-* Trim node: the driver's gate, driven through the follower's 1/gm (about 250 ohm) and Cc.
-* Driver: 2.5 mA tail into 200 ohm loads: 0.25 V a side, pole near 7 GHz with 100 fF.
-* Supply at typical: about 0.05 + 2 x 0.25 (followers) + 2.5 = 3.05 mA.
-* Devices: 14 MOS (sg13_lv_nmos), 9 rppd, 10 cap_cmim, 4 wire loads.
+* Tap buffer: the input devices XM1/XM2 are two sg13_lv_nmos w=4u l=0.13u ng=4, common-source
+* with sources on vss; the oscillator's dummy tap loads copy these two devices (their drains on
+* vdd differ only by Cgd Miller, about 2 fF against 378 fF a section). A tailed pair of them
+* starves at a 0.6..0.8 V tap (failure note "quad_buf: tap pair starved"). Stage 1 is AC coupled
+* into the driver, so its current (0.1..0.5 mA over tap bias and corner) does not bias the driver.
+* Trim node: the driver's gate, driven through 700 ohm and the 250 fF coupling cap.
+* Driver: 2.5 mA tail (about 2.2 mA measured) into 200 ohm loads, pair at l=0.26u for duty.
+* Measured at typical, tap 0.7 V (hand run, buffer alone): 2.65 mA from vdd; trim range
+* 3.1 ps (7 degrees) from code 0 to 15, step about 0.47 degree; 0.13 V a side out at code 8.
+* Devices: 14 MOS (sg13_lv_nmos), 7 rppd, 10 cap_cmim, 4 wire loads.
 
 .subckt quad_buf inp inn ib trim0 trim1 trim2 trim3 outp outn vdd vss
 
