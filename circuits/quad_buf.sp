@@ -4,7 +4,7 @@
 * inp/inn : gate-line tap, about 250 mV a side at 6.4 GHz around the gate line's DC bias
 *           (0.6..0.8 V, set by the oscillator); the input DC is taken from the tap.
 * ib      : 50 uA sourced in by bias_gen; it flows through rbias into the diode MB0, so the pin
-*           sits near 0.85 V (it also biases the driver's gates).
+*           sits near 0.93 V (it also biases the driver's gates).
 * trim3..0: CMOS code, binary, trim3 the MSB; code 8 sits near the middle of the range. Each set
 *           bit adds capacitance on both sides of the driver's input: a higher code, a later output.
 * outp/outn: CML, into 100 fF a side (interpolators) and the phase comparator.
@@ -17,12 +17,12 @@
 * Trim node: the driver's gate, driven through 700 ohm and the 250 fF coupling cap.
 * Driver: 2.5 mA tail (about 2.2 mA measured) into 200 ohm loads, pair at l=0.26u for duty.
 * Measured at typical, tap 0.7 V (hand run, buffer alone): 2.65 mA from vdd; trim range
-* 3.1 ps (7 degrees) from code 0 to 15, step about 0.47 degree; 0.13 V a side out at code 8.
+* 3.1 ps (7 degrees) from code 0 to 15, step about 0.47 degree; 0.26 V pk-pk differential out at code 8.
 * Devices: 14 MOS (sg13_lv_nmos), 7 rppd, 10 cap_cmim, 4 wire loads.
 
 .subckt quad_buf inp inn ib trim0 trim1 trim2 trim3 outp outn vdd vss
 
-* ---- bias: ib through rbias (6 kohm, 0.3 V) into a diode; v(ib) biases the driver's gates
+* ---- bias: ib through rbias (7.5 kohm, 0.37 V) into a diode; v(ib) biases the driver's gates
 XRBI ib nb vss rppd w=1u l=29u                                              $ 7.5 kohm: lifts the driver gates 0.37 V above the diode
 XMB0 nb nb vss vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ 25 uA a finger of 1u/0.26u
 XMT2 tl2 nb vss vss sg13_lv_nmos w=100u l=0.26u ng=100 ad=15p as=15.3p pd=80u ps=81.6u $ 50 fingers per 1: 2.5 mA driver tail
