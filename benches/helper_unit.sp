@@ -48,7 +48,6 @@ Xcnt cq ckcnt cqb vd4 vd4 0 sg13g2_dfrbpq_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option interp
 tran 1p 42n 0 3p
 wrdata helper_unit.dat v(d4p) v(d4n) v(c32p) v(c32n) v(ck32) v(div32) v(ckcnt) i(vdd1) i(vdd2) i(vdd3)
 quit

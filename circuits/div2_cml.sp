@@ -12,31 +12,32 @@
 * figure measured in .ac).
 * Devices: 13 MOS (sg13_lv), 6 rppd, 2 cap_cmim.
 .subckt div2_cml inp inn ib outp outn vdd vss
-* bias: ib into a diode; clock devices are 6x its width, so about 0.3 mA a device at rest
-Xmnb ib ib vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u ; diode, same L as the clock devices so the ratio holds over corners
+* bias: ib into a diode; clock devices are 4x its width, so about 0.2 mA a device at rest
+Xmnb ib ib vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.225p as=0.225p pd=1.35u ps=1.35u ; diode, same L as the clock devices so the ratio holds over corners
 Xrbp ckp ib vss rppd w=0.5u l=40u ; about 21 kohm: with cc gives a 140 MHz high-pass, far below 5.5 GHz
 Xrbn ckn ib vss rppd w=0.5u l=40u ; the same for the other side
 Xccp inp ckp cap_cmim w=6u l=6u ; 54 fF: passes about 90% of d4 onto the clock gates
 Xccn inn ckn cap_cmim w=6u l=6u ; 54 fF, the other side
-* loads: rppd about 700 ohm each; at about 0.5 mA a latch the swing is about 0.35 V a side
-Xr1p vdd m1p vss rppd w=1u l=2.4u ; master load
-Xr1n vdd m1n vss rppd w=1u l=2.4u ; master load
-Xr2p vdd outp vss rppd w=1u l=2.4u ; slave load (its outputs are the cell's outputs)
-Xr2n vdd outn vss rppd w=1u l=2.4u ; slave load
+* loads: rppd about 1.2 kohm each: latch-pair gain gm*R about 3 (0.7 kohm gave about 1: no
+* regeneration, see failures); at about 0.35 mA a latch the swing is about 0.4 V a side
+Xr1p vdd m1p vss rppd w=1u l=4.4u ; master load
+Xr1n vdd m1n vss rppd w=1u l=4.4u ; master load
+Xr2p vdd outp vss rppd w=1u l=4.4u ; slave load (its outputs are the cell's outputs)
+Xr2n vdd outn vss rppd w=1u l=4.4u ; slave load
 * master latch: tracks while ckp is high (d = slave output crossed: divide by 2)
-Xm1c1 t1 ckp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; clock device, track half; 6x the diode
+Xm1c1 t1 ckp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; clock device, track half; 4x the diode
 Xm1c2 h1 ckn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; clock device, hold half
-Xm1dp m1n outn t1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u ; data pair: sized for about 0.2 V of overdrive margin at the slave swing
-Xm1dn m1p outp t1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u ; data pair
-Xm1lp m1n m1p h1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u ; latch pair: loop gain above 1 at the hold current
-Xm1ln m1p m1n h1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u ; latch pair
+Xm1dp m1n outn t1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; data pair: sized for about 0.2 V of overdrive margin at the slave swing
+Xm1dn m1p outp t1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; data pair
+Xm1lp m1n m1p h1 vss sg13_lv_nmos w=2.06u l=0.13u ng=1 ad=0.618p as=0.618p pd=2.66u ps=2.66u ; latch pair: loop gain above 1 at the hold current. 3% wider than its twin on purpose: a symmetric simulation sits at the metastable point and never divides; the few-mV offset breaks that and is small against 0.35 V swing
+Xm1ln m1p m1n h1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; latch pair
 * slave latch: tracks while ckn is high
 Xm2c1 t2 ckn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; clock device, track half
 Xm2c2 h2 ckp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; clock device, hold half
-Xm2dp outn m1p t2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u ; data pair (as the master's)
-Xm2dn outp m1n t2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u ; data pair
-Xm2lp outn outp h2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u ; latch pair
-Xm2ln outp outn h2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u ; latch pair
+Xm2dp outn m1p t2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; data pair (as the master's)
+Xm2dn outp m1n t2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; data pair
+Xm2lp outn outp h2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; latch pair
+Xm2ln outp outn h2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; latch pair
 * outputs
 cwo1 outp vss 2f ; wire to cml2cmos, about 20 um
 cwo2 outn vss 2f ; wire to cml2cmos, about 20 um

@@ -118,3 +118,27 @@ Symptom: pe high at every spacing and both inv states, with -13.8..+13.8 mV betw
 Cause: not found in the time given (nominal models, so not mismatch): the StrongARM's on node falls every cycle.
 Fix: open.
 Run: /tmp/run/quad/x/xor3.sp, typical.
+
+## div2_cml: output never divides (symmetric start)
+Symptom: in helper_unit (typical, 6.4 GHz) the divider's outputs stayed equal to within 10 uV; the differential output only carried clock feedthrough.
+Cause: a perfectly matched CML latch pair started from its balanced DC point has no differential signal to regenerate; the simulator has no noise to break the tie.
+Fix: the master's latch-pair device made 3% wider than its twin (few-mV offset, small against the swing).
+Run: benches/helper_unit.sp, typical, 6.4 GHz, transient 42 ns.
+
+## div2_cml: no regeneration, output follows the clock at 6.4 GHz
+Symptom: with the tie broken, the output swing was 20 mV (0.7 kohm loads, 1.5 um pairs), then 43 mV at 6.4 GHz (1.2 kohm loads, 2 um pairs): the output crosses once a clock period, no division; cml2cmos and div_tspc then see no valid clock.
+Cause: not found yet. Suspects: the tail-less clock devices leave too little steered current for a latch-pair gain above 1 within half a clock period, or the data and latch pairs leave the clock devices in triode at the output level near 1.0 V.
+Fix: open. Next: operating point of each device over one clock cycle; a tailed latch with the clock level-shifted by the coupling cap; larger clock devices.
+Run: benches/helper_unit.sp, typical, 6.4 GHz, transient 42 ns (supply current 0.74 mA in div2_cml, 0.30 mA in cml2cmos).
+
+## fll_pump: off-state leakage of about 0.3 nA at the slow, hot corner
+Symptom: with en low and no pulses, 0.33 to 0.55 nA at vctl 0.3..0.9 V (about 2 fC a 5 ns cycle) at slow (ss, 1.14 V, 125 C); 1 to 2 nA with dn held high. Enable switches of L = 1 um raised the dn-held case to 12 nA, so they went back to 0.26 um.
+Cause: not isolated yet (subthreshold through two off devices in series, or drain junctions at vctl).
+Fix: open: turn the current sources off with en as well (three devices off in series), then measure again.
+Run: benches/fll_pump_unit.sp at typ, slow, fast (DC).
+
+## fll_pump: up current below 100 uA near the top of the vctl range
+Symptom: up current 96/93/69 uA at vctl 0.3/0.6/0.9 V (typical), 74/70/45 uA at slow; dn 93/105/106 uA typical.
+Cause: three PMOS devices (source, enable, switch) in 0.3 V of headroom at vctl 0.9 V (0.24 V at slow).
+Fix: open: a wider, shorter enable device or the enable moved into the source's gate.
+Run: benches/fll_pump_unit.sp at typ, slow, fast (DC).
