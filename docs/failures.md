@@ -142,3 +142,9 @@ Symptom: up current 96/93/69 uA at vctl 0.3/0.6/0.9 V (typical), 74/70/45 uA at 
 Cause: three PMOS devices (source, enable, switch) in 0.3 V of headroom at vctl 0.9 V (0.24 V at slow).
 Fix: open: a wider, shorter enable device or the enable moved into the source's gate.
 Run: benches/fll_pump_unit.sp at typ, slow, fast (DC).
+
+## ref_buf: ref/refb rising skew 6.5 ps at slow
+Symptom: benches/ref_buf.sp at slow (ss, 1.14 V, 125 C): ref rises 6.5 ps after refb falls (typ 4.3, fast 3.9); falling-edge skew stays under 1 ps.
+Cause: ref carries more load than refb (ref_div2 and the PFD's clock pin besides the sampler inputs), and the PMOS-driven ref rising edge slows most at slow.
+Fix: not yet; candidates are an equal dummy load on refb or a stronger first driver stage (MD1) on the ref side only.
+Run: benches/run_corners.sh ref_buf typ slow fast.
