@@ -16,7 +16,7 @@
 vvdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 ven enx 0 dc {vdd} pwl(0 0 1.5u 0 1.5001u {vdd})
 ren enx en 1k
-xb en o1 o2 o3 o4 o5 o6 o7 o8 vref vdd 0 bias_gen
+xb en o1 o2 o3 o4 o5 o6 o7 o8 o9 vref vdd 0 bias_gen
 vm1 o1 d1 0
 vm2 o2 d2 0
 vm3 o3 d3 0
@@ -25,6 +25,7 @@ vm5 o5 d5 0
 vm6 o6 d6 0
 vm7 o7 d7 0
 vm8 o8 d8 0
+vm9 o9 d9 0
 * load diodes: the receiving blocks' NMOS diodes (w=2u l=0.5u, one finger)
 xl1 d1 d1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
 xl2 d2 d2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
@@ -34,6 +35,7 @@ xl5 d5 d5 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
 xl6 d6 d6 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
 xl7 d7 d7 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
 xl8 d8 d8 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+xl9 d9 d9 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
 
 .control
 set num_threads=1

@@ -34,7 +34,7 @@ rsin sgen refin 50
 ven enx 0 0
 ren enx en 1k
 
-xbias en o1 o2 o3 o4 o5 o6 o7 o8 vref vdb 0 bias_gen
+xbias en o1 o2 o3 o4 o5 o6 o7 o8 o9 vref vdb 0 bias_gen
 xref refin ref refb vdr 0 ref_buf
 xdiv ref clk vdc 0 ref_div2
 
@@ -47,6 +47,7 @@ xl5 o5 o5 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
 xl6 o6 o6 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
 xl7 o7 o7 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
 xl8 o8 o8 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+xl9 o9 o9 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
 xpfd pq pqn ref 0 vdd vdd 0 sg13g2_dfrbp_1
 xsa1 sl1 ref vdd 0 sg13g2_inv_4
 xsa2 sl2 ref vdd 0 sg13g2_inv_4

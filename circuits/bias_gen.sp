@@ -1,7 +1,7 @@
 * bias_gen: constant-gm (beta-multiplier) bias on rppd, start-up, gated load mirrors, vref
 *
 * Fortiq architecture, "Bias, reference path and start-up": always on from power-up; bias_en
-* (CMOS, 0 in reset) gates only the eight load mirrors, never the core, the start-up or vref.
+* (CMOS, 0 in reset) gates only the nine load mirrors, never the core, the start-up or vref.
 *
 * Core: MN1 (W/L = 1) and MN2 (K = 4 of MN1) with rppd RS in MN2's source, PMOS mirror MP1/MP2
 * 1:1.  Square law: I = 2 (1 - 1/sqrt K)^2 / (un Cox (W/L)1 RS^2) = 0.5 / (un Cox RS^2), so
@@ -14,19 +14,19 @@
 * then pulls pb down and the core runs; MS3 (a copy of MN1) then holds su near vss, so MS1 is off
 * in operation.  su stays low because MS3 (about 25 uA capability) overpowers MS2 (< 1 uA).
 *
-* Enable: pm (gates of the eight outputs) joins pb through the TG MT1/MT2 when bias_en = 1;
+* Enable: pm (gates of the nine outputs) joins pb through the TG MT1/MT2 when bias_en = 1;
 * with bias_en = 0 the TG is off and MPU ties pm to vdd (outputs off, no current).
 *
 * vref: two equal rppd (RV1, RV2) from vdd to vss: vref = vdd/2 (0.60 V at 1.20 V; it tracks
 * the supply, not the process or temperature), about 4 kohm Thevenin, 2 pF cap_cmim CV holds it
 * against gate kicks.  DC loads only (precharge switch, steering-pair gates).
 *
-* Devices: 20 MOS (core MN1 MN2 MP1 MP2; start-up MS1 MS2 MS3; enable MIN MIP MT1 MT2 MPU;
-* outputs MO1..MO8), 3 rppd, 2 cap_cmim, 1 wire-load estimate.
+* Devices: 21 MOS (core MN1 MN2 MP1 MP2; start-up MS1 MS2 MS3; enable MIN MIP MT1 MT2 MPU;
+* outputs MO1..MO9), 3 rppd, 2 cap_cmim, 1 wire-load estimate.
 *
 * Junctions: finger strips 0.30 um long, per docs/interfaces.md, Conventions.
 
-.subckt bias_gen bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf vref vdd vss
+.subckt bias_gen bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd vss
 
 * --- core ---
 * MN1: W/L = 1 with L = 2u: long for matching and low lambda; Vov about 0.25 V at 25 uA
@@ -69,7 +69,9 @@ XMO5 ib_qi  pm vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=1
 XMO6 ib_qq  pm vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
 XMO7 ib_cmp pm vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
 XMO8 ib_lf  pm vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
-* cwpm: pm route to eight outputs spread over the floorplan, about 100 um of M2: 20 fF
+* MO9: cml2cmos has its own diode, so it needs its own 50 uA (sharing ib_div would halve both)
+XMO9 ib_c2c pm vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
+* cwpm: pm route to nine outputs spread over the floorplan, about 100 um of M2: 20 fF
 cwpm pm vss 20f
 
 * --- vref = vdd/2 ---

@@ -38,7 +38,7 @@ since a deck includes the leaf cells (signoff's `$SIGNOFF_NETLIST`) and then the
 | fll_pump | `up dn en ib vctl vdd vss` | 100 uA into the filter; off while en low |
 | quad_buf | `inp inn ib trim0 trim1 trim2 trim3 outp outn vdd vss` | tap buffer then CML driver into 100 fF a side; trim is switched C on the driver's input |
 | phase_cmp | `ip in qp qn inv clk ib pe vdd vss` | CML XOR (inv: one input inverted), RC average, latched comparator on clk |
-| bias_gen | `bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf vref vdd vss` | beta multiplier on rppd with start-up; always on; bias_en gates only the load mirrors |
+| bias_gen | `bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd vss` | beta multiplier on rppd with start-up; always on; bias_en gates only the load mirrors |
 | ref_buf | `refin ref refb vdd vss` | AC-coupled self-biased input from a 50 ohm source; CMOS ref and its inverse |
 | ref_div2 | `ref clk vdd vss` | divides ref by 2 on its falling edge: clk at 100 MHz |
 
