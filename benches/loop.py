@@ -46,7 +46,7 @@ def deck(c, band, vctl, ref_delay, tstop, closed, amp_ic=None):
     bits = [("vdd" if band >> k & 1 else "0") for k in range(3)]
     ics = f".ic v(vctl)={vctl:.6f} v(xtop.xlf.c1)={vctl:.6f}"
     return f"""* Fortiq loop bench: {c['name']} corner, band {band}, vctl {vctl:.4f} V, {'closed' if closed else 'open'} loop
-{includes(c, ('circuits/dvco.sp', 'circuits/fortiq_analog.sp'), stdcells=True)}
+{includes(c, ('circuits/dvco.sp', 'circuits/fortiq_analog.sp'))}
 vdd vdd 0 {c['vdd']}
 * reference: a 0.8 V peak-to-peak square with 100 ps edges through 50 ohm and a 100 fF pad
 vrs refs 0 pulse(-0.4 0.4 {ref_delay:.6e} 100p 100p 2.4n 5n)
@@ -110,8 +110,7 @@ def bench():
     # the stable crossing: rising edge of d4p - d4n when the pump and Kvco have opposite signs
     stable = "v(xtop.d4p)-v(xtop.d4n)" if PUMP_SIGN * kvco < 0 else "v(xtop.d4n)-v(xtop.d4p)"
     # phase of the open run's oscillator against the reference grid, before the first hold
-    free = edges("phase", data, stable, "v(xtop.ref)", "--div", N, "--from", REF_DELAY - 1e-9)
-    phase_ps = free["step_ps"] + free["phase_final_ps"]  # phase at the first reference cycle
+    phase_ps = edges("offset", data, stable, "v(xtop.ref)", "--from", REF_DELAY - 1e-9)["offset_ps"]
     # delay the reference so that the stable crossing is PHASE_ERROR_PS from the first hold:
     # delaying ref by d moves the measured phase by -d
     shift = ((phase_ps - PHASE_ERROR_PS) * 1e-12) % T_VCO
