@@ -1,40 +1,52 @@
-* cml2cmos: CML (3.2 GHz, from div2_cml) to a rail-to-rail CMOS clock with near 50% duty.
+* cml2cmos: CML (3.2 GHz, from div2_cml) to a rail-to-rail CMOS clock, with a defined DC state.
 * Fortiq architecture, Helper loop. Ports as in docs/interfaces.md.
-*   inp inn : div2_cml outputs (about 0.35 V a side, DC level near 1.0 V)
-*   ib      : 50 uA sourced in by bias_gen, sunk by the diode mnb
+*   inp inn : div2_cml outputs (0.3..0.4 V a side, DC level near 1.0 V)
+*   ib      : 50 uA sourced in by bias_gen (ib_c2c), sunk by the diode mnb
 *   out     : CMOS, in phase with inp; drives div_tspc's first stage
-* Topology: a resistively loaded differential pair (isolates the divider from the inverters'
-* Miller load), AC coupled into two inverters self-biased at their own threshold by a feedback
-* rppd, so each side switches at its mid-swing whatever the corner; two weak cross-coupled inverters
-* hold the two sides complementary, which pulls the duty cycle toward 50%; a second inverter on each
-* side (the unused one is a matched load) gives the rail-to-rail output.
-* Devices: 16 MOS (sg13_lv), 4 rppd, 2 cap_cmim.
+* Topology: a resistively loaded differential pair (gain about 2, so the swing into the inverters
+* is near 0.5 V a side whatever the divider's corner), AC coupled into two inverters self-biased
+* at their own threshold by a feedback rppd; two weak cross-coupled inverters hold the two sides
+* complementary; then three inverters to the output on the cp side (matched loads on cn).
+* DC state: with no input swing the self-biased inverters sit at their threshold, and so does the
+* second inverter (same P/N ratio). The third (xs3) is skewed (PMOS 2/3 of its NMOS against 2x), so
+* its threshold lies about 80 mV below; at rest ep is low and out settles high, a logic level.
+* Without this the whole analog deck had no operating point: out at mid rail left div_tspc's
+* clock at mid rail (docs/failures.md). Placed after two stages of gain, the skew costs little duty in operation.
+* Devices: 20 MOS (sg13_lv), 4 rppd, 2 cap_cmim.
 .subckt cml2cmos inp inn ib out vdd vss
-* preamp bias: tail 4x the diode, about 0.2 mA
+* preamp bias: tail 10x the diode, 0.5 mA
 Xmnb ib ib vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; diode; L = 2x min for a steadier mirror
-Xmt tl ib vss vss sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u ; tail, 4x the diode
-Xmp an inp tl vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u ; pair: full switching at 0.35 V input
-Xmn ap inn tl vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u ; pair
-Xrlp vdd ap vss rppd w=1u l=5u ; about 1.4 kohm: 0.28 V swing a side at 0.2 mA
-Xrln vdd an vss rppd w=1u l=5u ; about 1.4 kohm
+Xmt tl ib vss vss sg13_lv_nmos w=10u l=0.26u ng=4 ad=1.5p as=2.25p pd=6.2u ps=9.3u ; tail, 10x the diode
+Xmp an inp tl vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u ; pair: 42 uA/um, Vgs about 0.72 V, so the tail keeps 0.2 V at slow (3 um left it in triode)
+Xmn ap inn tl vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u ; pair
+Xrlp vdd ap vss rppd w=1u l=3.5u ; about 1 kohm: 0.5 V a side at 0.5 mA; with about 20 fF an 8 GHz pole (2 kohm at 0.25 mA gave 0.29 V at 3.2 GHz)
+Xrln vdd an vss rppd w=1u l=3.5u ; about 1 kohm
 * AC coupling into the self-biased inverters
-Xccp ap bp cap_cmim w=5u l=5u ; 37.5 fF; the inverter input is about 4 fF, so about 90% passes
-Xccn an bn cap_cmim w=5u l=5u ; 37.5 fF
-Xi1pp cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u ; first inverter, PMOS 2x NMOS for a mid-rail threshold
-Xi1pn cp bp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; first inverter
-Xrfp cp bp vss rppd w=0.5u l=20u ; about 10 kohm feedback: bias at threshold, high-pass at 0.4 GHz
-Xi1np cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u ; first inverter, other side
-Xi1nn cn bn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; first inverter, other side
+Xccp ap bp cap_cmim w=6u l=6u ; 54 fF; the inverter input is about 10 fF, so about 85% passes
+Xccn an bn cap_cmim w=6u l=6u ; 54 fF
+Xi1pp cp bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u ; first inverter, PMOS 2x NMOS for a mid-rail threshold; wide for bandwidth at ss, -40 C
+Xi1pn cp bp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u ; first inverter
+Xrfp cp bp vss rppd w=0.5u l=20u ; about 10 kohm feedback: bias at threshold, high-pass about 0.4 GHz
+Xi1np cn bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u ; first inverter, other side
+Xi1nn cn bn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u ; first inverter, other side
 Xrfn cn bn vss rppd w=0.5u l=20u ; about 10 kohm feedback
 * weak cross-coupled inverters between cp and cn: keep the sides complementary
-Xxap cn cp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u ; a quarter of the main inverter: aligns, doesn't latch
+Xxap cn cp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u ; a sixth of the first inverter: aligns, doesn't latch
 Xxan cn cp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.9u ; weak
 Xxbp cp cn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u ; weak
 Xxbn cp cn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.9u ; weak
-* output inverters: inp high -> ap high -> cp low -> out high
-Xo1p out cp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; drives div_tspc's first clock (about 8 fF) with fast edges
-Xo1n out cp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u ; output NMOS
-Xo2p dm cn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; matched load on the other side
-Xo2n dm cn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u ; matched load
+* second inverters: the first's P/N ratio, so the same threshold: at rest dp sits at it too
+Xs2pp dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; half the first inverter, same finger widths (2 um P, 1 um N): the same threshold at every corner
+Xs2pn dp cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; second inverter NMOS
+Xs2np dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; the same on cn: equal loads on the two sides
+Xs2nn dn cn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; the same on cn
+* third inverters, skewed (the cn one is a matched load): PMOS 2/3 of NMOS puts their threshold about
+* 80 mV below dp's rest level, so at rest ep is low and out high; in operation dp swings near rail to rail
+Xs3pp ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; PMOS 2/3 of the NMOS: threshold below the first two inverters'
+Xs3pn ep dp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; skewed by a strong NMOS, not a weak PMOS (a 1 um PMOS could not charge ep at 3.8 GHz at slow)
+Xs3np en dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; matched load on dn
+Xs3nn en dn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; matched load on dn
+Xo1p out ep vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u ; drives div_tspc's first stage (about 8 fF) with fast edges
+Xo1n out ep vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u ; output NMOS
 cwo out vss 3f ; wire to div_tspc, about 30 um
 .ends cml2cmos

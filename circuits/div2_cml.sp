@@ -1,44 +1,46 @@
-* div2_cml: CML divide-by-2 of the oscillator's d4 (6.4 GHz) to 3.2 GHz.
+* div2_cml: CML master-slave divide-by-2 of the oscillator's d4 (6.4 GHz) to 3.2 GHz.
 * Fortiq architecture, Helper loop. Ports as in docs/interfaces.md.
-*   inp inn : d4+ / d4- (about 250 mV a side around a DC level near vdd); AC coupled here
-*   ib      : 50 uA sourced in by bias_gen, sunk by the diode mnb
-*   outp outn : 3.2 GHz CML, swing set by I*R of the loads (see the loads' comment)
-* Topology: two tail-less CML latches in a master-slave loop, the slave's outputs crossed back into
-* the master. The clock pair of each latch is its own current source: its gates sit at the
-* diode voltage of mnb (through rb*), and d4 is coupled onto them by cc*. With no tail device the
-* stack is load + data pair + clock pair, which keeps every device saturated at 1.14 V.
-* Input capacitance on d4: cc (about 54 fF) in series with two clock-device gates (about 6 fF
-* with Miller) plus the bias resistor: about 6 fF a side (bench helper_unit.sp prints the
-* figure measured in .ac).
-* Devices: 13 MOS (sg13_lv), 6 rppd, 2 cap_cmim.
+*   inp inn   : d4+ / d4- (about 250 mV a side around a DC level near vdd), AC coupled here
+*   ib        : 50 uA sourced in by bias_gen, sunk by the diode mnb
+*   outp outn : 3.2 GHz CML to cml2cmos, about 0.45 V a side below vdd
+* Two tailed CML latches in a loop, the slave's outputs crossed back into the master's data pair.
+* Sizing rule: the kit's L=0.13u NMOS has gm/Id of about 10 /V where it carries useful current
+* (16 uA/um at Vgs 0.6 V, 40 at 0.7 V), so a latch pair regenerates (gm*R > 1, about 2.5 here)
+* only if I*R is about 0.45 V: 0.6 mA tails into 750 ohm loads. (The first cut had 0.35 mA into
+* 1.2 kohm with 2 um pairs: gm*R about 0.9, no division; see docs/failures.md.)
+* Stack at 1.14 V: load (0.45 V at full current), data/latch pair (Vgs about 0.8 V from a 1.14 V
+* gate leaves about 0.3 V), clock pair, tail (about 0.15 V). The clock gates are biased at the diode
+* voltage plus 50 uA across xrsh (about 0.75 V) through 21 kohm; d4 is coupled on by 54 fF.
+* Load on d4: 54 fF in series with one 6 um clock gate and its bias resistor, about 9 fF a side.
+* Devices: 15 MOS (sg13_lv), 7 rppd, 2 cap_cmim.
 .subckt div2_cml inp inn ib outp outn vdd vss
-* bias: ib into a diode; clock devices are 4x its width, so about 0.2 mA a device at rest
-Xmnb ib ib vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.225p as=0.225p pd=1.35u ps=1.35u ; diode, same L as the clock devices so the ratio holds over corners
-Xrbp ckp ib vss rppd w=0.5u l=40u ; about 21 kohm: with cc gives a 140 MHz high-pass, far below 5.5 GHz
+* bias
+Xmnb ib ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; 50 uA diode at 50 uA/um; same L as the clock devices so the 4:1 ratio holds over corners
+Xrbp ckp ib vss rppd w=0.5u l=40u ; about 21 kohm: with cc a 140 MHz high-pass, far below 5.5 GHz
 Xrbn ckn ib vss rppd w=0.5u l=40u ; the same for the other side
-Xccp inp ckp cap_cmim w=6u l=6u ; 54 fF: passes about 90% of d4 onto the clock gates
+Xccp inp ckp cap_cmim w=6u l=6u ; 54 fF: passes about 85% of d4 onto the clock gates
 Xccn inn ckn cap_cmim w=6u l=6u ; 54 fF, the other side
-* loads: rppd about 1.2 kohm each: latch-pair gain gm*R about 3 (0.7 kohm gave about 1: no
-* regeneration, see failures); at about 0.35 mA a latch the swing is about 0.4 V a side
-Xr1p vdd m1p vss rppd w=1u l=4.4u ; master load
-Xr1n vdd m1n vss rppd w=1u l=4.4u ; master load
-Xr2p vdd outp vss rppd w=1u l=4.4u ; slave load (its outputs are the cell's outputs)
-Xr2n vdd outn vss rppd w=1u l=4.4u ; slave load
-* master latch: tracks while ckp is high (d = slave output crossed: divide by 2)
-Xm1c1 t1 ckp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; clock device, track half; 4x the diode
-Xm1c2 h1 ckn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; clock device, hold half
-Xm1dp m1n outn t1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; data pair: sized for about 0.2 V of overdrive margin at the slave swing
-Xm1dn m1p outp t1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; data pair
-Xm1lp m1n m1p h1 vss sg13_lv_nmos w=2.06u l=0.13u ng=1 ad=0.618p as=0.618p pd=2.66u ps=2.66u ; latch pair: loop gain above 1 at the hold current. 3% wider than its twin on purpose: a symmetric simulation sits at the metastable point and never divides; the few-mV offset breaks that and is small against 0.35 V swing
-Xm1ln m1p m1n h1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; latch pair
+* loads: 750 ohm, I*R = 0.45 V
+Xr1p vdd m1p vss rppd w=2u l=6.2u ; master load
+Xr1n vdd m1n vss rppd w=2u l=6.2u ; master load
+Xr2p vdd outp vss rppd w=2u l=6.2u ; slave load (the cell's outputs)
+Xr2n vdd outn vss rppd w=2u l=6.2u ; slave load
+* master latch: tracks while ckp is high (data = slave output crossed: divide by 2)
+Xm1c1 t1 ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u ; clock device, track side: 4x the diode, 0.2 mA at rest, about 0.5 mA at the top of the clock
+Xm1c2 h1 ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u ; clock device, hold side
+Xm1dp m1n outn t1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u ; data pair: Vgs about 0.8 V at 0.6 mA, so its source stays near 0.3 V
+Xm1dn m1p outp t1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u ; data pair
+Xm1lp m1n m1p h1 vss sg13_lv_nmos w=8.16u l=0.13u ng=2 ad=1.224p as=2.448p pd=4.68u ps=9.36u ; latch pair, 2% wider than its twin: a tie-break, since a matched simulation starts on the metastable point
+Xm1ln m1p m1n h1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u ; latch pair: gm*R about 2.5 at the hold current
 * slave latch: tracks while ckn is high
-Xm2c1 t2 ckn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; clock device, track half
-Xm2c2 h2 ckp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; clock device, hold half
-Xm2dp outn m1p t2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; data pair (as the master's)
-Xm2dn outp m1n t2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; data pair
-Xm2lp outn outp h2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; latch pair
-Xm2ln outp outn h2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; latch pair
-* outputs
+Xm2c1 t2 ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u ; clock device, track side
+Xm2c2 h2 ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u ; clock device, hold side
+Xm2dp outn m1p t2 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u ; data pair (as the master's)
+Xm2dn outp m1n t2 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u ; data pair
+Xm2lp outn outp h2 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u ; latch pair
+Xm2ln outp outn h2 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u ; latch pair
+cwm1 m1p vss 2f ; master-slave wiring, about 20 um
+cwm2 m1n vss 2f ; master-slave wiring, about 20 um
 cwo1 outp vss 2f ; wire to cml2cmos, about 20 um
 cwo2 outn vss 2f ; wire to cml2cmos, about 20 um
 .ends div2_cml
