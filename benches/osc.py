@@ -1,20 +1,25 @@
 #!/usr/bin/env python3
 """osc: the DVCO bench (Fortiq architecture, Oscillator; design review R1, R2, R3).
 
-A signoff command bench, run once a corner from the project's root. Three decks, one at a time:
+A signoff command bench, run once a corner from the project's root. Two decks, one at a time:
 
-  start  band 3, vctl 0.6 V: osc_en rises at 0.1 ns with no initial conditions, so a wrong
-         mode would show. Frequency, amplitude a side at d4, g1, g3, the g1 -> g3 phase, the
-         least Vds - Vdsat of every stacked RF device over the last cycles, the supply current
-         and the amplitude loop's settled control node ns.
-  sweep  eight bands x vctl 0.3, 0.6, 0.9 V, one .control loop (the models load once); each run
-         starts with ns preset to the start run's settled value and a 100 fC kick on g1.
-  ac     the loop broken at the coupler (cg0 -> g0), Middlebrook double injection: loop gain
-         and phase at 6.4 GHz and the largest gain at a 0-degree crossing from 9 to 20 GHz.
+  run  one transient. osc_en rises at 0.3 ns (as in the closed-loop bench) with no initial
+       conditions, band 3, vctl 0.6 V, so a wrong mode would show. Over the start segment
+       (0..30 ns): frequency in 5 ns windows and its drift from 20 ns on, the amplitude loop's
+       settling time (node ns within 5 mV and 1 mV of its value at 30 ns), amplitude a side at
+       d4, g1, g3, the g1 -> g3 phase, the least Vds - Vdsat of every stacked RF device over the
+       last 2 ns, the supply current. Then, from that settled state and in the same run, the eight
+       bands x vctl 0.3/0.6/0.9 V in 4 ns steps (band bits and vctl as 50 ps logic steps, vctl
+       snaking so it moves 0.3 V at a time); frequency over the last 1.5 ns of each step.
+  ac   the loop broken at the coupler (cg0 -> g0), Middlebrook double injection, band 3, vctl
+       0.6 V, amplitude loop railed (the start-up bias): loop gain and phase at 6.4 GHz and the
+       largest gain at a 0-degree crossing from 9 to 20 GHz.
 
-Frequency and phase come from build/bin/edges. Loads as docs/interfaces.md says: the quad
-buffers' input pairs on g1 and g3, the sampler, its dummy and div2_cml's clock pair on d4; until
-those cells land the deck carries copies of their input devices (the LOADS block below).
+Frequency and phase come from build/bin/edges. Loads are the cells (Fortiq architecture,
+Oscillator, loads row): ss_sampler and its dummy (clocks exchanged) on d4, clocked from a 200 MHz
+logic source through two kit inverters; div2_cml on d4 (its outputs into a copy of cml2cmos's input
+pair); quad_buf on g1 and g3 at trim code 8 into 100 fF a side. The sampler's held pair drives a
+copy of ss_pump's input devices.
 """
 
 import math
@@ -27,105 +32,136 @@ import benchlib as bl  # noqa: E402
 BANDS = range(8)
 VCTLS = (0.3, 0.6, 0.9)
 START_BAND = 3
-T_START = 40e-9      # start run: osc_en at 0.1 ns, amplitude loop near settled by 40 ns
-T_SWEEP = 8e-9       # sweep runs: kicked at 0.2 ns, frequency over 4..8 ns
+T_EN = 0.3e-9        # osc_en rises here, as in the closed-loop bench
+T_START = 30e-9      # start segment: band 3, vctl 0.6 V, no initial conditions
+T_SEG = 4e-9         # each band x vctl point of the sweep, which follows in the same run
+T_MEAS = 1.5e-9      # frequency over the last 1.5 ns of each point (about 10 cycles)
+T_EDGE = 50e-12      # band bits and vctl steps
 
-# ---- LOADS: copies of the next stages' input devices; swap for the cells when they land ----
-LOADS = """* ---- LOADS (copies of the input devices of quad_buf, ss_sampler x2, div2_cml) ----
-* quad_buf tap pairs on g1 and g3: w 4u l 0.13u ng 4, sources tied, 400 uA tail
-xqi1 vdd g1p sqi 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u
-xqi2 vdd g1n sqi 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u
-iqi sqi 0 dc 400u
-xqq1 vdd g3p sqq 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u
-xqq2 vdd g3n sqq 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u
-iqq sqq 0 dc 400u
-* ss_sampler (tracking) and its dummy (holding) on d4: switch w 4u l 0.13u into 20 fF
-xss1 d4p vdd hs1 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
-xss2 d4n vdd hs2 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
-chs1 hs1 0 20f
-chs2 hs2 0 20f
-xsd1 d4p 0 hd1 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
-xsd2 d4n 0 hd2 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
-chd1 hd1 0 20f
-chd2 hd2 0 20f
-* div2_cml clock pair on d4: w 8u l 0.13u ng 4, 1 mA tail, 300 ohm loads
-xdv1 dvo1 d4p sdv 0 sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=4.4u ps=6.6u
-xdv2 dvo2 d4n sdv 0 sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=4.4u ps=6.6u
-rdv1 vdd dvo1 300
-rdv2 vdd dvo2 300
-idv sdv 0 dc 1m
+
+def schedule():
+    """(band, vctl, start, end) of each sweep point: bands 0..7, vctl snaking 0.3-0.9-0.3 so vctl
+    steps at most 0.3 V at a time."""
+    pts, t = [], T_START
+    for band in BANDS:
+        for v in (VCTLS if band % 2 == 0 else VCTLS[::-1]):
+            pts.append((band, v, t, t + T_SEG))
+            t += T_SEG
+    return pts
+
+
+T_END = T_START + len(BANDS) * len(VCTLS) * T_SEG
+
+# ---- LOADS: the next stages, as the cells (Fortiq architecture, Oscillator, loads row) ----
+LOADS = """* ---- LOADS: sampler and its dummy and div2_cml on d4; quad_buf on g1 (I) and g3 (Q) ----
+* 200 MHz reference: a logic source through 100 ohm with 100 ps edges, then two kit inverters
+vrs rs0 0 pulse(0 {vdd} 1.1n 100p 100p 2.4n 5n)
+rrs rs0 rs 100
+xir1 refb rs vdd 0 sg13g2_inv_2
+xir2 ref refb vdd 0 sg13g2_inv_2
+* the sampler (tracks while refb high, holds on ref's rising edge) and its dummy (clocks exchanged)
+xss d4p d4n refb ref sop son vdd 0 ss_sampler
+xsd d4p d4n ref refb sdp sdn vdd 0 ss_sampler
+* the sampler's held pair into a copy of ss_pump's input devices (P1, P2 on 20 uA tails)
+xlp1 0 sop slp1 slp1 sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
+xlp2 0 son slp2 slp2 sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
+ilp1 vdd slp1 20u
+ilp2 vdd slp2 20u
+* div2_cml on d4, 50 uA into ib, its outputs into a copy of cml2cmos's input pair (0.2 mA tail)
+idv vdd ib_dv 50u
+xdv d4p d4n ib_dv dvp dvn vdd 0 div2_cml
+xlc1 vdd dvp slc 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+xlc2 vdd dvn slc 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+ilc slc 0 200u
+* quad_buf on g1 and g3, 50 uA into ib, trim code 8 (trim3 high), 100 fF a side on the outputs
+iqi vdd ib_qi 50u
+iqq vdd ib_qq 50u
+xqi g1p g1n ib_qi 0 0 0 vdd ip in vdd 0 quad_buf
+xqq g3p g3n ib_qq 0 0 0 vdd qp qn vdd 0 quad_buf
+cli1 ip 0 100f
+cli2 in 0 100f
+clq1 qp 0 100f
+clq2 qn 0 100f
 * ---- end of LOADS ----
 """
+
 
 # every stacked RF device: the gain pairs and their tails, four sections
 RF_DEVICES = [f"xm{p}{k}{s}" for k in range(1, 5) for p in "ab" for s in "pn"] + \
              [f"xmt{p}{k}" for k in range(1, 5) for p in "ab"]
 
 
+def steps(points):
+    """PWL text from (time, value) steps: each value held until the next step, T_EDGE edges."""
+    out = [f"0 {points[0][1]:.4g}"]
+    for (t, v), (_, v_prev) in zip(points[1:], points[:-1]):
+        out.append(f"{t:.6g} {v_prev:.4g} {t + T_EDGE:.6g} {v:.4g}")
+    return " ".join(out)
+
+
 def bits(band):
     return [(band >> b) & 1 for b in range(3)]
 
 
-def supplies(vdd, band, vctl, en_delay):
-    """Bench sources: supply, vref and vctl through the filter's impedance, the 50 uA bias,
-    band bits tied to the rails, osc_en from a logic driver's 1 kohm with 50 ps edges."""
-    b = bits(band)
+def supplies(c):
+    """Bench sources: supply, vref and vctl through the filter's impedance, the 50 uA bias, band
+    bits as logic levels, osc_en from a logic driver's 1 kohm with 50 ps edges. Band 3 and vctl
+    0.6 V until T_START, then the sweep's schedule."""
+    vdd = c["vdd"]
+    sched = schedule()
+    vc = [(0, 0.6)] + [(t0, v) for _, v, t0, _ in sched]
+    bit = [[(0, bits(START_BAND)[k] * vdd)] + [(t0, bits(b)[k] * vdd) for b, _, t0, _ in sched]
+           for k in range(3)]
     return f"""vsup vdd 0 {vdd}
-vc vc0 0 {vctl}
+vc vc0 0 pwl({steps(vc)})
 rc vc0 vctl 100
 vr vr0 0 0.6
 rr vr0 vref 100
-vb0 band0 0 {b[0] * vdd}
-vb1 band1 0 {b[1] * vdd}
-vb2 band2 0 {b[2] * vdd}
-ven en0 0 pulse(0 {vdd} {en_delay} 50p 50p 1 2)
+vb0 band0 0 pwl({steps(bit[0])})
+vb1 band1 0 pwl({steps(bit[1])})
+vb2 band2 0 pwl({steps(bit[2])})
+ven en0 0 pulse(0 {vdd} {T_EN} 50p 50p 1 2)
 ren en0 osc_en 1k
 iib vdd ib_osc dc 50u
 """
-
-
-def en_high(src, vdd):
-    """The supplies with osc_en held high (runs that start from a preset state)."""
-    keep = [ln for ln in src.splitlines() if not ln.startswith(("ven", "ren"))]
-    return "\n".join(keep) + f"\nven osc_en 0 dc {vdd}\n"
 
 
 def dut():
     return "xd g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd 0 dvco\n"
 
 
-def start_deck(c):
+def includes(c, parents=("circuits/dvco.sp",)):
+    with open(c["netlist"]) as f:
+        has_cells = ".subckt sg13g2_inv_2" in f.read().lower()
+    return bl.includes(c, parents=parents, stdcells=not has_cells)
+
+
+def run_deck(c):
+    """One transient: start-up from osc_en (no initial conditions), then every band x vctl."""
     saves = " ".join(f"@n.xd.xcore.{d}.nsg13_lv_nmos[vdss]" for d in RF_DEVICES)
+    t0, t1 = T_START - 2e-9, T_START
     headroom = "\n".join(
         f"let hr_{d} = {nodev(nd)} - {nodev(ns)} - @n.xd.xcore.{d}.nsg13_lv_nmos[vdss]\n"
-        f"meas tran hr_{d} min hr_{d} from={T_START - 2e-9} to={T_START}"
+        f"meas tran hr_{d} min hr_{d} from={t0} to={t1}"
         for d, nd, ns in device_nodes())
-    return f"""* osc bench: start-up from osc_en, band {START_BAND}, vctl 0.6 V, corner {c['name']}
-{bl.includes(c, parents=("circuits/dvco.sp",))}
+    amps = "\n".join(f"meas tran {n}{s}_{m} {m} v({n}{s}) from={t0} to={t1}"
+                     for n in ("d4", "g1", "g3") for s in "pn" for m in ("max", "min"))
+    return f"""* osc bench: start-up from osc_en at band {START_BAND}, vctl 0.6 V, then eight bands x vctl
+* 0.3/0.6/0.9 V in {T_SEG * 1e9:g} ns steps, corner {c['name']}
+{includes(c)}
 .option method=trap
-{supplies(c['vdd'], START_BAND, 0.6, 0.1e-9)}{dut()}{LOADS}
+{supplies(c)}{dut()}{LOADS.replace('{vdd}', str(c['vdd']))}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(d4p) v(d4n) v(g1p) v(g1n) v(g3p) v(g3n) v(xd.ns) i(vsup) {all_nodes()} {saves}
-tran 1p {T_START} 0 3p
-wrdata start.dat v(d4p) v(d4n) v(g1p) v(g1n) v(g3p) v(g3n)
+tran 1p {T_END:.6g} 0 3p
+wrdata run.dat v(d4p) v(d4n) v(g1p) v(g1n) v(g3p) v(g3n) v(xd.ns)
 {headroom}
-meas tran ns_end avg v(xd.ns) from={T_START - 2e-9} to={T_START}
-meas tran isup avg i(vsup) from={T_START - 2e-9} to={T_START}
-meas tran d4p_max max v(d4p) from={T_START - 2e-9} to={T_START}
-meas tran d4p_min min v(d4p) from={T_START - 2e-9} to={T_START}
-meas tran d4n_max max v(d4n) from={T_START - 2e-9} to={T_START}
-meas tran d4n_min min v(d4n) from={T_START - 2e-9} to={T_START}
-meas tran g1p_max max v(g1p) from={T_START - 2e-9} to={T_START}
-meas tran g1p_min min v(g1p) from={T_START - 2e-9} to={T_START}
-meas tran g1n_max max v(g1n) from={T_START - 2e-9} to={T_START}
-meas tran g1n_min min v(g1n) from={T_START - 2e-9} to={T_START}
-meas tran g3p_max max v(g3p) from={T_START - 2e-9} to={T_START}
-meas tran g3p_min min v(g3p) from={T_START - 2e-9} to={T_START}
-meas tran g3n_max max v(g3n) from={T_START - 2e-9} to={T_START}
-meas tran g3n_min min v(g3n) from={T_START - 2e-9} to={T_START}
+meas tran ns_end avg v(xd.ns) from={t0} to={t1}
+meas tran isup avg i(vsup) from={t0} to={t1}
+{amps}
 .endc
 .end
 """
@@ -160,53 +196,32 @@ def all_nodes():
     return " ".join(sorted(names))
 
 
-def sweep_deck(c, ns_preset):
-    runs = []
-    for band in BANDS:
-        b = bits(band)
-        for v in VCTLS:
-            tag = f"b{band}_v{int(round(v * 10)):02d}"
-            runs.append(f"""alter vb0 dc={b[0] * c['vdd']}
-alter vb1 dc={b[1] * c['vdd']}
-alter vb2 dc={b[2] * c['vdd']}
-alter vc dc={v}
-tran 1p {T_SWEEP} 0 3p
-wrdata {tag}.dat v(d4p) v(d4n)
-destroy all""")
-    return f"""* osc bench: eight bands x vctl 0.3/0.6/0.9 V, corner {c['name']}
-{bl.includes(c, parents=("circuits/dvco.sp",))}
-.option method=trap
-{en_high(supplies(c['vdd'], 0, 0.6, 0), c['vdd'])}{dut()}{LOADS}
-* a 100 fC kick on g1+ starts the oscillation; ns preset to the start run's settled value
-ikick 0 g1p pulse(0 2m 0.3n 10p 10p 40p 1)
-.ic v(xd.ns)={ns_preset:.4f}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(d4p) v(d4n)
-{chr(10).join(runs)}
-.endc
-.end
-"""
-
-
 def ac_deck(c):
     ports_l = ("g0p g0n ga1p ga1n g1p g1n ga2p ga2n g2p g2n ga3p ga3n g3p g3n ga4p ga4n g4p g4n "
                "d0p d0n da1p da1n d1p d1n da2p da2n d2p d2n da3p da3n d3p d3n da4p da4n d4p d4n")
     ports_c = ("ga1p ga1n g1p g1n ga2p ga2n g2p g2n ga3p ga3n g3p g3n ga4p ga4n g4p g4n "
                "da1p da1n d1p d1n da2p da2n d2p d2n da3p da3n d3p d3n da4p da4n d4p d4n")
-    loads = ".subckt osc_loads g1p g1n g3p g3n d4p d4n vdd\n" + LOADS + ".ends osc_loads\n"
-    src = en_high(supplies(c['vdd'], START_BAND, 0.6, 0), c['vdd'])
+    vdd = c["vdd"]
+    loads = (".subckt osc_loads g1p g1n g3p g3n d4p d4n vdd\n"
+             + LOADS.replace("{vdd}", str(vdd)) + ".ends osc_loads\n")
+    b = bits(START_BAND)
     return f"""* osc bench: the loop broken at the coupler, Middlebrook double injection, corner {c['name']}
-{bl.includes(c, parents=("circuits/dvco.sp",))}
+{includes(c)}
 * dvco broken at the couplers' gate-side plates (cg0) -> g0; band {START_BAND}, vctl 0.6 V
 .subckt dvco_brk g0p g0n cg0p cg0n g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd vss
-xlines {ports_l} cg0p cg0n ib_osc vdd vss dvco_lines
+xlines {ports_l} cg0p cg0n vdd vss dvco_lines
 xcore {ports_c} vctl vref band0 band1 band2 ns osc_en ib_osc vdd vss dvco_core
 xamp d4p d4n ns ib_osc vdd vss dvco_amp
 .ends dvco_brk
-{src}iib2 vdd ib2 dc 50u
+vsup vdd 0 {vdd}
+vc vctl 0 0.6
+vr vref 0 0.6
+vb0 band0 0 {b[0] * vdd}
+vb1 band1 0 {b[1] * vdd}
+vb2 band2 0 {b[2] * vdd}
+ven osc_en 0 {vdd}
+iib vdd ib_osc dc 50u
+iib2 vdd ib2 dc 50u
 * voltage injection: v(g0) - v(cg0) = injected, differential
 xv g0p g0n cg0p cg0n g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd 0 dvco_brk
 vvp g0p cg0p dc 0 ac 0.5
@@ -252,49 +267,84 @@ def read_table(path):
     return head, rows
 
 
+def mos_count():
+    """Transistors in the oscillator's three cells (the loads are other blocks)."""
+    n = 0
+    for cell in ("dvco_core", "dvco_lines", "dvco_amp"):
+        for ln in (bl.ROOT / "circuits" / f"{cell}.sp").read_text().splitlines():
+            if not ln.startswith("*") and (" sg13_lv_nmos " in ln or " sg13_lv_pmos " in ln):
+                n += 1
+    return n
+
+
+def settle_time(rows, ins, t_end, tol):
+    """Last time before t_end at which the amplitude loop's node ns was tol away from its value
+    at t_end (mean of the last ns), measured from osc_en."""
+    tail = [r[ins] for r in rows if t_end - 1e-9 <= r[0] <= t_end]
+    final = sum(tail) / len(tail)
+    last = T_EN
+    for r in rows:
+        if r[0] > t_end:
+            break
+        if abs(r[ins] - final) > tol:
+            last = r[0]
+    return last - T_EN
+
+
 def bench():
     c = bl.corner()
     out = {}
 
-    # ---- start-up run
-    log = bl.run(c, "start", start_deck(c), minutes=10)
-    start = c["dir"] / "start.dat"
-    per = bl.edges("period", start, "v(d4p)-v(d4n)", "--from", f"{T_START - 5e-9:.3g}")
+    # ---- one transient: start-up, then the tuning sweep from the settled state
+    log = bl.run(c, "run", run_deck(c), minutes=15)
+    data = c["dir"] / "run.dat"
+    w0, w1 = T_START - 5e-9, T_START
+    per = bl.edges("period", data, "v(d4p)-v(d4n)", "--from", f"{w0:.6g}", "--to", f"{w1:.6g}")
     if per["period_max_ps"] - per["period_min_ps"] > 0.05 * per["period_ps"]:
         raise bl.BenchError(f"start run not settled to one mode: period {per['period_min_ps']:.1f}"
                             f"..{per['period_max_ps']:.1f} ps")
     out["f_start_ghz"] = per["f_ghz"]
+    # frequency in 5 ns windows after start: how far the amplitude loop still pulls it
+    for a in range(10, int(round(T_START * 1e9)), 5):
+        p = bl.edges("period", data, "v(d4p)-v(d4n)", "--from", f"{a}n", "--to", f"{a + 5}n")
+        out[f"f_{a}_{a + 5}ns_ghz"] = p["f_ghz"]
+    out["drift_20ns_mhz"] = 1e3 * (out[f"f_{int(round(T_START * 1e9)) - 5}_{int(round(T_START * 1e9))}ns_ghz"]
+                                   - out["f_20_25ns_ghz"])
+    head, rows = read_table(data)
+    try:
+        ins = head.index("v(xd.ns)")
+    except ValueError:
+        raise bl.BenchError("run.dat: v(xd.ns) missing") from None
+    out["amp_settle_5mv_ns"] = 1e9 * settle_time(rows, ins, T_START, 5e-3)
+    out["amp_settle_1mv_ns"] = 1e9 * settle_time(rows, ins, T_START, 1e-3)
     for node in ("d4", "g1", "g3"):
         amp = min(bl.measured(log, f"{node}{s}_max") - bl.measured(log, f"{node}{s}_min") for s in "pn") / 2
         out[f"amp_{node}_mv"] = 1e3 * amp
-    iq = bl.edges("iq", start, "v(g1p)-v(g1n)", "v(g3p)-v(g3n)", "--from", f"{T_START - 5e-9:.3g}")
+    iq = bl.edges("iq", data, "v(g1p)-v(g1n)", "v(g3p)-v(g3n)", "--from", f"{w0:.6g}", "--to", f"{w1:.6g}")
     out["phase_g1_g3_deg"] = iq["iq_rise_deg"]
     heads = {d: bl.measured(log, f"hr_{d}") for d in RF_DEVICES}
     out["headroom_pair_min_mv"] = 1e3 * min(v for d, v in heads.items() if not d.startswith("xmt"))
     out["headroom_tail_min_mv"] = 1e3 * min(v for d, v in heads.items() if d.startswith("xmt"))
     out["headroom_min_mv"] = 1e3 * min(heads.values())
-    ns_end = bl.measured(log, "ns_end")
-    out["ns_settled_v"] = ns_end
+    out["ns_settled_v"] = bl.measured(log, "ns_end")
     out["idd_ma"] = -1e3 * bl.measured(log, "isup")
 
-    # ---- tuning sweep
-    bl.run(c, "sweep", sweep_deck(c, ns_end), minutes=20)
     f = {}
+    for band, v, t0, t1 in schedule():
+        tag = f"b{band}_v{int(round(v * 10)):02d}"
+        p = bl.edges("period", data, "v(d4p)-v(d4n)", "--from", f"{t1 - T_MEAS:.6g}", "--to", f"{t1:.6g}")
+        if p["period_max_ps"] - p["period_min_ps"] > 0.05 * p["period_ps"]:
+            raise bl.BenchError(f"{tag}: period spread {p['period_min_ps']:.1f}..{p['period_max_ps']:.1f} ps")
+        f[band, v] = p["f_ghz"]
+        out[f"f_{tag}_ghz"] = p["f_ghz"]
     for band in BANDS:
-        for v in VCTLS:
-            tag = f"b{band}_v{int(round(v * 10)):02d}"
-            p = bl.edges("period", c["dir"] / f"{tag}.dat", "v(d4p)-v(d4n)", "--from", "4n")
-            if p["period_max_ps"] - p["period_min_ps"] > 0.05 * p["period_ps"]:
-                raise bl.BenchError(f"{tag}: period spread {p['period_min_ps']:.1f}..{p['period_max_ps']:.1f} ps")
-            f[band, v] = p["f_ghz"]
-            out[f"f_{tag}_ghz"] = p["f_ghz"]
         lo, hi = min(f[band, 0.3], f[band, 0.9]), max(f[band, 0.3], f[band, 0.9])
         out[f"fine_b{band}_pct"] = 100 * (hi - lo) / f[band, 0.6]
         out[f"kvco_b{band}_ghz_per_v"] = (f[band, 0.9] - f[band, 0.3]) / 0.6
     ends = {band: (min(f[band, 0.3], f[band, 0.9]), max(f[band, 0.3], f[band, 0.9])) for band in BANDS}
     out["f_lo_ghz"] = min(lo for lo, _ in ends.values())
     out["f_hi_ghz"] = max(hi for _, hi in ends.values())
-    shares = []
+    shares, steps_pct = [], []
     order = sorted(BANDS, key=lambda band: ends[band][0])
     for a, b in zip(order, order[1:]):
         overlap = min(ends[a][1], ends[b][1]) - max(ends[a][0], ends[b][0])
@@ -302,10 +352,24 @@ def bench():
         if smaller <= 0:
             raise bl.BenchError(f"bands {a}, {b}: no fine range")
         shares.append(overlap / smaller)
+        steps_pct.append(100 * abs(f[b, 0.6] - f[a, 0.6]) / f[a, 0.6])
     out["overlap_frac"] = min(shares)
+    out["band_step_max_pct"] = max(steps_pct)
+    # vctl for 6.4 GHz in the band whose fine range holds it nearest the middle (linear between points)
+    best = None
+    for band in BANDS:
+        pts = [(v, f[band, v]) for v in VCTLS]
+        for (va, fa), (vb, fb) in zip(pts, pts[1:]):
+            if min(fa, fb) <= 6.4 <= max(fa, fb) and fa != fb:
+                vx = va + (6.4 - fa) * (vb - va) / (fb - fa)
+                if best is None or abs(vx - 0.6) < abs(best[1] - 0.6):
+                    best = (band, vx)
+    if best is None:
+        raise bl.BenchError("no band reaches 6.4 GHz between vctl 0.3 and 0.9 V")
+    out["band_6g4"], out["vctl_6g4_v"] = best
 
     # ---- loop broken at the coupler
-    bl.run(c, "ac", ac_deck(c), minutes=5)
+    bl.run(c, "ac", ac_deck(c), minutes=10)
     head, rows = read_table(c["dir"] / "loop.dat")
     try:
         im, ip = head.index("lg_mag"), head.index("lg_deg")
@@ -329,6 +393,7 @@ def bench():
     out["ac_gain_f0"] = fund[0][1]
     mode2 = [g for fx, g in cross if 9e9 <= fx <= 20e9]
     out["ac_mode2_gain_max"] = max(mode2) if mode2 else 0.0
+    out["mos_count"] = mos_count()
     for name, value in out.items():
         if not math.isfinite(value):
             raise bl.BenchError(f"{name} is not finite")

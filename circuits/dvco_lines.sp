@@ -10,13 +10,12 @@
 *        d0 .. d4 drain-line nodes, da1 .. da4 the drain-line tuning taps, each p and n;
 *        cg0p cg0n  the couplers' gate-side plates: the parent ties them to g0p, g0n (a bench
 *               may break the loop there); d4+ -> cg0n and d4- -> cg0p (crossed)
-*        nbias  gate of the NMOS bias diode in dvco_core (50 uA from ib_osc), for the dummy tails;
 *        vdd vss.
 * Section k (k = 1..4) is the coil x(k-1) -> xa(k) (L*(1-t)) then xa(k) -> x(k) (L*t), t = l_t
 * as a share of the section; every coil is a pi model (ideal L, series R for Q = 11 at 6.4 GHz,
 * pad C to vss at both ends). Line target: L 0.945 nH, C 378 fF a section a side in all
 * (devices + bank + wire + padding), 50 ohm, sqrt(LC) = 18.9 ps.
-.subckt dvco_lines g0p g0n ga1p ga1n g1p g1n ga2p ga2n g2p g2n ga3p ga3n g3p g3n ga4p ga4n g4p g4n d0p d0n da1p da1n d1p d1n da2p da2n d2p d2n da3p da3n d3p d3n da4p da4n d4p d4n cg0p cg0n nbias vdd vss
+.subckt dvco_lines g0p g0n ga1p ga1n g1p g1n ga2p ga2n g2p g2n ga3p ga3n g3p g3n ga4p ga4n g4p g4n d0p d0n da1p da1n d1p d1n da2p da2n d2p d2n da3p da3n d3p d3n da4p da4n d4p d4n cg0p cg0n vdd vss
 * ---- gate line, side p
 * g1ap: 0.4725 nH, Q 11 at 6.4 GHz -> 1.73 ohm; section 1, first part
 Lg1ap g0p g1ap_m 0.4725n
@@ -220,10 +219,10 @@ cw_da4n da4n vss 10f
 cw_d4n d4n vss 10f
 * ---- line padding: cap_cmim to vss, sets the line's C per section with the devices and bank
 xcp_g0p g0p vss cap_cmim w=6.32u l=6.32u  ; 60 fF padding
-xcp_ga1p ga1p vss cap_cmim w=7.75u l=7.75u  ; 90 fF padding
-xcp_ga2p ga2p vss cap_cmim w=7.75u l=7.75u  ; 90 fF padding
-xcp_ga3p ga3p vss cap_cmim w=7.75u l=7.75u  ; 90 fF padding
-xcp_ga4p ga4p vss cap_cmim w=7.75u l=7.75u  ; 90 fF padding
+xcp_ga1p ga1p vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
+xcp_ga2p ga2p vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
+xcp_ga3p ga3p vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
+xcp_ga4p ga4p vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
 xcp_g1p g1p rq_g1p cap_cmim w=10.95u l=10.95u  ; 180 fF padding, lossy above f0
 xrq_g1p rq_g1p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_g2p g2p rq_g2p cap_cmim w=10.95u l=10.95u  ; 180 fF padding, lossy above f0
@@ -233,10 +232,10 @@ xrq_g3p rq_g3p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rise
 xcp_g4p g4p rq_g4p cap_cmim w=6.32u l=6.32u  ; 60 fF padding, lossy above f0
 xrq_g4p rq_g4p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_g0n g0n vss cap_cmim w=6.32u l=6.32u  ; 60 fF padding
-xcp_ga1n ga1n vss cap_cmim w=7.75u l=7.75u  ; 90 fF padding
-xcp_ga2n ga2n vss cap_cmim w=7.75u l=7.75u  ; 90 fF padding
-xcp_ga3n ga3n vss cap_cmim w=7.75u l=7.75u  ; 90 fF padding
-xcp_ga4n ga4n vss cap_cmim w=7.75u l=7.75u  ; 90 fF padding
+xcp_ga1n ga1n vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
+xcp_ga2n ga2n vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
+xcp_ga3n ga3n vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
+xcp_ga4n ga4n vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
 xcp_g1n g1n rq_g1n cap_cmim w=10.95u l=10.95u  ; 180 fF padding, lossy above f0
 xrq_g1n rq_g1n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_g2n g2n rq_g2n cap_cmim w=10.95u l=10.95u  ; 180 fF padding, lossy above f0
@@ -246,10 +245,10 @@ xrq_g3n rq_g3n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rise
 xcp_g4n g4n rq_g4n cap_cmim w=6.32u l=6.32u  ; 60 fF padding, lossy above f0
 xrq_g4n rq_g4n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d0p d0p vss cap_cmim w=6.32u l=6.32u  ; 60 fF padding
-xcp_da1p da1p vss cap_cmim w=8.94u l=8.94u  ; 120 fF padding
-xcp_da2p da2p vss cap_cmim w=8.94u l=8.94u  ; 120 fF padding
-xcp_da3p da3p vss cap_cmim w=8.94u l=8.94u  ; 120 fF padding
-xcp_da4p da4p vss cap_cmim w=8.94u l=8.94u  ; 120 fF padding
+xcp_da1p da1p vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
+xcp_da2p da2p vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
+xcp_da3p da3p vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
+xcp_da4p da4p vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
 xcp_d1p d1p rq_d1p cap_cmim w=11.83u l=11.83u  ; 210 fF padding, lossy above f0
 xrq_d1p rq_d1p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d2p d2p rq_d2p cap_cmim w=11.83u l=11.83u  ; 210 fF padding, lossy above f0
@@ -259,10 +258,10 @@ xrq_d3p rq_d3p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rise
 xcp_d4p d4p rq_d4p cap_cmim w=6.32u l=6.32u  ; 60 fF padding, lossy above f0
 xrq_d4p rq_d4p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d0n d0n vss cap_cmim w=6.32u l=6.32u  ; 60 fF padding
-xcp_da1n da1n vss cap_cmim w=8.94u l=8.94u  ; 120 fF padding
-xcp_da2n da2n vss cap_cmim w=8.94u l=8.94u  ; 120 fF padding
-xcp_da3n da3n vss cap_cmim w=8.94u l=8.94u  ; 120 fF padding
-xcp_da4n da4n vss cap_cmim w=8.94u l=8.94u  ; 120 fF padding
+xcp_da1n da1n vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
+xcp_da2n da2n vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
+xcp_da3n da3n vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
+xcp_da4n da4n vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
 xcp_d1n d1n rq_d1n cap_cmim w=11.83u l=11.83u  ; 210 fF padding, lossy above f0
 xrq_d1n rq_d1n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d2n d2n rq_d2n cap_cmim w=11.83u l=11.83u  ; 210 fF padding, lossy above f0
@@ -298,15 +297,20 @@ Cchnb d0n vss 5f
 * ---- crossed AC couplers: the loop's one inversion
 xcc_p d4p cg0n cap_cmim w=36u l=36u  ; 1.9 pF: d4+ -> g0-
 xcc_n d4n cg0p cap_cmim w=36u l=36u  ; 1.9 pF: d4- -> g0+
-* ---- dummy tap loads on g0, g2, g4: the quad buffer's input pair (w 4u l 0.13u ng 4),
-* drains on vdd, sources tied as in the buffer, on a 400 uA tail mirrored 8:1 from nbias
-xmdu0p vdd g0p sdu0 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u  ; copy of the tap buffer's input device
-xmdu0n vdd g0n sdu0 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u  ; copy of the tap buffer's input device
-xmdt0 sdu0 nbias vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6p as=7.5p pd=22.4u ps=28u  ; tail, 8x the 5u x 0.5u ib diode: 400 uA
-xmdu2p vdd g2p sdu2 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u  ; copy of the tap buffer's input device
-xmdu2n vdd g2n sdu2 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u  ; copy of the tap buffer's input device
-xmdt2 sdu2 nbias vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6p as=7.5p pd=22.4u ps=28u  ; tail, 8x the 5u x 0.5u ib diode: 400 uA
-xmdu4p vdd g4p sdu4 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u  ; copy of the tap buffer's input device
-xmdu4n vdd g4n sdu4 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u  ; copy of the tap buffer's input device
-xmdt4 sdu4 nbias vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6p as=7.5p pd=22.4u ps=28u  ; tail, 8x the 5u x 0.5u ib diode: 400 uA
+* ---- dummy tap loads on g0, g2, g4: a copy of quad_buf's tap stage (its XM1/XM2, w 4u l 0.13u
+* ng 4, common source, sources on vss, drains on 700 ohm rppd to vdd), so each gate-line tap sees the
+* buffer's gate C with the same Miller share (Fortiq architecture, Oscillator: C per tap equal
+* within 2%). Their drains stop at the resistors (the buffer's 250 fF couplers are left out).
+xmdu0p du0n g0p vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u  ; copy of quad_buf XM1
+xmdu0n du0p g0n vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u  ; copy of quad_buf XM2
+xrdu0n vdd du0n vss rppd w=1u l=2.7u  ; 700 ohm, as quad_buf XR1
+xrdu0p vdd du0p vss rppd w=1u l=2.7u  ; 700 ohm, as quad_buf XR2
+xmdu2p du2n g2p vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u  ; copy of quad_buf XM1
+xmdu2n du2p g2n vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u  ; copy of quad_buf XM2
+xrdu2n vdd du2n vss rppd w=1u l=2.7u  ; 700 ohm, as quad_buf XR1
+xrdu2p vdd du2p vss rppd w=1u l=2.7u  ; 700 ohm, as quad_buf XR2
+xmdu4p du4n g4p vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u  ; copy of quad_buf XM1
+xmdu4n du4p g4n vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u  ; copy of quad_buf XM2
+xrdu4n vdd du4n vss rppd w=1u l=2.7u  ; 700 ohm, as quad_buf XR1
+xrdu4p vdd du4p vss rppd w=1u l=2.7u  ; 700 ohm, as quad_buf XR2
 .ends dvco_lines

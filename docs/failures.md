@@ -148,3 +148,45 @@ Symptom: benches/ref_buf.sp at slow (ss, 1.14 V, 125 C): ref rises 6.5 ps after 
 Cause: ref carries more load than refb (ref_div2 and the PFD's clock pin besides the sampler inputs), and the PMOS-driven ref rising edge slows most at slow.
 Fix: not yet; candidates are an equal dummy load on refb or a stronger first driver stage (MD1) on the ref side only.
 Run: benches/run_corners.sh ref_buf typ slow fast.
+
+## phase_cmp: comparator decides one way (cause found)
+Symptom: the comparator section alone, its inputs from DC sources through 20 kohm into 0.4 pF at 1.0 V common mode, set pe high for -10..+10 mV and decided the right way only beyond about 20 mV (typical, nominal models).
+Cause: at the XOR's 1.0 V common mode the StrongARM's input pair ran 0.5 V of overdrive and pulled x1/x2 to ground within 50 ps, before on/op had parted; both outputs then hung near 0.6 V for about 200 ps, where unequal loads decided (q drove an inverter that qb did not).
+Fix: a resistively loaded preamplifier (gain about 7, output common mode 0.6 V, its own 1.8 ns pole) ahead of the latch; latch devices doubled; equal inverters on on/op into a NOR latch with equal loads on q and qb. It decides +/-0.5 mV correctly at typ, slow and fast, input common mode 0.9 and 1.05 V.
+Run: /tmp/run/quad2/cmp/t1.sp, t1_ss.sp, t1_ff.sp (comparator section alone, nominal models).
+
+## phase_cmp: a single Gilbert cell's ports 32 degrees apart
+Symptom: with the I/Q exchange in the mux and 0.5 mA in one Gilbert cell, the averaged output at 90 degrees read -10.9 mV in both the plain and the chopped state (0.30 mV/degree): each search would land about 36 degrees from 90, beyond the trim, though their mean cancels it. A 0..180 degree sweep fitted -A cos(phi - 32 degrees).
+Cause: the lower pair's current reaches the outputs through the upper quad's source nodes (1/gm into their C), a lag of tens of degrees at 6.4 GHz that 2.5x the current did not remove.
+Fix: symmetric XOR: two Gilbert cells at 0.25 mA each, ports exchanged between them, summed on one pair of loads; each port line AC coupled to one lower gate and one upper gate pair. At 90 degrees the output reads -1 uV; 0.26 mV/degree; chopping flips the sign.
+Run: /tmp/run/quad2/x/xor.sp, xor3.sp (phase_cmp alone from CML sources, 0.13 V a side through 200 ohm and 100 fF), typical, nominal models.
+
+## quad_buf: trim range 7 degrees, 9 with the input caps grown
+Symptom: the trim caps on the driver's gate, grown 1.75x in area, gave only 9.4 degrees from code 0 to 15 (0.53 degree a step near code 8), and the output fell to 0.16 V pk-pk at code 15.
+Cause: stage 1's pole (700 ohm into the coupling cap and the gate node) sits near 1.7 GHz, so added C there mostly attenuates; the coupling cap also divides the trim C by about 2.5.
+Fix: the trim bank moved to the driver's outputs (200 ohm into about 130 fF, a pole near 6.4 GHz): LSB 7.3 fF, 11.5 degrees from code 0 to 15 (-7.0/+4.5 about code 8), steps 1.0 to 0.55 degree, 0.29 V pk-pk at code 8.
+Run: /tmp/run/quad2/b/trim.sp, buffer alone from a 25 ohm source, typical, nominal models.
+
+## quad bench: the trim search never kept a bit
+Symptom: on the oscillator (signoff sim quad, typ, nominal) both searches ended at code 0 although pe changed sign between trial 4 and trial 2 in both; a file named 0.6 appeared in the run folder.
+Cause: in ngspice's control language `>` and `<` redirect output, so `let late = pe_now > 0.6` wrote to a file and left late equal to pe's voltage, which `if late = 0` never matched.
+Fix: the comparisons became `gt` and `lt`.
+Run: signoff sim signoff/fortiq.toml quad --corner typ --samples 0 -j 1 (folder /tmp/run/quad2/sig/typ0).
+
+## dvco: the coarse bank does not move the frequency (cause found, fixed)
+Symptom: first cut, osc bench at typical: band 0 and band 7 within 0.1% (see the open entry above).
+Cause: the bank's switch nodes had no DC path. In a bank bench of one bit alone (typical, tap at 1.02 V, .op then .ac at 6.4 GHz) the switch nodes sat at 1.10 V with the gate at 1.2 V: gate leakage pulls a floating node up to the gate, Vgs was 0.1 V, and the switch was off in both states (2.2 fF on, 2.4 fF off for the 69 fF bit).
+Fix: each switch node pulled by a 20 kohm rppd to the inverted bit (one small inverter a bit in dvco_core): on, nodes at 0 V; off, nodes at vdd with the junctions reverse biased. Switches doubled for an on-state Q near 21; caps re-sized (15/29/56 fF); tap padding cut (gate 90 -> 31 fF, drain 120 -> 61 fF) so band 0 sits at the top. Osc bench at typical: bands span 5.92..6.98 GHz, overlap 0.73 of the fine range.
+Run: /tmp/run/dvco/bank (bank bench, typ); signoff sim signoff/fortiq.toml osc --corner typ.
+
+## dvco: bit 0 of the bank moves the frequency by only 0.3%
+Symptom: osc bench at typical: bands pair up (0/1, 2/3, 4/5, 6/7 within 0.2..0.4%) while bit 1 steps 2.5% and bit 2 5.4%; band_step_max_pct 2.55 (limit 2%).
+Cause: not isolated. The bank bench alone gives bit 0 a step of 10.4 fF a side against 22.7 fF for bit 1, so about half of bit 1's step was expected; the sweep measures each point 2.5..4 ns after the band step, while bit 0's switch nodes still settle through 20 kohm and the amplitude loop still moves.
+Fix: open. Next: a longer settle in the sweep for one band pair to separate settling from sizing, then bit 0 at twice its cap and switch (steps 1.3/2.6/5.2% would also bring the span to 5.8..7.05 GHz).
+Run: signoff sim signoff/fortiq.toml osc --corner typ.
+
+## dvco: amplitude loop rings and settles after 40 ns
+Symptom: osc bench start segment at typical: ns fell from the rail at 8 ns to 0.65 V by 25 ns and rang with a period near 20 ns (d4 swung 140..400 mV a side), so the frequency moved 4 MHz between 20 and 30 ns (closed-loop bench needs under 1 MHz over 400 ns from 20 ns).
+Cause: slew limits on both sides of the loop: the error amplifier's 20 uA into 0.5 pF (40 mV/ns) and the detector's 10 uA droop on its 1 pF hold (10 mV/ns), with no zero in the loop.
+Fix: amplifier tail 60 uA, an 8 kohm rppd in series with the 0.5 pF integrator (zero near 40 MHz), detector and replica at 30 uA on a 0.3 pF hold, roff 4.8 kohm for the same set point. Start segment now: up at 8 ns, ns within 5 mV by 24 ns after osc_en, frequency drift from 20 to 30 ns -0.26 MHz; d4 260 mV a side.
+Run: /tmp/run/dvco/hand/start.py typ (two hand runs), then signoff sim signoff/fortiq.toml osc --corner typ.
