@@ -1,22 +1,27 @@
 #!/usr/bin/env python3
 """quad: the quadrature path on transistors, one corner and mismatch sample a run.
 
-Fortiq architecture, Quadrature path. The oscillator (circuits/dvco.sp) drives the I buffer from
-its g1 tap and the Q buffer from g3; both buffers drive 100 fF a side and the phase comparator.
-One ngspice transient runs the whole trim search, pausing at each step to read pe and set the Q
+Fortiq architecture, Quadrature path. The oscillator (circuits/dvco.sp, band 3, vctl 0.6 V,
+started from osc_en) drives the I buffer from its g1 tap and the Q buffer from g3; d4 carries its
+loads as in the loop (the sampler and its dummy clocked by a 200 MHz reference, div2_cml into a
+copy of cml2cmos's input pair). Both buffers drive 100 fF a side and the phase comparator. One
+ngspice transient runs the whole trim search, pausing at each step to read pe and set the Q
 buffer's code (rail-tied sources, altered at each pause; the sample's mismatch is kept):
 
     step 1 .. 4   plain search (inv low), successive approximation from the MSB, code 8 first
-    step 5 .. 8   chopped search (inv high: XOR becomes XNOR; pe is inverted as the logic does)
+    step 5 .. 8   chopped search (inv high: I and Q exchange the XOR's ports and I is inverted,
+                  so XOR becomes XNOR; pe is inverted as the logic does)
     final         the mean code, (plain + chopped + 1) // 2
 
 A trial bit is kept when the (un-chopped) decision says that Q is early (spacing under 90
-degrees): a set bit adds capacitance, so delay, to the Q driver's input. The I buffer holds
+degrees): a set bit adds capacitance, so delay, to the Q driver's output. The I buffer holds
 code 8. The edge tool measures I and Q (differential crossings) in two windows: at the end of
-step 1 (code 8, before trim) and after the final code has settled.
+step 1 (code 8, before trim) and after the final code has settled. About 110 ns of transient.
 
-Prints: iq_raw_deg, iq_err_deg, duty_min_pct, duty_max_pct (I and Q before trim), code_plain,
-code_chop, code_final, f_ghz. Any failed simulation or measurement exits non-zero.
+Prints: iq_raw_deg, iq_err_deg (the worse of rising and falling spacing against 90),
+duty_min_pct, duty_max_pct (I and Q before trim), code_plain, code_chop, code_final,
+iq_rise_deg, iq_fall_deg (after trim), f_ghz, ibuf_i_ma, ibuf_q_ma (each buffer's supply at
+code 8). Any failed simulation or measurement exits non-zero.
 
 Hand runs before the oscillator lands (not a signoff bench): --source-iq SKEW_DEG drives the
 buffers from a differential 6.4 GHz I/Q source through 25 ohm (the tap's impedance), with Q
@@ -35,9 +40,12 @@ from benchlib import BenchError  # noqa: E402
 
 ROOT = benchlib.ROOT
 F_OSC = 6.4e9
-T_START = 30e-9      # oscillator start and first averaging (step 1 ends here)
-T_STEP = 20e-9       # one SAR step: about 4.5 averager time constants
-T_CHOP = 30e-9       # first chopped step: the averagers swing from one side to the other
+T_EN = 0.3e-9        # osc_en rises here, as in the osc and loop benches
+BAND = 3             # the osc bench's start band, vctl 0.6 V
+T_START = 20e-9      # oscillator start and first averaging (step 1 ends here)
+T_STEP = 10e-9       # one SAR step: one clk period, 9 ns (about 5 time constants of the
+                     # averager and of the preamplifier) from the code change to the decision
+T_CHOP = 20e-9       # first chopped step: the averagers swing from one side to the other
 T_FINAL = 8e-9       # final code: settle 3 ns, measure 5 ns
 W_MEAS = 5e-9        # measurement windows
 CORNERS = {
@@ -59,7 +67,8 @@ def hand_corner(name, seed, folder):
         f".lib {lib}/cornerCAP.lib cap_{rc}_mismatch\n"
         f".option seed={seed}\n.temp {temp}\n.param vdd={vdd}\n"))
     netlist = folder / "cells.spi"
-    netlist.write_text("".join(f'.include "{ROOT / "circuits" / c}.sp"\n' for c in ("quad_buf", "phase_cmp")))
+    cells = ("dvco_core", "dvco_lines", "dvco_amp", "ss_sampler", "div2_cml", "quad_buf", "phase_cmp")
+    netlist.write_text("".join(f'.include "{ROOT / "circuits" / c}.sp"\n' for c in cells))
     init = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
     shutil.copy(init, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as f:
@@ -84,21 +93,41 @@ rgqn sgqn g3n 25
 """
 
 
-def dvco_block():
-    """The oscillator parent at mid band and vctl = vref, loaded on d4 by a copy of div2_cml."""
-    return """* oscillator: band 4 (mid), vctl held at vref through 1 kohm (the filter's R stands in)
-vvref vref 0 0.6
+def dvco_block(vdd):
+    """The oscillator parent, started from osc_en, loaded on d4 as in the loop."""
+    return f"""* oscillator: band {BAND}, vctl held at vref through 100 ohm (the filter's impedance); osc_en
+* from a logic driver's 1 kohm with 50 ps edges at {T_EN * 1e9:g} ns, so the start is not a DC point
+vvref vr0 0 0.6
+rvref vr0 vref 100
 vvctl svctl 0 0.6
-rvctl svctl vctl 1k
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 {vdd}
-vosc osc_en 0 {vdd}
+rvctl svctl vctl 100
+vband0 band0 0 {(BAND & 1) * vdd}
+vband1 band1 0 {(BAND >> 1 & 1) * vdd}
+vband2 band2 0 {(BAND >> 2 & 1) * vdd}
+vosc en0 0 pulse(0 {vdd} {T_EN:g} 50p 50p 1 2)
+rosc en0 osc_en 1k
 iosc vdd ib_osc 50u
 xosc g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd 0 dvco
-* d4's load: a copy of the divider's input (sampler and its dummy are inside the parent's budget)
-idiv vdd ib_div 50u
-xdiv d4p d4n ib_div dvp dvn vdd 0 div2_cml
+* ---- d4's loads as in the loop: the sampler and its dummy on a 200 MHz reference, and div2_cml
+* 200 MHz reference: a logic source through 100 ohm with 100 ps edges, then two kit inverters
+vrs rs0 0 pulse(0 {vdd} 1.1n 100p 100p 2.4n 5n)
+rrs rs0 rs 100
+xir1 refb rs vdd 0 sg13g2_inv_2
+xir2 ref refb vdd 0 sg13g2_inv_2
+* the sampler (tracks while refb high, holds on ref's rising edge) and its dummy (clocks exchanged)
+xss d4p d4n refb ref sop son vdd 0 ss_sampler
+xsd d4p d4n ref refb sdp sdn vdd 0 ss_sampler
+* the sampler's held pair into a copy of ss_pump's input devices (P1, P2 on 20 uA tails)
+xlp1 0 sop slp1 slp1 sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
+xlp2 0 son slp2 slp2 sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
+ilp1 vdd slp1 20u
+ilp2 vdd slp2 20u
+* div2_cml on d4, 50 uA into ib, its outputs into a copy of cml2cmos's input pair (0.2 mA tail)
+idv vdd ib_dv 50u
+xdv d4p d4n ib_dv dvp dvn vdd 0 div2_cml
+xlc1 vdd dvp slc 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+xlc2 vdd dvn slc 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+ilc slc 0 200u
 """
 
 
@@ -107,13 +136,13 @@ def deck(c, drive):
     t_end = tp + T_FINAL
     parents = () if drive != "dvco" else ("circuits/dvco.sp",)
     with open(c["netlist"]) as f:
-        has_cells = ".subckt sg13g2_inv_1" in f.read().lower()
+        has_cells = ".subckt sg13g2_inv_2" in f.read().lower()
     inc = benchlib.includes(c, parents=parents, stdcells=not has_cells)
     # clk: 100 MHz, rising 1 ns before each step ends (the steps are whole clk periods)
     return f"""* quad bench: I/Q buffers, phase comparator, trim search ({c['name']}, seed {c['seed']})
 {inc}
 vdd vdd 0 {{vdd}}
-{source_block(drive) if drive != 'dvco' else dvco_block()}
+{source_block(drive) if drive != 'dvco' else dvco_block(c['vdd'])}
 * bias (bias_gen's 50 uA outputs)
 iqi vdd ib_qi 50u
 iqq vdd ib_qq 50u
@@ -131,8 +160,11 @@ vinv inv 0 0
 * 100 MHz comparator clock through 100 ohm, 50 ps edges (ref_div2's output stands in)
 vclk sclk 0 pulse(0 {{vdd}} 9n 50p 50p 4.95n 10n)
 rclk sclk clk 100
-xqi g1p g1n ib_qi ti0 ti1 ti2 ti3 ip in vdd 0 quad_buf
-xqq g3p g3n ib_qq tq0 tq1 tq2 tq3 qp qn vdd 0 quad_buf
+* the buffers' supply through 0 V sources (their current is a figure)
+vddi vdd vddi 0
+vddq vdd vddq 0
+xqi g1p g1n ib_qi ti0 ti1 ti2 ti3 ip in vddi 0 quad_buf
+xqq g3p g3n ib_qq tq0 tq1 tq2 tq3 qp qn vddq 0 quad_buf
 * loads: the lane interpolators, 100 fF a side
 cli1 ip 0 100f
 cli2 in 0 100f
@@ -144,7 +176,7 @@ xpl pel pe vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 option method=trap
-save ip in qp qn pe v(xpc.ap) v(xpc.an)
+save ip in qp qn pe v(xpc.ap) v(xpc.an) i(vddi) i(vddq)
 let tnext = {T_START:g}
 let chop = 0
 let started = 0
@@ -176,9 +208,9 @@ while chop < 2
       resume
     end
     let pe_now = pe[length(pe) - 1]
-    let late = pe_now > {c['vdd'] / 2}
+    let late = pe_now gt {c['vdd'] / 2}
     if chop = 1
-      let late = pe_now < {c['vdd'] / 2}
+      let late = pe_now lt {c['vdd'] / 2}
     end
     echo step chop $&chop trial $&trial pe $&pe_now
     if late = 0
@@ -215,6 +247,8 @@ resume
 echo code_plain = $&code_plain
 echo code_chop = $&code_chop
 echo code_final = $&code_final
+meas tran ibuf_i avg i(vddi) from={T_START - W_MEAS:g} to={T_START:g}
+meas tran ibuf_q avg i(vddq) from={T_START - W_MEAS:g} to={T_START:g}
 set wr_singlescale
 set wr_vecnames
 wrdata quad.wrdata ip in qp qn
@@ -239,6 +273,7 @@ def bench(args):
     code_plain = benchlib.measured(log, "code_plain")
     code_chop = benchlib.measured(log, "code_chop")
     code_final = benchlib.measured(log, "code_final")
+    ibuf = [abs(benchlib.measured(log, n)) * 1e3 for n in ("ibuf_i", "ibuf_q")]
     data = c["dir"] / "quad.wrdata"
     raw = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", T_START - W_MEAS, "--to", T_START)
     fin = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", tp + T_FINAL - W_MEAS, "--to", tp + T_FINAL)
@@ -252,7 +287,11 @@ def bench(args):
         "code_plain": code_plain,
         "code_chop": code_chop,
         "code_final": code_final,
+        "iq_rise_deg": fin["iq_rise_deg"],
+        "iq_fall_deg": fin["iq_fall_deg"],
         "f_ghz": per["f_ghz"],
+        "ibuf_i_ma": ibuf[0],
+        "ibuf_q_ma": ibuf[1],
     }
 
 

@@ -1,85 +1,140 @@
 * phase_cmp: I/Q phase-error comparator. Fortiq architecture, Quadrature path.
 *
-* ip/in, qp/qn : the I and Q buffers' CML outputs (about 0.1 V a side around 1.0 V, 6.4 GHz)
-* inv          : CMOS; high crosses Q into the XOR, so XOR becomes XNOR (the chopped search)
+* ip/in, qp/qn : the I and Q buffers' CML outputs (about 0.13 V a side around 1.0 V, 6.4 GHz)
+* inv          : CMOS. Low: I on the XOR's lower pair, Q on its upper quad (plain search).
+*                High (chopped search): Q on the lower pair and I, inverted, on the upper quad,
+*                so XOR becomes XNOR (the logic inverts pe) and I and Q exchange ports: the mean
+*                of the plain and chopped codes cancels both the comparator's offset and the
+*                delay difference between the XOR's two ports (design review R10).
 * clk          : 100 MHz CMOS; the comparator decides on its rising edge
-* ib           : 50 uA sourced in by bias_gen; flows through rbias into a diode (pin near 0.7 V)
-* pe           : CMOS; high when the XOR output's average is high, i.e. I-to-Q spacing above 90
-*                degrees (inv low). The logic inverts pe in the chopped search.
+* ib           : 50 uA sourced in by bias_gen; flows through rbias into a diode (pin near 0.75 V)
+* pe           : CMOS; high when ap > an, i.e. I-to-Q spacing above 90 degrees (inv low). The
+*                logic inverts pe in the chopped search.
 *
-* Chain: matched PMOS crossbars on both inputs (I fixed straight, Q straight or crossed by inv, so
-* both paths see one on switch and one off switch) -> Gilbert XOR with I on the lower pair (AC
-* coupled, biased at v(ib)) and Q on the upper quad (DC from the buffers) -> rppd/cap_cmim
-* averagers (tau about 9 ns) on both outputs -> StrongARM latch -> NAND SR latch -> pe.
-* The weak L=0.13u NMOS (18 uA/um at Vgs 0.6 V) sets low current densities in the stack:
-* 10 uA/um keeps Vgs near 0.55 V so lower pair and tail both stay saturated at 1.14 V.
-* Supply at typical: 0.05 + 0.2 mA static; the comparator and latch draw only on clk edges.
-* Devices: 27 MOS (sg13_lv), 7 rppd, 4 cap_cmim, 2 wire loads, kit cells 2 nand2_1, 3 inv_1, 1 buf_2.
-* Known open (docs/failures.md): the stacked XOR's lower (I) input lags by tens of degrees, which
-* chopping keeps; the comparator decided one way in the first runs.
+* Chain: input mux of matched PMOS switches (each buffer output sees one on and one off switch in
+* either state, each XOR port likewise) -> both XOR ports AC coupled, the lower pair biased at
+* v(ib), the upper quad at vbu (about vdd - 0.2 V, tracking the buffers' common mode); the lower
+* pair's 20u and each upper side's two 10u gates load the two ports equally -> Gilbert XOR at
+* 0.5 mA -> rppd/cap_cmim averagers (tau about 1.9 ns) -> resistive preamplifier (gain about 7,
+* second pole about 1.8 ns, output CM 0.6 V) -> StrongARM latch -> equal inverters -> NOR SR
+* latch -> pe.
+* Measured (hand runs, nominal models, comparator alone from DC sources through 20 kohm):
+* decides correctly at +/-0.5 mV at typ, slow and fast, input CM 0.9 and 1.05 V.
+* Supply at typical: about 0.65 mA static (XOR 0.5, preamp 0.05, vbu 0.025, bias 0.05); the
+* latch draws only on clk edges.
+* Devices: 37 MOS (sg13_lv), 13 rppd, 7 cap_cmim, 4 wire loads, kit cells 2 nor2_1, 6 inv_1, 1 buf_2.
 
 .subckt phase_cmp ip in qp qn inv clk ib pe vdd vss
 
 * ---- bias
-XRBI ib nb vss rppd w=1u l=11.5u                                           $ 3 kohm: v(ib) = diode + 0.15 V, the lower pair's gate bias
+XRBI ib nb vss rppd w=1u l=15.4u                                            $ 4 kohm: v(ib) = diode + 0.2 V, the lower pair's gate bias; leaves the tail 0.15 V
 XMB  nb nb vss vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u    $ 25 uA a finger
-XMT  tx nb vss vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ 4x: 0.2 mA XOR tail
+XMV  vbu nb vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   $ one finger: 25 uA through XRV
+XRV  vdd vbu vss rppd w=0.5u l=15.4u                                        $ 8 kohm: vbu = vdd - 0.2 V, the upper quad's gate bias, near the buffers' CM
+XCV  vbu vss cap_cmim w=12u l=12u                                           $ 0.2 pF: holds vbu against the feeds' common-mode ripple
 
-* ---- control: invb for the Q crossbar
+* ---- control
 XIV1 invb inv vdd vss sg13g2_inv_1
 
-* ---- crossbars: PMOS at the buffers' 1.0 V common mode (Vgs -1 V when on, about 400 ohm)
-XPI1 ip vss lip vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I straight, always on
-XPI2 in vss lin vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I straight, always on
-XPI3 ip vdd lin vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I cross, always off: matches the Q crossbar's load
-XPI4 in vdd lip vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I cross, always off
-XPQ1 qp inv uqp vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q straight, on while inv low
-XPQ2 qn inv uqn vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q straight
-XPQ3 qp invb uqn vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q cross, on while inv high
-XPQ4 qn invb uqp vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q cross
+* ---- input mux: PMOS at the buffers' 1.0 V common mode (Vgs -1 V when on, about 400 ohm).
+* ---- lower port (lip, lin): I straight while inv low, Q straight while inv high.
+* ---- upper port (uip, uin): Q straight while inv low, I crossed while inv high.
+XPL1 lip inv ip vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I to lower, on while inv low
+XPL2 lin inv in vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ same size in all eight: equal loads
+XPL3 lip invb qp vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q to lower, on while inv high
+XPL4 lin invb qn vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+XPU1 uip inv qp vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ Q to upper, on while inv low
+XPU2 uin inv qn vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+XPU3 uip invb in vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ I crossed to upper, on while inv high: XNOR
+XPU4 uin invb ip vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
 
-* ---- I onto the lower pair: AC coupled, biased at v(ib) (about 0.7 V)
-XCI1 lip gip cap_cmim w=6u l=6u     $ 54 fF: 4x the lower gate's C
-XCI2 lin gin cap_cmim w=6u l=6u     $ 54 fF
-XRI1 gip ib vss rppd w=0.5u l=38u   $ 20 kohm bias feed, 150 MHz high-pass
-XRI2 gin ib vss rppd w=0.5u l=38u   $ 20 kohm
+* ---- each of the four port lines feeds two coupling caps: one to a lower-pair gate (biased at
+* ---- v(ib)) and one to an upper-quad gate pair (biased at vbu); all four lines load alike
+XCL1 lip gilp cap_cmim w=5.8u l=5.8u $ 50 fF: 3x a 10u lower gate
+XCL2 lin giln cap_cmim w=5.8u l=5.8u $ 50 fF
+XCL3 lip giup cap_cmim w=5.8u l=5.8u $ 50 fF: 3x two 5u upper gates
+XCL4 lin giun cap_cmim w=5.8u l=5.8u $ 50 fF
+XCU1 uip gqlp cap_cmim w=5.8u l=5.8u $ 50 fF
+XCU2 uin gqln cap_cmim w=5.8u l=5.8u $ 50 fF
+XCU3 uip gqup cap_cmim w=5.8u l=5.8u $ 50 fF
+XCU4 uin gqun cap_cmim w=5.8u l=5.8u $ 50 fF
+XRL1 gilp ib vss rppd w=0.5u l=38u   $ 20 kohm feed, 120 MHz high-pass
+XRL2 giln ib vss rppd w=0.5u l=38u   $ 20 kohm
+XRL3 giup vbu vss rppd w=0.5u l=38u  $ 20 kohm
+XRL4 giun vbu vss rppd w=0.5u l=38u  $ 20 kohm
+XRU1 gqlp ib vss rppd w=0.5u l=38u   $ 20 kohm
+XRU2 gqln ib vss rppd w=0.5u l=38u   $ 20 kohm
+XRU3 gqup vbu vss rppd w=0.5u l=38u  $ 20 kohm
+XRU4 gqun vbu vss rppd w=0.5u l=38u  $ 20 kohm
+cwm1 lip vss 2f                      $ wire estimate: 20 um from the mux to each pair of coupling caps
+cwm2 lin vss 2f
+cwm3 uip vss 2f
+cwm4 uin vss 2f
 
-* ---- Gilbert XOR: xp high while I and Q differ
-XML1 ua gip tx vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u   $ 10 uA/um: Vgs 0.55, leaves the tail 0.15 V
-XML2 ub gin tx vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u   $ matched
-XMU1 xp uqp ua vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u   $ I high, Q high (equal): pulls xp low
-XMU2 xn uqn ua vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u   $ I high, Q low (differ): pulls xn low
-XMU3 xn uqp ub vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u   $ I low, Q high (differ): pulls xn low
-XMU4 xp uqn ub vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u   $ I low, Q low (equal): pulls xp low
-XRL1 vdd xp vss rppd w=1u l=7.7u    $ 2 kohm: 0.2 V swing, keeps the upper quad 0.15 V out of triode
-XRL2 vdd xn vss rppd w=1u l=7.7u    $ 2 kohm
-cwx1 xp vss 3f                      $ wire estimate: 30 um to the averager
-cwx2 xn vss 3f                      $ wire estimate: same route
+* ---- symmetric XOR: two Gilbert cells at 0.25 mA each, summed on one pair of loads; cell A has
+* ---- the lower port (l) on its lower pair, cell B the upper port (u). A Gilbert cell's lower
+* ---- input lags its upper by the source nodes' pole (1/gm of the upper devices into their C:
+* ---- 32 degrees at 6.4 GHz measured in a single cell); the two cells see it with opposite signs,
+* ---- so the sum reads cos(phi) cos(L) and its zero stays at 90 degrees. xn low while the ports differ.
+XMTA txa nb vss vss sg13_lv_nmos w=10u l=0.26u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u   $ 5x the diode: 0.25 mA
+XMTB txb nb vss vss sg13_lv_nmos w=10u l=0.26u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u   $ 0.25 mA
+XMLA1 ua gilp txa vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ 12.5 uA/um: Vgs about 0.57 V; 10u = the two 5u upper gates on the other cap
+XMLA2 ub giln txa vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ matched
+XMUA1 xp gqup ua vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports equal: pulls xp low; small for a high gm/C at ua
+XMUA2 xn gqun ua vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports differ
+XMUA3 xn gqup ub vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports differ
+XMUA4 xp gqun ub vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports equal
+XMLB1 uc gqlp txb vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ as cell A, ports exchanged
+XMLB2 ud gqln txb vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUB1 xp giup uc vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+XMUB2 xn giun uc vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+XMUB3 xn giup ud vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+XMUB4 xp giun ud vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+XRX1 vdd xp vss rppd w=1u l=3.1u     $ 800 ohm: 0.2 V at the balanced point, 0.4 V fully switched
+XRX2 vdd xn vss rppd w=1u l=3.1u     $ 800 ohm
+cwx1 xp vss 4f                       $ wire estimate: 40 um joining both cells to the averager
+cwx2 xn vss 4f                       $ wire estimate: same route
 
-* ---- averagers: tau = (2k + 20k) x 0.4 pF, about 9 ns; ripple at 12.8 GHz well under 1 mV
-XRA1 xp ap vss rppd w=0.5u l=38u    $ 20 kohm
-XRA2 xn an vss rppd w=0.5u l=38u    $ 20 kohm
+* ---- averagers: tau = (0.8k + 4k) x 0.4 pF, about 1.9 ns
+XRA1 xp ap vss rppd w=0.5u l=7.7u    $ 4 kohm
+XRA2 xn an vss rppd w=0.5u l=7.7u    $ 4 kohm
 XCA1 ap vss cap_cmim w=16.3u l=16.3u $ 0.4 pF
 XCA2 an vss cap_cmim w=16.3u l=16.3u $ 0.4 pF
+
+* ---- preamplifier: static gain about 7 on the averaged difference; moves the latch's input CM
+* ---- from about 1.0 V to 0.6 V (low overdrive, high integration gain) and keeps its kickback off
+* ---- the averagers. Without it the latch's inner nodes collapsed before its outputs parted and
+* ---- the output loads' asymmetry decided (docs/failures.md, "comparator decides one way").
+XMP0 tp nb vss vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ 50 uA tail, two fingers of the bias diode
+XMP1 pn ap tp vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ 3 uA/um: near weak inversion, gm/Id about 15
+XMP2 pp an tp vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ matched
+XRP1 vdd pn vss rppd w=1u l=92u      $ 24 kohm: 0.6 V drop at 25 uA, output CM 0.6 V
+XRP2 vdd pp vss rppd w=1u l=92u      $ 24 kohm
+XCP1 pn vss cap_cmim w=6.3u l=6.3u   $ 60 fF: second pole, 1.8 ns with 24 kohm; ripple at 12.8 GHz under 0.1 mV
+XCP2 pp vss cap_cmim w=6.3u l=6.3u   $ 60 fF
 
 * ---- StrongARM latch, clocked by ck (clk buffered); op/on precharged high while ck is low
 XBC ck clk vdd vss sg13g2_buf_2
 XMC0 cs ck vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ clocked tail
-XMC1 x1 ap cs vss sg13_lv_nmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ input, L=2x min for offset (chopped anyway)
-XMC2 x2 an cs vss sg13_lv_nmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ input, matched
-XMC3 on op x1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ latch NMOS
-XMC4 op on x2 vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ latch NMOS
-XMC5 on op vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u    $ latch PMOS
-XMC6 op on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u    $ latch PMOS
+XMC1 x1 pp cs vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u       $ input at 0.6 V CM; L=2x min for offset (chopped anyway)
+XMC2 x2 pn cs vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u       $ matched
+XMC3 on op x1 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ latch NMOS, 2x the first cut: regenerates before x1/x2 collapse
+XMC4 op on x2 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ latch NMOS
+XMC5 on op vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u    $ latch PMOS
+XMC6 op on vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u    $ latch PMOS
 XMC7 on ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u    $ precharge
 XMC8 op ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u    $ precharge
 XMC9 x1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u    $ precharge of the inner nodes: no memory
 XMC10 x2 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   $ precharge
 
-* ---- SR latch holds the decision through the precharge phase: ap > an pulls on low, sets q
-XN1 q  on qb vdd vss sg13g2_nand2_1
-XN2 qb op q  vdd vss sg13g2_nand2_1
+* ---- equal inverters on on/op (one input each), then a NOR SR latch that holds the decision
+* ---- through the precharge phase: on falling (ap > an) sets q; q and qb carry equal loads
+XIS s on vdd vss sg13g2_inv_1
+XIR r op vdd vss sg13g2_inv_1
+XN1 q  r qb vdd vss sg13g2_nor2_1
+XN2 qb s q  vdd vss sg13g2_nor2_1
 XIV2 pb q vdd vss sg13g2_inv_1
+XIV4 pbd qb vdd vss sg13g2_inv_1
 XIV3 pe pb vdd vss sg13g2_inv_1
 
 .ends phase_cmp

@@ -5,8 +5,8 @@
 *           (0.6..0.8 V, set by the oscillator); the input DC is taken from the tap.
 * ib      : 50 uA sourced in by bias_gen; it flows through rbias into the diode MB0, so the pin
 *           sits near 0.93 V (it also biases the driver's gates).
-* trim3..0: CMOS code, binary, trim3 the MSB; code 8 sits near the middle of the range. Each set
-*           bit adds capacitance on both sides of the driver's input: a higher code, a later output.
+* trim3..0: CMOS code, binary, trim3 the MSB; the I buffer holds code 8. Each set bit adds
+*           capacitance on both outputs: a higher code, a later output.
 * outp/outn: CML, into 100 fF a side (interpolators) and the phase comparator.
 *
 * Tap buffer: the input devices XM1/XM2 are two sg13_lv_nmos w=4u l=0.13u ng=4, common-source
@@ -14,10 +14,15 @@
 * vdd differ only by Cgd Miller, about 2 fF against 378 fF a section). A tailed pair of them
 * starves at a 0.6..0.8 V tap (failure note "quad_buf: tap pair starved"). Stage 1 is AC coupled
 * into the driver, so its current (0.1..0.5 mA over tap bias and corner) does not bias the driver.
-* Trim node: the driver's gate, driven through 700 ohm and the 250 fF coupling cap.
+* Trim node: the driver's outputs (200 ohm into 100 fF of interpolator, about 15 fF of wire and
+* comparator, and the trim bank): the output pole sits near 6.4 GHz, where added C moves the phase
+* most for the swing it costs.
 * Driver: 2.5 mA tail (about 2.2 mA measured) into 200 ohm loads, pair at l=0.26u for duty.
-* Measured at typical, tap 0.7 V (hand run, buffer alone): 2.65 mA from vdd; trim range
-* 3.1 ps (7 degrees) from code 0 to 15, step about 0.47 degree; 0.26 V pk-pk differential out at code 8.
+* Measured at typical, nominal models (hand run, buffer alone from a 25 ohm source, tap 0.7 V):
+* trim range 5.0 ps, 11.5 degrees, from code 0 to 15: -7.0 / +4.5 degrees about code 8; steps
+* 1.0 degree (0 to 1), 0.71 (8 to 9), 0.55 (14 to 15); 0.29 V pk-pk differential out at code 8
+* (0.34 at code 0, 0.25 at code 15). On the oscillator's taps (quad bench, typical) each buffer
+* draws about 3.7 mA: the gate line's DC of about 0.85 vdd opens stage 1 wider than a 0.7 V tap.
 * Devices: 14 MOS (sg13_lv_nmos), 7 rppd, 10 cap_cmim, 4 wire loads.
 
 .subckt quad_buf inp inn ib trim0 trim1 trim2 trim3 outp outn vdd vss
@@ -40,24 +45,27 @@ XRB2 gn ib vss rppd w=0.5u l=15.4u  $ 8 kohm
 cwa1 gp vss 4f                      $ wire estimate: 40 um of M2/M3 from the coupling cap to the driver and trim bank
 cwa2 gn vss 4f                      $ wire estimate: same route, mirrored
 
-* ---- skew trim on the driver's input: each bit a cap_cmim to an NMOS switch to vss, on both
-* ---- sides; binary areas and switch widths, so the off-state (cap in series with the switch's
-* ---- junction) keeps the same share in every bit and the steps stay binary
-XC0n gp c0n cap_cmim w=1.7u l=1.7u
-XMS0n c0n trim0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ LSB: its off C sets the step to about 2/3 of the cap
-XC0p gn c0p cap_cmim w=1.7u l=1.7u
+* ---- skew trim on the driver's outputs: each bit a cap_cmim to an NMOS switch to vss, on both
+* ---- sides. The output pole (200 ohm into about 130 fF) sits near 6.4 GHz, where added C moves
+* ---- the phase most for the swing it costs; at the driver's input the stage-1 pole is near
+* ---- 1.7 GHz and added C only attenuated (failure note "quad_buf: trim range 7 degrees").
+* ---- Binary areas and switch widths, so the off-state (cap in series with the switch's junction)
+* ---- keeps the same share in every bit and the steps stay binary.
+XC0n outp c0n cap_cmim w=2.2u l=2.2u
+XMS0n c0n trim0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ LSB 7.3 fF: about 0.8 degree with its off C
+XC0p outn c0p cap_cmim w=2.2u l=2.2u
 XMS0p c0p trim0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ same on the other side: no duty skew
-XC1n gp c1n cap_cmim w=2.4u l=2.4u
-XMS1n c1n trim1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ 2x LSB
-XC1p gn c1p cap_cmim w=2.4u l=2.4u
+XC1n outp c1n cap_cmim w=3.15u l=3.15u
+XMS1n c1n trim1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ 2x LSB; 2x width keeps R_on C equal
+XC1p outn c1p cap_cmim w=3.15u l=3.15u
 XMS1p c1p trim1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ 2x LSB
-XC2n gp c2n cap_cmim w=3.4u l=3.4u
+XC2n outp c2n cap_cmim w=4.4u l=4.4u
 XMS2n c2n trim2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u     $ 4x LSB
-XC2p gn c2p cap_cmim w=3.4u l=3.4u
+XC2p outn c2p cap_cmim w=4.4u l=4.4u
 XMS2p c2p trim2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u     $ 4x LSB
-XC3n gp c3n cap_cmim w=4.8u l=4.8u
+XC3n outp c3n cap_cmim w=6.25u l=6.25u
 XMS3n c3n trim3 vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.4p as=2.7p pd=12.8u ps=14.4u       $ 8x LSB
-XC3p gn c3p cap_cmim w=4.8u l=4.8u
+XC3p outn c3p cap_cmim w=6.25u l=6.25u
 XMS3p c3p trim3 vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.4p as=2.7p pd=12.8u ps=14.4u       $ 8x LSB
 
 * ---- CML driver into 100 fF a side
