@@ -190,3 +190,9 @@ Symptom: osc bench start segment at typical: ns fell from the rail at 8 ns to 0.
 Cause: slew limits on both sides of the loop: the error amplifier's 20 uA into 0.5 pF (40 mV/ns) and the detector's 10 uA droop on its 1 pF hold (10 mV/ns), with no zero in the loop.
 Fix: amplifier tail 60 uA, an 8 kohm rppd in series with the 0.5 pF integrator (zero near 40 MHz), detector and replica at 30 uA on a 0.3 pF hold, roff 4.8 kohm for the same set point. Start segment now: up at 8 ns, ns within 5 mV by 24 ns after osc_en, frequency drift from 20 to 30 ns -0.26 MHz; d4 260 mV a side.
 Run: /tmp/run/dvco/hand/start.py typ (two hand runs), then signoff sim signoff/fortiq.toml osc --corner typ.
+
+## dvco: loop gain 1.22 and tails out of saturation at slow
+Symptom: osc bench at slow (ss, 1.14 V, 125 C): broken-loop gain 1.22 at 6.4 GHz (limit 2), tails' least Vds - Vdsat -13 mV (limit 50), d4 193 mV a side, settled ns 1.057 V (near the rail); typical gives 1.82.
+Cause: at the railed start bias the steering tail (2u x 1u, gate at ns) gives 48 uA at slow against 72 uA at typical, so every stage tail falls from 3.57 to 2.37 mA (hand .op of the ac deck); the stage tails then have no current to spare, and the gate bias at 0.85 vdd leaves their drains too low at 1.14 V.
+Fix: open. The steering tail should take its maximum from ib_osc (constant-gm, corner-stable) rather than from ns at the rail; a gain of 2 at slow also needs less line loss at f0 (the 20 ohm padding branches have Q near 7 at 6.4 GHz).
+Run: signoff sim signoff/fortiq.toml osc --corner slow; hand .op of the ac deck at typ and slow.
