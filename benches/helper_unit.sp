@@ -4,8 +4,9 @@
 * (the drain line's 50 ohm termination in parallel with the line). Bias: 50 uA into each ib pin
 * from a current source with 1 Mohm across it. Corner lines and fin are edited by the run
 * script (benches/run_helper.sh); this file holds the typical corner at 6.4 GHz.
-* Measures (ngspice wrdata, reduced by the run script): division ratio, chain delay, duty of the
-* 3.2 GHz CMOS clock, supply current of each cell.
+* Measures (ngspice wrdata, reduced by benches/helper_measure.sh with build/bin/edges): division
+* ratio, stage delays (d4 -> c32 -> ck32 -> q1 .. q4 -> div32), duty, supply current of each cell
+* (pfd_dz on its own supply vdd5).
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -22,6 +23,7 @@ vdd1 vd1 0 {vdd}
 vdd2 vd2 0 {vdd}
 vdd3 vd3 0 {vdd}
 vdd4 vd4 0 {vdd}
+vdd5 vd5 0 {vdd}
 * d4 source: 0.25 V peak a side at the pins (0.5 V open-circuit into 25 ohm and the pin's own
 * small load is about 0.25 V at the pin only if loaded; here the source is stiff: 0.25 V behind 25 ohm)
 vsp sp 0 dc {vdd} sin({vdd} 0.25 {fin} 0 0 0)
@@ -40,7 +42,7 @@ Xtspc ck32 div32 ckcnt vd3 0 div_tspc
 * loads: the PFD (its ref driven by a 200 MHz CMOS source through 100 ohm), the counter flop
 vref refs 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 rref refs ref 100
-Xpfd ref div32 up dn vd4 0 pfd_dz
+Xpfd ref div32 up dn vd5 0 pfd_dz
 Xcnt cq ckcnt vd4 vd4 vd4 0 sg13g2_dfrbpq_1 ; D tied high: a clock load only
 
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
@@ -49,7 +51,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p 42n 0 3p
-wrdata helper_unit.dat v(d4p) v(d4n) v(c32p) v(c32n) v(ck32) v(div32) v(ckcnt) i(vdd1) i(vdd2) i(vdd3)
+wrdata helper_unit.dat v(d4p) v(d4n) v(c32p) v(c32n) v(ck32) v(xtspc.q1) v(xtspc.q2) v(xtspc.q3) v(xtspc.q4) v(div32) v(ckcnt)
+meas tran i_div2 avg i(vdd1) from=10n to=42n
+meas tran i_c2c avg i(vdd2) from=10n to=42n
+meas tran i_tspc avg i(vdd3) from=10n to=42n
+meas tran i_pfd avg i(vdd5) from=10n to=42n
 quit
 .endc
 .end

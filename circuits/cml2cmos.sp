@@ -7,12 +7,13 @@
 * is near 0.5 V a side whatever the divider's corner), AC coupled into two inverters self-biased
 * at their own threshold by a feedback rppd; two weak cross-coupled inverters hold the two sides
 * complementary; then three inverters to the output on the cp side (matched loads on cn).
-* DC state: with no input swing the self-biased inverters sit at their threshold, and so does the
-* second inverter (same P/N ratio). The third (xs3) is skewed (PMOS 2/3 of its NMOS against 2x), so
-* its threshold lies about 80 mV below; at rest ep is low and out settles high, a logic level.
+* DC state: with no input swing the self-biased inverters would sit at their threshold, and so
+* would every inverter after them (same P/N ratio and finger widths). A 10 uA sink (xmk) on cp
+* holds the first inverter about 10 mV below its threshold (dp rests at 0.69..1.07 V over the corners); the second and third inverters
+* amplify that, so at rest ep is low and out settles high, a logic level.
 * Without this the whole analog deck had no operating point: out at mid rail left div_tspc's
-* clock at mid rail (docs/failures.md). Placed after two stages of gain, the skew costs little duty in operation.
-* Devices: 20 MOS (sg13_lv), 4 rppd, 2 cap_cmim.
+* clock at mid rail (docs/failures.md). The sink costs well under 1% of duty (a skewed third inverter, tried first, cost 8%).
+* Devices: 21 MOS (sg13_lv), 4 rppd, 2 cap_cmim.
 .subckt cml2cmos inp inn ib out vdd vss
 * preamp bias: tail 10x the diode, 0.5 mA
 Xmnb ib ib vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; diode; L = 2x min for a steadier mirror
@@ -22,16 +23,17 @@ Xmn ap inn tl vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u
 Xrlp vdd ap vss rppd w=1u l=3.5u ; about 1 kohm: 0.5 V a side at 0.5 mA; with about 20 fF an 8 GHz pole (2 kohm at 0.25 mA gave 0.29 V at 3.2 GHz)
 Xrln vdd an vss rppd w=1u l=3.5u ; about 1 kohm
 * AC coupling into the self-biased inverters
-Xccp ap bp cap_cmim w=6u l=6u ; 54 fF; the inverter input is about 10 fF, so about 85% passes
+Xccp ap bp cap_cmim w=6u l=6u ; 54 fF; the inverter input is about 20 fF, so about 75% passes
 Xccn an bn cap_cmim w=6u l=6u ; 54 fF
-Xi1pp cp bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u ; first inverter, PMOS 2x NMOS for a mid-rail threshold; wide for bandwidth at ss, -40 C
-Xi1pn cp bp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u ; first inverter
+Xi1pp cp bp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u ; first inverter, PMOS 2x NMOS for a mid-rail threshold; 8u/4u: half that left 0.4 V at cp at 3.8 GHz, slow
+Xi1pn cp bp vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=2.6u ps=3.9u ; first inverter
 Xrfp cp bp vss rppd w=0.5u l=20u ; about 10 kohm feedback: bias at threshold, high-pass about 0.4 GHz
-Xi1np cn bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u ; first inverter, other side
-Xi1nn cn bn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u ; first inverter, other side
+Xi1np cn bn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u ; first inverter, other side
+Xi1nn cn bn vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=2.6u ps=3.9u ; first inverter, other side
 Xrfn cn bn vss rppd w=0.5u l=20u ; about 10 kohm feedback
+Xmk cp ib vss vss sg13_lv_nmos w=0.5u l=0.65u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u ; DC-state sink: W/L a fifth of the diode's, about 10 uA; small, so it adds little C to cp
 * weak cross-coupled inverters between cp and cn: keep the sides complementary
-Xxap cn cp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u ; a sixth of the first inverter: aligns, doesn't latch
+Xxap cn cp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u ; a twelfth of the first inverter: aligns, does not latch
 Xxan cn cp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.9u ; weak
 Xxbp cp cn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u ; weak
 Xxbn cp cn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.9u ; weak
@@ -40,12 +42,11 @@ Xs2pp dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.
 Xs2pn dp cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; second inverter NMOS
 Xs2np dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; the same on cn: equal loads on the two sides
 Xs2nn dn cn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; the same on cn
-* third inverters, skewed (the cn one is a matched load): PMOS 2/3 of NMOS puts their threshold about
-* 80 mV below dp's rest level, so at rest ep is low and out high; in operation dp swings near rail to rail
-Xs3pp ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; PMOS 2/3 of the NMOS: threshold below the first two inverters'
-Xs3pn ep dp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; skewed by a strong NMOS, not a weak PMOS (a 1 um PMOS could not charge ep at 3.8 GHz at slow)
+* third inverters (the cn one is a matched load)
+Xs3pp ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; as the second inverter: fanout about 2 into the driver
+Xs3pn ep dp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; third inverter NMOS
 Xs3np en dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u ; matched load on dn
-Xs3nn en dn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=2.1u ps=4.2u ; matched load on dn
+Xs3nn en dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; matched load on dn
 Xo1p out ep vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u ; drives div_tspc's first stage (about 8 fF) with fast edges
 Xo1n out ep vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u ; output NMOS
 cwo out vss 3f ; wire to div_tspc, about 30 um
