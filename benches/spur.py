@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Fortiq spur bench: the reference spur of the sub-sampling loop in lock, on transistors.
+
+Deck: the oscillator (circuits/dvco.sp) loaded as in the loop (quad_buf on g1 and g3 with 100 fF a
+side at their outputs, div2_cml on d4 with a copy of cml2cmos's input pair behind it), the sampler
+and its dummy on d4 clocked from ref_buf (reference: a 0.8 V peak-to-peak square with 100 ps edges
+through 50 ohm and a 100 fF pad), ss_pump enabled by ref AND ss_en through the kit's and2 as in the
+analog top, into loop_filter; bias from bias_gen. The FLL pump, the dividers after div2_cml and the
+phase comparator are not in the deck; their inputs are stood in for by copies of their input
+devices (bias pins) or capacitances (ref's clock pins).
+
+Figures (Fortiq limits, "Reference spur"; design-review R5):
+  spur_dbc        reference spur of d4 in lock (edges spur over the last cycles of the closed run)
+  spur2_dbc       the same at twice the reference frequency
+  pm_ps           the phase modulation at f_ref behind spur_dbc
+  jitter_pp_ps    peak-to-peak residual of d4's edges over the window (a noiseless run: not jitter)
+  df_mhz          R5: frequency in the hold half less that in the track half, samplers clocked,
+                  pump off, vctl held, with the dummy sampler
+  df_nodummy_mhz  the same deck without the dummy instance
+and, for the record: the preset vctl, the free-running frequency there, Kvco, the lock phase
+(stable crossing after ref's rising edge) at the start and the end, the settled vctl, wander.
+
+How it runs (benches share no results, so every figure comes from this bench's own runs):
+  1. two open runs (ss_en low: the pump is off, the filter holds vctl from its .ic) at v0 and
+     v0 + 30 mV give f and Kvco; the preset vctl for 6.4 GHz follows;
+  2. an open run at the preset checks 6.4 GHz, gives the oscillator's phase against the reference
+     grid at the first hold, and is the R5 run with the dummy (halves over its last cycles); a
+     copy without the dummy instance gives df_nodummy_mhz;
+  3. the closed run (ss_en high) from the same initial state, the reference delayed so that the
+     stable crossing sits at the lock phase at the first hold, RUN_NS long; the spur is measured
+     over its last SPUR_CYCLES reference cycles.
+"""
+
+import math
+
+from benchlib import BenchError, corner, edges, includes, main, measured, run
+
+F_TARGET = 6.4e9
+T_REF = 5e-9
+N = 32
+T_VCO = T_REF / N
+REF_DELAY = 20e-9          # first reference rising edge: after the oscillator's start-up
+OPEN_NS = 30               # open runs: frequency over their last 10 ns
+R5_NS = 20                 # R5 runs: halves over the last 20 ns (4 reference cycles, 16 periods a half)
+RUN_NS = 150               # closed run after the first hold
+SPUR_CYCLES = 12           # spur window: the last 12 reference cycles
+# Lock phase: the stable crossing of d4 follows ref's rising 50% point by about this much
+# (sampler and pump unit bench, typical: the stable zero of the pump current sits 40 degrees of
+# d4 before that crossing). The closed run starts here; the loop settles the rest.
+LOCK_OFFSET_PS = 17.0
+# Corner: (band code, first vctl guess), as in benches/loop.py.
+PRESET = {"typ": (3, 0.60), "slow": (3, 0.60), "fast": (3, 0.60)}
+# ss_pump pushes current into vctl while its held inp is above inn; the sampler does not invert.
+PUMP_SIGN = +1
+
+
+def deck(c, band, vctl, ref_delay, tstop, closed, dummy=True):
+    bits = [("vdd" if band >> k & 1 else "0") for k in range(3)]
+    dummy_line = ("xsmd d4p d4n ref refb dp dn vdd 0 ss_sampler" if dummy else
+                  "* no dummy sampler in this variant (design-review R5 comparison)")
+    return f"""* Fortiq spur bench: {c['name']} corner, band {band}, vctl {vctl:.4f} V, {'closed' if closed else 'open'} loop{'' if dummy else ', no dummy'}
+{includes(c, ('circuits/dvco.sp',), stdcells=True)}
+vdd vdd 0 {c['vdd']}
+* reference: a 0.8 V peak-to-peak square with 100 ps edges through 50 ohm and a 100 fF pad
+vrs refs 0 pulse(-0.4 0.4 {ref_delay:.6e} 100p 100p 2.4n 5n)
+rrs refs refin 50
+crs refin 0 100f
+* osc_en rises after the operating point, so the oscillator starts from the bias alone
+vosc osc_en 0 pwl(0 0 0.2n 0 0.3n {c['vdd']})
+vss_en ss_en 0 {c['vdd'] if closed else 0}
+* bias (bias_en high) and the reference path
+xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
+xrbuf refin ref refb vdd 0 ref_buf
+* ref's other loads in the loop: ref_div2's and pfd_dz's clock pins (kit flip-flops, about 3 fF each)
+cwrefl ref 0 6f
+* the oscillator, I and Q buffers at trim code 8 into 100 fF a side
+xosc g1p g1n g3p g3n d4p d4n vctl vref {' '.join(bits)} osc_en ib_osc vdd 0 dvco
+xqi g1p g1n ib_qi 0 0 0 vdd ip in vdd 0 quad_buf
+xqq g3p g3n ib_qq 0 0 0 vdd qp qn vdd 0 quad_buf
+cli ip 0 100f
+cln in 0 100f
+cqi qp 0 100f
+cqn qn 0 100f
+* div2_cml on d4, loaded by a copy of cml2cmos's input stage (diode, tail, pair, loads)
+xdiv2 d4p d4n ib_div c2p c2n vdd 0 div2_cml
+xc2b ib_c2c ib_c2c 0 0 sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+xc2t c2tl ib_c2c 0 0 sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
+xc2p c2an c2p c2tl 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+xc2n c2ap c2n c2tl 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+xc2rp vdd c2ap 0 rppd w=1u l=5u
+xc2rn vdd c2an 0 rppd w=1u l=5u
+* the sampler (holds on ref's rising edge) and its dummy (clocks exchanged)
+xsmp d4p d4n refb ref hp hn vdd 0 ss_sampler
+{dummy_line}
+* the pump, enabled by ref AND ss_en as in the analog top, into the loop filter (no precharge)
+xssen ssq ref ss_en vdd 0 sg13g2_and2_1
+xpump hp hn ssq ib_ss vctl vdd 0 ss_pump
+xlf vctl vref 0 ib_lf rail_hi rail_lo vdd 0 loop_filter
+chi rail_hi 0 5f
+clo rail_lo 0 5f
+* bias outputs whose blocks are not in this deck sink into copies of their receivers' diodes
+xdfll ib_fll ib_fll 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+xdcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+.ic v(vctl)={vctl:.6f} v(xlf.c1)={vctl:.6f}
+.options method=trap
+.save v(d4p) v(d4n) v(ref) v(vctl)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 3p {tstop:.6e} 0 3p
+wrdata run.wrdata v(d4p) v(d4n) v(ref) v(vctl)
+meas tran vctl_end avg v(vctl) from={tstop - 20e-9:.6e} to={tstop:.6e}
+.endc
+.end
+"""
+
+
+def open_run(c, band, vctl, tag, tstop, dummy=True):
+    run(c, f"open_{tag}", deck(c, band, vctl, REF_DELAY, tstop, closed=False, dummy=dummy))
+    data = c["dir"] / "run.wrdata"
+    f = edges("period", data, "v(d4p)-v(d4n)", "--from", tstop - 10e-9)["f_ghz"] * 1e9
+    return f, data
+
+
+def bench():
+    c = corner()
+    band, v0 = PRESET[c["name"]]
+    v1 = v0 + 0.03
+    t_open = REF_DELAY + OPEN_NS * 1e-9
+    f0, _ = open_run(c, band, v0, "a", t_open)
+    f1, _ = open_run(c, band, v1, "b", t_open)
+    kvco = (f1 - f0) / (v1 - v0)
+    if abs(kvco) < 1e7:
+        raise BenchError(f"band {band}: Kvco of {kvco / 1e9:.3g} GHz/V near vctl {v0} V: no fine tuning")
+    vstar = v0 + (F_TARGET - f0) / kvco
+    if not 0.25 < vstar < 0.95:
+        raise BenchError(f"band {band} reaches 6.4 GHz only at vctl {vstar:.3f} V (f = {f0 / 1e9:.4f} GHz at {v0} V)")
+    # the preset run: frequency check, phase at the first hold, and the R5 halves with the dummy
+    t_r5 = REF_DELAY + R5_NS * 1e-9
+    fstar, data = open_run(c, band, vstar, "c", t_r5)
+    stable = "v(d4p)-v(d4n)" if PUMP_SIGN * kvco < 0 else "v(d4n)-v(d4p)"
+    phase_ps = edges("offset", data, stable, "v(ref)", "--from", REF_DELAY - 1e-9)["offset_ps"]
+    half = edges("halves", data, "v(d4p)-v(d4n)", "v(ref)", "--from", REF_DELAY + 1e-9, "--to", t_r5)
+    _, data_nd = open_run(c, band, vstar, "nodummy", t_r5, dummy=False)
+    half_nd = edges("halves", data_nd, "v(d4p)-v(d4n)", "v(ref)", "--from", REF_DELAY + 1e-9, "--to", t_r5)
+    # the closed run: delaying ref by d moves the measured phase by -d
+    shift = ((phase_ps - LOCK_OFFSET_PS) * 1e-12) % T_VCO
+    ref_delay = REF_DELAY + shift
+    tstop = ref_delay + RUN_NS * 1e-9
+    log = run(c, "closed", deck(c, band, vstar, ref_delay, tstop, closed=True), minutes=60)
+    data = c["dir"] / "run.wrdata"
+    lock = edges("phase", data, stable, "v(ref)", "--div", N, "--from", ref_delay - 1e-9,
+                 "--out", c["dir"] / "phase.csv")
+    t_from = tstop - (SPUR_CYCLES + 0.5) * T_REF
+    spur = edges("spur", data, "v(d4p)-v(d4n)", "v(ref)", "--from", t_from, "--to", tstop)
+    if spur["ref_cycles"] < 10:
+        raise BenchError(f"spur window holds {spur['ref_cycles']:.0f} reference cycles, fewer than 10")
+    return {
+        "spur_dbc": spur["spur_dbc"],
+        "spur2_dbc": spur["spur2_dbc"],
+        "pm_ps": spur["pm_ps"],
+        "jitter_pp_ps": spur["jitter_pp_ps"],
+        "spur_cycles": spur["ref_cycles"],
+        "df_mhz": half["df_mhz"],
+        "df_nodummy_mhz": half_nd["df_mhz"],
+        "f_track_ghz": half["f_low_ghz"],
+        "f_hold_ghz": half["f_high_ghz"],
+        "lock_step_ps": lock["step_ps"],
+        "lock_wander_ps": lock["wander_ps"],
+        "lock_phase_end_ps": lock["phase_final_ps"],
+        "vctl_preset_v": vstar,
+        "f_free_ghz": fstar / 1e9,
+        "kvco_ghz_per_v": kvco / 1e9,
+        "vctl_end_v": measured(log, "vctl_end"),
+        "run_ns": RUN_NS,
+    }
+
+
+if __name__ == "__main__":
+    main(bench)
