@@ -196,3 +196,33 @@ Symptom: osc bench at slow (ss, 1.14 V, 125 C): broken-loop gain 1.22 at 6.4 GHz
 Cause: at the railed start bias the steering tail (2u x 1u, gate at ns) gives 48 uA at slow against 72 uA at typical, so every stage tail falls from 3.57 to 2.37 mA (hand .op of the ac deck); the stage tails then have no current to spare, and the gate bias at 0.85 vdd leaves their drains too low at 1.14 V.
 Fix: open. The steering tail should take its maximum from ib_osc (constant-gm, corner-stable) rather than from ns at the rail; a gain of 2 at slow also needs less line loss at f0 (the 20 ohm padding branches have Q near 7 at 6.4 GHz).
 Run: signoff sim signoff/fortiq.toml osc --corner slow; hand .op of the ac deck at typ and slow.
+
+## div2_cml: no division, cause found (latch gain below 1)
+Symptom: the first cut (tail-less latches, 2 um pairs, 1.2 kohm loads) only followed the 6.4 GHz clock, 43 mV a side, at typical.
+Cause: the kit's L=0.13u NMOS has gm/Id of about 10 /V where it carries useful current (16 uA/um at Vgs 0.6 V, 40 at 0.7 V); at 0.35 mA a latch into 1.2 kohm the cross-coupled pair's gm*R was about 0.9, and the 2 um pairs could not carry the clock devices' peak current, which pushed the clock devices into triode.
+Fix: I*R about 0.45 V a side (850 ohm loads), 8 um data and latch pairs, 4 um clock devices at 4x a 1 um diode: divides 5.5..7.6 GHz at typ, slow, fast, ss/-40 C and ff/1.14 V/125 C.
+Run: hand deck /tmp/run/helper2/dv2_new.sp (div2_cml loaded by cml2cmos, 6 ns), each corner at 5.5 and 7.6 GHz.
+
+## div2_cml: tailed latches self-oscillate at slow
+Symptom: with a 0.6 mA tail under each latch the divider divided at typical and fast but at slow (1.14 V, 125 C) ran at about 3.65 GHz against a 5.5 GHz input (periods alternating 243/306 ps).
+Cause: four devices in 1.14 V: with the data pair's source near 0.26 V and the clock gates biased near 0.95 V for the tail's headroom, both clock devices sat in triode and steered the tail current only partly; the latches' own loop won.
+Fix: no tail: the clock devices are the current sources, their sources on vss, so the clock steers by their gate voltage directly.
+Run: hand deck /tmp/run/helper2/dv2_new.sp, slow, 5.5 and 7.6 GHz.
+
+## Analog top: no operating point with div_tspc on cml2cmos
+Symptom: `op` of the whole analog deck (the loop bench's deck, op only) gave nan on every node at typical (gmin and source stepping failed); without div_tspc it converged.
+Cause: cml2cmos's self-biased inverters rest at their trip point with no input swing, so its output, div_tspc's clock, rested at mid rail.
+Fix: a 10 uA sink on the first inverter's output (cp) holds it about 10 mV below the trip point; the second and third inverters, with the first's P/N ratio and finger widths, amplify that, so out rests high at every corner. A skewed third inverter, tried first, set the DC state too but cost 8% of duty at 3.2 GHz (59% at typical). The chain alone (helper_op) converges by source stepping at typ, slow and fast; the whole top converges at typical by source stepping, and at slow and fast only by ngspice's transient operating point (gmin and source stepping still fail there).
+Run: benches/helper_op.sp via run_helper.sh at typ, slow, fast; /tmp/run/helper2/top/opn_{a,slow,fast}.sp (the loop deck's header, cells and open_a.sp with `op` only), old cells at typical for the nan.
+
+## cml2cmos: no CMOS clock at slow at 3.8 GHz
+Symptom: at slow with a 7.6 GHz input the first inverter's output swung 0.35..0.78 V and the output never crossed mid rail; ss at -40 C failed likewise at 6.4 and 7.6 GHz.
+Cause: inverters biased at mid rail on 1.14 V with the kit's high thresholds run near weak inversion, so each stage gains little at 3.8 GHz; the preamp's 3 um pair also left its tail in triode (0.29 V a side out of the preamp).
+Fix: preamp pair 6 um, 0.5 mA into 1 kohm; first inverters 8u/4u. Divides 5.5..7.6 GHz at typ, slow, fast and ff/1.14 V/125 C, and at 5.5 GHz at ss/-40 C. Open: ss at -40 C and 7.6 GHz (out stays high); duty at slow and 7.6 GHz is 63%.
+Run: /tmp/run/helper2/dv3_b.sp (div2_cml + cml2cmos), five corners, 5.5 and 7.6 GHz.
+
+## fll_pump: up current at vctl 0.9 V (second round)
+Symptom: up 96/93/69 uA at vctl 0.3/0.6/0.9 V, typical (three PMOS in series above vctl).
+Cause: as noted in the first round: source, enable and switch in 0.3 V.
+Fix: the enable moved to the sources' gates (pass device to the mirror, a small device tying the gate to its rail while en is low): up 102/101/94 uA, dn 95/103/105 uA, typical. Open: at slow up falls to 77 uA at 0.9 V (0.24 V of headroom), and at fast up reads 110 uA at 0.3 V. Off-state leakage at slow is 0.24..0.80 nA between pulses (as before), but 17..27 nA while dn is held high with en low (was 1..2 nA): the source, now the one off device, is 8.4u x 0.5u, and the kit's longer NMOS has the lower threshold. In the loop, dn reaches the pump only when the PFD lead exceeds the dead zone.
+Run: benches/fll_pump_unit.sp (DC) at typ, slow, fast; hand copies in /tmp/run/helper2/pump.
