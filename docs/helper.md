@@ -1,0 +1,65 @@
+# Helper loop datasheet (div2_cml, cml2cmos, div_tspc, pfd_dz, fll_pump)
+
+Fortiq architecture, Helper loop. All figures are from schematic simulations (ngspice, kit
+models, junction areas and wire-load estimates); none from a layout. Corners: typ (tt, 1.20 V,
+27 C), slow (ss, wcs, 1.14 V, 125 C), fast (ff, bcs, 1.26 V, -40 C); crossings sc (ss, 1.14 V,
+-40 C) and fh (ff, 1.14 V, 125 C).
+
+## Chain at 6.4 GHz: div2_cml -> cml2cmos -> div_tspc -> pfd_dz
+
+Bench `benches/helper_unit.sp` (d4 as a 250 mV-a-side sine around vdd through 25 ohm; 50 uA into
+each ib; div32 into pfd_dz, ckcnt into a kit flip-flop), 42 ns, reduced by
+`benches/helper_measure.sh` (edges) over 10..42 ns.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| c32 / d4 period ratio | 2.0000 | 2.0000 | 2.0000 |
+| ck32 / d4 | 2.0000 | 2.0000 | 2.0000 |
+| div32 / d4 (edge interpolation reads 31.99x) | 31.995 | 31.993 | 31.996 |
+| ckcnt / d4 | 64.000 | 64.000 | 64.000 |
+| c32 rising after a d4 rising crossing, ps | 115.5 | 117.9 | 113.6 |
+| cml2cmos, c32 -> ck32, ps | 151.7 | 209.5 | 108.9 |
+| div_tspc, ck32 -> q1 -> q2, ps | 72.8 + 79.0 | 99.2 + 115.7 | 53.0 + 59.7 |
+| div_tspc, q2 -> q3, then q3 -> div32, ps | 92.4 + 206.6 | 129.9 + 294.1 | 67.7 + 149.4 |
+| d4 -> div32, sum of the above, ps | 718 | 836 | 485 |
+| duty ck32 / div32 / ckcnt, % | 50.6 / 49.7 / 49.9 | 51.9 / 49.4 / 49.8 | 50.3 / 49.8 / 49.9 |
+| supply current div2_cml, uA | 1005 | 892 | 1080 |
+| cml2cmos, uA | 908 | 765 | 1083 |
+| div_tspc, uA | 90.5 | 83.7 | 98.0 |
+| pfd_dz (ref at 200 MHz), uA | 70.8 | 70.7 | 77.1 |
+
+## Input range (div2_cml loaded by cml2cmos)
+
+Hand deck (div2_cml and cml2cmos only, 6 ns); the CMOS output's rising-edge periods read 363/366
+ps at 5.5 GHz and 261/264 ps at 7.6 GHz wherever it divides (3 ps steps).
+
+| corner | 5.5 GHz | 7.6 GHz |
+|---|---|---|
+| typ | divides, duty 50.6% | divides, duty 51.3% |
+| slow | divides, 50.6% | divides, 62.9% |
+| fast | divides, 50.6% | divides, 50.9% |
+| fh | divides, 50.0% | divides, 51.1% |
+| sc | divides, 51.6% | div2_cml divides; cml2cmos output stays high (open) |
+
+## DC state
+
+With no input swing the chain rests at logic levels: cml2cmos out = vdd (1.2 / 1.14 / 1.26 V),
+div32 and ckcnt at 0 V (benches/helper_op.sp, typ, slow, fast; converges by source stepping).
+The whole analog deck (the loop deck with `op` only, these cells swapped in) converges at typical by
+source stepping and at slow and fast by ngspice's transient operating point; with the earlier
+cml2cmos it gave nan at typical.
+
+## fll_pump (benches/fll_pump_unit.sp, DC, vctl held at 0.3 / 0.6 / 0.9 V)
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| up, uA | 101.9 / 101.1 / 93.8 | 95.9 / 94.6 / 77.0 | 109.6 / 108.8 / 104.2 |
+| dn, uA | 95.2 / 103.2 / 104.5 | 90.9 / 99.1 / 100.4 | 97.2 / 107.6 / 109.6 |
+| en low, no pulse, nA | 0.023 / 0.008 / 0.007 | 0.80 / 0.52 / 0.24 | 0.006 / 0.001 / 0.003 |
+| en low, dn held high, nA | 1.2 / 1.7 / 2.1 | 16.6 / 23.1 / 26.9 | 0.09 / 0.18 / 0.24 |
+
+## Not run here
+
+pfd_dz's dead zone was not re-measured (circuit unchanged from the first round). No mismatch
+run, no .ac of div2_cml's input capacitance (estimated about 7 fF a side: 54 fF in series with a
+4 um clock gate), no plots yet.
