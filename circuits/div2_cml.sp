@@ -2,17 +2,19 @@
 * Fortiq architecture, Helper loop. Ports as in docs/interfaces.md.
 *   inp inn   : d4+ / d4- (about 250 mV a side around a DC level near vdd), AC coupled here
 *   ib        : 50 uA sourced in by bias_gen, sunk by the diode mnb
-*   outp outn : 3.2 GHz CML to cml2cmos, about 0.45 V a side below vdd
-* Two tailed CML latches in a loop, the slave's outputs crossed back into the master's data pair.
+*   outp outn : 3.2 GHz CML to cml2cmos, 0.3..0.45 V a side below vdd
+* Two tail-less CML latches in a loop, the slave's outputs crossed back into the master's data
+* pair. The clock devices are the latches' current sources: their gates rest at the diode voltage
+* of mnb (through 21 kohm), d4 is coupled on by 54 fF, so each carries 0.2 mA at rest and about
+* 0.5 mA at the top of the clock, and steers by its own gate voltage (sources on vss).
 * Sizing rule: the kit's L=0.13u NMOS has gm/Id of about 10 /V where it carries useful current
-* (16 uA/um at Vgs 0.6 V, 40 at 0.7 V), so a latch pair regenerates (gm*R > 1, about 2.5 here)
-* only if I*R is about 0.45 V: 0.6 mA tails into 750 ohm loads. (The first cut had 0.35 mA into
-* 1.2 kohm with 2 um pairs: gm*R about 0.9, no division; see docs/failures.md.)
-* Stack at 1.14 V: load (0.45 V at full current), data/latch pair (Vgs about 0.8 V from a 1.14 V
-* gate leaves about 0.3 V), clock pair, tail (about 0.15 V). The clock gates are biased at the diode
-* voltage plus 50 uA across xrsh (about 0.75 V) through 21 kohm; d4 is coupled on by 54 fF.
-* Load on d4: 54 fF in series with one 6 um clock gate and its bias resistor, about 9 fF a side.
-* Devices: 15 MOS (sg13_lv), 7 rppd, 2 cap_cmim.
+* (16 uA/um at Vgs 0.6 V, 40 at 0.7 V), so a latch pair regenerates (gm*R > 1) only if I*R is
+* about 0.45 V a side: 850 ohm loads, and 8 um pairs that carry the peak current with their
+* sources near 0.3..0.45 V. (The first cut, 2 um pairs into 1.2 kohm, had gm*R about 0.9 and did
+* not divide; a tailed version self-oscillated at slow: see docs/failures.md.)
+* Measured swing 0.3..0.45 V a side below vdd over corners and 5.5..7.6 GHz (docs/helper.md).
+* Load on d4: 54 fF in series with one 4 um clock gate, about 7 fF a side (estimate, not an .ac).
+* Devices: 13 MOS (sg13_lv), 6 rppd, 2 cap_cmim.
 .subckt div2_cml inp inn ib outp outn vdd vss
 * bias
 Xmnb ib ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; 50 uA diode at 50 uA/um; same L as the clock devices so the 4:1 ratio holds over corners
@@ -20,7 +22,7 @@ Xrbp ckp ib vss rppd w=0.5u l=40u ; about 21 kohm: with cc a 140 MHz high-pass, 
 Xrbn ckn ib vss rppd w=0.5u l=40u ; the same for the other side
 Xccp inp ckp cap_cmim w=6u l=6u ; 54 fF: passes about 85% of d4 onto the clock gates
 Xccn inn ckn cap_cmim w=6u l=6u ; 54 fF, the other side
-* loads: 750 ohm, I*R = 0.45 V
+* loads: about 850 ohm, I*R about 0.45 V at the clock's peak current
 Xr1p vdd m1p vss rppd w=2u l=6.2u ; master load
 Xr1n vdd m1n vss rppd w=2u l=6.2u ; master load
 Xr2p vdd outp vss rppd w=2u l=6.2u ; slave load (the cell's outputs)

@@ -33,7 +33,7 @@ each ib; div32 into pfd_dz, ckcnt into a kit flip-flop), 42 ns, reduced by
 Hand deck (div2_cml and cml2cmos only, 6 ns); the CMOS output's rising-edge periods read 363/366
 ps at 5.5 GHz and 261/264 ps at 7.6 GHz wherever it divides (3 ps steps).
 
-| corner | 5.5 GHz | 7.6 GHz |
+| corner (duty of out at 0.57 V) | 5.5 GHz | 7.6 GHz |
 |---|---|---|
 | typ | divides, duty 50.6% | divides, duty 51.3% |
 | slow | divides, 50.6% | divides, 62.9% |
