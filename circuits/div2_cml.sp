@@ -30,7 +30,7 @@ Xr2n vdd outn vss rppd w=2u l=6.2u ; slave load
 * master latch: tracks while ckp is high (data = slave output crossed: divide by 2)
 Xm1c1 t1 ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u ; clock device, track side: 4x the diode, 0.2 mA at rest, about 0.5 mA at the top of the clock
 Xm1c2 h1 ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u ; clock device, hold side
-Xm1dp m1n outn t1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u ; data pair: Vgs about 0.8 V at 0.6 mA, so its source stays near 0.3 V
+Xm1dp m1n outn t1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u ; data pair: 8 um so the clock peak current (about 0.5 mA) leaves its source near 0.3 V or above
 Xm1dn m1p outp t1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u ; data pair
 Xm1lp m1n m1p h1 vss sg13_lv_nmos w=8.16u l=0.13u ng=2 ad=1.224p as=2.448p pd=4.68u ps=9.36u ; latch pair, 2% wider than its twin: a tie-break, since a matched simulation starts on the metastable point
 Xm1ln m1p m1n h1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u ; latch pair: gm*R about 2.5 at the hold current
