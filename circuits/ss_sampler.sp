@@ -16,8 +16,12 @@
 *
 * Bootstrap (per side): during hold (clkb high) Cb is charged to vdd (Mc1 pulls its bottom to vss,
 * Mc2 its top to vdd) and the switch gate is pulled to vss through Mcas/Moff. During track
-* (clkb low) Mon puts Cb's top on the gate and Mb puts its bottom on the switch input, so the
-* switch sees Vgs of about 1.05 V whatever the input. The hold instant is clkb's rising edge
+* (clkb low) Mon puts Cb's top on the gate and Mb puts its bottom on vb, the switch side's DC
+* level, so the gate sits about 1.05 V above the input's mean: the switch's Vgs is 1.05 V at the
+* input's zero crossing, where the loop samples in lock, and moves with the signal elsewhere.
+* Mb goes to vb and not to the switch input because the charge that lifts the gate (about 5 fC)
+* then comes from vb's 0.5 pF and not from d4 through Cc: the common-mode kick on d4 fell from
+* 4.3 to 0.28 fC a side (failure note "ss_sampler: kick on d4"). The hold instant is clkb's rising edge
 * through Moff. The top-plate PMOS (Mc2, Mon) sit in their own well on the top plate (tp/tn).
 * A second instance with clk and clkb exchanged, its outputs on nothing but its own hold caps,
 * is the dummy that keeps d4's load equal in track and hold (design review R5).
@@ -33,10 +37,10 @@ XCvb vb vss cap_cmim w=18.3u l=18.3u
 * ---- side p ----
 XCcp inp ap cap_cmim w=8.16u l=8.16u       ; 100 fF coupling: 0.8 of d4's swing reaches the hold cap
 XRfp ap vb vss rppd w=0.5u l=38.5u          ; 20 kohm feed: DC level only, 0.6% of Cc's reactance load
-XMswp ap gp outp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   ; switch: ~1.2 kohm at Vgs 1.05 V; its gate charge (~3 fC) is what the bootstrap draws from d4 at track start
+XMswp ap gp outp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   ; switch: ~1.2 kohm at Vgs 1.05 V (track corner ~6.6 GHz on 20 fF: held swing 0.7 of d4, lock 40 degrees early)
 XChp outp vss cap_cmim w=3.65u l=3.65u     ; 20 fF hold: kT/C 0.45 mV
 XCbp tp bp cap_cmim w=5.16u l=5.16u        ; 40 fF bootstrap: 8x the gate-side parasitics
-XMbp bp gp ap vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u  ; Cb bottom to the input while tracking; small to keep the kick small
+XMbp bp gp vb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u  ; Cb bottom to vb while tracking: the gate charge comes from vb, not from d4
 XMc1p bp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u ; Cb bottom to vss while holding
 XMc2p tp gp vdd tp sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u   ; Cb top to vdd while holding; off once the gate is boosted
 XMonp gp clkb tp tp sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u      ; Cb top onto the gate at track start: sets the track edge
@@ -49,7 +53,7 @@ XRfn an vb vss rppd w=0.5u l=38.5u
 XMswn an gn outn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
 XChn outn vss cap_cmim w=3.65u l=3.65u
 XCbn tn bn cap_cmim w=5.16u l=5.16u
-XMbn bn gn an vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
+XMbn bn gn vb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 XMc1n bn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 XMc2n tn gn vdd tn sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 XMonn gn clkb tn tn sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
