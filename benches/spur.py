@@ -44,10 +44,11 @@ OPEN_NS = 30               # open runs: frequency over their last 10 ns
 R5_NS = 20                 # R5 runs: halves over the last 20 ns (4 reference cycles, 16 periods a half)
 RUN_NS = 150               # closed run after the first hold
 SPUR_CYCLES = 12           # spur window: the last 12 reference cycles
-# Lock phase: the stable crossing of d4 follows ref's rising 50% point by about this much
-# (sampler and pump unit bench, typical: the stable zero of the pump current sits 40 degrees of
-# d4 before that crossing). The closed run starts here; the loop settles the rest.
-LOCK_OFFSET_PS = 17.0
+# Lock phase: the stable crossing of d4 follows ref's rising 50% point by about this much (the
+# sampler and pump unit bench, benches/sspd_sweep.sh: the stable zero of the pump current sits
+# 37, 43 and 26 degrees of d4 before that crossing at typ, slow and fast). The closed run starts
+# there; the loop settles the rest.
+LOCK_OFFSET_PS = {"typ": 16.0, "slow": 19.0, "fast": 11.0}
 # Corner: (band code, first vctl guess), as in benches/loop.py.
 PRESET = {"typ": (3, 0.60), "slow": (3, 0.60), "fast": (3, 0.60)}
 # ss_pump pushes current into vctl while its held inp is above inn; the sampler does not invert.
@@ -145,7 +146,7 @@ def bench():
     _, data_nd = open_run(c, band, vstar, "nodummy", t_r5, dummy=False)
     half_nd = edges("halves", data_nd, "v(d4p)-v(d4n)", "v(ref)", "--from", REF_DELAY + 1e-9, "--to", t_r5)
     # the closed run: delaying ref by d moves the measured phase by -d
-    shift = ((phase_ps - LOCK_OFFSET_PS) * 1e-12) % T_VCO
+    shift = ((phase_ps - LOCK_OFFSET_PS[c["name"]]) * 1e-12) % T_VCO
     ref_delay = REF_DELAY + shift
     tstop = ref_delay + RUN_NS * 1e-9
     log = run(c, "closed", deck(c, band, vstar, ref_delay, tstop, closed=True), minutes=60)
