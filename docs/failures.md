@@ -226,3 +226,31 @@ Symptom: up 96/93/69 uA at vctl 0.3/0.6/0.9 V, typical (three PMOS in series abo
 Cause: as noted in the first round: source, enable and switch in 0.3 V.
 Fix: the enable moved to the sources' gates (pass device to the mirror, a small device tying the gate to its rail while en is low): up 102/101/94 uA, dn 95/103/105 uA, typical. Open: at slow up falls to 77 uA at 0.9 V (0.24 V of headroom), and at fast up reads 110 uA at 0.3 V. Off-state leakage at slow is 0.24..0.80 nA between pulses (as before), but 17..27 nA while dn is held high with en low (was 1..2 nA): the source, now the one off device, is 8.4u x 0.5u, and the kit's longer NMOS has the lower threshold. In the loop, dn reaches the pump only when the PFD lead exceeds the dead zone.
 Run: benches/fll_pump_unit.sp (DC) at typ, slow, fast; hand copies in /tmp/run/helper2/pump.
+
+## ss_pump: Kpd 1.00 uA/rad at typical and 0.69..1.29 over corners (cause found)
+- Symptom: benches/sspd_sweep.sh gave Kpd 1.00 / 0.69 / 1.29 uA/rad (typ / slow / fast) against
+  1.25, a 1.87x spread; the first note blamed slow output mirrors.
+- Cause: mostly not settling. In hold at theta 90 (typ) the pump current reached 86% of its final
+  value 0.5 ns after the edge and 98% after 1 ns. The loss was elsewhere: the held swing is only
+  0.69 of d4's (the switch's track corner sits near 6.6 GHz), and the static Gm (6.7 / 5.1 / 8.3 uS)
+  was set by the minimum-size input pair's 2/gm, about 19 kohm against Rd's 11 kohm, so Gm
+  followed the pair's gm over corners rather than the rppd.
+- Fix: k 0.1 -> 0.2 (output mirrors 4 uA, 1u x 0.5u against 5 fingers), Rd 11 -> 60 kohm nominal,
+  so Rd sets Gm. A first step (k = 0.25, Rd 36 kohm) overshot to 1.80 uA/rad; with Rd 55 kohm it
+  gave 1.63 / 1.33 / 1.61 (1.23x); k = 0.2, Rd 60 kohm gives 1.30 at typ.
+- Run: benches/sspd_sweep.sh typ / slow / fast and benches/sspd_dc.sh, schematic.
+
+## ss_sampler: kick on d4 4.3 fC a side, the bootstrap's gate charge (fixed)
+- Symptom: 4.34 / 4.20 fC common mode a side at ref rise / fall (typ, zero amplitude), against the
+  2 fC budget, after the switch was already halved (earlier note).
+- Cause: at track start Mb joined the bootstrap capacitor's bottom plate (precharged to vss) to
+  the switch input, so the charge that lifts the switch gate to about 1.4 V (gate, Mb, Mc2 and the
+  bottom plate's parasitic, about 5 fC) came from the switch input node, 0.8 of it from d4 through
+  the 100 fF coupling cap.
+- Fix: Mb's source on vb (the switch side's DC level, 0.5 pF) instead of the switch input. Kick
+  0.28 / 0.18 fC (typ), 0.20 / 0.15 (slow), 0.36 / 0.26 (fast). The gate now sits 1.05 V above the
+  input's mean rather than above the input: Vgs 1.05 V at the zero crossing where the loop samples;
+  Kpd 1.32 / 1.07 / 1.30 uA/rad (was 1.30 at typ before this change); the largest track/hold
+  load step over the phases rose from 0.1 to 0.4 fF (0.63 at slow), 0.1 fF near the lock zero.
+- Run: benches/sspd_sweep.sh typ / slow / fast (a copy of the tree in /tmp/run/sspd2/tree),
+  schematic.
