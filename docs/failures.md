@@ -251,6 +251,6 @@ Run: benches/fll_pump_unit.sp (DC) at typ, slow, fast; hand copies in /tmp/run/h
   0.28 / 0.18 fC (typ), 0.20 / 0.15 (slow), 0.36 / 0.26 (fast). The gate now sits 1.05 V above the
   input's mean rather than above the input: Vgs 1.05 V at the zero crossing where the loop samples;
   Kpd 1.32 / 1.07 / 1.30 uA/rad (was 1.30 at typ before this change); the largest track/hold
-  load step over the phases rose from 0.1 to 0.4 fF (0.63 at slow), 0.1 fF near the lock zero.
+  load step over the phases rose from 0.12 to 0.42 fF (0.63 at slow); 0.12 fF or less near the lock zero.
 - Run: benches/sspd_sweep.sh typ / slow / fast (a copy of the tree in /tmp/run/sspd2/tree),
   schematic.
