@@ -47,7 +47,7 @@ lock: all plotdeps
 	python3 benches/plot_lock.py build/lock_typ.txt docs/plots/lock_typ.png
 
 powerup:
-	python3 benches/powerup.py
+	RUN_DIR=$(CURDIR)/build/run sh benches/run_corners.sh powerup typ slow fast
 
 clean:
 	rm -rf build

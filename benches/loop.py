@@ -31,15 +31,18 @@ T_REF = 5e-9
 N = 32
 T_VCO = T_REF / N
 PHASE_ERROR_PS = -30.0     # applied error: the stable crossing arrives this early at the first hold
-RUN_NS = 400               # closed run after the first hold (linear model: a 25 ps step settles to 0.3 ps p-p in 50 ns by 400 ns)
-OPEN_NS = 30               # open runs: oscillator start-up, then frequency over the last 10 ns
-REF_DELAY = 20e-9          # first reference rising edge: after the oscillator's start-up
-# Corner: (band code, first vctl guess). From the oscillator bench's tuning curves.
-PRESET = {"typ": (3, 0.60), "slow": (3, 0.60), "fast": (3, 0.60)}
+RUN_NS = 300               # closed run after the first hold (linear model of this loop: a 30 ps step leaves 0.3 to 0.4 ps p-p in 50 ns from 250 ns on)
+OPEN_NS = 10               # open runs: frequency over the last 10 ns before the first hold
+REF_DELAY = 28e-9          # first reference rising edge: the amplitude loop is within 1 mV by 27 ns
+# Corner: (band code, first vctl guess), from the oscillator bench's tuning curves at that
+# corner; a band that can't reach 6.4 GHz within vctl 0.25..0.95 V is replaced by its neighbour
+# toward the target, once.
+PRESET = {"typ": (4, 0.677), "slow": (1, 0.494), "fast": (6, 0.60)}
 # The loop's sign: ss_pump pushes current into vctl while its held inp is above inn (pump sign
 # +1) and the sampler passes d4 without inversion. With Kvco > 0 the stable lock point is then
 # the falling zero crossing of d4p - d4n (rising of d4n - d4p); with Kvco < 0 the rising one.
 PUMP_SIGN = +1
+K_GUESS = 0.85e9           # Kvco for the first Newton step (oscillator bench, typical); measured after
 
 
 def deck(c, band, vctl, ref_delay, tstop, closed, amp_ic=None):
@@ -49,7 +52,7 @@ def deck(c, band, vctl, ref_delay, tstop, closed, amp_ic=None):
 {includes(c, ('circuits/dvco.sp', 'circuits/fortiq_analog.sp'))}
 vdd vdd 0 {c['vdd']}
 * reference: a 0.8 V peak-to-peak square with 100 ps edges through 50 ohm and a 100 fF pad
-vrs refs 0 pulse(-0.4 0.4 {ref_delay:.6e} 100p 100p 2.4n 5n)
+vrs refs 0 pulse(-0.4 0.4 {ref_delay:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})
 rrs refs refin 50
 crs refin 0 100f
 * osc_en rises after the operating point, so the oscillator starts from the bias alone
@@ -91,22 +94,37 @@ def open_run(c, band, vctl, tag):
     return f, c["dir"] / "run.wrdata"
 
 
+def preset(c):
+    """The band and vctl for 6.4 GHz at this corner, from open runs (Newton steps on f(vctl)),
+    with the open run at that vctl: (band, vctl, f, Kvco, data)."""
+    band, v = PRESET[c["name"]]
+    f, data = open_run(c, band, v, "0")
+    kvco, moved = K_GUESS, False
+    for step in range(1, 5):
+        if abs(f - F_TARGET) <= 1e6:
+            return band, v, f, kvco, data
+        target = v + (F_TARGET - f) / kvco
+        if not 0.25 < target < 0.95:
+            if moved:
+                raise BenchError(f"band {band} reaches 6.4 GHz only at vctl {target:.3f} V (f = {f / 1e9:.4f} GHz at {v:.3f} V)")
+            # more bank capacitance (a higher code) lowers the frequency; try the neighbour once
+            band, moved = band + 1 if f > F_TARGET else band - 1, True
+            if not 0 <= band <= 7:
+                raise BenchError(f"no band reaches 6.4 GHz: f = {f / 1e9:.4f} GHz at vctl {v:.3f} V at the end of the bank")
+            f, data = open_run(c, band, v, str(step))
+            continue
+        f_new, data = open_run(c, band, target, str(step))
+        if abs(target - v) > 1e-4:
+            kvco = (f_new - f) / (target - v)
+        if abs(kvco) < 1e7:
+            raise BenchError(f"band {band}: Kvco of {kvco / 1e9:.3g} GHz/V near vctl {v:.3f} V: no fine tuning")
+        v, f = target, f_new
+    raise BenchError(f"band {band}: vctl {v:.4f} V still gives {f / 1e9:.5f} GHz after four open runs")
+
+
 def bench():
     c = corner()
-    band, v0 = PRESET[c["name"]]
-    v1 = v0 + 0.03
-    f0, _ = open_run(c, band, v0, "a")
-    f1, _ = open_run(c, band, v1, "b")
-    kvco = (f1 - f0) / (v1 - v0)
-    if abs(kvco) < 1e7:
-        raise BenchError(f"band {band}: Kvco of {kvco / 1e9:.3g} GHz/V near vctl {v0} V: no fine tuning")
-    vstar = v0 + (F_TARGET - f0) / kvco
-    if not 0.25 < vstar < 0.95:
-        raise BenchError(f"band {band} reaches 6.4 GHz only at vctl {vstar:.3f} V (f = {f0 / 1e9:.4f} GHz at {v0} V)")
-    fstar, data = open_run(c, band, vstar, "c")
-    if abs(fstar - F_TARGET) > 3e6:
-        vstar += (F_TARGET - fstar) / kvco
-        fstar, data = open_run(c, band, vstar, "d")
+    band, vstar, fstar, kvco, data = preset(c)
     # the stable crossing: rising edge of d4p - d4n when the pump and Kvco have opposite signs
     stable = "v(xtop.d4p)-v(xtop.d4n)" if PUMP_SIGN * kvco < 0 else "v(xtop.d4n)-v(xtop.d4p)"
     # phase of the open run's oscillator against the reference grid, before the first hold
