@@ -43,8 +43,9 @@ plotdeps:
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 
 lock: all plotdeps
-	signoff sim signoff/fortiq.toml loop --corner typ | tee build/lock_typ.txt
-	python3 benches/plot_lock.py build/lock_typ.txt docs/plots/lock_typ.png
+	set -o pipefail; signoff sim signoff/fortiq.toml loop --corner typ | tee build/lock_typ.txt
+	python3 benches/plot_lock.py build/signoff/fortiq.sim.loop/spec/loop/typ/phase.csv docs/plots/lock_typ.png \
+	  "Fortiq loop, schematic transistors, typical corner (loop bench)"
 
 powerup:
 	RUN_DIR=$(CURDIR)/build/run sh benches/run_corners.sh powerup typ slow fast
