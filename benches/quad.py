@@ -6,7 +6,8 @@ started from osc_en) drives the I buffer from its g1 tap and the Q buffer from g
 loads as in the loop (the sampler and its dummy clocked by a 200 MHz reference, div2_cml into a
 copy of cml2cmos's input pair). Both buffers drive 100 fF a side and the phase comparator. One
 ngspice transient runs the whole trim search, pausing at each step to read pe and set the Q
-buffer's code (rail-tied sources, altered at each pause; the sample's mismatch is kept):
+buffer's code (rail-tied sources, altered at each pause; the sample's mismatch is kept); the I
+buffer holds code 13 (I_CODE):
 
     step 1 .. 4   plain search (inv low), successive approximation from the MSB, code 8 first
     step 5 .. 8   chopped search (inv high: I and Q exchange the XOR's ports and I is inverted,
@@ -14,8 +15,7 @@ buffer's code (rail-tied sources, altered at each pause; the sample's mismatch i
     final         the mean code, (plain + chopped + 1) // 2
 
 A trial bit is kept when the (un-chopped) decision says that Q is early (spacing under 90
-degrees): a set bit adds capacitance, so delay, to the Q driver's output. The I buffer holds
-code 8. The edge tool measures I and Q (differential crossings) in two windows: at the end of
+degrees): a set bit adds capacitance, so delay, to the Q driver's output. The edge tool measures I and Q (differential crossings) in two windows: at the end of
 step 1 (code 8, before trim) and after the final code has settled. About 110 ns of transient.
 
 Prints: iq_raw_deg, iq_err_deg (the worse of rising and falling spacing against 90),
@@ -40,6 +40,9 @@ from benchlib import BenchError  # noqa: E402
 
 ROOT = benchlib.ROOT
 F_OSC = 6.4e9
+I_CODE = 13          # the I buffer's fixed code: the oscillator's g1 -> g3 taps sit about 4 degrees
+                     # over 90 at typical, so with I at code 8 the Q optimum fell at code 3 and the
+                     # chopped search ran out of range; I at 13 puts it near the middle
 T_EN = 0.3e-9        # osc_en rises here, as in the osc and loop benches
 BAND = 3             # the osc bench's start band, vctl 0.6 V
 T_START = 20e-9      # oscillator start and first averaging (step 1 ends here)
@@ -147,11 +150,11 @@ vdd vdd 0 {{vdd}}
 iqi vdd ib_qi 50u
 iqq vdd ib_qq 50u
 icm vdd ib_cmp 50u
-* trim codes as rail-tied sources: I at code 8, Q altered by the search
-vti0 ti0 0 0
-vti1 ti1 0 0
-vti2 ti2 0 0
-vti3 ti3 0 {{vdd}}
+* trim codes as rail-tied sources: I at code {I_CODE}, Q altered by the search
+vti0 ti0 0 {(I_CODE & 1) * c['vdd']}
+vti1 ti1 0 {(I_CODE >> 1 & 1) * c['vdd']}
+vti2 ti2 0 {(I_CODE >> 2 & 1) * c['vdd']}
+vti3 ti3 0 {(I_CODE >> 3 & 1) * c['vdd']}
 vtq0 tq0 0 0
 vtq1 tq1 0 0
 vtq2 tq2 0 0

@@ -12,17 +12,21 @@
 *                logic inverts pe in the chopped search.
 *
 * Chain: input mux of matched PMOS switches (each buffer output sees one on and one off switch in
-* either state, each XOR port likewise) -> both XOR ports AC coupled, the lower pair biased at
-* v(ib), the upper quad at vbu (about vdd - 0.2 V, tracking the buffers' common mode); the lower
-* pair's 20u and each upper side's two 10u gates load the two ports equally -> Gilbert XOR at
-* 0.5 mA -> rppd/cap_cmim averagers (tau about 1.9 ns) -> resistive preamplifier (gain about 7,
-* second pole about 1.8 ns, output CM 0.6 V) -> StrongARM latch -> equal inverters -> NOR SR
-* latch -> pe.
-* Measured (hand runs, nominal models, comparator alone from DC sources through 20 kohm):
-* decides correctly at +/-0.5 mV at typ, slow and fast, input CM 0.9 and 1.05 V.
-* Supply at typical: about 0.65 mA static (XOR 0.5, preamp 0.05, vbu 0.025, bias 0.05); the
+* either state, each XOR port likewise) -> each port line AC coupled to one lower-pair gate (biased
+* at v(ib)) and one upper-quad gate pair (biased at vbu, about vdd - 0.2 V, near the buffers'
+* common mode) -> symmetric XOR: two Gilbert cells at 0.25 mA, ports exchanged between them,
+* summed on 800 ohm loads -> rppd/cap_cmim averagers (tau about 1.9 ns) -> resistive preamplifier
+* (gain about 7, second pole about 1.8 ns, output CM 0.6 V) -> StrongARM latch -> equal inverters
+* -> NOR SR latch -> pe.
+* Measured, typical, nominal models, hand runs of this cell alone:
+*   comparator section from DC sources through 20 kohm: decides +/-0.5 mV correctly at typ, slow
+*   and fast, input CM 0.9 and 1.05 V;
+*   whole cell from CML sources (0.13 V a side through 200 ohm, 100 fF): -1 uV at 90 degrees,
+*   0.26 mV/degree, sign flipped by inv; with 30 fF added on one port (a test copy) the plain and
+*   chopped zero crossings sit at 105.6 and 74.4 degrees, mean 90.0.
+* Supply at typical: about 0.63 mA static (XOR 0.5, preamp 0.05, vbu 0.025, bias 0.05); the
 * latch draws only on clk edges.
-* Devices: 37 MOS (sg13_lv), 13 rppd, 7 cap_cmim, 4 wire loads, kit cells 2 nor2_1, 6 inv_1, 1 buf_2.
+* Devices: 38 MOS (sg13_lv), 16 rppd, 13 cap_cmim, 6 wire loads, kit cells 2 nor2_1, 6 inv_1, 1 buf_2.
 
 .subckt phase_cmp ip in qp qn inv clk ib pe vdd vss
 

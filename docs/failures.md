@@ -254,3 +254,21 @@ Run: benches/fll_pump_unit.sp (DC) at typ, slow, fast; hand copies in /tmp/run/h
   load step over the phases rose from 0.12 to 0.42 fF (0.63 at slow); 0.12 fF or less near the lock zero.
 - Run: benches/sspd_sweep.sh typ / slow / fast (a copy of the tree in /tmp/run/sspd2/tree),
   schematic.
+
+## phase_cmp: XOR offset under mismatch near the trim's reach
+Symptom: phase_cmp alone from CML sources at 90 degrees, with mismatch (typical, seeds 1..3): the averaged output read +1.4, -0.6 and +8.2 mV in both the plain and the chopped state (5, 2 and 31 degrees at 0.26 mV/degree). In the quad bench (typ, 2 samples) with the I buffer at code 8 the chopped search railed at code 0 in both samples (plain 5..8); with I at code 13 the codes were plain 10..14, chopped 3..4, and iq_err_deg 1.26..2.10 after trim against 1.12..1.57 before.
+Cause: the XOR runs in its linear region (about 0.11 V differential at its gates), so the upper quads' threshold mismatch (5u x 0.13u devices) reaches the averagers as a DC offset worth several degrees of signal. The mean code cancels it only while both searches stay inside the trim, and the trim's steps shrink from 1.0 to 0.55 degree over the codes, so the mean of two codes far apart is not the mean of their phases (about 0.5..1 degree here). A test copy at half the current density with doubled loads raised the slope to 0.32 mV/degree and left seed 3 at 10 mV.
+Fix: open. In place: the bench holds I at code 13 so the Q optimum sits near the middle of the trim (the oscillator's g1 -> g3 taps read about 4 degrees over 90 at typical). Next: chop the XOR itself inside the averaging window (input inversion with an output swap, at a rate well above the averager's corner), so its offset is modulated away before the comparator; or a larger upper quad behind its own small buffers; and a trim with equal steps in phase.
+Run: /tmp/run/quad2/x/mm_1..3.sp and mmb_1, mmb_3.sp (phase_cmp alone, typical with mismatch); signoff sim signoff/fortiq.toml quad --corner typ --samples 2 -j 1 (/tmp/run/quad2/sig/typ2 with I at code 8, typ3 with I at code 13).
+
+## phase_cmp: pe stays low through both searches at slow
+Symptom: quad bench at slow (2 samples, I at code 13): raw pe low at every step of both searches, so the plain search railed at 15 and the chopped one at 0; the final code 8 left 4.8..5.7 degrees.
+Cause: the comparator's own offset under mismatch, against a small signal. Sample 1, first step (a rerun of its deck to 25 ns): +7.0 mV between the averagers, only +3.4 mV after the preamplifier (its input pair's mismatch takes most of it back), and the latch still read it the other way; the trim's whole range moves the averagers by about +/-1.5 mV (0.26 mV/degree at typical, less at slow, where the buffers swing 0.19 V pk-pk).
+Fix: open (see "phase_cmp: XOR offset under mismatch near the trim's reach"): the offsets of XOR, preamplifier and latch must be chopped within the averaging, or the XOR's slope raised towards its full-switching value (about 4 mV/degree), before the two searches can stay inside a +/-6 degree trim.
+Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 -j 1 (/tmp/run/quad2/sig/slow3); /tmp/run/quad2/slowdbg/dbg.sp.
+
+## quad bench: fast sample 2 rejected for a singular-matrix warning
+Symptom: signoff sim quad --corner fast --samples 2: sample 2 ran its whole search (codes 12 / 9 / 11) but the bench exited 1 on "Warning: singular matrix: check node ib_qq" from the operating point, which gmin stepping then resolved.
+Cause: not isolated. Suspects: the trim switches' drain nodes, which have no DC path while their switch is off (the Q buffer starts at code 8 with three bits off), at -40 C where the off leakage is least.
+Fix: open: a DC path for each trim switch node (a long rppd to vss, small against the junction's reactance at 6.4 GHz), then rerun.
+Run: /tmp/run/quad2/sig/fast3/spec/quad/fast_sample_2/quad.log.
