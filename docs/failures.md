@@ -270,5 +270,5 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 -j 1 (/tmp/r
 ## quad bench: fast sample 2 rejected for a singular-matrix warning
 Symptom: signoff sim quad --corner fast --samples 2: sample 2 ran its whole search (codes 12 / 9 / 11) but the bench exited 1 on "Warning: singular matrix: check node ib_qq" from the operating point, which gmin stepping then resolved.
 Cause: not isolated. Suspects: the trim switches' drain nodes, which have no DC path while their switch is off (the Q buffer starts at code 8 with three bits off), at -40 C where the off leakage is least.
-Fix: open: a DC path for each trim switch node (a long rppd to vss, small against the junction's reactance at 6.4 GHz), then rerun.
-Run: /tmp/run/quad2/sig/fast3/spec/quad/fast_sample_2/quad.log.
+Fix: open. A 100 kohm rppd (0.5u x 192u) from each switch node to vss, then to vdd, was tried on the buffer alone: the trim range fell from 5.0 to 3.7 ps and the LSB from 0.44 to 0.17 ps, since the long resistor's own capacitance sits on the node (and at 0 V the off junction is larger), so it was not kept. Next: a small DC path (a minimum off device to vdd, or a short resistor into the switch's gate line), then rerun. The floating node also means the off-state C in these runs is set by the simulator's gmin, not by leakage as in silicon.
+Run: /tmp/run/quad2/sig/fast3/spec/quad/fast_sample_2/quad.log; /tmp/run/quad2/trim_typ/quad_trim.sp with the trial resistors (typical, nominal).
