@@ -23,9 +23,10 @@ and, for the record: the preset vctl, the free-running frequency there, Kvco, th
 How it runs (benches share no results, so every figure comes from this bench's own runs):
   1. two open runs (ss_en low: the pump is off, the filter holds vctl from its .ic) at v0 and
      v0 + 30 mV give f and Kvco; the preset vctl for 6.4 GHz follows;
-  2. an open run at the preset checks 6.4 GHz, gives the oscillator's phase against the reference
-     grid at the first hold, and is the R5 run with the dummy (halves over its last cycles); a
-     copy without the dummy instance gives df_nodummy_mhz;
+  2. an open run at the preset checks 6.4 GHz (if it is more than 3 MHz off, one more step and run
+     at the corrected preset), gives the oscillator's phase against the reference grid at the
+     first hold, and is the R5 run with the dummy (halves over its last cycles); a copy without
+     the dummy instance gives df_nodummy_mhz;
   3. the closed run (ss_en high) from the same initial state, the reference delayed so that the
      stable crossing sits at the lock phase at the first hold, RUN_NS long; the spur is measured
      over its last SPUR_CYCLES reference cycles.
@@ -140,6 +141,11 @@ def bench():
     # the preset run: frequency check, phase at the first hold, and the R5 halves with the dummy
     t_r5 = REF_DELAY + R5_NS * 1e-9
     fstar, data = open_run(c, band, vstar, "c", t_r5)
+    if abs(fstar - F_TARGET) > 3e6:
+        # Kvco is not flat: one more step from the preset, as benches/loop.py does; the lock's
+        # integral path would otherwise take longer than the run to remove the rest
+        vstar += (F_TARGET - fstar) / kvco
+        fstar, data = open_run(c, band, vstar, "d", t_r5)
     stable = "v(d4p)-v(d4n)" if PUMP_SIGN * kvco < 0 else "v(d4n)-v(d4p)"
     phase_ps = edges("offset", data, stable, "v(ref)", "--from", REF_DELAY - 1e-9)["offset_ps"]
     half = edges("halves", data, "v(d4p)-v(d4n)", "v(ref)", "--from", REF_DELAY + 1e-9, "--to", t_r5)
