@@ -1,34 +1,86 @@
-# Sub-sampling detector, pump and loop filter: datasheet (schematic, first cut)
+# Sub-sampling detector, pump and loop filter: datasheet (schematic)
 
 Cells: `circuits/ss_sampler.sp` (14 MOS, 4 rppd, 7 cap_cmim), `circuits/ss_pump.sp` (19 MOS, 1 rppd),
 `circuits/loop_filter.sp` (25 MOS, 4 rppd, 9 cap_cmim). Benches: `benches/sspd_unit.sp` run by
 `benches/sspd_sweep.sh CORNER` (12 sampling phases at 250 mV a side plus a zero-amplitude run),
-`benches/sspd_dc.sh CORNER` (pump Gm and DC range, window trips). All figures: schematic, ngspice,
-ideal 50 uA bias (not bias_gen), d4 driven through 25 ohm, ref/refb 100 ps edges through 100 ohm.
+`benches/sspd_dc.sh CORNER` (pump Gm and DC range, window trips), and `benches/spur.py` (the
+detector in the loop with the oscillator, in lock). Unit-bench figures: schematic, ngspice, ideal
+50 uA bias (not bias_gen), d4 driven through 25 ohm, ref/refb 100 ps edges through 100 ohm.
+
+## Detector and pump (sspd_sweep.sh)
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| Kpd, fitted amplitude (uA/rad) | 1.00 | 0.69 | 1.29 |
-| Kpd, local slope at the lock zero (uA/rad) | 1.03 | 0.70 | 1.32 |
-| lock zero: sampling instant vs d4's rising zero crossing at ref's 50% (ps) | -23.0 | -25.5 | -20.7 |
-| pump charge a cycle, held pair equal (fC) | 0.37 | 0.27 | 0.61 |
-| pump mean current, held pair equal (uA) | 0.074 | 0.054 | 0.123 |
-| kick on d4, each side, common mode, ref rise / fall (fC) | 4.34 / 4.20 | 4.17 / 4.07 | 4.54 / 4.41 |
+| Kpd, fitted amplitude (uA/rad) | 1.32 | 1.07 | 1.30 |
+| Kpd at the lock zero, from the fit: K cos (uA/rad) | 1.30 | 1.05 | 1.27 |
+| Kpd at the lock zero, 30-degree secant around it (uA/rad) | 1.44 | 1.11 | 1.14 |
+| lock zero (falling, stable for Kvco > 0): phase of d4p-d4n at ref's 50% (degrees) | 143.3 | 136.6 | 154.2 |
+| the same as time before d4p-d4n's falling zero crossing (ps) | 16.1 | 18.9 | 11.2 |
+| pump charge a cycle, held pair equal (fC) | 0.99 | 0.76 | 1.49 |
+| kick on d4, each side, common mode, ref rise / fall (fC) | 0.28 / 0.18 | 0.20 / 0.15 | 0.36 / 0.26 |
 | kick on d4, differential (fC) | < 0.001 | < 0.001 | < 0.001 |
-| d4p load, main tracking / holding, at theta 300 (fF) | 22.23 / 22.16 | 19.64 / 19.66 | 22.81 / 22.64 |
-| hold droop near lock (theta 300), hp-hn over 2.25 ns (mV) | 0.40 | 0.57 | 0.35 |
-| feedthrough ripple of hp-hn in hold (mV p-p) | 1.24 | 1.43 | 1.22 |
-| pump static Gm at dV = 0 (uS), sspd_dc | 6.7 | 5.1 | 8.3 |
-| pump output at dV = 0, vctl 0.3 / 0.6 / 0.9 V, en high (uA) | 0.40 / 0.14 / 0.02 | 0.27 / 0.10 / 0.01 | 0.62 / 0.26 / 0.05 |
-| filter R (ohm) | 4778 | 5356 | 4265 |
-| rail_hi / rail_lo trip on c1 (V) | 0.924 / 0.276 | 0.880 / 0.264 | 0.967 / 0.292 |
+| d4p load, main + dummy, tracking / holding, at theta 150 (fF) | 19.77 / 19.87 | 17.09 / 17.21 | 20.67 / 20.62 |
+| the same, largest step over the 12 phases (fF) | 0.42 | 0.63 | 0.34 |
+| held difference at theta 30 (near its peak), of 500 mV peak of d4p-d4n (mV) | 344 | 315 | 347 |
+| filter R (ohm), sspd_dc | 4778 | 5356 | 4265 |
+| rail_hi / rail_lo trip on c1 (V), sspd_dc | 0.924 / 0.276 | 0.880 / 0.264 | 0.967 / 0.292 |
 
-Sign: inp above inn (held d4+ above d4-) pushes current into vctl. The lock point with current
-rising against sampling phase is 23 ps before d4's rising zero crossing (typ); which zero is
-stable depends on the oscillator's Kvco sign (positive Kvco: the falling-slope zero).
+Kpd is the pump's current averaged over the reference cycle per radian of d4 at the sampling
+instant; the loop works at the falling zero (Kvco > 0, pump sign +1). The fitted amplitude and the
+fit's slope at the zero describe the sinusoidal part; the secant includes the curve's distortion
+(largest fit residual 0.05 / 0.02 / 0.03 uA). Spread over the corners: 1.24x fitted (1.07..1.32),
+1.30x on the secant at the lock zero.
 
-Misses, open: Kpd is 1.00 uA/rad at typ against 1.25 planned, and spreads 0.69..1.29 over corners
-(the pump does not reach its static Gm times the held difference within the hold window); the kick
-is about 4.3 fC a side (common mode) against about 2 fC; rail_hi/rail_lo are ratiometric to vdd
-(vref +/- 0.267 vdd), so at 1.14 V rail_hi trips at 0.880 V, below 0.92 V. See docs/failures.md.
-Not run: the spur bench with the oscillator, mismatch, the crossings, noise.
+Sign: inp above inn (held d4+ above d4-) pushes current into vctl.
+
+What changed against the first cut, and why (docs/failures.md has the runs):
+- ss_pump: output mirrors 5:1 at 4 uA (were 10:1 at 2 uA) and Rd 60 kohm nominal (was 11): the
+  pair's 2/gm no longer sets Gm, so Kpd went from 1.00/0.69/1.29 to 1.32/1.07/1.30 uA/rad.
+- ss_sampler: the bootstrap capacitor's bottom plate goes to vb, the switch side's DC level, while
+  tracking (was: to the switch input). The charge that lifts the gate now comes from vb's 0.5 pF,
+  not from d4 through the 100 fF coupling: the kick fell from 4.3 to 0.28 fC a side at typ. The
+  switch's Vgs is 1.05 V at the input's zero crossing (where the loop samples) and moves by the
+  signal elsewhere (up to about 1.3 V at the signal's low peak: a little above the 1.2 V rating
+  while tracking, to be checked against the kit's reliability limits).
+
+Not rerun after these changes: `sspd_dc.sh` for the final pump (the static Gm and the DC range in
+the first cut's table belong to the old pump; the filter rows above are unchanged cells), mismatch,
+the crossings, noise. The pump's output current at dV = 0 depends on vctl (channel-length
+modulation of the 4 uA mirrors): with the 5:1 mirrors at k = 0.25 it was 0.94 / 0.37 / 0.10 uA at
+vctl 0.3 / 0.6 / 0.9 V (typ); this offset moves the lock phase by about I/Kpd, not the spur.
+
+## In the loop (benches/spur.py)
+
+Deck (benches/spur.py): dvco (band 3) with quad_buf on g1 and g3 into 100 fF a side, div2_cml on
+d4 behind which a copy of cml2cmos's input stage, the sampler and its dummy from ref_buf (0.8 V
+pp square, 100 ps edges, 50 ohm), ss_pump enabled by ref AND ss_en (kit and2) into loop_filter,
+bias from bias_gen; preset from two open runs, started at the lock phase, closed for 150 ns;
+spur from `edges spur` over the last 11 reference cycles. R5: the preset open run (pump off, vctl
+held by the filter, samplers clocked) and a copy without the dummy, `edges halves` over 4
+reference cycles. Hand runs with the signoff header's model sections and the cells of the bench's
+list, one corner a run, about 11 to 12 minutes of one core each.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| spur_dbc, reference spur of d4 (limit -40 dBc) | -59.8 | -59.0 | FAST_SPUR |
+| spur2_dbc, at twice the reference | -52.3 | -49.7 | FAST_SPUR2 |
+| pm_ps, phase modulation at f_ref | 0.051 | 0.056 | FAST_PM |
+| df_mhz, hold half less track half, with the dummy (limit 6 MHz) | -1.24 | +0.33 | FAST_DF |
+| df_nodummy_mhz, the same without the dummy | +19.8 | +17.5 | FAST_DFND |
+| Kvco at the preset (GHz/V, open runs at v0 and v0 + 30 mV) | 1.78 | 1.09 | FAST_KVCO |
+| preset vctl (V) / free-running f there (GHz) | 0.578 / 6.4018 | 0.689 / 6.3915 | FAST_PRESET |
+| settled vctl (V) | 0.5796 | 0.6950 | FAST_VEND |
+| lock phase at the end: stable crossing after ref's rise (ps) | 13.7 | 43.6 | FAST_PHASE |
+| peak-to-peak of that phase over the last ten cycles (ps) | 2.0 | 3.0 | FAST_WANDER |
+
+The last ten cycles still creep (0.2 ps a cycle at typ, 0.3 at slow): the loop's integral path
+is still removing the preset's frequency error and the oscillator's own drift as its amplitude
+loop settles (about 6 MHz between 25 and 45 ns in an open run at typ). The spur measurement fits
+a quadratic to the edges and leaves that drift out. At slow the preset run was 8.5 MHz off (Kvco
+not flat away from 0.6 V), and this run had no second preset step yet: the phase ended 25 ps from
+the unit bench's lock zero and was still moving, so the slow row is from a loop still pulling in;
+the bench now takes one more preset step when the preset is over 3 MHz off (not yet rerun).
+The R5 figures carry the same drift: with 4 cycles of alternating halves it biases df by about
+0.4 MHz.
+
+Plot: docs/plots/spur_lock_typ.png (phase of d4 against ref over the closed run, typ).
