@@ -272,3 +272,14 @@ Symptom: signoff sim quad --corner fast --samples 2: sample 2 ran its whole sear
 Cause: not isolated. Suspects: the trim switches' drain nodes, which have no DC path while their switch is off (the Q buffer starts at code 8 with three bits off), at -40 C where the off leakage is least.
 Fix: open. A 100 kohm rppd (0.5u x 192u) from each switch node to vss, then to vdd, was tried on the buffer alone: the trim range fell from 5.0 to 3.7 ps and the LSB from 0.44 to 0.17 ps, since the long resistor's own capacitance sits on the node (and at 0 V the off junction is larger), so it was not kept. Next: a small DC path (a minimum off device to vdd, or a short resistor into the switch's gate line), then rerun. The floating node also means the off-state C in these runs is set by the simulator's gmin, not by leakage as in silicon.
 Run: /tmp/run/quad2/sig/fast3/spec/quad/fast_sample_2/quad.log; /tmp/run/quad2/trim_typ/quad_trim.sp with the trial resistors (typical, nominal).
+
+## spur bench: slow corner still pulling in at the end of the closed run
+- Symptom: benches/spur.py at slow: the lock phase went from 10 to 45 ps over 150 ns and still
+  moved 0.3 ps a cycle in the spur window (wander 3.0 ps); the settled vctl was 6 mV above the
+  preset. spur_dbc -59.0 dBc was measured on that still-moving loop.
+- Cause: the preset open run read 6.3915 GHz, 8.5 MHz low: Kvco from the two open runs at 0.60 and
+  0.63 V (1.09 GHz/V) did not hold out to the preset at 0.689 V. The loop's integral path (zero
+  near 0.6 MHz) needs far longer than the 150 ns run to take up the rest.
+- Fix: one more preset step and open run when the preset run is more than 3 MHz off, as
+  benches/loop.py does.
+- Run: benches/spur.py at slow, hand run with the signoff header's model sections.
