@@ -15,15 +15,17 @@ buffer holds code 13 (I_CODE):
     final         the mean code, (plain + chopped + 1) // 2
 
 A trial bit is kept when the (un-chopped) decision says that Q is early (spacing under 90
-degrees): a set bit adds capacitance, so delay, to the Q driver's output. The edge tool measures I and Q (differential crossings) in two windows: at the end of
-step 1 (code 8, before trim) and after the final code has settled. About 110 ns of transient.
+degrees): a set bit adds capacitance, so delay, to the Q driver's output. The edge tool
+measures I and Q (differential crossings) in two windows: at the end of step 1 (Q at code 8,
+before trim) and after the final code has settled. About 110 ns of transient, 3..4 minutes a
+sample on one core.
 
 Prints: iq_raw_deg, iq_err_deg (the worse of rising and falling spacing against 90),
 duty_min_pct, duty_max_pct (I and Q before trim), code_plain, code_chop, code_final,
 iq_rise_deg, iq_fall_deg (after trim), f_ghz, ibuf_i_ma, ibuf_q_ma (each buffer's supply at
-code 8). Any failed simulation or measurement exits non-zero.
+Q at code 8). Any failed simulation or measurement exits non-zero.
 
-Hand runs before the oscillator lands (not a signoff bench): --source-iq SKEW_DEG drives the
+Hand runs (not a signoff bench): --source-iq SKEW_DEG drives the
 buffers from a differential 6.4 GHz I/Q source through 25 ohm (the tap's impedance), with Q
 lagging I by 90 + SKEW_DEG degrees; --hand CORNER SEED builds the header itself.
 """

@@ -68,4 +68,9 @@ copy) the plain and chopped zero crossings fall at 105.6 and 74.4 degrees, mean 
   the gate line's DC of about 0.85 vdd opens the tap stage wider.
 - The I buffer's code (13) is the bench's; the analog top and the logic hold I at code 8 until
   that changes.
+- The bench runs on whatever oscillator the tree holds. The figures above ran on the oscillator
+  of commit "dvco: coarse bank switch nodes biased..." and the edits to it in progress at the time
+  (15:40-16:06). A further typ run (--seed 2, 16:09) met an oscillator whose amplitude burst on
+  and off about every 16 ns; its figures (raw 29..57 degrees, duty 37..46%) are void and not
+  listed.
 - Not run: the nominal at slow and fast, more than two samples a corner, the crossings, noise.
