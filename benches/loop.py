@@ -12,13 +12,17 @@ and, printed for the record: the preset vctl, the free-running frequency there, 
 settled vctl and the run's length.
 
 How the preset is found, within this bench (benches share no results):
-  1. open runs (ss_en low, so the loop is open; everything else as in the closed run) of the
-     corner's band at two vctl values give the free-running frequency and Kvco there; the preset
-     is the vctl for 6.4 GHz, checked by a third open run;
-  2. the third open run also gives the oscillator's phase against the reference grid before the
-     first hold; the closed run delays the reference so that the sampler's stable zero crossing is
+  1. open runs find the vctl for 6.4 GHz in the corner's band by Newton steps on the measured
+     free-running frequency (a band that can't reach it is replaced by its neighbour once). They
+     simulate the oscillator in the same surroundings as the closed run (bias_gen, ref_buf
+     clocking the sampler and its dummy, the pump held off, the filter, div2_cml with cml2cmos,
+     the I and Q buffers into 100 fF) but leave out the blocks that only listen downstream of
+     them (div_tspc, pfd_dz, fll_pump, ref_div2, phase_cmp), which cannot move the oscillator
+     and would double the run time. They are preset searches, not measurements of a row;
+  2. the last open run also gives the oscillator's phase against the reference before the first
+     hold; the closed run delays the reference so that the sampler's stable zero crossing is
      missed by the applied error (PHASE_ERROR_PS) at the first hold;
-  3. the closed run, RUN_NS long, from the same initial state with ss_en high.
+  3. the closed run: the whole analog top, RUN_NS after the first hold, from the same start.
 Phase is measured by build/bin/edges on the stable crossing of d4 against ref's rising edges.
 """
 
@@ -31,7 +35,7 @@ T_REF = 5e-9
 N = 32
 T_VCO = T_REF / N
 PHASE_ERROR_PS = -30.0     # applied error: the stable crossing arrives this early at the first hold
-RUN_NS = 300               # closed run after the first hold (linear model of this loop: a 30 ps step leaves 0.3 to 0.4 ps p-p in 50 ns from 250 ns on)
+RUN_NS = 250               # closed run after the first hold (linear model of this loop: a 30 ps step leaves 0.3 to 0.4 ps p-p in 50 ns from 250 ns on)
 OPEN_NS = 10               # open runs: frequency over the last 10 ns before the first hold
 REF_DELAY = 28e-9          # first reference rising edge: the amplitude loop is within 1 mV by 27 ns
 # Corner: (band code, first vctl guess), from the oscillator bench's tuning curves at that
@@ -45,11 +49,39 @@ PUMP_SIGN = +1
 K_GUESS = 0.85e9           # Kvco for the first Newton step (oscillator bench, typical); measured after
 
 
-def deck(c, band, vctl, ref_delay, tstop, closed, amp_ic=None):
+# The open runs' surroundings of the oscillator: fortiq_analog's instances that load or drive it,
+# with the same ports and instance names, so that node names and loads are the closed run's.
+OPEN_TOP = """.subckt open_top refin bias_en osc_en pre fll_en ss_en band0 band1 band2
++ ti0 ti1 ti2 ti3 tq0 tq1 tq2 tq3 cmp_inv ip in qp qn clk ckcnt rail_hi rail_lo pe vctl vdd vss
+xbias bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd vss bias_gen
+xrbuf refin ref refb vdd vss ref_buf
+xosc g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd vss dvco
+xsmp d4p d4n refb ref hp hn vdd vss ss_sampler
+xsmd d4p d4n ref refb dp dn vdd vss ss_sampler
+xpump hp hn vss ib_ss vctl vdd vss ss_pump
+xlf vctl vref pre ib_lf rail_hi rail_lo vdd vss loop_filter
+xdiv2 d4p d4n ib_div c2p c2n vdd vss div2_cml
+xc2c c2p c2n ib_c2c ckd vdd vss cml2cmos
+xqi g1p g1n ib_qi ti0 ti1 ti2 ti3 ip in vdd vss quad_buf
+xqq g3p g3n ib_qq tq0 tq1 tq2 tq3 qp qn vdd vss quad_buf
+* the loads that the left-out blocks put on the nets kept here: about 5 fF a net
+cwref ref vss 10f
+cwckd ckd vss 5f
+* outputs of the left-out blocks, held low so that no node floats
+rclk clk vss 1k
+rckcnt ckcnt vss 1k
+rpe pe vss 1k
+.ends open_top
+"""
+
+
+def deck(c, band, vctl, ref_delay, tstop, closed):
     bits = [("vdd" if band >> k & 1 else "0") for k in range(3)]
     ics = f".ic v(vctl)={vctl:.6f} v(xtop.xlf.c1)={vctl:.6f}"
-    return f"""* Fortiq loop bench: {c['name']} corner, band {band}, vctl {vctl:.4f} V, {'closed' if closed else 'open'} loop
+    top = "fortiq_analog" if closed else "open_top"
+    return f"""* Fortiq loop bench: {c['name']} corner, band {band}, vctl {vctl:.4f} V, {'closed loop, the whole analog top' if closed else 'open loop, the oscillator in its surroundings'}
 {includes(c, ('circuits/dvco.sp', 'circuits/fortiq_analog.sp'))}
+{'' if closed else OPEN_TOP}
 vdd vdd 0 {c['vdd']}
 * reference: a 0.8 V peak-to-peak square with 100 ps edges through 50 ohm and a 100 fF pad
 vrs refs 0 pulse(-0.4 0.4 {ref_delay:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})
@@ -60,7 +92,7 @@ vosc osc_en 0 pwl(0 0 0.2n 0 0.3n {c['vdd']})
 vss_en ss_en 0 {c['vdd'] if closed else 0}
 * codes and enables tied to rails: bias on, no precharge, FLL pump off (after handover), band,
 * I trim at the mid code 8, Q trim at 8, comparator not chopped
-xtop refin vdd osc_en 0 0 ss_en {' '.join(bits)} 0 0 0 vdd 0 0 0 vdd 0 ip in qp qn clk ckcnt rail_hi rail_lo pe vctl vdd 0 fortiq_analog
+xtop refin vdd osc_en 0 0 ss_en {' '.join(bits)} 0 0 0 vdd 0 0 0 vdd 0 ip in qp qn clk ckcnt rail_hi rail_lo pe vctl vdd 0 {top}
 * the lanes' interpolators: 100 fF a side on I and Q
 cli ip 0 100f
 cln in 0 100f
