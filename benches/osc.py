@@ -9,17 +9,19 @@ A signoff command bench, run once a corner from the project's root. Two decks, o
        settling time (node ns within 5 mV and 1 mV of its value at 30 ns), amplitude a side at
        d4, g1, g3, the g1 -> g3 phase, the least Vds - Vdsat of every stacked RF device over the
        last 2 ns, the supply current. Then, from that settled state and in the same run, the eight
-       bands x vctl 0.3/0.6/0.9 V in 4 ns steps (band bits and vctl as 50 ps logic steps, vctl
-       snaking so it moves 0.3 V at a time); frequency over the last 1.5 ns of each step.
+       bands x vctl 0.3/0.6/0.9 V in 4 ns steps, 8 ns for the first step after each band change
+       (band bits and vctl as 50 ps logic steps, vctl snaking so it moves 0.3 V at a time);
+       frequency over the last 1.5 ns of each step.
   ac   the loop broken at the coupler (cg0 -> g0), Middlebrook double injection, band 3, vctl
-       0.6 V, amplitude loop railed (the start-up bias): loop gain and phase at 6.4 GHz and the
-       largest gain at a 0-degree crossing from 9 to 20 GHz.
+       0.6 V, amplitude loop railed (no swing: the start-up bias): gain_6g4 (loop gain at
+       6.4 GHz) and gain_mode2 (the largest gain at a 0-degree crossing from 9 to 20 GHz).
 
 Frequency and phase come from build/bin/edges. Loads are the cells (Fortiq architecture,
 Oscillator, loads row): ss_sampler and its dummy (clocks exchanged) on d4, clocked from a 200 MHz
 logic source through two kit inverters; div2_cml on d4 (its outputs into a copy of cml2cmos's input
 pair); quad_buf on g1 and g3 at trim code 8 into 100 fF a side. The sampler's held pair drives a
-copy of ss_pump's input devices.
+copy of ss_pump's input devices. Bias currents come as bias_gen gives them: PMOS outputs (16u x 1u)
+copying one reference at bias_gen's measured output for the corner (IB_CORNER); vref is vdd/2.
 """
 
 import math
@@ -35,6 +37,8 @@ START_BAND = 3
 T_EN = 0.3e-9        # osc_en rises here, as in the closed-loop bench
 T_START = 30e-9      # start segment: band 3, vctl 0.6 V, no initial conditions
 T_SEG = 4e-9         # each band x vctl point of the sweep, which follows in the same run
+T_SEG_BAND = 8e-9    # the first point after a band change: the bank's switch nodes (20 kohm) and
+                     # the amplitude loop settle before its last 1.5 ns is measured
 T_MEAS = 1.5e-9      # frequency over the last 1.5 ns of each point (about 10 cycles)
 T_EDGE = 50e-12      # band bits and vctl steps
 
@@ -44,16 +48,33 @@ def schedule():
     steps at most 0.3 V at a time."""
     pts, t = [], T_START
     for band in BANDS:
-        for v in (VCTLS if band % 2 == 0 else VCTLS[::-1]):
-            pts.append((band, v, t, t + T_SEG))
-            t += T_SEG
+        for j, v in enumerate(VCTLS if band % 2 == 0 else VCTLS[::-1]):
+            seg = T_SEG_BAND if j == 0 else T_SEG
+            pts.append((band, v, t, t + seg))
+            t += seg
     return pts
 
 
-T_END = T_START + len(BANDS) * len(VCTLS) * T_SEG
+T_END = schedule()[-1][3]
 
 # ---- LOADS: the next stages, as the cells (Fortiq architecture, Oscillator, loads row) ----
 LOADS = """* ---- LOADS: sampler and its dummy and div2_cml on d4; quad_buf on g1 (I) and g3 (Q) ----
+* bias for the loads as bias_gen gives it: one reference (bias_gen's output at the corner) into a
+* PMOS diode (16u x 1u, as bias_gen's outputs), copied by PMOS outputs that cannot pull a node
+* above vdd; the 200 uA sink
+* is an NMOS mirror. Ideal current sources straight into the cells left nodes with no bound in
+* the operating point, which then failed at -40 C (failure note "dvco: osc bench .ac operating
+* point does not converge at fast").
+ibr pbr 0 {ib}
+xpbr pbr pbr vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
+xpdv ib_dv pbr vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
+xpqi ib_qi pbr vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
+xpqq ib_qq pbr vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
+xpl1 slp1 pbr vdd vdd sg13_lv_pmos w=6.4u l=1u ng=2 ad=0.96p as=1.92p pd=4.4u ps=8.8u
+xpl2 slp2 pbr vdd vdd sg13_lv_pmos w=6.4u l=1u ng=2 ad=0.96p as=1.92p pd=4.4u ps=8.8u
+xpnb nlb pbr vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
+xnlb nlb nlb 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=4.6u ps=4.6u
+xnlc slc nlb 0 0 sg13_lv_nmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
 * 200 MHz reference: a logic source through 100 ohm with 100 ps edges, then two kit inverters
 vrs rs0 0 pulse(0 {vdd} 1.1n 100p 100p 2.4n 5n)
 rrs rs0 rs 100
@@ -62,20 +83,19 @@ xir2 ref refb vdd 0 sg13g2_inv_2
 * the sampler (tracks while refb high, holds on ref's rising edge) and its dummy (clocks exchanged)
 xss d4p d4n refb ref sop son vdd 0 ss_sampler
 xsd d4p d4n ref refb sdp sdn vdd 0 ss_sampler
-* the sampler's held pair into a copy of ss_pump's input devices (P1, P2 on 20 uA tails)
+* the dummy's outputs are unused (as in the loop): hold capacitors with no DC path at all while it
+* holds, which left the .ac operating point unsolvable at -40 C (failure note "dvco: osc bench .ac
+* operating point does not converge at fast"). 100 Mohm x 20 fF = 2 us, far longer than the run: no effect on the transient.
+rsdp sdp 0 100meg
+rsdn sdn 0 100meg
+* the sampler's held pair into a copy of ss_pump's input devices (P1, P2 on 20 uA from xpl1, xpl2)
 xlp1 0 sop slp1 slp1 sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 xlp2 0 son slp2 slp2 sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
-ilp1 vdd slp1 20u
-ilp2 vdd slp2 20u
-* div2_cml on d4, 50 uA into ib, its outputs into a copy of cml2cmos's input pair (0.2 mA tail)
-idv vdd ib_dv 50u
+* div2_cml on d4, 50 uA into ib, its outputs into a copy of cml2cmos's input pair (0.2 mA from xnlc)
 xdv d4p d4n ib_dv dvp dvn vdd 0 div2_cml
 xlc1 vdd dvp slc 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
 xlc2 vdd dvn slc 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
-ilc slc 0 200u
 * quad_buf on g1 and g3, 50 uA into ib, trim code 8 (trim3 high), 100 fF a side on the outputs
-iqi vdd ib_qi 50u
-iqq vdd ib_qq 50u
 xqi g1p g1n ib_qi 0 0 0 vdd ip in vdd 0 quad_buf
 xqq g3p g3n ib_qq 0 0 0 vdd qp qn vdd 0 quad_buf
 cli1 ip 0 100f
@@ -86,9 +106,23 @@ clq2 qn 0 100f
 """
 
 
+# bias_gen's constant-gm output at each corner (Fortiq bias and reference datasheet, bias_gen: each
+# ib_* into a 2u x 0.5u NMOS diode): the bench's 50 uA references take these values, and vref is
+# vdd/2 as bias_gen's divider gives it. Other corners take the nominal 50 uA.
+IB_CORNER = {"typ": 49.4e-6, "slow": 58.1e-6, "fast": 45.0e-6}
+
+
+def ib(c):
+    return IB_CORNER.get(c["name"], 50e-6)
+
+
 # every stacked RF device: the gain pairs and their tails, four sections
 RF_DEVICES = [f"xm{p}{k}{s}" for k in range(1, 5) for p in "ab" for s in "pn"] + \
              [f"xmt{p}{k}" for k in range(1, 5) for p in "ab"]
+
+
+def loads_text(c):
+    return LOADS.replace("{vdd}", str(c["vdd"])).replace("{ib}", f"{ib(c):.4g}")
 
 
 def steps(points):
@@ -115,14 +149,17 @@ def supplies(c):
     return f"""vsup vdd 0 {vdd}
 vc vc0 0 pwl({steps(vc)})
 rc vc0 vctl 100
-vr vr0 0 0.6
+vr vr0 0 {vdd / 2:.4g}
 rr vr0 vref 100
 vb0 band0 0 pwl({steps(bit[0])})
 vb1 band1 0 pwl({steps(bit[1])})
 vb2 band2 0 pwl({steps(bit[2])})
 ven en0 0 pulse(0 {vdd} {T_EN} 50p 50p 1 2)
 ren en0 osc_en 1k
-iib vdd ib_osc dc 50u
+* ib_osc as bias_gen gives it at the corner: a 16u x 1u PMOS output copying the reference
+ibo pbo 0 {ib(c):.4g}
+xpbo pbo pbo vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
+xpo ib_osc pbo vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
 """
 
 
@@ -147,10 +184,10 @@ def run_deck(c):
     amps = "\n".join(f"meas tran {n}{s}_{m} {m} v({n}{s}) from={t0} to={t1}"
                      for n in ("d4", "g1", "g3") for s in "pn" for m in ("max", "min"))
     return f"""* osc bench: start-up from osc_en at band {START_BAND}, vctl 0.6 V, then eight bands x vctl
-* 0.3/0.6/0.9 V in {T_SEG * 1e9:g} ns steps, corner {c['name']}
+* 0.3/0.6/0.9 V in {T_SEG * 1e9:g} ns steps ({T_SEG_BAND * 1e9:g} ns after a band change), corner {c['name']}
 {includes(c)}
 .option method=trap
-{supplies(c)}{dut()}{LOADS.replace('{vdd}', str(c['vdd']))}
+{supplies(c)}{dut()}{loads_text(c)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -203,7 +240,7 @@ def ac_deck(c):
                "da1p da1n d1p d1n da2p da2n d2p d2n da3p da3n d3p d3n da4p da4n d4p d4n")
     vdd = c["vdd"]
     loads = (".subckt osc_loads g1p g1n g3p g3n d4p d4n vdd\n"
-             + LOADS.replace("{vdd}", str(vdd)) + ".ends osc_loads\n")
+             + loads_text(c) + ".ends osc_loads\n")
     b = bits(START_BAND)
     return f"""* osc bench: the loop broken at the coupler, Middlebrook double injection, corner {c['name']}
 {includes(c)}
@@ -215,13 +252,16 @@ xamp d4p d4n ns ib_osc vdd vss dvco_amp
 .ends dvco_brk
 vsup vdd 0 {vdd}
 vc vctl 0 0.6
-vr vref 0 0.6
+vr vref 0 {vdd / 2:.4g}
 vb0 band0 0 {b[0] * vdd}
 vb1 band1 0 {b[1] * vdd}
 vb2 band2 0 {b[2] * vdd}
 ven osc_en 0 {vdd}
-iib vdd ib_osc dc 50u
-iib2 vdd ib2 dc 50u
+* ib_osc for each copy as bias_gen gives it at the corner: 16u x 1u PMOS outputs copying the reference
+ibo pbo 0 {ib(c):.4g}
+xpbo pbo pbo vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
+xpo ib_osc pbo vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
+xpo2 ib2 pbo vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
 * voltage injection: v(g0) - v(cg0) = injected, differential
 xv g0p g0n cg0p cg0n g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd 0 dvco_brk
 vvp g0p cg0p dc 0 ac 0.5
@@ -379,7 +419,7 @@ def bench():
     k = min(range(len(fr)), key=lambda j: abs(fr[j] - 6.4e9))
     if abs(fr[k] - 6.4e9) > 0.1e9:
         raise bl.BenchError("loop.dat: no point near 6.4 GHz")
-    out["ac_gain_6g4"] = rows[k][im]
+    out["gain_6g4"] = rows[k][im]
     out["ac_phase_6g4_deg"] = rows[k][ip]
     cross = []
     for j in range(1, len(rows)):
@@ -392,7 +432,7 @@ def bench():
     out["ac_f0_ghz"] = fund[0][0] / 1e9
     out["ac_gain_f0"] = fund[0][1]
     mode2 = [g for fx, g in cross if 9e9 <= fx <= 20e9]
-    out["ac_mode2_gain_max"] = max(mode2) if mode2 else 0.0
+    out["gain_mode2"] = max(mode2) if mode2 else 0.0  # largest broken-loop gain at a 0-degree crossing, 9..20 GHz
     out["mos_count"] = mos_count()
     for name, value in out.items():
         if not math.isfinite(value):
