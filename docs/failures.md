@@ -283,3 +283,17 @@ Run: /tmp/run/quad2/sig/fast3/spec/quad/fast_sample_2/quad.log; /tmp/run/quad2/t
 - Fix: one more preset step and open run when the preset run is more than 3 MHz off, as
   benches/loop.py does.
 - Run: benches/spur.py at slow, hand run with the signoff header's model sections.
+
+## spur bench: loop not locked at fast (spur -30.8 dBc), R5 13 MHz with the dummy
+- Symptom: benches/spur.py at fast (ff, 1.26 V, -40 C): the phase of d4 against ref alternated by
+  about 10 ps between successive reference cycles and slipped about 1 ps a nanosecond over the
+  150 ns closed run (lock wander 59 ps); spur_dbc -30.8 dBc, spur2_dbc -42.8 dBc. The R5 open
+  runs read df 13.3 MHz with the dummy and 35.0 without (typ -1.2 / 19.8, slow 0.3 / 17.5).
+- Cause: loop gain: Kvco at the preset is 2.24 GHz/V (typ 1.78, slow 1.09, against 0.64 in the
+  architecture), and Kpd 1.30 uA/rad, so the proportional step per reference cycle nears the
+  sampled loop's limit and the cycle-to-cycle alternation appears; the preset run was also
+  5.9 MHz off (no second preset step in this run). The R5 figure at fast is not yet explained
+  (dummy balance or open-run drift).
+- Fix: open. The filter (R, C2) or the gain code must follow the measured Kvco (gain[1:0] at
+  x0.7 or a smaller R); the R5 run at fast needs a longer settle before its window.
+- Run: benches/spur.py at fast, hand run with the signoff header's model sections, 14.9 minutes.

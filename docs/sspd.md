@@ -54,7 +54,7 @@ vctl 0.3 / 0.6 / 0.9 V (typ); this offset moves the lock phase by about I/Kpd, n
 Deck (benches/spur.py): dvco (band 3) with quad_buf on g1 and g3 into 100 fF a side, div2_cml on
 d4 behind which a copy of cml2cmos's input stage, the sampler and its dummy from ref_buf (0.8 V
 pp square, 100 ps edges, 50 ohm), ss_pump enabled by ref AND ss_en (kit and2) into loop_filter,
-bias from bias_gen; preset from two open runs, started at the lock phase, closed for 150 ns;
+bias from bias_gen; preset from two open runs (fast: before the second preset step was added), started at the lock phase, closed for 150 ns;
 spur from `edges spur` over the last 11 reference cycles. R5: the preset open run (pump off, vctl
 held by the filter, samplers clocked) and a copy without the dummy, `edges halves` over 4
 reference cycles. Hand runs with the signoff header's model sections and the cells of the bench's
@@ -62,16 +62,16 @@ list, one corner a run, about 11 to 12 minutes of one core each.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| spur_dbc, reference spur of d4 (limit -40 dBc) | -59.8 | -59.0 | FAST_SPUR |
-| spur2_dbc, at twice the reference | -52.3 | -49.7 | FAST_SPUR2 |
-| pm_ps, phase modulation at f_ref | 0.051 | 0.056 | FAST_PM |
-| df_mhz, hold half less track half, with the dummy (limit 6 MHz) | -1.24 | +0.33 | FAST_DF |
-| df_nodummy_mhz, the same without the dummy | +19.8 | +17.5 | FAST_DFND |
-| Kvco at the preset (GHz/V, open runs at v0 and v0 + 30 mV) | 1.78 | 1.09 | FAST_KVCO |
-| preset vctl (V) / free-running f there (GHz) | 0.578 / 6.4018 | 0.689 / 6.3915 | FAST_PRESET |
-| settled vctl (V) | 0.5796 | 0.6950 | FAST_VEND |
-| lock phase at the end: stable crossing after ref's rise (ps) | 13.7 | 43.6 | FAST_PHASE |
-| peak-to-peak of that phase over the last ten cycles (ps) | 2.0 | 3.0 | FAST_WANDER |
+| spur_dbc, reference spur of d4 (limit -40 dBc) | -59.8 | -59.0 | -30.8 (not locked) |
+| spur2_dbc, at twice the reference | -52.3 | -49.7 | -42.8 (not locked) |
+| pm_ps, phase modulation at f_ref | 0.051 | 0.056 | 1.44 |
+| df_mhz, hold half less track half, with the dummy (limit 6 MHz) | -1.24 | +0.33 | +13.3 (over 6) |
+| df_nodummy_mhz, the same without the dummy | +19.8 | +17.5 | +35.0 |
+| Kvco at the preset (GHz/V, open runs at v0 and v0 + 30 mV) | 1.78 | 1.09 | 2.24 |
+| preset vctl (V) / free-running f there (GHz) | 0.578 / 6.4018 | 0.689 / 6.3915 | 0.586 / 6.4059 |
+| settled vctl (V) | 0.5796 | 0.6950 | 0.5904 |
+| lock phase at the end: stable crossing after ref's rise (ps) | 13.7 | 43.6 | -123 (slipping) |
+| peak-to-peak of that phase over the last ten cycles (ps) | 2.0 | 3.0 | 59 |
 
 The last ten cycles still creep (0.2 ps a cycle at typ, 0.3 at slow): the loop's integral path
 is still removing the preset's frequency error and the oscillator's own drift as its amplitude
@@ -82,5 +82,13 @@ the unit bench's lock zero and was still moving, so the slow row is from a loop 
 the bench now takes one more preset step when the preset is over 3 MHz off (not yet rerun).
 The R5 figures carry the same drift: with 4 cycles of alternating halves it biases df by about
 0.4 MHz.
+
+At fast the loop did not lock: the phase alternated by about 10 ps from one reference cycle to
+the next (a sampled loop near its stability limit at f_ref/2) and slipped about 1 ps a nanosecond
+(d4 at 6.402 to 6.405 GHz against 6.4). Kpd x Kvco there is 1.30 uA/rad x 2.24 GHz/V, 2.9 times the
+architecture's 1.25 x 0.64 that the filter was set for (typ 2.35 / 0.80; slow 1.16 / 0.80). The
+fast row's R5 figure (13.3 MHz with the dummy) comes from the same open-run data; whether it is
+the dummy's balance at fast or the oscillator's drift in the open run is not yet separated (the
+unit bench's largest track/hold step at fast is 0.34 fF). Both are in docs/failures.md.
 
 Plot: docs/plots/spur_lock_typ.png (phase of d4 against ref over the closed run, typ).
