@@ -297,3 +297,23 @@ Run: /tmp/run/quad2/sig/fast3/spec/quad/fast_sample_2/quad.log; /tmp/run/quad2/t
 - Fix: open. The filter (R, C2) or the gain code must follow the measured Kvco (gain[1:0] at
   x0.7 or a smaller R); the R5 run at fast needs a longer settle before its window.
 - Run: benches/spur.py at fast, hand run with the signoff header's model sections, 14.9 minutes.
+
+## dvco: osc bench .ac operating point does not converge at fast
+Symptom: osc bench at fast (ff, 1.26 V, -40 C): the .ac deck's operating point ran through dynamic gmin, true gmin and source stepping, all failed, then either fell back to a transient operating point or ran past 6 minutes (500 s in a hand run); the typical and slow decks converged.
+Cause: floating nodes in the loads, not in the oscillator. With the reference clock at rest, the dummy sampler holds: its outputs are hold capacitors with no load and no DC path at all; the tracking sampler's bootstrap node sits on junctions and leakage only. Each alone converged (2 s); both together did not at -40 C, where leakage is femtoamps. The bench's ideal 50 uA sources into quad_buf, div2_cml and the pump copy also left nodes unbounded during gmin stepping (singular matrix at quad_buf's ib). Nodesets on the bootstrap node (at vb + vdd, then just below vdd) made it worse: the operating point hung past 90 s.
+Fix: in the bench, a 100 Mohm DC path on each of the dummy's unused outputs (2 us with 20 fF: no effect on the transient), and every bias as bias_gen gives it: PMOS 16u x 1u outputs copying one reference (the 200 uA sink an NMOS mirror). The .ac deck's operating point now converges at fast in 2 s with dynamic gmin alone.
+Run: hand op decks from benches/osc.py's ac deck with parts removed (/tmp/run/dvco3/opprobe.py fast ...), then signoff sim signoff/fortiq.toml osc --corner fast.
+
+## dvco: 720-degree mode at 1.05 at fast
+Symptom: once the fast .ac deck converged: broken-loop gain 2.49 at 6.7 GHz and 1.05 at 17.65 GHz (limit 1).
+Cause: the start bias came from the amplifier railed at vdd, so the steering tail's current rose with vdd and the fast devices; with 20 ohm padding resistors the line's loss at 18 GHz was only about 6x that at f0.
+Fix: padding resistors 20 -> 30 ohm (rppd 13u x 1.27u): the loss at 18 GHz grows faster than at f0 as wRC nears 1. Hand .ac of the committed cells: gain at 6.4 GHz / largest 9..20 GHz crossing 1.13 / 0.23 (slow), 1.74 / 0.44 (typ), 2.36 / 0.77 (fast); 44 ohm gave 1.08 at slow and 0.60 at fast. The slow-corner gain falls by 0.09, so the slow gain row is further off (next entry).
+Run: /tmp/run/dvco3/hand.py CORNER ac (the bench's ac deck), slow, typ and fast.
+
+## dvco: the ib_osc-set tail maximum and a slow gain of 2 (attempt, not committed)
+Symptom (loop gain): with the steering tail's maximum taken from ib_osc (bias_gen's 58.1 uA at slow) the slow gain barely moved (1.22 -> 1.28, hand .ac): the steering tail sat in triode (cs 0.10..0.15 V) and the stage tails at slow had Vds 0.25 V against Vdsat 0.31 V at DC. More current alone helped little; 56u pairs (padding cut by their extra C), 64u tails on 1.5u diodes (5 mA a tail at the start), an 8u steering pair and 44 ohm padding reached 1.75 (slow), 2.36 (typ), 2.70 (fast), second mode 0.41 / 0.65 / 0.90, but the slow tails' DC headroom was -80 mV, and the amplitude loop then rang (below).
+Symptom (amplitude loop): osc bench start run at slow: d4 swung between 160 and 475 mV a side with a period near 12 ns and did not settle by 30 ns (ns 0.03..0.71 V), first with an NMOS stealing from the steering-tail diode, then with a 2u x 0.26u series throttle.
+Cause: the steal device started off (a dead zone of 0.45 V before it took any current, 7 ns of full swing), and the throttle's subthreshold knee gave the loop a high incremental gain, with tails now near 5 mA against the old 3.6 mA. A larger integrator (0.45 pF) and a 20 kohm zero alone did not stop it; a 0.5u x 2u throttle limited the start (up at 16 ns, d4 210 mV).
+Tried: throttle 1u x 1u in series with the 20 uA feed (a closed switch at ns near vdd, a follower below), integrator 0.45 pF with 20 kohm, roff 3.6 kohm: at slow d4 came to 246 mV at 30 ns with a residual ring and tails at -17 mV; the full osc bench at typ then read d4 416 mV, ns still moving at 30 ns (drift 33 MHz from 20 ns), pairs at -122 mV.
+Fix: open; the committed cells stay at the previous round's (with 30 ohm padding). The attempt is kept out of the tree. Next: a tail maximum well below 5 mA with the gain from wider pairs at lower current density, the gate bias raised for the slow tails, and the amplitude loop's gain set against the oscillator's envelope pole (its ring period near 12 ns) before the bias change.
+Run: /tmp/run/dvco3/start.py slow 30..40 (the bench's run deck cut short); signoff sim signoff/fortiq.toml osc --corner typ (with the attempt, 242 s).
