@@ -317,3 +317,9 @@ Cause: the steal device started off (a dead zone of 0.45 V before it took any cu
 Tried: throttle 1u x 1u in series with the 20 uA feed (a closed switch at ns near vdd, a follower below), integrator 0.45 pF with 20 kohm, roff 3.6 kohm: at slow d4 came to 246 mV at 30 ns with a residual ring and tails at -17 mV; the full osc bench at typ then read d4 416 mV, ns still moving at 30 ns (drift 33 MHz from 20 ns), pairs at -122 mV.
 Fix: open; the committed cells stay at the previous round's (with 30 ohm padding). The attempt is kept out of the tree. Next: a tail maximum well below 5 mA with the gain from wider pairs at lower current density, the gate bias raised for the slow tails, and the amplitude loop's gain set against the oscillator's envelope pole (its ring period near 12 ns) before the bias change.
 Run: /tmp/run/dvco3/start.py slow 30..40 (the bench's run deck cut short); signoff sim signoff/fortiq.toml osc --corner typ (with the attempt, 242 s).
+
+## dvco: bit 0 still moves the frequency by only 0.4..0.6% with an 8 ns settle
+Symptom: osc bench at typical with the first point after each band change held 8 ns (was 4): the bands still pair up; at vctl 0.6 V the steps 0->1, 2->3, 4->5, 6->7 are 0.59, 0.48, 0.40, 0.37% and 1->2, 3->4, 5->6 are 2.29, 2.21, 2.19%; band_step_max_pct 3.16 (limit 2). Taken as sums, bit 0 moves about 0.5%, bit 1 about 2.8%, bit 2 about 5.5%.
+Cause: not settling (ruled out by the longer step). Bit 0's share in the oscillator is about 0.18 of bit 1, against 0.46 in the bank bench alone (10.4 against 22.7 fF a side at a static tap); the difference is not explained yet (candidates: the 4u switch's on-resistance at the large swing, or the off-state C of the small bit under swing).
+Fix: open. Next: bit 0 sized for 1.4% (about 2.8x its present step: cap near 40 fF a side with a switch scaled to keep its Q), then the osc bench at typ to read the steps again; not done this round for lack of time.
+Run: signoff sim signoff/fortiq.toml osc --corner typ (249 s).
