@@ -224,52 +224,52 @@ xcp_ga2p ga2p vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C an
 xcp_ga3p ga3p vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
 xcp_ga4p ga4p vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
 xcp_g1p g1p rq_g1p cap_cmim w=10.95u l=10.95u  ; 180 fF padding, lossy above f0
-xrq_g1p rq_g1p vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_g1p rq_g1p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_g2p g2p rq_g2p cap_cmim w=10.95u l=10.95u  ; 180 fF padding, lossy above f0
-xrq_g2p rq_g2p vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_g2p rq_g2p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_g3p g3p rq_g3p cap_cmim w=10.95u l=10.95u  ; 180 fF padding, lossy above f0
-xrq_g3p rq_g3p vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_g3p rq_g3p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_g4p g4p rq_g4p cap_cmim w=6.32u l=6.32u  ; 60 fF padding, lossy above f0
-xrq_g4p rq_g4p vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_g4p rq_g4p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_g0n g0n vss cap_cmim w=6.32u l=6.32u  ; 60 fF padding
 xcp_ga1n ga1n vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
 xcp_ga2n ga2n vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
 xcp_ga3n ga3n vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
 xcp_ga4n ga4n vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
 xcp_g1n g1n rq_g1n cap_cmim w=10.95u l=10.95u  ; 180 fF padding, lossy above f0
-xrq_g1n rq_g1n vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_g1n rq_g1n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_g2n g2n rq_g2n cap_cmim w=10.95u l=10.95u  ; 180 fF padding, lossy above f0
-xrq_g2n rq_g2n vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_g2n rq_g2n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_g3n g3n rq_g3n cap_cmim w=10.95u l=10.95u  ; 180 fF padding, lossy above f0
-xrq_g3n rq_g3n vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_g3n rq_g3n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_g4n g4n rq_g4n cap_cmim w=6.32u l=6.32u  ; 60 fF padding, lossy above f0
-xrq_g4n rq_g4n vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_g4n rq_g4n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d0p d0p vss cap_cmim w=6.32u l=6.32u  ; 60 fF padding
 xcp_da1p da1p vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
 xcp_da2p da2p vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
 xcp_da3p da3p vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
 xcp_da4p da4p vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
 xcp_d1p d1p rq_d1p cap_cmim w=11.83u l=11.83u  ; 210 fF padding, lossy above f0
-xrq_d1p rq_d1p vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_d1p rq_d1p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d2p d2p rq_d2p cap_cmim w=11.83u l=11.83u  ; 210 fF padding, lossy above f0
-xrq_d2p rq_d2p vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_d2p rq_d2p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d3p d3p rq_d3p cap_cmim w=11.83u l=11.83u  ; 210 fF padding, lossy above f0
-xrq_d3p rq_d3p vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_d3p rq_d3p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d4p d4p rq_d4p cap_cmim w=6.32u l=6.32u  ; 60 fF padding, lossy above f0
-xrq_d4p rq_d4p vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_d4p rq_d4p vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d0n d0n vss cap_cmim w=6.32u l=6.32u  ; 60 fF padding
 xcp_da1n da1n vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
 xcp_da2n da2n vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
 xcp_da3n da3n vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
 xcp_da4n da4n vss cap_cmim w=6.38u l=6.38u  ; 61 fF padding: the bank's off C and code steps make up the rest
 xcp_d1n d1n rq_d1n cap_cmim w=11.83u l=11.83u  ; 210 fF padding, lossy above f0
-xrq_d1n rq_d1n vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_d1n rq_d1n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d2n d2n rq_d2n cap_cmim w=11.83u l=11.83u  ; 210 fF padding, lossy above f0
-xrq_d2n rq_d2n vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_d2n rq_d2n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d3n d3n rq_d3n cap_cmim w=11.83u l=11.83u  ; 210 fF padding, lossy above f0
-xrq_d3n rq_d3n vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_d3n rq_d3n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d4n d4n rq_d4n cap_cmim w=6.32u l=6.32u  ; 60 fF padding, lossy above f0
-xrq_d4n rq_d4n vss vss rppd w=13u l=1.27u  ; 30 ohm: with the padding, loss rises near f^2 up to wRC = 0.7 at 18 GHz (the 720-degree mode) and stays light at f0
+xrq_d4n rq_d4n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 * ---- gate-line termination at g4: rppd 50 ohm (4u x 0.5u) to the gate bias vbg
 xrtg_p g4p vbg vss rppd w=4u l=0.5u  ; 50 ohm matches the line
 xrtg_n g4n vbg vss rppd w=4u l=0.5u  ; 50 ohm matches the line

@@ -323,3 +323,9 @@ Symptom: osc bench at typical with the first point after each band change held 8
 Cause: not settling (ruled out by the longer step). Bit 0's share in the oscillator is about 0.18 of bit 1, against 0.46 in the bank bench alone (10.4 against 22.7 fF a side at a static tap); the difference is not explained yet (candidates: the 4u switch's on-resistance at the large swing, or the off-state C of the small bit under swing).
 Fix: open. Next: bit 0 sized for 1.4% (about 2.8x its present step: cap near 40 fF a side with a switch scaled to keep its Q), then the osc bench at typ to read the steps again; not done this round for lack of time.
 Run: signoff sim signoff/fortiq.toml osc --corner typ (249 s).
+
+## dvco: slow stops oscillating at vctl 0.3 V with 25 or 30 ohm padding
+Symptom: osc bench at slow with the padding resistors at 30 ohm, then 25 ohm: the oscillation dies within 6 ns of every step to vctl 0.3 V (band 0 at 30..38 ns, band 2 at 62..68 ns; d4 170 -> 0 mV a side, ns railed at 1.10 V) and restarts at 0.6 V; the bench fails on a window with no edges (222 s, 237 s).
+Cause: the slow corner's broken-loop gain at vctl = vref is only 1.13 (30 ohm) or 1.16 (25 ohm); at vctl 0.3 V the steering pair puts the whole current into the B pairs, whose gm at twice the current is well under the sum of both pairs at balance, so the gain falls below 1. With 20 ohm (1.22) the last round's slow run held.
+Fix: padding back to 20 ohm; the second mode at fast (1.05 with 20 ohm) stays open until the slow gain rises (entry "dvco: the ib_osc-set tail maximum and a slow gain of 2").
+Run: signoff sim signoff/fortiq.toml osc --corner slow, 30 and 25 ohm; run.dat amplitude in 2 ns windows.
