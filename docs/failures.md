@@ -329,3 +329,9 @@ Symptom: osc bench at slow with the padding resistors at 30 ohm, then 25 ohm: th
 Cause: the slow corner's broken-loop gain at vctl = vref is only 1.13 (30 ohm) or 1.16 (25 ohm); at vctl 0.3 V the steering pair puts the whole current into the B pairs, whose gm at twice the current is well under the sum of both pairs at balance, so the gain falls below 1. With 20 ohm (1.22) the last round's slow run held.
 Fix: padding back to 20 ohm; the second mode at fast (1.05 with 20 ohm) stays open until the slow gain rises (entry "dvco: the ib_osc-set tail maximum and a slow gain of 2").
 Run: signoff sim signoff/fortiq.toml osc --corner slow, 30 and 25 ohm; run.dat amplitude in 2 ns windows.
+
+## dvco: slow stops at vctl 0.3 V with 20 ohm padding too (the previous entry's cause is incomplete)
+Symptom: osc bench at slow with the padding back at 20 ohm: b2_v03 reads a period spread of 156..172 ps (the oscillation fades at band 2, vctl 0.3 V) and the bench fails (210 s). The second round's slow run, with 20 ohm, passed.
+Cause: not isolated. Between the two runs only the bench changed: biases from PMOS outputs at bias_gen's slow current (58.1 uA, was an ideal 50 uA, so div2_cml, quad_buf and the amplitude loop run 16% hotter), vref = vdd/2 (0.57 V, was 0.6 V) and the 8 ns first step after a band change. The slow loop gain at vctl = vref (1.22 at band 3) leaves no margin for any of them at vctl 0.3 V, where one pair of each stage carries the whole current.
+Fix: open: the slow gain must rise (entry "dvco: the ib_osc-set tail maximum and a slow gain of 2"); until then the osc bench fails at slow.
+Run: signoff sim signoff/fortiq.toml osc --corner slow (20 ohm, 210 s).
