@@ -335,3 +335,9 @@ Symptom: osc bench at slow with the padding back at 20 ohm: b2_v03 reads a perio
 Cause: not isolated. Between the two runs only the bench changed: biases from PMOS outputs at bias_gen's slow current (58.1 uA, was an ideal 50 uA, so div2_cml, quad_buf and the amplitude loop run 16% hotter), vref = vdd/2 (0.57 V, was 0.6 V) and the 8 ns first step after a band change. The slow loop gain at vctl = vref (1.22 at band 3) leaves no margin for any of them at vctl 0.3 V, where one pair of each stage carries the whole current.
 Fix: open: the slow gain must rise (entry "dvco: the ib_osc-set tail maximum and a slow gain of 2"); until then the osc bench fails at slow.
 Run: signoff sim signoff/fortiq.toml osc --corner slow (20 ohm, 210 s).
+
+## pfd_dz: dead zone under 89 ps at fast, over 500 ps at slow (slow inverter and cap_cmim)
+Symptom: with the dead-zone delay as one slow inverter (NMOS w=0.3u l=1u) into a 3.4 x 3.4 um cap_cmim a side, the dead zone read 234 / 206 ps (up / dn) at typical, 108 / 88 ps at fast, and no output pulse within a 600 ps lead at slow.
+Cause: the delay D spreads 0.62..1.75x over the corners (cap_cmim's +/-10% on top of the NMOS), the flip-flops' reset width only 0.72..1.40x (235 / 325 / 455 ps), and the dead zone is their difference, which widens the spread; a minimum-L discharge device with a larger cap tracked hardly better (0.64..1.60x, characterisation deck). dn reached the pump 28 ps sooner than up: dn drives the pump's switch gate, up its heavier inverter.
+Fix: larger caps (3.7 um up, 3.85 um dn, the extra 1.6 fF on dn evens the two sides): 295 / 298 ps at typical, 144 / 143 ps at fast; the slow corner's dead zone is the price (see the datasheet).
+Run: benches/pfd_unit.sp via benches/run_corners.sh pfd_unit typ slow fast, reduced by benches/pfd_measure.py.
