@@ -12,7 +12,7 @@ models, junction areas given, wire loads estimated; corners typ (tt, 1.20 V, 27 
 |---|---|---|
 | bias_gen | 20 MOS, 3 rppd, 2 cap_cmim | 127 uA with bias_en = 0 (core 50, vref 75, start-up); 522 uA with bias_en = 1 and eight 50 uA loads |
 | ref_buf | 26 MOS, 1 rppd, 1 cap_cmim | 101 uA (200 MHz, bench loads) |
-| ref_div2 | 36 MOS (kit inv_1, dfrbp_1, buf_2) | 14.5 uA (200 MHz in, buf_4 + 20 fF load) |
+| ref_div2 | 15 MOS (inverter, TSPC toggle, two-inverter buffer; was 40 with kit inv_1, dfrbp_1, buf_2) | 6.3 uA (200 MHz in, buf_4 + 20 fF load) |
 
 ## bias_gen (benches/bias_gen.sp)
 
@@ -55,6 +55,17 @@ A full toggle: clk above 0.8 vdd(t), then below 0.2 vdd(t).
 
 Run with `benches/run_corners.sh powerup typ slow fast` (about 3 minutes a corner); trap with
 25 ps maximum step, enough for toggle times, not for edge timing.
+
+## Power-up with ref_div2 as a TSPC toggle (15 MOS)
+
+The table above is from the kit-cell ref_div2. With the TSPC toggle (same bench, same command):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| first full toggle of clk after the ramp starts (us) | 0.499 (vdd 0.60 V) | 0.515 (0.59 V) | 0.454 (0.57 V) |
+| first full toggle starting after the ramp ends, from 1 us (us; limit 0.3) | 0.013 | 0.008 | 0.008 |
+| clk period, 1.2..1.5 us (ns) | 10.00 | 10.00 | 10.00 |
+| supply current of ref_div2 over 1.2..1.5 us (uA) | 6.3 | 5.8 | 6.7 |
 
 ## Not done
 

@@ -63,3 +63,55 @@ cml2cmos it gave nan at typical.
 pfd_dz's dead zone was not re-measured (circuit unchanged from the first round). No mismatch
 run, no .ac of div2_cml's input capacitance (estimated about 7 fF a side: 54 fF in series with a
 4 um clock gate), no plots yet.
+
+## Device trim: div_tspc 59 -> 49 MOS, pfd_dz 136 -> 84 MOS
+
+The tables above are from the first cells. div_tspc's stages now clock the next stage from their
+output node d (no buffer inverter a stage); pfd_dz has a hand-made asymmetric reset NAND in place
+of the delay cell and, a side, one slow inverter into a cap_cmim, an inv_1 and a nor2_1 in place
+of three delay cells and an and2.
+
+### Chain at 6.4 GHz with the trimmed cells (benches/helper_unit.sp, helper_measure.sh)
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| div32 / d4 (edge interpolation) | 32.000 | 32.000 | 31.993 |
+| ckcnt / d4 | 64.000 | 64.000 | 64.000 |
+| div_tspc, ck32 -> q1 -> q2, ps | 76.7 + 89.2 | 106.6 + 126.0 | 56.9 + 65.9 |
+| div_tspc, q2 -> q3, then q3 -> div32, ps | 97.9 + 175.8 | 134.1 + 251.2 | 70.1 + 128.4 |
+| d4 -> div32, sum of the above with div2_cml and cml2cmos, ps | 707 | 945 | 544 |
+| duty div32 / ckcnt, % | 50.4 / 50.1 | 50.4 / 50.2 | 50.2 / 50.1 |
+| supply current div_tspc, uA | 71.4 | 66.5 | 77.5 |
+| pfd_dz (ref at 200 MHz), uA | 47.7 | 37.3 | 47.5 |
+
+### pfd_dz (benches/pfd_unit.sp, reduced by benches/pfd_measure.py)
+
+ref and div as 200 MHz CMOS pulses through 100 ohm (40 ps edges); div's period 50 ps short, so
+the lead of ref over div steps from +1 ns to -1 ns in 41 comparisons; loaded by fll_pump (en high,
+50 uA into ib, vctl held at vdd/2). Dead zone: the lead at which up (dn) first reaches vdd/2,
+interpolated between comparisons; the fit is the zero of a line through width against lead
+(widths above 40 ps). Plot: docs/plots/pfd_deadzone.png.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| reset width (lagging flip-flop's pulse), ps | 325 | 455 | 235 |
+| dead zone up / dn, ps | 295 / 298 | 632 / 648 | 144 / 143 |
+| dead zone from the fit, up / dn, ps | 284 / 286 | 637 / 649 | 129 / 135 |
+| slope of width against lead, up / dn | 1.04 / 1.01 | 1.11 / 1.08 | 1.01 / 1.01 |
+| highest level of up / dn at a lead 40 ps inside the dead zone, V | 0.27 / 0.25 | 0.39 / 0.46 | 0.16 / 0.14 |
+| supply current, uA | 43.8 | 38.5 | 48.6 |
+
+The dead zone is 18% above the 250 ps sought at typical: the margin goes to the fast corner (144
+ps against the 89 ps floor). Its spread (2.2x from fast to slow) is wider than the reset width's
+(1.9x) because the dead zone is the difference of a slow inverter's delay and the reset width
+(docs/failures.md, "pfd_dz: dead zone under 89 ps at fast"). Inside the dead zone the outputs
+rise as runts near its edge (up to 0.46 V on dn at slow, 40 ps inside), below the pump's
+input inverter threshold on up; on dn they reach the switch gate directly (not quantified as
+charge).
+
+Edges of the input range, same bench (run_helper.sh with fin): slow at 7.6 GHz (3.8 GHz into
+div_tspc, ck32 duty 64.9%) divides, div32 / d4 32.000, ckcnt / d4 64.000, div_tspc 77.4 uA; fh (ff,
+1.14 V, 125 C, the leakiest dynamic nodes) at 5.5 GHz divides, 31.991 / 64.000, 60.1 uA.
+
+Not run for the trimmed cells: sc at any frequency, fh at 6.4 GHz, the input range table, the DC
+state (helper_op), mismatch.
