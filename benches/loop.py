@@ -57,7 +57,7 @@ xbias bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vd
 xrbuf refin ref refb vdd vss ref_buf
 xosc g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd vss dvco
 xsmp d4p d4n refb ref hp hn vdd vss ss_sampler
-xsmd d4p d4n ref refb dp dn vdd vss ss_sampler
+xsmd d4p d4n ref refb dmp dmn vdd vss ss_sampler
 xpump hp hn vss ib_ss vctl vdd vss ss_pump
 xlf vctl vref pre ib_lf rail_hi rail_lo vdd vss loop_filter
 xdiv2 d4p d4n ib_div c2p c2n vdd vss div2_cml

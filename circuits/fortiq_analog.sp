@@ -21,7 +21,7 @@ xrbuf refin ref refb vdd vss ref_buf
 xrdiv ref clk vdd vss ref_div2
 xosc g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd vss dvco
 xsmp d4p d4n refb ref hp hn vdd vss ss_sampler
-xsmd d4p d4n ref refb dp dn vdd vss ss_sampler
+xsmd d4p d4n ref refb dmp dmn vdd vss ss_sampler
 xssen ssq ref ss_en vdd vss sg13g2_and2_1
 xpump hp hn ssq ib_ss vctl vdd vss ss_pump
 xlf vctl vref pre ib_lf rail_hi rail_lo vdd vss loop_filter
