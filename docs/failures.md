@@ -341,3 +341,9 @@ Symptom: with the dead-zone delay as one slow inverter (NMOS w=0.3u l=1u) into a
 Cause: the delay D spreads 0.62..1.75x over the corners (cap_cmim's +/-10% on top of the NMOS), the flip-flops' reset width only 0.72..1.40x (235 / 325 / 455 ps), and the dead zone is their difference, which widens the spread; a minimum-L discharge device with a larger cap tracked hardly better (0.64..1.60x, characterisation deck). dn reached the pump 28 ps sooner than up: dn drives the pump's switch gate, up its heavier inverter.
 Fix: larger caps (3.7 um up, 3.85 um dn, the extra 1.6 fF on dn evens the two sides): 295 / 298 ps at typical, 144 / 143 ps at fast; the slow corner's dead zone is the price (see the datasheet).
 Run: benches/pfd_unit.sp via benches/run_corners.sh pfd_unit typ slow fast, reduced by benches/pfd_measure.py.
+
+## fortiq_analog: the dummy sampler's outputs shorted to the PFD's dn
+- Symptom: read in the analog top while the oscillator's bench was being mended: the dummy sampler's held outputs were named `dp dn`, and `dn` is also pfd_dz's down output into fll_pump.
+- Cause: a net name reused in the parent; ngspice joins nets by name, so the dummy's hold capacitor hung on the PFD's output and the FLL pump's dn input.
+- Fix: the dummy's outputs are `dmp dmn`, on nothing but the dummy's own hold capacitors.
+- Run: the loop bench at typical started at 16:22 used the shorted net (a clone of the state before the fix); its figures are not used.
