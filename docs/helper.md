@@ -82,7 +82,7 @@ of three delay cells and an and2.
 | d4 -> div32, sum of the above with div2_cml and cml2cmos, ps | 707 | 945 | 544 |
 | duty div32 / ckcnt, % | 50.4 / 50.1 | 50.4 / 50.2 | 50.2 / 50.1 |
 | supply current div_tspc, uA | 71.4 | 66.5 | 77.5 |
-| pfd_dz (ref at 200 MHz), uA | 47.7 | 37.3 | 47.5 |
+| pfd_dz (ref at 200 MHz; dead-zone caps 3.7 / 3.85 um, since 3.55 / 3.7), uA | 47.7 | 37.3 | 47.5 |
 
 ### pfd_dz (benches/pfd_unit.sp, reduced by benches/pfd_measure.py)
 
@@ -95,17 +95,17 @@ interpolated between comparisons; the fit is the zero of a line through width ag
 | figure | typ | slow | fast |
 |---|---|---|---|
 | reset width (lagging flip-flop's pulse), ps | 325 | 455 | 235 |
-| dead zone up / dn, ps | 295 / 298 | 632 / 648 | 144 / 143 |
-| dead zone from the fit, up / dn, ps | 284 / 286 | 637 / 649 | 129 / 135 |
-| slope of width against lead, up / dn | 1.04 / 1.01 | 1.11 / 1.08 | 1.01 / 1.01 |
-| highest level of up / dn at a lead 40 ps inside the dead zone, V | 0.27 / 0.25 | 0.39 / 0.46 | 0.16 / 0.14 |
-| supply current, uA | 43.8 | 38.5 | 48.6 |
+| dead zone up / dn, ps | 265 / 266 | 575 / 590 | 126 / 123 |
+| dead zone from the fit, up / dn, ps | 251 / 257 | 580 / 590 | 111 / 112 |
+| slope of width against lead, up / dn | 1.03 / 1.02 | 1.12 / 1.07 | 1.01 / 1.00 |
+| highest level of up / dn at a lead 40 ps or more inside the dead zone, V | 0.36 / 0.34 | 0.40 / 0.36 | 0.21 / 0.20 |
+| supply current, uA | 43.7 | 38.6 | 48.5 |
 
-The dead zone is 18% above the 250 ps sought at typical: the margin goes to the fast corner (144
-ps against the 89 ps floor). Its spread (2.2x from fast to slow) is wider than the reset width's
+Caps 3.55 um (up) and 3.7 um (dn): 265 ps at typical (250 sought), 123 ps at fast against the
+89 ps floor. The spread (4.7x from fast to slow) is wider than the reset width's
 (1.9x) because the dead zone is the difference of a slow inverter's delay and the reset width
 (docs/failures.md, "pfd_dz: dead zone under 89 ps at fast"). Inside the dead zone the outputs
-rise as runts near its edge (up to 0.46 V on dn at slow, 40 ps inside), below the pump's
+rise as runts near its edge (up to 0.40 V at slow, 40 ps inside), below the pump's
 input inverter threshold on up; on dn they reach the switch gate directly (not quantified as
 charge).
 
