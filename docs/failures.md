@@ -347,3 +347,9 @@ Run: benches/pfd_unit.sp via benches/run_corners.sh pfd_unit typ slow fast, redu
 - Cause: a net name reused in the parent; ngspice joins nets by name, so the dummy's hold capacitor hung on the PFD's output and the FLL pump's dn input.
 - Fix: the dummy's outputs are `dmp dmn`, on nothing but the dummy's own hold capacitors.
 - Run: the loop bench at typical started at 16:22 used the shorted net (a clone of the state before the fix); its figures are not used.
+
+## pfd_dz: dead zone 18% above 250 ps at typical (follow-up to the entry above)
+Symptom: with the 3.7 / 3.85 um caps the dead zone read 295 / 298 ps at typical, against about 250 ps sought.
+Cause: the caps were chosen for margin at fast (144 ps) from an estimate of 27 ps a um2 of cap.
+Fix: 3.55 / 3.7 um: 265 / 266 ps at typical, 126 / 123 ps at fast, 575 / 590 ps at slow.
+Run: benches/run_corners.sh pfd_unit typ slow fast (RUN_DIR=/tmp/run/pfd2b), benches/pfd_measure.py.
