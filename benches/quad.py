@@ -17,7 +17,7 @@ buffer holds code 13 (I_CODE):
 A trial bit is kept when the (un-chopped) decision says that Q is early (spacing under 90
 degrees): a set bit adds capacitance, so delay, to the Q driver's output. The edge tool
 measures I and Q (differential crossings) in two windows: at the end of step 1 (Q at code 8,
-before trim) and after the final code has settled. About 110 ns of transient, 3..4 minutes a
+before trim) and after the final code has settled. About 120 ns of transient, 3..4 minutes a
 sample on one core.
 
 Prints: iq_raw_deg, iq_err_deg (the worse of rising and falling spacing against 90),
@@ -47,7 +47,8 @@ I_CODE = 13          # the I buffer's fixed code: the oscillator's g1 -> g3 taps
                      # chopped search ran out of range; I at 13 puts it near the middle
 T_EN = 0.3e-9        # osc_en rises here, as in the osc and loop benches
 BAND = 3             # the osc bench's start band, vctl 0.6 V
-T_START = 20e-9      # oscillator start and first averaging (step 1 ends here)
+T_START = 30e-9      # oscillator start, the comparator's CDS start-up (its first held values
+                     # settle over about 20 ns) and first averaging (step 1 ends here)
 T_STEP = 10e-9       # one SAR step: one clk period, 9 ns (about 5 time constants of the
                      # averager and of the preamplifier) from the code change to the decision
 T_CHOP = 20e-9       # first chopped step: the averagers swing from one side to the other

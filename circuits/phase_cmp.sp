@@ -1,75 +1,73 @@
 * phase_cmp: I/Q phase-error comparator. Fortiq architecture, Quadrature path.
 *
 * ip/in, qp/qn : the I and Q buffers' CML outputs (about 0.13 V a side around 1.0 V, 6.4 GHz)
-* inv          : CMOS. Low: I on the XOR's lower pair, Q on its upper quad (plain search).
-*                High (chopped search): Q on the lower pair and I, inverted, on the upper quad,
-*                so XOR becomes XNOR (the logic inverts pe) and I and Q exchange ports: the mean
-*                of the plain and chopped codes cancels both the comparator's offset and the
-*                delay difference between the XOR's two ports (design review R10).
+* inv          : CMOS, the search-level chop. Low (plain search): I on the XOR's lower port, Q on
+*                its upper port. High (chopped search): Q on the lower port and I, inverted, on the
+*                upper port, so XOR becomes XNOR (the logic inverts pe) and I and Q exchange ports;
+*                the mean of the two codes cancels what is left of the comparator's offset and the
+*                ports' delay difference (design review R10).
 * clk          : 100 MHz CMOS; the comparator decides on its rising edge
 * ib           : 50 uA sourced in by bias_gen; flows through rbias into a diode (pin near 0.75 V)
-* pe           : CMOS; high when ap > an, i.e. I-to-Q spacing above 90 degrees (inv low). The
-*                logic inverts pe in the chopped search.
+* pe           : CMOS; high when the I-to-Q spacing is above 90 degrees with inv low (the logic
+*                inverts pe in the chopped search).
 *
-* Chain: input mux of matched PMOS switches (each buffer output sees one on and one off switch in
-* either state, each XOR port likewise) -> each port line AC coupled to one lower-pair gate (biased
-* at v(ib)) and one upper-quad gate pair (biased at vbu, about vdd - 0.2 V, near the buffers'
-* common mode) -> symmetric XOR: two Gilbert cells at 0.25 mA, ports exchanged between them,
-* summed on 800 ohm loads -> rppd/cap_cmim averagers (tau about 1.9 ns) -> resistive preamplifier
-* (gain about 7, second pole about 1.8 ns, output CM 0.6 V) -> StrongARM latch -> equal inverters
-* -> NOR SR latch -> pe.
-* Measured, typical, nominal models, hand runs of this cell alone:
-*   comparator section from DC sources through 20 kohm: decides +/-0.5 mV correctly at typ, slow
-*   and fast, input CM 0.9 and 1.05 V;
-*   whole cell from CML sources (0.13 V a side through 200 ohm, 100 fF): -1 uV at 90 degrees,
-*   0.26 mV/degree, sign flipped by inv; with 30 fF added on one port (a test copy) the plain and
-*   chopped zero crossings sit at 105.6 and 74.4 degrees, mean 90.0.
-* Supply at typical: about 0.63 mA static (XOR 0.5, preamp 0.05, vbu 0.025, bias 0.05); the
-* latch draws only on clk edges.
-* Devices: 38 MOS (sg13_lv), 16 rppd, 13 cap_cmim, 6 wire loads, kit cells 2 nor2_1, 6 inv_1, 1 buf_2.
+* Correlated double sampling inside each clk period, so the XOR's and the preamplifier's offsets
+* (several mV under mismatch against 0.75 mV a degree; docs/failures.md) never reach the latch:
+*   clk high (phase A): the mux state is inv's; the preamplifier's output is stored on the series
+*     caps XCS1/2 while their far plates are held at vcm (reset switches XMR1/2, opened 0.1 ns
+*     after clk falls, rising edge delayed by a kit delay cell so the decision is taken first).
+*   clk low (phase B): the mux state is inverted (m = inv XNOR clk): the signal changes sign, the
+*     offsets do not. The far plates float and carry the change, 2 x signal, offsets gone, into a
+*     second preamplifier and the StrongARM latch, which decides on clk's rising edge.
+* A port's delay difference also cancels inside the period (the ports exchange between A and B).
+*
+* Chain: mux of matched PMOS switches (each buffer output sees one on and one off switch in either
+* state) -> symmetric XOR: two Gilbert cells at 0.25 mA, ports exchanged between them; upper quads
+* DC coupled to the port lines (the buffers' CM), lower pairs AC coupled at v(ib) -> 1.6 kohm loads
+* -> rppd/cap_cmim averagers (tau about 1.9 ns) -> preamplifier 1 (gain about 5) -> CDS caps ->
+* preamplifier 2 (gain about 5, isolates the floating plates from the latch's kickback) ->
+* StrongARM latch -> equal inverters -> NOR SR latch -> pe.
+* Measured, hand runs of this cell alone from CML sources (0.1 V a side through 200 ohm into
+* 100 fF), typical: 2.7 mV a degree at the latch's input side (la - lb); residual at 90 degrees
+* under mismatch (seed 3, settled) -2 mV, 0.7 degree; see docs/quad.md for the bench figures.
+* Supply at typical: about 0.54 mA (XOR 0.5 less the tails' spread, preamplifiers 0.1, vcm 0.02).
 
 .subckt phase_cmp ip in qp qn inv clk ib pe vdd vss
 
 * ---- bias
 XRBI ib nb vss rppd w=1u l=15.4u                                            $ 4 kohm: v(ib) = diode + 0.2 V, the lower pair's gate bias; leaves the tail 0.15 V
 XMB  nb nb vss vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u    $ 25 uA a finger
-XMV  vbu nb vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   $ one finger: 25 uA through XRV
-XRV  vdd vbu vss rppd w=0.5u l=15.4u                                        $ 8 kohm: vbu = vdd - 0.2 V, the upper quad's gate bias, near the buffers' CM
-XCV  vbu vss cap_cmim w=12u l=12u                                           $ 0.2 pF: holds vbu against the feeds' common-mode ripple
 
 * ---- control
-XIV1 invb inv vdd vss sg13g2_inv_1
+XXM m inv ck vdd vss sg13g2_xnor2_1        $ mux state: inv while ck is high (phase A), its inverse while ck is low (B)
+XIV1 mb m vdd vss sg13g2_inv_1
+XDR rst ck vdd vss sg13g2_dlygate4sd1_1   $ reset follows ck late: the latch decides before the plates are held
+XIRS rstb rst vdd vss sg13g2_inv_1        $ PMOS reset switches, active low
 
-* ---- input mux: PMOS at the buffers' 1.0 V common mode (Vgs -1 V when on, about 400 ohm).
-* ---- lower port (lip, lin): I straight while inv low, Q straight while inv high.
-* ---- upper port (uip, uin): Q straight while inv low, I crossed while inv high.
-XPL1 lip inv ip vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ I to lower, on while inv low
-XPL2 lin inv in vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ same size in all eight: equal loads
-XPL3 lip invb qp vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ Q to lower, on while inv high
-XPL4 lin invb qn vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
-XPU1 uip inv qp vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ Q to upper, on while inv low
-XPU2 uin inv qn vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
-XPU3 uip invb in vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u  $ I crossed to upper, on while inv high: XNOR
-XPU4 uin invb ip vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+* ---- input mux: PMOS at the buffers' 1.0 V common mode (Vgs -1 V when on). 6u: at 2u the switch
+* ---- and the gates behind it halved the swing at 6.4 GHz.
+* ---- lower port (lip, lin): I straight while m low, Q straight while m high.
+* ---- upper port (uip, uin): Q straight while m low, I crossed while m high.
+XPL1 lip m ip vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u   $ I to lower, on while m low
+XPL2 lin m in vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u   $ same size in all eight: equal loads
+XPL3 lip mb qp vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u  $ Q to lower, on while m high
+XPL4 lin mb qn vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u
+XPU1 uip m qp vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u   $ Q to upper, on while m low
+XPU2 uin m qn vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u
+XPU3 uip mb in vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u  $ I crossed to upper, on while m high: XNOR
+XPU4 uin mb ip vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u
 
-* ---- each of the four port lines feeds two coupling caps: one to a lower-pair gate (biased at
-* ---- v(ib)) and one to an upper-quad gate pair (biased at vbu); all four lines load alike
-XCL1 lip gilp cap_cmim w=5.8u l=5.8u $ 50 fF: 3x a 10u lower gate
-XCL2 lin giln cap_cmim w=5.8u l=5.8u $ 50 fF
-XCL3 lip giup cap_cmim w=5.8u l=5.8u $ 50 fF: 3x two 5u upper gates
-XCL4 lin giun cap_cmim w=5.8u l=5.8u $ 50 fF
-XCU1 uip gqlp cap_cmim w=5.8u l=5.8u $ 50 fF
-XCU2 uin gqln cap_cmim w=5.8u l=5.8u $ 50 fF
-XCU3 uip gqup cap_cmim w=5.8u l=5.8u $ 50 fF
-XCU4 uin gqun cap_cmim w=5.8u l=5.8u $ 50 fF
-XRL1 gilp ib vss rppd w=0.5u l=38u   $ 20 kohm feed, 120 MHz high-pass
+* ---- each port line feeds one coupling cap to a lower-pair gate (biased at v(ib)) and, directly,
+* ---- one upper-quad gate pair: the lines sit at the buffers' CM (about vdd - 0.2 V), where the
+* ---- upper quads want it, and a coupling cap there lost a third of the swing
+XCL1 lip gilp cap_cmim w=8.2u l=8.2u $ 100 fF: about 6x a 10u lower gate
+XCL2 lin giln cap_cmim w=8.2u l=8.2u $ 100 fF
+XCU1 uip gqlp cap_cmim w=8.2u l=8.2u $ 100 fF
+XCU2 uin gqln cap_cmim w=8.2u l=8.2u $ 100 fF
+XRL1 gilp ib vss rppd w=0.5u l=38u   $ 20 kohm feed, 80 MHz high-pass
 XRL2 giln ib vss rppd w=0.5u l=38u   $ 20 kohm
-XRL3 giup vbu vss rppd w=0.5u l=38u  $ 20 kohm
-XRL4 giun vbu vss rppd w=0.5u l=38u  $ 20 kohm
 XRU1 gqlp ib vss rppd w=0.5u l=38u   $ 20 kohm
 XRU2 gqln ib vss rppd w=0.5u l=38u   $ 20 kohm
-XRU3 gqup vbu vss rppd w=0.5u l=38u  $ 20 kohm
-XRU4 gqun vbu vss rppd w=0.5u l=38u  $ 20 kohm
 cwm1 lip vss 2f                      $ wire estimate: 20 um from the mux to each pair of coupling caps
 cwm2 lin vss 2f
 cwm3 uip vss 2f
@@ -82,46 +80,60 @@ cwm4 uin vss 2f
 * ---- so the sum reads cos(phi) cos(L) and its zero stays at 90 degrees. xn low while the ports differ.
 XMTA txa nb vss vss sg13_lv_nmos w=10u l=0.26u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u   $ 5x the diode: 0.25 mA
 XMTB txb nb vss vss sg13_lv_nmos w=10u l=0.26u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u   $ 0.25 mA
-XMLA1 ua gilp txa vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ 12.5 uA/um: Vgs about 0.57 V; 10u = the two 5u upper gates on the other cap
+XMLA1 ua gilp txa vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ 12.5 uA/um: Vgs about 0.57 V; 10u = the two 5u upper gates on the other line
 XMLA2 ub giln txa vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ matched
-XMUA1 xp gqup ua vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports equal: pulls xp low; small for a high gm/C at ua
-XMUA2 xn gqun ua vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports differ
-XMUA3 xn gqup ub vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports differ
-XMUA4 xp gqun ub vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports equal
+XMUA1 xp uip ua vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports equal: pulls xp low; small for a high gm/C at ua
+XMUA2 xn uin ua vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports differ
+XMUA3 xn uip ub vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports differ
+XMUA4 xp uin ub vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports equal
 XMLB1 uc gqlp txb vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ as cell A, ports exchanged
 XMLB2 ud gqln txb vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XMUB1 xp giup uc vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
-XMUB2 xn giun uc vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
-XMUB3 xn giup ud vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
-XMUB4 xp giun ud vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
-XRX1 vdd xp vss rppd w=1u l=3.1u     $ 800 ohm: 0.2 V at the balanced point, 0.4 V fully switched
-XRX2 vdd xn vss rppd w=1u l=3.1u     $ 800 ohm
+XMUB1 xp lip uc vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+XMUB2 xn lin uc vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+XMUB3 xn lip ud vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+XMUB4 xp lin ud vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+XRX1 vdd xp vss rppd w=2u l=12.4u    $ 1.6 kohm: 0.4 V at the balanced point (CM 0.8 V: the preamplifier's pair stays saturated); 25 um2: 800 ohm of 3 um2 gave 2.6 mV of offset
+XRX2 vdd xn vss rppd w=2u l=12.4u    $ 1.6 kohm
 cwx1 xp vss 4f                       $ wire estimate: 40 um joining both cells to the averager
 cwx2 xn vss 4f                       $ wire estimate: same route
 
-* ---- averagers: tau = (0.8k + 4k) x 0.4 pF, about 1.9 ns
-XRA1 xp ap vss rppd w=0.5u l=7.7u    $ 4 kohm
+* ---- averagers
+XRA1 xp ap vss rppd w=0.5u l=7.7u    $ 4 kohm: tau (1.6k + 4k) x 0.4 pF, about 2.2 ns
 XRA2 xn an vss rppd w=0.5u l=7.7u    $ 4 kohm
 XCA1 ap vss cap_cmim w=16.3u l=16.3u $ 0.4 pF
 XCA2 an vss cap_cmim w=16.3u l=16.3u $ 0.4 pF
 
-* ---- preamplifier: static gain about 7 on the averaged difference; moves the latch's input CM
-* ---- from about 1.0 V to 0.6 V (low overdrive, high integration gain) and keeps its kickback off
-* ---- the averagers. Without it the latch's inner nodes collapsed before its outputs parted and
-* ---- the output loads' asymmetry decided (docs/failures.md, "comparator decides one way").
+* ---- preamplifier 1: gain about 5 on the averaged difference, input CM 0.8 V, output CM 0.6 V.
+* ---- (At the XOR's old 1.0 V CM its pair sat in triode with a gain of 2.) Its offset is removed
+* ---- by the CDS, so it is sized for settling: phase A gives it 5 ns to charge the CDS caps.
 XMP0 tp nb vss vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ 50 uA tail, two fingers of the bias diode
-XMP1 pn ap tp vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ 3 uA/um: near weak inversion, gm/Id about 15
-XMP2 pp an tp vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ matched
-XRP1 vdd pn vss rppd w=1u l=92u      $ 24 kohm: 0.6 V drop at 25 uA, output CM 0.6 V
+XMP1 pn ap tp vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u      $ 1.6 uA/um, weak inversion; l=0.52u: the kit's 2 nm length mismatch
+XMP2 pp an tp vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u      $ matched
+XRP1 vdd pn vss rppd w=1u l=92u      $ 24 kohm: 0.6 V drop at 25 uA, output CM 0.6 V; tau with the CDS cap about 1.2 ns
 XRP2 vdd pp vss rppd w=1u l=92u      $ 24 kohm
-XCP1 pn vss cap_cmim w=6.3u l=6.3u   $ 60 fF: second pole, 1.8 ns with 24 kohm; ripple at 12.8 GHz under 0.1 mV
-XCP2 pp vss cap_cmim w=6.3u l=6.3u   $ 60 fF
+
+* ---- CDS: series caps from preamplifier 1 to preamplifier 2, far plates reset to vcm in phase A.
+* ---- Crossed (pn to la) so that la - lb = (phase A) - (phase B) carries pe's old sign.
+XCS1 pn la cap_cmim w=5.2u l=5.2u    $ 40 fF: 3x preamplifier 2's gate; at 80 fF preamplifier 1 did not settle in phase A
+XCS2 pp lb cap_cmim w=5.2u l=5.2u    $ 40 fF
+XMR1 la rstb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   $ reset, PMOS: Vgs -0.8 V at vcm; small for little injected charge
+XMR2 lb rstb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   $ matched
+XRC1 vdd vcm vss rppd w=0.5u l=38.5u  $ 20 kohm over 40 kohm: vcm = 2/3 vdd, 0.8 V (preamplifier 2's input CM), 20 uA
+XRC2 vcm vss vss rppd w=0.5u l=77u    $ 40 kohm
+XCC vcm vss cap_cmim w=14u l=14u      $ 0.3 pF: holds vcm while the plates are reset
+* ---- preamplifier 2: a copy of the old preamplifier, between the floating plates and the latch:
+* ---- with the latch on the plates its kickback (0.15 V) reached preamplifier 1 and decided
+XMQ0 tq nb vss vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u    $ 50 uA tail, two fingers of the bias diode
+XMQ1 qn2 la tq vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ small gate against the 40 fF plates; its offset counts divided by stage 1's gain
+XMQ2 qp2 lb tq vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ matched
+XRQ1 vdd qn2 vss rppd w=1u l=92u      $ 24 kohm: output CM 0.6 V, the latch's input CM
+XRQ2 vdd qp2 vss rppd w=1u l=92u      $ 24 kohm
 
 * ---- StrongARM latch, clocked by ck (clk buffered); op/on precharged high while ck is low
 XBC ck clk vdd vss sg13g2_buf_2
 XMC0 cs ck vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ clocked tail
-XMC1 x1 pp cs vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u       $ input at 0.6 V CM; L=2x min for offset (chopped anyway)
-XMC2 x2 pn cs vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u       $ matched
+XMC1 x1 qp2 cs vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u       $ input at 0.6 V CM; its offset counts divided by both preamplifiers' gain
+XMC2 x2 qn2 cs vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u       $ matched
 XMC3 on op x1 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ latch NMOS, 2x the first cut: regenerates before x1/x2 collapse
 XMC4 op on x2 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ latch NMOS
 XMC5 on op vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u    $ latch PMOS

@@ -53,20 +53,28 @@ cwa2 gn vss 4f                      $ wire estimate: same route, mirrored
 * ---- keeps the same share in every bit and the steps stay binary.
 XC0n outp c0n cap_cmim w=2.2u l=2.2u
 XMS0n c0n trim0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ LSB 7.3 fF: about 0.8 degree with its off C
+XMU0n c0n trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u  $ DC path while the bit is low: node to vdd (about 70 kohm), so no floating node
 XC0p outn c0p cap_cmim w=2.2u l=2.2u
 XMS0p c0p trim0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ same on the other side: no duty skew
+XMU0p c0p trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u  $ DC path while the bit is low: node to vdd (about 70 kohm), so no floating node
 XC1n outp c1n cap_cmim w=3.15u l=3.15u
 XMS1n c1n trim1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ 2x LSB; 2x width keeps R_on C equal
+XMU1n c1n trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u  $ DC path while the bit is low: node to vdd (about 70 kohm), so no floating node
 XC1p outn c1p cap_cmim w=3.15u l=3.15u
 XMS1p c1p trim1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ 2x LSB
+XMU1p c1p trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u  $ DC path while the bit is low: node to vdd (about 70 kohm), so no floating node
 XC2n outp c2n cap_cmim w=4.4u l=4.4u
 XMS2n c2n trim2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u     $ 4x LSB
+XMU2n c2n trim2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u  $ DC path while the bit is low: node to vdd (about 70 kohm), so no floating node
 XC2p outn c2p cap_cmim w=4.4u l=4.4u
 XMS2p c2p trim2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u     $ 4x LSB
+XMU2p c2p trim2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u  $ DC path while the bit is low: node to vdd (about 70 kohm), so no floating node
 XC3n outp c3n cap_cmim w=6.25u l=6.25u
 XMS3n c3n trim3 vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.4p as=2.7p pd=12.8u ps=14.4u       $ 8x LSB
+XMU3n c3n trim3 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u  $ DC path while the bit is low: node to vdd (about 70 kohm), so no floating node
 XC3p outn c3p cap_cmim w=6.25u l=6.25u
 XMS3p c3p trim3 vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.4p as=2.7p pd=12.8u ps=14.4u       $ 8x LSB
+XMU3p c3p trim3 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u  $ DC path while the bit is low: node to vdd (about 70 kohm), so no floating node
 
 * ---- CML driver into 100 fF a side
 XM3 outn gp tl2 vss sg13_lv_nmos w=24u l=0.26u ng=24 ad=3.6p as=3.9p pd=19.2u ps=20.4u   $ l=2x min: the kit's 2 nm length mismatch does not shrink with w, and sets duty; Vgs 0.75
