@@ -31,6 +31,8 @@
 * 100 fF), typical: 2.7 mV a degree at the latch's input side (la - lb); residual at 90 degrees
 * under mismatch (seed 3, settled) -2 mV, 0.7 degree; see docs/quad.md for the bench figures.
 * Supply at typical: about 0.54 mA (XOR 0.5 less the tails' spread, preamplifiers 0.1, vcm 0.02).
+* Devices: 42 MOS (26 sg13_lv_nmos, 16 sg13_lv_pmos), 15 rppd, 9 cap_cmim, 6 wire loads, kit cells
+* 7 inv_1, 2 nor2_1, 1 buf_2, 1 xnor2_1, 1 dlygate4sd1_1.
 
 .subckt phase_cmp ip in qp qn inv clk ib pe vdd vss
 

@@ -18,12 +18,16 @@
 * comparator, and the trim bank): the output pole sits near 6.4 GHz, where added C moves the phase
 * most for the swing it costs.
 * Driver: 2.5 mA tail (about 2.2 mA measured) into 200 ohm loads, pair at l=0.26u for duty.
-* Measured at typical, nominal models (hand run, buffer alone from a 25 ohm source, tap 0.7 V):
-* trim range 5.0 ps, 11.5 degrees, from code 0 to 15: -7.0 / +4.5 degrees about code 8; steps
-* 1.0 degree (0 to 1), 0.71 (8 to 9), 0.55 (14 to 15); 0.29 V pk-pk differential out at code 8
-* (0.34 at code 0, 0.25 at code 15). On the oscillator's taps (quad bench, typical) each buffer
-* draws about 3.7 mA: the gate line's DC of about 0.85 vdd opens stage 1 wider than a 0.7 V tap.
-* Devices: 14 MOS (sg13_lv_nmos), 7 rppd, 10 cap_cmim, 4 wire loads.
+* Trim switch nodes: a minimum PMOS (0.15u x 0.5u, about 70 kohm) pulls each node to vdd while
+* its bit is low, so no node floats (a floating node made the operating point singular at fast)
+* and the off switch's junction sits reverse biased at vdd, its smallest C. An rppd of 100 kohm
+* there shrank the trim from 5.0 to 3.7 ps (its own C on the node); with the PMOS it grew to 5.3.
+* Measured at typical, nominal models (benches/quad_trim.sp, buffer alone from a 25 ohm source,
+* tap 0.7 V): trim range 5.32 ps, 12.3 degrees, code 0 to 15; steps 1.10 degree (0 to 1), 0.79
+* (8 to 9), 0.63 (14 to 15); 0.29 V pk-pk differential out at code 8 (0.34 at code 0, 0.25 at
+* code 15). On the oscillator's taps (quad bench, typical) each buffer draws about 3.7 mA: the
+* gate line's DC of about 0.85 vdd opens stage 1 wider than a 0.7 V tap.
+* Devices: 22 MOS (14 sg13_lv_nmos, 8 sg13_lv_pmos), 7 rppd, 10 cap_cmim, 4 wire loads.
 
 .subckt quad_buf inp inn ib trim0 trim1 trim2 trim3 outp outn vdd vss
 

@@ -353,3 +353,45 @@ Symptom: with the 3.7 / 3.85 um caps the dead zone read 295 / 298 ps at typical,
 Cause: the caps were chosen for margin at fast (144 ps) from an estimate of 27 ps a um2 of cap.
 Fix: 3.55 / 3.7 um: 265 / 266 ps at typical, 126 / 123 ps at fast, 575 / 590 ps at slow.
 Run: benches/run_corners.sh pfd_unit typ slow fast (RUN_DIR=/tmp/run/pfd2b), benches/pfd_measure.py.
+
+## phase_cmp: comparator's mux and coupling caps halved the swing at the XOR
+Symptom: phase_cmp alone from CML sources (0.14 V pk-pk a side at ip), typical, nominal: 0.069 V pk-pk after the mux and 0.062 V at the lower-pair gates; the averaged slope 0.21 mV/degree.
+Cause: the 2u PMOS mux switches (about 1 kohm) into the limiter or coupling-cap load form a pole near 5 GHz, and each 50 fF coupling cap divides against its gates.
+Fix: mux switches 6u; the upper quads DC coupled to the port lines (they sit at the buffers' CM); lower-pair caps 100 fF. Slope 0.45 mV/degree with 800 ohm loads, 0.75 with 1.6 kohm.
+Run: /tmp/run/quad3/x/pc_typ_nom.sp, ac1.sp, v1/v2 (hand runs, typical, nominal).
+
+## phase_cmp: CML limiters before the XOR gave a gain of 1.2 at 6.4 GHz
+Symptom: a 0.5 mA CML stage a port (16u pair, 800 ohm) between the mux and the XOR: 0.084 V pk-pk out for 0.069 in; DC gain 1.9, pole near 3 GHz. With 0.6 mA stages and a smaller XOR (v7) the gain was 1.4 and seed 2 still read 5.4 degrees of offset, for 1.0 mA more supply.
+Cause: about 66 fF on each limiter output (its own drain, the XOR's gates through the coupling caps, wire) against 800 ohm; the pair at 16 uA/um has gm/Id near 9. Full switching of the XOR would take two such stages a port, 2 to 4 mA.
+Fix: not kept. Offsets removed by correlated double sampling instead (next note).
+Run: /tmp/run/quad3/x/v1.sp, v7.sp (phase_cmp alone, typical, seeds nominal and 2).
+
+## phase_cmp: XOR offset under mismatch is set by its upper quads and loads, not by its size
+Symptom: at 90 degrees, seeds 1..3 (typical): averaged offsets -0.5, -6.4, +2.6 mV against 0.45 mV/degree (800 ohm loads); 20u devices (v6) halved both the offset and the slope; 10u x 0.26u upper quads (v5) cut the offset by 30% and halved the slope.
+Cause: in its linear region the XOR turns the upper quads' current mismatch (mostly the kit's 2 nm length mismatch at l=0.13u, which does not shrink with width) into DC; the signal needs both ports' swing, the offset none. The 800 ohm loads of 3 um2 added 2.6 mV at seed 3 (1.6 kohm of 25 um2: 0.07 mV).
+Fix: larger load resistors kept; the remaining offset removed by CDS inside each clk period: the mux flips its state with clk, so the signal changes sign between the halves and the offset does not; series caps reset in the first half carry only the difference to a second preamplifier and the latch.
+Run: /tmp/run/quad3/x/v2..v6 (phase_cmp alone, typical, seeds 1..3).
+
+## phase_cmp: first preamplifier in triode
+Symptom: the preamplifier's gain was 2, not 7, and its offset counted nearly as much as the XOR's.
+Cause: input CM 1.0 V (the XOR's 800 ohm at 0.25 mA) put its tail at 0.55 V under a 0.6 V output CM: Vds 0.05 V.
+Fix: XOR loads 1.6 kohm (CM 0.8 V): gain about 5.
+Run: /tmp/run/quad3/x/v4.sp (typical, nominal).
+
+## phase_cmp: CDS with the latch on the floating plates decided by its own kickback
+Symptom: first CDS cut (series caps straight into the StrongARM latch): seed 2 left +13 mV at the latch's inputs at 90 degrees; the preamplifier's output differed by 17 mV between the two halves of the period with its input constant.
+Cause: the latch's precharge lifted both plates by 0.15 V each period; resetting them dumped that step back through the 80 fF caps into the preamplifier's 24 kohm outputs (tau 3.4 ns), and its mismatch turned it into a differential error that had not settled when the plates were held.
+Fix: a second preamplifier (copy of the first) between the plates and the latch; caps 40 fF and no extra C on the first preamplifier (tau about 1.2 ns); PMOS reset switches to vcm = 0.8 V. Seed 3 then settles to -2 mV at the plates (0.7 degree); the first 20 ns after start-up read up to -8 mV, so the quad bench's first decision moved from 20 to 30 ns.
+Run: /tmp/run/quad3/x/v8.sp, v10.sp, v11.sp, dbg9/dbg11/dbg13 (typical, seeds 2 and 3).
+
+## quad bench: rising and falling spacings split by the buffers' duty
+Symptom: signoff sim quad --corner typ --samples 2 -j 1 with the CDS comparator: both searches inside the trim (plain 5..6, chopped 4..6), but sample 2 ended at rising 90.43 / falling 87.98 degrees (iq_err_deg 2.03 against 2.0); sample 1 0.44.
+Cause: the I and Q duties differ by 0.6% (50.22 and 50.86% before trim): the XOR sees the mean of the two spacings, the row takes the worse.
+Fix: open. The buffer driver's offset sets the duty (pair 24u x 0.26u); a longer pair or duty correction would narrow the split.
+Run: /tmp/run/quad3/tree (clone of 067d305), build/signoff/fortiq.sim.quad/spec/quad/typ_sample_2/quad.log.
+
+## phase_cmp: pe fixed through both searches at slow with the CDS comparator
+Symptom: signoff sim quad --corner slow --samples 2 -j 1 (clone of 067d305): pe high at all eight steps of sample 1 and low at all eight of sample 2, whatever the code and inv; codes 0 / 15 and 15 / 0, final 8, iq_err_deg 4.71..5.28.
+Cause: at slow the buffers swing 0.19 V pk-pk and the XOR is linear at 125 C: the signal at the CDS plates is about 0.4 mV a degree (phase_cmp alone, seed 2, 0.065 V a side; 2.7 at typical), under the offset of preamplifier 2 and the latch, which sit after the plates and are not cancelled by the CDS.
+Fix: open. Next: move the plates after preamplifier 2 (a third small stage then isolates the latch), or raise the gain ahead of the plates, then rerun slow.
+Run: /tmp/run/quad3/tree/build/signoff/fortiq.sim.quad/spec/quad/slow_sample_{1,2}/quad.log; /tmp/run/quad3/x/pc_slow_2d.sp.

@@ -36,8 +36,8 @@ since a deck includes the leaf cells (signoff's `$SIGNOFF_NETLIST`) and then the
 | div_tspc | `in div32 ckcnt vdd vss` | four TSPC /2 from 3.2 GHz to div32 at 200 MHz; one more /2 to ckcnt at 100 MHz |
 | pfd_dz | `ref div up dn vdd vss` | kit flip-flops, delayed reset, dead zone |
 | fll_pump | `up dn en ib vctl vdd vss` | 100 uA into the filter; off while en low |
-| quad_buf | `inp inn ib trim0 trim1 trim2 trim3 outp outn vdd vss` | tap buffer then CML driver into 100 fF a side; trim is switched C on the driver's input |
-| phase_cmp | `ip in qp qn inv clk ib pe vdd vss` | CML XOR (inv: one input inverted), RC average, latched comparator on clk |
+| quad_buf | `inp inn ib trim0 trim1 trim2 trim3 outp outn vdd vss` | tap buffer then CML driver into 100 fF a side; trim is switched C on the driver's outputs (used on the Q buffer; the I buffer is held at code 8), a higher code a later output; each switch node pulled to vdd while its bit is low |
+| phase_cmp | `ip in qp qn inv clk ib pe vdd vss` | CML XOR, RC average, latched comparator deciding on clk's rising edge. inv high exchanges I and Q between the XOR's ports and inverts I (XNOR): the logic inverts pe in that search and takes the mean code. Inside each clk period the cell flips the same exchange with clk and compares the two halves (CDS), so a trim code set within about 1 ns after a rising edge of clk is read at the next rising edge; pe changes just after that edge. pe high: spacing above 90 degrees with inv low |
 | bias_gen | `bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd vss` | beta multiplier on rppd with start-up; always on; bias_en gates only the load mirrors |
 | ref_buf | `refin ref refb vdd vss` | AC-coupled self-biased input from a 50 ohm source; CMOS ref and its inverse |
 | ref_div2 | `ref clk vdd vss` | divides ref by 2 on its falling edge: clk at 100 MHz |
