@@ -395,3 +395,9 @@ Symptom: signoff sim quad --corner slow --samples 2 -j 1 (clone of 067d305): pe 
 Cause: at slow the buffers swing 0.19 V pk-pk and the XOR is linear at 125 C: the signal at the CDS plates is about 0.4 mV a degree (phase_cmp alone, seed 2, 0.065 V a side; 2.7 at typical), under the offset of preamplifier 2 and the latch, which sit after the plates and are not cancelled by the CDS.
 Fix: open. Next: move the plates after preamplifier 2 (a third small stage then isolates the latch), or raise the gain ahead of the plates, then rerun slow.
 Run: /tmp/run/quad3/tree/build/signoff/fortiq.sim.quad/spec/quad/slow_sample_{1,2}/quad.log; /tmp/run/quad3/x/pc_slow_2d.sp.
+
+## quad bench: fast sample 2 rejected for a singular-matrix warning (fixed)
+Symptom: see the note of that name above (trim switch nodes floating while their bit is low).
+Cause: no DC path on the off switch nodes.
+Fix: a minimum PMOS (0.15u x 0.5u) from each switch node to vdd, gated by the bit: the node sits at vdd while the bit is low. The trim range grew from 5.02 to 5.32 ps (typical, quad_trim). Fast samples 1 and 2 ran without the warning: iq_err_deg 1.17 and 1.33, codes 9/10/10 and 10/8/9.
+Run: signoff sim signoff/fortiq.toml quad --corner fast --samples 2 -j 1 (/tmp/run/quad3/tree, clone of 067d305); /tmp/run/quad3/trim_typ/quad_trim.sp.
