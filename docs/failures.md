@@ -401,3 +401,9 @@ Symptom: see the note of that name above (trim switch nodes floating while their
 Cause: no DC path on the off switch nodes.
 Fix: a minimum PMOS (0.15u x 0.5u) from each switch node to vdd, gated by the bit: the node sits at vdd while the bit is low. The trim range grew from 5.02 to 5.32 ps (typical, quad_trim). Fast samples 1 and 2 ran without the warning: iq_err_deg 1.17 and 1.33, codes 9/10/10 and 10/8/9.
 Run: signoff sim signoff/fortiq.toml quad --corner fast --samples 2 -j 1 (/tmp/run/quad3/tree, clone of 067d305); /tmp/run/quad3/trim_typ/quad_trim.sp.
+
+## phase_cmp: a second CDS stage after preamplifier 2 does not rescue slow
+Symptom: trial copy with 40 fF plates also after preamplifier 2 (reset by NMOS to vdd/2, the latch on them): phase_cmp alone at slow, seed 2, 0.065 V a side: the plates moved -1.56 / +1.77 mV at 86 / 94 degrees with inv low (and the reverse with inv high), a residual near +0.1 mV, yet pe stayed low in all four runs.
+Cause: the signal itself is small at slow, 0.42 mV a degree at the first plates against 2.7 at typical; the buffers' smaller swing accounts for a factor of about 2.4 (the XOR is linear, so the signal goes as the square of the swing), and the rest of the loss is not yet isolated. The latch's offset, divided by preamplifier 2's gain, stays above it.
+Fix: open, not committed. Next: find where the slope goes at slow (XOR at 125 C, preamplifier 1 headroom at 1.14 V), then raise the gain ahead of the plates.
+Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
