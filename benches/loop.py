@@ -26,7 +26,7 @@ How the preset is found, within this bench (benches share no results):
 Phase is measured by build/bin/edges on the stable crossing of d4 against ref's rising edges.
 """
 
-import math
+import re
 
 from benchlib import BenchError, corner, edges, includes, main, measured, run
 
@@ -41,7 +41,7 @@ REF_DELAY = 28e-9          # first reference rising edge: the amplitude loop is 
 # Corner: (band code, first vctl guess), from the oscillator bench's tuning curves at that
 # corner; a band that can't reach 6.4 GHz within vctl 0.25..0.95 V is replaced by its neighbour
 # toward the target, once.
-PRESET = {"typ": (4, 0.677), "slow": (1, 0.494), "fast": (6, 0.60)}
+PRESET = {"typ": (4, 0.620), "slow": (1, 0.494), "fast": (4, 0.566)}
 # The loop's sign: ss_pump pushes current into vctl while its held inp is above inn (pump sign
 # +1) and the sampler passes d4 without inversion. With Kvco > 0 the stable lock point is then
 # the falling zero crossing of d4p - d4n (rising of d4n - d4p); with Kvco < 0 the rising one.
@@ -75,10 +75,26 @@ rpe pe vss 1k
 """
 
 
-def deck(c, band, vctl, ref_delay, tstop, closed):
+def deck(c, band, vctl, ref_delay, tstop, closed, ics=None):
+    """The run's deck. With ics=None it computes the operating point and prints every node;
+    with ics (from start()) it runs the transient from that state (uic)."""
     bits = [("vdd" if band >> k & 1 else "0") for k in range(3)]
-    ics = f".ic v(vctl)={vctl:.6f} v(xtop.xlf.c1)={vctl:.6f}"
     top = "fortiq_analog" if closed else "open_top"
+    if ics is None:
+        analysis = "op\nset width=256\nprint all > op_nodes.txt"
+        ics, save = "", ""
+    else:
+        analysis = f"""set wr_singlescale
+set wr_vecnames
+tran 3p {tstop:.6e} 0 3p uic
+wrdata run.wrdata v(xtop.d4p) v(xtop.d4n) v(xtop.ref) v(vctl)
+meas tran vctl_start find v(vctl) at=10p
+meas tran idd_avg avg i(vdd) from={tstop - 50e-9:.6e} to={tstop:.6e}
+meas tran vctl_end avg v(vctl) from={tstop - 50e-9:.6e} to={tstop:.6e}"""
+        save = ".save v(xtop.d4p) v(xtop.d4n) v(xtop.ref) v(vctl) i(vdd)"
+    # ss_en rises 2 ns before the first reference edge in the closed run (the pump acts only from
+    # the first hold on), and stays low in the open runs
+    ss_en = f"pwl(0 0 {ref_delay - 2e-9:.6e} 0 {ref_delay - 1.9e-9:.6e} {c['vdd']})" if closed else "0"
     return f"""* Fortiq loop bench: {c['name']} corner, band {band}, vctl {vctl:.4f} V, {'closed loop, the whole analog top' if closed else 'open loop, the oscillator in its surroundings'}
 {includes(c, ('circuits/dvco.sp', 'circuits/fortiq_analog.sp'))}
 {'' if closed else OPEN_TOP}
@@ -89,7 +105,7 @@ rrs refs refin 50
 crs refin 0 100f
 * osc_en rises after the operating point, so the oscillator starts from the bias alone
 vosc osc_en 0 pwl(0 0 0.2n 0 0.3n {c['vdd']})
-vss_en ss_en 0 {c['vdd'] if closed else 0}
+vss_en ss_en 0 {ss_en}
 * codes and enables tied to rails: bias on, no precharge, FLL pump off (after handover), band,
 * I trim at the mid code 8, Q trim at 8, comparator not chopped
 xtop refin vdd osc_en 0 0 ss_en {' '.join(bits)} 0 0 0 vdd 0 0 0 vdd 0 ip in qp qn clk ckcnt rail_hi rail_lo pe vctl vdd 0 {top}
@@ -106,22 +122,45 @@ clo rail_lo 0 5f
 cpe pe 0 5f
 {ics}
 .options method=trap
-.save v(xtop.d4p) v(xtop.d4n) v(xtop.ref) v(vctl) i(vdd)
+{save}
 .control
-set wr_singlescale
-set wr_vecnames
-tran 3p {tstop:.6e} 0 3p
-wrdata run.wrdata v(xtop.d4p) v(xtop.d4n) v(xtop.ref) v(vctl)
-meas tran idd_avg avg i(vdd) from={tstop - 50e-9:.6e} to={tstop:.6e}
-meas tran vctl_end avg v(vctl) from={tstop - 50e-9:.6e} to={tstop:.6e}
+{analysis}
 .endc
 .end
 """
 
 
+# The loop filter's capacitors: the C1 node, and the inner node of each cap_cmim (the kit's model
+# puts a 55 mohm resistor ahead of the capacitor, whose charge sits on that inner node)
+FILTER_NODES = re.compile(r"vctl|xtop\.xlf\.c1|xtop\.xlf\.xc(1[a-h]|2)\.1")
+
+
+def start(c, name, band, vctl, ref_delay, tstop, closed):
+    """Run the deck's operating point with osc_en low, then the transient from it (uic) with
+    the loop filter's nodes at the preset vctl. The kit's bootstrapped sampler has no DC path
+    on its boosted node while it tracks, so ngspice's operating point ends in its pseudo-transient
+    fallback, which ignores .ic: the preset is therefore applied to the operating point's node
+    voltages, and checked at the start of the run."""
+    run(c, f"{name}_op", deck(c, band, vctl, ref_delay, tstop, closed))
+    nodes = {}
+    for line in (c["dir"] / "op_nodes.txt").read_text().splitlines():
+        match = re.fullmatch(r"\s*([\w.]+)\s*=\s*(\S+)\s*", line)
+        if match:
+            nodes[match[1]] = vctl if FILTER_NODES.fullmatch(match[1]) else float(match[2])
+    held = [name for name in nodes if FILTER_NODES.fullmatch(name)]
+    if len(held) != 11:
+        raise BenchError(f"{name}: the operating point names {len(held)} of the 11 filter nodes {FILTER_NODES.pattern}")
+    names = sorted(nodes)
+    ics = "\n".join(".ic " + " ".join(f"v({n})={nodes[n]:.8g}" for n in names[k:k + 8]) for k in range(0, len(names), 8))
+    log = run(c, name, deck(c, band, vctl, ref_delay, tstop, closed, ics), minutes=170)
+    if abs(measured(log, "vctl_start") - vctl) > 3e-3:
+        raise BenchError(f"{name}: vctl starts at {measured(log, 'vctl_start'):.4f} V, not the preset {vctl:.4f} V")
+    return log
+
+
 def open_run(c, band, vctl, tag):
     tstop = REF_DELAY + OPEN_NS * 1e-9
-    run(c, f"open_{tag}", deck(c, band, vctl, REF_DELAY, tstop, closed=False))
+    start(c, f"open_{tag}", band, vctl, REF_DELAY, tstop, closed=False)
     f = edges("period", c["dir"] / "run.wrdata", "v(xtop.d4p)-v(xtop.d4n)", "--from", tstop - 10e-9)["f_ghz"] * 1e9
     return f, c["dir"] / "run.wrdata"
 
@@ -166,7 +205,7 @@ def bench():
     shift = ((phase_ps - PHASE_ERROR_PS) * 1e-12) % T_VCO
     ref_delay = REF_DELAY + shift
     tstop = ref_delay + RUN_NS * 1e-9
-    log = run(c, "closed", deck(c, band, vstar, ref_delay, tstop, closed=True), minutes=170)
+    log = start(c, "closed", band, vstar, ref_delay, tstop, closed=True)
     lock = edges("phase", c["dir"] / "run.wrdata", stable, "v(xtop.ref)", "--div", N, "--from", ref_delay - 1e-9,
                  "--out", c["dir"] / "phase.csv")
     idd = measured(log, "idd_avg")
