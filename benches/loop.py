@@ -107,8 +107,8 @@ crs refin 0 100f
 vosc osc_en 0 pwl(0 0 0.2n 0 0.3n {c['vdd']})
 vss_en ss_en 0 {ss_en}
 * codes and enables tied to rails: bias on, no precharge, FLL pump off (after handover), band,
-* I trim at the mid code 8, Q trim at 8, comparator not chopped
-xtop refin vdd osc_en 0 0 ss_en {' '.join(bits)} 0 0 0 vdd 0 0 0 vdd 0 ip in qp qn clk ckcnt rail_hi rail_lo pe vctl vdd 0 {top}
+* I trim held at code 13 (as the quad bench holds it), Q trim at 8, comparator not chopped
+xtop refin vdd osc_en 0 0 ss_en {' '.join(bits)} vdd 0 vdd vdd 0 0 0 vdd 0 ip in qp qn clk ckcnt rail_hi rail_lo pe vctl vdd 0 {top}
 * the lanes' interpolators: 100 fF a side on I and Q
 cli ip 0 100f
 cln in 0 100f

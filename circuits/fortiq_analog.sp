@@ -5,8 +5,8 @@
 *
 *   refin      200 MHz reference, from a 50 ohm source, into ref_buf
 *   bias_en osc_en pre fll_en ss_en   enables (CMOS); cmp_inv chops the phase comparator
-*   band0..2   coarse band; ti0..3 and tq0..3 the I and Q buffers' trim codes (I is held at the
-*              mid code 8 by the logic, so both buffers see the same trim load)
+*   band0..2   coarse band; ti0..3 and tq0..3 the I and Q buffers' trim codes (I is held at a
+*              fixed code by the logic, 13 in the benches, so both buffers carry a trim load)
 *   ip in qp qn  quadrature outputs (each loaded by the lanes' 100 fF a side outside this cell)
 *   clk        100 MHz logic clock (ref / 2 on its falling edge); ckcnt the oscillator / 64
 *   rail_hi rail_lo pe   flags to the logic; vctl is brought out for benches and test only
