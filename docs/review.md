@@ -6,14 +6,14 @@ part it needs is listed in `signoff/pending`.
 
 | id | finding | covered by | status |
 |---|---|---|---|
-| R1 | two inversions in the oscillator loop | cell headers of dvco_core, dvco_lines, dvco_amp, dvco (4 x 45 + 180 = 360 degrees); osc bench: .ac with the loop broken at the coupler, and the g1 -> g3 phase | see the osc bench's figures in the README |
-| R2 | lumped dispersion and whole-section taps | osc bench: fine range and Kvco per band at every corner; taps split within a section | see the README |
-| R3 | amplitude and headroom at 1.14 V | osc bench at slow: amplitude a side at d4, g1, g3; least Vds - Vdsat of every stacked device | see the README |
+| R1 | two inversions in the oscillator loop | cell headers of dvco_core, dvco_lines, dvco_amp, dvco (4 x 45 + 180 = 360 degrees); osc bench: .ac with the loop broken at the coupler (gain_6g4, and gain_mode2 for the 720-degree mode), and the g1 -> g3 phase | covered by the osc bench; the second mode is over 1 at fast (pending row second_mode) |
+| R2 | lumped dispersion and whole-section taps | osc bench: fine range and Kvco per band at every corner; taps split within a section | covered at typical and fast; the slow corner's bench fails (pending rows cover_low, cover_high, band_overlap) |
+| R3 | amplitude and headroom at 1.14 V | osc bench at slow: amplitude a side at d4, g1, g3; least Vds - Vdsat of every stacked device | open: at slow the tails had -13 mV of headroom and the loop gain is 1.2 (docs/dvco.md); the bench fails at slow |
 | R4 | bandwidth designed to crossover; spread too wide | the C++ loop model (bandwidth, peaking per gain code and corner) | pending: the model is not built |
-| R5 | sampler load modulation spur | spur bench: track-versus-hold period test with and without the dummy sampler | see the README |
-| R6 | power-up deadlock of the reference path | power-up bench (`make powerup`) at slow and fast | see the README |
+| R5 | sampler load modulation spur | spur bench: track-versus-hold frequency (df_mhz with and without the dummy sampler) | covered at typical and slow (-1.2 and +0.3 MHz with the dummy, +19.8 and +17.5 without); at fast 13.3 MHz, not settled (docs/sspd.md) |
+| R6 | power-up deadlock of the reference path | power-up bench (`make powerup`) at typical, slow and fast | met: clk toggles 13, 8 and 8 ns after the 1 us ramp ends (docs/bias_ref.md); outside CI |
 | R7 | band-search resolution and lock-time sum | model cold start; a logic case on a decision boundary | pending: the model and logic are not built |
 | R8 | mesochronous counter crossing | Icarus bench with ckcnt locked to clk at skews of -1..+1 ns | pending: the logic is not built |
 | R9 | helper fights the sampler behind its dead zone | loop runs with the divider preset so the PFD error starts at 200..300 ps | pending: needs the logic's handover in the loop |
-| R10 | I/Q swap does not cancel comparator offset | quad bench: plain and chopped search, both codes printed; a planted comparator offset | quad bench built; planted fault pending |
+| R10 | I/Q swap does not cancel comparator offset | quad bench: plain and chopped search (one input inverted and I and Q exchanged between the XOR's ports), both codes printed; offsets also cancelled inside each clock period; a planted comparator offset | quad bench built; met at typical and fast on the samples run, open at slow; the planted fault is pending |
 | R11 | false rail flags from FLL pulses | model and loop run with the target near the top of a band | pending: the model and logic are not built |
