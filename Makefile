@@ -5,6 +5,7 @@
 #                   fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN
 #   make lock       the typical-corner transistor loop (signoff's bench `loop`) and
 #                   docs/plots/lock_typ.png, the phase error against time
+#   make loop-corners  the transistor loop at slow and fast (outside CI)
 #   make powerup    the power-up bench (design-review R6) at slow, typical and fast; outside CI
 SHELL     := /bin/bash
 CXX       ?= g++
@@ -12,7 +13,7 @@ CXXFLAGS  := -std=c++17 -O2 -Wall -Wextra -Werror -Imeasure
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK := ihp-sg13g2
 
-.PHONY: all test check lock powerup plotdeps clean
+.PHONY: all test check lock loop-corners powerup plotdeps clean
 
 all: build/bin/edges build/bin/test_edges
 
@@ -46,6 +47,11 @@ lock: all plotdeps
 	set -o pipefail; signoff sim signoff/fortiq.toml loop --corner typ | tee build/lock_typ.txt
 	python3 benches/plot_lock.py build/signoff/fortiq.sim.loop/spec/loop/typ/phase.csv docs/plots/lock_typ.png \
 	  "Fortiq loop, schematic transistors, typical corner (loop bench)"
+
+# The transistor loop at the slow and fast corners (about 35 minutes a corner): outside CI.
+loop-corners: all
+	set -o pipefail; for corner in slow fast; do \
+	  FORTIQ_LOOP_CORNERS=1 signoff sim signoff/fortiq.toml loop --corner $$corner | tee build/loop_$$corner.txt; done
 
 powerup:
 	RUN_DIR=$(CURDIR)/build/run sh benches/run_corners.sh powerup typ slow fast

@@ -26,6 +26,7 @@ How the preset is found, within this bench (benches share no results):
 Phase is measured by build/bin/edges on the stable crossing of d4 against ref's rising edges.
 """
 
+import os
 import re
 
 from benchlib import BenchError, corner, edges, includes, main, measured, run
@@ -195,6 +196,9 @@ def preset(c):
 
 def bench():
     c = corner()
+    if c["name"] != "typ" and not os.environ.get("FORTIQ_LOOP_CORNERS"):
+        raise BenchError(f"the loop at the {c['name']} corner runs outside CI, by `make loop-corners`: a corner takes "
+                         "about 35 minutes of one core and CI aims at 30 minutes; its rows stay pending until it is shown")
     band, vstar, fstar, kvco, data = preset(c)
     # the stable crossing: rising edge of d4p - d4n when the pump and Kvco have opposite signs
     stable = "v(xtop.d4p)-v(xtop.d4n)" if PUMP_SIGN * kvco < 0 else "v(xtop.d4n)-v(xtop.d4p)"
