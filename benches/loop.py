@@ -36,7 +36,7 @@ T_REF = 5e-9
 N = 32
 T_VCO = T_REF / N
 PHASE_ERROR_PS = -30.0     # applied error: the stable crossing arrives this early at the first hold
-RUN_NS = 250               # closed run after the first hold (linear model of this loop: a 30 ps step leaves 0.3 to 0.4 ps p-p in 50 ns from 250 ns on)
+RUN_NS = 200               # closed run after the first hold (linear model of this loop: a 30 ps step leaves 0.3 to 0.4 ps p-p in 50 ns from 200 ns on)
 OPEN_NS = 10               # open runs: frequency over the last 10 ns before the first hold
 REF_DELAY = 28e-9          # first reference rising edge: the amplitude loop is within 1 mV by 27 ns
 # Corner: (band code, first vctl guess), from the oscillator bench's tuning curves at that
@@ -89,7 +89,7 @@ def deck(c, band, vctl, ref_delay, tstop, closed, ics=None):
 set wr_vecnames
 tran 3p {tstop:.6e} 0 3p uic
 wrdata run.wrdata v(xtop.d4p) v(xtop.d4n) v(xtop.ref) v(vctl)
-meas tran vctl_start find v(vctl) at=10p
+meas tran vctl_start avg v(vctl) from={ref_delay - 3e-9:.6e} to={ref_delay - 1e-9:.6e}
 meas tran idd_avg avg i(vdd) from={tstop - 50e-9:.6e} to={tstop:.6e}
 meas tran vctl_end avg v(vctl) from={tstop - 50e-9:.6e} to={tstop:.6e}"""
         save = ".save v(xtop.d4p) v(xtop.d4n) v(xtop.ref) v(vctl) i(vdd)"
@@ -154,8 +154,9 @@ def start(c, name, band, vctl, ref_delay, tstop, closed):
     names = sorted(nodes)
     ics = "\n".join(".ic " + " ".join(f"v({n})={nodes[n]:.8g}" for n in names[k:k + 8]) for k in range(0, len(names), 8))
     log = run(c, name, deck(c, band, vctl, ref_delay, tstop, closed, ics), minutes=170)
-    if abs(measured(log, "vctl_start") - vctl) > 3e-3:
-        raise BenchError(f"{name}: vctl starts at {measured(log, 'vctl_start'):.4f} V, not the preset {vctl:.4f} V")
+    # the start's inconsistent inner device nodes kick vctl by a few mV; it settles onto C1 (R C2 is 5 ns)
+    if abs(measured(log, "vctl_start") - vctl) > 2e-3:
+        raise BenchError(f"{name}: vctl is {measured(log, 'vctl_start'):.4f} V before the first hold, not the preset {vctl:.4f} V")
     return log
 
 
