@@ -42,7 +42,7 @@ REF_DELAY = 28e-9          # first reference rising edge: the amplitude loop is 
 # Corner: (band code, first vctl guess), from the oscillator bench's tuning curves at that
 # corner; a band that can't reach 6.4 GHz within vctl 0.25..0.95 V is replaced by its neighbour
 # toward the target, once.
-PRESET = {"typ": (4, 0.620), "slow": (1, 0.494), "fast": (4, 0.566)}
+PRESET = {"typ": (4, 0.6297), "slow": (1, 0.494), "fast": (4, 0.566)}
 # The loop's sign: ss_pump pushes current into vctl while its held inp is above inn (pump sign
 # +1) and the sampler passes d4 without inversion. With Kvco > 0 the stable lock point is then
 # the falling zero crossing of d4p - d4n (rising of d4n - d4p); with Kvco < 0 the rising one.
@@ -97,7 +97,9 @@ meas tran vctl_end avg v(vctl) from={tstop - 50e-9:.6e} to={tstop:.6e}"""
     # the first hold on), and stays low in the open runs
     ss_en = f"pwl(0 0 {ref_delay - 2e-9:.6e} 0 {ref_delay - 1.9e-9:.6e} {c['vdd']})" if closed else "0"
     return f"""* Fortiq loop bench: {c['name']} corner, band {band}, vctl {vctl:.4f} V, {'closed loop, the whole analog top' if closed else 'open loop, the oscillator in its surroundings'}
-{includes(c, ('circuits/dvco.sp', 'circuits/fortiq_analog.sp'))}
+* the kit's standard cells: the analog top's ss_en gate (sg13g2_and2_1) is a kit cell that no leaf
+* cell uses, so $SIGNOFF_NETLIST does not carry it (ngspice keeps the first copy of the others)
+{includes(c, ('circuits/dvco.sp', 'circuits/fortiq_analog.sp'), stdcells=closed)}
 {'' if closed else OPEN_TOP}
 vdd vdd 0 {c['vdd']}
 * reference: a 0.8 V peak-to-peak square with 100 ps edges through 50 ohm and a 100 fF pad
