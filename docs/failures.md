@@ -407,3 +407,15 @@ Symptom: trial copy with 40 fF plates also after preamplifier 2 (reset by NMOS t
 Cause: the signal itself is small at slow, 0.42 mV a degree at the first plates against 2.7 at typical; the buffers' smaller swing accounts for a factor of about 2.4 (the XOR is linear, so the signal goes as the square of the swing), and the rest of the loss is not yet isolated. The latch's offset, divided by preamplifier 2's gain, stays above it.
 Fix: open, not committed. Next: find where the slope goes at slow (XOR at 125 C, preamplifier 1 headroom at 1.14 V), then raise the gain ahead of the plates.
 Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
+
+## loop bench: no operating point of the whole top after the divider lost its buffers
+- Symptom: `signoff sim signoff/fortiq.toml loop --corner typ` (18:08 run): the open runs found the preset (band 4, vctl 0.6297 V, 6.4001 GHz), then the closed deck's operating point failed: gmin and source stepping failed and ngspice's pseudo-transient fallback stopped with "timestep too small; trouble with node xtop.xtspc.q2".
+- Cause: div_tspc's stages now clock each other from their dynamic nodes (the per-stage buffers were removed to cut the transistor count); with the whole top at DC that chain has no settled state. The same top with the buffered stages reached an operating point through the fallback (16:22 run).
+- Fix: not made in this session (a DC-defined first state for div_tspc, as cml2cmos got, or the buffers back); the lock rows stay pending.
+- Run: /tmp run of the loop bench at typical, closed_op.log.
+
+## loop bench: the operating point ignores the preset
+- Symptom: the closed run started with vctl at 0.482 V although .ic set 0.620 V; the oscillator ran 22 MHz off and the phase drifted 130 ps (16:22 run).
+- Cause: the bootstrapped sampler has no DC path on its boosted node while it tracks, so ngspice's operating point ends in its pseudo-transient fallback, which does not apply .ic; and the kit's cap_cmim puts its charge on an inner node behind 55 mohm, so .ic on the outer node does not hold under uic either.
+- Fix: the bench computes the operating point, then starts the transient (uic) from its node voltages with vctl, C1 and the caps' inner nodes at the preset, and checks vctl before the first hold.
+- Run: loop bench at typical, 17:46 and 18:00 runs (the check read 0.6143 V at 10 ps, then 0.6197 V before the first hold).
