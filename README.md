@@ -37,7 +37,54 @@ Ports and conventions: `docs/interfaces.md`.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic simulations in ngspice 45 with the kit's SG13G2 models (junction
+areas given, wire loads estimated); none is from an extracted layout or from the loop model, which
+are not built yet. Corners: typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives), fast
+(ff, 1.26 V, -40 C, bcs passives). "Pending" rows stand in `signoff/pending` with their reasons.
+
+| row (limit) | bench | typ | slow | fast | status |
+|---|---|---|---|---|---|
+| cover_low (f_lo <= 6.30 GHz) | osc | 5.915 | bench fails | 6.080 | pending |
+| cover_high (f_hi >= 6.50 GHz) | osc | 6.980 | bench fails | 7.134 | pending |
+| band_overlap (>= 0.333 of fine) | osc | 0.683 | bench fails | 0.782 | pending |
+| second_mode, project row (< 1) | osc | 0.640 | bench fails | 1.083 | pending |
+| ref_spur (<= -40 dBc) | spur | -59.8 | -59.0 | -30.8 (not locked) | pending |
+| iq_spacing (<= 2 deg, 10 samples) | quad | 0.44 .. 4.91 | 2.49 .. 12.44 | 0.61 .. 4.32 (samples 7 and 10 fail: singular matrix) | pending |
+| iq_untrimmed (printed) | quad | 0.70 .. 4.60 | 3.79 .. 9.95 | 0.61 .. 2.54 | stretch |
+| duty_low / duty_high (48 .. 52%) | quad | 48.61 .. 51.50 | 47.08 .. 52.79 | 49.57 .. 51.90 | pending |
+| lock_typ (wander <= 1 ps) | loop | no value: the top's operating point fails | - | - | pending |
+| lock_step_typ (>= 20 ps) | loop | no value | - | - | pending |
+| lock_corners, lock_step_corners | loop | as above | outside CI | outside CI | pending |
+| power (<= 50 mW) | loop | no value (42.9 mW in the last full closed run, older cells) | - | - | pending |
+| bandwidth, peaking, lock_time, jitter, model_match | model | - | - | - | pending: the C++ model is not built |
+| logic and flow rows | logic, flow | - | - | - | pending: the logic is not built |
+
+Sources of each figure: osc, quad and loop from this project's `signoff sim` runs of the named bench
+on the committed cells (quad: fixed-seed mismatch samples 1 to 10 at each corner); spur from hand runs of `benches/spur.py` with signoff's model
+sections at each corner (docs/sspd.md). CI's `signoff run` repeats all of them; its report is
+build/signoff/fortiq/report.json.
+
+Other figures, schematic:
+- Oscillator at typical (osc bench): fine range 8.35 .. 8.81% a band, Kvco 0.86 .. 0.95 GHz/V
+  (frequency rises with vctl), largest band step 2.83% (over the 2% plan), amplitude a side
+  d4 / g1 / g3 260 / 253 / 206 mV, least Vds - Vdsat 135 mV (pairs) and 50 mV (tails),
+  broken-loop gain 1.82 at 6.4 GHz; 81 transistors. At slow the oscillation fades in band 2 at
+  vctl 0.3 V (loop gain 1.2), so the bench fails there (docs/dvco.md, docs/failures.md).
+- Track-versus-hold frequency step (design-review R5, spur bench): -1.24 / +0.33 / +13.3 MHz with
+  the dummy sampler at typ / slow / fast, +19.8 / +17.5 / +35.0 MHz without it (limit 6 MHz).
+- Power-up (design-review R6, `make powerup`): clk toggles 13 / 8 / 8 ns after the 1 us supply
+  ramp ends, at typ / slow / fast, with every enable low.
+- Detector (docs/sspd.md): Kpd 1.32 / 1.07 / 1.30 uA/rad, kick 0.28 fC a side at typical.
+- Tuning curves at typical: `docs/plots/tuning_typ.png`. There is no lock transient yet: `make lock`
+  writes `docs/plots/lock_typ.png` once the loop bench runs to the end.
+- The transistor loop (loop bench, typical): the open runs find the preset (band 4, vctl
+  0.6297 V for 6.4001 GHz), but the whole top's operating point now fails, so the closed run does
+  not start (docs/failures.md). Earlier closed runs, with cells since changed, did not settle:
+  2.0 ps of wander over the last ten cycles with a 6.1 GHz target, and a 22 MHz offset when the
+  operating point lost the preset. A 15 ns probe of the whole top took 62 s of one core (3.3 s a
+  ns at 3 ps steps, 4.5 to 5 with the other cores busy); a corner of the bench is planned at
+  about 25 minutes: preset runs on the oscillator's surroundings, then 228 ns of the whole top.
+
 
 ## Commands
 
