@@ -56,6 +56,10 @@ PRESET = {"typ": (3, 0.60), "slow": (3, 0.60), "fast": (3, 0.60)}
 PUMP_SIGN = +1
 
 
+# Largest phase movement over the last ten reference cycles for the loop to count as in lock here.
+LOCK_WANDER_PS = 5.0
+
+
 def deck(c, band, vctl, ref_delay, tstop, closed, dummy=True):
     bits = [("vdd" if band >> k & 1 else "0") for k in range(3)]
     dummy_line = ("xsmd d4p d4n ref refb dp dn vdd 0 ss_sampler" if dummy else
@@ -163,6 +167,11 @@ def bench():
     spur = edges("spur", data, "v(d4p)-v(d4n)", "v(ref)", "--from", t_from, "--to", tstop)
     if spur["ref_cycles"] < 10:
         raise BenchError(f"spur window holds {spur['ref_cycles']:.0f} reference cycles, fewer than 10")
+    # a spur is the loop's in lock: a loop that still slips or pulls in has no spur to measure
+    # (the fit's quadratic takes up the drift and leaves a figure that means nothing)
+    if lock["wander_ps"] > LOCK_WANDER_PS:
+        raise BenchError(f"not in lock: the phase moved {lock['wander_ps']:.1f} ps over the last ten reference cycles "
+                         f"(more than {LOCK_WANDER_PS} ps; preset vctl {vstar:.4f} V gave {fstar / 1e9:.4f} GHz free-running)")
     return {
         "spur_dbc": spur["spur_dbc"],
         "spur2_dbc": spur["spur2_dbc"],

@@ -419,3 +419,9 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Cause: the bootstrapped sampler has no DC path on its boosted node while it tracks, so ngspice's operating point ends in its pseudo-transient fallback, which does not apply .ic; and the kit's cap_cmim puts its charge on an inner node behind 55 mohm, so .ic on the outer node does not hold under uic either.
 - Fix: the bench computes the operating point, then starts the transient (uic) from its node voltages with vctl, C1 and the caps' inner nodes at the preset, and checks vctl before the first hold.
 - Run: loop bench at typical, 17:46 and 18:00 runs (the check read 0.6143 V at 10 ps, then 0.6197 V before the first hold).
+
+## spur bench: a spur figure from a loop that was not locked
+- Symptom: `signoff sim signoff/fortiq.toml spur --corner typ` (18:26 run) printed spur_dbc = -60.5 with lock_wander_ps = 475 and a preset Kvco of 12.9 GHz/V: the row read as met.
+- Cause: the preset search's Newton step read the frequency across a jump (6.469 GHz free-running at the chosen vctl), so the loop slipped cycles; the spur fit's quadratic took up the drift and left a small tone.
+- Fix: the bench refuses a spur when the phase moves more than 5 ps over the last ten reference cycles, and says why; the preset search at typical is still to mend. ref_spur stays pending.
+- Run: spur bench at typ (18:26), slow (18:25: -76.5 dBc, 0.67 ps) and fast (18:08: -62.3 dBc, 1.71 ps).
