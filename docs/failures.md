@@ -422,6 +422,6 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 
 ## spur bench: a spur figure from a loop that was not locked
 - Symptom: `signoff sim signoff/fortiq.toml spur --corner typ` (18:26 run) printed spur_dbc = -60.5 with lock_wander_ps = 475 and a preset Kvco of 12.9 GHz/V: the row read as met.
-- Cause: the preset search's Newton step read the frequency across a jump (6.469 GHz free-running at the chosen vctl), so the loop slipped cycles; the spur fit's quadratic took up the drift and left a small tone.
+- Cause: the preset search did not converge (its Newton steps read a Kvco of 12.9 GHz/V and left the oscillator at 6.469 GHz free-running), so the loop slipped cycles; the spur fit's quadratic took up the drift and left a small tone.
 - Fix: the bench refuses a spur when the phase moves more than 5 ps over the last ten reference cycles, and says why; the preset search at typical is still to mend. ref_spur stays pending.
 - Run: spur bench at typ (18:26), slow (18:25: -76.5 dBc, 0.67 ps) and fast (18:08: -62.3 dBc, 1.71 ps).
