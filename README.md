@@ -48,7 +48,7 @@ are not built yet. Corners: typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs
 | cover_high (f_hi >= 6.50 GHz) | osc | 6.980 | bench fails | 7.134 | pending |
 | band_overlap (>= 0.333 of fine) | osc | 0.683 | bench fails | 0.782 | pending |
 | second_mode, project row (< 1) | osc | 0.640 | bench fails | 1.083 | pending |
-| ref_spur (<= -40 dBc) | spur | -59.8 | -59.0 | -30.8 (not locked) | pending |
+| ref_spur (<= -40 dBc) | spur | no value: the preset search misses and the loop slips | -76.5 | -62.3 | pending |
 | iq_spacing (<= 2 deg, 10 samples) | quad | 0.44 .. 4.91 | 2.49 .. 12.44 | 0.61 .. 4.32 (samples 7 and 10 fail: singular matrix) | pending |
 | iq_untrimmed (printed) | quad | 0.70 .. 4.60 | 3.79 .. 9.95 | 0.61 .. 2.54 | stretch |
 | duty_low / duty_high (48 .. 52%) | quad | 48.61 .. 51.50 | 47.08 .. 52.79 | 49.57 .. 51.90 | pending |
@@ -59,9 +59,8 @@ are not built yet. Corners: typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs
 | bandwidth, peaking, lock_time, jitter, model_match | model | - | - | - | pending: the C++ model is not built |
 | logic and flow rows | logic, flow | - | - | - | pending: the logic is not built |
 
-Sources of each figure: osc, quad and loop from this project's `signoff sim` runs of the named bench
-on the committed cells (quad: fixed-seed mismatch samples 1 to 10 at each corner); spur from hand runs of `benches/spur.py` with signoff's model
-sections at each corner (docs/sspd.md). CI's `signoff run` repeats all of them; its report is
+Sources of each figure: `signoff sim signoff/fortiq.toml BENCH --corner C` runs of the named bench
+on the committed cells (quad: fixed-seed mismatch samples 1 to 10 at each corner). CI's `signoff run` repeats all of them; its report is
 build/signoff/fortiq/report.json.
 
 Other figures, schematic:
@@ -70,8 +69,11 @@ Other figures, schematic:
   d4 / g1 / g3 260 / 253 / 206 mV, least Vds - Vdsat 135 mV (pairs) and 50 mV (tails),
   broken-loop gain 1.82 at 6.4 GHz; 81 transistors. At slow the oscillation fades in band 2 at
   vctl 0.3 V (loop gain 1.2), so the bench fails there (docs/dvco.md, docs/failures.md).
-- Track-versus-hold frequency step (design-review R5, spur bench): -1.24 / +0.33 / +13.3 MHz with
-  the dummy sampler at typ / slow / fast, +19.8 / +17.5 / +35.0 MHz without it (limit 6 MHz).
+- Track-versus-hold frequency step (design-review R5, spur bench): -1.63 / +2.52 / -0.96 MHz with
+  the dummy sampler at typ / slow / fast, +20.3 / +17.8 / +19.4 MHz without it (limit 6 MHz).
+- In the spur bench's closed runs (oscillator, samplers, pump, filter, bias and reference path on
+  transistors, 150 ns): at slow the phase moved 0.67 ps over the last ten cycles, at fast 1.71 ps;
+  at typ the preset search missed and the loop slipped.
 - Power-up (design-review R6, `make powerup`): clk toggles 13 / 8 / 8 ns after the 1 us supply
   ramp ends, at typ / slow / fast, with every enable low.
 - Detector (docs/sspd.md): Kpd 1.32 / 1.07 / 1.30 uA/rad, kick 0.28 fC a side at typical.
