@@ -10,7 +10,7 @@ part it needs is listed in `signoff/pending`.
 | R2 | lumped dispersion and whole-section taps | osc bench: fine range and Kvco per band at every corner; taps split within a section | covered at typical and fast; the slow corner's bench fails (pending rows cover_low, cover_high, band_overlap) |
 | R3 | amplitude and headroom at 1.14 V | osc bench at slow: amplitude a side at d4, g1, g3; least Vds - Vdsat of every stacked device | open: at slow the tails had -13 mV of headroom and the loop gain is 1.2 (docs/dvco.md); the bench fails at slow |
 | R4 | bandwidth designed to crossover; spread too wide | the C++ loop model (bandwidth, peaking per gain code and corner) | pending: the model is not built |
-| R5 | sampler load modulation spur | spur bench: track-versus-hold frequency (df_mhz with and without the dummy sampler) | covered at typical and slow (-1.2 and +0.3 MHz with the dummy, +19.8 and +17.5 without); at fast 13.3 MHz, not settled (docs/sspd.md) |
+| R5 | sampler load modulation spur | spur bench: track-versus-hold frequency (df_mhz with and without the dummy sampler) | covered: -1.63 / +2.52 / -0.96 MHz with the dummy at typ / slow / fast, +20.3 / +17.8 / +19.4 MHz without it (spur bench, signoff sim); within 6 MHz at every corner |
 | R6 | power-up deadlock of the reference path | power-up bench (`make powerup`) at typical, slow and fast | met: clk toggles 13, 8 and 8 ns after the 1 us ramp ends (docs/bias_ref.md); outside CI |
 | R7 | band-search resolution and lock-time sum | model cold start; a logic case on a decision boundary | pending: the model and logic are not built |
 | R8 | mesochronous counter crossing | Icarus bench with ckcnt locked to clk at skews of -1..+1 ns | pending: the logic is not built |
