@@ -55,7 +55,7 @@ are not built yet. Corners: typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs
 | lock_typ (wander <= 1 ps) | loop | no value: the top's operating point fails | - | - | pending |
 | lock_step_typ (>= 20 ps) | loop | no value | - | - | pending |
 | lock_corners, lock_step_corners | loop | as above | outside CI | outside CI | pending |
-| power (<= 50 mW) | loop | no value (42.9 mW in the last full closed run, older cells) | - | - | pending |
+| power (<= 50 mW) | loop | no value (42.9 mW in the 16:22 closed run on older cells, with the dummy net shorted to the PFD) | - | - | pending |
 | bandwidth, peaking, lock_time, jitter, model_match | model | - | - | - | pending: the C++ model is not built |
 | logic and flow rows | logic, flow | - | - | - | pending: the logic is not built |
 
