@@ -28,7 +28,7 @@ ibb vd4 ibb 50u
 rbb vd4 ibb 1meg
 Xdiv d4p d4n iba c32p c32n vd1 0 div2_cml
 Xc2c c32p c32n ibb ck32 vd2 0 cml2cmos
-Xtspc ck32 div32 ckcnt vd3 0 div_tspc
+Xtspc ck32 0 div32 ckcnt vd3 0 div_tspc
 vref refs 0 0
 rref refs ref 100
 Xpfd ref div32 up dn vd4 0 pfd_dz

@@ -11,7 +11,7 @@ vdd vdd 0 1.2
 vd3 vd3 0 1.2
 vc cs 0 pulse(0 1.2 0 30p 30p 126.25p 312.5p)
 rc cs ck 50
-Xt ck div32 ckcnt vd3 0 div_tspc
+Xt ck vd3 div32 ckcnt vd3 0 div_tspc
 vref refs 0 pulse(0 1.2 1n 50p 50p 2.45n 5n)
 rref refs ref 100
 Xpfd ref div32 up dn vdd 0 pfd_dz

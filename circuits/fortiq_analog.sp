@@ -27,7 +27,7 @@ xpump hp hn ssq ib_ss vctl vdd vss ss_pump
 xlf vctl vref pre ib_lf rail_hi rail_lo vdd vss loop_filter
 xdiv2 d4p d4n ib_div c2p c2n vdd vss div2_cml
 xc2c c2p c2n ib_c2c ckd vdd vss cml2cmos
-xtspc ckd div32 ckcnt vdd vss div_tspc
+xtspc ckd osc_en div32 ckcnt vdd vss div_tspc
 xpfd ref div32 up dn vdd vss pfd_dz
 xfll up dn fll_en ib_fll vctl vdd vss fll_pump
 xqi g1p g1n ib_qi ti0 ti1 ti2 ti3 ip in vdd vss quad_buf

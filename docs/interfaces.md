@@ -33,7 +33,7 @@ since a deck includes the leaf cells (signoff's `$SIGNOFF_NETLIST`) and then the
 | loop_filter | `vctl vref pre ib rail_hi rail_lo vdd vss` | R 4.8 kohm + C1 52 pF, C2 1.1 pF on vctl; precharge switch vctl,C1 to vref while `pre` is high; window comparator on C1 |
 | div2_cml | `inp inn ib outp outn vdd vss` | d4 (6.4 GHz) to 3.2 GHz CML |
 | cml2cmos | `inp inn ib out vdd vss` | CML 3.2 GHz to CMOS |
-| div_tspc | `in div32 ckcnt vdd vss` | four TSPC /2 from 3.2 GHz to div32 at 200 MHz; one more /2 to ckcnt at 100 MHz |
+| div_tspc | `in osc_en div32 ckcnt vdd vss` | four TSPC /2 from 3.2 GHz to div32 at 200 MHz; one more /2 to ckcnt at 100 MHz; every stage cleared while osc_en is low |
 | pfd_dz | `ref div up dn vdd vss` | kit flip-flops, delayed reset, dead zone |
 | fll_pump | `up dn en ib vctl vdd vss` | 100 uA into the filter; off while en low |
 | quad_buf | `inp inn ib trim0 trim1 trim2 trim3 outp outn vdd vss` | tap buffer then CML driver into 100 fF a side; trim is switched C on the driver's outputs (used on the Q buffer; the I buffer is held at code 8), a higher code a later output; each switch node pulled to vdd while its bit is low |
