@@ -1,28 +1,11 @@
-* ref_buf: 200 MHz reference receiver: AC-coupled self-biased CMOS input, complementary
-* rail-to-rail ref / refb that cross together
-*
-* Fortiq architecture, "Bias, reference path and start-up": always on, no bias input, so it
-* runs as soon as the supply does (design-review R6).  refin comes from a 50 ohm source
-* (0.4 V amplitude sine or a square with 100 ps edges).  ref is in phase with refin; it drives
-* the sampler's hold edge (rising), the PFD and ref_div2; refb drives the sampler's track.
-*
-* Chain: CC (2 pF) couples refin to a; MI1 (inverter) with rppd RF from its output back to a
-*   sets a at the inverter's own trip point; MI2, MI3 square the edge; at n3 the path splits:
-*   ref side  n3 -> TG (MT1/MT2, always on, stands in for one inverter's delay) -> MA -> p
-*   refb side n3 -> MB -> MC -> q
-*   MX1/MX2 (weak cross-coupled inverters) pull p and q to cross at mid-rail together;
-*   equal two-stage drivers MD1/MD2 (p -> ref) and ME1/ME2 (q -> refb), sized for about 60 fF
-*   each (sampler and dummy clock inputs, PFD, ref_div2, wire).
-* Input high-pass: CC against RF/(1 + A1) (A1 about 5): corner near 0.5 MHz, far below 200 MHz;
-*   the coupling charges in about 10 ns at power-up.
-* Devices: 26 MOS, 1 rppd, 1 cap_cmim, 2 wire-load estimates.
-* Junctions: finger strips 0.30 um long, per docs/interfaces.md, Conventions.
-
+* ref_buf: 200 MHz reference receiver, always on (design-review R6): AC-coupled self-biased
+* CMOS input, complementary rail-to-rail ref / refb that cross together
+* The input coupling (CC with RF, 20 ns) settles within 0.1 ps of delay 116 / 146 / 91 ns after
+* the reference starts (typ / slow / fast), well inside the sequencer's first 0.3 us wait (C21);
+* at 2 pF with 40 kohm it took 80 ns a time constant and drifted 30 ps (docs/failures.md).
 .subckt ref_buf refin ref refb vdd vss
-* CC: 2 pF cap_cmim (36.5 um square), >> the input's 5 fF, so the 0.4 V swing arrives whole
-XCC refin a cap_cmim w=36.5u l=36.5u
-* RF: rppd about 40 kohm (w = 0.5u, 154 squares): self-bias of MI1, high enough not to load n1
-XRF n1 a vss rppd w=0.5u l=77u b=0
+XCC refin a cap_cmim w=25.8u l=25.8u ; 1 pF, >> the input's 5 fF, so the 0.4 V swing arrives whole
+XRF n1 a vss rppd w=0.5u l=38.5u b=0 ; 20 kohm: self-bias of MI1 at its trip point; 20 ns with CC
 * MI1: input inverter biased at its trip point; L = 0.2u for gain, small W for low class-A
 * current (P/N 2.5 to centre the trip near vdd/2)
 XMI1N n1 a vss vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
