@@ -273,10 +273,12 @@ xrq_d4n rq_d4n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rise
 * ---- gate-line termination at g4: rppd 50 ohm (4u x 0.5u) to the gate bias vbg
 xrtg_p g4p vbg vss rppd w=4u l=0.5u  ; 50 ohm matches the line
 xrtg_n g4n vbg vss rppd w=4u l=0.5u  ; 50 ohm matches the line
-* gate bias vbg = 0.85 vdd from an rppd divider (9 k / 51 k, 20 uA), bypassed:
-* high enough for tail headroom, low enough that the RF pair stays saturated at the peaks
-xrbg1 vdd vbg vss rppd w=0.5u l=17u  ; ~9 kohm
-xrbg2 vbg vss vss rppd w=0.5u l=98u  ; ~51 kohm
+* gate bias vbg = 0.85 vdd from an rppd divider (0.9 k / 5.1 k, 200 uA), bypassed:
+* high enough for tail headroom, low enough that the RF pair stays saturated at the peaks.
+* The gate line's common mode is pulled down as the oscillation builds and returns through
+* this divider: at 9 k / 51 k that took about 100 ns and moved the frequency 3 MHz.
+xrbg1 vdd vbg vss rppd w=5u l=17u  ; 0.9 kohm: 765 ohm Thevenin, 10 ns with the line's 13 pF
+xrbg2 vbg vss vss rppd w=5u l=98u  ; 5.1 kohm
 xcbg vbg vss cap_cmim w=40u l=40u  ; 2.4 pF: vbg stays an AC ground for both terminations
 * ---- drain-line termination at d0: rppd 50 ohm through cap_cmim to vdd (AC only)
 xrtd_p d0p tdp vss rppd w=4u l=0.5u  ; 50 ohm
