@@ -107,3 +107,52 @@ def main(bench):
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+T_EDGE = 100e-12
+
+
+def reference(hold, period):
+    """A 0.8 V peak-to-peak square with 100 ps edges, rising (50%) at hold and every period before
+    and after it, that starts at its mean level, so that ref_buf's coupling starts settled
+    (design-review C21)."""
+    rise = hold % period - T_EDGE / 2          # first rising edge's start, in [50 ps, period + 50 ps)
+    if rise < T_EDGE / 2:
+        rise += period
+    points = [(0, 0)]
+    if rise < period / 2 + T_EDGE:             # low until the first rise
+        points += [(T_EDGE / 2, -0.4)]
+    else:                                      # high, then the low half before the first rise
+        points += [(T_EDGE / 2, 0.4), (rise - period / 2, 0.4), (rise - period / 2 + T_EDGE, -0.4)]
+    cycle = [(rise, -0.4), (rise + T_EDGE, 0.4), (rise + period / 2, 0.4), (rise + period / 2 + T_EDGE, -0.4),
+             (rise + period, -0.4)]
+    text = " ".join(f"{t:.6e} {v:g}" for t, v in points + cycle)
+    return f"vrs refs 0 pwl({text}) r={rise:.6e}"
+
+
+def preset_search(open_run, band, v, f_target, k_guess, tolerance=0.5e6):
+    """The band and vctl for f_target: open_run(band, vctl, tag) gives (f, data); a secant on the
+    measured f from a first step with k_guess; a band that can't reach it is replaced by its
+    neighbour once. Returns (band, vctl, f, Kvco, data of the last run)."""
+    f, data = open_run(band, v, "0")
+    if not 0.25 < v + (f_target - f) / k_guess < 0.95:
+        # more bank capacitance (a higher code) lowers the frequency
+        band += 1 if f > f_target else -1
+        if not 0 <= band <= 7:
+            raise BenchError(f"no band reaches {f_target / 1e9:g} GHz: f = {f / 1e9:.4f} GHz at vctl {v:.3f} V at the end of the bank")
+        f, data = open_run(band, v, "0b")
+    kvco = k_guess
+    for step in range(1, 4):
+        if abs(f - f_target) <= tolerance:
+            return band, v, f, kvco, data
+        target = v + (f_target - f) / kvco
+        if not 0.25 < target < 0.95:
+            raise BenchError(f"band {band} reaches {f_target / 1e9:g} GHz only at vctl {target:.3f} V (f = {f / 1e9:.4f} GHz at {v:.3f} V)")
+        f_new, data = open_run(band, target, str(step))
+        kvco = (f_new - f) / (target - v)
+        if abs(kvco) < 1e7:
+            raise BenchError(f"band {band}: Kvco of {kvco / 1e9:.3g} GHz/V near vctl {v:.3f} V: no fine tuning")
+        v, f = target, f_new
+    if abs(f - f_target) <= tolerance:
+        return band, v, f, kvco, data
+    raise BenchError(f"band {band}: vctl {v:.4f} V still gives {f / 1e9:.5f} GHz after three preset runs")

@@ -1,48 +1,18 @@
 #!/usr/bin/env python3
-"""Fortiq spur bench: the reference spur of the sub-sampling loop in lock, on transistors.
+"""Spur bench: the samplers, pump and filter in lock with the oscillator, on transistors: the
+reference spur (spur_dbc), and the track-versus-hold frequency step of design-review R5 with and
+without the dummy sampler (df_mhz, df_nodummy_mhz)."""
 
-Deck: the oscillator (circuits/dvco.sp) loaded as in the loop (quad_buf on g1 and g3 with 100 fF a
-side at their outputs, div2_cml on d4 with a copy of cml2cmos's input pair behind it), the sampler
-and its dummy on d4 clocked from ref_buf (reference: a 0.8 V peak-to-peak square with 100 ps edges
-through 50 ohm and a 100 fF pad), ss_pump enabled by ref AND ss_en through the kit's and2 as in the
-analog top, into loop_filter; bias from bias_gen. The FLL pump, the dividers after div2_cml and the
-phase comparator are not in the deck; their inputs are stood in for by copies of their input
-devices (bias pins) or capacitances (ref's clock pins).
 
-Figures (Fortiq limits, "Reference spur"; design-review R5):
-  spur_dbc        reference spur of d4 in lock (edges spur over the last cycles of the closed run)
-  spur2_dbc       the same at twice the reference frequency
-  pm_ps           the phase modulation at f_ref behind spur_dbc
-  jitter_pp_ps    peak-to-peak residual of d4's edges over the window (a noiseless run: not jitter)
-  df_mhz          R5: frequency in the hold half less that in the track half, samplers clocked,
-                  pump off, vctl held, with the dummy sampler
-  df_nodummy_mhz  the same deck without the dummy instance
-and, for the record: the preset vctl, the free-running frequency there, Kvco, the lock phase
-(stable crossing after ref's rising edge) at the start and the end, the settled vctl, wander.
-
-How it runs (benches share no results, so every figure comes from this bench's own runs):
-  1. two open runs (ss_en low: the pump is off, the filter holds vctl from its .ic) at v0 and
-     v0 + 30 mV give f and Kvco; the preset vctl for 6.4 GHz follows;
-  2. an open run at the preset checks 6.4 GHz (if it is more than 3 MHz off, one more step and run
-     at the corrected preset), gives the oscillator's phase against the reference grid at the
-     first hold, and is the R5 run with the dummy (halves over its last cycles); a copy without
-     the dummy instance gives df_nodummy_mhz;
-  3. the closed run (ss_en high) from the same initial state, the reference delayed so that the
-     stable crossing sits at the lock phase at the first hold, RUN_NS long; the spur is measured
-     over its last SPUR_CYCLES reference cycles.
-"""
-
-import math
-
-from benchlib import BenchError, corner, edges, includes, main, measured, run
+from benchlib import BenchError, corner, edges, includes, main, measured, preset_search, reference, run
 
 F_TARGET = 6.4e9
 T_REF = 5e-9
 N = 32
 T_VCO = T_REF / N
-REF_DELAY = 20e-9          # first reference rising edge: after the oscillator's start-up
-OPEN_NS = 30               # open runs: frequency over their last 10 ns
-R5_NS = 20                 # R5 runs: halves over the last 20 ns (4 reference cycles, 16 periods a half)
+REF_DELAY = 28e-9          # first hold: the oscillator and its amplitude loop settle by about 20 ns
+OPEN_NS = 10               # open runs: frequency over the last 10 ns before the first hold
+R5_NS = 20                 # and the R5 halves over the 20 ns after it (4 reference cycles, 16 periods a half)
 RUN_NS = 150               # closed run after the first hold
 SPUR_CYCLES = 12           # spur window: the last 12 reference cycles
 # Lock phase: the stable crossing of d4 follows ref's rising 50% point by about this much (the
@@ -52,6 +22,7 @@ SPUR_CYCLES = 12           # spur window: the last 12 reference cycles
 LOCK_OFFSET_PS = {"typ": 16.0, "slow": 19.0, "fast": 11.0}
 # Corner: (band code, first vctl guess), as in benches/loop.py.
 PRESET = {"typ": (3, 0.60), "slow": (3, 0.60), "fast": (3, 0.60)}
+K_GUESS = 1.6e9            # local Kvco at the lock point (design-review C4), for the first step only
 # ss_pump pushes current into vctl while its held inp is above inn; the sampler does not invert.
 PUMP_SIGN = +1
 
@@ -68,12 +39,13 @@ def deck(c, band, vctl, ref_delay, tstop, closed, dummy=True):
 {includes(c, ('circuits/dvco.sp',), stdcells=True)}
 vdd vdd 0 {c['vdd']}
 * reference: a 0.8 V peak-to-peak square with 100 ps edges through 50 ohm and a 100 fF pad
-vrs refs 0 pulse(-0.4 0.4 {ref_delay:.6e} 100p 100p 2.4n 5n)
+{reference(ref_delay, T_REF)}
 rrs refs refin 50
 crs refin 0 100f
 * osc_en rises after the operating point, so the oscillator starts from the bias alone
 vosc osc_en 0 pwl(0 0 0.2n 0 0.3n {c['vdd']})
-vss_en ss_en 0 {c['vdd'] if closed else 0}
+* ss_en rises 2 ns before the closed run's first hold: the pump acts from there on
+vss_en ss_en 0 {f"pwl(0 0 {ref_delay - 2e-9:.6e} 0 {ref_delay - 1.9e-9:.6e} {c['vdd']})" if closed else 0}
 * bias (bias_en high) and the reference path
 xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
 xrbuf refin ref refb vdd 0 ref_buf
@@ -108,7 +80,9 @@ clo rail_lo 0 5f
 xdfll ib_fll ib_fll 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
 xdcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
 .ic v(vctl)={vctl:.6f} v(xlf.c1)={vctl:.6f}
-.options method=trap
+* every node carries a 100 Mohm leak (ngspice's rshunt), so the operating point converges without
+* its transient fallback, which would ignore .ic (design-review C1)
+.options method=trap rshunt=1e8
 .save v(d4p) v(d4n) v(ref) v(vctl)
 .control
 set num_threads=1
@@ -116,50 +90,39 @@ set wr_singlescale
 set wr_vecnames
 tran 3p {tstop:.6e} 0 3p
 wrdata run.wrdata v(d4p) v(d4n) v(ref) v(vctl)
+meas tran vctl_start avg v(vctl) from={ref_delay - 3e-9:.6e} to={ref_delay - 1e-9:.6e}
 meas tran vctl_end avg v(vctl) from={tstop - 20e-9:.6e} to={tstop:.6e}
 .endc
 .end
 """
 
 
-def open_run(c, band, vctl, tag, tstop, dummy=True):
-    run(c, f"open_{tag}", deck(c, band, vctl, REF_DELAY, tstop, closed=False, dummy=dummy))
+def open_run(c, band, vctl, tag, dummy=True):
+    tstop = REF_DELAY + R5_NS * 1e-9
+    log = run(c, f"open_{tag}", deck(c, band, vctl, REF_DELAY, tstop, closed=False, dummy=dummy))
+    if abs(measured(log, "vctl_start") - vctl) > 2e-3:
+        raise BenchError(f"open_{tag}: vctl is {measured(log, 'vctl_start'):.4f} V before the first hold, not the preset {vctl:.4f} V")
     data = c["dir"] / "run.wrdata"
-    f = edges("period", data, "v(d4p)-v(d4n)", "--from", tstop - 10e-9)["f_ghz"] * 1e9
-    return f, data
+    return edges("period", data, "v(d4p)-v(d4n)", "--from", REF_DELAY - OPEN_NS * 1e-9, "--to", REF_DELAY)["f_ghz"] * 1e9, data
 
 
 def bench():
     c = corner()
     band, v0 = PRESET[c["name"]]
-    v1 = v0 + 0.03
-    t_open = REF_DELAY + OPEN_NS * 1e-9
-    f0, _ = open_run(c, band, v0, "a", t_open)
-    f1, _ = open_run(c, band, v1, "b", t_open)
-    kvco = (f1 - f0) / (v1 - v0)
-    if abs(kvco) < 1e7:
-        raise BenchError(f"band {band}: Kvco of {kvco / 1e9:.3g} GHz/V near vctl {v0} V: no fine tuning")
-    vstar = v0 + (F_TARGET - f0) / kvco
-    if not 0.25 < vstar < 0.95:
-        raise BenchError(f"band {band} reaches 6.4 GHz only at vctl {vstar:.3f} V (f = {f0 / 1e9:.4f} GHz at {v0} V)")
-    # the preset run: frequency check, phase at the first hold, and the R5 halves with the dummy
+    band, vstar, fstar, kvco, data = preset_search(lambda b, v, tag: open_run(c, b, v, tag), band, v0, F_TARGET, K_GUESS)
     t_r5 = REF_DELAY + R5_NS * 1e-9
-    fstar, data = open_run(c, band, vstar, "c", t_r5)
-    if abs(fstar - F_TARGET) > 3e6:
-        # Kvco is not flat: one more step from the preset, as benches/loop.py does; the lock's
-        # integral path would otherwise take longer than the run to remove the rest
-        vstar += (F_TARGET - fstar) / kvco
-        fstar, data = open_run(c, band, vstar, "d", t_r5)
     stable = "v(d4p)-v(d4n)" if PUMP_SIGN * kvco < 0 else "v(d4n)-v(d4p)"
     phase_ps = edges("offset", data, stable, "v(ref)", "--from", REF_DELAY - 1e-9)["offset_ps"]
     half = edges("halves", data, "v(d4p)-v(d4n)", "v(ref)", "--from", REF_DELAY + 1e-9, "--to", t_r5)
-    _, data_nd = open_run(c, band, vstar, "nodummy", t_r5, dummy=False)
+    _, data_nd = open_run(c, band, vstar, "nodummy", dummy=False)
     half_nd = edges("halves", data_nd, "v(d4p)-v(d4n)", "v(ref)", "--from", REF_DELAY + 1e-9, "--to", t_r5)
     # the closed run: delaying ref by d moves the measured phase by -d
     shift = ((phase_ps - LOCK_OFFSET_PS[c["name"]]) * 1e-12) % T_VCO
     ref_delay = REF_DELAY + shift
     tstop = ref_delay + RUN_NS * 1e-9
     log = run(c, "closed", deck(c, band, vstar, ref_delay, tstop, closed=True), minutes=60)
+    if abs(measured(log, "vctl_start") - vstar) > 2e-3:
+        raise BenchError(f"closed: vctl is {measured(log, 'vctl_start'):.4f} V before the first hold, not the preset {vstar:.4f} V")
     data = c["dir"] / "run.wrdata"
     lock = edges("phase", data, stable, "v(ref)", "--div", N, "--from", ref_delay - 1e-9,
                  "--out", c["dir"] / "phase.csv")
