@@ -84,6 +84,25 @@ of three delay cells and an and2.
 | supply current div_tspc, uA | 71.4 | 66.5 | 77.5 |
 | pfd_dz (ref at 200 MHz; dead-zone caps 3.7 / 3.85 um, since 3.55 / 3.7), uA | 47.7 | 37.3 | 47.5 |
 
+### div_tspc with stage buffers and a clear (design-review C2)
+
+Each stage's output is buffered again and clocks the next stage through its buffer; while osc_en
+is low every stage is held in the state it passes through in each clock-high half (d low, a low,
+b high), so the analog top has an operating point (76 MOS in all). Chain at 6.4 GHz, benches/helper_unit.sp
+with benches/helper_measure.sh (schematic, one run a corner):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| div32 / d4 (edge interpolation, 42 ns run) | 31.995 | 31.993 | 31.996 |
+| ckcnt / d4 | 64.000 | 64.000 | 64.000 |
+| ck32 -> q1 -> q2, ps | 73.9 + 81.4 | 100.6 + 119.6 | 53.7 + 61.4 |
+| q2 -> q3 -> q4, then q3 -> div32, ps | 96.6 + 132.6, 212.4 | 136.3 + 187.8, 303.1 | 70.7 + 97.0, 153.3 |
+| duty div32 / ckcnt, % | 49.6 / 49.8 | 49.4 / 49.7 | 49.8 / 49.9 |
+| supply current div_tspc, uA | 93.5 | 86.5 | 101.1 |
+
+benches/helper_op.sp (osc_en low, no input swing) settles to logic levels at every corner: ck32
+and q1 high, div32 and ckcnt low.
+
 ### pfd_dz (benches/pfd_unit.sp, reduced by benches/pfd_measure.py)
 
 ref and div as 200 MHz CMOS pulses through 100 ohm (40 ps edges); div's period 50 ps short, so
