@@ -30,16 +30,23 @@ the switch's share (estimate, not simulated).
 
 ## ref_buf (benches/ref_buf.sp)
 
-Skew: ref rising minus refb falling, and refb rising minus ref falling, at vdd/2.
+Skew: ref rising minus refb falling, and refb rising minus ref falling, at vdd/2. Input coupling
+1 pF with a 20 kohm feedback rppd (20 ns); one run a corner on the committed cell.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| skew, rising / falling, sine input (ps) | 4.3 / -0.8 | 6.5 / 0.5 | 3.9 / -0.3 |
-| skew, rising / falling, square input (ps) | 4.1 / -0.7 | 6.4 / 0.5 | 3.8 / -0.2 |
-| ref duty, sine (%) | 50.1 | 50.0 | 50.1 |
-| refin -> ref delay, sine (ps) | 440 | 589 | 324 |
-| ref 20-80% rise (ps) | 31 | 42 | 24 |
-| supply current (uA) | 101 | 91 | 115 |
+| skew, rising / falling, sine input (ps) | 4.1 / -0.6 | 6.3 / 0.8 | 3.8 / -0.1 |
+| skew, rising / falling, square input (ps) | 3.9 / -0.4 | 6.1 / 0.9 | 3.6 / 0.0 |
+| ref duty, sine / square (%) | 50.4 / 50.2 | 50.2 / 50.1 | 50.6 / 50.1 |
+| refin -> ref delay, sine (ps) | 340 | 507 | 207 |
+| refin -> ref delay, square, settled (ps) | 269.7 | 377.6 | 198.4 |
+| square started at its mean level: delay within 0.1 ps of settled after (ns) | 116 | 146 | 91 |
+| ref 20-80% rise, sine (ps) | 31 | 41 | 23 |
+| supply current, sine (uA) | 109 | 97 | 124 |
+
+The settling row is from a scratch deck (ref_buf loaded by ref_div2 and 30 fF a side, 400 ns);
+with the first cut's 2 pF and 40 kohm the delay still moved 0.27 ps over ten cycles at 400 ns
+(docs/failures.md).
 
 ## Power-up (benches/powerup.sp)
 
@@ -66,6 +73,14 @@ The table above is from the kit-cell ref_div2. With the TSPC toggle (same bench,
 | first full toggle starting after the ramp ends, from 1 us (us; limit 0.3) | 0.013 | 0.008 | 0.008 |
 | clk period, 1.2..1.5 us (ns) | 10.00 | 10.00 | 10.00 |
 | supply current of ref_div2 over 1.2..1.5 us (uA) | 6.3 | 5.8 | 6.7 |
+
+With ref_buf's 1 pF / 20 kohm input coupling (`make powerup`, this session):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| first full toggle of clk after the ramp starts (us) | 0.543 (vdd 0.65 V) | 0.578 (0.66 V) | 0.497 (0.63 V) |
+| first full toggle starting after the ramp ends, from 1 us (us; limit 0.3) | 0.008 | 0.013 | 0.013 |
+| supply current over 1.2..1.5 us: bias_gen / ref_buf / ref_div2 (uA) | 127 / 109 / 6.3 | 124 / 97 / 5.8 | 137 / 126 / 6.7 |
 
 ## Not done
 

@@ -425,3 +425,65 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Cause: the preset search did not converge (its Newton steps read a Kvco of 12.9 GHz/V and left the oscillator at 6.469 GHz free-running), so the loop slipped cycles; the spur fit's quadratic took up the drift and left a small tone.
 - Fix: the bench refuses a spur when the phase moves more than 5 ps over the last ten reference cycles, and says why; the preset search at typical is still to mend. ref_spur stays pending.
 - Run: spur bench at typ (18:26), slow (18:25: -76.5 dBc, 0.67 ps) and fast (18:08: -62.3 dBc, 1.71 ps).
+
+## loop bench: no operating point of the whole top (fixed)
+- Symptom: see "loop bench: no operating point of the whole top after the divider lost its buffers".
+- Cause: div_tspc's dynamic nodes had no state at DC.
+- Fix: div_tspc buffers each stage again and clears every stage while osc_en is low (d low, a low,
+  b high, the state of each clock-high half), so the top's operating point has logic levels there;
+  the loop bench's operating point then converged (through its transient fallback until the
+  rshunt entry below, by dynamic gmin stepping after it).
+- Run: benches/helper_op.sp (osc_en low) and helper_unit.sp at typ, slow, fast (docs/helper.md);
+  signoff sim loop --corner typ, 21:24 run.
+
+## ref_buf: the buffered edge drifts for hundreds of nanoseconds after the reference starts
+- Symptom: ref_buf alone from a square that starts at its mean level: the refin -> ref delay grew
+  from 252 ps (40 ns) to 282.6 ps (400 ns), still 0.27 ps over the last ten cycles; started 0.4 V
+  off its mean (the old benches' source resting low before its first edge) it drifted further
+  (design-review C21).
+- Cause: the input coupling (2 pF with 40 kohm feedback) has an 80 ns time constant, and the self-
+  biased inverter's trip point sits tens of millivolts from the settled mean of its input.
+- Fix: 1 pF with 20 kohm (20 ns); the benches' reference starts at its mean level. The delay is
+  within 0.1 ps of its final value 116 / 146 / 91 ns after the start at typ / slow / fast; the loop
+  bench reads 0.002 ps of drift over its last ten cycles.
+- Run: /tmp/run/rb settle decks (ref_buf with ref_div2 and 30 fF loads) at typ, slow, fast, and the
+  unit bench benches/ref_buf.sp (duty 50.1..50.2%, skew under 6.3 ps).
+
+## loop bench: the closed run wandered 14.4 ps (first closed run on the cleared divider)
+- Symptom: signoff sim loop --corner typ (21:24 run, 18.6 minutes): step 93 ps, wander 14.4 ps;
+  the phase ran from -70 ps through the unstable point to the next lock point and was still moving
+  1 ps a cycle at the end; vctl settled 5.6 mV below the preset.
+- Cause: three at once. The reference rested at -0.4 V until 28 ns, so ref_buf's first edge was
+  lost and its delay drifted (entry above); the oscillator's frequency at the preset moved by
+  +9 MHz between 20 and 80 ns, so the preset from the open run's 18..28 ns window was 9 MHz off;
+  and the 250 ns zero of the loop filter turned that into a slow tail.
+- Fix: the entries below (bias_gen after a uic start, the gate-line bias), and the reference from
+  t = 0 at its mean level.
+- Run: as above; open-loop probes of 100..200 ns in /tmp/run/amp*, /tmp/run/rs*.
+
+## loop bench: a uic start knocks bias_gen off its point for over 100 ns
+- Symptom: the oscillator in its surroundings, started with uic from the operating point's node
+  voltages: the amplitude loop's ns sat on its rail until 20 ns and fell for 150 ns, and the
+  frequency moved 16 MHz; the osc bench, on ideal bias sources, settles by 25 ns. Presetting the
+  amplitude loop's nodes, or a snapshot of a settled run (with the coils' currents by alter), did
+  not help: each continued run railed ns again.
+- Cause: under uic the kit's device models start their internal nodes (gate and source behind
+  their resistances, the resistors' inner nodes) at 0 V; .ic cannot reach them ("IC on
+  non-existent node"). Their charge comes from the bias nodes: bias_gen's pb fell from 0.579 to
+  0.465 V and its beta-multiplier loop took over 100 ns to return (ib_osc 0.52 V at 20 ns against
+  0.440 V); every block's current moved with it.
+- Fix: the loop and spur benches give every node a 100 Mohm leak (ngspice's rshunt), so the
+  operating point converges by gmin stepping; .ic then holds the filter at the preset and the
+  transient starts from that operating point without uic. The leak draws 6 nA from vctl (a
+  static 0.1 ps of phase in lock).
+- Run: /tmp/run/vr (bias_gen alone from a uic start), /tmp/run/rs (the open top with rshunt: ns
+  settled by 15 ns, bias unchanged).
+
+## dvco: the gate line's bias returns in 100 ns after the oscillation builds
+- Symptom: with the bias steady (entry above), the frequency still fell 3.4 MHz from 15 to 95 ns
+  while vbg rose from 0.955 to 0.993 V.
+- Cause: the gate line's common mode is pulled down as the oscillation builds (the gates' charge
+  at the peaks) and comes back through the 9 k / 51 k divider onto the line's 13 pF.
+- Fix: divider 0.9 k / 5.1 k (200 uA, 0.24 mW): vbg settles by 20 ns and the frequency stays
+  within 6.4069..6.4075 GHz from 20 to 95 ns.
+- Run: /tmp/run/rs2 (open top, typ, 100 ns).
