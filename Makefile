@@ -48,7 +48,7 @@ lock: all plotdeps
 	python3 benches/plot_lock.py build/signoff/fortiq.sim.loop/spec/loop/typ/phase.csv docs/plots/lock_typ.png \
 	  "Fortiq loop, schematic transistors, typical corner (loop bench)"
 
-# The transistor loop at the slow and fast corners (about 35 minutes a corner): outside CI.
+# The transistor loop at the slow and fast corners (about 20 minutes a corner): outside CI.
 loop-corners: all
 	set -o pipefail; for corner in slow fast; do \
 	  FORTIQ_LOOP_CORNERS=1 signoff sim signoff/fortiq.toml loop --corner $$corner | tee build/loop_$$corner.txt; done

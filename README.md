@@ -44,49 +44,50 @@ are not built yet. Corners: typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs
 
 | row (limit) | bench | typ | slow | fast | status |
 |---|---|---|---|---|---|
-| cover_low (f_lo <= 6.30 GHz) | osc | 5.915 | bench fails | 6.080 | pending |
-| cover_high (f_hi >= 6.50 GHz) | osc | 6.980 | bench fails | 7.134 | pending |
-| band_overlap (>= 0.333 of fine) | osc | 0.683 | bench fails | 0.782 | pending |
+| cover_low (f_lo <= 6.30 GHz) | osc | 5.913 | bench fails | 6.078 | pending |
+| cover_high (f_hi >= 6.50 GHz) | osc | 6.976 | bench fails | 7.123 | pending |
+| band_overlap (>= 0.333 of fine) | osc | 0.684 | bench fails | 0.743 | pending |
 | second_mode, project row (< 1) | osc | 0.640 | bench fails | 1.083 | pending |
-| ref_spur (<= -40 dBc) | spur | no value: the preset search misses and the loop slips | -76.5 | -62.3 | pending |
-| iq_spacing (<= 2 deg, 10 samples) | quad | 0.44 .. 4.91 | 2.49 .. 12.44 | 0.61 .. 4.32 (samples 7 and 10 fail: singular matrix) | pending |
-| iq_untrimmed (printed) | quad | 0.70 .. 4.60 | 3.79 .. 9.95 | 0.61 .. 2.54 | stretch |
-| duty_low / duty_high (48 .. 52%) | quad | 48.61 .. 51.50 | 47.08 .. 52.79 | 49.57 .. 51.90 | pending |
-| lock_typ (wander <= 1 ps) | loop | no value: the top's operating point fails | - | - | pending |
-| lock_step_typ (>= 20 ps) | loop | no value | - | - | pending |
-| lock_corners, lock_step_corners | loop | as above | outside CI | outside CI | pending |
-| power (<= 50 mW) | loop | no value (42.9 mW in the 16:22 closed run on older cells, with the dummy net shorted to the PFD) | - | - | pending |
+| ref_spur (<= -40 dBc) | spur | -62.2 | -73.1 | -56.9 | met |
+| iq_spacing (<= 2 deg, 10 samples) | quad | 0.34 .. 4.66 | 2.36 .. 12.36 | 1.21 .. 4.36 (samples 7 and 10 fail: singular matrix) | pending |
+| iq_untrimmed (printed) | quad | 0.93 .. 5.06 | 3.84 .. 9.68 | 0.88 .. 5.33 | stretch |
+| duty_low / duty_high (48 .. 52%) | quad | 48.60 .. 51.54 | 47.32 .. 52.60 | 49.56 .. 53.75 | pending |
+| lock_typ (wander <= 1 ps) | loop | 0.21 | - | - | met |
+| lock_step_typ (>= 20 ps) | loop | 35.7 | - | - | met |
+| lock_corners (wander <= 1 ps) | loop | 0.21 | 0.59 (outside CI) | 97 (slips; outside CI) | pending |
+| lock_step_corners (>= 20 ps) | loop | 35.7 | 3.0 (outside CI) | no lock (outside CI) | pending |
+| power (<= 50 mW) | loop | 43.8 | - | - | met |
 | bandwidth, peaking, lock_time, jitter, model_match | model | - | - | - | pending: the C++ model is not built |
 | logic and flow rows | logic, flow | - | - | - | pending: the logic is not built |
 
-Sources of each figure: `signoff sim signoff/fortiq.toml BENCH --corner C` runs of the named bench
-on the committed cells (quad: fixed-seed mismatch samples 1 to 10 at each corner). CI's `signoff run` repeats all of them; its report is
-build/signoff/fortiq/report.json.
+Sources of each figure: the final CI run of this landing (`signoff run signoff/fortiq.toml` on a
+clean clone; quad: fixed-seed mismatch samples 1 to 10 at each corner), whose report is
+build/signoff/fortiq/report.json; the loop at slow and fast from `FORTIQ_LOOP_CORNERS=1 signoff
+sim signoff/fortiq.toml loop --corner C` (what `make loop-corners` runs), outside CI.
 
 Other figures, schematic:
-- Oscillator at typical (osc bench): fine range 8.35 .. 8.81% a band, Kvco 0.86 .. 0.95 GHz/V
-  (frequency rises with vctl), largest band step 2.83% (over the 2% plan), amplitude a side
-  d4 / g1 / g3 260 / 253 / 206 mV, least Vds - Vdsat 135 mV (pairs) and 50 mV (tails),
-  broken-loop gain 1.82 at 6.4 GHz; 81 transistors. At slow the oscillation fades in band 2 at
-  vctl 0.3 V (loop gain 1.2), so the bench fails there (docs/dvco.md, docs/failures.md).
-- Track-versus-hold frequency step (design-review R5, spur bench): -1.63 / +2.52 / -0.96 MHz with
-  the dummy sampler at typ / slow / fast, +20.3 / +17.8 / +19.4 MHz without it (limit 6 MHz).
-- In the spur bench's closed runs (oscillator, samplers, pump, filter, bias and reference path on
-  transistors, 150 ns): at slow the phase moved 0.67 ps over the last ten cycles, at fast 1.71 ps;
-  at typ the preset search missed and the loop slipped.
-- Power-up (design-review R6, `make powerup`): clk toggles 13 / 8 / 8 ns after the 1 us supply
+- The transistor loop at typical (loop bench): the whole analog top from its operating point with
+  the filter held at the preset (band 4, vctl 0.6251 V for 6.4000 GHz, local Kvco 1.81 GHz/V)
+  and the phase 30 ps early at the first hold; it settles to its lock point in about 70 ns
+  (`docs/plots/lock_typ.png`); ref_buf's delay moves 0.002 ps over the last ten cycles. 15.5
+  minutes of one core on an idle machine (20.4 in CI beside other runs).
+- At slow the loop locked (0.59 ps) from a start 3 ps off its lock point; at fast it slipped
+  cycles (docs/failures.md).
+- Oscillator at typical (osc bench): broken-loop gain 1.82 at 6.4 GHz, amplitude a side d4 / g1 /
+  g3 260 / 253 / 206 mV, amplitude loop settled 25 ns after osc_en. At slow the oscillation
+  fades in band 2 at vctl 0.3 V (loop gain 1.2), so the bench fails there (docs/dvco.md).
+- Track-versus-hold frequency step (design-review R5, spur bench): -0.09 / +0.15 / -2.70 MHz with
+  the dummy sampler at typ / slow / fast, +21.1 / +18.5 / +17.6 MHz without it (limit 6 MHz).
+- Spur bench closed runs (oscillator, samplers, pump, filter, bias and reference path, 150 ns):
+  0.17 / 0.51 / 3.48 ps of wander over the last ten cycles at typ / slow / fast.
+- Power-up (design-review R6, `make powerup`): clk toggles 8 / 13 / 13 ns after the 1 us supply
   ramp ends, at typ / slow / fast, with every enable low.
 - Detector (docs/sspd.md): Kpd 1.32 / 1.07 / 1.30 uA/rad, kick 0.28 fC a side at typical.
-- Tuning curves at typical: `docs/plots/tuning_typ.png`. There is no lock transient yet: `make lock`
-  writes `docs/plots/lock_typ.png` once the loop bench runs to the end.
-- The transistor loop (loop bench, typical): the open runs find the preset (band 4, vctl
-  0.6297 V for 6.4001 GHz), but the whole top's operating point now fails, so the closed run does
-  not start (docs/failures.md). Earlier closed runs, with cells since changed, did not settle:
-  2.0 ps of wander over the last ten cycles with a 6.1 GHz target, and a 22 MHz offset when the
-  operating point lost the preset. A 15 ns probe of the whole top took 62 s of one core (3.3 s a
-  ns at 3 ps steps, 4.5 to 5 with the other cores busy); a corner of the bench is planned at
-  about 25 minutes: preset runs on the oscillator's surroundings, then 228 ns of the whole top.
-
+- Tuning curves at typical: `docs/plots/tuning_typ.png`.
+- Bench time in CI, minutes of one core a corner: osc 3.7..5.0, spur 13..15, loop 20.4 at typ (the
+  slow and fast runs refuse at once), quad 4.4..5.6 a sample (30 samples, 153 in all); the whole
+  signoff run used about 190 minutes of one core and 44 minutes of wall time on 8 cores, which
+  were also running this session's two loop runs at slow and fast.
 
 ## Commands
 
@@ -98,7 +99,7 @@ Other figures, schematic:
 `make check` is what CI runs (`.ci/run` installs the compiler and make first). It fails unless
 each configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN. Other targets: `make test` (the
 measurement's tests alone), `make powerup` (the power-up bench of design-review R6 at the three
-corners; outside CI).
+corners; outside CI), `make loop-corners` (the loop bench at slow and fast; outside CI).
 
 ## signoff
 

@@ -487,3 +487,20 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: divider 0.9 k / 5.1 k (200 uA, 0.24 mW): vbg settles by 20 ns and the frequency stays
   within 6.4069..6.4075 GHz from 20 to 95 ns.
 - Run: /tmp/run/rs2 (open top, typ, 100 ns).
+
+## loop bench: slow locks from a 3 ps step; fast slips cycles
+- Symptom: the loop bench at slow and fast (FORTIQ_LOOP_CORNERS=1 signoff sim ... loop, this
+  session, outside CI; 23 and 24 minutes with the machine loaded). Slow: locked, wander 0.59 ps,
+  but the measured step was 3.0 ps (the start landed next to the lock point), 33.7 mW. Fast: the
+  phase slid from +37 to -396 ps over 180 ns (2 to 4 ps a cycle, about 14 MHz) while vctl stayed
+  within 0.2 mV of the preset: no lock; 47.4 mW.
+- Cause: slow: the bench applies its -30 ps against the stable crossing, not against the lock
+  point, which sits about 27 ps away at slow (+12.4 ps at typ, where the step read 35.7 ps). Fast:
+  not found. The open runs' oscillator runs 6.4002 GHz at the preset, so the whole top shifts the
+  frequency at fast, or the sampled loop (Kpd x Kvco about 2.9x the filter's design at fast,
+  design-review C4, C19) does not hold a lock point; the spur bench, without the dividers, the
+  FLL pump and the phase comparator, locked at fast with 3.5 ps of wander.
+- Fix: not made here. Next: apply the step against the measured lock point, and find the fast
+  corner's offset (the FLL pump with its PFD running while off, the phase comparator's load) and
+  the loop gain there.
+- Run: build/signoff/loop_slow, build/signoff/loop_fast (this session).

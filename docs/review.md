@@ -25,6 +25,6 @@ The rest of C1 to C21 is still open; the logic, model and corners work takes the
 | id | finding | fix | covered by | status |
 |---|---|---|---|---|
 | C1 | preset search divides by a vctl that was never applied | loop and spur benches: a 100 Mohm leak on every node (rshunt), so the operating point converges and .ic holds the filter's preset; no uic; vctl read back before the first hold, a run more than 2 mV off refused | loop and spur benches | met at typ: the loop locked (loop bench, typ); the spur bench locked at typ, slow and fast |
-| C2 | the whole top has no operating point (div_tspc) | div_tspc: stage buffers and a clear held while osc_en is low | helper_op and helper_unit at every corner; the loop bench's closed run | met: the closed run starts at typ (slow and fast by make loop-corners) |
+| C2 | the whole top has no operating point (div_tspc) | div_tspc: stage buffers and a clear held while osc_en is low | helper_op and helper_unit at every corner; the loop bench's closed run | met: the closed run starts and runs to its end at typ (CI), slow and fast (loop bench outside CI) |
 | C21 | reference edge drifts for microseconds | ref_buf coupling 20 ns (was 80 ns); benches start the reference at its mean level, from t = 0 | loop bench prints ref_drift_ps | met at typ: 0.002 ps over the last ten cycles |
 
