@@ -1,22 +1,12 @@
-* dvco_lines: gate and drain lines of the Fortiq distributed oscillator (DVCO)
-* Fortiq architecture, Oscillator (dvco). Passives only, except the dummy tap loads.
-* The loop holds exactly one inversion (Fortiq design review R1): every gain pair is
-* non-inverting (the device whose gate is on g_k+ drains into d_k-) and the return d4+ -> g0-,
-* d4- -> g0+ is crossed. Loop phase at the design frequency: 4 x 45 + 180 = 360 degrees, where
-* a lumped section's phase is 2*asin(w*sqrt(LC)/2) (each section here is two half-coils with
-* the tuning tap between them, so 2 x 2*asin(w*sqrt(LC)/4) for the whole section).
-*
-* Ports: g0 .. g4 gate-line nodes, ga1 .. ga4 the gate-line tuning taps (mid-section),
-*        d0 .. d4 drain-line nodes, da1 .. da4 the drain-line tuning taps, each p and n;
-*        cg0p cg0n  the couplers' gate-side plates: the parent ties them to g0p, g0n (a bench
-*               may break the loop there); d4+ -> cg0n and d4- -> cg0p (crossed)
-*        vdd vss.
-* Section k (k = 1..4) is the coil x(k-1) -> xa(k) (L*(1-t)) then xa(k) -> x(k) (L*t), t = l_t
-* as a share of the section; every coil is a pi model (ideal L, series R for Q = 11 at 6.4 GHz,
-* pad C to vss at both ends). Line target: L 0.945 nH, C 378 fF a section a side in all
-* (devices + bank + wire + padding), 50 ohm, sqrt(LC) = 18.9 ps.
+* dvco_lines: gate and drain lines of the distributed oscillator; passives and dummy tap loads
+* The loop holds one inversion (design-review R1): non-inverting pairs and the crossed return
+* d4+ -> g0-, d4- -> g0+, so 4 x 45 + 180 = 360 degrees; a lumped section's phase is
+* 2*asin(w*sqrt(LC)/2), here two half-coils with the tuning tap between them.
+* cg0p cg0n are the couplers' gate-side plates, tied to g0 by the parent (a bench may break the
+* loop there). Coils are pi models (L, series R for Q = 11 at 6.4 GHz, pad C at both ends);
+* a section is L 0.945 nH and 378 fF a side in all, 50 ohm.
 .subckt dvco_lines g0p g0n ga1p ga1n g1p g1n ga2p ga2n g2p g2n ga3p ga3n g3p g3n ga4p ga4n g4p g4n d0p d0n da1p da1n d1p d1n da2p da2n d2p d2n da3p da3n d3p d3n da4p da4n d4p d4n cg0p cg0n vdd vss
-* ---- gate line, side p
+* gate line, side p
 * g1ap: 0.4725 nH, Q 11 at 6.4 GHz -> 1.73 ohm; section 1, first part
 Lg1ap g0p g1ap_m 0.4725n
 Rg1ap g1ap_m ga1p 1.727
@@ -57,7 +47,7 @@ Lg4bp ga4p g4bp_m 0.4725n
 Rg4bp g4bp_m g4p 1.727
 Cg4bpa ga4p vss 5f
 Cg4bpb g4p vss 5f
-* ---- gate line, side n
+* gate line, side n
 * g1an: 0.4725 nH, Q 11 at 6.4 GHz -> 1.73 ohm; section 1, first part
 Lg1an g0n g1an_m 0.4725n
 Rg1an g1an_m ga1n 1.727
@@ -98,7 +88,7 @@ Lg4bn ga4n g4bn_m 0.4725n
 Rg4bn g4bn_m g4n 1.727
 Cg4bna ga4n vss 5f
 Cg4bnb g4n vss 5f
-* ---- drain line, side p
+* drain line, side p
 * d1ap: 0.4725 nH, Q 11 at 6.4 GHz -> 1.73 ohm; section 1, first part
 Ld1ap d0p d1ap_m 0.4725n
 Rd1ap d1ap_m da1p 1.727
@@ -139,7 +129,7 @@ Ld4bp da4p d4bp_m 0.4725n
 Rd4bp d4bp_m d4p 1.727
 Cd4bpa da4p vss 5f
 Cd4bpb d4p vss 5f
-* ---- drain line, side n
+* drain line, side n
 * d1an: 0.4725 nH, Q 11 at 6.4 GHz -> 1.73 ohm; section 1, first part
 Ld1an d0n d1an_m 0.4725n
 Rd1an d1an_m da1n 1.727
@@ -180,7 +170,7 @@ Ld4bn da4n d4bn_m 0.4725n
 Rd4bn d4bn_m d4n 1.727
 Cd4bna da4n vss 5f
 Cd4bnb d4n vss 5f
-* ---- estimated wire loads (10 fF: about 100 um of 2 um wide top metal to each tap)
+* estimated wire loads (10 fF: about 100 um of 2 um wide top metal to each tap)
 cw_g0p g0p vss 10f
 cw_ga1p ga1p vss 10f
 cw_g1p g1p vss 10f
@@ -217,7 +207,7 @@ cw_da3n da3n vss 10f
 cw_d3n d3n vss 10f
 cw_da4n da4n vss 10f
 cw_d4n d4n vss 10f
-* ---- line padding: cap_cmim to vss, sets the line's C per section with the devices and bank
+* line padding: cap_cmim to vss, sets the line's C per section with the devices and bank
 xcp_g0p g0p vss cap_cmim w=6.32u l=6.32u  ; 60 fF padding
 xcp_ga1p ga1p vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
 xcp_ga2p ga2p vss cap_cmim w=4.55u l=4.55u  ; 31 fF padding: the bank's off C and code steps make up the rest
@@ -270,7 +260,7 @@ xcp_d3n d3n rq_d3n cap_cmim w=11.83u l=11.83u  ; 210 fF padding, lossy above f0
 xrq_d3n rq_d3n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d4n d4n rq_d4n cap_cmim w=6.32u l=6.32u  ; 60 fF padding, lossy above f0
 xrq_d4n rq_d4n vss vss rppd w=20u l=1.27u  ; 20 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
-* ---- gate-line termination at g4: rppd 50 ohm (4u x 0.5u) to the gate bias vbg
+* gate-line termination at g4: rppd 50 ohm (4u x 0.5u) to the gate bias vbg
 xrtg_p g4p vbg vss rppd w=4u l=0.5u  ; 50 ohm matches the line
 xrtg_n g4n vbg vss rppd w=4u l=0.5u  ; 50 ohm matches the line
 * gate bias vbg = 0.85 vdd from an rppd divider (0.9 k / 5.1 k, 200 uA), bypassed:
@@ -280,12 +270,12 @@ xrtg_n g4n vbg vss rppd w=4u l=0.5u  ; 50 ohm matches the line
 xrbg1 vdd vbg vss rppd w=5u l=17u  ; 0.9 kohm: 765 ohm Thevenin, 10 ns with the line's 13 pF
 xrbg2 vbg vss vss rppd w=5u l=98u  ; 5.1 kohm
 xcbg vbg vss cap_cmim w=40u l=40u  ; 2.4 pF: vbg stays an AC ground for both terminations
-* ---- drain-line termination at d0: rppd 50 ohm through cap_cmim to vdd (AC only)
+* drain-line termination at d0: rppd 50 ohm through cap_cmim to vdd (AC only)
 xrtd_p d0p tdp vss rppd w=4u l=0.5u  ; 50 ohm
 xrtd_n d0n tdn vss rppd w=4u l=0.5u  ; 50 ohm
 xctd_p tdp vdd cap_cmim w=36u l=36u  ; 2 pF: 12 ohm at 6.4 GHz, blocks DC
 xctd_n tdn vdd cap_cmim w=36u l=36u  ; 2 pF: 12 ohm at 6.4 GHz, blocks DC
-* ---- drain DC through a choke at d0 (pi-model coil, Q 11), about 120 ohm at 6.4 GHz
+* drain DC through a choke at d0 (pi-model coil, Q 11), about 120 ohm at 6.4 GHz
 * chp: 2 nH, Q 11 at 6.4 GHz -> 7.31 ohm; choke, side p
 Lchp vdd chp_m 2n
 Rchp chp_m d0p 7.311
@@ -296,10 +286,10 @@ Lchn vdd chn_m 2n
 Rchn chn_m d0n 7.311
 Cchna vdd vss 5f
 Cchnb d0n vss 5f
-* ---- crossed AC couplers: the loop's one inversion
+* crossed AC couplers: the loop's one inversion
 xcc_p d4p cg0n cap_cmim w=36u l=36u  ; 1.9 pF: d4+ -> g0-
 xcc_n d4n cg0p cap_cmim w=36u l=36u  ; 1.9 pF: d4- -> g0+
-* ---- dummy tap loads on g0, g2, g4: a copy of quad_buf's tap stage (its XM1/XM2, w 4u l 0.13u
+* dummy tap loads on g0, g2, g4: a copy of quad_buf's tap stage (its XM1/XM2, w 4u l 0.13u
 * ng 4, common source, sources on vss, drains on 700 ohm rppd to vdd), so each gate-line tap sees the
 * buffer's gate C with the same Miller share (Fortiq architecture, Oscillator: C per tap equal
 * within 2%). Their drains stop at the resistors (the buffer's 250 fF couplers are left out).
