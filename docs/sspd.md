@@ -91,4 +91,21 @@ fast row's R5 figure (13.3 MHz with the dummy) comes from the same open-run data
 the dummy's balance at fast or the oscillator's drift in the open run is not yet separated (the
 unit bench's largest track/hold step at fast is 0.34 fF). Both are in docs/failures.md.
 
+### Spur bench with the operating-point start (this landing's CI run)
+
+The bench now starts every run from its operating point with a 100 Mohm leak on every node, the
+filter held at the preset by .ic, the reference at its mean level from t = 0, and the pump enabled
+2 ns before the first hold at 28 ns (docs/failures.md, the loop bench entries). The table above is
+from the first cut's start and is kept for the record.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| spur_dbc (limit -40 dBc) | -62.2 | -73.1 | -56.9 |
+| df_mhz with the dummy (limit 6 MHz) | -0.09 | +0.15 | -2.70 |
+| df_nodummy_mhz | +21.1 | +18.5 | +17.6 |
+| lock wander over the last ten cycles (ps) | 0.17 | 0.51 | 3.48 |
+| preset vctl (V) / free-running f (GHz) / Kvco (GHz/V) | 0.5803 / 6.3998 / 1.63 | 0.6965 / 6.3996 / 0.83 | 0.5295 / 6.4005 / 1.59 |
+
+The old plot below is from the first cut's run.
+
 Plot: docs/plots/spur_lock_typ.png (phase of d4 against ref over the closed run, typ).
