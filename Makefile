@@ -1,12 +1,4 @@
-# Fortiq build, tests and sign-off.
-#   make            build the C++ edge measurement and its tests
-#   make test       run the measurement's tests
-#   make check      build, test, then `signoff run` on every configuration in signoff/;
-#                   fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN
-#   make lock       the typical-corner transistor loop (signoff's bench `loop`) and
-#                   docs/plots/lock_typ.png, the phase error against time
-#   make loop-corners  the transistor loop at slow and fast (outside CI)
-#   make powerup    the power-up bench (design-review R6) at slow, typical and fast; outside CI
+# Targets: README.md, "Commands".
 SHELL     := /bin/bash
 CXX       ?= g++
 CXXFLAGS  := -std=c++17 -O2 -Wall -Wextra -Werror -Imeasure

@@ -1,11 +1,5 @@
-"""What the Fortiq command benches share: the corner signoff hands them, running one ngspice deck,
-and the C++ edge measurement (build/bin/edges).
-
-A command bench runs from the project's root with SIGNOFF_HEADER (models, temperature, seed,
-.param vdd), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its own folder) set. Every fault
-raises BenchError, and the bench then exits with status 1: a figure that can't be measured is
-never printed as a number.
-"""
+"""What the command benches share: the corner from signoff, one ngspice run, the edge measurement,
+the reference source and the preset search. A fault raises BenchError and the bench exits 1."""
 
 import os
 import re
