@@ -70,7 +70,7 @@ Other figures, schematic:
   the filter held at the preset (band 4, vctl 0.6251 V for 6.4000 GHz, local Kvco 1.81 GHz/V)
   and the phase 30 ps early at the first hold; it settles to its lock point in about 70 ns
   (`docs/plots/lock_typ.png`); ref_buf's delay moves 0.002 ps over the last ten cycles. 15.5
-  minutes of one core on an idle machine (20.4 in CI beside other runs).
+  minutes of one core on an idle machine (19.3 in the final CI run, beside the other benches).
 - At slow the loop locked (0.59 ps) from a start 3 ps off its lock point; at fast it slipped
   cycles (docs/failures.md).
 - Oscillator at typical (osc bench): broken-loop gain 1.82 at 6.4 GHz, amplitude a side d4 / g1 /
@@ -84,10 +84,9 @@ Other figures, schematic:
   ramp ends, at typ / slow / fast, with every enable low.
 - Detector (docs/sspd.md): Kpd 1.32 / 1.07 / 1.30 uA/rad, kick 0.28 fC a side at typical.
 - Tuning curves at typical: `docs/plots/tuning_typ.png`.
-- Bench time in CI, minutes of one core a corner: osc 3.7..5.0, spur 13..15, loop 20.4 at typ (the
-  slow and fast runs refuse at once), quad 4.4..5.6 a sample (30 samples, 153 in all); the whole
-  signoff run used about 190 minutes of one core and 44 minutes of wall time on 8 cores, which
-  were also running this session's two loop runs at slow and fast.
+- Bench time in the final CI run, minutes of one core a corner: osc 3.3 / 2.7 / 3.5, spur 12.2 /
+  12.9 / 10.3, loop 19.3 at typ (the slow and fast runs refuse at once), quad 3.6..4.7 a sample
+  (122 for 30); the whole run used 185 minutes of one core and 39 minutes of wall time on 8 cores.
 
 ## Commands
 

@@ -6,7 +6,7 @@ part it needs is listed in `signoff/pending`.
 
 | id | finding | covered by | status |
 |---|---|---|---|
-| R1 | two inversions in the oscillator loop | cell headers of dvco_core, dvco_lines, dvco_amp, dvco (4 x 45 + 180 = 360 degrees); osc bench: .ac with the loop broken at the coupler (gain_6g4, and gain_mode2 for the 720-degree mode), and the g1 -> g3 phase | covered by the osc bench; the second mode is over 1 at fast (pending row second_mode) |
+| R1 | two inversions in the oscillator loop | cell headers of dvco_core, dvco_lines, dvco_amp, dvco (4 x 45 + 180 = 360 degrees); osc bench: .ac with the loop broken at the coupler (gain_6g4, and gain_mode2 for the 720-degree mode), and the g1 -> g3 phase | open: broken-loop gain 1.82 at 6.4 GHz at typ and 2.44 at fast against the test's 2; second mode 0.640 at typ, 1.083 at fast (over 1); the slow bench stops before its .ac (this landing's CI run) |
 | R2 | lumped dispersion and whole-section taps | osc bench: fine range and Kvco per band at every corner; taps split within a section | covered at typical and fast; the slow corner's bench fails (pending rows cover_low, cover_high, band_overlap) |
 | R3 | amplitude and headroom at 1.14 V | osc bench at slow: amplitude a side at d4, g1, g3; least Vds - Vdsat of every stacked device | open: at slow the tails had -13 mV of headroom and the loop gain is 1.2 (docs/dvco.md); the bench fails at slow |
 | R4 | bandwidth designed to crossover; spread too wide | the C++ loop model (bandwidth, peaking per gain code and corner) | pending: the model is not built |
@@ -15,7 +15,7 @@ part it needs is listed in `signoff/pending`.
 | R7 | band-search resolution and lock-time sum | model cold start; a logic case on a decision boundary | pending: the model and logic are not built |
 | R8 | mesochronous counter crossing | Icarus bench with ckcnt locked to clk at skews of -1..+1 ns | pending: the logic is not built |
 | R9 | helper fights the sampler behind its dead zone | loop runs with the divider preset so the PFD error starts at 200..300 ps | pending: needs the logic's handover in the loop |
-| R10 | I/Q swap does not cancel comparator offset | quad bench: plain and chopped search (one input inverted and I and Q exchanged between the XOR's ports), both codes printed; offsets also cancelled inside each clock period; a planted comparator offset | quad bench built; met at typical and fast on the samples run, open at slow; the planted fault is pending |
+| R10 | I/Q swap does not cancel comparator offset | quad bench: plain and chopped search (one input inverted and I and Q exchanged between the XOR's ports), both codes printed; offsets also cancelled inside each clock period; a planted comparator offset | open: after the chopped search iq_err_deg is over 2 in 6 of 10 samples at typ (0.34..4.66), 10 of 10 at slow (2.36..12.36) and 3 of the 8 fast samples that complete (1.21..4.36) (this landing's CI run); the planted comparator fault is pending |
 | R11 | false rail flags from FLL pulses | model and loop run with the target near the top of a band | pending: the model and logic are not built |
 
 ## Review of the first cut: the findings taken up so far
