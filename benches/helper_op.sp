@@ -1,9 +1,5 @@
-* helper_op: DC operating point of the helper chain div2_cml -> cml2cmos -> div_tspc -> pfd_dz
-* with no input swing (d4 at its DC level through 25 ohm a side, ref held low), loaded as in
-* helper_unit.sp. The chain must settle to logic levels: cml2cmos's out high, so div_tspc's
-* clock is not at mid rail (docs/failures.md). Prints the clock and the divider outputs; a run
-* with no operating point prints no "ck32 =" line.
-* Corner lines are edited by benches/run_helper.sh; this file holds the typical corner.
+* helper_op: the helper chain's operating point with no input swing and osc_en low; it must settle
+* to logic levels (no "ck32 =" line means no operating point); corner set by benches/run_helper.sh
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

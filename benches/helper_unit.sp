@@ -1,12 +1,5 @@
-* helper_unit: the helper loop's divider chain div2_cml -> cml2cmos -> div_tspc, loaded as in the
-* loop (div32 into pfd_dz, ckcnt into a kit flip-flop standing for the logic's first counter flop).
-* Source: d4 as a 6.4 GHz differential sine, 250 mV a side around vdd, through 25 ohm a side
-* (the drain line's 50 ohm termination in parallel with the line). Bias: 50 uA into each ib pin
-* from a current source with 1 Mohm across it. Corner lines and fin are edited by the run
-* script (benches/run_helper.sh); this file holds the typical corner at 6.4 GHz.
-* Measures (ngspice wrdata, reduced by benches/helper_measure.sh with build/bin/edges): division
-* ratio, stage delays (d4 -> c32 -> ck32 -> q1 .. q4 -> div32), duty, supply current of each cell
-* (pfd_dz on its own supply vdd5).
+* helper_unit: div2_cml, cml2cmos and div_tspc from a 6.4 GHz d4 through 25 ohm a side, loaded
+* by pfd_dz and a kit flip-flop; corner and fin set by benches/run_helper.sh, reduced by helper_measure.sh
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

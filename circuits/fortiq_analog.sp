@@ -1,19 +1,5 @@
-* fortiq_analog: the analog top of Fortiq (a parent: instances of the leaf cells only; it
-* includes nothing, since a deck includes the leaf cells and then this file).
-* Fortiq architecture, Block diagram. The logic (fortiq_ctrl) drives the codes and enables; a deck
-* without the logic ties them to rails.
-*
-*   refin      200 MHz reference, from a 50 ohm source, into ref_buf
-*   bias_en osc_en pre fll_en ss_en   enables (CMOS); cmp_inv chops the phase comparator
-*   band0..2   coarse band; ti0..3 and tq0..3 the I and Q buffers' trim codes (I is held at a
-*              fixed code by the logic, 13 in the benches, so both buffers carry a trim load)
-*   ip in qp qn  quadrature outputs (each loaded by the lanes' 100 fF a side outside this cell)
-*   clk        100 MHz logic clock (ref / 2 on its falling edge); ckcnt the oscillator / 64
-*   rail_hi rail_lo pe   flags to the logic; vctl is brought out for benches and test only
-*
-* The sampler holds on ref's rising edge (clk = refb, clkb = ref); its dummy, the same cell with
-* the clocks exchanged, keeps d4's load constant between track and hold (design-review R5).
-* The sampler's pump is enabled while the sampler holds and ss_en is high: en = ref AND ss_en.
+* fortiq_analog: the analog top, instances of the leaf cells only; a deck without the logic ties
+* codes and enables to rails. The pump is on while the sampler holds and ss_en is high.
 .subckt fortiq_analog refin bias_en osc_en pre fll_en ss_en band0 band1 band2
 + ti0 ti1 ti2 ti3 tq0 tq1 tq2 tq3 cmp_inv ip in qp qn clk ckcnt rail_hi rail_lo pe vctl vdd vss
 xbias bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd vss bias_gen
