@@ -5,7 +5,7 @@ CXXFLAGS  := -std=c++17 -O2 -Wall -Wextra -Werror -Imeasure
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK := ihp-sg13g2
 
-.PHONY: all test check lock loop-corners powerup plotdeps clean
+.PHONY: all test check lock powerup benchdeps plotdeps clean
 
 all: build/bin/edges build/bin/test_edges
 
@@ -21,7 +21,7 @@ test: build/bin/test_edges
 	build/bin/test_edges
 
 # Each configuration is run whole; its verdict is the last line of its output.
-check: all test
+check: all test benchdeps
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -32,6 +32,9 @@ check: all test
 	    *) echo "make check: $$config ended in '$$verdict'"; exit 1;; esac; \
 	done
 
+benchdeps:
+	@python3 -c 'import numpy' 2>/dev/null || python3 -m pip install --quiet numpy
+
 plotdeps:
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 
@@ -39,11 +42,6 @@ lock: all plotdeps
 	set -o pipefail; signoff sim signoff/fortiq.toml loop --corner typ | tee build/lock_typ.txt
 	python3 benches/plot_lock.py build/signoff/fortiq.sim.loop/spec/loop/typ/phase.csv docs/plots/lock_typ.png \
 	  "Fortiq loop, schematic transistors, typical corner (loop bench)"
-
-# The transistor loop at the slow and fast corners (about 20 minutes a corner): outside CI.
-loop-corners: all
-	set -o pipefail; for corner in slow fast; do \
-	  FORTIQ_LOOP_CORNERS=1 signoff sim signoff/fortiq.toml loop --corner $$corner | tee build/loop_$$corner.txt; done
 
 powerup:
 	RUN_DIR=$(CURDIR)/build/run sh benches/run_corners.sh powerup typ slow fast

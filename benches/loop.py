@@ -3,8 +3,6 @@
 (FLL pump off, codes tied to rails), started from a preset band and vctl with a phase error.
 Open runs of the oscillator in its surroundings find the preset; the closed run follows."""
 
-import os
-
 from benchlib import BenchError, corner, edges, includes, main, measured, preset_search, reference, run
 
 F_TARGET = 6.4e9
@@ -128,9 +126,6 @@ def preset(c):
 
 def bench():
     c = corner()
-    if c["name"] != "typ" and not os.environ.get("FORTIQ_LOOP_CORNERS"):
-        raise BenchError(f"the loop at the {c['name']} corner runs outside CI, by `make loop-corners`; "
-                         "its rows stay pending until it is shown")
     band, vstar, fstar, kvco, data = preset(c)
     # the stable crossing: rising edge of d4p - d4n when the pump and Kvco have opposite signs
     stable = "v(xtop.d4p)-v(xtop.d4n)" if PUMP_SIGN * kvco < 0 else "v(xtop.d4n)-v(xtop.d4p)"

@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """Spur bench: the samplers, pump and filter in lock with the oscillator, on transistors: the
 reference spur (spur_dbc), and the track-versus-hold frequency step of design-review R5 with and
-without the dummy sampler (df_mhz, df_nodummy_mhz)."""
+without the dummy sampler (df_mhz, df_nodummy_mhz). The closed run starts at the lock point and
+lasts about ten reference cycles; the settling closed loop is the loop bench's."""
 
+
+import math
+
+import numpy as np
 
 from benchlib import BenchError, corner, edges, includes, main, measured, preset_search, reference, run
 
@@ -13,8 +18,8 @@ T_VCO = T_REF / N
 REF_DELAY = 28e-9          # first hold: the oscillator and its amplitude loop settle by about 20 ns
 OPEN_NS = 10               # open runs: frequency over the last 10 ns before the first hold
 R5_NS = 20                 # and the R5 halves over the 20 ns after it (4 reference cycles, 16 periods a half)
-RUN_NS = 150               # closed run after the first hold
-SPUR_CYCLES = 12           # spur window: the last 12 reference cycles
+RUN_NS = 62                # closed run after the first hold: 12 reference cycles
+SPUR_CYCLES = 10           # spur window: the last 10 reference cycles
 # Lock phase: the stable crossing of d4 follows ref's rising 50% point by about this much (the
 # sampler and pump unit bench, benches/sspd_sweep.sh: the stable zero of the pump current sits
 # 37, 43 and 26 degrees of d4 before that crossing at typ, slow and fast). The closed run starts
@@ -29,6 +34,27 @@ PUMP_SIGN = +1
 
 # Largest phase movement over the last ten reference cycles for the loop to count as in lock here.
 LOCK_WANDER_PS = 5.0
+
+
+def ripple_spurs(data, t_to, kvco, cycles=SPUR_CYCLES):
+    """The held ripple's FM sidebands at f_ref and 2 f_ref: vctl in each of the last reference
+    cycles less the line through its ends (the loop's slow correction), averaged over the cycles;
+    a harmonic of amplitude A gives a sideband of Kvco A / (2 k f_ref) of the carrier. A loop
+    still settling leaves its correction in the ripple, so the figure errs high."""
+    d = np.loadtxt(data, skiprows=1)
+    t, v = d[:, 0], d[:, 4]
+    if t[0] > t_to - cycles * T_REF:
+        raise BenchError(f"ripple window of {cycles} reference cycles starts before the record")
+    grid = np.linspace(0, T_REF, 401)
+    ripple = np.zeros_like(grid)
+    for k in range(cycles):
+        y = np.interp(t_to - (k + 1) * T_REF + grid, t, v)
+        ripple += (y - y[0] - (y[-1] - y[0]) * grid / T_REF) / cycles
+    spurs = []
+    for k in (1, 2):
+        a = 2 * abs(np.trapezoid(ripple * np.exp(-2j * math.pi * k * grid / T_REF), grid)) / T_REF
+        spurs.append(20 * math.log10(max(abs(kvco) * a * T_REF / (2 * k), 1e-30)))
+    return spurs
 
 
 def deck(c, band, vctl, ref_delay, tstop, closed, dummy=True):
@@ -126,7 +152,7 @@ def bench():
     data = c["dir"] / "run.wrdata"
     lock = edges("phase", data, stable, "v(ref)", "--div", N, "--from", ref_delay - 1e-9,
                  "--out", c["dir"] / "phase.csv")
-    t_from = tstop - (SPUR_CYCLES + 0.5) * T_REF
+    t_from = tstop - SPUR_CYCLES * T_REF - 1e-9
     spur = edges("spur", data, "v(d4p)-v(d4n)", "v(ref)", "--from", t_from, "--to", tstop)
     if spur["ref_cycles"] < 10:
         raise BenchError(f"spur window holds {spur['ref_cycles']:.0f} reference cycles, fewer than 10")
@@ -135,9 +161,15 @@ def bench():
     if lock["wander_ps"] > LOCK_WANDER_PS:
         raise BenchError(f"not in lock: the phase moved {lock['wander_ps']:.1f} ps over the last ten reference cycles "
                          f"(more than {LOCK_WANDER_PS} ps; preset vctl {vstar:.4f} V gave {fstar / 1e9:.4f} GHz free-running)")
+    # the row takes the worse of the ripple's sidebands and the ones read off d4's edges, which
+    # also hold the load steps that reach the oscillator without passing vctl (R5)
+    rip1, rip2 = ripple_spurs(data, tstop, kvco)
     return {
-        "spur_dbc": spur["spur_dbc"],
-        "spur2_dbc": spur["spur2_dbc"],
+        "spur_dbc": max(rip1, rip2, spur["spur_dbc"], spur["spur2_dbc"]),
+        "spur_ripple_dbc": rip1,
+        "spur2_ripple_dbc": rip2,
+        "spur_edges_dbc": spur["spur_dbc"],
+        "spur2_edges_dbc": spur["spur2_dbc"],
         "pm_ps": spur["pm_ps"],
         "jitter_pp_ps": spur["jitter_pp_ps"],
         "spur_cycles": spur["ref_cycles"],
