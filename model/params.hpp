@@ -1,0 +1,38 @@
+#pragma once
+
+#include <array>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace fortiq {
+
+struct Params {
+    std::string source, corner;
+    double f_ref = 0;
+    int n_div = 0;
+    std::vector<double> vctl_pts;
+    std::array<std::vector<double>, 8> f_band;
+    double kvco_lock = 0;
+    double ad = 0, gm_ss = 0, hold_frac = 0;
+    double i_fll_up = 0, i_fll_dn = 0;
+    double dead_zone = 0, div_delay = 0;
+    double r_lf = 0, c1_lf = 0, c2_lf = 0;
+    double v_pre = 0;
+    double rail_hi = 0, rail_lo = 0, inner_hi = 0, inner_lo = 0;
+    double cmp_slope = 0, cmp_offset = 0;
+    double iq_raw = 0, iq_dvctl = 0;
+    double trim_step = 0, dac_step = 0;
+    double pn_osc_1m = 0, pn_osc_corner = 0;
+    double in_inband = 0;
+    double temp = 0;
+};
+
+struct ParamError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+Params read_params(const std::string& path);
+Params parse_params(const std::string& text, const std::string& name);
+
+}  // namespace fortiq

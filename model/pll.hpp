@@ -1,0 +1,138 @@
+#pragma once
+
+#include <cstdint>
+#include <functional>
+#include <memory>
+#include <vector>
+
+#include "analog.hpp"
+#include "params.hpp"
+
+class Vfortiq_ctrl;
+
+namespace fortiq {
+
+// the logic's outputs as the analog side sees them
+struct Controls {
+    bool bias_en = false, osc_en = false, pre = false, fll_en = false, ss_en = false;
+    int band = 0, gain = 1, trim = 8, dac = 16;
+    bool cmp_en = false, cmp_inv = false;
+    bool lock = false, lol = false, cal_fail = false;
+};
+
+// the register bus, as driven before a rising edge of clk and read after it
+struct Bus {
+    int addr = 0, wdata = 0;
+    bool we = false;
+    int rdata = 0;
+};
+
+class Pll {
+public:
+    explicit Pll(const Params& p);
+    ~Pll();
+
+    void run_until(double t);
+
+    double t() const { return t_; }
+    double vctl() const;
+    double vc1() const;
+    int band() const { return ctl_.band; }
+    bool lock() const { return ctl_.lock; }
+    bool lol() const { return ctl_.lol; }
+    bool cal_fail() const { return ctl_.cal_fail; }
+    int trim() const { return ctl_.trim; }
+    int dac() const { return ctl_.dac; }
+    const Controls& controls() const { return ctl_; }
+    double f_osc() const;
+
+    // phase error at the last hold instant: the stable crossing's time less the hold's, s
+    // (negative: the oscillator early), as benches/loop.py and `edges phase` count it
+    double phase_err() const { return phase_err_; }
+    double t_last_ref() const { return t_ref_last_; }
+    double iq_err_deg() const;  // I/Q error the buffers make now, degrees
+    bool pe() const { return pe_; }
+
+    void set_f_offset(double hz) { f_offset_ = hz; }
+    void set_div_delay(double s) { div_delay_ = s; }
+    void force_vctl(double v);
+    void release_vctl();
+    void set_rst_n(bool on) { rst_n_ = on; }
+
+    // register bus: writes queue, one a clk cycle; a read holds addr over one clk edge
+    void reg_write(int addr, int data);
+    int reg_read(int addr);
+    // called before every rising edge of clk with the bus it drives; rdata filled after the edge
+    void on_clk(std::function<void(Bus&)> hook) { clk_hook_ = std::move(hook); }
+
+    // analog side held at these controls, whatever the logic drives (tests, step mode)
+    void hold_controls(const Controls& c) { held_ = c; hold_ = true; apply_controls(); }
+    void release_controls() { hold_ = false; }
+
+    // tuning of the band in use replaced by its line through (v0, f0) with slope kvco_lock
+    void set_linear_tuning(double v0, double f0);
+    // preset state: filter at v, oscillator phase error s seconds at the next hold
+    void preset(double v, double phase_err_s);
+
+    // every hold instant: (t_hold, mean phase error over the following cycle as `edges phase`)
+    std::function<void(double, double)> on_ref;
+
+    Vfortiq_ctrl& logic() { return *ctrl_; }
+
+private:
+    void step_to(double t);
+    void advance_analog(double dt);
+    double next_crossing(double t_limit) const;
+    void on_osc_rise();
+    void on_ref_rise();
+    void on_ref_fall();
+    void on_clk_rise();
+    void on_clk_fall();
+    void on_ckcnt(bool level);
+    void on_div32_rise();
+    void pfd_update();
+    void apply_controls();
+    void read_outputs();
+    double i_filter() const;
+    double tuning(double v) const;
+
+    Params p_;
+    std::unique_ptr<Vfortiq_ctrl> ctrl_;
+    Filter lf_;
+    Tuning tune_;
+    EventQueue q_;
+
+    double t_ = 0;
+    double theta_ = 0;          // oscillator phase, cycles; an integer at each stable crossing
+    long n_rise_ = 0;           // stable crossings since osc_en
+    double f_offset_ = 0, div_delay_ = 0;
+    bool forced_ = false;
+    double v_forced_ = 0;
+    bool linear_ = false;
+    double lin_v0_ = 0, lin_f0_ = 0;
+
+    Controls ctl_, held_;
+    bool hold_ = false;
+    bool rst_n_ = false;
+    bool clk_ = false, ckcnt_ = false, pe_ = false, pe_next_ = false;
+
+    // detector: held difference and pump window
+    bool held_on_ = false;
+    double i_ss_ = 0;
+
+    // pfd: raw states and the pump outputs past the dead zone
+    bool up_ = false, dn_ = false, up_out_ = false, dn_out_ = false;
+    long pfd_gen_ = 0;
+
+    double t_ref_last_ = -1, phase_err_ = 0;
+    double cycle_sum_ = 0;
+    int cycle_n_ = 0;
+    double cycle_t_ = -1;
+
+    std::vector<std::pair<int, int>> writes_;
+    int read_addr_ = -1;
+    std::function<void(Bus&)> clk_hook_;
+    Bus bus_;
+};
+
+}  // namespace fortiq
