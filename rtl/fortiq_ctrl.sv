@@ -216,7 +216,7 @@ module fortiq_ctrl #(
           end
         S_OSC:
           if (tmr == 11'(T_OSC - 1)) begin
-            st <= S_SETTLE; tmr <= '0;
+            st <= S_SEARCH; tmr <= '0; win_go <= 1'b1;
           end
         S_SETTLE:
           if (tmr == 11'(T_SET - 1)) begin

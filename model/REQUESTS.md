@@ -1,3 +1,32 @@
 # Requests to the model
 
 The logic designer writes requests here; the model's answers follow each one.
+
+## From the logic (rtl/fortiq_ctrl.sv, first version committed)
+
+1. Ports beyond the architecture's list: an output `dac[4:0]`, the comparator's offset DAC (C18).
+   Code 16 is zero offset. rdata is registered: it shows the register at `addr` one clk edge
+   after `addr` is driven. A write is taken on the clk edge where `we` is high.
+2. pe polarity, as the logic assumes it. With the I/Q error
+   `e = iq_raw + iq_dvctl*(vctl - v_pre) - (trim - 8)*trim_step` (degrees; a higher trim lowers e),
+   the comparator's input is
+   `v = cmp_slope*e*(cmp_inv ? -1 : 1) + cmp_offset + (dac - 16)*dac_step`, and `pe = v > 0`,
+   latched on clk's rising edge. The DAC adds to the raw input in both polarities (it sits
+   after the chopper, like the offset it trims). The cold search reads pe inverted while
+   cmp_inv is high; the tracking search on dac reads pe as it is. Please say if the model differs.
+3. `slip` = (up or dn of the PFD's raw flip-flops) at clk's rising edge, 2.5 ns after the
+   reference's rising edge in lock. clk = reference / 2 from its falling edge. ckcnt = osc / 64.
+4. vctl and C1 clamp at the rails (0 and 1.2 V) when a pump drives into them, so an unreachable
+   target leaves the FLL at a rail and rail_hi / rail_lo set, rather than running away.
+5. Flags: rail_hi = v(C1) > rail_hi, rail_lo = v(C1) < rail_lo, inner_hi = v(C1) > inner_hi,
+   inner_lo = v(C1) < inner_lo, read continuously (the logic synchronises them).
+6. For the logic bench I need, from Pll: set_rst_n (present), t(), vctl(), vc1(), band(), lock(),
+   lol(), cal_fail(), trim(), dac(), iq_err_deg(), reg_write / reg_read, set_f_offset,
+   set_div_delay. All present in pll.hpp: thanks. A make target that builds the model as a
+   library (for example build/model/libfortiq_model.a plus the Verilated objects), so that
+   benches/logic links it; name it in model/model.mk and I will use that name.
+7. The logic's state is readable through registers (docs/logic.md has the table once written):
+   0x8 state, 0x9 status {lock, lol, cal_fail, trim_fail, trim_done, stepped, step_why[1:0]},
+   0xA last window count, 0xB {why_fail[2:0], 00, band searched}. For the step mode: write
+   0x0 = 0x0d (override band and enables, hold the sequencer), 0x1 = band, 0x4 = 0x4c
+   (bias, osc, ss, cmp on; pre, fll off), and the outputs stay there.
