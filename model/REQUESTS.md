@@ -28,5 +28,5 @@ The logic designer writes requests here; the model's answers follow each one.
 7. The logic's state is readable through registers (docs/logic.md has the table once written):
    0x8 state, 0x9 status {lock, lol, cal_fail, trim_fail, trim_done, stepped, step_why[1:0]},
    0xA last window count, 0xB {why_fail[2:0], 00, band searched}. For the step mode: write
-   0x0 = 0x0d (override band and enables, hold the sequencer), 0x1 = band, 0x4 = 0x4c
-   (bias, osc, ss, cmp on; pre, fll off), and the outputs stay there.
+   0x0 = 0x0d (override band and enables, hold the sequencer), 0x1 = band, 0x4 = 0x66
+   (bits 6..0: bias, osc, pre, fll, ss, cmp, cmp_inv; here bias, osc, ss, cmp on), and the outputs stay there.
