@@ -50,3 +50,4 @@ powerup:
 
 clean:
 	rm -rf build
+-include model/model.mk

@@ -57,7 +57,7 @@ public:
     void set_div_delay(double s) { div_delay_ = s; }
     void force_vctl(double v);
     void release_vctl();
-    void set_rst_n(bool on) { rst_n_ = on; }
+    void set_rst_n(bool on);  // low asserts at once, high is taken at the next clk edge
 
     // register bus: writes queue, one a clk cycle; a read holds addr over one clk edge
     void reg_write(int addr, int data);
@@ -66,7 +66,7 @@ public:
     void on_clk(std::function<void(Bus&)> hook) { clk_hook_ = std::move(hook); }
 
     // analog side held at these controls, whatever the logic drives (tests, step mode)
-    void hold_controls(const Controls& c) { held_ = c; hold_ = true; apply_controls(); }
+    void hold_controls(const Controls& c) { held_ = c; hold_ = true; set_controls(c); }
     void release_controls() { hold_ = false; }
 
     // tuning of the band in use replaced by its line through (v0, f0) with slope kvco_lock
@@ -80,54 +80,50 @@ public:
     Vfortiq_ctrl& logic() { return *ctrl_; }
 
 private:
-    void step_to(double t);
+    bool osc_on() const;
+    bool filter_held() const;
+    Filter::Path path(double i) const;
     void advance_analog(double dt);
     double next_crossing(double t_limit) const;
+    double i_filter() const;
     void on_osc_rise();
     void on_ref_rise();
     void on_ref_fall();
     void on_clk_rise();
-    void on_clk_fall();
-    void on_ckcnt(bool level);
     void on_div32_rise();
-    void pfd_update();
-    void apply_controls();
+    void pfd_reset();
     void read_outputs();
-    double i_filter() const;
-    double tuning(double v) const;
+    void set_controls(const Controls& n);
 
     Params p_;
     std::unique_ptr<Vfortiq_ctrl> ctrl_;
     Filter lf_;
-    Tuning tune_;
+    Tuning bands_[8], tune_, lin_;
     EventQueue q_;
 
     double t_ = 0;
-    double theta_ = 0;          // oscillator phase, cycles; an integer at each stable crossing
+    double theta_ = 0;          // oscillator phase since the last stable crossing, cycles
     long n_rise_ = 0;           // stable crossings since osc_en
+    long div_gen_ = 0;
     double f_offset_ = 0, div_delay_ = 0;
     bool forced_ = false;
     double v_forced_ = 0;
     bool linear_ = false;
-    double lin_v0_ = 0, lin_f0_ = 0;
 
     Controls ctl_, held_;
     bool hold_ = false;
     bool rst_n_ = false;
-    bool clk_ = false, ckcnt_ = false, pe_ = false, pe_next_ = false;
+    bool clk_ = false, ckcnt_ = false, pe_ = false;
 
-    // detector: held difference and pump window
-    bool held_on_ = false;
+    bool held_on_ = false;      // sampler holding, pump on
     double i_ss_ = 0;
 
-    // pfd: raw states and the pump outputs past the dead zone
     bool up_ = false, dn_ = false, up_out_ = false, dn_out_ = false;
     long pfd_gen_ = 0;
 
     double t_ref_last_ = -1, phase_err_ = 0;
-    double cycle_sum_ = 0;
+    double cycle_t_ = -1, cycle_sum_ = 0, cycle_w0_ = 0;
     int cycle_n_ = 0;
-    double cycle_t_ = -1;
 
     std::vector<std::pair<int, int>> writes_;
     int read_addr_ = -1;

@@ -1,0 +1,144 @@
+#include "linear.hpp"
+
+#include <cmath>
+
+#include "analog.hpp"
+
+namespace fortiq {
+
+namespace {
+
+constexpr double kPi = 3.14159265358979323846;
+constexpr double kBoltzmann = 1.380649e-23;
+
+struct State {
+    double q, u, theta;
+};
+
+// one interval of length s at current i: the event model's closed forms, with the tuning
+// linearised to f = kvco_lock v about the lock point
+State propagate(const Filter& proto, double kvco, State x, double i, double s) {
+    Filter lf = proto;
+    lf.q = x.q;
+    lf.u = x.u;
+    Tuning lin{0, kvco, 0};
+    double dtheta = lin.integral(lf.path(i), s);
+    lf.advance(i, s);
+    return {lf.q, lf.u, x.theta + dtheta};
+}
+
+}  // namespace
+
+SampledLoop::SampledLoop(const Params& p, double gain) {
+    T = 1 / p.f_ref;
+    f_osc = p.f_ref * p.n_div;
+    Filter lf;
+    lf.r = p.r_lf;
+    lf.c1 = p.c1_lf;
+    lf.c2 = p.c2_lf;
+    double th = p.hold_frac * T;
+    auto period = [&](State x, double i) {
+        x = propagate(lf, p.kvco_lock, x, i, th);
+        return propagate(lf, p.kvco_lock, x, 0, T - th);
+    };
+    for (int j = 0; j < 3; ++j) {
+        State e{j == 0 ? 1.0 : 0.0, j == 1 ? 1.0 : 0.0, j == 2 ? 1.0 : 0.0};
+        State y = period(e, 0);
+        a[0][j] = y.q;
+        a[1][j] = y.u;
+        a[2][j] = y.theta;
+    }
+    State y = period({0, 0, 0}, 1.0);
+    b[0] = y.q;
+    b[1] = y.u;
+    b[2] = y.theta;
+    // i = -sigma gm ad sin(2 pi x)/2 ~ -k x with sigma = sign(Kvco), x in cycles
+    double sigma = p.kvco_lock > 0 ? 1.0 : -1.0;
+    k = sigma * gain * p.gm_ss * p.ad / 2 * 2 * kPi;
+}
+
+// x[n+1] = (A - k b c') x[n] + k b r[n], y = c' x, c' = (0 0 1): H = c'(zI - Acl)^-1 b k
+cplx SampledLoop::h(double f) const {
+    cplx z = std::polar(1.0, 2 * kPi * f * T);
+    cplx m[3][4];
+    for (int i = 0; i < 3; ++i) {
+        for (int j = 0; j < 3; ++j) m[i][j] = -(a[i][j] - (j == 2 ? k * b[i] : 0.0));
+        m[i][i] += z;
+        m[i][3] = k * b[i];
+    }
+    for (int c = 0; c < 3; ++c) {
+        int piv = c;
+        for (int i = c + 1; i < 3; ++i)
+            if (std::abs(m[i][c]) > std::abs(m[piv][c])) piv = i;
+        for (int j = 0; j < 4; ++j) std::swap(m[c][j], m[piv][j]);
+        for (int i = 0; i < 3; ++i) {
+            if (i == c) continue;
+            cplx g = m[i][c] / m[c][c];
+            for (int j = 0; j < 4; ++j) m[i][j] -= g * m[c][j];
+        }
+    }
+    return m[2][3] / m[2][2];
+}
+
+LoopFigures loop_figures(const Params& p, double gain) {
+    SampledLoop L(p, gain);
+    double f_nyq = p.f_ref / 2;
+    double peak = 0, bw = f_nyq;
+    double f_prev = 0;
+    bool found = false;
+    const int n = 4000;
+    for (int i = 0; i <= n; ++i) {
+        double f = 1e3 * std::pow(f_nyq / 1e3, double(i) / n);
+        double m = std::abs(L.h(f));
+        peak = std::max(peak, m);
+        if (!found && m < 1 / std::sqrt(2.0) && i > 0) {
+            double lo = f_prev, hi = f;
+            for (int it = 0; it < 60; ++it) {
+                double mid = std::sqrt(lo * hi);
+                if (std::abs(L.h(mid)) < 1 / std::sqrt(2.0)) hi = mid; else lo = mid;
+            }
+            bw = std::sqrt(lo * hi);
+            found = true;
+        }
+        f_prev = f;
+    }
+    double kpd_avg = std::fabs(gain * p.gm_ss * p.ad / 2) * p.hold_frac;
+    return {found ? bw : NAN, 20 * std::log10(peak), kpd_avg};
+}
+
+// out-of-band shaping by 1 - H (oscillator); a current at vctl reaches the phase through
+// G = Z 2 pi Kvco / s and the loop's 1 - H; the filter R's noise voltage through C1/(Ct + s R C1 C2)
+std::vector<NoisePoint> phase_noise(const Params& p, double f_lo, double f_hi, int n) {
+    SampledLoop L(p);
+    std::vector<NoisePoint> out;
+    double ct = p.c1_lf + p.c2_lf, cs = p.c1_lf * p.c2_lf / ct;
+    double kvco_rad = 2 * kPi * p.kvco_lock;
+    double en2 = 4 * kBoltzmann * (p.temp + 273.15) * p.r_lf;
+    for (int i = 0; i < n; ++i) {
+        double f = f_lo * std::pow(f_hi / f_lo, n == 1 ? 0.0 : double(i) / (n - 1));
+        cplx s(0, 2 * kPi * f);
+        cplx h = L.h(f), e = 1.0 - h;
+        cplx z = (1.0 + s * p.r_lf * p.c1_lf) / (s * ct * (1.0 + s * p.r_lf * cs));
+        cplx g = z * kvco_rad / s;
+        cplx he = p.c1_lf / (ct + s * p.r_lf * p.c1_lf * p.c2_lf);
+        double l_osc = p.pn_osc_1m + 20 * std::log10(1e6 / f);
+        double s_osc = 2 * std::pow(10.0, l_osc / 10) * (1 + p.pn_osc_corner / f);
+        NoisePoint np;
+        np.f = f;
+        np.osc = std::norm(e) * s_osc;
+        np.inband = std::norm(g * e) * p.in_inband;
+        np.filter_r = std::norm(he * kvco_rad / s * e) * en2;
+        out.push_back(np);
+    }
+    return out;
+}
+
+double rj_seconds(const Params& p, double f_lo, double f_hi) {
+    const int n = 4001;
+    auto pts = phase_noise(p, f_lo, f_hi, n);
+    double var = 0;
+    for (int i = 1; i < n; ++i) var += (pts[i].f - pts[i - 1].f) * (pts[i].total() + pts[i - 1].total()) / 2;
+    return std::sqrt(var) / (2 * kPi * p.f_ref * p.n_div);
+}
+
+}  // namespace fortiq

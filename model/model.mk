@@ -1,0 +1,44 @@
+# The loop model around the Verilated fortiq_ctrl: build/bin/fortiq_model, its library for the
+# logic bench, and its tests (`make model-test`).
+MODEL_CXX      ?= g++
+MODEL_VROOT    := $(shell verilator --getenv VERILATOR_ROOT)
+MODEL_VDIR     := build/model/vobj
+MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel -isystem $(MODEL_VDIR) \
+                  -isystem $(MODEL_VROOT)/include -isystem $(MODEL_VROOT)/include/vltstd
+MODEL_VLIBS    := $(MODEL_VDIR)/libVfortiq_ctrl.a $(MODEL_VDIR)/libverilated.a
+MODEL_LIB      := build/model/libfortiq_model.a
+MODEL_LDLIBS   := $(MODEL_LIB) $(MODEL_VLIBS) -pthread -latomic
+MODEL_HDRS     := model/pll.hpp model/params.hpp model/analog.hpp model/linear.hpp
+MODEL_OBJS     := $(addprefix build/model/,pll.o params.o analog.o linear.o)
+
+.PHONY: model model-test
+
+model: build/bin/fortiq_model
+
+$(MODEL_VDIR)/Vfortiq_ctrl.mk: rtl/fortiq_ctrl.sv
+	@mkdir -p $(@D)
+	verilator --cc rtl/fortiq_ctrl.sv --top-module fortiq_ctrl --Mdir $(MODEL_VDIR)
+
+$(MODEL_VLIBS): $(MODEL_VDIR)/Vfortiq_ctrl.mk
+	$(MAKE) -s -C $(MODEL_VDIR) -f Vfortiq_ctrl.mk CXX=$(MODEL_CXX)
+
+build/model/pll.o: $(MODEL_VLIBS)
+
+build/model/%.o: model/%.cpp $(MODEL_HDRS)
+	@mkdir -p $(@D)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -c -o $@ $<
+
+$(MODEL_LIB): $(MODEL_OBJS)
+	rm -f $@
+	ar rcs $@ $^
+
+build/bin/fortiq_model: model/main.cpp $(MODEL_LIB) $(MODEL_VLIBS)
+	@mkdir -p $(@D)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LDLIBS)
+
+build/bin/test_model: model/tests/test_model.cpp $(MODEL_LIB) $(MODEL_VLIBS)
+	@mkdir -p $(@D)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LDLIBS)
+
+model-test: build/bin/test_model build/bin/fortiq_model
+	build/bin/test_model .
