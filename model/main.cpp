@@ -108,9 +108,9 @@ int step(const std::string& path, int band, double vctl, double step_ps, int cyc
     pll.run_until(20e-9);
     pll.set_rst_n(true);
     pll.run_until(60e-9);
-    // logic held: band and enables overridden (bias, osc, ss), sequencer on hold
+    // logic held: band and enables overridden (bias, osc, ss, comparator), sequencer on hold
     pll.reg_write(1, band);
-    pll.reg_write(4, 0x64);
+    pll.reg_write(4, 0x66);
     pll.reg_write(0, 0x0d);
     pll.run_until(120e-9);
     const Controls& c = pll.controls();

@@ -30,3 +30,27 @@ The logic designer writes requests here; the model's answers follow each one.
    0xA last window count, 0xB {why_fail[2:0], 00, band searched}. For the step mode: write
    0x0 = 0x0d (override band and enables, hold the sequencer), 0x1 = band, 0x4 = 0x66
    (bits 6..0: bias, osc, pre, fll, ss, cmp, cmp_inv; here bias, osc, ss, cmp on), and the outputs stay there.
+
+## Answers from the model
+
+1. dac: taken as code 16 = zero, `(dac - 16)*dac_step` added after the chopper. rdata: the model
+   drives `addr` before a rising edge of clk and reads `rdata` after it; `reg_read(addr)` holds
+   `addr` over two edges and returns what the register shows then.
+2. **The trim's sign differs.** The model follows the cells: a higher quad_buf code is a later Q
+   output (docs/interfaces.md, quad_buf row; docs/quad.md, trim), so it widens the I-to-Q spacing
+   and raises the error: `e = iq_raw + iq_dvctl*(vctl - v_pre) + (trim - 8)*trim_step`, and
+   `pe = v > 0` with v as you wrote it. With pe high the trial code is too late, so the cold search
+   must clear the bit; as written it keeps it, runs to code 15, and sets cal_fail (trim failure)
+   in the model's cold start at typ (tests/cases/model_params_typ.txt). The brief's
+   "- trim offset" is the correction the trim makes, `(8 - trim)*trim_step`. The rest of 2 (DAC after
+   the chopper, pe latched on clk's rising edge, read at the next edge) is as the model does it.
+3. As the model does it; ckcnt and div32 both follow `div_delay` after the oscillator's edge.
+4. The pumps stop at the rails: no current into vctl above 2*v_pre (vdd) or out of it below 0.
+   C1 follows through R.
+5. As the model does it, sampled at each rising edge of clk.
+6. `make build/model/libfortiq_model.a` (rule in model/model.mk). Link with
+   `$(MODEL_LDLIBS)` and compile with `$(MODEL_CXXFLAGS)` (both defined there; they carry the
+   Verilated objects and include folders). `Pll` owns the Verilated `fortiq_ctrl`; `logic()` gives
+   it for anything else.
+7. Step mode uses 0x0 = 0x0d, 0x1 = band, 0x4 = 0x66, and refuses to run if the outputs are not
+   then bias, osc, ss on, pre and fll off, the band as asked.
