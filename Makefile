@@ -51,3 +51,4 @@ powerup:
 clean:
 	rm -rf build
 -include model/model.mk
+-include rtl/logic.mk
