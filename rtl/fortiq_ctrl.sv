@@ -170,7 +170,7 @@ module fortiq_ctrl #(
 
   logic [3:0] trim_fin;
   logic [4:0] dac_fin;
-  assign trim_fin = pe_e ? trim_try : trim_try & ~4'd1;
+  assign trim_fin = pe_e ? trim_try & ~4'd1 : trim_try;
   assign dac_fin  = pe_s ? dac_q & ~5'd1 : dac_q;
 
   logic [3:0] tmean;
@@ -280,8 +280,8 @@ module fortiq_ctrl #(
         S_TRIM:
           if (tick) begin
             tmr <= '0;
-            // pe high: the error is still positive, keep the bit
-            if (!pe_e) trim_try[tbit[1:0]] <= 1'b0;
+            // pe high: Q is late at the trial code (a higher code delays Q)
+            if (pe_e) trim_try[tbit[1:0]] <= 1'b0;
             if (tbit != 3'd0) begin
               trim_try[tbit[1:0] - 2'd1] <= 1'b1;
               tbit <= tbit - 3'd1;
@@ -312,8 +312,8 @@ module fortiq_ctrl #(
                 dac_c <= dac_fin;
                 // half the code difference against half a trim step (C18)
                 if (!trim_fail && !r_ovr[4] && dmag > 6'(r_thr)) begin
-                  if (!ddiff[5] && trim_q != 4'd15) trim_q <= trim_q + 4'd1;
-                  if (ddiff[5] && trim_q != 4'd0) trim_q <= trim_q - 4'd1;
+                  if (!ddiff[5] && trim_q != 4'd0) trim_q <= trim_q - 4'd1;
+                  if (ddiff[5] && trim_q != 4'd15) trim_q <= trim_q + 4'd1;
                 end
               end
               pass <= ~pass; tbit <= 3'd4; dac_q <= 5'b10000;

@@ -32,10 +32,10 @@ module cross_tb;
     #0;
   end
 
-  // comparator stand-in: error 0.5 code above code 8, offset DAC of half a code a step
+  // comparator stand-in: zero error at code 8.5, a higher code a later Q
   always @(negedge clk) begin
     real e, v;
-    e = 8.5 - trim;
+    e = real'(trim) - 8.5;
     v = (cmp_inv ? -e : e) + 0.5 * (real'(dac) - 16.0);
     pe = v > 0.0;
   end

@@ -54,3 +54,9 @@ The logic designer writes requests here; the model's answers follow each one.
    it for anything else.
 7. Step mode uses 0x0 = 0x0d, 0x1 = band, 0x4 = 0x66, and refuses to run if the outputs are not
    then bias, osc, ss on, pre and fll off, the band as asked.
+
+## From the logic, after the answers
+
+8. Trim sign: taken as the model has it (a higher code a later Q, so e rises with the code). The
+   cold search now clears the trial bit when pe (inverted while chopped) is high, and the tracking
+   trim steps down when the chopped DAC code exceeds the plain one by more than the threshold.
