@@ -12,8 +12,6 @@ using namespace fortiq;
 
 namespace {
 
-constexpr double kRelease = 50e-9;     // reset released here
-constexpr double kLockHold = 5e-6;     // lock must hold this long to count
 constexpr double kLockLimit = 60e-6;   // no lock by then: a failure
 
 int usage() {
@@ -21,42 +19,6 @@ int usage() {
                  "usage: fortiq_model [--noise-csv FILE] PARAMS\n"
                  "       fortiq_model --step PARAMS --band B --vctl V --step-ps S --cycles N\n");
     return 2;
-}
-
-struct LockRun {
-    bool locked = false;
-    double t_lock = 0;
-    int band = 0;
-    double vctl = 0;
-    bool cal_fail = false;
-};
-
-// cold start from reset release; lock counts from its last rise if it then holds kLockHold
-LockRun lock_run(const Params& p) {
-    Pll pll(p);
-    pll.run_until(kRelease);
-    pll.set_rst_n(true);
-    LockRun r;
-    bool was = false;
-    double t_rise = 0;
-    const double dt = 10e-9;
-    for (double t = kRelease + dt; t < kRelease + kLockLimit + kLockHold; t += dt) {
-        pll.run_until(t);
-        bool now = pll.lock();
-        if (now && !was) t_rise = pll.t();
-        was = now;
-        if (now && pll.t() - t_rise >= kLockHold) {
-            r.locked = true;
-            r.t_lock = t_rise - kRelease;
-            break;
-        }
-        if (pll.cal_fail() && !now) break;
-        if (!now && pll.t() > kRelease + kLockLimit) break;
-    }
-    r.band = pll.band();
-    r.vctl = pll.vctl();
-    r.cal_fail = pll.cal_fail();
-    return r;
 }
 
 int figures(const std::string& path, const char* noise_csv) {
@@ -91,7 +53,7 @@ int figures(const std::string& path, const char* noise_csv) {
         }
     }
     std::fflush(stdout);
-    LockRun r = lock_run(p);
+    LockRun r = cold_start(p, 5e-6, kLockLimit);
     if (!r.locked) {
         std::fprintf(stderr, "fortiq_model: no lock held within %.0f us of reset release (cal_fail %d, band %d, vctl %.3f V)\n",
                      kLockLimit * 1e6, r.cal_fail, r.band, r.vctl);
@@ -104,48 +66,11 @@ int figures(const std::string& path, const char* noise_csv) {
 
 int step(const std::string& path, int band, double vctl, double step_ps, int cycles) {
     Params p = read_params(path);
-    Pll pll(p);
-    pll.run_until(20e-9);
-    pll.set_rst_n(true);
-    pll.run_until(60e-9);
-    // logic held: band and enables overridden (bias, osc, ss, comparator), sequencer on hold
-    pll.reg_write(1, band);
-    pll.reg_write(4, 0x66);
-    pll.reg_write(0, 0x0d);
-    pll.run_until(120e-9);
-    const Controls& c = pll.controls();
-    if (!(c.bias_en && c.osc_en && c.ss_en && !c.fll_en && !c.pre && c.band == band)) {
-        std::fprintf(stderr, "fortiq_model: the register override did not hold the logic in lock\n");
-        return 3;
-    }
-    const double P = 1 / (p.f_ref * p.n_div);
-    pll.set_linear_tuning(vctl, p.f_ref * p.n_div);
-    pll.preset(vctl, step_ps * 1e-12);
-
+    auto rec = step_response(p, band, vctl, step_ps * 1e-12, cycles);
     std::printf("# model: loop model step response from %s (source: %s), band %d, vctl %.4f V, step %.2f ps\n",
                 path.c_str(), p.source.c_str(), band, vctl, step_ps);
     std::printf("t,phase_err_ps\n");
-    int n = 0;
-    double t0 = -1, prev = 0;
-    pll.on_ref = [&](double t_ref, double w) {
-        if (n >= cycles) return;
-        double ph;
-        if (t0 < 0) {
-            t0 = t_ref;
-            ph = w - P * std::floor(w / P + 0.5);
-        } else {
-            ph = w + P * std::round((prev - w) / P);
-        }
-        prev = ph;
-        std::printf("%.6e,%.4f\n", t_ref - t0, ph * 1e12);
-        ++n;
-    };
-    double T = 1 / p.f_ref;
-    pll.run_until(pll.t() + (cycles + 3) * T);
-    if (n < cycles) {
-        std::fprintf(stderr, "fortiq_model: only %d of %d reference edges recorded\n", n, cycles);
-        return 3;
-    }
+    for (const auto& s : rec) std::printf("%.6e,%.4f\n", s.t, s.phase_err * 1e12);
     return 0;
 }
 

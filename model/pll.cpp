@@ -222,10 +222,7 @@ void Pll::on_ref_rise() {
     const double T = 1 / p_.f_ref;
     q_.push({t_ + T, REF_RISE, 0});
 
-    if (on_ref && cycle_t_ >= 0 && cycle_n_ > 0) on_ref(cycle_t_, cycle_sum_ / cycle_n_);
-    cycle_t_ = t_;
-    cycle_sum_ = 0;
-    cycle_n_ = 0;
+    if (on_ref && cycle_t_ >= 0 && cycle_n_ > 0) on_ref(cycle_t_, cycle_err_, cycle_sum_ / cycle_n_);
 
     // sampler holds: dv = ad sin(phase error); the stable crossing is where the pump retards an
     // early oscillator, so the current's sign follows Kvco's
@@ -234,6 +231,10 @@ void Pll::on_ref_rise() {
         t_ref_last_ = t_;
         phase_err_ = -x / f_osc();
     }
+    cycle_t_ = t_;
+    cycle_err_ = phase_err_;
+    cycle_sum_ = 0;
+    cycle_n_ = 0;
     if (ctl_.ss_en && osc_on()) {
         double dv = p_.ad * std::sin(2 * kPi * x);
         double sigma = p_.kvco_lock > 0 ? 1.0 : -1.0;
@@ -354,6 +355,69 @@ void Pll::set_controls(const Controls& n) {
             ctrl_->eval();
         }
     }
+}
+
+LockRun cold_start(const Params& p, double hold, double limit, double t_release) {
+    Pll pll(p);
+    pll.run_until(t_release);
+    pll.set_rst_n(true);
+    LockRun r;
+    bool was = false;
+    double t_rise = 0;
+    const double dt = 10e-9;
+    for (double t = t_release + dt; t < t_release + limit + hold; t += dt) {
+        pll.run_until(t);
+        bool now = pll.lock();
+        if (now && !was) t_rise = pll.t();
+        was = now;
+        if (now && pll.t() - t_rise >= hold) {
+            r.locked = true;
+            r.t_lock = t_rise - t_release;
+            break;
+        }
+        if (!now && (pll.cal_fail() || pll.t() > t_release + limit)) break;
+    }
+    r.band = pll.band();
+    r.vctl = pll.vctl();
+    r.cal_fail = pll.cal_fail();
+    return r;
+}
+
+std::vector<StepPoint> step_response(const Params& p, int band, double vctl, double step_s, int cycles) {
+    Pll pll(p);
+    pll.run_until(20e-9);
+    pll.set_rst_n(true);
+    pll.run_until(60e-9);
+    // logic held: band and enables overridden (bias, osc, ss, comparator), sequencer on hold
+    pll.reg_write(1, band);
+    pll.reg_write(4, 0x66);
+    pll.reg_write(0, 0x0d);
+    pll.run_until(120e-9);
+    const Controls& c = pll.controls();
+    if (!(c.bias_en && c.osc_en && c.ss_en && !c.fll_en && !c.pre && c.band == band))
+        throw std::runtime_error("step: the register override did not hold the logic in lock");
+    const double P = 1 / (p.f_ref * p.n_div), T = 1 / p.f_ref;
+    pll.set_linear_tuning(vctl, p.f_ref * p.n_div);
+    pll.preset(vctl, step_s);
+
+    std::vector<StepPoint> rec;
+    double t0 = -1, prev = 0;
+    // first cycle in [-P/2, P/2), later ones unwrapped across cycles
+    pll.on_ref = [&](double t_ref, double at_hold, double w) {
+        if (int(rec.size()) >= cycles) return;
+        double ph;
+        if (t0 < 0) {
+            t0 = t_ref;
+            ph = w - P * std::floor(w / P + 0.5);
+        } else {
+            ph = w + P * std::round((prev - w) / P);
+        }
+        prev = ph;
+        rec.push_back({t_ref - t0, at_hold, ph});
+    };
+    pll.run_until(pll.t() + (cycles + 3) * T);
+    if (int(rec.size()) < cycles) throw std::runtime_error("step: fewer reference edges than asked");
+    return rec;
 }
 
 }  // namespace fortiq

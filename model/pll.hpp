@@ -74,8 +74,9 @@ public:
     // preset state: filter at v, oscillator phase error s seconds at the next hold
     void preset(double v, double phase_err_s);
 
-    // every hold instant: (t_hold, mean phase error over the following cycle as `edges phase`)
-    std::function<void(double, double)> on_ref;
+    // after each reference cycle: its hold instant, the phase error there, and the mean over the
+    // cycle's stable crossings taken as `edges phase` does (modulo 1/(n_div f_ref))
+    std::function<void(double t_hold, double at_hold, double mean)> on_ref;
 
     Vfortiq_ctrl& logic() { return *ctrl_; }
 
@@ -122,7 +123,7 @@ private:
     long pfd_gen_ = 0;
 
     double t_ref_last_ = -1, phase_err_ = 0;
-    double cycle_t_ = -1, cycle_sum_ = 0, cycle_w0_ = 0;
+    double cycle_t_ = -1, cycle_sum_ = 0, cycle_w0_ = 0, cycle_err_ = 0;
     int cycle_n_ = 0;
 
     std::vector<std::pair<int, int>> writes_;
@@ -130,5 +131,23 @@ private:
     std::function<void(Bus&)> clk_hook_;
     Bus bus_;
 };
+
+struct LockRun {
+    bool locked = false;
+    double t_lock = 0;          // from reset release, s
+    int band = 0;
+    double vctl = 0;
+    bool cal_fail = false;
+};
+
+// cold start: reset released at t_release; lock counts from its last rise once held for `hold`
+LockRun cold_start(const Params& p, double hold = 5e-6, double limit = 60e-6, double t_release = 50e-9);
+
+// the locked loop from a preset (logic held by register override, FLL off, ss on, tuning the
+// line through (vctl, n_div f_ref) with slope kvco_lock); phase error at each hold, s, as `edges phase`
+struct StepPoint {
+    double t, phase_hold, phase_err;   // phase_err is the cycle's mean, as the transistor record
+};
+std::vector<StepPoint> step_response(const Params& p, int band, double vctl, double step_s, int cycles);
 
 }  // namespace fortiq

@@ -1,1 +1,247 @@
-int main(){}
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+
+#include "analog.hpp"
+#include "linear.hpp"
+#include "params.hpp"
+#include "pll.hpp"
+
+using namespace fortiq;
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(bool ok, const std::string& what) {
+    std::printf("%s  %s\n", ok ? "pass" : "MISS", what.c_str());
+    (ok ? passed : failed)++;
+}
+
+bool near(double a, double b, double rel, double abs_tol = 0) {
+    return std::fabs(a - b) <= rel * std::fabs(b) + abs_tol;
+}
+
+std::string slurp(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) {
+        std::fprintf(stderr, "test_model: can't open %s\n", path.c_str());
+        std::exit(2);
+    }
+    std::stringstream ss;
+    ss << in.rdbuf();
+    return ss.str();
+}
+
+std::string without_key(const std::string& text, const std::string& key) {
+    std::istringstream in(text);
+    std::string line, out;
+    while (std::getline(in, line))
+        if (line.rfind(key + " ", 0) != 0 && line.rfind(key + "=", 0) != 0) out += line + "\n";
+    return out;
+}
+
+std::string param_error(const std::string& text) {
+    try {
+        parse_params(text, "case");
+    } catch (const ParamError& e) {
+        return e.what();
+    }
+    return "";
+}
+
+// current step into R + C1 parallel C2, from the inverse Laplace transform of (I/s) Z(s)
+void test_filter() {
+    const double r = 4.8e3, c1 = 52e-12, c2 = 1.1e-12, i = 3e-6;
+    const double ct = c1 + c2, tau = r * c1 * c2 / ct;
+    auto v2 = [&](double t) { return i * t / ct + i * r * c1 * c1 / (ct * ct) * (1 - std::exp(-t / tau)); };
+    auto v1 = [&](double t) { return i * t / ct - i * r * c1 * c2 / (ct * ct) * (1 - std::exp(-t / tau)); };
+
+    Filter lf;
+    lf.r = r;
+    lf.c1 = c1;
+    lf.c2 = c2;
+    double worst = 0;
+    double t = 0;
+    for (double dt : {13e-12, 2e-9, 0.4e-9, 7.7e-9, 31e-9, 160e-9}) {
+        lf.advance(i, dt);
+        t += dt;
+        worst = std::max({worst, std::fabs(lf.v2() - v2(t)), std::fabs(lf.v1() - v1(t))});
+    }
+    char what[160];
+    std::snprintf(what, sizeof what, "filter: current step, v(vctl) and v(C1) against the closed form over 200 ns (worst %.1e V)", worst);
+    check(worst < 1e-12, what);
+
+    Filter one = lf;
+    one.set(0, 0);
+    one.advance(i, t);
+    check(std::fabs(one.v2() - v2(t)) < 1e-12, "filter: one interval equals six");
+
+    // phase: the integral of f(v2) against a fine Simpson sum, quadratic tuning
+    Filter s;
+    s.r = r;
+    s.c1 = c1;
+    s.c2 = c2;
+    s.set(0.55, 0.62);
+    Tuning tu{5.9e9, 0.6e9, 0.25e9};
+    const double span = 3e-9;
+    auto path = s.path(-2e-6);
+    double exact = tu.integral(path, span);
+    const int n = 20000;
+    double h = span / n, sum = 0;
+    for (int k = 0; k <= n; ++k) {
+        double w = (k == 0 || k == n) ? 1 : (k % 2 ? 4 : 2);
+        sum += w * tu.f(path_v(path, k * h));
+    }
+    sum *= h / 3;
+    check(near(exact, sum, 1e-10), "oscillator: phase over 3 ns, closed form against Simpson");
+
+    Tuning fit = Tuning::fit({0.3, 0.6, 0.9}, {6.06117e9, 6.32176e9, 6.61316e9});
+    check(near(fit.f(0.3), 6.06117e9, 1e-12) && near(fit.f(0.6), 6.32176e9, 1e-12) &&
+              near(fit.f(0.9), 6.61316e9, 1e-12),
+          "tuning: the quadratic passes through three table points");
+}
+
+void test_params(const std::string& root) {
+    std::string text = slurp(root + "/tests/cases/model_params_typ.txt");
+    check(param_error(text).empty(), "params: the typical sample reads");
+    std::string e = param_error(without_key(text, "gm_ss"));
+    check(e.find("missing key 'gm_ss'") != std::string::npos, "params: a missing gm_ss is named (" + e + ")");
+    e = param_error(without_key(text, "f_band5"));
+    check(e.find("missing key 'f_band5'") != std::string::npos, "params: a missing f_band5 is named (" + e + ")");
+    e = param_error(text + "kvco_typ = 1e9\n");
+    check(e.find("unknown key 'kvco_typ'") != std::string::npos, "params: an unknown key is named (" + e + ")");
+    e = param_error(without_key(text, "f_band2") + "f_band2 = 6.2e9 6.5e9\n");
+    check(e.find("f_band2") != std::string::npos, "params: a short band row is refused (" + e + ")");
+    e = param_error(without_key(text, "ad") + "ad = 0.3x\n");
+    check(e.find("ad") != std::string::npos, "params: a garbled value is refused (" + e + ")");
+
+    // the program refuses the file too, naming the key, with a non-zero status
+    std::string tmp = root + "/build/model/missing_r_lf.txt";
+    std::ofstream(tmp) << without_key(text, "r_lf");
+    std::string cmd = root + "/build/bin/fortiq_model " + tmp + " > " + tmp + ".out 2>&1";
+    int rc = std::system(cmd.c_str());
+    std::string out = slurp(tmp + ".out");
+    check(rc != 0 && out.find("missing key 'r_lf'") != std::string::npos && out.find("model.") == std::string::npos,
+          "fortiq_model: a file missing r_lf fails, names it and prints no figure");
+}
+
+// a known frequency offset: the phase error at the reference edges moves by df/f_ref cycles a cycle
+void test_slip(const std::string& root) {
+    Params p = read_params(root + "/tests/cases/model_params_typ.txt");
+    const double f_target = p.f_ref * p.n_div;
+    for (double df : {1e6, -2.5e6}) {
+        Pll pll(p);
+        Controls c;
+        c.bias_en = c.osc_en = true;
+        c.band = 4;
+        pll.hold_controls(c);
+        pll.force_vctl(0.6);
+        pll.set_f_offset(f_target - p.f_band[4][1] + df);
+        std::vector<double> ph;
+        pll.run_until(20e-9);
+        for (int k = 0; k < 40; ++k) {
+            pll.run_until(pll.t() + 1 / p.f_ref);
+            ph.push_back(pll.phase_err());
+        }
+        // unwrap, then the mean slope per reference cycle
+        const double P = 1 / (f_target + df);
+        for (size_t k = 1; k < ph.size(); ++k) ph[k] += P * std::round((ph[k - 1] - ph[k]) / P);
+        double slope = (ph.back() - ph.front()) / (ph.size() - 1);
+        double f = f_target + df;
+        double want = -(df / p.f_ref) / f;   // early crossings when fast
+        char what[160];
+        std::snprintf(what, sizeof what, "slip: %+.1f MHz, phase error slope %.5f ps a cycle against %.5f", df / 1e6,
+                      slope * 1e12, want * 1e12);
+        check(near(slope, want, 1e-6) && near(pll.f_osc(), f, 1e-12), what);
+    }
+}
+
+// the sampled loop: H(1) = 1, and a slow loop matches the continuous-time transfer
+void test_linear(const std::string& root) {
+    Params p = read_params(root + "/tests/cases/model_params_typ.txt");
+    SampledLoop L(p);
+    check(std::abs(L.h(1.0) - 1.0) < 1e-6, "linear: closed-loop phase transfer is 1 at DC");
+
+    Params q = p;
+    q.gm_ss = p.gm_ss / 10;   // crossover near 1 MHz, well under f_ref
+    const double pi = 3.14159265358979323846;
+    auto h_ct = [&](double f) {
+        std::complex<double> s(0, 2 * pi * f);
+        double ct = q.c1_lf + q.c2_lf, cs = q.c1_lf * q.c2_lf / ct;
+        auto z = (1.0 + s * q.r_lf * q.c1_lf) / (s * ct * (1.0 + s * q.r_lf * cs));
+        auto l = q.gm_ss * q.ad / 2 * q.hold_frac * z * 2.0 * pi * q.kvco_lock / s;
+        return l / (1.0 + l);
+    };
+    double lo = 1e4, hi = 1e8;
+    for (int it = 0; it < 80; ++it) {
+        double mid = std::sqrt(lo * hi);
+        (std::abs(h_ct(mid)) < 1 / std::sqrt(2.0) ? hi : lo) = mid;
+    }
+    LoopFigures lf = loop_figures(q);
+    char what[160];
+    std::snprintf(what, sizeof what, "linear: slow loop bandwidth %.4f MHz against the continuous-time %.4f MHz",
+                  lf.bw_hz / 1e6, lo / 1e6);
+    check(near(lf.bw_hz, lo, 0.03), what);
+
+    // in-band current noise well inside the loop: phase noise in / Kpd^2
+    Params n = p;
+    n.pn_osc_1m = -300;
+    n.temp = -273.15;
+    auto pts = phase_noise(n, 1e4, 1e4, 1);
+    double kpd = n.gm_ss * n.ad / 2 * n.hold_frac;
+    std::snprintf(what, sizeof what, "noise: in-band current at 10 kHz gives %.4g rad^2/Hz against in/Kpd^2 %.4g",
+                  pts[0].total(), n.in_inband / (kpd * kpd));
+    check(near(pts[0].total(), n.in_inband / (kpd * kpd), 0.01), what);
+}
+
+// the event model's small step against the sampled loop's recursion from the same state
+void test_step_against_linear(const std::string& root) {
+    Params p = read_params(root + "/tests/cases/model_params_typ.txt");
+    const double s0 = -1e-12, f0 = p.f_ref * p.n_div;
+    auto rec = step_response(p, 4, 0.6, s0, 30);
+    SampledLoop L(p);
+    double x[3] = {0, 0, -s0 * f0};   // theta at the first hold, cycles
+    double worst = 0;
+    for (size_t k = 0; k < rec.size(); ++k) {
+        worst = std::max(worst, std::fabs(-x[2] / f0 - rec[k].phase_hold));
+        double i = -L.k * x[2];
+        double y[3];
+        for (int r = 0; r < 3; ++r) y[r] = L.a[r][0] * x[0] + L.a[r][1] * x[1] + L.a[r][2] * x[2] + L.b[r] * i;
+        std::copy(y, y + 3, x);
+    }
+    char what[160];
+    std::snprintf(what, sizeof what, "step: 1 ps step, event model against the sampled recursion, worst %.1e of the step",
+                  worst / std::fabs(s0));
+    check(worst < 0.01 * std::fabs(s0), what);
+    check(std::fabs(rec.back().phase_hold) < 0.1 * std::fabs(s0), "step: the 1 ps step settles within 30 cycles");
+}
+
+void test_cold_start(const std::string& root) {
+    Params p = read_params(root + "/tests/cases/model_params_typ.txt");
+    LockRun r = cold_start(p);
+    char what[200];
+    std::snprintf(what, sizeof what, "cold start, typical sample: lock held 5 us, declared %.2f us after reset release (band %d, vctl %.3f V)",
+                  r.t_lock * 1e6, r.band, r.vctl);
+    check(r.locked && r.t_lock < 10e-6, what);
+    check(!r.cal_fail, "cold start, typical sample: no cal_fail through lock and trim");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string root = argc > 1 ? argv[1] : ".";
+    test_filter();
+    test_params(root);
+    test_slip(root);
+    test_linear(root);
+    test_step_against_linear(root);
+    test_cold_start(root);
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}
