@@ -340,10 +340,9 @@ void Pll::read_outputs() {
 
 void Pll::set_controls(const Controls& n) {
     bool was_on = osc_on();
-    bool was_pre = ctl_.pre;
+    if (n.lock && !ctl_.lock) t_lock_rise_ = t_;
     ctl_ = n;
     if (!linear_) tune_ = bands_[ctl_.band & 7];
-    if (ctl_.pre && !was_pre && !forced_) lf_.set(p_.v_pre, p_.v_pre);
     if (ctl_.pre) lf_.set(p_.v_pre, p_.v_pre);
     if (was_on && !osc_on()) {
         // divider chain cleared while the oscillator is off
@@ -368,7 +367,7 @@ LockRun cold_start(const Params& p, double hold, double limit, double t_release)
     for (double t = t_release + dt; t < t_release + limit + hold; t += dt) {
         pll.run_until(t);
         bool now = pll.lock();
-        if (now && !was) t_rise = pll.t();
+        if (now && !was) t_rise = pll.t_lock_rise();
         was = now;
         if (now && pll.t() - t_rise >= hold) {
             r.locked = true;

@@ -44,6 +44,7 @@ public:
     int trim() const { return ctl_.trim; }
     int dac() const { return ctl_.dac; }
     const Controls& controls() const { return ctl_; }
+    double t_lock_rise() const { return t_lock_rise_; }   // last rise of lock, s
     double f_osc() const;
 
     // phase error at the last hold instant: the stable crossing's time less the hold's, s
@@ -122,7 +123,7 @@ private:
     bool up_ = false, dn_ = false, up_out_ = false, dn_out_ = false;
     long pfd_gen_ = 0;
 
-    double t_ref_last_ = -1, phase_err_ = 0;
+    double t_ref_last_ = -1, phase_err_ = 0, t_lock_rise_ = -1;
     double cycle_t_ = -1, cycle_sum_ = 0, cycle_w0_ = 0, cycle_err_ = 0;
     int cycle_n_ = 0;
 
