@@ -374,6 +374,8 @@ module fortiq_ctrl #(
         4'h3: rdata <= {6'b0, r_gain};
         4'h4: rdata <= {1'b0, r_en};
         4'h5: rdata <= {4'b0, r_thr};
+        4'h6: rdata <= {4'b0, trim_q};
+        4'h7: rdata <= {3'b0, dac_q};
         4'h8: rdata <= {4'b0, st};
         4'h9: rdata <= {lock_q, lol_q, fail_q, trim_fail, trim_done, stepped, step_why};
         4'hA: rdata <= win_cnt;

@@ -2,7 +2,7 @@
 IVERILOG  ?= iverilog
 LOGIC_SV  := rtl/fortiq_ctrl.sv
 
-.PHONY: logic-lint logic-synth logic-reset logic-cross logic-test
+.PHONY: logic-lint logic-synth logic-reset logic-cross logic-test logic-bench logic-cases
 
 logic-lint:
 	verilator --lint-only -Wall $(LOGIC_SV)
@@ -33,3 +33,13 @@ logic-cross: build/logic/cross_tb
 	@grep -q '^cross.over_budget = 0$$' build/logic/cross.txt
 
 logic-test: logic-lint logic-synth logic-reset logic-cross
+
+# the logic bench: the loop model (model/model.mk) around the Verilated logic
+build/bin/logic_bench: tb/logic_bench.cpp $(MODEL_LIB) $(MODEL_VLIBS)
+	@mkdir -p $(@D)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LDLIBS)
+
+logic-bench: build/bin/logic_bench build/logic/reset_tb
+
+logic-cases: tb/logic_params.py tests/cases/model_params_typ.txt
+	python3 tb/logic_params.py

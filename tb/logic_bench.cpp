@@ -1,0 +1,351 @@
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "pll.hpp"
+
+using fortiq::Params;
+using fortiq::Pll;
+
+namespace {
+
+constexpr double kNs = 1e-9, kUs = 1e-6;
+constexpr double kWin = 0.64e-6;   // one 64-cycle window
+constexpr double kRelease = 50e-9;
+
+enum Reg { OVR = 0, BAND = 1, TRIM = 2, GAIN = 3, ENA = 4, THR = 5, TRIMQ = 6, DACQ = 7,
+           STATE = 8, STATUS = 9, COUNT = 10, SEARCH = 11, CODES = 12, DACP = 13, DACC = 14,
+           ENSEQ = 15 };
+enum State { S_BIAS, S_OSC, S_SETTLE, S_SEARCH, S_STEP, S_FLL, S_SS, S_ACQ, S_TRIM, S_TRACK,
+             S_FAIL };
+
+struct Result {
+    int checks = 0, misses = 0;
+    std::vector<std::string> notes;
+    void check(bool ok, const std::string& what) {
+        ++checks;
+        if (!ok) {
+            ++misses;
+            notes.push_back("MISS " + what);
+        } else {
+            notes.push_back("ok   " + what);
+        }
+    }
+};
+
+std::string fmt(const char* f, double a, double b = 0, double c = 0) {
+    char s[256];
+    std::snprintf(s, sizeof s, f, a, b, c);
+    return s;
+}
+
+// one cold start around the model; time from reset release
+struct Run {
+    Params p;
+    Pll pll;
+    double lock_rise = -1;
+    bool ever_locked = false;
+    explicit Run(const Params& q) : p(q), pll(q) {
+        pll.run_until(kRelease);
+        pll.set_rst_n(true);
+    }
+    double t() const { return pll.t() - kRelease; }
+    // step in 10 ns until cond holds or t reaches limit (from release); true when cond held
+    bool until(double limit, const std::function<bool()>& cond, const std::function<void()>& each = {}) {
+        while (t() < limit) {
+            pll.run_until(pll.t() + 10 * kNs);
+            if (pll.lock() && !ever_locked) {
+                ever_locked = true;
+                lock_rise = t();
+            }
+            if (each) each();
+            if (cond()) return true;
+        }
+        return false;
+    }
+    bool wait_lock(double limit) {
+        return until(limit, [&] { return pll.lock() || pll.cal_fail(); }) && pll.lock();
+    }
+    int reg(int a) { return pll.reg_read(a); }
+    int status() { return reg(STATUS); }
+    int searched() { return reg(SEARCH) & 7; }
+    int stepped() { return (status() >> 2) & 1; }
+    int step_why() { return status() & 3; }
+};
+
+Params load(const std::string& dir, const std::string& name) {
+    return fortiq::read_params(dir + "/logic_" + name + ".txt");
+}
+
+// the threshold register from the parameters: half the code difference against half a step
+int trk_thr(const Params& p) { return int(std::floor(p.trim_step * p.cmp_slope / p.dac_step)); }
+
+Result normal_lock(const std::string& dir, double& lock_us) {
+    Result r;
+    Run run(load(dir, "typ"));
+    bool locked = run.wait_lock(10 * kUs);
+    lock_us = run.t() / kUs;
+    r.check(locked, fmt("lock within 10 us of reset release (%.2f us; budget 6.0)", lock_us));
+    double t_lock = run.t();
+    bool held = !run.until(t_lock + 8 * kUs, [&] { return !run.pll.lock(); });
+    r.check(held, "lock held 8 us, through the cold trim and tracking");
+    r.check(!run.pll.lol() && !run.pll.cal_fail(), "lol and cal_fail low");
+    r.check(run.step_why() == 0, fmt("no band step (band %.0f, vctl %.3f V)", run.pll.band(), run.pll.vctl()));
+    int cnt = run.reg(COUNT);
+    r.check(cnt >= 63 && cnt <= 65, fmt("window count in lock %.0f", cnt));
+    return r;
+}
+
+Result unreachable(const std::string& dir, const char* set) {
+    Result r;
+    Run run(load(dir, set));
+    run.until(30 * kUs, [&] { return run.pll.cal_fail(); });
+    double t_fail = run.t();
+    run.until(t_fail + 5 * kUs, [] { return false; });
+    r.check(run.pll.cal_fail(), fmt("cal_fail set (%.2f us)", t_fail / kUs));
+    r.check(!run.ever_locked, "lock never high");
+    r.check(((run.reg(SEARCH) >> 5) & 7) == 1, fmt("cause: a rail flag with no band to step to (band %.0f)", run.pll.band()));
+    return r;
+}
+
+Result offset_after_handover(const std::string& dir, double& drop_us) {
+    Result r;
+    Run run(load(dir, "typ"));
+    bool locked = run.wait_lock(10 * kUs);
+    r.check(locked, "lock before the offset");
+    double t0 = run.t();
+    run.pll.set_f_offset(20e6);
+    bool dropped = run.until(t0 + 5 * kUs, [&] { return !run.pll.lock(); });
+    drop_us = (run.t() - t0) / kUs;
+    r.check(dropped && run.t() - t0 <= 2 * kWin, fmt("lock drops within two windows (%.3f us)", drop_us));
+    r.check(run.pll.lol(), "lol set");
+    return r;
+}
+
+Result div_drift(const std::string& dir) {
+    Result r;
+    Run run(load(dir, "typ"));
+    bool locked = run.wait_lock(10 * kUs);
+    r.check(locked, "lock before the drift");
+    double t0 = run.t(), d0 = run.p.div_delay;
+    const double ramp = 10 * kUs;
+    bool dropped = run.until(t0 + ramp + 3 * kUs, [&] { return !run.pll.lock(); }, [&] {
+        double x = std::min(1.0, (run.t() - t0) / ramp);
+        run.pll.set_div_delay(d0 + 300e-12 * x);
+    });
+    r.check(!dropped, "lock holds while the divider's delay drifts 300 ps over 10 us (C14)");
+    r.check(!run.pll.lol(), "lol low");
+    return r;
+}
+
+Result adjacent(const std::string& dir) {
+    Result r;
+    Run run(load(dir, "adjacent"));
+    bool locked = run.wait_lock(10 * kUs);
+    r.check(locked, fmt("lock (%.2f us)", run.t() / kUs));
+    r.check(run.searched() == 0 && run.stepped() == 0,
+            fmt("the search ends in the upper band, 6.335 GHz (band %.0f, vctl %.3f V), no step",
+                run.pll.band(), run.pll.vctl()));
+    return r;
+}
+
+Result trim_warming(const std::string& dir, const char* set, double& worst) {
+    Result r;
+    Params p = load(dir, set);
+    Run run(p);
+    run.pll.reg_write(THR, trk_thr(p));
+    bool locked = run.wait_lock(10 * kUs);
+    r.check(locked, "lock");
+    bool trimmed = run.until(run.t() + 6 * kUs, [&] { return run.pll.controls().cmp_inv == false &&
+                                                            ((run.status() >> 3) & 1); });
+    r.check(trimmed, "cold trim done");
+    int code0 = run.pll.trim();
+    double e0 = run.pll.iq_err_deg();
+    worst = std::fabs(e0);
+    // warming: the oscillator slows, the loop moves vctl up to follow
+    double off = 0;
+    auto follow = [&](double v_target, double t_max) {
+        return run.until(t_max, [&] { return run.pll.vctl() >= v_target; }, [&] {
+            off -= 0.2e6;  // 20 MHz/us
+            run.pll.set_f_offset(off);
+            worst = std::max(worst, std::fabs(run.pll.iq_err_deg()));
+        });
+    };
+    bool at07 = follow(0.70, run.t() + 30 * kUs);
+    double hold07 = run.t() + 15 * kUs;
+    run.until(hold07, [] { return false; }, [&] { worst = std::max(worst, std::fabs(run.pll.iq_err_deg())); });
+    int code07 = run.pll.trim();
+    bool at09 = follow(0.90, run.t() + 30 * kUs);
+    double hold09 = run.t() + 15 * kUs;
+    run.until(hold09, [] { return false; }, [&] { worst = std::max(worst, std::fabs(run.pll.iq_err_deg())); });
+    r.check(at07 && at09, fmt("vctl moved to 0.70 and 0.90 V (now %.3f V)", run.pll.vctl()));
+    r.check(run.pll.lock() && !run.pll.lol(), "lock held");
+    r.check(worst <= 2.0, fmt("I/Q error within 2 degrees over the run (worst %.2f; cold %.2f)", worst, e0));
+    r.notes.push_back(fmt("     trim code cold / at 0.7 V / at 0.9 V: %.0f / %.0f / %.0f", code0, code07, run.pll.trim()));
+    return r;
+}
+
+Result trim_end(const std::string& dir) {
+    Result r;
+    Run run(load(dir, "trim_end"));
+    bool locked = run.wait_lock(10 * kUs);
+    r.check(locked, "lock");
+    run.until(run.t() + 6 * kUs, [&] { return (run.status() >> 3) & 1; });
+    int st = run.status();
+    r.check(((st >> 4) & 1) && run.pll.cal_fail(), "a search on an end code is a trim failure: cal_fail (C17)");
+    r.check(run.pll.trim() == 8, fmt("trim held at code 8, never averaged (code %.0f)", run.pll.trim()));
+    r.check(run.pll.lock(), "lock stays");
+    return r;
+}
+
+Result boundary(const std::string& dir) {
+    Result r;
+    Run run(load(dir, "boundary"));
+    bool locked = run.wait_lock(10 * kUs);
+    r.check(locked, "lock");
+    r.check(run.searched() == 4,
+            fmt("a count of 64 goes to the lower-frequency half: the search ends in band 4 (band %.0f)",
+                run.searched()));
+    r.check(run.stepped() == 0, fmt("no band step (vctl %.3f V)", run.pll.vctl()));
+    return r;
+}
+
+Result r11(const std::string& dir, const char* set, double v) {
+    Result r;
+    Run run(load(dir, set));
+    double vmax = 0, c1max = 0;
+    bool locked = false;
+    run.until(10 * kUs, [&] { return run.pll.lock() || run.pll.cal_fail(); }, [&] {
+        if (run.pll.controls().fll_en) {
+            vmax = std::max(vmax, run.pll.vctl());
+            c1max = std::max(c1max, run.pll.vc1());
+        }
+    });
+    locked = run.pll.lock();
+    r.check(locked && !run.pll.cal_fail(), fmt("lock with the target at %.2f V in band 0 (%.2f us)", v, run.t() / kUs));
+    r.check(run.step_why() != 1, fmt("no rail retry (largest vctl %.3f V, C1 %.3f V sampled while the FLL ran)", vmax, c1max));
+    if (v < 0.75)
+        r.check(run.stepped() == 0, "no band step");
+    return r;
+}
+
+Result c20(const std::string& dir, double& lock_us) {
+    Result r;
+    Params p = load(dir, "c20");
+    Run run(p);
+    // the search sees the oscillator 3.6% fast and keeps band 3, as the tie and one count do in C20
+    run.pll.set_f_offset(0.036 * 6.4e9);
+    run.until(5 * kUs, [&] { return run.pll.controls().fll_en; });
+    run.pll.set_f_offset(0);
+    r.check(run.pll.band() == 3, fmt("the search ends in band 3 (band %.0f)", run.pll.band()));
+    bool locked = run.wait_lock(12 * kUs);
+    lock_us = run.t() / kUs;
+    r.check(locked && lock_us <= 7.6, fmt("lock within 7.6 us (%.2f us)", lock_us));
+    r.check(run.step_why() == 1 && run.pll.band() == 2,
+            fmt("one rail retry to band 2 (band %.0f), then the inner flag ignored (vctl %.3f V)",
+                run.pll.band(), run.pll.vctl()));
+    r.check(!run.pll.cal_fail(), "no cal_fail");
+    return r;
+}
+
+Result registers(const std::string& dir) {
+    Result r;
+    Run run(load(dir, "typ"));
+    run.until(0.1 * kUs, [] { return false; });
+    r.check(run.reg(TRIM) == 8 && run.reg(GAIN) == 1 && run.reg(OVR) == 0 && run.reg(ENA) == 0,
+            "reset values: trim 8, gain 1, no override");
+    bool rw = true;
+    for (auto [a, v] : std::vector<std::pair<int, int>>{{BAND, 5}, {TRIM, 3}, {GAIN, 2}, {ENA, 0x55}, {THR, 7}}) {
+        run.pll.reg_write(a, v);
+        rw = rw && run.reg(a) == v;
+    }
+    r.check(rw, "band, trim, gain, enables, threshold write and read back");
+    r.check(run.pll.controls().gain == 2, "gain drives its output");
+    run.pll.reg_write(GAIN, 1);
+    run.pll.reg_write(THR, trk_thr(run.p));
+    bool locked = run.wait_lock(10 * kUs);
+    r.check(locked, "lock with registers written and no override");
+    int cnt = run.reg(COUNT);
+    r.check(cnt >= 63 && cnt <= 65, fmt("count register reads 64 +/- 1 in lock (%.0f)", cnt));
+    int st = run.reg(STATE);
+    r.check(st == S_TRIM || st == S_TRACK, fmt("state register reads trim or track (%.0f)", st));
+    int band = run.pll.band();
+    run.pll.reg_write(BAND, (band + 4) & 7);
+    run.pll.reg_write(TRIM, 13);
+    run.pll.reg_write(OVR, 0x03);
+    run.until(run.t() + 0.1 * kUs, [] { return false; });
+    r.check(run.pll.band() == ((band + 4) & 7) && run.pll.trim() == 13, "band and trim overrides drive the outputs");
+    bool lost = run.until(run.t() + 3 * kUs, [&] { return run.pll.lol(); });
+    r.check(lost && !run.pll.lock(), "a band four codes away drops lock and sets lol");
+    run.pll.reg_write(OVR, 0x00);
+    run.pll.reg_write(ENA, 0x60);
+    run.pll.reg_write(OVR, 0x0c);
+    run.until(run.t() + 0.1 * kUs, [] { return false; });
+    const auto& c = run.pll.controls();
+    r.check(c.bias_en && c.osc_en && !c.pre && !c.fll_en && !c.ss_en && !c.cmp_en, "enable override drives the enables");
+    int s0 = run.reg(STATE);
+    run.until(run.t() + 2 * kUs, [] { return false; });
+    r.check(run.reg(STATE) == s0, "hold freezes the sequencer");
+    run.pll.reg_write(OVR, 0x40);
+    run.until(run.t() + 0.1 * kUs, [] { return false; });
+    r.check(!run.pll.lol(), "writing bit 6 clears lol");
+    run.pll.reg_write(OVR, 0x80);
+    double t0 = run.t();
+    run.until(t0 + 0.1 * kUs, [] { return false; });
+    bool relock = run.until(t0 + 10 * kUs, [&] { return run.pll.lock(); });
+    r.check(relock, fmt("writing bit 7 restarts the sequence, which locks again (%.2f us)", (run.t() - t0) / kUs));
+    return r;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string dir = argc > 1 ? argv[1] : "tests/cases";
+    int failures = 0, cases = 0, crashed = 0;
+    double lock_us = 0, drop_us = 0, c20_us = 0, worst = 0, worst_big = 0;
+    std::vector<std::pair<std::string, std::function<Result()>>> list = {
+        {"normal_lock", [&] { return normal_lock(dir, lock_us); }},
+        {"unreachable_low", [&] { return unreachable(dir, "unreach_low"); }},
+        {"unreachable_high", [&] { return unreachable(dir, "unreach_high"); }},
+        {"offset_20mhz_after_handover", [&] { return offset_after_handover(dir, drop_us); }},
+        {"divider_delay_drift_300ps", [&] { return div_drift(dir); }},
+        {"adjacent_bands_6g21_6g335", [&] { return adjacent(dir); }},
+        {"trim_warming_typ", [&] { return trim_warming(dir, "typ", worst); }},
+        {"trim_warming_10deg_per_v", [&] { return trim_warming(dir, "trim", worst_big); }},
+        {"trim_end_code", [&] { return trim_end(dir); }},
+        {"band_boundary_r7", [&] { return boundary(dir); }},
+        {"fll_pulses_near_top_r11", [&] { return r11(dir, "r11", 0.72); }},
+        {"fll_pulses_near_rail_r11", [&] { return r11(dir, "r11_rail", 0.88); }},
+        {"c20_rail_retry_slow", [&] { return c20(dir, c20_us); }},
+        {"registers", [&] { return registers(dir); }},
+    };
+    for (auto& [name, fn] : list) {
+        try {
+            Result r = fn();
+            ++cases;
+            failures += r.misses;
+            std::printf("case %s: %s (%d checks, %d missed)\n", name.c_str(), r.misses ? "MISS" : "pass",
+                        r.checks, r.misses);
+            for (auto& n : r.notes) std::printf("  %s\n", n.c_str());
+        } catch (const std::exception& e) {
+            ++crashed;
+            std::printf("case %s: CRASH %s\n", name.c_str(), e.what());
+        }
+        std::fflush(stdout);
+    }
+    std::printf("logic.lock_us_typ = %.3f\n", lock_us);
+    std::printf("logic.lol_after_offset_us = %.3f\n", drop_us);
+    std::printf("logic.lock_us_c20 = %.3f\n", c20_us);
+    std::printf("logic.iq_worst_deg_typ = %.3f\n", worst);
+    std::printf("logic.iq_worst_deg_10deg_per_v = %.3f\n", worst_big);
+    std::printf("logic.failures = %d\n", failures + crashed);
+    std::printf("logic.cases = %d\n", cases);
+    std::printf("logic: figures from the loop model (model/) around the Verilated fortiq_ctrl\n");
+    return crashed ? 2 : 0;
+}
