@@ -1,0 +1,211 @@
+# Loop model (model/)
+
+An event-driven simulator of the whole PLL around the Verilated `fortiq_ctrl` (architecture, "Loop
+model"), and the linearised sampled loop that gives the bandwidth, the peaking and the jitter
+estimate. C++17, built with `-std=c++17 -O2 -Wall -Wextra`. A cold start to lock takes about 0.1 s.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make model` | builds `build/bin/fortiq_model` (verilates `rtl/fortiq_ctrl.sv` into `build/model/vobj` first) |
+| `make model-test` | builds and runs `build/bin/test_model .`; fails on any miss |
+| `make build/model/libfortiq_model.a` | the model as a library for the logic bench; link `$(MODEL_LDLIBS)`, compile with `$(MODEL_CXXFLAGS)` (model/model.mk) |
+| `build/bin/fortiq_model PARAMS` | prints `model.bw_mhz`, `model.peaking_db`, `model.rj_ps`, `model.lock_us` and diagnostics, after a first line saying the figures are the loop model's and naming PARAMS and its source |
+| `build/bin/fortiq_model --noise-csv FILE PARAMS` | the same, and writes the output phase noise by source (below) |
+| `build/bin/fortiq_model --step PARAMS --band B --vctl V --step-ps S --cycles N` | step mode for the loop bench: `t,phase_err_ps` at each of N reference edges |
+
+Exit status: 0 when every figure was printed; 2 for a bad command line or parameter file (one line
+on stderr naming the key, nothing on stdout); 3 when the cold start holds no lock within 60 us of
+reset release (the other figures are printed, `model.lock_us` is not) or the step mode can't hold
+the logic.
+
+Printed lines (`%.4g`):
+
+| line | meaning |
+|---|---|
+| `model.bw_mhz`, `model.peaking_db` | -3 dB bandwidth and peak of the closed-loop phase transfer, sampled loop at gain code 1 (x1) with `kvco_lock` |
+| `model.kpd_avg_ua_rad` | detector gain averaged over the reference period, `gm_ss*ad/2*hold_frac` |
+| `model.bw_mhz_gainG`, `model.peaking_db_gainG` | the same at gain codes 0..3 (Gm x0.7, 1, 1.4, 2; design review R4) |
+| `model.rj_ps` | random jitter estimate, 10 kHz to 100 MHz, from the noise parameters (below) |
+| `model.lock_us` | reset release to the rise of lock, in a cold start whose lock then holds for 5 us (band search, FLL, handover included) |
+| `model.lock_band`, `model.lock_vctl_v`, `model.cal_fail` | band, vctl and cal_fail at the end of that run |
+
+## Event model
+
+Time runs from event to event; nothing is stepped. Between events every pump current is constant
+and the state moves in closed form.
+
+| element | model |
+|---|---|
+| loop filter | R in series with C1, both across C2 at vctl. With i constant, Q = C1 v1 + C2 v2 grows as i t and u = v2 - v1 relaxes to i R C1/(C1 + C2) with tau = R C1 C2/(C1 + C2); so v2(s) = a + b s + c exp(-s/tau) |
+| oscillator | f = k0 + k1 vctl + k2 vctl^2 + f_offset, the least-squares quadratic through the band's table (exact for three points); its phase is the closed-form integral of f(v2(s)); a rising stable crossing is an event, found by Newton's method on that integral to 1e-19 s |
+| tuning in step mode | the line through (V, n_div f_ref) with slope kvco_lock, so the preset is the lock point as in the transistor run |
+| reference | rising edges at k/f_ref from t = 0; falling edges half a period later |
+| sampler and ss_pump | at a rising reference edge with ss_en: held dv = ad sin(2 pi x), x the oscillator's phase past its stable crossing in cycles; pump current gm_ss g dv/2 for hold_frac of the period, g = 0.7, 1, 1.4, 2 by gain. The stable crossing is where the current retards an early oscillator: the sign follows kvco_lock |
+| divider | cleared while bias_en or osc_en is low; div32 rises div_delay after stable crossings 16, 48, ...; ckcnt (osc/64) toggles div_delay after every 32nd |
+| pfd_dz and fll_pump | tri-state: ref sets up, div32 sets dn, both clear when both are set. A pulse reaches the pump dead_zone after it starts and lasts to the clear, so pulses under dead_zone never do; i_fll_up into vctl, i_fll_dn out of it, while fll_en |
+| pump compliance | no current into vctl above 2 v_pre (vdd) or out of it below 0 |
+| precharge, force | pre high holds v1 = v2 = v_pre; `force_vctl(v)` holds both at v, `release_vctl()` leaves them there |
+| clk | ref/2 toggled at each falling reference edge, so its rising edges sit half a reference period after a hold |
+| logic | stepped at each clk edge and each ckcnt edge. Before a rising clk edge the model drives rail_hi = v1 > rail_hi, rail_lo = v1 < rail_lo, inner_hi = v1 > inner_hi, inner_lo = v1 < inner_lo, slip = up or dn (the raw PFD states), pe, rst_n and the bus |
+| quadrature error | e = iq_raw + iq_dvctl (vctl - v_pre) + trim_step (trim - 8), degrees: a higher code is a later Q output (quad_buf), so a wider spacing |
+| phase comparator | v = cmp_slope e (-1 when cmp_inv) + cmp_offset + dac_step (dac - 16); pe = v > 0 when cmp_en and bias_en. It decides on a rising clk edge from the trim set after the edge before, and the logic sees the decision at the next edge |
+| start-up | the oscillator runs at full amplitude from osc_en; the sampler's kick, charge imbalance and the pumps' leakage are not modelled |
+
+## Linear figures
+
+The sampled loop is linearised at the lock point with `f = kvco_lock v`. Its state at each hold
+is (Q, u, theta); one reference period is the event model's own closed forms, hold_frac of it with
+the pump on, so x[k+1] = A x[k] + b i[k] with i[k] = -2 pi (gm_ss g ad/2) (theta[k] - r[k]).
+H(z) = c (zI - A + k b c)^-1 b k, c = (0 0 1), is the closed-loop phase transfer, evaluated on
+z = exp(j 2 pi f / f_ref) up to f_ref/2 = 100 MHz: `bw` is the first offset where |H| falls below
+1/sqrt(2) (4000 log-spaced points from 1 kHz, then bisection), `peaking` is max 20 log10 |H|.
+
+Noise is an estimate from the parameters, not a noisy run. One-sided phase spectra at the output,
+integrated on 4001 log-spaced points from 10 kHz to 100 MHz (trapezoid), give
+rj = sqrt(integral S) / (2 pi n_div f_ref):
+
+| source | spectrum | shaping |
+|---|---|---|
+| oscillator | S = 2 x 10^(L/10), L = pn_osc_1m + 20 log10(1 MHz/f), times (1 + pn_osc_corner/f) | \|1 - H\|^2 |
+| in-band current | in_inband at the filter input, white | \|G (1 - H)\|^2, G = Z(s) 2 pi kvco_lock / s |
+| filter R | 4 k T R, T = temp + 273.15 | \|C1/(C1 + C2 + s R C1 C2) 2 pi kvco_lock / s (1 - H)\|^2 |
+
+Z(s) = (1 + s R C1)/(s (C1 + C2)(1 + s R C1 C2/(C1 + C2))). `--noise-csv` writes
+`offset_hz,osc_dbc_hz,inband_dbc_hz,filter_r_dbc_hz,total_dbc_hz` (10 log10(S/2), 161 points
+from 10 kHz to 100 MHz) after a first line `# generated by fortiq_model --noise-csv from PARAMS`.
+
+## Step mode and the comparison with the transistor loop
+
+`--step` builds the model, releases reset, and writes the registers 0x1 = B, 0x4 = 0x66 (bias,
+osc, ss and the comparator on; pre and fll off) and 0x0 = 0x0d (band and enables overridden,
+sequencer on hold); it refuses to go on if the logic's outputs are not then as asked. It then sets
+the filter to V (v1 = v2 = V, as the transistor run's .ic), takes the tuning line through
+(V, n_div f_ref) with slope kvco_lock, and places the oscillator so that at the next hold its
+stable crossing is S ps from the hold instant (negative: early). The records start at that hold.
+
+`phase_err_ps` is counted as `edges phase` counts the transistor record: the mean over the
+cycle's stable crossings of (t_i - t_hold) modulo 1/(n_div f_ref), unwrapped within the cycle
+against its first crossing; the first cycle is put in [-P/2, P/2), later ones are unwrapped across
+cycles. `t` is seconds from the first hold.
+
+The model's lock point is phase error 0; the transistor's sits at the sampler's lock zero (12.4
+ps after the reference edge at typical in the landing's loop bench). So S is the transistor's
+first-hold error against its own final phase, and both records are compared as differences from
+their final values (the mean of the last ten edges). Metric: the largest |model - transistor|
+over the reference edges, as a share of the step (the transistor's first-cycle value less its
+final one). The specification's model-agreement row holds it within 20%.
+
+## Parameter file
+
+Plain text, `key = value`, SI units, several values separated by spaces, `#` starts a comment.
+Every key below is required; a missing, unknown, repeated, empty or non-numeric key is refused
+with its name. Also refused: a band row whose length differs from `vctl_pts`, fewer than two vctl
+points, `hold_frac` outside (0, 1), kvco_lock of 0, a non-positive f_ref, ad, gm_ss, R, C1, C2,
+cmp_slope, trim_step or dac_step, and a negative dead_zone, div_delay, in_inband or pn_osc_corner.
+
+| key | unit | used for |
+|---|---|---|
+| source | text | the run it came from; echoed in the first printed line |
+| corner | typ, slow or fast | recorded |
+| f_ref | Hz | reference edges, clk, sampled loop |
+| n_div | integer | target n_div f_ref; the divider in the event model is fixed at /32 and /64 |
+| vctl_pts | V | the tuning table's vctl points |
+| f_band0 .. f_band7 | Hz | f at each vctl point; the band's quadratic |
+| kvco_lock | Hz/V | the linear figures, step mode's tuning line, the sampler's sign |
+| ad | V | detector amplitude: dv = ad sin(phase error) |
+| gm_ss | S | pump current gm_ss dv/2 while held |
+| hold_frac | 1 | share of the reference period the pump is on |
+| i_fll_up, i_fll_dn | A | helper pump currents |
+| dead_zone | s | PFD dead zone |
+| div_delay | s | d4 to div32 and ckcnt |
+| r_lf, c1_lf, c2_lf | ohm, F | loop filter |
+| v_pre | V | precharge level; 2 v_pre is the pumps' upper limit |
+| rail_hi, rail_lo, inner_hi, inner_lo | V | window comparators on C1 |
+| cmp_slope | V per degree | phase comparator |
+| cmp_offset | V | phase comparator offset, not chopped |
+| iq_raw | degrees | untrimmed I/Q error at vctl = v_pre, trim code 8 |
+| iq_dvctl | degrees per V | its slope with vctl |
+| trim_step | degrees a code | a higher code widens the spacing |
+| dac_step | V a code | offset DAC, code 16 is zero |
+| pn_osc_1m | dBc/Hz | free-running oscillator at 1 MHz (1/f^2 region) |
+| pn_osc_corner | Hz | its 1/f^3 corner |
+| in_inband | A^2/Hz | white in-band current at the filter input |
+| temp | C | filter R's thermal noise |
+
+`tests/cases/model_params_typ.txt` is a sample at typical made, until the model bench's fits
+exist, from the first landing's schematic figures (docs/*.md, README.md, and the osc bench's
+printout for the table): the tuning table from the osc bench, kvco_lock 1.81 GHz/V from the loop
+bench's preset search in band 4, ad and Kpd from sspd_sweep.sh, R and the rail trips from
+sspd_dc.sh, the pump currents, dead zone and divider delay from the helper and PFD unit benches,
+the comparator and trim from the quad bench. Not measurements, and marked so in the file: the inner
+trips and the DAC step (architecture design values), iq_dvctl (a placeholder), the oscillator's
+noise and in_inband (the architecture's jitter budget) and pn_osc_corner (a placeholder).
+
+## Library (model/pll.hpp)
+
+`fortiq::Pll`, built from a `Params` (`read_params(path)`), owns the Verilated logic. Reset is held
+low until `set_rst_n(true)`.
+
+| member | meaning |
+|---|---|
+| `run_until(t)` | advance to t, s |
+| `t()`, `vctl()`, `vc1()`, `f_osc()` | time, vctl, the C1 node, the oscillator's frequency now |
+| `band()`, `lock()`, `lol()`, `cal_fail()`, `trim()`, `dac()`, `controls()` | the logic's outputs as the analog side sees them |
+| `phase_err()`, `t_last_ref()` | phase error at the last hold, s (stable crossing less hold), and that hold's time |
+| `iq_err_deg()`, `pe()` | the I/Q error the buffers make now; the comparator's last decision |
+| `t_lock_rise()` | time of the last rise of lock |
+| `set_f_offset(hz)`, `set_div_delay(s)` | frequency added to the oscillator; the divider's delay from now on |
+| `force_vctl(v)`, `release_vctl()` | hold vctl and C1 at v; release from there |
+| `reg_write(addr, data)` | queued, one write a clk cycle |
+| `reg_read(addr)` | holds addr over two rising clk edges (about 20 ns of model time) and returns rdata |
+| `on_clk(hook)` | called before every rising clk edge with the bus it drives; rdata is filled after the edge |
+| `hold_controls(c)`, `release_controls()` | the analog side held at these controls whatever the logic drives (unit tests) |
+| `set_linear_tuning(v0, f0)`, `preset(v, s)` | step mode's tuning line and preset |
+| `on_ref` | called after each reference cycle with its hold time, the phase error there and the cycle's mean |
+| `logic()` | the Verilated `Vfortiq_ctrl` |
+
+Free functions: `cold_start(p, hold, limit, t_release)` (what `model.lock_us` runs) and
+`step_response(p, band, vctl, step_s, cycles)` (what `--step` prints).
+
+## Tests (`make model-test`)
+
+| test | known answer |
+|---|---|
+| filter: current step | v(vctl) and v(C1) after six intervals over 200 ns against I t/Ct + I R C1^2/Ct^2 (1 - e^-t/tau) and its C1 form, within 1 pV; one interval equals six |
+| oscillator phase | the closed-form integral of a quadratic f over 3 ns against a 20000-point Simpson sum, 1e-10 |
+| tuning fit | the quadratic passes through three table points |
+| parameters | the sample reads; a missing gm_ss and f_band5, an unknown key, a short band row and a garbled value are refused by name; `fortiq_model` on a file missing r_lf exits non-zero, names it, prints no figure |
+| slip rate | open loop, vctl forced, f = 6.4 GHz + 1 MHz and - 2.5 MHz: the phase error at the reference edges moves -df/f_ref cycles a cycle (-0.781 and +1.954 ps), within 1e-6 |
+| sampled loop | H = 1 at DC; with Gm / 10 (crossover near 1 MHz) its bandwidth is the continuous-time loop's within 3% |
+| noise | in-band current well inside the loop gives in/Kpd^2 at 10 kHz within 1% |
+| step | a 1 ps step in the event model against the sampled recursion x[k+1] = A x[k] + b i[k] at each hold, within 1% of the step; settled within 30 cycles |
+| cold start | the typical sample locks within 10 us and holds 5 us; no cal_fail through lock and trim |
+
+Last run: 20 passed, 0 failed (logic at commit b3a99e4, which has the trim's sign as the cells).
+
+## Results (model, typical sample parameters)
+
+From `build/bin/fortiq_model tests/cases/model_params_typ.txt`, i.e. the first landing's schematic
+figures at typical (above), not the model bench's fits; no other corner has been run.
+
+| figure | model | row |
+|---|---|---|
+| bw_mhz | 17.85 | 3 to 8 MHz: missed |
+| peaking_db | 0.47 | at most 1.5 dB |
+| lock_us | 5.99 (band 3, vctl 0.512 V) | at most 10 us |
+| rj_ps | 0.36 (oscillator and in-band noise from the architecture's budgets, not measured) | at most 1.5 ps |
+| bandwidth at gain codes 0 / 1 / 2 / 3, MHz | 11.8 / 17.9 / 25.2 / 34.1 | |
+| peaking at gain codes 0 / 1 / 2 / 3, dB | 0.59 / 0.47 / 0.68 / 1.83 | |
+
+The bandwidth is over twice the plan because the loop bench's local Kvco at the lock point is
+1.81 GHz/V against the 0.87 the filter was centred on, and the drawn filter is still the first
+cut's (4.8 kohm, 52 pF, 1.1 pF). The model reports it; the filter is the lead's to resize.
+
+Step mode against the transistor loop at typical (the loop bench's phase record from the landing's
+CI run: band 4, vctl 0.6251 V, the stable crossing 30 ps early at the first hold, 12.4 ps from its
+final phase, so S = -42.4 ps, 39 edges): largest difference 6.1 ps on a 35.7 ps step, a share of
+0.17, at the first edge, where the transistor's first-cycle mean sits 6.7 ps above its first-hold
+error and the model's 2.0 ps; 3.9 ps at the second edge, and within 1.5 ps from the fourth edge on.
+Both from this sample file, not from a fit at the bench; the lead's comparison uses the fit.
