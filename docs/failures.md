@@ -504,3 +504,41 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   corner's offset (the FLL pump with its PFD running while off, the phase comparator's load) and
   the loop gain there.
 - Run: build/signoff/loop_slow, build/signoff/loop_fast (this session).
+
+## Loop model
+
+### Step mode: the first cycle read -43.5 ps for a -30 ps step
+- Symptom: `fortiq_model --step` (typical sample, band 4, 0.6251 V, -30 ps) printed -43.5 ps at
+  the first edge, further from lock than the step itself.
+- Cause: the preset fell on a hold instant, after the model had handled that hold: the pump stayed
+  on with the current of the hold before, and the first printed row was the cycle before the preset.
+- Fix: `preset` clears the held pump current and the cycle record; the record starts at the next hold.
+- Run: step mode on tests/cases/model_params_typ.txt, before and after (first edge -40.4 ps for
+  -42.4 ps after).
+
+### Cold start: cal_fail after lock, the trim search ran to code 15
+- Symptom: the model's cold start at typical declared lock at 6.0 us, then the cold trim search
+  went 8, 12, 14, 15 in both passes and the logic set cal_fail (trim failure).
+- Cause: the logic kept the trial bit when pe was high, taking a higher code to lower the I/Q error;
+  in the cells a higher quad_buf code is a later Q output, which widens the spacing (docs/interfaces.md).
+- Fix: in the logic (fortiq_ctrl, commit b3a99e4): the bit is cleared when pe is high. The model's
+  test "no cal_fail through lock and trim" covers it; the cold start now ends at trim 6 (error
+  -0.04 degree).
+- Run: `build/bin/fortiq_model tests/cases/model_params_typ.txt`, model.cal_fail 1 before, 0 after.
+
+### Bandwidth 17.9 MHz at typical against the 3 to 8 MHz row
+- Symptom: model.bw_mhz 17.85, peaking 0.47 dB, from the typical sample parameters.
+- Cause: the local Kvco at the lock point is 1.81 GHz/V (loop bench's preset search) against the
+  0.87 the filter was centred on, and loop_filter is still the first cut's (4.8 kohm, 52 pF, 1.1 pF),
+  with the measured Kpd of 1.32 uA/rad.
+- Fix: not made here (the filter and the oscillator's slope are other blocks'); the model prints
+  the bandwidth at each gain code so a resize can be checked at once.
+- Run: `build/bin/fortiq_model tests/cases/model_params_typ.txt` (model, typical sample, not a fit).
+
+### Slip-rate test: a 8e-4 miss at -2.5 MHz
+- Symptom: `test_model` slip case at -2.5 MHz read 1.95232 ps a cycle against 1.95389.
+- Cause: the test unwrapped the phase error with the target period 1/6.4 GHz; the record wraps at
+  the oscillator's own period, and one wrap fell in the 40 cycles.
+- Fix: unwrap with 1/f of the offset oscillator; the test, not the model.
+- Run: `make model-test`, 17 passed and 3 failed on the first run (the other two: the step test
+  compared a cycle mean with an instant, fixed the same way; the trim's sign above).
