@@ -11,7 +11,7 @@ MODEL_LDLIBS   := $(MODEL_LIB) $(MODEL_VLIBS) -pthread -latomic
 MODEL_HDRS     := model/pll.hpp model/params.hpp model/analog.hpp model/linear.hpp
 MODEL_OBJS     := $(addprefix build/model/,pll.o params.o analog.o linear.o)
 
-.PHONY: model model-test
+.PHONY: model model-test model-plot
 
 model: build/bin/fortiq_model
 
@@ -42,3 +42,9 @@ build/bin/test_model: model/tests/test_model.cpp $(MODEL_LIB) $(MODEL_VLIBS)
 
 model-test: build/bin/test_model build/bin/fortiq_model
 	build/bin/test_model .
+
+# docs/plots/model_lock_typ.png: the model's cold start on the typical sample parameters
+model-plot: build/bin/fortiq_model
+	build/bin/fortiq_model --trace build/model/cold_start_typ.csv tests/cases/model_params_typ.txt
+	python3 model/plot_cold_start.py build/model/cold_start_typ.csv docs/plots/model_lock_typ.png \
+	  "Fortiq cold start, loop model, typical sample parameters (first landing's schematic figures)"

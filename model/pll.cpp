@@ -356,7 +356,8 @@ void Pll::set_controls(const Controls& n) {
     }
 }
 
-LockRun cold_start(const Params& p, double hold, double limit, double t_release) {
+LockRun cold_start(const Params& p, double hold, double limit, double t_release,
+                   const std::function<void(const Pll&)>& every_10ns) {
     Pll pll(p);
     pll.run_until(t_release);
     pll.set_rst_n(true);
@@ -366,6 +367,7 @@ LockRun cold_start(const Params& p, double hold, double limit, double t_release)
     const double dt = 10e-9;
     for (double t = t_release + dt; t < t_release + limit + hold; t += dt) {
         pll.run_until(t);
+        if (every_10ns) every_10ns(pll);
         bool now = pll.lock();
         if (now && !was) t_rise = pll.t_lock_rise();
         was = now;

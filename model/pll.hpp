@@ -142,7 +142,8 @@ struct LockRun {
 };
 
 // cold start: reset released at t_release; lock counts from its last rise once held for `hold`
-LockRun cold_start(const Params& p, double hold = 5e-6, double limit = 60e-6, double t_release = 50e-9);
+LockRun cold_start(const Params& p, double hold = 5e-6, double limit = 60e-6, double t_release = 50e-9,
+                   const std::function<void(const Pll&)>& every_10ns = nullptr);
 
 // the locked loop from a preset (logic held by register override, FLL off, ss on, tuning the
 // line through (vctl, n_div f_ref) with slope kvco_lock); phase error at each hold, s, as `edges phase`

@@ -13,6 +13,8 @@ estimate. C++17, built with `-std=c++17 -O2 -Wall -Wextra`. A cold start to lock
 | `make build/model/libfortiq_model.a` | the model as a library for the logic bench; link `$(MODEL_LDLIBS)`, compile with `$(MODEL_CXXFLAGS)` (model/model.mk) |
 | `build/bin/fortiq_model PARAMS` | prints `model.bw_mhz`, `model.peaking_db`, `model.rj_ps`, `model.lock_us` and diagnostics, after a first line saying the figures are the loop model's and naming PARAMS and its source |
 | `build/bin/fortiq_model --noise-csv FILE PARAMS` | the same, and writes the output phase noise by source (below) |
+| `build/bin/fortiq_model --trace FILE PARAMS` | the same, and writes the cold start every 10 ns: `t_us,vctl_v,vc1_v,band,f_ghz,fll_en,ss_en,lock,trim` |
+| `make model-plot` | `docs/plots/model_lock_typ.png` from the trace on the typical sample (model/plot_cold_start.py) |
 | `build/bin/fortiq_model --step PARAMS --band B --vctl V --step-ps S --cycles N` | step mode for the loop bench: `t,phase_err_ps` at each of N reference edges |
 
 Exit status: 0 when every figure was printed; 2 for a bad command line or parameter file (one line
@@ -198,6 +200,12 @@ figures at typical (above), not the model bench's fits; no other corner has been
 | rj_ps | 0.36 (oscillator and in-band noise from the architecture's budgets, not measured) | at most 1.5 ps |
 | bandwidth at gain codes 0 / 1 / 2 / 3, MHz | 11.8 / 17.9 / 25.2 / 34.1 | |
 | peaking at gain codes 0 / 1 / 2 / 3, dB | 0.59 / 0.47 / 0.68 / 1.83 | |
+
+Cold start: `docs/plots/model_lock_typ.png` (`make model-plot`). The search tries band 4, 2, 3
+and keeps 3 (6.478 GHz at 0.6 V); the FLL pulls C1 to 0.51 V within about 0.7 us, the sampler
+takes over at 4.3 us, and lock rises at 6.0 us; the trim then ends at code 6 (I/Q error -0.04
+degree in the model). vctl's dips at the FLL's start are single pump pulses (I R, up to 0.48 V),
+caught by the 10 ns trace.
 
 The bandwidth is over twice the plan because the loop bench's local Kvco at the lock point is
 1.81 GHz/V against the 0.87 the filter was centred on, and the drawn filter is still the first
