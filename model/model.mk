@@ -19,10 +19,13 @@ $(MODEL_VDIR)/Vfortiq_ctrl.mk: rtl/fortiq_ctrl.sv
 	@mkdir -p $(@D)
 	verilator --cc rtl/fortiq_ctrl.sv --top-module fortiq_ctrl --Mdir $(MODEL_VDIR)
 
-$(MODEL_VLIBS): $(MODEL_VDIR)/Vfortiq_ctrl.mk
+$(MODEL_VDIR)/built: $(MODEL_VDIR)/Vfortiq_ctrl.mk
 	$(MAKE) -s -C $(MODEL_VDIR) -f Vfortiq_ctrl.mk CXX=$(MODEL_CXX)
+	touch $@
 
-build/model/pll.o: $(MODEL_VLIBS)
+$(MODEL_VLIBS): $(MODEL_VDIR)/built
+
+build/model/pll.o: $(MODEL_VDIR)/built
 
 build/model/%.o: model/%.cpp $(MODEL_HDRS)
 	@mkdir -p $(@D)
