@@ -5,7 +5,6 @@ cd "$(dirname "$0")/.."
 make -s logic-bench >&2
 
 reset_out=$(vvp -n build/logic/reset_tb)
-echo "$reset_out" | grep -v '\$finish'
 reset_x=$(echo "$reset_out" | sed -n 's/^reset_x = \([0-9][0-9]*\)$/\1/p')
 if [ -z "$reset_x" ]; then
     echo "logic: the reset test printed no reset_x" >&2
@@ -13,4 +12,4 @@ if [ -z "$reset_x" ]; then
 fi
 
 build/bin/logic_bench tests/cases
-echo "logic.reset_x = $reset_x"
+echo "reset_x = $reset_x"

@@ -49,9 +49,11 @@ std::string fmt(const char* f, double a, double b = 0, double c = 0) {
 struct Run {
     Params p;
     Pll pll;
-    double lock_rise = -1;
+    double lock_rise = -1;  // the clk edge where lock first rose, from release
     bool ever_locked = false;
+    double last_edge = 0;   // outputs change only at a rising clk edge
     explicit Run(const Params& q) : p(q), pll(q) {
+        pll.on_clk([this](fortiq::Bus&) { last_edge = pll.t(); });
         pll.run_until(kRelease);
         pll.set_rst_n(true);
     }
@@ -62,7 +64,7 @@ struct Run {
             pll.run_until(pll.t() + 10 * kNs);
             if (pll.lock() && !ever_locked) {
                 ever_locked = true;
-                lock_rise = t();
+                lock_rise = last_edge - kRelease;
             }
             if (each) each();
             if (cond()) return true;
@@ -90,8 +92,8 @@ Result normal_lock(const std::string& dir, double& lock_us) {
     Result r;
     Run run(load(dir, "typ"));
     bool locked = run.wait_lock(10 * kUs);
-    lock_us = run.t() / kUs;
-    r.check(locked, fmt("lock within 10 us of reset release (%.2f us; budget 6.0)", lock_us));
+    lock_us = run.lock_rise / kUs;
+    r.check(locked, fmt("lock within 10 us of reset release (%.3f us; budget 6.0)", lock_us));
     double t_lock = run.t();
     bool held = !run.until(t_lock + 8 * kUs, [&] { return !run.pll.lock(); });
     r.check(held, "lock held 8 us, through the cold trim and tracking");
@@ -219,17 +221,14 @@ Result boundary(const std::string& dir) {
 Result r11(const std::string& dir, const char* set, double v) {
     Result r;
     Run run(load(dir, set));
-    double vmax = 0, c1max = 0;
+    double c1max = 0;
     bool locked = false;
     run.until(10 * kUs, [&] { return run.pll.lock() || run.pll.cal_fail(); }, [&] {
-        if (run.pll.controls().fll_en) {
-            vmax = std::max(vmax, run.pll.vctl());
-            c1max = std::max(c1max, run.pll.vc1());
-        }
+        if (run.pll.controls().fll_en) c1max = std::max(c1max, run.pll.vc1());
     });
     locked = run.pll.lock();
-    r.check(locked && !run.pll.cal_fail(), fmt("lock with the target at %.2f V in band 0 (%.2f us)", v, run.t() / kUs));
-    r.check(run.step_why() != 1, fmt("no rail retry (largest vctl %.3f V, C1 %.3f V sampled while the FLL ran)", vmax, c1max));
+    r.check(locked && !run.pll.cal_fail(), fmt("lock with the target at %.2f V in band 0 (%.3f us)", v, run.lock_rise / kUs));
+    r.check(run.step_why() != 1, fmt("no rail retry (C1 at most %.3f V, sampled every 10 ns while the FLL ran)", c1max));
     if (v < 0.75)
         r.check(run.stepped() == 0, "no band step");
     return r;
@@ -245,8 +244,8 @@ Result c20(const std::string& dir, double& lock_us) {
     run.pll.set_f_offset(0);
     r.check(run.pll.band() == 3, fmt("the search ends in band 3 (band %.0f)", run.pll.band()));
     bool locked = run.wait_lock(12 * kUs);
-    lock_us = run.t() / kUs;
-    r.check(locked && lock_us <= 7.6, fmt("lock within 7.6 us (%.2f us)", lock_us));
+    lock_us = run.lock_rise / kUs;
+    r.check(locked && lock_us > 0 && lock_us <= 7.6, fmt("lock within 7.6 us of reset release (%.3f us)", lock_us));
     r.check(run.step_why() == 1 && run.pll.band() == 2,
             fmt("one rail retry to band 2 (band %.0f), then the inner flag ignored (vctl %.3f V)",
                 run.pll.band(), run.pll.vctl()));
@@ -339,13 +338,13 @@ int main(int argc, char** argv) {
         }
         std::fflush(stdout);
     }
-    std::printf("logic.lock_us_typ = %.3f\n", lock_us);
-    std::printf("logic.lol_after_offset_us = %.3f\n", drop_us);
-    std::printf("logic.lock_us_c20 = %.3f\n", c20_us);
-    std::printf("logic.iq_worst_deg_typ = %.3f\n", worst);
-    std::printf("logic.iq_worst_deg_10deg_per_v = %.3f\n", worst_big);
-    std::printf("logic.failures = %d\n", failures + crashed);
-    std::printf("logic.cases = %d\n", cases);
+    std::printf("lock_us_typ = %.3f\n", lock_us);
+    std::printf("lol_after_offset_us = %.3f\n", drop_us);
+    std::printf("lock_us_c20 = %.3f\n", c20_us);
+    std::printf("iq_worst_deg_typ = %.3f\n", worst);
+    std::printf("iq_worst_deg_10deg_per_v = %.3f\n", worst_big);
+    std::printf("failures = %d\n", failures + crashed);
+    std::printf("cases = %d\n", cases);
     std::printf("logic: figures from the loop model (model/) around the Verilated fortiq_ctrl\n");
     return crashed ? 2 : 0;
 }
