@@ -205,9 +205,10 @@ void Pll::run_until(double t_end) {
 
 void Pll::on_osc_rise() {
     ++n_rise_;
-    // cleared divider chain: div32 rises at 16 + 32 k, ckcnt toggles every 32 cycles
-    if (n_rise_ % 32 == 16) q_.push({t_ + div_delay_, DIV32_RISE, div_gen_});
-    if (n_rise_ % 32 == 0) q_.push({t_ + div_delay_, CKCNT_EDGE, div_gen_});
+    // cleared divider chain: div32 rises at n/2 + n k, ckcnt (osc/2n) toggles every n cycles
+    const long n = p_.n_div;
+    if (n_rise_ % n == n / 2) q_.push({t_ + div_delay_, DIV32_RISE, div_gen_});
+    if (n_rise_ % n == 0) q_.push({t_ + div_delay_, CKCNT_EDGE, div_gen_});
     if (cycle_t_ >= 0) {
         const double P = 1 / (p_.f_ref * p_.n_div);
         double w = std::fmod(t_ - cycle_t_, P);

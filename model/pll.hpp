@@ -46,6 +46,7 @@ public:
     const Controls& controls() const { return ctl_; }
     double t_lock_rise() const { return t_lock_rise_; }   // last rise of lock, s
     double f_osc() const;
+    double f_band(int band, double v) const { return bands_[band & 7].f(v); }   // the table's curve, no offset
 
     // phase error at the last hold instant: the stable crossing's time less the hold's, s
     // (negative: the oscillator early), as benches/loop.py and `edges phase` count it

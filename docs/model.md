@@ -42,10 +42,11 @@ and the state moves in closed form.
 |---|---|
 | loop filter | R in series with C1, both across C2 at vctl. With i constant, Q = C1 v1 + C2 v2 grows as i t and u = v2 - v1 relaxes to i R C1/(C1 + C2) with tau = R C1 C2/(C1 + C2); so v2(s) = a + b s + c exp(-s/tau) |
 | oscillator | f = k0 + k1 vctl + k2 vctl^2 + f_offset, the least-squares quadratic through the band's table (exact for three points); its phase is the closed-form integral of f(v2(s)); a rising stable crossing is an event, found by Newton's method on that integral to 1e-19 s |
+| tuning in the cold start | the quadratic's own slope at the lock point, not kvco_lock: with three table points it is close to the 0.3..0.9 V secant, so the cold start's loop is slower than the linear figures when kvco_lock is steeper (typical sample: about 0.9 against 1.81 GHz/V). A finer table brings them together |
 | tuning in step mode | the line through (V, n_div f_ref) with slope kvco_lock, so the preset is the lock point as in the transistor run |
 | reference | rising edges at k/f_ref from t = 0; falling edges half a period later |
 | sampler and ss_pump | at a rising reference edge with ss_en: held dv = ad sin(2 pi x), x the oscillator's phase past its stable crossing in cycles; pump current gm_ss g dv/2 for hold_frac of the period, g = 0.7, 1, 1.4, 2 by gain. The stable crossing is where the current retards an early oscillator: the sign follows kvco_lock |
-| divider | cleared while bias_en or osc_en is low; div32 rises div_delay after stable crossings 16, 48, ...; ckcnt (osc/64) toggles div_delay after every 32nd |
+| divider | cleared while bias_en or osc_en is low; div32 rises div_delay after stable crossings n_div/2, 3 n_div/2, ...; ckcnt (osc/2 n_div) toggles div_delay after every n_div-th |
 | pfd_dz and fll_pump | tri-state: ref sets up, div32 sets dn, both clear when both are set. A pulse reaches the pump dead_zone after it starts and lasts to the clear, so pulses under dead_zone never do; i_fll_up into vctl, i_fll_dn out of it, while fll_en |
 | pump compliance | no current into vctl above 2 v_pre (vdd) or out of it below 0 |
 | precharge, force | pre high holds v1 = v2 = v_pre; `force_vctl(v)` holds both at v, `release_vctl()` leaves them there |
@@ -112,7 +113,7 @@ cmp_slope, trim_step or dac_step, and a negative dead_zone, div_delay, in_inband
 | source | text | the run it came from; echoed in the first printed line |
 | corner | typ, slow or fast | recorded |
 | f_ref | Hz | reference edges, clk, sampled loop |
-| n_div | integer | target n_div f_ref; the divider in the event model is fixed at /32 and /64 |
+| n_div | integer | target n_div f_ref; div32 is osc/n_div, ckcnt osc/(2 n_div) |
 | vctl_pts | V | the tuning table's vctl points |
 | f_band0 .. f_band7 | Hz | f at each vctl point; the band's quadratic |
 | kvco_lock | Hz/V | the linear figures, step mode's tuning line, the sampler's sign |
@@ -154,11 +155,12 @@ low until `set_rst_n(true)`.
 |---|---|
 | `run_until(t)` | advance to t, s |
 | `t()`, `vctl()`, `vc1()`, `f_osc()` | time, vctl, the C1 node, the oscillator's frequency now |
+| `f_band(b, v)` | the band's tuning curve, without the offset |
 | `band()`, `lock()`, `lol()`, `cal_fail()`, `trim()`, `dac()`, `controls()` | the logic's outputs as the analog side sees them |
 | `phase_err()`, `t_last_ref()` | phase error at the last hold, s (stable crossing less hold), and that hold's time |
 | `iq_err_deg()`, `pe()` | the I/Q error the buffers make now; the comparator's last decision |
 | `t_lock_rise()` | time of the last rise of lock |
-| `set_f_offset(hz)`, `set_div_delay(s)` | frequency added to the oscillator; the divider's delay from now on |
+| `set_f_offset(hz)`, `set_div_delay(s)` | frequency added to the oscillator; the divider's delay from now on. A drift that the loop should follow (warming) is an offset of -(f_band(b, v_new) - f_band(b, v_now)), ramped slowly enough for the loop to follow (1 MHz every 200 ns holds a phase error of about 0.2 rad at typical; 2 MHz every 50 ns slips): the loop then walks vctl to v_new and holds lock. `force_vctl` opens the loop instead |
 | `force_vctl(v)`, `release_vctl()` | hold vctl and C1 at v; release from there |
 | `reg_write(addr, data)` | queued, one write a clk cycle |
 | `reg_read(addr)` | holds addr over two rising clk edges (about 20 ns of model time) and returns rdata |

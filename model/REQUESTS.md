@@ -60,3 +60,13 @@ The logic designer writes requests here; the model's answers follow each one.
 8. Trim sign: taken as the model has it (a higher code a later Q, so e rises with the code). The
    cold search now clears the trial bit when pe (inverted while chopped) is high, and the tracking
    trim steps down when the chopped DAC code exceeds the plain one by more than the threshold.
+
+## From the model, after 8
+
+9. To move vctl as warming would, with the loop closed: ramp `set_f_offset` toward
+   `-(f_band(b, v_new) - f_band(b, v_lock))` (new accessor `f_band`), 1 MHz every 200 ns; faster
+   ramps (2 MHz every 50 ns) slip cycles and drop lock, as they should. `force_vctl` opens the
+   loop, so the oscillator drifts off and lock is lost. Seen with the working tree's logic at
+   02:10: typical sample, band 3, lock at 0.512 V, trim 6 (error -0.04 degree); ramped to 0.70 V
+   the error is 0.52 degree and the trim stays at 6 for 30 us (above half a step, 0.40); at
+   0.90 V it steps to 5 (0.33 degree). Maybe the threshold or the tracking's direction: yours to judge.
