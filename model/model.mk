@@ -1,5 +1,3 @@
-# The loop model around the Verilated fortiq_ctrl: build/bin/fortiq_model, its library for the
-# logic bench, and its tests (`make model-test`).
 MODEL_CXX      ?= g++
 MODEL_VROOT    := $(shell verilator --getenv VERILATOR_ROOT)
 MODEL_VDIR     := build/model/vobj

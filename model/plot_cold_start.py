@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Plot a cold start from `fortiq_model --trace`: vctl and C1, the band, and lock against time."""
-
 import csv
 import sys
 
