@@ -103,7 +103,25 @@ LoopFigures loop_figures(const Params& p, double gain) {
         f_prev = f;
     }
     double kpd_avg = std::fabs(gain * p.gm_ss * p.ad / 2) * p.hold_frac;
-    return {found ? bw : NAN, 20 * std::log10(peak), kpd_avg};
+    auto open_loop = [&](double f) {
+        cplx h = L.h(f);
+        return h / (1.0 - h);
+    };
+    double fc = NAN, pm = NAN;
+    for (int i = 1; i <= n; ++i) {
+        double f0 = 1e3 * std::pow(f_nyq / 1e3, double(i - 1) / n), f1 = 1e3 * std::pow(f_nyq / 1e3, double(i) / n);
+        if (std::abs(open_loop(f0)) >= 1 && std::abs(open_loop(f1)) < 1) {
+            double lo = f0, hi = f1;
+            for (int it = 0; it < 60; ++it) {
+                double mid = std::sqrt(lo * hi);
+                if (std::abs(open_loop(mid)) >= 1) lo = mid; else hi = mid;
+            }
+            fc = std::sqrt(lo * hi);
+            pm = 180 + std::arg(open_loop(fc)) * 180 / kPi;
+            break;
+        }
+    }
+    return {found ? bw : NAN, 20 * std::log10(peak), kpd_avg, fc, pm};
 }
 
 // out-of-band shaping by 1 - H (oscillator); a current at vctl reaches the phase through

@@ -23,6 +23,7 @@ struct SampledLoop {
 
 struct LoopFigures {
     double bw_hz, peaking_db, kpd_avg;
+    double fc_hz, pm_deg;   // open-loop unity gain, L = H/(1 - H), and its phase margin
 };
 
 LoopFigures loop_figures(const Params& p, double gain = 1.0);

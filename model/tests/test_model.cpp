@@ -189,6 +189,21 @@ void test_linear(const std::string& root) {
                   lf.bw_hz / 1e6, lo / 1e6);
     check(near(lf.bw_hz, lo, 0.03), what);
 
+    // the architecture's nominal loop (Loop filter and dynamics): crossover 3.8 MHz, -3 dB at
+    // 4.9 MHz, 1.0 dB, a continuous-time estimate at Kpd 1.25 uA/rad and 0.87 GHz/V
+    Params a = p;
+    a.kvco_lock = 0.87e9;
+    a.ad = 0.5;
+    a.gm_ss = 10e-6;
+    a.hold_frac = 0.5;
+    a.r_lf = 3500;
+    a.c1_lf = 71e-12;
+    a.c2_lf = 1.5e-12;
+    LoopFigures af = loop_figures(a);
+    std::snprintf(what, sizeof what, "linear: architecture's nominal loop, crossover %.3f MHz, bandwidth %.3f MHz, peaking %.3f dB",
+                  af.fc_hz / 1e6, af.bw_hz / 1e6, af.peaking_db);
+    check(near(af.fc_hz, 3.8e6, 0.03) && near(af.bw_hz, 4.9e6, 0.05) && std::fabs(af.peaking_db - 1.0) < 0.1, what);
+
     // in-band current noise well inside the loop: phase noise in / Kpd^2
     Params n = p;
     n.pn_osc_1m = -300;

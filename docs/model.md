@@ -28,6 +28,7 @@ Printed lines (`%.4g`):
 |---|---|
 | `model.bw_mhz`, `model.peaking_db` | -3 dB bandwidth and peak of the closed-loop phase transfer, sampled loop at gain code 1 (x1) with `kvco_lock` |
 | `model.kpd_avg_ua_rad` | detector gain averaged over the reference period, `gm_ss*ad/2*hold_frac` |
+| `model.crossover_mhz`, `model.phase_margin_deg` | unity gain of the open loop L = H/(1 - H) and its phase margin, same loop |
 | `model.bw_mhz_gainG`, `model.peaking_db_gainG` | the same at gain codes 0..3 (Gm x0.7, 1, 1.4, 2; design review R4) |
 | `model.rj_ps` | random jitter estimate, 10 kHz to 100 MHz, from the noise parameters (below) |
 | `model.lock_us` | reset release to the rise of lock, in a cold start whose lock then holds for 5 us (band search, FLL, handover included) |
@@ -182,12 +183,12 @@ Free functions: `cold_start(p, hold, limit, t_release)` (what `model.lock_us` ru
 | tuning fit | the quadratic passes through three table points |
 | parameters | the sample reads; a missing gm_ss and f_band5, an unknown key, a short band row and a garbled value are refused by name; `fortiq_model` on a file missing r_lf exits non-zero, names it, prints no figure |
 | slip rate | open loop, vctl forced, f = 6.4 GHz + 1 MHz and - 2.5 MHz: the phase error at the reference edges moves -df/f_ref cycles a cycle (-0.781 and +1.954 ps), within 1e-6 |
-| sampled loop | H = 1 at DC; with Gm / 10 (crossover near 1 MHz) its bandwidth is the continuous-time loop's within 3% |
+| sampled loop | H = 1 at DC; with Gm / 10 (crossover near 1 MHz) its bandwidth is the continuous-time loop's within 3%; the architecture's nominal loop (Kpd 1.25 uA/rad, 0.87 GHz/V, 3.5 kohm, 71 pF, 1.5 pF) gives its continuous-time estimate, crossover 3.8 MHz within 3% (3.76), -3 dB 4.9 MHz within 5% (5.09), peaking 1.0 dB within 0.1 (1.03) |
 | noise | in-band current well inside the loop gives in/Kpd^2 at 10 kHz within 1% |
 | step | a 1 ps step in the event model against the sampled recursion x[k+1] = A x[k] + b i[k] at each hold, within 1% of the step; settled within 30 cycles |
 | cold start | the typical sample locks within 10 us and holds 5 us; no cal_fail through lock and trim |
 
-Last run: 20 passed, 0 failed (logic at commit b3a99e4, which has the trim's sign as the cells).
+Last run: 21 passed, 0 failed (logic at commit b3a99e4, which has the trim's sign as the cells).
 
 ## Results (model, typical sample parameters)
 
@@ -198,6 +199,7 @@ figures at typical (above), not the model bench's fits; no other corner has been
 |---|---|---|
 | bw_mhz | 17.85 | 3 to 8 MHz: missed |
 | peaking_db | 0.47 | at most 1.5 dB |
+| crossover_mhz, phase_margin_deg | 10.6, 62.8 | |
 | lock_us | 5.99 (band 3, vctl 0.512 V) | at most 10 us |
 | rj_ps | 0.36 (oscillator and in-band noise from the architecture's budgets, not measured) | at most 1.5 ps |
 | bandwidth at gain codes 0 / 1 / 2 / 3, MHz | 11.8 / 17.9 / 25.2 / 34.1 | |
