@@ -18,7 +18,8 @@ constexpr double kLockLimit = 60e-6;   // no lock by then: a failure
 int usage() {
     std::fprintf(stderr,
                  "usage: fortiq_model [--noise-csv FILE] [--trace FILE] PARAMS\n"
-                 "       fortiq_model --step PARAMS --band B --vctl V --step-ps S --cycles N\n");
+                 "       fortiq_model --step PARAMS --band B --vctl V --step-ps S --cycles N\n"
+                 "       fortiq_model --sweep PARAMS\n");
     return 2;
 }
 
@@ -84,6 +85,55 @@ int figures(const std::string& path, const char* noise_csv, const char* trace) {
     return 0;
 }
 
+// design review R7: the target swept across one band step in 10 MHz offsets, at 8 ckcnt phases
+int sweep(const std::string& path) {
+    Params p = read_params(path);
+    double span = 0;
+    for (int b = 0; b < 7; ++b) {
+        Tuning lo = Tuning::fit(p.vctl_pts, p.f_band[b]), hi = Tuning::fit(p.vctl_pts, p.f_band[b + 1]);
+        span += std::fabs(lo.f(p.v_pre) - hi.f(p.v_pre));
+    }
+    double band_step = span / 7;
+    int n_off = int(std::ceil(band_step / 10e6)) + 1, runs = 0, fails = 0, steps = 0;
+    double worst = 0, v_min = 1e9, v_max = -1e9, worst_off = 0;
+    long worst_ph = 0;
+    for (int i = 0; i < n_off; ++i) {
+        double off = i * 10e6;
+        for (long ph = 0; ph < 2 * p.n_div; ph += p.n_div / 4) {
+            Pll pll(p);
+            pll.set_f_offset(off);
+            pll.set_divider_phase(ph);
+            pll.run_until(50e-9);
+            pll.set_rst_n(true);
+            double t_rise = -1;
+            bool was = false, ok = false;
+            for (double t = 60e-9; t < 50e-6 + 5e-6; t += 10e-9) {
+                pll.run_until(t);
+                bool now = pll.lock();
+                if (now && !was) t_rise = pll.t_lock_rise();
+                was = now;
+                if (now && pll.t() - t_rise >= 5e-6) { ok = true; break; }
+                if (!now && pll.cal_fail()) break;
+            }
+            ++runs;
+            int status = pll.reg_read(0x9);
+            if (status & 0x04) ++steps;
+            if (!ok) { ++fails; continue; }
+            double lock_us = (t_rise - 50e-9) * 1e6;
+            if (lock_us > worst) { worst = lock_us; worst_off = off; worst_ph = ph; }
+            v_min = std::min(v_min, pll.vctl());
+            v_max = std::max(v_max, pll.vctl());
+        }
+    }
+    std::printf("model: lock sweep (design review R7) of the loop model, from %s (source: %s)\n", path.c_str(), p.source.c_str());
+    std::printf("model.sweep_band_step_mhz = %.4g\nmodel.sweep_runs = %d\nmodel.sweep_no_lock = %d\nmodel.sweep_band_steps = %d\n",
+                band_step / 1e6, runs, fails, steps);
+    std::printf("model.sweep_lock_us_max = %.4g\nmodel.sweep_worst_offset_mhz = %.4g\nmodel.sweep_worst_ckcnt_phase = %ld\n",
+                worst, worst_off / 1e6, worst_ph);
+    std::printf("model.sweep_vctl_min_v = %.4g\nmodel.sweep_vctl_max_v = %.4g\n", v_min, v_max);
+    return fails ? 3 : 0;
+}
+
 int step(const std::string& path, int band, double vctl, double step_ps, int cycles) {
     Params p = read_params(path);
     auto rec = step_response(p, band, vctl, step_ps * 1e-12, cycles);
@@ -117,6 +167,7 @@ int main(int argc, char** argv) {
             if (band < 0 || band > 7 || cycles < 1 || std::isnan(vctl) || std::isnan(step_ps)) return usage();
             return step(path, band, vctl, step_ps, cycles);
         }
+        if (argc == 3 && std::strcmp(argv[1], "--sweep") == 0) return sweep(argv[2]);
         const char* csv = nullptr;
         const char* trace = nullptr;
         std::string path;

@@ -347,7 +347,7 @@ void Pll::set_controls(const Controls& n) {
     if (ctl_.pre) lf_.set(p_.v_pre, p_.v_pre);
     if (was_on && !osc_on()) {
         // divider chain cleared while the oscillator is off
-        n_rise_ = 0;
+        n_rise_ = div_phase_;
         ++div_gen_;
         if (ckcnt_) {
             ckcnt_ = false;

@@ -59,7 +59,8 @@ public:
     void set_div_delay(double s) { div_delay_ = s; }
     void force_vctl(double v);
     void release_vctl();
-    void set_rst_n(bool on);  // low asserts at once, high is taken at the next clk edge
+    void set_rst_n(bool on);
+    void set_divider_phase(long k) { div_phase_ = k; if (!osc_on()) n_rise_ = k; }   // cleared chain's count  // low asserts at once, high is taken at the next clk edge
 
     // register bus: writes queue, one a clk cycle; a read holds addr over one clk edge
     void reg_write(int addr, int data);
@@ -107,7 +108,7 @@ private:
     double t_ = 0;
     double theta_ = 0;          // oscillator phase since the last stable crossing, cycles
     long n_rise_ = 0;           // stable crossings since osc_en
-    long div_gen_ = 0;
+    long div_gen_ = 0, div_phase_ = 0;
     double f_offset_ = 0, div_delay_ = 0;
     bool forced_ = false;
     double v_forced_ = 0;
