@@ -190,7 +190,7 @@ Free functions: `cold_start(p, hold, limit, t_release)` (what `model.lock_us` ru
 | step | a 1 ps step in the event model against the sampled recursion x[k+1] = A x[k] + b i[k] at each hold, within 1% of the step; settled within 30 cycles |
 | cold start | the typical sample locks within 10 us and holds 5 us; no cal_fail through lock and trim |
 
-Last run: 21 passed, 0 failed (logic at commit b3a99e4, which has the trim's sign as the cells).
+Last run: 21 passed, 0 failed, with the logic at commit bedb330 (the trim's sign as the cells since b3a99e4).
 
 ## Results (model, typical sample parameters)
 
