@@ -542,3 +542,33 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: unwrap with 1/f of the offset oscillator; the test, not the model.
 - Run: `make model-test`, 17 passed and 3 failed on the first run (the other two: the step test
   compared a cycle mean with an instant, fixed the same way; the trim's sign above).
+
+## Logic (fortiq_ctrl)
+
+### Cold trim ran to code 15: the trim's sign taken backwards
+- Symptom: the model's cold start at typ set cal_fail after lock; the plain search ended on
+  code 15 (trim failure, C17).
+- Cause: the logic kept the trial bit when pe was high, as if a higher code moved Q earlier;
+  quad_buf makes a higher code a later Q, so pe high means the trial is already late.
+- Fix: the cold search clears the bit on pe high (inverted while chopped), and the tracking trim
+  steps down when the chopped DAC code exceeds the plain one.
+- Run: `build/bin/fortiq_model tests/cases/model_params_typ.txt` (loop model, typical sample set),
+  found by the model's owner (see "Loop model" above); logic bench, trim cases, after the fix.
+
+### Crossing test passed a binary counter
+- Symptom: with the Gray code replaced by the plain binary count, `make logic-cross` still read
+  0 counts off.
+- Cause: the test's metastable flop took the whole old or new word, never a mix, and every run
+  started the counter at the same phase, so the window's reads always fell on a one-bit change.
+- Fix: each bit that changes inside the +/-60 ps aperture resolves on its own, and each skew runs
+  at four starting phases. The binary count now gives 95 counts off and 5 losses of lock; Gray 0.
+- Run: `make logic-cross` (Icarus), 326 runs.
+
+### Gray counter unknown in the crossing test
+- Symptom: window counts X and cal_fail in every run of the first crossing test.
+- Cause: rst_n was declared low at time zero, so the ckcnt-domain counter, reset only by rst_n's
+  falling edge or a ckcnt edge, saw neither until ckcnt started; the test's metastable-flop
+  stand-in then copied the unknown word into the first flop.
+- Fix: the test starts rst_n unknown and drives it low, as the reset test does. The logic is
+  unchanged: on silicon the counter resets while rst_n is low and ckcnt runs.
+- Run: `make logic-cross` (Icarus).
