@@ -8,7 +8,7 @@ module fortiq_ctrl #(
   parameter int N_LOCKTO = 8,    // windows allowed for two good ones
   parameter int T_CAL    = 1200, // 12 us watchdog from each (re)start
   parameter int TARGET   = 64,
-  parameter int TRK_THR  = 1     // floor(trim_step * cmp_slope / dac_step)
+  parameter int TRK_THR  = 2     // floor(trim_step * cmp_slope / dac_step), typ figures
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -161,7 +161,10 @@ Result trim_warming(const std::string& dir, const char* set, double& worst) {
     Result r;
     Params p = load(dir, set);
     Run run(p);
+    // a write before the reset synchroniser releases is lost
+    run.until(0.1 * kUs, [] { return false; });
     run.pll.reg_write(THR, trk_thr(p));
+    r.check(run.reg(THR) == trk_thr(p), fmt("tracking threshold %.0f written", trk_thr(p)));
     bool locked = run.wait_lock(10 * kUs);
     r.check(locked, "lock");
     bool trimmed = run.until(run.t() + 6 * kUs, [&] { return run.pll.controls().cmp_inv == false &&

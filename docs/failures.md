@@ -572,3 +572,14 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: the test starts rst_n unknown and drives it low, as the reset test does. The logic is
   unchanged: on silicon the counter resets while rst_n is low and ckcnt runs.
 - Run: `make logic-cross` (Icarus).
+
+### Tracking trim dithered between two codes
+- Symptom: in the logic bench's warming cases the trim changed 12 times where 6 steps were needed,
+  and the worst I/Q error was 1.54 degrees (10 degrees a volt) instead of 0.86.
+- Cause: the bench's write of the tracking threshold came while the reset synchroniser still
+  held the registers, so the default of 1 (from the architecture's 1.5 mV a degree) stood; at the
+  typical 2.7 mV a degree half a step is 2.8 codes of difference, so a step overshot and the next
+  pass stepped back.
+- Fix: the default threshold is 2 (typical figures), the bench writes it after reset releases and
+  reads it back (a check).
+- Run: logic bench (model, typ set and its iq_dvctl 10 variant), thresholds 1 and 2 compared.

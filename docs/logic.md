@@ -123,7 +123,9 @@ DAC codes. When the chopped code exceeds the plain one by more than TRK_THR (reg
 trim steps down one code, and up when it is lower by more than TRK_THR. TRK_THR = floor(trim step
 x cmp_slope / dac_step) makes that "half the difference exceeds half a trim step": 2 at the
 typical figures (0.79 degree, 2.7 mV a degree, 0.75 mV). One pass takes 3.2 us; the trim moves at
-most one code a pass.
+most one code a pass. A threshold below the corner's half step makes the trim dither between two
+codes (with 1 at the typical figures the warming cases changed the code 12 times, not 6, and the
+worst error rose from 0.86 to 1.54 degrees).
 
 ## Registers
 
@@ -135,7 +137,7 @@ most one code a pass.
 | 0x2 | rw | [3:0] | 8 | trim when overridden |
 | 0x3 | rw | [1:0] | 1 | gain (always from here) |
 | 0x4 | rw | [6:0] bias, osc, pre, fll, ss, cmp, cmp_inv | 0 | enables when overridden |
-| 0x5 | rw | [3:0] | 1 | TRK_THR |
+| 0x5 | rw | [3:0] | 2 | TRK_THR (2 from the typical figures; set it from the corner's fits) |
 | 0x6 | r | [3:0] | 8 | trim code the sequencer holds |
 | 0x7 | r | [4:0] | 16 | DAC code now |
 | 0x8 | r | [3:0] | 0 | state: 0 BIAS, 1 OSC, 2 SETTLE, 3 SEARCH, 4 STEP, 5 FLL, 6 SS, 7 ACQ, 8 TRIM, 9 TRACK, 10 FAIL |
@@ -179,8 +181,8 @@ All figures here are the model's, not the transistors'.
 | 20 MHz offset after handover (C14) | typ | lock drops within two windows, lol | dropped after 0.99 us |
 | divider delay +300 ps over 10 us (C14) | typ | lock holds, no lol | held |
 | adjacent bands 6.21 / 6.335 GHz | second review case 5 | search ends in the upper band, no step | band 0, 0.700 V |
-| trim, warming to 0.7 and 0.9 V | typ (3 degrees a volt) | I/Q within 2 degrees | worst 0.65 degree; trim 6, 6, 5 |
-| trim, warming, 10 degrees a volt | typ, iq_dvctl 10 | I/Q within 2 degrees | worst 1.54 degrees; trim 6, 5, 2 |
+| trim, warming to 0.7 and 0.9 V | typ (3 degrees a volt) | threshold written, I/Q within 2 degrees | worst 0.52 degree; trim 6, 5, 5 |
+| trim, warming, 10 degrees a volt | typ, iq_dvctl 10 | same | worst 0.86 degree; trim 6, 4, 2 |
 | trim end code (C17) | typ, iq_raw 12 | cal_fail, trim held at 8, lock stays | as stated |
 | band boundary (R7) | 2% steps, band 4 at 6.400 GHz | search ends in band 4, no step | band 4, 0.600 V |
 | FLL pulses near a band's top (R11) | typ x 0.941, target 0.72 V in band 0 | lock, no band step | lock, no step |
