@@ -160,6 +160,7 @@ module fortiq_ctrl #(
   logic        trim_done, trim_fail;
   logic        lock_q, lol_q, fail_q;
   logic [2:0]  why_fail;  // 1 rail, 2 lock timeout, 3 watchdog, 4 trim end code
+  logic [1:0]  why_lol;   // 1 window, 2 slip, 3 rail
 
   logic hold, tick;
   assign hold = r_ovr[3];
@@ -198,7 +199,7 @@ module fortiq_ctrl #(
       pass <= 1'b0; tbit <= 3'd3; trim_q <= 4'd8; trim_try <= 4'd8;
       code_p <= '0; code_c <= '0; dac_q <= DAC_MID; dac_p <= DAC_MID; dac_c <= DAC_MID;
       trim_done <= 1'b0; trim_fail <= 1'b0; win_go <= 1'b0;
-      lock_q <= 1'b0; fail_q <= 1'b0; why_fail <= '0;
+      lock_q <= 1'b0; fail_q <= 1'b0; why_fail <= '0; why_lol <= '0;
     end else if (restart) begin
       st <= S_BIAS; tmr <= '0; wdog <= '0; sar <= 2'd2; band_q <= 3'b000;
       stepped <= 1'b0; step_why <= '0; pass <= 1'b0; dac_q <= DAC_MID;
@@ -330,6 +331,7 @@ module fortiq_ctrl #(
       // loss of lock: restart at the FLL step
       if (lock_q && lost) begin
         lock_q <= 1'b0; st <= S_FLL; tmr <= '0; wdog <= '0;
+        why_lol <= rail_s ? 2'd3 : slip_s ? 2'd2 : 2'd1;
         stepped <= 1'b0; pass <= 1'b0; dac_q <= DAC_MID;
         if (st == S_TRIM) trim_done <= 1'b0;
       end
@@ -379,7 +381,7 @@ module fortiq_ctrl #(
         4'h8: rdata <= {4'b0, st};
         4'h9: rdata <= {lock_q, lol_q, fail_q, trim_fail, trim_done, stepped, step_why};
         4'hA: rdata <= win_cnt;
-        4'hB: rdata <= {why_fail, 2'b0, band_q};
+        4'hB: rdata <= {why_fail, why_lol, band_q};
         4'hC: rdata <= {code_c, code_p};
         4'hD: rdata <= {3'b0, dac_p};
         4'hE: rdata <= {3'b0, dac_c};

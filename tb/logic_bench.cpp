@@ -125,7 +125,10 @@ Result offset_after_handover(const std::string& dir, double& drop_us) {
     run.pll.set_f_offset(20e6);
     bool dropped = run.until(t0 + 5 * kUs, [&] { return !run.pll.lock(); });
     drop_us = (run.t() - t0) / kUs;
-    r.check(dropped && run.t() - t0 <= 2 * kWin, fmt("lock drops within two windows (%.3f us)", drop_us));
+    static const char* why[] = {"?", "a window count", "a slip", "a rail flag"};
+    int cause = (run.reg(SEARCH) >> 3) & 3;
+    r.check(dropped && run.t() - t0 <= 2 * kWin,
+            std::string(fmt("lock drops within two windows (%.3f us, by ", drop_us)) + why[cause] + ")");
     r.check(run.pll.lol(), "lol set");
     return r;
 }

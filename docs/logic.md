@@ -143,7 +143,7 @@ worst error rose from 0.86 to 1.54 degrees).
 | 0x8 | r | [3:0] | 0 | state: 0 BIAS, 1 OSC, 2 SETTLE, 3 SEARCH, 4 STEP, 5 FLL, 6 SS, 7 ACQ, 8 TRIM, 9 TRACK, 10 FAIL |
 | 0x9 | r | [7] lock, [6] lol, [5] cal_fail, [4] trim_fail, [3] trim_done, [2] step taken, [1:0] step cause (1 rail, 2 inner) | 0 | status |
 | 0xA | r | [7:0] | 0 | last window count |
-| 0xB | r | [7:5] why_fail, [2:0] sequencer's band | 0 | |
+| 0xB | r | [7:5] why_fail, [4:3] why the last lock was lost (1 window, 2 slip, 3 rail), [2:0] sequencer's band | 0 | |
 | 0xC | r | [7:4] chopped code, [3:0] plain code | 0 | cold trim results |
 | 0xD, 0xE | r | [4:0] | 16 | tracking DAC codes, plain and chopped |
 | 0xF | r | [6:0] | 0 | enables the sequencer drives (before overrides) |
@@ -178,7 +178,7 @@ All figures here are the model's, not the transistors'.
 | normal lock | typ | lock within 10 us, held 8 us through trim, no step, count 64 | band 3, 0.512 V, lock at 5.992 us |
 | unreachable, slow bands | typ x 0.88 | cal_fail, lock never high, cause 1 | cal_fail at 4.20 us (band 0) |
 | unreachable, fast bands | typ x 1.12 | same | cal_fail at 4.20 us (band 7) |
-| 20 MHz offset after handover (C14) | typ | lock drops within two windows, lol | dropped after 0.99 us |
+| 20 MHz offset after handover (C14) | typ | lock drops within two windows, lol | dropped after 0.99 us, by a slip (the count stays within 64 +/- 1) |
 | divider delay +300 ps over 10 us (C14) | typ | lock holds, no lol | held |
 | adjacent bands 6.21 / 6.335 GHz | second review case 5 | search ends in the upper band, no step | band 0, 0.700 V |
 | trim, warming to 0.7 and 0.9 V | typ (3 degrees a volt) | threshold written, I/Q within 2 degrees | worst 0.52 degree; trim 6, 5, 5 |
