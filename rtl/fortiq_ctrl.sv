@@ -55,7 +55,8 @@ module fortiq_ctrl #(
     else        rst_q <= {rst_q[0], 1'b1};
   assign rsn = rst_q[1];
 
-  // free-running Gray counter in the ckcnt domain
+  // free-running Gray counter in the ckcnt domain; its reset release is not synchronised
+  // to ckcnt, which is harmless because only differences of its reads are used
   logic [7:0] cb, cg;
   always_ff @(posedge ckcnt or negedge rst_n)
     if (!rst_n) begin
