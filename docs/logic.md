@@ -89,7 +89,8 @@ and restarts at the FLL step (the band kept, the trim held). Inner flags are not
 
 **Timeouts.** ACQ fails after 8 windows without lock; a watchdog fails any calibration that has
 not locked within T_CAL = 1200 cycles (12 us) of reset, restart or loss of lock; the other waits
-are fixed. Every failure sets cal_fail and parks in FAIL with pre high.
+are fixed. A failure sets cal_fail and parks in FAIL with pre high (a trim failure, below, sets
+cal_fail and stays in lock).
 
 | why_fail (reg 0xB[7:5]) | cause |
 |---|---|
@@ -159,7 +160,7 @@ The model's step mode writes 0x1 = band, 0x4 = 0x66 and 0x0 = 0x0d: band and ena
 | synthesis | `make logic-synth` (Yosys read_slang, synth, check -assert) | no error, no warning; 187 flops, 1110 generic cells |
 | reset test, Icarus | `make logic-reset` | reset_x = 0 of 15 outputs (inputs X in reset, random after) |
 | counter crossing, Icarus (R8) | `make logic-cross` | 326 runs, 9128 windows, 0 counts off by more than 1, lock in 5.999 us at worst, no lol |
-| logic bench | `signoff sim signoff/fortiq.toml logic --corner typ` (benches/logic.sh) | 14 cases, 0 failures, reset_x 0 |
+| logic bench | `bash benches/logic.sh`, the signoff bench `logic` | 14 cases, 0 failures, reset_x 0 |
 
 The crossing test runs ckcnt locked to clk at skews of -1 to +1 ns in 25 ps steps, each at four
 starting phases of the counter, plus two runs drifting 1 ps a cycle; every bit that changes within
