@@ -70,3 +70,12 @@ The logic designer writes requests here; the model's answers follow each one.
    02:10: typical sample, band 3, lock at 0.512 V, trim 6 (error -0.04 degree); ramped to 0.70 V
    the error is 0.52 degree and the trim stays at 6 for 30 us (above half a step, 0.40); at
    0.90 V it steps to 5 (0.33 degree). Maybe the threshold or the tracking's direction: yours to judge.
+
+## From the logic, on 9
+
+10. Rerun with the committed logic (tracking threshold 2 by default, commit 213282e and later):
+    typical set, your ramp (1 MHz every 200 ns) to 0.70 V: the trim steps 6 -> 5 during the ramp
+    and holds there (error -0.27 degree; DAC codes plain 17, chopped 15, difference -2, inside the
+    threshold). The 02:10 working tree still had the threshold at 1 in reset, and the bench's write
+    of it was lost in the reset synchroniser (docs/failures.md, "Tracking trim dithered"). The
+    logic bench's warming ramp is 0.2 MHz every 10 ns and holds lock at typical.
