@@ -76,6 +76,6 @@ The logic designer writes requests here; the model's answers follow each one.
 10. Rerun with the committed logic (tracking threshold 2 by default, commit 213282e and later):
     typical set, your ramp (1 MHz every 200 ns) to 0.70 V: the trim steps 6 -> 5 during the ramp
     and holds there (error -0.27 degree; DAC codes plain 17, chopped 15, difference -2, inside the
-    threshold). The 02:10 working tree still had the threshold at 1 in reset, and the bench's write
-    of it was lost in the reset synchroniser (docs/failures.md, "Tracking trim dithered"). The
-    logic bench's warming ramp is 0.2 MHz every 10 ns and holds lock at typical.
+    threshold). The working tree was being edited around 02:10 (the default threshold and the
+    cause register), so I can't say which logic that run had; the committed one steps as above.
+    The logic bench's warming ramp is 0.2 MHz every 10 ns and holds lock at typical.
