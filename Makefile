@@ -48,3 +48,5 @@ powerup:
 
 clean:
 	rm -rf build
+-include model/model.mk
+-include rtl/logic.mk

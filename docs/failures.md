@@ -504,3 +504,82 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   corner's offset (the FLL pump with its PFD running while off, the phase comparator's load) and
   the loop gain there.
 - Run: build/signoff/loop_slow, build/signoff/loop_fast (this session).
+
+## Loop model
+
+### Step mode: the first cycle read -43.5 ps for a -30 ps step
+- Symptom: `fortiq_model --step` (typical sample, band 4, 0.6251 V, -30 ps) printed -43.5 ps at
+  the first edge, further from lock than the step itself.
+- Cause: the preset fell on a hold instant, after the model had handled that hold: the pump stayed
+  on with the current of the hold before, and the first printed row was the cycle before the preset.
+- Fix: `preset` clears the held pump current and the cycle record; the record starts at the next hold.
+- Run: step mode on tests/cases/model_params_typ.txt, before and after (first edge -40.4 ps for
+  -42.4 ps after).
+
+### Cold start: cal_fail after lock, the trim search ran to code 15
+- Symptom: the model's cold start at typical declared lock at 6.0 us, then the cold trim search
+  went 8, 12, 14, 15 in both passes and the logic set cal_fail (trim failure).
+- Cause: the logic kept the trial bit when pe was high, taking a higher code to lower the I/Q error;
+  in the cells a higher quad_buf code is a later Q output, which widens the spacing (docs/interfaces.md).
+- Fix: in the logic (fortiq_ctrl, commit b3a99e4): the bit is cleared when pe is high. The model's
+  test "no cal_fail through lock and trim" covers it; the cold start now ends at trim 6 (error
+  -0.04 degree).
+- Run: `build/bin/fortiq_model tests/cases/model_params_typ.txt`, model.cal_fail 1 before, 0 after.
+
+### Bandwidth 17.9 MHz at typical against the 3 to 8 MHz row
+- Symptom: model.bw_mhz 17.85, peaking 0.47 dB, from the typical sample parameters.
+- Cause: the local Kvco at the lock point is 1.81 GHz/V (loop bench's preset search) against the
+  0.87 the filter was centred on, and loop_filter is still the first cut's (4.8 kohm, 52 pF, 1.1 pF),
+  with the measured Kpd of 1.32 uA/rad.
+- Fix: not made here (the filter and the oscillator's slope are other blocks'); the model prints
+  the bandwidth at each gain code so a resize can be checked at once.
+- Run: `build/bin/fortiq_model tests/cases/model_params_typ.txt` (model, typical sample, not a fit).
+
+### Slip-rate test: a 8e-4 miss at -2.5 MHz
+- Symptom: `test_model` slip case at -2.5 MHz read 1.95232 ps a cycle against 1.95389.
+- Cause: the test unwrapped the phase error with the target period 1/6.4 GHz; the record wraps at
+  the oscillator's own period, and one wrap fell in the 40 cycles.
+- Fix: unwrap with 1/f of the offset oscillator; the test, not the model.
+- Run: `make model-test`, 17 passed and 3 failed on the first run (the other two: the step test
+  compared a cycle mean with an instant, fixed the same way; the trim's sign above).
+
+## Logic (fortiq_ctrl)
+
+### Cold trim ran to code 15: the trim's sign taken backwards
+- Symptom: the model's cold start at typ set cal_fail after lock; the plain search ended on
+  code 15 (trim failure, C17).
+- Cause: the logic kept the trial bit when pe was high, as if a higher code moved Q earlier;
+  quad_buf makes a higher code a later Q, so pe high means the trial is already late.
+- Fix: the cold search clears the bit on pe high (inverted while chopped), and the tracking trim
+  steps down when the chopped DAC code exceeds the plain one.
+- Run: `build/bin/fortiq_model tests/cases/model_params_typ.txt` (loop model, typical sample set),
+  found by the model's owner (see "Loop model" above); logic bench, trim cases, after the fix.
+
+### Crossing test passed a binary counter
+- Symptom: with the Gray code replaced by the plain binary count, `make logic-cross` still read
+  0 counts off.
+- Cause: the test's metastable flop took the whole old or new word, never a mix, and every run
+  started the counter at the same phase, so the window's reads always fell on a one-bit change.
+- Fix: each bit that changes inside the +/-60 ps aperture resolves on its own, and each skew runs
+  at four starting phases. The binary count now gives 95 counts off and 5 losses of lock; Gray 0.
+- Run: `make logic-cross` (Icarus), 326 runs.
+
+### Gray counter unknown in the crossing test
+- Symptom: window counts X and cal_fail in every run of the first crossing test.
+- Cause: rst_n was declared low at time zero, so the ckcnt-domain counter, reset only by rst_n's
+  falling edge or a ckcnt edge, saw neither until ckcnt started; the test's metastable-flop
+  stand-in then copied the unknown word into the first flop.
+- Fix: the test starts rst_n unknown and drives it low, as the reset test does. The logic is
+  unchanged: on silicon the counter resets while rst_n is low and ckcnt runs.
+- Run: `make logic-cross` (Icarus).
+
+### Tracking trim dithered between two codes
+- Symptom: in the logic bench's warming cases the trim changed 12 times where 6 steps were needed,
+  and the worst I/Q error was 1.54 degrees (10 degrees a volt) instead of 0.86.
+- Cause: the bench's write of the tracking threshold came while the reset synchroniser still
+  held the registers, so the default of 1 (from the architecture's 1.5 mV a degree) stood; at the
+  typical 2.7 mV a degree half a step is 2.8 codes of difference, so a step overshot and the next
+  pass stepped back.
+- Fix: the default threshold is 2 (typical figures), the bench writes it after reset releases and
+  reads it back (a check).
+- Run: logic bench (model, typ set and its iq_dvctl 10 variant), thresholds 1 and 2 compared.
