@@ -17,7 +17,7 @@ build/bin/test_edges: measure/edges.cpp measure/tests/test_edges.cpp measure/edg
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ measure/edges.cpp measure/tests/test_edges.cpp
 
-test: build/bin/test_edges
+test: build/bin/test_edges model-test logic-test
 	build/bin/test_edges
 
 # Each configuration is run whole; its verdict is the last line of its output.
