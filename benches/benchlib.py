@@ -106,18 +106,29 @@ def main(bench):
 T_EDGE = 100e-12
 
 
-def reference(hold, period):
-    """A 0.8 V peak-to-peak square with 100 ps edges, rising (50%) at hold and every period before
-    and after it, that starts at its mean level, so that ref_buf's coupling starts settled
-    (design-review C21)."""
-    rise = hold % period - T_EDGE / 2          # first rising edge's start, in [50 ps, period + 50 ps)
-    if rise < T_EDGE / 2:
-        rise += period
+def reference(hold, period, grid=None):
+    """A 0.8 V peak-to-peak square with 100 ps edges, rising (50%) at hold and every period after
+    it; before hold it rises on the grid (grid - k period), so a grid other than hold puts a phase
+    step on the reference at hold. It starts at its mean level, so that ref_buf's coupling starts
+    settled (design-review C21). The oscillator starts from a noiseless state, and its start-up
+    takes its phase from the reference's early edges, so a phase step at the first hold is the
+    only way to set the phase error a closed run starts with (docs/failures.md)."""
+    grid = hold if grid is None else grid
+    if abs(hold - grid) > period / 4:
+        raise BenchError(f"a reference phase step of {(hold - grid) * 1e12:.0f} ps is over a quarter period")
+    first = grid % period - T_EDGE / 2         # first rise's start on the grid, in [50 ps, period + 50 ps)
+    if first < T_EDGE / 2:
+        first += period
     points = [(0, 0)]
-    if rise < period / 2 + T_EDGE:             # low until the first rise
+    if first < period / 2 + T_EDGE:            # low until the first rise
         points += [(T_EDGE / 2, -0.4)]
     else:                                      # high, then the low half before the first rise
-        points += [(T_EDGE / 2, 0.4), (rise - period / 2, 0.4), (rise - period / 2 + T_EDGE, -0.4)]
+        points += [(T_EDGE / 2, 0.4), (first - period / 2, 0.4), (first - period / 2 + T_EDGE, -0.4)]
+    rise = first
+    while rise < hold - T_EDGE / 2 - period / 2:
+        points += [(rise, -0.4), (rise + T_EDGE, 0.4), (rise + period / 2, 0.4), (rise + period / 2 + T_EDGE, -0.4)]
+        rise += period
+    rise = hold - T_EDGE / 2                   # from here on the hold's own timing
     cycle = [(rise, -0.4), (rise + T_EDGE, 0.4), (rise + period / 2, 0.4), (rise + period / 2 + T_EDGE, -0.4),
              (rise + period, -0.4)]
     text = " ".join(f"{t:.6e} {v:g}" for t, v in points + cycle)

@@ -67,7 +67,7 @@ def deck(c, band, vctl, hold, tstop, closed):
 {'' if closed else OPEN_TOP}
 vdd vdd 0 {c['vdd']}
 * reference through 50 ohm and a 100 fF pad
-{reference(hold, T_REF)}
+{reference(hold, T_REF, HOLD)}
 rrs refs refin 50
 crs refin 0 100f
 vosc osc_en 0 pwl(0 0 0.2n 0 0.3n {c['vdd']})
@@ -129,10 +129,10 @@ def bench():
     band, vstar, fstar, kvco, data = preset(c)
     # the stable crossing: rising edge of d4p - d4n when the pump and Kvco have opposite signs
     stable = "v(xtop.d4p)-v(xtop.d4n)" if PUMP_SIGN * kvco < 0 else "v(xtop.d4n)-v(xtop.d4p)"
-    # the last open run's oscillator against the reference at the first hold; delaying the
-    # reference by d moves the measured phase by -d
+    # the last open run's oscillator against the reference at the first hold; a phase step of d
+    # on the reference there moves the measured phase by -d
     phase_ps = edges("offset", data, stable, "v(xtop.ref)", "--from", HOLD - 1e-9)["offset_ps"]
-    hold = HOLD + ((phase_ps - PHASE_ERROR_PS) * 1e-12) % T_VCO
+    hold = HOLD + (((phase_ps - PHASE_ERROR_PS) * 1e-12 + T_VCO / 2) % T_VCO - T_VCO / 2)
     tstop = hold + RUN_NS * 1e-9
     log = start(c, "closed", band, vstar, hold, tstop, closed=True)
     data = c["dir"] / "run.wrdata"

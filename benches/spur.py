@@ -65,7 +65,7 @@ def deck(c, band, vctl, ref_delay, tstop, closed, dummy=True):
 {includes(c, ('circuits/dvco.sp',), stdcells=True)}
 vdd vdd 0 {c['vdd']}
 * reference: a 0.8 V peak-to-peak square with 100 ps edges through 50 ohm and a 100 fF pad
-{reference(ref_delay, T_REF)}
+{reference(ref_delay, T_REF, REF_DELAY)}
 rrs refs refin 50
 crs refin 0 100f
 * osc_en rises after the operating point, so the oscillator starts from the bias alone
@@ -142,8 +142,8 @@ def bench():
     half = edges("halves", data, "v(d4p)-v(d4n)", "v(ref)", "--from", REF_DELAY + 1e-9, "--to", t_r5)
     _, data_nd = open_run(c, band, vstar, "nodummy", dummy=False)
     half_nd = edges("halves", data_nd, "v(d4p)-v(d4n)", "v(ref)", "--from", REF_DELAY + 1e-9, "--to", t_r5)
-    # the closed run: delaying ref by d moves the measured phase by -d
-    shift = ((phase_ps - LOCK_OFFSET_PS[c["name"]]) * 1e-12) % T_VCO
+    # the closed run: a phase step of d on ref at the first hold moves the measured phase by -d
+    shift = ((phase_ps - LOCK_OFFSET_PS[c["name"]]) * 1e-12 + T_VCO / 2) % T_VCO - T_VCO / 2
     ref_delay = REF_DELAY + shift
     tstop = ref_delay + RUN_NS * 1e-9
     log = run(c, "closed", deck(c, band, vstar, ref_delay, tstop, closed=True), minutes=60)
