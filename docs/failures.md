@@ -505,6 +505,30 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   the loop gain there.
 - Run: build/signoff/loop_slow, build/signoff/loop_fast (this session).
 
+## loop and spur benches: the start phase did not follow the reference's delay
+- Symptom: spur bench at typ, closed run of twelve cycles (signoff sim, this session): asked to
+  start 16 ps from the stable crossing, it started at -39.7 ps; the open run it was set from read
+  -39.6 ps with the reference 100.7 ps earlier. Wander 45 ps over the last ten cycles.
+- Cause: the oscillator starts from a noiseless state, so its phase is seeded during start-up by
+  the reference's early edges (through the sampler and its dummy on d4). Delaying the whole
+  reference delays the oscillator with it; the phase at the first hold is set by the circuit, and
+  the earlier slow run's 3.0 ps step (entry above) was that phase, not the asked one.
+- Fix: the reference keeps the open runs' timing before the first hold and takes a phase step
+  there (benchlib.reference's grid), so the closed run's oscillator is the open run's up to the
+  hold and the step sets the phase error.
+- Run: build/signoff/spur_typ (this session); fast corner's slip: next entry.
+
+## loop bench at fast: the open runs measure an oscillator still settling
+- Symptom: the fast slip of the entry above: in the closed run at vctl 0.579 V the oscillator ran
+  6.400 GHz over 10..15 ns, 6.411 over 20..25 ns and 6.414 on average from 60 ns on; the preset
+  search's window (18..28 ns) read 6.401.
+- Cause: the amplitude at d4 falls from 0.72 V (25 ns) to 0.48 V (200 ns) at fast: the amplitude
+  loop starts from a railed bias (design-review C6) and takes over 150 ns to settle, and the
+  frequency follows the amplitude. 13 MHz is beyond the sampled loop's pull-in.
+- Fix: the amplitude loop's start from a replica (C6, oscillator repairs); the bench's first hold
+  stays at 28 ns, so the oscillator must settle by then at every corner.
+- Run: build/signoff/loop_fast (the earlier session's run, read again here).
+
 ## Loop model
 
 ### Step mode: the first cycle read -43.5 ps for a -30 ps step
