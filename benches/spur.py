@@ -152,7 +152,7 @@ def bench():
     data = c["dir"] / "run.wrdata"
     lock = edges("phase", data, stable, "v(ref)", "--div", N, "--from", ref_delay - 1e-9,
                  "--out", c["dir"] / "phase.csv")
-    t_from = tstop - SPUR_CYCLES * T_REF - 1e-9
+    t_from = tstop - (SPUR_CYCLES + 0.5) * T_REF
     spur = edges("spur", data, "v(d4p)-v(d4n)", "v(ref)", "--from", t_from, "--to", tstop)
     if spur["ref_cycles"] < 10:
         raise BenchError(f"spur window holds {spur['ref_cycles']:.0f} reference cycles, fewer than 10")
