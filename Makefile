@@ -50,3 +50,5 @@ powerup:
 
 clean:
 	rm -rf build
+-include model/model.mk
+-include rtl/logic.mk
