@@ -46,10 +46,11 @@ T_MEAS = 0.8e-9      # f over the last 0.8 ns of a point (five periods)
 T_EDGE = 50e-12
 KICK_Q = 8e-15       # 8 % of a line node's charge swing (0.4 pF x 0.25 V): about 0.4 ps of phase, ten times the two copies' numerical wander
 KICK_W = 10e-12
-T_KICK0 = 8e-9
-T_KICK = 1e-9        # the node's disturbance is gone in 0.5 ns; the phase is read over the next 0.5 ns
+T_KICK0 = 6e-9
+T_KICK = T_REF / 4   # two kicks between the sampler's clock edges, 0.25 ns after one; the node's
+                     # disturbance is gone 0.5 ns after its kick, and the phase is read from there on
 DV_KVCO = 0.05
-T_KV = 4e-9
+T_KV = 3e-9
 DET_DF = 45 / 360 / T_REF
 DET_CYCLES = 8
 PFD_STEP = 100e-12
@@ -57,9 +58,12 @@ PFD_LEADS = 17
 BOLTZ = 1.380649e-23
 
 # kicked nodes of the dvco instance, by class; each class's devices and their count
+# The tail mirror's gate (nda) is not kicked: a charge there moves the frequency for several ns,
+# longer than a slot, so its phase shift can't be read between kicks (docs/failures.md).
 KICKS = ([("pair", f"xd.d{k}n") for k in (1, 3)] + [("pair", f"xd.da{k}n") for k in (2, 4)]) * 2 \
-    + [("tail", f"xd.xcore.s{p}{k}") for k in range(1, 5) for p in "ab"] \
-    + [("dterm", "xd.d0n")] * 2 + [("gterm", "xd.g4n")] * 2 + [("bias", "xd.xcore.nda")] * 4
+    + [("pair", "xd.d2n")] * 2 \
+    + [("tail", f"xd.xcore.s{p}{k}") for p, k in (("a", 1), ("b", 2), ("a", 3), ("b", 4), ("b", 1), ("a", 2))] \
+    + [("dterm", "xd.d0n")] * 2 + [("gterm", "xd.g4n")] * 2
 # device: (cell, instance, drain, gate, source nodes in the dvco instance, count of its kind)
 DEVICES = {
     "pair": ("dvco_core", "xma1p", "xd.d1n", "xd.ga1p", "xd.xcore.sa1", 16),
@@ -232,9 +236,16 @@ def kick_sources(c, t_kicks):
     return "\n".join(lines) + "\n"
 
 
+def kick_times():
+    """Kick n at 0.25 ns past a clock edge of the sampler plus a golden-ratio share of 6.4 GHz's
+    period, so the kicks fall across the oscillator's cycle."""
+    k0 = math.ceil((T_KICK0 - 1.35e-9) / T_KICK)
+    return [1.35e-9 + (k0 + n) * T_KICK + (n * 0.618034 % 1) / F_LOCK for n in range(len(KICKS))]
+
+
 def lock(c, band, vx, kicked, out):
     """The lock band at vx, then vx +/- 50 mV; with kicked, a second copy takes the kicks."""
-    t_kicks = [T_KICK0 + n * T_KICK for n in range(len(KICKS))]
+    t_kicks = kick_times()
     t_hold = t_kicks[-1] + T_KICK if kicked else T_KICK0
     tend = t_hold + 2 * T_KV
     vc = [(0, vx), (t_hold, vx + DV_KVCO), (t_hold + T_KV, vx - DV_KVCO)]
@@ -293,9 +304,9 @@ def isf(w, t_kicks):
         return float(np.mean(lag[s]))
     gate = crossings(t, w["gd"])
     h, phase = [], []
-    before = shift(t_kicks[0] - T_KICK / 2, t_kicks[0])
-    for tk in t_kicks:
-        after = shift(tk + T_KICK / 2, tk + T_KICK)
+    before = shift(t_kicks[0] - 1e-9, t_kicks[0])
+    for n, tk in enumerate(t_kicks):
+        after = shift(tk + 0.5e-9, t_kicks[n + 1] if n + 1 < len(t_kicks) else tk + T_KICK)
         h.append(-2 * math.pi * (after - before) / per / KICK_Q)
         g = gate[gate <= tk]
         phase.append(2 * math.pi * ((tk - g[-1]) / per % 1) if len(g) else 0.0)
@@ -403,6 +414,9 @@ def osc_phase_noise(c, w, t_kicks, out):
         out[f"isf_rms_{name}"] = float(np.sqrt(np.mean(hk ** 2)))
         out[f"isf_dc_{name}"] = float(np.mean(hk))
         if name in DEVICES:
+            # a device's bias points are stage 1's; stage k runs (k - 1) x 45 degrees later
+            stage = np.array([int(next(ch for ch in node.split(".")[-1] if ch.isdigit())) for k, node in KICKS if k == name])
+            pk = pk - (stage - 1) * math.pi / 4
             s10k, s100m = dev[name]
             grid = np.linspace(0, 2 * math.pi, len(s100m), endpoint=False)
             sw = np.interp(pk, grid, s100m, period=2 * math.pi)
@@ -412,7 +426,6 @@ def osc_phase_noise(c, w, t_kicks, out):
             flick += n * np.mean(hk * np.sqrt(kf)) ** 2
         elif name in term:
             white += 2 * np.mean(hk ** 2) * term[name]   # both sides' terminations
-        # "bias" (the tail mirror's gate): its devices' noise is left out (not run here)
     out["pn_osc_1m"] = 10 * math.log10(white / (2 * (2 * math.pi * 1e6) ** 2))
     out["pn_osc_corner"] = flick / white if white > 0 else 0.0
     out["osc_term_r_ohm"] = r["dterm"]
@@ -786,9 +799,10 @@ set num_threads=1
 noise v(hp,hn) vsp dec 10 1e5 1e11
 let s = noise2.onoise_total
 echo inb kt $&s
-noise v(io) vip dec 10 1e4 1e7
-let s = noise3.onoise_spectrum[length(noise3.onoise_spectrum)-1]
-echo inb pump $&s
+noise v(io) vip dec 10 1e6 1e7
+let s = noise3.onoise_spectrum[0]
+let s10 = noise3.onoise_spectrum[length(noise3.onoise_spectrum)-1]
+echo inb pump $&s $&s10
 noise v(ref) vrin dec 10 1e5 1e11
 let s = noise6.onoise_total
 echo inb ref $&s
@@ -797,7 +811,9 @@ echo inb ref $&s
 """
     log = bl.run(c, "inband", deck, minutes=3)
     r = noise_lines(log, "inb")
+    # the pump's noise at 1 MHz, the loop's band, with what flicker it carries there
     s_kt, s_pump, s_ref = r["kt"][0] ** 2, r["pump"][0] ** 2, r["ref"][0] ** 2
+    out["pump_noise_10m"] = r["pump"][1] ** 2
     k_h = out["hold_frac"] * out["gm_ss"] / 2
     kpd = k_h * out["ad"]
     sigma_t2 = s_ref / out["ref_slew"] ** 2

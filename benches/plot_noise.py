@@ -21,7 +21,8 @@ def main():
     off = [r[0] for r in body]
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     for k, name in enumerate(head[1:], 1):
-        ax.semilogx(off, [r[k] for r in body], lw=2 if name.lower() in ("total", "sum") else 1, label=name)
+        label = name.replace("_dbc_hz", "").replace("_", " ")
+        ax.semilogx(off, [r[k] for r in body], lw=2 if label == "total" else 1, label=label)
     ax.set_xlabel("offset from 6.4 GHz, Hz")
     ax.set_ylabel("L(f), dBc/Hz")
     ax.set_title(sys.argv[3], fontsize=9)

@@ -583,3 +583,46 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: the default threshold is 2 (typical figures), the bench writes it after reset releases and
   reads it back (a check).
 - Run: logic bench (model, typ set and its iq_dvctl 10 variant), thresholds 1 and 2 compared.
+
+## Model bench fits
+
+### Tuning table: bands out of order at short points
+- Symptom: with every band at vctl 0.3, 0.6, 0.9 V in 1.5 ns points (3 ns after a band change),
+  band 6 came out above band 2 at 0.3 V and the 0.3 to 0.6 V step moved band 0 by 65 MHz but the
+  0.6 to 0.9 V step by 307 MHz.
+- Cause: a vctl step settles through the tail mirror's gate (0.34 pF bypass and four tail gates on
+  a 70 uA diode, about 1 ns), and bank bit 2's 20 kohm pulls charge about 80 fF (1.6 ns); the
+  points were read before either settled.
+- Fix: bands in Gray order at 0.3 V, back at 0.6 V, again at 0.9 V, so vctl steps twice (5 ns
+  points) and each band change moves one bit (2, 3, 6 ns points for bits 0, 1, 2).
+- Run: hand runs of the bench's table deck at typ (build/hand/table, build/hand/tl).
+
+### Impulse sensitivity: the copies' wander as large as a kick
+- Symptom: with 2 fC kicks every 0.8 ns, the kicked copy's d4 crossings moved against the other's
+  by about 100 fs a kick, while the two copies wandered by 50 fs between kicks and by 300 fs at
+  each of the sampler's clock edges.
+- Cause: the kick was small against the line's charge (2 % of 0.4 pF x 0.25 V), and the sampler's
+  switching disturbs both copies' crossings where the time steps are cut.
+- Fix: 8 fC kicks, the shift read on both edges over the last 0.75 ns of each 1.25 ns slot, slots
+  0.25 ns after a clock edge, crossings within 0.2 ns of a clock edge skipped. The shifts now step
+  cleanly between flat plateaus (0.1 to 0.4 ps a kick).
+- Run: hand runs of the lock deck at typ, band 3, vctl 0.568 V (build/hand/tl, build/hand/lk).
+
+### Impulse sensitivity: a kick on the tail mirror's gate is not over in a slot
+- Symptom: after an 8 fC kick on nda the phase kept drifting (0.5 to 4 ps over 3 ns) instead of
+  settling to a plateau.
+- Cause: the charge changes all four A tails' current until nda recovers (about 1 ns or more), so
+  the kick acts as a frequency step, not a phase step.
+- Fix: nda is not kicked; the steering pair's and tail mirror's noise is left out of the estimate
+  and named so in docs/noise.md.
+- Run: hand run of the lock deck at typ (build/hand/lk).
+
+### Bench time: the table and comparator decks
+- Symptom: the table deck took 3.5 minutes of one core for 84 ns; three phase comparators each on
+  its own bias_gen took 2.4 minutes.
+- Cause: ref_buf and cml2cmos's rail-to-rail edges cut the time step near every edge of the run;
+  the comparators' kit cells and three bias cores.
+- Fix: the table deck clocks the sampler from a logic source and loads div2_cml with 5 fF (ref_buf
+  and cml2cmos are measured in the det and div decks); two comparators at 85 and 95 degrees on one
+  bias_gen's spare outputs.
+- Run: hand runs at typ (build/hand/table, build/hand/rest).

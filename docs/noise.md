@@ -1,0 +1,66 @@
+# Jitter estimate
+
+The random jitter `model.rj_ps` is an estimate from device-noise sensitivities (architecture, Loop
+model), not a noisy transient. The model bench (`benches/model.py`) measures the noise parameters
+at the typical corner; `build/bin/fortiq_model` shapes them by the loop and integrates 10 kHz to
+100 MHz (docs/model.md, Linear figures). Signoff judges jitter at typical only. At slow and fast
+the bench runs no noise decks, writes no noise keys and prints no `rj_ps`.
+
+## Oscillator
+
+| step | how |
+|---|---|
+| operating point | the band that holds 6.4 GHz nearest mid-range, at the vctl the tuning table gives for it |
+| impulse sensitivity | two equal copies of the oscillator with their loads in one transient (`lock` deck); 20 kicks of 8 fC (10 ps triangles) into one copy's nodes, one every 1.25 ns from 6.35 ns, each 0.25 ns after the sampler's clock edge plus a golden-ratio share of the period, so the kicks fall across the cycle |
+| phase shift | d4's rising and falling crossings, kicked copy against the other, averaged from 0.5 ns after a kick to the next; crossings within 0.2 ns of a clock edge are skipped; h = -2 pi (shift) / T / q, rad per coulomb |
+| kicked nodes | gain-pair drains (d1n, d2n, d3n, da2n, da4n; 10 kicks), tail sources (sa1..3, sb1, sb2, sb4; 6), the drain-line termination (d0n; 2), the gate-line termination (g4n; 2) |
+| device noise | `.noise` of one gain device (xma1p) and one tail device (xmta1), each alone at its terminal voltages from the lock run at 8 points across a cycle; drain current noise at 10 kHz and 100 MHz |
+| terminations | 4kT/R of each 50 ohm rppd, R measured at the corner |
+| white region | L(f) = sum over classes N <h^2 S_w> / (2 (2 pi f)^2); S_w at 100 MHz interpolated at each kick's phase of its own stage (45 degrees a stage); N = 16 gain devices, 8 tails, 2 terminations a line |
+| flicker corner | K = (S(10 kHz) - S_w) x 10 kHz; corner = sum N <h sqrt(K)>^2 / sum N <h^2 S_w> |
+
+Left out: the coils' series resistance, the bank switches, the amplitude loop, the supply, and the
+steering pair and tail mirror, whose noise reaches the tails through the mirror's gate (nda). A
+kick on nda moves the frequency for several nanoseconds, longer than a slot, so its sensitivity
+can't be read between kicks; it needs its own, longer run.
+
+## In-band sources
+
+| source | how | referred to the filter input |
+|---|---|---|
+| sampler kT/C | `.noise` of ss_sampler tracking, held pair's difference integrated 0.1 MHz to 100 GHz: var(dv) | 2 T_ref k^2 var(dv), k = hold_frac gm_ss / 2 |
+| ss_pump | `.noise` of its output current with en high, inputs at the held common mode, at 1 MHz | hold_frac S |
+| ref_buf | `.noise` of ref at its self-biased trip point, integrated 0.1 MHz to 100 GHz, over ref's edge slew (det deck): var(t) | 2 T_ref (Kpd 2 pi 6.4 GHz)^2 var(t), Kpd = k ad |
+| filter R | in the model: 4kTR at the corner's temperature | model |
+
+in_inband is the sum of the first three, white. A sampled source is taken as one independent value
+a reference period, held for the period (its one-sided density 2 T_ref var at low offsets).
+
+## Results at typical
+
+Model bench at typ, `signoff sim signoff/fortiq.toml model --corner typ` (run fit_typ2, schematic
+transistors, tt 1.20 V 27 C), band 3 at vctl 0.573 V; the fit is tests/cases/model_params_fit_typ.txt.
+
+| figure | value |
+|---|---|
+| pn_osc_1m | -108.0 dBc/Hz |
+| pn_osc_corner (1/f^3) | 4.9 MHz |
+| h rms: gain-pair drains, tails, drain termination, gate termination | 5.5, 4.6, 5.3, 1.1 x 10^11 rad/C |
+| h mean: the same | -0.24, 4.2, -1.1, 1.1 x 10^11 rad/C |
+| held kT/C noise (difference) | 0.62 mV rms |
+| ref_buf edge noise | 21 fs rms |
+| in_inband: kT/C, ref_buf, ss_pump | 4.9 x 10^-26, 1.0 x 10^-26, 5.3 x 10^-24 A^2/Hz |
+| in_inband | 5.4 x 10^-24 A^2/Hz |
+
+The tails set the flicker corner: a kick on a tail's source moves the phase the same way wherever
+it falls in the cycle (mean close to rms), so their flicker is upconverted whole.
+
+The bench printed no model figures at typ: the cells have no inner window comparator and no offset
+DAC, so the fit lacks inner_hi, inner_lo and dac_step and the bench failed, as it must. A hand run
+of `build/bin/fortiq_model --noise-csv` on the fit with those three keys at the architecture's
+design values (0.75 V, 0.45 V, 0.75 mV; none of them enters the noise, the bandwidth or the
+peaking) gave rj 0.249 ps, bw 11.0 MHz, peaking 0.62 dB and lock 5.99 us. The bandwidth is outside
+3..8 MHz: kvco_lock is 1.32 GHz/V against the 0.87 GHz/V the filter was sized for.
+
+Plot: docs/plots/noise_typ.png, phase noise by source from that hand run's `--noise-csv`, drawn
+by `benches/plot_noise.py`: loop model, not a noisy simulation.
