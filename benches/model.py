@@ -1,26 +1,9 @@
 #!/usr/bin/env python3
-"""model: each block's fit at the corner (Fortiq architecture, Loop model), the parameter file, then
-build/bin/fortiq_model on it. Decks, one at a time:
-
-  table  bias_gen and the dvco with its loads; band 4 at vctl 0.6 V from osc_en, then every band at
-         vctl 0.3/0.6/0.9 V: f(band, vctl), the I/Q error at the buffers' outputs
-  lock   the band for 6.4 GHz at its vctl: d4's amplitude and level, local Kvco from +/-50 mV.
-         At typ two copies in one transient, one kicked (the impulse sensitivity function)
-  det    ss_sampler, its dummy and ss_pump behind ref_buf, d4 a sine at the lock run's amplitude
-         25 MHz off 32 f_ref, so the sampling phase steps 45 degrees a reference cycle
-  filt   loop_filter: admittance at vctl (.ac) for R, C1, C2; the window comparators' trip points
-  pump   fll_pump up and dn currents at vctl = vref (DC)
-  pfd    pfd_dz into fll_pump, the lead stepping through the dead zone
-  div    div2_cml, cml2cmos and div_tspc from the lock run's d4 (div32 into a flip-flop's 3 fF):
-         the delay d4 -> div32
-  quad   quad_buf at trim codes 0 and 15; phase_cmp at I/Q spacings 85 and 95 degrees
-  noise  (typ) .noise of the kicked devices at bias points across the cycle, the sampler, the pump
-         and ref_buf
-"""
+"""model: each block's fit at the corner, written as the loop model's parameter file, then
+build/bin/fortiq_model on it (Fortiq architecture, Loop model). Jitter: docs/noise.md."""
 
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -44,7 +27,7 @@ T_BIT = (2e-9, 3e-9, 6e-9)   # a point after a change of bank bit 0, 1, 2: 20 ko
 T_VSTEP = 5e-9       # a point after a vctl step: the tail mirror's gate (about 1 ns) settles
 T_MEAS = 0.8e-9      # f over the last 0.8 ns of a point (five periods)
 T_EDGE = 50e-12
-KICK_Q = 8e-15       # 8 % of a line node's charge swing (0.4 pF x 0.25 V): about 0.4 ps of phase, ten times the two copies' numerical wander
+KICK_Q = 8e-15       # 8 % of a node's charge swing: 0.1..0.4 ps a kick, well above the copies' wander
 KICK_W = 10e-12
 T_KICK0 = 6e-9
 T_KICK = T_REF / 4   # two kicks between the sampler's clock edges, 0.25 ns after one; the node's
@@ -57,8 +40,7 @@ PFD_STEP = 100e-12
 PFD_LEADS = 17
 BOLTZ = 1.380649e-23
 
-# kicked nodes of the dvco instance, by class; each class's devices and their count
-# The tail mirror's gate (nda) is not kicked: a charge there moves the frequency for several ns,
+# kicked nodes of the dvco instance, by class. The tail mirror's gate (nda) is not kicked: a charge there moves the frequency for several ns,
 # longer than a slot, so its phase shift can't be read between kicks (docs/failures.md).
 KICKS = ([("pair", f"xd.d{k}n") for k in (1, 3)] + [("pair", f"xd.da{k}n") for k in (2, 4)]) * 2 \
     + [("pair", "xd.d2n")] * 2 \
@@ -104,6 +86,16 @@ def crossings(t, v, rising=True):
 
 
 def freq(t, v, a, b):
+    w = v[(t >= a) & (t <= b)]
+    if len(w) < 2 or w.max() - w.min() < 0.2:
+        raise bl.BenchError(f"no oscillation between {a * 1e9:.2f} and {b * 1e9:.2f} ns "
+                            f"({1e3 * (w.max() - w.min()) if len(w) else 0:.0f} mV pk-pk on d4)")
+    # the amplitude loop must have settled: a ringing amplitude pulls f (failure note, fast corner)
+    w0 = v[(t >= 2 * a - b) & (t < a)]
+    swing = [x.max() - x.min() for x in (w0, w)]
+    if abs(swing[1] - swing[0]) > 0.2 * swing[1]:
+        raise bl.BenchError(f"amplitude still moving near {b * 1e9:.2f} ns: d4 {1e3 * swing[0]:.0f} then "
+                            f"{1e3 * swing[1]:.0f} mV pk-pk over {1e9 * (b - a):.1f} ns")
     x = crossings(t, v)
     x = x[(x >= a) & (x <= b)]
     if len(x) < 4:
@@ -141,6 +133,8 @@ cip{s} ip{s} 0 110f
 cin{s} in{s} 0 110f
 cqp{s} qp{s} 0 110f
 cqn{s} qn{s} 0 110f
+* 20 fC into d1n at 0.5 ns: a balanced deck has no noise to start from (both copies alike)
+ist{s} 0 xosc{s}.d1n pwl(0 0 0.5n 0 0.51n 2m 0.52n 0)
 """
 
 
@@ -161,14 +155,12 @@ rrb rbs refb 100
 
 
 def schedule():
-    """(band, vctl, start, end): bands in Gray order at vctl 0.3, back at 0.6, again at 0.9, so
-    vctl steps only twice and each band change moves one bit."""
-    pts, t = [(GRAY[0], VCTLS[0], 0.0, T_START)], T_START
+    """(band, vctl, start, end) after the start (band 0 at 0.6 V): bands in Gray order at vctl 0.3,
+    back at 0.6, again at 0.9, so vctl steps three times and each band change moves one bit."""
+    pts, t = [], T_START
     for j, v in enumerate(VCTLS):
         order = GRAY if j % 2 == 0 else GRAY[::-1]
         for n, band in enumerate(order):
-            if j == 0 and n == 0:
-                continue
             seg = T_VSTEP if n == 0 else T_BIT[(band ^ order[n - 1]).bit_length() - 1]
             pts.append((band, v, t, t + seg))
             t += seg
@@ -178,8 +170,8 @@ def schedule():
 def table(c, out):
     sched = schedule()
     tend = sched[-1][3]
-    vc = [(t0, v) for _, v, t0, _ in sched]
-    bp = [(t0, band) for band, _, t0, _ in sched]
+    vc = [(0, 0.6)] + [(t0, v) for _, v, t0, _ in sched]
+    bp = [(0, GRAY[0])] + [(t0, band) for band, _, t0, _ in sched]
     deck = f"""* model bench, table: f(band, vctl) at the {c['name']} corner
 {include(c)}
 .option method=trap rshunt=1e8
@@ -885,6 +877,7 @@ def bench():
     params = c["dir"] / "model_params.txt"
     params.write_text("\n".join(lines) + "\n")
     figures = {k: v for k, v in out.items() if not isinstance(v, str) and k not in ("f_ref", "n_div")}
+    figures["kvco_lock_ghz_v"] = out["kvco_lock"] / 1e9
     figures.update({f"minutes_{k}": v / 60 for k, v in clock.items()})
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
@@ -892,15 +885,14 @@ def bench():
         raise bl.BenchError(f"{params} lacks " + "; ".join(missing))
     if not MODEL.exists():
         raise bl.BenchError(f"{MODEL} is not built (merge wip-logic, then make model)")
-    args = [str(MODEL), str(params)]
-    if noise:
-        args += ["--noise-csv", str(c["dir"] / "noise.csv")]
+    args = [str(MODEL)] + (["--noise-csv", str(c["dir"] / "noise.csv")] if noise else []) + [str(params)]
     done = subprocess.run(args, capture_output=True, text=True, timeout=600)
     (c["dir"] / "model.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    # exit 3: no lock held in the cold start; the other figures stand and lock_us stays unprinted
+    if done.returncode not in (0, 3):
         raise bl.BenchError(f"fortiq_model exited {done.returncode}: {done.stderr.strip()[:300]}")
-    got = bl.values(done.stdout.replace("model.", ""))
-    need = ["bw_mhz", "peaking_db", "lock_us"] + (["rj_ps"] if noise else [])
+    got = bl.values("\n".join(ln for ln in done.stdout.replace("model.", "").splitlines() if "=" in ln))
+    need = ["bw_mhz", "peaking_db"] + (["lock_us"] if done.returncode == 0 else []) + (["rj_ps"] if noise else [])
     absent = [k for k in need if k not in got]
     if absent:
         raise bl.BenchError("fortiq_model printed no " + ", ".join(absent))

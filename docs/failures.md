@@ -626,3 +626,26 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   and cml2cmos are measured in the det and div decks); two comparators at 85 and 95 degrees on one
   bias_gen's spare outputs.
 - Run: hand runs at typ (build/hand/table, build/hand/rest).
+
+### No fit at slow: the oscillator does not start at vctl 0.3 V
+- Symptom: `signoff sim signoff/fortiq.toml model --corner slow`: d4 stayed under 30 mV pk-pk
+  from a 20 fC start kick through the whole vctl 0.3 V sweep (8 to 38 ns) and grew only at 0.6 V
+  in band 4 (39 ns); before the amplitude check the bench read frequencies from that 2 mV ringing
+  and failed later.
+- Cause: the oscillator's small-signal loop gain at slow is close to 1 (1.19 at band 3, 0.6 V on
+  the osc bench) and below 1 at 0.3 V, as the dvco datasheet records; not the bench.
+- Fix: none in the bench (it fails, naming the point). The bench now checks d4 swings at least
+  0.2 V pk-pk in every window it reads, and starts every oscillator deck with a 20 fC kick on d1n at
+  0.5 ns so that a balanced deck does not sit at its unstable point.
+- Run: build/signoff/fit_slow (no kick: no start at all in 8 ns), build/signoff/fit_slow2.
+
+### No fit at fast: the amplitude loop rings through the run
+- Symptom: `signoff sim signoff/fortiq.toml model --corner fast`: d4 overshot to 2.4 V pk-pk at
+  3 ns, collapsed to 3 mV at 10 ns in the lock run, and in the table run swung between 0.6 and
+  1.5 V pk-pk with a 6 ns period to the end (82 ns); successive 0.8 ns windows differed by up to
+  68 %.
+- Cause: the amplitude loop at fast (failure note "dvco: amplitude loop rings and settles after
+  40 ns"); a frequency read while the amplitude rings is pulled by it.
+- Fix: none in the bench: it now fails when a window's swing differs from the one before it by
+  more than 20 % ("amplitude still moving"), rather than print a pulled table.
+- Run: build/signoff/fit_fast.

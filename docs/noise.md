@@ -38,29 +38,67 @@ a reference period, held for the period (its one-sided density 2 T_ref var at lo
 
 ## Results at typical
 
-Model bench at typ, `signoff sim signoff/fortiq.toml model --corner typ` (run fit_typ2, schematic
-transistors, tt 1.20 V 27 C), band 3 at vctl 0.573 V; the fit is tests/cases/model_params_fit_typ.txt.
+Model bench at typ, `signoff sim signoff/fortiq.toml model --corner typ` (run fit_typ3, schematic
+transistors, tt 1.20 V 27 C), band 3 at vctl 0.567 V; the fit is tests/cases/model_params_fit_typ.txt.
 
 | figure | value |
 |---|---|
-| pn_osc_1m | -108.0 dBc/Hz |
-| pn_osc_corner (1/f^3) | 4.9 MHz |
-| h rms: gain-pair drains, tails, drain termination, gate termination | 5.5, 4.6, 5.3, 1.1 x 10^11 rad/C |
-| h mean: the same | -0.24, 4.2, -1.1, 1.1 x 10^11 rad/C |
+| pn_osc_1m | -107.8 dBc/Hz |
+| pn_osc_corner (1/f^3) | 0.66 MHz |
+| h rms: gain-pair drains, tails, drain termination, gate termination | 6.4, 3.3, 6.8, 0.65 x 10^11 rad/C |
+| h mean: the same | 0.25, -1.4, 0.44, -0.65 x 10^11 rad/C |
 | held kT/C noise (difference) | 0.62 mV rms |
 | ref_buf edge noise | 21 fs rms |
 | in_inband: kT/C, ref_buf, ss_pump | 4.9 x 10^-26, 1.0 x 10^-26, 5.3 x 10^-24 A^2/Hz |
 | in_inband | 5.4 x 10^-24 A^2/Hz |
 
-The tails set the flicker corner: a kick on a tail's source moves the phase the same way wherever
-it falls in the cycle (mean close to rms), so their flicker is upconverted whole.
+The white level repeats between runs (-108.0 dBc/Hz in the run before, fit_typ2, with the same
+kicks but no start kick); the flicker corner does not (4.9 MHz there). It rests on the mean of six
+tail kicks, whose signs vary with the stage and the phase, so it is known to within an order of
+magnitude only. More tail kicks (the method allows 50) cost 1.25 ns of a two-copy run each.
 
 The bench printed no model figures at typ: the cells have no inner window comparator and no offset
 DAC, so the fit lacks inner_hi, inner_lo and dac_step and the bench failed, as it must. A hand run
 of `build/bin/fortiq_model --noise-csv` on the fit with those three keys at the architecture's
 design values (0.75 V, 0.45 V, 0.75 mV; none of them enters the noise, the bandwidth or the
-peaking) gave rj 0.249 ps, bw 11.0 MHz, peaking 0.62 dB and lock 5.99 us. The bandwidth is outside
-3..8 MHz: kvco_lock is 1.32 GHz/V against the 0.87 GHz/V the filter was sized for.
+peaking) gave:
+
+| figure (loop model, hand run) | value |
+|---|---|
+| rj, 10 kHz to 100 MHz | 0.238 ps rms |
+| -3 dB bandwidth, peaking | 10.8 MHz, 0.63 dB |
+| crossover, phase margin | 7.1 MHz, 68.5 degrees |
+| Kpd averaged over the period | 1.20 uA/rad |
+| lock time | 5.99 us |
+
+The bandwidth is outside 3..8 MHz: kvco_lock is 1.30 GHz/V at the lock point against the
+0.87 GHz/V the filter was sized for (the table's 0.3..0.9 V secant in band 3 is 1.13 GHz/V; the
+steering pair peaks Kvco near vref).
 
 Plot: docs/plots/noise_typ.png, phase noise by source from that hand run's `--noise-csv`, drawn
-by `benches/plot_noise.py`: loop model, not a noisy simulation.
+by `benches/plot_noise.py`: loop model, not a noisy simulation. The in-band current (ss_pump's
+noise at 1 MHz) sets the total up to about 5 MHz; the oscillator and the filter R follow near the
+bandwidth.
+
+## Fits by corner
+
+| key | typ (fit_typ3) | slow (fit_slow2) | fast (fit_fast2) |
+|---|---|---|---|
+| f_band0 .. 7 at 0.3 / 0.6 / 0.9 V | tests/cases/model_params_fit_typ.txt | no fit: no oscillation at 0.3 V | no fit: amplitude loop rings |
+| lock band, vctl | 3, 0.567 V | | |
+| kvco_lock | 1.30 GHz/V | | |
+| ad, gm_ss, hold_frac | 0.338 V, 14.1 uS, 0.504 | | |
+| r_lf, c1_lf, c2_lf | 4.77 kohm, 52.1 pF, 1.11 pF | | |
+| i_fll_up, i_fll_dn | 99.2, 101.2 uA | | |
+| dead_zone, div_delay | 264, 730 ps | | |
+| v_pre, rail_hi, rail_lo | 0.599, 0.924, 0.276 V | | |
+| cmp_slope, cmp_offset | 4.49 mV a degree, 0.11 mV | | |
+| iq_raw, iq_dvctl, trim_step | 3.89 degrees, 13.4 degrees/V, 0.807 degrees a code | | |
+
+The table's points are short (2 to 6 ns) and the amplitude loop settles over tens of ns: the
+0.3 V column moved by 25 to 100 MHz (band 0 most) between fit_typ2, which started there from
+osc_en, and fit_typ3, which steps to it from 0.6 V; the 0.6 and 0.9 V columns moved by under
+7 MHz. The osc bench's table (4 and 8 ns points) is within 1.1 % of fit_typ3's.
+
+Bench time at typ: 7.4 minutes of one core (table 2.4, two-copy lock run 3.4, the rest 1.6) on a
+loaded machine; 5.8 in the run before. The budget is 6.
