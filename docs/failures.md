@@ -637,7 +637,8 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: none in the bench (it fails, naming the point). The bench now checks d4 swings at least
   0.2 V pk-pk in every window it reads, and starts every oscillator deck with a 20 fC kick on d1n at
   0.5 ns so that a balanced deck does not sit at its unstable point.
-- Run: build/signoff/fit_slow (no kick: no start at all in 8 ns), build/signoff/fit_slow2.
+- Run: build/signoff/fit_slow (no kick: no start at all in 8 ns), fit_slow2, fit_slow3 (the
+  checks: "table, band 0, vctl 0.3: no oscillation ... (2 mV pk-pk on d4)", 2.0 minutes).
 
 ### No fit at fast: the amplitude loop rings through the run
 - Symptom: `signoff sim signoff/fortiq.toml model --corner fast`: d4 overshot to 2.4 V pk-pk at
@@ -648,4 +649,5 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   40 ns"); a frequency read while the amplitude rings is pulled by it.
 - Fix: none in the bench: it now fails when a window's swing differs from the one before it by
   more than 20 % ("amplitude still moving"), rather than print a pulled table.
-- Run: build/signoff/fit_fast.
+- Run: build/signoff/fit_fast, fit_fast2 (the check: "amplitude still moving near 13.00 ns:
+  d4 1221 then 1587 mV pk-pk", 1.8 minutes).

@@ -82,9 +82,9 @@ bandwidth.
 
 ## Fits by corner
 
-| key | typ (fit_typ3) | slow (fit_slow2) | fast (fit_fast2) |
+| key | typ (fit_typ3) | slow (fit_slow3) | fast (fit_fast2) |
 |---|---|---|---|
-| f_band0 .. 7 at 0.3 / 0.6 / 0.9 V | tests/cases/model_params_fit_typ.txt | no fit: no oscillation at 0.3 V | no fit: amplitude loop rings |
+| f_band0 .. 7 at 0.3 / 0.6 / 0.9 V | tests/cases/model_params_fit_typ.txt | no fit: band 0 at 0.3 V, 2 mV pk-pk on d4 | no fit: band 0 at 0.3 V, d4 1.22 then 1.59 V pk-pk |
 | lock band, vctl | 3, 0.567 V | | |
 | kvco_lock | 1.30 GHz/V | | |
 | ad, gm_ss, hold_frac | 0.338 V, 14.1 uS, 0.504 | | |
