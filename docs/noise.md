@@ -75,6 +75,10 @@ The bandwidth is outside 3..8 MHz: kvco_lock is 1.30 GHz/V at the lock point aga
 0.87 GHz/V the filter was sized for (the table's 0.3..0.9 V secant in band 3 is 1.13 GHz/V; the
 steering pair peaks Kvco near vref).
 
+With loop_filter's R at half its length (18.35 um; the filt deck alone fits r_lf 2.40 kohm, C1 and
+C2 unchanged), the same hand run gives bw 5.3 MHz and peaking 1.75 dB: against the present cells
+a halved filter R moves the bandwidth into 3..8 MHz and the peaking out of its 1.5 dB limit.
+
 Plot: docs/plots/noise_typ.png, phase noise by source from that hand run's `--noise-csv`, drawn
 by `benches/plot_noise.py`: loop model, not a noisy simulation. The in-band current (ss_pump's
 noise at 1 MHz) sets the total up to about 5 MHz; the oscillator and the filter R follow near the
