@@ -835,7 +835,9 @@ def bench():
     import datetime
     import time
     c = bl.corner()
-    noise = c["name"] == "typ"
+    # noise at every corner: the model takes no fit without its noise keys, and rj_ps is printed
+    # only where it was measured (signoff judges it at typ)
+    noise = True
     out, clock = {}, {}
     t = time.time()
     f, (band, vx) = table(c, out)

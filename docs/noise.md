@@ -3,8 +3,10 @@
 The random jitter `model.rj_ps` is an estimate from device-noise sensitivities (architecture, Loop
 model), not a noisy transient. The model bench (`benches/model.py`) measures the noise parameters
 at the typical corner; `build/bin/fortiq_model` shapes them by the loop and integrates 10 kHz to
-100 MHz (docs/model.md, Linear figures). Signoff judges jitter at typical only. At slow and fast
-the bench runs no noise decks, writes no noise keys and prints no `rj_ps`.
+100 MHz (docs/model.md, Linear figures). Signoff judges jitter at typical only. The bench runs
+the noise decks at every corner all the same, because the model takes no fit without its noise
+keys; each corner's `rj_ps` is from that corner's own runs. A model that took a fit without them
+(and printed no rj) would save the two-copy run, about 2 minutes a corner, at slow and fast.
 
 ## Oscillator
 
