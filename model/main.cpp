@@ -135,7 +135,7 @@ int sweep(const std::string& path) {
 }
 
 int step(const std::string& path, int band, double vctl, double step_ps, int cycles) {
-    Params p = read_params(path);
+    Params p = read_params(path, true);
     auto rec = step_response(p, band, vctl, step_ps * 1e-12, cycles);
     std::printf("# model: loop model step response from %s (source: %s), band %d, vctl %.4f V, step %.2f ps\n",
                 path.c_str(), p.source.c_str(), band, vctl, step_ps);

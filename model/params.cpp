@@ -38,7 +38,7 @@ std::vector<double> numbers(const std::string& key, const std::string& text, con
 
 }  // namespace
 
-Params parse_params(const std::string& text, const std::string& name) {
+Params parse_params(const std::string& text, const std::string& name, bool step_only) {
     Params p;
     std::map<std::string, double*> scalars = {
         {"f_ref", &p.f_ref},         {"kvco_lock", &p.kvco_lock}, {"ad", &p.ad},
@@ -99,6 +99,20 @@ Params parse_params(const std::string& text, const std::string& name) {
         }
         seen[key] = true;
     }
+    if (step_only) {
+        // step mode reads only the sampled loop's keys (others present are checked and then set
+        // aside): a straight tuning line through the lock point, flags that never trip
+        order = {"source", "corner", "f_ref", "n_div", "kvco_lock", "ad", "gm_ss", "hold_frac",
+                 "r_lf", "c1_lf", "c2_lf", "v_pre"};
+        for (const auto& k : order)
+            if (!seen[k]) throw ParamError(name + ": missing key '" + k + "'");
+        p.vctl_pts = {p.v_pre - 0.3, p.v_pre + 0.3};
+        for (auto& f : p.f_band)
+            f = {p.n_div * p.f_ref - 0.3 * p.kvco_lock, p.n_div * p.f_ref + 0.3 * p.kvco_lock};
+        p.rail_hi = p.inner_hi = 1e3;
+        p.rail_lo = p.inner_lo = -1e3;
+        p.cmp_slope = p.trim_step = p.dac_step = 1;
+    }
     for (const auto& k : order)
         if (!seen[k]) throw ParamError(name + ": missing key '" + k + "'");
 
@@ -126,12 +140,12 @@ Params parse_params(const std::string& text, const std::string& name) {
     return p;
 }
 
-Params read_params(const std::string& path) {
+Params read_params(const std::string& path, bool step_only) {
     std::ifstream in(path);
     if (!in) throw ParamError(path + ": can't open");
     std::stringstream ss;
     ss << in.rdbuf();
-    return parse_params(ss.str(), path);
+    return parse_params(ss.str(), path, step_only);
 }
 
 }  // namespace fortiq

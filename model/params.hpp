@@ -32,7 +32,8 @@ struct ParamError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-Params read_params(const std::string& path);
-Params parse_params(const std::string& text, const std::string& name);
+// step_only: the step mode's keys alone (docs/model.md, "Step mode")
+Params read_params(const std::string& path, bool step_only = false);
+Params parse_params(const std::string& text, const std::string& name, bool step_only = false);
 
 }  // namespace fortiq

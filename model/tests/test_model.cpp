@@ -120,6 +120,26 @@ void test_params(const std::string& root) {
     check(e.find("f_band2") != std::string::npos, "params: a short band row is refused (" + e + ")");
     e = param_error(without_key(text, "ad") + "ad = 0.3x\n");
     check(e.find("ad") != std::string::npos, "params: a garbled value is refused (" + e + ")");
+    std::string step_keys;
+    for (const char* k : {"source", "corner", "f_ref", "n_div", "kvco_lock", "ad", "gm_ss", "hold_frac", "r_lf",
+                          "c1_lf", "c2_lf", "v_pre"}) {
+        std::istringstream in(text);
+        for (std::string line; std::getline(in, line);)
+            if (line.rfind(std::string(k) + " ", 0) == 0) step_keys += line + "\n";
+    }
+    try {
+        fortiq::parse_params(step_keys, "step", true);
+        check(true, "params: step mode reads its twelve keys alone");
+    } catch (const std::exception& x) {
+        check(false, std::string("params: step mode reads its twelve keys alone (") + x.what() + ")");
+    }
+    try {
+        fortiq::parse_params(without_key(step_keys, "gm_ss"), "step", true);
+        check(false, "params: step mode refuses a missing gm_ss");
+    } catch (const std::exception& x) {
+        check(std::string(x.what()).find("missing key 'gm_ss'") != std::string::npos,
+              "params: step mode refuses a missing gm_ss");
+    }
 
     // the program refuses the file too, naming the key, with a non-zero status
     std::string tmp = root + "/build/model/missing_r_lf.txt";
