@@ -3,6 +3,11 @@
 (FLL pump off, codes tied to rails), started from a preset band and vctl with a phase error.
 Open runs of the oscillator in its surroundings find the preset; the closed run follows."""
 
+import subprocess
+
+import numpy as np
+
+import model as fit
 from benchlib import BenchError, corner, edges, includes, main, measured, preset_search, reference, run
 
 F_TARGET = 6.4e9
@@ -88,7 +93,7 @@ clo rail_lo 0 5f
 cpe pe 0 5f
 .ic v(vctl)={vctl:.6f} v(xtop.xlf.c1)={vctl:.6f}
 .options method=trap rshunt=1e8
-.save v(xtop.d4p) v(xtop.d4n) v(xtop.ref) v(vctl) v(refin) i(vdd)
+.save v(xtop.d4p) v(xtop.d4n) v(xtop.ref) v(vctl) v(refin) i(vdd) v(xtop.vref)
 .control
 set num_threads=1
 set wr_singlescale
@@ -99,6 +104,7 @@ wrdata run.wrdata v(xtop.d4p) v(xtop.d4n) v(xtop.ref) v(vctl) v(refin) vzero
 meas tran vctl_start avg v(vctl) from={hold - 3e-9:.6e} to={hold - 1e-9:.6e}
 meas tran idd_avg avg i(vdd) from={tstop - 50e-9:.6e} to={tstop:.6e}
 meas tran vctl_end avg v(vctl) from={tstop - 50e-9:.6e} to={tstop:.6e}
+meas tran vref_v avg v(xtop.vref) from={tstop - 50e-9:.6e} to={tstop:.6e}
 .endc
 .end
 """
@@ -124,6 +130,40 @@ def preset(c):
     return preset_search(lambda band, v, tag: open_run(c, band, v, tag), band, v, F_TARGET, K_GUESS)
 
 
+def model_error(c, band, vstar, kvco, tstop, log, data, record):
+    """The loop model from this run's preset and step, against the transistor record: both taken
+    from their final phase (mean of the last ten edges); the largest difference at the reference
+    edges as a percentage of the step (docs/model.md, "Step mode"). The detector, pump and filter
+    are fitted here at the corner by the model bench's decks; Kvco is this run's own."""
+    d = np.loadtxt(data, skiprows=1)
+    last = d[:, 0] > tstop - 10 * T_REF
+    out = {"d4_amp": float((d[last, 1].max() - d[last, 1].min()) / 2), "d4_dc": float(d[last, 1].mean())}
+    fit.det(c, out)
+    fit.filt(c, out)
+    tr = np.loadtxt(record, delimiter=",", skiprows=2)[:, 1]
+    tr = tr - tr[-10:].mean()
+    step = tr[0]
+    params = c["dir"] / "step_params.txt"
+    keys = {"f_ref": 1 / T_REF, "n_div": N, "kvco_lock": kvco, "ad": out["ad"], "gm_ss": out["gm_ss"],
+            "hold_frac": out["hold_frac"], "r_lf": out["r_lf"], "c1_lf": out["c1_lf"], "c2_lf": out["c2_lf"],
+            "v_pre": measured(log, "vref_v")}
+    params.write_text(f"source = loop bench, {c['name']} corner, fits of this run (schematic transistors)\n"
+                      f"corner = {c['name']}\n" + "".join(f"{k} = {v:.6g}\n" for k, v in keys.items()))
+    done = subprocess.run([str(fit.MODEL), "--step", str(params), "--band", str(band), "--vctl", f"{vstar:.6f}",
+                           "--step-ps", f"{step:.4f}", "--cycles", str(len(tr))], capture_output=True, text=True,
+                          timeout=300)
+    (c["dir"] / "model_step.csv").write_text(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"fortiq_model --step failed ({done.returncode}): {done.stderr.strip()}")
+    mo = np.loadtxt(c["dir"] / "model_step.csv", delimiter=",", skiprows=2)[:, 1]
+    if len(mo) != len(tr):
+        raise BenchError(f"the model gave {len(mo)} edges for the transistor record's {len(tr)}")
+    mo = mo - mo[-10:].mean()
+    return {"model_err_pct": float(100 * np.max(np.abs(mo - tr)) / abs(step)), "model_kpd_ua_rad":
+            out["gm_ss"] * out["ad"] / 2 * out["hold_frac"] * 1e6, "model_r_lf_kohm": out["r_lf"] / 1e3,
+            "model_c1_lf_pf": out["c1_lf"] * 1e12}
+
+
 def bench():
     c = corner()
     band, vstar, fstar, kvco, data = preset(c)
@@ -140,7 +180,8 @@ def bench():
                  "--out", c["dir"] / "phase.csv")
     # ref_buf's delay over the last ten cycles: the loop follows the buffered edge (C21)
     drift = edges("phase", data, "v(xtop.ref)", "v(refin)-vzero", "--div", 1, "--vdd", c["vdd"], "--from", hold - 1e-9)
-    return {
+    vs_model = model_error(c, band, vstar, kvco, tstop, log, data, c["dir"] / "phase.csv")
+    return {**vs_model,
         "step_ps": abs(lock["step_ps"]),
         "step_signed_ps": lock["step_ps"],
         "wander_ps": lock["wander_ps"],
