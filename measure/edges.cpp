@@ -195,6 +195,21 @@ Period period(const std::vector<double>& rise) {
     return p;
 }
 
+void steady(const std::vector<double>& rise, const std::string& what) {
+    if (rise.size() < 3) return;
+    std::vector<double> d;
+    for (size_t i = 1; i < rise.size(); ++i) d.push_back(rise[i] - rise[i - 1]);
+    std::vector<double> s = d;
+    std::nth_element(s.begin(), s.begin() + s.size() / 2, s.end());
+    const double med = s[s.size() / 2];
+    for (size_t i = 0; i < d.size(); ++i)
+        if (std::fabs(d[i] - med) > kSpread * med)
+            throw Error(what + ": period moves beyond the " + fmt(100 * kSpread) +
+                        "% spread: the interval from " + fmt(rise[i] * 1e9) + " ns is " +
+                        fmt(d[i] * 1e12) + " ps against a median of " + fmt(med * 1e12) +
+                        " ps (" + std::to_string(d.size()) + " intervals)");
+}
+
 namespace {
 // x wrapped into [-g/2, g/2).
 double wrap(double x, double g) { return x - g * std::floor(x / g + 0.5); }
@@ -316,6 +331,7 @@ Offset offset(const std::vector<double>& sig_rise, double t0) {
         throw Error("offset: " + std::to_string(b - a) +
                     " signal rising edges within 10 periods of the reference edge,"
                     " need at least 3");
+    steady(std::vector<double>(a, b), "offset: signal");
     Offset o;
     o.t_ref = t0;
     o.sig_edges = static_cast<int>(b - a);
@@ -447,7 +463,8 @@ double parse_value(const std::string& s) {
 
 namespace {
 
-const char* const kUsage =
+std::string usage() {
+    return
     "usage: edges period FILE SIG [--from T] [--to T]\n"
     "       edges duty   FILE SIG [--from T] [--to T]\n"
     "       edges phase  FILE SIG REF [--div N] [--from T] [--to T] [--out CSV]\n"
@@ -456,7 +473,11 @@ const char* const kUsage =
     "       edges spur   FILE SIG REF [--from T] [--to T]\n"
     "       edges halves FILE SIG REF [--from T] [--to T]\n"
     "  SIG is a vector (v(x) or x) crossing --thr V (default --vdd V / 2, else 0.6),\n"
-    "  or a difference P-N crossing 0. Times in s, SPICE suffixes allowed (10n).\n";
+    "  or a difference P-N crossing 0. Times in s, SPICE suffixes allowed (10n).\n"
+    "  Every command refuses (exit 2) a signal whose rising-edge interval leaves its\n"
+    "  median by more than " + fmt(100 * kSpread) +
+    "% in the window (offset: in the edges P is taken from).\n";
+}
 
 void line(std::string& o, const char* name, double x) { o += std::string(name) + " = " + fmt(x) + "\n"; }
 
@@ -467,7 +488,7 @@ int run_cli(int argc, const char* const* argv, std::ostream& out, std::ostream& 
         if (argc < 2) throw Error("no command given");
         const std::string cmd = argv[1];
         if (cmd == "-h" || cmd == "--help" || cmd == "help") {
-            out << kUsage;
+            out << usage();
             return 0;
         }
         size_t npos;
@@ -529,6 +550,8 @@ int run_cli(int argc, const char* const* argv, std::ostream& out, std::ostream& 
         // offset measures SIG's period about the reference edge from all the file holds.
         if (cmd == "offset")
             e[0] = crossings(tr.t, tr.sig[0], -std::numeric_limits<double>::infinity(), to);
+        else
+            for (size_t s = 0; s < specs.size(); ++s) steady(e[s].rise, specs[s]);
 
         std::string o;
         if (cmd == "period") {

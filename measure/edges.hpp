@@ -50,6 +50,12 @@ struct Period {
 // From rising edges; needs at least 2.
 Period period(const std::vector<double>& rise);
 
+// Every rising-edge interval must lie within kSpread of the median interval;
+// a record whose period moves further (a mode change, a divider that halves,
+// a glitch) throws, naming `what` and the first interval outside.
+constexpr double kSpread = 0.05;
+void steady(const std::vector<double>& rise, const std::string& what);
+
 struct PhasePoint {
     double t_ref;  // s, the reference rising edge
     double phase;  // s, unwrapped

@@ -56,8 +56,15 @@ single-ended signal crosses at `--thr` volts (default vdd/2 from `--vdd`, else 0
 linearly interpolated between samples. Times (`--from`, `--to`: edges kept in that window) are in
 seconds and take SPICE suffixes (`10n`). Each command prints `name = number` lines (`%.9g`); any
 fault (missing file or column, a row with too few numbers or a non-number, a last row with no end
-of line, time not increasing, too few edges, a bad option) prints one line `edges: ...` on stderr,
-nothing on stdout, and exits with status 2.
+of line, time not increasing, too few edges, a bad option, a period that moves) prints one line
+`edges: ...` on stderr, nothing on stdout, and exits with status 2.
+
+Every command refuses a record whose period moves: each rising-edge interval of each signal it
+reads (SIG and REF, I and Q), within the window, must lie within 5% of that signal's median
+interval. A mode change, a divider that halves or a glitch is then an error naming the first
+interval outside, not a mean of two periods (a record whose period halved midway read 104.6 ps,
+50% duty and 90 degrees). `offset` applies it to the edges P is taken from. A single interval is
+not judged. `--help` states the same.
 
     edges period FILE SIG [--from T] [--to T]           f_ghz, period_ps, period_min_ps, period_max_ps,
                                                         cycles (rising-edge intervals; needs 2 edges)
@@ -115,6 +122,6 @@ the high set after a rising one; periods across a REF edge are left out. f_low_g
 are 1 / the mean period of each set, df_mhz = f_high - f_low (signed), and periods_low,
 periods_high the counts; it needs 10 periods in each set.
 
-Tests: `build/bin/test_edges [PROJECT_ROOT]` (synthetic edges with known answers, written to a
+Tests: `build/bin/test_edges [PROJECT_ROOT]`, run by `make test` (synthetic edges with known answers, written to a
 temporary folder, and the ngspice file `tests/cases/edges_ngspice_tiny.dat` made by
 `tests/cases/edges_ngspice_tiny.cir`); it ends with `N passed, N failed` and exits 1 on a failure.
