@@ -17,7 +17,7 @@ Iib2 vdd ib2 50u
 Vf vf 0 0.6
 Vref vref 0 {vdd/2}
 Vpre pre 0 0
-Xf vf vref pre ib2 rh rl vdd 0 loop_filter
+Xf vf vref pre ib2 rh rl ih il vdd 0 loop_filter
 Vr1 r1 0 1
 XRchk r1 0 0 rppd w=2u l=36.7u
 .control

@@ -22,8 +22,10 @@ cat > "$run/corner.inc" <<EOC
 .param vdd=$v
 EOC
 for f in ss_sampler ss_pump loop_filter; do cp "$here/circuits/$f.sp" "$run/"; done
+nodes=$(python3 "$here/benches/sspd_stress.py" --nodes "$here/circuits/ss_sampler.sp")
 sed -e "s/^.param theta=0 amp=0.25/.param theta=$theta amp=$amp/" \
-    -e "s#/tmp/run/sspd/out.txt#$run/out.txt#" "$here/benches/sspd_unit.sp" > "$run/deck.sp"
+    -e "s#/tmp/run/sspd/out.txt#$run/out.txt#" -e "s#/tmp/run/sspd/stress.txt#$run/stress.txt#" \
+    -e "s#STRESS_NODES#$nodes#" "$here/benches/sspd_unit.sp" > "$run/deck.sp"
 cd "$run" && PDK=ihp-sg13g2 ngspice -b deck.sp > log.txt 2>&1
 grep -qi "error\|abort" log.txt && { grep -i "error\|abort" log.txt >&2; exit 1; }
-test -s out.txt
+test -s out.txt && test -s stress.txt

@@ -37,7 +37,7 @@ Vim vc vctl 0
 * loop filter as the pump's load (precharge off)
 Iib2 vdd ibf 50u
 Vref vref 0 {vdd/2}
-Xf vctl vref 0 ibf rh rl vdd 0 loop_filter
+Xf vctl vref 0 ibf rh rl ih il vdd 0 loop_filter
 
 .options method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-17
 .control
@@ -46,5 +46,6 @@ set wr_singlescale
 set wr_vecnames
 tran 0.5p 11.2n 0 3p
 wrdata /tmp/run/sspd/out.txt i(Vim) i(Vip) i(Vin) v(hp) v(hn) v(d4p) v(d4n) v(ref) v(xs.gp) v(xs.ap)
+wrdata /tmp/run/sspd/stress.txt STRESS_NODES
 .endc
 .end

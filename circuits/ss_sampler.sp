@@ -2,31 +2,28 @@
 * "Sub-sampling detector and pump").
 *
 * Ports: inp inn   d4+ d4- (DC near vdd, about 250 mV a side at 6.4 GHz)
-*        clk clkb  tracks while clk is high, holds when clk falls. In the loop clk = refb and
-*                  clkb = ref, so it holds on ref's rising edge. Only clkb drives devices (the
-*                  bootstrap needs no other phase); clk is kept so the dummy is the same cell
-*                  with the two clocks exchanged, and each clock line carries one cell.
+*        clk clkb  tracks while clk is high, holds when clkb rises. In the loop clk = refb and
+*                  clkb = ref, so it holds on ref's rising edge. The dummy is the same cell with
+*                  the two clocks exchanged, so each clock line carries one clk and one clkb load.
 *        outp outn held pair on 20 fF cap_cmim each (kT/C 0.45 mV), to ss_pump's gates.
 *
 * Why AC-coupled: d4 sits near vdd (drain line fed through a choke), so an NMOS switch passing it
-* would need its gate bootstrapped to about 2.5 V, 2.5 V above its bulk. A 100 fF cap_cmim per side
-* moves the signal to a switch-side level vb of about 0.35 V, set by an rppd divider and 20 kohm
-* feeds (high-pass corner 72 MHz, 1/90 of 6.4 GHz). The held swing is Cc/(Cc+Ch+Cpar) of d4's,
-* about 0.8; ss_pump's Gm is set so that Kpd (sampler and pump together) is 1.25 uA/rad.
+* would need its gate bootstrapped to about 2.5 V. A 100 fF cap_cmim per side moves the signal to
+* a switch-side level vb of about 0.35 V, set by an rppd divider and 20 kohm feeds (high-pass
+* corner 72 MHz, 1/90 of 6.4 GHz).
 *
-* Bootstrap (per side): during hold (clkb high) Cb is charged to vdd (Mc1 pulls its bottom to vss,
-* Mc2 its top to vdd) and the switch gate is pulled to vss through Mcas/Moff. During track
-* (clkb low) Mon puts Cb's top on the gate and Mb puts its bottom on vb, the switch side's DC
-* level, so the gate sits about 1.05 V above the input's mean: the switch's Vgs is 1.05 V at the
-* input's zero crossing, where the loop samples in lock, and moves with the signal elsewhere.
-* Mb goes to vb and not to the switch input because the charge that lifts the gate (about 5 fC)
-* then comes from vb's 0.5 pF and not from d4 through Cc: the common-mode kick on d4 fell from
-* 4.3 to 0.28 fC a side (failure note "ss_sampler: kick on d4"). The hold instant is clkb's rising edge
-* through Moff. The top-plate PMOS (Mc2, Mon) sit in their own well on the top plate (tp/tn).
-* A second instance with clk and clkb exchanged, its outputs on nothing but its own hold caps,
-* is the dummy that keeps d4's load equal in track and hold (design review R5).
-*
-* Devices: 14 transistors, 4 rppd, 7 cap_cmim.
+* Bootstrap (per side): while holding, Cb is charged to vdd (Mc1 pulls its bottom to vss, Mc2 its
+* top to vdd) and the switch gate is pulled to vss through Mcs/Moff. While tracking, Mb puts Cb's
+* bottom on vb and Mon its top on the gate, so the gate sits about 0.9 V above vb (Cb shares its
+* charge with the gate node). Every device then sees at most the supply (C7): the switch's Vgs is
+* that 0.9 V plus the signal's 0.2 V low excursion on ap; Mon's gate x goes to vb, not vss, while
+* tracking, and Mb and Mc2 are driven by clk, not by the boosted gate. The charge that lifts the
+* gate comes from vb's 0.5 pF and not from d4 through Cc, so the kick on d4 stays small.
+* The gate node floats for a few ps while clkb falls and before Mon turns on, and x is briefly
+* driven by nothing but coupling: Mk and Mj, MOS capacitors on the opposite clock, cancel the
+* clock feedthrough there, which alone pushed Mcs and Mon 0.1 to 0.2 V past the supply.
+* Rd (about 0.75 Mohm) is the boosted node's DC path, so decks have an operating point; it
+* drains 3 mV of the boost over a 2.5 ns track.
 .subckt ss_sampler inp inn clk clkb outp outn vdd vss
 
 * switch-side bias vb = 0.35 V: 70k/30k divider (12 uA), decoupled by 0.5 pF
@@ -37,28 +34,40 @@ XCvb vb vss cap_cmim w=18.3u l=18.3u
 * ---- side p ----
 XCcp inp ap cap_cmim w=8.16u l=8.16u       ; 100 fF coupling: 0.8 of d4's swing reaches the hold cap
 XRfp ap vb vss rppd w=0.5u l=38.5u          ; 20 kohm feed: DC level only, 0.6% of Cc's reactance load
-XMswp ap gp outp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   ; switch: ~1.2 kohm at Vgs 1.05 V (track corner ~6.6 GHz on 20 fF: held swing 0.7 of d4, lock 40 degrees early)
+XMswp ap gp outp vss sg13_lv_nmos w=1.75u l=0.13u ng=1 ad=0.53p as=0.53p pd=2.35u ps=2.35u ; switch: 1.75 um at 0.9 V keeps the 1 um at 1.05 V's track bandwidth
 XChp outp vss cap_cmim w=3.65u l=3.65u     ; 20 fF hold: kT/C 0.45 mV
-XCbp tp bp cap_cmim w=5.16u l=5.16u        ; 40 fF bootstrap: 8x the gate-side parasitics
-XMbp bp gp vb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u  ; Cb bottom to vb while tracking: the gate charge comes from vb, not from d4
+XCbp tp bp cap_cmim w=5.16u l=5.16u        ; 40 fF bootstrap: with the gate node's 7 fF, 0.9 V of boost
+XRdp tp vdd vss rhigh w=0.5u l=250u         ; DC path
+XMbp bp clk vb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u    ; Cb bottom to vb while tracking
 XMc1p bp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u ; Cb bottom to vss while holding
-XMc2p tp gp vdd tp sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u   ; Cb top to vdd while holding; off once the gate is boosted
-XMonp gp clkb tp tp sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u      ; Cb top onto the gate at track start: sets the track edge
+XMc2p tp clk vdd tp sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u   ; Cb top to vdd while holding
+XMonp gp xp tp tp sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u        ; Cb top onto the gate while tracking
+XMyp xp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u   ; Mon off while holding
+XMzp xp clk vb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u        ; Mon on while tracking, its gate at vb
+XCyp xp vss cap_cmim w=1.63u l=1.63u       ; 4 fF: x's overshoot as clk rises
+XMjp xp clkb xp vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u   ; cancels clk's feedthrough into x
 XMcsp gp vdd cp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u       ; cascode: Moff sees at most vdd-Vt of the boosted gate
 XMofp cp clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u     ; gate discharge: sets the hold instant
+XMkp cp clk cp vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.23p as=0.23p pd=1.35u ps=1.35u ; cancels clkb's feedthrough into c and the gate
 
 * ---- side n (same) ----
 XCcn inn an cap_cmim w=8.16u l=8.16u
 XRfn an vb vss rppd w=0.5u l=38.5u
-XMswn an gn outn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMswn an gn outn vss sg13_lv_nmos w=1.75u l=0.13u ng=1 ad=0.53p as=0.53p pd=2.35u ps=2.35u
 XChn outn vss cap_cmim w=3.65u l=3.65u
 XCbn tn bn cap_cmim w=5.16u l=5.16u
-XMbn bn gn vb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
+XRdn tn vdd vss rhigh w=0.5u l=250u
+XMbn bn clk vb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 XMc1n bn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
-XMc2n tn gn vdd tn sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
-XMonn gn clkb tn tn sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMc2n tn clk vdd tn sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
+XMonn gn xn tn tn sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMyn xn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
+XMzn xn clk vb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XCyn xn vss cap_cmim w=1.63u l=1.63u
+XMjn xn clkb xn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u
 XMcsn gn vdd cn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
 XMofn cn clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMkn cn clk cn vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.23p as=0.23p pd=1.35u ps=1.35u
 
 * wire loads
 Cwap ap vss 2f   ; ~20 um of M2 from the coupling cap to the switch
