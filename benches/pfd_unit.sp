@@ -23,7 +23,7 @@ vref refs 0 pulse(0 {vdd} 1n 40p 40p 2.46n 5n)
 rref refs ref 100
 vdiv divs 0 pulse(0 {vdd} 2n 40p 40p 2.435n 4.95n)
 rdiv divs div 100
-Xpfd ref div up dn vdp 0 pfd_dz
+Xpfd ref div up dn slip vdp 0 pfd_dz
 * load: the pump, on
 ven en 0 {vdd}
 iib vdd ib 50u
@@ -39,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 option seed=1
 tran 1p 206n 0 5p
-wrdata pfd_unit.dat v(ref) v(div) v(up) v(dn) v(xpfd.qu) v(xpfd.qd) v(xpfd.rstb)
+wrdata pfd_unit.dat v(ref) v(div) v(up) v(dn) v(slip) v(xpfd.qu) v(xpfd.qd) v(xpfd.rstb)
 meas tran i_pfd avg i(vdp) from=1n to=205n
 let idd_pfd_ua = -i_pfd*1e6
 print idd_pfd_ua
