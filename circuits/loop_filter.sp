@@ -1,19 +1,19 @@
-* loop_filter: the SSPLL's RC filter, its precharge and the window comparator (Fortiq
+* loop_filter: the SSPLL's RC filter, its precharge and the window comparators (Fortiq
 * architecture, "Loop filter and dynamics").
 *
-* Ports: vctl    top node: R + C1 and C2 to vss; both pumps drive it, the oscillator reads it
-*        vref    0.6 V (vdd/2) from bias_gen: precharge level
-*        pre     high: vctl and the C1 node (c1) are held at vref through transmission gates
-*        ib      50 uA sourced in by bias_gen, sunk here in Nb
-*        rail_hi high when c1 is above 0.92 V (0.767 vdd)   CMOS, continuous-time
-*        rail_lo high when c1 is below 0.28 V (0.233 vdd)
-* The window comes from an rppd ladder on vdd, so it sits at vref +/- 0.32 V (vdd/2 +/- 0.267 vdd),
-* ratiometric like vref and the steering pair's fine range of vref +/- 0.3 V.
+* Ports: vctl     top node: R + C1 and C2 to vss; both pumps drive it, the oscillator reads it
+*        vref     0.6 V (vdd/2) from bias_gen: precharge level
+*        pre      high: vctl and the C1 node (c1) are held at vref through transmission gates
+*        ib       50 uA sourced in by bias_gen, sunk here in Nb
+*        rail_hi  high when c1 is above 0.92 V (0.767 vdd)    outer window: cal_fail, loss of lock
+*        rail_lo  high when c1 is below 0.28 V (0.233 vdd)
+*        inner_hi high when c1 is above 0.75 V (0.625 vdd)    inner window: the one band step
+*        inner_lo high when c1 is below 0.45 V (0.375 vdd)
+* All four are CMOS and continuous-time. The thresholds come from one rppd ladder on vdd, so they
+* are ratiometric like vref and the steering pair's fine range.
 * Values: R 4.8 kohm, C1 52 pF (8 x 6.5 pF), C2 1.1 pF: zero at fc/6, pole at 8fc for a 3.8 MHz
-* crossover at Kpd 1.25 uA/rad, Kvco 0.64 GHz/V.
-*
-* Devices: 25 transistors, 4 rppd, 9 cap_cmim.
-.subckt loop_filter vctl vref pre ib rail_hi rail_lo vdd vss
+* crossover at Kpd 1.25 uA/rad, Kvco 0.64 GHz/V (kept until the lead re-sizes them, C19).
+.subckt loop_filter vctl vref pre ib rail_hi rail_lo inner_hi inner_lo vdd vss
 
 * ---- filter ----
 XR vctl c1 vss rppd w=2u l=36.7u          ; 4.8 kohm, 2 um wide for matching to bias_gen's rppd
@@ -35,9 +35,11 @@ XPt1 vctl preb vref vdd sg13_lv_pmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=1.6u p
 XNt2 c1 pre vref vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u        ; c1 side: ~1.5 kohm, 80 ns on 52 pF
 XPt2 c1 preb vref vdd sg13_lv_pmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u
 
-* ---- window thresholds: rppd ladder 34k / 84k / 32k (8 uA), set so the comparators trip at 0.925 / 0.275 V typical ----
+* ---- window thresholds: rppd ladder 34k / 22k / 40k / 22k / 32k (8 uA); inner_lo's tap sits 16 mV low for its pair's offset ----
 XRl1 vdd vth_hi vss rppd w=0.5u l=64.7u
-XRl2 vth_hi vth_lo vss rppd w=0.5u l=161.8u
+XRl2a vth_hi vth_ih vss rppd w=0.5u l=42.3u      ; 0.75 V tap
+XRl2b vth_ih vth_il vss rppd w=0.5u l=77.0u
+XRl2c vth_il vth_lo vss rppd w=0.5u l=42.5u      ; 0.45 V tap
 XRl3 vth_lo vss vss rppd w=0.5u l=61.6u
 
 * ---- bias: ib 50 uA -> 5 uA tails ----
@@ -46,6 +48,8 @@ XNt th ib vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1
 XNm pb ib vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u   ; 5 uA into the PMOS diode
 XPb pb pb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
 XPt tl pb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u       ; 5 uA tail of the low comparator
+XNti ti ib vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u  ; 5 uA tail of inner_hi
+XPti tj pb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u      ; 5 uA tail of inner_lo
 
 * ---- rail_hi: NMOS pair (inputs near 0.92 V), PMOS mirror load ----
 XMh1 ah c1 th vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u       ; L 0.5u: offset a few mV
@@ -64,6 +68,24 @@ XMl3 al al vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
 XMl4 ol al vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u      ; ol falls when c1 < vth_lo
 XIlp rail_lo ol vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.2u ps=1.2u
 XIln rail_lo ol vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.9u
+
+* ---- inner_hi: as rail_hi, at 0.75 V ----
+XMi1 ai c1 ti vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMi2 oi vth_ih ti vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMi3 ai ai vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMi4 oi ai vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XIi1p oib oi vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.2u ps=1.2u
+XIi1n oib oi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.9u
+XIi2p inner_hi oib vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.2u ps=1.2u
+XIi2n inner_hi oib vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.9u
+
+* ---- inner_lo: as rail_lo, at 0.45 V ----
+XMj1 aj c1 tj vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+XMj2 oj vth_il tj vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
+XMj3 aj aj vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XMj4 oj aj vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
+XIjp inner_lo oj vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.2u ps=1.2u
+XIjn inner_lo oj vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.9u
 
 Cwc1 c1 vss 5f   ; ~50 um from the C1 array to the comparators
 .ends loop_filter
