@@ -34,7 +34,7 @@ def main():
     ax.axhline(0, color="0.6", lw=0.5)
     ax.set_xlabel("lead of ref over div (ps)")
     ax.set_ylabel("up width - dn width (ps)")
-    ax.set_title("pfd_dz into fll_pump (benches/pfd_unit.sp)")
+    ax.set_title("pfd_dz into fll_pump, schematic (benches/pfd_unit.sp)")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()

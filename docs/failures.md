@@ -504,3 +504,36 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   corner's offset (the FLL pump with its PFD running while off, the phase comparator's load) and
   the loop gain there.
 - Run: build/signoff/loop_slow, build/signoff/loop_fast (this session).
+
+## Detector and helper blocks, third round (ss_sampler, pfd_dz, loop_filter, edges)
+
+### ss_sampler: Mon at 1.41 V and the switch at 1.25 V on 1.2 V oxide (C7)
+- Symptom: the unit bench's new stress print on the second cut, typ, theta 0: largest |Vgs| 1.41 V
+  and |Vgd| 1.43 V on Mon, 1.25 V on the switch, Mcs and Mc2; the boosted node had no DC path.
+- Cause: Mon's gate went to vss while its source sat on the boosted top plate (vb + 1.05 V); the
+  switch's gate sat 1.05 V above vb and the signal's low excursion on ap (0.2 V) added to it.
+- Fix: Mon's gate x goes to vb while tracking (Mz, Mj) and to vdd while holding (My); the boost
+  sized to about 0.9 V (40 fF against the gate node's 7 fF); switch 1.75 um for the track
+  bandwidth; rhigh to vdd as the boosted node's DC path.
+- Run: /tmp/det/sspd_before_typ (before), sspd_run.sh trials in /tmp/det/s_* (this session).
+
+### ss_sampler: bootstrap stalled for 1 ns once Mon's gate went to vb
+- Symptom: the switch gate took 1.5 ns to rise and the held difference read -1.9 mV where it read
+  268 mV (typ, theta 0).
+- Cause: Mb still took its gate from the boosted node, so Cb's bottom floated at track start and
+  fell to -0.3 V as the gate drew charge; the top plate followed it down until Mon, its gate now at
+  vb, hardly conducted. The old Mon (gate at vss) had hidden this.
+- Fix: Mb (and Mc2) driven by clk instead of the boosted gate.
+- Run: /tmp/det/s_d, /tmp/det/s_e (typ).
+
+### ss_sampler: clock feedthrough pushed Mcs and Mon 0.1 to 0.2 V past the supply
+- Symptom: with every steady level inside the supply, the largest |Vgd| was still 1.43 V (Mon) and
+  |Vgs| 1.32 V (Mcs, Mc2) at typ: the switch gate and node c dipped to -0.1 V as clkb fell, and x
+  rose to 1.37 V as clk rose.
+- Cause: for a few tens of ps around each clock edge both nodes are held by nothing (Moff off
+  before Mon is on; My off before Mz is on), and the clocks' overlap capacitance moves them.
+- Fix: MOS capacitors on the opposite clock cancel it (Mk 0.75 um on c, Mj 1.5 um on x), 4 fF on
+  x. Largest over the 13 runs of the sweep: 1.219 V at typ (Mcs, c at -19 mV), the rest of the
+  excess being the 6.4 GHz signal coupled through the switch onto the held-low gate (at zero
+  amplitude 1.201 V). Not zero: noted in docs/sspd.md as a residual excess of under 2% of vdd.
+- Run: /tmp/det/s_g to s_j, sweep /tmp/det/fin_typ (typ).

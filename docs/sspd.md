@@ -1,13 +1,78 @@
 # Sub-sampling detector, pump and loop filter: datasheet (schematic)
 
-Cells: `circuits/ss_sampler.sp` (14 MOS, 4 rppd, 7 cap_cmim), `circuits/ss_pump.sp` (19 MOS, 1 rppd),
-`circuits/loop_filter.sp` (25 MOS, 4 rppd, 9 cap_cmim). Benches: `benches/sspd_unit.sp` run by
+Cells: `circuits/ss_sampler.sp` (22 MOS, 4 rppd, 2 rhigh, 11 cap_cmim), `circuits/ss_pump.sp` (19 MOS, 1 rppd),
+`circuits/loop_filter.sp` (41 MOS, 6 rppd, 9 cap_cmim). Benches: `benches/sspd_unit.sp` run by
 `benches/sspd_sweep.sh CORNER` (12 sampling phases at 250 mV a side plus a zero-amplitude run),
 `benches/sspd_dc.sh CORNER` (pump Gm and DC range, window trips), and `benches/spur.py` (the
 detector in the loop with the oscillator, in lock). Unit-bench figures: schematic, ngspice, ideal
 50 uA bias (not bias_gen), d4 driven through 25 ohm, ref/refb 100 ps edges through 100 ohm.
 
-## Detector and pump (sspd_sweep.sh)
+## Sampler with every device within the supply (design-review C7)
+
+The sweep now also prints the largest |Vgs| and |Vgd| of each of the sampler's and the dummy's
+devices over one reference cycle (6 to 11 ns), over all 13 runs (benches/sspd_stress.py). Same
+bench, 250 mV a side, schematic; one run is 10 to 60 s of one core (the machine's load), the
+sweep 13 runs a corner. "Before" is the previous cell (table below, same bench); its stress was
+run at typ, theta 0 only.
+
+| figure | typ before | typ | slow before | slow | fast before | fast |
+|---|---|---|---|---|---|---|
+| largest \|Vgs\| / \|Vgd\| of any device (V) | 1.41 / 1.43 (Mon) | 1.214 / 1.219 | not run | 1.158 / 1.164 | not run | 1.270 / 1.275 |
+| the same at zero amplitude (V) | | 1.204 / 1.201 | | 1.142 / 1.141 | | 1.264 / 1.262 |
+| the switch's largest \|Vgs\| / \|Vgd\| (V) | 1.25 | 1.124 / 1.119 | | 1.085 / 1.089 | | 1.148 / 1.143 |
+| supply (V) | 1.20 | 1.20 | 1.14 | 1.14 | 1.26 | 1.26 |
+| Kpd, fitted amplitude (uA/rad) | 1.32 | 1.32 | 1.07 | 1.09 | 1.30 | 1.29 |
+| held difference at theta 30, of 500 mV peak (mV) | 344 | 346 | 315 | 318 | 347 | 351 |
+| lock zero, falling (degrees) | 143.3 | 145.1 | 136.6 | 138.7 | 154.2 | 154.7 |
+| kick on d4, common mode, ref rise / fall (fC) | 0.28 / 0.18 | 0.13 / 0.08 | 0.20 / 0.15 | 0.31 / 0.30 | 0.36 / 0.26 | 0.12 / 0.09 |
+| d4p load, main + dummy, tracking / holding, theta 150 (fF) | 19.77 / 19.87 | 23.55 / 23.41 | 17.09 / 17.21 | 21.73 / 21.68 | 20.67 / 20.62 | 23.67 / 23.41 |
+| largest track/hold load step over the 12 phases (fF) | 0.42 | 0.55 | 0.63 | 0.76 | 0.34 | 0.44 |
+
+What changed: Mon's gate x goes to vb while tracking and to vdd while holding (Mz, My on clk), so
+Mon never sees the boosted top plate against vss; Mb and Mc2 are driven by clk rather than by
+the boosted gate; the boost is about 0.9 V (40 fF against the gate node's 7 fF) so the switch's
+Vgs stays below the supply at the signal's low excursion; the switch is 1.75 um (was 1 um at
+1.05 V) for the same held amplitude, which adds about 4 fF to d4's load. Two MOS capacitors on
+the opposite clock (Mk on c, Mj on x) cancel the clocks' feedthrough onto nodes that nothing holds
+for a few ps around each edge (docs/failures.md).
+
+The remaining excess, 19 / 24 / 15 mV over the supply (1.6 / 2.1 / 1.2%), is on Mcs and Mon in
+hold: the 6.4 GHz signal couples through the switch onto its held-low gate, which the hold path
+(Mcs and Moff) holds to about -20 mV. At zero amplitude it is 1 to 4 mV, the clocks' own
+undershoot. Kpd and the held amplitude are unchanged within 2%; the kick is lower at typical and
+fast and higher at slow (0.31 fC, against the 2 fC budget).
+
+The boosted node has a DC path: an rhigh of about 0.75 Mohm from the top plate to vdd, so at the
+operating point a tracking sampler's gate sits at vdd and a holding one's at vss. The unit bench
+still starts from ngspice's transient operating point (before and after this change): the
+dummy's held pair has no DC path, as a held sample should not; with a 1 Tohm leak on every node
+(rshunt) the bench's operating point converges directly.
+
+Not run: mismatch, the crossings, noise, sspd_dc.sh, the loop and spur benches with this cell.
+
+## Loop filter window (benches/loop_filter_unit.sp)
+
+Four flags on the C1 node, each CMOS and continuous-time, high when the condition holds. One run
+a corner (`benches/run_corners.sh loop_filter_unit typ slow fast`, a few seconds each): vctl swept
+at DC with the precharge off, c1 following through R; the trip is where the flag crosses vdd/2,
+the same rising and falling within 1 uV (no hysteresis). Schematic, ideal 50 uA into ib.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| rail_hi, above (V) | 0.9245 | 0.8798 | 0.9675 |
+| inner_hi, above (V) | 0.7500 | 0.7143 | 0.7852 |
+| inner_lo, below (V) | 0.4503 | 0.4294 | 0.4734 |
+| rail_lo, below (V) | 0.2758 | 0.2639 | 0.2913 |
+| the same as fractions of vdd | 0.770 / 0.625 / 0.375 / 0.230 | 0.772 / 0.627 / 0.377 / 0.232 | 0.768 / 0.623 / 0.376 / 0.231 |
+| ladder taps hi / ih / il / lo (V) | 0.931 / 0.754 / 0.434 / 0.256 | 0.884 / 0.716 / 0.412 / 0.244 | 0.977 / 0.792 / 0.456 / 0.269 |
+| filter R (ohm) | 4778 | 5356 | 4265 |
+| supply current with 50 uA in ib (uA) | 79.5 | 75.7 | 84.4 |
+
+The thresholds scale with vdd, like vref and the fine range. The PMOS-input comparators trip
+about 17 mV above their tap (rail_lo 19, inner_lo 16): inner_lo's tap is set 16 mV low for it.
+R, C1 and C2 are unchanged. Not run: mismatch (the comparators' offsets), the flags' delay.
+
+## Detector and pump (sspd_sweep.sh), the previous cell
 
 | figure | typ | slow | fast |
 |---|---|---|---|
