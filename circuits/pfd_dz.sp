@@ -21,7 +21,7 @@ Xsl slip qu qd vdd vss sg13g2_or2_1
 * up side: difference pulse, RC delay, gate, buffer
 Xua dub qu qdb vdd vss sg13g2_nand2_1     ; low while qu leads
 XMUp un dub vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u ; about 1.5 kohm, a quarter of R
-XRU un ur vss rppd w=0.5u l=9.65u         ; 5 kohm
+XRU un ur vss rppd w=0.5u l=10.6u         ; 5.5 kohm
 XCU ur vss cap_cmim w=1.63u l=1.63u       ; 4 fF, as much again in the inverter and drains
 XMUn ur dub vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; empties the cap when du ends
 Xut u3 ur vdd vss sg13g2_inv_1            ; threshold
@@ -31,7 +31,7 @@ Xub2 up u5 vdd vss sg13g2_inv_2           ; drives the pump's up inverter
 * dn side (same)
 Xda ddb qd qub vdd vss sg13g2_nand2_1
 XMDp dn1 ddb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
-XRD dn1 dr vss rppd w=0.5u l=9.65u
+XRD dn1 dr vss rppd w=0.5u l=10.6u
 XCD dr vss cap_cmim w=1.63u l=1.63u
 XMDn dr ddb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
 Xdt d3 dr vdd vss sg13g2_inv_1

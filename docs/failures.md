@@ -537,3 +537,18 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   excess being the 6.4 GHz signal coupled through the switch onto the held-low gate (at zero
   amplitude 1.201 V). Not zero: noted in docs/sspd.md as a residual excess of under 2% of vdd.
 - Run: /tmp/det/s_g to s_j, sweep /tmp/det/fin_typ (typ).
+
+### Edge measurement: a record whose period halved read as one period
+- Symptom: found when the first landing was tried as a new user would: `edges period` on a record
+  whose period halves midway printed period_ps = 104.6 (neither period), and `duty` and `iq` read
+  50% and 90 degrees with no warning.
+- Cause: every command averaged over whatever edges the window held; nothing checked that the
+  period stayed put.
+- Fix: every command refuses a signal whose rising-edge interval leaves its median by more than
+  5% (exit 2, one line naming the first interval outside); docs/interfaces.md and --help state
+  it. The phase test's synthetic edges (+/-10 ps about the grid, so intervals 12.8% apart) were
+  moved to +/-1.5 ps, still straddling the wrap. Replayed on the CI records of this landing: the
+  quad, loop and spur calls pass; osc.py's start window 10..15 ns at fast (intervals 128 to
+  163 ps, read before as 6.512 GHz) is now refused, as are the slow windows where the oscillator
+  had stopped (which osc.py already rejected).
+- Run: `make test` (69 passed, 0 failed); /tmp/det_replay/replay.py on /tmp/ci3.SH5S.

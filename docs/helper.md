@@ -103,7 +103,7 @@ with benches/helper_measure.sh (schematic, one run a corner):
 benches/helper_op.sp (osc_en low, no input swing) settles to logic levels at every corner: ck32
 and q1 high, div32 and ckcnt low.
 
-### pfd_dz (benches/pfd_unit.sp, reduced by benches/pfd_measure.py)
+### pfd_dz, previous cell (benches/pfd_unit.sp, reduced by benches/pfd_measure.py)
 
 ref and div as 200 MHz CMOS pulses through 100 ohm (40 ps edges); div's period 50 ps short, so
 the lead of ref over div steps from +1 ns to -1 ns in 41 comparisons; loaded by fll_pump (en high,
@@ -134,3 +134,37 @@ div_tspc, ck32 duty 64.9%) divides, div32 / d4 32.000, ckcnt / d4 64.000, div_ts
 
 Not run for the trimmed cells: sc at any frequency, fh at 6.4 GHz, the input range table, the DC
 state (helper_op), mismatch.
+
+### pfd_dz with the dead zone from the difference pulses (design-review C9)
+
+The dead zone is now taken from du = qu and not qd (dd likewise), which holds the lead alone:
+the lagging side's reset-width pulse is in neither. du charges 4 fF of cap_cmim through a 5.5 kohm
+rppd and passes once that node crosses an inverter's threshold; the node is emptied at once when
+du ends. The NOR that joins them drives an inverter and an inv_2, not the pump, so what passes is
+rail to rail. A new output `slip` = qu or qd (kit or2) gives the raw pulses to fortiq_ctrl, which
+samples it with clk 2.5 ns after the reference edge (C14). Ports: `ref div up dn slip vdd vss`.
+
+Same bench and reduction as above (schematic, `benches/run_corners.sh pfd_unit typ slow fast`,
+2.5 minutes of one core a corner on the loaded machine). Dead zone: the lead at which up (dn)
+first reaches vdd/2; the fit is the zero of the line through width against lead. A runt is a
+comparison whose peak lies between 10% and 90% of vdd. Plot: docs/plots/pfd_deadzone.png
+(schematic, the three corners).
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| dead zone up / dn, ps | 216 / 218 | 275 / 274 | 168 / 170 |
+| dead zone from the fit, up / dn, ps | 131 / 136 | 179 / 182 | 104 / 106 |
+| slope of width against lead, up / dn | 1.00 / 1.00 | 1.02 / 1.01 | 1.00 / 1.00 |
+| highest level of up / dn 40 ps or more inside the dead zone, V | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 |
+| runts in 41 comparisons, up / dn (peak, V) | 1 / 1 (0.30 / 0.21) | 0 / 0 | 1 / 1 (0.24 / 0.15) |
+| reset width, ps | 320 | 455 | 235 |
+| slip width at lead 0 / 1 ns, ps | 395 / 1355 | 555 / 1505 | 285 / 1255 |
+| supply current, uA | 50.4 | 46.5 | 54.9 |
+
+The spread from fast to slow is 1.64x (it was 4.7x): about half of the delay is the RC (the
+rppd, the cap_cmim and as much again of drain and gate capacitance), the rest the gates', which
+slow down 1.5x at slow. The two runts are the comparisons that land on the zone's edge (lead 200
+ps at typ, 150 at fast): a pulse narrower than the buffer's edge; both stay below the pump's
+input thresholds (the up inverter near vdd/2, the dn switch's Vt). Not run: the helper chain and
+the model's hand-over with this cell, mismatch, the dead zone at a finer lead step.
+
