@@ -552,3 +552,25 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   163 ps, read before as 6.512 GHz) is now refused, as are the slow windows where the oscillator
   had stopped (which osc.py already rejected).
 - Run: `make test` (69 passed, 0 failed); /tmp/det_replay/replay.py on /tmp/ci3.SH5S.
+
+### pfd_dz: first RC dead zone 529 ps at typ, with runts
+- Symptom: the first cut with the difference pulse (20 kohm rppd, 10 fF cap_cmim, one threshold
+  inverter, the NOR straight into the pump) gave a dead zone of 529 / 517 ps at typ, where the RC
+  alone predicted about 140 ps, and three up pulses past the zone peaked between 10% and 90% of vdd.
+- Cause: the 0.5 um PMOS driving the RC (about 7 kohm) and 4 fF of drain and gate load lengthen
+  the RC; the threshold inverter's slow input ramp adds about 70 ps; the NOR2_1's slow rise into
+  the pump's 6 fF swallows another 60 ps of width and leaves narrow pulses at partial height.
+- Fix: NOR into inv_1 and inv_2 (no runts but at the zone's edge), driver PMOS 2 um, R 5.5 kohm,
+  C 4 fF: 216 / 275 / 168 ps (typ / slow / fast). Three inverters in the RC path were tried and
+  dropped: 135 ps of gate delay in the dead zone, spreading it over the corners.
+- Run: /tmp/det/rc, /tmp/det/rc2, /tmp/det/pf_* (pfd_unit at typ, slow, fast).
+
+### loop_filter: inner_lo tripped 18 mV above 0.45 V
+- Symptom: loop_filter_unit at typ: inner_lo at 0.4676 V and inner_hi at 0.7475 V with the
+  ladder's taps at 0.4512 and 0.7517 V.
+- Cause: the PMOS-input comparator trips about 16 mV above its tap, as rail_lo does (19 mV, entry
+  above); the NMOS one 4 mV below.
+- Fix: the ladder's middle rppd split 42.3 / 77.0 / 42.5 um: 0.7500 and 0.4503 V at typ.
+- Run: /tmp/det/final/loop_filter_unit (typ, slow, fast). The bench's first run failed every
+  measurement: a vector made in the op plot is not seen by .meas in the dc plot; it now compares
+  against a vdd/2 source.
