@@ -1,6 +1,7 @@
 #!/bin/sh
 # sspd_run.sh CORNER THETA AMP [RUNDIR]: one run of benches/sspd_unit.sp at one corner and
-# sampling phase; leaves out.txt in RUNDIR (default /tmp/run/sspd). ngspice, one thread.
+# sampling phase; leaves out.txt and stress.txt (the sampler's node voltages for sspd_stress.py)
+# in RUNDIR (default /tmp/run/sspd). ngspice, one thread.
 set -e
 corner=$1; theta=$2; amp=$3; run=${4:-/tmp/run/sspd}
 here=$(cd "$(dirname "$0")/.." && pwd)
