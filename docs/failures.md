@@ -675,3 +675,73 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   more than 20 % ("amplitude still moving"), rather than print a pulled table.
 - Run: build/signoff/fit_fast, fit_fast2 (the check: "amplitude still moving near 13.00 ns:
   d4 1221 then 1587 mV pk-pk", 1.8 minutes).
+
+## Detector and helper blocks, third round (ss_sampler, pfd_dz, loop_filter, edges)
+
+### ss_sampler: Mon at 1.41 V and the switch at 1.25 V on 1.2 V oxide (C7)
+- Symptom: the unit bench's new stress print on the second cut, typ, theta 0: largest |Vgs| 1.41 V
+  and |Vgd| 1.43 V on Mon, 1.25 V on the switch, Mcs and Mc2; the boosted node had no DC path.
+- Cause: Mon's gate went to vss while its source sat on the boosted top plate (vb + 1.05 V); the
+  switch's gate sat 1.05 V above vb and the signal's low excursion on ap (0.2 V) added to it.
+- Fix: Mon's gate x goes to vb while tracking (Mz, Mj) and to vdd while holding (My); the boost
+  sized to about 0.9 V (40 fF against the gate node's 7 fF); switch 1.75 um for the track
+  bandwidth; rhigh to vdd as the boosted node's DC path.
+- Run: /tmp/det/sspd_before_typ (before), sspd_run.sh trials in /tmp/det/s_* (this session).
+
+### ss_sampler: bootstrap stalled for 1 ns once Mon's gate went to vb
+- Symptom: the switch gate took 1.5 ns to rise and the held difference read -1.9 mV where it read
+  268 mV (typ, theta 0).
+- Cause: Mb still took its gate from the boosted node, so Cb's bottom floated at track start and
+  fell to -0.3 V as the gate drew charge; the top plate followed it down until Mon, its gate now at
+  vb, hardly conducted. The old Mon (gate at vss) had hidden this.
+- Fix: Mb (and Mc2) driven by clk instead of the boosted gate.
+- Run: /tmp/det/s_d, /tmp/det/s_e (typ).
+
+### ss_sampler: clock feedthrough pushed Mcs and Mon 0.1 to 0.2 V past the supply
+- Symptom: with every steady level inside the supply, the largest |Vgd| was still 1.43 V (Mon) and
+  |Vgs| 1.32 V (Mcs, Mc2) at typ: the switch gate and node c dipped to -0.1 V as clkb fell, and x
+  rose to 1.37 V as clk rose.
+- Cause: for a few tens of ps around each clock edge both nodes are held by nothing (Moff off
+  before Mon is on; My off before Mz is on), and the clocks' overlap capacitance moves them.
+- Fix: MOS capacitors on the opposite clock cancel it (Mk 0.75 um on c, Mj 1.5 um on x), 4 fF on
+  x. Largest over the 13 runs of the sweep: 1.219 V at typ (Mcs, c at -19 mV), the rest of the
+  excess being the 6.4 GHz signal coupled through the switch onto the held-low gate (at zero
+  amplitude 1.201 V). Not zero: noted in docs/sspd.md as a residual excess of under 2% of vdd.
+- Run: /tmp/det/s_g to s_j, sweep /tmp/det/fin_typ (typ).
+
+### Edge measurement: a record whose period halved read as one period
+- Symptom: found when the first landing was tried as a new user would: `edges period` on a record
+  whose period halves midway printed period_ps = 104.6 (neither period), and `duty` and `iq` read
+  50% and 90 degrees with no warning.
+- Cause: every command averaged over whatever edges the window held; nothing checked that the
+  period stayed put.
+- Fix: every command refuses a signal whose rising-edge interval leaves its median by more than
+  5% (exit 2, one line naming the first interval outside); docs/interfaces.md and --help state
+  it. The phase test's synthetic edges (+/-10 ps about the grid, so intervals 12.8% apart) were
+  moved to +/-1.5 ps, still straddling the wrap. Replayed on the CI records of this landing: the
+  quad, loop and spur calls pass; osc.py's start window 10..15 ns at fast (intervals 128 to
+  163 ps, read before as 6.512 GHz) is now refused, as are the slow windows where the oscillator
+  had stopped (which osc.py already rejected).
+- Run: `make test` (69 passed, 0 failed); /tmp/det_replay/replay.py on /tmp/ci3.SH5S.
+
+### pfd_dz: first RC dead zone 529 ps at typ, with runts
+- Symptom: the first cut with the difference pulse (20 kohm rppd, 10 fF cap_cmim, one threshold
+  inverter, the NOR straight into the pump) gave a dead zone of 529 / 517 ps at typ, where the RC
+  alone predicted about 140 ps, and three up pulses past the zone peaked between 10% and 90% of vdd.
+- Cause: the 0.5 um PMOS driving the RC (about 7 kohm) and 4 fF of drain and gate load lengthen
+  the RC; the threshold inverter's slow input ramp adds about 70 ps; the NOR2_1's slow rise into
+  the pump's 6 fF swallows another 60 ps of width and leaves narrow pulses at partial height.
+- Fix: NOR into inv_1 and inv_2 (no runts but at the zone's edge), driver PMOS 2 um, R 5.5 kohm,
+  C 4 fF: 216 / 275 / 168 ps (typ / slow / fast). Three inverters in the RC path were tried and
+  dropped: 135 ps of gate delay in the dead zone, spreading it over the corners.
+- Run: /tmp/det/rc, /tmp/det/rc2, /tmp/det/pf_* (pfd_unit at typ, slow, fast).
+
+### loop_filter: inner_lo tripped 18 mV above 0.45 V
+- Symptom: loop_filter_unit at typ: inner_lo at 0.4676 V and inner_hi at 0.7475 V with the
+  ladder's taps at 0.4512 and 0.7517 V.
+- Cause: the PMOS-input comparator trips about 16 mV above its tap, as rail_lo does (19 mV, entry
+  above); the NMOS one 4 mV below.
+- Fix: the ladder's middle rppd split 42.3 / 77.0 / 42.5 um: 0.7500 and 0.4503 V at typ.
+- Run: /tmp/det/final/loop_filter_unit (typ, slow, fast). The bench's first run failed every
+  measurement: a vector made in the op plot is not seen by .meas in the dc plot; it now compares
+  against a vdd/2 source.
