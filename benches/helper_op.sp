@@ -27,7 +27,7 @@ Xc2c c32p c32n ibb ck32 vd2 0 cml2cmos
 Xtspc ck32 0 div32 ckcnt vd3 0 div_tspc
 vref refs 0 0
 rref refs ref 100
-Xpfd ref div32 up dn vd4 0 pfd_dz
+Xpfd ref div32 up dn slip vd4 0 pfd_dz
 Xcnt cq ckcnt vd4 vd4 vd4 0 sg13g2_dfrbpq_1 ; D tied high: a clock load only
 .control
 set num_threads=1

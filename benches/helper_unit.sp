@@ -35,7 +35,7 @@ Xtspc ck32 vd3 div32 ckcnt vd3 0 div_tspc
 * loads: the PFD (its ref driven by a 200 MHz CMOS source through 100 ohm), the counter flop
 vref refs 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 rref refs ref 100
-Xpfd ref div32 up dn vd5 0 pfd_dz
+Xpfd ref div32 up dn slip vd5 0 pfd_dz
 Xcnt cq ckcnt vd4 vd4 vd4 0 sg13g2_dfrbpq_1 ; D tied high: a clock load only
 
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6

@@ -32,14 +32,14 @@ K_GUESS = 1.6e9            # local Kvco at the lock point (design-review C4), fo
 # The open runs' surroundings of the oscillator: fortiq_analog's instances that load or drive it,
 # with the same ports and instance names, so that node names and loads are the closed run's.
 OPEN_TOP = """.subckt open_top refin bias_en osc_en pre fll_en ss_en band0 band1 band2
-+ ti0 ti1 ti2 ti3 tq0 tq1 tq2 tq3 cmp_inv ip in qp qn clk ckcnt rail_hi rail_lo pe vctl vdd vss
++ ti0 ti1 ti2 ti3 tq0 tq1 tq2 tq3 cmp_inv ip in qp qn clk ckcnt rail_hi rail_lo inner_hi inner_lo slip pe vctl vdd vss
 xbias bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd vss bias_gen
 xrbuf refin ref refb vdd vss ref_buf
 xosc g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd vss dvco
 xsmp d4p d4n refb ref hp hn vdd vss ss_sampler
 xsmd d4p d4n ref refb dmp dmn vdd vss ss_sampler
 xpump hp hn vss ib_ss vctl vdd vss ss_pump
-xlf vctl vref pre ib_lf rail_hi rail_lo vdd vss loop_filter
+xlf vctl vref pre ib_lf rail_hi rail_lo inner_hi inner_lo vdd vss loop_filter
 xdiv2 d4p d4n ib_div c2p c2n vdd vss div2_cml
 xc2c c2p c2n ib_c2c ckd vdd vss cml2cmos
 xqi g1p g1n ib_qi ti0 ti1 ti2 ti3 ip in vdd vss quad_buf
@@ -51,6 +51,7 @@ cwckd ckd vss 5f
 rclk clk vss 1k
 rckcnt ckcnt vss 1k
 rpe pe vss 1k
+rslip slip vss 1k
 .ends open_top
 """
 
@@ -79,17 +80,20 @@ vosc osc_en 0 pwl(0 0 0.2n 0 0.3n {c['vdd']})
 vss_en ss_en 0 {ss_en}
 * codes and enables tied to rails: bias on, no precharge, FLL pump off (after handover), band,
 * I trim held at code 13 (as the quad bench holds it), Q trim at 8, comparator not chopped
-xtop refin vdd osc_en 0 0 ss_en {' '.join(bits)} vdd 0 vdd vdd 0 0 0 vdd 0 ip in qp qn clk ckcnt rail_hi rail_lo pe vctl vdd 0 {top}
+xtop refin vdd osc_en 0 0 ss_en {' '.join(bits)} vdd 0 vdd vdd 0 0 0 vdd 0 ip in qp qn clk ckcnt rail_hi rail_lo inner_hi inner_lo slip pe vctl vdd 0 {top}
 * the lanes' interpolators: 100 fF a side on I and Q
 cli ip 0 100f
 cln in 0 100f
 cqi qp 0 100f
 cqn qn 0 100f
-* the logic's inputs: clk, ckcnt, rail flags and pe each drive about 5 fF
+* the logic's inputs: clk, ckcnt, the flags, slip and pe each drive about 5 fF
 clk clk 0 5f
 cck ckcnt 0 5f
 chi rail_hi 0 5f
 clo rail_lo 0 5f
+cih inner_hi 0 5f
+cil inner_lo 0 5f
+csl slip 0 5f
 cpe pe 0 5f
 .ic v(vctl)={vctl:.6f} v(xtop.xlf.c1)={vctl:.6f}
 .options method=trap rshunt=1e8

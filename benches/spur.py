@@ -99,9 +99,11 @@ xsmp d4p d4n refb ref hp hn vdd 0 ss_sampler
 * the pump, enabled by ref AND ss_en as in the analog top, into the loop filter (no precharge)
 xssen ssq ref ss_en vdd 0 sg13g2_and2_1
 xpump hp hn ssq ib_ss vctl vdd 0 ss_pump
-xlf vctl vref 0 ib_lf rail_hi rail_lo vdd 0 loop_filter
+xlf vctl vref 0 ib_lf rail_hi rail_lo inner_hi inner_lo vdd 0 loop_filter
 chi rail_hi 0 5f
 clo rail_lo 0 5f
+cih inner_hi 0 5f
+cil inner_lo 0 5f
 * bias outputs whose blocks are not in this deck sink into copies of their receivers' diodes
 xdfll ib_fll ib_fll 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
 xdcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u

@@ -14,7 +14,7 @@ rc cs ck 50
 Xt ck vd3 div32 ckcnt vd3 0 div_tspc
 vref refs 0 pulse(0 1.2 1n 50p 50p 2.45n 5n)
 rref refs ref 100
-Xpfd ref div32 up dn vdd 0 pfd_dz
+Xpfd ref div32 up dn slip vdd 0 pfd_dz
 Xcnt cq ckcnt vdd vdd vdd 0 sg13g2_dfrbpq_1
 .control
 set num_threads=1
