@@ -1,28 +1,7 @@
 #!/usr/bin/env python3
-"""osc: the DVCO bench (Fortiq architecture, Oscillator; design review R1, R2, R3).
-
-A signoff command bench, run once a corner from the project's root. Two decks, one at a time:
-
-  run  one transient. osc_en rises at 0.3 ns (as in the closed-loop bench) with no initial
-       conditions, band 3, vctl 0.6 V, so a wrong mode would show. Over the start segment
-       (0..30 ns): frequency in 5 ns windows and its drift from 20 ns on, the amplitude loop's
-       settling time (node ns within 5 mV and 1 mV of its value at 30 ns), amplitude a side at
-       d4, g1, g3, the g1 -> g3 phase, the least Vds - Vdsat of every stacked RF device over the
-       last 2 ns, the supply current. Then, from that settled state and in the same run, the eight
-       bands x vctl 0.3/0.6/0.9 V in 4 ns steps, 8 ns for the first step after each band change
-       (band bits and vctl as 50 ps logic steps, vctl snaking so it moves 0.3 V at a time);
-       frequency over the last 1.5 ns of each step.
-  ac   the loop broken at the coupler (cg0 -> g0), Middlebrook double injection, band 3, vctl
-       0.6 V, amplitude loop railed (no swing: the start-up bias): gain_6g4 (loop gain at
-       6.4 GHz) and gain_mode2 (the largest gain at a 0-degree crossing from 9 to 20 GHz).
-
-Frequency and phase come from build/bin/edges. Loads are the cells (Fortiq architecture,
-Oscillator, loads row): ss_sampler and its dummy (clocks exchanged) on d4, clocked from a 200 MHz
-logic source through two kit inverters; div2_cml on d4 (its outputs into a copy of cml2cmos's input
-pair); quad_buf on g1 and g3 at trim code 8 into 100 fF a side. The sampler's held pair drives a
-copy of ss_pump's input devices. Bias currents come as bias_gen gives them: PMOS outputs (16u x 1u)
-copying one reference at bias_gen's measured output for the corner (IB_CORNER); vref is vdd/2.
-"""
+"""osc: the DVCO bench (architecture, Oscillator). One transient (start from osc_en with no initial
+conditions, then eight bands x four vctl points) and the loop broken at the coupler in .ac. Loads
+are the cells; biases come as bias_gen gives them at the corner (IB_CORNER)."""
 
 import math
 import sys
@@ -32,20 +11,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib as bl  # noqa: E402
 
 BANDS = range(8)
-VCTLS = (0.3, 0.6, 0.9)
+VCTLS = (0.3, 0.5, 0.7, 0.9)
 START_BAND = 3
 T_EN = 0.3e-9        # osc_en rises here, as in the closed-loop bench
-T_START = 30e-9      # start segment: band 3, vctl 0.6 V, no initial conditions
-T_SEG = 4e-9         # each band x vctl point of the sweep, which follows in the same run
-T_SEG_BAND = 8e-9    # the first point after a band change: the bank's switch nodes (20 kohm) and
+T_START = 25e-9      # start segment: band 3, vctl 0.6 V, no initial conditions
+T_SEG = 3e-9         # each band x vctl point of the sweep, which follows in the same run
+T_SEG_BAND = 5e-9    # the first point after a band change: the bank's switch nodes (20 kohm) and
                      # the amplitude loop settle before its last 1.5 ns is measured
 T_MEAS = 1.5e-9      # frequency over the last 1.5 ns of each point (about 10 cycles)
 T_EDGE = 50e-12      # band bits and vctl steps
 
 
 def schedule():
-    """(band, vctl, start, end) of each sweep point: bands 0..7, vctl snaking 0.3-0.9-0.3 so vctl
-    steps at most 0.3 V at a time."""
+    """(band, vctl, start, end) of each sweep point: bands 0..7, vctl snaking up and down, 0.2 V a step."""
     pts, t = [], T_START
     for band in BANDS:
         for j, v in enumerate(VCTLS if band % 2 == 0 else VCTLS[::-1]):
@@ -179,7 +157,8 @@ def run_deck(c):
     t0, t1 = T_START - 2e-9, T_START
     headroom = "\n".join(
         f"let hr_{d} = {nodev(nd)} - {nodev(ns)} - @n.xd.xcore.{d}.nsg13_lv_nmos[vdss]\n"
-        f"meas tran hr_{d} min hr_{d} from={t0} to={t1}"
+        f"meas tran hr_{d} min hr_{d} from={t0} to={t1}\n"
+        f"meas tran hs_{d} min hr_{d} from={T_START:.6g} to={T_END - 0.5e-9:.6g}"
         for d, nd, ns in device_nodes())
     amps = "\n".join(f"meas tran {n}{s}_{m} {m} v({n}{s}) from={t0} to={t1}"
                      for n in ("d4", "g1", "g3") for s in "pn" for m in ("max", "min"))
@@ -348,8 +327,8 @@ def bench():
     for a in range(10, int(round(T_START * 1e9)), 5):
         p = bl.edges("period", data, "v(d4p)-v(d4n)", "--from", f"{a}n", "--to", f"{a + 5}n")
         out[f"f_{a}_{a + 5}ns_ghz"] = p["f_ghz"]
-    out["drift_20ns_mhz"] = 1e3 * (out[f"f_{int(round(T_START * 1e9)) - 5}_{int(round(T_START * 1e9))}ns_ghz"]
-                                   - out["f_20_25ns_ghz"])
+    te = int(round(T_START * 1e9))
+    out["drift_5ns_mhz"] = 1e3 * (out[f"f_{te - 5}_{te}ns_ghz"] - out[f"f_{te - 10}_{te - 5}ns_ghz"])
     head, rows = read_table(data)
     try:
         ins = head.index("v(xd.ns)")
@@ -369,6 +348,8 @@ def bench():
     out["ns_settled_v"] = bl.measured(log, "ns_end")
     out["idd_ma"] = -1e3 * bl.measured(log, "isup")
 
+    out["headroom_sweep_min_mv"] = 1e3 * min(bl.measured(log, f"hs_{d}") for d in RF_DEVICES)
+
     f = {}
     for band, v, t0, t1 in schedule():
         tag = f"b{band}_v{int(round(v * 10)):02d}"
@@ -377,10 +358,19 @@ def bench():
             raise bl.BenchError(f"{tag}: period spread {p['period_min_ps']:.1f}..{p['period_max_ps']:.1f} ps")
         f[band, v] = p["f_ghz"]
         out[f"f_{tag}_ghz"] = p["f_ghz"]
+    mid = {band: (f[band, 0.5] + f[band, 0.7]) / 2 for band in BANDS}  # 0.6 V, between its neighbours
     for band in BANDS:
         lo, hi = min(f[band, 0.3], f[band, 0.9]), max(f[band, 0.3], f[band, 0.9])
-        out[f"fine_b{band}_pct"] = 100 * (hi - lo) / f[band, 0.6]
-        out[f"kvco_b{band}_ghz_per_v"] = (f[band, 0.9] - f[band, 0.3]) / 0.6
+        out[f"fine_b{band}_pct"] = 100 * (hi - lo) / mid[band]
+        seg = [(f[band, b] - f[band, a]) / (b - a) for a, b in zip(VCTLS, VCTLS[1:])]
+        for (a, b), k in zip(zip(VCTLS, VCTLS[1:]), seg):
+            out[f"kvco_b{band}_v{int(round(a * 10)):02d}{int(round(b * 10)):02d}_ghz_per_v"] = k
+        out[f"kvco_b{band}_ghz_per_v"] = seg[1]  # local, 0.5..0.7 V
+        out[f"kvco_flat_b{band}"] = min(seg) / max(seg)
+    out["fine_min_pct"] = min(out[f"fine_b{band}_pct"] for band in BANDS)
+    out["kvco_min_ghz_per_v"] = min(out[f"kvco_b{band}_ghz_per_v"] for band in BANDS)
+    out["kvco_max_ghz_per_v"] = max(out[f"kvco_b{band}_ghz_per_v"] for band in BANDS)
+    out["kvco_flat_min"] = min(out[f"kvco_flat_b{band}"] for band in BANDS)
     ends = {band: (min(f[band, 0.3], f[band, 0.9]), max(f[band, 0.3], f[band, 0.9])) for band in BANDS}
     out["f_lo_ghz"] = min(lo for lo, _ in ends.values())
     out["f_hi_ghz"] = max(hi for _, hi in ends.values())
@@ -392,10 +382,17 @@ def bench():
         if smaller <= 0:
             raise bl.BenchError(f"bands {a}, {b}: no fine range")
         shares.append(overlap / smaller)
-        steps_pct.append(100 * abs(f[b, 0.6] - f[a, 0.6]) / f[a, 0.6])
+        steps_pct.append(100 * abs(mid[b] - mid[a]) / mid[a])
+        out[f"step_b{a}_b{b}_pct"] = steps_pct[-1]
     out["overlap_frac"] = min(shares)
     out["band_step_max_pct"] = max(steps_pct)
-    # vctl for 6.4 GHz in the band whose fine range holds it nearest the middle (linear between points)
+    out["band_step_min_pct"] = min(steps_pct)
+    # each bit's move at 0.6 V, averaged over the four band pairs it separates
+    move = [sum(mid[band] - mid[band | 1 << k] for band in BANDS if not band >> k & 1) / 4 for k in range(3)]
+    out["bit1_over_bit0"] = move[1] / move[0]
+    out["bit2_over_bit1"] = move[2] / move[1]
+    # vctl for 6.4 GHz in the band whose fine range holds it nearest the middle (linear between
+    # points); the local Kvco there is that segment's slope
     best = None
     for band in BANDS:
         pts = [(v, f[band, v]) for v in VCTLS]
@@ -403,10 +400,10 @@ def bench():
             if min(fa, fb) <= 6.4 <= max(fa, fb) and fa != fb:
                 vx = va + (6.4 - fa) * (vb - va) / (fb - fa)
                 if best is None or abs(vx - 0.6) < abs(best[1] - 0.6):
-                    best = (band, vx)
+                    best = (band, vx, (fb - fa) / (vb - va))
     if best is None:
         raise bl.BenchError("no band reaches 6.4 GHz between vctl 0.3 and 0.9 V")
-    out["band_6g4"], out["vctl_6g4_v"] = best
+    out["band_6g4"], out["vctl_6g4_v"], out["kvco_6g4_ghz_per_v"] = best
 
     # ---- loop broken at the coupler
     bl.run(c, "ac", ac_deck(c), minutes=10)
