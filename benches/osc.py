@@ -14,19 +14,22 @@ BANDS = range(8)
 VCTLS = (0.3, 0.5, 0.7, 0.9)
 START_BAND = 3
 T_EN = 0.3e-9        # osc_en rises here, as in the closed-loop bench
-T_START = 25e-9      # start segment: band 3, vctl 0.6 V, no initial conditions
-T_SEG = 3e-9         # each band x vctl point of the sweep, which follows in the same run
-T_SEG_BAND = 5e-9    # the first point after a band change: the bank's switch nodes (20 kohm) and
-                     # the amplitude loop settle before its last 1.5 ns is measured
-T_MEAS = 1.5e-9      # frequency over the last 1.5 ns of each point (about 10 cycles)
+T_START = 20e-9      # start segment: band 3, vctl 0.6 V, no initial conditions
+T_SEG = 2.2e-9       # each band x vctl point of the sweep, which follows in the same run
+T_SEG_BAND = 4e-9    # the first point after a band change: the bank's switch nodes (10 kohm) and
+                     # the amplitude loop settle before its last 1 ns is measured
+T_MEAS = 1.0e-9      # frequency over the last 1 ns of each point (about 6 cycles)
 T_EDGE = 50e-12      # band bits and vctl steps
 
 
 def schedule():
-    """(band, vctl, start, end) of each sweep point: bands 0..7, vctl snaking up and down, 0.2 V a step."""
+    """(band, vctl, start, end) of each sweep point: bands 0..7, vctl rising 0.3 to 0.9 V in each.
+    Every point after the first of a band follows the same 0.2 V rise, so the tuning path's lag
+    (about 0.5 ns) shifts those readings alike and cancels from slopes and band steps; a snaking
+    sweep made adjacent bands lag in opposite directions and hid bit 0."""
     pts, t = [], T_START
     for band in BANDS:
-        for j, v in enumerate(VCTLS if band % 2 == 0 else VCTLS[::-1]):
+        for j, v in enumerate(VCTLS):
             seg = T_SEG_BAND if j == 0 else T_SEG
             pts.append((band, v, t, t + seg))
             t += seg

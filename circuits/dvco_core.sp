@@ -56,133 +56,135 @@ xmpns ns ns vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2
 xmpnt nt ns vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u  ; 1:1 into the replica
 xmrep nt nt vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3p as=4.5p pd=11.2u ps=16.8u  ; replica of the split tails and floors (2 x 7u + 2 x 3u)
 xcnt nt vss cap_cmim w=14u l=14u  ; 0.3 pF on the replica gate
+xcns ns vss cap_cmim w=36u l=36u  ; 1.9 pF: the amplitude loop's dominant pole; at 0.3 pF it rang near 160 MHz
 * coarse bank: bit k is 2^k unit cells on every tap, both lines and both sides alike; each cell is
 * cap_cmim, a differential NMOS switch, cap_cmim. Switch nodes are pulled by 20 kohm rppd to the
-* inverted bit: left floating they drift up to the gate and the switch never turns on.
-xmib0 bb0 band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u  ; bit inverter
-xmip0 bb0 band0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
-xmib1 bb1 band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
-xmip1 bb1 band1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
-xmib2 bb2 band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
-xmip2 bb2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+* inverted bit: left floating they drift up to the gate and the switch never turns on. 10 kohm: a
+* bit settles in about 1 ns and adds under 50 uS a side when off.
+xmib0 bb0 band0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u  ; bit inverter, scaled with the bit's charge: at slow a 1u inverter left bit 2 half on 4 ns after a band change
+xmip0 bb0 band0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
+xmib1 bb1 band1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
+xmip1 bb1 band1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u
+xmib2 bb2 band2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u
+xmip2 bb2 band2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=10.4u ps=13u
 xcbg10p ga1p bg10p cap_cmim w=3.27u l=3.27u  ; bit 0: 16 fF a side
 xcbg10n ga1n bg10n cap_cmim w=3.27u l=3.27u
 xmswbg10 bg10p band0 bg10n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u  ; switch, scaled with its cap
-xrbg10p bg10p bb0 vss rppd w=0.5u l=38.5u  ; 20 kohm
-xrbg10n bg10n bb0 vss rppd w=0.5u l=38.5u
+xrbg10p bg10p bb0 vss rppd w=0.5u l=19.2u  ; 10 kohm
+xrbg10n bg10n bb0 vss rppd w=0.5u l=19.2u
 xcbg11p ga1p bg11p cap_cmim w=4.62u l=4.62u  ; bit 1: twice bit 0
 xcbg11n ga1n bg11n cap_cmim w=4.62u l=4.62u
 xmswbg11 bg11p band1 bg11n vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u  ; switch, scaled with its cap
-xrbg11p bg11p bb1 vss rppd w=0.5u l=38.5u  ; 20 kohm
-xrbg11n bg11n bb1 vss rppd w=0.5u l=38.5u
+xrbg11p bg11p bb1 vss rppd w=0.5u l=19.2u  ; 10 kohm
+xrbg11n bg11n bb1 vss rppd w=0.5u l=19.2u
 xcbg12p ga1p bg12p cap_cmim w=6.53u l=6.53u  ; bit 2: four times bit 0
 xcbg12n ga1n bg12n cap_cmim w=6.53u l=6.53u
 xmswbg12 bg12p band2 bg12n vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=10.4u ps=13u  ; switch, scaled with its cap
-xrbg12p bg12p bb2 vss rppd w=0.5u l=38.5u  ; 20 kohm
-xrbg12n bg12n bb2 vss rppd w=0.5u l=38.5u
+xrbg12p bg12p bb2 vss rppd w=0.5u l=19.2u  ; 10 kohm
+xrbg12n bg12n bb2 vss rppd w=0.5u l=19.2u
 xcbg20p ga2p bg20p cap_cmim w=3.27u l=3.27u
 xcbg20n ga2n bg20n cap_cmim w=3.27u l=3.27u
 xmswbg20 bg20p band0 bg20n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
-xrbg20p bg20p bb0 vss rppd w=0.5u l=38.5u
-xrbg20n bg20n bb0 vss rppd w=0.5u l=38.5u
+xrbg20p bg20p bb0 vss rppd w=0.5u l=19.2u
+xrbg20n bg20n bb0 vss rppd w=0.5u l=19.2u
 xcbg21p ga2p bg21p cap_cmim w=4.62u l=4.62u
 xcbg21n ga2n bg21n cap_cmim w=4.62u l=4.62u
 xmswbg21 bg21p band1 bg21n vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u
-xrbg21p bg21p bb1 vss rppd w=0.5u l=38.5u
-xrbg21n bg21n bb1 vss rppd w=0.5u l=38.5u
+xrbg21p bg21p bb1 vss rppd w=0.5u l=19.2u
+xrbg21n bg21n bb1 vss rppd w=0.5u l=19.2u
 xcbg22p ga2p bg22p cap_cmim w=6.53u l=6.53u
 xcbg22n ga2n bg22n cap_cmim w=6.53u l=6.53u
 xmswbg22 bg22p band2 bg22n vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=10.4u ps=13u
-xrbg22p bg22p bb2 vss rppd w=0.5u l=38.5u
-xrbg22n bg22n bb2 vss rppd w=0.5u l=38.5u
+xrbg22p bg22p bb2 vss rppd w=0.5u l=19.2u
+xrbg22n bg22n bb2 vss rppd w=0.5u l=19.2u
 xcbg30p ga3p bg30p cap_cmim w=3.27u l=3.27u
 xcbg30n ga3n bg30n cap_cmim w=3.27u l=3.27u
 xmswbg30 bg30p band0 bg30n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
-xrbg30p bg30p bb0 vss rppd w=0.5u l=38.5u
-xrbg30n bg30n bb0 vss rppd w=0.5u l=38.5u
+xrbg30p bg30p bb0 vss rppd w=0.5u l=19.2u
+xrbg30n bg30n bb0 vss rppd w=0.5u l=19.2u
 xcbg31p ga3p bg31p cap_cmim w=4.62u l=4.62u
 xcbg31n ga3n bg31n cap_cmim w=4.62u l=4.62u
 xmswbg31 bg31p band1 bg31n vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u
-xrbg31p bg31p bb1 vss rppd w=0.5u l=38.5u
-xrbg31n bg31n bb1 vss rppd w=0.5u l=38.5u
+xrbg31p bg31p bb1 vss rppd w=0.5u l=19.2u
+xrbg31n bg31n bb1 vss rppd w=0.5u l=19.2u
 xcbg32p ga3p bg32p cap_cmim w=6.53u l=6.53u
 xcbg32n ga3n bg32n cap_cmim w=6.53u l=6.53u
 xmswbg32 bg32p band2 bg32n vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=10.4u ps=13u
-xrbg32p bg32p bb2 vss rppd w=0.5u l=38.5u
-xrbg32n bg32n bb2 vss rppd w=0.5u l=38.5u
+xrbg32p bg32p bb2 vss rppd w=0.5u l=19.2u
+xrbg32n bg32n bb2 vss rppd w=0.5u l=19.2u
 xcbg40p ga4p bg40p cap_cmim w=3.27u l=3.27u
 xcbg40n ga4n bg40n cap_cmim w=3.27u l=3.27u
 xmswbg40 bg40p band0 bg40n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
-xrbg40p bg40p bb0 vss rppd w=0.5u l=38.5u
-xrbg40n bg40n bb0 vss rppd w=0.5u l=38.5u
+xrbg40p bg40p bb0 vss rppd w=0.5u l=19.2u
+xrbg40n bg40n bb0 vss rppd w=0.5u l=19.2u
 xcbg41p ga4p bg41p cap_cmim w=4.62u l=4.62u
 xcbg41n ga4n bg41n cap_cmim w=4.62u l=4.62u
 xmswbg41 bg41p band1 bg41n vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u
-xrbg41p bg41p bb1 vss rppd w=0.5u l=38.5u
-xrbg41n bg41n bb1 vss rppd w=0.5u l=38.5u
+xrbg41p bg41p bb1 vss rppd w=0.5u l=19.2u
+xrbg41n bg41n bb1 vss rppd w=0.5u l=19.2u
 xcbg42p ga4p bg42p cap_cmim w=6.53u l=6.53u
 xcbg42n ga4n bg42n cap_cmim w=6.53u l=6.53u
 xmswbg42 bg42p band2 bg42n vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=10.4u ps=13u
-xrbg42p bg42p bb2 vss rppd w=0.5u l=38.5u
-xrbg42n bg42n bb2 vss rppd w=0.5u l=38.5u
+xrbg42p bg42p bb2 vss rppd w=0.5u l=19.2u
+xrbg42n bg42n bb2 vss rppd w=0.5u l=19.2u
 xcbd10p da1p bd10p cap_cmim w=3.27u l=3.27u
 xcbd10n da1n bd10n cap_cmim w=3.27u l=3.27u
 xmswbd10 bd10p band0 bd10n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
-xrbd10p bd10p bb0 vss rppd w=0.5u l=38.5u
-xrbd10n bd10n bb0 vss rppd w=0.5u l=38.5u
+xrbd10p bd10p bb0 vss rppd w=0.5u l=19.2u
+xrbd10n bd10n bb0 vss rppd w=0.5u l=19.2u
 xcbd11p da1p bd11p cap_cmim w=4.62u l=4.62u
 xcbd11n da1n bd11n cap_cmim w=4.62u l=4.62u
 xmswbd11 bd11p band1 bd11n vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u
-xrbd11p bd11p bb1 vss rppd w=0.5u l=38.5u
-xrbd11n bd11n bb1 vss rppd w=0.5u l=38.5u
+xrbd11p bd11p bb1 vss rppd w=0.5u l=19.2u
+xrbd11n bd11n bb1 vss rppd w=0.5u l=19.2u
 xcbd12p da1p bd12p cap_cmim w=6.53u l=6.53u
 xcbd12n da1n bd12n cap_cmim w=6.53u l=6.53u
 xmswbd12 bd12p band2 bd12n vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=10.4u ps=13u
-xrbd12p bd12p bb2 vss rppd w=0.5u l=38.5u
-xrbd12n bd12n bb2 vss rppd w=0.5u l=38.5u
+xrbd12p bd12p bb2 vss rppd w=0.5u l=19.2u
+xrbd12n bd12n bb2 vss rppd w=0.5u l=19.2u
 xcbd20p da2p bd20p cap_cmim w=3.27u l=3.27u
 xcbd20n da2n bd20n cap_cmim w=3.27u l=3.27u
 xmswbd20 bd20p band0 bd20n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
-xrbd20p bd20p bb0 vss rppd w=0.5u l=38.5u
-xrbd20n bd20n bb0 vss rppd w=0.5u l=38.5u
+xrbd20p bd20p bb0 vss rppd w=0.5u l=19.2u
+xrbd20n bd20n bb0 vss rppd w=0.5u l=19.2u
 xcbd21p da2p bd21p cap_cmim w=4.62u l=4.62u
 xcbd21n da2n bd21n cap_cmim w=4.62u l=4.62u
 xmswbd21 bd21p band1 bd21n vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u
-xrbd21p bd21p bb1 vss rppd w=0.5u l=38.5u
-xrbd21n bd21n bb1 vss rppd w=0.5u l=38.5u
+xrbd21p bd21p bb1 vss rppd w=0.5u l=19.2u
+xrbd21n bd21n bb1 vss rppd w=0.5u l=19.2u
 xcbd22p da2p bd22p cap_cmim w=6.53u l=6.53u
 xcbd22n da2n bd22n cap_cmim w=6.53u l=6.53u
 xmswbd22 bd22p band2 bd22n vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=10.4u ps=13u
-xrbd22p bd22p bb2 vss rppd w=0.5u l=38.5u
-xrbd22n bd22n bb2 vss rppd w=0.5u l=38.5u
+xrbd22p bd22p bb2 vss rppd w=0.5u l=19.2u
+xrbd22n bd22n bb2 vss rppd w=0.5u l=19.2u
 xcbd30p da3p bd30p cap_cmim w=3.27u l=3.27u
 xcbd30n da3n bd30n cap_cmim w=3.27u l=3.27u
 xmswbd30 bd30p band0 bd30n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
-xrbd30p bd30p bb0 vss rppd w=0.5u l=38.5u
-xrbd30n bd30n bb0 vss rppd w=0.5u l=38.5u
+xrbd30p bd30p bb0 vss rppd w=0.5u l=19.2u
+xrbd30n bd30n bb0 vss rppd w=0.5u l=19.2u
 xcbd31p da3p bd31p cap_cmim w=4.62u l=4.62u
 xcbd31n da3n bd31n cap_cmim w=4.62u l=4.62u
 xmswbd31 bd31p band1 bd31n vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u
-xrbd31p bd31p bb1 vss rppd w=0.5u l=38.5u
-xrbd31n bd31n bb1 vss rppd w=0.5u l=38.5u
+xrbd31p bd31p bb1 vss rppd w=0.5u l=19.2u
+xrbd31n bd31n bb1 vss rppd w=0.5u l=19.2u
 xcbd32p da3p bd32p cap_cmim w=6.53u l=6.53u
 xcbd32n da3n bd32n cap_cmim w=6.53u l=6.53u
 xmswbd32 bd32p band2 bd32n vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=10.4u ps=13u
-xrbd32p bd32p bb2 vss rppd w=0.5u l=38.5u
-xrbd32n bd32n bb2 vss rppd w=0.5u l=38.5u
+xrbd32p bd32p bb2 vss rppd w=0.5u l=19.2u
+xrbd32n bd32n bb2 vss rppd w=0.5u l=19.2u
 xcbd40p da4p bd40p cap_cmim w=3.27u l=3.27u
 xcbd40n da4n bd40n cap_cmim w=3.27u l=3.27u
 xmswbd40 bd40p band0 bd40n vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
-xrbd40p bd40p bb0 vss rppd w=0.5u l=38.5u
-xrbd40n bd40n bb0 vss rppd w=0.5u l=38.5u
+xrbd40p bd40p bb0 vss rppd w=0.5u l=19.2u
+xrbd40n bd40n bb0 vss rppd w=0.5u l=19.2u
 xcbd41p da4p bd41p cap_cmim w=4.62u l=4.62u
 xcbd41n da4n bd41n cap_cmim w=4.62u l=4.62u
 xmswbd41 bd41p band1 bd41n vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u
-xrbd41p bd41p bb1 vss rppd w=0.5u l=38.5u
-xrbd41n bd41n bb1 vss rppd w=0.5u l=38.5u
+xrbd41p bd41p bb1 vss rppd w=0.5u l=19.2u
+xrbd41n bd41n bb1 vss rppd w=0.5u l=19.2u
 xcbd42p da4p bd42p cap_cmim w=6.53u l=6.53u
 xcbd42n da4n bd42n cap_cmim w=6.53u l=6.53u
 xmswbd42 bd42p band2 bd42n vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=10.4u ps=13u
-xrbd42p bd42p bb2 vss rppd w=0.5u l=38.5u
-xrbd42n bd42n bb2 vss rppd w=0.5u l=38.5u
+xrbd42p bd42p bb2 vss rppd w=0.5u l=19.2u
+xrbd42n bd42n bb2 vss rppd w=0.5u l=19.2u
 .ends dvco_core

@@ -211,20 +211,20 @@ cw_da4n da4n vss 10f
 cw_d4n d4n vss 10f
 * line padding: cap_cmim to vss, sets the line's C per section with the devices and bank
 xcp_g0p g0p vss cap_cmim w=5.16u l=5.16u  ; 40 fF padding
-xcp_g1p g1p rq_g1p cap_cmim w=8.16u l=8.16u  ; 100 fF padding, lossy above f0
+xcp_g1p g1p rq_g1p cap_cmim w=8.56u l=8.56u  ; 110 fF padding, lossy above f0
 xrq_g1p rq_g1p vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
-xcp_g2p g2p rq_g2p cap_cmim w=8.16u l=8.16u  ; 100 fF padding, lossy above f0
+xcp_g2p g2p rq_g2p cap_cmim w=8.56u l=8.56u  ; 110 fF padding, lossy above f0
 xrq_g2p rq_g2p vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
-xcp_g3p g3p rq_g3p cap_cmim w=8.16u l=8.16u  ; 100 fF padding, lossy above f0
+xcp_g3p g3p rq_g3p cap_cmim w=8.56u l=8.56u  ; 110 fF padding, lossy above f0
 xrq_g3p rq_g3p vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_g4p g4p rq_g4p cap_cmim w=5.16u l=5.16u  ; 40 fF padding, lossy above f0
 xrq_g4p rq_g4p vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_g0n g0n vss cap_cmim w=5.16u l=5.16u  ; 40 fF padding
-xcp_g1n g1n rq_g1n cap_cmim w=8.16u l=8.16u  ; 100 fF padding, lossy above f0
+xcp_g1n g1n rq_g1n cap_cmim w=8.56u l=8.56u  ; 110 fF padding, lossy above f0
 xrq_g1n rq_g1n vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
-xcp_g2n g2n rq_g2n cap_cmim w=8.16u l=8.16u  ; 100 fF padding, lossy above f0
+xcp_g2n g2n rq_g2n cap_cmim w=8.56u l=8.56u  ; 110 fF padding, lossy above f0
 xrq_g2n rq_g2n vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
-xcp_g3n g3n rq_g3n cap_cmim w=8.16u l=8.16u  ; 100 fF padding, lossy above f0
+xcp_g3n g3n rq_g3n cap_cmim w=8.56u l=8.56u  ; 110 fF padding, lossy above f0
 xrq_g3n rq_g3n vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_g4n g4n rq_g4n cap_cmim w=5.16u l=5.16u  ; 40 fF padding, lossy above f0
 xrq_g4n rq_g4n vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
@@ -233,11 +233,11 @@ xcp_da1p da1p vss cap_cmim w=4.47u l=4.47u  ; 30 fF padding
 xcp_da2p da2p vss cap_cmim w=4.47u l=4.47u  ; 30 fF padding
 xcp_da3p da3p vss cap_cmim w=4.47u l=4.47u  ; 30 fF padding
 xcp_da4p da4p vss cap_cmim w=4.47u l=4.47u  ; 30 fF padding
-xcp_d1p d1p rq_d1p cap_cmim w=8.94u l=8.94u  ; 120 fF padding, lossy above f0
+xcp_d1p d1p rq_d1p cap_cmim w=9.31u l=9.31u  ; 130 fF padding, lossy above f0
 xrq_d1p rq_d1p vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
-xcp_d2p d2p rq_d2p cap_cmim w=8.94u l=8.94u  ; 120 fF padding, lossy above f0
+xcp_d2p d2p rq_d2p cap_cmim w=9.31u l=9.31u  ; 130 fF padding, lossy above f0
 xrq_d2p rq_d2p vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
-xcp_d3p d3p rq_d3p cap_cmim w=8.94u l=8.94u  ; 120 fF padding, lossy above f0
+xcp_d3p d3p rq_d3p cap_cmim w=9.31u l=9.31u  ; 130 fF padding, lossy above f0
 xrq_d3p rq_d3p vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d4p d4p rq_d4p cap_cmim w=5.16u l=5.16u  ; 40 fF padding, lossy above f0
 xrq_d4p rq_d4p vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
@@ -246,11 +246,11 @@ xcp_da1n da1n vss cap_cmim w=4.47u l=4.47u  ; 30 fF padding
 xcp_da2n da2n vss cap_cmim w=4.47u l=4.47u  ; 30 fF padding
 xcp_da3n da3n vss cap_cmim w=4.47u l=4.47u  ; 30 fF padding
 xcp_da4n da4n vss cap_cmim w=4.47u l=4.47u  ; 30 fF padding
-xcp_d1n d1n rq_d1n cap_cmim w=8.94u l=8.94u  ; 120 fF padding, lossy above f0
+xcp_d1n d1n rq_d1n cap_cmim w=9.31u l=9.31u  ; 130 fF padding, lossy above f0
 xrq_d1n rq_d1n vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
-xcp_d2n d2n rq_d2n cap_cmim w=8.94u l=8.94u  ; 120 fF padding, lossy above f0
+xcp_d2n d2n rq_d2n cap_cmim w=9.31u l=9.31u  ; 130 fF padding, lossy above f0
 xrq_d2n rq_d2n vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
-xcp_d3n d3n rq_d3n cap_cmim w=8.94u l=8.94u  ; 120 fF padding, lossy above f0
+xcp_d3n d3n rq_d3n cap_cmim w=9.31u l=9.31u  ; 130 fF padding, lossy above f0
 xrq_d3n rq_d3n vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
 xcp_d4n d4n rq_d4n cap_cmim w=5.16u l=5.16u  ; 40 fF padding, lossy above f0
 xrq_d4n rq_d4n vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
