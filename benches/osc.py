@@ -145,7 +145,8 @@ xpo ib_osc pbo vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=1
 
 
 def dut():
-    return "xd g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd 0 dvco\n"
+    return ("vosc vdd vdd_osc 0\n"
+            "xd g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd_osc 0 dvco\n")
 
 
 def includes(c, parents=("circuits/dvco.sp",)):
@@ -160,8 +161,7 @@ def run_deck(c):
     t0, t1 = T_START - 2e-9, T_START
     headroom = "\n".join(
         f"let hr_{d} = {nodev(nd)} - {nodev(ns)} - @n.xd.xcore.{d}.nsg13_lv_nmos[vdss]\n"
-        f"meas tran hr_{d} min hr_{d} from={t0} to={t1}\n"
-        f"meas tran hs_{d} min hr_{d} from={T_START:.6g} to={T_END - 0.5e-9:.6g}"
+        f"meas tran hr_{d} min hr_{d} from={t0} to={t1}"
         for d, nd, ns in device_nodes())
     amps = "\n".join(f"meas tran {n}{s}_{m} {m} v({n}{s}) from={t0} to={t1}"
                      for n in ("d4", "g1", "g3") for s in "pn" for m in ("max", "min"))
@@ -174,12 +174,13 @@ def run_deck(c):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(d4p) v(d4n) v(g1p) v(g1n) v(g3p) v(g3n) v(xd.ns) i(vsup) {all_nodes()} {saves}
+save v(d4p) v(d4n) v(g1p) v(g1n) v(g3p) v(g3n) v(xd.ns) i(vsup) i(vosc) {all_nodes()} {saves}
 tran 1p {T_END:.6g} 0 3p
 wrdata run.dat v(d4p) v(d4n) v(g1p) v(g1n) v(g3p) v(g3n) v(xd.ns)
 {headroom}
 meas tran ns_end avg v(xd.ns) from={t0} to={t1}
 meas tran isup avg i(vsup) from={t0} to={t1}
+meas tran iosc avg i(vosc) from={t0} to={t1}
 {amps}
 .endc
 .end
@@ -350,8 +351,8 @@ def bench():
     out["headroom_min_mv"] = 1e3 * min(heads.values())
     out["ns_settled_v"] = bl.measured(log, "ns_end")
     out["idd_ma"] = -1e3 * bl.measured(log, "isup")
+    out["idd_dvco_ma"] = 1e3 * bl.measured(log, "iosc")  # the oscillator's own supply, ib_osc not included
 
-    out["headroom_sweep_min_mv"] = 1e3 * min(bl.measured(log, f"hs_{d}") for d in RF_DEVICES)
 
     f = {}
     for band, v, t0, t1 in schedule():

@@ -7,7 +7,7 @@
 xmpk1 vdd d4p pk vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u  ; peak detector: 6 fF on d4, wide so pk stays above 0.55 V
 xmpk2 vdd d4n pk vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u
 xcpk pk vss cap_cmim w=10u l=10u  ; 0.15 pF hold: droops 100 mV/ns at 15 uA
-xroff pk pkq vss rppd w=0.5u l=15.4u  ; set point: 8 kohm x 15 uA, 250 mV a side at d4
+xroff pk pkq vss rppd w=0.5u l=12.5u  ; set point: 6.5 kohm x 15 uA, 250 mV a side at d4
 xmi1 pkq ib_osc vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u  ; 15 uA detector sink: pk and rp sit high enough for the error pair's tail
 xrcm1 d4p cm vss rppd w=0.5u l=40u  ; 20 kohm: d4 common mode for the replica
 xrcm2 d4n cm vss rppd w=0.5u l=40u

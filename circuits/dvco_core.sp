@@ -32,18 +32,18 @@ xmb4n da4p g4n sb4 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u p
 xmta4 sa4 nda vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail A
 xmtb4 sb4 ndb vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail B
 * steering: degenerated pair on split tails, with a floor in each branch; every source is on nt
-xmsc pda vctl s1 vss sg13_lv_nmos w=40u l=0.26u ng=8 ad=6p as=7.5p pd=22.4u ps=28u  ; weak inversion at 14 uA: 2/gm near 5 kohm, a quarter of xrdeg
-xmsr pdb vref s2 vss sg13_lv_nmos w=40u l=0.26u ng=8 ad=6p as=7.5p pd=22.4u ps=28u
-xrdeg s1 s2 vss rppd w=0.5u l=32.7u  ; 17 kohm sets the slope: full steer near +/-0.3 V
-xmst1 s1 nt sw vss sg13_lv_nmos w=7u l=0.5u ng=1 ad=2.1p as=2.1p pd=7.6u ps=7.6u  ; split tail, 14 uA at 40 uA in the replica; L 0.5u keeps Vdsat near 0.1 V
-xmst2 s2 nt sw vss sg13_lv_nmos w=7u l=0.5u ng=1 ad=2.1p as=2.1p pd=7.6u ps=7.6u
-xmfa pda nt sw vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=0.9p as=0.9p pd=3.6u ps=3.6u  ; floor, 6 uA: 15% of the stage current stays in each branch
-xmfb pdb nt sw vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=0.9p as=0.9p pd=3.6u ps=3.6u
+xmsc pda vctl s1 vss sg13_lv_nmos w=80u l=0.26u ng=16 ad=12p as=13.5p pd=44.8u ps=50.4u  ; weak inversion at 28 uA: 2/gm near 2.5 kohm, a quarter of xrdeg
+xmsr pdb vref s2 vss sg13_lv_nmos w=80u l=0.26u ng=16 ad=12p as=13.5p pd=44.8u ps=50.4u
+xrdeg s1 s2 vss rppd w=0.5u l=14.4u  ; 7.5 kohm sets the slope: full steer near +/-0.3 V
+xmst1 s1 nt sw vss sg13_lv_nmos w=14u l=0.5u ng=2 ad=2.1p as=4.2p pd=7.6u ps=15.2u  ; split tail, 28 uA at 80 uA in the replica; L 0.5u keeps Vdsat near 0.1 V
+xmst2 s2 nt sw vss sg13_lv_nmos w=14u l=0.5u ng=2 ad=2.1p as=4.2p pd=7.6u ps=15.2u
+xmfa pda nt sw vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=1.8p as=1.8p pd=6.6u ps=6.6u  ; floor, 12 uA: 15% of the stage current stays in each branch
+xmfb pdb nt sw vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=1.8p as=1.8p pd=6.6u ps=6.6u
 xmsw sw osc_en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3p as=4.5p pd=11.2u ps=16.8u  ; osc_en gate: drops under 5 mV
-xmpda pda pda vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u  ; short: its gate C and xmpma's set the tuning path's 0.5 ns
-xmpma nda pda vdd vdd sg13_lv_pmos w=28u l=0.13u ng=14 ad=4.2p as=4.8p pd=18.2u ps=20.8u  ; x7 into the A tail diode
-xmpdb pdb pdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
-xmpmb ndb pdb vdd vdd sg13_lv_pmos w=28u l=0.13u ng=14 ad=4.2p as=4.8p pd=18.2u ps=20.8u
+xmpda pda pda vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u  ; wide: pda near 0.64 V at slow keeps xmsc saturated at vctl 0.9 V; short, so the tuning path stays near 0.5 ns
+xmpma nda pda vdd vdd sg13_lv_pmos w=56u l=0.13u ng=14 ad=8.4p as=9.6p pd=32.2u ps=36.8u  ; x3.5 into the A tail diode
+xmpdb pdb pdb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u
+xmpmb ndb pdb vdd vdd sg13_lv_pmos w=56u l=0.13u ng=14 ad=8.4p as=9.6p pd=32.2u ps=36.8u
 xmnda nda nda vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u  ; A tail diode, 140 uA at balance: with no bypass cap, the tail bias follows vctl within 0.5 ns
 xmndb ndb ndb vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u
 * start-up replica: ns takes i0 from ib_osc plus what dvco_amp adds; nt copies it into the
@@ -51,10 +51,10 @@ xmndb ndb ndb vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=
 * current is set by ib_osc alone; a large swing takes that share away but never i0.
 xmib ib_osc ib_osc vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.5p as=1.5p pd=5.6u ps=5.6u  ; bias diode for the 50 uA from bias_gen
 xcib ib_osc vss cap_cmim w=15u l=15u  ; 0.34 pF bypass
-xmi0 ns ib_osc vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u  ; i0, 10 uA: the least steering current
+xmi0 ns ib_osc vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u  ; i0, 15 uA: the least steering current
 xmpns ns ns vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u
-xmpnt nt ns vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u  ; 1:1 into the replica
-xmrep nt nt vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3p as=4.5p pd=11.2u ps=16.8u  ; replica of the split tails and floors (2 x 7u + 2 x 3u)
+xmpnt nt ns vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u  ; x2 into the replica
+xmrep nt nt vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6p as=7.5p pd=22.4u ps=28u  ; replica of the split tails and floors (2 x 14u + 2 x 6u)
 xcnt nt vss cap_cmim w=14u l=14u  ; 0.3 pF on the replica gate
 xcns ns vss cap_cmim w=36u l=36u  ; 1.9 pF: the amplitude loop's dominant pole; at 0.3 pF it rang near 160 MHz
 * coarse bank: bit k is 2^k unit cells on every tap, both lines and both sides alike; each cell is
