@@ -1,14 +1,15 @@
 * dvco_amp: peak detector on d4 and the amplitude loop, 250 mV a side
-* pk sits near (peak of d4) - Vgs and rp near (mean of d4) - Vgs; the detector's 30 uA through
-* roff sets the peak about 30 uA x roff above the mean. xma2 adds its share of the 50 uA tail
-* into ns (dvco_core's start-up replica): with no swing nearly all of it, so the start current is
-* ib_osc's alone; a swing above the set point takes it away.
+* pk sits near (peak of d4) - Vgs, rp near (mean of d4) - Vgs; 15 uA through roff sets the peak
+* about 15 uA x roff above the detector's own drop. xma2 adds its share of the tail into ns
+* (dvco_core's start-up replica): with no swing nearly all of it, so the start current comes from
+* ib_osc alone; a swing above the set point takes that share away. The set point moves with
+* ib_osc x rppd: d4 reads 278 mV at slow against 255 at typical.
 .subckt dvco_amp d4p d4n ns ib_osc vdd vss
-xmpk1 vdd d4p pk vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u  ; peak detector: 6 fF on d4, wide so pk stays above 0.55 V
+xmpk1 vdd d4p pk vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u  ; peak detector: 6 fF on d4, wide so pk sits high enough for xmat
 xmpk2 vdd d4n pk vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u
 xcpk pk vss cap_cmim w=10u l=10u  ; 0.15 pF hold: droops 100 mV/ns at 15 uA
 xroff pk pkq vss rppd w=0.5u l=12.5u  ; set point: 6.5 kohm x 15 uA, 250 mV a side at d4
-xmi1 pkq ib_osc vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u  ; 15 uA detector sink: pk and rp sit high enough for the error pair's tail
+xmi1 pkq ib_osc vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u  ; 15 uA detector sink
 xrcm1 d4p cm vss rppd w=0.5u l=40u  ; 20 kohm: d4 common mode for the replica
 xrcm2 d4n cm vss rppd w=0.5u l=40u
 xccm cm vss cap_cmim w=8u l=8u  ; 0.1 pF: 2 ns, filters the 2f ripple and follows the envelope

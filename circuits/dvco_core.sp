@@ -4,11 +4,11 @@
 * shorter path by l_t, so vctl up moves current into the A tails and raises the frequency.
 .subckt dvco_core ga1p ga1n g1p g1n ga2p ga2n g2p g2n ga3p ga3n g3p g3n ga4p ga4n g4p g4n da1p da1n d1p d1n da2p da2n d2p d2n da3p da3n d3p d3n da4p da4n d4p d4n vctl vref band0 band1 band2 ns osc_en ib_osc vdd vss
 * section 1: GLT
-xma1p d1n ga1p sa1 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u  ; 80u at 1.1 mA: 14 uA/um, near the kit's best gm/Id at L 0.13u; its C replaces padding
+xma1p d1n ga1p sa1 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u  ; 80u at 1.1 mA: more gm per mA than 40u, and its C replaces padding
 xma1n d1p ga1n sa1 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u
 xmb1p d1n g1p sb1 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u  ; pair B
 xmb1n d1p g1n sb1 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u
-xmta1 sa1 nda vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail A, 16x its diode: 2.25 mA at balance; wide for Vdsat under 0.2 V at slow
+xmta1 sa1 nda vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail A, 16x its diode: 2.25 mA at balance
 xmtb1 sb1 ndb vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail B
 * section 2: DLT
 xma2p d2n g2p sa2 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u  ; pair A, g+ drains into d- (non-inverting)
@@ -31,15 +31,15 @@ xmb4p da4n g4p sb4 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u p
 xmb4n da4p g4n sb4 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u
 xmta4 sa4 nda vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail A
 xmtb4 sb4 ndb vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail B
-* steering: degenerated pair on split tails, with a floor in each branch; every source is on nt
-xmsc pda vctl s1 vss sg13_lv_nmos w=80u l=0.26u ng=16 ad=12p as=13.5p pd=44.8u ps=50.4u  ; weak inversion at 28 uA: 2/gm near 2.5 kohm, a quarter of xrdeg
+* steering: degenerated pair on split tails, a floor in each branch, all gated by nt
+xmsc pda vctl s1 vss sg13_lv_nmos w=80u l=0.26u ng=16 ad=12p as=13.5p pd=44.8u ps=50.4u  ; weak inversion at 28 uA: 2/gm near 2.5 kohm, a third of xrdeg
 xmsr pdb vref s2 vss sg13_lv_nmos w=80u l=0.26u ng=16 ad=12p as=13.5p pd=44.8u ps=50.4u
 xrdeg s1 s2 vss rppd w=0.5u l=14.4u  ; 7.5 kohm sets the slope: full steer near +/-0.3 V
 xmst1 s1 nt sw vss sg13_lv_nmos w=14u l=0.5u ng=2 ad=2.1p as=4.2p pd=7.6u ps=15.2u  ; split tail, 28 uA at 80 uA in the replica; L 0.5u keeps Vdsat near 0.1 V
 xmst2 s2 nt sw vss sg13_lv_nmos w=14u l=0.5u ng=2 ad=2.1p as=4.2p pd=7.6u ps=15.2u
 xmfa pda nt sw vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=1.8p as=1.8p pd=6.6u ps=6.6u  ; floor, 12 uA: 15% of the stage current stays in each branch
 xmfb pdb nt sw vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=1.8p as=1.8p pd=6.6u ps=6.6u
-xmsw sw osc_en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3p as=4.5p pd=11.2u ps=16.8u  ; osc_en gate: drops under 5 mV
+xmsw sw osc_en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3p as=4.5p pd=11.2u ps=16.8u  ; osc_en gate
 xmpda pda pda vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u  ; wide: pda near 0.64 V at slow keeps xmsc saturated at vctl 0.9 V; short, so the tuning path stays near 0.5 ns
 xmpma nda pda vdd vdd sg13_lv_pmos w=56u l=0.13u ng=14 ad=8.4p as=9.6p pd=32.2u ps=36.8u  ; x3.5 into the A tail diode
 xmpdb pdb pdb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u
@@ -57,10 +57,9 @@ xmpnt nt ns vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13
 xmrep nt nt vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6p as=7.5p pd=22.4u ps=28u  ; replica of the split tails and floors (2 x 14u + 2 x 6u)
 xcnt nt vss cap_cmim w=14u l=14u  ; 0.3 pF on the replica gate
 xcns ns vss cap_cmim w=36u l=36u  ; 1.9 pF: the amplitude loop's dominant pole; at 0.3 pF it rang near 160 MHz
-* coarse bank: bit k is 2^k unit cells on every tap, both lines and both sides alike; each cell is
-* cap_cmim, a differential NMOS switch, cap_cmim. Switch nodes are pulled by 20 kohm rppd to the
-* inverted bit: left floating they drift up to the gate and the switch never turns on. 10 kohm: a
-* bit settles in about 1 ns and adds under 50 uS a side when off.
+* coarse bank: bit k is 2^k times bit 0's cap and switch on every tap, both lines and sides alike.
+* Switch nodes are pulled by 10 kohm rppd to the inverted bit: left floating they drift up to the
+* gate and the switch never turns on.
 xmib0 bb0 band0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u  ; bit inverter, scaled with the bit's charge: at slow a 1u inverter left bit 2 half on 4 ns after a band change
 xmip0 bb0 band0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u
 xmib1 bb1 band1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u

@@ -209,7 +209,8 @@ cw_da3n da3n vss 10f
 cw_d3n d3n vss 10f
 cw_da4n da4n vss 10f
 cw_d4n d4n vss 10f
-* line padding: cap_cmim to vss, sets the line's C per section with the devices and bank
+* line padding: cap_cmim to vss, sets the line's C per section with the devices and bank. The gate
+* taps carry none: the 80u pair gates and the bank fill them.
 xcp_g0p g0p vss cap_cmim w=5.16u l=5.16u  ; 40 fF padding
 xcp_g1p g1p rq_g1p cap_cmim w=8.56u l=8.56u  ; 110 fF padding, lossy above f0
 xrq_g1p rq_g1p vss vss rppd w=16u l=1.27u  ; 25 ohm: with the padding, loss rises as f^2 (damps the 720-degree mode)
