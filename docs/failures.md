@@ -504,3 +504,70 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   corner's offset (the FLL pump with its PFD running while off, the phase comparator's load) and
   the loop gain there.
 - Run: build/signoff/loop_slow, build/signoff/loop_fast (this session).
+
+## dvco: fourth round, design review C4, C5, C6, C13, C19
+
+### dvco: a 15% floor leaves too little fine range at l_t of half a section
+- Symptom: hand .ac of the broken loop (typical, band 3, the tail diodes fed by ideal currents at
+  a split x): the 0-degree crossing moves 11.2% from x = 0 to 1 but only 5.3% between x = 0.15
+  and 0.85, the floors that C5 asks for; the transient's fine range is about 0.75 of the .ac's.
+- Cause: the gain pairs' share of the output phase follows their gm, which changes fastest near
+  x = 0 and 1; a floor cuts off exactly those ends.
+- Fix: the tuning tap moved to 0.15 of a section from its start (l_t 0.85 of a section): 9.5%
+  between the floors in .ac, 7.9..8.3% fine range in the transient at typical. The broken loop's
+  720-degree mode fell from 0.49 to 0.26 at the same bias, which paid for 80u pairs.
+- Run: /tmp/h4/exp1.py, exp2.py (hand .ac decks built from the osc bench's ac deck), typ.
+
+### dvco: bit 0 reads idle because the sweep reads the tuning path while it moves
+- Symptom: first osc bench run of the new cells (typical): the bands paired up again (steps 0.2..0.4%
+  and 2.9..3.1%, bit 1 9.8x bit 0), while .ac put every step near 1.6%; two hand transients at
+  vctl 0.6 V held at band 0 and band 1 read 6.923 and 6.809 GHz, a 1.65% step.
+- Cause: the tail bias followed vctl with a time constant near 1 ns (the 0.34 pF bypass on each tail
+  diode, the PMOS mirrors' gates at L 0.26u), so each 3 ns point was read while still moving; the
+  sweep snaked, so adjacent bands were read in opposite directions and their lags cancelled
+  bit 0's step. The first cut's "bit 0 moves 0.18 of bit 1" had the same sweep, bypass and mirror.
+- Fix: no bypass on the tail diodes, tail diodes at 140 uA, PMOS mirrors at L 0.13u (0.5 ns at
+  the middle of the range); the bench sweeps vctl upward in every band, so every point but the
+  first of a band carries the same lag. Steps now 1.50..1.84% (typ), bit ratios 2.10 and 2.03.
+- Run: signoff sim signoff/fortiq.toml osc --corner typ (osc_typ_1, _2, _6); /tmp/h4/b0 (bands 0
+  and 1 held); /tmp/h4/step (the core alone, a vctl step with its RF nodes at DC).
+
+### dvco: the amplitude loop railed at its floor, then rang
+- Symptom: osc bench, typical: with i0 = 50 uA the amplitude sat at 390 mV a side at d4 and the
+  pairs at -182 mV of headroom; with i0 30 uA at 297 mV (ns settled where i0 alone put it). With i0
+  10 uA the loop held 283 mV but rang near 160 MHz and settled only by 23 ns.
+- Cause: the loop can only take away the amplifier's share of the start current, never i0; then a
+  proportional loop with poles in the detector, the 10 ns common-mode filter and the tail path.
+- Fix: i0 15 uA and an amplifier tail that gives most of the start current; the detector at 15 uA
+  (pk and rp high enough for the amplifier's tail), a 1.9 pF dominant pole on ns, the common-mode
+  filter at 2 ns, set point 8 kohm: 255 mV at d4 at typ, settled within 5 mV by 17 ns.
+- Run: /tmp/h4/amp (the bench's run deck cut at 25 ns, typ), then the osc bench at typ.
+
+### dvco: the bit inverters left bit 2 half on after a band change at slow
+- Symptom: osc bench at slow: band 4 at vctl 0.3 V read 6.54 GHz, above band 4's 0.5 V point.
+- Cause: band 3 to 4 toggles every bit; the 1u inverter of bit 2 could not pull its 16 pulls and
+  the 64 fF caps down within the 4 ns point.
+- Fix: bit inverters scaled with the bit's charge (2u/4u, 4u/8u, 8u/16u), pulls 10 kohm.
+- Run: signoff sim signoff/fortiq.toml osc --corner slow (osc_slow_4, osc_slow_5).
+
+### dvco: Kvco follows the amplitude loop across corners
+- Symptom: osc bench, final cells: local Kvco at 0.5..0.7 V 0.71..0.85 GHz/V at slow, 1.11..1.30 at
+  typ, 1.48..1.71 at fast; at fast the frequency barely moves from 0.3 to 0.5 V (0.10 GHz/V in
+  band 4) and the middle is steep.
+- Cause: the amplitude loop sets the steering current (ns settles at 0.50 / 0.63 / 0.76 V, slow /
+  typ / fast), and a degenerated pair's slope goes as 1 / (I x rdeg): at fast the loop runs the
+  steering lowest, so the pair also steers fully within a smaller swing. The fast corner's dead
+  low end is not isolated (the vctl side's split tail near triode at -40 C is a candidate).
+- Fix: open. The slope tracks rppd only if the steering current is fixed from ib_osc and the
+  amplitude loop scales both branches after the split by the same factor; a PMOS valve on
+  common-source mirrors keeps the ratio only in weak inversion and leaves the valve no headroom.
+- Run: signoff sim signoff/fortiq.toml osc --corner typ / slow / fast (osc_typ_11, osc_slow_12,
+  osc_fast_11); /tmp/h4/st (the steering alone, dc sweeps at the three corners).
+
+### dvco: osc bench over its 4 minutes
+- Symptom: the first bench of this round (four vctl points a band, 3 ns points, 25 ns start) took
+  3.8..5.5 minutes a corner.
+- Cause: 137..166 ns of transient at up to 2.2 s a nanosecond at slow.
+- Fix: start 20 ns (the amplitude loop now settles by 18 ns), points 2.2 ns read over their last
+  1 ns, 4 ns for a band's first point: 105 ns, 3.0 / 3.2 / 3.4 minutes (typ / slow / fast).
+- Run: signoff sim signoff/fortiq.toml osc at each corner (osc_typ_11, osc_slow_12, osc_fast_11).
