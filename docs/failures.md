@@ -540,7 +540,8 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   proportional loop with poles in the detector, the 10 ns common-mode filter and the tail path.
 - Fix: i0 15 uA and an amplifier tail that gives most of the start current; the detector at 15 uA
   (pk and rp high enough for the amplifier's tail), a 1.9 pF dominant pole on ns, the common-mode
-  filter at 2 ns, set point 8 kohm: 255 mV at d4 at typ, settled within 5 mV by 17 ns.
+  filter at 2 ns, set point 8 kohm (6.5 kohm after the steering change): 255 mV at d4 at
+  typ, ns within 5 mV by 14 ns.
 - Run: /tmp/h4/amp (the bench's run deck cut at 25 ns, typ), then the osc bench at typ.
 
 ### dvco: the bit inverters left bit 2 half on after a band change at slow
@@ -571,3 +572,23 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: start 20 ns (the amplitude loop now settles by 18 ns), points 2.2 ns read over their last
   1 ns, 4 ns for a band's first point: 105 ns, 3.0 / 3.2 / 3.4 minutes (typ / slow / fast).
 - Run: signoff sim signoff/fortiq.toml osc at each corner (osc_typ_11, osc_slow_12, osc_fast_11).
+
+### osc bench: a .meas named as its vector overwrites it
+- Symptom: the headroom over the sweep read 0 at t = 0 in every run, while the start window's
+  figure read normally.
+- Cause: `meas tran hr_X min hr_X ...` stores its result as the vector hr_X, so a later measure of
+  hr_X over another window reads a scalar, fails, and prints 0.
+- Fix: the difference is the vector vh_X; the results are hr_X (start) and hsN_X (sweep point N).
+- Run: /tmp/h4/hs (the slow run deck cut at 26 ns, three windows).
+
+### dvco: the tails' headroom over the sweep at slow
+- Symptom: osc bench at slow with the headroom read over every sweep point: the A tails fell to
+  -10 mV at vctl 0.9 V in band 7 (and below zero at 0.9 V in bands 3..7) while the start point
+  (band 3, 0.6 V) read 66 mV; over whole segments, -65 mV just after each band change (the bench
+  steps vctl 0.6 V in 50 ps there).
+- Cause: at vctl 0.9 V the A tails carry 85% of the stage current; at 1.14 V and 125 C pairs and
+  tails share about 0.15 V of margin, and d4 swung 278 mV (the set point rises with ib_osc x rppd).
+- Fix: tails 128u on 8u diodes (still 16x) and set point 5.5 kohm (d4 264 mV at slow): tails
+  16 mV and pairs 53 mV over the sweep, 91 and 114 mV at the start point. The tails' 50 mV over the
+  whole range is still open; raising vbg moves the shortfall to the pairs.
+- Run: signoff sim signoff/fortiq.toml osc --corner slow (osc_slow_13, osc_slow_14, osc_slow_15).
