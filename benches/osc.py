@@ -160,8 +160,10 @@ def run_deck(c):
     saves = " ".join(f"@n.xd.xcore.{d}.nsg13_lv_nmos[vdss]" for d in RF_DEVICES)
     t0, t1 = T_START - 2e-9, T_START
     headroom = "\n".join(
-        f"let hr_{d} = {nodev(nd)} - {nodev(ns)} - @n.xd.xcore.{d}.nsg13_lv_nmos[vdss]\n"
-        f"meas tran hr_{d} min hr_{d} from={t0} to={t1}"
+        f"let vh_{d} = {nodev(nd)} - {nodev(ns)} - @n.xd.xcore.{d}.nsg13_lv_nmos[vdss]\n"
+        f"meas tran hr_{d} min vh_{d} from={t0} to={t1}\n"
+        + "\n".join(f"meas tran hs{i}_{d} min vh_{d} from={b1 - T_MEAS:.6g} to={b1:.6g}"
+                    for i, (_, _, _, b1) in enumerate(schedule()))
         for d, nd, ns in device_nodes())
     amps = "\n".join(f"meas tran {n}{s}_{m} {m} v({n}{s}) from={t0} to={t1}"
                      for n in ("d4", "g1", "g3") for s in "pn" for m in ("max", "min"))
@@ -349,6 +351,13 @@ def bench():
     out["headroom_pair_min_mv"] = 1e3 * min(v for d, v in heads.items() if not d.startswith("xmt"))
     out["headroom_tail_min_mv"] = 1e3 * min(v for d, v in heads.items() if d.startswith("xmt"))
     out["headroom_min_mv"] = 1e3 * min(heads.values())
+    # over each sweep point's measured window: every band at vctl 0.3..0.9 V (a measure named as its
+    # vector overwrites it, so the difference is vh_ and the results hr_ and hs_)
+    sweep = [(1e3 * bl.measured(log, f"hs{i}_{d}"), band, v, d)
+             for i, (band, v, _, _) in enumerate(schedule()) for d in RF_DEVICES]
+    worst = min(sweep)
+    out["headroom_sweep_min_mv"] = worst[0]
+    out["headroom_sweep_min_band"], out["headroom_sweep_min_vctl_v"] = worst[1], worst[2]
     out["ns_settled_v"] = bl.measured(log, "ns_end")
     out["idd_ma"] = -1e3 * bl.measured(log, "isup")
     out["idd_dvco_ma"] = 1e3 * bl.measured(log, "iosc")  # the oscillator's own supply, ib_osc not included

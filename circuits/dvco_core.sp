@@ -8,29 +8,29 @@ xma1p d1n ga1p sa1 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u p
 xma1n d1p ga1n sa1 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u
 xmb1p d1n g1p sb1 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u  ; pair B
 xmb1n d1p g1n sb1 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u
-xmta1 sa1 nda vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail A, 16x its diode: 2.25 mA at balance
-xmtb1 sb1 ndb vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail B
+xmta1 sa1 nda vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=19.2p as=20.4p pd=73.6u ps=78.2u  ; tail A, 16x its diode: 2.25 mA at balance; wide, as the A tails carry 85% at vctl 0.9 V
+xmtb1 sb1 ndb vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=19.2p as=20.4p pd=73.6u ps=78.2u  ; tail B
 * section 2: DLT
 xma2p d2n g2p sa2 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u  ; pair A, g+ drains into d- (non-inverting)
 xma2n d2p g2n sa2 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u
 xmb2p da2n g2p sb2 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u  ; pair B
 xmb2n da2p g2n sb2 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u
-xmta2 sa2 nda vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail A
-xmtb2 sb2 ndb vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail B
+xmta2 sa2 nda vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=19.2p as=20.4p pd=73.6u ps=78.2u  ; tail A
+xmtb2 sb2 ndb vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=19.2p as=20.4p pd=73.6u ps=78.2u  ; tail B
 * section 3: GLT
 xma3p d3n ga3p sa3 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u  ; pair A, g+ drains into d- (non-inverting)
 xma3n d3p ga3n sa3 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u
 xmb3p d3n g3p sb3 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u  ; pair B
 xmb3n d3p g3n sb3 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u
-xmta3 sa3 nda vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail A
-xmtb3 sb3 ndb vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail B
+xmta3 sa3 nda vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=19.2p as=20.4p pd=73.6u ps=78.2u  ; tail A
+xmtb3 sb3 ndb vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=19.2p as=20.4p pd=73.6u ps=78.2u  ; tail B
 * section 4: DLT
 xma4p d4n g4p sa4 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u  ; pair A, g+ drains into d- (non-inverting)
 xma4n d4p g4n sa4 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u
 xmb4p da4n g4p sb4 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u  ; pair B
 xmb4n da4p g4n sb4 vss sg13_lv_nmos w=80u l=0.13u ng=40 ad=12p as=12.6p pd=52u ps=54.6u
-xmta4 sa4 nda vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail A
-xmtb4 sb4 ndb vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u  ; tail B
+xmta4 sa4 nda vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=19.2p as=20.4p pd=73.6u ps=78.2u  ; tail A
+xmtb4 sb4 ndb vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=19.2p as=20.4p pd=73.6u ps=78.2u  ; tail B
 * steering: degenerated pair on split tails, a floor in each branch, all gated by nt
 xmsc pda vctl s1 vss sg13_lv_nmos w=80u l=0.26u ng=16 ad=12p as=13.5p pd=44.8u ps=50.4u  ; weak inversion at 28 uA: 2/gm near 2.5 kohm, a third of xrdeg
 xmsr pdb vref s2 vss sg13_lv_nmos w=80u l=0.26u ng=16 ad=12p as=13.5p pd=44.8u ps=50.4u
@@ -44,14 +44,14 @@ xmpda pda pda vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps
 xmpma nda pda vdd vdd sg13_lv_pmos w=56u l=0.13u ng=14 ad=8.4p as=9.6p pd=32.2u ps=36.8u  ; x3.5 into the A tail diode
 xmpdb pdb pdb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=1.2p as=1.8p pd=5.2u ps=7.8u
 xmpmb ndb pdb vdd vdd sg13_lv_pmos w=56u l=0.13u ng=14 ad=8.4p as=9.6p pd=32.2u ps=36.8u
-xmnda nda nda vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u  ; A tail diode, 140 uA at balance: with no bypass cap, the tail bias follows vctl within 0.5 ns
-xmndb ndb ndb vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u
+xmnda nda nda vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u  ; A tail diode, 140 uA at balance: with no bypass cap, the tail bias follows vctl within 0.5 ns
+xmndb ndb ndb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u
 * start-up replica: ns takes i0 from ib_osc plus what dvco_amp adds; nt copies it into the
 * steering tails and floors. With no swing the amplifier adds nearly its whole tail, so the start
 * current is set by ib_osc alone; a large swing takes that share away but never i0.
 xmib ib_osc ib_osc vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.5p as=1.5p pd=5.6u ps=5.6u  ; bias diode for the 50 uA from bias_gen
 xcib ib_osc vss cap_cmim w=15u l=15u  ; 0.34 pF bypass
-xmi0 ns ib_osc vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u  ; i0, 15 uA: the least steering current
+xmi0 ns ib_osc vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 ad=0.45p as=0.45p pd=2.1u ps=2.1u  ; i0, 15 uA: the least steering current; at 20 uA d4 swung 293 mV at fast
 xmpns ns ns vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u
 xmpnt nt ns vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u  ; x2 into the replica
 xmrep nt nt vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6p as=7.5p pd=22.4u ps=28u  ; replica of the split tails and floors (2 x 14u + 2 x 6u)

@@ -538,10 +538,11 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   10 uA the loop held 283 mV but rang near 160 MHz and settled only by 23 ns.
 - Cause: the loop can only take away the amplifier's share of the start current, never i0; then a
   proportional loop with poles in the detector, the 10 ns common-mode filter and the tail path.
-- Fix: i0 15 uA and an amplifier tail that gives most of the start current; the detector at 15 uA
+- Fix: i0 15 uA (20 uA put d4 at 293 mV at fast, where the loop wants the least current) and an
+  amplifier tail of 160 uA, in triode near 110 uA, that gives most of the start current; the detector at 15 uA
   (pk and rp high enough for the amplifier's tail), a 1.9 pF dominant pole on ns, the common-mode
-  filter at 2 ns, set point 8 kohm (6.5 kohm after the steering change): 255 mV at d4 at
-  typ, ns within 5 mV by 14 ns.
+  filter at 2 ns, set point 5.5 kohm (final): d4 253 / 273 / 266 mV at typ / slow / fast,
+  ns within 5 mV by 14..16 ns.
 - Run: /tmp/h4/amp (the bench's run deck cut at 25 ns, typ), then the osc bench at typ.
 
 ### dvco: the bit inverters left bit 2 half on after a band change at slow
@@ -552,26 +553,29 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Run: signoff sim signoff/fortiq.toml osc --corner slow (osc_slow_4, osc_slow_5).
 
 ### dvco: Kvco follows the amplitude loop across corners
-- Symptom: osc bench, final cells: local Kvco at 0.5..0.7 V 0.71..0.85 GHz/V at slow, 1.11..1.30 at
+- Symptom: osc bench, final cells: local Kvco at 0.5..0.7 V 0.73..0.87 GHz/V at slow, 1.13..1.33 at
   typ, 1.48..1.71 at fast; at fast the frequency barely moves from 0.3 to 0.5 V (0.10 GHz/V in
   band 4) and the middle is steep.
 - Cause: the amplitude loop sets the steering current (ns settles at 0.50 / 0.63 / 0.76 V, slow /
   typ / fast), and a degenerated pair's slope goes as 1 / (I x rdeg): at fast the loop runs the
   steering lowest, so the pair also steers fully within a smaller swing. The fast corner's dead
-  low end is not isolated (the vctl side's split tail near triode at -40 C is a candidate).
+  low end follows: the pair's I x rdeg is only about 0.15 V at the fast corner's current, so it
+  steers fully below about 0.45 V (vref is 0.63 V there).
 - Fix: open. The slope tracks rppd only if the steering current is fixed from ib_osc and the
   amplitude loop scales both branches after the split by the same factor; a PMOS valve on
   common-source mirrors keeps the ratio only in weak inversion and leaves the valve no headroom.
-- Run: signoff sim signoff/fortiq.toml osc --corner typ / slow / fast (osc_typ_11, osc_slow_12,
-  osc_fast_11); /tmp/h4/st (the steering alone, dc sweeps at the three corners).
+- Run: signoff sim signoff/fortiq.toml osc --corner typ / slow / fast (osc_typ_f, osc_slow_f,
+  osc_fast_f); /tmp/h4/st, /tmp/h4/step (the steering and the core alone, dc sweeps at each corner
+  at the settled ns: at fast x sits at 0.20 from 0.2 to 0.4 V).
 
 ### dvco: osc bench over its 4 minutes
 - Symptom: the first bench of this round (four vctl points a band, 3 ns points, 25 ns start) took
   3.8..5.5 minutes a corner.
 - Cause: 137..166 ns of transient at up to 2.2 s a nanosecond at slow.
 - Fix: start 20 ns (the amplitude loop now settles by 18 ns), points 2.2 ns read over their last
-  1 ns, 4 ns for a band's first point: 105 ns, 3.0 / 3.2 / 3.4 minutes (typ / slow / fast).
-- Run: signoff sim signoff/fortiq.toml osc at each corner (osc_typ_11, osc_slow_12, osc_fast_11).
+  1 ns, 4 ns for a band's first point: 105 ns, 2.1 / 2.9 / 2.6 minutes of one core (typ / slow /
+  fast) in the final runs, 2.1..3.7 over this session's runs with the machine shared.
+- Run: signoff sim signoff/fortiq.toml osc at each corner (osc_typ_f, osc_slow_f, osc_fast_f).
 
 ### osc bench: a .meas named as its vector overwrites it
 - Symptom: the headroom over the sweep read 0 at t = 0 in every run, while the start window's
