@@ -539,8 +539,8 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Cause: the loop can only take away the amplifier's share of the start current, never i0; then a
   proportional loop with poles in the detector, the 10 ns common-mode filter and the tail path.
 - Fix: i0 15 uA (20 uA put d4 at 293 mV at fast, where the loop wants the least current) and an
-  amplifier tail of 160 uA, in triode near 110 uA, that gives most of the start current; the detector at 15 uA
-  (pk and rp high enough for the amplifier's tail), a 1.9 pF dominant pole on ns, the common-mode
+  amplifier tail of 160 uA, in triode near 110 uA, that gives most of the start current; the
+  detector at 15 uA (pk and rp high enough for the amplifier's tail), a 1.9 pF dominant pole on ns, the common-mode
   filter at 2 ns, set point 5.5 kohm (final): d4 253 / 273 / 266 mV at typ / slow / fast,
   ns within 5 mV by 14..16 ns.
 - Run: /tmp/h4/amp (the bench's run deck cut at 25 ns, typ), then the osc bench at typ.
@@ -554,7 +554,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 
 ### dvco: Kvco follows the amplitude loop across corners
 - Symptom: osc bench, final cells: local Kvco at 0.5..0.7 V 0.73..0.87 GHz/V at slow, 1.13..1.33 at
-  typ, 1.48..1.71 at fast; at fast the frequency barely moves from 0.3 to 0.5 V (0.10 GHz/V in
+  typ, 1.48..1.71 at fast; at fast the frequency barely moves from 0.3 to 0.5 V (0.04 GHz/V in
   band 4) and the middle is steep.
 - Cause: the amplitude loop sets the steering current (ns settles at 0.50 / 0.63 / 0.76 V, slow /
   typ / fast), and a degenerated pair's slope goes as 1 / (I x rdeg): at fast the loop runs the
@@ -594,5 +594,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   tails share about 0.15 V of margin, and d4 swung 278 mV (the set point rises with ib_osc x rppd).
 - Fix: tails 128u on 8u diodes (still 16x) and set point 5.5 kohm (d4 264 mV at slow): tails
   16 mV and pairs 53 mV over the sweep, 91 and 114 mV at the start point. The tails' 50 mV over the
-  whole range is still open; raising vbg moves the shortfall to the pairs.
-- Run: signoff sim signoff/fortiq.toml osc --corner slow (osc_slow_13, osc_slow_14, osc_slow_15).
+  whole range is still open (final cells: tails 11 mV at band 7, 0.9 V, osc_slow_f); raising vbg
+  moves the shortfall to the pairs.
+- Run: signoff sim signoff/fortiq.toml osc --corner slow (osc_slow_13, osc_slow_14, osc_slow_15,
+  osc_slow_f).
