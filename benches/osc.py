@@ -362,7 +362,6 @@ def bench():
     out["idd_ma"] = -1e3 * bl.measured(log, "isup")
     out["idd_dvco_ma"] = 1e3 * bl.measured(log, "iosc")  # the oscillator's own supply, ib_osc not included
 
-
     f = {}
     for band, v, t0, t1 in schedule():
         tag = f"b{band}_v{int(round(v * 10)):02d}"
