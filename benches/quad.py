@@ -1,34 +1,5 @@
 #!/usr/bin/env python3
-"""quad: the quadrature path on transistors, one corner and mismatch sample a run.
-
-Fortiq architecture, Quadrature path. The oscillator (circuits/dvco.sp, band 3, vctl 0.6 V,
-started from osc_en) drives the I buffer from its g1 tap and the Q buffer from g3; d4 carries its
-loads as in the loop (the sampler and its dummy clocked by a 200 MHz reference, div2_cml into a
-copy of cml2cmos's input pair). Both buffers drive 100 fF a side and the phase comparator. One
-ngspice transient runs the whole trim search, pausing at each step to read pe and set the Q
-buffer's code (rail-tied sources, altered at each pause; the sample's mismatch is kept); the I
-buffer holds code 13 (I_CODE):
-
-    step 1 .. 4   plain search (inv low), successive approximation from the MSB, code 8 first
-    step 5 .. 8   chopped search (inv high: I and Q exchange the XOR's ports and I is inverted,
-                  so XOR becomes XNOR; pe is inverted as the logic does)
-    final         the mean code, (plain + chopped + 1) // 2
-
-A trial bit is kept when the (un-chopped) decision says that Q is early (spacing under 90
-degrees): a set bit adds capacitance, so delay, to the Q driver's output. The edge tool
-measures I and Q (differential crossings) in two windows: at the end of step 1 (Q at code 8,
-before trim) and after the final code has settled. About 120 ns of transient, 3..4 minutes a
-sample on one core.
-
-Prints: iq_raw_deg, iq_err_deg (the worse of rising and falling spacing against 90),
-duty_min_pct, duty_max_pct (I and Q before trim), code_plain, code_chop, code_final,
-iq_rise_deg, iq_fall_deg (after trim), f_ghz, ibuf_i_ma, ibuf_q_ma (each buffer's supply at
-Q at code 8). Any failed simulation or measurement exits non-zero.
-
-Hand runs (not a signoff bench): --source-iq SKEW_DEG drives the
-buffers from a differential 6.4 GHz I/Q source through 25 ohm (the tap's impedance), with Q
-lagging I by 90 + SKEW_DEG degrees; --hand CORNER SEED builds the header itself.
-"""
+"""quad: the oscillator's taps, both quad_buf and phase_cmp under mismatch, with the trim search in one transient."""
 
 import argparse
 import os
@@ -41,24 +12,28 @@ import benchlib  # noqa: E402
 from benchlib import BenchError  # noqa: E402
 
 ROOT = benchlib.ROOT
-F_OSC = 6.4e9
-I_CODE = 13          # the I buffer's fixed code: the oscillator's g1 -> g3 taps sit about 4 degrees
-                     # over 90 at typical, so with I at code 8 the Q optimum fell at code 3 and the
-                     # chopped search ran out of range; I at 13 puts it near the middle
-T_EN = 0.3e-9        # osc_en rises here, as in the osc and loop benches
-BAND = 3             # the osc bench's start band, vctl 0.6 V
-T_START = 30e-9      # oscillator start, the comparator's CDS start-up (its first held values
-                     # settle over about 20 ns) and first averaging (step 1 ends here)
-T_STEP = 10e-9       # one SAR step: one clk period, 9 ns (about 5 time constants of the
-                     # averager and of the preamplifier) from the code change to the decision
-T_CHOP = 20e-9       # first chopped step: the averagers swing from one side to the other
-T_FINAL = 8e-9       # final code: settle 3 ns, measure 5 ns
-W_MEAS = 5e-9        # measurement windows
+F_TARGET = 6.4e9
+I_CODE = 8           # the product's I code (analog top and logic)
+T_EN = 0.3e-9
+BAND = 4             # first band tried; the deck moves it and vctl to 6.4 GHz itself
+K_GUESS = 0.9e9      # Hz/V, first secant step
+BAND_STEP = 0.028    # fractional frequency step a band, for the first guess after a band change
+F_CHECKS = (7e-9, 10e-9, 13e-9, 16e-9, 20e-9)   # frequency corrections, each on the 2 ns before it
+T_FIRST = 25e-9      # first decision (clk falling edge); Q at code 8 until then
+T_STEP = 10e-9       # one decision a clk period
+T_LATCH = 1.0e-9     # pe is read and the code changes this long after a decision (the latch resolves in 0.4..0.6 ns)
+T_FINAL = 6e-9       # final code: settle 2 ns, measure 4 ns
+W_MEAS = 4e-9
 CORNERS = {
     "typ": ("tt", "typ", 27, 1.2),
     "slow": ("ss", "wcs", 125, 1.14),
     "fast": ("ff", "bcs", -40, 1.26),
 }
+BIAS_DEVICES = [("xbias.xmo5", "p"), ("xbias.xmo6", "p"), ("xbias.xmo7", "p")]
+BUF_DEVICES = [(f"{b}.{d}", "n") for b in ("xqi", "xqq") for d in ("xmt2", "xm3", "xm4", "xma0", "xma1", "xma2")]
+CMP_PAIRS = [f"xpc.{d}" for d in ("xmla1", "xmla2", "xmlb1", "xmlb2", "xmua1", "xmua2", "xmua3", "xmua4",
+                                  "xmub1", "xmub2", "xmub3", "xmub4", "xmp1", "xmp2", "xmq1", "xmq2")]
+CMP_TAILS = [f"xpc.{d}" for d in ("xmta", "xmtb", "xmp0", "xmq0")]
 
 
 def hand_corner(name, seed, folder):
@@ -73,7 +48,7 @@ def hand_corner(name, seed, folder):
         f".lib {lib}/cornerCAP.lib cap_{rc}_mismatch\n"
         f".option seed={seed}\n.temp {temp}\n.param vdd={vdd}\n"))
     netlist = folder / "cells.spi"
-    cells = ("dvco_core", "dvco_lines", "dvco_amp", "ss_sampler", "div2_cml", "quad_buf", "phase_cmp")
+    cells = ("dvco_core", "dvco_lines", "dvco_amp", "ss_sampler", "div2_cml", "quad_buf", "phase_cmp", "bias_gen")
     netlist.write_text("".join(f'.include "{ROOT / "circuits" / c}.sp"\n' for c in cells))
     init = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
     shutil.copy(init, folder / ".spiceinit")
@@ -84,25 +59,9 @@ def hand_corner(name, seed, folder):
             "seed": str(seed)}
 
 
-def source_block(skew_deg):
-    """Hand runs only: the two gate-line taps as a 6.4 GHz source of 25 ohm, 250 mV a side at 0.7 V."""
-    q = 90.0 + skew_deg
-    return f"""* I/Q source standing in for the oscillator's g1/g3 taps (hand run): 25 ohm, Q lags {q:g} deg
-vgip sgip 0 dc 0.7 sin(0.7 0.25 {F_OSC:g} 0 0 0)
-vgin sgin 0 dc 0.7 sin(0.7 0.25 {F_OSC:g} 0 0 180)
-vgqp sgqp 0 dc 0.7 sin(0.7 0.25 {F_OSC:g} 0 0 {-q:g})
-vgqn sgqn 0 dc 0.7 sin(0.7 0.25 {F_OSC:g} 0 0 {180 - q:g})
-rgip sgip g1p 25
-rgin sgin g1n 25
-rgqp sgqp g3p 25
-rgqn sgqn g3n 25
-"""
-
-
 def dvco_block(vdd):
-    """The oscillator parent, started from osc_en, loaded on d4 as in the loop."""
-    return f"""* oscillator: band {BAND}, vctl held at vref through 100 ohm (the filter's impedance); osc_en
-* from a logic driver's 1 kohm with 50 ps edges at {T_EN * 1e9:g} ns, so the start is not a DC point
+    return f"""* oscillator on an ideal 50 uA, vctl through 100 ohm (the filter's impedance); band and vctl are
+* moved by the control block to 6.4 GHz
 vvref vr0 0 0.6
 rvref vr0 vref 100
 vvctl svctl 0 0.6
@@ -114,153 +73,219 @@ vosc en0 0 pulse(0 {vdd} {T_EN:g} 50p 50p 1 2)
 rosc en0 osc_en 1k
 iosc vdd ib_osc 50u
 xosc g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd 0 dvco
-* ---- d4's loads as in the loop: the sampler and its dummy on a 200 MHz reference, and div2_cml
-* 200 MHz reference: a logic source through 100 ohm with 100 ps edges, then two kit inverters
+* d4's loads as in the loop: the sampler and its dummy on a 200 MHz reference, and div2_cml
 vrs rs0 0 pulse(0 {vdd} 1.1n 100p 100p 2.4n 5n)
 rrs rs0 rs 100
 xir1 refb rs vdd 0 sg13g2_inv_2
 xir2 ref refb vdd 0 sg13g2_inv_2
-* the sampler (tracks while refb high, holds on ref's rising edge) and its dummy (clocks exchanged)
 xss d4p d4n refb ref sop son vdd 0 ss_sampler
 xsd d4p d4n ref refb sdp sdn vdd 0 ss_sampler
-* the sampler's held pair into a copy of ss_pump's input devices (P1, P2 on 20 uA tails)
 xlp1 0 sop slp1 slp1 sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 xlp2 0 son slp2 slp2 sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 ilp1 vdd slp1 20u
 ilp2 vdd slp2 20u
-* div2_cml on d4, 50 uA into ib, its outputs into a copy of cml2cmos's input pair (0.2 mA tail)
-idv vdd ib_dv 50u
-xdv d4p d4n ib_dv dvp dvn vdd 0 div2_cml
+xdv d4p d4n ib_div dvp dvn vdd 0 div2_cml
 xlc1 vdd dvp slc 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
 xlc2 vdd dvn slc 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
 ilc slc 0 200u
 """
 
 
-def deck(c, drive):
-    tp = T_START + 3 * T_STEP + T_CHOP + 3 * T_STEP
-    t_end = tp + T_FINAL
-    parents = () if drive != "dvco" else ("circuits/dvco.sp",)
+def set_code(src, var, vdd, bits=4):
+    """Control lines that drive a code held in var onto sources src0, src1, ..."""
+    lines = []
+    for k in range(bits):
+        lines.append(f"let v{k} = (floor({var} / {1 << k}) % 2) * {vdd}")
+        lines.append(f"alter {src}{k} dc=$&v{k}")
+    return "\n".join(lines)
+
+
+def run_to(t):
+    return f"""delete all
+stop when time > {t:g}
+resume"""
+
+
+def op_headroom():
+    """Control lines printing each listed device's Vds - Vdsat (and a pair's Vds) at the operating point."""
+    lines = []
+    for name, kind in BIAS_DEVICES + BUF_DEVICES:
+        v = f"@n.{name}.nsg13_lv_{'pmos' if kind == 'p' else 'nmos'}"
+        lines.append(f"let hr = {v}[vsat]")
+        lines.append(f"echo hr {name} $&hr")
+    for name in CMP_PAIRS + CMP_TAILS:
+        v = f"@n.{name}.nsg13_lv_nmos"
+        lines.append(f"let hr = {v}[vsat]")
+        lines.append(f"let vds = {v}[vds]")
+        lines.append(f"echo hr {name} $&hr vds $&vds")
+    return "\n".join(lines)
+
+
+def deck(c):
+    vdd = c["vdd"]
+    t_decide = [T_FIRST + k * T_STEP for k in range(8)]
+    t_end = t_decide[-1] + T_LATCH + T_FINAL
     with open(c["netlist"]) as f:
-        has_cells = ".subckt sg13g2_inv_2" in f.read().lower()
-    inc = benchlib.includes(c, parents=parents, stdcells=not has_cells)
-    # clk: 100 MHz, rising 1 ns before each step ends (the steps are whole clk periods)
+        cells = f.read().lower()
+    parents = ["circuits/dvco.sp"]
+    if ".subckt bias_gen" not in cells:
+        parents.append("circuits/bias_gen.sp")
+    inc = benchlib.includes(c, parents=parents, stdcells=".subckt sg13g2_inv_2" not in cells)
+    fchecks = "\n".join(f"""{run_to(t)}
+let vd = v(g1p) - v(g1n)
+meas tran ta when vd=0 rise=1 from={t - 2e-9:g}
+meas tran tb when vd=0 rise=9 from={t - 2e-9:g}
+let f = 8 / (tb - ta)
+let vnew = vc + ({F_TARGET:g} - f) / kv
+if vnew gt 0.9
+  let band = band - 1
+  let vnew = vc + ({F_TARGET:g} - f * (1 + {BAND_STEP})) / kv
+  let fp = 0
+else
+  if vnew lt 0.3
+    let band = band + 1
+    let vnew = vc + ({F_TARGET:g} - f * (1 - {BAND_STEP})) / kv
+    let fp = 0
+  else
+    if fp gt 0
+      if abs(vc - vp) gt 2e-3
+        let kv = (f - fp) / (vc - vp)
+      end
+    end
+    let fp = f
+    let vp = vc
+  end
+end
+if band lt 0
+  let band = 0
+end
+if band gt 7
+  let band = 7
+end
+if vnew lt 0.25
+  let vnew = 0.25
+end
+if vnew gt 0.95
+  let vnew = 0.95
+end
+if kv lt 0.3e9
+  let kv = 0.3e9
+end
+let vc = vnew
+{set_code('vband', 'band', vdd, 3)}
+alter vvctl dc=$&vc
+echo fsearch t {t * 1e9:g} ns f $&f band $&band vctl $&vc kvco $&kv""" for t in F_CHECKS)
+    steps = []
+    for k, t in enumerate(t_decide):
+        chop = k >= 4
+        first = k in (0, 4)
+        steps.append(f"""{'let code = 0' if first else ''}
+{'let bit = 8' if first else ''}
+let trial = code + bit
+{set_code('vtq', 'trial', vdd)}
+{run_to(t + T_LATCH)}
+let pe_now = pe[length(pe) - 1]
+let late = pe_now gt {vdd / 2}
+{'let late = 1 - late' if chop else ''}
+echo step {k} chop {int(chop)} trial $&trial pe $&pe_now
+if late = 0
+  let code = trial
+end
+let bit = floor(bit / 2)
+{'let code_plain = code' if k == 3 else ''}
+{'let code_chop = code' if k == 7 else ''}
+{f'alter vinv dc={vdd}' if k == 3 else ''}""")
     return f"""* quad bench: I/Q buffers, phase comparator, trim search ({c['name']}, seed {c['seed']})
 {inc}
 vdd vdd 0 {{vdd}}
-{source_block(drive) if drive != 'dvco' else dvco_block(c['vdd'])}
-* bias (bias_gen's 50 uA outputs)
-iqi vdd ib_qi 50u
-iqq vdd ib_qq 50u
-icm vdd ib_cmp 50u
-* trim codes as rail-tied sources: I at code {I_CODE}, Q altered by the search
-vti0 ti0 0 {(I_CODE & 1) * c['vdd']}
-vti1 ti1 0 {(I_CODE >> 1 & 1) * c['vdd']}
-vti2 ti2 0 {(I_CODE >> 2 & 1) * c['vdd']}
-vti3 ti3 0 {(I_CODE >> 3 & 1) * c['vdd']}
+{dvco_block(vdd)}
+xbias vdd ib_osc_n ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref_n vdd 0 bias_gen
+vti0 ti0 0 {(I_CODE & 1) * vdd}
+vti1 ti1 0 {(I_CODE >> 1 & 1) * vdd}
+vti2 ti2 0 {(I_CODE >> 2 & 1) * vdd}
+vti3 ti3 0 {(I_CODE >> 3 & 1) * vdd}
 vtq0 tq0 0 0
 vtq1 tq1 0 0
 vtq2 tq2 0 0
-vtq3 tq3 0 {{vdd}}
+vtq3 tq3 0 {vdd}
 vinv inv 0 0
-* 100 MHz comparator clock through 100 ohm, 50 ps edges (ref_div2's output stands in)
-vclk sclk 0 pulse(0 {{vdd}} 9n 50p 50p 4.95n 10n)
+* offset DAC at mid-scale (code 16) while the trim is searched
+vdac0 dac0 0 0
+vdac1 dac1 0 0
+vdac2 dac2 0 0
+vdac3 dac3 0 0
+vdac4 dac4 0 {vdd}
+* 100 MHz comparator clock through 100 ohm; falling edges (decisions) at {T_FIRST * 1e9:g} ns + k x 10 ns
+vclk sclk 0 pulse(0 {vdd} {T_FIRST - 5e-9:g} 50p 50p 4.95n 10n)
 rclk sclk clk 100
-* the buffers' supply through 0 V sources (their current is a figure)
 vddi vdd vddi 0
 vddq vdd vddq 0
-xqi g1p g1n ib_qi ti0 ti1 ti2 ti3 ip in vddi 0 quad_buf
-xqq g3p g3n ib_qq tq0 tq1 tq2 tq3 qp qn vddq 0 quad_buf
-* loads: the lane interpolators, 100 fF a side
+xqi g1p g1n ib_qi vdd ti0 ti1 ti2 ti3 ip in vddi 0 quad_buf
+xqq g3p g3n ib_qq 0 tq0 tq1 tq2 tq3 qp qn vddq 0 quad_buf
 cli1 ip 0 100f
 cli2 in 0 100f
 clq1 qp 0 100f
 clq2 qn 0 100f
-xpc ip in qp qn inv clk ib_cmp pe vdd 0 phase_cmp
-* pe's load: a logic input
+xpc ip in qp qn inv clk ib_cmp dac0 dac1 dac2 dac3 dac4 pe vdd 0 phase_cmp
 xpl pel pe vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 option method=trap
-save ip in qp qn pe v(xpc.ap) v(xpc.an) i(vddi) i(vddq)
-let tnext = {T_START:g}
-let chop = 0
-let started = 0
-let code_plain = 0
-let code_chop = 0
-while chop < 2
-  let code = 0
-  let bit = 8
-  while bit >= 1
-    let trial = code + bit
-    let b0 = trial % 2
-    let b1 = floor(trial / 2) % 2
-    let b2 = floor(trial / 4) % 2
-    let b3 = floor(trial / 8) % 2
-    let v0 = b0 * {c['vdd']}
-    let v1 = b1 * {c['vdd']}
-    let v2 = b2 * {c['vdd']}
-    let v3 = b3 * {c['vdd']}
-    alter vtq0 dc=$&v0
-    alter vtq1 dc=$&v1
-    alter vtq2 dc=$&v2
-    alter vtq3 dc=$&v3
-    delete all
-    stop when time > $&tnext
-    if started = 0
-      let started = 1
-      tran 1p {t_end:g} 0 3p
-    else
-      resume
-    end
-    let pe_now = pe[length(pe) - 1]
-    let late = pe_now gt {c['vdd'] / 2}
-    if chop = 1
-      let late = pe_now lt {c['vdd'] / 2}
-    end
-    echo step chop $&chop trial $&trial pe $&pe_now
-    if late = 0
-      let code = trial
-    end
-    let bit = floor(bit / 2)
-    let tnext = tnext + {T_STEP:g}
-  end
-  if chop = 0
-    let code_plain = code
-    alter vinv dc={c['vdd']}
-    let tnext = tnext - {T_STEP:g} + {T_CHOP:g}
-  else
-    let code_chop = code
-  end
-  let chop = chop + 1
-end
+op
+{op_headroom()}
+save ip in qp qn pe g1p g1n xpc.la xpc.lb i(vddi) i(vddq)
+stop when time > {F_CHECKS[0] - 3e-9:g}
+tran 1p {t_end:g} 0 3p
+let band = {BAND}
+let vc = 0.6
+let kv = {K_GUESS:g}
+let fp = 0
+let vp = 0
+{fchecks}
+{chr(10).join(steps)}
 let code_final = floor((code_plain + code_chop + 1) / 2)
-let b0 = code_final % 2
-let b1 = floor(code_final / 2) % 2
-let b2 = floor(code_final / 4) % 2
-let b3 = floor(code_final / 8) % 2
-let v0 = b0 * {c['vdd']}
-let v1 = b1 * {c['vdd']}
-let v2 = b2 * {c['vdd']}
-let v3 = b3 * {c['vdd']}
-alter vtq0 dc=$&v0
-alter vtq1 dc=$&v1
-alter vtq2 dc=$&v2
-alter vtq3 dc=$&v3
+let railed = (code_plain eq 0) + (code_plain eq 15) + (code_chop eq 0) + (code_chop eq 15)
+if railed gt 0
+  let code_final = code_plain
+end
+{set_code('vtq', 'code_final', vdd)}
 alter vinv dc=0
 delete all
 resume
 echo code_plain = $&code_plain
 echo code_chop = $&code_chop
 echo code_final = $&code_final
-meas tran ibuf_i avg i(vddi) from={T_START - W_MEAS:g} to={T_START:g}
-meas tran ibuf_q avg i(vddq) from={T_START - W_MEAS:g} to={T_START:g}
+echo band = $&band
+echo vctl = $&vc
+let dcds = v(xpc.la) - v(xpc.lb)
+{chr(10).join(f"meas tran d_{k} avg dcds from={t - 0.3e-9:g} to={t - 0.05e-9:g}" for k, t in enumerate(t_decide))}
+meas tran ibuf_i avg i(vddi) from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
+meas tran ibuf_q avg i(vddq) from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
 set wr_singlescale
 set wr_vecnames
 wrdata quad.wrdata ip in qp qn
 .endc
 .end
-""", tp
+""", t_decide, t_end
+
+
+def headroom(log):
+    bias, buf, cmp_hr, cmp_vds = [], [], [], []
+    for line in log.splitlines():
+        p = line.split()
+        if len(p) >= 3 and p[0] == "hr":
+            name, hr = p[1], float(p[2])
+            if name.startswith("xbias"):
+                bias.append(hr)
+            elif name.startswith("xq"):
+                buf.append(hr)
+            else:
+                cmp_hr.append(hr)
+                if name in CMP_PAIRS:
+                    cmp_vds.append(float(p[4]))
+    if not (bias and buf and cmp_hr and cmp_vds):
+        raise BenchError("ngspice printed no operating-point headroom")
+    return min(bias), min(buf), min(cmp_hr), min(cmp_vds)
 
 
 def bench(args):
@@ -268,42 +293,64 @@ def bench(args):
         c = hand_corner(args.hand[0], int(args.hand[1]), Path(args.dir or f"/tmp/run/quad/{args.hand[0]}_{args.hand[1]}"))
     else:
         c = benchlib.corner()
-    if args.source_iq is not None:
-        drive = args.source_iq
-    else:
-        if not (ROOT / "circuits" / "dvco.sp").exists():
-            raise BenchError("circuits/dvco.sp is not there yet: the quad bench runs on the oscillator's taps")
-        drive = "dvco"
-    text, tp = deck(c, drive)
+    text, t_decide, t_end = deck(c)
     log = benchlib.run(c, "quad", text, minutes=20)
-    code_plain = benchlib.measured(log, "code_plain")
-    code_chop = benchlib.measured(log, "code_chop")
-    code_final = benchlib.measured(log, "code_final")
+    code_plain = int(benchlib.measured(log, "code_plain"))
+    code_chop = int(benchlib.measured(log, "code_chop"))
+    code_final = int(benchlib.measured(log, "code_final"))
     ibuf = [abs(benchlib.measured(log, n)) * 1e3 for n in ("ibuf_i", "ibuf_q")]
     data = c["dir"] / "quad.wrdata"
-    raw = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", T_START - W_MEAS, "--to", T_START)
-    fin = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", tp + T_FINAL - W_MEAS, "--to", tp + T_FINAL)
-    per = benchlib.edges("period", data, "ip-in", "--from", T_START - W_MEAS, "--to", T_START)
+    raw = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", T_FIRST - W_MEAS, "--to", T_FIRST)
+    fin = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t_end - W_MEAS, "--to", t_end)
+    per = benchlib.edges("period", data, "ip-in", "--from", T_FIRST - W_MEAS, "--to", T_FIRST)
+    # the comparator's slope: its plate voltage before each plain decision against the spacing
+    xs, ys = [], []
+    for k in range(4):
+        t = t_decide[k]
+        w = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t - 4e-9, "--to", t)
+        xs.append((w["iq_rise_deg"] + w["iq_fall_deg"]) / 2)
+        ys.append(benchlib.measured(log, f"d_{k}") * 1e3)
+    mx, my = sum(xs) / 4, sum(ys) / 4
+    sxx = sum((x - mx) ** 2 for x in xs)
+    slope = abs(sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx) if sxx > 0 else 0.0
+    hr_bias, hr_buf, hr_cmp, vds_cmp = headroom(log)
     duties = [raw["duty_i_pct"], raw["duty_q_pct"]]
-    return {
+    figures = {
         "iq_raw_deg": raw["iq_err_deg"],
         "iq_err_deg": fin["iq_err_deg"],
         "duty_min_pct": min(duties),
         "duty_max_pct": max(duties),
+        "duty_split_pct": abs(duties[0] - duties[1]),
+        "duty_split_trim_pct": abs(fin["duty_i_pct"] - fin["duty_q_pct"]),
+        "code_i": I_CODE,
         "code_plain": code_plain,
         "code_chop": code_chop,
         "code_final": code_final,
         "iq_rise_deg": fin["iq_rise_deg"],
         "iq_fall_deg": fin["iq_fall_deg"],
+        "slope_mv_deg": slope,
+        "hr_bias_mv": hr_bias * 1e3,
+        "hr_buf_mv": hr_buf * 1e3,
+        "hr_cmp_mv": hr_cmp * 1e3,
+        "vds_cmp_pair_mv": vds_cmp * 1e3,
         "f_ghz": per["f_ghz"],
+        "band": benchlib.measured(log, "band"),
+        "vctl_v": benchlib.measured(log, "vctl"),
         "ibuf_i_ma": ibuf[0],
         "ibuf_q_ma": ibuf[1],
     }
+    railed = [name for name, code in (("plain", code_plain), ("chopped", code_chop)) if code in (0, 15)]
+    if railed:
+        # a search on an end code is a trim failure: the sample fails, its figures are printed first
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        raise BenchError(f"trim failure: the {' and '.join(railed)} search ended on an end code "
+                         f"(plain {code_plain}, chopped {code_chop})")
+    return figures
 
 
 if __name__ == "__main__":
-    p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    p.add_argument("--source-iq", type=float, metavar="SKEW_DEG", help="hand run: I/Q source in place of the oscillator")
+    p = argparse.ArgumentParser(description=__doc__)
     p.add_argument("--hand", nargs=2, metavar=("CORNER", "SEED"), help="hand run: build the corner's header here")
     p.add_argument("--dir", help="hand run folder (default /tmp/run/quad/CORNER_SEED)")
     a = p.parse_args()

@@ -1,12 +1,5 @@
-* quad_trim: the quad_buf skew trim's curve, buffer alone (Fortiq architecture, Quadrature path)
-*
-* Corner from corner.inc in the run folder (benches/corner.sh CORNER DIR; run from DIR with
-* `ngspice -b quad_trim.sp` after copying this deck there). The gate-line tap is a 6.4 GHz sine,
-* 250 mV a side around 0.7 V, through 25 ohm (the tap's impedance); the outputs carry 100 fF of
-* interpolator and 10 fF standing in for the phase comparator's port. For each code 0..15: the
-* 20th rising and falling crossing of outp - outn (the code-0 rising crossing is the reference)
-* and the output's pk-pk differential swing. Prints "trim code C delay_ps D fall_ps F pp_v P".
-* Devices: 1 x quad_buf (14 MOS). trap, max step 3 ps, 4 ns a code.
+* quad_trim: quad_buf's skew trim alone, every code, from a 25 ohm 6.4 GHz tap source into 110 fF a side
+* (run with benches/run_corners.sh quad_trim). delay_ps is the mean of the rising and falling crossings' shift from code 0.
 
 .include corner.inc
 .include circuits/quad_buf.sp
@@ -21,7 +14,7 @@ vt0 trim0 0 {b0*vdd}
 vt1 trim1 0 {b1*vdd}
 vt2 trim2 0 {b2*vdd}
 vt3 trim3 0 {b3*vdd}
-x1 inp inn ib trim0 trim1 trim2 trim3 outp outn vdd 0 quad_buf
+x1 inp inn ib 0 trim0 trim1 trim2 trim3 outp outn vdd 0 quad_buf
 cl1 outp 0 110f
 cl2 outn 0 110f
 .control
@@ -29,6 +22,7 @@ set num_threads=1
 option method=trap
 let c = 0
 let r0 = 0
+let f0 = 0
 while c < 16
   let b0 = c % 2
   let b1 = floor(c / 2) % 2
@@ -46,9 +40,10 @@ while c < 16
   meas tran pp pp vd from=3n to=3.9n
   if c = 0
     let r0 = r1
+    let f0 = f1
   end
-  let dr = (r1 - r0) * 1e12
-  let df = (f1 - r0) * 1e12
+  let dr = (r1 - r0 + f1 - f0) * 0.5e12
+  let df = (f1 - f0) * 1e12
   echo trim code $&c delay_ps $&dr fall_ps $&df pp_v $&pp
   let c = c + 1
 end

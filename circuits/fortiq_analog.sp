@@ -1,7 +1,7 @@
 * fortiq_analog: the analog top, instances of the leaf cells only; a deck without the logic ties
 * codes and enables to rails. The pump is on while the sampler holds and ss_en is high.
 .subckt fortiq_analog refin bias_en osc_en pre fll_en ss_en band0 band1 band2
-+ ti0 ti1 ti2 ti3 tq0 tq1 tq2 tq3 cmp_inv ip in qp qn clk ckcnt rail_hi rail_lo pe vctl vdd vss
++ ti0 ti1 ti2 ti3 tq0 tq1 tq2 tq3 cmp_inv dac0 dac1 dac2 dac3 dac4 ip in qp qn clk ckcnt rail_hi rail_lo pe vctl vdd vss
 xbias bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd vss bias_gen
 xrbuf refin ref refb vdd vss ref_buf
 xrdiv ref clk vdd vss ref_div2
@@ -16,7 +16,7 @@ xc2c c2p c2n ib_c2c ckd vdd vss cml2cmos
 xtspc ckd osc_en div32 ckcnt vdd vss div_tspc
 xpfd ref div32 up dn vdd vss pfd_dz
 xfll up dn fll_en ib_fll vctl vdd vss fll_pump
-xqi g1p g1n ib_qi ti0 ti1 ti2 ti3 ip in vdd vss quad_buf
-xqq g3p g3n ib_qq tq0 tq1 tq2 tq3 qp qn vdd vss quad_buf
-xcmp ip in qp qn cmp_inv clk ib_cmp pe vdd vss phase_cmp
+xqi g1p g1n ib_qi vdd ti0 ti1 ti2 ti3 ip in vdd vss quad_buf
+xqq g3p g3n ib_qq vss tq0 tq1 tq2 tq3 qp qn vdd vss quad_buf
+xcmp ip in qp qn cmp_inv clk ib_cmp dac0 dac1 dac2 dac3 dac4 pe vdd vss phase_cmp
 .ends fortiq_analog

@@ -1,49 +1,19 @@
-* phase_cmp: I/Q phase-error comparator. Fortiq architecture, Quadrature path.
-*
-* ip/in, qp/qn : the I and Q buffers' CML outputs (about 0.13 V a side around 1.0 V, 6.4 GHz)
-* inv          : CMOS, the search-level chop. Low (plain search): I on the XOR's lower port, Q on
-*                its upper port. High (chopped search): Q on the lower port and I, inverted, on the
-*                upper port, so XOR becomes XNOR (the logic inverts pe) and I and Q exchange ports;
-*                the mean of the two codes cancels what is left of the comparator's offset and the
-*                ports' delay difference (design review R10).
-* clk          : 100 MHz CMOS; the comparator decides on its rising edge
-* ib           : 50 uA sourced in by bias_gen; flows through rbias into a diode (pin near 0.75 V)
-* pe           : CMOS; high when the I-to-Q spacing is above 90 degrees with inv low (the logic
-*                inverts pe in the chopped search).
-*
-* Correlated double sampling inside each clk period, so the XOR's and the preamplifier's offsets
-* (several mV under mismatch against 0.75 mV a degree; docs/failures.md) never reach the latch:
-*   clk high (phase A): the mux state is inv's; the preamplifier's output is stored on the series
-*     caps XCS1/2 while their far plates are held at vcm (reset switches XMR1/2, opened 0.1 ns
-*     after clk falls, rising edge delayed by a kit delay cell so the decision is taken first).
-*   clk low (phase B): the mux state is inverted (m = inv XNOR clk): the signal changes sign, the
-*     offsets do not. The far plates float and carry the change, 2 x signal, offsets gone, into a
-*     second preamplifier and the StrongARM latch, which decides on clk's rising edge.
-* A port's delay difference also cancels inside the period (the ports exchange between A and B).
-*
-* Chain: mux of matched PMOS switches (each buffer output sees one on and one off switch in either
-* state) -> symmetric XOR: two Gilbert cells at 0.25 mA, ports exchanged between them; upper quads
-* DC coupled to the port lines (the buffers' CM), lower pairs AC coupled at v(ib) -> 1.6 kohm loads
-* -> rppd/cap_cmim averagers (tau about 1.9 ns) -> preamplifier 1 (gain about 5) -> CDS caps ->
-* preamplifier 2 (gain about 5, isolates the floating plates from the latch's kickback) ->
-* StrongARM latch -> equal inverters -> NOR SR latch -> pe.
-* Measured, hand runs of this cell alone from CML sources (0.1 V a side through 200 ohm into
-* 100 fF), typical: 2.7 mV a degree at the latch's input side (la - lb); residual at 90 degrees
-* under mismatch (seed 3, settled) -2 mV, 0.7 degree; see docs/quad.md for the bench figures.
-* Supply at typical: about 0.54 mA (XOR 0.5 less the tails' spread, preamplifiers 0.1, vcm 0.02).
-* Devices: 42 MOS (26 sg13_lv_nmos, 16 sg13_lv_pmos), 15 rppd, 9 cap_cmim, 6 wire loads, kit cells
-* 7 inv_1, 2 nor2_1, 1 buf_2, 1 xnor2_1, 1 dlygate4sd1_1.
+* phase_cmp: I/Q phase comparator, XOR and averager with correlated double sampling, latch, offset DAC.
+* pe is high when the I-to-Q spacing is above 90 degrees with inv low (the logic inverts it with inv high).
+* The CDS plates are reset while clk is low, so the operating point (clk low) holds them at vcm;
+* the latch decides on clk's falling edge, at the end of the float phase.
 
-.subckt phase_cmp ip in qp qn inv clk ib pe vdd vss
+.subckt phase_cmp ip in qp qn inv clk ib dac0 dac1 dac2 dac3 dac4 pe vdd vss
 
 * ---- bias
-XRBI ib nb vss rppd w=1u l=15.4u                                            $ 4 kohm: v(ib) = diode + 0.2 V, the lower pair's gate bias; leaves the tail 0.15 V
-XMB  nb nb vss vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u    $ 25 uA a finger
+XRBI ib nb vss rppd w=1u l=19.3u                                            $ 5 kohm: v(ib) = diode + 0.25 V, the lower pairs' gate bias: tails at Vds 0.2 V
+XMB  nb nb vss vss sg13_lv_nmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u    $ 12.5 uA a finger: wide tails with a low Vdsat
 
 * ---- control
-XXM m inv ck vdd vss sg13g2_xnor2_1        $ mux state: inv while ck is high (phase A), its inverse while ck is low (B)
+XXM m inv ck vdd vss sg13g2_xor2_1         $ mux state: inv while ck is low (reset), its inverse while ck is high (float)
 XIV1 mb m vdd vss sg13g2_inv_1
-XDR rst ck vdd vss sg13g2_dlygate4sd1_1   $ reset follows ck late: the latch decides before the plates are held
+XICN ckn ck vdd vss sg13g2_inv_2          $ latch clock: evaluates while clk is low
+XDR rst ckn vdd vss sg13g2_dlygate4sd1_1  $ reset follows ckn late: the latch decides before the plates are held
 XIRS rstb rst vdd vss sg13g2_inv_1        $ PMOS reset switches, active low
 
 * ---- input mux: PMOS at the buffers' 1.0 V common mode (Vgs -1 V when on). 6u: at 2u the switch
@@ -80,20 +50,20 @@ cwm4 uin vss 2f
 * ---- input lags its upper by the source nodes' pole (1/gm of the upper devices into their C:
 * ---- 32 degrees at 6.4 GHz measured in a single cell); the two cells see it with opposite signs,
 * ---- so the sum reads cos(phi) cos(L) and its zero stays at 90 degrees. xn low while the ports differ.
-XMTA txa nb vss vss sg13_lv_nmos w=10u l=0.26u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u   $ 5x the diode: 0.25 mA
-XMTB txb nb vss vss sg13_lv_nmos w=10u l=0.26u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u   $ 0.25 mA
-XMLA1 ua gilp txa vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ 12.5 uA/um: Vgs about 0.57 V; 10u = the two 5u upper gates on the other line
+XMTA txa nb vss vss sg13_lv_nmos w=20u l=0.26u ng=20 ad=3p as=3.3p pd=16u ps=17.6u   $ 5x the diode: 0.25 mA at a Vdsat near 0.12 V
+XMTB txb nb vss vss sg13_lv_nmos w=20u l=0.26u ng=20 ad=3p as=3.3p pd=16u ps=17.6u   $ 5x the diode: 0.25 mA at a Vdsat near 0.12 V
+XMLA1 ua gilp txa vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ gate at v(ib) through 20 kohm, AC coupled
 XMLA2 ub giln txa vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ matched
-XMUA1 xp uip ua vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports equal: pulls xp low; small for a high gm/C at ua
-XMUA2 xn uin ua vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports differ
-XMUA3 xn uip ub vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports differ
-XMUA4 xp uin ub vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u  $ ports equal
+XMUA1 xp uip ua vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ ports equal: pulls xp low; 10u for a low Vgs, ua high enough for the lower pair
+XMUA2 xn uin ua vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ ports differ
+XMUA3 xn uip ub vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ ports differ
+XMUA4 xp uin ub vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ ports equal
 XMLB1 uc gqlp txb vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ as cell A, ports exchanged
 XMLB2 ud gqln txb vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XMUB1 xp lip uc vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
-XMUB2 xn lin uc vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
-XMUB3 xn lip ud vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
-XMUB4 xp lin ud vss sg13_lv_nmos w=5u l=0.13u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+XMUB1 xp lip uc vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUB2 xn lin uc vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUB3 xn lip ud vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUB4 xp lin ud vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
 XRX1 vdd xp vss rppd w=2u l=12.4u    $ 1.6 kohm: 0.4 V at the balanced point (CM 0.8 V: the preamplifier's pair stays saturated); 25 um2: 800 ohm of 3 um2 gave 2.6 mV of offset
 XRX2 vdd xn vss rppd w=2u l=12.4u    $ 1.6 kohm
 cwx1 xp vss 4f                       $ wire estimate: 40 um joining both cells to the averager
@@ -108,11 +78,11 @@ XCA2 an vss cap_cmim w=16.3u l=16.3u $ 0.4 pF
 * ---- preamplifier 1: gain about 5 on the averaged difference, input CM 0.8 V, output CM 0.6 V.
 * ---- (At the XOR's old 1.0 V CM its pair sat in triode with a gain of 2.) Its offset is removed
 * ---- by the CDS, so it is sized for settling: phase A gives it 5 ns to charge the CDS caps.
-XMP0 tp nb vss vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u   $ 50 uA tail, two fingers of the bias diode
+XMP0 tp nb vss vss sg13_lv_nmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u   $ 50 uA tail, four fingers of the bias diode
 XMP1 pn ap tp vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u      $ 1.6 uA/um, weak inversion; l=0.52u: the kit's 2 nm length mismatch
 XMP2 pp an tp vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u      $ matched
-XRP1 vdd pn vss rppd w=1u l=92u      $ 24 kohm: 0.6 V drop at 25 uA, output CM 0.6 V; tau with the CDS cap about 1.2 ns
-XRP2 vdd pp vss rppd w=1u l=92u      $ 24 kohm
+XRP1 vdd pn vss rppd w=1u l=61.5u    $ 16 kohm: 0.4 V drop at 25 uA; at 24 kohm the pair had 0.12 V of Vds at slow
+XRP2 vdd pp vss rppd w=1u l=61.5u    $ 16 kohm
 
 * ---- CDS: series caps from preamplifier 1 to preamplifier 2, far plates reset to vcm in phase A.
 * ---- Crossed (pn to la) so that la - lb = (phase A) - (phase B) carries pe's old sign.
@@ -120,30 +90,45 @@ XCS1 pn la cap_cmim w=5.2u l=5.2u    $ 40 fF: 3x preamplifier 2's gate; at 80 fF
 XCS2 pp lb cap_cmim w=5.2u l=5.2u    $ 40 fF
 XMR1 la rstb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   $ reset, PMOS: Vgs -0.8 V at vcm; small for little injected charge
 XMR2 lb rstb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   $ matched
-XRC1 vdd vcm vss rppd w=0.5u l=38.5u  $ 20 kohm over 40 kohm: vcm = 2/3 vdd, 0.8 V (preamplifier 2's input CM), 20 uA
+XRC1 vdd vcm vss rppd w=0.5u l=51.3u  $ 26.7 kohm over 40 kohm: vcm = 0.6 vdd, leaves preamplifier 2's tail and pair 0.2 V each at slow
 XRC2 vcm vss vss rppd w=0.5u l=77u    $ 40 kohm
 XCC vcm vss cap_cmim w=14u l=14u      $ 0.3 pF: holds vcm while the plates are reset
 * ---- preamplifier 2: a copy of the old preamplifier, between the floating plates and the latch:
 * ---- with the latch on the plates its kickback (0.15 V) reached preamplifier 1 and decided
-XMQ0 tq nb vss vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u    $ 50 uA tail, two fingers of the bias diode
+XMQ0 tq nb vss vss sg13_lv_nmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u   $ 50 uA tail, four fingers of the bias diode
 XMQ1 qn2 la tq vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ small gate against the 40 fF plates; its offset counts divided by stage 1's gain
 XMQ2 qp2 lb tq vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ matched
-XRQ1 vdd qn2 vss rppd w=1u l=92u      $ 24 kohm: output CM 0.6 V, the latch's input CM
-XRQ2 vdd qp2 vss rppd w=1u l=92u      $ 24 kohm
+XRQ1 vdd qn2 vss rppd w=1u l=61.5u    $ 16 kohm: 0.4 V drop, output CM about 0.75 V
+XRQ2 vdd qp2 vss rppd w=1u l=61.5u    $ 16 kohm
 
-* ---- StrongARM latch, clocked by ck (clk buffered); op/on precharged high while ck is low
+* ---- offset DAC for the tracking trim: bit k switches 2^k units (about 0.4 uA each, a long device
+* ---- at the diode's gate) onto qn2 against a fixed 15.5 units on qp2; code 0..31 moves the flip
+* ---- point by about -12..+12 mV at the plates, code 15.5 is zero
+XDU0 du0 nb vss vss sg13_lv_nmos w=0.3u l=8u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u      $ unit
+XDU1 du1 nb vss vss sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u      $ 2 units
+XDU2 du2 nb vss vss sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.4p as=0.4p pd=3.1u ps=3.1u      $ 4 units
+XDU3 du3 nb vss vss sg13_lv_nmos w=2.4u l=8u ng=1 ad=0.7p as=0.7p pd=5.5u ps=5.5u      $ 8 units
+XDU4 du4 nb vss vss sg13_lv_nmos w=4.8u l=8u ng=2 ad=0.7p as=1.4p pd=5.5u ps=11u      $ 16 units
+XDUF qp2 nb vss vss sg13_lv_nmos w=4.65u l=8u ng=1 ad=1.4p as=1.4p pd=10u ps=10u       $ 15.5 units, fixed
+XDS0 qn2 dac0 du0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XDS1 qn2 dac1 du1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XDS2 qn2 dac2 du2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XDS3 qn2 dac3 du3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XDS4 qn2 dac4 du4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+
+* ---- StrongARM latch on ckn: precharged while clk is high, decides on its falling edge
 XBC ck clk vdd vss sg13g2_buf_2
-XMC0 cs ck vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ clocked tail
+XMC0 cs ckn vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ clocked tail
 XMC1 x1 qp2 cs vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u       $ input at 0.6 V CM; its offset counts divided by both preamplifiers' gain
 XMC2 x2 qn2 cs vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u       $ matched
 XMC3 on op x1 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ latch NMOS, 2x the first cut: regenerates before x1/x2 collapse
 XMC4 op on x2 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ latch NMOS
 XMC5 on op vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u    $ latch PMOS
 XMC6 op on vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u    $ latch PMOS
-XMC7 on ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u    $ precharge
-XMC8 op ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u    $ precharge
-XMC9 x1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u    $ precharge of the inner nodes: no memory
-XMC10 x2 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   $ precharge
+XMC7 on ckn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u    $ precharge
+XMC8 op ckn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u    $ precharge
+XMC9 x1 ckn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u    $ precharge of the inner nodes: no memory
+XMC10 x2 ckn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   $ precharge
 
 * ---- equal inverters on on/op (one input each), then a NOR SR latch that holds the decision
 * ---- through the precharge phase: on falling (ap > an) sets q; q and qb carry equal loads
