@@ -5,65 +5,60 @@
 
 .subckt phase_cmp ip in qp qn inv clk ib dac0 dac1 dac2 dac3 dac4 pe vdd vss
 
-* ---- bias
-XRBI ib nb vss rppd w=1u l=19.3u                                            $ 5 kohm: v(ib) = diode + 0.25 V, the lower pairs' gate bias: tails at Vds 0.2 V
-XMB  nb nb vss vss sg13_lv_nmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u    $ 12.5 uA a finger: wide tails with a low Vdsat
+* ---- bias: bias_gen's 50 uA straight into the diode (C8); the lower pairs' gate bias hangs 0.37 V
+* ---- below vdd, as the upper quads' gates (the buffers' CM) do, so the lower pairs' Vds does not
+* ---- move with the supply
+XMB  ib ib vss vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ 6.25 uA a finger: wide tails with a low Vdsat
+XMBL vbl ib vss vss sg13_lv_nmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u    $ 25 uA
+XRBL vdd vbl vss rppd w=1u l=57u     $ 14.8 kohm: 0.37 V at 25 uA; I x R holds over corners (constant-gm bias)
 
 * ---- control
-XXM m inv ck vdd vss sg13g2_xor2_1         $ mux state: inv while ck is low (reset), its inverse while ck is high (float)
+XXM m inv ck vdd vss sg13g2_xor2_1         $ chop state: inv while ck is low (reset), its inverse while ck is high (float)
 XIV1 mb m vdd vss sg13g2_inv_1
 XICN ckn ck vdd vss sg13g2_inv_2          $ latch clock: evaluates while clk is low
 XDR rst ckn vdd vss sg13g2_dlygate4sd1_1  $ reset follows ckn late: the latch decides before the plates are held
 XIRS rstb rst vdd vss sg13g2_inv_1        $ PMOS reset switches, active low
 
-* ---- input mux: PMOS at the buffers' 1.0 V common mode (Vgs -1 V when on). 6u: at 2u the switch
-* ---- and the gates behind it halved the swing at 6.4 GHz.
-* ---- lower port (lip, lin): I straight while m low, Q straight while m high.
-* ---- upper port (uip, uin): Q straight while m low, I crossed while m high.
-XPL1 lip m ip vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u   $ I to lower, on while m low
-XPL2 lin m in vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u   $ same size in all eight: equal loads
-XPL3 lip mb qp vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u  $ Q to lower, on while m high
-XPL4 lin mb qn vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u
-XPU1 uip m qp vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u   $ Q to upper, on while m low
-XPU2 uin m qn vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u
-XPU3 uip mb in vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u  $ I crossed to upper, on while m high: XNOR
-XPU4 uin mb ip vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.9p as=1.2p pd=4.8u ps=6.4u
+* ---- the XOR takes the buffers' outputs straight: a PMOS mux there lost 2/3 of the swing at slow.
+* ---- Each port line drives one cell's upper quad directly (at the buffers' CM) and the other
+* ---- cell's lower pairs through a coupling cap.
+XCL1 ip gilp cap_cmim w=10u l=10u    $ 150 fF: about 4x the two 10u lower gates
+XCL2 in giln cap_cmim w=10u l=10u    $ 150 fF
+XCU1 qp gqlp cap_cmim w=10u l=10u    $ 150 fF
+XCU2 qn gqln cap_cmim w=10u l=10u    $ 150 fF
+XRL1 gilp vbl vss rppd w=0.5u l=38u  $ 20 kohm feed, 80 MHz high-pass
+XRL2 giln vbl vss rppd w=0.5u l=38u  $ 20 kohm
+XRU1 gqlp vbl vss rppd w=0.5u l=38u  $ 20 kohm
+XRU2 gqln vbl vss rppd w=0.5u l=38u  $ 20 kohm
 
-* ---- each port line feeds one coupling cap to a lower-pair gate (biased at v(ib)) and, directly,
-* ---- one upper-quad gate pair: the lines sit at the buffers' CM (about vdd - 0.2 V), where the
-* ---- upper quads want it, and a coupling cap there lost a third of the swing
-XCL1 lip gilp cap_cmim w=8.2u l=8.2u $ 100 fF: about 6x a 10u lower gate
-XCL2 lin giln cap_cmim w=8.2u l=8.2u $ 100 fF
-XCU1 uip gqlp cap_cmim w=8.2u l=8.2u $ 100 fF
-XCU2 uin gqln cap_cmim w=8.2u l=8.2u $ 100 fF
-XRL1 gilp ib vss rppd w=0.5u l=38u   $ 20 kohm feed, 80 MHz high-pass
-XRL2 giln ib vss rppd w=0.5u l=38u   $ 20 kohm
-XRU1 gqlp ib vss rppd w=0.5u l=38u   $ 20 kohm
-XRU2 gqln ib vss rppd w=0.5u l=38u   $ 20 kohm
-cwm1 lip vss 2f                      $ wire estimate: 20 um from the mux to each pair of coupling caps
-cwm2 lin vss 2f
-cwm3 uip vss 2f
-cwm4 uin vss 2f
-
-* ---- symmetric XOR: two Gilbert cells at 0.25 mA each, summed on one pair of loads; cell A has
-* ---- the lower port (l) on its lower pair, cell B the upper port (u). A Gilbert cell's lower
-* ---- input lags its upper by the source nodes' pole (1/gm of the upper devices into their C:
-* ---- 32 degrees at 6.4 GHz measured in a single cell); the two cells see it with opposite signs,
-* ---- so the sum reads cos(phi) cos(L) and its zero stays at 90 degrees. xn low while the ports differ.
-XMTA txa nb vss vss sg13_lv_nmos w=20u l=0.26u ng=20 ad=3p as=3.3p pd=16u ps=17.6u   $ 5x the diode: 0.25 mA at a Vdsat near 0.12 V
-XMTB txb nb vss vss sg13_lv_nmos w=20u l=0.26u ng=20 ad=3p as=3.3p pd=16u ps=17.6u   $ 5x the diode: 0.25 mA at a Vdsat near 0.12 V
-XMLA1 ua gilp txa vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ gate at v(ib) through 20 kohm, AC coupled
-XMLA2 ub giln txa vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ matched
-XMUA1 xp uip ua vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ ports equal: pulls xp low; 10u for a low Vgs, ua high enough for the lower pair
-XMUA2 xn uin ua vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ ports differ
-XMUA3 xn uip ub vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ ports differ
-XMUA4 xp uin ub vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ ports equal
-XMLB1 uc gqlp txb vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ as cell A, ports exchanged
-XMLB2 ud gqln txb vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XMUB1 xp lip uc vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XMUB2 xn lin uc vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XMUB3 xn lip ud vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XMUB4 xp lin ud vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+* ---- symmetric XOR: two Gilbert cells at 0.25 mA each on one pair of loads; cell A has I on its
+* ---- lower pairs and Q on its upper quad, cell B the reverse, so the source nodes' lag (about 30
+* ---- degrees at 6.4 GHz) enters with opposite signs and the zero stays at 90 degrees.
+* ---- Each cell has a straight and a crossed lower pair; m steers the tail between them, so the
+* ---- product changes sign between the halves of clk (the CDS) with only DC current switched.
+* ---- m low: straight, xn low while I and Q differ.
+XMTA txa ib vss vss sg13_lv_nmos w=40u l=0.26u ng=40 ad=6p as=6.3p pd=32u ps=33.6u   $ 5x the diode: 0.25 mA
+XSA1 sa1 mb txa vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.3p pd=32u ps=33.6u   $ steering: 40u, at 20u it dropped 0.12 V at slow
+XSA2 sa2 m txa vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.3p pd=32u ps=33.6u
+XMLA1 ua gilp sa1 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ straight
+XMLA2 ub giln sa1 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMLA3 ub gilp sa2 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ crossed
+XMLA4 ua giln sa2 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUA1 xp qp ua vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ 10u for a low Vgs: ua high enough for the lower pairs
+XMUA2 xn qn ua vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUA3 xn qp ub vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUA4 xp qn ub vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMTB txb ib vss vss sg13_lv_nmos w=40u l=0.26u ng=40 ad=6p as=6.3p pd=32u ps=33.6u   $ cell B: Q on the lower pairs, I on the upper quad
+XSB1 sb1 mb txb vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.3p pd=32u ps=33.6u
+XSB2 sb2 m txb vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.3p pd=32u ps=33.6u
+XMLB1 uc gqlp sb1 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMLB2 ud gqln sb1 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMLB3 ud gqlp sb2 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMLB4 uc gqln sb2 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUB1 xp ip uc vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUB2 xn in uc vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUB3 xn ip ud vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUB4 xp in ud vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
 XRX1 vdd xp vss rppd w=2u l=12.4u    $ 1.6 kohm: 0.4 V at the balanced point (CM 0.8 V: the preamplifier's pair stays saturated); 25 um2: 800 ohm of 3 um2 gave 2.6 mV of offset
 XRX2 vdd xn vss rppd w=2u l=12.4u    $ 1.6 kohm
 cwx1 xp vss 4f                       $ wire estimate: 40 um joining both cells to the averager
@@ -78,7 +73,7 @@ XCA2 an vss cap_cmim w=16.3u l=16.3u $ 0.4 pF
 * ---- preamplifier 1: gain about 5 on the averaged difference, input CM 0.8 V, output CM 0.6 V.
 * ---- (At the XOR's old 1.0 V CM its pair sat in triode with a gain of 2.) Its offset is removed
 * ---- by the CDS, so it is sized for settling: phase A gives it 5 ns to charge the CDS caps.
-XMP0 tp nb vss vss sg13_lv_nmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u   $ 50 uA tail, four fingers of the bias diode
+XMP0 tp ib vss vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u   $ 50 uA tail, a copy of the bias diode
 XMP1 pn ap tp vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u      $ 1.6 uA/um, weak inversion; l=0.52u: the kit's 2 nm length mismatch
 XMP2 pp an tp vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u      $ matched
 XRP1 vdd pn vss rppd w=1u l=61.5u    $ 16 kohm: 0.4 V drop at 25 uA; at 24 kohm the pair had 0.12 V of Vds at slow
@@ -95,7 +90,7 @@ XRC2 vcm vss vss rppd w=0.5u l=77u    $ 40 kohm
 XCC vcm vss cap_cmim w=14u l=14u      $ 0.3 pF: holds vcm while the plates are reset
 * ---- preamplifier 2: a copy of the old preamplifier, between the floating plates and the latch:
 * ---- with the latch on the plates its kickback (0.15 V) reached preamplifier 1 and decided
-XMQ0 tq nb vss vss sg13_lv_nmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u   $ 50 uA tail, four fingers of the bias diode
+XMQ0 tq ib vss vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u   $ 50 uA tail, a copy of the bias diode
 XMQ1 qn2 la tq vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ small gate against the 40 fF plates; its offset counts divided by stage 1's gain
 XMQ2 qp2 lb tq vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ matched
 XRQ1 vdd qn2 vss rppd w=1u l=61.5u    $ 16 kohm: 0.4 V drop, output CM about 0.75 V
@@ -104,12 +99,12 @@ XRQ2 vdd qp2 vss rppd w=1u l=61.5u    $ 16 kohm
 * ---- offset DAC for the tracking trim: bit k switches 2^k units (about 0.4 uA each, a long device
 * ---- at the diode's gate) onto qn2 against a fixed 15.5 units on qp2; code 0..31 moves the flip
 * ---- point by about -12..+12 mV at the plates, code 15.5 is zero
-XDU0 du0 nb vss vss sg13_lv_nmos w=0.3u l=8u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u      $ unit
-XDU1 du1 nb vss vss sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u      $ 2 units
-XDU2 du2 nb vss vss sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.4p as=0.4p pd=3.1u ps=3.1u      $ 4 units
-XDU3 du3 nb vss vss sg13_lv_nmos w=2.4u l=8u ng=1 ad=0.7p as=0.7p pd=5.5u ps=5.5u      $ 8 units
-XDU4 du4 nb vss vss sg13_lv_nmos w=4.8u l=8u ng=2 ad=0.7p as=1.4p pd=5.5u ps=11u      $ 16 units
-XDUF qp2 nb vss vss sg13_lv_nmos w=4.65u l=8u ng=1 ad=1.4p as=1.4p pd=10u ps=10u       $ 15.5 units, fixed
+XDU0 du0 ib vss vss sg13_lv_nmos w=0.3u l=8u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u      $ unit
+XDU1 du1 ib vss vss sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u      $ 2 units
+XDU2 du2 ib vss vss sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.4p as=0.4p pd=3.1u ps=3.1u      $ 4 units
+XDU3 du3 ib vss vss sg13_lv_nmos w=2.4u l=8u ng=1 ad=0.7p as=0.7p pd=5.5u ps=5.5u      $ 8 units
+XDU4 du4 ib vss vss sg13_lv_nmos w=4.8u l=8u ng=2 ad=0.7p as=1.4p pd=5.5u ps=11u      $ 16 units
+XDUF qp2 ib vss vss sg13_lv_nmos w=4.65u l=8u ng=1 ad=1.4p as=1.4p pd=10u ps=10u       $ 15.5 units, fixed
 XDS0 qn2 dac0 du0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XDS1 qn2 dac1 du1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XDS2 qn2 dac2 du2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
