@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -18,8 +19,8 @@ T_EN = 0.3e-9
 BAND = 4             # first band tried; the deck moves it and vctl to 6.4 GHz itself
 K_GUESS = 0.9e9      # Hz/V, first secant step
 BAND_STEP = 0.028    # fractional frequency step a band, for the first guess after a band change
-F_CHECKS = (7e-9, 10e-9, 13e-9, 16e-9, 20e-9)   # frequency corrections, each on the 2 ns before it
-T_FIRST = 25e-9      # first decision (clk falling edge); Q at code 8 until then
+F_CHECKS = (9e-9, 12e-9, 15e-9, 18e-9, 22e-9)   # frequency corrections, each on the 2 ns before it
+T_FIRST = 26e-9      # first decision (clk falling edge); Q at code 8 until then
 T_STEP = 10e-9       # one decision a clk period
 T_LATCH = 1.0e-9     # pe is read and the code changes this long after a decision (the latch resolves in 0.4..0.6 ns)
 T_FINAL = 6e-9       # final code: settle 2 ns, measure 4 ns
@@ -121,10 +122,13 @@ def op_headroom():
     return "\n".join(lines)
 
 
+def indent(text, n):
+    return "\n".join(" " * n + line for line in text.splitlines())
+
+
 def deck(c):
     vdd = c["vdd"]
-    t_decide = [T_FIRST + k * T_STEP for k in range(8)]
-    t_end = t_decide[-1] + T_LATCH + T_FINAL
+    t_end = T_FIRST + 11 * T_STEP + T_LATCH + T_FINAL + 1e-9
     with open(c["netlist"]) as f:
         cells = f.read().lower()
     parents = ["circuits/dvco.sp"]
@@ -149,12 +153,24 @@ else
   else
     if fp gt 0
       if abs(vc - vp) gt 2e-3
-        let kv = (f - fp) / (vc - vp)
+        let ks = (f - fp) / (vc - vp)
+        if abs(ks) gt 0.4e9
+          if abs(ks) lt 3e9
+            let kv = ks
+          end
+        end
       end
     end
     let fp = f
     let vp = vc
+    let vnew = vc + ({F_TARGET:g} - f) / kv
   end
+end
+if vnew gt vc + 0.15
+  let vnew = vc + 0.15
+end
+if vnew lt vc - 0.15
+  let vnew = vc - 0.15
 end
 if band lt 0
   let band = 0
@@ -168,33 +184,60 @@ end
 if vnew gt 0.95
   let vnew = 0.95
 end
-if kv lt 0.3e9
-  let kv = 0.3e9
-end
 let vc = vnew
 {set_code('vband', 'band', vdd, 3)}
 alter vvctl dc=$&vc
 echo fsearch t {t * 1e9:g} ns f $&f band $&band vctl $&vc kvco $&kv""" for t in F_CHECKS)
-    steps = []
-    for k, t in enumerate(t_decide):
-        chop = k >= 4
-        first = k in (0, 4)
-        steps.append(f"""{'let code = 0' if first else ''}
-{'let bit = 8' if first else ''}
-let trial = code + bit
-{set_code('vtq', 'trial', vdd)}
-{run_to(t + T_LATCH)}
-let pe_now = pe[length(pe) - 1]
-let late = pe_now gt {vdd / 2}
-{'let late = 1 - late' if chop else ''}
-echo step {k} chop {int(chop)} trial $&trial pe $&pe_now
-if late = 0
-  let code = trial
+    search = f"""let tdec = {T_FIRST:g}
+let stage = 0
+let retried = 0
+let icode = {I_CODE}
+let k = 0
+while stage lt 2
+  let code = 0
+  let bit = 8
+  while bit ge 1
+    let trial = code + bit
+{indent(set_code('vtq', 'trial', vdd), 4)}
+    let tstop = tdec + {T_LATCH:g}
+    delete all
+    stop when time > $&tstop
+    resume
+    let pe_now = pe[length(pe) - 1]
+    let dcds = v(xpc.la) - v(xpc.lb)
+    let ta = tdec - 0.3e-9
+    let tb = tdec - 0.05e-9
+    meas tran dk avg dcds from=$&ta to=$&tb
+    let late = pe_now gt {vdd / 2}
+    if stage eq 1
+      let late = 1 - late
+    end
+    echo dec $&k stage $&stage icode $&icode trial $&trial pe $&pe_now t $&tdec d $&dk
+    if late eq 0
+      let code = trial
+    end
+    let bit = floor(bit / 2)
+    let tdec = tdec + {T_STEP:g}
+    let k = k + 1
+  end
+  let rail = (code eq 0) + (code eq 15)
+  if stage eq 0
+    if rail * (1 - retried) gt 0
+      let retried = 1
+      let icode = 15 * (code eq 0)
+{indent(set_code('vti', 'icode', vdd), 6)}
+      echo retry with icode $&icode
+    else
+      let code_plain = code
+      alter vinv dc={vdd}
+      let stage = 1
+    end
+  else
+    let code_chop = code
+    let stage = 2
+  end
 end
-let bit = floor(bit / 2)
-{'let code_plain = code' if k == 3 else ''}
-{'let code_chop = code' if k == 7 else ''}
-{f'alter vinv dc={vdd}' if k == 3 else ''}""")
+"""
     return f"""* quad bench: I/Q buffers, phase comparator, trim search ({c['name']}, seed {c['seed']})
 {inc}
 vdd vdd 0 {{vdd}}
@@ -242,23 +285,29 @@ let kv = {K_GUESS:g}
 let fp = 0
 let vp = 0
 {fchecks}
-{chr(10).join(steps)}
-let code_final = floor((code_plain + code_chop + 1) / 2)
+{search}let code_final = floor((code_plain + code_chop + 1) / 2)
 let railed = (code_plain eq 0) + (code_plain eq 15) + (code_chop eq 0) + (code_chop eq 15)
 if railed gt 0
   let code_final = code_plain
 end
 {set_code('vtq', 'code_final', vdd)}
 alter vinv dc=0
+let tfin = tdec - {T_STEP:g} + {T_LATCH + T_FINAL:g}
 delete all
+stop when time > $&tfin
 resume
+echo t_final = $&tfin
+echo code_i = $&icode
 echo code_plain = $&code_plain
 echo code_chop = $&code_chop
 echo code_final = $&code_final
 echo band = $&band
 echo vctl = $&vc
 let dcds = v(xpc.la) - v(xpc.lb)
-{chr(10).join(f"meas tran d_{k} avg dcds from={t - 0.3e-9:g} to={t - 0.05e-9:g}" for k, t in enumerate(t_decide))}
+let vdi = v(ip) - v(in)
+let vdq = v(qp) - v(qn)
+meas tran swing_i pp vdi from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
+meas tran swing_q pp vdq from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
 meas tran ibuf_i avg i(vddi) from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
 meas tran ibuf_q avg i(vddq) from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
 set wr_singlescale
@@ -266,7 +315,7 @@ set wr_vecnames
 wrdata quad.wrdata ip in qp qn
 .endc
 .end
-""", t_decide, t_end
+""", t_end
 
 
 def headroom(log):
@@ -293,23 +342,28 @@ def bench(args):
         c = hand_corner(args.hand[0], int(args.hand[1]), Path(args.dir or f"/tmp/run/quad/{args.hand[0]}_{args.hand[1]}"))
     else:
         c = benchlib.corner()
-    text, t_decide, t_end = deck(c)
+    text, t_end = deck(c)
     log = benchlib.run(c, "quad", text, minutes=20)
     code_plain = int(benchlib.measured(log, "code_plain"))
     code_chop = int(benchlib.measured(log, "code_chop"))
     code_final = int(benchlib.measured(log, "code_final"))
+    code_i = int(benchlib.measured(log, "code_i"))
+    t_final = benchlib.measured(log, "t_final")
     ibuf = [abs(benchlib.measured(log, n)) * 1e3 for n in ("ibuf_i", "ibuf_q")]
     data = c["dir"] / "quad.wrdata"
     raw = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", T_FIRST - W_MEAS, "--to", T_FIRST)
-    fin = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t_end - W_MEAS, "--to", t_end)
+    fin = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t_final - W_MEAS, "--to", t_final)
     per = benchlib.edges("period", data, "ip-in", "--from", T_FIRST - W_MEAS, "--to", T_FIRST)
-    # the comparator's slope: its plate voltage before each plain decision against the spacing
+    decisions = [(int(k), int(s), float(tt), float(d)) for k, s, tt, d in
+                 re.findall(r"(?m)^dec (\d+) stage (\d+) icode \S+ trial \S+ pe \S+ t (\S+) d (\S+)", log)]
+    if len(decisions) < 8:
+        raise BenchError(f"ngspice printed {len(decisions)} decisions, not 8 or 12")
+    # the comparator's slope: plate voltage against the spacing over the last plain search
     xs, ys = [], []
-    for k in range(4):
-        t = t_decide[k]
+    for k, stage, t, d in [x for x in decisions if x[1] == 0][-4:]:
         w = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t - 4e-9, "--to", t)
         xs.append((w["iq_rise_deg"] + w["iq_fall_deg"]) / 2)
-        ys.append(benchlib.measured(log, f"d_{k}") * 1e3)
+        ys.append(d * 1e3)
     mx, my = sum(xs) / 4, sum(ys) / 4
     sxx = sum((x - mx) ** 2 for x in xs)
     slope = abs(sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx) if sxx > 0 else 0.0
@@ -322,7 +376,7 @@ def bench(args):
         "duty_max_pct": max(duties),
         "duty_split_pct": abs(duties[0] - duties[1]),
         "duty_split_trim_pct": abs(fin["duty_i_pct"] - fin["duty_q_pct"]),
-        "code_i": I_CODE,
+        "code_i": code_i,
         "code_plain": code_plain,
         "code_chop": code_chop,
         "code_final": code_final,
@@ -336,6 +390,8 @@ def bench(args):
         "f_ghz": per["f_ghz"],
         "band": benchlib.measured(log, "band"),
         "vctl_v": benchlib.measured(log, "vctl"),
+        "swing_i_mv": benchlib.measured(log, "swing_i") * 1e3,
+        "swing_q_mv": benchlib.measured(log, "swing_q") * 1e3,
         "ibuf_i_ma": ibuf[0],
         "ibuf_q_ma": ibuf[1],
     }
