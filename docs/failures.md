@@ -504,3 +504,41 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   corner's offset (the FLL pump with its PFD running while off, the phase comparator's load) and
   the loop gain there.
 - Run: build/signoff/loop_slow, build/signoff/loop_fast (this session).
+
+## Quadrature path, fourth cut (design review C8, C10..C12, C15..C18)
+
+### quad bench: pe read one decision late
+Symptom: quad bench at typ, two samples: both searches ended on the same codes (3 / 3 and 8 / 8), two codes from where the plate voltage crossed zero; every pe read matched the plate voltage of the step before.
+Cause: with the decision moved to clk's falling edge (C12) the latch resolves 0.4..0.6 ns after the edge; the bench read pe and changed the code 0.4 ns after it.
+Fix: pe is read and the code changed 1.0 ns after each decision.
+Run: signoff sim signoff/fortiq.toml quad --corner typ --samples 2 (build/signoff/q2_typ).
+
+### quad bench: frequency search stopped at slow before the oscillation had built
+Symptom: quad bench at slow: "measure tb when(WHEN): out of interval" at the first frequency check (7 ns); the run stopped.
+Cause: at slow the oscillator needs more than 5 ns from osc_en to nine crossings, and its frequency moves with the amplitude until about 20 ns.
+Fix: checks at 9, 12, 15, 18 and 22 ns; each vctl step held within 0.15 V; a secant Kvco outside 0.4..3 GHz/V is not taken.
+Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signoff/q3_slow).
+
+### phase_cmp: bias pin starved at slow
+Symptom: quad bench at slow: bias_gen's ib_cmp output at -3..+5 mV of Vds - Vdsat (ib_qi and ib_qq at 0.21 V) once the lower pairs' lift on the pin grew to 0.25 V.
+Cause: the C8 case on ib_cmp: the lift sat on bias_gen's output branch.
+Fix: ib into the diode; the lower pairs' gate bias from a 25 uA mirror into 14.8 kohm from vdd (0.37 V below vdd, as the upper quads' gates are), so the lower pairs' Vds does not move with the supply.
+Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signoff/q3_slow, q4_slow).
+
+### phase_cmp: slope 0.45 mV a degree at slow, the mux ate the swing
+Symptom: quad bench at slow: plate slope 0.45..0.70 mV a degree (4.1..4.4 at typ); plain and chopped searches railed at opposite ends. phase_cmp alone at slow from 0.15 V pk-pk ports: 0.066 V pk-pk at the XOR's upper gates.
+Cause: the eight 6u PMOS mux switches (|Vgs| 0.9 V at slow) into the XOR's gates and coupling caps: an RC near 70 ps at 6.4 GHz. The XOR works in its linear region, so the signal goes as the square of the swing. Widening the lower pairs to 20u for the tails' headroom made it worse (0.45).
+Fix: no mux: each port drives one cell's upper quad and the other cell's lower pairs; the CDS sign flip steers each cell's tail between a straight and a crossed lower pair (DC switches). Slope at slow 1.47..2.27 mV a degree, typ 4.1, fast 9.5..10.0 (plates).
+Run: /tmp/pc/u_slow (cell alone), signoff sim ... quad --corner slow --samples 2 (build/signoff/q4_slow, q5_slow).
+
+### quad_buf: the oscillator's tap spacing spreads 8.6 degrees over corners, wider than the trim
+Symptom: quad bench, both buffers at code 8 with I's lag: Q late by 1.5..2.1 degrees at typ, late by 4.6..5.4 at slow, early by 3.1..3.6 at fast; the Q search railed at 0 (slow) and at 15 (fast, both searches).
+Cause: g1 -> g3 from the oscillator moves with the corner (the osc bench reads 93.0 degrees at typ, 89.4 at fast). Sixteen codes with steps of at most 0.8 degree reach 9.5 degrees in all (0.8 at code 0 falling to about 0.45 at code 15); the spread, the mismatch and the comparator's offset need about 14.
+Fix: the I buffer's own trim is the coarse step: a plain search that ends on 0 or 15 moves I to 15 or 0 (about 4 and 6 degrees) and searches again; only then is an end code a trim failure. The logic must do the same (interface note to the lead). Fast then trimmed to 0.44..0.66 degree (I at 0, codes 8..9 / 9..11).
+Run: signoff sim ... quad --corner slow / fast --samples 2 (build/signoff/q5_slow, q6_fast, q7_fast).
+
+### quad bench: 4.4..6.7 minutes a sample, not 2
+Symptom: signoff sim quad --samples 2 -j 2: 4.4 (slow, 8 decisions) to 6.7 minutes of wall time a pair, 4.3..6.7 minutes of one core a sample (12 decisions), on a machine with 8..11 other ngspice runs.
+Cause: the oscillator with its loads costs about 1.1 s a simulated ns alone at a 3 ps step (20 ns probe, 6747 steps, 85% in device evaluation); the comparator adds about as much again; the run needs 95..135 ns (start 26 ns, 8 or 12 decisions of 10 ns at the product's 100 MHz clock, 7 ns of final code).
+Fix: open. Not tried: a 4 ps step (39 steps a cycle, against the 50 of the house rule) and a comparator with fewer kit cells.
+Run: /tmp/prof (20 ns probes with and without the comparator).
