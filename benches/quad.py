@@ -154,8 +154,8 @@ else
     if fp gt 0
       if abs(vc - vp) gt 2e-3
         let ks = (f - fp) / (vc - vp)
-        if abs(ks) gt 0.4e9
-          if abs(ks) lt 3e9
+        if ks gt 0.4e9
+          if ks lt 3e9
             let kv = ks
           end
         end

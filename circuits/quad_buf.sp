@@ -5,8 +5,8 @@
 .subckt quad_buf inp inn ib lag trim0 trim1 trim2 trim3 outp outn vdd vss
 
 * ---- bias: bias_gen's 50 uA straight into the diode, so its output keeps 0.6 V of Vsd (C8)
-XMB0 ib ib vss vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u     $ 25 uA a finger of 1u/0.26u
-XMT2 tl2 ib vss vss sg13_lv_nmos w=100u l=0.26u ng=100 ad=15p as=15.3p pd=80u ps=81.6u $ 50 fingers per 1: 2.5 mA driver tail
+XMB0 ib ib vss vss sg13_lv_nmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u     $ 12.5 uA a finger of 1u/0.26u
+XMT2 tl2 ib vss vss sg13_lv_nmos w=200u l=0.26u ng=200 ad=30p as=30.3p pd=160u ps=161.6u $ 50 per diode finger: 2.5 mA; 200u for a Vdsat under 0.2 V at slow
 
 * ---- duty loop: the driver's outputs averaged and compared by a large pair whose loads set the
 * ---- driver's gate bias (about vdd - 0.18 V); a high mean on outp lowers gp and raises gn
@@ -14,7 +14,7 @@ XRS1 outp sfp vss rppd w=0.5u l=38u  $ 20 kohm into 0.5 pF: 10 ns, the loop's do
 XRS2 outn sfn vss rppd w=0.5u l=38u  $ 20 kohm
 XCS1 sfp vss cap_cmim w=18.3u l=18.3u
 XCS2 sfn vss cap_cmim w=18.3u l=18.3u
-XMA0 ta ib vss vss sg13_lv_nmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u    $ 100 uA
+XMA0 ta ib vss vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ 100 uA
 XMA1 vgp sfp ta vss sg13_lv_nmos w=40u l=2u ng=8 ad=6p as=7.5p pd=43u ps=54u      $ 80 um2: its offset is the duty residual, 3 mV a percent
 XMA2 vgn sfn ta vss sg13_lv_nmos w=40u l=2u ng=8 ad=6p as=7.5p pd=43u ps=54u      $ matched
 XRL1 vdd vgp vss rppd w=2u l=27.7u   $ 3.6 kohm: the driver's gates 0.18 V below vdd, its tail 0.1 V over Vdsat
@@ -73,8 +73,8 @@ XMSLp clp lag vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.4p as=2.7p pd=12.8u 
 XMULp clp lag vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
 
 * ---- CML driver into 100 fF a side
-XM3 outn gp tl2 vss sg13_lv_nmos w=24u l=0.26u ng=24 ad=3.6p as=3.9p pd=19.2u ps=20.4u   $ l=2x min: the kit's 2 nm length mismatch does not shrink with w, and sets duty; Vgs 0.75
-XM4 outp gn tl2 vss sg13_lv_nmos w=24u l=0.26u ng=24 ad=3.6p as=3.9p pd=19.2u ps=20.4u   $ matched to XM3
+XM3 outn gp tl2 vss sg13_lv_nmos w=40u l=0.26u ng=40 ad=6p as=6.3p pd=32u ps=33.6u   $ l=2x min for matching; 40u lowers Vgs so the tail keeps its headroom at slow
+XM4 outp gn tl2 vss sg13_lv_nmos w=40u l=0.26u ng=40 ad=6p as=6.3p pd=32u ps=33.6u   $ matched to XM3
 XR3 vdd outn vss rppd w=8u l=6.0u   $ 200 ohm: 0.25 V a side, pole near 7 GHz with 100 fF; 48 um2 for matching
 XR4 vdd outp vss rppd w=8u l=6.0u   $ 200 ohm
 cwo1 outp vss 5f                    $ wire estimate: 50 um to the interpolator bus tap
