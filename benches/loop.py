@@ -32,7 +32,7 @@ K_GUESS = 1.6e9            # local Kvco at the lock point (design-review C4), fo
 # The open runs' surroundings of the oscillator: fortiq_analog's instances that load or drive it,
 # with the same ports and instance names, so that node names and loads are the closed run's.
 OPEN_TOP = """.subckt open_top refin bias_en osc_en pre fll_en ss_en band0 band1 band2
-+ ti0 ti1 ti2 ti3 tq0 tq1 tq2 tq3 cmp_inv ip in qp qn clk ckcnt rail_hi rail_lo inner_hi inner_lo slip pe vctl vdd vss
++ ti0 ti1 ti2 ti3 tq0 tq1 tq2 tq3 cmp_inv dac0 dac1 dac2 dac3 dac4 ip in qp qn clk ckcnt rail_hi rail_lo inner_hi inner_lo slip pe vctl vdd vss
 xbias bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd vss bias_gen
 xrbuf refin ref refb vdd vss ref_buf
 xosc g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd vss dvco
@@ -42,8 +42,8 @@ xpump hp hn vss ib_ss vctl vdd vss ss_pump
 xlf vctl vref pre ib_lf rail_hi rail_lo inner_hi inner_lo vdd vss loop_filter
 xdiv2 d4p d4n ib_div c2p c2n vdd vss div2_cml
 xc2c c2p c2n ib_c2c ckd vdd vss cml2cmos
-xqi g1p g1n ib_qi ti0 ti1 ti2 ti3 ip in vdd vss quad_buf
-xqq g3p g3n ib_qq tq0 tq1 tq2 tq3 qp qn vdd vss quad_buf
+xqi g1p g1n ib_qi vdd ti0 ti1 ti2 ti3 ip in vdd vss quad_buf
+xqq g3p g3n ib_qq vss tq0 tq1 tq2 tq3 qp qn vdd vss quad_buf
 * the loads that the left-out blocks put on the nets kept here: about 5 fF a net
 cwref ref vss 10f
 cwckd ckd vss 5f
@@ -79,8 +79,9 @@ crs refin 0 100f
 vosc osc_en 0 pwl(0 0 0.2n 0 0.3n {c['vdd']})
 vss_en ss_en 0 {ss_en}
 * codes and enables tied to rails: bias on, no precharge, FLL pump off (after handover), band,
-* I trim held at code 13 (as the quad bench holds it), Q trim at 8, comparator not chopped
-xtop refin vdd osc_en 0 0 ss_en {' '.join(bits)} vdd 0 vdd vdd 0 0 0 vdd 0 ip in qp qn clk ckcnt rail_hi rail_lo inner_hi inner_lo slip pe vctl vdd 0 {top}
+* I and Q trim at code 8 (the product holds I there), comparator not chopped, its offset DAC at
+* code 16 (zero)
+xtop refin vdd osc_en 0 0 ss_en {' '.join(bits)} 0 0 0 vdd 0 0 0 vdd 0 0 0 0 0 vdd ip in qp qn clk ckcnt rail_hi rail_lo inner_hi inner_lo slip pe vctl vdd 0 {top}
 * the lanes' interpolators: 100 fF a side on I and Q
 cli ip 0 100f
 cln in 0 100f

@@ -127,8 +127,8 @@ xsd{s} d4p{s} d4n{s} ref refb dp{s} dn{s} vdd 0 ss_sampler
 xdv{s} d4p{s} d4n{s} ib_div{s} c2p{s} c2n{s} vdd 0 div2_cml
 cc2p{s} c2p{s} 0 5f
 cc2n{s} c2n{s} 0 5f
-xqi{s} g1p{s} g1n{s} ib_qi{s} 0 0 0 vdd ip{s} in{s} vdd 0 quad_buf
-xqq{s} g3p{s} g3n{s} ib_qq{s} 0 0 0 vdd qp{s} qn{s} vdd 0 quad_buf
+xqi{s} g1p{s} g1n{s} ib_qi{s} vdd 0 0 0 vdd ip{s} in{s} vdd 0 quad_buf
+xqq{s} g3p{s} g3n{s} ib_qq{s} 0 0 0 0 vdd qp{s} qn{s} vdd 0 quad_buf
 cip{s} ip{s} 0 110f
 cin{s} in{s} 0 110f
 cqp{s} qp{s} 0 110f

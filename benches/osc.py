@@ -77,8 +77,8 @@ xdv d4p d4n ib_dv dvp dvn vdd 0 div2_cml
 xlc1 vdd dvp slc 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
 xlc2 vdd dvn slc 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
 * quad_buf on g1 and g3, 50 uA into ib, trim code 8 (trim3 high), 100 fF a side on the outputs
-xqi g1p g1n ib_qi 0 0 0 vdd ip in vdd 0 quad_buf
-xqq g3p g3n ib_qq 0 0 0 vdd qp qn vdd 0 quad_buf
+xqi g1p g1n ib_qi vdd 0 0 0 vdd ip in vdd 0 quad_buf
+xqq g3p g3n ib_qq 0 0 0 0 vdd qp qn vdd 0 quad_buf
 cli1 ip 0 100f
 cli2 in 0 100f
 clq1 qp 0 100f

@@ -79,8 +79,8 @@ xrbuf refin ref refb vdd 0 ref_buf
 cwrefl ref 0 6f
 * the oscillator, I and Q buffers at trim code 8 into 100 fF a side
 xosc g1p g1n g3p g3n d4p d4n vctl vref {' '.join(bits)} osc_en ib_osc vdd 0 dvco
-xqi g1p g1n ib_qi 0 0 0 vdd ip in vdd 0 quad_buf
-xqq g3p g3n ib_qq 0 0 0 vdd qp qn vdd 0 quad_buf
+xqi g1p g1n ib_qi vdd 0 0 0 vdd ip in vdd 0 quad_buf
+xqq g3p g3n ib_qq 0 0 0 0 vdd qp qn vdd 0 quad_buf
 cli ip 0 100f
 cln in 0 100f
 cqi qp 0 100f
