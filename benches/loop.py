@@ -21,12 +21,13 @@ OPEN_NS = 10               # open runs: f over the last 10 ns before the first h
 # Corner: (band code, first vctl guess), from the oscillator bench's tuning curves at that
 # corner; a band that can't reach 6.4 GHz within vctl 0.25..0.95 V is replaced by its neighbour
 # toward the target, once.
-PRESET = {"typ": (4, 0.6297), "slow": (1, 0.494), "fast": (4, 0.566)}
+PRESET = {"typ": (4, 0.626), "slow": (3, 0.571), "fast": (4, 0.588)}
 # The loop's sign: ss_pump pushes current into vctl while its held inp is above inn (pump sign
 # +1) and the sampler passes d4 without inversion. With Kvco > 0 the stable lock point is then
 # the falling zero crossing of d4p - d4n (rising of d4n - d4p); with Kvco < 0 the rising one.
 PUMP_SIGN = +1
-K_GUESS = 1.6e9            # local Kvco at the lock point (design-review C4), for the first step only
+# local Kvco at the lock point (osc bench), for the first step only
+K_GUESS = {"typ": 1.21e9, "slow": 0.80e9, "fast": 1.58e9}
 
 
 # The open runs' surroundings of the oscillator: fortiq_analog's instances that load or drive it,
@@ -132,7 +133,7 @@ def open_run(c, band, vctl, tag):
 def preset(c):
     """The band and vctl for 6.4 GHz at this corner, with the open run there."""
     band, v = PRESET[c["name"]]
-    return preset_search(lambda band, v, tag: open_run(c, band, v, tag), band, v, F_TARGET, K_GUESS)
+    return preset_search(lambda band, v, tag: open_run(c, band, v, tag), band, v, F_TARGET, K_GUESS[c["name"]])
 
 
 def model_error(c, band, vstar, kvco, tstop, log, data, record):

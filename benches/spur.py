@@ -26,8 +26,9 @@ SPUR_CYCLES = 10           # spur window: the last 10 reference cycles
 # there; the loop settles the rest.
 LOCK_OFFSET_PS = {"typ": 16.0, "slow": 19.0, "fast": 11.0}
 # Corner: (band code, first vctl guess), as in benches/loop.py.
-PRESET = {"typ": (3, 0.60), "slow": (3, 0.60), "fast": (3, 0.60)}
-K_GUESS = 1.6e9            # local Kvco at the lock point (design-review C4), for the first step only
+PRESET = {"typ": (4, 0.626), "slow": (3, 0.571), "fast": (4, 0.588)}
+# local Kvco at the lock point (osc bench), for the first step only
+K_GUESS = {"typ": 1.21e9, "slow": 0.80e9, "fast": 1.58e9}
 # ss_pump pushes current into vctl while its held inp is above inn; the sampler does not invert.
 PUMP_SIGN = +1
 
@@ -137,7 +138,7 @@ def open_run(c, band, vctl, tag, dummy=True):
 def bench():
     c = corner()
     band, v0 = PRESET[c["name"]]
-    band, vstar, fstar, kvco, data = preset_search(lambda b, v, tag: open_run(c, b, v, tag), band, v0, F_TARGET, K_GUESS)
+    band, vstar, fstar, kvco, data = preset_search(lambda b, v, tag: open_run(c, b, v, tag), band, v0, F_TARGET, K_GUESS[c["name"]])
     t_r5 = REF_DELAY + R5_NS * 1e-9
     stable = "v(d4p)-v(d4n)" if PUMP_SIGN * kvco < 0 else "v(d4n)-v(d4p)"
     phase_ps = edges("offset", data, stable, "v(ref)", "--from", REF_DELAY - 1e-9)["offset_ps"]
