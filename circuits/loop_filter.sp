@@ -11,20 +11,21 @@
 *        inner_lo high when c1 is below 0.45 V (0.375 vdd)
 * All four are CMOS and continuous-time. The thresholds come from one rppd ladder on vdd, so they
 * are ratiometric like vref and the steering pair's fine range.
-* Values: R 3.5 kohm, C1 71 pF (8 x 8.9 pF), C2 1.5 pF: zero at fc/6, pole at 8fc for a 3.8 MHz
-* crossover at Kpd 1.25 uA/rad and the measured local Kvco's centre, 0.87 GHz/V (design-review C19).
+* Values: R 3.5 kohm, C1 80 pF (8 x 10 pF), C2 1.5 pF, with ss_pump's Gm, hold the loop model's
+* bandwidth within 3..8 MHz and its peaking under 1.5 dB over the oscillator's measured local Kvco,
+* 0.80 (slow) to 1.58 GHz/V (fast) (design-review C19).
 .subckt loop_filter vctl vref pre ib rail_hi rail_lo inner_hi inner_lo vdd vss
 
 * ---- filter ----
 XR vctl c1 vss rppd w=2u l=26.9u          ; 3.5 kohm, 2 um wide for matching to bias_gen's rppd
-XC1a c1 vss cap_cmim w=76.9u l=76.9u      ; C1 = 8 x 8.9 pF
-XC1b c1 vss cap_cmim w=76.9u l=76.9u
-XC1c c1 vss cap_cmim w=76.9u l=76.9u
-XC1d c1 vss cap_cmim w=76.9u l=76.9u
-XC1e c1 vss cap_cmim w=76.9u l=76.9u
-XC1f c1 vss cap_cmim w=76.9u l=76.9u
-XC1g c1 vss cap_cmim w=76.9u l=76.9u
-XC1h c1 vss cap_cmim w=76.9u l=76.9u
+XC1a c1 vss cap_cmim w=81.6u l=81.6u      ; C1 = 8 x 10 pF
+XC1b c1 vss cap_cmim w=81.6u l=81.6u
+XC1c c1 vss cap_cmim w=81.6u l=81.6u
+XC1d c1 vss cap_cmim w=81.6u l=81.6u
+XC1e c1 vss cap_cmim w=81.6u l=81.6u
+XC1f c1 vss cap_cmim w=81.6u l=81.6u
+XC1g c1 vss cap_cmim w=81.6u l=81.6u
+XC1h c1 vss cap_cmim w=81.6u l=81.6u
 XC2 vctl vss cap_cmim w=31.6u l=31.6u     ; C2 = 1.5 pF
 
 * ---- precharge: transmission gates vref -> vctl and vref -> c1 ----
@@ -32,7 +33,7 @@ XPpi preb pre vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.2u
 XNpi preb pre vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=0.9u ps=0.9u
 XNt1 vctl pre vref vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u  ; vctl side: only C2, small and 2x L for low leakage
 XPt1 vctl preb vref vdd sg13_lv_pmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
-XNt2 c1 pre vref vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u        ; c1 side: ~1.5 kohm, 110 ns on 71 pF
+XNt2 c1 pre vref vss sg13_lv_nmos w=2u l=0.26u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u        ; c1 side: ~1.5 kohm, 120 ns on 80 pF
 XPt2 c1 preb vref vdd sg13_lv_pmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u
 
 * ---- window thresholds: rppd ladder 34k / 22k / 40k / 22k / 32k (8 uA); inner_lo's tap sits 16 mV low for its pair's offset ----

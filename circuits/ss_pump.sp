@@ -27,7 +27,7 @@ XPt1 s1 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u  
 XPt2 s2 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u           ; tail side 2, 20 uA
 
 * ---- degenerated input pair ----
-XRd s1 s2 vss rppd w=0.5u l=114u                                   ; Rd ~60 kohm, well above 2/gm: Gm (static ~8 uS) follows Rd, not the pair; Kpd 1.25 uA/rad with the sampler
+XRd s1 s2 vss rppd w=0.5u l=140u                                   ; Rd ~74 kohm, well above 2/gm: Gm follows Rd, not the pair; sized with the loop filter for 3..8 MHz over the measured Kvco (C19)
 XP1 d1 inp s1 s1 sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u      ; small: ~1 fF on the held node (R5 load step)
 XP2 d2 inn s2 s2 sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 XN1 d1 d1 vss vss sg13_lv_nmos w=5u l=0.5u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u          ; drain diodes: 5 fingers against 1 at the output, k = 0.2
