@@ -609,7 +609,7 @@ vrf rfs 0 pulse(0 {vdd} {t0:.6g} 40p 40p {T_REF / 2 - 40e-12:.6g} {T_REF:.6g})
 rrf rfs ref 100
 vdv dvs 0 pulse(0 {vdd} {t0 + lead0:.6g} 40p 40p {(T_REF - PFD_STEP) / 2 - 40e-12:.6g} {T_REF - PFD_STEP:.6g})
 rdv dvs div 100
-xpfd ref div up dn vdd 0 pfd_dz
+xpfd ref div up dn slip vdd 0 pfd_dz
 ven en 0 {vdd}
 vo vctl 0 {out['v_pre']:.5f}
 xcp up dn en ib_fll vctl vdd 0 fll_pump
@@ -708,18 +708,22 @@ wrdata div.dat d4 c2 ck q1 q2 q3 dv
 
 def quad(c, out):
     """trim_step: two quad_buf copies (codes 0 and 15) from one sine at the lock run's g1.
-    cmp_slope, cmp_offset: two phase_cmp copies at I/Q spacings 85 and 95 degrees from CML
-    sources (0.1 V a side through 200 ohm); la - lb just before the second decision."""
+    cmp_slope, cmp_offset, dac_step: three phase_cmp copies from CML sources (0.1 V a side
+    through 200 ohm), at I/Q spacings 85 and 95 degrees with the offset DAC at code 16 and at 85
+    degrees with code 20; preamplifier 2's output qp2 - qn2, where the DAC acts, just before the
+    second decision (clk's falling edge)."""
     vdd = c["vdd"]
-    spac = (85, 95)
-    ibs = ("ib_cmp", "ib_lf")
+    spac = (85, 95, 85)
+    codes = (16, 16, 20)
+    ibs = ("ib_cmp", "ib_lf", "ib_fll")
     cmp = "\n".join(
         f"vi{k}p i{k}p 0 sin(1.0 0.1 {F_LOCK:.6g} 0 0 0)\nvi{k}n i{k}n 0 sin(1.0 -0.1 {F_LOCK:.6g} 0 0 0)\n"
         f"vq{k}p q{k}p 0 sin(1.0 0.1 {F_LOCK:.6g} 0 0 {-d})\nvq{k}n q{k}n 0 sin(1.0 -0.1 {F_LOCK:.6g} 0 0 {-d})\n"
         f"rip{k} i{k}p ci{k}p 200\nrin{k} i{k}n ci{k}n 200\nrqp{k} q{k}p cq{k}p 200\nrqn{k} q{k}n cq{k}n 200\n"
-        f"xc{k} ci{k}p ci{k}n cq{k}p cq{k}n 0 clk {ibs[k]} pe{k} vdd 0 phase_cmp"
+        f"xc{k} ci{k}p ci{k}n cq{k}p cq{k}n 0 clk {ibs[k]} "
+        + " ".join("vdd" if codes[k] >> b & 1 else "0" for b in range(5)) + f" pe{k} vdd 0 phase_cmp"
         for k, d in enumerate(spac))
-    tdec = 2e-9 + 2 * 10e-9
+    tdec = 2e-9 + 5e-9 + 10e-9
     deck = f"""* model bench, quad: trim step and the phase comparator's slope, {c['name']} corner
 {include(c, ())}
 .option method=trap rshunt=1e8
@@ -729,8 +733,8 @@ vgp gp 0 sin({out['g1_dc']:.4f} {out['g1_amp']:.4f} {F_LOCK:.6g} 0 0 0)
 vgn gn 0 sin({out['g1_dc']:.4f} {-out['g1_amp']:.4f} {F_LOCK:.6g} 0 0 0)
 rgp gp inp 25
 rgn gn inn 25
-xq0 inp inn ib_qi 0 0 0 0 o0p o0n vdd 0 quad_buf
-xq15 inp inn ib_qq vdd vdd vdd vdd o15p o15n vdd 0 quad_buf
+xq0 inp inn ib_qi 0 0 0 0 0 o0p o0n vdd 0 quad_buf
+xq15 inp inn ib_qq 0 vdd vdd vdd vdd o15p o15n vdd 0 quad_buf
 c0p o0p 0 110f
 c0n o0n 0 110f
 c15p o15p 0 110f
@@ -745,7 +749,7 @@ tran 1p {tdec + 0.1e-9:.6g} 0 3p
 let o0 = v(o0p) - v(o0n)
 let o15 = v(o15p) - v(o15n)
 wrdata quad.dat o0 o15
-{chr(10).join(f"let l{k} = v(xc{k}.la) - v(xc{k}.lb){chr(10)}meas tran lab{k} find l{k} at={tdec - 0.1e-9:.6g}" for k in range(2))}
+{chr(10).join(f"let l{k} = v(xc{k}.qp2) - v(xc{k}.qn2){chr(10)}meas tran lab{k} find l{k} at={tdec - 0.1e-9:.6g}" for k in range(3))}
 .endc
 .end
 """
@@ -757,9 +761,10 @@ wrdata quad.dat o0 o15
     x0 = x0[(x0 > a) & (x0 < b)]
     d = np.mean([x15[x15 > x - 20e-12][0] - x for x in x0])
     out["trim_step"] = float(d * F_LOCK * 360 / 15)
-    lv = [bl.measured(log, f"lab{k}") for k in range(2)]
+    lv = [bl.measured(log, f"lab{k}") for k in range(3)]
     out["cmp_slope"] = float((lv[1] - lv[0]) / (spac[1] - spac[0]))
     out["cmp_offset"] = float((lv[0] + lv[1]) / 2)
+    out["dac_step"] = float((lv[2] - lv[0]) / (codes[2] - codes[0]))
     return out
 
 
@@ -828,7 +833,7 @@ KEYS = ["f_ref", "n_div", "vctl_pts"] + [f"f_band{b}" for b in BANDS] + [
 # keys whose circuit is not in the cells yet: the bench fails naming them, never types a value
 ABSENT = {"inner_hi": "loop_filter has no inner window comparator",
           "inner_lo": "loop_filter has no inner window comparator",
-          "dac_step": "phase_cmp has no offset DAC"}
+}
 
 
 def bench():
