@@ -529,6 +529,19 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   stays at 28 ns, so the oscillator must settle by then at every corner.
 - Run: build/signoff/loop_fast (the earlier session's run, read again here).
 
+## faults: two bank slips the osc bench's rows do not see
+- Symptom: planted on a copy, osc bench at typ (signoff sim, this session): the bank's bit lines
+  in reverse order (band0 on bit 2's caps) left every row met (cover 5.855 / 7.125 GHz, overlap
+  0.779, second mode 0.536); the drain line's switches on the inverted bits lifted cover_low only
+  from 5.86 to 6.08 GHz, still under 6.30.
+- Cause: the osc bench takes the bands' overlap in order of frequency, not of code, so a permuted
+  bank reads as a good one; nothing checks that the codes are monotonic, which the band search's
+  successive approximation needs. Half the bank still reaches below 6.30 GHz.
+- Fix: the planted circuit fault is the whole bank's switches on the inverted bits (every band
+  at the top band's frequency: cover_low). The code order is left to the logic bench's band cases;
+  an osc-bench row on the codes' order is not made here.
+- Run: signoff sim ... osc --corner typ in a copy of the project with each patch applied (this session).
+
 ## Loop model
 
 ### Step mode: the first cycle read -43.5 ps for a -30 ps step
