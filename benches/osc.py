@@ -414,8 +414,10 @@ def bench():
                 if best is None or abs(vx - 0.6) < abs(best[1] - 0.6):
                     best = (band, vx, (fb - fa) / (vb - va))
     if best is None:
-        raise bl.BenchError("no band reaches 6.4 GHz between vctl 0.3 and 0.9 V")
-    out["band_6g4"], out["vctl_6g4_v"], out["kvco_6g4_ghz_per_v"] = best
+        # not an error of the bench: cover_low or cover_high carries it as a failing figure
+        print("osc: no band reaches 6.4 GHz between vctl 0.3 and 0.9 V", file=sys.stderr)
+    else:
+        out["band_6g4"], out["vctl_6g4_v"], out["kvco_6g4_ghz_per_v"] = best
 
     # ---- loop broken at the coupler
     bl.run(c, "ac", ac_deck(c), minutes=10)

@@ -1,34 +1,290 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review table
+===================
 
-The second review read the plan and the specification; nothing was simulated then. Each case is
-kept here in brief, with what the project did about it. Status words: fixed (a circuit, bench or
-row now covers it), not built yet (the part is pending, and the rule is written into its
-description), still open (listed in ``signoff/pending``), wrong.
+Every finding of the three reviews: the review of the plan (R1 to R11, Fortiq design review), the
+second review of the plan (cases 1 to 5) and the review of the first cut (C1 to C21). Each row gives
+the failing case in brief, its severity, the fix or the reason for none, the test or run that
+covers it, and its status from a named run. Runs are schematic transistor runs in ngspice 45 unless
+they name the loop model. "This landing" is the closing CI run of the logic, model and corners
+issue (README, "Results"); "signoff sim" runs were made while designing, one bench at one corner.
+Status words: met (the test passes at the corners named), open (the test runs and misses; the row
+is in ``signoff/pending`` with its figure), not run.
 
-1. Second oscillation mode near 15.6 GHz (oscillator)
-   The loop also closes at 4 x 135 + 180 = 720 degrees, below the line's cutoff, where the line's
-   impedance is higher, so that mode could start first and the dividers would fail. The oscillator
-   adds frequency-selective loss (padding caps returned through rppd) and the osc bench starts the
-   oscillator from ``osc_en`` with no initial conditions and prints the broken-loop gain at the
-   largest 0-degree crossing from 9 to 20 GHz. Status: see the osc bench's ``gain_mode2`` figure.
+Review of the plan
+------------------
 
-2. Lock declared while the loop slips cycles (logic)
-   After handover only the sampler path acts; a few MHz of error slips cycles while the 64-cycle
-   windows still read 64 +/- 1. Lock must mean phase lock: PFD pulses past the dead zone are
-   brought into the logic and must be absent during the lock windows. Status: not built yet
-   (docs/logic.md, rule 1; pending row ``logic``).
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 25 20 18
 
-3. The chopped trim does not cancel the XOR's input delay difference (quadrature path)
-   Inverting one input and pe cancels the comparator's offset but keeps the XOR's own asymmetry;
-   the phase comparator measured about 28 degrees of it at typical. The second search must also
-   exchange I and Q between the XOR's ports. Status: see the quad bench and phase_cmp's header.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - inverting pairs and a crossed return put 540 degrees round the loop
+     - blocks the oscillator
+     - the crossed return is the one inversion; pairs non-inverting; 4 x 45 + 180 = 360 degrees in
+       each cell's header
+     - osc bench: .ac with the loop broken at the coupler (gain_6g4, gain_mode2), g1 -> g3 phase
+     - met at band 3, vctl 0.6 V: gain 2.50 / 2.05 / 2.94 (typ / slow / fast) against 2, g1 -> g3
+       91..94 degrees (osc bench, signoff sim); other bands and vctl not measured
+   * - R2
+     - a lumped section's phase is 2 asin(w sqrt(LC)/2); whole-section taps give 5x the Kvco
+     - blocks cover_high at slow
+     - sqrt(LC) = 18.9 ps; taps at 0.15 of a section
+     - osc bench: fine range, Kvco and band steps per band at every corner
+     - met: fine range 7.95..8.18 / 6.42..6.59 / 8.09..8.49 %, steps 1.52..2.00 % (osc bench,
+       signoff sim)
+   * - R3
+     - 191 mV a side at most, no headroom at 1.14 V
+     - blocks slow
+     - choke-fed drain line, steering outside the RF stack, amplitude loop
+     - osc bench at slow: amplitude a side, least Vds - Vdsat
+     - open: 273 mV at d4 at slow; least Vds - Vdsat 86 mV at the start point but 11 mV on the A
+       tails at band 7, vctl 0.9 V (osc bench, signoff sim)
+   * - R4
+     - the rows judge the -3 dB bandwidth, not the crossover; spread too wide
+     - blocks bandwidth
+     - crossover near 3.8 MHz, zero fc/6, pole 8fc; the filter and ss_pump re-sized on the
+       measured local Kvco (C19)
+     - model bench: bandwidth, peaking, per gain code, at every corner; model unit test on the
+       nominal loop
+     - met at typ: 5.72 MHz, 0.85 dB (model bench, signoff sim); slow and fast: this landing
+   * - R5
+     - 20 fF on d4 while tracking only: a -24 dBc spur
+     - blocks ref_spur
+     - dummy sampler clocked the other way
+     - spur bench: track-versus-hold frequency with and without the dummy
+     - met in the first landing: -0.09 / +0.15 / -2.70 MHz with the dummy, +21.1 / +18.5 / +17.6
+       without; this landing reruns it on the new sampler
+   * - R6
+     - bias_en gated ref_buf: clk never ran, reset never released
+     - deadlock at power-up
+     - bias core, ref_buf, ref_div2 always on
+     - ``make powerup`` at typ, slow, fast
+     - met in the first landing (clk 8 / 13 / 13 ns after the ramp); not rerun on this landing's
+       cells (bias_gen and ref_buf are unchanged)
+   * - R7
+     - 32-cycle windows and eight lock windows: 8.8 us, 11.3 with a retry
+     - blocks lock_time
+     - 64-cycle windows, a tie rule, two lock windows, one band step at most
+     - model ``--sweep`` (72 cold starts over one band step and 8 ckcnt phases); logic bench's
+       boundary case
+     - met (model): 72 of 72 locked in 5.99 us, no band step; the boundary case ends in band 4
+   * - R8
+     - Gray bits change inside the synchroniser's aperture: false loss of lock
+     - false lol
+     - ref_div2 on the falling edge; counts within +/-1
+     - Icarus crossing test, skews -1..+1 ns
+     - met: 326 runs, 9128 windows, no count off by more than 1, no lol (``make logic-cross``)
+   * - R9
+     - the FLL rests at its dead zone's edge and fights the sampler
+     - wander 7-8 ps
+     - the FLL pump off after handover
+     - loop runs with the divider preset so the PFD error starts at 200..300 ps
+     - not run: the loop bench starts after handover
+   * - R10
+     - the swapped search keeps the comparator's offset
+     - blocks iq_spacing
+     - chopped search (XNOR, I and Q exchanged, pe inverted), mean code
+     - quad bench: both codes; a planted comparator offset
+     - open: see the quad rows (README); the planted comparator fault is pending
+       (``fault_circuit_cmp``)
+   * - R11
+     - rail flags from FLL pulses near the top of a band
+     - false band steps
+     - the window comparators watch C1, read after the FLL settles
+     - logic bench: FLL pulses with the target at 0.72 and 0.88 V
+     - met (model): no rail retry
 
-4. I/Q spacing moves with fine tuning after a one-time trim (quadrature path, logic)
-   Fine tuning moves the effective taps, so the spacing drifts as vctl moves with temperature.
-   The trim must keep following in lock. Status: not built yet (docs/logic.md, rule 2).
+Second review of the plan
+-------------------------
 
-5. Band search can end at the edge of the fine range (logic, loop filter)
-   With the tie rule a band can be kept at vctl near 0.90 V, leaving little room for drift. Inner
-   thresholds near 0.45 and 0.75 V trigger the band step. Status: not built yet (docs/logic.md,
-   rule 3).
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 25 20 18
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 1
+     - the loop also closes at 720 degrees near 15.6 GHz
+     - dividers fail
+     - frequency-selective loss: padding through 25 ohm rppd
+     - osc bench, row second_mode
+     - met: 0.572 / 0.376 / 0.798 (osc bench, signoff sim)
+   * - 2
+     - lock declared while the loop slips cycles
+     - false lock
+     - slip (up or dn sampled by clk) gates lock and raises lol
+     - logic bench: a 20 MHz offset after handover
+     - met (model): lock drops 0.99 us after the offset, by a slip
+   * - 3
+     - the chopped trim keeps the XOR's input delay difference
+     - blocks iq_spacing
+     - I and Q exchanged between the XOR's ports in the chopped search
+     - quad bench
+     - open with the quad rows
+   * - 4
+     - the spacing moves with vctl after a one-time trim
+     - I/Q in lock
+     - tracking trim on the comparator's offset DAC (C18)
+     - logic bench: trim cold, vctl moved to 0.7 and 0.9 V
+     - met (model): worst error 0.52 degree (0.86 with a 10 degree/V slope)
+   * - 5
+     - the band search ends at the edge of the fine range
+     - no room for drift
+     - inner flags at 0.45 and 0.75 V, one band step
+     - logic bench: adjacent bands at 6.21 and 6.335 GHz
+     - met (model): upper band, vctl 0.70 V
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 25 20 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - C1
+     - the preset search divided by a vctl never applied
+     - blocks lock at typ
+     - 100 Mohm leak on every node (rshunt) so the operating point converges with .ic; vctl read
+       back, more than 2 mV off refused; no uic (docs/failures.md)
+     - loop and spur benches
+     - met: every run reads vctl back within 2 mV (loop, spur benches)
+   * - C2
+     - the whole top had no operating point (div_tspc)
+     - blocks the loop bench
+     - buffered TSPC stages, clear while osc_en is low
+     - loop bench's closed run at every corner; helper unit bench
+     - met: the closed run starts at typ, slow and fast
+   * - C3
+     - the loop bench refused slow and fast in CI
+     - blocks lock_corners
+     - the loop bench runs at every corner; the phase error set by a reference phase step at the
+       first hold (the oscillator takes its start-up phase from the reference)
+     - CI's lock_corners and lock_step_corners figures
+     - this landing (README)
+   * - C4
+     - weak-inversion steering: Kvco peaks at vref
+     - blocks bandwidth
+     - degenerated steering pair, 7.5 kohm rppd between split tails
+     - osc bench: local Kvco per band; model bench
+     - open in part: local Kvco 1.13..1.33 / 0.73..0.87 / 1.48..1.71 GHz/V against 0.71..1.07;
+       flat within +/-10 % at slow, not at fast (0.10 GHz/V over 0.3..0.5 V)
+   * - C5
+     - tails without headroom at slow; gain 1.22
+     - blocks coverage at slow
+     - 15 % floors, wider tails, replica bias
+     - osc bench at slow
+     - met for coverage (5.797 / 7.018 GHz, gain 2.05); headroom open (11 mV over the sweep)
+   * - C6
+     - railed start-up bias: second mode 1.08 at fast
+     - blocks second_mode
+     - start-up replica from ib_osc; no railed gate
+     - second_mode, gain at 6.4 GHz
+     - met: second mode 0.798 at fast, gain >= 2.05 at every corner
+   * - C7
+     - sampler Vgs up to 1.4 V; boosted node without DC path
+     - reliability
+     - Mon's gate to vb while tracking; clocked Mb and Mc2; rhigh DC path
+     - sampler unit bench: largest Vgs and Vgd a cycle
+     - open by 15..24 mV: 1.214 / 1.158 / 1.270 V Vgs, 1.219 / 1.164 / 1.275 V Vgd against 1.2 /
+       1.14 / 1.26 V, a brief excess while holding (docs/sspd.md)
+   * - C8
+     - quad bias branch leaves 0.29 V on its PMOS
+     - quad at slow
+     - bias_gen's current straight into quad_buf's diode
+     - quad bench at slow: least Vds - Vdsat
+     - see the quad datasheet (docs/quad.md)
+   * - C9
+     - dead zone 123..590 ps over corners
+     - handover at slow
+     - dead zone from the difference pulse through an rppd and cap_cmim delay
+     - PFD unit bench at every corner
+     - met: 216 / 275 / 168 ps (typ / slow / fast), 1.64:1
+   * - C10
+     - comparator without headroom at slow
+     - trim at slow
+     - lower pairs biased 0.37 V below vdd; preamplifier re-biased
+     - quad bench at slow: slope, pe changing sign
+     - see docs/quad.md
+   * - C11
+     - no duty correction
+     - I/Q and duty rows
+     - an always-on duty loop in each buffer
+     - quad bench: duty and both edge spacings per sample
+     - see the quad rows (README)
+   * - C12
+     - CDS plates float at the operating point
+     - fast samples fail
+     - plates reset while clk is low
+     - every quad sample completes
+     - see the quad rows (README)
+   * - C13
+     - bank bit 0 nearly idle; sides unequal
+     - band step over 2 %
+     - bit k is 2^k unit cells, both sides equal
+     - osc bench: adjacent band steps, bit ratios
+     - met: steps 1.52..2.00 %, bit ratios 2.02..2.11
+   * - C14
+     - slip threshold inside the divider's drift
+     - false loss of lock
+     - slip sampled by clk 2.5 ns after the reference edge
+     - logic bench: 300 ps drift in lock; 20 MHz offset
+     - met (model): lock holds under the drift; drops after the offset
+   * - C15
+     - trim range tight at slow; bench held I at code 13
+     - I/Q at slow
+     - lag pin and 0.8 degree steps; the bench at I code 8 and 6.4 GHz
+     - quad bench: raw error and both codes
+     - see docs/quad.md
+   * - C16
+     - duty split adds to the worse-edge spacing
+     - I/Q row
+     - duty loop in each buffer
+     - quad bench: the split per sample
+     - see docs/quad.md
+   * - C17
+     - plain and chopped searches cannot both reach their flip points
+     - I/Q at slow
+     - an end code is a trim failure (logic: cal_fail, trim held)
+     - logic bench's end-code case; quad bench
+     - met in the logic (model); quad bench: see docs/quad.md
+   * - C18
+     - a tracking trim on the output code moves the lanes' clocks
+     - I/Q in lock
+     - 5-bit offset DAC in phase_cmp; the trim steps once past half a step
+     - logic bench's warming case
+     - met (model); the quad bench in lock with tracking is not run
+   * - C19
+     - fine range, Kvco and filter budgets do not fit
+     - bandwidth, overlap
+     - R 3.5 kohm, C1 80 pF, C2 1.5 pF and ss_pump's Gm set by the model over the measured Kvco
+       0.80..1.58 GHz/V
+     - model bench at every corner
+     - met at typ (5.72 MHz); slow and fast: this landing
+   * - C20
+     - rail retry and inner step followed two rules
+     - cal_fail on a reachable reference
+     - one band step at most
+     - logic bench's slow case
+     - met (model): rail retry, inner flag ignored, lock at 7.59 us
+   * - C21
+     - the reference edge drifted for microseconds
+     - blocks lock_typ
+     - ref_buf coupling 20 ns; benches start the reference at its mean level
+     - loop bench: ref_drift_ps
+     - met at typ: 0.002 ps over the last ten cycles (loop bench, signoff sim)

@@ -113,7 +113,7 @@ list, `signoff/pending`, which CI prints; it is not a sign-off.
 
 Everything not met or not built yet stands in `signoff/pending`, each row with its reason; a row
 once met fails CI when missed. Design failures met on the way are in `docs/failures.md`; the
-review findings and what covers them in `docs/review.md` and `doc/design_review.rst`.
+review findings and what covers them in `doc/design_review.rst`.
 
 ## Layout of the repository
 

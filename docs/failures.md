@@ -538,8 +538,11 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   bank reads as a good one; nothing checks that the codes are monotonic, which the band search's
   successive approximation needs. Half the bank still reaches below 6.30 GHz.
 - Fix: the planted circuit fault is the whole bank's switches on the inverted bits (every band
-  at the top band's frequency: cover_low). The code order is left to the logic bench's band cases;
-  an osc-bench row on the codes' order is not made here.
+  at the top band's frequency: cover_low). Planted first, it stopped the osc bench ("no band
+  reaches 6.4 GHz"), a crash and no catch; the bench now says so on stderr and prints its rows,
+  whose cover_low then fails. The steering degeneration drawn in rhigh (five times the
+  resistance) was tried too: overlap fell from 0.78 to 0.47, still met. The code order is left to
+  the logic bench's band cases; an osc-bench row on the codes' order is not made here.
 - Run: signoff sim ... osc --corner typ in a copy of the project with each patch applied (this session).
 
 ## Loop model
