@@ -528,7 +528,7 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
 ### phase_cmp: slope 0.45 mV a degree at slow, the mux ate the swing
 Symptom: quad bench at slow: plate slope 0.45..0.70 mV a degree (4.1..4.4 at typ); plain and chopped searches railed at opposite ends. phase_cmp alone at slow from 0.15 V pk-pk ports: 0.066 V pk-pk at the XOR's upper gates.
 Cause: the eight 6u PMOS mux switches (|Vgs| 0.9 V at slow) into the XOR's gates and coupling caps: an RC near 70 ps at 6.4 GHz. The XOR works in its linear region, so the signal goes as the square of the swing. Widening the lower pairs to 20u for the tails' headroom made it worse (0.45).
-Fix: no mux: each port drives one cell's upper quad and the other cell's lower pairs; the CDS sign flip steers each cell's tail between a straight and a crossed lower pair (DC switches). Slope at slow 1.47..2.27 mV a degree, typ 4.1, fast 9.5..10.0 (plates).
+Fix: no mux: each port drives one cell's upper quad and the other cell's lower pairs; the CDS sign flip steers each cell's tail between a straight and a crossed lower pair (DC switches). Plate slope over the final runs: slow 0.78..2.27 mV a degree (under 1.5 in three of four samples), typ 5.1..9.0, fast 9.5..11.6.
 Run: /tmp/pc/u_slow (cell alone), signoff sim ... quad --corner slow --samples 2 (build/signoff/q4_slow, q5_slow).
 
 ### quad_buf: the oscillator's tap spacing spreads 8.6 degrees over corners, wider than the trim
@@ -542,3 +542,15 @@ Symptom: signoff sim quad --samples 2 -j 2: 4.4 (slow, 8 decisions) to 6.7 minut
 Cause: the oscillator with its loads costs about 1.1 s a simulated ns alone at a 3 ps step (20 ns probe, 6747 steps, 85% in device evaluation); the comparator adds about as much again; the run needs 95..135 ns (start 26 ns, 8 or 12 decisions of 10 ns at the product's 100 MHz clock, 7 ns of final code).
 Fix: open. Not tried: a 4 ps step (39 steps a cycle, against the 50 of the house rule) and a comparator with fewer kit cells.
 Run: /tmp/prof (20 ns probes with and without the comparator).
+
+### quad bench: the frequency search took a negative Kvco
+Symptom: final quad runs: typ sample 5 ran at 6.838 GHz (band 2, vctl 0.95 V) and fast sample 3 at 6.493 GHz; the other samples within 16 MHz of 6.4 GHz.
+Cause: early in the start the frequency moves with the amplitude; a secant of -0.48 GHz/V was accepted (its magnitude was inside 0.4..3 GHz/V) and the search walked the wrong way through two bands.
+Fix: only a positive secant Kvco is taken. Not rerun; those two samples' figures are off-frequency.
+Run: signoff sim signoff/fortiq.toml quad --corner typ --samples 6 -j 2 (build/signoff/final_typ/spec/quad/typ_sample_5/quad.log, fsearch lines).
+
+### phase_cmp: the plates' zero 2..4 degrees from the edges' 90 at slow
+Symptom: final quad run at slow: with I moved to code 15 the plates still read "Q late" at Q code 0 (plain search on code 0), while the edges read 87.1..88.6 degrees there; the chopped search stopped at 8 or 0. In sample 2 (I at 8) the plates crossed zero near Q code 2, where the edges read 92.3 degrees. At typ and fast the zero is within about one degree.
+Cause: not isolated. The plate voltage changes sign with inv, so it is the XOR's reading, not an offset after the plates. The XOR in its linear region reads the phase of the two fundamentals; the row reads the crossings, and I's output carries the lag cap and its trim load. A port asymmetry of the new mux-less XOR is not ruled out.
+Fix: open. Next: phase_cmp alone at slow from the bench's own buffer waveforms (written from a quad run), with I and Q exchanged at its ports, to split the two causes.
+Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 4 -j 2 (build/signoff/final_slow).
