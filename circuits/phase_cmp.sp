@@ -96,9 +96,9 @@ XMQ2 qp2 lb tq vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u 
 XRQ1 vdd qn2 vss rppd w=1u l=61.5u    $ 16 kohm: 0.4 V drop, output CM about 0.75 V
 XRQ2 vdd qp2 vss rppd w=1u l=61.5u    $ 16 kohm
 
-* ---- offset DAC for the tracking trim: bit k switches 2^k units (about 0.4 uA each, a long device
+* ---- offset DAC for the tracking trim: bit k switches 2^k units (0.26 uA each at typ, a long device
 * ---- at the diode's gate) onto qn2 against a fixed 15.5 units on qp2; code 0..31 moves the flip
-* ---- point by about -12..+12 mV at the plates, code 15.5 is zero
+* ---- point by -16..+15 mV at the plates (typ, 1.0 mV a code)
 XDU0 du0 ib vss vss sg13_lv_nmos w=0.3u l=8u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u      $ unit
 XDU1 du1 ib vss vss sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u      $ 2 units
 XDU2 du2 ib vss vss sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.4p as=0.4p pd=3.1u ps=3.1u      $ 4 units

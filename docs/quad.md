@@ -12,7 +12,7 @@ quad_buf: `inp inn ib lag trim0 trim1 trim2 trim3 outp outn vdd vss`
 |---|---|---|---|
 | inp, inn | in | gate-line tap, about 250 mV a side | the oscillator's g1 (I) or g3 (Q) tap |
 | ib | in | 50 uA into a diode, about 0.55 V | bias from bias_gen (ib_qi, ib_qq) |
-| lag | in | CMOS, tied | vdd in the I buffer, vss in the Q buffer: adds about 5.5 degrees of delay to I |
+| lag | in | CMOS, tied | vdd in the I buffer, vss in the Q buffer: delays I by about 5.5 degrees at typ (design value; not measured alone) |
 | trim3..0 | in | CMOS | skew trim, binary; a higher code, a later output |
 | outp, outn | out | CML, 0.19..0.39 V pk-pk differential | into 100 fF a side and phase_cmp |
 
@@ -24,7 +24,7 @@ phase_cmp: `ip in qp qn inv clk ib dac0 dac1 dac2 dac3 dac4 pe vdd vss`
 | inv | in | CMOS | chopped search: inverts the sign of the comparison; the logic inverts pe |
 | clk | in | CMOS, 100 MHz | plates reset while low; the latch decides on the falling edge |
 | ib | in | 50 uA into a diode | bias from bias_gen (ib_cmp) |
-| dac4..0 | in | CMOS | offset DAC for the tracking trim; 16 is mid-scale |
+| dac4..0 | in | CMOS | offset DAC for the tracking trim, 1.0 mV a code at the plates (typ); 16 is mid-scale |
 | pe | out | CMOS | high: I-to-Q spacing above 90 degrees with inv low; valid 1 ns after clk falls |
 
 Timing: the decision is taken on clk's falling edge and reaches pe within 0.6 ns. The comparison
@@ -101,6 +101,12 @@ Trim curve, quad_buf alone (`RUN_DIR=... benches/run_corners.sh quad_trim`; 0.7 
 | largest step, code 0 to 1 (degrees; limit 0.8) | 0.77 | 0.73 | 0.72 |
 | smallest step (degrees) | 0.50 | 0.45 | 0.48 |
 | output at code 0 / 15 (V pk-pk differential) | 0.30 / 0.24 | 0.21 / 0.16 | 0.38 / 0.32 |
+
+Offset DAC, phase_cmp alone at typ without mismatch (hand run from CML sources, 0.2 V pk-pk a side
+through 200 ohm into 100 fF): preamplifier 2 gains 4.2 from the plates; codes 0 / 16 / 31 put
+-77.6 / -9.0 / +53.9 mV on its output at 90 degrees, so the DAC spans -16..+15 mV at the plates,
+1.0 mV a code, about 2.8 degrees at typ's 5..9 mV a degree and 7..20 degrees at slow. Not run at
+slow or fast.
 
 
 ## Open
