@@ -89,7 +89,9 @@ fixed-seed mismatch, schematic; runs build/signoff/final_typ, final_slow, final_
 
 Operating-point headroom is at DC with the oscillator off. The slope is the fit of the plate
 voltage before each plain decision against the spacing measured in the 4 ns before it.
-A trim failure fails the sample (the bench exits 1 after printing its figures).
+A trim failure fails the sample (the bench exits 1 after printing its figures). Every sample's
+operating point converged by dynamic gmin stepping, with no singular-matrix warning in the 14
+samples (C12: the plates are held at vcm while clk is low, as it is at the operating point).
 
 Trim curve, quad_buf alone (`RUN_DIR=... benches/run_corners.sh quad_trim`; 0.7 V tap from 25 ohm,
 110 fF a side, lag low; the mean of the rising and falling crossings' shift; `docs/plots/quad_trim.png`):
