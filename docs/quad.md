@@ -68,23 +68,24 @@ loop devices, and the comparator's pairs and tails, and the comparator pairs' le
 operating point; frequency, band and vctl; each buffer's supply and swing.
 
 Signoff runs of this cut (`signoff sim signoff/fortiq.toml quad --corner C --samples N -j 2`,
-fixed-seed mismatch, schematic; runs build/signoff/final_typ, final_slow, final_fast):
+fixed-seed mismatch, schematic; runs build/signoff/final2_typ (after the Kvco fix), final_slow,
+final_fast):
 
-| figure | typ, 6 samples | slow, 4 samples | fast, 4 samples |
+| figure | typ, 10 samples | slow, 4 samples | fast, 4 samples |
 |---|---|---|---|
-| iq_err_deg after trim, worse edge (limit 2) | 0.18..1.63, 6 of 6 met | 2.49 (sample 2); samples 1, 3, 4 trim failures | 0.44..0.69 (samples 1..3); sample 4 a trim failure |
-| iq_raw_deg, I and Q at code 8 | 0.85..3.93 | 4.57..5.51, Q late | 3.09..4.36, Q early |
-| codes I / plain / chopped / final | 8 / 2..7 / 1..8 / 2..6 | 8 / 1 / 3 / 2 (s2); 15 / 0 / 0..8 (s1, s3, s4) | 0 / 8..11 / 9..15 / 9..11; 8 / 14 / 13 / 14 (s3) |
-| duty before trim, I and Q (limit 48..52%) | 49.76..50.14 | 49.46..50.16 | 49.84..50.06 |
-| duty split, I - Q (aim 0.5%) | 0.00..0.31 | 0.01..0.70 (sample 3 over) | 0.08..0.22 |
-| comparator slope at the plates (mV a degree, aim 1.5 at slow) | 5.1..9.0 | 0.78..2.27 | 9.5..11.6 |
+| iq_err_deg after trim, worse edge (limit 2) | 0.32..1.42, 10 of 10 met (8 within 1) | 2.49 (sample 2); samples 1, 3, 4 trim failures | 0.44..0.69 (samples 1..3); sample 4 a trim failure |
+| iq_raw_deg, I and Q at code 8 | 0.76..3.23 | 4.57..5.51, Q late | 3.09..4.36, Q early |
+| codes I / plain / chopped / final | 8 / 4..7 / 2..8 / 4..7 | 8 / 1 / 3 / 2 (s2); 15 / 0 / 0..8 (s1, s3, s4) | 0 / 8..11 / 9..15 / 9..11; 8 / 14 / 13 / 14 (s3) |
+| duty before trim, I and Q (limit 48..52%) | 49.74..50.25 | 49.46..50.16 | 49.84..50.06 |
+| duty split, I - Q (aim 0.5%) | 0.00..0.51 (sample 9 over) | 0.01..0.70 (sample 3 over) | 0.08..0.22 |
+| comparator slope at the plates (mV a degree, aim 1.5 at slow) | 5.9..8.9 | 0.78..2.27 | 9.5..11.6 |
 | least Vds - Vdsat, bias_gen's ib_qi/ib_qq/ib_cmp outputs (mV) | 454..478 | 299..311 | 604..617 |
 | least Vds - Vdsat, buffers' tails, pairs, loop devices (mV) | 176..235 | 16..46 (driver tail) | 292..298 |
-| least Vds - Vdsat, comparator pairs and tails (mV) | 4..47 | -125..-116 (XOR tails) | 10..56 |
-| least Vds, comparator pairs (mV, aim 200) | 201..243 | 138..155 | 171..215 |
-| frequency in the raw window (GHz) | 6.384..6.387; 6.838 (s5) | 6.322 (s1); 6.396..6.398 | 6.358..6.493 |
-| swing I / Q (mV pk-pk differential) | 308..361 / 285..323 | 189..210 / 182..192 | 384..416 / 352..429 |
-| supply a buffer (mA) | 4.0..4.4 | 3.6..3.8 | 4.5..4.8 |
+| least Vds - Vdsat, comparator pairs and tails (mV) | -5..47 | -125..-116 (XOR tails) | 10..56 |
+| least Vds, comparator pairs (mV, aim 200) | 201..255 | 138..155 | 171..215 |
+| frequency in the raw window (GHz) | 6.397..6.399 | 6.322 (s1); 6.396..6.398 | 6.358..6.493 |
+| swing I / Q (mV pk-pk differential) | 314..363 / 306..329 | 189..210 / 182..192 | 384..416 / 352..429 |
+| supply a buffer (mA, budget 3.5) | 4.0..4.4 | 3.6..3.8 | 4.5..4.8 |
 | one core a sample (min) | 4.5 | 6.2 | 5.2 |
 
 Operating-point headroom is at DC with the oscillator off. The slope is the fit of the plate
@@ -118,10 +119,11 @@ Not run at slow or fast.
 | iq_spacing at slow (C10, C17) | missed: with I moved to 15 the plates still read "Q late" at Q code 0 where the edges read 87.1..88.6 degrees; the plates' zero sits 2..4 degrees from the edges' 90 at slow and moves with I's load. The XOR reads the fundamentals' phase, the row the crossings; not isolated further |
 | iq_spacing at fast, sample 4 | missed: chopped search on code 15 after I moved to 0 (plain 11) |
 | trim reach (C15) | the oscillator's g1 -> g3 spread over corners (Q late 4.6..5.5 degrees at slow, early 3.1..4.4 at fast, with I at 8 and its lag) exceeds the 9.5 degrees that sixteen codes of at most 0.8 degree reach; the I code as a coarse retry is in the bench and must be in the logic |
-| duty split (C11, C16) | 0.70% at slow sample 3 against 0.5%; each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
+| duty split (C11, C16) | 0.70% at slow sample 3 and 0.51% at typ sample 9 against 0.5%; each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
 | comparator headroom (C10) | pairs at 138..155 mV of Vds at slow (aim 200); the XOR tails in triode at slow (-116..-125 mV) |
+| buffer supply | 4.0..4.4 mA at typ against the budget's 3.5 (duty loop 0.1 mA, the tap stage the rest) |
 | buffer tail at slow (C8) | 16..46 mV of Vds - Vdsat against 50; bias_gen's outputs keep 299 mV |
-| frequency search | typ sample 5 ran at 6.838 GHz and fast sample 3 at 6.493: a negative secant Kvco was taken; the bench now takes only a positive one (not rerun) |
+| frequency search | fast sample 3 ran at 6.493 GHz (and typ sample 5 of the first typ run at 6.838): a negative secant Kvco was taken; only a positive one is now taken (typ rerun: 6.397..6.399 GHz; slow and fast not rerun) |
 | tracking trim in lock (C18) | pending: the DAC is in the cell (dac4..0), its range is from one hand run at typ only, and no bench runs the loop in lock with tracking |
 | sample cost | 4.5 (typ), 5.2 (fast), 6.2 (slow) minutes of one core a sample against 2; 30 samples about 160 minutes |
-| samples | 6 at typ, 4 at slow and fast, not the row's 10 |
+| samples | 10 at typ, 4 at slow and fast, not the row's 10 |
