@@ -91,7 +91,7 @@ final_fast):
 Operating-point headroom is at DC with the oscillator off. The slope is the fit of the plate
 voltage before each plain decision against the spacing measured in the 4 ns before it.
 A trim failure fails the sample (the bench exits 1 after printing its figures). Every sample's
-operating point converged by dynamic gmin stepping, with no singular-matrix warning in the 14
+operating point converged by dynamic gmin stepping, with no singular-matrix warning in any of the 18
 samples (C12: the plates are held at vcm while clk is low, as it is at the operating point).
 
 Trim curve, quad_buf alone (`RUN_DIR=... benches/run_corners.sh quad_trim`; 0.7 V tap from 25 ohm,
@@ -118,7 +118,7 @@ Not run at slow or fast.
 |---|---|
 | iq_spacing at slow (C10, C17) | missed: with I moved to 15 the plates still read "Q late" at Q code 0 where the edges read 87.1..88.6 degrees; the plates' zero sits 2..4 degrees from the edges' 90 at slow and moves with I's load. The XOR reads the fundamentals' phase, the row the crossings; not isolated further |
 | iq_spacing at fast, sample 4 | missed: chopped search on code 15 after I moved to 0 (plain 11) |
-| trim reach (C15) | the oscillator's g1 -> g3 spread over corners (Q late 4.6..5.5 degrees at slow, early 3.1..4.4 at fast, with I at 8 and its lag) exceeds the 9.5 degrees that sixteen codes of at most 0.8 degree reach; the I code as a coarse retry is in the bench and must be in the logic |
+| trim reach (C15) | the oscillator's g1 -> g3 spread over corners (Q late 4.6..5.5 degrees at slow, early 3.1..4.4 at fast, with I at 8 and its lag) exceeds the 8.7..9.3 degrees that sixteen codes of at most 0.8 degree reach; the I code as a coarse retry is in the bench and must be in the logic |
 | duty split (C11, C16) | 0.70% at slow sample 3 and 0.51% at typ sample 9 against 0.5%; each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
 | comparator headroom (C10) | pairs at 138..155 mV of Vds at slow (aim 200); the XOR tails in triode at slow (-116..-125 mV) |
 | buffer supply | 4.0..4.4 mA at typ against the budget's 3.5 (duty loop 0.1 mA, the tap stage the rest) |
