@@ -133,7 +133,7 @@ def deck(c):
         cells = f.read().lower()
     parents = ["circuits/dvco.sp"]
     if ".subckt bias_gen" not in cells:
-        parents.append("circuits/bias_gen.sp")
+        raise benchlib.BenchError("bias_gen is not in the bench's cells (signoff/fortiq.toml)")
     inc = benchlib.includes(c, parents=parents, stdcells=".subckt sg13g2_inv_2" not in cells)
     fchecks = "\n".join(f"""{run_to(t)}
 let vd = v(g1p) - v(g1n)
