@@ -21,7 +21,7 @@ OPEN_NS = 10               # open runs: f over the last 10 ns before the first h
 # Corner: (band code, first vctl guess), from the oscillator bench's tuning curves at that
 # corner; a band that can't reach 6.4 GHz within vctl 0.25..0.95 V is replaced by its neighbour
 # toward the target, once.
-PRESET = {"typ": (4, 0.626), "slow": (3, 0.571), "fast": (4, 0.588)}
+PRESET = {"typ": (4, 0.626), "slow": (3, 0.571), "fast": (5, 0.65)}
 # The loop's sign: ss_pump pushes current into vctl while its held inp is above inn (pump sign
 # +1) and the sampler passes d4 without inversion. With Kvco > 0 the stable lock point is then
 # the falling zero crossing of d4p - d4n (rising of d4n - d4p); with Kvco < 0 the rising one.
