@@ -30,14 +30,14 @@ since a deck includes the leaf cells (signoff's `$SIGNOFF_NETLIST`) and then the
 | dvco_amp | chosen by its designer | peak detector on d4 and tail-bias loop |
 | ss_sampler | `inp inn clk clkb outp outn vdd vss` | bootstrapped NMOS switches; tracks while clk high; `clk` = refb, so it holds on ref's rising edge. The dummy is a second instance clocked the other way, its outputs on its own 20 fF |
 | ss_pump | `inp inn en ib vctl vdd vss` | differential Gm about 5 uS from the sampler's held pair, one current into `vctl` (the filter's top); `en` high while held (= ref) |
-| loop_filter | `vctl vref pre ib rail_hi rail_lo inner_hi inner_lo vdd vss` | R 4.8 kohm + C1 52 pF, C2 1.1 pF on vctl; precharge switch vctl,C1 to vref while `pre` is high; window comparators on C1: outer `rail_hi` above 0.92 V, `rail_lo` below 0.28 V; inner `inner_hi` above 0.75 V, `inner_lo` below 0.45 V (all high when the condition holds) |
+| loop_filter | `vctl vref pre ib rail_hi rail_lo inner_hi inner_lo vdd vss` | R 3.5 kohm + C1 80 pF, C2 1.5 pF on vctl; precharge switch vctl,C1 to vref while `pre` is high; window comparators on C1: outer `rail_hi` above 0.92 V, `rail_lo` below 0.28 V; inner `inner_hi` above 0.75 V, `inner_lo` below 0.45 V (all high when the condition holds) |
 | div2_cml | `inp inn ib outp outn vdd vss` | d4 (6.4 GHz) to 3.2 GHz CML |
 | cml2cmos | `inp inn ib out vdd vss` | CML 3.2 GHz to CMOS |
 | div_tspc | `in osc_en div32 ckcnt vdd vss` | four TSPC /2 from 3.2 GHz to div32 at 200 MHz; one more /2 to ckcnt at 100 MHz; every stage cleared while osc_en is low |
 | pfd_dz | `ref div up dn slip vdd vss` | kit flip-flops, delayed reset; up and dn are the difference pulses less an rppd/cap_cmim dead zone; `slip` is qu or qd, the raw pulses, for fortiq_ctrl to sample with clk 2.5 ns after the reference edge |
 | fll_pump | `up dn en ib vctl vdd vss` | 100 uA into the filter; off while en low |
-| quad_buf | `inp inn ib trim0 trim1 trim2 trim3 outp outn vdd vss` | tap buffer then CML driver into 100 fF a side; trim is switched C on the driver's outputs (used on the Q buffer; the I buffer is held at code 8), a higher code a later output; each switch node pulled to vdd while its bit is low |
-| phase_cmp | `ip in qp qn inv clk ib pe vdd vss` | CML XOR, RC average, latched comparator deciding on clk's rising edge. inv high exchanges I and Q between the XOR's ports and inverts I (XNOR): the logic inverts pe in that search and takes the mean code. Inside each clk period the cell flips the same exchange with clk and compares the two halves (CDS), so a trim code set within about 1 ns after a rising edge of clk is read at the next rising edge; pe changes just after that edge. pe high: spacing above 90 degrees with inv low |
+| quad_buf | `inp inn ib lag trim0 trim1 trim2 trim3 outp outn vdd vss` | tap buffer then CML driver into 100 fF a side, with an always-on duty loop; trim is switched C on the driver's outputs, a higher code a later output (used on the Q buffer; the I buffer is held at code 8); `lag` high adds about 5.5 degrees of delay: tied high in the I buffer, low in the Q buffer (docs/quad.md) |
+| phase_cmp | `ip in qp qn inv clk ib dac0 dac1 dac2 dac3 dac4 pe vdd vss` | symmetric CML XOR of two Gilbert cells, RC average, CDS plates reset while clk is low, latch deciding on clk's falling edge; pe valid about 1 ns after it. inv inverts the comparison (the logic inverts pe in the chopped search). dac[4:0]: offset DAC for the tracking trim, about 1 mV a code at the plates, code 16 near zero. pe high: spacing above 90 degrees with inv low |
 | bias_gen | `bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd vss` | beta multiplier on rppd with start-up; always on; bias_en gates only the load mirrors |
 | ref_buf | `refin ref refb vdd vss` | AC-coupled self-biased input from a 50 ohm source; CMOS ref and its inverse |
 | ref_div2 | `ref clk vdd vss` | divides ref by 2 on its falling edge: clk at 100 MHz |
