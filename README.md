@@ -10,8 +10,10 @@ tuning taps, with a 3-bit switched cap_cmim bank for the coarse bands.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's transistors, resistors and
 capacitors (`circuits/`, one block a file, the reason for each size beside the device). The
-control logic (SystemVerilog), the C++ loop model and the drawn oscillator core are not built yet
-(see "Pending").
+control logic `fortiq_ctrl` is synthesisable SystemVerilog (`rtl/`, docs/logic.md); the loop model
+is an event-driven C++ simulation of the whole PLL around the Verilated logic, fitted to the
+transistor blocks at each corner (`model/`, docs/model.md, docs/noise.md). The drawn oscillator
+core and the logic's OpenROAD flow are not built yet (see "Pending").
 
 ## Block diagram
 
@@ -88,17 +90,31 @@ Other figures, schematic:
   12.9 / 10.3, loop 19.3 at typ (the slow and fast runs refuse at once), quad 3.6..4.7 a sample
   (122 for 30); the whole run used 185 minutes of one core and 39 minutes of wall time on 8 cores.
 
+## Set-up
+
+What the machine must have (`.ci/run` checks for each and installs the rest with apt-get and pip):
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every bench (one thread a run) |
+| the SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), `PDK=ihp-sg13g2` | device models, standard cells |
+| `signoff` | the project's sign-off (below) |
+| Verilator 5, Icarus Verilog, Yosys with read_slang | the logic: the loop model's build, lint, the reset and crossing tests, a synthesis check |
+| g++ (C++17), make, python3 with numpy | the edge measurement, the loop model, the benches |
+| matplotlib | the plots (`make lock`, `make model-plot`) |
+
 ## Commands
 
     make lock     # the main job: the typical-corner transistor loop (signoff's loop bench),
                   # and docs/plots/lock_typ.png, the phase error against time
-    make check    # the tests: builds the C++ edge measurement, runs its tests, then
-                  # `signoff run` on every configuration in signoff/
+    make check    # the tests: builds the edge measurement and the loop model, runs their tests
+                  # and the logic's (lint, synthesis check, Icarus reset and crossing tests),
+                  # then `signoff run` on every configuration in signoff/
 
-`make check` is what CI runs (`.ci/run` installs the compiler and make first). It fails unless
-each configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN. Other targets: `make test` (the
-measurement's tests alone), `make powerup` (the power-up bench of design-review R6 at the three
-corners; outside CI), `make loop-corners` (the loop bench at slow and fast; outside CI).
+`make check` is what CI runs (`.ci/run` installs what it uses first). It fails unless each
+configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN. Other targets: `make test` (the tests
+alone), `make model` and `make model-test` (the loop model), `make logic-test`, `make model-plot`,
+`make powerup` (the power-up bench of design-review R6 at the three corners; outside CI).
 
 ## signoff
 
@@ -118,9 +134,14 @@ review findings and what covers them in `doc/design_review.rst`.
 ## Layout of the repository
 
     circuits/   one analog block a file, and the two parents (dvco, fortiq_analog)
-    benches/    signoff command benches (osc, quad, spur, loop) and unit decks; behavioural/
-                holds the ideal stand-ins used to close the loop first (no signed-off run uses them)
+    benches/    signoff command benches (loop, model, osc, quad, spur, logic) and unit decks;
+                behavioural/ holds the ideal stand-ins used to close the loop first (no
+                signed-off run uses them)
+    rtl/        fortiq_ctrl, the control logic (SystemVerilog), and its make rules
+    tb/         the logic's Icarus tests and the logic bench around the loop model
+    model/      the C++ loop model around the Verilated logic, and its unit tests
     measure/    C++ edge extraction (build/bin/edges) and its tests
-    signoff/    the configuration, the locked limits' copy, the pending list
-    docs/       datasheets, failures, review table, plots
+    signoff/    the configuration, the locked limits' copies, the pending list
+    doc/        the design review table
+    docs/       datasheets, model and noise notes, failures, plots
     tests/      cases/ (inputs written here), fixtures/ (inputs from elsewhere), faults/
