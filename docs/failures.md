@@ -545,6 +545,20 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   the logic bench's band cases; an osc-bench row on the codes' order is not made here.
 - Run: signoff sim ... osc --corner typ in a copy of the project with each patch applied (this session).
 
+## loop bench at fast: the transistor loop about three times slower than the model
+- Symptom: loop bench at fast (signoff sim, this session): from a -30 ps step the phase moved
+  -30.6, -29.8, -27.3, -24.3 ... -0.5, 0.4 ps every 15 ns and was still moving at the end (wander
+  3.3 ps over the last ten cycles, band 5, vctl 0.620 V); the model from the same preset, with
+  the detector, pump and filter fitted at fast and the run's own Kvco (1.34 GHz/V), settles in
+  about 60 ns (model_err 48.6 %). In band 4 (vctl 0.552 V, near the tuning curve's knee, where the
+  osc bench reads 0.10 GHz/V over 0.3..0.5 V) it was slower still: 5.4 ps, 57.9 %. At slow the
+  two agree within 6.7 %; at typ the transistor loop is somewhat slower (21.8 %).
+- Cause: not found. Candidates: the tuning path at -40 C (the steering pair's split tail on the
+  vctl side short of headroom, docs/dvco.md), the amplitude loop moving the frequency as the
+  steering changes, or a detector gain in the closed loop below the sine-driven fit's.
+- Fix: not made; lock_corners and model_match stay pending with these figures.
+- Run: build/signoff/L_fast, L_fast5, L_typ, L_slow (this session).
+
 ## Loop model
 
 ### Step mode: the first cycle read -43.5 ps for a -30 ps step
