@@ -20,11 +20,11 @@ OPEN_NS = 10               # open runs: frequency over the last 10 ns before the
 R5_NS = 20                 # and the R5 halves over the 20 ns after it (4 reference cycles, 16 periods a half)
 RUN_NS = 62                # closed run after the first hold: 12 reference cycles
 SPUR_CYCLES = 10           # spur window: the last 10 reference cycles
-# Lock phase: the stable crossing of d4 follows ref's rising 50% point by about this much (the
-# sampler and pump unit bench, benches/sspd_sweep.sh: the stable zero of the pump current sits
-# 37, 43 and 26 degrees of d4 before that crossing at typ, slow and fast). The closed run starts
-# there; the loop settles the rest.
-LOCK_OFFSET_PS = {"typ": 16.0, "slow": 19.0, "fast": 11.0}
+# Lock phase: where the stable crossing of d4 settles against ref's rising 50% point in this deck,
+# read from this bench's own twelve-cycle runs while designing (typ from 14.7 to -0.5 ps and
+# slowing, fast from 10.1 to -11.7 ps; slow a first guess). The closed run starts there; the
+# bench refuses a run whose phase still moves more than LOCK_WANDER_PS over the last ten cycles.
+LOCK_OFFSET_PS = {"typ": -1.7, "slow": 5.0, "fast": -16.0}
 # Corner: (band code, first vctl guess), as in benches/loop.py.
 PRESET = {"typ": (4, 0.626), "slow": (3, 0.571), "fast": (4, 0.588)}
 # local Kvco at the lock point (osc bench), for the first step only
