@@ -899,7 +899,7 @@ Run: /tmp/pc/u_slow (cell alone), signoff sim ... quad --corner slow --samples 2
 ### quad_buf: the oscillator's tap spacing spreads 8.6 degrees over corners, wider than the trim
 Symptom: quad bench, both buffers at code 8 with I's lag: Q late by 1.5..2.1 degrees at typ, late by 4.6..5.4 at slow, early by 3.1..3.6 at fast; the Q search railed at 0 (slow) and at 15 (fast, both searches).
 Cause: g1 -> g3 from the oscillator moves with the corner (the osc bench reads 93.0 degrees at typ, 89.4 at fast). Sixteen codes with steps of at most 0.8 degree reach 8.7..9.3 degrees in all (0.72..0.77 at code 0 falling to 0.45..0.50); the spread, the mismatch and the comparator's offset need about 14.
-Fix: the I buffer's own trim is the coarse step: a plain search that ends on 0 or 15 moves I to 15 or 0 (about 4 and 6 degrees) and searches again; only then is an end code a trim failure. The logic must do the same (interface note to the lead). Fast then trimmed to 0.44..0.66 degree (I at 0, codes 8..9 / 9..11).
+Fix: the I buffer's own trim is the coarse step: a plain search that ends on 0 or 15 moves I to 15 or 0 (about 4 and 6 degrees) and searches again; only then is an end code a trim failure. The logic must do the same. Fast then trimmed to 0.44..0.66 degree (I at 0, codes 8..9 / 9..11).
 Run: signoff sim ... quad --corner slow / fast --samples 2 (build/signoff/q5_slow, q6_fast, q7_fast).
 
 ### quad bench: 4.4..6.7 minutes a sample, not 2

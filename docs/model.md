@@ -219,13 +219,15 @@ takes over at 4.3 us, and lock rises at 6.0 us; the trim then ends at code 6 (I/
 degree in the model). vctl's dips at the FLL's start are single pump pulses (I R, up to 0.48 V),
 caught by the 10 ns trace.
 
-The bandwidth is over twice the plan because the loop bench's local Kvco at the lock point is
-1.81 GHz/V against the 0.87 the filter was centred on, and the drawn filter is still the first
-cut's (4.8 kohm, 52 pF, 1.1 pF). The model reports it; the filter is the lead's to resize.
+On that sample the bandwidth was over twice the plan: its local Kvco at the lock point is the
+first cut's 1.81 GHz/V and its filter the first cut's (4.8 kohm, 52 pF, 1.1 pF). The repaired
+oscillator (0.80..1.31 GHz/V at the lock point) and the re-sized filter and pump give 4.46..5.89
+MHz on the model bench's fits (README, "Results").
 
 Step mode against the transistor loop at typical (the loop bench's phase record from the landing's
 CI run: band 4, vctl 0.6251 V, the stable crossing 30 ps early at the first hold, 12.4 ps from its
 final phase, so S = -42.4 ps, 39 edges): largest difference 6.1 ps on a 35.7 ps step, a share of
 0.17, at the first edge, where the transistor's first-cycle mean sits 6.7 ps above its first-hold
 error and the model's 2.0 ps; 3.9 ps at the second edge, and within 1.5 ps from the fourth edge on.
-Both from this sample file, not from a fit at the bench; the lead's comparison uses the fit.
+Both from this sample file, not from a fit at the bench; the loop bench's comparison uses its own
+fit at the corner (model_err_pct).
