@@ -52,14 +52,15 @@ Review of the plan
        measured local Kvco (C19)
      - model bench: bandwidth, peaking, per gain code, at every corner; model unit test on the
        nominal loop
-     - met at typ: 5.72 MHz, 0.85 dB (model bench, signoff sim); slow and fast: this landing
+     - met: 5.72 / 4.46 / 5.89 MHz, 0.85 / 0.86 / 0.98 dB at typ / slow / fast (model bench,
+       signoff sim on this landing's cells)
    * - R5
      - 20 fF on d4 while tracking only: a -24 dBc spur
      - blocks ref_spur
      - dummy sampler clocked the other way
      - spur bench: track-versus-hold frequency with and without the dummy
-     - met in the first landing: -0.09 / +0.15 / -2.70 MHz with the dummy, +21.1 / +18.5 / +17.6
-       without; this landing reruns it on the new sampler
+     - met: +0.80 / -0.18 / +0.50 MHz with the dummy, +29.4 / +24.0 / +30.0 without (spur
+       bench, signoff sim on this landing's cells)
    * - R6
      - bias_en gated ref_buf: clk never ran, reset never released
      - deadlock at power-up
@@ -176,7 +177,8 @@ Review of the first cut
      - the loop bench runs at every corner; the phase error set by a reference phase step at the
        first hold (the oscillator takes its start-up phase from the reference)
      - CI's lock_corners and lock_step_corners figures
-     - this landing (README)
+     - open: the loop bench runs at every corner in CI; wander 0.69 / 0.45 / 3.3 ps, step 35.3 /
+       38.2 / 30.1 ps at typ / slow / fast (loop bench, signoff sim); fast still settling
    * - C4
      - weak-inversion steering: Kvco peaks at vref
      - blocks bandwidth
@@ -275,7 +277,8 @@ Review of the first cut
      - R 3.5 kohm, C1 80 pF, C2 1.5 pF and ss_pump's Gm set by the model over the measured Kvco
        0.80..1.58 GHz/V
      - model bench at every corner
-     - met at typ (5.72 MHz); slow and fast: this landing
+     - met: 5.72 / 4.46 / 5.89 MHz (model bench at typ / slow / fast, signoff sim); local Kvco at
+       the lock point 1.05 / 0.80 / 1.31 GHz/V (model bench's fits)
    * - C20
      - rail retry and inner step followed two rules
      - cal_fail on a reachable reference
@@ -287,4 +290,5 @@ Review of the first cut
      - blocks lock_typ
      - ref_buf coupling 20 ns; benches start the reference at its mean level
      - loop bench: ref_drift_ps
-     - met at typ: 0.002 ps over the last ten cycles (loop bench, signoff sim)
+     - met: 0.002 / 0.003 / 0.12 ps over the last ten cycles at typ / slow / fast (loop bench,
+       signoff sim)
