@@ -92,8 +92,9 @@ Review of the plan
      - blocks iq_spacing
      - chopped search (XNOR, I and Q exchanged, pe inverted), mean code
      - quad bench: both codes; a planted comparator offset
-     - open: see the quad rows (README); the planted comparator fault is pending
-       (``fault_circuit_cmp``)
+     - met at typ and fast: after the chopped search 0.47..1.28 / 0.48..1.33 degrees in 10 of 10
+       samples; open at slow, where 9 of 10 searches end on an end code (this landing's CI run);
+       the planted comparator fault is pending (``fault_circuit_cmp``)
    * - R11
      - rail flags from FLL pulses near the top of a band
      - false band steps
@@ -131,7 +132,8 @@ Second review of the plan
      - blocks iq_spacing
      - I and Q exchanged between the XOR's ports in the chopped search
      - quad bench
-     - open with the quad rows
+     - met at typ and fast, open at slow (R10's figures); the new XOR is two Gilbert cells with
+       I and Q in opposite roles, so the exchange is built in and inv only inverts
    * - 4
      - the spacing moves with vctl after a one-time trim
      - I/Q in lock
@@ -210,7 +212,8 @@ Review of the first cut
      - quad at slow
      - bias_gen's current straight into quad_buf's diode
      - quad bench at slow: least Vds - Vdsat
-     - see the quad datasheet (docs/quad.md)
+     - open at slow: bias_gen's outputs 0.30 V over Vdsat, but the buffers' driver tail 16..46 mV
+       (quad bench, signoff sim; docs/quad.md)
    * - C9
      - dead zone 123..590 ps over corners
      - handover at slow
@@ -222,19 +225,21 @@ Review of the first cut
      - trim at slow
      - lower pairs biased 0.37 V below vdd; preamplifier re-biased
      - quad bench at slow: slope, pe changing sign
-     - see docs/quad.md
+     - open: slope 0.38..2.89 mV a degree at slow (4.5..5.4 typ, 10.7..14.5 fast), pairs' Vds
+       0.14..0.16 V (this landing's CI run)
    * - C11
      - no duty correction
      - I/Q and duty rows
      - an always-on duty loop in each buffer
      - quad bench: duty and both edge spacings per sample
-     - see the quad rows (README)
+     - met: duty 49.79..50.33 / 49.53..50.58 / 49.87..50.24 % (this landing's CI run; slow's
+       samples that end in a trim failure print it but give no row value)
    * - C12
      - CDS plates float at the operating point
      - fast samples fail
      - plates reset while clk is low
      - every quad sample completes
-     - see the quad rows (README)
+     - met: 30 of 30 runs end without a singular matrix (this landing's CI run)
    * - C13
      - bank bit 0 nearly idle; sides unequal
      - band step over 2 %
@@ -252,19 +257,21 @@ Review of the first cut
      - I/Q at slow
      - lag pin and 0.8 degree steps; the bench at I code 8 and 6.4 GHz
      - quad bench: raw error and both codes
-     - see docs/quad.md
+     - open at slow: raw error 4.0..5.4 degrees there against 0.3..2.0 at typ and fast; the bench
+       retries with I at code 0 or 15, which the logic does not do (this landing's CI run)
    * - C16
      - duty split adds to the worse-edge spacing
      - I/Q row
      - duty loop in each buffer
      - quad bench: the split per sample
-     - see docs/quad.md
+     - open: 0.03..0.36 % at typ, 0.01..0.29 fast, up to 0.82 at slow; one duty loop a buffer, no
+       shared sense path; the planted 1 % duty fault is not built (this landing's CI run)
    * - C17
      - plain and chopped searches cannot both reach their flip points
      - I/Q at slow
      - an end code is a trim failure (logic: cal_fail, trim held)
      - logic bench's end-code case; quad bench
-     - met in the logic (model); quad bench: see docs/quad.md
+     - met in the logic (model); quad bench: open at slow, 9 of 10 samples end on an end code
    * - C18
      - a tracking trim on the output code moves the lanes' clocks
      - I/Q in lock
