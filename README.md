@@ -39,56 +39,62 @@ Ports and conventions: `docs/interfaces.md`.
 
 ## Results
 
-All figures are from schematic simulations in ngspice 45 with the kit's SG13G2 models (junction
-areas given, wire loads estimated); none is from an extracted layout or from the loop model, which
-are not built yet. Corners: typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives), fast
-(ff, 1.26 V, -40 C, bcs passives). "Pending" rows stand in `signoff/pending` with their reasons.
+Figures from this landing's CI run (`signoff run signoff/fortiq.toml` on a clean clone; quad:
+fixed-seed mismatch samples 1 to 10 at each corner), whose report is
+build/signoff/fortiq/report.json. Kind: "schematic" is a transistor bench in ngspice 45 on the
+kit's SG13G2 models (junction areas given, wire loads estimated); "model" is the C++ loop model
+fitted to this corner's transistor blocks by the model bench; "logic" is the Verilated logic
+around the model. Nothing here is from an extracted layout. Corners: typ (tt, 1.20 V, 27 C), slow
+(ss, 1.14 V, 125 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs passives).
 
-| row (limit) | bench | typ | slow | fast | status |
+| row (limit) | bench, kind | typ | slow | fast | status |
 |---|---|---|---|---|---|
-| cover_low (f_lo <= 6.30 GHz) | osc | 5.913 | bench fails | 6.078 | pending |
-| cover_high (f_hi >= 6.50 GHz) | osc | 6.976 | bench fails | 7.123 | pending |
-| band_overlap (>= 0.333 of fine) | osc | 0.684 | bench fails | 0.743 | pending |
-| second_mode, project row (< 1) | osc | 0.640 | bench fails | 1.083 | pending |
-| ref_spur (<= -40 dBc) | spur | -62.2 | -73.1 | -56.9 | met |
-| iq_spacing (<= 2 deg, 10 samples) | quad | 0.34 .. 4.66 | 2.36 .. 12.36 | 1.21 .. 4.36 (samples 7 and 10 fail: singular matrix) | pending |
-| iq_untrimmed (printed) | quad | 0.93 .. 5.06 | 3.84 .. 9.68 | 0.88 .. 5.33 | stretch |
-| duty_low / duty_high (48 .. 52%) | quad | 48.60 .. 51.54 | 47.32 .. 52.60 | 49.56 .. 53.75 | pending |
-| lock_typ (wander <= 1 ps) | loop | 0.21 | - | - | met |
-| lock_step_typ (>= 20 ps) | loop | 35.7 | - | - | met |
-| lock_corners (wander <= 1 ps) | loop | 0.21 | 0.59 (outside CI) | 97 (slips; outside CI) | pending |
-| lock_step_corners (>= 20 ps) | loop | 35.7 | 3.0 (outside CI) | no lock (outside CI) | pending |
-| power (<= 50 mW) | loop | 43.8 | - | - | met |
-| bandwidth, peaking, lock_time, jitter, model_match | model | - | - | - | pending: the C++ model is not built |
-| logic and flow rows | logic, flow | - | - | - | pending: the logic is not built |
+| cover_low (<= 6.30 GHz) | osc, schematic | 5.857 | 5.790 | 5.987 | met |
+| cover_high (>= 6.50 GHz) | osc, schematic | 7.131 | 7.009 | 7.219 | met |
+| band_overlap (>= 0.333) | osc, schematic | 0.778 | 0.711 | 0.801 | met |
+| second_mode, own row (< 1) | osc, schematic | 0.578 | 0.370 | 0.809 | met |
+| bandwidth (3..8 MHz) | model | 5.72 | 4.46 | 5.89 | met |
+| peaking (<= 1.5 dB) | model | 0.85 | 0.86 | 0.98 | met |
+| lock_time (<= 10 us) | model | 5.99 | 5.99 | 5.99 | met |
+| jitter (<= 1.5 ps, typ) | model (estimate) | 0.240 | (0.220) | (0.245) | met |
+| ref_spur (<= -40 dBc) | spur, schematic | -46.3 | -44.4 | -47.5 | met |
+| iq_spacing (<= 2 deg, 10 samples) | quad, schematic | 0.47..1.28 | 9 of 10 trim failures; sample 2 4.10 | 0.48..1.33 | pending (slow) |
+| iq_untrimmed (printed) | quad, schematic | 0.27..1.90 | 4.03..5.41 | 0.80..1.96 | stretch |
+| duty_low / duty_high (48..52 %) | quad, schematic | 49.79..50.33 | 49.53..50.58 (9 runs exit on trim failures) | 49.87..50.24 | pending (slow) |
+| lock_typ (<= 1 ps, typ) | loop, schematic | 0.694 | - | - | met |
+| lock_step_typ (>= 20 ps, typ) | loop, schematic | 35.3 | - | - | met |
+| lock_corners (<= 1 ps) | loop, schematic | 0.694 | 0.449 | 3.28 | pending (fast) |
+| lock_step_corners (>= 20 ps) | loop, schematic | 35.3 | 38.2 | 30.1 | met |
+| model_match (<= 20 %) | loop, model against schematic | 21.8 | 6.7 | 48.6 | pending |
+| power (<= 50 mW, typ) | loop, schematic | 39.9 | - | - | met |
+| logic_failures / logic_cases / logic_reset_unknown | logic (once) | 0 / 14 / 0 | | | met |
+| setup_slack, hold_slack, route_violations | flow | - | | | pending: not built |
 
-Sources of each figure: the final CI run of this landing (`signoff run signoff/fortiq.toml` on a
-clean clone; quad: fixed-seed mismatch samples 1 to 10 at each corner), whose report is
-build/signoff/fortiq/report.json; the loop at slow and fast from `FORTIQ_LOOP_CORNERS=1 signoff
-sim signoff/fortiq.toml loop --corner C` (what `make loop-corners` runs), outside CI.
-
-Other figures, schematic:
-- The transistor loop at typical (loop bench): the whole analog top from its operating point with
-  the filter held at the preset (band 4, vctl 0.6251 V for 6.4000 GHz, local Kvco 1.81 GHz/V)
-  and the phase 30 ps early at the first hold; it settles to its lock point in about 70 ns
-  (`docs/plots/lock_typ.png`); ref_buf's delay moves 0.002 ps over the last ten cycles. 15.5
-  minutes of one core on an idle machine (19.3 in the final CI run, beside the other benches).
-- At slow the loop locked (0.59 ps) from a start 3 ps off its lock point; at fast it slipped
-  cycles (docs/failures.md).
-- Oscillator at typical (osc bench): broken-loop gain 1.82 at 6.4 GHz, amplitude a side d4 / g1 /
-  g3 260 / 253 / 206 mV, amplitude loop settled 25 ns after osc_en. At slow the oscillation
-  fades in band 2 at vctl 0.3 V (loop gain 1.2), so the bench fails there (docs/dvco.md).
-- Track-versus-hold frequency step (design-review R5, spur bench): -0.09 / +0.15 / -2.70 MHz with
-  the dummy sampler at typ / slow / fast, +21.1 / +18.5 / +17.6 MHz without it (limit 6 MHz).
-- Spur bench closed runs (oscillator, samplers, pump, filter, bias and reference path, 150 ns):
-  0.17 / 0.51 / 3.48 ps of wander over the last ten cycles at typ / slow / fast.
-- Power-up (design-review R6, `make powerup`): clk toggles 8 / 13 / 13 ns after the 1 us supply
-  ramp ends, at typ / slow / fast, with every enable low.
-- Detector (docs/sspd.md): Kpd 1.32 / 1.07 / 1.30 uA/rad, kick 0.28 fC a side at typical.
-- Tuning curves at typical: `docs/plots/tuning_typ.png`.
-- Bench time in the final CI run, minutes of one core a corner: osc 3.3 / 2.7 / 3.5, spur 12.2 /
-  12.9 / 10.3, loop 19.3 at typ (the slow and fast runs refuse at once), quad 3.6..4.7 a sample
-  (122 for 30); the whole run used 185 minutes of one core and 39 minutes of wall time on 8 cores.
+Other figures (same run unless named):
+- Oscillator (osc bench, schematic): broken-loop gain at 6.4 GHz 2.51 / 2.04 / 2.96 (band 3,
+  vctl 0.6 V); fine range 7.95..8.18 / 6.42..6.59 / 8.09..8.49 %, adjacent band steps 1.52..2.00
+  %, local Kvco at the lock point 1.05 / 0.80 / 1.31 GHz/V (model bench's fits); tuning curves
+  `docs/plots/tuning_typ.png`, `_slow`, `_fast` (docs/dvco.md).
+- Loop model: lock band and vctl 4 / 0.60 V, 3 / 0.57 V, 5 / 0.62 V; the cold start in
+  `docs/plots/model_lock_typ.png`; phase noise by source in `docs/plots/noise_typ.png`. The jitter
+  is an estimate from device-noise sensitivities (docs/noise.md), judged at typ only; the slow and
+  fast figures are printed for reference.
+- Track-versus-hold frequency step (design-review R5, spur bench): +0.80 / -0.18 / +0.50 MHz with
+  the dummy sampler, +29.4 / +24.0 / +30.0 MHz without it (limit 6 MHz).
+- The transistor loop (loop bench, schematic): presets band 4 / 3 / 5 at vctl 0.605 / 0.554 /
+  0.620 V, local Kvco there 1.07 / 0.74 / 1.34 GHz/V; power 39.9 / 37.8 / 45.0 mW; ref_buf's
+  delay drifts 0.002 / 0.003 / 0.12 ps over the last ten cycles. At fast the loop moves about a
+  third as fast as the model and is still settling at the end (docs/failures.md). At typ:
+  `docs/plots/lock_typ.png`, from the loop bench at typ (the run `make lock` makes).
+- Quad bench: comparator slope 4.5..5.4 / 0.38..2.89 / 10.7..14.5 mV a degree; I-Q duty split
+  0.03..0.36 / 0.13..0.82 / 0.01..0.29 % (docs/quad.md).
+- Logic: normal lock 5.99 us, the slow case of design-review C20 7.59 us, loss of lock 0.99 us
+  after a 20 MHz offset (logic bench, docs/logic.md).
+- Bench time in this CI run, minutes of one core a corner (8 benches at a time on 8 cores):
+  loop 25.1 / 25.1 / 27.0, model 8.2 / 7.9 / 8.2, osc 3.4 / 3.4 / 3.5, spur 12.9 / 12.6 / 13.1,
+  quad 4.8..6.0 / 5.2..8.0 / 4.7..5.8 a sample (172 for 30), logic 0.1: 323 minutes for the
+  rows, about 357 with the three faults' reruns. That is over the 200 minutes that a machine of
+  two cores can give within CI's 120; the quad bench is over half of it.
 
 ## Set-up
 
