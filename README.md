@@ -70,6 +70,11 @@ around the model. Nothing here is from an extracted layout. Corners: typ (tt, 1.
 | logic_failures / logic_cases / logic_reset_unknown | logic (once) | 0 / 14 / 0 | | | met |
 | setup_slack, hold_slack, route_violations | flow | - | | | pending: not built |
 
+Faults (signoff's faults check, this run): the steering degeneration at half its length fails
+bandwidth, the bank's switches on the inverted bit lines fail cover_low, the band search's tie rule
+reversed fails logic_failures: 3 of 3 caught. The run ended SIGNOFF OPEN: spec 16 of 24 items
+passed, every other on `signoff/pending`.
+
 Other figures (same run unless named):
 - Oscillator (osc bench, schematic): broken-loop gain at 6.4 GHz 2.51 / 2.04 / 2.96 (band 3,
   vctl 0.6 V); fine range 7.95..8.18 / 6.42..6.59 / 8.09..8.49 %, adjacent band steps 1.52..2.00
@@ -93,8 +98,9 @@ Other figures (same run unless named):
 - Bench time in this CI run, minutes of one core a corner (8 benches at a time on 8 cores):
   loop 25.1 / 25.1 / 27.0, model 8.2 / 7.9 / 8.2, osc 3.4 / 3.4 / 3.5, spur 12.9 / 12.6 / 13.1,
   quad 4.8..6.0 / 5.2..8.0 / 4.7..5.8 a sample (172 for 30), logic 0.1: 323 minutes for the
-  rows, about 357 with the three faults' reruns. That is over the 200 minutes that a machine of
-  two cores can give within CI's 120; the quad bench is over half of it.
+  rows, and the three faults' reruns took 15.6 minutes of wall time one after another; the whole
+  `.ci/run` took 74 minutes of wall time and 356 minutes of one core. That is over the 200
+  minutes that a machine of two cores can give within CI's 120; the quad bench is over half of it.
 
 ## Set-up
 
