@@ -1,16 +1,9 @@
 * loop_filter: the SSPLL's RC filter, its precharge and the window comparators (Fortiq
 * architecture, "Loop filter and dynamics").
 *
-* Ports: vctl     top node: R + C1 and C2 to vss; both pumps drive it, the oscillator reads it
-*        vref     0.6 V (vdd/2) from bias_gen: precharge level
-*        pre      high: vctl and the C1 node (c1) are held at vref through transmission gates
-*        ib       50 uA sourced in by bias_gen, sunk here in Nb
-*        rail_hi  high when c1 is above 0.92 V (0.767 vdd)    outer window: cal_fail, loss of lock
-*        rail_lo  high when c1 is below 0.28 V (0.233 vdd)
-*        inner_hi high when c1 is above 0.75 V (0.625 vdd)    inner window: the one band step
-*        inner_lo high when c1 is below 0.45 V (0.375 vdd)
-* All four are CMOS and continuous-time. The thresholds come from one rppd ladder on vdd, so they
-* are ratiometric like vref and the steering pair's fine range.
+* The four flags on C1 (rail_hi 0.92 V, rail_lo 0.28 V, inner_hi 0.75 V, inner_lo 0.45 V) are CMOS
+* and continuous-time; the thresholds come from one rppd ladder on vdd, so they are ratiometric like
+* vref and the steering pair's fine range.
 * Values: R 3.5 kohm, C1 80 pF (8 x 10 pF), C2 1.5 pF, with ss_pump's Gm, hold the loop model's
 * bandwidth within 3..8 MHz and its peaking under 1.5 dB over the oscillator's measured local Kvco,
 * 0.80 (slow) to 1.58 GHz/V (fast) (design-review C19).

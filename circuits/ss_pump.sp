@@ -1,10 +1,6 @@
 * ss_pump: differential transconductance pump of the sub-sampling detector (Fortiq architecture,
 * "Sub-sampling detector and pump").
 *
-* Ports: inp inn  the sampler's held pair (common mode about 0.3 V, held difference dV)
-*        en       high while the sampler holds (= ref); the output is steered into vctl only then
-*        ib       50 uA sourced in by bias_gen (constant-gm), sunk here in Nb
-*        vctl     the loop filter's top node
 * Sign: inp above inn pushes current INTO vctl; inn above inp pulls current out.
 *
 * Core: PMOS pair P1/P2 on split 20 uA tails with an rppd Rd between the sources, so
@@ -15,8 +11,6 @@
 * to vctl while en is high, to the opposite rail while en is low.
 * Output DC range for a linear current: vctl from about 0.25 V to 0.95 V at 1.2 V (bench ss_pump
 * sweep in the datasheet). Quiescent currents: 2 x 4 uA at the output, about 0.14 mA in all.
-*
-* Devices: 19 transistors, 1 rppd.
 .subckt ss_pump inp inn en ib vctl vdd vss
 
 * ---- bias: ib 50 uA -> 20 uA PMOS tails ----

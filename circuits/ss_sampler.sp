@@ -1,12 +1,6 @@
 * ss_sampler: bootstrapped NMOS sub-sampler on the oscillator's d4+/d4- (Fortiq architecture,
 * "Sub-sampling detector and pump").
 *
-* Ports: inp inn   d4+ d4- (DC near vdd, about 250 mV a side at 6.4 GHz)
-*        clk clkb  tracks while clk is high, holds when clkb rises. In the loop clk = refb and
-*                  clkb = ref, so it holds on ref's rising edge. The dummy is the same cell with
-*                  the two clocks exchanged, so each clock line carries one clk and one clkb load.
-*        outp outn held pair on 20 fF cap_cmim each (kT/C 0.45 mV), to ss_pump's gates.
-*
 * Why AC-coupled: d4 sits near vdd (drain line fed through a choke), so an NMOS switch passing it
 * would need its gate bootstrapped to about 2.5 V. A 100 fF cap_cmim per side moves the signal to
 * a switch-side level vb of about 0.35 V, set by an rppd divider and 20 kohm feeds (high-pass

@@ -29,22 +29,23 @@ Review of the plan
      - the crossed return is the one inversion; pairs non-inverting; 4 x 45 + 180 = 360 degrees in
        each cell's header
      - osc bench: .ac with the loop broken at the coupler (gain_6g4, gain_mode2), g1 -> g3 phase
-     - met at band 3, vctl 0.6 V: gain 2.50 / 2.05 / 2.94 (typ / slow / fast) against 2, g1 -> g3
-       91..94 degrees (osc bench, signoff sim); other bands and vctl not measured
+     - met at band 3, vctl 0.6 V: gain 2.51 / 2.04 / 2.96 (typ / slow / fast) against 2, g1 -> g3
+       91.3 / 94.4 / 87.8 degrees (osc bench, this landing's CI run); other bands and vctl not
+       measured
    * - R2
      - a lumped section's phase is 2 asin(w sqrt(LC)/2); whole-section taps give 5x the Kvco
      - blocks cover_high at slow
      - sqrt(LC) = 18.9 ps; taps at 0.15 of a section
      - osc bench: fine range, Kvco and band steps per band at every corner
-     - met: fine range 7.95..8.18 / 6.42..6.59 / 8.09..8.49 %, steps 1.52..2.00 % (osc bench,
-       signoff sim)
+     - met: fine range 7.87..8.23 / 6.32..6.69 / 8.03..8.47 %, adjacent band steps 1.51..1.88 /
+       1.62..1.98 / 1.33..1.73 % (osc bench, this landing's CI run)
    * - R3
      - 191 mV a side at most, no headroom at 1.14 V
      - blocks slow
      - choke-fed drain line, steering outside the RF stack, amplitude loop
      - osc bench at slow: amplitude a side, least Vds - Vdsat
-     - open: 273 mV at d4 at slow; least Vds - Vdsat 86 mV at the start point but 11 mV on the A
-       tails at band 7, vctl 0.9 V (osc bench, signoff sim)
+     - open: 274 mV at d4 at slow; least Vds - Vdsat 86 mV at the start point but 11 mV over the
+       sweep (osc bench, this landing's CI run)
    * - R4
      - the rows judge the -3 dB bandwidth, not the crossover; spread too wide
      - blocks bandwidth
@@ -120,7 +121,7 @@ Second review of the plan
      - dividers fail
      - frequency-selective loss: padding through 25 ohm rppd
      - osc bench, row second_mode
-     - met: 0.572 / 0.376 / 0.798 (osc bench, signoff sim)
+     - met: 0.578 / 0.370 / 0.809 (osc bench, this landing's CI run)
    * - 2
      - lock declared while the loop slips cycles
      - false lock
@@ -186,20 +187,22 @@ Review of the first cut
      - blocks bandwidth
      - degenerated steering pair, 7.5 kohm rppd between split tails
      - osc bench: local Kvco per band; model bench
-     - open in part: local Kvco 1.13..1.33 / 0.73..0.87 / 1.48..1.71 GHz/V against 0.71..1.07;
-       flat within +/-10 % at slow, not at fast (0.10 GHz/V over 0.3..0.5 V)
+     - open in part: local Kvco over 0.5..0.7 V 1.14..1.32 / 0.73..0.85 / 1.54..1.74 GHz/V
+       against 0.71..1.07; at fast the frequency barely moves over 0.3..0.5 V (-0.05..0.03 GHz/V)
+       (osc bench, this landing's CI run)
    * - C5
      - tails without headroom at slow; gain 1.22
      - blocks coverage at slow
      - 15 % floors, wider tails, replica bias
      - osc bench at slow
-     - met for coverage (5.797 / 7.018 GHz, gain 2.05); headroom open (11 mV over the sweep)
+     - met for coverage (5.790 / 7.009 GHz at slow, gain 2.04); headroom open (11 mV over the
+       sweep) (this landing's CI run)
    * - C6
      - railed start-up bias: second mode 1.08 at fast
      - blocks second_mode
      - start-up replica from ib_osc; no railed gate
      - second_mode, gain at 6.4 GHz
-     - met: second mode 0.798 at fast, gain >= 2.05 at every corner
+     - met: second mode 0.809 at fast, gain >= 2.04 at every corner (this landing's CI run)
    * - C7
      - sampler Vgs up to 1.4 V; boosted node without DC path
      - reliability
@@ -219,7 +222,7 @@ Review of the first cut
      - handover at slow
      - dead zone from the difference pulse through an rppd and cap_cmim delay
      - PFD unit bench at every corner
-     - met: 216 / 275 / 168 ps (typ / slow / fast), 1.64:1
+     - met: 216 / 275 / 168 ps (typ / slow / fast), 1.64:1 (PFD unit bench, this session's runs)
    * - C10
      - comparator without headroom at slow
      - trim at slow
@@ -245,7 +248,7 @@ Review of the first cut
      - band step over 2 %
      - bit k is 2^k unit cells, both sides equal
      - osc bench: adjacent band steps, bit ratios
-     - met: steps 1.52..2.00 %, bit ratios 2.02..2.11
+     - met: steps 1.33..1.98 %, bit ratios 2.01..2.16 (this landing's CI run)
    * - C14
      - slip threshold inside the divider's drift
      - false loss of lock

@@ -77,9 +77,11 @@ passed, every other on `signoff/pending`.
 
 Other figures (same run unless named):
 - Oscillator (osc bench, schematic): broken-loop gain at 6.4 GHz 2.51 / 2.04 / 2.96 (band 3,
-  vctl 0.6 V); fine range 7.95..8.18 / 6.42..6.59 / 8.09..8.49 %, adjacent band steps 1.52..2.00
-  %, local Kvco at the lock point 1.05 / 0.80 / 1.31 GHz/V (model bench's fits); tuning curves
-  `docs/plots/tuning_typ.png`, `_slow`, `_fast` (docs/dvco.md).
+  vctl 0.6 V); fine range 7.87..8.23 / 6.32..6.69 / 8.03..8.47 %, adjacent band steps 1.51..1.88
+  / 1.62..1.98 / 1.33..1.73 %; amplitude at d4 253 / 274 / 267 mV; at fast the frequency barely
+  moves over vctl 0.3..0.5 V; local Kvco at the lock point 1.05 / 0.80 / 1.31 GHz/V (model
+  bench's fits). Tuning curves `docs/plots/tuning_typ.png`, `_slow`, `_fast` are from the osc
+  bench's runs while designing (docs/dvco.md).
 - Loop model: lock band and vctl 4 / 0.60 V, 3 / 0.57 V, 5 / 0.62 V; the cold start in
   `docs/plots/model_lock_typ.png`; phase noise by source in `docs/plots/noise_typ.png`. The jitter
   is an estimate from device-noise sensitivities (docs/noise.md), judged at typ only; the slow and

@@ -559,6 +559,25 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: not made; lock_corners and model_match stay pending with these figures.
 - Run: build/signoff/L_fast, L_fast5, L_typ, L_slow (this session).
 
+## spur bench: twelve cycles from a lock point typed for the first cut
+- Symptom: spur bench on this landing's cells (signoff sim, this session): "not in lock: the
+  phase moved 10.6 ps over the last ten reference cycles" at typ, 15.3 ps at fast; the phase ran
+  from 14.7 to -0.5 ps (typ) and from 10.1 to -11.7 ps (fast) in twelve cycles.
+- Cause: the start offsets (16 / 19 / 11 ps from the stable crossing) came from the first cut's
+  sampler unit bench; the new sampler, pump and filter put the lock point near -2 ps at typ and
+  -16 ps at fast, and the re-sized loop is slower, so twelve cycles from the old offset are not lock.
+- Fix: start offsets from these runs' own records (-1.7 / 5.0 / -16.0 ps); the bench's 5 ps
+  in-lock check stays. Then 1.78 / 3.07 / 1.25 ps of wander and -46.3 / -44.4 / -47.5 dBc (CI run).
+- Run: build/signoff/S_typ, S_fast (this session), then this landing's CI run.
+
+## model bench: pfd deck refused after pfd_dz gained its slip pin
+- Symptom: model bench at typ stopped at "pfd: ngspice failed: Too few parameters for subcircuit
+  type pfd_dz".
+- Cause: the deck's instance kept the old port list; the analog top and loop decks had been
+  updated, this deck had not.
+- Fix: the slip pin in the deck; the quad deck's phase_cmp and quad_buf instances likewise.
+- Run: build/signoff/M_typ (this session).
+
 ## Loop model
 
 ### Step mode: the first cycle read -43.5 ps for a -30 ps step
