@@ -50,7 +50,7 @@ def hand_corner(name, seed, folder):
         f".option seed={seed}\n.temp {temp}\n.param vdd={vdd}\n"))
     netlist = folder / "cells.spi"
     cells = ("dvco_core", "dvco_lines", "dvco_amp", "ss_sampler", "div2_cml", "quad_buf", "phase_cmp", "bias_gen")
-    netlist.write_text("".join(f'.include "{ROOT / "circuits" / c}.sp"\n' for c in cells))
+    netlist.write_text("".join((ROOT / "circuits" / f"{c}.sp").read_text() + "\n" for c in cells))
     init = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
     shutil.copy(init, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as f:
@@ -61,10 +61,8 @@ def hand_corner(name, seed, folder):
 
 
 def dvco_block(vdd):
-    return f"""* oscillator on an ideal 50 uA, vctl through 100 ohm (the filter's impedance); band and vctl are
-* moved by the control block to 6.4 GHz
-vvref vr0 0 0.6
-rvref vr0 vref 100
+    return f"""* oscillator on bias_gen's ib_osc and vref, vctl through 100 ohm (the filter's impedance); band
+* and vctl are moved by the control block to 6.4 GHz
 vvctl svctl 0 0.6
 rvctl svctl vctl 100
 vband0 band0 0 {(BAND & 1) * vdd}
@@ -72,7 +70,6 @@ vband1 band1 0 {(BAND >> 1 & 1) * vdd}
 vband2 band2 0 {(BAND >> 2 & 1) * vdd}
 vosc en0 0 pulse(0 {vdd} {T_EN:g} 50p 50p 1 2)
 rosc en0 osc_en 1k
-iosc vdd ib_osc 50u
 xosc g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd 0 dvco
 * d4's loads as in the loop: the sampler and its dummy on a 200 MHz reference, and div2_cml
 vrs rs0 0 pulse(0 {vdd} 1.1n 100p 100p 2.4n 5n)
@@ -242,7 +239,7 @@ end
 {inc}
 vdd vdd 0 {{vdd}}
 {dvco_block(vdd)}
-xbias vdd ib_osc_n ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref_n vdd 0 bias_gen
+xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
 vti0 ti0 0 {(I_CODE & 1) * vdd}
 vti1 ti1 0 {(I_CODE >> 1 & 1) * vdd}
 vti2 ti2 0 {(I_CODE >> 2 & 1) * vdd}
