@@ -10,7 +10,7 @@
 * Figures (from the reduction): reset width (the lagging flip-flop's pulse), dead zone (lead at
 * which up or dn first crosses vdd/2, from a line fitted to width against lead), the highest
 * level up or dn reaches inside the dead zone, supply current of pfd_dz.
-* Devices: pfd_dz 84 + fll_pump 15 MOS. trap, max step 5 ps.
+* trap, max step 5 ps.
 
 .include corner.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
