@@ -70,6 +70,11 @@ around the model. Nothing here is from an extracted layout. Corners: typ (tt, 1.
 | logic_failures / logic_cases / logic_reset_unknown | logic (once) | 0 / 14 / 0 | | | met |
 | setup_slack, hold_slack, route_violations | flow | - | | | pending: not built |
 
+The quad rows above were measured with the oscillator in the quad bench on an ideal 50 uA and
+0.6 V bias; the bench now takes both from bias_gen (found in the last review), checked by two hand
+runs only (typ seed 1: 0.566 degree against 0.577; slow seed 2: 3.91 against 4.10). CI has not
+been rerun on that change.
+
 Faults (signoff's faults check, this run): the steering degeneration at half its length fails
 bandwidth, the bank's switches on the inverted bit lines fail cover_low, the band search's tie rule
 reversed fails logic_failures: 3 of 3 caught. The run ended SIGNOFF OPEN: spec 16 of 24 items
