@@ -37,7 +37,11 @@ int figures(const std::string& path, const char* noise_csv, const char* trace) {
         std::printf("model.bw_mhz_gain%d = %.4g\nmodel.peaking_db_gain%d = %.4g\n", g, lg.bw_hz / 1e6, g,
                     lg.peaking_db);
     }
-    std::printf("model.rj_ps = %.4g\n", rj_seconds(p, 1e4, 1e8) * 1e12);
+    if (noise_csv && !p.has_noise) {
+        std::fprintf(stderr, "fortiq_model: --noise-csv: %s has no noise keys\n", path.c_str());
+        return 2;
+    }
+    if (p.has_noise) std::printf("model.rj_ps = %.4g\n", rj_seconds(p, 1e4, 1e8) * 1e12);
     if (noise_csv) {
         std::ofstream out(noise_csv);
         if (!out) {

@@ -56,7 +56,7 @@ Params parse_params(const std::string& text, const std::string& name, bool step_
     for (const char* k : {"kvco_lock", "ad", "gm_ss", "hold_frac", "i_fll_up", "i_fll_dn", "dead_zone",
                           "div_delay", "r_lf", "c1_lf", "c2_lf", "v_pre", "rail_hi", "rail_lo", "inner_hi",
                           "inner_lo", "cmp_slope", "cmp_offset", "iq_raw", "iq_dvctl", "trim_step",
-                          "dac_step", "pn_osc_1m", "pn_osc_corner", "in_inband", "temp"})
+                          "dac_step", "temp"})
         order.push_back(k);
 
     std::map<std::string, bool> seen;
@@ -115,6 +115,11 @@ Params parse_params(const std::string& text, const std::string& name, bool step_
     }
     for (const auto& k : order)
         if (!seen[k]) throw ParamError(name + ": missing key '" + k + "'");
+    int noise_keys = seen["pn_osc_1m"] + seen["pn_osc_corner"] + seen["in_inband"];
+    if (noise_keys != 0 && noise_keys != 3)
+        for (const char* k : {"pn_osc_1m", "pn_osc_corner", "in_inband"})
+            if (!seen[k]) throw ParamError(name + ": missing key '" + k + "' (the noise keys come all three or none)");
+    p.has_noise = noise_keys == 3;
 
     if (p.vctl_pts.size() < 2) throw ParamError(name + ": vctl_pts: needs 2 points or more");
     for (int b = 0; b < 8; ++b)

@@ -23,6 +23,8 @@ struct Params {
     double cmp_slope = 0, cmp_offset = 0;
     double iq_raw = 0, iq_dvctl = 0;
     double trim_step = 0, dac_step = 0;
+    // noise keys: all three or none (no rj estimate then)
+    bool has_noise = false;
     double pn_osc_1m = 0, pn_osc_corner = 0;
     double in_inband = 0;
     double temp = 0;

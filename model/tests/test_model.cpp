@@ -114,6 +114,10 @@ void test_params(const std::string& root) {
     check(e.find("missing key 'gm_ss'") != std::string::npos, "params: a missing gm_ss is named (" + e + ")");
     e = param_error(without_key(text, "f_band5"));
     check(e.find("missing key 'f_band5'") != std::string::npos, "params: a missing f_band5 is named (" + e + ")");
+    e = param_error(without_key(text, "in_inband"));
+    check(e.find("missing key 'in_inband'") != std::string::npos, "params: two noise keys of three are refused (" + e + ")");
+    e = param_error(without_key(without_key(without_key(text, "in_inband"), "pn_osc_1m"), "pn_osc_corner"));
+    check(e.empty(), "params: a file without the three noise keys reads (" + e + ")");
     e = param_error(text + "kvco_typ = 1e9\n");
     check(e.find("unknown key 'kvco_typ'") != std::string::npos, "params: an unknown key is named (" + e + ")");
     e = param_error(without_key(text, "f_band2") + "f_band2 = 6.2e9 6.5e9\n");

@@ -107,7 +107,8 @@ final one). The specification's model-agreement row holds it within 20%.
 ## Parameter file
 
 Plain text, `key = value`, SI units, several values separated by spaces, `#` starts a comment.
-Every key below is required; a missing, unknown, repeated, empty or non-numeric key is refused
+Every key below is required but the three noise keys (pn_osc_1m, pn_osc_corner, in_inband), which
+come all three or none; without them the model prints no rj_ps. A missing, unknown, repeated, empty or non-numeric key is refused
 with its name. Also refused: a band row whose length differs from `vctl_pts`, fewer than two vctl
 points, `hold_frac` outside (0, 1), kvco_lock of 0, a non-positive f_ref, ad, gm_ss, R, C1, C2,
 cmp_slope, trim_step or dac_step, and a negative dead_zone, div_delay, in_inband or pn_osc_corner.
