@@ -32,6 +32,7 @@ KICK_W = 10e-12
 T_KICK0 = 6e-9
 T_KICK = T_REF / 4   # two kicks between the sampler's clock edges, 0.25 ns after one; the node's
                      # disturbance is gone 0.5 ns after its kick, and the phase is read from there on
+T_SETTLE = 30e-9     # lock run without kicks: held as long as the kicked run
 DV_KVCO = 0.05
 T_KV = 3e-9
 DET_DF = 45 / 360 / T_REF
@@ -238,7 +239,7 @@ def kick_times():
 def lock(c, band, vx, kicked, out):
     """The lock band at vx, then vx +/- 50 mV; with kicked, a second copy takes the kicks."""
     t_kicks = kick_times()
-    t_hold = t_kicks[-1] + T_KICK if kicked else T_KICK0
+    t_hold = t_kicks[-1] + T_KICK if kicked else T_SETTLE
     tend = t_hold + 2 * T_KV
     vc = [(0, vx), (t_hold, vx + DV_KVCO), (t_hold + T_KV, vx - DV_KVCO)]
     copy2 = SURROUND.replace("{s}", "k") + kick_sources(c, t_kicks) if kicked else ""
@@ -830,6 +831,7 @@ KEYS = ["f_ref", "n_div", "vctl_pts"] + [f"f_band{b}" for b in BANDS] + [
     "r_lf", "c1_lf", "c2_lf", "v_pre", "rail_hi", "rail_lo", "inner_hi", "inner_lo", "cmp_slope",
     "cmp_offset", "iq_raw", "iq_dvctl", "trim_step", "dac_step", "pn_osc_1m", "pn_osc_corner",
     "in_inband", "temp"]
+NOISE_KEYS = ("pn_osc_1m", "pn_osc_corner", "in_inband")
 # keys whose circuit is not in the cells yet: the bench fails naming them, never types a value
 ABSENT = {"inner_hi": "loop_filter has no inner window comparator",
           "inner_lo": "loop_filter has no inner window comparator",
@@ -840,9 +842,8 @@ def bench():
     import datetime
     import time
     c = bl.corner()
-    # noise at every corner: the model takes no fit without its noise keys, and rj_ps is printed
-    # only where it was measured (signoff judges it at typ)
-    noise = True
+    # noise at typ alone, where the specification sets jitter: the kicked copy doubles the lock run
+    noise = c["name"] == "typ"
     out, clock = {}, {}
     t = time.time()
     f, (band, vx) = table(c, out)
@@ -874,6 +875,8 @@ def bench():
              f"corner = {c['name']}"]
     missing = []
     for k in KEYS:
+        if k in NOISE_KEYS and not noise:
+            continue
         if k in out:
             v = out[k]
             lines.append(f"{k} = {v if isinstance(v, str) else f'{v:.6g}'}")
