@@ -578,6 +578,20 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: the slip pin in the deck; the quad deck's phase_cmp and quad_buf instances likewise.
 - Run: build/signoff/M_typ (this session).
 
+## model bench: Kvco at slow read 10 % high beside the kicked copy
+- Symptom: with the noise runs at typ alone, the model bench's lock run at slow (no kicked copy,
+  held 20 ns) read kvco_lock 0.721 GHz/V at vctl 0.566 V, band 3; the same run with the kicked
+  copy beside it (the earlier bench, every corner) read 0.801, and the model's bandwidth moved
+  from 4.46 to 3.92 MHz.
+- Cause: the kicked copy shares vctl (through the bench's 100 ohm), ref and refb with the measured
+  oscillator; with it the +/-50 mV steps read high. Alone, the oscillator gives 0.728 GHz/V held
+  40 ns and 0.741 with 8 ns windows (0.731 with the bench's 3 ns): the loop bench's secant at slow
+  read 0.74. The 3 ns windows leave about 1.5 % unsettled.
+- Fix: the lock run without kicks at slow and fast (held 30 ns); at typ, where the jitter row needs
+  the kicks, the shared copy stays (1.05 GHz/V against the loop bench's 1.07).
+- Run: signoff sim model --corner slow, old and new bench (build/signoff/old_slow,
+  lead_model_slow), and hand runs of the lock deck held 40 ns and with 8 ns windows (this session).
+
 ## Loop model
 
 ### Step mode: the first cycle read -43.5 ps for a -30 ps step
