@@ -87,7 +87,9 @@ Review of the plan
      - wander 7-8 ps
      - the FLL pump off after handover
      - loop runs with the divider preset so the PFD error starts at 200..300 ps
-     - not run: the loop bench starts after handover
+     - met in the model: the logic bench's R9 case steps the divider's delay by +200, 240, 260 and
+       300 ps in lock; lock holds and the FLL pump stays off (model, not transistors). Not run on
+       transistors: the loop bench starts after handover
    * - R10
      - the swapped search keeps the comparator's offset
      - blocks iq_spacing

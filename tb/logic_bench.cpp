@@ -149,6 +149,42 @@ Result div_drift(const std::string& dir) {
     return r;
 }
 
+// R9: the PFD's error moved out to 200..300 ps in lock by steps of the divider's delay; with the
+// FLL pump off after handover nothing fights the sampler
+Result r9(const std::string& dir, double& wander_ps) {
+    Result r;
+    Run run(load(dir, "typ"));
+    bool locked = run.wait_lock(10 * kUs);
+    r.check(locked, "lock before the steps");
+    double d0 = run.p.div_delay, t_step = 0, first = 0;
+    double lo = 1, hi = -1;
+    const double period = 1 / (run.p.n_div * run.p.f_ref);
+    // the cycle's mean is counted modulo the oscillator's period: unwrapped against the first
+    run.pll.on_ref = [&](double t_hold, double, double mean) {
+        if (t_hold - kRelease > t_step + 1 * kUs) {
+            if (hi < lo) first = mean;
+            double d = std::remainder(mean - first, period);
+            lo = std::min(lo, d);
+            hi = std::max(hi, d);
+        }
+    };
+    bool fll = false, dropped = false;
+    wander_ps = 0;
+    for (double x : {200e-12, 240e-12, 260e-12, 300e-12}) {
+        run.pll.set_div_delay(d0 + x);
+        t_step = run.t();
+        lo = 1, hi = -1;
+        dropped = run.until(t_step + 2 * kUs, [&] { return !run.pll.lock(); },
+                            [&] { fll = fll || run.pll.controls().fll_en; }) || dropped;
+        if (hi >= lo) wander_ps = std::max(wander_ps, (hi - lo) * 1e12);
+    }
+    run.pll.on_ref = nullptr;
+    r.check(!dropped && !run.pll.lol(), "lock held through divider delays of +200, 240, 260 and 300 ps");
+    r.check(!fll, "the FLL pump stays off after handover");
+    r.check(wander_ps < 1.0, fmt("phase wander within 1 ps over the second microsecond after each step (%.3f ps)", wander_ps));
+    return r;
+}
+
 Result adjacent(const std::string& dir) {
     Result r;
     Run run(load(dir, "adjacent"));
@@ -313,13 +349,14 @@ Result registers(const std::string& dir) {
 int main(int argc, char** argv) {
     std::string dir = argc > 1 ? argv[1] : "tests/cases";
     int failures = 0, cases = 0, crashed = 0;
-    double lock_us = 0, drop_us = 0, c20_us = 0, worst = 0, worst_big = 0;
+    double lock_us = 0, drop_us = 0, c20_us = 0, worst = 0, worst_big = 0, r9_wander = 0;
     std::vector<std::pair<std::string, std::function<Result()>>> list = {
         {"normal_lock", [&] { return normal_lock(dir, lock_us); }},
         {"unreachable_low", [&] { return unreachable(dir, "unreach_low"); }},
         {"unreachable_high", [&] { return unreachable(dir, "unreach_high"); }},
         {"offset_20mhz_after_handover", [&] { return offset_after_handover(dir, drop_us); }},
         {"divider_delay_drift_300ps", [&] { return div_drift(dir); }},
+        {"pfd_error_200_300ps_r9", [&] { return r9(dir, r9_wander); }},
         {"adjacent_bands_6g21_6g335", [&] { return adjacent(dir); }},
         {"trim_warming_typ", [&] { return trim_warming(dir, "typ", worst); }},
         {"trim_warming_10deg_per_v", [&] { return trim_warming(dir, "trim", worst_big); }},
@@ -347,6 +384,7 @@ int main(int argc, char** argv) {
     std::printf("lock_us_typ = %.3f\n", lock_us);
     std::printf("lol_after_offset_us = %.3f\n", drop_us);
     std::printf("lock_us_c20 = %.3f\n", c20_us);
+    std::printf("wander_r9_ps = %.3f\n", r9_wander);
     std::printf("iq_worst_deg_typ = %.3f\n", worst);
     std::printf("iq_worst_deg_10deg_per_v = %.3f\n", worst_big);
     std::printf("failures = %d\n", failures + crashed);

@@ -160,7 +160,7 @@ The model's step mode writes 0x1 = band, 0x4 = 0x66 and 0x0 = 0x0d: band and ena
 | synthesis | `make logic-synth` (Yosys read_slang, synth, check -assert) | no error, no warning; 187 flops, 1110 generic cells |
 | reset test, Icarus | `make logic-reset` | reset_x = 0 of 15 outputs (inputs X in reset, random after) |
 | counter crossing, Icarus (R8) | `make logic-cross` | 326 runs, 9128 windows, 0 counts off by more than 1, lock in 5.999 us at worst, no lol |
-| logic bench | `bash benches/logic.sh`, the signoff bench `logic` | 14 cases, 0 failures, reset_x 0 |
+| logic bench | `bash benches/logic.sh`, the signoff bench `logic` | 15 cases, 0 failures, reset_x 0 |
 
 The crossing test runs ckcnt locked to clk at skews of -1 to +1 ns in 25 ps steps, each at four
 starting phases of the counter, plus two runs drifting 1 ps a cycle; every bit that changes within
@@ -181,6 +181,7 @@ All figures here are the model's, not the transistors'.
 | unreachable, fast bands | typ x 1.12 | same | cal_fail at 4.20 us (band 7) |
 | 20 MHz offset after handover (C14) | typ | lock drops within two windows, lol | dropped after 0.99 us, by a slip (the count stays within 64 +/- 1) |
 | divider delay +300 ps over 10 us (C14) | typ | lock holds, no lol | held |
+| divider delay stepped +200, 240, 260, 300 ps in lock (R9) | typ | lock holds, no lol, FLL pump off, wander within 1 ps over the second microsecond after each step | held, FLL off, 0.000 ps (the model has no noise: the check shows only that nothing pulls) |
 | adjacent bands 6.21 / 6.335 GHz | second review case 5 | search ends in the upper band, no step | band 0, 0.700 V |
 | trim, warming to 0.7 and 0.9 V | typ (3 degrees a volt) | threshold written, I/Q within 2 degrees | worst 0.52 degree; trim 6, 5, 5 |
 | trim, warming, 10 degrees a volt | typ, iq_dvctl 10 | same | worst 0.86 degree; trim 6, 4, 2 |
