@@ -1,5 +1,4 @@
-* fortiq_analog: the analog top, instances of the leaf cells only; a deck without the logic ties
-* codes and enables to rails. The pump is on while the sampler holds and ss_en is high.
+* the pump runs while the sampler holds and ss_en is high
 .subckt fortiq_analog refin bias_en osc_en pre fll_en ss_en band0 band1 band2
 + ti0 ti1 ti2 ti3 tq0 tq1 tq2 tq3 cmp_inv dac0 dac1 dac2 dac3 dac4 ip in qp qn clk ckcnt rail_hi rail_lo inner_hi inner_lo slip pe vctl vdd vss
 xbias bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd vss bias_gen
