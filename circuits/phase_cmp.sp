@@ -1,16 +1,13 @@
-* phase_cmp: I/Q phase comparator, XOR and averager with correlated double sampling, latch, offset DAC.
-* pe is high when the I-to-Q spacing is above 90 degrees with inv low (the logic inverts it with inv high).
-* The CDS plates are reset while clk is low, so the operating point (clk low) holds them at vcm;
-* the latch decides on clk's falling edge, at the end of the float phase.
+* The CDS plates are reset while clk is low, so the operating point (clk low) holds them at vcm.
 
 .subckt phase_cmp ip in qp qn inv clk ib dac0 dac1 dac2 dac3 dac4 pe vdd vss
 
-* ---- bias: bias_gen's 50 uA straight into the diode (C8); the lower pairs' gate bias hangs 0.37 V
-* ---- below vdd, as the upper quads' gates (the buffers' CM) do, so the lower pairs' Vds does not
-* ---- move with the supply
+* ---- bias: bias_gen's 50 uA straight into the diode (C8). The lower pairs' gates hang an I x R
+* ---- below vdd and the upper quads' gates sit at vdd: bias_gen's current rises 16% at slow, with
+* ---- rppd 10% up, so every I x R drop grows by a quarter there
 XMB  ib ib vss vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u      $ 6.25 uA a finger: wide tails with a low Vdsat
 XMBL vbl ib vss vss sg13_lv_nmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.8u    $ 25 uA
-XRBL vdd vbl vss rppd w=1u l=57u     $ 14.8 kohm: 0.37 V at 25 uA; I x R holds over corners (constant-gm bias)
+XRBL vdd vbl vss rppd w=1u l=27u     $ 7 kohm: 0.18 V at 25 uA, 0.27 V at slow's current
 
 * ---- control
 XXM m inv ck vdd vss sg13g2_xor2_1         $ chop state: inv while ck is low (reset), its inverse while ck is high (float)
@@ -19,9 +16,9 @@ XICN ckn ck vdd vss sg13g2_inv_2          $ latch clock: evaluates while clk is 
 XDR rst ckn vdd vss sg13g2_dlygate4sd1_1  $ reset follows ckn late: the latch decides before the plates are held
 XIRS rstb rst vdd vss sg13g2_inv_1        $ PMOS reset switches, active low
 
-* ---- the XOR takes the buffers' outputs straight: a PMOS mux there lost 2/3 of the swing at slow.
-* ---- Each port line drives one cell's upper quad directly (at the buffers' CM) and the other
-* ---- cell's lower pairs through a coupling cap.
+* ---- the XOR takes the buffers' outputs through coupling caps: a PMOS mux there lost 2/3 of the
+* ---- swing at slow. Each port line drives one cell's upper quad and the other cell's lower pairs.
+* ---- With the upper quads on the buffers' CM (vdd - 0.3 V at slow) the tails had 58 mV at slow.
 XCL1 ip gilp cap_cmim w=10u l=10u    $ 150 fF: about 4x the two 10u lower gates
 XCL2 in giln cap_cmim w=10u l=10u    $ 150 fF
 XCU1 qp gqlp cap_cmim w=10u l=10u    $ 150 fF
@@ -30,6 +27,14 @@ XRL1 gilp vbl vss rppd w=0.5u l=38u  $ 20 kohm feed, 80 MHz high-pass
 XRL2 giln vbl vss rppd w=0.5u l=38u  $ 20 kohm
 XRU1 gqlp vbl vss rppd w=0.5u l=38u  $ 20 kohm
 XRU2 gqln vbl vss rppd w=0.5u l=38u  $ 20 kohm
+XCU3 ip giup cap_cmim w=10u l=10u    $ 150 fF: upper quads' feeds, as the lower pairs'; gates at vdd
+XCU4 in giun cap_cmim w=10u l=10u    $ 150 fF
+XCU5 qp gqup cap_cmim w=10u l=10u    $ 150 fF
+XCU6 qn gqun cap_cmim w=10u l=10u    $ 150 fF
+XRU3 giup vdd vss rppd w=0.5u l=38u  $ 20 kohm
+XRU4 giun vdd vss rppd w=0.5u l=38u  $ 20 kohm
+XRU5 gqup vdd vss rppd w=0.5u l=38u  $ 20 kohm
+XRU6 gqun vdd vss rppd w=0.5u l=38u  $ 20 kohm
 
 * ---- symmetric XOR: two Gilbert cells at 0.25 mA each on one pair of loads; cell A has I on its
 * ---- lower pairs and Q on its upper quad, cell B the reverse, so the source nodes' lag (about 30
@@ -44,10 +49,10 @@ XMLA1 ua gilp sa1 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=
 XMLA2 ub giln sa1 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
 XMLA3 ub gilp sa2 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ crossed
 XMLA4 ua giln sa2 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XMUA1 xp qp ua vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ 10u for a low Vgs: ua high enough for the lower pairs
-XMUA2 xn qn ua vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XMUA3 xn qp ub vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XMUA4 xp qn ub vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUA1 xp gqup ua vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u  $ 10u for a low Vgs: ua high enough for the lower pairs
+XMUA2 xn gqun ua vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUA3 xn gqup ub vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUA4 xp gqun ub vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
 XMTB txb ib vss vss sg13_lv_nmos w=40u l=0.26u ng=40 ad=6p as=6.3p pd=32u ps=33.6u   $ cell B: Q on the lower pairs, I on the upper quad
 XSB1 sb1 mb txb vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.3p pd=32u ps=33.6u
 XSB2 sb2 m txb vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=6p as=6.3p pd=32u ps=33.6u
@@ -55,24 +60,24 @@ XMLB1 uc gqlp sb1 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=
 XMLB2 ud gqln sb1 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
 XMLB3 ud gqlp sb2 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
 XMLB4 uc gqln sb2 vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XMUB1 xp ip uc vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XMUB2 xn in uc vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XMUB3 xn ip ud vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XMUB4 xp in ud vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
-XRX1 vdd xp vss rppd w=2u l=12.4u    $ 1.6 kohm: 0.4 V at the balanced point (CM 0.8 V: the preamplifier's pair stays saturated); 25 um2: 800 ohm of 3 um2 gave 2.6 mV of offset
-XRX2 vdd xn vss rppd w=2u l=12.4u    $ 1.6 kohm
+XMUB1 xp giup uc vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUB2 xn giun uc vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUB3 xn giup ud vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XMUB4 xp giun ud vss sg13_lv_nmos w=10u l=0.13u ng=10 ad=1.5p as=1.8p pd=8u ps=9.6u
+XRX1 vdd xp vss rppd w=2.6u l=12.1u  $ 1.2 kohm: 0.28 V at the balanced point, 0.33 V at slow, leaves the upper quads 0.27 V; 31 um2 (800 ohm of 3 um2 gave 2.6 mV of offset)
+XRX2 vdd xn vss rppd w=2.6u l=12.1u  $ 1.2 kohm
 cwx1 xp vss 4f                       $ wire estimate: 40 um joining both cells to the averager
 cwx2 xn vss 4f                       $ wire estimate: same route
 
 * ---- averagers
-XRA1 xp ap vss rppd w=0.5u l=7.7u    $ 4 kohm: tau (1.6k + 4k) x 0.4 pF, about 2.2 ns
-XRA2 xn an vss rppd w=0.5u l=7.7u    $ 4 kohm
+XRA1 xp ap vss rppd w=1u l=4.6u     $ 1.2 kohm: tau (1.2k + 1.2k) x 0.4 pF, about 1 ns, settles within a 200 MHz half period
+XRA2 xn an vss rppd w=1u l=4.6u     $ 1.2 kohm
 XCA1 ap vss cap_cmim w=16.3u l=16.3u $ 0.4 pF
 XCA2 an vss cap_cmim w=16.3u l=16.3u $ 0.4 pF
 
-* ---- preamplifier 1: gain about 5 on the averaged difference, input CM 0.8 V, output CM 0.6 V.
+* ---- preamplifier 1: gain about 5 on the averaged difference, input CM 0.9 V, output CM 0.8 V.
 * ---- (At the XOR's old 1.0 V CM its pair sat in triode with a gain of 2.) Its offset is removed
-* ---- by the CDS, so it is sized for settling: phase A gives it 5 ns to charge the CDS caps.
+* ---- by the CDS, so it is sized for settling: it charges the CDS caps within a 2.5 ns phase A.
 XMP0 tp ib vss vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u   $ 50 uA tail, a copy of the bias diode
 XMP1 pn ap tp vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u      $ 1.6 uA/um, weak inversion; l=0.52u: the kit's 2 nm length mismatch
 XMP2 pp an tp vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u      $ matched
