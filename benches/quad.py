@@ -23,11 +23,11 @@ BAND_STEP = 0.028    # fractional frequency step a band, for the first guess aft
 F_CHECK = 14e-9      # one frequency correction, on the 2 ns before it
 F_DRIFT = 0.005      # the start still drifts down about 0.5 % after F_CHECK (typ: 6.436 GHz at 12..14 ns, 6.403 at 20..22)
 T_FIRST = 19e-9      # first decision (clk falling edge); Q at code 8 until then
-T_STEP = 5e-9        # one decision a clk period: the comparator at 200 MHz (the product's clk is 100 MHz)
+T_STEP = 10e-9       # one decision a clk period, the product's 100 MHz: at 200 MHz the comparator lost its slope at slow
 T_LATCH = 1.0e-9     # pe is read and the code changes this long after a decision (the latch resolves in 0.4..0.6 ns)
 T_FINAL = 6e-9       # final code: settle 2 ns, measure 4 ns
 W_MEAS = 4e-9
-W_SLOPE = 3e-9       # spacing for the slope: the code is 4 ns old at a decision
+W_SLOPE = 4e-9       # spacing for the slope, in the 4 ns before a decision
 CORNERS = {
     "typ": ("tt", "typ", 27, 1.2),
     "slow": ("ss", "wcs", 125, 1.14),
@@ -129,7 +129,7 @@ def indent(text, n):
 def deck(c):
     vdd = c["vdd"]
     band0, vctl0, k0 = PRESET[c["name"]]
-    t_end = T_FIRST + 11 * T_STEP + T_LATCH + T_FINAL + 1e-9
+    t_end = T_FIRST + 15 * T_STEP + T_LATCH + T_FINAL + 1e-9
     with open(c["netlist"]) as f:
         cells = f.read().lower()
     parents = ["circuits/dvco.sp"]
@@ -234,8 +234,17 @@ while stage lt 2
       let stage = 1
     end
   else
-    let code_chop = code
-    let stage = 2
+    if rail * (1 - retried) gt 0
+      let retried = 1
+      let icode = 15 * (code eq 0)
+{indent(set_code('vti', 'icode', vdd), 6)}
+      alter vinv dc=0
+      let stage = 0
+      echo retry with icode $&icode
+    else
+      let code_chop = code
+      let stage = 2
+    end
   end
 end
 """
@@ -259,7 +268,7 @@ vdac1 dac1 0 0
 vdac2 dac2 0 0
 vdac3 dac3 0 0
 vdac4 dac4 0 {vdd}
-* 200 MHz comparator clock through 100 ohm, low (plates reset) until its first rise; falling edges
+* 100 MHz comparator clock through 100 ohm, low (plates reset) until its first rise; falling edges
 * (decisions) at {T_FIRST * 1e9:g} ns + k x {T_STEP * 1e9:g} ns
 vclk sclk 0 pulse(0 {vdd} {T_FIRST - T_STEP / 2:g} 50p 50p {T_STEP / 2 - 50e-12:g} {T_STEP:g})
 rclk sclk clk 100

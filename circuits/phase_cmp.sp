@@ -70,14 +70,14 @@ cwx1 xp vss 4f                       $ wire estimate: 40 um joining both cells t
 cwx2 xn vss 4f                       $ wire estimate: same route
 
 * ---- averagers
-XRA1 xp ap vss rppd w=1u l=4.6u     $ 1.2 kohm: tau (1.2k + 1.2k) x 0.4 pF, about 1 ns, settles within a 200 MHz half period
+XRA1 xp ap vss rppd w=1u l=4.6u     $ 1.2 kohm: tau (1.2k + 1.2k) x 0.4 pF, about 1 ns: settled within the 5 ns half period
 XRA2 xn an vss rppd w=1u l=4.6u     $ 1.2 kohm
 XCA1 ap vss cap_cmim w=16.3u l=16.3u $ 0.4 pF
 XCA2 an vss cap_cmim w=16.3u l=16.3u $ 0.4 pF
 
 * ---- preamplifier 1: gain about 5 on the averaged difference, input CM 0.9 V, output CM 0.8 V.
 * ---- (At the XOR's old 1.0 V CM its pair sat in triode with a gain of 2.) Its offset is removed
-* ---- by the CDS, so it is sized for settling: it charges the CDS caps within a 2.5 ns phase A.
+* ---- by the CDS, so it is sized for settling: phase A gives it 5 ns to charge the CDS caps.
 XMP0 tp ib vss vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u   $ 50 uA tail, a copy of the bias diode
 XMP1 pn ap tp vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u      $ 1.6 uA/um, weak inversion; l=0.52u: the kit's 2 nm length mismatch
 XMP2 pp an tp vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u      $ matched
