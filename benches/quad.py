@@ -36,8 +36,8 @@ CORNERS = {
 BIAS_DEVICES = [("xbias.xmo5", "p"), ("xbias.xmo6", "p"), ("xbias.xmo7", "p")]
 BUF_DEVICES = [(f"{b}.{d}", "n") for b in ("xqi", "xqq") for d in ("xmt2", "xm3", "xm4", "xma0", "xma1", "xma2")]
 CMP_PAIRS = [f"xpc.{d}" for d in ("xmla1", "xmla2", "xmlb1", "xmlb2", "xmua1", "xmua2", "xmua3", "xmua4",
-                                  "xmub1", "xmub2", "xmub3", "xmub4", "xmp1", "xmp2", "xmq1", "xmq2")]
-CMP_TAILS = [f"xpc.{d}" for d in ("xmta", "xmtb", "xmp0", "xmq0")]
+                                  "xmub1", "xmub2", "xmub3", "xmub4", "xmp1", "xmp2", "xmo1", "xmo2", "xmq1", "xmq2")]
+CMP_TAILS = [f"xpc.{d}" for d in ("xmta", "xmtb", "xmp0", "xmo0", "xmq0")]
 
 
 def hand_corner(name, seed, folder):

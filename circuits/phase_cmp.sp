@@ -83,11 +83,18 @@ XMP1 pn ap tp vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u 
 XMP2 pp an tp vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u      $ matched
 XRP1 vdd pn vss rppd w=1u l=61.5u    $ 16 kohm: 0.4 V drop at 25 uA; at 24 kohm the pair had 0.12 V of Vds at slow
 XRP2 vdd pp vss rppd w=1u l=61.5u    $ 16 kohm
+* ---- preamplifier 1b: a copy of preamplifier 1 after it, also ahead of the plates, so the slope
+* ---- there is about 4x and the offset after the plates (preamplifier 2, latch) 4x fewer degrees
+XMO0 to ib vss vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u   $ 50 uA tail
+XMO1 rn pp to vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u   $ gate pp: rn carries pn's sign
+XMO2 rp pn to vss sg13_lv_nmos w=16u l=0.52u ng=8 ad=2.4p as=3p pd=12.8u ps=16u   $ matched
+XRO1 vdd rn vss rppd w=1u l=61.5u    $ 16 kohm
+XRO2 vdd rp vss rppd w=1u l=61.5u    $ 16 kohm
 
-* ---- CDS: series caps from preamplifier 1 to preamplifier 2, far plates reset to vcm in phase A.
-* ---- Crossed (pn to la) so that la - lb = (phase A) - (phase B) carries pe's old sign.
-XCS1 pn la cap_cmim w=5.2u l=5.2u    $ 40 fF: 3x preamplifier 2's gate; at 80 fF preamplifier 1 did not settle in phase A
-XCS2 pp lb cap_cmim w=5.2u l=5.2u    $ 40 fF
+* ---- CDS: series caps from preamplifier 1b to preamplifier 2, far plates reset to vcm in phase A.
+* ---- Crossed (rn, with pn's sign, to la) so that la - lb = (phase A) - (phase B) carries pe's old sign.
+XCS1 rn la cap_cmim w=5.2u l=5.2u    $ 40 fF: 3x preamplifier 2's gate; at 80 fF preamplifier 1 did not settle in phase A
+XCS2 rp lb cap_cmim w=5.2u l=5.2u    $ 40 fF
 XMR1 la rstb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   $ reset, PMOS: Vgs -0.8 V at vcm; small for little injected charge
 XMR2 lb rstb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u   $ matched
 XRC1 vdd vcm vss rppd w=0.5u l=51.3u  $ 26.7 kohm over 40 kohm: vcm = 0.6 vdd, leaves preamplifier 2's tail and pair 0.2 V each at slow

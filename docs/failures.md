@@ -938,3 +938,27 @@ Symptom: final quad run at slow: with I moved to code 15 the plates still read "
 Cause: not isolated. The plate voltage changes sign with inv, so it is the XOR's reading, not an offset after the plates. The XOR in its linear region reads the phase of the two fundamentals; the row reads the crossings, and I's output carries the lag cap and its trim load. A port asymmetry of the new mux-less XOR is not ruled out.
 Fix: open. Next: phase_cmp alone at slow from the bench's own buffer waveforms (written from a quad run), with I and Q exchanged at its ports, to split the two causes.
 Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 4 -j 2 (build/signoff/final_slow).
+
+### phase_cmp: XOR tails in triode at slow
+Symptom: quad bench at slow (hand run, seed 1): the XOR's tails at 58 mV of Vds carrying 132 of their 290 uA, preamplifier 1's pair at 0.11..0.13 V of Vds; plate slope 0.62 mV a degree (4.97 at typ); both searches on end codes.
+Cause: the upper quads' gates sat on the buffers' CM and the lower pairs' on vdd less 14.8 kohm x 25 uA; bias_gen's current rises 16% at slow and rppd 10%, so that drop grew to 0.53 V and left the lower pairs' sources at 61 mV.
+Fix: the upper quads AC coupled like the lower pairs, their gates fed from vdd through 20 kohm; the lower pairs' drop 7 kohm (0.27 V at slow); XOR loads 1.2 kohm. Operating point, seed 1: tails 0.22 / 0.33 / 0.44 V of Vds, every pair at 0.21 V or more (slow / typ / fast); slope at slow 1.99..2.24 mV a degree in the quad bench.
+Run: op decks from benches/quad.py's deck (/tmp/qd/op3_*), then signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signoff/quad_slowtry).
+
+### phase_cmp: no slope at slow with a 200 MHz clock
+Symptom: quad bench with the comparator at 200 MHz (5 ns a decision, to halve the run): typ and fast trimmed (0.74 and 0.55 degree, slopes 3.7 and 7.3 mV a degree, seed 1), but at slow the plates read about 1 mV whatever the code (0.07 mV a degree) and both searches railed. With the 2.2 ns averager the slope was 0.1 mV a degree even at typ.
+Cause: not isolated. The averager (1 ns), preamplifier 1's output pole and the reset's delay cell together take a large part of a 2.5 ns half period at slow, and the CDS reads a difference near zero.
+Fix: the bench runs the comparator at the product's 100 MHz; the 1 ns averager is kept.
+Run: benches/quad.py --hand typ|slow|fast 1 (/tmp/qd/n1_typ, n2_typ, n3_*).
+
+### quad bench: slow's untrimmed 4..5 degrees came from band 4
+Symptom: the first cut's slow samples read 4.0..5.4 degrees untrimmed (Q late) against 0.3..2.0 at typ and fast.
+Cause: the frequency search started every corner in band 4 and at slow reached 6.4 GHz there at vctl 0.70 V; the product locks in band 3 at slow. In band 3 at 0.55 V the untrimmed error at slow is 2.01..2.36 degrees (edge mean +1.2, as at typ and fast), though the taps still read 94.6..95.4 degrees.
+Fix: the bench starts at each corner's preset band and vctl (band 4 / 3 / 5).
+Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signoff/quad_slowtry); benches/quad.py --hand slow 1 on the first cut (/tmp/qd/base_slow).
+
+### quad bench: trim failures at slow from the comparator's offset
+Symptom: slow, samples 1 and 2: trim_end_codes 1 in each, after the I retry (codes in docs/quad.md); iq_err_deg 1.71..2.25 at the held code 8.
+Cause: the plain decision flips at +6.0 and -5.6 mV on the plates, 3 degrees at 2 mV a degree; the two searches' flip points lie about 6 degrees apart, and the trim reaches only 3.5 degrees above code 8 at slow.
+Fix: open: more gain ahead of the plates, or less offset after them (docs/quad.md, Open).
+Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signoff/quad_slowtry).

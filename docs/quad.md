@@ -1,4 +1,4 @@
-# Quadrature path: datasheet (schematic, fourth cut)
+# Quadrature path: datasheet (schematic, fifth cut)
 
 Cells `circuits/quad_buf.sp` and `circuits/phase_cmp.sp`; benches `benches/quad.py` (signoff bench
 `quad`) and `benches/quad_trim.sp` (one buffer alone, every code). All figures are schematic
@@ -43,56 +43,82 @@ a decision.
 - The trim switches binary cap_cmim onto both driver outputs, where the pole sits near 6.4 GHz. The
   phase is an arctangent of the load, so the steps shrink with the code; the LSB is sized for
   0.8 degree at code 0. `lag` switches a fixed 54 fF the same way.
-- phase_cmp: a symmetric Gilbert XOR fed straight from the buffers (I on cell A's lower pairs and
-  cell B's upper quad, Q the reverse), each cell with a straight and a crossed lower pair. The tail
+- phase_cmp: a symmetric Gilbert XOR fed from the buffers through 150 fF coupling caps (I on cell
+  A's lower pairs and cell B's upper quad, Q the reverse), each cell with a straight and a crossed
+  lower pair. The upper quads' gates are fed from vdd through 20 kohm and the lower pairs' from an
+  I x R 0.18 V below vdd (0.27 V at slow), so the tails keep 0.22 V at slow (C10). The tail
   is steered between them by m = inv XOR clk, so the product changes sign between clk's halves
-  with only DC current switched. Averagers (2.2 ns), preamplifier 1, 40 fF series plates reset to
-  vcm (0.6 vdd) while clk is low, preamplifier 2, a StrongARM latch on clk's falling edge, a NOR
-  latch. The plates carry the float half minus the reset half: twice the signal, no offset of the
-  XOR, the averagers or preamplifier 1 (correlated double sampling). The offset DAC steers up to
+  with only DC current switched. Averagers (1 ns), preamplifiers 1 and 1b, 40 fF series plates
+  reset to vcm (0.6 vdd) while clk is low, preamplifier 2, a StrongARM latch on clk's falling
+  edge, a NOR latch. The plates carry the float half minus the reset half: twice the signal, no
+  offset of the XOR, the averagers or preamplifiers 1 and 1b (correlated double sampling); what
+  remains is preamplifier 2's and the latch's offset, which preamplifier 1b divides by its gain
+  in degrees. The offset DAC steers up to
   31 units of about 0.4 uA onto preamplifier 2's output against a fixed 15.5.
-- Search (the bench, as the logic should): plain SAR on the Q code (I at 8, Q at 8 first); if it
-  ends on code 0 or 15, I moves to 15 or 0 and the plain search runs again; then the chopped SAR
-  (inv high, pe inverted); the final code is the mean. A search that ends on 0 or 15 after that is
-  a trim failure: the sample fails and nothing is averaged (design review C17).
+- Search (the bench, as the logic should): plain SAR on the Q code (I at 8, Q at 8 first), then
+  the chopped SAR (inv high, pe inverted); the final code is the mean. If either search ends on
+  code 0 or 15, I moves once to 15 (the search wanted Q earlier) or 0 and both searches run again.
+  A search that ends on 0 or 15 after that is a trim failure (design review C17): nothing is
+  averaged, both codes go back to 8 as the logic holds them, and the bench prints
+  `trim_end_codes` (the searches on an end code, row `trim_end_codes`, max 0) with every other
+  figure. The logic (`fortiq_ctrl`) has no I code and does not retry.
 
 ## Quad bench
 
-One transient a sample: the oscillator from osc_en, band and vctl moved in the run to 6.4 GHz
-(five corrections between 9 and 22 ns), both buffers on bias_gen, the comparator at 100 MHz,
-decisions every 10 ns from 26 ns. Figures: iq_raw_deg and the duties with both codes at 8 before
-the first decision; iq_err_deg (worse of rising and falling spacing error) after the final code;
-codes; duty split; the comparator's slope (plate voltage against the measured spacing over the
-plain search); the least Vds - Vdsat of bias_gen's quad outputs, the buffers' tails, pairs and
-loop devices, and the comparator's pairs and tails, and the comparator pairs' least Vds, all at the
-operating point; frequency, band and vctl; each buffer's supply and swing.
+One transient a sample. The oscillator starts from osc_en at its corner's preset (band 4 / 3 / 5,
+vctl 0.585 / 0.554 / 0.620 V at typ / slow / fast), and vctl is corrected once, on the 12..14 ns
+window, for 6.4 GHz plus the start's remaining drift (0.5%). Both buffers run on bias_gen, the
+comparator on the product's 100 MHz clock, decisions every 10 ns from 19 ns, the code changed 1 ns
+after each. Figures: iq_raw_deg, the signed raw spacings and the duties with both codes at 8 in
+the 4 ns before the first decision; tap_g1g3_deg, the oscillator's g1 -> g3 spacing in that
+window; iq_err_deg (worse of rising and falling spacing error) in a 4 ns window of the final code;
+trim_end_codes; codes; duty split; the comparator's slope (plate voltage against the measured
+spacing over the last plain search); the least Vds - Vdsat of bias_gen's quad outputs, the buffers'
+tails, pairs and loop devices, and the comparator's pairs and tails, and the comparator pairs'
+least Vds, all at the operating point; frequency, band and vctl; each buffer's supply and swing.
+A simulation error still fails the sample; a trim failure is a figure.
 
-Signoff runs of this cut (`signoff sim signoff/fortiq.toml quad --corner C --samples N -j 2`,
-fixed-seed mismatch, schematic; runs build/signoff/final2_typ (after the Kvco fix), final_slow,
-final_fast):
+A sample costs 96 ns of transient with no retry and 176 ns with one. A 200 MHz comparator clock
+(5 ns a decision) was tried: typ and fast trimmed, but the slope fell to 0.07 mV a degree at slow
+(docs/failures.md), so the bench keeps the product's clock.
 
-| figure | typ, 10 samples | slow, 4 samples | fast, 4 samples |
+Runs of this cut (`signoff sim signoff/fortiq.toml quad --corner C --samples N`, fixed-seed
+mismatch, schematic): build/signoff/quad_slowtry (slow, samples 1..2), quad_typ, quad_fast
+(samples 1..3). The machine ran 5..7 other ngspice jobs meanwhile, so the minutes are high.
+
+| figure | typ, 3 samples | slow, 2 samples | fast, 3 samples |
 |---|---|---|---|
-| iq_err_deg after trim, worse edge (limit 2) | 0.32..1.42, 10 of 10 met (8 within 1) | 2.49 (sample 2); samples 1, 3, 4 trim failures | 0.44..0.69 (samples 1..3); sample 4 a trim failure |
-| iq_raw_deg, I and Q at code 8 | 0.76..3.23 | 4.57..5.51, Q late | 3.09..4.36, Q early |
-| codes I / plain / chopped / final | 8 / 4..7 / 2..8 / 4..7 | 8 / 1 / 3 / 2 (s2); 15 / 0 / 0..8 (s1, s3, s4) | 0 / 8..11 / 9..15 / 9..11; 8 / 14 / 13 / 14 (s3) |
-| duty before trim, I and Q (limit 48..52%) | 49.74..50.25 | 49.46..50.16 | 49.84..50.06 |
-| duty split, I - Q (aim 0.5%) | 0.00..0.51 (sample 9 over) | 0.01..0.70 (sample 3 over) | 0.08..0.22 |
-| comparator slope at the plates (mV a degree, aim 1.5 at slow) | 5.9..8.9 | 0.78..2.27 | 9.5..11.6 |
-| least Vds - Vdsat, bias_gen's ib_qi/ib_qq/ib_cmp outputs (mV) | 454..478 | 299..311 | 604..617 |
-| least Vds - Vdsat, buffers' tails, pairs, loop devices (mV) | 176..235 | 16..46 (driver tail) | 292..298 |
-| least Vds - Vdsat, comparator pairs and tails (mV) | -5..47 | -125..-116 (XOR tails) | 10..56 |
-| least Vds, comparator pairs (mV, aim 200) | 201..255 | 138..155 | 171..215 |
-| frequency in the raw window (GHz) | 6.397..6.399 | 6.322 (s1); 6.396..6.398 | 6.358..6.493 |
-| swing I / Q (mV pk-pk differential) | 314..363 / 306..329 | 189..210 / 182..192 | 384..416 / 352..429 |
-| supply a buffer (mA, budget 3.5) | 4.0..4.4 | 3.6..3.8 | 4.5..4.8 |
-| one core a sample (min) | 4.5 | 6.2 | 5.2 |
+| iq_err_deg after trim, worse edge (limit 2) | TYP_ERR | 1.71..2.25 at the held code 8 (both samples trim failures) | FAST_ERR |
+| trim_end_codes (max 0) | TYP_END | 1, 1 | FAST_END |
+| iq_raw_deg, I and Q at code 8 | TYP_RAW | 2.01..2.36 | FAST_RAW |
+| raw spacing, rising / falling edges (degrees) | TYP_RF | 90.33..90.78 / 92.01..92.36 | FAST_RF |
+| tap_g1g3_deg, oscillator g1 -> g3 | TYP_TAP | 94.58..95.38 | FAST_TAP |
+| codes I / plain / chopped / final | TYP_CODES | s1: 8 / 13 / 0, retry 15 / 15 / 3; s2: 8 / 0, retry 15 / 3 / 15 | FAST_CODES |
+| duty before trim, I and Q (limit 48..52%) | TYP_DUTY | 49.40..50.04 | FAST_DUTY |
+| duty split, I - Q (aim 0.5%) | TYP_SPLIT | 0.44..0.47 | FAST_SPLIT |
+| comparator slope at the plates (mV a degree, aim 1.5 at slow) | TYP_SLOPE | 1.99..2.24 | FAST_SLOPE |
+| comparator offset at the plates (mV, where the plain decision flips) | TYP_OFF | +6.0, -5.6 | FAST_OFF |
+| least Vds - Vdsat, bias_gen's ib_qi/ib_qq/ib_cmp outputs (mV) | TYP_HRB | 300..305 | FAST_HRB |
+| least Vds - Vdsat, buffers' tails, pairs, loop devices (mV) | TYP_HRBUF | 23..25 (driver tail) | FAST_HRBUF |
+| least Vds - Vdsat, comparator pairs and tails (mV) | TYP_HRC | 32..37 | FAST_HRC |
+| least Vds, comparator pairs (mV, aim 200) | TYP_VDS | 202..214 | FAST_VDS |
+| frequency in the raw window (GHz); band, vctl (V) | TYP_F | 6.417; 3, 0.544..0.555 | FAST_F |
+| swing I / Q (mV pk-pk differential) | TYP_SW | 207..214 / 192..199 | FAST_SW |
+| supply a buffer (mA, budget 3.5) | TYP_I | 3.45..3.61 | FAST_I |
+| wall minutes a sample (one core, loaded machine) | TYP_MIN | 13.9 (16 decisions), 10.5 (12) | FAST_MIN |
 
 Operating-point headroom is at DC with the oscillator off. The slope is the fit of the plate
-voltage before each plain decision against the spacing measured in the 4 ns before it.
-A trim failure fails the sample (the bench exits 1 after printing its figures). Every sample's
-operating point converged by dynamic gmin stepping, with no singular-matrix warning in any of the 18
-samples (C12: the plates are held at vcm while clk is low, as it is at the operating point).
+voltage before each plain decision against the spacing measured in the 4 ns before it; the offset
+is the plate voltage at which the latch's decision flips. Every sample's operating point converged
+by dynamic gmin stepping (C12: the plates are held at vcm while clk is low).
+
+At slow the untrimmed error is now about +1.2 degrees (Q late, mean of the edges) as at typ and
+fast, though the taps read 94.6..95.4 degrees: the first cut's 4.0..5.4 degrees at slow ran the
+oscillator in band 4 at vctl 0.70 V, where the start-at-band-4 search left it, not in the
+product's band 3. What fails at slow is the comparator's offset after the plates, +6.0 and -5.6 mV
+in the two samples, 3 degrees at 2 mV a degree: the plain and chopped flip points lie about 6
+degrees apart, more than the 3.5 degrees the trim reaches above code 8, and the I step (about 4
+degrees) moves the other search onto its end.
 
 Trim curve, quad_buf alone (`RUN_DIR=... benches/run_corners.sh quad_trim`; 0.7 V tap from 25 ohm,
 110 fF a side, lag low; the mean of the rising and falling crossings' shift; `docs/plots/quad_trim.png`):
@@ -116,14 +142,11 @@ Not run at slow or fast.
 
 | item | state |
 |---|---|
-| iq_spacing at slow (C10, C17) | missed: with I moved to 15 the plates still read "Q late" at Q code 0 where the edges read 87.1..88.6 degrees; the plates' zero sits 2..4 degrees from the edges' 90 at slow and moves with I's load. The XOR reads the fundamentals' phase, the row the crossings; not isolated further |
-| iq_spacing at fast, sample 4 | missed: chopped search on code 15 after I moved to 0 (plain 11) |
-| trim reach (C15) | the oscillator's g1 -> g3 spread over corners (Q late 4.6..5.5 degrees at slow, early 3.1..4.4 at fast, with I at 8 and its lag) exceeds the 8.7..9.3 degrees that sixteen codes of at most 0.8 degree reach; the I code as a coarse retry is in the bench and must be in the logic |
-| duty split (C11, C16) | 0.70% at slow sample 3 and 0.51% at typ sample 9 against 0.5%; each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
-| comparator headroom (C10) | pairs at 138..155 mV of Vds at slow (aim 200); the XOR tails in triode at slow (-116..-125 mV) |
-| buffer supply | 4.0..4.4 mA at typ against the budget's 3.5 (duty loop 0.1 mA, the tap stage the rest) |
-| buffer tail at slow (C8) | 16..46 mV of Vds - Vdsat against 50; bias_gen's outputs keep 299 mV |
-| frequency search | fast sample 3 ran at 6.493 GHz (and typ sample 5 of the first typ run at 6.838): a negative secant Kvco was taken; only a positive one is now taken (typ rerun: 6.397..6.399 GHz; slow and fast not rerun) |
-| tracking trim in lock (C18) | pending: the DAC is in the cell (dac4..0), its range is from one hand run at typ only, and no bench runs the loop in lock with tracking |
-| sample cost | 4.5 (typ), 5.2 (fast), 6.2 (slow) minutes of one core a sample against 2; 30 samples about 160 minutes |
-| samples | 10 at typ, 4 at slow and fast, not the row's 10 |
+| iq_spacing and trim_end_codes at slow (C17) | missed in both slow samples: the comparator's offset after the plates (+6.0, -5.6 mV, 3 degrees at slow's 2 mV a degree) puts one of the two searches on an end code, before and after the I retry. Next: more gain ahead of the plates (preamplifier 1, whose offset the CDS removes) or a larger preamplifier 2 pair behind larger plates, so the offset falls to about 1 degree |
+| trim reach (C15, C17) | untrimmed error +1.0..1.2 degrees (Q late, edge mean) at each corner in the product's band; the trim reaches 5.2 degrees below code 8 and 3.5..3.9 above, which leaves about 2.5 degrees for the offset on the short side. The I retry is in the bench only: the logic holds I at 8 |
+| duty split (C11, C16) | 0.44..0.47% at slow against 0.5%; each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
+| buffer tail at slow (C8) | 23..25 mV of Vds - Vdsat against 50; bias_gen's outputs keep 300 mV |
+| buffer supply | 3.5..3.6 mA at slow, more at typ and fast, against the budget's 3.5 |
+| tracking trim in lock (C18) | pending: the DAC is in the cell (dac4..0), its range is from one hand run at typ on the fourth cut, and no bench runs the loop in lock with tracking |
+| sample cost | 96 ns of transient a sample without a retry, 136..176 ns with one; 10.5..13.9 wall minutes a slow sample on a loaded machine. The first cut's 144 ns took 4.8..8.0 minutes in CI. Not 2 minutes |
+| samples | 3 at typ and fast, 2 at slow, not the rows' 10 |
