@@ -16,8 +16,8 @@ ROOT = benchlib.ROOT
 F_TARGET = 6.4e9
 I_CODE = 8           # the product's I code (analog top and logic)
 T_EN = 0.3e-9
-# band, vctl (V) and local Kvco (Hz/V) at 6.4 GHz in this bench's surroundings, settled; one
-# correction at F_CHECK takes up what mismatch moves
+# band and vctl (V) near 6.4 GHz (typ from this bench, slow and fast the loop bench's presets) and
+# local Kvco (Hz/V, the model bench's fits); one correction at F_CHECK takes up the rest
 PRESET = {"typ": (4, 0.585, 1.05e9), "slow": (3, 0.554, 0.80e9), "fast": (5, 0.620, 1.31e9)}
 BAND_STEP = 0.028    # fractional frequency step a band, for the first guess after a band change
 F_CHECK = 14e-9      # one frequency correction, on the 2 ns before it
