@@ -50,3 +50,4 @@ clean:
 	rm -rf build
 -include model/model.mk
 -include rtl/logic.mk
+-include benches/crossings.mk
