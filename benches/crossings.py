@@ -62,7 +62,9 @@ ERRORS = re.compile(r"(?im)^(?:error|.*\berror\b|.*measure.*failed|.*simulation\
 
 
 class RunError(Exception):
-    pass
+    def __init__(self, message, figures=None):
+        super().__init__(message)
+        self.figures = figures or {}
 
 
 def header(corner, seed=None, mismatch=False):
@@ -230,11 +232,11 @@ def run_signoff(bench, corner, run, log):
             cmd += ["--at", a]
         done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
         log.write_text(" ".join(cmd) + "\n" + done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise RunError(f"{' '.join(cmd)}: exit {done.returncode}")
         out = {}
         for log in sorted(run.glob(f"spec/{bench}/*/command.log")):
             out.update(figures(log.read_text()))
+        if done.returncode != 0:
+            raise RunError(f"{' '.join(cmd)}: exit {done.returncode}", out)
         if not out:
             raise RunError(f"{' '.join(cmd)}: no figures under {run}/spec/{bench}")
         return out
@@ -254,7 +256,7 @@ def run_signoff(bench, corner, run, log):
     out = figures(done.stdout)
     if done.returncode != 0:
         raise RunError(f"benches/{bench}.py on {run}/header.spice: exit {done.returncode}: "
-                       f"{done.stderr.strip()[-300:]}")
+                       f"{done.stderr.strip()[-300:]}", out)
     return out
 
 
@@ -278,12 +280,12 @@ def job(bench, corner, out):
             raise RunError(f"{run}: no figures")
         error = None
     except (RunError, OSError) as e:
-        got, error = {}, str(e)
+        got, error = getattr(e, "figures", {}), str(e)
     minutes = (time.time() - start) / 60
     lines = [f"{bench}.{k} = {v}" for k, v in got.items()]
     lines.append(f"{bench}.minutes = {minutes:.2f}")
     if error:
-        lines.append(f"{bench}: FAILED TO RUN: {error}")
+        lines.append(f"{bench}: FAILED: {error}")
     (out / corner / f"{bench}.figures").write_text("\n".join(lines) + "\n")
     return bench, corner, lines, error
 
@@ -312,7 +314,7 @@ def main():
             print(f"== {corner} {bench} ({BENCHES[bench][0]})")
             print("\n".join(lines), flush=True)
             failed += error is not None
-    print(f"crossings: {len(jobs)} runs, {failed} failed to run")
+    print(f"crossings: {len(jobs)} runs, {failed} failed")
     sys.exit(1 if failed else 0)
 
 
