@@ -31,7 +31,11 @@ rbb vd4 ibb 1meg
 
 Xdiv d4p d4n iba c32p c32n vd1 0 div2_cml
 Xc2c c32p c32n ibb ck32 vd2 0 cml2cmos
-Xtspc ck32 vd3 div32 ckcnt vd3 0 div_tspc
+* osc_en from the logic through 1 kohm, low for the operating point as in the product: with it
+* high from the start the dynamic nodes have no DC state, and at ss, 1.14 V, -40 C there was none
+vosc osx 0 pulse(0 {vdd} 0.5n 100p 100p 1 2)
+rosc osx osc_en 1k
+Xtspc ck32 osc_en div32 ckcnt vd3 0 div_tspc
 * loads: the PFD (its ref driven by a 200 MHz CMOS source through 100 ohm), the counter flop
 vref refs 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 rref refs ref 100
