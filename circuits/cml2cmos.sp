@@ -3,8 +3,8 @@
 *   inp inn : div2_cml outputs (0.3..0.4 V a side, DC level near 1.0 V)
 *   ib      : 50 uA sourced in by bias_gen (ib_c2c), sunk by the diode mnb
 *   out     : CMOS, in phase with inp; drives div_tspc's first stage
-* Topology: a resistively loaded differential pair (gain about 2, so the swing into the inverters
-* is near 0.5 V a side whatever the divider's corner), AC coupled into two inverters self-biased
+* Topology: a resistively loaded differential pair (gain near 1 at ss, bcs, 125 C, where the
+* divider's swing is smallest, and more elsewhere), AC coupled into two inverters self-biased
 * at their own threshold by a feedback rppd; two weak cross-coupled inverters hold the two sides
 * complementary; then three inverters to the output on the cp side (matched loads on cn).
 * DC state: with no input swing the self-biased inverters would sit at their threshold, and so
