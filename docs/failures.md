@@ -938,3 +938,31 @@ Symptom: final quad run at slow: with I moved to code 15 the plates still read "
 Cause: not isolated. The plate voltage changes sign with inv, so it is the XOR's reading, not an offset after the plates. The XOR in its linear region reads the phase of the two fundamentals; the row reads the crossings, and I's output carries the lag cap and its trim load. A port asymmetry of the new mux-less XOR is not ruled out.
 Fix: open. Next: phase_cmp alone at slow from the bench's own buffer waveforms (written from a quad run), with I and Q exchanged at its ports, to split the two causes.
 Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 4 -j 2 (build/signoff/final_slow).
+
+## Crossings (docs/crossings.md)
+
+### helper_unit bench: no operating point at ss, 1.14 V, -40 C
+- Symptom: `make crossings`, slow_cold: helper_unit stopped at the operating point (gmin and
+  source stepping failed, then "timestep too small" on node iba); with any one of div2_cml,
+  pfd_dz or the counter flip-flop left out it converged.
+- Cause: the bench, not a cell: it tied div_tspc's osc_en high from t = 0, so the TSPC stages'
+  dynamic nodes had no DC state; in the product osc_en is low for the operating point.
+- Fix: osc_en from a source through 1 kohm, low for the operating point and raised at 0.5 ns.
+- Run: build/crossings_unit/slow_cold/helper_unit (before), a hand copy of the deck with the new
+  source at slow_cold (divides, div32 / d4 31.993).
+
+### cml2cmos: no CMOS clock at ss transistors with bcs passives, 125 C
+- Symptom: `make crossings`, ss_bcs (ss, bcs, 1.14 V, 125 C), helper_unit at 6.4 GHz: ck32 swung
+  0.79..1.18 V and div_tspc never toggled (div32 held at 0 V); the known miss at ss, 1.14 V,
+  -40 C and 7.6 GHz was the same failure (out held high).
+- Cause: div2_cml's output is smallest there (0.18 V peak to peak a side), the preamp's 1 kohm
+  loads (lower at bcs) gave it a gain of 0.8 at 3.2 GHz, and the 10 uA DC-state sink on cp then
+  outweighed the signal: dp sat 0.1 V above the second inverter's threshold and the third
+  inverter swung only 0..0.72 V. With the sink removed the same input gave a full swing.
+- Fix: preamp loads 1.5 kohm and the sink 5 uA (W/L a tenth of the diode's). ss_bcs at 6.4 GHz
+  and slow_cold at 7.6 GHz then swing rail to rail (hand runs of div2_cml with cml2cmos); the
+  chain's DC state still settles with out high at the three corners and the four crossings
+  (helper_op). Still open: ss_bcs at 7.6 GHz (div2_cml gives 0.13 V a side; 2 kohm loads did
+  not rescue it either).
+- Run: build/crossings_unit/ss_bcs/helper_unit (before); /tmp hand decks of div2_cml with
+  cml2cmos at each crossing and frequency; helper_op at seven corners.
