@@ -18,7 +18,7 @@ constexpr double kLockLimit = 60e-6;   // no lock by then: a failure
 int usage() {
     std::fprintf(stderr,
                  "usage: fortiq_model [--noise-csv FILE] [--trace FILE] PARAMS\n"
-                 "       fortiq_model --step PARAMS --band B --vctl V --step-ps S --cycles N\n"
+                 "       fortiq_model --step PARAMS --band B --vctl V --step-ps S --cycles N [--f-preset F]\n"
                  "       fortiq_model --sweep PARAMS\n");
     return 2;
 }
@@ -134,11 +134,11 @@ int sweep(const std::string& path) {
     return fails ? 3 : 0;
 }
 
-int step(const std::string& path, int band, double vctl, double step_ps, int cycles) {
+int step(const std::string& path, int band, double vctl, double step_ps, int cycles, double f_preset) {
     Params p = read_params(path, true);
-    auto rec = step_response(p, band, vctl, step_ps * 1e-12, cycles);
-    std::printf("# model: loop model step response from %s (source: %s), band %d, vctl %.4f V, step %.2f ps\n",
-                path.c_str(), p.source.c_str(), band, vctl, step_ps);
+    auto rec = step_response(p, band, vctl, step_ps * 1e-12, cycles, f_preset);
+    std::printf("# model: loop model step response from %s (source: %s), band %d, vctl %.4f V at %.6f GHz, step %.2f ps\n",
+                path.c_str(), p.source.c_str(), band, vctl, (f_preset > 0 ? f_preset : p.f_ref * p.n_div) / 1e9, step_ps);
     std::printf("t,phase_err_ps\n");
     for (const auto& s : rec) std::printf("%.6e,%.4f\n", s.t, s.phase_err * 1e12);
     return 0;
@@ -149,10 +149,10 @@ int step(const std::string& path, int band, double vctl, double step_ps, int cyc
 int main(int argc, char** argv) {
     try {
         if (argc >= 2 && std::strcmp(argv[1], "--step") == 0) {
-            if (argc != 11) return usage();
+            if (argc != 11 && argc != 13) return usage();
             std::string path = argv[2];
             int band = -1, cycles = -1;
-            double vctl = NAN, step_ps = NAN;
+            double vctl = NAN, step_ps = NAN, f_preset = 0;
             for (int i = 3; i + 1 < argc; i += 2) {
                 std::string k = argv[i];
                 char* end = nullptr;
@@ -162,10 +162,11 @@ int main(int argc, char** argv) {
                 else if (k == "--vctl") vctl = x;
                 else if (k == "--step-ps") step_ps = x;
                 else if (k == "--cycles") cycles = int(x);
+                else if (k == "--f-preset" && x > 0) f_preset = x;
                 else return usage();
             }
             if (band < 0 || band > 7 || cycles < 1 || std::isnan(vctl) || std::isnan(step_ps)) return usage();
-            return step(path, band, vctl, step_ps, cycles);
+            return step(path, band, vctl, step_ps, cycles, f_preset);
         }
         if (argc == 3 && std::strcmp(argv[1], "--sweep") == 0) return sweep(argv[2]);
         const char* csv = nullptr;

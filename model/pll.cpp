@@ -385,7 +385,8 @@ LockRun cold_start(const Params& p, double hold, double limit, double t_release,
     return r;
 }
 
-std::vector<StepPoint> step_response(const Params& p, int band, double vctl, double step_s, int cycles) {
+std::vector<StepPoint> step_response(const Params& p, int band, double vctl, double step_s, int cycles,
+                                     double f_preset) {
     Pll pll(p);
     pll.run_until(20e-9);
     pll.set_rst_n(true);
@@ -399,7 +400,7 @@ std::vector<StepPoint> step_response(const Params& p, int band, double vctl, dou
     if (!(c.bias_en && c.osc_en && c.ss_en && !c.fll_en && !c.pre && c.band == band))
         throw std::runtime_error("step: the register override did not hold the logic in lock");
     const double P = 1 / (p.f_ref * p.n_div), T = 1 / p.f_ref;
-    pll.set_linear_tuning(vctl, p.f_ref * p.n_div);
+    pll.set_linear_tuning(vctl, f_preset > 0 ? f_preset : p.f_ref * p.n_div);
     pll.preset(vctl, step_s);
 
     std::vector<StepPoint> rec;

@@ -148,10 +148,12 @@ LockRun cold_start(const Params& p, double hold = 5e-6, double limit = 60e-6, do
                    const std::function<void(const Pll&)>& every_10ns = nullptr);
 
 // the locked loop from a preset (logic held by register override, FLL off, ss on, tuning the
-// line through (vctl, n_div f_ref) with slope kvco_lock); phase error at each hold, s, as `edges phase`
+// line through (vctl, f_preset) with slope kvco_lock, f_preset n_div f_ref unless given); phase
+// error at each hold, s, as `edges phase`
 struct StepPoint {
     double t, phase_hold, phase_err;   // phase_err is the cycle's mean, as the transistor record
 };
-std::vector<StepPoint> step_response(const Params& p, int band, double vctl, double step_s, int cycles);
+std::vector<StepPoint> step_response(const Params& p, int band, double vctl, double step_s, int cycles,
+                                     double f_preset = 0);
 
 }  // namespace fortiq

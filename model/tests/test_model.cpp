@@ -257,6 +257,19 @@ void test_step_against_linear(const std::string& root) {
     check(std::fabs(rec.back().phase_hold) < 0.1 * std::fabs(s0), "step: the 1 ps step settles within 30 cycles");
 }
 
+// a preset frequency off by df: from a zero step no pump current flows in the first cycle, so the
+// second hold comes df T / f0 early
+void test_step_f_preset(const std::string& root) {
+    Params p = read_params(root + "/tests/cases/model_params_typ.txt");
+    const double f0 = p.f_ref * p.n_div, df = 1e6, T = 1 / p.f_ref;
+    auto rec = step_response(p, 4, 0.6, 0, 4, f0 + df);
+    double got = rec[1].phase_hold - rec[0].phase_hold, want = -df * T / f0;
+    char what[160];
+    std::snprintf(what, sizeof what, "step: preset 1 MHz high, the second hold %.4g ps against %.4g ps",
+                  got * 1e12, want * 1e12);
+    check(std::fabs(got - want) < 1e-3 * std::fabs(want), what);
+}
+
 void test_cold_start(const std::string& root) {
     Params p = read_params(root + "/tests/cases/model_params_typ.txt");
     LockRun r = cold_start(p);
@@ -273,6 +286,7 @@ int main(int argc, char** argv) {
     std::string root = argc > 1 ? argv[1] : ".";
     test_filter();
     test_params(root);
+    test_step_f_preset(root);
     test_slip(root);
     test_linear(root);
     test_step_against_linear(root);
