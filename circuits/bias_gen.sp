@@ -1,34 +1,10 @@
-* bias_gen: constant-gm (beta-multiplier) bias on rppd, start-up, gated load mirrors, vref
-*
-* Fortiq architecture, "Bias, reference path and start-up": always on from power-up; bias_en
-* (CMOS, 0 in reset) gates only the nine load mirrors, never the core, the start-up or vref.
-*
-* Core: MN1 (W/L = 1) and MN2 (K = 4 of MN1) with rppd RS in MN2's source, PMOS mirror MP1/MP2
-* 1:1.  Square law: I = 2 (1 - 1/sqrt K)^2 / (un Cox (W/L)1 RS^2) = 0.5 / (un Cox RS^2), so
-* gm(MN1) = 2 (1 - 1/sqrt K) / RS = 1/RS: transconductors biased from ib_* track 1/R of the same
-* rppd as the loop filter's R (Fortiq architecture, "Loop filter and dynamics").  Core branch
-* current 25 uA each; every output is a 2x copy (50 uA) sourced into the receiving block's
-* NMOS diode.
-*
-* Start-up: MS2 (weak, always-on long PMOS) lifts node su when the core carries no current; MS1
-* then pulls pb down and the core runs; MS3 (a copy of MN1) then holds su near vss, so MS1 is off
-* in operation.  su stays low because MS3 (about 25 uA capability) overpowers MS2 (< 1 uA).
-*
-* Enable: pm (gates of the nine outputs) joins pb through the TG MT1/MT2 when bias_en = 1;
-* with bias_en = 0 the TG is off and MPU ties pm to vdd (outputs off, no current).
-*
-* vref: two equal rppd (RV1, RV2) from vdd to vss: vref = vdd/2 (0.60 V at 1.20 V; it tracks
-* the supply, not the process or temperature), about 4 kohm Thevenin, 2 pF cap_cmim CV holds it
-* against gate kicks.  DC loads only (precharge switch, steering-pair gates).
-*
-* Devices: 21 MOS (core MN1 MN2 MP1 MP2; start-up MS1 MS2 MS3; enable MIN MIP MT1 MT2 MPU;
-* outputs MO1..MO9), 3 rppd, 2 cap_cmim, 1 wire-load estimate.
-*
-* Junctions: finger strips 0.30 um long, per docs/interfaces.md, Conventions.
+* bias_en gates only the nine load mirrors, never the core, its start-up or vref.
+* gm of MN1 is 1/RS, so blocks biased from ib_* track 1/R of the loop filter's rppd.
+* vref is vdd/2: it tracks the supply, not process or temperature.
 
 .subckt bias_gen bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd vss
 
-* --- core ---
+* core
 * MN1: W/L = 1 with L = 2u: long for matching and low lambda; Vov about 0.25 V at 25 uA
 XMN1 nb nb vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
 * MN2: K = 4 copies of MN1's finger (ratio exact by construction), source on RS
@@ -41,7 +17,7 @@ XMP2 nb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u
 * CP: holds pb (supply-coupled: pb follows vdd) and damps the core's feedback loop; 0.5 pF
 XCP vdd pb cap_cmim w=18u l=18u
 
-* --- start-up ---
+* start-up
 * MS2: weak pull-up, long L so it gives < 1 uA at any corner
 XMS2 su vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 * MS3: copy of MN1, sinks about 25 uA once the core runs and keeps su near vss
@@ -49,7 +25,7 @@ XMS3 su nb vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
 * MS1: kick device, pulls pb down while su is high; small, since only the kick matters
 XMS1 pb su vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
 
-* --- enable of the load mirrors ---
+* enable of the load mirrors
 * MIN/MIP: bias_en inverter (minimum-size logic, loads only the TG's PMOS gate)
 XMIN enb bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u
 XMIP enb bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
@@ -59,8 +35,8 @@ XMT2 pm enb pb vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6
 * MPU: ties pm to vdd while bias_en = 0, turning all outputs off
 XMPU pm bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u
 
-* --- outputs: 2x MP1 each (four of MP1's 4u fingers) = 50 uA; drain sits near the load's
-* --- diode Vgs (about 0.6 V), close to MP1's own Vsd, so the copy error stays small
+* outputs: 2x MP1 each (four of MP1's 4u fingers) = 50 uA; drain sits near the load's
+* diode Vgs (about 0.6 V), close to MP1's own Vsd, so the copy error stays small
 XMO1 ib_osc pm vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
 XMO2 ib_ss  pm vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
 XMO3 ib_fll pm vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=13.8u
@@ -74,7 +50,7 @@ XMO9 ib_c2c pm vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.4p as=3.6p pd=9.2u ps=1
 * cwpm: pm route to nine outputs spread over the floorplan, about 100 um of M2: 20 fF
 cwpm pm vss 20f
 
-* --- vref = vdd/2 ---
+* vref = vdd/2
 * RV1/RV2: equal rppd, about 8 kohm each (75 uA at 1.2 V); equal geometry, so the ratio is exact
 XRV1 vdd vref vss rppd w=1u l=30u b=0
 XRV2 vref vss vss rppd w=1u l=30u b=0

@@ -1,20 +1,9 @@
-* div2_cml: CML master-slave divide-by-2 of the oscillator's d4 (6.4 GHz) to 3.2 GHz.
-* Fortiq architecture, Helper loop. Ports as in docs/interfaces.md.
-*   inp inn   : d4+ / d4- (about 250 mV a side around a DC level near vdd), AC coupled here
-*   ib        : 50 uA sourced in by bias_gen, sunk by the diode mnb
-*   outp outn : 3.2 GHz CML to cml2cmos, 0.3..0.45 V a side below vdd
-* Two tail-less CML latches in a loop, the slave's outputs crossed back into the master's data
-* pair. The clock devices are the latches' current sources: their gates rest at the diode voltage
-* of mnb (through 21 kohm), d4 is coupled on by 54 fF, so each carries 0.2 mA at rest and about
-* 0.5 mA at the top of the clock, and steers by its own gate voltage (sources on vss).
-* Sizing rule: the kit's L=0.13u NMOS has gm/Id of about 10 /V where it carries useful current
-* (16 uA/um at Vgs 0.6 V, 40 at 0.7 V), so a latch pair regenerates (gm*R > 1) only if I*R is
-* about 0.45 V a side: 850 ohm loads, and 8 um pairs that carry the peak current with their
-* sources near 0.3..0.45 V. (The first cut, 2 um pairs into 1.2 kohm, had gm*R about 0.9 and did
-* not divide; a tailed version self-oscillated at slow: see docs/failures.md.)
-* Measured swing 0.3..0.45 V a side below vdd over corners and 5.5..7.6 GHz (docs/helper.md).
-* Load on d4: 54 fF in series with one 4 um clock gate, about 7 fF a side (estimate, not an .ac).
-* Devices: 13 MOS (sg13_lv), 6 rppd, 2 cap_cmim.
+* Tail-less latches: the clock devices are the current sources, gates at mnb's diode through
+* 21 kohm with d4 coupled on by 54 fF.
+* The kit's 0.13u NMOS gives gm/Id near 10 /V, so a latch regenerates only with about 0.45 V a
+* side: 850 ohm loads. 1.2 kohm with 2 um pairs did not divide, and a tailed version
+* self-oscillated at slow (docs/failures.md).
+
 .subckt div2_cml inp inn ib outp outn vdd vss
 * bias
 Xmnb ib ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u ; 50 uA diode at 50 uA/um; same L as the clock devices so the 4:1 ratio holds over corners

@@ -1,9 +1,7 @@
-* dvco_amp: peak detector on d4 and the amplitude loop, 250 mV a side
-* pk sits near (peak of d4) - Vgs, rp near (mean of d4) - Vgs; 15 uA through roff sets the peak
-* about 15 uA x roff above the detector's own drop. xma2 adds its share of the tail into ns
-* (dvco_core's start-up replica): with no swing nearly all of it, so the start current comes from
-* ib_osc alone; a swing above the set point takes that share away. The set point moves with
-* ib_osc x rppd: d4 reads 273 mV at slow against 253 at typical.
+* xma2's share of the tail goes into ns, dvco_core's start-up replica: with no swing nearly
+* all of it, so the start current comes from ib_osc alone.
+* The set point moves with ib_osc x rppd: d4 reads 273 mV at slow against 253 at typical.
+
 .subckt dvco_amp d4p d4n ns ib_osc vdd vss
 xmpk1 vdd d4p pk vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u  ; peak detector: 6 fF on d4, wide so pk sits high enough for xmat
 xmpk2 vdd d4n pk vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u

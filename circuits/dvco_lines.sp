@@ -1,12 +1,10 @@
-* dvco_lines: gate and drain lines of the distributed oscillator; passives and dummy tap loads
-* The loop holds one inversion (design-review R1): non-inverting pairs and the crossed return
-* d4+ -> g0-, d4- -> g0+, so 4 x 45 + 180 = 360 degrees; a lumped section's phase is
-* 2*asin(w*sqrt(LC)/2), here two half-coils with the tuning tap between them.
-* cg0p cg0n are the couplers' gate-side plates, tied to g0 by the parent (a bench may break the
-* loop there). Coils are pi models (L, series R for Q = 11 at 6.4 GHz, pad C at both ends);
-* a section is L 0.945 nH and 378 fF a side in all, 50 ohm. The tap sits 0.15 of a section from
-* its start, so l_t is 0.85 of a section: the fine range grows with l_t, and the 720-degree mode
-* falls (hand .ac, typical: 0.32 at l_t 0.5, 0.16 at 0.85 with the first cut's devices).
+* One inversion in the loop (design-review R1): non-inverting pairs and the crossed return
+* d4+ -> g0-, d4- -> g0+.
+* cg0p and cg0n are the couplers' gate-side plates, tied to g0 by the parent, so a bench may
+* break the loop there.
+* Coils are pi models with series R for Q = 11 at 6.4 GHz. The tap sits 0.15 of a section from
+* its start: the fine range grows with the length after it, and the 720-degree mode falls.
+
 .subckt dvco_lines g0p g0n ga1p ga1n g1p g1n ga2p ga2n g2p g2n ga3p ga3n g3p g3n ga4p ga4n g4p g4n d0p d0n da1p da1n d1p d1n da2p da2n d2p d2n da3p da3n d3p d3n da4p da4n d4p d4n cg0p cg0n vdd vss
 * gate line, side p
 * g1ap: 0.142 nH, Q 11 at 6.4 GHz -> 0.52 ohm; section 1, to the tap

@@ -1,16 +1,6 @@
-* fll_pump: the helper loop's charge pump, 100 uA into the loop filter's vctl node.
-* Fortiq architecture, Helper loop. Ports as in docs/interfaces.md.
-*   up dn : from pfd_dz (CMOS, active high): up sources 100 uA into vctl, dn sinks 100 uA
-*   en    : high while the FLL acts; low after handover: both current sources are turned off at
-*           their gates and the output is high impedance
-*   ib    : 50 uA sourced in by bias_gen, sunk by the diode mnb
-* Topology: mirrored current sources at the rails and one pulse switch on each side, so the up
-* side holds only two PMOS in the 0.3 V left above vctl = 0.9 V (the first cut had a series
-* enable device as well and gave 69 uA there, see docs/failures.md). Enable acts on the sources'
-* gates: a pass device joins each gate to its mirror while en is high, and a small device ties
-* the gate to its rail while en is low. Between pulses two devices are then off in series on each
-* side, and after handover the PMOS diode's branch carries no current.
-* Devices: 15 MOS (sg13_lv).
+* Enable acts on the sources' gates, so the up side holds only two PMOS in the 0.3 V above
+* vctl = 0.9 V; a series enable device gave 69 uA there (docs/failures.md).
+
 .subckt fll_pump up dn en ib vctl vdd vss
 * bias: 50 uA diode, 2x mirrors. L = 0.5 um for output resistance at a Vds of 0.3 V;
 * wide for a small overdrive (about 0.12 V) so the sources stay saturated at vctl 0.3..0.9 V

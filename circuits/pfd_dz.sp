@@ -1,13 +1,8 @@
-* pfd_dz: tri-state phase-frequency detector with a dead zone, for the helper loop (FLL).
-* Fortiq architecture, Helper loop; ports in docs/interfaces.md.
-* The reset NAND (MR1..MR4) asserts fast and releases slowly, so rstb stays low until both
-* flip-flops are clear: the reset delay without a delay cell.
-* Dead zone (C9): the difference pulse du = qu and not qd (dd likewise) charges a cap_cmim through
-* an rppd, and passes only once that node crosses an inverter's threshold; the node is emptied at
-* once when du ends. A lead shorter than the delay never leaves the cell, and the lagging side's
-* reset-width pulse is in neither du nor dd. The NOR's slow rise drives one inverter, not the
-* pump, so what passes is rail to rail.
-* slip is qu or qd, the raw pulses, for fortiq_ctrl to sample 2.5 ns after the reference edge (C14).
+* The reset NAND asserts fast and releases slowly: the reset delay without a delay cell.
+* Dead zone from the difference pulse (C9): du = qu and not qd charges a cap_cmim through an rppd
+* and passes only once that node crosses an inverter's threshold.
+* slip is qu or qd, raw, for fortiq_ctrl to sample 2.5 ns after the reference edge (C14).
+
 .subckt pfd_dz ref div up dn slip vdd vss
 Xfu qu ref vdd rstb vdd vss sg13g2_dfrbpq_1 ; up flip-flop, clocked by ref
 Xfd qd div vdd rstb vdd vss sg13g2_dfrbpq_1 ; dn flip-flop, clocked by div

@@ -1,16 +1,5 @@
-* ref_div2: divides ref (200 MHz) by 2 on its FALLING edge: clk at 100 MHz for the logic
-*
-* Fortiq architecture, "Bias, reference path and start-up": always on; clocking on ref's
-* falling edge puts clk's edges 2.5 ns from ckcnt's (design-review R8).
-* Circuit: an inverter (MI) turns ref's falling edge into the rising clock edge of a true
-* single-phase toggle flip-flop (MT1..MT9, the stage of div_tspc with its output d fed back to
-* its data); two inverters (MB1, MB2) buffer d for the logic's clock root.
-* Start: there is no reset input and none is needed: the toggle powers up in whichever state the
-* supply ramp leaves it, and both states divide alike; clk's phase against ref's even/odd edges
-* is of no consequence to the logic (ckcnt crosses into clk by a Gray counter). d is dynamic
-* while refn is low (ref high, 2.5 ns) and is refreshed every ref cycle.
-* Load: clk drives the logic's clock root, about 30 fF with its wire.
-* Devices: 2 (inverter) + 9 (toggle) + 4 (buffer) = 15 MOS.
+* Toggles on ref's falling edge, so clk's edges sit 2.5 ns from ckcnt's (design-review R8).
+* No reset: both power-up states divide alike. d is dynamic while ref is high (2.5 ns).
 
 .subckt ref_div2 ref clk vdd vss
 * input inverter: loads ref with about 2 fF

@@ -1,23 +1,10 @@
-* ss_sampler: bootstrapped NMOS sub-sampler on the oscillator's d4+/d4- (Fortiq architecture,
-* "Sub-sampling detector and pump").
-*
-* Why AC-coupled: d4 sits near vdd (drain line fed through a choke), so an NMOS switch passing it
-* would need its gate bootstrapped to about 2.5 V. A 100 fF cap_cmim per side moves the signal to
-* a switch-side level vb of about 0.35 V, set by an rppd divider and 20 kohm feeds (high-pass
-* corner 72 MHz, 1/90 of 6.4 GHz).
-*
-* Bootstrap (per side): while holding, Cb is charged to vdd (Mc1 pulls its bottom to vss, Mc2 its
-* top to vdd) and the switch gate is pulled to vss through Mcs/Moff. While tracking, Mb puts Cb's
-* bottom on vb and Mon its top on the gate, so the gate sits about 0.9 V above vb (Cb shares its
-* charge with the gate node). Every device then sees at most the supply (C7): the switch's Vgs is
-* that 0.9 V plus the signal's 0.2 V low excursion on ap; Mon's gate x goes to vb, not vss, while
-* tracking, and Mb and Mc2 are driven by clk, not by the boosted gate. The charge that lifts the
-* gate comes from vb's 0.5 pF and not from d4 through Cc, so the kick on d4 stays small.
-* The gate node floats for a few ps while clkb falls and before Mon turns on, and x is briefly
-* driven by nothing but coupling: Mk and Mj, MOS capacitors on the opposite clock, cancel the
-* clock feedthrough there, which alone pushed Mcs and Mon 0.1 to 0.2 V past the supply.
-* Rd (about 0.75 Mohm) is the boosted node's DC path, so decks have an operating point; it
-* drains 3 mV of the boost over a 2.5 ns track.
+* AC coupled: d4 sits near vdd, so the switch side rests at vb, about 0.35 V.
+* Every device sees at most the supply (C7): Mon's gate x goes to vb while tracking, and Mb and
+* Mc2 are driven by clk, not by the boosted gate.
+* Mk and Mj cancel the clock feedthrough onto x and the gate while both float for a few ps;
+* without them Mcs and Mon went 0.1 to 0.2 V past the supply.
+* Rd is the boosted node's DC path, so decks have an operating point; it drains 3 mV a track.
+
 .subckt ss_sampler inp inn clk clkb outp outn vdd vss
 
 * switch-side bias vb = 0.35 V: 70k/30k divider (12 uA), decoupled by 0.5 pF
@@ -25,7 +12,7 @@ XRt vdd vb vss rppd w=0.5u l=134u
 XRb vb vss vss rppd w=0.5u l=57u
 XCvb vb vss cap_cmim w=18.3u l=18.3u
 
-* ---- side p ----
+* side p
 XCcp inp ap cap_cmim w=8.16u l=8.16u       ; 100 fF coupling: 0.8 of d4's swing reaches the hold cap
 XRfp ap vb vss rppd w=0.5u l=38.5u          ; 20 kohm feed: DC level only, 0.6% of Cc's reactance load
 XMswp ap gp outp vss sg13_lv_nmos w=1.75u l=0.13u ng=1 ad=0.53p as=0.53p pd=2.35u ps=2.35u ; switch: 1.75 um at 0.9 V keeps the 1 um at 1.05 V's track bandwidth
@@ -44,7 +31,7 @@ XMcsp gp vdd cp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.
 XMofp cp clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u     ; gate discharge: sets the hold instant
 XMkp cp clk cp vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.23p as=0.23p pd=1.35u ps=1.35u ; cancels clkb's feedthrough into c and the gate
 
-* ---- side n (same) ----
+* side n (same)
 XCcn inn an cap_cmim w=8.16u l=8.16u
 XRfn an vb vss rppd w=0.5u l=38.5u
 XMswn an gn outn vss sg13_lv_nmos w=1.75u l=0.13u ng=1 ad=0.53p as=0.53p pd=2.35u ps=2.35u
