@@ -1,12 +1,4 @@
-// Edge extraction from ngspice wrdata files: crossings, period, phase against a
-// reference, I-to-Q spacing, duty cycle, the phase at one reference edge, the
-// reference spur and the frequency in each reference half. Used by the benches
-// through the `edges` command (docs/interfaces.md, "Edge measurement").
-//
-// All times are in seconds. A signal is turned into a trace that crosses zero
-// where the signal crosses its threshold: v - thr for a single vector, P - N
-// for a difference. Every fault in the input throws edges::Error; nothing
-// returns a silent zero.
+// Every fault in the input throws edges::Error; nothing returns a silent zero.
 #pragma once
 
 #include <iosfwd>
