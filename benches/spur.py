@@ -1,38 +1,40 @@
 #!/usr/bin/env python3
-"""Spur bench: the samplers, pump and filter in lock with the oscillator, on transistors: the
-reference spur (spur_dbc), and the track-versus-hold frequency step of design-review R5 with and
-without the dummy sampler (df_mhz, df_nodummy_mhz). The closed run starts at the lock point and
-lasts about ten reference cycles; the settling closed loop is the loop bench's."""
-
+"""Spur bench: the sampler and pump in lock with the oscillator's gain. Two open runs of the
+oscillator on transistors with vctl held: the track-versus-hold frequency step of design-review R5
+with the dummy sampler and without it, and the local Kvco at the preset. Then the closed run: the
+samplers, pump and filter on transistors around an oscillator of that gain, from the lock point
+for twelve reference cycles. The settling closed loop is the loop bench's."""
 
 import math
 
 import numpy as np
 
-from benchlib import BenchError, corner, edges, includes, main, measured, preset_search, reference, run
+from benchlib import BenchError, corner, edges, includes, main, measured, reference, run
 
 F_TARGET = 6.4e9
 T_REF = 5e-9
 N = 32
 T_VCO = T_REF / N
-REF_DELAY = 28e-9          # first hold: the oscillator and its amplitude loop settle by about 20 ns
-OPEN_NS = 10               # open runs: frequency over the last 10 ns before the first hold
-R5_NS = 20                 # and the R5 halves over the 20 ns after it (4 reference cycles, 16 periods a half)
-RUN_NS = 62                # closed run after the first hold: 12 reference cycles
-SPUR_CYCLES = 10           # spur window: the last 10 reference cycles
-# Lock phase: where the stable crossing of d4 settles against ref's rising 50% point in this deck,
-# read from this bench's own twelve-cycle runs while designing (typ from 14.7 to -0.5 ps and
-# slowing, fast from 10.1 to -11.7 ps; slow a first guess). The closed run starts there; the
-# bench refuses a run whose phase still moves more than LOCK_WANDER_PS over the last ten cycles.
-LOCK_OFFSET_PS = {"typ": -1.7, "slow": 5.0, "fast": -16.0}
-# Corner: (band code, first vctl guess), as in benches/loop.py.
-PRESET = {"typ": (4, 0.626), "slow": (3, 0.571), "fast": (4, 0.588)}
-# local Kvco at the lock point (osc bench), for the first step only
-K_GUESS = {"typ": 1.21e9, "slow": 0.80e9, "fast": 1.58e9}
+THR = 0.6                  # ref's threshold, as edges reads it
+# The reference starts at its mean level a quarter period into a half, so ref_buf's coupling starts
+# at its average charge: started at a half's edge, its delay drifted 4 ps over a closed run (C21).
+# Open runs: the oscillator settles by about 23 ns; then one reference cycle (hold, track) at the
+# preset -DV, and one (track, hold) at +DV after a step in the hold half between them: Kvco from
+# the two cycles' frequencies, R5 from their halves (a step inside a counted half biases df).
+OPEN_RISE = 23.775e-9      # ref's source rises here and every 5 ns (quarter start: 3.775 mod 5)
+STEP = OPEN_RISE + 6.5e-9
+DV = 10e-3
+# closed run: first hold after three reference cycles of the samplers (quarter start: 1.275 mod 5)
+HOLD = 16.275e-9
+RUN_NS = 62
+SPUR_CYCLES = 10
+# Presets from this bench's own runs: band and vctl near the lock point. A preset more than DV
+# from where the measured Kvco puts 6.4 GHz costs one more open run.
+PRESET = {"typ": (4, 0.605), "slow": (3, 0.571), "fast": (4, 0.588)}
+# lock phase: where the stable crossing settles against ref's rise (from this bench's runs)
+LOCK_OFFSET_PS = {"typ": 5.4, "slow": 12.0, "fast": -9.0}
 # ss_pump pushes current into vctl while its held inp is above inn; the sampler does not invert.
 PUMP_SIGN = +1
-
-
 # Largest phase movement over the last ten reference cycles for the loop to count as in lock here.
 LOCK_WANDER_PS = 5.0
 
@@ -58,26 +60,81 @@ def ripple_spurs(data, t_to, kvco, cycles=SPUR_CYCLES):
     return spurs
 
 
-def deck(c, band, vctl, ref_delay, tstop, closed, dummy=True):
-    bits = [("vdd" if band >> k & 1 else "0") for k in range(3)]
-    dummy_line = ("xsmd d4p d4n ref refb dp dn vdd 0 ss_sampler" if dummy else
-                  "* no dummy sampler in this variant (design-review R5 comparison)")
-    return f"""* Fortiq spur bench: {c['name']} corner, band {band}, vctl {vctl:.4f} V, {'closed' if closed else 'open'} loop{'' if dummy else ', no dummy'}
-{includes(c, ('circuits/dvco.sp',), stdcells=True)}
-vdd vdd 0 {c['vdd']}
+def load_step_spur(df):
+    """A step df between the track and hold halves is a square FM at f_ref: a triangle of phase
+    whose first harmonic is a sideband df / (pi f_ref) of the carrier (R5: 41 MHz, -24 dBc)."""
+    return 20 * math.log10(max(abs(df) * T_REF / math.pi, 1e-30))
+
+
+def d4_at_crossings(data, rising, t_from, t_to):
+    """Slope of d4p - d4n and d4's common mode at its crossings of one sense in a window."""
+    d = np.loadtxt(data, skiprows=1)
+    t, p, n = d[:, 0], d[:, 1], d[:, 2]
+    x = (p - n) if rising else (n - p)
+    k = np.nonzero((x[:-1] < 0) & (x[1:] >= 0) & (t[:-1] >= t_from) & (t[1:] <= t_to))[0]
+    if len(k) < 20:
+        raise BenchError(f"d4 crosses {len(k)} times in {t_from * 1e9:.0f}..{t_to * 1e9:.0f} ns, fewer than 20")
+    slope = np.mean(np.abs((x[k + 1] - x[k]) / (t[k + 1] - t[k])))
+    w = -x[k] / (x[k + 1] - x[k])
+    cm = np.mean(((p + n) / 2)[k] * (1 - w) + ((p + n) / 2)[k + 1] * w)
+    return slope, cm
+
+
+def ref_delay(data, t_grid):
+    """ref_buf's delay: ref's rising crossing of THR after the source's 50% point at t_grid."""
+    d = np.loadtxt(data, skiprows=1)
+    t, r = d[:, 0], d[:, 3]
+    k = np.nonzero((r[:-1] < THR) & (r[1:] >= THR) & (t[:-1] >= t_grid))[0]
+    if not len(k):
+        raise BenchError(f"no rising edge of ref after {t_grid * 1e9:.1f} ns")
+    k = k[0]
+    return t[k] + (THR - r[k]) / (r[k + 1] - r[k]) * (t[k + 1] - t[k]) - t_grid
+
+
+SAMPLERS = """* the sampler (holds on ref's rising edge) and its dummy (clocks exchanged)
+xsmp d4p d4n refb ref hp hn vdd 0 ss_sampler
+{dummy}"""
+
+COMMON = """vdd vdd 0 {vdd}
 * reference: a 0.8 V peak-to-peak square with 100 ps edges through 50 ohm and a 100 fF pad
-{reference(ref_delay, T_REF, REF_DELAY)}
+{ref}
 rrs refs refin 50
 crs refin 0 100f
-* osc_en rises after the operating point, so the oscillator starts from the bias alone
-vosc osc_en 0 pwl(0 0 0.2n 0 0.3n {c['vdd']})
-* ss_en rises 2 ns before the closed run's first hold: the pump acts from there on
-vss_en ss_en 0 {f"pwl(0 0 {ref_delay - 2e-9:.6e} 0 {ref_delay - 1.9e-9:.6e} {c['vdd']})" if closed else 0}
 * bias (bias_en high) and the reference path
 xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
 xrbuf refin ref refb vdd 0 ref_buf
 * ref's other loads in the loop: ref_div2's and pfd_dz's clock pins (kit flip-flops, about 3 fF each)
-cwrefl ref 0 6f
+cwrefl ref 0 6f"""
+
+TAIL = """* every node carries a 100 Gohm leak (ngspice's rshunt), so the operating point converges without
+* its transient fallback, which would ignore .ic (design-review C1); at 100 Mohm the leaks of the
+* filter's inner nodes drew 0.2 uA from vctl and C1, a ripple of the bench's own
+.options method=trap rshunt=1e11
+.save v(d4p) v(d4n) v(ref) v(vctl) {save}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 3p {tstop:.6e} 0 3p
+wrdata run.wrdata v(d4p) v(d4n) v(ref) v(vctl)
+{meas}
+.endc
+.end
+"""
+
+
+def open_deck(c, band, vctl, dummy):
+    bits = [("vdd" if band >> k & 1 else "0") for k in range(3)]
+    # the no-dummy run holds the preset for its one cycle
+    steps = [(0, vctl - DV), (STEP, vctl - DV), (STEP + 0.05e-9, vctl + DV)] if dummy else [(0, vctl)]
+    tstop = OPEN_RISE + (12.5e-9 if dummy else 5e-9) + 0.7e-9
+    return f"""* Fortiq spur bench: {c['name']} corner, band {band}, vctl {vctl:.4f} V held, open{'' if dummy else ', no dummy'}
+{includes(c, ('circuits/dvco.sp',), stdcells=True)}
+{COMMON.format(vdd=c['vdd'], ref=reference(OPEN_RISE, T_REF))}
+* osc_en rises after the operating point, so the oscillator starts from the bias alone
+vosc osc_en 0 pwl(0 0 0.2n 0 0.3n {c['vdd']})
+* vctl held by a source: the preset -DV, then +DV for Kvco
+vfix vctl 0 pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in steps)})
 * the oscillator, I and Q buffers at trim code 8 into 100 fF a side
 xosc g1p g1n g3p g3n d4p d4n vctl vref {' '.join(bits)} osc_en ib_osc vdd 0 dvco
 xqi g1p g1n ib_qi vdd 0 0 0 vdd ip in vdd 0 quad_buf
@@ -94,9 +151,33 @@ xc2p c2an c2p c2tl 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3
 xc2n c2ap c2n c2tl 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
 xc2rp vdd c2ap 0 rppd w=1u l=5u
 xc2rn vdd c2an 0 rppd w=1u l=5u
-* the sampler (holds on ref's rising edge) and its dummy (clocks exchanged)
-xsmp d4p d4n refb ref hp hn vdd 0 ss_sampler
-{dummy_line}
+{SAMPLERS.format(dummy="xsmd d4p d4n ref refb dp dn vdd 0 ss_sampler" if dummy else "* no dummy sampler in this run (design-review R5)")}
+* the pump, off (ss_en low), loads the held nodes and ref as in the closed run
+xssen ssq ref 0 vdd 0 sg13g2_and2_1
+xpump hp hn ssq ib_ss vctl vdd 0 ss_pump
+* bias outputs whose blocks are not in this deck sink into copies of their receivers' diodes
+xdfll ib_fll ib_fll 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+xdcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+xdlf ib_lf ib_lf 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+{TAIL.format(save='', tstop=tstop, meas=f'meas tran vctl_r5 avg v(vctl) from={OPEN_RISE:.6e} to={OPEN_RISE + 5e-9:.6e}')}"""
+
+
+def closed_deck(c, vlock, kvco, slope, cm, t_cross):
+    amp = slope / (2 * 2 * math.pi * F_TARGET)
+    tstop = HOLD + RUN_NS * 1e-9
+    return f"""* Fortiq spur bench: {c['name']} corner, closed at vctl {vlock:.4f} V, Kvco {kvco / 1e9:.4f} GHz/V
+{includes(c, stdcells=True)}
+{COMMON.format(vdd=c['vdd'], ref=reference(HOLD, T_REF))}
+* ss_en rises 2 ns before the first hold: the pump acts from there on
+vss_en ss_en 0 pwl(0 0 {HOLD - 2e-9:.6e} 0 {HOLD - 1.9e-9:.6e} {c['vdd']})
+* the oscillator by its gain: d4 a sine of the open run's slope and common mode at its crossings,
+* at 6.4 GHz + Kvco (vctl - {vlock:.4f} V); ph, in periods, integrates the frequency error from the
+* first time step, so the operating point holds no integrator
+cph ph 0 1
+bph 0 ph i = {kvco:.6e} * (v(vctl) - {vlock:.6f}) * u(time - 1e-13)
+bd4p d4p 0 v = {cm:.6f} + {amp:.6f} * sin(2 * pi * ({F_TARGET:.6e} * (time - {t_cross:.6e}) + v(ph)))
+bd4n d4n 0 v = {cm:.6f} - {amp:.6f} * sin(2 * pi * ({F_TARGET:.6e} * (time - {t_cross:.6e}) + v(ph)))
+{SAMPLERS.format(dummy="xsmd d4p d4n ref refb dp dn vdd 0 ss_sampler")}
 * the pump, enabled by ref AND ss_en as in the analog top, into the loop filter (no precharge)
 xssen ssq ref ss_en vdd 0 sg13g2_and2_1
 xpump hp hn ssq ib_ss vctl vdd 0 ss_pump
@@ -106,87 +187,113 @@ clo rail_lo 0 5f
 cih inner_hi 0 5f
 cil inner_lo 0 5f
 * bias outputs whose blocks are not in this deck sink into copies of their receivers' diodes
+xdosc ib_osc ib_osc 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+xddiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+xdqi ib_qi ib_qi 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+xdqq ib_qq ib_qq 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
+xdc2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
 xdfll ib_fll ib_fll 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
 xdcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
-.ic v(vctl)={vctl:.6f} v(xlf.c1)={vctl:.6f}
-* every node carries a 100 Mohm leak (ngspice's rshunt), so the operating point converges without
-* its transient fallback, which would ignore .ic (design-review C1)
-.options method=trap rshunt=1e8
-.save v(d4p) v(d4n) v(ref) v(vctl)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 3p {tstop:.6e} 0 3p
-wrdata run.wrdata v(d4p) v(d4n) v(ref) v(vctl)
-meas tran vctl_start avg v(vctl) from={ref_delay - 3e-9:.6e} to={ref_delay - 1e-9:.6e}
-meas tran vctl_end avg v(vctl) from={tstop - 20e-9:.6e} to={tstop:.6e}
-.endc
-.end
-"""
+.ic v(vctl)={vlock:.6f} v(xlf.c1)={vlock:.6f} v(ph)=0
+{TAIL.format(save='v(xlf.c1)', tstop=tstop, meas=f'''meas tran vctl_start avg v(vctl) from={HOLD - 3e-9:.6e} to={HOLD - 1e-9:.6e}
+meas tran c1_start avg v(xlf.c1) from={HOLD - 3e-9:.6e} to={HOLD - 1e-9:.6e}
+meas tran vctl_end avg v(vctl) from={tstop - 20e-9:.6e} to={tstop:.6e}''')}"""
 
 
-def open_run(c, band, vctl, tag, dummy=True):
-    tstop = REF_DELAY + R5_NS * 1e-9
-    log = run(c, f"open_{tag}", deck(c, band, vctl, REF_DELAY, tstop, closed=False, dummy=dummy))
-    if abs(measured(log, "vctl_start") - vctl) > 2e-3:
-        raise BenchError(f"open_{tag}: vctl is {measured(log, 'vctl_start'):.4f} V before the first hold, not the preset {vctl:.4f} V")
-    data = c["dir"] / "run.wrdata"
-    return edges("period", data, "v(d4p)-v(d4n)", "--from", REF_DELAY - OPEN_NS * 1e-9, "--to", REF_DELAY)["f_ghz"] * 1e9, data
+def open_run(c, band, v, tag, dummy=True):
+    log = run(c, f"open_{tag}", open_deck(c, band, v, dummy), minutes=20)
+    held = v - DV if dummy else v
+    if abs(measured(log, "vctl_r5") - held) > 2e-3:
+        raise BenchError(f"open_{tag}: vctl is {measured(log, 'vctl_r5'):.4f} V, not the asked {held:.4f} V")
+    data = c["dir"] / f"open_{tag}.wrdata"
+    (c["dir"] / "run.wrdata").replace(data)
+    return data
 
 
 def bench():
     c = corner()
-    band, v0 = PRESET[c["name"]]
-    band, vstar, fstar, kvco, data = preset_search(lambda b, v, tag: open_run(c, b, v, tag), band, v0, F_TARGET, K_GUESS[c["name"]])
-    t_r5 = REF_DELAY + R5_NS * 1e-9
-    stable = "v(d4p)-v(d4n)" if PUMP_SIGN * kvco < 0 else "v(d4n)-v(d4p)"
-    phase_ps = edges("offset", data, stable, "v(ref)", "--from", REF_DELAY - 1e-9)["offset_ps"]
-    half = edges("halves", data, "v(d4p)-v(d4n)", "v(ref)", "--from", REF_DELAY + 1e-9, "--to", t_r5)
-    _, data_nd = open_run(c, band, vstar, "nodummy", dummy=False)
-    half_nd = edges("halves", data_nd, "v(d4p)-v(d4n)", "v(ref)", "--from", REF_DELAY + 1e-9, "--to", t_r5)
-    # the closed run: a phase step of d on ref at the first hold moves the measured phase by -d
-    shift = ((phase_ps - LOCK_OFFSET_PS[c["name"]]) * 1e-12 + T_VCO / 2) % T_VCO - T_VCO / 2
-    ref_delay = REF_DELAY + shift
-    tstop = ref_delay + RUN_NS * 1e-9
-    log = run(c, "closed", deck(c, band, vstar, ref_delay, tstop, closed=True), minutes=60)
-    if abs(measured(log, "vctl_start") - vstar) > 2e-3:
-        raise BenchError(f"closed: vctl is {measured(log, 'vctl_start'):.4f} V before the first hold, not the preset {vstar:.4f} V")
-    data = c["dir"] / "run.wrdata"
-    lock = edges("phase", data, stable, "v(ref)", "--div", N, "--from", ref_delay - 1e-9,
-                 "--out", c["dir"] / "phase.csv")
-    t_from = tstop - (SPUR_CYCLES + 0.5) * T_REF
-    spur = edges("spur", data, "v(d4p)-v(d4n)", "v(ref)", "--from", t_from, "--to", tstop)
-    if spur["ref_cycles"] < 10:
-        raise BenchError(f"spur window holds {spur['ref_cycles']:.0f} reference cycles, fewer than 10")
+    band, v = PRESET[c["name"]]
+    d4 = "v(d4p)-v(d4n)"
+    for tag in ("0", "1"):
+        data = open_run(c, band, v, tag)
+        delay = ref_delay(data, OPEN_RISE)
+        rise = OPEN_RISE + delay
+        f_lo = edges("period", data, d4, "--from", rise, "--to", rise + T_REF)["f_ghz"] * 1e9
+        f_hi = edges("period", data, d4, "--from", rise + 7.5e-9, "--to", rise + 12.5e-9)["f_ghz"] * 1e9
+        f0 = (f_lo + f_hi) / 2
+        kvco = (f_hi - f_lo) / (2 * DV)
+        if abs(kvco) < 1e7:
+            raise BenchError(f"band {band}: Kvco of {kvco / 1e9:.3g} GHz/V near vctl {v:.4f} V: no fine tuning")
+        vlock = v + (F_TARGET - f0) / kvco
+        if not 0.25 < vlock < 0.95:
+            raise BenchError(f"band {band} reaches {F_TARGET / 1e9:g} GHz only at vctl {vlock:.3f} V "
+                             f"({f0 / 1e9:.4f} GHz at {v:.4f} V)")
+        if abs(vlock - v) <= DV:
+            break
+        v = vlock
+    else:
+        raise BenchError(f"6.4 GHz at vctl {vlock:.4f} V, more than {DV * 1e3:.0f} mV from the second preset {v:.4f} V")
+    # R5 at the preset: the mean of the two cycles' steps, at -DV and +DV
+    half_lo = edges("halves", data, d4, "v(ref)", "--from", rise - 0.1e-9, "--to", rise + T_REF + 0.1e-9)
+    half_hi = edges("halves", data, d4, "v(ref)", "--from", rise + 7.4e-9, "--to", rise + 12.6e-9)
+    half = {key: (half_lo[key] + half_hi[key]) / 2 for key in ("df_mhz", "f_low_ghz", "f_high_ghz")}
+    data_nd = open_run(c, band, v, "nodummy", dummy=False)
+    rise_nd = OPEN_RISE + ref_delay(data_nd, OPEN_RISE)
+    half_nd = edges("halves", data_nd, d4, "v(ref)", "--from", rise_nd - 0.1e-9, "--to", rise_nd + T_REF + 0.1e-9)
+    # the stable crossing: falling d4p - d4n when the pump's push raises the frequency
+    rising = PUMP_SIGN * kvco < 0
+    slope, cm = d4_at_crossings(data, rising, rise, rise + 12.5e-9)
+    t_ref = HOLD + delay
+    lock = LOCK_OFFSET_PS[c["name"]] * 1e-12
+    t_cross = t_ref + lock - (0 if rising else T_VCO / 2)
+    log = run(c, "closed", closed_deck(c, vlock, kvco, slope, cm, t_cross), minutes=20)
+    for name in ("vctl_start", "c1_start"):
+        if abs(measured(log, name) - vlock) > 2e-3:
+            raise BenchError(f"closed: {name} is {measured(log, name):.4f} V before the first hold, not the preset {vlock:.4f} V")
+    data_c = c["dir"] / "run.wrdata"
+    tstop = HOLD + RUN_NS * 1e-9
+    stable = "v(d4p)-v(d4n)" if rising else "v(d4n)-v(d4p)"
+    start = edges("offset", data_c, stable, "v(ref)", "--from", HOLD - 0.5e-9)["offset_ps"]
+    phase = edges("phase", data_c, stable, "v(ref)", "--div", N, "--from", HOLD - 1e-9, "--out", c["dir"] / "phase.csv")
+    spur = edges("spur", data_c, d4, "v(ref)", "--from", tstop - (SPUR_CYCLES + 0.5) * T_REF, "--to", tstop)
+    if spur["ref_cycles"] < SPUR_CYCLES:
+        raise BenchError(f"spur window holds {spur['ref_cycles']:.0f} reference cycles, fewer than {SPUR_CYCLES}")
     # a spur is the loop's in lock: a loop that still slips or pulls in has no spur to measure
-    # (the fit's quadratic takes up the drift and leaves a figure that means nothing)
-    if lock["wander_ps"] > LOCK_WANDER_PS:
-        raise BenchError(f"not in lock: the phase moved {lock['wander_ps']:.1f} ps over the last ten reference cycles "
-                         f"(more than {LOCK_WANDER_PS} ps; preset vctl {vstar:.4f} V gave {fstar / 1e9:.4f} GHz free-running)")
-    # the row takes the worse of the ripple's sidebands and the ones read off d4's edges, which
-    # also hold the load steps that reach the oscillator without passing vctl (R5)
-    rip1, rip2 = ripple_spurs(data, tstop, kvco)
+    if phase["wander_ps"] > LOCK_WANDER_PS:
+        raise BenchError(f"not in lock: the phase moved {phase['wander_ps']:.1f} ps over the last ten reference cycles "
+                         f"(more than {LOCK_WANDER_PS} ps; started {start:.1f} ps after ref's rise, at vctl {vlock:.4f} V)")
+    rip1, rip2 = ripple_spurs(data_c, tstop, kvco)
+    load = load_step_spur(half["df_mhz"] * 1e6)
+    # the row takes the worst of the held ripple through the measured Kvco (also read off d4's
+    # edges in the closed run) and the load step that reaches the oscillator past vctl (R5)
     return {
-        "spur_dbc": max(rip1, rip2, spur["spur_dbc"], spur["spur2_dbc"]),
+        "spur_dbc": max(rip1, rip2, load, spur["spur_dbc"], spur["spur2_dbc"]),
         "spur_ripple_dbc": rip1,
         "spur2_ripple_dbc": rip2,
+        "spur_load_dbc": load,
         "spur_edges_dbc": spur["spur_dbc"],
         "spur2_edges_dbc": spur["spur2_dbc"],
         "pm_ps": spur["pm_ps"],
-        "jitter_pp_ps": spur["jitter_pp_ps"],
         "spur_cycles": spur["ref_cycles"],
         "df_mhz": half["df_mhz"],
         "df_nodummy_mhz": half_nd["df_mhz"],
         "f_track_ghz": half["f_low_ghz"],
         "f_hold_ghz": half["f_high_ghz"],
-        "lock_step_ps": lock["step_ps"],
-        "lock_wander_ps": lock["wander_ps"],
-        "lock_phase_end_ps": lock["phase_final_ps"],
-        "vctl_preset_v": vstar,
-        "f_free_ghz": fstar / 1e9,
+        "lock_start_ps": start,
+        "lock_step_ps": phase["step_ps"],
+        "lock_wander_ps": phase["wander_ps"],
+        "lock_phase_end_ps": phase["phase_final_ps"],
+        "band": band,
+        "vctl_preset_v": v,
+        "f_free_ghz": f0 / 1e9,
         "kvco_ghz_per_v": kvco / 1e9,
+        "vctl_lock_v": vlock,
         "vctl_end_v": measured(log, "vctl_end"),
+        "d4_amp_v": slope / (2 * 2 * math.pi * F_TARGET),
+        "d4_cm_v": cm,
+        "ref_delay_ps": delay * 1e12,
+        "ref_delay_closed_ps": ref_delay(data_c, HOLD) * 1e12,
+        "open_runs": int(tag) + 2,
         "run_ns": RUN_NS,
     }
 

@@ -977,6 +977,43 @@ Cause: the plain decision flips at +6.0 and -5.6 mV on the plates, 3 degrees at 
 Fix: open: more gain ahead of the plates, or less offset after them (docs/quad.md, Open).
 Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signoff/quad_slowtry).
 
+## spur bench: 12.6..13.1 minutes of one core a corner in CI
+- Symptom: the last CI run's spur bench took 12.9 / 12.6 / 13.1 minutes a corner, a share of the
+  whole signoff run that a two-core machine cannot give within CI's 120 minutes.
+- Cause: a preset search of two to four 48 ns open runs, a 48 ns no-dummy run and a 90 ns closed
+  run, all with the oscillator on transistors (about 4 s of one core a nanosecond of it).
+- Fix: presets typed from this bench's own runs and checked, not searched; Kvco and both R5
+  cycles in one 37.0 ns open run; the no-dummy run one cycle (29.5 ns); the closed run with the
+  samplers, pump and filter on transistors around an oscillator of the measured gain (78 ns at
+  about 2 s a nanosecond). The spur adds the load step's sideband from R5's df.
+- Run: build/signoff/spur_typ_3, spur_slow_1, spur_fast_1 (this session; times in docs/sspd.md).
+
+## spur bench: the reference's first half moved ref_buf's delay 8 ps over the closed run
+- Symptom: first closed run with the oscillator by its gain, typ (build/signoff/spur_typ_2): "not
+  in lock: the phase moved 7.8 ps over the last ten reference cycles"; ref's delay after the
+  source fell from 281.0 ps (5 ns) to 273.1 ps (75 ns), while in the open run it rose from 268.5 to
+  271.7 ps.
+- Cause: the reference started at its mean level but with a partial first half (2.45 ns high in
+  the closed deck; 0.45 ns high, then a whole low half, in the open deck), which leaves ref_buf's
+  input coupling (1 pF, 20 kohm, 20 ns) off its average charge by that half's excess area, in
+  opposite senses in the two decks.
+- Fix: each deck's reference starts a quarter period into a half (its source's rising edges at
+  1.275 or 3.775 ns modulo 5 ns), so the first segment's area cancels. A deck of ref_buf alone
+  then read 272.3 to 271.1 ps over 75 ns (279.2 to 271.3 ps before), and the closed run 273.5 ps at
+  the first hold and 273.0 ps from 30 ns on. The loop bench's reference still starts on a half's
+  edge (benches/loop.py is not changed here).
+- Run: build/signoff/spur_typ_2; /tmp/refq hand decks (ref_buf, 20 fF loads, typ).
+
+## spur bench: lock phase of the closed run with the oscillator by its gain
+- Symptom: build/signoff/spur_typ_3: "not in lock: the phase moved 5.1 ps over the last ten
+  reference cycles", started at -2.7 ps and still rising 0.3 ps a cycle at 4.3 ps.
+- Cause: the start offset (-1.7 ps) was the transistor loop's lock phase; around a sine source of
+  the transistor run's slope and common mode the loop settles at +5.4 ps (a 150 ns hand run of the
+  same deck: 0.33 ps over its last ten cycles). Where the 7 ps between them come from (the
+  oscillator's load and kicks at the hold, or d4's harmonics) was not separated.
+- Fix: start offsets from 150 ns runs of this deck at each corner.
+- Run: build/signoff/spur_typ_3; /tmp/long_typ (hand run of the closed deck, 150 ns).
+
 ## Crossings (docs/crossings.md)
 
 ### helper_unit bench: no operating point at ss, 1.14 V, -40 C
