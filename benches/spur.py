@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Spur bench: the sampler and pump in lock with the oscillator's gain. Two open runs of the
-oscillator on transistors with vctl held: the track-versus-hold frequency step of design-review R5
-with the dummy sampler and without it, and the local Kvco at the preset. Then the closed run: the
-samplers, pump and filter on transistors around an oscillator of that gain, from the lock point
-for twelve reference cycles. The settling closed loop is the loop bench's."""
 
 import math
 
@@ -18,11 +13,12 @@ T_VCO = T_REF / N
 THR = 0.6                  # ref's threshold, as edges reads it
 # The reference starts at its mean level a quarter period into a half, so ref_buf's coupling starts
 # at its average charge: started at a half's edge, its delay drifted 4 ps over a closed run (C21).
-# Open runs: the oscillator settles by about 23 ns; then one reference cycle (hold, track) at the
-# preset -DV, and one (track, hold) at +DV after a step in the hold half between them: Kvco from
-# the two cycles' frequencies, R5 from their halves (a step inside a counted half biases df).
+# Open runs: the oscillator settles by about 23 ns, then four reference cycles at the preset give
+# d4's own phase modulation by the samplers' load steps and kicks (edges spur), R5's halves (four
+# hold and three track halves, so a linear drift of the start cancels) and the drift; after a step
+# in the next hold half, one cycle at +DV gives Kvco. The no-dummy run stops after three halves.
 OPEN_RISE = 23.775e-9      # ref's source rises here and every 5 ns (quarter start: 3.775 mod 5)
-STEP = OPEN_RISE + 6.5e-9
+STEP = OPEN_RISE + 21e-9
 DV = 10e-3
 # closed run: first hold after three reference cycles of the samplers (quarter start: 1.275 mod 5)
 HOLD = 16.275e-9
@@ -30,9 +26,9 @@ RUN_NS = 62
 SPUR_CYCLES = 10
 # Presets from this bench's own runs: band and vctl near the lock point. A preset more than DV
 # from where the measured Kvco puts 6.4 GHz costs one more open run.
-PRESET = {"typ": (4, 0.605), "slow": (3, 0.571), "fast": (4, 0.588)}
+PRESET = {"typ": (4, 0.605), "slow": (3, 0.5536), "fast": (4, 0.5523)}
 # lock phase: where the stable crossing settles against ref's rise (from this bench's runs)
-LOCK_OFFSET_PS = {"typ": 5.4, "slow": 12.0, "fast": -9.0}
+LOCK_OFFSET_PS = {"typ": 5.5, "slow": 7.8, "fast": -0.8}
 # ss_pump pushes current into vctl while its held inp is above inn; the sampler does not invert.
 PUMP_SIGN = +1
 # Largest phase movement over the last ten reference cycles for the loop to count as in lock here.
@@ -125,15 +121,14 @@ wrdata run.wrdata v(d4p) v(d4n) v(ref) v(vctl)
 
 def open_deck(c, band, vctl, dummy):
     bits = [("vdd" if band >> k & 1 else "0") for k in range(3)]
-    # the no-dummy run holds the preset for its one cycle
-    steps = [(0, vctl - DV), (STEP, vctl - DV), (STEP + 0.05e-9, vctl + DV)] if dummy else [(0, vctl)]
-    tstop = OPEN_RISE + (12.5e-9 if dummy else 5e-9) + 0.7e-9
+    steps = [(0, vctl), (STEP, vctl), (STEP + 0.05e-9, vctl + DV)]
+    tstop = OPEN_RISE + (27.5e-9 if dummy else 7.5e-9) + 0.7e-9
     return f"""* Fortiq spur bench: {c['name']} corner, band {band}, vctl {vctl:.4f} V held, open{'' if dummy else ', no dummy'}
 {includes(c, ('circuits/dvco.sp',), stdcells=True)}
 {COMMON.format(vdd=c['vdd'], ref=reference(OPEN_RISE, T_REF))}
 * osc_en rises after the operating point, so the oscillator starts from the bias alone
 vosc osc_en 0 pwl(0 0 0.2n 0 0.3n {c['vdd']})
-* vctl held by a source: the preset -DV, then +DV for Kvco
+* vctl held by a source: the preset, then +DV for Kvco
 vfix vctl 0 pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in steps)})
 * the oscillator, I and Q buffers at trim code 8 into 100 fF a side
 xosc g1p g1n g3p g3n d4p d4n vctl vref {' '.join(bits)} osc_en ib_osc vdd 0 dvco
@@ -202,9 +197,8 @@ meas tran vctl_end avg v(vctl) from={tstop - 20e-9:.6e} to={tstop:.6e}''')}"""
 
 def open_run(c, band, v, tag, dummy=True):
     log = run(c, f"open_{tag}", open_deck(c, band, v, dummy), minutes=20)
-    held = v - DV if dummy else v
-    if abs(measured(log, "vctl_r5") - held) > 2e-3:
-        raise BenchError(f"open_{tag}: vctl is {measured(log, 'vctl_r5'):.4f} V, not the asked {held:.4f} V")
+    if abs(measured(log, "vctl_r5") - v) > 2e-3:
+        raise BenchError(f"open_{tag}: vctl is {measured(log, 'vctl_r5'):.4f} V, not the preset {v:.4f} V")
     data = c["dir"] / f"open_{tag}.wrdata"
     (c["dir"] / "run.wrdata").replace(data)
     return data
@@ -218,10 +212,13 @@ def bench():
         data = open_run(c, band, v, tag)
         delay = ref_delay(data, OPEN_RISE)
         rise = OPEN_RISE + delay
-        f_lo = edges("period", data, d4, "--from", rise, "--to", rise + T_REF)["f_ghz"] * 1e9
-        f_hi = edges("period", data, d4, "--from", rise + 7.5e-9, "--to", rise + 12.5e-9)["f_ghz"] * 1e9
-        f0 = (f_lo + f_hi) / 2
-        kvco = (f_hi - f_lo) / (2 * DV)
+        # the start's drift: a line through the four cycles' frequencies at the preset
+        t_mid = np.array([rise + (k + 0.5) * T_REF for k in range(4)])
+        f_k = [edges("period", data, d4, "--from", t - T_REF / 2, "--to", t + T_REF / 2)["f_ghz"] * 1e9 for t in t_mid]
+        drift, _ = np.polyfit(t_mid - rise, f_k, 1)
+        f0 = np.mean(f_k) + drift * (4 * T_REF - np.mean(t_mid - rise))
+        f_dv = edges("period", data, d4, "--from", rise + 22.5e-9, "--to", rise + 27.5e-9)["f_ghz"] * 1e9
+        kvco = (f_dv - f0 - drift * 5e-9) / DV
         if abs(kvco) < 1e7:
             raise BenchError(f"band {band}: Kvco of {kvco / 1e9:.3g} GHz/V near vctl {v:.4f} V: no fine tuning")
         vlock = v + (F_TARGET - f0) / kvco
@@ -233,16 +230,14 @@ def bench():
         v = vlock
     else:
         raise BenchError(f"6.4 GHz at vctl {vlock:.4f} V, more than {DV * 1e3:.0f} mV from the second preset {v:.4f} V")
-    # R5 at the preset: the mean of the two cycles' steps, at -DV and +DV
-    half_lo = edges("halves", data, d4, "v(ref)", "--from", rise - 0.1e-9, "--to", rise + T_REF + 0.1e-9)
-    half_hi = edges("halves", data, d4, "v(ref)", "--from", rise + 7.4e-9, "--to", rise + 12.6e-9)
-    half = {key: (half_lo[key] + half_hi[key]) / 2 for key in ("df_mhz", "f_low_ghz", "f_high_ghz")}
+    half = edges("halves", data, d4, "v(ref)", "--from", rise - 0.1e-9, "--to", rise + 17.6e-9)
+    own = edges("spur", data, d4, "v(ref)", "--from", rise - 0.1e-9, "--to", rise + 20.1e-9)
     data_nd = open_run(c, band, v, "nodummy", dummy=False)
     rise_nd = OPEN_RISE + ref_delay(data_nd, OPEN_RISE)
-    half_nd = edges("halves", data_nd, d4, "v(ref)", "--from", rise_nd - 0.1e-9, "--to", rise_nd + T_REF + 0.1e-9)
+    half_nd = edges("halves", data_nd, d4, "v(ref)", "--from", rise_nd - 0.1e-9, "--to", rise_nd + 7.6e-9)
     # the stable crossing: falling d4p - d4n when the pump's push raises the frequency
     rising = PUMP_SIGN * kvco < 0
-    slope, cm = d4_at_crossings(data, rising, rise, rise + 12.5e-9)
+    slope, cm = d4_at_crossings(data, rising, rise, rise + 20e-9)
     t_ref = HOLD + delay
     lock = LOCK_OFFSET_PS[c["name"]] * 1e-12
     t_cross = t_ref + lock - (0 if rising else T_VCO / 2)
@@ -264,16 +259,23 @@ def bench():
                          f"(more than {LOCK_WANDER_PS} ps; started {start:.1f} ps after ref's rise, at vctl {vlock:.4f} V)")
     rip1, rip2 = ripple_spurs(data_c, tstop, kvco)
     load = load_step_spur(half["df_mhz"] * 1e6)
-    # the row takes the worst of the held ripple through the measured Kvco (also read off d4's
-    # edges in the closed run) and the load step that reaches the oscillator past vctl (R5)
+    # at f_ref and 2 f_ref, far above the loop's bandwidth, the loop leaves the oscillator's own
+    # modulation (open run) as it is and adds the held ripple's through Kvco: their amplitudes add
+    # in the worst phase; the closed run's edges and R5's load step alone are checks that must
+    # not read higher
+    both1 = 20 * math.log10(10 ** (rip1 / 20) + 10 ** (own["spur_dbc"] / 20))
+    both2 = 20 * math.log10(10 ** (rip2 / 20) + 10 ** (own["spur2_dbc"] / 20))
     return {
-        "spur_dbc": max(rip1, rip2, load, spur["spur_dbc"], spur["spur2_dbc"]),
+        "spur_dbc": max(both1, both2, load, spur["spur_dbc"], spur["spur2_dbc"]),
         "spur_ripple_dbc": rip1,
         "spur2_ripple_dbc": rip2,
+        "spur_own_dbc": own["spur_dbc"],
+        "spur2_own_dbc": own["spur2_dbc"],
         "spur_load_dbc": load,
         "spur_edges_dbc": spur["spur_dbc"],
         "spur2_edges_dbc": spur["spur2_dbc"],
-        "pm_ps": spur["pm_ps"],
+        "pm_own_ps": own["pm_ps"],
+        "pm2_own_ps": own["pm2_ps"],
         "spur_cycles": spur["ref_cycles"],
         "df_mhz": half["df_mhz"],
         "df_nodummy_mhz": half_nd["df_mhz"],
@@ -287,6 +289,7 @@ def bench():
         "vctl_preset_v": v,
         "f_free_ghz": f0 / 1e9,
         "kvco_ghz_per_v": kvco / 1e9,
+        "drift_mhz_per_ns": drift / 1e6 * 1e-9,
         "vctl_lock_v": vlock,
         "vctl_end_v": measured(log, "vctl_end"),
         "d4_amp_v": slope / (2 * 2 * math.pi * F_TARGET),

@@ -982,11 +982,11 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
   whole signoff run that a two-core machine cannot give within CI's 120 minutes.
 - Cause: a preset search of two to four 48 ns open runs, a 48 ns no-dummy run and a 90 ns closed
   run, all with the oscillator on transistors (about 4 s of one core a nanosecond of it).
-- Fix: presets typed from this bench's own runs and checked, not searched; Kvco and both R5
-  cycles in one 37.0 ns open run; the no-dummy run one cycle (29.5 ns); the closed run with the
-  samplers, pump and filter on transistors around an oscillator of the measured gain (78 ns at
-  about 2 s a nanosecond). The spur adds the load step's sideband from R5's df.
-- Run: build/signoff/spur_typ_3, spur_slow_1, spur_fast_1 (this session; times in docs/sspd.md).
+- Fix: presets typed from this bench's own runs and checked, not searched; R5, the oscillator's
+  own modulation and Kvco in one 52 ns open run; the no-dummy run three halves (32 ns); the closed
+  run with the samplers, pump and filter on transistors around an oscillator of the measured gain
+  (78 ns at about 2 s of one core a nanosecond).
+- Run: build/signoff/spur_typ_6, spur_slow_3, spur_fast_2 (this session; times in docs/sspd.md).
 
 ## spur bench: the reference's first half moved ref_buf's delay 8 ps over the closed run
 - Symptom: first closed run with the oscillator by its gain, typ (build/signoff/spur_typ_2): "not
@@ -1013,6 +1013,21 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
   oscillator's load and kicks at the hold, or d4's harmonics) was not separated.
 - Fix: start offsets from 150 ns runs of this deck at each corner.
 - Run: build/signoff/spur_typ_3; /tmp/long_typ (hand run of the closed deck, 150 ns).
+
+## spur bench: a closed run around a source missed the oscillator's own 2 f_ref modulation
+- Symptom: the first cut of the faster bench (closed run around a sine source; spur from the held
+  ripple and R5's df) read -55.2 / -66.8 / -53.0 dBc at typ / slow / fast, the load step's term
+  ahead. The bench as committed before (transistor loop, twelve cycles from the lock point), run
+  by hand at typ from this session's preset (0.6057 V), read -46.2 dBc at 2 f_ref off d4's edges,
+  with the ripple's sidebands at -64.7 / -105.1 dBc and R5's df at 0.05 MHz.
+- Cause: the samplers' load steps and kicks at both of ref's edges move the oscillator's phase
+  twice a reference cycle: 0.23 ps at 2 f_ref. The halves leave out the periods across an edge,
+  and a source has no phase to kick.
+- Fix: the open run holds the preset for four reference cycles and reads d4's own modulation with
+  `edges spur` (typ -46.6 dBc at 2 f_ref, fast -46.5); spur_dbc adds it to the ripple's at each
+  harmonic.
+- Run: the committed bench by hand at typ (/tmp/oldspur, 15.3 minutes of one core);
+  build/signoff/spur_typ_4, spur_slow_2, spur_fast_1, then spur_typ_6 and spur_fast_2.
 
 ## Crossings (docs/crossings.md)
 
