@@ -61,7 +61,9 @@ Review of the plan
      - dummy sampler clocked the other way
      - spur bench: track-versus-hold frequency with and without the dummy
      - met: +0.80 / -0.18 / +0.50 MHz with the dummy, +29.4 / +24.0 / +30.0 without (spur
-       bench, signoff sim on this landing's cells)
+       bench, signoff sim on this landing's cells); the spur bench with vctl held by a source
+       and drift-balanced halves: +0.17 / +0.01 / +0.16 MHz with, +29.3 / +23.9 / +27.8 without
+       (signoff sim, build/signoff/spur_typ_6, spur_slow_3, spur_fast_2)
    * - R6
      - bias_en gated ref_buf: clk never ran, reset never released
      - deadlock at power-up
@@ -300,7 +302,8 @@ Review of the first cut
    * - C21
      - the reference edge drifted for microseconds
      - blocks lock_typ
-     - ref_buf coupling 20 ns; benches start the reference at its mean level
+     - ref_buf coupling 20 ns; benches start the reference at its mean level, the spur bench a
+       quarter period into a half (docs/failures.md)
      - loop bench: ref_drift_ps
      - met: 0.002 / 0.003 / 0.12 ps over the last ten cycles at typ / slow / fast (loop bench,
        signoff sim)

@@ -116,7 +116,69 @@ vctl 0.3 / 0.6 / 0.9 V (typ); this offset moves the lock phase by about I/Kpd, n
 
 ## In the loop (benches/spur.py)
 
-Deck (benches/spur.py): dvco (band 3) with quad_buf on g1 and g3 into 100 fF a side, div2_cml on
+### The bench in lock with the oscillator's gain (this session)
+
+The specification judges the reference spur on "detector and pump bench with the oscillator's
+gain". The bench runs three decks a corner; the settling closed loop is the loop bench's.
+
+| run | deck | length | gives |
+|---|---|---|---|
+| open_0 | dvco, quad_buf on g1 and g3 into 100 fF a side, div2_cml with a copy of cml2cmos's input stage, the sampler and its dummy, and2 and ss_pump off, bias_gen, ref_buf; vctl held by a source at the preset, +10 mV from 44.8 ns | 52.0 ns | from four reference cycles at the preset: d4's own phase modulation (`edges spur`), R5's halves, the start's drift, d4's slope and common mode at the stable crossing, ref_buf's delay; Kvco from one cycle at +10 mV |
+| open_nodummy | the same without the dummy, at the preset | 32.0 ns | R5's halves over hold, track, hold |
+| closed | the sampler, dummy, and2, ss_pump, loop_filter, bias_gen and ref_buf on transistors; d4 a sine of open_0's slope and common mode at 6.4 GHz + Kvco (vctl - vlock) | 78.3 ns | lock wander, the held ripple on vctl, d4's edges over the last ten cycles |
+
+The closed run starts with vctl and C1 at vlock, where the measured Kvco puts 6.4 GHz, and d4's
+stable crossing at the corner's lock phase after ref's rise; it reads both back (2 mV) and refuses a
+loop whose phase moves more than 5 ps over the last ten cycles. Band, preset vctl and lock phase
+are typed from this bench's runs: a preset more than 10 mV from vlock costs one more open run
+(`open_runs` counts the open runs), a wrong lock phase a failed wander check. Both decks'
+references start a quarter period into a half, so ref_buf's coupling starts at its average charge
+(docs/failures.md). The oscillator is still settling when the open run reads it (drift_mhz_per_ns):
+Kvco and vlock take the drift out along a line through the four cycles, and R5's halves take four
+hold and three track halves, whose mean times coincide.
+
+At f_ref and 2 f_ref, far above the loop's bandwidth, the loop leaves the oscillator's own phase
+modulation by the samplers (spur_own_dbc, spur2_own_dbc: load steps and kicks at both of ref's
+edges, from the open run's edges) as it is, and adds the held ripple's through Kvco
+(spur_ripple_dbc, spur2_ripple_dbc). spur_dbc adds the two amplitudes at each harmonic, as in the
+worst phase, and takes the larger harmonic; the closed run's edges (spur_edges_dbc, the ripple
+alone through the source's Kvco) and R5's step as a square FM at f_ref (spur_load_dbc, df / (pi
+f_ref) of the carrier: R5's 41 MHz gives -24 dBc) are checks inside the same maximum.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| spur_dbc (limit -40 dBc) | -46.6 | -43.6 | -46.5 |
+| own modulation at f_ref / 2 f_ref (dBc), open run | -63.8 / -46.6 | -67.1 / -43.6 | -65.1 / -46.5 |
+| own modulation at f_ref / 2 f_ref (ps) | 0.032 / 0.233 | 0.022 / 0.328 | 0.028 / 0.235 |
+| held ripple through Kvco, f_ref / 2 f_ref (dBc) | -95.9 / -99.7 | -84.7 / -96.6 | -76.3 / -91.3 |
+| closed run's edges, f_ref / 2 f_ref (dBc) | -94.2 / -97.3 | -84.5 / -102.7 | -76.2 / -95.3 |
+| R5 step as a square FM (dBc) | -71.3 | -93.4 | -71.7 |
+| df_mhz, hold less track, with the dummy (R5 limit 6 MHz) | +0.17 | +0.01 | +0.16 |
+| df_nodummy_mhz | +29.3 | +23.9 | +27.8 |
+| Kvco at the preset (GHz/V) / drift (MHz a ns) | 1.084 / -0.035 | 0.785 / -0.056 | 1.312 / 0.051 |
+| band / preset vctl (V) / f there (GHz) | 4 / 0.605 / 6.40016 | 3 / 0.5536 / 6.39955 | 4 / 0.5523 / 6.40063 |
+| vlock / vctl at the end (V) | 0.6049 / 0.6049 | 0.5542 / 0.5542 | 0.5518 / 0.5519 |
+| lock phase at the start / end (ps) | +5.18 / +5.21 | +7.50 / +7.98 | -1.18 / -1.18 |
+| lock wander over the last ten cycles (ps) | 0.24 | 0.39 | 0.34 |
+| d4 amplitude a side (by slope) / common mode (V) | 0.244 / 1.072 | 0.275 / 0.998 | 0.245 / 1.136 |
+| ref_buf delay, open / closed run (ps) | 273.2 / 273.5 | 381.2 / 381.5 | 201.9 / 202.3 |
+| minutes: open_0 / open_nodummy / closed / bench | 2.9 / 2.0 / 2.5 / 7.4 | 3.4 / 2.4 / 2.4 / 8.2 | 3.0 / 2.1 / 2.6 / 7.8 |
+
+Runs: `signoff sim signoff/fortiq.toml spur --corner C` (build/signoff/spur_typ_6, spur_slow_3,
+spur_fast_2), schematic; every figure is from those runs, the closed run's oscillator is the
+source above, not the transistor dvco. The minutes are one core's, measured while up to three other
+ngspice runs shared the machine; the bench as committed before, run by hand at typ beside them,
+took 15.3 (the last CI read 12.9 for it). The slow corner's margin is 3.6 dB, all of it the
+oscillator's own 0.33 ps at 2 f_ref. Plot: docs/plots/spur_lock_typ.png (the closed run at typ,
+made by benches/plot_spur.py from the run's phase.csv).
+
+Not run: the bench under mismatch, at the crossings, or on an extracted layout; the ripple with
+the transistor oscillator in the closed loop (the committed bench's hand run at typ read -64.7 /
+-105.1 dBc for it, against -95.9 / -99.7 here; that run was still settling, 2.6 ps of wander).
+
+### Earlier decks, kept for the record
+
+The first cut's deck: dvco (band 3) with quad_buf on g1 and g3 into 100 fF a side, div2_cml on
 d4 behind which a copy of cml2cmos's input stage, the sampler and its dummy from ref_buf (0.8 V
 pp square, 100 ps edges, 50 ohm), ss_pump enabled by ref AND ss_en (kit and2) into loop_filter,
 bias from bias_gen; preset from two open runs (fast: before the second preset step was added), started at the lock phase, closed for 150 ns;
