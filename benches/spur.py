@@ -27,7 +27,8 @@ SPUR_CYCLES = 10
 # Presets from this bench's own runs: band and vctl near the lock point. A preset more than DV
 # from where the measured Kvco puts 6.4 GHz costs one more open run.
 PRESET = {"typ": (4, 0.605), "slow": (3, 0.5536), "fast": (4, 0.5523)}
-# lock phase: where the stable crossing settles against ref's rise (from this bench's runs)
+# lock phase: where the stable crossing settles against ref's rise in the closed run (150 ns runs
+# of it from these presets: 0.3 ps over their last ten cycles)
 LOCK_OFFSET_PS = {"typ": 5.5, "slow": 7.8, "fast": -0.8}
 # ss_pump pushes current into vctl while its held inp is above inn; the sampler does not invert.
 PUMP_SIGN = +1
@@ -244,7 +245,7 @@ def bench():
     log = run(c, "closed", closed_deck(c, vlock, kvco, slope, cm, t_cross), minutes=20)
     for name in ("vctl_start", "c1_start"):
         if abs(measured(log, name) - vlock) > 2e-3:
-            raise BenchError(f"closed: {name} is {measured(log, name):.4f} V before the first hold, not the preset {vlock:.4f} V")
+            raise BenchError(f"closed: {name} is {measured(log, name):.4f} V before the first hold, not vlock {vlock:.4f} V")
     data_c = c["dir"] / "run.wrdata"
     tstop = HOLD + RUN_NS * 1e-9
     stable = "v(d4p)-v(d4n)" if rising else "v(d4n)-v(d4p)"
