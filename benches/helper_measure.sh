@@ -1,6 +1,6 @@
 #!/bin/bash
 # helper_measure.sh RUN VDD: reduces a helper_unit run (RUN holds helper_unit.dat and log.txt)
-# with build/bin/edges: division ratios, stage delays, duty, supply currents. Exits non-zero when
+# with build/bin/edges: division ratios, stage delays, duty, supply and bias currents. Exits non-zero when
 # a measurement fails (missing file, too few edges).
 set -e -o pipefail
 run=$1; vdd=$2
@@ -26,4 +26,8 @@ for s in ck32 div32 ckcnt; do echo "duty_${s}_pct = $(get duty $f $s --from $fro
 for i in div2 c2c tspc pfd; do
   v=$(sed -n "s/^i_$i *= *\([-0-9.e+]*\).*/\1/p" $run/log.txt); [ -n "$v" ]
   awk -v v=$v -v n=$i 'BEGIN{printf "i_%s_ua = %.1f\n", n, -v*1e6}'
+done
+for i in div c2c; do
+  v=$(sed -n "s/^ib_$i *= *\([-0-9.e+]*\).*/\1/p" $run/log.txt); [ -n "$v" ]
+  awk -v v=$v -v n=$i 'BEGIN{printf "ib_%s_ua = %.1f\n", n, v*1e6}'
 done

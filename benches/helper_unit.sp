@@ -10,6 +10,7 @@
 .include ../circuits/cml2cmos.sp
 .include ../circuits/div_tspc.sp
 .include ../circuits/pfd_dz.sp
+.include ../circuits/bias_gen.sp
 
 * separate supplies so each cell's current is read on its own source
 vdd1 vd1 0 {vdd}
@@ -23,11 +24,18 @@ vsp sp 0 dc {vdd} sin({vdd} 0.25 {fin} 0 0 0)
 vsn sn 0 dc {vdd} sin({vdd} 0.25 {fin} 0 0 180)
 rsp sp d4p 25
 rsn sn d4n 25
-* bias currents
-iba vd4 iba 50u
-rba vd4 iba 1meg
-ibb vd4 ibb 50u
-rbb vd4 ibb 1meg
+* bias from bias_gen (ib_div, ib_c2c), whose current follows the corner (45..58 uA at the locked
+* corners, 30..80 uA at the crossings); its other outputs into NMOS diodes like their blocks'
+xbias vd4 o1 o2 o3 ibd o5 o6 o7 o8 ibc vref vd4 0 bias_gen
+vmd ibd iba 0
+vmc ibc ibb 0
+xl1 o1 o1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+xl2 o2 o2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+xl3 o3 o3 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+xl5 o5 o5 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+xl6 o6 o6 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+xl7 o7 o7 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
+xl8 o8 o8 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
 
 Xdiv d4p d4n iba c32p c32n vd1 0 div2_cml
 Xc2c c32p c32n ibb ck32 vd2 0 cml2cmos
@@ -53,6 +61,8 @@ meas tran i_div2 avg i(vdd1) from=10n to=42n
 meas tran i_c2c avg i(vdd2) from=10n to=42n
 meas tran i_tspc avg i(vdd3) from=10n to=42n
 meas tran i_pfd avg i(vdd5) from=10n to=42n
+meas tran ib_div avg i(vmd) from=10n to=42n
+meas tran ib_c2c avg i(vmc) from=10n to=42n
 quit
 .endc
 .end
