@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""crossings: each block's shortest bench once at the crossings of the specification's ranges.
-
-    python3 benches/crossings.py [-j 2] [--corner slow_cold,...] [--bench osc,...] [--out DIR]
-
-A crossing's header names the kit's corner libraries as signoff's does (MOS and diodes with the
-transistors; resistors, capacitors and bipolars with the passives). The unit decks run on it in
-their own folders; osc runs through `signoff sim` where a locked corner with `--at` is the
-crossing, and quad's one sample (seed 1) and the passives' crossings run on the hand header. Figures print as BENCH.NAME = number; the exit is
-non-zero when any run fails or prints no figure.
-"""
+"""crossings: each block's shortest bench once at the crossings of the specification's ranges (docs/crossings.md)."""
 
 import argparse
 import os
@@ -24,15 +15,15 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 INIT = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
-# name: transistors, passives, temperature, supply, and the signoff corner with --at that equals it
+# name: transistors, passives, temperature, supply
 CORNERS = {
-    "slow_cold": ("ss", "wcs", -40, 1.14, ("slow", "temp=-40")),
-    "fast_hot_low": ("ff", "bcs", 125, 1.14, ("fast", "temp=125", "vdd=1.14")),
-    "ss_bcs": ("ss", "bcs", 125, 1.14, None),
-    "ff_wcs": ("ff", "wcs", -40, 1.26, None),
-    "typ": ("tt", "typ", 27, 1.20, ("typ",)),
-    "slow": ("ss", "wcs", 125, 1.14, ("slow",)),
-    "fast": ("ff", "bcs", -40, 1.26, ("fast",)),
+    "slow_cold": ("ss", "wcs", -40, 1.14),
+    "fast_hot_low": ("ff", "bcs", 125, 1.14),
+    "ss_bcs": ("ss", "bcs", 125, 1.14),
+    "ff_wcs": ("ff", "wcs", -40, 1.26),
+    "typ": ("tt", "typ", 27, 1.20),
+    "slow": ("ss", "wcs", 125, 1.14),
+    "fast": ("ff", "bcs", -40, 1.26),
 }
 CROSSINGS = ["slow_cold", "fast_hot_low", "ss_bcs", "ff_wcs"]
 
@@ -46,8 +37,8 @@ BENCHES = {
     "helper_unit": ("div2_cml, cml2cmos, div_tspc", "helper"),
     "loop_filter_unit": ("loop_filter", "deck"),
     "sspd": ("ss_sampler, ss_pump", "sspd"),
-    "osc": ("dvco_core, dvco_lines, dvco_amp", "signoff"),
-    "quad": ("quad_buf, phase_cmp", "signoff"),
+    "osc": ("dvco_core, dvco_lines, dvco_amp", "command"),
+    "quad": ("quad_buf, phase_cmp", "command"),
 }
 HELPER_FREQS = ("6.4g", "5.5g", "7.6g")
 SSPD_PHASES = (0, 30, 60, 90, 120, 150, 180, 210, 240, 270, 300, 330)
@@ -68,7 +59,7 @@ class RunError(Exception):
 
 
 def header(corner, seed=None, mismatch=False):
-    mos, rc, temp, vdd, _ = CORNERS[corner]
+    mos, rc, temp, vdd = CORNERS[corner]
     m = os.path.expandvars(MODELS)
     mm = "_mismatch" if mismatch else ""
     lines = [f"* {corner}",
@@ -218,29 +209,9 @@ def run_sspd(corner, run):
     return out
 
 
-def signoff_run(bench, corner):
-    """osc runs through signoff where a locked corner with --at is the crossing; quad's one sample
-    (seed 1) always runs on the hand header, since signoff sim takes --samples 0 or 2 and more."""
-    return bench == "osc" and CORNERS[corner][4] is not None
-
-
-def run_signoff(bench, corner, run, log):
-    at = CORNERS[corner][4]
-    if signoff_run(bench, corner):
-        cmd = ["signoff", "sim", "signoff/fortiq.toml", bench, "--corner", at[0], "-j", "1", "--out", str(run)]
-        for a in at[1:]:
-            cmd += ["--at", a]
-        done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-        log.write_text(" ".join(cmd) + "\n" + done.stdout + done.stderr)
-        out = {}
-        for log in sorted(run.glob(f"spec/{bench}/*/command.log")):
-            out.update(figures(log.read_text()))
-        if done.returncode != 0:
-            raise RunError(f"{' '.join(cmd)}: exit {done.returncode}", out)
-        if not out:
-            raise RunError(f"{' '.join(cmd)}: no figures under {run}/spec/{bench}")
-        return out
-    # no locked corner with --at gives the passives' crossing: signoff's environment on a hand header
+def run_command(bench, corner, run):
+    """A command bench on a hand header like signoff's, under the crossing's own name: osc takes
+    bias_gen's current by that name, and signoff sim takes --samples 0 or 2 and more, not quad's one."""
     folder(run)
     quad = bench == "quad"
     (run / "header.spice").write_text(header(corner, seed=1, mismatch=quad))
@@ -263,8 +234,6 @@ def run_signoff(bench, corner, run, log):
 def job(bench, corner, out):
     (out / corner).mkdir(parents=True, exist_ok=True)
     run = out / corner / bench
-    if BENCHES[bench][1] == "signoff" and signoff_run(bench, corner):
-        run = ROOT / "build/signoff" / f"{out.name}_{bench}_{corner}"
     kind = BENCHES[bench][1]
     start = time.time()
     try:
@@ -275,7 +244,7 @@ def job(bench, corner, out):
         elif kind == "sspd":
             got = run_sspd(corner, run)
         else:
-            got = run_signoff(bench, corner, run, out / corner / f"{bench}.sim.txt")
+            got = run_command(bench, corner, run)
         if not got:
             raise RunError(f"{run}: no figures")
         error = None

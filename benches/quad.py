@@ -19,6 +19,8 @@ T_EN = 0.3e-9
 # band and vctl (V) near 6.4 GHz (typ from this bench, slow and fast the loop bench's presets) and
 # local Kvco (Hz/V, the model bench's fits); one correction at F_CHECK takes up the rest
 PRESET = {"typ": (4, 0.585, 1.05e9), "slow": (3, 0.554, 0.80e9), "fast": (5, 0.620, 1.31e9)}
+# a crossing (benches/crossings.py) starts from the locked corner with its transistors
+SAME_TRANSISTORS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 BAND_STEP = 0.028    # fractional frequency step a band, for the first guess after a band change
 F_CHECK = 14e-9      # one frequency correction, on the 2 ns before it
 F_DRIFT = 0.005      # the start still drifts down about 0.5 % after F_CHECK (typ: 6.436 GHz at 12..14 ns, 6.403 at 20..22)
@@ -128,7 +130,10 @@ def indent(text, n):
 
 def deck(c):
     vdd = c["vdd"]
-    band0, vctl0, k0 = PRESET[c["name"]]
+    preset = PRESET.get(c["name"]) or PRESET.get(SAME_TRANSISTORS.get(os.environ.get("SIGNOFF_PROCESS", "")))
+    if preset is None:
+        raise BenchError(f"no band and vctl preset for corner {c['name']}")
+    band0, vctl0, k0 = preset
     t_end = T_FIRST + 15 * T_STEP + T_LATCH + T_FINAL + 1e-9
     with open(c["netlist"]) as f:
         cells = f.read().lower()
