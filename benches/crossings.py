@@ -148,7 +148,7 @@ def helper_deck(bench, fin):
 
 def run_helper(bench, corner, run):
     vdd = CORNERS[corner][3]
-    result = {}
+    result, failed = {}, []
     for fin in (HELPER_FREQS if bench == "helper_unit" else ("6.4g",)):
         sub = folder(run / fin if bench == "helper_unit" else run)
         (sub / "corner.inc").write_text(header(corner))
@@ -171,11 +171,18 @@ def run_helper(bench, corner, run):
                     scale, unit = (1e6, "ua") if case in ("up", "dn") else (1e9, "na")
                     result[f"i_{case}_{v}_{unit}"] = f"{float(x) * scale:.4g}"
         else:
+            # a frequency that fails is reported, and the others still run
             tag = "" if fin == "6.4g" else f"_{fin[:-1].replace('.', 'p')}g"
-            got = figures(tool(["bash", ROOT / "benches/helper_measure.sh", sub, str(vdd)]))
+            try:
+                got = figures(tool(["bash", ROOT / "benches/helper_measure.sh", sub, str(vdd)]))
+            except RunError as e:
+                failed.append(f"{fin}: {e}")
+                continue
             for k, v in got.items():
                 if fin == "6.4g" or k.startswith(("ratio_", "duty_", "f_in")):
                     result[k + tag] = v
+    if failed:
+        raise RunError("; ".join(failed), result)
     return result
 
 
