@@ -59,3 +59,20 @@ The detector works at every crossing. The excess over the supply is the known on
 in hold (detector datasheet, design-review C7, open); slow_cold's 27.9 mV (2.4%) is the largest
 met anywhere so far. ss_bcs has the least gain at the lock zero, 0.89 uA/rad; the loop's bandwidth at the
 crossings was not run (model).
+
+## bias_gen, ref_buf, ref_div2 from a dead supply (powerup)
+
+VDD from 0 to the crossing's supply in 1 us, reference from t = 0, bias_en = 0; typ / slow /
+fast from the bias and reference datasheet's last power-up table (ref_buf with 1 pF / 20 kohm).
+
+| figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs | typ / slow / fast |
+|---|---|---|---|---|---|
+| first full toggle of clk after the ramp starts (us; vdd then, V) | 0.682 (0.78) | 0.433 (0.49) | 0.603 (0.69) | 0.482 (0.61) | 0.543 / 0.578 / 0.497 |
+| first full toggle starting after the ramp ends (ns; limit 300) | 8.4 | 8.1 | 8.4 | 8.0 | 8 / 13 / 13 |
+| bias_gen core on, nb above 0.4 V (us) | 0.621 | 0.496 | 0.613 | 0.499 | |
+| clk period, 1.2..1.5 us (ns) | 10.00 | 10.00 | 10.00 | 10.00 | 10.00 |
+| supply current bias_gen / ref_buf / ref_div2 (uA) | 98 / 95 / 5.8 | 161 / 117 / 6.1 | 150 / 100 / 5.8 | 108 / 122 / 6.7 | 127 / 109 / 6.3, 124 / 97 / 5.8, 137 / 126 / 6.7 |
+
+All three start at every crossing. bias_gen's own current spans 98..161 uA against 124..137 at the
+corners: its core current follows 1 / (mobility x rppd^2), which the crossings pull apart (bias_gen
+below).
