@@ -88,13 +88,16 @@ clq2 qn 0 100f
 
 
 # bias_gen's constant-gm output at each corner (Fortiq bias and reference datasheet, bias_gen: each
-# ib_* into a 2u x 0.5u NMOS diode): the bench's 50 uA references take these values, and vref is
-# vdd/2 as bias_gen's divider gives it. Other corners take the nominal 50 uA.
-IB_CORNER = {"typ": 49.4e-6, "slow": 58.1e-6, "fast": 45.0e-6}
+# ib_* into a 2u x 0.5u NMOS diode) and at the crossings (Crossings, bias_gen): the bench's 50 uA
+# references take these values, and vref is vdd/2 as bias_gen's divider gives it.
+IB_CORNER = {"typ": 49.4e-6, "slow": 58.1e-6, "fast": 45.0e-6,
+             "slow_cold": 30.2e-6, "fast_hot_low": 80.8e-6, "ss_bcs": 69.9e-6, "ff_wcs": 33.2e-6}
 
 
 def ib(c):
-    return IB_CORNER.get(c["name"], 50e-6)
+    if c["name"] not in IB_CORNER:
+        raise bl.BenchError(f"no bias_gen current for corner {c['name']}")
+    return IB_CORNER[c["name"]]
 
 
 # every stacked RF device: the gain pairs and their tails, four sections
