@@ -76,3 +76,99 @@ fast from the bias and reference datasheet's last power-up table (ref_buf with 1
 All three start at every crossing. bias_gen's own current spans 98..161 uA against 124..137 at the
 corners: its core current follows 1 / (mobility x rppd^2), which the crossings pull apart (bias_gen
 below).
+
+## bias_gen
+
+Each ib_* into a 2u x 0.5u NMOS diode, bias_en = 1 (benches/bias_gen.sp); typ / slow / fast from
+the bias and reference datasheet.
+
+| figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs | typ / slow / fast |
+|---|---|---|---|---|---|
+| each ib_* output (uA) | 30.2 | 80.8 | 69.9 | 33.2 | 49.4 / 58.1 / 45.0 |
+| against typ | -39% | +64% | +42% | -33% | 0 / +18% / -9% |
+| output with bias_en = 0 | 1.9 pA | 12.4 nA | 2.7 nA | 33 pA | 47 pA / 2.7 nA / 33 pA |
+| vref (V) | 0.570 | 0.570 | 0.570 | 0.630 | 0.600 / 0.570 / 0.630 |
+| supply, bias_en = 1 with eight loads / bias_en = 0 (uA) | 370 / 98 | 888 / 161 | 779 / 150 | 407 / 108 | 522 / 127 at typ |
+| core on (nb above 0.4 V) on the 1 us ramp (us) | 0.62 | 0.50 | 0.61 | 0.50 | 0.55 / 0.62 / 0.49 |
+
+The core starts everywhere, but its current spreads 2.7 to 1 over the crossings, against 1.3 to 1
+over the corners. The constant-gm core gives I = 0.5 / (un Cox RS^2): the corners pair slow
+transistors with hot (low mobility) and high rppd, which partly cancel; the crossings do not.
+slow_cold has cold (high mobility) with high rppd, fast_hot_low hot with low rppd. Every block fed
+from bias_gen sees these currents. The unit benches below run on their own ideal 50 uA, as their
+datasheets do, except helper_unit (bias_gen, since this run), osc (bias_gen's current through a
+PMOS copy, from this table) and quad (bias_gen itself).
+
+## ref_buf, ref_div2
+
+| figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs | typ / slow / fast |
+|---|---|---|---|---|---|
+| skew, rising / falling, sine input (ps) | 6.0 / 0.2 | 5.1 / 0.4 | 6.4 / 0.7 | 3.7 / -0.1 | 4.1 / -0.6, 6.3 / 0.8, 3.8 / -0.1 |
+| skew, rising / falling, square input (ps) | 5.8 / 0.4 | 4.8 / 0.7 | 6.1 / 0.9 | 3.6 / 0.0 | 3.9 / -0.4, 6.1 / 0.9, 3.6 / 0.0 |
+| ref duty, sine / square (%) | 50.0 / 50.2 | 50.8 / 50.1 | 50.4 / 50.1 | 50.3 / 50.1 | 50.4 / 50.2, 50.2 / 50.1, 50.6 / 50.1 |
+| refin -> ref delay, sine (ps) | 566 | 269 | 475 | 246 | 340 / 507 / 207 |
+| ref 20-80% rise, sine (ps) | 34 | 32 | 41 | 23 | 31 / 41 / 23 |
+| supply current, sine (uA) | 95 | 116 | 100 | 121 | 109 / 97 / 124 |
+
+Works at every crossing. ss_bcs's rising skew, 6.4 ps, is the largest met (slow 6.3); the
+datasheet's open item (a few ps sought) stands. slow_cold's delay, 566 ps, is the longest.
+
+## pfd_dz (fll_pump as its load)
+
+Dead zone: the lead at which up (dn) first reaches vdd/2; the fit is the zero of the line through
+width against lead. The architecture asks 100..300 ps at every corner, within 2:1, above
+T_vco/2 = 78 ps (design-review C9). typ / slow / fast from the helper datasheet (pfd_dz with the
+dead zone from the difference pulses).
+
+| figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs | typ / slow / fast |
+|---|---|---|---|---|---|
+| dead zone up / dn (ps) | 277 / 274 | 176 / 174 | 270 / 272 | 174 / 174 | 216 / 218, 275 / 274, 168 / 170 |
+| dead zone from the fit, up / dn (ps) | 190 / 192 | 119 / 121 | 161 / 162 | 121 / 121 | 131 / 136, 179 / 182, 104 / 106 |
+| slope of width against lead, up / dn | 1.02 / 1.01 | 1.01 / 1.01 | 1.01 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00, 1.02 / 1.01, 1.00 / 1.00 |
+| runts in 41 comparisons, up / dn | 0 / 0 | 0 / 0 | 1 (0.15 V, lead 250 ps) / 0 | 0 / 0 | 1 / 1, 0 / 0, 1 / 1 |
+| reset width (ps) | 435 | 295 | 455 | 235 | 320 / 455 / 235 |
+| slip width at lead 0 / 1 ns (ps) | 535 / 1490 | 365 / 1335 | 555 / 1505 | 285 / 1255 | 395 / 1355, 555 / 1505, 285 / 1255 |
+| supply current (uA) | 46.2 | 50.9 | 46.4 | 54.9 | 50.4 / 46.5 / 54.9 |
+
+Met: 168..277 ps over the three corners and four crossings, 1.65 to 1. ss_bcs's runt reaches
+0.15 V, below the pump's input thresholds, as the runts at typ and fast.
+
+## fll_pump
+
+DC, vctl held at 0.3 / 0.6 / 0.9 V, ideal 50 uA into ib; typ / slow / fast from the helper
+datasheet.
+
+| figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs | typ / slow / fast |
+|---|---|---|---|---|---|
+| up (uA) | 92.2 / 91.3 / 81.6 | 106.1 / 104.6 / 88.1 | 95.9 / 94.6 / 77.0 | 109.6 / 108.8 / 104.2 | 101.9 / 101.1 / 93.8, 95.9 / 94.6 / 77.0, 109.6 / 108.8 / 104.2 |
+| dn (uA) | 90.8 / 95.4 / 96.3 | 96.3 / 106.4 / 108.2 | 90.9 / 99.1 / 100.4 | 97.2 / 107.6 / 109.6 | 95.2 / 103.2 / 104.5, 90.9 / 99.1 / 100.4, 97.2 / 107.6 / 109.6 |
+| en low, no pulse (nA) | 0.000 / 0.000 / 0.000 | 8.4 / 4.8 / 1.2 | 0.80 / 0.52 / 0.24 | 0.006 / 0.001 / 0.003 | 0.023 / 0.008 / 0.007, 0.80 / 0.52 / 0.24, 0.006 / 0.001 / 0.003 |
+| en low, dn held high (nA) | 0.001 / 0.003 / 0.003 | 193 / 264 / 310 | 16.6 / 23.1 / 26.9 | 0.09 / 0.18 / 0.24 | 1.2 / 1.7 / 2.1, 16.6 / 23.1 / 26.9, 0.09 / 0.18 / 0.24 |
+| supply, idle (uA) | 148 | 158 | 151 | 161 | |
+
+The currents hold. The off pump leaks most at fast_hot_low: 310 nA at vctl 0.9 V with dn held
+high, 11 times slow's 27 nA (ff transistors at 125 C). After handover the PFD still runs
+(architecture, Helper loop); its reset pulses hold dn high about 6% of each reference period, so
+the mean leak there is near 20 nA against the sampler pump's 1.1 uA/rad, about 1 degree of static
+phase. Not a row; the spur and loop benches were not run at this crossing.
+
+## loop_filter window
+
+Flags on C1, vctl swept at DC, ideal 50 uA into ib; typ / slow / fast from the detector
+datasheet's window table.
+
+| figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs | typ / slow / fast |
+|---|---|---|---|---|---|
+| rail_hi, above (V) | 0.8855 | 0.8490 | 0.8798 | 0.9675 | 0.9245 / 0.8798 / 0.9675 |
+| inner_hi, above (V) | 0.7174 | 0.7066 | 0.7142 | 0.7853 | 0.7500 / 0.7143 / 0.7852 |
+| inner_lo, below (V) | 0.4204 | 0.4373 | 0.4294 | 0.4734 | 0.4503 / 0.4294 / 0.4734 |
+| rail_lo, below (V) | 0.2529 | 0.2854 | 0.2639 | 0.2913 | 0.2758 / 0.2639 / 0.2913 |
+| the same as fractions of vdd | 0.777 / 0.629 / 0.369 / 0.222 | 0.745 / 0.620 / 0.384 / 0.250 | 0.772 / 0.627 / 0.377 / 0.232 | 0.768 / 0.623 / 0.376 / 0.231 | 0.770 / 0.625 / 0.375 / 0.230 |
+| ladder taps hi / ih / il / lo (V) | 0.884 / 0.716 / 0.412 / 0.244 | the same | the same | 0.977 / 0.792 / 0.456 / 0.269 | |
+| filter R (ohm) | 5204 | 4388 | 4388 | 5204 | 4778 / 5356 / 4265 |
+| supply current (uA) | 73 | 86 | 77 | 83 | 79.5 / 75.7 / 84.4 |
+
+The window holds its order everywhere. At fast_hot_low the comparators move off their taps (rail_hi
+35 mV under its tap, rail_lo 41 mV over): the outer window shrinks to 0.564 V (0.633 at slow) and
+the inner to 0.269 V (0.285 at slow). The band search's vctl at fast (0.620 V) sits inside it.
+ss_bcs equals slow: neither the window nor R depends on the passives' corner beyond R itself.
