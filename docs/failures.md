@@ -1004,3 +1004,24 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
   not rescue it either).
 - Run: build/crossings_unit/ss_bcs/helper_unit (before); /tmp hand decks of div2_cml with
   cml2cmos at each crossing and frequency; helper_op at seven corners.
+
+### quad bench: no preset at the crossings
+- Symptom: `make crossings`, quad at all four crossings: benches/quad.py stopped at once with
+  KeyError on the corner's name (slow_cold, fast_hot_low, ss_bcs, ff_wcs); no sample ran.
+- Cause: the bench's band and vctl presets are keyed by the locked corners' names only.
+- Fix: a corner with no preset of its own starts from the locked corner with its transistors
+  (SIGNOFF_PROCESS, which benches/crossings.py sets); the bench's one frequency correction, which
+  may change band, takes up the rest. A corner with neither stops the bench.
+- Run: build/crossings/*/quad (before), then `benches/crossings.py --bench quad` (docs/crossings.md).
+
+### osc bench: the crossings took a locked corner's bias
+- Symptom: the first `make crossings` ran osc at slow_cold as `signoff sim ... --corner slow --at
+  temp=-40` and at ss_bcs and ff_wcs on a hand header: the bench fed its oscillator slow's 58.1 uA
+  at -40 C, and the nominal 50 uA at the passives' crossings, while bias_gen gives 30.2, 69.9 and
+  33.2 uA there.
+- Cause: osc.py takes bias_gen's current from a table by the corner's name; `--at` keeps the
+  locked corner's name, and a name not in the table silently took 50 uA.
+- Fix: the table holds the crossings' currents (bias_gen bench at each crossing); osc runs on the
+  hand header under the crossing's name at all four; a name with no current stops the bench.
+  The run with the wrong bias was stopped before its first figure.
+- Run: `make crossings` (stopped), build/crossings/*/bias_gen.figures.
