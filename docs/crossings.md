@@ -172,3 +172,40 @@ The window holds its order everywhere. At fast_hot_low the comparators move off 
 35 mV under its tap, rail_lo 41 mV over): the outer window shrinks to 0.564 V (0.633 at slow) and
 the inner to 0.269 V (0.285 at slow). The band search's vctl at fast (0.620 V) sits inside it.
 ss_bcs equals slow: neither the window nor R depends on the passives' corner beyond R itself.
+
+## dvco_core, dvco_lines, dvco_amp (osc)
+
+benches/osc.py on the hand header, its bias the crossing's bias_gen current (above) through the
+bench's PMOS copy; typ / slow / fast from the DVCO datasheet's Results. Rows of the locked file
+are named with their limits; the other aims are the datasheet's.
+
+| figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs | typ / slow / fast |
+|---|---|---|---|---|---|
+| f_lo_ghz / f_hi_ghz (cover_low max 6.30, cover_high min 6.50) | 5.651 / 6.972 | 6.072 / 7.142 | 6.115 / 7.302 | 5.657 / 6.921 | 5.862 / 7.139, 5.797 / 7.018, 5.990 / 7.226 |
+| overlap_frac (band_overlap, min 0.333) | 0.795 | 0.744 | 0.756 | 0.762 | 0.772 / 0.695 / 0.798 |
+| gain_mode2 (second_mode, max 1) | 0.310 | 0.656 | 0.538 | 0.543 | 0.572 / 0.376 / 0.798 |
+| gain_6g4, broken loop at 6.4 GHz, start bias (aim 2) | 1.67 | 2.53 | 2.05 | 2.87 | 2.50 / 2.05 / 2.94 |
+| fine range 0.3..0.9 V, least band (%; aim 6) | 8.71 | 5.91 | 6.70 | 7.94 | 7.95 / 6.42 / 8.09 |
+| local Kvco 0.5..0.7 V, least / most band (GHz/V) | 1.34 / 1.56 | 0.69 / 0.78 | 0.84 / 0.95 | 1.36 / 1.55 | 1.13 / 1.33, 0.73 / 0.87, 1.48 / 1.71 |
+| Kvco 0.3..0.5 / 0.5..0.7 / 0.7..0.9 V, band 4 (GHz/V) | 0.39 / 1.42 / 0.94 | 0.64 / 0.71 / 0.62 | 0.74 / 0.87 / 0.66 | 0.01 / 1.41 / 1.07 | 0.54/1.21/0.84, 0.65/0.79/0.61, 0.04/1.58/1.05 |
+| 6.4 GHz: band, vctl (V), local Kvco (GHz/V) | 2, 0.609, 1.56 | 5, 0.537, 0.69 | 6, 0.562, 0.86 | 1, 0.580, 1.52 | 4, 0.626, 1.21; 3, 0.571, 0.80; 4, 0.588, 1.58 |
+| adjacent band steps, least / most (%) | 1.52 / 1.96 | 1.23 / 1.63 | 1.44 / 1.68 | 1.56 / 1.92 | 1.52 / 1.83, 1.65 / 2.00, 1.37 / 1.66 |
+| bit 1 / bit 0, bit 2 / bit 1 | 2.05, 2.00 | 2.13, 2.04 | 2.05, 2.03 | 2.05, 2.05 | 2.08, 2.03; 2.06, 2.02; 2.11, 2.03 |
+| amplitude a side d4 / g1 / g3 (mV; aim 250 +/-10% at d4) | 113 / 98 / 74 | 394 / 376 / 307 | 302 / 277 / 223 | 250 / 223 / 169 | 253/229/177, 273/243/186, 266/244/192 |
+| least Vds - Vdsat at the start, pairs / tails (mV) | 509 / 129 | -236 / 122 | 44 / 76 | 149 / 248 | 151 / 180, 96 / 86, 121 / 245 |
+| least Vds - Vdsat over the sweep (mV; band, vctl) | 40 (7, 0.9) | -267 (0, 0.9) | 0 (0, 0.9) | 127 (0, 0.9) | 78 (0, 0.9), 11 (7, 0.9), 56 (0, 0.9) |
+| amplitude within 5 / 1 mV after osc_en (ns) | 13.0 / 18.7 | 13.6 / 14.8 | 14.7 / 18.1 | 17.4 / 18.7 | 14.3 / 15.5, 14.0 / 18.3, 15.9 / 17.9 |
+| f at start (band 3, 0.6 V), GHz; drift over the last 5 ns, MHz | 6.310; -46.5 | 6.640; 28.8 | 6.750; -10.3 | 6.287; -51.7 | 6.515; -35.9, 6.439; -21.4, 6.588; -46.1 |
+| g1 -> g3 (degrees) | 96.1 | 85.1 | 85.3 | 97.1 | 91.5 / 94.6 / 88.0 |
+| oscillator / bench supply current (mA) | 12.0 / 17.4 | 32.9 / 46.0 | 23.6 / 33.5 | 22.1 / 31.1 | 21.5 / 30.0, 22.3 / 29.6, 23.2 / 32.5 |
+
+The locked rows hold at every crossing (cover_low, cover_high, band_overlap, second_mode). The
+oscillator's swing does not: its stage current comes from ib_osc through the amplitude loop, and
+bias_gen's current spreads 30..81 uA over the crossings.
+
+- slow_cold: 12.0 mA, 113 mV a side at d4 (aim 250 +/-10%), 74 mV at g3, loop gain 1.67 at
+  6.4 GHz (aim 2). The helper chain and the quad buffers downstream fail here (below).
+- fast_hot_low: 32.9 mA (21.5 at typ), 394 mV at d4; the gain pairs leave saturation by 236 mV at
+  the start point and 267 mV over the sweep, and the fine range falls to 5.91% (aim 6).
+- ss_bcs: 302 mV at d4 (above the aim), the sweep's least headroom 0 mV (band 0, 0.9 V).
+- ff_wcs: as fast, within the aims (250 mV at d4).
