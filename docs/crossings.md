@@ -209,3 +209,45 @@ bias_gen's current spreads 30..81 uA over the crossings.
   the start point and 267 mV over the sweep, and the fine range falls to 5.91% (aim 6).
 - ss_bcs: 302 mV at d4 (above the aim), the sweep's least headroom 0 mV (band 0, 0.9 V).
 - ff_wcs: as fast, within the aims (250 mV at d4).
+
+## div2_cml, cml2cmos, div_tspc (helper_unit)
+
+d4 as a 250 mV-a-side sine through 25 ohm at 6.4, 5.5 and 7.6 GHz; div32 into pfd_dz, ckcnt into
+a kit flip-flop; reduced by helper_measure.sh over 10..42 ns. Since this run the bench biases
+div2_cml and cml2cmos from bias_gen (ib_div, ib_c2c), not from 50 uA sources, so their current
+follows the crossing; the helper datasheet's tables were made with 50 uA and were not rerun.
+
+| figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs | typ / slow / fast (50 uA) |
+|---|---|---|---|---|---|
+| ib_div / ib_c2c from bias_gen (uA) | 29.7 / 30.0 | 80.1 / 80.1 | 68.4 / 68.6 | 32.9 / 33.0 | |
+| div32 / d4 at 6.4 GHz (edge interpolation) | no ck32 (failed) | 31.995 | 31.993 | 31.996 | 31.995 / 31.993 / 31.996 |
+| ckcnt / d4 at 6.4 GHz | failed | 64.000 | 64.000 | 64.000 | 64.000 |
+| the same at 5.5 GHz, div32 / ckcnt | not run | 32.000 / 64.000 | 32.006 / 64.000 | 32.000 / 64.000 | |
+| the same at 7.6 GHz, div32 / ckcnt | not run | 31.996 / 64.000 | 32.000 / 64.000 | 31.997 / 64.000 | |
+| duty ck32 / div32 / ckcnt at 6.4 GHz (%) | failed | 49.8 / 49.7 / 49.9 | 50.9 / 49.4 / 49.7 | 49.9 / 49.8 / 49.9 | |
+| duty ck32 at 5.5 / 7.6 GHz (%) | not run | 49.7 / 49.9 | 50.3 / 53.8 | 50.0 / 50.1 | |
+| delay d4 -> c32 / c32 -> ck32 (ps) | failed | 110 / 126 | 109 / 199 | 119 / 127 | |
+| div_tspc ck32 -> q1 -> q2 -> q3 -> q4 (ps) | failed | 69 + 79 + 92 + 126 | 101 + 120 + 136 + 188 | 54 + 61 + 71 + 97 | 73.9 + 81.4 + 96.6 + 132.6 (typ) |
+| supply div2_cml / cml2cmos / div_tspc / pfd_dz (uA) | 681 / 438 / 0 / 3 | 1328 / 1161 / 92 / 51 | 1096 / 864 / 87 / 49 | 819 / 908 / 101 / 55 | |
+
+The chain works at fast_hot_low, ss_bcs and ff_wcs at all three frequencies, ss_bcs at 7.6 GHz
+included (open in docs/failures.md with 50 uA; bias_gen gives 68.6 uA there).
+
+slow_cold fails at 6.4 GHz: div2_cml divides (c32 0.30 V a side), but cml2cmos's output stays
+high (ck32 1.10..1.17 V) and div_tspc never toggles. The crossings script then stopped the
+crossing's other frequencies (it no longer does). Cause, from hand runs of the same deck over
+14 ns (/tmp, schematic):
+
+| case at slow_cold, 6.4 GHz | ap swing a side (V) | cp (V) | ep (V) | ck32 |
+|---|---|---|---|---|
+| bias_gen's 30.0 uA, the bench's 250 mV at d4 | 0.31 | 0.31..0.83 | -0.04..0.56 | stays high |
+| an ideal 50 uA into ib_c2c, 250 mV | 0.41 | 0.22..0.92 | -0.05..1.14 | toggles |
+| bias_gen's 30.0 uA, preamp tail 16x the diode (trial), 250 mV | 0.42 | 0.21..0.94 | -0.05..1.18 | toggles |
+| bias_gen's 30.0 uA, 113 mV at d4 (the oscillator's swing there) | 0.11 | 0.48..0.65 | 0.00 | stays high |
+| the trial tail, 113 mV at d4 | 0.13 | 0.47..0.66 | 0.00 | stays high |
+
+The preamp's swing is its tail current times rppd loads; at 30 uA it no longer carries the
+inverters at ss, -40 C, 1.14 V (where an inverter's two thresholds nearly fill the supply) past the
+DC-state sink's offset. A 16x tail mends the bench's case (and holds at fast_hot_low, 1.39 mA), but
+not the product's: the oscillator gives d4 113 mV a side there, div2_cml then gives c32 0.14 V
+peak to peak differential, and no tail ratio in cml2cmos helps. Not mended; listed (below).
