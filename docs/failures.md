@@ -1025,3 +1025,39 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
   hand header under the crossing's name at all four; a name with no current stops the bench.
   The run with the wrong bias was stopped before its first figure.
 - Run: `make crossings` (stopped), build/crossings/*/bias_gen.figures.
+
+### Helper chain: no CMOS clock at slow_cold on bias_gen's current
+- Symptom: `benches/crossings.py` (unit benches), slow_cold (ss, wcs, 1.14 V, -40 C), helper_unit
+  at 6.4 GHz with div2_cml and cml2cmos biased from bias_gen: div2_cml divides (c32 0.30 V a
+  side), ck32 stays at 1.10..1.17 V, div_tspc never toggles. The same deck with an ideal 50 uA
+  into ib_c2c toggles.
+- Cause: bias_gen gives 30.0 uA there (constant-gm: 1 / (mobility x rppd^2), cold and high rppd),
+  so cml2cmos's preamp swings 0.31 V a side against 0.41 at 50 uA, too little to drive the
+  self-biased inverters past the DC-state sink's offset at ss, -40 C, 1.14 V. In the product it
+  is worse: the oscillator gives d4 only 113 mV a side there (next entry), and div2_cml then
+  gives c32 0.14 V peak to peak differential.
+- Fix: open. A preamp tail of 16x the diode (trial, not committed) toggles with the bench's
+  250 mV at slow_cold and at fast_hot_low (1.39 mA there), but not with 113 mV at d4. The swings
+  (oscillator, divider, preamp) want a bias whose current times rppd holds, not bias_gen's
+  constant gm. Listed in docs/crossings.md.
+- Run: build/crossings/slow_cold/helper_unit; hand decks of the bench over 14 ns at slow_cold
+  (bias_gen, 50 uA, 16x tail; 250 and 113 mV at d4).
+
+### dvco: swing off its aim at the crossings, from bias_gen's spread
+- Symptom: osc bench at the crossings: d4 113 mV a side at slow_cold (oscillator 12.0 mA, loop
+  gain 1.67 at 6.4 GHz), 394 mV at fast_hot_low (32.9 mA; gain pairs 236 mV into triode; fine
+  range 5.91%), 302 mV at ss_bcs; aim 250 mV +/-10%. The locked rows hold.
+- Cause: the stage current comes from ib_osc through the amplitude loop, and bias_gen's ib_osc is
+  30.2 / 80.8 / 69.9 / 33.2 uA at the four crossings against 45..58 at the corners.
+- Fix: open (the bias, as in the entry above). Listed in docs/crossings.md.
+- Run: `benches/crossings.py --bench osc` (build/crossings/*/osc), schematic.
+
+### quad: trim fails at slow_cold
+- Symptom: quad bench at slow_cold, seed 1: iq_err_deg 5.26 (limit 2), trim_end_codes 1 (the
+  chopped search ended on code 0, I held at 8), iq_raw_deg 5.38, comparator slope 1.02 mV a
+  degree, swing I / Q 130 / 115 mV.
+- Cause: the oscillator's taps come 98.6 degrees apart at its 113 mV swing there (the osc bench
+  read 96.1 degrees g1 -> g3), beyond the trim's reach above code 8 (about 3.5 degrees at slow);
+  the small swing also lowers the comparator's slope.
+- Fix: open; follows the oscillator's swing (entries above). Listed in docs/crossings.md.
+- Run: `benches/crossings.py --bench quad` (build/crossings/slow_cold/quad).
