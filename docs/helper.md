@@ -9,7 +9,9 @@ models, junction areas and wire-load estimates); none from a layout. Corners: ty
 
 Bench `benches/helper_unit.sp` (d4 as a 250 mV-a-side sine around vdd through 25 ohm; 50 uA into
 each ib; div32 into pfd_dz, ckcnt into a kit flip-flop), 42 ns, reduced by
-`benches/helper_measure.sh` (edges) over 10..42 ns.
+`benches/helper_measure.sh` (edges) over 10..42 ns. The bench now takes div2_cml's and
+cml2cmos's bias from bias_gen (30..81 uA at the crossings, docs/crossings.md); the tables here
+were made with 50 uA sources and were not rerun on it.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
