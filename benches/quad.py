@@ -16,11 +16,12 @@ ROOT = benchlib.ROOT
 F_TARGET = 6.4e9
 I_CODE = 8           # the product's I code (analog top and logic)
 T_EN = 0.3e-9
-# band and vctl (V) near 6.4 GHz (typ from this bench, slow and fast the loop bench's presets) and
-# local Kvco (Hz/V, the model bench's fits); one correction at F_CHECK takes up the rest
-PRESET = {"typ": (4, 0.585, 1.05e9), "slow": (3, 0.554, 0.80e9), "fast": (5, 0.620, 1.31e9)}
-# a crossing (benches/crossings.py) starts from the locked corner with its transistors
-SAME_TRANSISTORS = {"tt": "typ", "ss": "slow", "ff": "fast"}
+# band and vctl (V) near 6.4 GHz (typ from this bench, slow and fast the loop bench's presets, the
+# crossings the osc bench's at each) and local Kvco (Hz/V, the model bench's fits, the crossings'
+# from the osc bench); one correction at F_CHECK takes up the rest
+PRESET = {"typ": (4, 0.585, 1.05e9), "slow": (3, 0.554, 0.80e9), "fast": (5, 0.620, 1.31e9),
+          "slow_cold": (2, 0.609, 1.56e9), "fast_hot_low": (5, 0.537, 0.69e9),
+          "ss_bcs": (6, 0.562, 0.86e9), "ff_wcs": (1, 0.580, 1.52e9)}
 BAND_STEP = 0.028    # fractional frequency step a band, for the first guess after a band change
 F_CHECK = 14e-9      # one frequency correction, on the 2 ns before it
 F_DRIFT = 0.005      # the start still drifts down about 0.5 % after F_CHECK (typ: 6.436 GHz at 12..14 ns, 6.403 at 20..22)
@@ -130,10 +131,9 @@ def indent(text, n):
 
 def deck(c):
     vdd = c["vdd"]
-    preset = PRESET.get(c["name"]) or PRESET.get(SAME_TRANSISTORS.get(os.environ.get("SIGNOFF_PROCESS", "")))
-    if preset is None:
+    if c["name"] not in PRESET:
         raise BenchError(f"no band and vctl preset for corner {c['name']}")
-    band0, vctl0, k0 = preset
+    band0, vctl0, k0 = PRESET[c["name"]]
     t_end = T_FIRST + 15 * T_STEP + T_LATCH + T_FINAL + 1e-9
     with open(c["netlist"]) as f:
         cells = f.read().lower()

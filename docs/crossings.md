@@ -26,18 +26,20 @@ one sample); `signoff sim` has no corner with bcs passives under ss transistors,
 
 | bench | blocks | minutes of one core a crossing (this run) |
 |---|---|---|
-| benches/bias_gen.sp | bias_gen | BIAS_MIN |
-| benches/powerup.sp | bias_gen, ref_buf, ref_div2 from a dead supply (R6) | POWERUP_MIN |
-| benches/ref_buf.sp | ref_buf, ref_div2 | REF_MIN |
-| benches/pfd_unit.sp, pfd_measure.py | pfd_dz (fll_pump as its load) | PFD_MIN |
-| benches/fll_pump_unit.sp | fll_pump | FLL_MIN |
-| benches/helper_unit.sp, helper_measure.sh at 6.4, 5.5 and 7.6 GHz | div2_cml, cml2cmos, div_tspc | HELPER_MIN |
-| benches/loop_filter_unit.sp | loop_filter | LF_MIN |
+| benches/bias_gen.sp | bias_gen | 0.02..0.04 |
+| benches/powerup.sp | bias_gen, ref_buf, ref_div2 from a dead supply (R6) | 4.2..4.5 |
+| benches/ref_buf.sp | ref_buf, ref_div2 | 0.8..1.2 |
+| benches/pfd_unit.sp, pfd_measure.py | pfd_dz (fll_pump as its load) | 2.2..2.6 |
+| benches/fll_pump_unit.sp | fll_pump | 0.01 |
+| benches/helper_unit.sp, helper_measure.sh at 6.4, 5.5 and 7.6 GHz | div2_cml, cml2cmos, div_tspc | 7.2..8.0 (2.4 at slow_cold, one frequency) |
+| benches/loop_filter_unit.sp | loop_filter | 0.03..0.04 |
 | benches/sspd_unit.sp at twelve phases and zero amplitude (sspd_sweep.sh's runs) | ss_sampler, ss_pump | 3.6..5.1 |
-| benches/osc.py | dvco_core, dvco_lines, dvco_amp | OSC_MIN |
+| benches/osc.py | dvco_core, dvco_lines, dvco_amp | 3.9..5.2 |
 | benches/quad.py, seed 1 | quad_buf, phase_cmp | QUAD_MIN |
 
-The loop, spur and model benches are not block benches and were not run at the crossings.
+Minutes are wall minutes of one ngspice thread on a machine shared with other runs (load 7 to 9
+on 8 cores). The loop, spur and model benches are not block benches and were not run at the
+crossings.
 
 ## ss_sampler, ss_pump (sspd)
 

@@ -1009,10 +1009,13 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
 - Symptom: `make crossings`, quad at all four crossings: benches/quad.py stopped at once with
   KeyError on the corner's name (slow_cold, fast_hot_low, ss_bcs, ff_wcs); no sample ran.
 - Cause: the bench's band and vctl presets are keyed by the locked corners' names only.
-- Fix: a corner with no preset of its own starts from the locked corner with its transistors
-  (SIGNOFF_PROCESS, which benches/crossings.py sets); the bench's one frequency correction, which
-  may change band, takes up the rest. A corner with neither stops the bench.
-- Run: build/crossings/*/quad (before), then `benches/crossings.py --bench quad` (docs/crossings.md).
+- Fix: first, the preset of the locked corner with the same transistors: the one correction
+  moves one band at most, so ss_bcs ran at 6.500 GHz in band 4 (the osc bench puts 6.4 GHz in
+  band 6 there) and ff_wcs at 6.269 GHz in band 5 (band 1 there). Then each crossing got its own
+  preset from the osc bench at that crossing (band, vctl and local Kvco at 6.4 GHz); a corner
+  with none stops the bench.
+- Run: build/crossings/*/quad (before, and the first fix), then `benches/crossings.py --bench quad
+  --out build/crossings_q2` (docs/crossings.md).
 
 ### osc bench: the crossings took a locked corner's bias
 - Symptom: the first `make crossings` ran osc at slow_cold as `signoff sim ... --corner slow --at
