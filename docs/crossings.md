@@ -41,6 +41,23 @@ Minutes are wall minutes of one ngspice thread on a machine shared with other ru
 on 8 cores). The loop, spur and model benches are not block benches and were not run at the
 crossings.
 
+## Misses
+
+Every block starts and runs at every crossing except the helper chain at slow_cold. One cause
+lies under most misses: bias_gen's constant-gm current spreads from 30.2 uA (slow_cold) to
+80.8 uA (fast_hot_low), against 45..58 uA over the corners, and the blocks whose swing is a
+current times an rppd (the oscillator's amplitude loop, div2_cml, cml2cmos's preamp, quad_buf)
+follow it. None is mended here: the mend is in the bias (a current that holds its product with
+rppd for those blocks), not small. Each has an entry in docs/failures.md.
+
+| block | crossing | figure | limit or aim | state |
+|---|---|---|---|---|
+| div2_cml, cml2cmos | slow_cold | no CMOS clock at 6.4 GHz (cml2cmos out held high) | divides 5.5..7.6 GHz at every corner (architecture, Helper loop) | open |
+| dvco | slow_cold | d4 113 mV a side; loop gain 1.67 at 6.4 GHz | 250 mV +/-10%; 2 (datasheet aims) | open; locked rows met |
+| dvco | fast_hot_low | d4 394 mV; gain pairs 236 mV into triode; fine range 5.91% | 250 mV +/-10%; 50 mV headroom; 6% | open; locked rows met |
+| dvco | ss_bcs | d4 302 mV; sweep headroom 0 mV | 250 mV +/-10%; 50 mV | open; locked rows met |
+QUAD_MISSES| ss_sampler | slow_cold | 27.9 mV over the supply on Mcs and Mon in hold | every device within the supply (design-review C7) | open, as at the corners (15..24 mV) |
+
 ## ss_sampler, ss_pump (sspd)
 
 Twelve sampling phases at 250 mV a side and one at zero amplitude, ideal 50 uA bias, as in the
@@ -253,3 +270,14 @@ inverters at ss, -40 C, 1.14 V (where an inverter's two thresholds nearly fill t
 DC-state sink's offset. A 16x tail mends the bench's case (and holds at fast_hot_low, 1.39 mA), but
 not the product's: the oscillator gives d4 113 mV a side there, div2_cml then gives c32 0.14 V
 peak to peak differential, and no tail ratio in cml2cmos helps. Not mended; listed (below).
+
+## Not run
+
+- The unit benches other than helper_unit, osc and quad ran on their ideal 50 uA bias, not on
+  bias_gen's 30..81 uA; their figures are the blocks' own, not the product's at the crossing.
+- helper_unit at slow_cold at 5.5 and 7.6 GHz (the script stopped after 6.4 GHz failed).
+- The 16x preamp tail in cml2cmos beyond the two hand runs (typ, slow, fast, the DC state);
+  not committed.
+- Mismatch beyond quad's one sample (seed 1); the loop, spur and model benches; extracted layout.
+- No bench's `at` was added: no block was mended at a crossing, and a row that fails there would
+  stand in the pending list, which the lead keeps.
