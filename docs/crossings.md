@@ -46,9 +46,10 @@ crossings.
 Every block starts and runs at every crossing except the helper chain at slow_cold. One cause
 lies under most misses: bias_gen's constant-gm current spreads from 30.2 uA (slow_cold) to
 80.8 uA (fast_hot_low), against 45..58 uA over the corners, and the blocks whose swing is a
-current times an rppd (the oscillator's amplitude loop, div2_cml, cml2cmos's preamp, quad_buf)
-follow it. None is mended here: the mend is in the bias (a current that holds its product with
-rppd for those blocks), not small. Each has an entry in docs/failures.md.
+current times an rppd (the oscillator's amplitude loop, cml2cmos's preamp, quad_buf) follow it.
+None is mended here: the mend this points to is in the bias (for those blocks, a current whose
+product with rppd holds), which is not small and was not tried. Each miss has an entry in
+docs/failures.md.
 
 | block | crossing | figure | limit or aim | state |
 |---|---|---|---|---|
