@@ -1056,11 +1056,15 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
 - Run: `benches/crossings.py --bench osc` (build/crossings/*/osc), schematic.
 
 ### quad: trim fails at slow_cold
-- Symptom: quad bench at slow_cold, seed 1: iq_err_deg 5.26 (limit 2), trim_end_codes 1 (the
-  chopped search ended on code 0, I held at 8), iq_raw_deg 5.38, comparator slope 1.02 mV a
-  degree, swing I / Q 130 / 115 mV.
-- Cause: the oscillator's taps come 98.6 degrees apart at its 113 mV swing there (the osc bench
-  read 96.1 degrees g1 -> g3), beyond the trim's reach above code 8 (about 3.5 degrees at slow);
-  the small swing also lowers the comparator's slope.
-- Fix: open; follows the oscillator's swing (entries above). Listed in docs/crossings.md.
-- Run: `benches/crossings.py --bench quad` (build/crossings/slow_cold/quad).
+- Symptom: quad bench at slow_cold, seed 1, at 6.417 GHz in band 2: iq_err_deg 2.70 (limit 2),
+  trim_end_codes 1 (the plain search ended on code 15 after the I retry), iq_raw_deg 3.09,
+  comparator slope 2.47 mV a degree, swing I / Q 129 / 113 mV. With slow's preset (band 3,
+  6.437 GHz) it read 5.26, also with one end code.
+- Cause: the oscillator's taps come 96.1 degrees apart there at its 113 mV swing (the osc bench
+  read 96.1 too), so Q starts 1.6..3.1 degrees late; with the comparator's offset one search
+  ends on an end code, as at the slow corner (entry "quad bench: trim failures at slow from the
+  comparator's offset", iq_spacing pending at slow).
+- Fix: open; follows the slow corner's trim and the oscillator's swing (entries above). Listed
+  in docs/crossings.md.
+- Run: `benches/crossings.py --bench quad --out build/crossings_q2` (and build/crossings, slow's
+  preset).
