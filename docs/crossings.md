@@ -4,8 +4,9 @@ Each block's shortest bench, run once outside CI at the crossings of the specifi
 (Fortiq specification, The acceptance check: "Before the corners count as closed"). All figures are
 schematic (ngspice 45, SG13G2 models, junction areas, estimated wire loads); none is from the model
 or an extracted layout. Run: `benches/crossings.py -j 2 --out build/crossings` (the script of
-`make crossings`), 21 December 2026, in two parts: the unit benches first, then osc and quad once
-their bias and preset were mended (below). Reruns after a mend are named where they stand.
+`make crossings`), 21 December 2026: the unit benches, then osc once its bias was mended, then
+quad once its presets were (`--out build/crossings_q2`). The first `make crossings` was stopped
+after quad failed at all four crossings (docs/failures.md).
 
 | crossing | transistors | passives (res, cap, hbt) | vdd, V | temp, C |
 |---|---|---|---|---|
@@ -35,7 +36,7 @@ one sample); `signoff sim` has no corner with bcs passives under ss transistors,
 | benches/loop_filter_unit.sp | loop_filter | 0.03..0.04 |
 | benches/sspd_unit.sp at twelve phases and zero amplitude (sspd_sweep.sh's runs) | ss_sampler, ss_pump | 3.6..5.1 |
 | benches/osc.py | dvco_core, dvco_lines, dvco_amp | 3.9..5.2 |
-| benches/quad.py, seed 1 | quad_buf, phase_cmp | QUAD_MIN |
+| benches/quad.py, seed 1 | quad_buf, phase_cmp | 8.5..14.4 |
 
 Minutes are wall minutes of one ngspice thread on a machine shared with other runs (load 7 to 9
 on 8 cores). The loop, spur and model benches are not block benches and were not run at the
@@ -57,7 +58,10 @@ docs/failures.md.
 | dvco | slow_cold | d4 113 mV a side; loop gain 1.67 at 6.4 GHz | 250 mV +/-10%; 2 (datasheet aims) | open; locked rows met |
 | dvco | fast_hot_low | d4 394 mV; gain pairs 236 mV into triode; fine range 5.91% | 250 mV +/-10%; 50 mV headroom; 6% | open; locked rows met |
 | dvco | ss_bcs | d4 302 mV; sweep headroom 0 mV | 250 mV +/-10%; 50 mV | open; locked rows met |
-QUAD_MISSES| ss_sampler | slow_cold | 27.9 mV over the supply on Mcs and Mon in hold | every device within the supply (design-review C7) | open, as at the corners (15..24 mV) |
+| quad_buf, phase_cmp | slow_cold | iq_err_deg 2.70; trim_end_codes 1 | iq_spacing max 2; trim_end_codes max 0 (locked and project rows) | open, as at slow |
+| quad_buf | fast_hot_low, ss_bcs, ff_wcs | 5.40 / 4.11 / 3.86 mA a buffer; tail headroom 9 / -6 / 289 mV | 3.5 mA budget; 50 mV (quad datasheet) | open |
+| phase_cmp | fast_hot_low | 86 mV into triode | in saturation | open; its rows met there |
+| ss_sampler | slow_cold | 27.9 mV over the supply on Mcs and Mon in hold | every device within the supply (design-review C7) | open, as at the corners (15..24 mV) |
 
 ## ss_sampler, ss_pump (sspd)
 
@@ -282,3 +286,43 @@ peak to peak differential, and no tail ratio in cml2cmos helps. Not mended; list
 - Mismatch beyond quad's one sample (seed 1); the loop, spur and model benches; extracted layout.
 - No bench's `at` was added: no block was mended at a crossing, and a row that fails there would
   stand in the pending list, which the lead keeps.
+
+## quad_buf, phase_cmp (quad)
+
+benches/quad.py, one sample with the mismatch libraries and seed 1, bias_gen in the deck; each
+crossing starts from its own band and vctl for 6.4 GHz (the osc bench's above), and the bench's
+one correction takes up the rest. Run: `benches/crossings.py -j 2 --bench quad --out
+build/crossings_q2`. The slow corner for comparison (quad datasheet, 2 samples): iq_err_deg
+1.71..2.25 at the held code 8, end codes 1 and 1, iq_raw_deg 2.01..2.36, taps 94.6..95.4 degrees,
+duty 49.40..50.04%, slope 1.99..2.24 mV a degree, swing 207..214 / 192..199 mV, 3.45..3.61 mA a
+buffer; typ and fast in CI meet iq_spacing (0.47..1.33 degrees).
+
+| figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| iq_err_deg after trim, worse edge (iq_spacing, max 2) | 2.70 | 0.91 | 0.61 | 0.35 |
+| trim_end_codes (max 0) | 1 | 0 | 0 | 0 |
+| iq_raw_deg, before trim (printed) | 3.09 | 2.30 | 3.72 | 3.96 |
+| raw spacing, rising / falling (degrees) | 91.61 / 93.09 | 87.70 / 88.84 | 86.28 / 87.83 | 93.00 / 93.96 |
+| tap_g1g3_deg, oscillator g1 -> g3 | 96.12 | 88.39 | 89.59 | 95.22 |
+| codes I / plain / chopped / final | 8 / 15 / 2 / 8 | 0 / 7 / 4 / 6 | 0 / 10 / 6 / 8 | 8 / 4 / 4 / 4 |
+| duty before trim, least / most (duty_low min 48, duty_high max 52; %) | 49.02 / 49.43 | 49.66 / 49.97 | 49.54 / 49.97 | 49.54 / 49.82 |
+| duty split I - Q, before / after trim (aim 0.5%) | 0.42 / 0.25 | 0.32 / 0.24 | 0.43 / 0.34 | 0.28 / 0.15 |
+| comparator slope (mV a degree) | 2.47 | 15.33 | 8.93 | 70.25 |
+| least Vds - Vdsat: bias outputs / buffers / comparator (mV) | 425 / 243 / 56 | 342 / 9 / -86 | 254 / -6 / 20 | 646 / 289 / 64 |
+| least Vds, comparator pairs (mV, aim 200) | 192 | 122 | 229 | 220 |
+| frequency (GHz); band, vctl (V) | 6.417; 2, 0.549 | 6.449; 5, 0.614 | 6.427; 6, 0.553 | 6.439; 1, 0.477 |
+| swing I / Q (mV pk-pk differential) | 129 / 113 | 384 / 363 | 231 / 217 | 337 / 318 |
+| supply a buffer, I / Q (mA, budget 3.5) | 2.33 / 2.19 | 5.40 / 5.23 | 4.11 / 3.95 | 3.86 / 3.71 |
+| minutes of one core | 14.4 | 12.6 | 12.1 | 8.5 |
+
+- slow_cold misses iq_spacing (2.70 degrees) and trim_end_codes (1): the slow corner's trim
+  failure, on the oscillator's 113 mV swing and 96.1-degree taps.
+- ss_bcs and ff_wcs meet both rows from untrimmed errors of 3.7 and 4.0 degrees, the largest met.
+- fast_hot_low and ss_bcs run the buffers out of their headroom (9 and -6 mV Vds - Vdsat against
+  50) and the comparator at fast_hot_low 86 mV into triode; each buffer draws 5.4 / 4.1 / 3.9 mA
+  at fast_hot_low / ss_bcs / ff_wcs against a 3.5 mA budget. Both follow bias_gen's current.
+- Duty holds its rows (48..52%) everywhere: 49.02..49.97%.
+- The first quad runs started each crossing from the locked corner with its transistors; the
+  one correction could not reach 6.4 GHz at ss_bcs (6.500 GHz, band 4, 6.58 degrees) or ff_wcs
+  (6.269 GHz, band 5, 10.23 degrees); at slow_cold it ran in band 3 and read 5.26 degrees
+  (build/crossings). Those figures are not the block's at 6.4 GHz and are superseded here.
