@@ -1068,3 +1068,21 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
   in docs/crossings.md.
 - Run: `benches/crossings.py --bench quad --out build/crossings_q2` (and build/crossings, slow's
   preset).
+
+### quad_buf, phase_cmp: headroom and supply at the hot crossings
+- Symptom: quad bench, seed 1: each buffer draws 5.40 mA at fast_hot_low, 4.11 at ss_bcs and 3.86
+  at ff_wcs (budget 3.5); the buffers' least Vds - Vdsat is 9 mV at fast_hot_low and -6 mV at
+  ss_bcs (aim 50); a comparator device sits 86 mV into triode at fast_hot_low. iq_spacing and
+  duty hold there.
+- Cause: the buffers' and comparator's tails mirror bias_gen's ib_qi, ib_qq and ib_cmp, which
+  are 80.8 and 69.9 uA at those two crossings; the swing (384 mV at fast_hot_low) grows with them.
+- Fix: open (the bias, as for the oscillator). Listed in docs/crossings.md.
+- Run: `benches/crossings.py --bench quad --out build/crossings_q2`.
+
+### ss_sampler: 27.9 mV over the supply at slow_cold
+- Symptom: sspd sweep at slow_cold: the largest |Vgd| 1.168 V at 1.14 V, on Mcs and Mon in hold
+  (19 / 24 / 15 mV over at typ / slow / fast).
+- Cause: the one known at the corners (the 6.4 GHz signal coupled through the switch onto its
+  held-low gate), a little larger with ss devices cold.
+- Fix: open with design-review C7. Listed in docs/crossings.md.
+- Run: `benches/crossings.py` (build/crossings/slow_cold/sspd).
