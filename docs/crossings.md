@@ -320,7 +320,8 @@ buffer; typ and fast in CI meet iq_spacing (0.47..1.33 degrees).
 - ss_bcs and ff_wcs meet both rows from untrimmed errors of 3.7 and 4.0 degrees, the largest met.
 - fast_hot_low and ss_bcs run the buffers out of their headroom (9 and -6 mV Vds - Vdsat against
   50) and the comparator at fast_hot_low 86 mV into triode; each buffer draws 5.4 / 4.1 / 3.9 mA
-  at fast_hot_low / ss_bcs / ff_wcs against a 3.5 mA budget. Both follow bias_gen's current.
+  at fast_hot_low / ss_bcs / ff_wcs against a 3.5 mA budget. The first two follow bias_gen's
+  current; ff_wcs draws as the fast corner does, already over the budget.
 - Duty holds its rows (48..52%) everywhere: 49.02..49.97%.
 - The first quad runs started each crossing from the locked corner with its transistors; the
   one correction could not reach 6.4 GHz at ss_bcs (6.500 GHz, band 4, 6.58 degrees) or ff_wcs

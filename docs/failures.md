@@ -1075,7 +1075,9 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
   ss_bcs (aim 50); a comparator device sits 86 mV into triode at fast_hot_low. iq_spacing and
   duty hold there.
 - Cause: the buffers' and comparator's tails mirror bias_gen's ib_qi, ib_qq and ib_cmp, which
-  are 80.8 and 69.9 uA at those two crossings; the swing (384 mV at fast_hot_low) grows with them.
+  are 80.8 and 69.9 uA at fast_hot_low and ss_bcs; the swing (384 mV at fast_hot_low) grows with
+  them. ff_wcs (33.2 uA) draws what the fast corner does, already over the budget (quad datasheet,
+  Open).
 - Fix: open (the bias, as for the oscillator). Listed in docs/crossings.md.
 - Run: `benches/crossings.py --bench quad --out build/crossings_q2`.
 
