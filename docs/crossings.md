@@ -255,7 +255,9 @@ follows the crossing; the helper datasheet's tables were made with 50 uA and wer
 | supply div2_cml / cml2cmos / div_tspc / pfd_dz (uA) | 681 / 438 / 0 / 3 | 1328 / 1161 / 92 / 51 | 1096 / 864 / 87 / 49 | 819 / 908 / 101 / 55 | |
 
 The chain works at fast_hot_low, ss_bcs and ff_wcs at all three frequencies, ss_bcs at 7.6 GHz
-included (open in docs/failures.md with 50 uA; bias_gen gives 68.6 uA there).
+included (open in docs/failures.md with 50 uA; bias_gen gives 68.6 uA there). At ss_bcs the
+earlier helper's run found cml2cmos with 1 kohm preamp loads at a gain of 0.8 and no CMOS clock;
+its mend (1.5 kohm, the DC-state sink halved; docs/failures.md) holds here.
 
 slow_cold fails at 6.4 GHz: div2_cml divides (c32 0.30 V a side), but cml2cmos's output stays
 high (ck32 1.10..1.17 V) and div_tspc never toggles. The crossings script then stopped the
