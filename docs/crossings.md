@@ -278,17 +278,6 @@ DC-state sink's offset. A 16x tail mends the bench's case (and holds at fast_hot
 not the product's: the oscillator gives d4 113 mV a side there, div2_cml then gives c32 0.14 V
 peak to peak differential, and no tail ratio in cml2cmos helps. Not mended; listed (below).
 
-## Not run
-
-- The unit benches other than helper_unit, osc and quad ran on their ideal 50 uA bias, not on
-  bias_gen's 30..81 uA; their figures are the blocks' own, not the product's at the crossing.
-- helper_unit at slow_cold at 5.5 and 7.6 GHz (the script stopped after 6.4 GHz failed).
-- The 16x preamp tail in cml2cmos beyond the two hand runs (typ, slow, fast, the DC state);
-  not committed.
-- Mismatch beyond quad's one sample (seed 1); the loop, spur and model benches; extracted layout.
-- No bench's `at` was added: no block was mended at a crossing, and a row that fails there would
-  stand in the pending list, which the lead keeps.
-
 ## quad_buf, phase_cmp (quad)
 
 benches/quad.py, one sample with the mismatch libraries and seed 1, bias_gen in the deck; each
@@ -329,3 +318,14 @@ buffer; typ and fast in CI meet iq_spacing (0.47..1.33 degrees).
   one correction could not reach 6.4 GHz at ss_bcs (6.500 GHz, band 4, 6.58 degrees) or ff_wcs
   (6.269 GHz, band 5, 10.23 degrees); at slow_cold it ran in band 3 and read 5.26 degrees
   (build/crossings). Those figures are not the block's at 6.4 GHz and are superseded here.
+
+## Not run
+
+- The unit benches other than helper_unit, osc and quad ran on their ideal 50 uA bias, not on
+  bias_gen's 30..81 uA; their figures are the blocks' own, not the product's at the crossing.
+- helper_unit at slow_cold at 5.5 and 7.6 GHz (the script stopped after 6.4 GHz failed).
+- The 16x preamp tail in cml2cmos ran in two hand runs only (slow_cold and fast_hot_low, 14 ns);
+  not at typ, slow or fast, nor for the DC state; not committed.
+- Mismatch beyond quad's one sample (seed 1); the loop, spur and model benches; extracted layout.
+- No bench's `at` was added: no block was mended at a crossing, and a row that fails there would
+  stand in the pending list, which the lead keeps.
