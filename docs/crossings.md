@@ -54,7 +54,7 @@ docs/failures.md.
 
 | block | crossing | figure | limit or aim | state |
 |---|---|---|---|---|
-| div2_cml, cml2cmos | slow_cold | no CMOS clock at 6.4 GHz (cml2cmos out held high) | divides 5.5..7.6 GHz at every corner (architecture, Helper loop) | open |
+| div2_cml, cml2cmos | slow_cold | no CMOS clock at 6.4 and 7.6 GHz (cml2cmos out held high); divides at 5.5 GHz | divides 5.5..7.6 GHz at every corner (architecture, Helper loop) | open |
 | dvco | slow_cold | d4 113 mV a side; loop gain 1.67 at 6.4 GHz | 250 mV +/-10%; 2 (datasheet aims) | open; locked rows met |
 | dvco | fast_hot_low | d4 394 mV; gain pairs 236 mV into triode; fine range 5.91% | 250 mV +/-10%; 50 mV headroom; 6% | open; locked rows met |
 | dvco | ss_bcs | d4 302 mV; sweep headroom 0 mV | 250 mV +/-10%; 50 mV | open; locked rows met |
@@ -246,10 +246,10 @@ follows the crossing; the helper datasheet's tables were made with 50 uA and wer
 | ib_div / ib_c2c from bias_gen (uA) | 29.7 / 30.0 | 80.1 / 80.1 | 68.4 / 68.6 | 32.9 / 33.0 | |
 | div32 / d4 at 6.4 GHz (edge interpolation) | no ck32 (failed) | 31.995 | 31.993 | 31.996 | 31.995 / 31.993 / 31.996 |
 | ckcnt / d4 at 6.4 GHz | failed | 64.000 | 64.000 | 64.000 | 64.000 |
-| the same at 5.5 GHz, div32 / ckcnt | not run | 32.000 / 64.000 | 32.006 / 64.000 | 32.000 / 64.000 | |
-| the same at 7.6 GHz, div32 / ckcnt | not run | 31.996 / 64.000 | 32.000 / 64.000 | 31.997 / 64.000 | |
+| the same at 5.5 GHz, div32 / ckcnt | 32.006 / 64.000 (second run) | 32.000 / 64.000 | 32.006 / 64.000 | 32.000 / 64.000 | |
+| the same at 7.6 GHz, div32 / ckcnt | no ck32 (failed, second run) | 31.996 / 64.000 | 32.000 / 64.000 | 31.997 / 64.000 | |
 | duty ck32 / div32 / ckcnt at 6.4 GHz (%) | failed | 49.8 / 49.7 / 49.9 | 50.9 / 49.4 / 49.7 | 49.9 / 49.8 / 49.9 | |
-| duty ck32 at 5.5 / 7.6 GHz (%) | not run | 49.7 / 49.9 | 50.3 / 53.8 | 50.0 / 50.1 | |
+| duty ck32 at 5.5 / 7.6 GHz (%) | 55.4 / failed | 49.7 / 49.9 | 50.3 / 53.8 | 50.0 / 50.1 | |
 | delay d4 -> c32 / c32 -> ck32 (ps) | failed | 110 / 126 | 109 / 199 | 119 / 127 | |
 | div_tspc ck32 -> q1 -> q2 -> q3 -> q4 (ps) | failed | 69 + 79 + 92 + 126 | 101 + 120 + 136 + 188 | 54 + 61 + 71 + 97 | 73.9 + 81.4 + 96.6 + 132.6 (typ) |
 | supply div2_cml / cml2cmos / div_tspc / pfd_dz (uA) | 681 / 438 / 0 / 3 | 1328 / 1161 / 92 / 51 | 1096 / 864 / 87 / 49 | 819 / 908 / 101 / 55 | |
@@ -261,8 +261,10 @@ its mend (1.5 kohm, the DC-state sink halved; docs/failures.md) holds here.
 
 slow_cold fails at 6.4 GHz: div2_cml divides (c32 0.30 V a side), but cml2cmos's output stays
 high (ck32 1.10..1.17 V) and div_tspc never toggles. The crossings script then stopped the
-crossing's other frequencies (it no longer does). Cause, from hand runs of the same deck over
-14 ns (/tmp, schematic):
+crossing's other frequencies (it no longer does); the second run (`benches/crossings.py --corner
+slow_cold --bench helper_unit --out build/crossings_h2`, 7.7 minutes) failed the same way at 6.4
+and 7.6 GHz and divided at 5.5 GHz with ck32 at 55.4% duty. Cause, from hand runs of the same
+deck over 14 ns (/tmp, schematic):
 
 | case at slow_cold, 6.4 GHz | ap swing a side (V) | cp (V) | ep (V) | ck32 |
 |---|---|---|---|---|
@@ -323,7 +325,6 @@ buffer; typ and fast in CI meet iq_spacing (0.47..1.33 degrees).
 
 - The unit benches other than helper_unit, osc and quad ran on their ideal 50 uA bias, not on
   bias_gen's 30..81 uA; their figures are the blocks' own, not the product's at the crossing.
-- helper_unit at slow_cold at 5.5 and 7.6 GHz (the script stopped after 6.4 GHz failed).
 - The 16x preamp tail in cml2cmos ran in two hand runs only (slow_cold and fast_hot_low, 14 ns);
   not at typ, slow or fast, nor for the DC state; not committed.
 - Mismatch beyond quad's one sample (seed 1); the loop, spur and model benches; extracted layout.

@@ -1033,7 +1033,7 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
 - Symptom: `benches/crossings.py` (unit benches), slow_cold (ss, wcs, 1.14 V, -40 C), helper_unit
   at 6.4 GHz with div2_cml and cml2cmos biased from bias_gen: div2_cml divides (c32 0.30 V a
   side), ck32 stays at 1.10..1.17 V, div_tspc never toggles. The same deck with an ideal 50 uA
-  into ib_c2c toggles.
+  into ib_c2c toggles. A second run failed the same way at 7.6 GHz and divided at 5.5 GHz.
 - Cause: bias_gen gives 30.0 uA there (constant-gm: 1 / (mobility x rppd^2), cold and high rppd),
   so cml2cmos's preamp swings 0.31 V a side against 0.41 at 50 uA, too little to drive the
   self-biased inverters past the DC-state sink's offset at ss, -40 C, 1.14 V. In the product it
@@ -1043,7 +1043,8 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
   250 mV at slow_cold and at fast_hot_low (1.39 mA there), but not with 113 mV at d4. The swings
   (oscillator, divider, preamp) want a bias whose current times rppd holds, not bias_gen's
   constant gm. Listed in docs/crossings.md.
-- Run: build/crossings/slow_cold/helper_unit; hand decks of the bench over 14 ns at slow_cold
+- Run: build/crossings/slow_cold/helper_unit, build/crossings_h2/slow_cold/helper_unit (three
+  frequencies); hand decks of the bench over 14 ns at slow_cold
   (bias_gen, 50 uA, 16x tail; 250 and 113 mV at d4).
 
 ### dvco: swing off its aim at the crossings, from bias_gen's spread
