@@ -1056,3 +1056,88 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
   not rescue it either).
 - Run: build/crossings_unit/ss_bcs/helper_unit (before); /tmp hand decks of div2_cml with
   cml2cmos at each crossing and frequency; helper_op at seven corners.
+
+### quad bench: no preset at the crossings
+- Symptom: `make crossings`, quad at all four crossings: benches/quad.py stopped at once with
+  KeyError on the corner's name (slow_cold, fast_hot_low, ss_bcs, ff_wcs); no sample ran.
+- Cause: the bench's band and vctl presets are keyed by the locked corners' names only.
+- Fix: first, the preset of the locked corner with the same transistors: the one correction
+  moves one band at most, so ss_bcs ran at 6.500 GHz in band 4 (the osc bench puts 6.4 GHz in
+  band 6 there) and ff_wcs at 6.269 GHz in band 5 (band 1 there). Then each crossing got its own
+  preset from the osc bench at that crossing (band, vctl and local Kvco at 6.4 GHz); a corner
+  with none stops the bench.
+- Run: build/crossings/*/quad (before, and the first fix), then `benches/crossings.py --bench quad
+  --out build/crossings_q2` (docs/crossings.md).
+
+### osc bench: the crossings took a locked corner's bias
+- Symptom: the first `make crossings` ran osc at slow_cold as `signoff sim ... --corner slow --at
+  temp=-40` and at ss_bcs and ff_wcs on a hand header: the bench fed its oscillator slow's 58.1 uA
+  at -40 C, and the nominal 50 uA at the passives' crossings, while bias_gen gives 30.2, 69.9 and
+  33.2 uA there.
+- Cause: osc.py takes bias_gen's current from a table by the corner's name; `--at` keeps the
+  locked corner's name, and a name not in the table silently took 50 uA.
+- Fix: the table holds the crossings' currents (bias_gen bench at each crossing); osc runs on the
+  hand header under the crossing's name at all four; a name with no current stops the bench.
+  The run with the wrong bias was stopped before its first figure.
+- Run: `make crossings` (stopped), build/crossings/*/bias_gen.figures.
+
+### Helper chain: no CMOS clock at slow_cold on bias_gen's current
+- Symptom: `benches/crossings.py` (unit benches), slow_cold (ss, wcs, 1.14 V, -40 C), helper_unit
+  at 6.4 GHz with div2_cml and cml2cmos biased from bias_gen: div2_cml divides (c32 0.30 V a
+  side), ck32 stays at 1.10..1.17 V, div_tspc never toggles. The same deck with an ideal 50 uA
+  into ib_c2c toggles. A second run failed the same way at 7.6 GHz and divided at 5.5 GHz.
+- Cause: bias_gen gives 30.0 uA there (constant-gm: 1 / (mobility x rppd^2), cold and high rppd),
+  so cml2cmos's preamp swings 0.31 V a side against 0.41 at 50 uA, too little to drive the
+  self-biased inverters past the DC-state sink's offset at ss, -40 C, 1.14 V. In the product it
+  is worse: the oscillator gives d4 only 113 mV a side there (next entry), and div2_cml then
+  gives c32 0.14 V peak to peak differential.
+- Fix: open. A preamp tail of 16x the diode (trial, not committed) toggles with the bench's
+  250 mV at slow_cold and at fast_hot_low (1.39 mA there), but not with 113 mV at d4. The swings
+  (oscillator, divider, preamp) want a bias whose current times rppd holds, not bias_gen's
+  constant gm. Listed in docs/crossings.md.
+- Run: build/crossings/slow_cold/helper_unit, build/crossings_h2/slow_cold/helper_unit (three
+  frequencies); hand decks of the bench over 14 ns at slow_cold
+  (bias_gen, 50 uA, 16x tail; 250 and 113 mV at d4).
+
+### dvco: swing off its aim at the crossings, from bias_gen's spread
+- Symptom: osc bench at the crossings: d4 113 mV a side at slow_cold (oscillator 12.0 mA, loop
+  gain 1.67 at 6.4 GHz), 394 mV at fast_hot_low (32.9 mA; gain pairs 236 mV into triode; fine
+  range 5.91%), 302 mV at ss_bcs; aim 250 mV +/-10%. The locked rows hold.
+- Cause: the stage current comes from ib_osc through the amplitude loop, and bias_gen's ib_osc is
+  30.2 / 80.8 / 69.9 / 33.2 uA at the four crossings against 45..58 at the corners.
+- Fix: open (the bias, as in the entry above). Listed in docs/crossings.md.
+- Run: `benches/crossings.py --bench osc` (build/crossings/*/osc), schematic.
+
+### quad: trim fails at slow_cold
+- Symptom: quad bench at slow_cold, seed 1, at 6.417 GHz in band 2: iq_err_deg 2.70 (limit 2),
+  trim_end_codes 1 (the plain search ended on code 15 after the I retry), iq_raw_deg 3.09,
+  comparator slope 2.47 mV a degree, swing I / Q 129 / 113 mV. With slow's preset (band 3,
+  6.437 GHz) it read 5.26, also with one end code.
+- Cause: the oscillator's taps come 96.1 degrees apart there at its 113 mV swing (the osc bench
+  read 96.1 too), so Q starts 1.6..3.1 degrees late; with the comparator's offset one search
+  ends on an end code, as at the slow corner (entry "quad bench: trim failures at slow from the
+  comparator's offset", iq_spacing pending at slow).
+- Fix: open; follows the slow corner's trim and the oscillator's swing (entries above). Listed
+  in docs/crossings.md.
+- Run: `benches/crossings.py --bench quad --out build/crossings_q2` (and build/crossings, slow's
+  preset).
+
+### quad_buf, phase_cmp: headroom and supply at the hot crossings
+- Symptom: quad bench, seed 1: each buffer draws 5.40 mA at fast_hot_low, 4.11 at ss_bcs and 3.86
+  at ff_wcs (budget 3.5); the buffers' least Vds - Vdsat is 9 mV at fast_hot_low and -6 mV at
+  ss_bcs (aim 50); a comparator device sits 86 mV into triode at fast_hot_low. iq_spacing and
+  duty hold there.
+- Cause: the buffers' and comparator's tails mirror bias_gen's ib_qi, ib_qq and ib_cmp, which
+  are 80.8 and 69.9 uA at fast_hot_low and ss_bcs; the swing (384 mV at fast_hot_low) grows with
+  them. ff_wcs (33.2 uA) draws what the fast corner does, already over the budget (quad datasheet,
+  Open).
+- Fix: open (the bias, as for the oscillator). Listed in docs/crossings.md.
+- Run: `benches/crossings.py --bench quad --out build/crossings_q2`.
+
+### ss_sampler: 27.9 mV over the supply at slow_cold
+- Symptom: sspd sweep at slow_cold: the largest |Vgd| 1.168 V at 1.14 V, on Mcs and Mon in hold
+  (19 / 24 / 15 mV over at typ / slow / fast).
+- Cause: the one known at the corners (the 6.4 GHz signal coupled through the switch onto its
+  held-low gate), a little larger with ss devices cold.
+- Fix: open with design-review C7. Listed in docs/crossings.md.
+- Run: `benches/crossings.py` (build/crossings/slow_cold/sspd).
