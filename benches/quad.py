@@ -129,7 +129,7 @@ def indent(text, n):
 def deck(c):
     vdd = c["vdd"]
     band0, vctl0, k0 = PRESET[c["name"]]
-    t_end = T_FIRST + 15 * T_STEP + T_LATCH + T_FINAL + 1e-9
+    t_end = T_FIRST + 7 * T_STEP + T_LATCH + T_FINAL
     with open(c["netlist"]) as f:
         cells = f.read().lower()
     parents = ["circuits/dvco.sp"]
@@ -191,8 +191,6 @@ alter vvctl dc=$&vc
 echo fsearch t {t * 1e9:g} ns f $&f band $&band vctl $&vc kvco $&kv""" for t in (F_CHECK,))
     search = f"""let tdec = {T_FIRST:g}
 let stage = 0
-let retried = 0
-let icode = {I_CODE}
 let k = 0
 while stage lt 2
   let code = 0
@@ -213,7 +211,7 @@ while stage lt 2
     if stage eq 1
       let late = 1 - late
     end
-    echo dec $&k stage $&stage icode $&icode trial $&trial pe $&pe_now t $&tdec d $&dk
+    echo dec $&k stage $&stage trial $&trial pe $&pe_now t $&tdec d $&dk
     if late eq 0
       let code = trial
     end
@@ -221,31 +219,13 @@ while stage lt 2
     let tdec = tdec + {T_STEP:g}
     let k = k + 1
   end
-  let rail = (code eq 0) + (code eq 15)
   if stage eq 0
-    if rail * (1 - retried) gt 0
-      let retried = 1
-      let icode = 15 * (code eq 0)
-{indent(set_code('vti', 'icode', vdd), 6)}
-      echo retry with icode $&icode
-    else
-      let code_plain = code
-      alter vinv dc={vdd}
-      let stage = 1
-    end
+    let code_plain = code
+    alter vinv dc={vdd}
   else
-    if rail * (1 - retried) gt 0
-      let retried = 1
-      let icode = 15 * (code eq 0)
-{indent(set_code('vti', 'icode', vdd), 6)}
-      alter vinv dc=0
-      let stage = 0
-      echo retry with icode $&icode
-    else
-      let code_chop = code
-      let stage = 2
-    end
+    let code_chop = code
   end
+  let stage = stage + 1
 end
 """
     return f"""* quad bench: I/Q buffers, phase comparator, trim search ({c['name']}, seed {c['seed']})
@@ -300,17 +280,12 @@ let vp = 0
 let railed = (code_plain eq 0) + (code_plain eq 15) + (code_chop eq 0) + (code_chop eq 15)
 if railed gt 0
   let code_final = 8
-  let icode = {I_CODE}
 end
 {set_code('vtq', 'code_final', vdd)}
-{set_code('vti', 'icode', vdd)}
 alter vinv dc=0
-let tfin = tdec - {T_STEP:g} + {T_LATCH + T_FINAL:g}
 delete all
-stop when time > $&tfin
 resume
-echo t_final = $&tfin
-echo code_i = $&icode
+echo t_final = {t_end:g}
 echo code_plain = $&code_plain
 echo code_chop = $&code_chop
 echo code_final = $&code_final
@@ -323,6 +298,7 @@ meas tran swing_i pp vdi from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
 meas tran swing_q pp vdq from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
 meas tran ibuf_i avg i(vddi) from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
 meas tran ibuf_q avg i(vddq) from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata quad.wrdata ip in qp qn g1p g1n g3p g3n
@@ -360,7 +336,6 @@ def bench(args):
     code_plain = int(benchlib.measured(log, "code_plain"))
     code_chop = int(benchlib.measured(log, "code_chop"))
     code_final = int(benchlib.measured(log, "code_final"))
-    code_i = int(benchlib.measured(log, "code_i"))
     t_final = benchlib.measured(log, "t_final")
     ibuf = [abs(benchlib.measured(log, n)) * 1e3 for n in ("ibuf_i", "ibuf_q")]
     data = c["dir"] / "quad.wrdata"
@@ -368,9 +343,9 @@ def bench(args):
     fin = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t_final - W_MEAS, "--to", t_final)
     per = benchlib.edges("period", data, "ip-in", "--from", T_FIRST - W_MEAS, "--to", T_FIRST)
     decisions = [(int(k), int(s), float(tt), float(d)) for k, s, tt, d in
-                 re.findall(r"(?m)^dec (\d+) stage (\d+) icode \S+ trial \S+ pe \S+ t (\S+) d (\S+)", log)]
-    if len(decisions) < 8:
-        raise BenchError(f"ngspice printed {len(decisions)} decisions, not 8 or 12")
+                 re.findall(r"(?m)^dec (\d+) stage (\d+) trial \S+ pe \S+ t (\S+) d (\S+)", log)]
+    if len(decisions) != 8:
+        raise BenchError(f"ngspice printed {len(decisions)} decisions, not 8")
     # the comparator's slope: plate voltage against the spacing over the last plain search
     xs, ys = [], []
     for k, stage, t, d in [x for x in decisions if x[1] == 0][-4:]:
@@ -394,7 +369,6 @@ def bench(args):
         "duty_max_pct": max(duties),
         "duty_split_pct": abs(duties[0] - duties[1]),
         "duty_split_trim_pct": abs(fin["duty_i_pct"] - fin["duty_q_pct"]),
-        "code_i": code_i,
         "code_plain": code_plain,
         "code_chop": code_chop,
         "code_final": code_final,
@@ -412,6 +386,9 @@ def bench(args):
         "swing_q_mv": benchlib.measured(log, "swing_q") * 1e3,
         "ibuf_i_ma": ibuf[0],
         "ibuf_q_ma": ibuf[1],
+        "tran_points": benchlib.measured(log, "Transient timepoints"),
+        "tran_iterations": benchlib.measured(log, "Transient iterations"),
+        "tran_cpu_s": benchlib.measured(log, "Transient analysis time"),
     }
     return figures
 
