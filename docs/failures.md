@@ -977,6 +977,56 @@ Cause: the plain decision flips at +6.0 and -5.6 mV on the plates, 3 degrees at 
 Fix: open: more gain ahead of the plates, or less offset after them (docs/quad.md, Open).
 Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signoff/quad_slowtry).
 
+### quad bench: a sample costs ten minutes, not two
+Symptom: the aim was about 2 minutes of one core a quad sample (30 samples in about 60 minutes of
+CI); a typ or slow sample of 96 ns took 9.7..10.4 wall minutes on this machine with 7..8 other
+ngspice jobs on its 8 cores (CPU_RANGE of transient CPU).
+Cause: ngspice's own statistics: 32,420 time points, all at the 3 ps step limit, 3.2 Newton
+iterations each, 82% of the time in device evaluation (313 PSP MOSFETs, 142 r3_cmc resistors);
+the stops, measurements and operating point cost seconds. The eight decisions at the product's
+100 MHz take 80 of the 96 ns, and the start's 19 ns is the oscillator's amplitude loop settling.
+Fix: partial. The I-code retry (up to 176 ns a sample) is gone, since the product holds I at 8.
+A replay of the taps into the buffers and comparator alone took 3.0..4.4 minutes for 91 ns but
+did not reproduce the full run (entry "the taps' replay is not the full run"); not kept. The 2 minutes stay missed.
+Run: benches/quad.py --hand typ 1 (build/hand/base_typ1, rusage all); signoff sim
+signoff/fortiq.toml quad --corner slow --samples 2 -j 2 (build/signoff/base_slow); 8 ns probes
+with and without the quad path (build/probe/full, osc).
+
+### phase_cmp: the plain and chopped searches share one error at slow
+Symptom: signoff sim quad --corner slow --samples 10 (build/signoff/quad_slow10): in samples 2, 6,
+8 and 10 both searches end low (codes plain / chopped 2 / 1, 0 / 2, 0 / 0, 1 / 3) though Q is
+late at code 8 by 1.2..1.9 degrees (edge mean). iq_err_deg 2.43 (sample 2), 2.18 and 2.23 at the
+held code 8 (samples 6 and 8, trim_end_codes 1 and 2), 1.61 (sample 10).
+Cause: at one spacing the chopped search's plate voltage is nearly the plain one's negative plus
+a constant: sample 8 reads +12.5 / -16.4, +7.8 / -12.4 and +5.3 / -9.9 mV at 90.1, 89.0 and 88.4
+degrees, and its plain plate voltage crosses zero near 86.8 degrees (88.3 in sample 6, 88.6 in
+sample 2). The plates take the reset half (tail on one lower pair) less the float half (tail on
+the other), so the difference between the straight and the crossed lower pairs' offsets reaches
+them with the signal's sign; inv exchanges the halves and flips it with the signal. Neither the
+CDS nor the mean of the two codes cancels it; only the offset after the plates (preamplifier 2,
+latch) cancels in the mean. At slow's 3.3..5 mV a degree it is worth 1.5..3 degrees, and the trim
+reaches 5.2 degrees below code 8.
+Also measured: a replay of sample 2 with each trial held two periods read 0.4..3.2 mV apart
+between the first and the second period of one code; the bench decides in the first period after
+a code change, the product after 32 (T_CMP).
+Fix: open. The chop has to invert the signal without moving the tail between devices, e.g. I and
+Q exchanged between the two Gilbert cells by matched switches, or the lower pairs' mismatch cut
+well below the signal; then slow rerun.
+Run: build/signoff/quad_slow10/spec/quad/slow_sample_{2,6,8,10} (plate voltage and the spacing of
+the 4 ns before each decision from quad.log and quad.wrdata); replay build/probe/rs2.
+
+### quad bench: the taps' replay is not the full run
+Symptom: the buffers and comparator driven by a Fourier fit of the oscillator's taps (15..19 ns
+of the full run, seven harmonics, 6.4 GHz exactly) ended typ seed 1 at the full run's final code,
+but with the duties 0.35% higher and the rising and falling spacings 0.6 and 0.2 degree off; at
+slow seed 2 the latch flipped near +8 mV of plate voltage against about +1 mV in the full run.
+Cause: not isolated. The fit window lies in the start's drift (frequency 6.416 to 6.400 GHz,
+amplitude still falling), the reference's 200 MHz kicks on the taps are left out, and the slow
+comparator's decisions depend on more than the plate voltage just before the edge.
+Fix: not kept; the bench runs the whole path in one transient.
+Run: hand decks (typ seed 1: build/probe/rt1, rt1b; slow seed 2: build/probe/rs2) made from the
+full runs' taps by a script that was not kept.
+
 ## Crossings (docs/crossings.md)
 
 ### helper_unit bench: no operating point at ss, 1.14 V, -40 C
