@@ -980,7 +980,7 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
 ### quad bench: a sample costs ten minutes, not two
 Symptom: the aim was about 2 minutes of one core a quad sample (30 samples in about 60 minutes of
 CI); a typ or slow sample of 96 ns took 9.7..10.4 wall minutes on this machine with 7..8 other
-ngspice jobs on its 8 cores (CPU_RANGE of transient CPU).
+ngspice jobs on its 8 cores (5.6..9.9 minutes of transient CPU).
 Cause: ngspice's own statistics: 32,420 time points, all at the 3 ps step limit, 3.2 Newton
 iterations each, 82% of the time in device evaluation (313 PSP MOSFETs, 142 r3_cmc resistors);
 the stops, measurements and operating point cost seconds. The eight decisions at the product's
@@ -1006,14 +1006,17 @@ them with the signal's sign; inv exchanges the halves and flips it with the sign
 CDS nor the mean of the two codes cancels it; only the offset after the plates (preamplifier 2,
 latch) cancels in the mean. At slow's 3.3..5 mV a degree it is worth 1.5..3 degrees, and the trim
 reaches 5.2 degrees below code 8.
-Also measured: a replay of sample 2 with each trial held two periods read 0.4..3.2 mV apart
-between the first and the second period of one code; the bench decides in the first period after
-a code change, the product after 32 (T_CMP).
+Not the bench's timing: sample 8 rerun with each trial held two periods and decided in the
+second (176 ns) ended at the same codes 0 / 0; the second period read within 0.2..1.3 mV of the
+first, except at the first chopped trial, just after inv changed (-7.9 mV in the first period,
+-24.9 in the second). The bench decides in the first period after a code change, the logic after
+32 (T_CMP), so the bench's first chopped decision is read before the plates have settled.
 Fix: open. The chop has to invert the signal without moving the tail between devices, e.g. I and
 Q exchanged between the two Gilbert cells by matched switches, or the lower pairs' mismatch cut
 well below the signal; then slow rerun.
 Run: build/signoff/quad_slow10/spec/quad/slow_sample_{2,6,8,10} (plate voltage and the spacing of
-the 4 ns before each decision from quad.log and quad.wrdata); replay build/probe/rs2.
+the 4 ns before each decision from quad.log and quad.wrdata); sample 8's deck by hand with two
+periods a trial (build/probe/h2s8).
 
 ### quad bench: the taps' replay is not the full run
 Symptom: the buffers and comparator driven by a Fourier fit of the oscillator's taps (15..19 ns

@@ -53,15 +53,16 @@ a decision.
   edge, a NOR latch. The plates carry the float half minus the reset half: twice the signal, no
   offset of the XOR, the averagers or preamplifiers 1 and 1b (correlated double sampling); what
   remains is preamplifier 2's and the latch's offset, which preamplifier 1b divides by its gain
-  in degrees. The offset DAC steers up to
-  31 units of about 0.4 uA onto preamplifier 2's output against a fixed 15.5.
-- Search (the bench, as the logic should): plain SAR on the Q code (I at 8, Q at 8 first), then
-  the chopped SAR (inv high, pe inverted); the final code is the mean. If either search ends on
-  code 0 or 15, I moves once to 15 (the search wanted Q earlier) or 0 and both searches run again.
-  A search that ends on 0 or 15 after that is a trim failure (design review C17): nothing is
-  averaged, both codes go back to 8 as the logic holds them, and the bench prints
-  `trim_end_codes` (the searches on an end code, row `trim_end_codes`, max 0) with every other
-  figure. The logic (`fortiq_ctrl`) has no I code and does not retry.
+  in degrees. The offset DAC steers up to 31 units of about 0.4 uA onto preamplifier 2's output
+  against a fixed 15.5.
+- Search (the bench, as the logic does): I held at the product's code 8; plain SAR on the Q code
+  (Q at 8 first), then the chopped SAR (inv high, pe inverted); the final code is the mean. A
+  search that ends on 0 or 15 is a trim failure (design review C17): nothing is averaged, Q goes
+  back to 8 as the logic holds it, and the bench prints `trim_end_codes` (the searches on an end
+  code, row `trim_end_codes`, max 0) with every other figure. There is no retry with another I
+  code: the logic (`fortiq_ctrl`) has none.
+- Trial timing: the logic holds each trial code for T_CMP = 32 comparator periods and reads pe at
+  the end; the bench decides in the first period after each code change (one period a trial).
 
 ## Quad bench
 
@@ -76,49 +77,85 @@ trim_end_codes; codes; duty split; the comparator's slope (plate voltage against
 spacing over the last plain search); the least Vds - Vdsat of bias_gen's quad outputs, the buffers'
 tails, pairs and loop devices, and the comparator's pairs and tails, and the comparator pairs'
 least Vds, all at the operating point; frequency, band and vctl; each buffer's supply and swing.
-A simulation error still fails the sample; a trim failure is a figure.
+Also printed: ngspice's time points, Newton iterations and transient CPU seconds
+(`tran_points`, `tran_iterations`, `tran_cpu_s`). A simulation error still fails the sample; a
+trim failure is a figure.
 
-A sample costs 96 ns of transient with no retry and 176 ns with one. A 200 MHz comparator clock
-(5 ns a decision) was tried: typ and fast trimmed, but the slope fell to 0.07 mV a degree at slow
-(docs/failures.md), so the bench keeps the product's clock.
+## Sample cost
 
-Runs of this cut (`signoff sim signoff/fortiq.toml quad --corner C --samples N`, fixed-seed
-mismatch, schematic): build/signoff/quad_slowtry (slow, samples 1..2), quad_typ, quad_fast
-(samples 1..3). The machine ran 5..7 other ngspice jobs meanwhile, so the minutes are high.
+Every sample is one transient of 96 ns: 19 ns of start, eight decisions of 10 ns, 7 ns of final
+code. Where the time goes (ngspice `rusage all` in the runs below; the 8 ns probes by hand):
 
-| figure | typ, 3 samples | slow, 2 samples | fast, 3 samples |
+| item | figure |
+|---|---|
+| time points for 96 ns | about 32,420 at every corner, all at the 3 ps step limit (50 a cycle); 20..25 rejected |
+| Newton iterations a point | 3.2 (typ, slow), 3.3 (fast) |
+| device evaluation (matrix load) | 82% of the transient's CPU time; factor 10%, solve 3%, truncation 3% |
+| devices | 313 PSP MOSFETs, 142 rppd/rhigh (r3_cmc), 149 cap_cmim; 2,293 equations |
+| oscillator and its d4 loads, share of the load time | 55% (8 ns probe with and without buffers and comparator, typ seed 1) |
+| operating point, control-language stops (10), measurements | a few seconds together |
+| transient CPU a sample (minutes of one core, loaded machine) | 5.6..9.9, every corner |
+
+So a sample's cost is its length in 3 ps steps times the device count: the comparator's eight
+decisions at the product's 100 MHz take 80 of the 96 ns, and the start cannot begin them before
+the oscillator's amplitude loop has settled (the taps' amplitude falls from 2.6 to 0.97 V
+peak to peak differential over the first 18 ns, and its frequency settles by then). This cut
+drops the I-code retry (the product holds I at 8): no sample runs the earlier 176 ns. The figure
+of about 2 minutes a sample is not reached, nor can it be with the whole quad path on transistors
+at 50 steps a cycle: 80 ns of decisions alone cost about 8 minutes of one core on this machine
+(7..8 other ngspice jobs on its 8 cores). A 200 MHz comparator clock (5 ns a decision) was tried
+earlier: the slope fell to 0.07 mV a degree at slow (docs/failures.md), so the bench
+keeps the product's clock.
+
+Tried and not kept: the taps replayed into the buffers and comparator alone (a Fourier fit of
+g1 and g3 over 15..19 ns of the full run, seven harmonics, at exactly 6.4 GHz). Its 91 ns took
+3.0..4.4 minutes of transient CPU against 10, but it is not the same measurement: at typ seed 1
+it ended at the same final code with the duties 0.35% higher and the rising and falling spacings
+0.6 and 0.2 degree off the full run; at slow seed 2 (each trial held two periods) its latch
+flipped near +8 mV on the plates against about +1 mV in the full run and the search ended at codes
+10 / 3 against 2 / 1 (docs/failures.md).
+
+Runs of this cut (schematic, fixed-seed mismatch, the bench as committed with this table):
+`signoff sim signoff/fortiq.toml quad --corner C --samples N` into build/signoff/quad_typ3 (typ,
+samples 1..3), quad_slow10 (slow, 1..10) and quad_fast10 (fast, 1..10); typ samples 4..10 by
+hand runs of the same bench under signoff's header for each seed (build/signoff/quad_typ_hand:
+`benches/quad.py` with the SIGNOFF_* variables set), as `signoff sim` always starts at sample 1;
+typ seed 1 by hand gave the figures of signoff's typ sample 1 to the last digit. The machine ran
+5..8 ngspice jobs of other sessions beside these on its 8 cores.
+
+| figure | typ | slow | fast |
 |---|---|---|---|
-| iq_err_deg after trim, worse edge (limit 2) | TYP_ERR | 1.71..2.25 at the held code 8 (both samples trim failures) | FAST_ERR |
-| trim_end_codes (max 0) | TYP_END | 1, 1 | FAST_END |
-| iq_raw_deg, I and Q at code 8 | TYP_RAW | 2.01..2.36 | FAST_RAW |
-| raw spacing, rising / falling edges (degrees) | TYP_RF | 90.33..90.78 / 92.01..92.36 | FAST_RF |
-| tap_g1g3_deg, oscillator g1 -> g3 | TYP_TAP | 94.58..95.38 | FAST_TAP |
-| codes I / plain / chopped / final | TYP_CODES | s1: 8 / 13 / 0, retry 15 / 15 / 3; s2: 8 / 0, retry 15 / 3 / 15 | FAST_CODES |
-| duty before trim, I and Q (limit 48..52%) | TYP_DUTY | 49.40..50.04 | FAST_DUTY |
-| duty split, I - Q (aim 0.5%) | TYP_SPLIT | 0.44..0.47 | FAST_SPLIT |
-| comparator slope at the plates (mV a degree, aim 1.5 at slow) | TYP_SLOPE | 1.99..2.24 | FAST_SLOPE |
-| comparator offset at the plates (mV, where the plain decision flips) | TYP_OFF | +6.0, -5.6 | FAST_OFF |
-| least Vds - Vdsat, bias_gen's ib_qi/ib_qq/ib_cmp outputs (mV) | TYP_HRB | 300..305 | FAST_HRB |
-| least Vds - Vdsat, buffers' tails, pairs, loop devices (mV) | TYP_HRBUF | 23..25 (driver tail) | FAST_HRBUF |
-| least Vds - Vdsat, comparator pairs and tails (mV) | TYP_HRC | 32..37 | FAST_HRC |
-| least Vds, comparator pairs (mV, aim 200) | TYP_VDS | 202..214 | FAST_VDS |
-| frequency in the raw window (GHz); band, vctl (V) | TYP_F | 6.417; 3, 0.544..0.555 | FAST_F |
-| swing I / Q (mV pk-pk differential) | TYP_SW | 207..214 / 192..199 | FAST_SW |
-| supply a buffer (mA, budget 3.5) | TYP_I | 3.45..3.61 | FAST_I |
-| wall minutes a sample (one core, loaded machine) | TYP_MIN | 13.9 (16 decisions), 10.5 (12) | FAST_MIN |
+| samples | 1, 2, 3 | 1, 2, 3, 4, 5, 6, 7, 8, 9, 10 | 1, 2, 3, 4, 5 |
+| iq_err_deg after trim, worse edge (limit 2) | 0.19..0.75; over 2: none | 0.39..2.43; over 2: s2 2.43, s6 2.18, s8 2.23 | 0.18..0.87; over 2: none |
+| trim_end_codes (max 0) | 0 in all | s6 1, s8 2; 0 in the rest | 0 in all |
+| iq_raw_deg, both codes at 8 | 1.01..1.76 | 2.01..3.09 | 0.37..1.38 |
+| raw spacing, rising / falling edges (degrees) | 90.18..90.68 / 91.01..91.76 | 89.49..92.66 / 89.39..93.09 | 89.48..90.71 / 90.18..91.38 |
+| tap_g1g3_deg, oscillator g1 -> g3 | 93.23..94.05 | 94.27..95.38 | 90.49..91.52 |
+| codes plain / chopped / final | 6/5/6; 6/6/6; 6/6/6 | 7/2/5; 2/1/2; 3/2/3; 7/7/7; 5/7/6; 0/2/8; 4/8/6; 0/0/8; 3/7/5; 1/3/2 | 7/7/7; 7/10/9; 7/9/8; 6/8/7; 7/8/8 |
+| duty before trim, I and Q (limit 48..52%) | 49.57..50.26 | 49.40..50.58 | 49.74..50.19 |
+| duty split before / after trim (aim 0.5%) | 0.23..0.30 / 0.04..0.20 | 0.43..1.00 / 0.09..0.72 | 0.00..0.46 / 0.05..0.35 |
+| comparator slope at the plates (mV a degree) | 26.7..33.8 | 3.3..20.8 | 35.9..64.8 |
+| least Vds - Vdsat, bias_gen's quad outputs (mV) | 464..471 | 300..308 | 603..609 |
+| least Vds - Vdsat, buffers (mV) | 207..209 | 23..32 | 298..302 |
+| least Vds - Vdsat, comparator pairs and tails (mV) | 79..88 | -28..51 | -6..80 |
+| least Vds, comparator pairs (mV, aim 200) | 212..259 | 147..237 | 115..242 |
+| frequency in the raw window (GHz); band; vctl (V) | 6.403..6.405; 4; 0.581..0.584 | 6.411..6.419; 3; 0.526..0.605 | 6.395..6.405; 5; 0.586..0.624 |
+| swing I / Q (mV pk-pk differential) | 301..318 / 280..296 | 194..214 / 177..199 | 356..403 / 328..381 |
+| supply a buffer (mA, budget 3.5) | 3.83..4.02 | 3.40..3.61 | 4.32..4.60 |
+| time points; Newton iterations (thousands) | 32418..32424; 104.2..105.6 | 32414..32429; 103.0..104.8 | 32423..32444; 107.1..108.1 |
+| transient CPU a sample (minutes of one core) | 6.7..9.6 | 5.6..9.9 | 8.4..9.4 |
 
 Operating-point headroom is at DC with the oscillator off. The slope is the fit of the plate
-voltage before each plain decision against the spacing measured in the 4 ns before it; the offset
-is the plate voltage at which the latch's decision flips. Every sample's operating point converged
-by dynamic gmin stepping (C12: the plates are held at vcm while clk is low).
+voltage before each plain decision against the spacing measured in the 4 ns before it.
 
-At slow the untrimmed error is now about +1.2 degrees (Q late, mean of the edges) as at typ and
-fast, though the taps read 94.6..95.4 degrees: the first cut's 4.0..5.4 degrees at slow ran the
-oscillator in band 4 at vctl 0.70 V, where the start-at-band-4 search left it, not in the
-product's band 3. What fails at slow is the comparator's offset after the plates, +6.0 and -5.6 mV
-in the two samples, 3 degrees at 2 mV a degree: the plain and chopped flip points lie about 6
-degrees apart, more than the 3.5 degrees the trim reaches above code 8, and the I step (about 4
-degrees) moves the other search onto its end.
+At slow the untrimmed error is +0.8..1.9 degrees (Q late, mean of the edges), as at typ and fast,
+though the taps read 94.3..95.4 degrees. What fails at slow is the comparator: in samples 2, 6, 8
+and 10 both searches end low, because the plates carry the difference between the XOR's straight
+and crossed lower pairs' offsets with the signal's sign, and the chopped search (inv) flips it
+with the signal, so the mean code keeps it (docs/failures.md, "the plain and chopped searches
+share one error at slow"). Sample 8 reads its zero near 86.8 degrees, beyond the trim's 5.2
+degrees below code 8; samples 2 and 6 near 88.6 and 88.3. The offset after the plates, which
+gave the end codes before preamplifier 1b, now cancels in the mean as designed.
 
 Trim curve, quad_buf alone (`RUN_DIR=... benches/run_corners.sh quad_trim`; 0.7 V tap from 25 ohm,
 110 fF a side, lag low; the mean of the rising and falling crossings' shift; `docs/plots/quad_trim.png`):
@@ -142,11 +179,12 @@ Not run at slow or fast.
 
 | item | state |
 |---|---|
-| iq_spacing and trim_end_codes at slow (C17) | missed in both slow samples: the comparator's offset after the plates (+6.0, -5.6 mV, 3 degrees at slow's 2 mV a degree) puts one of the two searches on an end code, before and after the I retry. Next: more gain ahead of the plates (preamplifier 1, whose offset the CDS removes) or a larger preamplifier 2 pair behind larger plates, so the offset falls to about 1 degree |
-| trim reach (C15, C17) | untrimmed error +1.0..1.2 degrees (Q late, edge mean) at each corner in the product's band; the trim reaches 5.2 degrees below code 8 and 3.5..3.9 above, which leaves about 2.5 degrees for the offset on the short side. The I retry is in the bench only: the logic holds I at 8 |
-| duty split (C11, C16) | 0.44..0.47% at slow against 0.5%; each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
-| buffer tail at slow (C8) | 23..25 mV of Vds - Vdsat against 50; bias_gen's outputs keep 300 mV |
-| buffer supply | 3.5..3.6 mA at slow, more at typ and fast, against the budget's 3.5 |
+| iq_spacing and trim_end_codes at slow (C17) | missed: 3 of 10 slow samples over 2 degrees (2.43, 2.18, 2.23), 2 with end codes (samples 6, 8). Cause: the straight and crossed lower pairs' offset difference reaches the plates with the signal's sign and flips with inv, so the mean code keeps it (1.5..3 degrees at slow). Next: a chop that inverts the signal without moving the tail between devices (I and Q exchanged between the two Gilbert cells), then slow rerun |
+| trial timing | the bench decides in the first comparator period after a code change; the logic holds each trial 32 periods. Slow sample 8 with two periods a trial: the second period within 0.2..1.3 mV of the first, but -24.9 against -7.9 mV at the first chopped trial, just after inv changed. A bench that holds that one trial two periods costs 10 ns more; holding every trial two periods costs 80 ns |
+| comparator headroom at slow (C10) | at the operating point preamplifier 1's pair is the comparator's least: -28..+51 mV of Vds - Vdsat and 147..237 mV of Vds over the ten slow samples (negative in samples 3, 4, 8), against the aim of 200 mV |
+| trim reach (C15, C17) | untrimmed error +1.0..1.9 degrees (Q late, edge mean) at each corner in the product's band; the trim reaches 5.2 degrees below code 8 and 3.5..3.9 above |
+| duty split (C11, C16) | 0.43..1.00% before trim at slow against 0.5% (sample 5: 1.00); each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
+| buffer tail at slow (C8) | 23..32 mV of Vds - Vdsat against 50; bias_gen's outputs keep 300 mV |
+| buffer supply | 3.4..3.6 mA at slow, 3.8..4.0 at typ, 4.4..4.6 at fast, against the budget's 3.5 |
 | tracking trim in lock (C18) | pending: the DAC is in the cell (dac4..0), its range is from one hand run at typ on the fourth cut, and no bench runs the loop in lock with tracking |
-| sample cost | 96 ns of transient a sample without a retry, 136..176 ns with one; 10.5..13.9 wall minutes a slow sample on a loaded machine. The first cut's 144 ns took 4.8..8.0 minutes in CI. Not 2 minutes |
-| samples | 3 at typ and fast, 2 at slow, not the rows' 10 |
+| sample cost | 96 ns of transient a sample (no retry), 5.6..9.9 minutes of transient CPU on a loaded machine against the aim of about 2; 80 of the 96 ns are the eight decisions at 100 MHz. Not reachable without a shorter simulated path (see Sample cost) |
