@@ -102,8 +102,8 @@ the oscillator's amplitude loop has settled (the taps' amplitude falls from 2.6 
 peak to peak differential over the first 18 ns, and its frequency settles by then). This cut
 drops the I-code retry (the product holds I at 8): no sample runs the earlier 176 ns. The figure
 of about 2 minutes a sample is not reached, nor can it be with the whole quad path on transistors
-at 50 steps a cycle: 80 ns of decisions alone cost about 8 minutes of one core on this machine
-(7..8 other ngspice jobs on its 8 cores). A 200 MHz comparator clock (5 ns a decision) was tried
+at 50 steps a cycle: 80 ns of decisions alone cost 4.7..8.3 minutes of one core on this machine
+(5..8 other ngspice jobs on its 8 cores). A 200 MHz comparator clock (5 ns a decision) was tried
 earlier: the slope fell to 0.07 mV a degree at slow (docs/failures.md), so the bench
 keeps the product's clock.
 
@@ -125,32 +125,33 @@ typ seed 1 by hand gave the figures of signoff's typ sample 1 to the last digit.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| samples | 1, 2, 3 | 1, 2, 3, 4, 5, 6, 7, 8, 9, 10 | 1, 2, 3, 4, 5 |
-| iq_err_deg after trim, worse edge (limit 2) | 0.19..0.75; over 2: none | 0.39..2.43; over 2: s2 2.43, s6 2.18, s8 2.23 | 0.18..0.87; over 2: none |
+| samples | 1, 2, 3, 4, 5, 6, 7, 8, 9, 10 | 1, 2, 3, 4, 5, 6, 7, 8, 9, 10 | 1, 2, 3, 4, 5, 6, 7, 8, 9, 10 |
+| iq_err_deg after trim, worse edge (limit 2) | 0.19..0.84; over 2: none | 0.39..2.43; over 2: s2 2.43, s6 2.18, s8 2.23 | 0.18..1.08; over 2: none |
 | trim_end_codes (max 0) | 0 in all | s6 1, s8 2; 0 in the rest | 0 in all |
-| iq_raw_deg, both codes at 8 | 1.01..1.76 | 2.01..3.09 | 0.37..1.38 |
-| raw spacing, rising / falling edges (degrees) | 90.18..90.68 / 91.01..91.76 | 89.49..92.66 / 89.39..93.09 | 89.48..90.71 / 90.18..91.38 |
-| tap_g1g3_deg, oscillator g1 -> g3 | 93.23..94.05 | 94.27..95.38 | 90.49..91.52 |
-| codes plain / chopped / final | 6/5/6; 6/6/6; 6/6/6 | 7/2/5; 2/1/2; 3/2/3; 7/7/7; 5/7/6; 0/2/8; 4/8/6; 0/0/8; 3/7/5; 1/3/2 | 7/7/7; 7/10/9; 7/9/8; 6/8/7; 7/8/8 |
-| duty before trim, I and Q (limit 48..52%) | 49.57..50.26 | 49.40..50.58 | 49.74..50.19 |
-| duty split before / after trim (aim 0.5%) | 0.23..0.30 / 0.04..0.20 | 0.43..1.00 / 0.09..0.72 | 0.00..0.46 / 0.05..0.35 |
-| comparator slope at the plates (mV a degree) | 26.7..33.8 | 3.3..20.8 | 35.9..64.8 |
-| least Vds - Vdsat, bias_gen's quad outputs (mV) | 464..471 | 300..308 | 603..609 |
-| least Vds - Vdsat, buffers (mV) | 207..209 | 23..32 | 298..302 |
-| least Vds - Vdsat, comparator pairs and tails (mV) | 79..88 | -28..51 | -6..80 |
-| least Vds, comparator pairs (mV, aim 200) | 212..259 | 147..237 | 115..242 |
-| frequency in the raw window (GHz); band; vctl (V) | 6.403..6.405; 4; 0.581..0.584 | 6.411..6.419; 3; 0.526..0.605 | 6.395..6.405; 5; 0.586..0.624 |
-| swing I / Q (mV pk-pk differential) | 301..318 / 280..296 | 194..214 / 177..199 | 356..403 / 328..381 |
-| supply a buffer (mA, budget 3.5) | 3.83..4.02 | 3.40..3.61 | 4.32..4.60 |
-| time points; Newton iterations (thousands) | 32418..32424; 104.2..105.6 | 32414..32429; 103.0..104.8 | 32423..32444; 107.1..108.1 |
-| transient CPU a sample (minutes of one core) | 6.7..9.6 | 5.6..9.9 | 8.4..9.4 |
+| iq_raw_deg, both codes at 8 | 1.01..2.04 | 2.01..3.09 | 0.37..1.38 |
+| raw spacing, rising / falling edges (degrees) | 89.71..92.01 / 89.03..92.04 | 89.49..92.66 / 89.39..93.09 | 89.48..91.38 / 88.81..91.38 |
+| tap_g1g3_deg, oscillator g1 -> g3 | 92.80..94.05 | 94.27..95.38 | 90.13..91.52 |
+| codes plain / chopped / final | 6/5/6; 6/6/6; 6/6/6; 4/7/6; 6/6/6; 5/6/6; 7/9/8; 5/5/5; 5/7/6; 5/6/6 | 7/2/5; 2/1/2; 3/2/3; 7/7/7; 5/7/6; 0/2/8; 4/8/6; 0/0/8; 3/7/5; 1/3/2 | 7/7/7; 7/10/9; 7/9/8; 6/8/7; 7/8/8; 7/8/8; 10/11/11; 7/8/8; 7/8/8; 7/8/8 |
+| duty before trim, I and Q (limit 48..52%) | 49.57..50.37 | 49.40..50.58 | 49.74..50.33 |
+| duty split before / after trim (aim 0.5%) | 0.23..0.64 / 0.04..0.46 | 0.43..1.00 / 0.09..0.72 | 0.00..0.46 / 0.00..0.35 |
+| comparator slope at the plates (mV a degree) | 19.7..33.8 | 3.3..20.8 | 27.1..64.8 |
+| least Vds - Vdsat, bias_gen's quad outputs (mV) | 464..476 | 300..308 | 603..614 |
+| least Vds - Vdsat, buffers (mV) | 207..221 | 23..32 | 297..304 |
+| least Vds - Vdsat, comparator pairs and tails (mV) | 18..93 | -28..51 | -6..80 |
+| least Vds, comparator pairs (mV, aim 200) | 160..259 | 147..237 | 115..242 |
+| frequency in the raw window (GHz); band; vctl (V) | 6.400..6.409; 4; 0.558..0.642 | 6.411..6.419; 3; 0.526..0.605 | 6.395..6.405; 5; 0.564..0.641 |
+| swing I / Q (mV pk-pk differential) | 277..318 / 254..296 | 194..214 / 177..199 | 345..403 / 322..381 |
+| supply a buffer (mA, budget 3.5) | 3.74..4.02 | 3.40..3.61 | 4.32..4.60 |
+| time points; Newton iterations (thousands) | 32418..32424; 104.0..105.6 | 32414..32429; 103.0..104.8 | 32417..32444; 105.9..108.8 |
+| transient CPU a sample (minutes of one core) | 6.7..9.6 | 5.6..9.9 | 7.8..9.4 |
 
 Operating-point headroom is at DC with the oscillator off. The slope is the fit of the plate
 voltage before each plain decision against the spacing measured in the 4 ns before it.
 
-At slow the untrimmed error is +0.8..1.9 degrees (Q late, mean of the edges), as at typ and fast,
-though the taps read 94.3..95.4 degrees. What fails at slow is the comparator: in samples 2, 6, 8
-and 10 both searches end low, because the plates carry the difference between the XOR's straight
+At slow the untrimmed error is +0.8..1.9 degrees (Q late, mean of the edges), against +0.2..1.3 at
+typ and -0.5..+1.0 at fast, though the taps read 94.3..95.4 degrees. What fails at slow is the
+comparator: in samples 2, 6, 8 and 10 both searches end low, because the plates carry the
+difference between the XOR's straight
 and crossed lower pairs' offsets with the signal's sign, and the chopped search (inv) flips it
 with the signal, so the mean code keeps it (docs/failures.md, "the plain and chopped searches
 share one error at slow"). Sample 8 reads its zero near 86.8 degrees, beyond the trim's 5.2
@@ -181,8 +182,8 @@ Not run at slow or fast.
 |---|---|
 | iq_spacing and trim_end_codes at slow (C17) | missed: 3 of 10 slow samples over 2 degrees (2.43, 2.18, 2.23), 2 with end codes (samples 6, 8). Cause: the straight and crossed lower pairs' offset difference reaches the plates with the signal's sign and flips with inv, so the mean code keeps it (1.5..3 degrees at slow). Next: a chop that inverts the signal without moving the tail between devices (I and Q exchanged between the two Gilbert cells), then slow rerun |
 | trial timing | the bench decides in the first comparator period after a code change; the logic holds each trial 32 periods. Slow sample 8 with two periods a trial: the second period within 0.2..1.3 mV of the first, but -24.9 against -7.9 mV at the first chopped trial, just after inv changed. A bench that holds that one trial two periods costs 10 ns more; holding every trial two periods costs 80 ns |
-| comparator headroom at slow (C10) | at the operating point preamplifier 1's pair is the comparator's least: -28..+51 mV of Vds - Vdsat and 147..237 mV of Vds over the ten slow samples (negative in samples 3, 4, 8), against the aim of 200 mV |
-| trim reach (C15, C17) | untrimmed error +1.0..1.9 degrees (Q late, edge mean) at each corner in the product's band; the trim reaches 5.2 degrees below code 8 and 3.5..3.9 above |
+| comparator headroom (C10) | at the operating point preamplifier 1's pair is the comparator's least at slow: -28..+51 mV of Vds - Vdsat and 147..237 mV of Vds over the ten samples (negative in samples 3, 4, 8), against the aim of 200 mV; at fast sample 4 preamplifier 1b's pair: -6 mV, 115 mV of Vds |
+| trim reach (C15, C17) | untrimmed error -0.5..+1.9 degrees (Q late, edge mean) over the three corners in the product's band; the trim reaches 5.2 degrees below code 8 and 3.5..3.9 above |
 | duty split (C11, C16) | 0.43..1.00% before trim at slow against 0.5% (sample 5: 1.00); each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
 | buffer tail at slow (C8) | 23..32 mV of Vds - Vdsat against 50; bias_gen's outputs keep 300 mV |
 | buffer supply | 3.4..3.6 mA at slow, 3.8..4.0 at typ, 4.4..4.6 at fast, against the budget's 3.5 |
