@@ -979,8 +979,8 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
 
 ### quad bench: a sample costs ten minutes, not two
 Symptom: the aim was about 2 minutes of one core a quad sample (30 samples in about 60 minutes of
-CI); a typ or slow sample of 96 ns took 9.7..10.4 wall minutes on this machine with 7..8 other
-ngspice jobs on its 8 cores (5.6..9.9 minutes of transient CPU).
+CI); a sample of 96 ns took 5.6..9.9 minutes of transient CPU over thirty samples at three
+corners (the first three 9.7..10.4 wall minutes), with 5..8 other ngspice jobs on the 8 cores.
 Cause: ngspice's own statistics: 32,420 time points, all at the 3 ps step limit, 3.2 Newton
 iterations each, 82% of the time in device evaluation (313 PSP MOSFETs, 142 r3_cmc resistors);
 the stops, measurements and operating point cost seconds. The eight decisions at the product's
