@@ -233,9 +233,13 @@ def bench():
         raise BenchError(f"6.4 GHz at vctl {vlock:.4f} V, more than {DV * 1e3:.0f} mV from the second preset {v:.4f} V")
     half = edges("halves", data, d4, "v(ref)", "--from", rise - 0.1e-9, "--to", rise + 17.6e-9)
     own = edges("spur", data, d4, "v(ref)", "--from", rise - 0.1e-9, "--to", rise + 20.1e-9)
-    data_nd = open_run(c, band, v, "nodummy", dummy=False)
-    rise_nd = OPEN_RISE + ref_delay(data_nd, OPEN_RISE)
-    half_nd = edges("halves", data_nd, d4, "v(ref)", "--from", rise_nd - 0.1e-9, "--to", rise_nd + 7.6e-9)
+    # R5's comparison without the dummy shows what the dummy buys; it runs at typ alone, for CI's cost
+    nodummy = {}
+    if c["name"] == "typ":
+        data_nd = open_run(c, band, v, "nodummy", dummy=False)
+        rise_nd = OPEN_RISE + ref_delay(data_nd, OPEN_RISE)
+        nodummy["df_nodummy_mhz"] = edges("halves", data_nd, d4, "v(ref)", "--from", rise_nd - 0.1e-9,
+                                          "--to", rise_nd + 7.6e-9)["df_mhz"]
     # the stable crossing: falling d4p - d4n when the pump's push raises the frequency
     rising = PUMP_SIGN * kvco < 0
     slope, cm = d4_at_crossings(data, rising, rise, rise + 20e-9)
@@ -279,7 +283,7 @@ def bench():
         "pm2_own_ps": own["pm2_ps"],
         "spur_cycles": spur["ref_cycles"],
         "df_mhz": half["df_mhz"],
-        "df_nodummy_mhz": half_nd["df_mhz"],
+        **nodummy,
         "f_track_ghz": half["f_low_ghz"],
         "f_hold_ghz": half["f_high_ghz"],
         "lock_start_ps": start,
