@@ -50,6 +50,7 @@ Params parse_params(const std::string& text, const std::string& name, bool step_
         {"cmp_offset", &p.cmp_offset}, {"iq_raw", &p.iq_raw},     {"iq_dvctl", &p.iq_dvctl},
         {"trim_step", &p.trim_step}, {"dac_step", &p.dac_step},   {"pn_osc_1m", &p.pn_osc_1m},
         {"pn_osc_corner", &p.pn_osc_corner}, {"in_inband", &p.in_inband}, {"temp", &p.temp},
+        {"q_ss0", &p.q_ss0},
     };
     std::vector<std::string> order = {"source", "corner", "f_ref", "n_div", "vctl_pts"};
     for (int b = 0; b < 8; ++b) order.push_back("f_band" + std::to_string(b));

@@ -15,6 +15,7 @@ struct Params {
     std::array<std::vector<double>, 8> f_band;
     double kvco_lock = 0;
     double ad = 0, gm_ss = 0, hold_frac = 0;
+    double q_ss0 = 0;   // optional: ss_pump's charge into vctl a hold at zero held difference
     double i_fll_up = 0, i_fll_dn = 0;
     double dead_zone = 0, div_delay = 0;
     double r_lf = 0, c1_lf = 0, c2_lf = 0;

@@ -239,7 +239,7 @@ void Pll::on_ref_rise() {
     if (ctl_.ss_en && osc_on()) {
         double dv = p_.ad * std::sin(2 * kPi * x);
         double sigma = p_.kvco_lock > 0 ? 1.0 : -1.0;
-        i_ss_ = -sigma * kGain[ctl_.gain & 3] * p_.gm_ss * dv / 2;
+        i_ss_ = -sigma * kGain[ctl_.gain & 3] * p_.gm_ss * dv / 2 + p_.q_ss0 / (p_.hold_frac * T);
         held_on_ = true;
         q_.push({t_ + p_.hold_frac * T, HOLD_END, 0});
     }
@@ -400,8 +400,14 @@ std::vector<StepPoint> step_response(const Params& p, int band, double vctl, dou
     if (!(c.bias_en && c.osc_en && c.ss_en && !c.fll_en && !c.pre && c.band == band))
         throw std::runtime_error("step: the register override did not hold the logic in lock");
     const double P = 1 / (p.f_ref * p.n_div), T = 1 / p.f_ref;
-    pll.set_linear_tuning(vctl, f_preset > 0 ? f_preset : p.f_ref * p.n_div);
-    pll.preset(vctl, step_s);
+    const double f0 = f_preset > 0 ? f_preset : p.f_ref * p.n_div;
+    pll.set_linear_tuning(vctl, f0);
+    // the lock point: where the held difference's current cancels the pump's offset q_ss0; the
+    // step is taken from there, as the transistor record's from its final phase
+    const double s = (p.kvco_lock > 0 ? 1.0 : -1.0) * 2 * p.q_ss0 / (p.hold_frac * T) /
+                     (kGain[c.gain & 3] * p.gm_ss * p.ad);
+    if (std::fabs(s) >= 1) throw std::runtime_error("step: q_ss0 exceeds the detector's reach: no lock point");
+    pll.preset(vctl, step_s - std::asin(s) / (2 * kPi) / f0);
 
     std::vector<StepPoint> rec;
     double t0 = -1, prev = 0;

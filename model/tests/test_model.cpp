@@ -274,6 +274,21 @@ void test_step_f_preset(const std::string& root) {
     check(std::fabs(got - want) < 1e-3 * std::fabs(want), what);
 }
 
+// a pump offset q_ss0 moves the lock point to ad sin(2 pi x) = 2 q_ss0 / (gm_ss hold_frac T): a zero
+// step from there holds its phase
+void test_step_pump_offset(const std::string& root) {
+    Params p = read_params(root + "/tests/cases/model_params_typ.txt");
+    const double f0 = p.f_ref * p.n_div, T = 1 / p.f_ref;
+    p.q_ss0 = 0.3 * p.gm_ss * p.ad * p.hold_frac * T;
+    auto rec = step_response(p, 4, 0.6, 0, 30);
+    double want = -std::asin(0.6) / (2 * M_PI * f0), drift = 0;
+    for (const auto& r : rec) drift = std::max(drift, std::fabs(r.phase_hold - rec[0].phase_hold));
+    char what[160];
+    std::snprintf(what, sizeof what, "step: pump offset, lock point %.4g ps against %.4g ps, drift %.2g ps over 30 cycles",
+                  rec[0].phase_hold * 1e12, want * 1e12, drift * 1e12);
+    check(std::fabs(rec[0].phase_hold - want) < 1e-3 * std::fabs(want) && drift < 0.01e-12, what);
+}
+
 void test_cold_start(const std::string& root) {
     Params p = read_params(root + "/tests/cases/model_params_typ.txt");
     LockRun r = cold_start(p);
@@ -291,6 +306,7 @@ int main(int argc, char** argv) {
     test_filter();
     test_params(root);
     test_step_f_preset(root);
+    test_step_pump_offset(root);
     test_slip(root);
     test_linear(root);
     test_step_against_linear(root);

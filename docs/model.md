@@ -16,7 +16,7 @@ estimate. C++17, built with `-std=c++17 -O2 -Wall -Wextra`. A cold start to lock
 | `build/bin/fortiq_model --trace FILE PARAMS` | the same, and writes the cold start every 10 ns: `t_us,vctl_v,vc1_v,band,f_ghz,fll_en,ss_en,lock,trim` |
 | `make model-plot` | `docs/plots/model_lock_typ.png` from the trace on the typical sample (model/plot_cold_start.py) |
 | `build/bin/fortiq_model --sweep PARAMS` | design review R7: cold starts with every band moved by 0, 10, 20 MHz ... across one band step (the table's span at v_pre over 7) at 8 ckcnt phases (the cleared divider's count at 0, n_div/4, ...); prints `model.sweep_*`: runs, runs with no lock held, runs that took the band step (logic register 0x9 bit 2), the worst lock time with its offset and phase, the range of vctl at lock; exit 3 if any run held no lock |
-| `build/bin/fortiq_model --step PARAMS --band B --vctl V --step-ps S --cycles N` | step mode for the loop bench: `t,phase_err_ps` at each of N reference edges |
+| `build/bin/fortiq_model --step PARAMS --band B --vctl V --step-ps S --cycles N [--f-preset F]` | step mode for the loop bench: `t,phase_err_ps` at each of N reference edges; F is the oscillator's frequency at V (default n_div f_ref) |
 
 Exit status: 0 when every figure was printed; 2 for a bad command line or parameter file (one line
 on stderr naming the key, nothing on stdout); 3 when the cold start holds no lock within 60 us of
@@ -45,9 +45,9 @@ and the state moves in closed form.
 | loop filter | R in series with C1, both across C2 at vctl. With i constant, Q = C1 v1 + C2 v2 grows as i t and u = v2 - v1 relaxes to i R C1/(C1 + C2) with tau = R C1 C2/(C1 + C2); so v2(s) = a + b s + c exp(-s/tau) |
 | oscillator | f = k0 + k1 vctl + k2 vctl^2 + f_offset, the least-squares quadratic through the band's table (exact for three points); its phase is the closed-form integral of f(v2(s)); a rising stable crossing is an event, found by Newton's method on that integral to 1e-19 s |
 | tuning in the cold start | the quadratic's own slope at the lock point, not kvco_lock: with three table points it is close to the 0.3..0.9 V secant, so the cold start's loop is slower than the linear figures when kvco_lock is steeper (typical sample: about 0.9 against 1.81 GHz/V). A finer table brings them together |
-| tuning in step mode | the line through (V, n_div f_ref) with slope kvco_lock, so the preset is the lock point as in the transistor run |
+| tuning in step mode | the line through (V, F) with slope kvco_lock, F the oscillator's frequency at the preset (n_div f_ref unless given), so the model starts with the transistor run's frequency error |
 | reference | rising edges at k/f_ref from t = 0; falling edges half a period later |
-| sampler and ss_pump | at a rising reference edge with ss_en: held dv = ad sin(2 pi x), x the oscillator's phase past its stable crossing in cycles; pump current gm_ss g dv/2 for hold_frac of the period, g = 0.7, 1, 1.4, 2 by gain. The stable crossing is where the current retards an early oscillator: the sign follows kvco_lock |
+| sampler and ss_pump | at a rising reference edge with ss_en: held dv = ad sin(2 pi x), x the oscillator's phase past its stable crossing in cycles; pump current gm_ss g dv/2 plus q_ss0/(hold_frac T) for hold_frac of the period, g = 0.7, 1, 1.4, 2 by gain. The stable crossing is where the current retards an early oscillator: the sign follows kvco_lock |
 | divider | cleared while bias_en or osc_en is low; div32 rises div_delay after stable crossings n_div/2, 3 n_div/2, ...; ckcnt (osc/2 n_div) toggles div_delay after every n_div-th |
 | pfd_dz and fll_pump | tri-state: ref sets up, div32 sets dn, both clear when both are set. A pulse reaches the pump dead_zone after it starts and lasts to the clear, so pulses under dead_zone never do; i_fll_up into vctl, i_fll_dn out of it, while fll_en |
 | pump compliance | no current into vctl above 2 v_pre (vdd) or out of it below 0 |
@@ -89,26 +89,44 @@ loop bench can write them from its own runs. It builds the model, releases reset
 osc, ss and the comparator on; pre and fll off) and 0x0 = 0x0d (band and enables overridden,
 sequencer on hold); it refuses to go on if the logic's outputs are not then as asked. It then sets
 the filter to V (v1 = v2 = V, as the transistor run's .ic), takes the tuning line through
-(V, n_div f_ref) with slope kvco_lock, and places the oscillator so that at the next hold its
-stable crossing is S ps from the hold instant (negative: early). The records start at that hold.
+(V, F) with slope kvco_lock, and places the oscillator so that at the next hold its stable
+crossing is S ps from the hold instant (negative: early). The records start at that hold.
+
+The loop bench gives V as vctl before the first hold, and kvco_lock and F from the closed run
+itself: one point a reference cycle (the oscillator's mean frequency from the stable crossing
+nearest one hold to the one nearest the next, against vctl's mean over the same span) and the line
+through them. A preset search that lands within its tolerance has only the typed first guess for a
+slope, and a secant over a fraction of a millivolt is noise; the closed run moves vctl by several
+millivolts, so its line is the local slope the loop saw. The open runs' own frequency at the
+preset comes within the search's 0.5 MHz, not exactly, and the model takes the run's.
 
 `phase_err_ps` is counted as `edges phase` counts the transistor record: the mean over the
 cycle's stable crossings of (t_i - t_hold) modulo 1/(n_div f_ref), unwrapped within the cycle
 against its first crossing; the first cycle is put in [-P/2, P/2), later ones are unwrapped across
 cycles. `t` is seconds from the first hold.
 
-The model's lock point is phase error 0; the transistor's sits at the sampler's lock zero (12.4
-ps after the reference edge at typical in the landing's loop bench). So S is the transistor's
-first-hold error against its own final phase, and both records are compared as differences from
-their final values (the mean of the last ten edges). Metric: the largest |model - transistor|
+The model's lock point is where the held difference's current cancels the pump's offset:
+ad sin(2 pi x) = 2 q_ss0/(g gm_ss hold_frac T) (phase error 0 when q_ss0 is 0); the transistor's
+sits at the sampler's lock zero, which the same offset moves. S is the transistor's first-hold
+error against its own final phase, and the model starts S from its own lock point; both records
+are compared as differences from their final values (the mean of the last ten edges).
+
+The offset matters because the detector is a sine: the loop bench's pump fit reads q_ss0 0.89 fC
+at typ and 1.25 fC at fast (0.18 and 0.25 uA over the period), which puts the transistor's lock
+point 8 and 15 degrees of d4 from the stable crossing, on the side a negative step goes. A -30 ps
+step then starts the transistor near the sine's peak (-78 degrees at fast), where the detector
+gives a fifth less current than the model, centred on its zero, assumed. From the loop bench's
+runs at 170 ns (build/signoff/loop_typ_1, loop_fast_1), the model with q_ss0 from the run's own
+fit moved model_err_pct from 15.2 to 9.8 % at typ and from 29.4 to 24.5 % at fast, the other
+parameters as the bench gave them. Metric: the largest |model - transistor|
 over the reference edges, as a share of the step (the transistor's first-cycle value less its
 final one). The specification's model-agreement row holds it within 20%.
 
 ## Parameter file
 
 Plain text, `key = value`, SI units, several values separated by spaces, `#` starts a comment.
-Every key below is required but the three noise keys (pn_osc_1m, pn_osc_corner, in_inband), which
-come all three or none; without them the model prints no rj_ps. A missing, unknown, repeated, empty or non-numeric key is refused
+Every key below is required but q_ss0 (0 when absent) and the three noise keys (pn_osc_1m,
+pn_osc_corner, in_inband), which come all three or none; without them the model prints no rj_ps. A missing, unknown, repeated, empty or non-numeric key is refused
 with its name. Also refused: a band row whose length differs from `vctl_pts`, fewer than two vctl
 points, `hold_frac` outside (0, 1), kvco_lock of 0, a non-positive f_ref, ad, gm_ss, R, C1, C2,
 cmp_slope, trim_step or dac_step, and a negative dead_zone, div_delay, in_inband or pn_osc_corner.
@@ -125,6 +143,7 @@ cmp_slope, trim_step or dac_step, and a negative dead_zone, div_delay, in_inband
 | ad | V | detector amplitude: dv = ad sin(phase error) |
 | gm_ss | S | pump current gm_ss dv/2 while held |
 | hold_frac | 1 | share of the reference period the pump is on |
+| q_ss0 | C | optional: ss_pump's charge into vctl a hold at zero held difference (the sampled loop's linear figures leave it out) |
 | i_fll_up, i_fll_dn | A | helper pump currents |
 | dead_zone | s | PFD dead zone |
 | div_delay | s | d4 to div32 and ckcnt |
@@ -177,7 +196,7 @@ low until `set_rst_n(true)`.
 | `logic()` | the Verilated `Vfortiq_ctrl` |
 
 Free functions: `cold_start(p, hold, limit, t_release)` (what `model.lock_us` runs) and
-`step_response(p, band, vctl, step_s, cycles)` (what `--step` prints).
+`step_response(p, band, vctl, step_s, cycles, f_preset)` (what `--step` prints).
 
 ## Tests (`make model-test`)
 
@@ -191,9 +210,11 @@ Free functions: `cold_start(p, hold, limit, t_release)` (what `model.lock_us` ru
 | sampled loop | H = 1 at DC; with Gm / 10 (crossover near 1 MHz) its bandwidth is the continuous-time loop's within 3%; the architecture's nominal loop (Kpd 1.25 uA/rad, 0.87 GHz/V, 3.5 kohm, 71 pF, 1.5 pF) gives its continuous-time estimate, crossover 3.8 MHz within 3% (3.76), -3 dB 4.9 MHz within 5% (5.09), peaking 1.0 dB within 0.1 (1.03) |
 | noise | in-band current well inside the loop gives in/Kpd^2 at 10 kHz within 1% |
 | step | a 1 ps step in the event model against the sampled recursion x[k+1] = A x[k] + b i[k] at each hold, within 1% of the step; settled within 30 cycles |
+| step, preset frequency | from a zero step with the preset 1 MHz high, the second hold comes df T / f0 (0.781 ps) early, within 0.1% |
+| step, pump offset | with q_ss0 = 0.3 gm_ss ad hold_frac T the lock point sits at -asin(0.6)/(2 pi f0) (-16 ps) within 0.1%, and a zero step from it drifts under 0.01 ps over 30 cycles |
 | cold start | the typical sample locks within 10 us and holds 5 us; no cal_fail through lock and trim |
 
-Last run: 21 passed, 0 failed, with the logic at commit bedb330 (the trim's sign as the cells since b3a99e4).
+Last run: 27 passed, 0 failed, with the pump-offset case (build/bin/test_model on the loop branch).
 
 ## Results (model, typical sample parameters)
 
