@@ -98,6 +98,10 @@ Other figures (same run unless named):
   delay drifts 0.002 / 0.003 / 0.12 ps over the last ten cycles. At fast the loop moves about a
   third as fast as the model and is still settling at the end (docs/failures.md). At typ:
   `docs/plots/lock_typ.png`, from the loop bench at typ (the run `make lock` makes).
+- The loop bench on the loop branch (signoff sim, not CI; open runs as the whole top, the model
+  with the pump's offset, 200 ns closed runs): typ model_err 8.2 %, wander 0.31 ps, step 35.9 ps,
+  39.95 mW; fast 17.4 %, 2.27 ps (missed: C1 still settling), 30.3 ps, 44.95 mW. About 41
+  minutes of one core a corner (open run 4.6, closed run 35.5, fits and model 0.7).
 - Quad bench: comparator slope 4.5..5.4 / 0.38..2.89 / 10.7..14.5 mV a degree; I-Q duty split
   0.03..0.36 / 0.13..0.82 / 0.01..0.29 % (docs/quad.md).
 - Logic: normal lock 5.99 us, the slow case of design-review C20 7.59 us, loss of lock 0.99 us

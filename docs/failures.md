@@ -559,6 +559,34 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: not made; lock_corners and model_match stay pending with these figures.
 - Run: build/signoff/L_fast, L_fast5, L_typ, L_slow (this session).
 
+## loop bench: the transistor loop slower than the model (pump offset, sampler kicks)
+- Symptom: the entry above; then, with the open runs as the whole top and Kvco and the frequency
+  at the preset read from the closed run (170 ns closed runs): model_err 15.2 % at typ and
+  29.4 % at fast, wander 1.55 and 5.04 ps; the transistor's first cycles moved about 70 % as far
+  as the model's.
+- Cause: two, read from the closed runs' records (held difference, C1 and vctl at each hold, the
+  oscillator's periods). First, ss_pump's charge a hold is 0.0164 fC/mV x dv + 0.77 fC at typ and
+  0.0150 fC/mV x dv + 1.44 fC at fast: the model bench's det fit gives the same slope and offset
+  (q0 0.89 and 1.25 fC), but the model had no offset, so its lock point sat on the detector's zero.
+  The transistor's sits where the held difference is -47 mV (typ) and -96 mV (fast), 8 and 15
+  degrees of d4 to the early side, and a -30 ps step starts it near the sine's peak (-78 degrees
+  at fast), where it pumps about a fifth less than the model. Second, each reference edge (the
+  sampler and its dummy switching) advances the oscillator by 0.4 to 0.8 ps, more when the phase
+  is early: a cycle's frequency regressed on vctl and phase gives -0.013 MHz/ps at typ and
+  -0.018 MHz/ps at fast (residual 0.15 MHz, against 0.53 and 0.69 MHz for a line on vctl alone).
+  The open runs stood 3.5 ps from the stable crossing at fast; the closed run, started 30 ps
+  early, runs about 1.6 MHz fast at the same vctl, and C1 has to move 1.2 mV through the filter's
+  225 ns zero: the slow tail.
+- Fix: the model's pump offset q_ss0, from the bench's det fit, and the step taken from the
+  model's lock point; the closed run back at 200 ns (at 170 ns typ still moved 0.1 ps a cycle).
+  Then (200 ns): typ 8.2 %, wander 0.31 ps; fast 17.4 %, wander 2.27 ps, C1 still falling
+  0.01 mV a cycle at the end. The edge kick is not in the model and the preset does not allow for
+  it; lock_corners at fast stays open. The open runs as the whole top and rshunt 100 Gohm (at
+  100 Mohm the filter's inner nodes drew 0.2 uA) are the earlier helper's, first run here.
+- Run: build/signoff/loop_typ_1, loop_fast_1 (170 ns), loop_typ_2, loop_fast_2 (200 ns), signoff
+  sim, this session; the pump, kick and frequency fits on their records by hand scripts, not in
+  the tree.
+
 ## spur bench: twelve cycles from a lock point typed for the first cut
 - Symptom: spur bench on this landing's cells (signoff sim, this session): "not in lock: the
   phase moved 10.6 ps over the last ten reference cycles" at typ, 15.3 ps at fast; the phase ran

@@ -118,7 +118,14 @@ step then starts the transistor near the sine's peak (-78 degrees at fast), wher
 gives a fifth less current than the model, centred on its zero, assumed. From the loop bench's
 runs at 170 ns (build/signoff/loop_typ_1, loop_fast_1), the model with q_ss0 from the run's own
 fit moved model_err_pct from 15.2 to 9.8 % at typ and from 29.4 to 24.5 % at fast, the other
-parameters as the bench gave them. Metric: the largest |model - transistor|
+parameters as the bench gave them. The bench with q_ss0 and 200 ns closed runs
+(build/signoff/loop_typ_2, loop_fast_2) read 8.2 % at typ and 17.4 % at fast.
+
+Not in the model: each reference edge advances the transistor oscillator by 0.4 to 0.8 ps (the
+sampler and its dummy switching), more when the phase is early (a cycle's frequency falls 0.013
+MHz at typ and 0.018 MHz at fast for each ps of phase). Its constant part is in F; the part that
+follows the phase is a weak positive feedback, about 1 to 1.5 % of the phase error a cycle, and it
+makes the closed run's frequency at the preset differ from the open runs' (docs/failures.md). Metric: the largest |model - transistor|
 over the reference edges, as a share of the step (the transistor's first-cycle value less its
 final one). The specification's model-agreement row holds it within 20%.
 
