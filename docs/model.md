@@ -98,7 +98,9 @@ nearest one hold to the one nearest the next, against vctl's mean over the same 
 through them. A preset search that lands within its tolerance has only the typed first guess for a
 slope, and a secant over a fraction of a millivolt is noise; the closed run moves vctl by several
 millivolts, so its line is the local slope the loop saw. The open runs' own frequency at the
-preset comes within the search's 0.5 MHz, not exactly, and the model takes the run's.
+preset comes within the search's 0.5 MHz, not exactly, and the model takes the run's. q_ss0 is
+the pump fit's charge at zero held difference (the model bench's det deck, run by the loop bench
+at its corner).
 
 `phase_err_ps` is counted as `edges phase` counts the transistor record: the mean over the
 cycle's stable crossings of (t_i - t_hold) modulo 1/(n_div f_ref), unwrapped within the cycle
