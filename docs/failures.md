@@ -587,6 +587,15 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   sim, this session; the pump, kick and frequency fits on their records by hand scripts, not in
   the tree.
 
+## loop bench at slow: stopped by signoff's 45 minute limit
+- Symptom: signoff sim loop --corner slow (200 ns closed run): "the command of bench loop had not
+  finished after 45 minutes"; no figure.
+- Cause: the typed preset (band 3, 0.5525 V) read outside the search's 0.5 MHz, so two whole-top
+  open runs (about 5 minutes each) came before the closed run (about 36 minutes).
+- Fix: not made; the slow preset is to be typed from open_1 (0.5540 V), and the run's length
+  against the budget is open (about 41 minutes a corner at typ and fast).
+- Run: build/signoff/loop_slow_2 (this session).
+
 ## spur bench: twelve cycles from a lock point typed for the first cut
 - Symptom: spur bench on this landing's cells (signoff sim, this session): "not in lock: the
   phase moved 10.6 ps over the last ten reference cycles" at typ, 15.3 ps at fast; the phase ran
