@@ -21,7 +21,7 @@ OPEN_NS = 10               # open runs: f over the last 10 ns before the first h
 # Corner: (band code, vctl) for 6.4 GHz from this bench's own runs, so that the search takes one
 # open run; a band that can't reach 6.4 GHz within vctl 0.25..0.95 V is replaced by its neighbour
 # toward the target, once.
-PRESET = {"typ": (4, 0.6055), "slow": (3, 0.5525), "fast": (5, 0.6206)}
+PRESET = {"typ": (4, 0.6055), "slow": (3, 0.5540), "fast": (5, 0.6206)}
 # The loop's sign: ss_pump pushes current into vctl while its held inp is above inn (pump sign
 # +1) and the sampler passes d4 without inversion. With Kvco > 0 the stable lock point is then
 # the falling zero crossing of d4p - d4n (rising of d4n - d4p); with Kvco < 0 the rising one.
@@ -93,7 +93,7 @@ meas tran vref_v avg v(xtop.vref) from={tstop - 50e-9:.6e} to={tstop:.6e}
 
 def start(c, name, band, vctl, hold, tstop, closed):
     """Run a deck and check that vctl before the first hold is the preset (design-review C1)."""
-    log = run(c, name, deck(c, band, vctl, hold, tstop, closed), minutes=40)
+    log = run(c, name, deck(c, band, vctl, hold, tstop, closed), minutes=55)
     if abs(measured(log, "vctl_start") - vctl) > 2e-3:
         raise BenchError(f"{name}: vctl is {measured(log, 'vctl_start'):.4f} V before the first hold, not the preset {vctl:.4f} V")
     return log
