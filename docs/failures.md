@@ -1231,3 +1231,43 @@ full runs' taps by a script that was not kept.
   held-low gate), a little larger with ss devices cold.
 - Fix: open with design-review C7. Listed in docs/crossings.md.
 - Run: `benches/crossings.py` (build/crossings/slow_cold/sspd).
+
+## Rows missed after three recorded attempts
+
+### lock_corners at fast
+| attempt | run | figure |
+|---|---|---|
+| 1 | loop bench at fast by hand, first loop on transistors (issue 2's landing) | no lock: the phase slid 2..4 ps a cycle with vctl at the preset |
+| 2 | CI run on a clean clone, first landing of issue 6 | 3.28 ps over the last ten cycles, band 5, vctl 0.620 V, still settling |
+| 3 | loop_fast_1, 170 ns closed run, whole-top open runs | 5.04 ps |
+| 4 | loop_fast_2, 200 ns closed run, model with the pump's offset | 2.27 ps (best) |
+
+Analysis: the loop locks at fast; what misses is the tail. The row reads the phase's movement over
+the last ten cycles of a fixed 200 ns run after a -30 ps step. The samplers' edge kicks advance the
+oscillator 0.4 to 0.8 ps a reference edge, more when the phase is early, so at the lock phase the
+closed oscillator runs about 1.6 MHz faster than the open run at the same vctl, and the preset
+taken from the open run is 1.2 mV off for C1. C1 corrects that through the filter's zero (about
+225 ns), slower than the proportional path that settles the step, and is still falling 0.01 mV a
+cycle at the end. Nothing shows the row out of reach: a preset that allows for the kick (the open
+run with the samplers at the lock phase, or the kick in the model and the bench's search) or a
+run of about 260 ns would meet it, at the loop bench's cost (41 minutes of one core a corner on a
+loaded machine already). The row stays pending with 2.27 ps.
+
+### iq_spacing at slow
+| attempt | run | figure |
+|---|---|---|
+| 1 | quad bench in issue 2's CI run (ten samples) | 2.36..12.36 degrees after trim |
+| 2 | CI run on a clean clone, first landing of issue 6 | 9 of 10 samples end on an end code; sample 2 4.10 degrees |
+| 3 | preamplifier 1b ahead of the plates (signoff sim, samples 1..2) | 1.71..2.25 degrees, an end code in each |
+| 4 | no I retry, ten samples (build/signoff/quad_slow10) | 0.39..2.43 degrees; 3 of 10 over 2 (2.43, 2.18, 2.23); end codes in 2 |
+
+Analysis: the oscillator's untrimmed error at slow is +1.2 degrees (Q late), as at typ and fast,
+and the trim reaches 5.2 degrees below code 8 and 3.5 above, so the buffers can reach 90 degrees.
+What remains is the comparator's: the chop moves the XOR's tail from the straight lower pairs to
+the crossed ones, so the difference of their offsets reaches the plates with the signal's sign and
+flips with it; the mean of the plain and chopped codes keeps it. At slow's 3.3..5 mV a degree it
+is worth 1.5..3 degrees ("phase_cmp: the plain and chopped searches share one error at slow").
+Typ and fast meet the row in all ten samples, where the slope is higher. Not out of reach: a chop
+that exchanges I and Q between the two Gilbert cells through matched switches keeps the tail on
+the same devices in both states (design review R10's intent); it is not built. The row stays
+pending with 2.43 degrees; trim_end_codes at slow shares the cause.
