@@ -1,14 +1,5 @@
 * bias_gen unit bench: output currents, vref, supply current, enable, start-up from 0 V
-*
-* Corner from corner.inc in the run folder (benches/corner.sh). Each ib_* output is loaded by
-* the receiving block's NMOS diode (sg13_lv_nmos w=2u l=0.5u) through a 0 V ammeter; bias_en is
-* driven by a logic-like source through 1 kohm with 100 ps edges.
-* Runs: (1) op with bias_en = 1: eight output currents, vref, core branch voltages, supply current;
-* (2) op with bias_en = 0: output leakage and supply current; (3) quasi-static supply sweep
-* 0 -> vdd (dc, each point from the last: a zero-current state would persist); (4) transient:
-* vdd ramps 0 -> vdd in 1 us, bias_en low until 1.5 us then high: core start time (nb > 0.4 V)
-* and ib_osc at 2.4 us.
-* Devices: bias_gen (20 MOS, 3 rppd, 2 cap_cmim) + 8 load diodes = 28 MOS.
+* the supply sweep starts each point from the last: a zero-current state would persist
 
 .include corner.inc
 .include circuits/bias_gen.sp

@@ -1,9 +1,5 @@
-* loop_filter_unit: the four window thresholds on c1 (rail_hi, inner_hi, inner_lo, rail_lo), the
-* ladder's taps and R, at one corner (corner.inc from benches/corner.sh).
-*   benches/run_corners.sh loop_filter_unit typ slow fast
-* vctl is swept slowly at DC with the precharge off; c1 follows it through R. A threshold is the
-* c1 level at which its flag crosses vdd/2, rising and falling (the comparators have no hysteresis,
-* so the two should agree).
+* loop_filter_unit: the four window thresholds on c1, the ladder's taps and R
+* the comparators have no hysteresis, so rising and falling trips should agree
 
 .include corner.inc
 .include circuits/loop_filter.sp

@@ -1,16 +1,5 @@
-* pfd_unit: pfd_dz's reset width and dead zone, loaded by fll_pump.
-*
-* Corner from corner.inc in the run folder (benches/corner.sh); run at typ, slow and fast by
-*   benches/run_corners.sh pfd_unit typ slow fast
-* and reduce with python3 benches/pfd_measure.py RUN_FOLDER VDD.
-* ref: 200 MHz CMOS pulse through 100 ohm (ref_buf's output), 40 ps edges. div: the same with a
-* period 50 ps shorter, starting 1 ns after ref: the lead of ref over div steps from +1 ns
-* (up) through zero to -1 ns (dn) in 41 comparisons, 50 ps apart.
-* Load: fll_pump with en high, 50 uA into ib, vctl held at vdd/2 by a source through 10 ohm.
-* Figures (from the reduction): reset width (the lagging flip-flop's pulse), dead zone (lead at
-* which up or dn first crosses vdd/2, from a line fitted to width against lead), the highest
-* level up or dn reaches inside the dead zone, supply current of pfd_dz.
-* trap, max step 5 ps.
+* pfd_unit: pfd_dz's reset width and dead zone, loaded by fll_pump
+* div's period is 50 ps short of ref's, so the lead steps from +1 ns to -1 ns in 41 comparisons
 
 .include corner.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

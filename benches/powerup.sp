@@ -1,20 +1,5 @@
 * powerup: the always-on reference path from a dead supply (design-review R6)
-*
-* Corner from corner.inc in the run folder (benches/corner.sh); run at typ, slow and fast by
-*   benches/run_corners.sh powerup typ slow fast
-* VDD ramps 0 -> corner value in 1 us; the 200 MHz reference (0.4 V amplitude sine) arrives
-* through 50 ohm from t = 0; every enable is low (bias_en = 0, from a source through 1 kohm).
-* Blocks: bias_gen, ref_buf, ref_div2, each on its own copy of the ramp (vdb, vdr, vdc) so that
-* their supply currents read apart; loads on vdd: ib_* into the receiving NMOS diodes (w=2u
-* l=0.5u), ref into a PFD flip-flop clock pin and two inv_4 (sampler and dummy clock inputs,
-* estimate), refb into two inv_4, clk into a buf_4 (clock-tree root), 20 fF route estimates.
-* Figures: t_clk_toggle_us, first full toggle of clk (rises above 0.8 vdd(t), then falls below
-* 0.2 vdd(t)) after the ramp starts; t_after_ramp_us, end of the first full toggle that starts
-* after the ramp ends (t = 1 us), counted from 1 us (must be < 0.3); clk period over
-* 1.2..1.5 us; the core's start (nb > 0.4 V); vref at 1.5 us; each cell's supply current
-* averaged over 1.2..1.5 us.
-* Devices: bias_gen 20 + ref_buf 26 + ref_div2 36 MOS, loads 8 + 30 + 5 x inv/buf; about 110.
-* trap, max step 25 ps (toggle timing only; edge-accurate work is in benches/ref_buf.sp).
+* each cell on its own copy of the ramp, so their supply currents read apart
 
 .include corner.inc
 .include circuits/bias_gen.sp

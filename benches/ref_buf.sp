@@ -1,14 +1,5 @@
 * ref_buf unit bench: crossing of ref and refb, duty, delay, edges and supply current
-*
-* Corner from corner.inc in the run folder (benches/corner.sh). Two copies of ref_buf:
-* xs from a 0.4 V amplitude 200 MHz sine and xq from a +/-0.4 V square with 100 ps edges, each
-* through 50 ohm. Each copy is loaded by its next stages: ref by ref_div2 (which in turn drives
-* a buf_4 as its clock root), a sg13g2_dfrbp_1 clock pin (the PFD) and two sg13g2_inv_4 (the
-* sampler's and dummy's clock inputs, an estimate until ss_sampler lands); refb by two inv_4;
-* 20 fF route estimate on each. Measured after 20 ns, over one cycle: skew (ref rising minus
-* refb falling, ref falling minus refb rising, at vdd/2), ref duty, refin->ref delay, 20-80%
-* rise of ref, average supply current of the two buffers (separate supplies).
-* Devices: 2 x ref_buf (26 MOS each) + loads. trap, max step 2 ps, 30 ns.
+* one copy from a sine and one from a square, each loaded by its next stages
 
 .include corner.inc
 .include circuits/ref_buf.sp

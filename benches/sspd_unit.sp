@@ -1,10 +1,5 @@
-* sspd_unit: sub-sampling detector unit bench: ss_sampler + its dummy on a driven d4, ss_pump into
-* a held vctl, the loop filter as the pump's load. One run = one sampling phase.
-* d4: 6.4 GHz differential sine, amp a side, DC 1.2 V, through 25 ohm (the line's half impedance).
-* ref/refb: 200 MHz CMOS with 100 ps edges through 100 ohm (a ref_buf output). 32 VCO periods a
-* reference period, so the sampling phase is the same at every edge.
-* theta: phase of d4p-d4n (degrees, 0 = rising zero crossing) at ref's rising 50% point.
-* The corner block is written by the run script (sspd_run.sh) into corner.inc.
+* sspd_unit: ss_sampler and its dummy on a driven d4, ss_pump into a held vctl, one sampling phase
+* 32 d4 periods a reference period, so every edge samples at the same phase
 .include corner.inc
 .include ss_sampler.sp
 .include ss_pump.sp
