@@ -53,17 +53,16 @@ Review of the plan
        measured local Kvco (C19)
      - model bench: bandwidth, peaking, per gain code, at every corner; model unit test on the
        nominal loop
-     - met: 5.72 / 4.46 / 5.89 MHz, 0.85 / 0.86 / 0.98 dB at typ / slow / fast (model bench,
-       signoff sim on this landing's cells)
+     - met: 5.72 / 4.05 / 5.78 MHz, 0.85 / 0.93 / 1.00 dB at typ / slow / fast (model bench, CI
+       run of this landing)
    * - R5
      - 20 fF on d4 while tracking only: a -24 dBc spur
      - blocks ref_spur
      - dummy sampler clocked the other way
      - spur bench: track-versus-hold frequency with and without the dummy
-     - met: +0.80 / -0.18 / +0.50 MHz with the dummy, +29.4 / +24.0 / +30.0 without (spur
-       bench, signoff sim on this landing's cells); the spur bench with vctl held by a source
-       and drift-balanced halves: +0.17 / +0.01 / +0.16 MHz with, +29.3 / +23.9 / +27.8 without
-       (signoff sim, build/signoff/spur_typ_6, spur_slow_3, spur_fast_2)
+     - met: +0.17 / +0.01 / +0.16 MHz with the dummy at typ / slow / fast, +29.3 without it at
+       typ (spur bench, vctl held by a source, drift-balanced halves, CI run of this landing; the
+       no-dummy run is at typ alone for CI's cost, +23.9 / +27.8 at slow / fast by signoff sim)
    * - R6
      - bias_en gated ref_buf: clk never ran, reset never released
      - deadlock at power-up
@@ -97,9 +96,11 @@ Review of the plan
      - blocks iq_spacing
      - chopped search (XNOR, I and Q exchanged, pe inverted), mean code
      - quad bench: both codes; a planted comparator offset
-     - met at typ and fast: after the chopped search 0.47..1.28 / 0.48..1.33 degrees in 10 of 10
-       samples; open at slow, where 9 of 10 searches end on an end code (this landing's CI run);
-       the planted comparator fault is pending (``fault_circuit_cmp``)
+     - met at typ and fast: 0.19..0.84 / 0.18..1.08 degrees after trim in 10 of 10 samples; open
+       at slow: 0.39..2.43 degrees, 3 of 10 over 2, end codes in samples 6 and 8 (quad bench, CI
+       run of this landing). The chop moves the tail to the other lower pairs, so their offset
+       difference is not cancelled (docs/failures.md); the planted comparator fault is pending
+       (``fault_circuit_cmp``)
    * - R11
      - rail flags from FLL pulses near the top of a band
      - false band steps
@@ -137,8 +138,8 @@ Second review of the plan
      - blocks iq_spacing
      - I and Q exchanged between the XOR's ports in the chopped search
      - quad bench
-     - met at typ and fast, open at slow (R10's figures); the new XOR is two Gilbert cells with
-       I and Q in opposite roles, so the exchange is built in and inv only inverts
+     - met at typ and fast, open at slow (R10's figures); the XOR is two Gilbert cells with I and
+       Q in opposite roles, so the exchange is built in and inv only inverts
    * - 4
      - the spacing moves with vctl after a one-time trim
      - I/Q in lock
@@ -168,7 +169,7 @@ Review of the first cut
    * - C1
      - the preset search divided by a vctl never applied
      - blocks lock at typ
-     - 100 Mohm leak on every node (rshunt) so the operating point converges with .ic; vctl read
+     - 100 Gohm leak on every node (rshunt) so the operating point converges with .ic; vctl read
        back, more than 2 mV off refused; no uic (docs/failures.md)
      - loop and spur benches
      - met: every run reads vctl back within 2 mV (loop, spur benches)
@@ -184,8 +185,9 @@ Review of the first cut
      - the loop bench runs at every corner; the phase error set by a reference phase step at the
        first hold (the oscillator takes its start-up phase from the reference)
      - CI's lock_corners and lock_step_corners figures
-     - open: the loop bench runs at every corner in CI; wander 0.69 / 0.45 / 3.3 ps, step 35.3 /
-       38.2 / 30.1 ps at typ / slow / fast (loop bench, signoff sim); fast still settling
+     - open: the loop bench runs at every corner in CI; wander 0.31 / 0.43 / 2.27 ps, step 35.9 /
+       43.8 / 30.3 ps at typ / slow / fast, fast still settling; 44..45 minutes of one core a
+       corner against the 30 asked (loop bench, CI run of this landing)
    * - C4
      - weak-inversion steering: Kvco peaks at vref
      - blocks bandwidth
@@ -232,21 +234,23 @@ Review of the first cut
      - trim at slow
      - lower pairs biased 0.37 V below vdd; preamplifier re-biased
      - quad bench at slow: slope, pe changing sign
-     - open: slope 0.38..2.89 mV a degree at slow (4.5..5.4 typ, 10.7..14.5 fast), pairs' Vds
-       0.14..0.16 V (this landing's CI run)
+     - met for slope: 3.3..20.8 mV a degree at the plates at slow (19.7..33.8 typ, 27.1..64.8
+       fast) with preamplifier 1b ahead of them; open for headroom: preamplifier 1's pair -28..50 mV
+       over Vdsat at slow, -6 mV in one fast sample; pairs' least Vds 147 / 115 mV at slow / fast
+       against 200 (quad bench, CI run of this landing)
    * - C11
      - no duty correction
      - I/Q and duty rows
      - an always-on duty loop in each buffer
      - quad bench: duty and both edge spacings per sample
-     - met: duty 49.79..50.33 / 49.53..50.58 / 49.87..50.24 % (this landing's CI run; slow's
-       samples that end in a trim failure print it but give no row value)
+     - met: duty 49.57..50.37 / 49.40..50.58 / 49.74..50.19 % before trim, every sample giving a
+       row value (quad bench, CI run of this landing)
    * - C12
      - CDS plates float at the operating point
      - fast samples fail
      - plates reset while clk is low
      - every quad sample completes
-     - met: 30 of 30 runs end without a singular matrix (this landing's CI run)
+     - met: 30 of 30 runs complete (quad bench, CI run of this landing)
    * - C13
      - bank bit 0 nearly idle; sides unequal
      - band step over 2 %
@@ -264,21 +268,25 @@ Review of the first cut
      - I/Q at slow
      - lag pin and 0.8 degree steps; the bench at I code 8 and 6.4 GHz
      - quad bench: raw error and both codes
-     - open at slow: raw error 4.0..5.4 degrees there against 0.3..2.0 at typ and fast; the bench
-       retries with I at code 0 or 15, which the logic does not do (this landing's CI run)
+     - met for reach: untrimmed 2.0..3.1 degrees at slow in the product's band 3 (1.0..2.0 typ,
+       0.4..1.4 fast, worse edge), within the trim's 5.2 degrees below code 8; the bench holds I at
+       code 8 as the logic does, no retry (quad bench, CI run of this landing); what misses at slow
+       is the comparator's (R10)
    * - C16
      - duty split adds to the worse-edge spacing
      - I/Q row
      - duty loop in each buffer
      - quad bench: the split per sample
-     - open: 0.03..0.36 % at typ, 0.01..0.29 fast, up to 0.82 at slow; one duty loop a buffer, no
-       shared sense path; the planted 1 % duty fault is not built (this landing's CI run)
+     - open: 0.23..0.64 % at typ, 0.00..0.46 fast, 0.43..1.00 at slow against 0.5; one duty loop
+       a buffer, no shared sense path; the planted 1 % duty fault is not built (quad bench, CI run
+       of this landing)
    * - C17
      - plain and chopped searches cannot both reach their flip points
      - I/Q at slow
      - an end code is a trim failure (logic: cal_fail, trim held)
      - logic bench's end-code case; quad bench
-     - met in the logic (model); quad bench: open at slow, 9 of 10 samples end on an end code
+     - met in the logic (model); quad bench: the project's row trim_end_codes, 0 at typ and fast,
+       open at slow (samples 6 and 8; CI run of this landing)
    * - C18
      - a tracking trim on the output code moves the lanes' clocks
      - I/Q in lock
@@ -291,8 +299,8 @@ Review of the first cut
      - R 3.5 kohm, C1 80 pF, C2 1.5 pF and ss_pump's Gm set by the model over the measured Kvco
        0.80..1.58 GHz/V
      - model bench at every corner
-     - met: 5.72 / 4.46 / 5.89 MHz (model bench at typ / slow / fast, signoff sim); local Kvco at
-       the lock point 1.05 / 0.80 / 1.31 GHz/V (model bench's fits)
+     - met: 5.72 / 4.05 / 5.78 MHz (model bench at typ / slow / fast, CI run of this landing);
+       local Kvco at the lock point 1.05 / 0.73 / 1.29 GHz/V (model bench's fits)
    * - C20
      - rail retry and inner step followed two rules
      - cal_fail on a reachable reference
@@ -305,5 +313,5 @@ Review of the first cut
      - ref_buf coupling 20 ns; benches start the reference at its mean level, the spur bench a
        quarter period into a half (docs/failures.md)
      - loop bench: ref_drift_ps
-     - met: 0.002 / 0.003 / 0.12 ps over the last ten cycles at typ / slow / fast (loop bench,
-       signoff sim)
+     - met: 0.002 / 0.003 / 0.002 ps over the last ten cycles at typ / slow / fast (loop bench,
+       CI run of this landing)

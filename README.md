@@ -39,13 +39,13 @@ Ports and conventions: `docs/interfaces.md`.
 
 ## Results
 
-Figures from this landing's CI run (`signoff run signoff/fortiq.toml` on a clean clone; quad:
-fixed-seed mismatch samples 1 to 10 at each corner), whose report is
-build/signoff/fortiq/report.json. Kind: "schematic" is a transistor bench in ngspice 45 on the
-kit's SG13G2 models (junction areas given, wire loads estimated); "model" is the C++ loop model
-fitted to this corner's transistor blocks by the model bench; "logic" is the Verilated logic
-around the model. Nothing here is from an extracted layout. Corners: typ (tt, 1.20 V, 27 C), slow
-(ss, 1.14 V, 125 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs passives).
+Figures from the closing CI run of the logic, model and corners issue (`.ci/run` on a clean clone,
+`signoff run signoff/fortiq.toml`; quad: fixed-seed mismatch samples 1 to 10 at each corner),
+whose report is build/signoff/fortiq/report.json. Kind: "schematic" is a transistor bench in
+ngspice 45 on the kit's SG13G2 models (junction areas given, wire loads estimated); "model" is the
+C++ loop model fitted to this corner's transistor blocks by the model bench; "logic" is the
+Verilated logic around the model. Nothing here is from an extracted layout. Corners: typ (tt,
+1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs passives).
 
 | row (limit) | bench, kind | typ | slow | fast | status |
 |---|---|---|---|---|---|
@@ -53,69 +53,73 @@ around the model. Nothing here is from an extracted layout. Corners: typ (tt, 1.
 | cover_high (>= 6.50 GHz) | osc, schematic | 7.131 | 7.009 | 7.219 | met |
 | band_overlap (>= 0.333) | osc, schematic | 0.778 | 0.711 | 0.801 | met |
 | second_mode, own row (< 1) | osc, schematic | 0.578 | 0.370 | 0.809 | met |
-| bandwidth (3..8 MHz) | model | 5.72 | 4.46 | 5.89 | met |
-| peaking (<= 1.5 dB) | model | 0.85 | 0.86 | 0.98 | met |
+| bandwidth (3..8 MHz) | model | 5.72 | 4.05 | 5.78 | met |
+| peaking (<= 1.5 dB) | model | 0.85 | 0.93 | 1.00 | met |
 | lock_time (<= 10 us) | model | 5.99 | 5.99 | 5.99 | met |
-| jitter (<= 1.5 ps, typ) | model (estimate) | 0.240 | (0.220) | (0.245) | met |
-| ref_spur (<= -40 dBc) | spur, schematic | -46.3 | -44.4 | -47.5 | met |
-| iq_spacing (<= 2 deg, 10 samples) | quad, schematic | 0.47..1.28 | 9 of 10 trim failures; sample 2 4.10 | 0.48..1.33 | pending (slow) |
-| iq_untrimmed (printed) | quad, schematic | 0.27..1.90 | 4.03..5.41 | 0.80..1.96 | stretch |
-| duty_low / duty_high (48..52 %) | quad, schematic | 49.79..50.33 | 49.53..50.58 (9 runs exit on trim failures) | 49.87..50.24 | pending (slow) |
-| lock_typ (<= 1 ps, typ) | loop, schematic | 0.694 | - | - | met |
-| lock_step_typ (>= 20 ps, typ) | loop, schematic | 35.3 | - | - | met |
-| lock_corners (<= 1 ps) | loop, schematic | 0.694 | 0.449 | 3.28 | pending (fast) |
-| lock_step_corners (>= 20 ps) | loop, schematic | 35.3 | 38.2 | 30.1 | met |
-| model_match (<= 20 %) | loop, model against schematic | 21.8 | 6.7 | 48.6 | pending |
-| power (<= 50 mW, typ) | loop, schematic | 39.9 | - | - | met |
-| logic_failures / logic_cases / logic_reset_unknown | logic (once) | 0 / 14 / 0 | | | met |
+| jitter (<= 1.5 ps, typ) | model (estimate) | 0.240 | - | - | met |
+| ref_spur (<= -40 dBc) | spur, schematic (oscillator by its measured gain in the closed run) | -46.6 | -43.6 | -46.5 | met |
+| iq_spacing (<= 2 deg, 10 samples) | quad, schematic | 0.19..0.84 | 0.39..2.43, 3 of 10 over | 0.18..1.08 | pending (slow) |
+| iq_spacing_stretch (<= 1 deg) | quad, schematic | 0.19..0.84 | 0.39..2.43 | 0.18..1.08 | stretch, printed |
+| trim_end_codes, own row (0) | quad, schematic | 0 | 1 and 2 in samples 6 and 8 | 0 | pending (slow) |
+| duty_low / duty_high (48..52 %) | quad, schematic | 49.57..50.37 | 49.40..50.58 | 49.74..50.19 | met |
+| lock_typ (<= 1 ps, typ) | loop, schematic | 0.305 | - | - | met |
+| lock_step_typ (>= 20 ps, typ) | loop, schematic | 35.9 | - | - | met |
+| lock_corners (<= 1 ps) | loop, schematic | 0.305 | 0.427 | 2.27 | pending (fast) |
+| lock_step_corners (>= 20 ps) | loop, schematic | 35.9 | 43.8 | 30.3 | met |
+| model_match (<= 20 %) | loop, model against schematic | 8.2 | 13.3 | 17.4 | met |
+| power (<= 50 mW, typ) | loop, schematic | 39.95 | (38.0) | (44.9) | met |
+| logic_failures / logic_cases / logic_reset_unknown | logic (once) | 0 / 15 / 0 | | | met |
 | setup_slack, hold_slack, route_violations | flow | - | | | pending: not built |
-
-The quad rows above were measured with the oscillator in the quad bench on an ideal 50 uA and
-0.6 V bias; the bench now takes both from bias_gen (found in the last review), checked by two hand
-runs only (typ seed 1: 0.566 degree against 0.577; slow seed 2: 3.91 against 4.10). CI has not
-been rerun on that change.
 
 Faults (signoff's faults check, this run): the steering degeneration at half its length fails
 bandwidth, the bank's switches on the inverted bit lines fail cover_low, the band search's tie rule
-reversed fails logic_failures: 3 of 3 caught. The run ended SIGNOFF OPEN: spec 16 of 24 items
-passed, every other on `signoff/pending`.
+reversed fails logic_failures. The run ended SIGNOFF OPEN, every failing item on
+`signoff/pending`.
 
 Other figures (same run unless named):
 - Oscillator (osc bench, schematic): broken-loop gain at 6.4 GHz 2.51 / 2.04 / 2.96 (band 3,
-  vctl 0.6 V); fine range 7.87..8.23 / 6.32..6.69 / 8.03..8.47 %, adjacent band steps 1.51..1.88
-  / 1.62..1.98 / 1.33..1.73 %; amplitude at d4 253 / 274 / 267 mV; at fast the frequency barely
-  moves over vctl 0.3..0.5 V; local Kvco at the lock point 1.05 / 0.80 / 1.31 GHz/V (model
-  bench's fits). Tuning curves `docs/plots/tuning_typ.png`, `_slow`, `_fast` are from the osc
-  bench's runs while designing (docs/dvco.md).
-- Loop model: lock band and vctl 4 / 0.60 V, 3 / 0.57 V, 5 / 0.62 V; the cold start in
-  `docs/plots/model_lock_typ.png`; phase noise by source in `docs/plots/noise_typ.png`. The jitter
-  is an estimate from device-noise sensitivities (docs/noise.md), judged at typ only; the slow and
-  fast figures are printed for reference.
-- Track-versus-hold frequency step (design-review R5, spur bench): +0.80 / -0.18 / +0.50 MHz with
-  the dummy sampler, +29.4 / +24.0 / +30.0 MHz without it (limit 6 MHz).
-- The transistor loop (loop bench, schematic): presets band 4 / 3 / 5 at vctl 0.605 / 0.554 /
-  0.620 V, local Kvco there 1.07 / 0.74 / 1.34 GHz/V; power 39.9 / 37.8 / 45.0 mW; ref_buf's
-  delay drifts 0.002 / 0.003 / 0.12 ps over the last ten cycles. At fast the loop moves about a
-  third as fast as the model and is still settling at the end (docs/failures.md). At typ:
-  `docs/plots/lock_typ.png`, from the loop bench at typ (the run `make lock` makes).
-- The loop bench on the loop branch (signoff sim, not CI; open runs as the whole top, the model
-  with the pump's offset, 200 ns closed runs): typ model_err 8.2 %, wander 0.31 ps, step 35.9 ps,
-  39.95 mW; fast 17.4 %, 2.27 ps (missed: C1 still settling), 30.3 ps, 44.95 mW. About 41
-  minutes of one core a corner (open run 4.6, closed run 35.5, fits and model 0.7).
-- Quad bench: comparator slope 4.5..5.4 / 0.38..2.89 / 10.7..14.5 mV a degree; I-Q duty split
-  0.03..0.36 / 0.13..0.82 / 0.01..0.29 % (docs/quad.md).
+  vctl 0.6 V); adjacent band steps 1.51..1.88 / 1.62..1.98 / 1.33..1.73 %; amplitude at d4 253 /
+  274 / 267 mV; least Vds - Vdsat over the sweep 79 / 11 / 55 mV. Tuning curves
+  `docs/plots/tuning_typ.png`, `_slow`, `_fast` are from the osc bench's runs while designing
+  (docs/dvco.md).
+- Loop model (model bench): lock band and vctl 4 / 0.60 V, 3 / 0.56 V, 5 / 0.62 V; local Kvco at
+  the lock point 1.05 / 0.73 / 1.29 GHz/V; the cold start in `docs/plots/model_lock_typ.png`;
+  phase noise by source in `docs/plots/noise_typ.png`. The jitter is an estimate from
+  device-noise sensitivities (docs/noise.md), run at typ only, where the specification sets it.
+- Reference spur (spur bench, schematic): the open runs on transistors give the oscillator's own
+  modulation by the samplers (-46.6 / -43.6 / -46.5 dBc at 2 f_ref, the figure that sets the
+  row), the track-versus-hold step of design-review R5 +0.17 / +0.01 / +0.16 MHz with the dummy
+  sampler (+29.3 MHz at typ without it; limit 6 MHz) and the local Kvco 1.08 / 0.79 / 1.31 GHz/V;
+  the closed run of the samplers, pump and filter around an oscillator of that gain gives the held
+  ripple's sidebands (docs/sspd.md).
+- The transistor loop (loop bench, schematic): presets band 4 / 3 / 5 at vctl 0.6055 / 0.554 /
+  0.6206 V; Kvco read from the closed run 1.03 / 0.72 / 1.07 GHz/V; ref_buf's delay drifts
+  0.002 / 0.003 / 0.002 ps over the last ten cycles. At fast the phase still moves 2.27 ps over
+  the last ten cycles: the samplers' edge kicks run the closed oscillator faster than the open run
+  at the preset, and C1 is still correcting it (docs/failures.md). At typ:
+  `docs/plots/lock_typ.png`, from this run's loop bench at typ (`make lock` makes the same run).
+- Quad bench: comparator slope at the plates 19.7..33.8 / 3.3..20.8 / 27.1..64.8 mV a degree;
+  I-Q duty split 0.23..0.64 / 0.43..1.00 / 0.00..0.46 %; buffer supply 3.85..4.02 / 3.50..3.61 /
+  4.41..4.60 mA against the budget's 3.5 (docs/quad.md).
 - Logic: normal lock 5.99 us, the slow case of design-review C20 7.59 us, loss of lock 0.99 us
-  after a 20 MHz offset (logic bench, docs/logic.md).
-- Bench time in this CI run, minutes of one core a corner (8 benches at a time on 8 cores):
-  loop 25.1 / 25.1 / 27.0, model 8.2 / 7.9 / 8.2, osc 3.4 / 3.4 / 3.5, spur 12.9 / 12.6 / 13.1,
-  quad 4.8..6.0 / 5.2..8.0 / 4.7..5.8 a sample (172 for 30), logic 0.1: 323 minutes for the
-  rows, and the three faults' reruns took 15.6 minutes of wall time one after another; the whole
-  `.ci/run` took 74 minutes of wall time and 356 minutes of one core. That is over the 200
-  minutes that a machine of two cores can give within CI's 120; the quad bench is over half of it.
+  after a 20 MHz offset, the divider's delay stepped 200..300 ps in lock held (logic bench,
+  docs/logic.md).
+- Crossings (`make crossings`, outside CI, docs/crossings.md): the helper chain gives no CMOS
+  clock at 6.4 and 7.6 GHz at ss, 1.14 V, -40 C, where bias_gen gives 30 uA; the other blocks
+  work at the four crossings with the misses listed there.
+- Bench time in this CI run, wall minutes of one run on one core, typ / slow / fast (8 cores of
+  a 2.0 GHz Xeon; the osc bench, unchanged since the previous landing, took 5.7..6.4 minutes here
+  against 3.4 there): loop 45.0 / 43.9 / 45.0, model 13.4 / 9.9 / 10.7, osc 6.4 / 5.7 / 6.0, spur
+  8.1 / 5.9 / 6.2, quad 7.0..9.1 a sample (243 for 30), logic 0.1. The rows took about 450
+  minutes of one core and the spec check 83 minutes of wall time; the faults rerun the model and
+  osc benches at three corners and the logic bench. This is far over the 200 minutes of one core
+  that a machine of two cores gives within CI's 120: the quad bench (30 transient samples of 96
+  ns on 313 transistors, 3 ps steps) and the loop bench (a 200 ns closed run of the whole analog
+  top) are four fifths of it (docs/failures.md).
 
 ## Set-up
 
-What the machine must have (`.ci/run` checks for each and installs the rest with apt-get and pip):
+What the machine must have (`.ci/run` checks for each and installs the rest with apt-get):
 
 | tool | used for |
 |---|---|
@@ -137,7 +141,8 @@ What the machine must have (`.ci/run` checks for each and installs the rest with
 `make check` is what CI runs (`.ci/run` installs what it uses first). It fails unless each
 configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN. Other targets: `make test` (the tests
 alone), `make model` and `make model-test` (the loop model), `make logic-test`, `make model-plot`,
-`make powerup` (the power-up bench of design-review R6 at the three corners; outside CI).
+`make powerup` (the power-up bench of design-review R6 at the three corners; outside CI),
+`make crossings` (each block's shortest bench at the four crossings; outside CI, docs/crossings.md).
 
 ## signoff
 

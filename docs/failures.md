@@ -1271,3 +1271,19 @@ Typ and fast meet the row in all ten samples, where the slope is higher. Not out
 that exchanges I and Q between the two Gilbert cells through matched switches keeps the tail on
 the same devices in both states (design review R10's intent); it is not built. The row stays
 pending with 2.43 degrees; trim_end_codes at slow shares the cause.
+
+## CI's cost: about 500 minutes of one core, not 200
+- Symptom: the closing CI run of the logic, model and corners issue took about 450 minutes of one
+  core for the rows (loop 45 a corner, quad 243 for 30 samples, model 34, spur 20, osc 18) and the
+  faults rerun model and osc at three corners; the spec check alone took 83 minutes of wall time
+  on 8 cores. A machine of two cores gives about 200 within CI's 120 minutes.
+- Cause: two benches. A quad sample is one 96 ns transient of 313 transistors at the 3 ps step
+  (32,000 points, 82 % device evaluation; docs/quad.md), seven to nine minutes of one core on this
+  machine. The loop bench's closed run is 200 ns of the whole analog top at 3 ps (66,000 points),
+  about 36 minutes; 170 ns failed lock_typ (1.55 ps). This machine also runs a deck about 1.7
+  times slower than the previous landing's (the unchanged osc bench: 5.7..6.4 against 3.4).
+- Fix: not made. The spur bench fell from 12.6..13.1 to 5.9..8.1 minutes a corner and the quad
+  sample dropped its I retry (176 to 96 ns). What would meet the budget: a loop bench that starts
+  nearer its lock point (the samplers' kick in the preset) and runs shorter, and a quad bench
+  whose comparator is decided at a faster clock once its slope holds at slow.
+- Run: .ci/run on a clean clone, this landing.
