@@ -262,3 +262,8 @@ final phase, so S = -42.4 ps, 39 edges): largest difference 6.1 ps on a 35.7 ps 
 error and the model's 2.0 ps; 3.9 ps at the second edge, and within 1.5 ps from the fourth edge on.
 Both from this sample file, not from a fit at the bench; the loop bench's comparison uses its own
 fit at the corner (model_err_pct).
+
+The loop bench in the closing CI run of the logic, model and corners issue (the model with the
+pump's offset q_ss0, Kvco and the frequency at the preset from the closed run): model_err_pct 8.2
+/ 13.3 / 17.4 % at typ / slow / fast, against the row's 20; Kvco from the closed run 1.03 / 0.72 /
+1.07 GHz/V. The samplers' edge kick on the oscillator is not in the model.
