@@ -73,8 +73,8 @@ Verilated logic around the model. Nothing here is from an extracted layout. Corn
 
 Faults (signoff's faults check, this run): the steering degeneration at half its length fails
 bandwidth, the bank's switches on the inverted bit lines fail cover_low, the band search's tie rule
-reversed fails logic_failures. The run ended SIGNOFF OPEN, every failing item on
-`signoff/pending`.
+reversed fails logic_failures: 3 of 3 caught. The run ended SIGNOFF OPEN (spec 19 of 25 items
+passed), every failing item on `signoff/pending`.
 
 Other figures (same run unless named):
 - Oscillator (osc bench, schematic): broken-loop gain at 6.4 GHz 2.51 / 2.04 / 2.96 (band 3,
@@ -111,8 +111,9 @@ Other figures (same run unless named):
   a 2.0 GHz Xeon; the osc bench, unchanged since the previous landing, took 5.7..6.4 minutes here
   against 3.4 there): loop 45.0 / 43.9 / 45.0, model 13.4 / 9.9 / 10.7, osc 6.4 / 5.7 / 6.0, spur
   8.1 / 5.9 / 6.2, quad 7.0..9.1 a sample (243 for 30), logic 0.1. The rows took about 450
-  minutes of one core and the spec check 83 minutes of wall time; the faults rerun the model and
-  osc benches at three corners and the logic bench. This is far over the 200 minutes of one core
+  minutes of one core and the spec check 83 minutes of wall time; the faults check (the model and
+  osc benches rerun at three corners, the logic bench) 18 more; the whole `.ci/run` 103 minutes of
+  wall time on 8 cores, with 17 to spare of CI's 120. This is far over the 200 minutes of one core
   that a machine of two cores gives within CI's 120: the quad bench (30 transient samples of 96
   ns on 313 transistors, 3 ps steps) and the loop bench (a 200 ns closed run of the whole analog
   top) are four fifths of it (docs/failures.md).
