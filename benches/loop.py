@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole analog top on transistors, closed through the sampler after handover
-(FLL pump off, codes tied to rails), started from a preset band and vctl with a phase error.
-Open runs of the oscillator in its surroundings find the preset; the closed run follows."""
-
 import subprocess
 
 import numpy as np

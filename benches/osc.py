@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""osc: the DVCO bench (architecture, Oscillator). One transient (start from osc_en with no initial
-conditions, then eight bands x four vctl points) and the loop broken at the coupler in .ac. Loads
-are the cells; biases come as bias_gen gives them at the corner (IB_CORNER)."""
+# ib_osc and the loads' bias are copies of a current typed from bias_gen's own bench at each
+# corner (IB_CORNER), not a bias_gen instance
 
 import math
 import sys

@@ -99,8 +99,8 @@ Other figures (same run unless named):
   at the preset, and C1 is still correcting it (docs/failures.md). At typ:
   `docs/plots/lock_typ.png`, from this run's loop bench at typ (`make lock` makes the same run).
 - Quad bench: comparator slope at the plates 19.7..33.8 / 3.3..20.8 / 27.1..64.8 mV a degree;
-  I-Q duty split 0.23..0.64 / 0.43..1.00 / 0.00..0.46 %; buffer supply 3.85..4.02 / 3.50..3.61 /
-  4.41..4.60 mA against the budget's 3.5 (docs/quad.md).
+  I-Q duty split 0.23..0.64 / 0.43..1.00 / 0.00..0.46 %; buffer supply 3.74..4.02 / 3.40..3.61 /
+  4.32..4.60 mA (I and Q) against the budget's 3.5 (docs/quad.md).
 - Logic: normal lock 5.99 us, the slow case of design-review C20 7.59 us, loss of lock 0.99 us
   after a 20 MHz offset, the divider's delay stepped 200..300 ps in lock held (logic bench,
   docs/logic.md).

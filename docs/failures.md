@@ -592,9 +592,10 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   finished after 45 minutes"; no figure.
 - Cause: the typed preset (band 3, 0.5525 V) read outside the search's 0.5 MHz, so two whole-top
   open runs (about 5 minutes each) came before the closed run (about 36 minutes).
-- Fix: not made; the slow preset is to be typed from open_1 (0.5540 V), and the run's length
-  against the budget is open (about 41 minutes a corner at typ and fast).
-- Run: build/signoff/loop_slow_2 (this session).
+- Fix: the slow preset typed from open_1 (0.5540 V), so one open run; the bench's time-out 75
+  minutes a corner and 55 a run. In the closing CI run slow took one open run and 43.9 minutes in
+  all; the run's length against the budget stays open (docs/failures.md, "CI's cost").
+- Run: build/signoff/loop_slow_2 (signoff sim); the closing CI run of the issue.
 
 ## spur bench: twelve cycles from a lock point typed for the first cut
 - Symptom: spur bench on this landing's cells (signoff sim, this session): "not in lock: the

@@ -124,7 +124,7 @@ gain". The bench runs three decks a corner; the settling closed loop is the loop
 | run | deck | length | gives |
 |---|---|---|---|
 | open_0 | dvco, quad_buf on g1 and g3 into 100 fF a side, div2_cml with a copy of cml2cmos's input stage, the sampler and its dummy, and2 and ss_pump off, bias_gen, ref_buf; vctl held by a source at the preset, +10 mV from 44.8 ns | 52.0 ns | from four reference cycles at the preset: d4's own phase modulation (`edges spur`), R5's halves, the start's drift, d4's slope and common mode at the stable crossing, ref_buf's delay; Kvco from one cycle at +10 mV |
-| open_nodummy | the same without the dummy, at the preset | 32.0 ns | R5's halves over hold, track, hold |
+| open_nodummy | the same without the dummy, at the preset; at typ alone since this landing, for CI's cost | 32.0 ns | R5's halves over hold, track, hold |
 | closed | the sampler, dummy, and2, ss_pump, loop_filter, bias_gen and ref_buf on transistors; d4 a sine of open_0's slope and common mode at 6.4 GHz + Kvco (vctl - vlock) | 78.3 ns | lock wander, the held ripple on vctl, d4's edges over the last ten cycles |
 
 The closed run starts with vctl and C1 at vlock, where the measured Kvco puts 6.4 GHz, and d4's
@@ -166,7 +166,8 @@ f_ref) of the carrier: R5's 41 MHz gives -24 dBc) are checks inside the same max
 
 Runs: `signoff sim signoff/fortiq.toml spur --corner C` (build/signoff/spur_typ_6, spur_slow_3,
 spur_fast_2), schematic; every figure is from those runs, the closed run's oscillator is the
-source above, not the transistor dvco. The minutes are one core's, measured while up to three other
+source above, not the transistor dvco: two behavioural voltage sources with no source impedance,
+so the samplers' kicks reach d4 only in the open runs. The minutes are one core's, measured while up to three other
 ngspice runs shared the machine; the bench as committed before, run by hand at typ beside them,
 took 15.3 (the last CI read 12.9 for it). The slow corner's margin is 3.6 dB, all of it the
 oscillator's own 0.33 ps at 2 f_ref. Plot: docs/plots/spur_lock_typ.png (the closed run at typ,
