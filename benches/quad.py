@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""quad: the oscillator's taps, both quad_buf and phase_cmp under mismatch, with the trim search in one transient."""
+"""quad: both quad_buf and phase_cmp under mismatch with the plain and chopped trim search, driven
+by the sample's own oscillator start through the lines' impedance (--full: one transient of all)."""
 
 import argparse
 import os
 import re
+import resource
 import shutil
 import sys
 from pathlib import Path
@@ -24,18 +26,21 @@ PRESET = {"typ": (4, 0.585, 1.05e9), "slow": (3, 0.554, 0.80e9), "fast": (5, 0.6
           "ss_bcs": (6, 0.562, 0.86e9), "ff_wcs": (1, 0.580, 1.52e9)}
 BAND_STEP = 0.028    # fractional frequency step a band, for the first guess after a band change
 F_CHECK = 14e-9      # one frequency correction, on the 2 ns before it
-F_DRIFT = 0.005      # the start still drifts down about 0.5 % after F_CHECK (typ: 6.436 GHz at 12..14 ns, 6.403 at 20..22)
-T_FIRST = 19e-9      # first decision (clk falling edge); Q at code 8 until then
-T_STEP = 10e-9       # one decision a clk period, the product's 100 MHz: at 200 MHz the comparator lost its slope at slow
-T_LATCH = 1.0e-9     # pe is read and the code changes this long after a decision (the latch resolves in 0.4..0.6 ns)
-T_FINAL = 6e-9       # final code: settle 2 ns, measure 4 ns
-W_MEAS = 4e-9
-W_SLOPE = 4e-9       # spacing for the slope, in the 4 ns before a decision
+F_DRIFT = 0.005      # the start still drifts down after F_CHECK
+T_CLK = 10e-9        # the product's 100 MHz: at 200 MHz the comparator lost its slope at slow
+T_FIRST = 45e-9      # first decision, a falling clk edge (clk rises at 0, 10, 20 ns ...): the duty loops settle by 40 ns
+W_MEAS = 5e-9        # one reference period, so a window holds one rising and one falling sampler kick
+T_SETTLE = 2e-9      # final code to its window
+T_OSC = 25e-9        # the cut's oscillator start: its taps settle by 20 ns
+P_WIN = 32           # cycles of the start's end that the replay repeats: one reference period
+R_TAP = 16           # the lines' impedance at a tap (ohm): |Z| at 6.4 GHz, .ac of the oscillator at its operating point
+STEP = {"start": 3e-12, "replay": 5e-12, "full": 3e-12}   # the oscillator at 5 ps moved its taps 0.3 degree
 CORNERS = {
     "typ": ("tt", "typ", 27, 1.2),
     "slow": ("ss", "wcs", 125, 1.14),
     "fast": ("ff", "bcs", -40, 1.26),
 }
+TAPS = ("1p", "1n", "3p", "3n")
 BIAS_DEVICES = [("xbias.xmo5", "p"), ("xbias.xmo6", "p"), ("xbias.xmo7", "p")]
 BUF_DEVICES = [(f"{b}.{d}", "n") for b in ("xqi", "xqq") for d in ("xmt2", "xm3", "xm4", "xma0", "xma1", "xma2")]
 CMP_PAIRS = [f"xpc.{d}" for d in ("xmla1", "xmla2", "xmlb1", "xmlb2", "xmua1", "xmua2", "xmua3", "xmua4",
@@ -61,12 +66,52 @@ def hand_corner(name, seed, folder):
     shutil.copy(init, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as f:
         f.write("set num_threads=1\n")
-    os.environ.setdefault("PDK", "ihp-sg13g2")
+    os.environ["PDK"] = "ihp-sg13g2"
     return {"name": name, "vdd": vdd, "header": str(header), "netlist": str(netlist), "dir": folder,
             "seed": str(seed)}
 
 
-def dvco_block(vdd, band, vctl):
+def clock(vdd):
+    """100 MHz from t = 0, starting at its mean level on a rising edge; falling edges (decisions) at
+    5 ns + k x 10 ns."""
+    e, h = 25e-12, T_CLK / 2
+    pts = [(0, vdd / 2), (e, vdd), (h - e, vdd), (h + e, 0), (T_CLK - e, 0), (T_CLK + e, vdd)]
+    return "vclk sclk 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in pts) + f") r={e:g}\nrclk sclk clk 100"
+
+
+def quad_path(vdd):
+    return f"""* the quad path first: its mismatch draws stay put when the oscillator or its loads change
+xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
+xqi t1p t1n ib_qi vdd ti0 ti1 ti2 ti3 ip in vddi 0 quad_buf
+xqq t3p t3n ib_qq 0 tq0 tq1 tq2 tq3 qp qn vddq 0 quad_buf
+xpc ip in qp qn inv clk ib_cmp dac0 dac1 dac2 dac3 dac4 pe vdd 0 phase_cmp
+xpl pel pe vdd 0 sg13g2_inv_1
+cli1 ip 0 100f
+cli2 in 0 100f
+clq1 qp 0 100f
+clq2 qn 0 100f
+vddi vdd vddi 0
+vddq vdd vddq 0
+vti0 ti0 0 {(I_CODE & 1) * vdd}
+vti1 ti1 0 {(I_CODE >> 1 & 1) * vdd}
+vti2 ti2 0 {(I_CODE >> 2 & 1) * vdd}
+vti3 ti3 0 {(I_CODE >> 3 & 1) * vdd}
+vtq0 tq0 0 0
+vtq1 tq1 0 0
+vtq2 tq2 0 0
+vtq3 tq3 0 {vdd}
+vinv inv 0 0
+* offset DAC at mid-scale (code 16) while the trim is searched
+vdac0 dac0 0 0
+vdac1 dac1 0 0
+vdac2 dac2 0 0
+vdac3 dac3 0 0
+vdac4 dac4 0 {vdd}
+{clock(vdd)}
+"""
+
+
+def osc_block(vdd, band, vctl):
     return f"""* oscillator on bias_gen's ib_osc and vref, vctl through 100 ohm (the filter's impedance), started
 * at the corner's preset; the control block corrects vctl once
 vvctl svctl 0 {vctl}
@@ -77,6 +122,10 @@ vband2 band2 0 {(band >> 2 & 1) * vdd}
 vosc en0 0 pulse(0 {vdd} {T_EN:g} 50p 50p 1 2)
 rosc en0 osc_en 1k
 xosc g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd 0 dvco
+vs1p g1p t1p 0
+vs1n g1n t1n 0
+vs3p g3p t3p 0
+vs3n g3n t3n 0
 * d4's loads as in the loop: the sampler and its dummy on a 200 MHz reference, and div2_cml
 vrs rs0 0 pulse(0 {vdd} 1.1n 100p 100p 2.4n 5n)
 rrs rs0 rs 100
@@ -93,6 +142,30 @@ xlc1 vdd dvp slc 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2
 xlc2 vdd dvn slc 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
 ilc slc 0 200u
 """
+
+
+def source(name, node, start, v):
+    """A B-source through the recorded points that repeats the start's last P_WIN cycles after it.
+    A PWL voltage source puts a breakpoint on every point and cut the step to about 1 ps."""
+    t, tr = start["t"], start["t_rep"]
+    p = t[-1] - tr
+    pairs = [f"{a:.7e}, {b:.6e}" for a, b in zip(t, v)]
+    body = ",\n".join("+ " + ", ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
+    u = f"(time < {tr:.7e} ? time : time - {p:.7e} * floor((time - {tr:.7e}) / {p:.7e}))"
+    return f"{name} {node} 0 v = pwl({u},\n{body})"
+
+
+def replay_block(start):
+    """The start's taps, each a Thevenin source: the recorded tap voltage plus R_TAP times the
+    recorded current into the buffer, behind R_TAP. bias_gen's oscillator and divider outputs keep
+    their recorded drain voltages."""
+    lines = ["* the start's taps through the lines' impedance"]
+    for tap in TAPS:
+        v = [a + R_TAP * b for a, b in zip(start[f"g{tap}"], start[f"i{tap}"])]
+        lines += [source(f"bh{tap}", f"h{tap}", start, v), f"rh{tap} h{tap} u{tap} {R_TAP}", f"vs{tap} u{tap} t{tap} 0"]
+    for node in ("ib_osc", "ib_div"):
+        lines.append(source(f"b{node}", node, start, start[node]))
+    return "\n".join(lines) + "\n"
 
 
 def set_code(src, var, vdd, bits=4):
@@ -125,23 +198,27 @@ def op_headroom():
     return "\n".join(lines)
 
 
-def indent(text, n):
-    return "\n".join(" " * n + line for line in text.splitlines())
+def schedule():
+    """(stage, bit, decision, pe read) of each trial, and the final code's time. The code changes
+    where pe is read, on clk's rising edge, as the logic's flops do; a trial is decided one and a
+    half periods later, after a whole reset and float half on its code. The first trial of each
+    search waits one period more (E18): the plain one from the start with Q at code 8 until the
+    first decision, the chopped one after inv changes with its first code."""
+    trials, t_set = [], 0.0
+    for stage in (0, 1):
+        for j, bit in enumerate((8, 4, 2, 1)):
+            t_dec = T_FIRST if (stage, j) == (0, 0) else t_set + (2.5 if j == 0 else 1.5) * T_CLK
+            trials.append((stage, bit, t_dec, t_dec + T_CLK / 2))
+            t_set = t_dec + T_CLK / 2
+    return trials, t_set
 
 
-def deck(c):
-    vdd = c["vdd"]
-    if c["name"] not in PRESET:
-        raise BenchError(f"no band and vctl preset for corner {c['name']}")
-    band0, vctl0, k0 = PRESET[c["name"]]
-    t_end = T_FIRST + 7 * T_STEP + T_LATCH + T_FINAL
-    with open(c["netlist"]) as f:
-        cells = f.read().lower()
-    parents = ["circuits/dvco.sp"]
-    if ".subckt bias_gen" not in cells:
-        raise benchlib.BenchError("bias_gen is not in the bench's cells (signoff/fortiq.toml)")
-    inc = benchlib.includes(c, parents=parents, stdcells=".subckt sg13g2_inv_2" not in cells)
-    fchecks = "\n".join(f"""{run_to(t)}
+def fcheck(vdd, band0, vctl0, k0):
+    t = F_CHECK
+    return f"""let band = {band0}
+let vc = {vctl0}
+let kv = {k0:g}
+{run_to(t)}
 let vd = v(g1p) - v(g1n)
 meas tran ta when vd=0 rise=1 from={t - 2e-9:g}
 meas tran tb when vd=0 rise=9 from={t - 2e-9:g}
@@ -150,26 +227,10 @@ let vnew = vc + ({F_TARGET * (1 + F_DRIFT):g} - f) / kv
 if vnew gt 0.9
   let band = band - 1
   let vnew = vc + ({F_TARGET * (1 + F_DRIFT):g} - f * (1 + {BAND_STEP})) / kv
-  let fp = 0
 else
   if vnew lt 0.3
     let band = band + 1
     let vnew = vc + ({F_TARGET * (1 + F_DRIFT):g} - f * (1 - {BAND_STEP})) / kv
-    let fp = 0
-  else
-    if fp gt 0
-      if abs(vc - vp) gt 2e-3
-        let ks = (f - fp) / (vc - vp)
-        if ks gt 0.4e9
-          if ks lt 3e9
-            let kv = ks
-          end
-        end
-      end
-    end
-    let fp = f
-    let vp = vc
-    let vnew = vc + ({F_TARGET * (1 + F_DRIFT):g} - f) / kv
   end
 end
 if vnew gt vc + 0.15
@@ -193,123 +254,196 @@ end
 let vc = vnew
 {set_code('vband', 'band', vdd, 3)}
 alter vvctl dc=$&vc
-echo fsearch t {t * 1e9:g} ns f $&f band $&band vctl $&vc kvco $&kv""" for t in (F_CHECK,))
-    search = f"""let tdec = {T_FIRST:g}
-let stage = 0
-let k = 0
-while stage lt 2
-  let code = 0
-  let bit = 8
-  while bit ge 1
-    let trial = code + bit
-{indent(set_code('vtq', 'trial', vdd), 4)}
-    let tstop = tdec + {T_LATCH:g}
-    delete all
-    stop when time > $&tstop
-    resume
-    let pe_now = pe[length(pe) - 1]
-    let dcds = v(xpc.la) - v(xpc.lb)
-    let ta = tdec - 0.3e-9
-    let tb = tdec - 0.05e-9
-    meas tran dk avg dcds from=$&ta to=$&tb
-    let late = pe_now gt {vdd / 2}
-    if stage eq 1
-      let late = 1 - late
-    end
-    echo dec $&k stage $&stage trial $&trial pe $&pe_now t $&tdec d $&dk
-    if late eq 0
-      let code = trial
-    end
-    let bit = floor(bit / 2)
-    let tdec = tdec + {T_STEP:g}
-    let k = k + 1
-  end
-  if stage eq 0
-    let code_plain = code
-    alter vinv dc={vdd}
-  else
-    let code_chop = code
-  end
-  let stage = stage + 1
-end
-"""
-    return f"""* quad bench: I/Q buffers, phase comparator, trim search ({c['name']}, seed {c['seed']})
-{inc}
+echo fsearch t {t * 1e9:g} ns f $&f band $&band vctl $&vc kvco $&kv
+echo band = $&band
+echo vctl = $&vc"""
+
+
+def search(vdd):
+    trials, t_fin = schedule()
+    lines = ["let code = 0", "let k = 0"]
+    for n, (stage, bit, t_dec, t_read) in enumerate(trials):
+        if (stage, bit) == (1, 8):
+            lines += ["let code_plain = code", "let code = 0", f"alter vinv dc={vdd}"]
+        lines.append(f"let trial = code + {bit}")
+        if n > 0:
+            lines.append(set_code("vtq", "trial", vdd))
+        lines += [run_to(t_read),
+                  "let pe_now = pe[length(pe) - 1]",
+                  "let dcds = v(xpc.la) - v(xpc.lb)",
+                  f"meas tran dk avg dcds from={t_dec - 0.3e-9:g} to={t_dec - 0.05e-9:g}",
+                  f"let late = pe_now gt {vdd / 2}"]
+        if stage == 1:
+            lines.append("let late = 1 - late")
+        lines += [f"echo dec {n} stage {stage} trial $&trial pe $&pe_now t {t_dec:g} d $&dk",
+                  "if late eq 0", "  let code = trial", "end"]
+    lines += ["let code_chop = code",
+              "let code_final = floor((code_plain + code_chop + 1) / 2)",
+              "let railed = (code_plain eq 0) + (code_plain eq 15) + (code_chop eq 0) + (code_chop eq 15)",
+              "if railed gt 0", "  let code_final = 8", "end",
+              set_code("vtq", "code_final", vdd), "alter vinv dc=0"]
+    return "\n".join(lines), t_fin + T_SETTLE + W_MEAS
+
+
+def measures():
+    a, b = T_FIRST - W_MEAS, T_FIRST
+    return f"""echo code_plain = $&code_plain
+echo code_chop = $&code_chop
+echo code_final = $&code_final
+let vdi = v(ip) - v(in)
+let vdq = v(qp) - v(qn)
+meas tran swing_i pp vdi from={a:g} to={b:g}
+meas tran swing_q pp vdq from={a:g} to={b:g}
+meas tran ibuf_i avg i(vddi) from={a:g} to={b:g}
+meas tran ibuf_q avg i(vddq) from={a:g} to={b:g}
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata quad.wrdata ip in qp qn t1p t1n t3p t3n"""
+
+
+def corner_preset(c):
+    if c["name"] not in PRESET:
+        raise BenchError(f"no band and vctl preset for corner {c['name']}")
+    return PRESET[c["name"]]
+
+
+def includes(c, osc=True):
+    with open(c["netlist"]) as f:
+        cells = f.read().lower()
+    if ".subckt bias_gen" not in cells:
+        raise BenchError("bias_gen is not in the bench's cells (signoff/fortiq.toml)")
+    return benchlib.includes(c, parents=["circuits/dvco.sp"] if osc else [],
+                             stdcells=".subckt sg13g2_inv_2" not in cells)
+
+
+def deck_full(c, step):
+    """The whole deck in one transient: oscillator start, search and final code."""
+    vdd = c["vdd"]
+    band0, vctl0, k0 = corner_preset(c)
+    text, t_end = search(vdd)
+    return f"""* quad bench, whole deck ({c['name']}, seed {c['seed']})
+{includes(c)}
 vdd vdd 0 {{vdd}}
-{dvco_block(vdd, band0, vctl0)}
-xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
-vti0 ti0 0 {(I_CODE & 1) * vdd}
-vti1 ti1 0 {(I_CODE >> 1 & 1) * vdd}
-vti2 ti2 0 {(I_CODE >> 2 & 1) * vdd}
-vti3 ti3 0 {(I_CODE >> 3 & 1) * vdd}
-vtq0 tq0 0 0
-vtq1 tq1 0 0
-vtq2 tq2 0 0
-vtq3 tq3 0 {vdd}
-vinv inv 0 0
-* offset DAC at mid-scale (code 16) while the trim is searched
-vdac0 dac0 0 0
-vdac1 dac1 0 0
-vdac2 dac2 0 0
-vdac3 dac3 0 0
-vdac4 dac4 0 {vdd}
-* 100 MHz comparator clock through 100 ohm, low (plates reset) until its first rise; falling edges
-* (decisions) at {T_FIRST * 1e9:g} ns + k x {T_STEP * 1e9:g} ns
-vclk sclk 0 pulse(0 {vdd} {T_FIRST - T_STEP / 2:g} 50p 50p {T_STEP / 2 - 50e-12:g} {T_STEP:g})
-rclk sclk clk 100
-vddi vdd vddi 0
-vddq vdd vddq 0
-xqi g1p g1n ib_qi vdd ti0 ti1 ti2 ti3 ip in vddi 0 quad_buf
-xqq g3p g3n ib_qq 0 tq0 tq1 tq2 tq3 qp qn vddq 0 quad_buf
-cli1 ip 0 100f
-cli2 in 0 100f
-clq1 qp 0 100f
-clq2 qn 0 100f
-xpc ip in qp qn inv clk ib_cmp dac0 dac1 dac2 dac3 dac4 pe vdd 0 phase_cmp
-xpl pel pe vdd 0 sg13g2_inv_1
+{quad_path(vdd)}
+{osc_block(vdd, band0, vctl0)}
 .control
 set num_threads=1
 option method=trap
 op
 {op_headroom()}
-save ip in qp qn pe g1p g1n g3p g3n xpc.la xpc.lb i(vddi) i(vddq)
+save ip in qp qn pe t1p t1n t3p t3n g1p g1n xpc.la xpc.lb i(vddi) i(vddq)
 stop when time > {F_CHECK - 3e-9:g}
-tran 1p {t_end:g} 0 3p
-let band = {band0}
-let vc = {vctl0}
-let kv = {k0:g}
-let fp = 0
-let vp = 0
-{fchecks}
-{search}let code_final = floor((code_plain + code_chop + 1) / 2)
-let railed = (code_plain eq 0) + (code_plain eq 15) + (code_chop eq 0) + (code_chop eq 15)
-if railed gt 0
-  let code_final = 8
-end
-{set_code('vtq', 'code_final', vdd)}
-alter vinv dc=0
+tran 1p {t_end:g} 0 {step:g}
+{fcheck(vdd, band0, vctl0, k0)}
+{text}
 delete all
 resume
-echo t_final = {t_end:g}
-echo code_plain = $&code_plain
-echo code_chop = $&code_chop
-echo code_final = $&code_final
-echo band = $&band
-echo vctl = $&vc
-let dcds = v(xpc.la) - v(xpc.lb)
-let vdi = v(ip) - v(in)
-let vdq = v(qp) - v(qn)
-meas tran swing_i pp vdi from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
-meas tran swing_q pp vdq from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
-meas tran ibuf_i avg i(vddi) from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
-meas tran ibuf_q avg i(vddq) from={T_FIRST - W_MEAS:g} to={T_FIRST:g}
-rusage all
-set wr_singlescale
-set wr_vecnames
-wrdata quad.wrdata ip in qp qn g1p g1n g3p g3n
+{measures()}
 .endc
 .end
 """, t_end
+
+
+def deck_start(c, step):
+    """The cut's first deck: the whole deck, as short as the taps settle; writes the taps, the
+    currents into the buffers and bias_gen's oscillator and divider outputs."""
+    vdd = c["vdd"]
+    band0, vctl0, k0 = corner_preset(c)
+    vecs = " ".join([f"g{t}" for t in TAPS] + [f"i(vs{t})" for t in TAPS] + ["ib_osc", "ib_div"])
+    return f"""* quad bench, oscillator start ({c['name']}, seed {c['seed']})
+{includes(c)}
+vdd vdd 0 {{vdd}}
+{quad_path(vdd)}
+{osc_block(vdd, band0, vctl0)}
+.control
+set num_threads=1
+option method=trap
+op
+save {vecs}
+stop when time > {F_CHECK - 3e-9:g}
+tran 1p {T_OSC:g} 0 {step:g}
+{fcheck(vdd, band0, vctl0, k0)}
+delete all
+resume
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata start.wrdata {vecs}
+.endc
+.end
+"""
+
+
+def deck_replay(c, start, step):
+    """The cut's second deck: the quad path alone, the same instances first, on the start's taps."""
+    vdd = c["vdd"]
+    text, t_end = search(vdd)
+    return f"""* quad bench, quad path on the start's taps ({c['name']}, seed {c['seed']})
+{includes(c, osc=False)}
+vdd vdd 0 {{vdd}}
+{quad_path(vdd)}
+{replay_block(start)}
+.control
+set num_threads=1
+option method=trap
+op
+{op_headroom()}
+save ip in qp qn pe t1p t1n t3p t3n xpc.la xpc.lb i(vddi) i(vddq)
+stop when time > {T_FIRST - W_MEAS:g}
+tran 1p {t_end:g} 0 {step:g}
+{text}
+delete all
+resume
+{measures()}
+.endc
+.end
+""", t_end
+
+
+def read_start(path):
+    """The start's record: time, taps, currents and bias nodes, and the repeat point P_WIN cycles of
+    g1 before the last rising zero crossing, which ends the record."""
+    rows = [line.split() for line in path.read_text().splitlines()]
+    names, data = rows[0], [[float(x) for x in r] for r in rows[1:] if r]
+    col = {n.lower(): k for k, n in enumerate(names)}
+    t = [r[0] for r in data]
+
+    def vec(name):
+        return [r[col[name]] for r in data]
+
+    out = {"t": t}
+    for tap in TAPS:
+        out[f"g{tap}"] = vec(f"g{tap}")
+        out[f"i{tap}"] = vec(f"i(vs{tap})")
+    for node in ("ib_osc", "ib_div"):
+        out[node] = vec(node)
+    vd = [a - b for a, b in zip(out["g1p"], out["g1n"])]
+    rises = [t[k] + (t[k + 1] - t[k]) * -vd[k] / (vd[k + 1] - vd[k])
+             for k in range(len(t) - 1) if vd[k] < 0 <= vd[k + 1]]
+    if len(rises) < P_WIN + 2:
+        raise BenchError(f"the start's taps cross zero {len(rises)} times: no oscillation to replay")
+    t_end, t_rep = rises[-1], rises[-1 - P_WIN]
+    keep = [k for k, x in enumerate(t) if x < t_end]
+    for key in out:
+        if key == "t":
+            continue
+        v = out[key]
+        out[key] = [v[k] for k in keep] + [interp(t, v, t_end)]
+        # the repeat starts exactly on its crossing: that point goes in too
+        at = next(n for n, k in enumerate(keep) if t[k] >= t_rep)
+        out[key].insert(at, interp(t, v, t_rep))
+    tt = [t[k] for k in keep] + [t_end]
+    tt.insert(next(n for n, k in enumerate(keep) if t[k] >= t_rep), t_rep)
+    out["t"] = tt
+    out["t_rep"] = t_rep
+    out["period"] = (t_end - t_rep) / P_WIN
+    return out
+
+
+def interp(t, v, x):
+    k = max(i for i in range(len(t) - 1) if t[i] <= x)
+    return v[k] + (v[k + 1] - v[k]) * (x - t[k]) / (t[k + 1] - t[k])
 
 
 def headroom(log):
@@ -331,39 +465,41 @@ def headroom(log):
     return min(bias), min(buf), min(cmp_hr), min(cmp_vds)
 
 
-def bench(args):
-    if args.hand:
-        c = hand_corner(args.hand[0], int(args.hand[1]), Path(args.dir or f"/tmp/run/quad/{args.hand[0]}_{args.hand[1]}"))
-    else:
-        c = benchlib.corner()
-    text, t_end = deck(c)
-    log = benchlib.run(c, "quad", text, minutes=15)
+def run_timed(c, name, text, minutes):
+    """benchlib.run, and the minutes of one core its ngspice took (user and system time)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = benchlib.run(c, name, text, minutes=minutes)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return log, (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime) / 60
+
+
+def figures(c, log, t_end, extra):
     code_plain = int(benchlib.measured(log, "code_plain"))
     code_chop = int(benchlib.measured(log, "code_chop"))
     code_final = int(benchlib.measured(log, "code_final"))
-    t_final = benchlib.measured(log, "t_final")
     ibuf = [abs(benchlib.measured(log, n)) * 1e3 for n in ("ibuf_i", "ibuf_q")]
     data = c["dir"] / "quad.wrdata"
-    raw = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", T_FIRST - W_MEAS, "--to", T_FIRST)
-    fin = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t_final - W_MEAS, "--to", t_final)
-    per = benchlib.edges("period", data, "ip-in", "--from", T_FIRST - W_MEAS, "--to", T_FIRST)
+    a, b = T_FIRST - W_MEAS, T_FIRST
+    raw = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", a, "--to", b)
+    fin = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t_end - W_MEAS, "--to", t_end)
+    per = benchlib.edges("period", data, "t1p-t1n", "--from", a, "--to", b)
+    taps = benchlib.edges("iq", data, "t1p-t1n", "t3p-t3n", "--from", a, "--to", b)
     decisions = [(int(k), int(s), float(tt), float(d)) for k, s, tt, d in
                  re.findall(r"(?m)^dec (\d+) stage (\d+) trial \S+ pe \S+ t (\S+) d (\S+)", log)]
     if len(decisions) != 8:
         raise BenchError(f"ngspice printed {len(decisions)} decisions, not 8")
-    # the comparator's slope: plate voltage against the spacing over the last plain search
+    # the comparator's slope: plate voltage against the spacing over the plain search
     xs, ys = [], []
-    for k, stage, t, d in [x for x in decisions if x[1] == 0][-4:]:
-        w = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t - W_SLOPE, "--to", t)
+    for k, stage, t, d in [x for x in decisions if x[1] == 0]:
+        w = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t - W_MEAS, "--to", t)
         xs.append((w["iq_rise_deg"] + w["iq_fall_deg"]) / 2)
         ys.append(d * 1e3)
-    mx, my = sum(xs) / 4, sum(ys) / 4
+    mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
     sxx = sum((x - mx) ** 2 for x in xs)
     slope = abs(sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx) if sxx > 0 else 0.0
-    taps = benchlib.edges("iq", data, "g1p-g1n", "g3p-g3n", "--from", T_FIRST - W_MEAS, "--to", T_FIRST)
     hr_bias, hr_buf, hr_cmp, vds_cmp = headroom(log)
     duties = [raw["duty_i_pct"], raw["duty_q_pct"]]
-    figures = {
+    out = {
         "iq_raw_deg": raw["iq_err_deg"],
         "iq_err_deg": fin["iq_err_deg"],
         "trim_end_codes": sum(code in (0, 15) for code in (code_plain, code_chop)),
@@ -372,6 +508,8 @@ def bench(args):
         "tap_g1g3_deg": (taps["iq_rise_deg"] + taps["iq_fall_deg"]) / 2,
         "duty_min_pct": min(duties),
         "duty_max_pct": max(duties),
+        "duty_i_pct": duties[0],
+        "duty_q_pct": duties[1],
         "duty_split_pct": abs(duties[0] - duties[1]),
         "duty_split_trim_pct": abs(fin["duty_i_pct"] - fin["duty_q_pct"]),
         "code_plain": code_plain,
@@ -385,22 +523,47 @@ def bench(args):
         "hr_cmp_mv": hr_cmp * 1e3,
         "vds_cmp_pair_mv": vds_cmp * 1e3,
         "f_ghz": per["f_ghz"],
-        "band": benchlib.measured(log, "band"),
-        "vctl_v": benchlib.measured(log, "vctl"),
         "swing_i_mv": benchlib.measured(log, "swing_i") * 1e3,
         "swing_q_mv": benchlib.measured(log, "swing_q") * 1e3,
         "ibuf_i_ma": ibuf[0],
         "ibuf_q_ma": ibuf[1],
-        "tran_points": benchlib.measured(log, "Transient timepoints"),
-        "tran_iterations": benchlib.measured(log, "Transient iterations"),
-        "tran_cpu_s": benchlib.measured(log, "Transient analysis time"),
     }
-    return figures
+    out.update(extra)
+    return out
+
+
+def bench(args):
+    if args.hand:
+        c = hand_corner(args.hand[0], int(args.hand[1]), Path(args.dir or f"/tmp/run/quad/{args.hand[0]}_{args.hand[1]}"))
+    else:
+        c = benchlib.corner()
+    if args.full:
+        step = args.step or STEP["full"]
+        text, t_end = deck_full(c, step)
+        log, m = run_timed(c, "quad", text, 60)
+        extra = {"band": benchlib.measured(log, "band"), "vctl_v": benchlib.measured(log, "vctl"),
+                 "tran_points": benchlib.measured(log, "Transient timepoints"),
+                 "tran_cpu_s": benchlib.measured(log, "Transient analysis time"), "cpu_min": m}
+        return figures(c, log, t_end, extra)
+    step = args.step or STEP["replay"]
+    log0, m0 = run_timed(c, "start", deck_start(c, args.start_step or STEP["start"]), 20)
+    start = read_start(c["dir"] / "start.wrdata")
+    text, t_end = deck_replay(c, start, step)
+    log, m1 = run_timed(c, "quad", text, 20)
+    extra = {"band": benchlib.measured(log0, "band"), "vctl_v": benchlib.measured(log0, "vctl"),
+             "f_start_ghz": 1e-9 / start["period"],
+             "tran_points": benchlib.measured(log0, "Transient timepoints") + benchlib.measured(log, "Transient timepoints"),
+             "tran_cpu_s": benchlib.measured(log0, "Transient analysis time") + benchlib.measured(log, "Transient analysis time"),
+             "start_cpu_min": m0, "replay_cpu_min": m1, "cpu_min": m0 + m1}
+    return figures(c, log, t_end, extra)
 
 
 if __name__ == "__main__":
     p = argparse.ArgumentParser(description=__doc__)
     p.add_argument("--hand", nargs=2, metavar=("CORNER", "SEED"), help="hand run: build the corner's header here")
     p.add_argument("--dir", help="hand run folder (default /tmp/run/quad/CORNER_SEED)")
+    p.add_argument("--full", action="store_true", help="the whole deck in one transient at 3 ps (not used by signoff)")
+    p.add_argument("--step", type=float, help="largest time step (s) of the replay or the full deck")
+    p.add_argument("--start-step", type=float, help="largest time step (s) of the oscillator start")
     a = p.parse_args()
     benchlib.main(lambda: bench(a))
