@@ -473,12 +473,27 @@ def run_timed(c, name, text, minutes):
     return log, (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime) / 60
 
 
+def increasing(path):
+    """Keep the last of rows that repeat a time: ngspice can write a stop's time point up to three
+    times when a source is altered there, and the edge measurement needs time to increase."""
+    lines = path.read_text().splitlines(keepends=True)
+    keep, last = [lines[0]], None
+    for line in lines[1:]:
+        t = float(line.split(None, 1)[0])
+        if last is not None and t <= last:
+            keep.pop()
+        keep.append(line)
+        last = t
+    path.write_text("".join(keep))
+
+
 def figures(c, log, t_end, extra):
     code_plain = int(benchlib.measured(log, "code_plain"))
     code_chop = int(benchlib.measured(log, "code_chop"))
     code_final = int(benchlib.measured(log, "code_final"))
     ibuf = [abs(benchlib.measured(log, n)) * 1e3 for n in ("ibuf_i", "ibuf_q")]
     data = c["dir"] / "quad.wrdata"
+    increasing(data)
     a, b = T_FIRST - W_MEAS, T_FIRST
     raw = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", a, "--to", b)
     fin = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t_end - W_MEAS, "--to", t_end)
