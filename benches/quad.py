@@ -558,6 +558,7 @@ def bench(args):
         log, m = run_timed(c, "quad", text, 60)
         extra = {"band": benchlib.measured(log, "band"), "vctl_v": benchlib.measured(log, "vctl"),
                  "tran_points": benchlib.measured(log, "Transient timepoints"),
+                 "tran_iterations": benchlib.measured(log, "Transient iterations"),
                  "tran_cpu_s": benchlib.measured(log, "Transient analysis time"), "cpu_min": m}
         return figures(c, log, t_end, extra)
     step = args.step or STEP["replay"]
@@ -568,6 +569,7 @@ def bench(args):
     extra = {"band": benchlib.measured(log0, "band"), "vctl_v": benchlib.measured(log0, "vctl"),
              "f_start_ghz": 1e-9 / start["period"],
              "tran_points": benchlib.measured(log0, "Transient timepoints") + benchlib.measured(log, "Transient timepoints"),
+             "tran_iterations": benchlib.measured(log0, "Transient iterations") + benchlib.measured(log, "Transient iterations"),
              "tran_cpu_s": benchlib.measured(log0, "Transient analysis time") + benchlib.measured(log, "Transient analysis time"),
              "start_cpu_min": m0, "replay_cpu_min": m1, "cpu_min": m0 + m1}
     return figures(c, log, t_end, extra)

@@ -29,9 +29,9 @@ phase_cmp: `ip in qp qn inv clk ib dac0 dac1 dac2 dac3 dac4 pe vdd vss`
 
 Timing: the decision is taken on clk's falling edge and reaches pe within 0.6 ns. The comparison
 covers one whole clk period before that edge (reset half, then float half), so a trim code that
-changes more than about 1 ns after a falling edge is read one period late. The quad bench changes
-the code 1 ns after each decision; a logic that updates trim on clk's rising edge takes two periods
-a decision.
+changes more than about 1 ns after a falling edge is read one period late. The logic reads pe and
+changes the code on clk's rising edge, in the middle of a float half, so the first decision after a
+change is a mixture of two codes and the next one is clean: a trial takes two periods at least.
 
 ## How it works
 
@@ -62,58 +62,9 @@ a decision.
   code, row `trim_end_codes`, max 0) with every other figure. There is no retry with another I
   code: the logic (`fortiq_ctrl`) has none.
 - Trial timing: the logic holds each trial code for T_CMP = 32 comparator periods and reads pe at
-  the end; the bench decides in the first period after each code change (one period a trial).
+  the end; the bench holds each for two (see Quad bench).
 
-## Quad bench
-
-One transient a sample. The oscillator starts from osc_en at its corner's preset (band 4 / 3 / 5,
-vctl 0.585 / 0.554 / 0.620 V at typ / slow / fast), and vctl is corrected once, on the 12..14 ns
-window, for 6.4 GHz plus the start's remaining drift (0.5%). Both buffers run on bias_gen, the
-comparator on the product's 100 MHz clock, decisions every 10 ns from 19 ns, the code changed 1 ns
-after each. Figures: iq_raw_deg, the signed raw spacings and the duties with both codes at 8 in
-the 4 ns before the first decision; tap_g1g3_deg, the oscillator's g1 -> g3 spacing in that
-window; iq_err_deg (worse of rising and falling spacing error) in a 4 ns window of the final code;
-trim_end_codes; codes; duty split; the comparator's slope (plate voltage against the measured
-spacing over the last plain search); the least Vds - Vdsat of bias_gen's quad outputs, the buffers'
-tails, pairs and loop devices, and the comparator's pairs and tails, and the comparator pairs'
-least Vds, all at the operating point; frequency, band and vctl; each buffer's supply and swing.
-Also printed: ngspice's time points, Newton iterations and transient CPU seconds
-(`tran_points`, `tran_iterations`, `tran_cpu_s`). A simulation error still fails the sample; a
-trim failure is a figure.
-
-## Sample cost
-
-Every sample is one transient of 96 ns: 19 ns of start, eight decisions of 10 ns, 7 ns of final
-code. Where the time goes (ngspice `rusage all` in the runs below; the 8 ns probes by hand):
-
-| item | figure |
-|---|---|
-| time points for 96 ns | about 32,420 at every corner, all at the 3 ps step limit (50 a cycle); 20..25 rejected |
-| Newton iterations a point | 3.2 (typ, slow), 3.3 (fast) |
-| device evaluation (matrix load) | 82% of the transient's CPU time; factor 10%, solve 3%, truncation 3% |
-| devices | 313 PSP MOSFETs, 142 rppd/rhigh (r3_cmc), 149 cap_cmim; 2,293 equations |
-| oscillator and its d4 loads, share of the load time | 55% (8 ns probe with and without buffers and comparator, typ seed 1) |
-| operating point, control-language stops (10), measurements | a few seconds together |
-| transient CPU a sample (minutes of one core, loaded machine) | 5.6..9.9, every corner |
-
-So a sample's cost is its length in 3 ps steps times the device count: the comparator's eight
-decisions at the product's 100 MHz take 80 of the 96 ns, and the start cannot begin them before
-the oscillator's amplitude loop has settled (the taps' amplitude falls from 2.6 to 0.97 V
-peak to peak differential over the first 18 ns, and its frequency settles by then). This cut
-drops the I-code retry (the product holds I at 8): no sample runs the earlier 176 ns. The figure
-of about 2 minutes a sample is not reached, nor can it be with the whole quad path on transistors
-at 50 steps a cycle: 80 ns of decisions alone cost 4.7..8.3 minutes of one core on this machine
-(5..8 other ngspice jobs on its 8 cores). A 200 MHz comparator clock (5 ns a decision) was tried
-earlier: the slope fell to 0.07 mV a degree at slow (docs/failures.md), so the bench
-keeps the product's clock.
-
-Tried and not kept: the taps replayed into the buffers and comparator alone (a Fourier fit of
-g1 and g3 over 15..19 ns of the full run, seven harmonics, at exactly 6.4 GHz). Its 91 ns took
-3.0..4.4 minutes of transient CPU against 10, but it is not the same measurement: at typ seed 1
-it ended at the same final code with the duties 0.35% higher and the rising and falling spacings
-0.6 and 0.2 degree off the full run; at slow seed 2 (each trial held two periods) its latch
-flipped near +8 mV on the plates against about +1 mV in the full run and the search ended at codes
-10 / 3 against 2 / 1 (docs/failures.md).
+@@BENCH@@
 
 Runs of this cut (schematic, fixed-seed mismatch, the bench as committed with this table):
 `signoff sim signoff/fortiq.toml quad --corner C --samples N` into build/signoff/quad_typ3 (typ,
