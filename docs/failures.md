@@ -1288,3 +1288,81 @@ pending with 2.43 degrees; trim_end_codes at slow shares the cause.
   nearer its lock point (the samplers' kick in the preset) and runs shorter, and a quad bench
   whose comparator is decided at a faster clock once its slope holds at slow.
 - Run: .ci/run on a clean clone, this landing.
+
+## Quad bench, the cut deck (design review E18, E19, E21, E28)
+
+### quad bench: a PWL replay stepped at 1 ps
+- Symptom: the replay deck with the start's taps as PWL voltage sources (5,113 points each) took
+  36,537 time points for 40 ns under a 5 ps limit (236 s of transient), against 8,058 (54.5 s) with
+  the same points in B-sources.
+- Cause: ngspice puts a breakpoint on every PWL corner and cuts the step after each; the record's
+  points lie one step apart.
+- Fix: each tap is a B-source `v = pwl(u, ...)` of a time u that wraps into the repeated window;
+  no breakpoints, so the step stays at its limit. The lookup costs about 6% against the same deck
+  on SIN sources (51.3 s).
+- Run: replay decks on cut typ seed 1's start (build/exp/t_pwl, t_bsrc, t_sin).
+
+### quad bench: the oscillator start at 5 ps moved the taps 0.3 degree
+- Symptom: the cut at typ seed 1 with its start at 5 ps read tap_g1g3_deg 93.55 against the full
+  deck's 93.25 (3 ps), iq_raw_deg 0.80 against 0.61 and iq_err_deg 0.33 against 0.15, at the same
+  codes. Its vctl correction read 6.411 GHz at 14 ns against 6.423 and set vctl 0.605 V against
+  0.594.
+- Cause: trap at 31 points a cycle runs the oscillator about 0.2% slow, and its taps leave the
+  start 0.3 degree wider apart; whether through the step itself or through the other vctl was not
+  split.
+- Fix: the start at 3 ps (1.7..2.6 minutes of one core), the replay at 5 ps: against a replay at
+  3 ps (typ seed 1) the same codes, spacings within 0.004 degree, duties within 0.002%, plates
+  within 0.34 mV, in 4.05 minutes against 6.80.
+- Run: benches/quad.py --hand typ 1 with the start at 5 ps (build/exp/cut_typ1), at 3 ps
+  (cut35_typ1), all at 3 ps (cut33_typ1); --full (full_typ1).
+
+### quad bench: what the taps' replay must carry (cause of "the taps' replay is not the full run")
+- Symptom: the earlier replay, a seven-harmonic fit of 15..19 ns at 6.4 GHz exactly, missed the full
+  run by 0.35% of duty and 0.6 degree.
+- Cause: its window. The full deck with Q at 8 for 100 ns (3 ps, seed 1 at each corner) settles its
+  taps' frequency, amplitude and g1 -> g3 by 20 ns and the buffers' duty loops by 40 ns (spacings
+  within 0.04 degree of their final means at 40..45 ns, 0.19 at 30..35); 15..19 ns lies in the
+  start's fall of amplitude (g1's differential swing 1.22 V peak to peak in 10..15 ns, 0.90 in
+  15..20, 0.885 after, typ). Replays of that deck at typ seed
+  1: the whole record reproduces it within 0.003 degree and 0.03 mV at the plates; 25 ns and its
+  last 32 cycles repeated within 0.037 degree, 0.012% and 0.81 mV; 20 ns within 0.079 degree; the
+  window as harmonics without the sampler's kicks within 0.026 degree, so the kicks are not what
+  was missing at typ; ideal sources without the lines' impedance 0.18 degree off (trap rings on the
+  gate current).
+- Fix: the bench's replay: the sample's own 25 ns start, its last 32 cycles repeated, each tap a
+  source behind 16 ohm; figures read at 40..45 ns and after.
+- Run: build/exp/s_typ1, s_slow1, s_fast1 (the 100 ns decks); replays ra_typ (the bench's), rb_typ
+  (whole record), re_typ (20 ns), rc_typ (harmonics), rd_typ (0 ohm).
+
+### quad bench: a sample costs six minutes, not 3.5
+- Symptom: the cut's nine samples (seeds 1..3 at typ, slow, fast) took 5.1..7.7 minutes of
+  one core (start 1.7..2.6, replay 3.5..5.1) with 7..8 ngspice jobs on the machine's
+  8 cores, against the budget's 3.5 a sample (100 for thirty).
+- Cause: the quad path the fixes need. The code changes where pe is read, on clk's rising edge, in
+  a float half, so a trial is decided 1.5 periods later and takes two periods; eight trials, one
+  period more before each search's first decision, and 45 ns with Q at 8 while the duty loops
+  settle make 207 ns of bias_gen, both buffers and phase_cmp (about 190 MOSFETs with the kit
+  cells), 41,700 points at the 5 ps limit at about 5.7 ms each: about 4 minutes. The start adds
+  25 ns of the whole deck at 3 ps (8,400 points at about 15 ms: 2.2 minutes). The same sample in
+  one transient (--full) takes 15.8..19.5.
+- Fix: partial. Not tried: starting the replay at 25 ns from the start's node voltages (.ic with
+  uic), which would save about 0.5 minute; the resistors' and PSP's internal nodes have no initial
+  condition there. No route to 3.5 was found that keeps two periods a trial.
+- Run: build/exp/cut_* (cpu_min, start_cpu_min, replay_cpu_min); full_* (cpu_min).
+
+### quad bench: cut and full deck decide one trial apart (typ seed 2, fast seed 3)
+- Symptom: in two of the nine comparison samples the plain search ends one code apart: typ seed 2
+  at 9 in the full deck and 8 in the cut, fast seed 3 at 11 and 10. The chopped and final codes
+  agree, and every figure lies within 0.033 degree and 0.01% (typ 2) and 0.030 degree and 0.007%
+  (fast 3) of the full deck's.
+- Cause: the plain search's last trial (decided at 105 ns) put the plates on either side of the
+  latch's flip point: typ 2 at 5.60 mV in the full deck and 6.55 in the cut (the full deck read
+  11.46 mV as high, the cut 1.35 as low), fast 3 at -5.23 and -2.70 (both read 1.45 and 1.05 as
+  high). The cut's plates differ from the full deck's by up to 1.7 mV at typ and 2.7 at fast (about
+  0.05 degree at 22..60 mV a degree), 0.3 at slow: the repeated window leaves out the full deck's
+  slow drift after 25 ns (entry "what the taps' replay must carry"). A decision that close to the
+  flip point can go either way; the plates' own kT/C noise (0.32 mV rms on 40 fF), which no
+  transient here carries, is of the same order.
+- Fix: none in the bench; the comparison keeps both samples as misses. A longer start narrows the
+  drift at about 0.09 minute of one core a nanosecond of the whole deck.
+- Run: build/exp/full_typ2, cut_typ2, full_fast3, cut_fast3 (quad.log, dec lines).

@@ -64,9 +64,151 @@ change is a mixture of two codes and the next one is clean: a trial takes two pe
 - Trial timing: the logic holds each trial code for T_CMP = 32 comparator periods and reads pe at
   the end; the bench holds each for two (see Quad bench).
 
-@@BENCH@@
+## Quad bench
 
-Runs of this cut (schematic, fixed-seed mismatch, the bench as committed with this table):
+Two decks a sample, both with the quad path first in the deck; `benches/quad.py --full` runs the
+same sample as one transient of the whole deck (not used by signoff).
+
+| deck | instances, in deck order | simulated | step |
+|---|---|---|---|
+| start | bias_gen, I and Q buffers with 100 fF a side, phase_cmp; the oscillator; d4's loads (sampler, its dummy, div2_cml) on a 200 MHz reference | 0..25 ns | 3 ps |
+| replay | bias_gen, I and Q buffers with 100 fF a side, phase_cmp; the start's taps and bias nodes | 0..207 ns | 5 ps |
+| full (`--full`) | as the start | 0..207 ns | 3 ps |
+
+Mismatch draws follow deck order (each sg13_lv instance takes 24, rppd and rhigh 3, cap_cmim 2), so
+with the quad path first a sample keeps its comparator and buffers when the oscillator or its loads
+are edited (design review E21). Checked at slow seed 2: delvto of xpc.xmla1, xpc.xmq1, xpc.xmc1,
+xqq.xm3, xqi.xma1, xbias.xmo7 and xpc.xxm.xn0 (a device of the chop XOR) printed equal to the last
+digit with a device added to d4's loads and a load resized, and in the replay deck; with the
+oscillator first, all seven moved. Sample N of this bench is a different chip from sample N of the
+previous bench.
+
+Start: the oscillator starts from osc_en at its corner's preset (band 4 / 3 / 5, vctl 0.585 /
+0.554 / 0.620 V at typ / slow / fast), and vctl is corrected once, on the 12..14 ns window. The deck
+writes g1, g3, the current into each buffer input (a 0 V source each) and bias_gen's ib_osc and
+ib_div. The taps have settled by 20 ns: after 20..25 ns their frequency moves by under 3 MHz,
+their amplitude by 0.8%, their common mode by 6 mV and g1 -> g3 by 0.02 degree (full deck with Q
+held at code 8 for 100 ns, seed 1 at each corner; fast moves most).
+
+Replay: each tap node is a source behind 16 ohm whose voltage is the recorded tap voltage plus
+16 ohm times the recorded current into the buffer, so the tap is the start's under the start's load
+and moves through the lines' impedance when the load changes. 16 ohm is |Z| of the lines at 6.4 GHz
+(.ac of the oscillator at its operating point, osc_en high, typ: 16.7 ohm at g1, 15.3 at g3). After
+25 ns the start's last 32 cycles repeat: one reference period, with one rising and one falling
+sampler kick. ib_osc and ib_div keep their recorded voltages (bias_gen's outputs share one gate
+line). The sources are B-sources of time: a PWL source puts a breakpoint on every point and cut the
+step to about 1 ps.
+
+All decks: the comparator's clock runs from t = 0, starting at its mean level on a rising edge, so
+its falling edges (decisions) fall at 5 + 10k ns. Q stays at code 8 until the first decision at
+45 ns; by then the duty loops have settled: in 40..45 ns the spacings lie within 0.04 degree and
+the duties within 0.012% of their 55..100 ns means, against 0.19 degree and 0.066% in 30..35 ns
+(the same runs). A trial code changes where pe is read, on clk's rising edge, as the logic's flops
+do, and is decided on the falling edge 1.5 periods later, after a whole reset and float half on it:
+two periods a trial. The first trial of each search waits one period more (design review E18).
+
+| event | time (ns) |
+|---|---|
+| clk rises, from its mean level | 0, then every 10 |
+| vctl correction (start, full) | 14 |
+| start ends; the replay repeats its last 32 cycles | 25 |
+| raw window, Q at 8: iq_raw_deg, raw spacings, duties, swing, supply | 40..45 |
+| plain search decisions (Q 8, then each lower bit); pe read and code changed 5 ns after each | 45, 65, 85, 105 |
+| inv high and Q at 8; chopped search decisions | 110; 135, 155, 175, 195 |
+| final code, inv low | 200 |
+| final window: iq_err_deg, final spacings, split after trim | 202..207 |
+
+Figures: iq_raw_deg and the signed raw spacings, duties, swing and supply in the raw window;
+tap_g1g3_deg, g1 -> g3 at the buffers' inputs there; iq_err_deg (worse of the rising and falling
+spacing errors) in the final window; trim_end_codes; codes; duty split before and after trim; the
+comparator's slope (plate voltage against the spacing of the 5 ns before each plain decision); the
+least Vds - Vdsat of bias_gen's quad outputs, the buffers' tails, pairs and loop devices, the
+comparator's pairs and tails, and the comparator pairs' least Vds, at the operating point
+(oscillator off); frequency, band and vctl; f_start_ghz, the repeated window's frequency; cpu_min,
+the minutes of one core of all the sample's ngspice runs (user and system time of the child
+processes), as start_cpu_min plus replay_cpu_min; tran_points, tran_iterations and tran_cpu_s over
+both decks. Windows are 5 ns, one reference period. A simulation error fails the sample; a trim
+failure is a figure.
+
+What the replay carries was measured on the full deck with Q held at code 8 for 100 ns at 3 ps
+(typ seed 1), replayed at 3 ps: the largest difference over the 5 ns windows from 25 to 100 ns, and
+at the plates before the seven decisions from 35 to 95 ns.
+
+| replay | rising / falling spacing (degree) | duty I / Q (%) | plates (mV) |
+|---|---|---|---|
+| the whole 100 ns record | 0.001 / 0.003 | 0.0005 / 0.0004 | 0.03 |
+| 25 ns, then its last 32 cycles (the bench) | 0.037 / 0.029 | 0.012 / 0.003 | 0.81 |
+| 20 ns, then its last 32 cycles | 0.026 / 0.079 | 0.025 / 0.003 | 0.44 |
+| 25 ns, the window as seven harmonics (no sampler kicks) | 0.023 / 0.026 | 0.004 / 0.002 | 0.56 |
+| 25 ns, the taps as ideal sources (0 ohm) | 0.067 / 0.180 | 0.040 / 0.004 | 1.66 |
+
+The sources and their impedance reproduce the full deck (first row). A repeated window leaves out
+the full deck's own drift after the start: over 25..100 ns the taps' common mode moves by 2 mV and
+their duty by 0.02%, and the plates by 1.2 mV over 45..95 ns (typ); a 20 ns start adds its own
+unsettled end. The sampler's kicks are worth under 0.03 degree at typ (not measured at slow or
+fast); the repeated window keeps them. Without the impedance, trap rings on the buffer's gate
+current (75 uA rms of error against the signal's 42) and the spacings move by up to 0.18 degree.
+
+Step: the replay at 5 ps against 3 ps (typ seed 1, start at 3 ps in both) gave the same codes, the
+spacings within 0.004 degree, the duties within 0.002% and the plates within 0.34 mV, in 4.05
+against 6.80 minutes. The start stays at 3 ps: at 5 ps the oscillator moved g1 -> g3 by 0.30 degree
+and iq_raw_deg by 0.19 (docs/failures.md).
+
+## Sample cost
+
+| item | start | replay | full (`--full`) |
+|---|---|---|---|
+| simulated, step | 25 ns, 3 ps | 207 ns, 5 ps | 207 ns, 3 ps |
+| time points, all at the step limit | 8,442..8,450 | 41,734..41,746 | 69,807..69,823 |
+| Newton iterations a point | 3.2..3.5 | 3.0..3.1 | 3.2..3.3 |
+| minutes of one core, nine samples | 1.7..2.6 | 3.5..5.1 | 15.8..19.5 |
+
+A sample of the cut takes 5.1..7.7 minutes of one core (the nine samples below, by hand) and
+5.9..6.7 (slow samples 1..3 by `signoff sim`), about 190 for thirty, with 7..8 ngspice jobs on the
+machine's 8 cores. That is over the budget's 3.5 a sample (100 for thirty, architecture "Benches
+and figures"), under the previous bench's 5.6..9.9 for a shorter and earlier-read measurement,
+and a third of the same sample in one transient. The replay's 207 ns follow from two periods a
+trial, the two extra periods and the duty loops' 45 ns, at about 1.15 s of one core a nanosecond
+of the quad path; the start is 25 ns of the whole deck at 3 ps (docs/failures.md, "a sample costs
+six minutes, not 3.5").
+
+## Cut deck against full deck
+
+Three samples a corner (seeds 1..3), each run twice by hand: `benches/quad.py --hand CORNER SEED
+--dir build/exp/cut_CORNERSEED` and the same with `--full` into build/exp/full_CORNERSEED. The hand
+header gives signoff's figures: `signoff sim signoff/fortiq.toml quad --corner slow --samples 3 -j 2`
+(build/signoff/quad_slow3) matched the hand runs of slow seeds 1..3 to five digits. Schematic; phase_cmp as in
+this branch (chop drive by the kit xor2 and inv). Each cell reads full / cut; a bold code differs.
+
+| corner, seed | codes, full | codes, cut | iq_err_deg | iq_raw_deg | raw rise (deg) | raw fall (deg) | final rise (deg) | final fall (deg) | duty_min_pct | duty_max_pct | split (%) | minutes, full / cut (start + replay) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ 1 | 6/7/7 | 6/7/7 | 0.155 / 0.166 | 0.606 / 0.634 | 90.606 / 90.634 | 90.464 / 90.464 | 90.155 / 90.166 | 90.059 / 90.064 | 50.100 / 50.101 | 50.139 / 50.148 | 0.039 / 0.048 | 16.1 / 6.23 (2.18 + 4.05) |
+| typ 2 | 9/7/8 | **8/7/8** | 0.283 / 0.309 | 0.286 / 0.319 | 90.286 / 90.319 | 90.107 / 90.109 | 90.283 / 90.309 | 90.125 / 90.127 | 50.108 / 50.109 | 50.157 / 50.167 | 0.049 / 0.058 | 15.8 / 6.39 (2.26 + 4.13) |
+| typ 3 | 7/8/8 | 7/8/8 | 0.213 / 0.225 | 0.168 / 0.175 | 90.080 / 90.110 | 90.168 / 90.175 | 90.011 / 90.026 | 90.213 / 90.225 | 49.699 / 49.704 | 49.724 / 49.723 | 0.025 / 0.019 | 16.5 / 7.33 (2.45 + 4.88) |
+| slow 1 | 2/5/4 | 2/5/4 | 0.710 / 0.705 | 1.416 / 1.406 | 91.137 / 91.173 | 91.416 / 91.406 | 89.290 / 89.295 | 89.469 / 89.473 | 50.092 / 50.107 | 50.169 / 50.169 | 0.077 / 0.062 | 16.1 / 6.29 (2.09 + 4.19) |
+| slow 2 | 10/3/7 | 10/3/7 | 0.632 / 0.641 | 1.072 / 1.115 | 91.072 / 91.115 | 90.746 / 90.735 | 90.632 / 90.641 | 90.277 / 90.281 | 50.095 / 50.094 | 50.185 / 50.199 | 0.091 / 0.105 | 15.9 (wall) / 5.11 (1.66 + 3.45) |
+| slow 3 | 4/3/4 | 4/3/4 | 0.965 / 0.962 | 1.038 / 1.027 | 90.891 / 90.926 | 91.038 / 91.027 | 89.035 / 89.038 | 89.140 / 89.148 | 49.555 / 49.561 | 49.595 / 49.586 | 0.040 / 0.026 | 19.5 / 6.95 (2.45 + 4.50) |
+| fast 1 | 9/10/10 | 9/10/10 | 0.583 / 0.595 | 0.708 / 0.728 | 89.650 / 89.664 | 89.292 / 89.272 | 90.582 / 90.595 | 90.270 / 90.244 | 50.053 / 50.050 | 50.152 / 50.160 | 0.099 / 0.109 | 16.1 / 6.64 (2.29 + 4.35) |
+| fast 2 | 11/10/11 | 11/10/11 | 0.585 / 0.582 | 0.984 / 1.008 | 89.180 / 89.183 | 89.016 / 88.992 | 90.585 / 90.582 | 90.463 / 90.445 | 50.104 / 50.107 | 50.149 / 50.158 | 0.045 / 0.052 | 17.3 / 7.69 (2.58 + 5.10) |
+| fast 3 | 11/11/11 | **10/11/11** | 0.421 / 0.450 | 1.120 / 1.128 | 89.022 / 89.041 | 88.880 / 88.872 | 90.421 / 90.451 | 90.337 / 90.321 | 49.757 / 49.753 | 49.796 / 49.800 | 0.039 / 0.046 | 18.8 / 7.39 (2.59 + 4.80) |
+
+Largest difference over the nine: iq_err_deg 0.030 degree, iq_raw_deg 0.044, raw spacings 0.044
+(rising) and 0.025 (falling), final spacings 0.030 and 0.026, duty min and max 0.015 and 0.014%,
+split 0.015%. Seven of the nine end at the full deck's codes. typ 2 and fast 3 end their plain
+searches one code apart (9 against 8, 11 against 10), with the same chopped and final codes: a
+decision with the plates within 1..2.5 mV of the latch's flip point, where the cut and the full
+deck differ by that much at typ and fast (docs/failures.md, "cut and full deck decide one trial
+apart"). Both stay misses. typ 1's cut is build/exp/cut35_typ1, run with `--start-step 3e-12`
+before 3 ps became the default; its decks are the same text. slow 2's full run stopped on a repeated time point in its
+written data before printing (fixed since); its figures are the fixed bench's reading of its log
+and data, and its minutes are its wall time.
+
+## Ten samples a corner, previous bench
+
+These figures are from the previous bench: one 96 ns transient with the oscillator first in the
+deck, one period a trial with pe read 1 ns after the decision, and the raw figures read at
+15..19 ns. Its samples are other chips than this bench's (deck order), and the thirty samples of
+this bench come from the CI run. Runs (schematic, fixed-seed mismatch):
 `signoff sim signoff/fortiq.toml quad --corner C --samples N` into build/signoff/quad_typ3 (typ,
 samples 1..3), quad_slow10 (slow, 1..10) and quad_fast10 (fast, 1..10); typ samples 4..10 by
 hand runs of the same bench under signoff's header for each seed (build/signoff/quad_typ_hand:
@@ -133,11 +275,10 @@ Not run at slow or fast.
 | item | state |
 |---|---|
 | iq_spacing and trim_end_codes at slow (C17) | missed: 3 of 10 slow samples over 2 degrees (2.43, 2.18, 2.23), 2 with end codes (samples 6, 8). Cause: the straight and crossed lower pairs' offset difference reaches the plates with the signal's sign and flips with inv, so the mean code keeps it (1.5..3 degrees at slow). Next: a chop that inverts the signal without moving the tail between devices (I and Q exchanged between the two Gilbert cells), then slow rerun |
-| trial timing | the bench decides in the first comparator period after a code change; the logic holds each trial 32 periods. Slow sample 8 with two periods a trial: the second period within 0.2..1.3 mV of the first, but -24.9 against -7.9 mV at the first chopped trial, just after inv changed. A bench that holds that one trial two periods costs 10 ns more; holding every trial two periods costs 80 ns |
 | comparator headroom (C10) | at the operating point preamplifier 1's pair is the comparator's least at slow: -28..+51 mV of Vds - Vdsat and 147..237 mV of Vds over the ten samples (negative in samples 3, 4, 8), against the aim of 200 mV; at fast sample 4 preamplifier 1b's pair: -6 mV, 115 mV of Vds |
 | trim reach (C15, C17) | untrimmed error -0.5..+1.9 degrees (Q late, edge mean) over the three corners in the product's band; the trim reaches 5.2 degrees below code 8 and 3.5..3.9 above |
 | duty split (C11, C16) | 0.43..1.00% before trim at slow against 0.5% (sample 5: 1.00); each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
 | buffer tail at slow (C8) | 23..32 mV of Vds - Vdsat against 50; bias_gen's outputs keep 300 mV |
 | buffer supply | 3.4..3.6 mA at slow, 3.8..4.0 at typ, 4.4..4.6 at fast, against the budget's 3.5 |
 | tracking trim in lock (C18) | pending: the DAC is in the cell (dac4..0), its range is from one hand run at typ on the fourth cut, and no bench runs the loop in lock with tracking |
-| sample cost | 96 ns of transient a sample (no retry), 5.6..9.9 minutes of transient CPU on a loaded machine against the aim of about 2; 80 of the 96 ns are the eight decisions at 100 MHz. Not reachable without a shorter simulated path (see Sample cost) |
+| sample cost | 5.1..7.7 minutes of one core a sample (nine samples of the cut, 7..8 ngspice jobs on 8 cores) against 3.5: 207 ns of the quad path at two periods a trial, and 25 ns of the whole deck (docs/failures.md, "a sample costs six minutes, not 3.5") |
