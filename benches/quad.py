@@ -261,7 +261,7 @@ echo vctl = $&vc"""
 
 def search(vdd):
     trials, t_fin = schedule()
-    lines = ["let code = 0", "let k = 0"]
+    lines = ["let code = 0"]
     for n, (stage, bit, t_dec, t_read) in enumerate(trials):
         if (stage, bit) == (1, 8):
             lines += ["let code_plain = code", "let code = 0", f"alter vinv dc={vdd}"]

@@ -214,7 +214,7 @@ samples 1..3), quad_slow10 (slow, 1..10) and quad_fast10 (fast, 1..10); typ samp
 hand runs of the same bench under signoff's header for each seed (build/signoff/quad_typ_hand:
 `benches/quad.py` with the SIGNOFF_* variables set), as `signoff sim` always starts at sample 1;
 typ seed 1 by hand gave the figures of signoff's typ sample 1 to the last digit. The machine ran
-5..8 ngspice jobs of other sessions beside these on its 8 cores; for about 15 minutes five of
+5..8 other ngspice jobs beside these on its 8 cores; for about 15 minutes five of
 these ran at once (typ 6..10, fast 9 and 10), so their minutes are the most loaded.
 
 | figure | typ | slow | fast |
