@@ -17,8 +17,9 @@ build/bin/test_edges: measure/edges.cpp measure/tests/test_edges.cpp measure/edg
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ measure/edges.cpp measure/tests/test_edges.cpp
 
-test: build/bin/test_edges model-test logic-test
+test: build/bin/test_edges model-test logic-test benchdeps
 	build/bin/test_edges
+	python3 benches/test_loop.py
 
 # Each configuration is run whole; its verdict is the last line of its output.
 check: all test benchdeps
@@ -38,8 +39,9 @@ benchdeps:
 plotdeps:
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 
-lock: all plotdeps
-	set -o pipefail; signoff sim signoff/fortiq.toml loop --corner typ | tee build/lock_typ.txt
+# the loop bench's whole mode: the analog top closed on transistors for 200 ns at typ
+lock: all model plotdeps
+	set -o pipefail; FORTIQ_LOOP=whole signoff sim signoff/fortiq.toml loop --corner typ | tee build/lock_typ.txt
 	python3 benches/plot_lock.py build/signoff/fortiq.sim.loop/spec/loop/typ/phase.csv docs/plots/lock_typ.png \
 	  "Fortiq loop, schematic transistors, typical corner (loop bench)"
 
