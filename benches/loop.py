@@ -12,7 +12,7 @@ F_TARGET = 6.4e9
 T_REF = 5e-9
 N = 32
 T_VCO = T_REF / N
-PHASE_ERROR_PS = -30.0     # applied error: the stable crossing arrives this early at the first hold
+PHASE_ERROR_PS = -30.0     # at the first hold, from the stable crossing (whole run) or LOCK_PS (settling run)
 HOLD = 28e-9               # first hold: the oscillator and its amplitude loop settle by about 20 ns
 OPEN_NS = 10               # open runs: f over the last 10 ns before the first hold
 RUN_NS = 200               # whole run after the first hold: at 170 ns typ still moved 0.1 ps a cycle
@@ -29,10 +29,11 @@ C_DIV = 15e-15             # div2_cml's input: 54 fF in series with its clock ga
 # toward the target, once.
 PRESET = {"typ": (4, 0.6055), "slow": (3, 0.5540), "fast": (5, 0.6206)}
 # From this bench's own runs at the preset: the stable crossing less ref's rise at the grid's first
-# hold with the loop open (OPEN_PS), and where the whole transistor loop settles (LOCK_PS). The
-# transistor run starts the loop at LOCK_PS + START_ERR_PS by a reference phase step at the hold.
+# hold with the loop open (OPEN_PS), and where the loop settles (LOCK_PS: the whole run at typ, the
+# settling run at slow and fast). The transistor run starts at LOCK_PS + START_ERR_PS by a
+# reference phase step at the hold, the settling run at LOCK_PS + PHASE_ERROR_PS.
 OPEN_PS = {"typ": -41.86, "slow": -37.31, "fast": 3.49}
-LOCK_PS = {"typ": 5.64, "slow": 5.6, "fast": 5.6}
+LOCK_PS = {"typ": 5.64, "slow": 11.17, "fast": 3.75}
 # The loop's sign: ss_pump pushes current into vctl while its held inp is above inn (pump sign
 # +1) and the sampler passes d4 without inversion. With Kvco > 0 the stable lock point is then
 # the falling zero crossing of d4p - d4n (rising of d4n - d4p); with Kvco < 0 the rising one.
@@ -414,8 +415,8 @@ def split(c):
         raise BenchError(f"transistor run: C1 moves {slope * 1e6:.3g} uV a cycle for each ps of phase with Kvco "
                          f"{kvco / 1e9:.3g} GHz/V: the correction has the wrong sign")
 
-    # the settling run: the stable crossing PHASE_ERROR_PS from the reference's first hold
-    t_stable = HOLD_S + delay + PHASE_ERROR_PS * 1e-12
+    # the settling run: the stable crossing PHASE_ERROR_PS from the lock phase at the first hold
+    t_stable = HOLD_S + delay + (LOCK_PS[name] + PHASE_ERROR_PS) * 1e-12
     t_cross = t_stable - (T_VCO / 2 if stable.startswith("v(xtop.d4n)") else 0)
     tstop_s = HOLD_S + RUN_S_NS * 1e-9
     log_s = start(c, "settling", settle_deck(c, v_pre, kvco, amp, cm, t_cross, tstop_s), v_pre, HOLD_S,
