@@ -109,7 +109,7 @@ meas tran vref_v avg v(xtop.vref) from={tstop - idd_ns * 1e-9:.6e} to={tstop:.6e
 
 
 def settle_deck(c, v_pre, kvco, amp, cm, t_cross, tstop):
-    """The settling run: the samplers, pump, filter, ref_buf and bias on transistors, the
+    """The settling run: the samplers, pumps, filter, ref_buf and bias on transistors, the
     oscillator and dividers behavioural. d4 is a sine of the transistor run's slope and level
     behind the drain line's impedance, at 6.4 GHz + Kvco (vctl - v_pre): v_pre is where the
     transistor oscillator runs 6.4 GHz at the lock phase, its samplers' kick included."""
@@ -146,6 +146,10 @@ xsmd d4p d4n ref refb dmp dmn vdd 0 ss_sampler
 xssen ssq ref ss_en vdd 0 sg13g2_and2_1
 xpump hp hn ssq ib_ss vctl vdd 0 ss_pump
 xlf vctl vref 0 ib_lf rail_hi rail_lo inner_hi inner_lo vdd 0 loop_filter
+* vctl's other loads in the top: the FLL pump, off after handover, and the oscillator's steering
+* gate (80u/0.26u on a degenerated source, about 50 fF)
+xfll 0 0 0 ib_fll vctl vdd 0 fll_pump
+cvg vctl 0 50f
 chi rail_hi 0 5f
 clo rail_lo 0 5f
 cih inner_hi 0 5f
@@ -156,7 +160,6 @@ xddiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4
 xdqi ib_qi ib_qi 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
 xdqq ib_qq ib_qq 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
 xdc2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
-xdfll ib_fll ib_fll 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
 xdcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=5u l=1u ng=5 ad=0.9p as=0.9p pd=4.8u ps=4.8u
 .ic v(vctl)={v_pre:.6f} v(xlf.c1)={v_pre:.6f} v(ph)=0
 .options method=trap rshunt=1e11
