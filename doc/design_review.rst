@@ -187,7 +187,10 @@ Review of the first cut
      - CI's lock_corners and lock_step_corners figures
      - open: the loop bench runs at every corner in CI; wander 0.31 / 0.43 / 2.27 ps, step 35.9 /
        43.8 / 30.3 ps at typ / slow / fast, fast still settling; 44..45 minutes of one core a
-       corner against the 30 asked (loop bench, CI run of this landing)
+       corner against the 30 asked (loop bench, CI run of this landing). Since then the bench
+       makes the specification's two runs: wander 0.109 / 0.651 / 0.113 ps, step 32.2 / 31.9 /
+       29.0 ps from the settling run, 21.5..24.8 minutes a corner (signoff sim, not yet CI;
+       docs/model.md)
    * - C4
      - weak-inversion steering: Kvco peaks at vref
      - blocks bandwidth

@@ -98,6 +98,16 @@ Other figures (same run unless named):
   the last ten cycles: the samplers' edge kicks run the closed oscillator faster than the open run
   at the preset, and C1 is still correcting it (docs/failures.md). At typ:
   `docs/plots/lock_typ.png`, from this run's loop bench at typ (`make lock` makes the same run).
+- Since that run the loop bench makes the specification's two runs (docs/model.md, "The loop
+  bench's two runs"; `signoff sim`, this session, not yet CI): wander 0.109 / 0.651 / 0.113 ps,
+  step 32.2 / 31.9 / 29.0 ps and model_err_pct 8.05 / 8.73 / 9.30 % from the settling run
+  (behavioural oscillator and dividers, the rest on transistors); power 39.95 / 38.02 / 44.95 mW,
+  32 oscillator cycles and one div32 edge in every cycle and a correction of the right sign from
+  ten cycles of the whole top on transistors; 22.4 / 21.5 / 24.8 minutes of one core a corner.
+  `make lock` keeps the whole top's 200 ns closed run at typ: this session's run read the same
+  figures as the CI run above, and model_err_pct 14.7 with Kvco from a block run and the
+  frequency at the preset from the open run (design-review E2); `docs/plots/lock_typ.png` is its
+  record.
 - Quad bench: comparator slope at the plates 19.7..33.8 / 3.3..20.8 / 27.1..64.8 mV a degree;
   I-Q duty split 0.23..0.64 / 0.43..1.00 / 0.00..0.46 %; buffer supply 3.74..4.02 / 3.40..3.61 /
   4.32..4.60 mA (I and Q) against the budget's 3.5 (docs/quad.md).
@@ -133,15 +143,17 @@ What the machine must have (`.ci/run` checks for each and installs the rest with
 
 ## Commands
 
-    make lock     # the main job: the typical-corner transistor loop (signoff's loop bench),
-                  # and docs/plots/lock_typ.png, the phase error against time
+    make lock     # the main job: the whole analog top closed on transistors at typ for 200 ns
+                  # (signoff's loop bench with FORTIQ_LOOP=whole, about 45 minutes of one
+                  # core), and docs/plots/lock_typ.png, the phase error against time
     make check    # the tests: builds the edge measurement and the loop model, runs their tests
                   # and the logic's (lint, synthesis check, Icarus reset and crossing tests),
                   # then `signoff run` on every configuration in signoff/
 
 `make check` is what CI runs (`.ci/run` installs what it uses first). It fails unless each
-configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN. Other targets: `make test` (the tests
-alone), `make model` and `make model-test` (the loop model), `make logic-test`, `make model-plot`,
+configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN. In CI the loop bench makes the
+specification's two runs in place of the whole closed loop (docs/model.md, "The loop bench's two
+runs"). Other targets: `make test` (the tests alone, with the loop bench's measurement tests), `make model` and `make model-test` (the loop model), `make logic-test`, `make model-plot`,
 `make powerup` (the power-up bench of design-review R6 at the three corners; outside CI),
 `make crossings` (each block's shortest bench at the four crossings; outside CI, docs/crossings.md).
 

@@ -597,6 +597,45 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   all; the run's length against the budget stays open (docs/failures.md, "CI's cost").
 - Run: build/signoff/loop_slow_2 (signoff sim); the closing CI run of the issue.
 
+## loop bench: the whole transistor loop cannot settle within 25 minutes of one core
+- Symptom: the loop bench took 42..45 minutes of one core a corner (an open run of the whole top to
+  the first hold, then a 228 ns closed run), against a budget of 25.
+- Cause: the loop's own settling. In the whole typ run (old bench, signoff sim, this session:
+  step 35.9 ps, wander 0.305 ps) the first ten-cycle window within 1 ps ends 135 ns after the last
+  hold with an error of 20 ps or more; the settling run, started from a preset that includes the
+  samplers' kick, needs the same 135 ns. A closed run of the whole top must therefore hold at
+  least 28 + 135 = 163 ns, 27 minutes of one core at the transistor run's 0.166 minutes a ns, with
+  the step at the row's 20 ps, no open run and no margin: a shorter closed run (the issue's first
+  way) is out of reach.
+- Fix: the specification's two runs (docs/model.md, "The loop bench's two runs"): ten reference
+  cycles of the whole top on transistors from near its lock phase (11.3..13.9 minutes), the block
+  run for Kvco (1.6..2.3), the settling run around a behavioural oscillator (6.8..7.5 for 216 ns)
+  and the model's fits (0.9..1.2): 22.4 / 21.5 / 24.8 minutes at typ / slow / fast at a load
+  average of about 7 on 8 cores, 20.3 and 21.3 at slow and fast in lighter first runs. The whole
+  run stays as `make lock` (FORTIQ_LOOP=whole, 45.5 minutes at typ). At typ the settling run's
+  record lies within 2.9 ps (8.0 % of the step) of the whole run's from the same start.
+- Run: build/signoff/fortiq.sim.loop (the old bench at typ), build/signoff/split_typ, split_slow,
+  split_fast (signoff sim, this session).
+
+## loop bench: 31 oscillator cycles in the transistor run's last cycle
+- Symptom: first run of the two-run bench at typ: "[32, ..., 32, 31] oscillator cycles and [1, ...,
+  1] div32 edges in its reference cycles"; the bench stopped.
+- Cause: the count took the stable crossings within [ref edge, next ref edge); the phase passed
+  through the hold instant (-0.7 ps, then +0.7 ps), so one crossing moved into the next cycle.
+- Fix: the count runs from the crossing nearest one ref edge to the crossing nearest the next, as
+  the cycle's frequency does; a test with a missing crossing reads 31 there.
+- Run: build/signoff/split_typ (signoff sim, this session).
+
+## loop bench: the settling run at slow still moving at 200 ns
+- Symptom: first two-run bench at slow: wander 1.51 ps over the last ten cycles, the phase still
+  rising 0.07 ps a cycle; step 43.7 ps.
+- Cause: the run started 30 ps early of the stable crossing, as the whole run does; slow's lock
+  phase lies 11 ps late of it, so the step was 44 ps, near the detector's peak, and C1 carried
+  more of it into the tail through the filter's zero.
+- Fix: the settling run starts 30 ps early of the lock phase (LOCK_PS, typed from these runs):
+  then 0.651 ps and a step of 31.9 ps at slow.
+- Run: build/signoff/split_slow, twice (signoff sim, this session).
+
 ## spur bench: twelve cycles from a lock point typed for the first cut
 - Symptom: spur bench on this landing's cells (signoff sim, this session): "not in lock: the
   phase moved 10.6 ps over the last ten reference cycles" at typ, 15.3 ps at fast; the phase ran
@@ -1241,7 +1280,8 @@ full runs' taps by a script that was not kept.
 | 1 | loop bench at fast by hand, first loop on transistors (issue 2's landing) | no lock: the phase slid 2..4 ps a cycle with vctl at the preset |
 | 2 | CI run on a clean clone, first landing of issue 6 | 3.28 ps over the last ten cycles, band 5, vctl 0.620 V, still settling |
 | 3 | loop_fast_1, 170 ns closed run, whole-top open runs | 5.04 ps |
-| 4 | loop_fast_2, 200 ns closed run, model with the pump's offset | 2.27 ps (best) |
+| 4 | loop_fast_2, 200 ns closed run, model with the pump's offset | 2.27 ps |
+| 5 | the specification's two runs (build/signoff/split_fast, signoff sim): the settling run from a preset that includes the kick, measured by the transistor run (+2.10 MHz against the open run) | 0.113 ps (met) |
 
 Analysis: the loop locks at fast; what misses is the tail. The row reads the phase's movement over
 the last ten cycles of a fixed 200 ns run after a -30 ps step. The samplers' edge kicks advance the
@@ -1252,7 +1292,9 @@ taken from the open run is 1.2 mV off for C1. C1 corrects that through the filte
 cycle at the end. Nothing shows the row out of reach: a preset that allows for the kick (the open
 run with the samplers at the lock phase, or the kick in the model and the bench's search) or a
 run of about 260 ns would meet it, at the loop bench's cost (41 minutes of one core a corner on a
-loaded machine already). The row stays pending with 2.27 ps.
+loaded machine already). The row stays pending with 2.27 ps. Attempt 5, the bench's two runs,
+meets it at every corner (0.109 / 0.651 / 0.113 ps, docs/model.md); the whole run of the top at
+fast was not run again.
 
 ### iq_spacing at slow
 | attempt | run | figure |
@@ -1284,7 +1326,8 @@ pending with 2.43 degrees; trim_end_codes at slow shares the cause.
   about 36 minutes; 170 ns failed lock_typ (1.55 ps). This machine also runs a deck about 1.7
   times slower than the previous landing's (the unchanged osc bench: 5.7..6.4 against 3.4).
 - Fix: not made. The spur bench fell from 12.6..13.1 to 5.9..8.1 minutes a corner and the quad
-  sample dropped its I retry (176 to 96 ns). What would meet the budget: a loop bench that starts
+  sample dropped its I retry (176 to 96 ns). Later the loop bench fell to 21.5..24.8 minutes a
+  corner ("the whole transistor loop cannot settle within 25 minutes of one core"). What would meet the budget: a loop bench that starts
   nearer its lock point (the samplers' kick in the preset) and runs shorter, and a quad bench
   whose comparator is decided at a faster clock once its slope holds at slow.
 - Run: .ci/run on a clean clone, this landing.

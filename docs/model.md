@@ -92,15 +92,14 @@ the filter to V (v1 = v2 = V, as the transistor run's .ic), takes the tuning lin
 (V, F) with slope kvco_lock, and places the oscillator so that at the next hold its stable
 crossing is S ps from the hold instant (negative: early). The records start at that hold.
 
-The loop bench gives V as vctl before the first hold, and kvco_lock and F from the closed run
-itself: one point a reference cycle (the oscillator's mean frequency from the stable crossing
-nearest one hold to the one nearest the next, against vctl's mean over the same span) and the line
-through them. A preset search that lands within its tolerance has only the typed first guess for a
-slope, and a secant over a fraction of a millivolt is noise; the closed run moves vctl by several
-millivolts, so its line is the local slope the loop saw. The open runs' own frequency at the
-preset comes within the search's 0.5 MHz, not exactly, and the model takes the run's. q_ss0 is
-the pump fit's charge at zero held difference (the model bench's det deck, run by the loop bench
-at its corner).
+The loop bench compares the model with its settling run (below, "The loop bench's two runs"). The
+model takes V as that run's vctl before its first hold, kvco_lock from the block run (the model
+bench's lock deck at the preset band and vctl: the oscillator with its loads and bias, held 30 ns,
+then vctl +/- 50 mV), and F on the settling oscillator's line, which passes through the transistor
+run's frequency at its lock phase with that slope: nothing comes from the record it is judged
+against (design-review E2). ad, gm_ss, hold_frac and q_ss0 (the pump fit's charge at zero held
+difference) come from the model bench's det deck with d4 a sine of the settling run's amplitude
+and level, and R, C1 and C2 from its filt deck, both run by the loop bench at its corner.
 
 `phase_err_ps` is counted as `edges phase` counts the transistor record: the mean over the
 cycle's stable crossings of (t_i - t_hold) modulo 1/(n_div f_ref), unwrapped within the cycle
@@ -123,13 +122,85 @@ fit moved model_err_pct from 15.2 to 9.8 % at typ and from 29.4 to 24.5 % at fas
 parameters as the bench gave them. The bench with q_ss0 and 200 ns closed runs
 (build/signoff/loop_typ_2, loop_fast_2) read 8.2 % at typ and 17.4 % at fast.
 
-Not in the model: each reference edge advances the transistor oscillator by 0.4 to 0.8 ps (the
-sampler and its dummy switching), more when the phase is early (a cycle's frequency falls 0.013
-MHz at typ and 0.018 MHz at fast for each ps of phase). Its constant part is in F; the part that
-follows the phase is a weak positive feedback, about 1 to 1.5 % of the phase error a cycle, and it
-makes the closed run's frequency at the preset differ from the open runs' (docs/failures.md). Metric: the largest |model - transistor|
-over the reference edges, as a share of the step (the transistor's first-cycle value less its
+Not in the model, nor in the settling run: each reference edge advances the transistor
+oscillator by 0.4 to 0.8 ps (the sampler and its dummy switching), more when the phase is early (a
+cycle's frequency falls 0.013 MHz at typ and 0.018 MHz at fast for each ps of phase). Its value at
+the lock phase is in F, through the transistor run; the part that follows the phase is a weak
+positive feedback, about 1 to 1.5 % of the phase error a cycle. Metric: the largest |model -
+record| over the reference edges, as a share of the step (the record's first-cycle value less its
 final one). The specification's model-agreement row holds it within 20%.
+
+## The loop bench's two runs
+
+The specification lets two runs stand for the closed loop of the whole top on transistors where
+that would take over 30 minutes a corner; on this machine it would take at least 27, against the
+bench's budget of 25 (docs/failures.md, "the whole transistor loop cannot settle within 25 minutes
+of one core"). `benches/loop.py` makes the two runs by default; with `FORTIQ_LOOP=whole` (what
+`make lock` sets) it runs the whole top closed for 200 ns instead. The bench prints which run each
+figure comes from: power_mw and `t_*` from the transistor run, wander_ps, step_ps and `s_*` from
+the settling run, model_err_pct and `model_*` from the model against the settling run.
+
+| run | on transistors | length | figures |
+|---|---|---|---|
+| transistor | the whole analog top, controls as after handover | open to the first hold at 28 ns, where a phase step on the reference puts the stable crossing 4 ps early of the lock phase (LOCK_PS); ten reference cycles closed | power_mw (supply over the last 40 ns); `t_count_*`, the oscillator's cycles from the stable crossing nearest one hold to the one nearest the next (32); `t_div32_*`, div32's edges a cycle (1); t_correction_sign, +1 when C1's change over a cycle follows the phase error at its hold with Kvco's sign (slope t_c1_uv_per_ps); t_wander_ps; t_f_lock_ghz and t_vctl_lock_v, the oscillator's mean frequency and vctl over the ten cycles; t_f_open_ghz over the 10 ns before the hold; d4's amplitude (from its slope at the stable crossings) and level |
+| block | the model bench's lock deck: bias_gen, the oscillator, both samplers, div2_cml, both quad_bufs | held 30 ns at the preset, then +/- 50 mV | kvco_block_ghz_per_v |
+| settling | both samplers, ss_pump and its AND gate, loop_filter, fll_pump (off), ref_buf, bias_gen | 16 ns, then 200 ns closed from 30 ps early of LOCK_PS | wander_ps, step_ps, `s_*` |
+| fits | the model bench's det and filt decks | | model_err_pct, `model_*` |
+
+The bench stops when a cycle of the transistor run counts other than 32 oscillator cycles or one
+div32 edge, when its correction has the wrong sign, or when its start lies more than 10 ps from
+where it was asked (OPEN_PS, the open phase at the first hold, then needs typing again).
+
+The settling run's oscillator is d4 = cm +/- a sin(2 pi (6.4 GHz (t - t0) + phi)), with dphi/dt =
+Kvco (vctl - v_pre), behind 50 ohm (the drain line's open end looks back into its termination)
+with 70 fF at d4 (40 fF padding, 10 fF wire, 5 fF of the line's last section, 15 fF for
+div2_cml's input); a and cm are the transistor run's, Kvco the block run's. v_pre =
+t_vctl_lock_v + (6.4 GHz - t_f_lock)/Kvco is where the transistor oscillator runs 6.4 GHz at its
+lock phase with its samplers' kick, and the settling run starts there (s_vctl_preset_v). The
+dividers are that load on d4; ref carries 6 fF for ref_div2's and pfd_dz's clock pins and vctl
+50 fF for the steering gate. Not in the settling run: the kick's change with the hold phase
+(design-review E24), the PFD's pulses on the idle FLL pump's switches, d4's harmonics.
+
+Runs of the bench by `signoff sim signoff/fortiq.toml loop --corner C` (this session, schematic,
+load average about 7 on 8 cores); build/signoff/split_typ, split_slow, split_fast:
+
+| figure | run | typ | slow | fast | row |
+|---|---|---|---|---|---|
+| wander_ps | settling | 0.109 | 0.651 | 0.113 | lock_typ, lock_corners: at most 1 |
+| step_ps | settling | 32.2 | 31.9 | 29.0 | lock_step_typ, lock_step_corners: at least 20 |
+| model_err_pct | model against settling | 8.05 | 8.73 | 9.30 | model_match: at most 20 |
+| power_mw | transistor | 39.95 | 38.02 | 44.95 | power: at most 50, typ |
+| t_count_min / max | transistor | 32 / 32 | 32 / 32 | 32 / 32 | |
+| t_div32_min / max | transistor | 1 / 1 | 1 / 1 | 1 / 1 | |
+| t_correction_sign (t_c1_uv_per_ps) | transistor | +1 (4.11) | +1 (2.66) | +1 (3.68) | |
+| t_start_ps, t_phase_last_ps | transistor | 1.75, 3.13 | 7.15, 11.40 | -0.58, -6.44 | |
+| t_wander_ps | transistor | 0.74 | 2.87 | 5.12 | |
+| t_f_open_ghz at vctl_preset_v | transistor | 6.39973 at 0.6055 | 6.39960 at 0.5540 | 6.39956 at 0.6206 | |
+| t_f_lock_ghz at t_vctl_lock_v | transistor | 6.39991 at 0.60437 | 6.39950 at 0.55339 | 6.40064 at 0.61960 | |
+| t_f_lock_less_open_mhz | transistor and block | +0.62 | -0.16 | +2.10 | |
+| kvco_block_ghz_per_v | block | 1.002 | 0.732 | 1.285 | |
+| s_vctl_preset_v | settling | 0.60446 | 0.55407 | 0.61911 | |
+| minutes: transistor, block, settling, fits, total | | 13.0, 1.6, 6.8, 0.9, 22.4 | 11.3, 1.7, 7.3, 1.2, 21.5 | 13.9, 2.3, 7.5, 1.1, 24.8 | budget 25 |
+
+Minutes are of one core (the children's CPU time) and move with the machine's load: the first
+runs of the bench, at a lighter load, took 20.3 at slow and 21.3 at fast (their settling runs
+started 30 ps early of the stable crossing and had no FLL pump on vctl, which costs nothing
+measurable: 2.24 against 2.21 minutes for 76 ns side by side). t_f_lock_less_open_mhz is the oscillator's frequency in the
+ten closed cycles less the open run's at the same vctl (along the block Kvco): the samplers' kick
+at the lock phase against the open phase, with whatever the oscillator still settles between the
+two windows. At fast it is the 2 MHz that left the whole run's C1 correcting at 200 ns
+(docs/failures.md, "lock_corners at fast"); the settling run starts from a preset that includes it.
+
+Against the whole run (`make lock`, typ): the bench's settling deck started from the whole run's
+first-hold phase (-30.2 ps), on the line of the bench's first transistor run at typ, settles to a
+lock phase 2.4 ps later (8.08 against 5.64 ps) and stays within 2.86 ps of the whole run's record,
+8.0 % of its step (a hand run of the bench with the start moved, this session).
+
+`make lock` (FORTIQ_LOOP=whole, this session; build/lock_typ.txt): the open run at the preset
+(6.40009 GHz at 0.6055 V, open phase -41.86 ps), then the whole top closed for 200 ns from 30 ps
+early of the stable crossing: wander_ps 0.305, step_ps 35.86, power_mw 39.95, model_err_pct
+14.7 with Kvco from the block run (1.002 GHz/V) and F from the open run; 45.5 minutes of one
+core (open 4.8, block 1.8, closed 37.9, fits 1.0). docs/plots/lock_typ.png is its record.
 
 ## Parameter file
 
@@ -266,4 +337,6 @@ fit at the corner (model_err_pct).
 The loop bench in the closing CI run of the logic, model and corners issue (the model with the
 pump's offset q_ss0, Kvco and the frequency at the preset from the closed run): model_err_pct 8.2
 / 13.3 / 17.4 % at typ / slow / fast, against the row's 20; Kvco from the closed run 1.03 / 0.72 /
-1.07 GHz/V. The samplers' edge kick on the oscillator is not in the model.
+1.07 GHz/V. The samplers' edge kick on the oscillator is not in the model. Since then the
+comparison is with the settling run, nothing taken from it: 8.05 / 8.73 / 9.30 % (above, "The
+loop bench's two runs").
