@@ -10,47 +10,46 @@ XMBL vbl ib vss vss sg13_lv_nmos w=4u l=0.26u ng=4 ad=0.6p as=0.9p pd=3.2u ps=4.
 XRBL vdd vbl vss rppd w=1u l=27u     $ 7 kohm: 0.18 V at 25 uA, 0.27 V at slow's current
 
 * ---- control
-* ---- chop drive: m = inv XOR ck, timed from rst so that m and mb flip after the plates float; a
-* ---- splitter makes ck and its complement (ct, cc), a crossbar on inv swaps them, and two equal
-* ---- chains drive m and mb. Either value of inv takes the same devices to the same loads, so the
-* ---- delay and the edges do not depend on it. A kit xor2 and inv here gave 1.9 ns and 0.6 ns edges
-* ---- at slow, and the chopped search kept the XOR's common output (design review E17).
-XDI0 invb inv vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u     $ both crossbar controls from equal inverters:
-XDI1 invb inv vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u     $ an ideal inv beside a weak invb skewed the
-XDI2 invi invb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u    $ two settings by 10 ps through the gates' kick
+* ---- chop drive, m = inv XOR ck, taken from rst so that m and mb flip after the plates float.
+* ---- A splitter makes ct (ck) and cc (its complement), a crossbar on inv swaps them, and two equal
+* ---- chains drive m and mb: both values of inv use the same devices into the same loads, so the
+* ---- delay and the edges do not depend on it (design review E17: a kit xor2 and inv did).
+XDI0 invb inv vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u        $ crossbar controls from equal inverters: with inv
+XDI1 invb inv vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u        $ straight from the port, the two settings' delays
+XDI2 invi invb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u       $ differed by 4..5 ps at slow
 XDI3 invi invb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XDR0 cr rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u       $ one small gate on rst; sharp edge into the splitter
+XDR0 cr rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u          $ one small gate on rst
 XDR1 cr rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XDA0 cca cr vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=9.2u ps=13.8u      $ splitter, complement: inverter, then an
-XDA1 cca cr vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u       $ always-on gate for the true path's extra stage
+XDA0 cca cr vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=9.2u ps=13.8u         $ splitter, complement: inverter, then an always-on
+XDA1 cca cr vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u          $ gate in place of the true path's second inverter
 XDE0 cca vdd cc vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u
-XDE1 cca vss cc vdd sg13_lv_pmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=18.4u ps=23u       $ wide: carries the rising edge
-XDB0 cta cr vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 ad=0.69p as=0.69p pd=5.2u ps=5.2u  $ splitter, true: two inverters; this one's
-XDB1 cta cr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ sizes set ct against cc (+/-2.6 ps at three corners)
+XDE1 cca vss cc vdd sg13_lv_pmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=18.4u ps=23u           $ wide: carries the rising edge
+XDB0 cta cr vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 ad=0.69p as=0.69p pd=5.2u ps=5.2u      $ splitter, true: two inverters; these sizes set ct
+XDB1 cta cr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u          $ against cc (m and mb within 2.7 ps at three corners)
 XDB2 ct cta vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=9.2u ps=13.8u
 XDB3 ct cta vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u
-XDK0 cc ct vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u       $ weak cross-coupled pair: ct and cc cross together
+XDK0 cc ct vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u           $ weak pair: ct and cc cross together
 XDK1 cc ct vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XDK2 ct cc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XDK3 ct cc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XDT0 ct invb ma vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.2p as=1.2p pd=9.2u ps=9.2u      $ crossbar: inv low, ct to m's chain
+XDT0 ct invb ma vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.2p as=1.2p pd=9.2u ps=9.2u          $ crossbar: inv low, ct to m's chain
 XDT1 ct invi ma vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.8p as=2.4p pd=13.8u ps=18.4u
-XDT2 cc invi ma vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.2p as=1.2p pd=9.2u ps=9.2u      $ inv high, cc to m's chain
+XDT2 cc invi ma vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.2p as=1.2p pd=9.2u ps=9.2u          $ inv high, cc to m's chain
 XDT3 cc invb ma vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.8p as=2.4p pd=13.8u ps=18.4u
 XDT4 cc invb mba vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.2p as=1.2p pd=9.2u ps=9.2u
 XDT5 cc invi mba vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.8p as=2.4p pd=13.8u ps=18.4u
 XDT6 ct invi mba vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.2p as=1.2p pd=9.2u ps=9.2u
 XDT7 ct invb mba vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.8p as=2.4p pd=13.8u ps=18.4u
-XDP0 mi ma vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=3.6p as=4.2p pd=27.6u ps=32.2u  $ predriver, a quarter of the output stage
+XDP0 mi ma vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=3.6p as=4.2p pd=27.6u ps=32.2u       $ predriver
 XDP1 mi ma vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=1.8p as=2.4p pd=13.8u ps=18.4u
 XDP2 mbi mba vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=3.6p as=4.2p pd=27.6u ps=32.2u
 XDP3 mbi mba vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=1.8p as=2.4p pd=13.8u ps=18.4u
-XDF0 m mi vdd vdd sg13_lv_pmos w=56u l=0.13u ng=28 ad=8.4p as=9p pd=64.4u ps=69u  $ output: two 40u steering gates and the wire
-XDF1 m mi vss vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=3.6p as=4.2p pd=27.6u ps=32.2u  $ in under 50 ps (10..90 %) at slow
+XDF0 m mi vdd vdd sg13_lv_pmos w=56u l=0.13u ng=28 ad=8.4p as=9p pd=64.4u ps=69u            $ output: two 40u steering gates and 10 fF of wire
+XDF1 m mi vss vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=3.6p as=4.2p pd=27.6u ps=32.2u        $ in 43..47 ps (10..90 %) at slow
 XDF2 mb mbi vdd vdd sg13_lv_pmos w=56u l=0.13u ng=28 ad=8.4p as=9p pd=64.4u ps=69u
 XDF3 mb mbi vss vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=3.6p as=4.2p pd=27.6u ps=32.2u
-XDM0 mi mbi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u      $ weak pairs hold the two chains together
-XDM1 mi mbi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ under mismatch
+XDM0 mi mbi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u          $ weak pairs: the two chains cross together
+XDM1 mi mbi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XDM2 mbi mi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XDM3 mbi mi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XDL0 m mb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -158,11 +157,11 @@ XRQ2 vdd qp2 vss rppd w=1u l=61.5u    $ 16 kohm
 * ---- offset DAC for the tracking trim: bit k switches 2^k units (0.26 uA each at typ, a long device
 * ---- at the diode's gate) onto qn2 against a fixed 15.5 units on qp2; code 0..31 moves the flip
 * ---- point by -16..+15 mV at the plates (typ, 1.0 mV a code)
-XDU0 du0 ib vss vss sg13_lv_nmos w=0.3u l=8u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u      $ unit
-XDU1 du1 ib vss vss sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u      $ 2 units
-XDU2 du2 ib vss vss sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.4p as=0.4p pd=3.1u ps=3.1u      $ 4 units
-XDU3 du3 ib vss vss sg13_lv_nmos w=2.4u l=8u ng=1 ad=0.7p as=0.7p pd=5.5u ps=5.5u      $ 8 units
-XDU4 du4 ib vss vss sg13_lv_nmos w=4.8u l=8u ng=2 ad=0.7p as=1.4p pd=5.5u ps=11u      $ 16 units
+XDU0 du0 ib vss vss sg13_lv_nmos w=0.3u l=8u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XDU1 du1 ib vss vss sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+XDU2 du2 ib vss vss sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.4p as=0.4p pd=3.1u ps=3.1u
+XDU3 du3 ib vss vss sg13_lv_nmos w=2.4u l=8u ng=1 ad=0.7p as=0.7p pd=5.5u ps=5.5u
+XDU4 du4 ib vss vss sg13_lv_nmos w=4.8u l=8u ng=2 ad=0.7p as=1.4p pd=5.5u ps=11u
 XDUF qp2 ib vss vss sg13_lv_nmos w=4.65u l=8u ng=1 ad=1.4p as=1.4p pd=10u ps=10u       $ 15.5 units, fixed
 XDS0 qn2 dac0 du0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XDS1 qn2 dac1 du1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
