@@ -1107,6 +1107,13 @@ well below the signal; then slow rerun.
 Run: build/signoff/quad_slow10/spec/quad/slow_sample_{2,6,8,10} (plate voltage and the spacing of
 the 4 ns before each decision from quad.log and quad.wrdata); sample 8's deck by hand with two
 periods a trial (build/probe/h2s8).
+Later (design review E17): the cause was the chop drive, not the lower pairs. The kit xor2 and
+inv gave m 1.86 ns rising and 0.6..1.06 ns falling edges at slow, so the tail moved differently in
+the two searches; in the review's replay with ideal complementary m and mb, sample 2's zero sat at
+90.06 degrees. A sized driver
+(entries under "phase_cmp: chop drive") ends samples 2 and 8 at 0.89 and 0.32 degrees, codes
+5 / 5 and 4 / 4, on the same chips (hand runs of the quad bench on a copy with the driver at the
+end of the cell, build/runs/chop_slow2, chop_slow8).
 
 ### quad bench: the taps' replay is not the full run
 Symptom: the buffers and comparator driven by a Fourier fit of the oscillator's taps (15..19 ns
@@ -1119,6 +1126,35 @@ comparator's decisions depend on more than the plate voltage just before the edg
 Fix: not kept; the bench runs the whole path in one transient.
 Run: hand decks (typ seed 1: build/probe/rt1, rt1b; slow seed 2: build/probe/rs2) made from the
 full runs' taps by a script that was not kept.
+
+## phase_cmp: chop drive (design review E17)
+
+### phase_cmp chop drive: the splitter's skew followed its input edge
+Symptom: first cut of the sized driver (complement path: an always-on transmission gate, then an
+inverter; true path: two inverters), phase_cmp alone at slow with both values of inv: m and mb
+crossed 24 / 11 ps apart (clk rising / falling) with cr from a 2u/1u inverter, 56 / 43 ps with
+cr from a 1u/0.5u one.
+Cause: the gate passes cr's edge to the complement's inverter as it is, while the true path's
+first inverter regenerates it; the two paths switch at different points of a slow edge.
+Fix: an inverter first in both paths, the always-on gate after the complement's inverter. The same
+change of cr's driver then moved the skew by 3..5 ps, not 32. The gate's PMOS was widened to 16u
+for the rising edge and the true path's first inverter sized (2.3u/1u): m and mb cross within 2.7
+ps at three corners (benches/phase_cmp_chop.sp). The weak pairs between the chains changed the
+first cut's skew by under 1 ps; they stay for mismatch.
+Run: unit probes of phase_cmp at slow without mismatch (build/probe/drv, variants o, p, q, r, u,
+v, then S and T for the sizes).
+
+### phase_cmp chop drive: the delay moved 3..5 ps with inv
+Symptom: second cut, same probe: the m/mb crossing came 3..5 ps later with inv high than low
+at clk's rising edge and 4 ps earlier at its falling edge (844.0 / 846.9 and 860.8 / 856.4 ps from
+clk; 826.8 / 831.6 and 826.6 / 822.2 in a second sizing).
+Cause: the crossbar's two control lines were driven unequally: inv from the port (an ideal
+source in the probe) on one device of each transmission gate, invb from a 1u/0.5u inverter on
+the other. The gates' channel charge kicks the weaker line at each edge, and which device of a
+conducting gate sits on it changes with inv. Not isolated further.
+Fix: both lines (invb, invi) from equal 2u/1u inverters: 0.2 ps between the two values of inv at
+three corners.
+Run: build/probe/drv, variants w and x against y (slow).
 
 ## Crossings (docs/crossings.md)
 
@@ -1261,6 +1297,7 @@ loaded machine already). The row stays pending with 2.27 ps.
 | 2 | CI run on a clean clone, first landing of issue 6 | 9 of 10 samples end on an end code; sample 2 4.10 degrees |
 | 3 | preamplifier 1b ahead of the plates (signoff sim, samples 1..2) | 1.71..2.25 degrees, an end code in each |
 | 4 | no I retry, ten samples (build/signoff/quad_slow10) | 0.39..2.43 degrees; 3 of 10 over 2 (2.43, 2.18, 2.23); end codes in 2 |
+| 5 | chop drive of sized transistors (issue 13; hand runs of the quad bench on a copy with the driver at the end of the cell, samples 2 and 8) | 0.89 and 0.32 degrees, against 2.43 and 2.23 on the same chips; no end code |
 
 Analysis: the oscillator's untrimmed error at slow is +1.2 degrees (Q late), as at typ and fast,
 and the trim reaches 5.2 degrees below code 8 and 3.5 above, so the buffers can reach 90 degrees.
@@ -1272,6 +1309,11 @@ Typ and fast meet the row in all ten samples, where the slope is higher. Not out
 that exchanges I and Q between the two Gilbert cells through matched switches keeps the tail on
 the same devices in both states (design review R10's intent); it is not built. The row stays
 pending with 2.43 degrees; trim_end_codes at slow shares the cause.
+Attempt 5 (design review E17): the cause was the chop drive. A kit xor2 and inv moved the tail
+with edges of 1.86 ns rising and 0.6..1.06 ns falling, differently in the two searches; a sized
+driver whose m and mb cross together, on the same path for both values of inv, ends slow samples
+2 and 8 at 0.89 and 0.32 degrees (docs/quad.md, "Chop drive"). CI has not run on it, and the
+product's samples are other chips than these (the driver sits in XXM's place in the deck).
 
 ## CI's cost: about 500 minutes of one core, not 200
 - Symptom: the closing CI run of the logic, model and corners issue took about 450 minutes of one

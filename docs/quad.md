@@ -47,8 +47,8 @@ a decision.
   A's lower pairs and cell B's upper quad, Q the reverse), each cell with a straight and a crossed
   lower pair. The upper quads' gates are fed from vdd through 20 kohm and the lower pairs' from an
   I x R 0.18 V below vdd (0.27 V at slow), so the tails keep 0.22 V at slow (C10). The tail
-  is steered between them by m = inv XOR clk, so the product changes sign between clk's halves
-  with only DC current switched. Averagers (1 ns), preamplifiers 1 and 1b, 40 fF series plates
+  is steered between them by m = inv XOR clk (the cell's own driver, "Chop drive" below), so the
+  product changes sign between clk's halves with only DC current switched. Averagers (1 ns), preamplifiers 1 and 1b, 40 fF series plates
   reset to vcm (0.6 vdd) while clk is low, preamplifier 2, a StrongARM latch on clk's falling
   edge, a NOR latch. The plates carry the float half minus the reset half: twice the signal, no
   offset of the XOR, the averagers or preamplifiers 1 and 1b (correlated double sampling); what
@@ -115,7 +115,8 @@ it ended at the same final code with the duties 0.35% higher and the rising and 
 flipped near +8 mV on the plates against about +1 mV in the full run and the search ended at codes
 10 / 3 against 2 / 1 (docs/failures.md).
 
-Runs of this cut (schematic, fixed-seed mismatch, the bench as committed with this table):
+Runs of this cut, with a kit xor2 and inv as the chop drive (schematic, fixed-seed mismatch, the
+bench as committed with this table):
 `signoff sim signoff/fortiq.toml quad --corner C --samples N` into build/signoff/quad_typ3 (typ,
 samples 1..3), quad_slow10 (slow, 1..10) and quad_fast10 (fast, 1..10); typ samples 4..10 by
 hand runs of the same bench under signoff's header for each seed (build/signoff/quad_typ_hand:
@@ -158,6 +159,9 @@ with the signal, so the mean code keeps it (docs/failures.md, "the plain and cho
 share one error at slow"). Sample 8 reads its zero near 86.8 degrees, beyond the trim's 5.2
 degrees below code 8; samples 2 and 6 near 88.6 and 88.3. The offset after the plates, which
 gave the end codes before preamplifier 1b, now cancels in the mean as designed.
+Design review E17 found the cause in the chop drive instead: the kit cells' slow and unequal
+edges moved the tail differently in the two searches. With the sized driver samples 2 and 8 trim
+to 0.89 and 0.32 degrees ("Chop drive").
 
 Trim curve, quad_buf alone (`RUN_DIR=... benches/run_corners.sh quad_trim`; 0.7 V tap from 25 ohm,
 110 fF a side, lag low; the mean of the rising and falling crossings' shift; `docs/plots/quad_trim.png`):
@@ -177,11 +181,98 @@ through 200 ohm into 100 fF): preamplifier 2 gains 4.2 from the plates; codes 0 
 Not run at slow or fast.
 
 
+## Chop drive
+
+m steers the tails onto the crossed lower pairs (XSA2, XSB2), mb onto the straight ones (XSA1,
+XSB1): two 40u x 0.13u gates a line and an estimated 60 um of metal 2 (10 fF a line, in the
+netlist). The driver takes its timing from rst, the reset's delay line, so m and mb flip after
+the plates float and after the latch has decided, at every corner. A splitter gives ct (ck) and
+cc; a crossbar of transmission gates, switched by inv through two equal inverters, takes ct to
+m's chain and cc to mb's while inv is low and the reverse while it is high. Both values of inv so
+use the same devices into the same loads. It replaces a kit xor2_1 and inv_1 (design review E17).
+
+| stage | N / P width (um, L 0.13 um) | sized for |
+|---|---|---|
+| invb, invi | 1 / 2 each | equal drive on both crossbar controls |
+| cr, from rst | 1 / 2 | one small load on the reset's delay line |
+| true path: cta, ct | 1 / 2.3, then 4 / 8 | cta sets ct against cc |
+| complement path: cca, then an always-on gate | 4 / 8, then 4 / 16 | the gate stands for the true path's second inverter |
+| cross-coupled pair on ct, cc | 0.5 / 1 | ct and cc cross together |
+| crossbar gates (8) | 6 / 12 | |
+| predriver (2) | 12 / 24 | |
+| output stage (2) | 24 / 56 | under 50 ps at slow into the gates and wire |
+| pairs across the chains (mi, mbi; m, mb) | 0.5 / 1; 1 / 2 | the chains cross together |
+
+Unit figures (`RUN_DIR=... benches/run_corners.sh phase_cmp_chop`; the whole cell, schematic, no
+mismatch; clk from an inverter like ref_div2's output stage (2u / 1u) with 30 fF of wire, driven
+by a 50 ps source; inv from a kit inv_1; the XOR's inputs at the buffers' level without signal).
+Delays are from clk's 50 % to the point where m and mb cross; skew is m's 50 % less mb's.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| delay, clk rising / falling (ps) | 577 / 569 | 807 / 795 | 419 / 413 |
+| the crossing after rstb's 50 %, clk rising / falling (ps) | 275 / 273 | 381 / 379 | 202 / 200 |
+| delay with inv high less inv low, clk rising / falling (ps) | -0.2 / +0.2 | -0.2 / +0.2 | -0.2 / +0.1 |
+| skew (ps) | -1.5..+1.5 | -0.3..+0.4 | -2.7..+2.7 |
+| crossing voltage (V) | 0.571..0.577 | 0.570..0.574 | 0.699..0.701 |
+| edges 10..90 %, m and mb (ps) | 30.9..33.4 | 43.0..46.8 | 23.2..25.4 |
+| kit xor2 and inv in the same deck: edges (ps) | 374..1334 | 549..1804 | |
+| kit xor2 and inv: skew (ps) | -744..-403 | -1068..-567 | |
+| kit xor2 and inv: delay with inv high less low, rising / falling (ps) | -246 / +431 | -328 / +594 | |
+
+The same deck on the kit's mismatch libraries at slow, seeds 1..5 (by hand): skew -11.4..+8.1
+ps, delay with inv high less low within 2.6 ps, edges 41.9..48.2 ps, crossing 0.50..0.71 V, delay
+791..829 ps. Each corner takes 1.4..1.6 minutes of one core (two 24 ns transients). The kit cells'
+run at fast is not tabulated: its m rise with inv high read 5.3 ns, a measurement taken across
+two edges, not examined.
+
+Quad bench on the same chips: hand runs of `benches/quad.py --hand CORNER SEED` (the seed is
+signoff's sample number: slow seed 2 by hand gave sample 2's 2.43388 degrees to the last digit) on
+a copy of phase_cmp in which XXM and XIV1 stay in place, driving nodes that go nowhere, and the
+new driver sits at the end of the subcircuit, so every earlier device keeps its mismatch draws.
+The product file has the driver in XXM's place, so CI's samples are other chips than these.
+"Before" is the kit cells' run by hand, except slow sample 8 (quad_slow10 above). Figures:
+iq_err_deg; codes plain / chopped / final; slope at the plates in mV a degree.
+
+| sample | kit xor2 and inv | sized driver | minutes of one core (driver) |
+|---|---|---|---|
+| slow 2 | 2.43; 2/1/2; 4.97 | 0.89; 5/5/5; 11.1 | 8.4 |
+| slow 8 | 2.23; 0/0/8, two end codes | 0.32; 4/4/4; 11.3 | 8.5 |
+| typ 1 | 0.51; 6/5/6; 33.8 | 0.51; 6/5/6; 34.6 | 8.8 |
+| typ 2 | 0.75; 6/6/6; 26.7 | 0.46; 7/7/7; 29.8 | 8.5 |
+| typ 3 | 0.19; 6/6/6; 28.1 | 0.49; 6/7/7; 30.5 | 8.7 |
+| fast 1 | 0.41; 7/7/7; 64.8 | 0.41; 7/7/7; 66.5 | 8.9 |
+| fast 2 | 0.32; 7/10/9; 54.1 | 0.34; 7/10/9; 53.9 | 8.5 |
+| fast 3 | 0.18; 7/9/8; 58.4 | 0.16; 7/9/8; 59.9 | 8.0 |
+
+The slope at slow doubles (the kit cells' m crossed mb 0.8..1.5 ns after clk, with edges up to
+1.8 ns). Typ sample 3 ends one code later (its chopped search reads 7), 0.49 degrees against
+0.19; every sample run stays under 1 degree. The untrimmed spacings are those of the kit cells'
+runs within 0.011 degree, the duties within 0.005 %, the operating-point headroom exactly.
+
+Planted comparator fault (design review R10), `tests/faults/cmp_upper_half.patch`: XMUA1 of cell
+A's upper quad drawn with 5 of its 10 fingers. Applied by hand to the kit cells' file and to the
+copy above, and run on the same samples:
+
+| run | typ 1: iq_err_deg; codes; slope; least comparator Vds - Vdsat (mV) | slow 2: the same |
+|---|---|---|
+| kit xor2 and inv | 0.51; 6/5/6; 33.8; 83 | 2.43; 2/1/2; 5.0; 32 |
+| kit xor2 and inv, fault | 1.09; 5/4/5; 12.1; -88 | 1.05; 7/7/7; 13.6; -40 |
+| sized driver | 0.51; 6/5/6; 34.6; 83 | 0.89; 5/5/5; 11.1; 32 |
+| sized driver, fault | 1.63; 4/4/4; 10.7; -88 | 1.77; 3/4/4; 6.5; -40 |
+
+With the sized driver the fault moves both searches the same way (two codes, then one), so the
+mean keeps it: about 1 degree, two trim steps, not the "less than one step" R10 expects of an
+offset, and still under the 2 degree row with no end code at these two samples. It also cuts the
+slope to a third at typ: the XOR's DC offset, through preamplifier 1, puts preamplifier 1b's
+XMO1 into triode at the operating point (-88 mV of Vds - Vdsat at typ, -40 at slow). Each fault run took 9.3..11.1 minutes of one core.
+
 ## Open
 
 | item | state |
 |---|---|
-| iq_spacing and trim_end_codes at slow (C17) | missed: 3 of 10 slow samples over 2 degrees (2.43, 2.18, 2.23), 2 with end codes (samples 6, 8). Cause: the straight and crossed lower pairs' offset difference reaches the plates with the signal's sign and flips with inv, so the mean code keeps it (1.5..3 degrees at slow). Next: a chop that inverts the signal without moving the tail between devices (I and Q exchanged between the two Gilbert cells), then slow rerun |
+| iq_spacing and trim_end_codes at slow (C17) | missed in the kit cells' runs: 3 of 10 slow samples over 2 degrees (2.43, 2.18, 2.23), 2 with end codes (samples 6, 8). Cause: the chop drive (design review E17). With the sized driver, hand runs on the same chips: samples 2 and 8 at 0.89 and 0.32 degrees, no end code ("Chop drive"); samples 6 and 10 and the CI run on the product file not run |
+| planted comparator fault (R10) | built: tests/faults/cmp_upper_half.patch. With the sized driver it moves typ sample 1 and slow sample 2 by 1.1 and 0.9 degrees (two codes), under the 2 degree row, no end code; it drops the slope to a third and puts XMO1 into triode at the operating point ("Chop drive"). No [[fault]] entry yet |
 | trial timing | the bench decides in the first comparator period after a code change; the logic holds each trial 32 periods. Slow sample 8 with two periods a trial: the second period within 0.2..1.3 mV of the first, but -24.9 against -7.9 mV at the first chopped trial, just after inv changed. A bench that holds that one trial two periods costs 10 ns more; holding every trial two periods costs 80 ns |
 | comparator headroom (C10) | at the operating point preamplifier 1's pair is the comparator's least at slow: -28..+51 mV of Vds - Vdsat and 147..237 mV of Vds over the ten samples (negative in samples 3, 4, 8), against the aim of 200 mV; at fast sample 4 preamplifier 1b's pair: -6 mV, 115 mV of Vds |
 | trim reach (C15, C17) | untrimmed error -0.5..+1.9 degrees (Q late, edge mean) over the three corners in the product's band; the trim reaches 5.2 degrees below code 8 and 3.5..3.9 above |
