@@ -1297,7 +1297,7 @@ loaded machine already). The row stays pending with 2.27 ps.
 | 2 | CI run on a clean clone, first landing of issue 6 | 9 of 10 samples end on an end code; sample 2 4.10 degrees |
 | 3 | preamplifier 1b ahead of the plates (signoff sim, samples 1..2) | 1.71..2.25 degrees, an end code in each |
 | 4 | no I retry, ten samples (build/signoff/quad_slow10) | 0.39..2.43 degrees; 3 of 10 over 2 (2.43, 2.18, 2.23); end codes in 2 |
-| 5 | chop drive of sized transistors (issue 13; hand runs of the quad bench on a copy with the driver at the end of the cell, samples 2 and 8) | 0.89 and 0.32 degrees, against 2.43 and 2.23 on the same chips; no end code |
+| 5 | chop drive of sized transistors (issue 13; hand runs of the quad bench on a copy with the driver at the end of the cell, samples 2, 6, 8, 10) | 0.89, 0.80, 0.32, 0.92 degrees, against 2.43, 2.18, 2.23, 1.61 on the same chips; no end code |
 
 Analysis: the oscillator's untrimmed error at slow is +1.2 degrees (Q late), as at typ and fast,
 and the trim reaches 5.2 degrees below code 8 and 3.5 above, so the buffers can reach 90 degrees.
@@ -1312,8 +1312,9 @@ pending with 2.43 degrees; trim_end_codes at slow shares the cause.
 Attempt 5 (design review E17): the cause was the chop drive. A kit xor2 and inv moved the tail
 with edges of 1.86 ns rising and 0.6..1.06 ns falling, differently in the two searches; a sized
 driver whose m and mb cross together, on the same path for both values of inv, ends slow samples
-2 and 8 at 0.89 and 0.32 degrees (docs/quad.md, "Chop drive"). CI has not run on it, and the
-product's samples are other chips than these (the driver sits in XXM's place in the deck).
+2, 6, 8 and 10 at 0.89, 0.80, 0.32 and 0.92 degrees (docs/quad.md, "Chop drive"). CI has not
+run on it, and the product's samples are other chips than these (the driver sits in XXM's place in
+the deck); its slow samples 1 and 2 by signoff sim read 1.00 and 1.34 degrees.
 
 ## CI's cost: about 500 minutes of one core, not 200
 - Symptom: the closing CI run of the logic, model and corners issue took about 450 minutes of one

@@ -223,21 +223,22 @@ Delays are from clk's 50 % to the point where m and mb cross; skew is m's 50 % l
 The same deck on the kit's mismatch libraries at slow, seeds 1..5 (by hand): skew -11.4..+8.1
 ps, delay with inv high less low within 2.6 ps, edges 41.9..48.2 ps, crossing 0.50..0.71 V, delay
 791..829 ps. Each corner takes 1.4..1.6 minutes of one core (two 24 ns transients). The kit cells'
-run at fast is not tabulated: its m rise with inv high read 5.3 ns, a measurement taken across
-two edges, not examined.
+run at fast is not tabulated: its m rise with inv high read 5.3 ns, not examined.
 
 Quad bench on the same chips: hand runs of `benches/quad.py --hand CORNER SEED` (the seed is
 signoff's sample number: slow seed 2 by hand gave sample 2's 2.43388 degrees to the last digit) on
 a copy of phase_cmp in which XXM and XIV1 stay in place, driving nodes that go nowhere, and the
 new driver sits at the end of the subcircuit, so every earlier device keeps its mismatch draws.
 The product file has the driver in XXM's place, so CI's samples are other chips than these.
-"Before" is the kit cells' run by hand, except slow sample 8 (quad_slow10 above). Figures:
+"Before" is the kit cells' run by hand, except slow samples 6, 8 and 10 (quad_slow10 above). Figures:
 iq_err_deg; codes plain / chopped / final; slope at the plates in mV a degree.
 
 | sample | kit xor2 and inv | sized driver | minutes of one core (driver) |
 |---|---|---|---|
 | slow 2 | 2.43; 2/1/2; 4.97 | 0.89; 5/5/5; 11.1 | 8.4 |
+| slow 6 | 2.18; 0/2/8, one end code | 0.80; 3/5/4; 9.0 | 8.6 |
 | slow 8 | 2.23; 0/0/8, two end codes | 0.32; 4/4/4; 11.3 | 8.5 |
+| slow 10 | 1.61; 1/3/2 | 0.92; 4/5/5; 9.4 | 8.6 |
 | typ 1 | 0.51; 6/5/6; 33.8 | 0.51; 6/5/6; 34.6 | 8.8 |
 | typ 2 | 0.75; 6/6/6; 26.7 | 0.46; 7/7/7; 29.8 | 8.5 |
 | typ 3 | 0.19; 6/6/6; 28.1 | 0.49; 6/7/7; 30.5 | 8.7 |
@@ -249,6 +250,9 @@ The slope at slow doubles (the kit cells' m crossed mb 0.8..1.5 ns after clk, wi
 1.8 ns). Typ sample 3 ends one code later (its chopped search reads 7), 0.49 degrees against
 0.19; every sample run stays under 1 degree. The untrimmed spacings are those of the kit cells'
 runs within 0.011 degree, the duties within 0.005 %, the operating-point headroom exactly.
+The product file itself (the driver in XXM's place, so other chips) by `signoff sim
+signoff/fortiq.toml quad --corner slow --samples 2 -j 2`: samples 1 and 2 at 1.00 and 1.34
+degrees, codes 5/3/4 and 3/5/4, no end code, 8.5 and 8.8 minutes of one core.
 
 Planted comparator fault (design review R10), `tests/faults/cmp_upper_half.patch`: XMUA1 of cell
 A's upper quad drawn with 5 of its 10 fingers. Applied by hand to the kit cells' file and to the
@@ -263,15 +267,15 @@ copy above, and run on the same samples:
 
 With the sized driver the fault moves both searches the same way (two codes, then one), so the
 mean keeps it: about 1 degree, two trim steps, not the "less than one step" R10 expects of an
-offset, and still under the 2 degree row with no end code at these two samples. It also cuts the
-slope to a third at typ: the XOR's DC offset, through preamplifier 1, puts preamplifier 1b's
-XMO1 into triode at the operating point (-88 mV of Vds - Vdsat at typ, -40 at slow). Each fault run took 9.3..11.1 minutes of one core.
+offset, and still under the 2 degree row with no end code at these two samples. The slope falls
+to a third at typ, and at the operating point preamplifier 1b's XMO1 sits 88 mV into triode at
+typ, 40 at slow. Each fault run took 9.3..11.1 minutes of one core.
 
 ## Open
 
 | item | state |
 |---|---|
-| iq_spacing and trim_end_codes at slow (C17) | missed in the kit cells' runs: 3 of 10 slow samples over 2 degrees (2.43, 2.18, 2.23), 2 with end codes (samples 6, 8). Cause: the chop drive (design review E17). With the sized driver, hand runs on the same chips: samples 2 and 8 at 0.89 and 0.32 degrees, no end code ("Chop drive"); samples 6 and 10 and the CI run on the product file not run |
+| iq_spacing and trim_end_codes at slow (C17) | missed in the kit cells' runs: 3 of 10 slow samples over 2 degrees (2.43, 2.18, 2.23), 2 with end codes (samples 6, 8). Cause: the chop drive (design review E17). With the sized driver, hand runs on the same chips: samples 2, 6, 8 and 10 at 0.89, 0.80, 0.32 and 0.92 degrees, no end code; the product file's samples 1 and 2 at 1.00 and 1.34 ("Chop drive"). Samples 1, 3..5, 7, 9 and the CI run not run |
 | planted comparator fault (R10) | built: tests/faults/cmp_upper_half.patch. With the sized driver it moves typ sample 1 and slow sample 2 by 1.1 and 0.9 degrees (two codes), under the 2 degree row, no end code; it drops the slope to a third and puts XMO1 into triode at the operating point ("Chop drive"). No [[fault]] entry yet |
 | trial timing | the bench decides in the first comparator period after a code change; the logic holds each trial 32 periods. Slow sample 8 with two periods a trial: the second period within 0.2..1.3 mV of the first, but -24.9 against -7.9 mV at the first chopped trial, just after inv changed. A bench that holds that one trial two periods costs 10 ns more; holding every trial two periods costs 80 ns |
 | comparator headroom (C10) | at the operating point preamplifier 1's pair is the comparator's least at slow: -28..+51 mV of Vds - Vdsat and 147..237 mV of Vds over the ten samples (negative in samples 3, 4, 8), against the aim of 200 mV; at fast sample 4 preamplifier 1b's pair: -6 mV, 115 mV of Vds |
