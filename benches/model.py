@@ -4,6 +4,7 @@ build/bin/fortiq_model on it (Fortiq architecture, Loop model). Jitter: docs/noi
 
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -21,24 +22,35 @@ F_LOCK = N_DIV * F_REF
 VCTLS = (0.3, 0.6, 0.9)
 BANDS = range(8)
 T_EN = 0.3e-9
-GRAY = (0, 1, 3, 2, 6, 7, 5, 4)
-T_START = 8e-9
-T_BIT = (2e-9, 3e-9, 6e-9)   # a point after a change of bank bit 0, 1, 2: 20 kohm pulls on 20, 40, 80 fF
-T_VSTEP = 5e-9       # a point after a vctl step: the tail mirror's gate (about 1 ns) settles
-T_MEAS = 0.8e-9      # f over the last 0.8 ns of a point (five periods)
 T_EDGE = 50e-12
-KICK_Q = 8e-15       # 8 % of a node's charge swing: 0.1..0.4 ps a kick, well above the copies' wander
-KICK_W = 10e-12
-T_KICK0 = 6e-9
-T_KICK = T_REF / 4   # two kicks between the sampler's clock edges, 0.25 ns after one; the node's
-                     # disturbance is gone 0.5 ns after its kick, and the phase is read from there on
-T_SETTLE = 30e-9     # lock run without kicks: held as long as the kicked run
+CLK0 = 1.1e-9        # the sampler clock's first rise (100 ps edges); it rises every T_REF
+LOW, HIGH = (0, 1, 3, 2), (4, 5, 7, 6)
+# the table half a column at a time from band 4 at 0.6 V (the kicks' point): vctl steps three
+# times, bank bit 2 changes twice. Without kicks it runs the other way, so that the 0.6 V points,
+# which set the lock point, come after the start-up's amplitude tail (25 MHz at 13 ns at fast)
+ORDER = [(b, 0.6) for b in HIGH] + [(b, 0.3) for b in HIGH[::-1]] + [(b, 0.3) for b in LOW] \
+    + [(b, 0.6) for b in LOW[::-1]] + [(b, 0.9) for b in LOW] + [(b, 0.9) for b in HIGH[::-1]]
+T_START = 13e-9      # the start-up's amplitude overshoot: f within 30 MHz of its settled value at typ
+SETTLE = (0.8e-9, 1.0e-9, 2.0e-9)   # after a change of bank bit 0, 1, 2 (20 kohm on 20, 40, 80 fF)
+SETTLE_V = 2.5e-9    # after a 0.3 V vctl step: the tail mirror's gate and the amplitude loop
+W = 0.35e-9          # a whole period or two, both edges
+CLEAR = 0.05e-9      # a lock window ends this long before the clock's rise
 DV_KVCO = 0.05
-T_KV = 3e-9
+T_LOCK = 5e-9        # the table's last point (band 4, 0.9 or 0.6 V) to vx + 50 mV: f within 0.3 MHz
+KICK_AT = {"typ": (4, 0.6)}     # the lock point of this bench's runs, where the kicks fall during the start
+KICK_TOL = 0.02      # a lock point further than this from KICK_AT, or in another band, gets its own kick run
+KV_TOL = 0.01        # a second pair of plateaus when the clocked 6.4 GHz point lies further from the first's centre
+KICK_Q = 8e-15       # 8 % of a node's charge swing: 0.1..0.4 ps a kick
+KICK_W = 10e-12
+T_KICK0 = 6.35e-9
+T_KICK = 0.8e-9      # a node's disturbance is over 0.5 ns after its kick (0.6 ns for g4n)
+KNOT = 2e-9          # the phase drift between kicks, a cubic spline
 DET_DF = 45 / 360 / T_REF
 DET_CYCLES = 8
+DET_T0 = 8e-9         # first hold: bias_gen and ref_buf's coupling settle
 PFD_STEP = 100e-12
-PFD_LEADS = 17
+PFD_LEADS = 7        # leads of -0.3..0.3 ns
+PFD_PERIOD = 2.5e-9  # the PFD resets within 1 ns: a 400 MHz cycle reads the 200 MHz dead zone
 BOLTZ = 1.380649e-23
 
 # kicked nodes of the dvco instance, by class. The tail mirror's gate (nda) is not kicked: a charge there moves the frequency for several ns,
@@ -87,6 +99,7 @@ def crossings(t, v, rising=True):
 
 
 def freq(t, v, a, b):
+    """d4's frequency over a..b from its crossings, over the most whole periods they span."""
     w = v[(t >= a) & (t <= b)]
     if len(w) < 2 or w.max() - w.min() < 0.2:
         raise bl.BenchError(f"no oscillation between {a * 1e9:.2f} and {b * 1e9:.2f} ns "
@@ -97,111 +110,169 @@ def freq(t, v, a, b):
     if abs(swing[1] - swing[0]) > 0.2 * swing[1]:
         raise bl.BenchError(f"amplitude still moving near {b * 1e9:.2f} ns: d4 {1e3 * swing[0]:.0f} then "
                             f"{1e3 * swing[1]:.0f} mV pk-pk over {1e9 * (b - a):.1f} ns")
-    x = crossings(t, v)
+    x = np.sort(np.concatenate([crossings(t, v), crossings(t, v, rising=False)]))
     x = x[(x >= a) & (x <= b)]
-    if len(x) < 4:
-        raise bl.BenchError(f"fewer than 4 periods between {a * 1e9:.2f} and {b * 1e9:.2f} ns")
-    p = np.diff(x)
+    m = (len(x) - 1) // 2 * 2
+    if m < 2:
+        raise bl.BenchError(f"no whole period between {a * 1e9:.2f} and {b * 1e9:.2f} ns")
+    p = x[2:m + 1] - x[:m - 1]
     if p.max() - p.min() > 0.05 * p.mean():
         raise bl.BenchError(f"period spread {p.min() * 1e12:.1f}..{p.max() * 1e12:.1f} ps near {b * 1e9:.2f} ns")
-    return (len(x) - 1) / (x[-1] - x[0])
+    return m / 2 / (x[m] - x[0])
 
 
 def iq_deg(t, i, q, a, b):
-    """Rising I to rising Q spacing less 90 degrees, mean over the window."""
+    """Rising I to the next rising Q less 90 degrees, mean over I's rising crossings in a..b."""
     xi, xq = crossings(t, i), crossings(t, q)
-    xi = xi[(xi >= a) & (xi <= b - 0.2e-9)]
-    per = np.mean(np.diff(xi))
-    d = [(xq[xq > x][0] - x) / per * 360 for x in xi if np.any(xq > x)]
-    return float(np.mean(d)) - 90
+    per = np.mean(np.diff(xi[(xi >= a - 0.5e-9) & (xi <= b + 0.5e-9)]))
+    xi = xi[(xi >= a) & (xi <= b)]
+    return float(np.mean([(xq[xq > x][0] - x) / per * 360 for x in xi])) - 90
 
 
 # bias_gen and the oscillator's loads (Fortiq architecture, Oscillator, loads row): the sampler and
 # its dummy, clocked by a 200 MHz logic source; div2_cml into 5 fF a side (cml2cmos's input pair);
 # quad_buf I and Q at trim code 8 into 100 fF and the comparator's 10 fF. ref_buf and cml2cmos
 # sit in the det and div decks: their rail-to-rail edges here cost more than their loads tell.
-# {s} makes a second copy's nets distinct.
-SURROUND = """xbias{s} vdd ib_osc{s} ib_ss{s} ib_fll{s} ib_div{s} ib_qi{s} ib_qq{s} ib_cmp{s} ib_lf{s} ib_c2c{s} vref{s} vdd 0 bias_gen
-xosc{s} g1p{s} g1n{s} g3p{s} g3n{s} d4p{s} d4n{s} vctl vref{s} band0 band1 band2 osc_en ib_osc{s} vdd 0 dvco
-xsm{s} d4p{s} d4n{s} refb ref hp{s} hn{s} vdd 0 ss_sampler
-xsd{s} d4p{s} d4n{s} ref refb dp{s} dn{s} vdd 0 ss_sampler
-xdv{s} d4p{s} d4n{s} ib_div{s} c2p{s} c2n{s} vdd 0 div2_cml
-cc2p{s} c2p{s} 0 5f
-cc2n{s} c2n{s} 0 5f
-xqi{s} g1p{s} g1n{s} ib_qi{s} vdd 0 0 0 vdd ip{s} in{s} vdd 0 quad_buf
-xqq{s} g3p{s} g3n{s} ib_qq{s} 0 0 0 0 vdd qp{s} qn{s} vdd 0 quad_buf
-cip{s} ip{s} 0 110f
-cin{s} in{s} 0 110f
-cqp{s} qp{s} 0 110f
-cqn{s} qn{s} 0 110f
-* 20 fC into d1n at 0.5 ns: a balanced deck has no noise to start from (both copies alike)
-ist{s} 0 xosc{s}.d1n pwl(0 0 0.5n 0 0.51n 2m 0.52n 0)
+SURROUND = """xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
+xosc g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd 0 dvco
+xsm d4p d4n refb ref hp hn vdd 0 ss_sampler
+xsd d4p d4n ref refb dp dn vdd 0 ss_sampler
+xdv d4p d4n ib_div c2p c2n vdd 0 div2_cml
+cc2p c2p 0 5f
+cc2n c2n 0 5f
+xqi g1p g1n ib_qi vdd 0 0 0 vdd ip in vdd 0 quad_buf
+xqq g3p g3n ib_qq 0 0 0 0 vdd qp qn vdd 0 quad_buf
+cip ip 0 110f
+cin in 0 110f
+cqp qp 0 110f
+cqn qn 0 110f
+* 20 fC into d1n at 0.5 ns: a balanced deck has no noise to start from
+ist 0 xosc.d1n pwl(0 0 0.5n 0 0.51n 2m 0.52n 0)
 """
 
 
-def sources(c, vc, bandpts):
-    b = [[(t, bits(band)[k] * c["vdd"]) for t, band in bandpts] for k in range(3)]
-    return f"""vsup vdd 0 {c['vdd']}
-vc vc0 0 pwl({pwl_steps(vc)})
-rc vc0 vctl 100
-vb0 band0 0 pwl({pwl_steps(b[0])})
-vb1 band1 0 pwl({pwl_steps(b[1])})
-vb2 band2 0 pwl({pwl_steps(b[2])})
-vos osc_en 0 pwl(0 0 {T_EN - 0.1e-9:.4g} 0 {T_EN:.4g} {c['vdd']})
-vrf rfs 0 pulse(0 {c['vdd']} 1.1n 100p 100p 2.4n 5n)
-rrf rfs ref 100
-vrb rbs 0 pulse({c['vdd']} 0 1.1n 100p 100p 2.4n 5n)
-rrb rbs refb 100
-"""
+def kick_times():
+    """Kick n every T_KICK from T_KICK0 plus a golden-ratio share of 6.4 GHz's period, so the kicks
+    fall across the oscillator's cycle."""
+    return [T_KICK0 + n * T_KICK + (n * 0.618034 % 1) / F_LOCK for n in range(len(KICKS))]
 
 
-def schedule():
-    """(band, vctl, start, end) after the start (band 0 at 0.6 V): bands in Gray order at vctl 0.3,
-    back at 0.6, again at 0.9, so vctl steps three times and each band change moves one bit."""
-    pts, t = [], T_START
-    for j, v in enumerate(VCTLS):
-        order = GRAY if j % 2 == 0 else GRAY[::-1]
-        for n, band in enumerate(order):
-            seg = T_VSTEP if n == 0 else T_BIT[(band ^ order[n - 1]).bit_length() - 1]
-            pts.append((band, v, t, t + seg))
-            t += seg
-    return pts
+def plan(corner, start=None, table=True):
+    """Times of one oscillator run. The sampler's clock stops low at its fall at 3.65 ns and
+    starts again after the table: the table is the oscillator with the samplers held (their
+    edges' kick on it is a term of its own, design review E24). With kicks (start given), they
+    fall during the start-up and the table follows; otherwise the table's first point waits
+    T_START. Returns the start, the kicks, the clock's edges (midpoints), the table's windows,
+    and the lock segment's two windows (vx + 50 mV, vx - 50 mV)."""
+    kicks = kick_times() if start else []
+    t_run = kicks[-1] + T_KICK if kicks else 0.0
+    order = ORDER if kicks else ORDER[::-1]
+    state, t, pts = (start or order[0]), t_run, []
+    for band, v in (order if table else []):
+        if not pts and (band, v) == state:
+            settle = 0 if kicks else T_START
+        else:
+            settle = max(SETTLE_V if v != state[1] else 0,
+                         SETTLE[(band ^ state[0]).bit_length() - 1] if band != state[0] else 0)
+        pts.append((band, v, t + settle, t + settle + W))
+        t, state = t + settle + W, (band, v)
+    # the lock segment's windows end just before rising edges of the restarted clock, 5 ns apart,
+    # where the edges' pull on f (1.4 MHz over a half period) is alike; each plateau settles for
+    # 4.65 ns. A second pair follows when the first puts 6.4 GHz over KV_TOL from its centre.
+    lock = [(t + T_LOCK + k * T_REF, t + T_LOCK + W + k * T_REF) for k in range(4)] if table else []
+    rises = [CLK0 + T_EDGE] + [lock[0][1] + CLEAR + (k - 1) * T_REF for k in range(5) if table]
+    edges = sorted(rises + [r + T_REF / 2 for r in rises])
+    return {"start": start or order[0], "kicks": kicks, "t_run": t_run, "edges": edges, "table": pts,
+            "t_tab": t, "lock": lock, "t_mid": lock[1][1] if table else t_run,
+            "t_end": lock[3][1] if table else t_run}
 
 
-def table(c, out):
-    sched = schedule()
-    tend = sched[-1][3]
-    vc = [(0, 0.6)] + [(t0, v) for _, v, t0, _ in sched]
-    bp = [(0, GRAY[0])] + [(t0, band) for band, _, t0, _ in sched]
-    deck = f"""* model bench, table: f(band, vctl) at the {c['name']} corner
+def clock(c, p):
+    """The sampler's clock as PWL: low until CLK0, then 100 ps edges at the plan's edges."""
+    pts, level = [(0, 0)], 0
+    for e in p["edges"]:
+        if e > p["t_end"]:
+            break
+        pts += [(e - T_EDGE, level), (e + T_EDGE, 1 - level)]
+        level = 1 - level
+    on = " ".join(f"{t:.6e} {v * c['vdd']:g}" for t, v in pts)
+    off = " ".join(f"{t:.6e} {(1 - v) * c['vdd']:g}" for t, v in pts)
+    return f"vrf rfs 0 pwl({on})\nrrf rfs ref 100\nvrb rbs 0 pwl({off})\nrrb rbs refb 100\n"
+
+
+def osc_deck(c, p, pick=True):
+    """One oscillator run: the kicks (if any) during the start-up, the table, then a stop at the
+    table's end where `model.py --pick` reads the table and sets the lock point (vcl, vbl0..2) for
+    the lock segment: vx + 50 mV, then vx - 50 mV."""
+    vdd = c["vdd"]
+    vc, bp, t0 = [(0, p["start"][1])], [(0, p["start"][0])], p["t_run"]
+    for band, v, _, b in p["table"]:
+        if t0 > 0:
+            vc.append((t0, v))
+            bp.append((t0, band))
+        t0 = b
+    if p["table"]:
+        # from here vctl is vcl plus these offsets, and the bits are vbl0..2
+        vc += [(t, dv) for t, dv in zip([p["t_tab"]] + [b for _, b in p["lock"][:3]], (DV_KVCO, -DV_KVCO) * 2)]
+        bp.append((p["t_tab"], None))
+    bit = [[(t, 0 if band is None else bits(band)[k] * vdd) for t, band in bp] for k in range(3)]
+    kicks = "".join(f"ik{n} 0 {node.replace('xd.', 'xosc.', 1)} pwl(0 0 {tk:.6e} 0 {tk + KICK_W / 2:.6e} "
+                    f"{2 * KICK_Q / KICK_W:.4g} {tk + KICK_W:.6e} 0)\n"
+                    for n, ((_, node), tk) in enumerate(zip(KICKS, p["kicks"])))
+    tap = [f"v(xosc.{n})" for n in ("d1n", "ga1p", "ga1n", "xcore.sa1", "xcore.nda")]
+    run = f"tran 1p {p['t_end']:.6e} 0 3p"
+    if pick:
+        script = bl.ROOT / "benches" / "model.py"
+        run = f"""stop when time > {p['t_tab']:.6e}
+{run}
+delete all
+let d4 = v(d4p) - v(d4n)
+wrdata table.dat d4
+shell python3 {script} --pick {c['name']} 1
+source pick.ngs
+delete all
+let d4 = v(d4p) - v(d4n)
+wrdata lock.dat d4
+shell python3 {script} --pick {c['name']} 2
+source pick.ngs"""
+    what = (f"kicks at band {p['start'][0]}, vctl {p['start'][1]:.4f} V, " if p["kicks"] else "") \
+        + ("the table, then the lock point, " if p["table"] else "")
+    return f"""* model bench, oscillator: {what}{c['name']} corner
 {include(c)}
 .option method=trap rshunt=1e8
-{sources(c, vc, bp)}{SURROUND.replace('{s}', '')}
+vsup vdd 0 {vdd}
+vc vc0 vcl pwl({pwl_steps(vc)})
+vcl vcl 0 dc 0
+rc vc0 vctl 100
+{chr(10).join(f"vb{k} band{k} vbl{k} pwl({pwl_steps(bit[k])}){chr(10)}vbl{k} vbl{k} 0 dc 0" for k in range(3))}
+vos osc_en 0 pwl(0 0 {T_EN - 0.1e-9:.4g} 0 {T_EN:.4g} {vdd})
+{clock(c, p)}{SURROUND}{kicks}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(d4p) v(d4n) v(ip) v(in) v(qp) v(qn) v(vref)
-tran 1p {tend:.6g} 0 3p
+save v(d4p) v(d4n) v(ip) v(in) v(qp) v(qn) v(vref) v(g1p) {' '.join(tap)}
+{run}
 let d4 = v(d4p) - v(d4n)
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
-wrdata table.dat d4 vi vq
-meas tran vref_v avg v(vref) from={T_START - 2e-9:.4g} to={T_START:.4g}
+let gd = v(xosc.ga1p) - v(xosc.ga1n)
+wrdata osc.dat d4 vi vq v(d4p) v(g1p) gd {' '.join(tap)}
+{'meas tran vref_v avg v(vref) from=%.6e to=%.6e' % (p['t_tab'] - 2e-9, p['t_tab']) if p['table'] else ''}
 .endc
 .end
 """
-    log = bl.run(c, "table", deck, minutes=10)
-    w = read(c["dir"] / "table.dat")
+
+
+def lock_point(p, w):
+    """The table's frequencies and the band that holds 6.4 GHz nearest mid-range, with its vctl."""
     t = w["time"]
-    f, iq = {}, {}
-    for band, v, t0, t1 in sched:
+    f = {}
+    for band, v, a, b in p["table"]:
         try:
-            f[band, v] = freq(t, w["d4"], t1 - T_MEAS, t1)
+            f[band, v] = freq(t, w["d4"], a, b)
         except bl.BenchError as e:
             raise bl.BenchError(f"table, band {band}, vctl {v}: {e}") from None
-        iq[band, v] = iq_deg(t, w["vi"], w["vq"], t1 - T_MEAS, t1)
-    out["v_pre"] = bl.measured(log, "vref_v")
     best = None
     for band in BANDS:
         for (va, vb) in zip(VCTLS, VCTLS[1:]):
@@ -212,99 +283,88 @@ meas tran vref_v avg v(vref) from={T_START - 2e-9:.4g} to={T_START:.4g}
                     best = (band, vx)
     if best is None:
         raise bl.BenchError("table: no band reaches 6.4 GHz between vctl 0.3 and 0.9 V")
-    band = best[0]
-    x = np.array(VCTLS)
-    y = np.array([iq[band, v] for v in VCTLS])
-    k, b0 = np.polyfit(x, y, 1)
-    out["iq_raw"] = float(b0 + k * out["v_pre"])
-    out["iq_dvctl"] = float(k)
     return f, best
 
 
-def kick_sources(c, t_kicks):
-    lines = []
-    for n, ((cls, node), tk) in enumerate(zip(KICKS, t_kicks)):
-        i = 2 * KICK_Q / KICK_W
-        lines.append(f"ik{n} 0 {node.replace('xd.', 'xosck.', 1)} pwl(0 0 {tk:.6e} 0 {tk + KICK_W / 2:.6e} {i:.4g} {tk + KICK_W:.6e} 0)")
-    return "\n".join(lines) + "\n"
+def refine(p, w, vx):
+    """Kvco and the clocked 6.4 GHz point from a pair of lock plateaus (vx + 50 mV, vx - 50 mV)."""
+    f_hi, f_lo = (freq(w["time"], w["d4"], a, b) for a, b in p)
+    k = (f_hi - f_lo) / (2 * DV_KVCO)
+    return k, vx - DV_KVCO + (F_LOCK - f_lo) / k
 
 
-def kick_times():
-    """Kick n at 0.25 ns past a clock edge of the sampler plus a golden-ratio share of 6.4 GHz's
-    period, so the kicks fall across the oscillator's cycle."""
-    k0 = math.ceil((T_KICK0 - 1.35e-9) / T_KICK)
-    return [1.35e-9 + (k0 + n) * T_KICK + (n * 0.618034 % 1) / F_LOCK for n in range(len(KICKS))]
+def pick(corner, stage):
+    """At a stop, in the run's folder, as ngspice commands (pick.ngs): at the table's end the lock
+    point; after the first pair of plateaus a second one at the clocked 6.4 GHz point when it lies
+    over KV_TOL away. With no lock point, or no second pair needed, the run ends there."""
+    p = plan(corner, KICK_AT.get(corner))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    if stage == "1":
+        try:
+            _, (band, vx) = lock_point(p, read("table.dat"))
+        except bl.BenchError as e:
+            Path("pick.ngs").write_text(f"*ng_script\necho no lock point: {e}\n")
+            return
+        alters = "".join(f"alter vbl{k} dc={bits(band)[k] * vdd}\n" for k in range(3))
+        Path("pick.ngs").write_text(f"*ng_script\necho lock point: band {band}, vctl {vx:.5f} V\n"
+                                    f"alter vcl dc={vx:.6f}\n{alters}stop when time > {p['t_mid']:.6e}\nresume\n")
+        Path("pick.txt").write_text(f"{band} {vx}\n")
+        return
+    if not Path("pick.txt").exists():
+        return
+    band, vx = Path("pick.txt").read_text().split()
+    try:
+        _, vx6 = refine(p["lock"][:2], read("lock.dat"), float(vx))
+    except bl.BenchError as e:
+        Path("pick.ngs").write_text(f"*ng_script\necho no Kvco: {e}\n")
+        return
+    if abs(vx6 - float(vx)) > KV_TOL:
+        Path("pick.ngs").write_text(f"*ng_script\necho second pair at vctl {vx6:.5f} V\nalter vcl dc={vx6:.6f}\nresume\n")
+    else:
+        Path("pick.ngs").write_text("*ng_script\necho one pair\n")
 
 
-def lock(c, band, vx, kicked, out):
-    """The lock band at vx, then vx +/- 50 mV; with kicked, a second copy takes the kicks."""
-    t_kicks = kick_times()
-    t_hold = t_kicks[-1] + T_KICK if kicked else T_SETTLE
-    tend = t_hold + 2 * T_KV
-    vc = [(0, vx), (t_hold, vx + DV_KVCO), (t_hold + T_KV, vx - DV_KVCO)]
-    copy2 = SURROUND.replace("{s}", "k") + kick_sources(c, t_kicks) if kicked else ""
-    tap = [f"v(xosc.{n})" for n in ("d1n", "ga1p", "ga1n", "xcore.sa1", "xcore.nda")]
-    deck = f"""* model bench, lock: band {band} at vctl {vx:.4f} V{', with a kicked copy' if kicked else ''}, {c['name']} corner
-{include(c)}
-.option method=trap rshunt=1e8
-{sources(c, vc, [(0, band)])}{SURROUND.replace('{s}', '')}{copy2}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(d4p) v(d4n) v(g1p) v(g1n) {' '.join(tap)} {'v(d4pk) v(d4nk)' if kicked else ''}
-tran 1p {tend:.6g} 0 3p
-let d4 = v(d4p) - v(d4n)
-let gd = v(xosc.ga1p) - v(xosc.ga1n)
-wrdata lock.dat d4 {'v(d4pk)-v(d4nk)' if kicked else ''} v(d4p) v(g1p) gd {' '.join(tap)}
-.endc
-.end
-"""
-    bl.run(c, "lock", deck, minutes=12)
-    w = read(c["dir"] / "lock.dat")
+def osc(c, out, noise):
+    """The tuning table, the lock point and its Kvco from one run; with noise, the kicks."""
+    p = plan(c["name"], KICK_AT.get(c["name"]) if noise else None)
+    (c["dir"] / "pick.txt").unlink(missing_ok=True)
+    log = bl.run(c, "osc", osc_deck(c, p), minutes=15)
+    w = read(c["dir"] / "osc.dat")
     t = w["time"]
-    a = (t >= t_hold - 2e-9) & (t <= t_hold)
-    out["d4_amp"] = float((w["v(d4p)"][a].max() - w["v(d4p)"][a].min()) / 2)
-    out["d4_dc"] = float(w["v(d4p)"][a].mean())
-    out["g1_amp"] = float((w["v(g1p)"][a].max() - w["v(g1p)"][a].min()) / 2)
-    out["g1_dc"] = float(w["v(g1p)"][a].mean())
-    f0 = freq(t, w["d4"], t_hold - T_MEAS, t_hold)
-    f_hi = freq(t, w["d4"], t_hold + T_KV - T_MEAS, t_hold + T_KV)
-    f_lo = freq(t, w["d4"], tend - T_MEAS, tend)
-    out["f_lock_free"] = f0
-    out["kvco_lock"] = (f_hi - f_lo) / (2 * DV_KVCO)
-    return w, t_kicks
-
-
-def isf(w, t_kicks):
-    """Phase shift per kick (rad/C): the kicked copy's d4 crossings against the other's, paired by
-    time, averaged over the second half of each kick's slot, away from the sampler's clock edges;
-    and the kicked device's local phase (rad, from its gate pair's rising crossing)."""
-    t = w["time"]
-    ref = np.sort(np.concatenate([crossings(t, w["d4"]), crossings(t, w["d4"], rising=False)]))
-    kck = np.sort(np.concatenate([crossings(t, w["v(d4pk)-v(d4nk)"]), crossings(t, w["v(d4pk)-v(d4nk)"], rising=False)]))
-    near = kck[np.clip(np.searchsorted(kck, ref), 1, len(kck) - 1)]
-    prev = kck[np.clip(np.searchsorted(kck, ref) - 1, 0, len(kck) - 1)]
-    lag = np.where(np.abs(near - ref) < np.abs(prev - ref), near - ref, prev - ref)
-    edges = np.arange(1.1e-9, t[-1], T_REF / 2)
-    clean = np.array([np.min(np.abs(x - edges - 0.1e-9)) > 0.2e-9 for x in ref])
-    per = 2 * np.mean(np.diff(ref[(ref > t_kicks[0] - 3e-9) & (ref < t_kicks[0])]))
-
-    def shift(a, b):
-        s = (ref > a) & (ref < b) & clean
-        if s.sum() < 2:
-            raise bl.BenchError(f"isf: fewer than 2 clean crossings in {a * 1e9:.2f}..{b * 1e9:.2f} ns")
-        return float(np.mean(lag[s]))
-    gate = crossings(t, w["gd"])
-    h, phase = [], []
-    before = shift(t_kicks[0] - 1e-9, t_kicks[0])
-    for n, tk in enumerate(t_kicks):
-        after = shift(tk + 0.5e-9, t_kicks[n + 1] if n + 1 < len(t_kicks) else tk + T_KICK)
-        h.append(-2 * math.pi * (after - before) / per / KICK_Q)
-        g = gate[gate <= tk]
-        phase.append(2 * math.pi * ((tk - g[-1]) / per % 1) if len(g) else 0.0)
-        before = after
-    return np.array(h), np.array(phase), per
+    f, (band, vx) = lock_point(p, {"time": t[t <= p["t_tab"]], "d4": w["d4"][t <= p["t_tab"]]})
+    if t[-1] < p["t_mid"] - 1e-12:
+        raise bl.BenchError(f"osc: the run stopped at {t[-1] * 1e9:.2f} ns; see {c['dir'] / 'osc.log'}")
+    out["v_pre"] = bl.measured(log, "vref_v")
+    out["vctl_lock_table"] = vx
+    k, vx6 = refine(p["lock"][:2], w, vx)
+    pair = p["lock"][:2]
+    if t[-1] >= p["t_end"] - 1e-12:
+        vx, pair = vx6, p["lock"][2:]
+        k, vx6 = refine(pair, w, vx)
+    out["kvco_lock"], out["vctl_6g4"] = k, vx6
+    # the I/Q error where the buffers' duty loops have settled: the table's points come 1..5 ns after a step
+    iq_hi, iq_lo = (iq_deg(t, w["vi"], w["vq"], a, b) for a, b in pair)
+    out["iq_dvctl"] = (iq_hi - iq_lo) / (2 * DV_KVCO)
+    out["iq_raw"] = (iq_hi + iq_lo) / 2 + out["iq_dvctl"] * (out["v_pre"] - vx)
+    # the amplitudes at vx: the two plateaus' mean, over their windows' last 1.2 ns
+    for node, key in (("v(d4p)", "d4"), ("v(g1p)", "g1")):
+        amp, dc = [], []
+        for _, b in pair:
+            m = (t >= b - 1.2e-9) & (t <= b)
+            amp.append((w[node][m].max() - w[node][m].min()) / 2)
+            dc.append(w[node][m].mean())
+        out[f"{key}_amp"], out[f"{key}_dc"] = float(np.mean(amp)), float(np.mean(dc))
+    out["band_lock"], out["vctl_lock"] = band, vx
+    if noise:
+        at = KICK_AT[c["name"]]
+        out["kick_vctl_off_mv"] = 1e3 * (at[1] - vx6)
+        if at[0] != band or abs(at[1] - vx6) > KICK_TOL:
+            # the kicks fell away from the lock point: a run of its own at it
+            p = plan(c["name"], (band, vx6), table=False)
+            bl.run(c, "kick", osc_deck(c, p, pick=False), minutes=10)
+            w = read(c["dir"] / "osc.dat")
+        out["kick_run"] = 0 if p["table"] else 1
+    return f, w, p
 
 
 def device_line(c, cell, inst):
@@ -394,9 +454,35 @@ def rppd_noise(c):
     return {k: 4 * BOLTZ * temp / r[k][0] for k in found}, {k: r[k][0] for k in found}
 
 
-def osc_phase_noise(c, w, t_kicks, out):
+def isf(w, p):
+    """Phase shift per kick (rad/C), read against the oscillator's own phase: d4's crossings from
+    1 ns before the first kick to the clock's restart, less a line, fitted by a cubic spline (knots
+    every KNOT: the start-up's drift) plus a step at each kick, crossings within 0.5 ns after a kick
+    left out; and the kicked device's local phase (rad, from its gate pair's rising crossing)."""
+    t, kicks = w["time"], np.array(p["kicks"])
+    t0, t1 = kicks[0] - 1e-9, p["t_run"]
+    x = np.sort(np.concatenate([crossings(t, w["d4"]), crossings(t, w["d4"], rising=False)]))
+    x = x[(x > t0) & (x < t1)]
+    keep = ~np.any([(x > k) & (x < k + 0.5e-9) for k in kicks], axis=0)
+    n = np.arange(len(x))
+    half = np.polyfit(n[keep], x[keep], 1)[0]
+    tau = (x - t0) / KNOT
+    basis = [tau ** j for j in range(4)] + [np.maximum(tau - j, 0) ** 3 for j in range(1, int((t1 - t0) / KNOT) + 1)]
+    steps = [(x > k).astype(float) for k in kicks]
+    a = np.column_stack(basis + steps)
+    coef, *_ = np.linalg.lstsq(a[keep], (x - n * half)[keep] - x[0], rcond=None)
+    resid = (x - n * half - x[0] - a @ coef)[keep]
+    per = 2 * half
+    h = -2 * math.pi * coef[-len(kicks):] / per / KICK_Q
+    gate = crossings(t, w["gd"])
+    phase = [2 * math.pi * ((tk - gate[gate <= tk][-1]) / per % 1) for tk in kicks]
+    return h, np.array(phase), per, float(np.sqrt(np.mean(resid ** 2)))
+
+
+def osc_phase_noise(c, w, p, out):
     """L(f) = sum over devices of <h^2 S_i> / (2 (2 pi f)^2), white; flicker from <h sqrt(K)>^2."""
-    h, ph, per = isf(w, t_kicks)
+    h, ph, per, resid = isf(w, p)
+    out["isf_fit_resid_fs"] = resid * 1e15
     dev = device_noise(c, w, per)
     term, r = rppd_noise(c)
     cls = [k for k, _ in KICKS]
@@ -429,7 +515,9 @@ def det(c, out):
     """Sampler, dummy and pump behind ref_buf; d4 a sine at the lock run's amplitude and level,
     DET_DF above 32 f_ref; the pump into vctl held at vref through an ammeter."""
     f = F_LOCK + DET_DF
-    t1 = T_START
+    # 8 ps steps: the fits move under their accuracy against 3 ps; ref_slew (ref_buf's noise, 0.2 %
+    # of in_inband) moves 5 %
+    t1 = DET_T0
     tend = t1 + (DET_CYCLES + 1) * T_REF
     deck = f"""* model bench, det: sampler, dummy and pump, {c['name']} corner
 {include(c, ())}
@@ -454,7 +542,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(hp) v(hn) i(vim) v(vref)
-tran 1p {tend:.6g} 0 3p
+tran 1p {tend:.6g} 0 8p
 let dv = v(hp) - v(hn)
 let iv = -i(vim)
 let rf = v(ref) - {c['vdd'] / 2}
@@ -601,14 +689,14 @@ def pfd(c, out):
     vdd = c["vdd"]
     lead0 = (PFD_LEADS - 1) / 2 * PFD_STEP
     t0 = 2e-9
-    tend = t0 + PFD_LEADS * T_REF
+    tend = t0 + PFD_LEADS * PFD_PERIOD
     deck = f"""* model bench, pfd: pfd_dz into fll_pump, {c['name']} corner
 {include(c, ())}
 vsup vdd 0 {vdd}
 xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
-vrf rfs 0 pulse(0 {vdd} {t0:.6g} 40p 40p {T_REF / 2 - 40e-12:.6g} {T_REF:.6g})
+vrf rfs 0 pulse(0 {vdd} {t0:.6g} 40p 40p {PFD_PERIOD / 2 - 40e-12:.6g} {PFD_PERIOD:.6g})
 rrf rfs ref 100
-vdv dvs 0 pulse(0 {vdd} {t0 + lead0:.6g} 40p 40p {(T_REF - PFD_STEP) / 2 - 40e-12:.6g} {T_REF - PFD_STEP:.6g})
+vdv dvs 0 pulse(0 {vdd} {t0 + lead0:.6g} 40p 40p {(PFD_PERIOD - PFD_STEP) / 2 - 40e-12:.6g} {PFD_PERIOD - PFD_STEP:.6g})
 rdv dvs div 100
 xpfd ref div up dn slip vdd 0 pfd_dz
 ven en 0 {vdd}
@@ -628,7 +716,7 @@ wrdata pfd.dat v(up) v(dn)
     t = w["time"]
     lead, pu, pd = [], [], []
     for k in range(PFD_LEADS):
-        r = t0 + k * T_REF
+        r = t0 + k * PFD_PERIOD
         e = lead0 - k * PFD_STEP
         s = (t >= r + min(0, e) - 0.2e-9) & (t <= r + max(0, e) + 2e-9)
         lead.append(e)
@@ -653,7 +741,7 @@ def div(c, out):
     """The divider chain from a sine at the lock run's d4; div_delay is d4's rising crossing to
     div32's rising edge, the chain's stage delays summed (each within its input's period)."""
     vdd = c["vdd"]
-    tend = 14e-9
+    tend = 9.5e-9
     deck = f"""* model bench, div: div2_cml, cml2cmos, div_tspc into pfd_dz, {c['name']} corner
 {include(c, ())}
 .option method=trap rshunt=1e8
@@ -672,7 +760,7 @@ cpf div32 0 3f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p {tend:.6g} 0 3p
+tran 1p {tend:.6g} 0 8p
 let d4 = v(d4p) - v(d4n)
 let c2 = v(c2p) - v(c2n)
 let ck = v(ckd) - {vdd / 2}
@@ -692,10 +780,10 @@ wrdata div.dat d4 c2 ck q1 q2 q3 dv
     for a, b in zip(chain, chain[1:]):
         xa = crossings(t, w[a])
         xb = crossings(t, w[b])
-        xb = xb[xb > 4e-9]
+        xb = xb[xb > 2.5e-9]
         if len(xb) < 2 or len(xa) < 2:
             raise bl.BenchError(f"div: too few edges on {b}")
-        pa = np.mean(np.diff(xa[xa > 4e-9]))
+        pa = np.mean(np.diff(xa[xa > 2.5e-9]))
         d = [(e - xa[xa < e][-1]) % pa for e in xb]
         total += float(np.mean(d))
         out[f"div_{b}_ps"] = float(np.mean(d)) * 1e12
@@ -707,25 +795,10 @@ wrdata div.dat d4 c2 ck q1 q2 q3 dv
     return out
 
 
-def quad(c, out):
-    """trim_step: two quad_buf copies (codes 0 and 15) from one sine at the lock run's g1.
-    cmp_slope, cmp_offset, dac_step: three phase_cmp copies from CML sources (0.1 V a side
-    through 200 ohm), at I/Q spacings 85 and 95 degrees with the offset DAC at code 16 and at 85
-    degrees with code 20; preamplifier 2's output qp2 - qn2, where the DAC acts, just before the
-    second decision (clk's falling edge)."""
+def trim(c, out):
+    """trim_step: two quad_buf copies (codes 0 and 15) from one sine at the lock run's g1."""
     vdd = c["vdd"]
-    spac = (85, 95, 85)
-    codes = (16, 16, 20)
-    ibs = ("ib_cmp", "ib_lf", "ib_fll")
-    cmp = "\n".join(
-        f"vi{k}p i{k}p 0 sin(1.0 0.1 {F_LOCK:.6g} 0 0 0)\nvi{k}n i{k}n 0 sin(1.0 -0.1 {F_LOCK:.6g} 0 0 0)\n"
-        f"vq{k}p q{k}p 0 sin(1.0 0.1 {F_LOCK:.6g} 0 0 {-d})\nvq{k}n q{k}n 0 sin(1.0 -0.1 {F_LOCK:.6g} 0 0 {-d})\n"
-        f"rip{k} i{k}p ci{k}p 200\nrin{k} i{k}n ci{k}n 200\nrqp{k} q{k}p cq{k}p 200\nrqn{k} q{k}n cq{k}n 200\n"
-        f"xc{k} ci{k}p ci{k}n cq{k}p cq{k}n 0 clk {ibs[k]} "
-        + " ".join("vdd" if codes[k] >> b & 1 else "0" for b in range(5)) + f" pe{k} vdd 0 phase_cmp"
-        for k, d in enumerate(spac))
-    tdec = 2e-9 + 5e-9 + 10e-9
-    deck = f"""* model bench, quad: trim step and the phase comparator's slope, {c['name']} corner
+    deck = f"""* model bench, trim: quad_buf's trim step, {c['name']} corner
 {include(c, ())}
 .option method=trap rshunt=1e8
 vsup vdd 0 {vdd}
@@ -740,28 +813,60 @@ c0p o0p 0 110f
 c0n o0n 0 110f
 c15p o15p 0 110f
 c15n o15n 0 110f
-vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
-{cmp}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p {tdec + 0.1e-9:.6g} 0 3p
+tran 1p 4.1n 0 3p
 let o0 = v(o0p) - v(o0n)
 let o15 = v(o15p) - v(o15n)
-wrdata quad.dat o0 o15
+wrdata trim.dat o0 o15
+.endc
+.end
+"""
+    bl.run(c, "trim", deck, minutes=2)
+    w = read(c["dir"] / "trim.dat")
+    t = w["time"]
+    x0, x15 = crossings(t, w["o0"]), crossings(t, w["o15"])
+    x0 = x0[(x0 > 2e-9) & (x0 < 4e-9)]
+    d = np.mean([x15[x15 > x - 20e-12][0] - x for x in x0])
+    out["trim_step"] = float(d * F_LOCK * 360 / 15)
+    return out
+
+
+def cmp(c, out):
+    """cmp_slope, cmp_offset, dac_step: three phase_cmp copies from CML sources (0.1 V a side
+    through 200 ohm), at I/Q spacings 85 and 95 degrees with the offset DAC at code 16 and at 85
+    degrees with code 20; preamplifier 2's output qp2 - qn2, where the DAC acts, just before the
+    second decision (clk's falling edge)."""
+    vdd = c["vdd"]
+    spac = (85, 95, 85)
+    codes = (16, 16, 20)
+    ibs = ("ib_cmp", "ib_lf", "ib_fll")
+    cells = "\n".join(
+        f"vi{k}p i{k}p 0 sin(1.0 0.1 {F_LOCK:.6g} 0 0 0)\nvi{k}n i{k}n 0 sin(1.0 -0.1 {F_LOCK:.6g} 0 0 0)\n"
+        f"vq{k}p q{k}p 0 sin(1.0 0.1 {F_LOCK:.6g} 0 0 {-d})\nvq{k}n q{k}n 0 sin(1.0 -0.1 {F_LOCK:.6g} 0 0 {-d})\n"
+        f"rip{k} i{k}p ci{k}p 200\nrin{k} i{k}n ci{k}n 200\nrqp{k} q{k}p cq{k}p 200\nrqn{k} q{k}n cq{k}n 200\n"
+        f"xc{k} ci{k}p ci{k}n cq{k}p cq{k}n 0 clk {ibs[k]} "
+        + " ".join("vdd" if codes[k] >> b & 1 else "0" for b in range(5)) + f" pe{k} vdd 0 phase_cmp"
+        for k, d in enumerate(spac))
+    tdec = 2e-9 + 5e-9 + 10e-9
+    # 10 ps steps: preamplifier 2's outputs move under 1 mV of their 0.6 V against 3 ps
+    deck = f"""* model bench, cmp: the phase comparator's slope, offset and DAC step, {c['name']} corner
+{include(c, ())}
+.option method=trap rshunt=1e8
+vsup vdd 0 {vdd}
+xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
+vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+{cells}
+.control
+set num_threads=1
+tran 1p {tdec + 0.1e-9:.6g} 0 10p
 {chr(10).join(f"let l{k} = v(xc{k}.qp2) - v(xc{k}.qn2){chr(10)}meas tran lab{k} find l{k} at={tdec - 0.1e-9:.6g}" for k in range(3))}
 .endc
 .end
 """
-    log = bl.run(c, "quad", deck, minutes=5)
-    w = read(c["dir"] / "quad.dat")
-    t = w["time"]
-    a, b = 2e-9, 4e-9
-    x0, x15 = crossings(t, w["o0"]), crossings(t, w["o15"])
-    x0 = x0[(x0 > a) & (x0 < b)]
-    d = np.mean([x15[x15 > x - 20e-12][0] - x for x in x0])
-    out["trim_step"] = float(d * F_LOCK * 360 / 15)
+    log = bl.run(c, "cmp", deck, minutes=5)
     lv = [bl.measured(log, f"lab{k}") for k in range(3)]
     out["cmp_slope"] = float((lv[1] - lv[0]) / (spac[1] - spac[0]))
     out["cmp_offset"] = float((lv[0] + lv[1]) / 2)
@@ -838,33 +943,36 @@ ABSENT = {"inner_hi": "loop_filter has no inner window comparator",
 }
 
 
+def cpu():
+    """CPU seconds of the bench's finished runs (ngspice and what it called)."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def bench():
     import datetime
-    import time
     c = bl.corner()
-    # noise at typ alone, where the specification sets jitter: the kicked copy doubles the lock run
+    # noise at typ alone, where the specification sets jitter
     noise = c["name"] == "typ"
     out, clock = {}, {}
-    t = time.time()
-    f, (band, vx) = table(c, out)
-    clock["table"] = time.time() - t
-    t = time.time()
-    w, t_kicks = lock(c, band, vx, noise, out)
-    clock["lock"] = time.time() - t
-    out["band_lock"], out["vctl_lock"] = band, vx
-    for name, step in (("det", det), ("filt", filt), ("pump", pump), ("pfd", pfd), ("div", div), ("quad", quad)):
-        t = time.time()
+    t = cpu()
+    f, w, p = osc(c, out, noise)
+    clock["osc"] = cpu() - t
+    for name, step in (("det", det), ("filt", filt), ("pump", pump), ("pfd", pfd), ("div", div), ("trim", trim),
+                       ("cmp", cmp)):
+        t = cpu()
         step(c, out)
-        clock[name] = time.time() - t
+        clock[name] = cpu() - t
     if noise:
-        t = time.time()
-        h, ph = osc_phase_noise(c, w, t_kicks, out)
+        t = cpu()
+        h, ph = osc_phase_noise(c, w, p, out)
         inband(c, out)
-        clock["noise"] = time.time() - t
+        clock["noise"] = cpu() - t
         with open(c["dir"] / "isf.csv", "w") as fh:
             fh.write("class,node,phase_rad,h_rad_per_c\n")
-            for (cls, node), p, v in zip(KICKS, ph, h):
-                fh.write(f"{cls},{node},{p:.5f},{v:.6g}\n")
+            for (cls, node), q, v in zip(KICKS, ph, h):
+                fh.write(f"{cls},{node},{q:.5f},{v:.6g}\n")
+    clock["total"] = sum(clock.values())
     out["temp"] = float(os.environ.get("SIGNOFF_TEMP", "27"))
     out["f_ref"], out["n_div"] = F_REF, N_DIV
     for b in BANDS:
@@ -910,4 +1018,7 @@ def bench():
 
 
 if __name__ == "__main__":
-    bl.main(bench)
+    if sys.argv[1:2] == ["--pick"]:
+        pick(sys.argv[2], sys.argv[3])
+    else:
+        bl.main(bench)
