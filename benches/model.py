@@ -39,7 +39,7 @@ DV_KVCO = 0.05
 T_LOCK = 5e-9        # the table's last point (band 4, 0.9 or 0.6 V) to vx + 50 mV: f within 0.3 MHz
 KICK_AT = {"typ": (4, 0.6)}     # the lock point of this bench's runs, where the kicks fall during the start
 KICK_TOL = 0.02      # a lock point further than this from KICK_AT, or in another band, gets its own kick run
-KV_TOL = 0.01        # a second pair of plateaus when the clocked 6.4 GHz point lies further from the first's centre
+KV_TOL = 0.03        # a second pair of plateaus when the clocked 6.4 GHz point lies further from the first's centre
 KICK_Q = 8e-15       # 8 % of a node's charge swing: 0.1..0.4 ps a kick
 KICK_W = 10e-12
 T_KICK0 = 6.35e-9
@@ -125,7 +125,7 @@ def iq_deg(t, i, q, a, b):
     """Rising I to the next rising Q less 90 degrees, mean over I's rising crossings in a..b."""
     xi, xq = crossings(t, i), crossings(t, q)
     per = np.mean(np.diff(xi[(xi >= a - 0.5e-9) & (xi <= b + 0.5e-9)]))
-    xi = xi[(xi >= a) & (xi <= b)]
+    xi = xi[(xi >= a) & (xi <= b) & (xi < xq.max())]
     return float(np.mean([(xq[xq > x][0] - x) / per * 360 for x in xi])) - 90
 
 
