@@ -630,6 +630,73 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Run: signoff sim model --corner slow, old and new bench (build/signoff/old_slow,
   lead_model_slow), and hand runs of the lock deck held 40 ns and with 8 ns windows (this session).
 
+## model bench: Kvco read 4 % low at slow and fast
+- Symptom: the bench rewritten to one oscillator run read kvco_lock 0.759 / 1.340 GHz/V at slow /
+  fast against the old bench's 0.729 / 1.286 (+4.1, +4.2 %), bandwidth 4.158 / 5.879 MHz against
+  4.045 / 5.781; at typ 1.0456 against 1.0475.
+- Cause: the old lock run read f at vx - 50 mV 2.2 to 3.0 ns after its 100 mV step, while the
+  tail mirror's gate and the amplitude loop still move it: at slow f fell from 6370 to 6362 MHz
+  over that window and held 6359.4 from 3.3 ns on, 3 to 10 MHz on a 79 MHz secant; at fast it
+  still fell 1 MHz a ns at 4.65 ns. 0.8 ns windows that did or did not hold a sampler edge added
+  up to 1.4 MHz more. At typ this error and the kicked copy on the shared vctl (the entry above)
+  happened to cancel. A first rewrite with the second plateau 2.15 ns after its step read 1.011
+  GHz/V at typ.
+- Fix: each plateau settles 5 ns (f within 0.3 MHz at typ and slow) and is read over 0.35 ns
+  ending 50 ps before a rising clock edge, so the edges' pull is the same on both.
+- Run: signoff sim model at slow and fast before and after (this branch); f against time on the
+  plateaus from each run's osc.dat.
+
+## model bench: at fast the table's lock point lies 25 mV from the clocked 6.4 GHz point
+- Symptom: fast: band 5 reaches 6.4 GHz at 0.5948 V by the table; the clocked plateaus put it at
+  0.620 V (the old bench 0.617). Slow 0.566 against 0.561; typ within 0.4 mV.
+- Cause: the table's 0.6 V column at fast is read 1 to 5 ns after the step from 0.3 V, and the
+  amplitude loop at -40 C moves f by tens of MHz over tens of ns: band 5 at 0.6 V read 6404.6 MHz
+  where the plateaus, a hand sweep of vctl in 20 mV steps and a held run at 0.61 V give 6374.
+- Fix: the lock point stays the table's (as before) and Kvco's secant spans the clocked point:
+  centred on 0.620 V the pair read 1.358 against 1.340 GHz/V (1.3 %); at slow Kvco falls 0.36 %
+  a mV near 0.56 V (0.787 at 0.556, 0.759 at 0.566 V), 1.7 % for slow's 4.6 mV. A second pair
+  (10 ns) follows only past 30 mV. Not made: a longer settle after the 0.3 to 0.6 V step, about
+  10 ns a step at fast.
+- Run: signoff sim model --corner fast with the second pair past 10 and 25 mV (it ran: 1.358
+  GHz/V) and past 30 mV (1.340); hand runs at fast, band 5.
+
+## model bench: iq_dvctl is now the lock point's slope (+19..62 %)
+- Symptom: iq_dvctl 13.6 / 11.2 / 18.1 degrees a volt against 10.8 / 9.4 / 11.2 (typ / slow /
+  fast); iq_raw -0.83 / -0.01 / -1.14 against -0.79 / -0.51 / -1.13 degrees.
+- Cause: the new table reads a point 0.8 to 2.5 ns after its step, where the buffers' duty loops
+  still move the I/Q spacing by up to 1 degree from one window to the next (typ, band 4, 0.3 V:
+  -1.96 read, -4.24 settled); a line through three such points gave 7.1 and 14.4 degrees a volt in
+  two runs. The I/Q error is now read on the two settled lock plateaus, so iq_dvctl is the slope
+  over vx +/- 50 mV, not over 0.3..0.9 V; the tap phase's slope peaks near vref as Kvco does (at
+  typ, settled: 11.9 and 9.8 degrees a volt either side of 0.6 V).
+- Fix: kept: the loop holds vctl within about 0.1 V of the lock point, where the model's linear
+  term acts. The logic bench's trim cases keep their own parameter sets.
+- Run: signoff sim model at three corners (after); a settled table at typ (hand run, every point
+  held 7 ns).
+
+## model bench: d4's amplitude 1.2..2.7 % lower
+- Symptom: d4_amp 252.3 / 279.0 / 251.3 mV against 255.4 / 283.4 / 258.2; ad -0.9 / -1.3 /
+  -2.4 %, Kpd 1.159 against 1.169 uA/rad at typ.
+- Cause: the old bench took max - min of d4p over 2 ns that held a sampler edge, whose
+  common-mode step adds to the swing: in the old typ run's own record, 1.2 ns windows clear of
+  edges read 252.2..253.0 mV against its 255.4.
+- Fix: none: the edge-free reading is the sine the det and div decks stand in for.
+- Run: the old bench's typ lock record re-read; signoff sim model at three corners.
+
+## model bench: 5.0..5.7 minutes at typ with every core busy
+- Symptom: the rewritten bench took 5.02, 5.14, 5.26 and 5.73 minutes of one core at typ in four
+  runs while seven other ngspice runs shared the eight cores, and 3.60 and 4.09 in runs with three
+  to five; the budget is 5, the aim about 4.
+- Cause: the oscillator run is 68 ns at 3 ps on about 220 transistors (86 % of its time in device
+  evaluation), 2.2 to 3.6 s of one core a ns with the machine's load; a deck's CPU time grows by
+  up to 1.6x when the other cores are busy.
+- Fix: none more here. What is left: the kicks (16 ns at typ), the table (35 ns, settle set by
+  the amplitude loop's tail) and the lock plateaus (10 ns). The quad_buf loads are 18 % of a
+  nanosecond (a hand run with dvco_lines' dummy tap stage in their place: 71.7 against 87.4 s for
+  28 ns, f 5.1..5.9 MHz lower), but the I/Q error needs the buffers settled, which sine-driven
+  copies are not within 12 ns.
+- Run: signoff sim model --corner typ, six runs on this branch; hand runs at typ.
+
 ## Loop model
 
 ### Step mode: the first cycle read -43.5 ps for a -30 ps step

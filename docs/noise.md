@@ -2,21 +2,19 @@
 
 The random jitter `model.rj_ps` is an estimate from device-noise sensitivities (architecture, Loop
 model), not a noisy transient. The model bench (`benches/model.py`) measures the noise parameters
-at the typical corner; `build/bin/fortiq_model` shapes them by the loop and integrates 10 kHz to
-100 MHz (docs/model.md, Linear figures). Signoff judges jitter at typical only. The bench runs
-the noise decks at every corner all the same, because the model takes no fit without its noise
-keys; each corner's `rj_ps` is from that corner's own runs. A model that took a fit without them
-(and printed no rj) would save the two-copy run, about 2 minutes a corner, at slow and fast.
+at the typical corner, where the specification sets jitter, and only there; `build/bin/fortiq_model`
+shapes them by the loop and integrates 10 kHz to 100 MHz (docs/model.md, Linear figures). At slow
+and fast the parameter file carries no noise keys and the model prints no rj_ps.
 
 ## Oscillator
 
 | step | how |
 |---|---|
 | operating point | the band that holds 6.4 GHz nearest mid-range, at the vctl the tuning table gives for it |
-| impulse sensitivity | two equal copies of the oscillator with their loads in one transient (`lock` deck); 20 kicks of 8 fC (10 ps triangles) into one copy's nodes, one every 1.25 ns from 6.35 ns, each 0.25 ns after the sampler's clock edge plus a golden-ratio share of the period, so the kicks fall across the cycle |
-| phase shift | d4's rising and falling crossings, kicked copy against the other, averaged from 0.5 ns after a kick to the next; crossings within 0.2 ns of a clock edge are skipped; h = -2 pi (shift) / T / q, rad per coulomb |
+| impulse sensitivity | the start of the model bench's oscillator run (`osc` deck), at band 4 and 0.6 V (the bench's lock point, checked against the table's within 20 mV, else a run of its own there): the sampler's clock stops low at 3.65 ns, and 20 kicks of 8 fC (10 ps triangles) fall one every 0.8 ns from 6.35 ns, each a golden-ratio share of the period later, so the kicks fall across the cycle |
+| phase shift | read against the oscillator's own phase: d4's rising and falling crossings from 1 ns before the first kick to the clock's restart, less a line, fitted by a cubic spline with knots every 2 ns (the start-up's drift) plus a step at each kick; crossings within 0.5 ns after a kick are left out; h = -2 pi (step) / T / q, rad per coulomb |
 | kicked nodes | gain-pair drains (d1n, d2n, d3n, da2n, da4n; 10 kicks), tail sources (sa1..3, sb1, sb2, sb4; 6), the drain-line termination (d0n; 2), the gate-line termination (g4n; 2) |
-| device noise | `.noise` of one gain device (xma1p) and one tail device (xmta1), each alone at its terminal voltages from the lock run at 8 points across a cycle; drain current noise at 10 kHz and 100 MHz |
+| device noise | `.noise` of one gain device (xma1p) and one tail device (xmta1), each alone at its terminal voltages from the oscillator run's last cycle at 8 points across it; drain current noise at 10 kHz and 100 MHz |
 | terminations | 4kT/R of each 50 ohm rppd, R measured at the corner |
 | white region | L(f) = sum over classes N <h^2 S_w> / (2 (2 pi f)^2); S_w at 100 MHz interpolated at each kick's phase of its own stage (45 degrees a stage); N = 16 gain devices, 8 tails, 2 terminations a line |
 | flicker corner | K = (S(10 kHz) - S_w) x 10 kHz; corner = sum N <h sqrt(K)>^2 / sum N <h^2 S_w> |
@@ -25,6 +23,22 @@ Left out: the coils' series resistance, the bank switches, the amplitude loop, t
 steering pair and tail mirror, whose noise reaches the tails through the mirror's gate (nda). A
 kick on nda moves the frequency for several nanoseconds, longer than a slot, so its sensitivity
 can't be read between kicks; it needs its own, longer run.
+
+The kicks were read on two copies until this issue (the kicked copy against an equal one in the
+same transient, the sampler clocked). Hand runs of that deck at typ, band 4, 0.6003 V, with the
+same 20 kicks, checked the one-copy reading and the stopped clock (device noise from the issue's
+start run in each row):
+
+| kicks read | pn_osc_1m, dBc/Hz | corner, MHz | h rms pair / tail, 10^11 rad/C |
+|---|---|---|---|
+| two copies, clock running (the old bench) | -105.18 | 1.28 | 6.82 / 6.13 |
+| two copies, clock stopped | -105.24 | 1.13 | 6.99 / 5.91 |
+| one copy (the kicked one), clock stopped, 1.25 ns slots | -105.49 | 0.90 | 7.16 / 5.93 |
+| one copy, clock stopped, 0.8 ns slots (crossings after 0.8 ns left out) | -105.66 | 1.27 | 7.04 / 5.77 |
+
+The unkicked copy read the same way gives a floor of 0.8 x 10^11 rad/C rms a kick, against
+6 x 10^11 for the kicks. With the clock running the one-copy reading is lost: each sampler edge
+steps the phase by 0.2..0.9 ps and relaxes it over about 1 ns, and the floor rises to 18 x 10^11.
 
 ## In-band sources
 
@@ -40,71 +54,31 @@ a reference period, held for the period (its one-sided density 2 T_ref var at lo
 
 ## Results at typical
 
-Model bench at typ, `signoff sim signoff/fortiq.toml model --corner typ` (run fit_typ3, schematic
-transistors, tt 1.20 V 27 C), band 3 at vctl 0.567 V; the fit is tests/cases/model_params_fit_typ.txt.
+Model bench at typ, `signoff sim signoff/fortiq.toml model --corner typ` (schematic transistors,
+tt 1.20 V 27 C): before, the run at this issue's start (two copies, band 4 at 0.6003 V); after,
+this branch's last run (one copy, kicks at band 4, 0.6 V; lock point 0.6044 V).
 
-| figure | value |
-|---|---|
-| pn_osc_1m | -107.8 dBc/Hz |
-| pn_osc_corner (1/f^3) | 0.66 MHz |
-| h rms: gain-pair drains, tails, drain termination, gate termination | 6.4, 3.3, 6.8, 0.65 x 10^11 rad/C |
-| h mean: the same | 0.25, -1.4, 0.44, -0.65 x 10^11 rad/C |
-| held kT/C noise (difference) | 0.62 mV rms |
-| ref_buf edge noise | 21 fs rms |
-| in_inband: kT/C, ref_buf, ss_pump | 4.9 x 10^-26, 1.0 x 10^-26, 5.3 x 10^-24 A^2/Hz |
-| in_inband | 5.4 x 10^-24 A^2/Hz |
+| figure | before | after |
+|---|---|---|
+| pn_osc_1m | -105.18 dBc/Hz | -105.62 dBc/Hz |
+| pn_osc_corner (1/f^3) | 1.28 MHz | 2.45 MHz |
+| h rms: gain-pair drains, tails, drain termination, gate termination | 6.82, 6.13, 1.54, 2.36 x 10^11 rad/C | 6.72, 4.91, 5.18, 1.26 x 10^11 rad/C |
+| spline fit's residual | | 3.1 fs rms a crossing |
+| held kT/C noise (difference) | 0.61 mV rms | 0.61 mV rms |
+| ref_buf edge noise | 21.5 fs rms | 20.5 fs rms |
+| in_inband: kT/C, ref_buf, ss_pump | 4.38 x 10^-26, 1.02 x 10^-26, 5.21 x 10^-24 A^2/Hz | 4.38 x 10^-26, 0.92 x 10^-26, 5.21 x 10^-24 A^2/Hz |
+| in_inband | 5.26 x 10^-24 A^2/Hz | 5.26 x 10^-24 A^2/Hz |
+| rj, 10 kHz to 100 MHz (loop model) | 0.240 ps | 0.249 ps |
 
-The white level repeats between runs (-108.0 dBc/Hz in the run before, fit_typ2, with the same
-kicks but no start kick); the flicker corner does not (4.9 MHz there). It rests on the mean of six
-tail kicks, whose signs vary with the stage and the phase, so it is known to within an order of
-magnitude only. More tail kicks (the method allows 50) cost 1.25 ns of a two-copy run each.
+The white level moves 0.4 dB and the corner doubles; with only two kicks a class, the
+terminations' h moves most (the kicks now fall at other phases of the cycle). The corner rests on
+the mean of six tail kicks, whose signs vary with the stage and the phase, so it is known to
+within an order of magnitude only. The in-band current sets the total up to about 5 MHz; rj
+moves 3.7 %, mostly with the corner.
 
-The bench printed no model figures at typ: the cells have no inner window comparator and no offset
-DAC, so the fit lacks inner_hi, inner_lo and dac_step and the bench failed, as it must. A hand run
-of `build/bin/fortiq_model --noise-csv` on the fit with those three keys at the architecture's
-design values (0.75 V, 0.45 V, 0.75 mV; none of them enters the noise, the bandwidth or the
-peaking) gave:
+The kicks still fall while the amplitude loop settles from its start-up overshoot (d4 1.7 V
+pk-pk differential at 6 ns, 1.0 V from about 17 ns), as they did on two copies: the pair kicks
+before 17 ns see a larger swing and read a smaller h. Kicks after the settling would cost about
+10 ns more at typ.
 
-| figure (loop model, hand run) | value |
-|---|---|
-| rj, 10 kHz to 100 MHz | 0.238 ps rms |
-| -3 dB bandwidth, peaking | 10.8 MHz, 0.63 dB |
-| crossover, phase margin | 7.1 MHz, 68.5 degrees |
-| Kpd averaged over the period | 1.20 uA/rad |
-| lock time | 5.99 us |
-
-The bandwidth is outside 3..8 MHz: kvco_lock is 1.30 GHz/V at the lock point against the
-0.87 GHz/V the filter was sized for (the table's 0.3..0.9 V secant in band 3 is 1.13 GHz/V; the
-steering pair peaks Kvco near vref).
-
-With loop_filter's R at half its length (18.35 um; the filt deck alone fits r_lf 2.40 kohm, C1 and
-C2 unchanged), the same hand run gives bw 5.3 MHz and peaking 1.75 dB: against the present cells
-a halved filter R moves the bandwidth into 3..8 MHz and the peaking out of its 1.5 dB limit.
-
-Plot: docs/plots/noise_typ.png, phase noise by source from that hand run's `--noise-csv`, drawn
-by `benches/plot_noise.py`: loop model, not a noisy simulation. The in-band current (ss_pump's
-noise at 1 MHz) sets the total up to about 5 MHz; the oscillator and the filter R follow near the
-bandwidth.
-
-## Fits by corner
-
-| key | typ (fit_typ3) | slow (fit_slow3) | fast (fit_fast2) |
-|---|---|---|---|
-| f_band0 .. 7 at 0.3 / 0.6 / 0.9 V | tests/cases/model_params_fit_typ.txt | no fit: band 0 at 0.3 V, 2 mV pk-pk on d4 | no fit: band 0 at 0.3 V, d4 1.22 then 1.59 V pk-pk |
-| lock band, vctl | 3, 0.567 V | | |
-| kvco_lock | 1.30 GHz/V | | |
-| ad, gm_ss, hold_frac | 0.338 V, 14.1 uS, 0.504 | | |
-| r_lf, c1_lf, c2_lf | 4.77 kohm, 52.1 pF, 1.11 pF | | |
-| i_fll_up, i_fll_dn | 99.2, 101.2 uA | | |
-| dead_zone, div_delay | 264, 730 ps | | |
-| v_pre, rail_hi, rail_lo | 0.599, 0.924, 0.276 V | | |
-| cmp_slope, cmp_offset | 4.49 mV a degree, 0.11 mV | | |
-| iq_raw, iq_dvctl, trim_step | 3.89 degrees, 13.4 degrees/V, 0.807 degrees a code | | |
-
-The table's points are short (2 to 6 ns) and the amplitude loop settles over tens of ns: the
-0.3 V column moved by 25 to 100 MHz (band 0 most) between fit_typ2, which started there from
-osc_en, and fit_typ3, which steps to it from 0.6 V; the 0.6 and 0.9 V columns moved by under
-7 MHz. The osc bench's table (4 and 8 ns points) is within 1.1 % of fit_typ3's.
-
-Bench time at typ: 7.4 minutes of one core (table 2.4, two-copy lock run 3.4, the rest 1.6) on a
-loaded machine; 5.8 in the run before. The budget is 6.
+Fits at every corner, before and after: docs/model.md, "Model bench".
