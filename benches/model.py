@@ -31,12 +31,13 @@ LOW, HIGH = (0, 1, 3, 2), (4, 5, 7, 6)
 ORDER = [(b, 0.6) for b in HIGH] + [(b, 0.3) for b in HIGH[::-1]] + [(b, 0.3) for b in LOW] \
     + [(b, 0.6) for b in LOW[::-1]] + [(b, 0.9) for b in LOW] + [(b, 0.9) for b in HIGH[::-1]]
 T_START = 13e-9      # the start-up's amplitude overshoot: f within 30 MHz of its settled value at typ
-SETTLE = (0.8e-9, 1.0e-9, 2.0e-9)   # after a change of bank bit 0, 1, 2 (20 kohm on 20, 40, 80 fF)
+SETTLE = (0.6e-9, 0.8e-9, 2.0e-9)   # after a change of bank bit 0, 1, 2 (20 kohm on 20, 40, 80 fF)
 SETTLE_V = 2.5e-9    # after a 0.3 V vctl step: the tail mirror's gate and the amplitude loop
 W = 0.35e-9          # a whole period or two, both edges
 CLEAR = 0.05e-9      # a lock window ends this long before the clock's rise
 DV_KVCO = 0.05
-T_LOCK = 5e-9        # the table's last point (band 4, 0.9 or 0.6 V) to vx + 50 mV: f within 0.3 MHz
+T_LOCK = 7.65e-9     # the table's last point (band 4, 0.9 or 0.6 V) to vx + 50 mV: f within 0.3 MHz of settled
+T_KV = 7.5e-9        # vx + 50 mV to vx - 50 mV: at 5 ns f still sits 1 MHz under its settled value
 KICK_AT = {"typ": (4, 0.6)}     # the lock point of this bench's runs, where the kicks fall during the start
 KICK_TOL = 0.02      # a lock point further than this from KICK_AT, or in another band, gets its own kick run
 KV_TOL = 0.03        # a second pair of plateaus when the clocked 6.4 GHz point lies further from the first's centre
@@ -176,11 +177,11 @@ def plan(corner, start=None, table=True):
                          SETTLE[(band ^ state[0]).bit_length() - 1] if band != state[0] else 0)
         pts.append((band, v, t + settle, t + settle + W))
         t, state = t + settle + W, (band, v)
-    # the lock segment's windows end just before rising edges of the restarted clock, 5 ns apart,
-    # where the edges' pull on f (1.4 MHz over a half period) is alike; each plateau settles for
-    # 4.65 ns. A second pair follows when the first puts 6.4 GHz over KV_TOL from its centre.
-    lock = [(t + T_LOCK + k * T_REF, t + T_LOCK + W + k * T_REF) for k in range(4)] if table else []
-    rises = [CLK0 + T_EDGE] + [lock[0][1] + CLEAR + (k - 1) * T_REF for k in range(5) if table]
+    # the lock segment's windows end just before edges of the restarted clock, late in a half
+    # period, where the edges' pull on f (1.4 MHz over a half period) is alike within 0.2 MHz. A
+    # second pair follows when the first puts 6.4 GHz over KV_TOL from its centre.
+    lock = [(t + T_LOCK + k * T_KV, t + T_LOCK + W + k * T_KV) for k in range(4)] if table else []
+    rises = [CLK0 + T_EDGE] + [lock[0][1] + CLEAR + (k - 1) * T_REF for k in range(8) if table]
     edges = sorted(rises + [r + T_REF / 2 for r in rises])
     return {"start": start or order[0], "kicks": kicks, "t_run": t_run, "edges": edges, "table": pts,
             "t_tab": t, "lock": lock, "t_mid": lock[1][1] if table else t_run,

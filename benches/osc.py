@@ -14,8 +14,8 @@ VCTLS = (0.3, 0.5, 0.7, 0.9)
 START_BAND = 3
 T_EN = 0.3e-9        # osc_en rises here, as in the closed-loop bench
 T_START = 20e-9      # start segment: band 3, vctl 0.6 V, no initial conditions
-T_SEG = 2.2e-9       # each band x vctl point of the sweep, which follows in the same run
-T_SEG_BAND = 4e-9    # the first point after a band change: the bank's switch nodes (10 kohm) and
+T_SEG = 2.0e-9       # each band x vctl point of the sweep, which follows in the same run
+T_SEG_BAND = 3.8e-9  # the first point after a band change: the bank's switch nodes (10 kohm) and
                      # the amplitude loop settle before its last 1 ns is measured
 T_MEAS = 1.0e-9      # frequency over the last 1 ns of each point (about 6 cycles)
 T_EDGE = 50e-12      # band bits and vctl steps

@@ -16,10 +16,14 @@ THR = 0.6                  # ref's threshold, as edges reads it
 # Open runs: the oscillator settles by about 23 ns, then four reference cycles at the preset give
 # d4's own phase modulation by the samplers' load steps and kicks (edges spur), R5's halves (four
 # hold and three track halves, so a linear drift of the start cancels) and the drift; after a step
-# in the next hold half, one cycle at +DV gives Kvco. The no-dummy run stops after three halves.
+# in the next hold half, one cycle at +DV gives Kvco.
 OPEN_RISE = 23.775e-9      # ref's source rises here and every 5 ns (quarter start: 3.775 mod 5)
 STEP = OPEN_RISE + 21e-9
 DV = 10e-3
+# R5 without the dummy (typ): after the Kvco cycle the dummy's clocks hold it off (its load no
+# longer switches) and three more halves follow, from the rise 2 ns after the freeze
+FREEZE = OPEN_RISE + 28e-9
+ND_RISE = OPEN_RISE + 30e-9
 # closed run: first hold after three reference cycles of the samplers (quarter start: 1.275 mod 5)
 HOLD = 16.275e-9
 RUN_NS = 62
@@ -120,11 +124,24 @@ wrdata run.wrdata v(d4p) v(d4n) v(ref) v(vctl)
 """
 
 
-def open_deck(c, band, vctl, dummy):
+def open_deck(c, band, vctl, freeze):
     bits = [("vdd" if band >> k & 1 else "0") for k in range(3)]
     steps = [(0, vctl), (STEP, vctl), (STEP + 0.05e-9, vctl + DV)]
-    tstop = OPEN_RISE + (27.5e-9 if dummy else 7.5e-9) + 0.7e-9
-    return f"""* Fortiq spur bench: {c['name']} corner, band {band}, vctl {vctl:.4f} V held, open{'' if dummy else ', no dummy'}
+    tstop = (ND_RISE + 7.7e-9) if freeze else OPEN_RISE + 28.2e-9
+    if freeze:
+        vdd = c['vdd']
+        dummy = f"""* the dummy's clocks through 1 ohm switches; from FREEZE its clk at 0 and clkb at vdd (held)
+.model swc sw vt={vdd / 2:.3f} vh=0 ron=1 roff=1e12
+vfz fz 0 pwl(0 0 {FREEZE:.6e} 0 {FREEZE + 10e-12:.6e} {vdd})
+vfzb fzb 0 pwl(0 {vdd} {FREEZE:.6e} {vdd} {FREEZE + 10e-12:.6e} 0)
+sd1 ref dck fzb 0 swc
+sd2 dck 0 fz 0 swc
+sd3 refb dckb fzb 0 swc
+sd4 dckb vdd fz 0 swc
+xsmd d4p d4n dck dckb dp dn vdd 0 ss_sampler"""
+    else:
+        dummy = "xsmd d4p d4n ref refb dp dn vdd 0 ss_sampler"
+    return f"""* Fortiq spur bench: {c['name']} corner, band {band}, vctl {vctl:.4f} V held, open{', then the dummy held' if freeze else ''}
 {includes(c, ('circuits/dvco.sp',), stdcells=True)}
 {COMMON.format(vdd=c['vdd'], ref=reference(OPEN_RISE, T_REF))}
 * osc_en rises after the operating point, so the oscillator starts from the bias alone
@@ -147,7 +164,7 @@ xc2p c2an c2p c2tl 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3
 xc2n c2ap c2n c2tl 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.3p as=0.6p pd=1.6u ps=3.2u
 xc2rp vdd c2ap 0 rppd w=1u l=5u
 xc2rn vdd c2an 0 rppd w=1u l=5u
-{SAMPLERS.format(dummy="xsmd d4p d4n ref refb dp dn vdd 0 ss_sampler" if dummy else "* no dummy sampler in this run (design-review R5)")}
+{SAMPLERS.format(dummy=dummy)}
 * the pump, off (ss_en low), loads the held nodes and ref as in the closed run
 xssen ssq ref 0 vdd 0 sg13g2_and2_1
 xpump hp hn ssq ib_ss vctl vdd 0 ss_pump
@@ -196,8 +213,8 @@ meas tran c1_start avg v(xlf.c1) from={HOLD - 3e-9:.6e} to={HOLD - 1e-9:.6e}
 meas tran vctl_end avg v(vctl) from={tstop - 20e-9:.6e} to={tstop:.6e}''')}"""
 
 
-def open_run(c, band, v, tag, dummy=True):
-    log = run(c, f"open_{tag}", open_deck(c, band, v, dummy), minutes=20)
+def open_run(c, band, v, tag, freeze=False):
+    log = run(c, f"open_{tag}", open_deck(c, band, v, freeze), minutes=20)
     if abs(measured(log, "vctl_r5") - v) > 2e-3:
         raise BenchError(f"open_{tag}: vctl is {measured(log, 'vctl_r5'):.4f} V, not the preset {v:.4f} V")
     data = c["dir"] / f"open_{tag}.wrdata"
@@ -209,8 +226,10 @@ def bench():
     c = corner()
     band, v = PRESET[c["name"]]
     d4 = "v(d4p)-v(d4n)"
+    # R5's comparison without the dummy shows what the dummy buys; at typ alone, for CI's cost
+    freeze = c["name"] == "typ"
     for tag in ("0", "1"):
-        data = open_run(c, band, v, tag)
+        data = open_run(c, band, v, tag, freeze)
         delay = ref_delay(data, OPEN_RISE)
         rise = OPEN_RISE + delay
         # the start's drift: a line through the four cycles' frequencies at the preset
@@ -233,12 +252,10 @@ def bench():
         raise BenchError(f"6.4 GHz at vctl {vlock:.4f} V, more than {DV * 1e3:.0f} mV from the second preset {v:.4f} V")
     half = edges("halves", data, d4, "v(ref)", "--from", rise - 0.1e-9, "--to", rise + 17.6e-9)
     own = edges("spur", data, d4, "v(ref)", "--from", rise - 0.1e-9, "--to", rise + 20.1e-9)
-    # R5's comparison without the dummy shows what the dummy buys; it runs at typ alone, for CI's cost
     nodummy = {}
-    if c["name"] == "typ":
-        data_nd = open_run(c, band, v, "nodummy", dummy=False)
-        rise_nd = OPEN_RISE + ref_delay(data_nd, OPEN_RISE)
-        nodummy["df_nodummy_mhz"] = edges("halves", data_nd, d4, "v(ref)", "--from", rise_nd - 0.1e-9,
+    if freeze:
+        rise_nd = ND_RISE + delay
+        nodummy["df_nodummy_mhz"] = edges("halves", data, d4, "v(ref)", "--from", rise_nd - 0.1e-9,
                                           "--to", rise_nd + 7.6e-9)["df_mhz"]
     # the stable crossing: falling d4p - d4n when the pump's push raises the frequency
     rising = PUMP_SIGN * kvco < 0
@@ -301,7 +318,7 @@ def bench():
         "d4_cm_v": cm,
         "ref_delay_ps": delay * 1e12,
         "ref_delay_closed_ps": ref_delay(data_c, HOLD) * 1e12,
-        "open_runs": int(tag) + 2,
+        "open_runs": int(tag) + 1,
         "run_ns": RUN_NS,
     }
 
