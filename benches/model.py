@@ -131,7 +131,7 @@ def iq_deg(t, i, q, a, b):
 
 
 # bias_gen and the oscillator's loads (Fortiq architecture, Oscillator, loads row): the sampler and
-# its dummy, clocked by a 200 MHz logic source; div2_cml into 5 fF a side (cml2cmos's input pair);
+# its dummy, clocked by a 200 MHz logic source (held low through the start and the table); div2_cml into 5 fF a side (cml2cmos's input pair);
 # quad_buf I and Q at trim code 8 into 100 fF and the comparator's 10 fF. ref_buf and cml2cmos
 # sit in the det and div decks: their rail-to-rail edges here cost more than their loads tell.
 SURROUND = """xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
@@ -164,7 +164,7 @@ def plan(corner, start=None, table=True):
     edges' kick on it is a term of its own, design review E24). With kicks (start given), they
     fall during the start-up and the table follows; otherwise the table's first point waits
     T_START. Returns the start, the kicks, the clock's edges (midpoints), the table's windows,
-    and the lock segment's two windows (vx + 50 mV, vx - 50 mV)."""
+    and the lock segment's windows: vx + 50 mV and vx - 50 mV, twice if the second pair runs."""
     kicks = kick_times() if start else []
     t_run = kicks[-1] + T_KICK if kicks else 0.0
     order = ORDER if kicks else ORDER[::-1]

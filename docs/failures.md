@@ -630,39 +630,39 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Run: signoff sim model --corner slow, old and new bench (build/signoff/old_slow,
   lead_model_slow), and hand runs of the lock deck held 40 ns and with 8 ns windows (this session).
 
-## model bench: Kvco read 4 % low at slow and fast
-- Symptom: the bench rewritten to one oscillator run read kvco_lock 0.759 / 1.340 GHz/V at slow /
-  fast against the old bench's 0.729 / 1.286 (+4.1, +4.2 %), bandwidth 4.158 / 5.879 MHz against
-  4.045 / 5.781; at typ 1.0456 against 1.0475.
-- Cause: the old lock run read f at vx - 50 mV 2.2 to 3.0 ns after its 100 mV step, while the
-  tail mirror's gate and the amplitude loop still move it: at slow f fell from 6370 to 6362 MHz
-  over that window and held 6359.4 from 3.3 ns on, 3 to 10 MHz on a 79 MHz secant; at fast it
-  still fell 1 MHz a ns at 4.65 ns. 0.8 ns windows that did or did not hold a sampler edge added
-  up to 1.4 MHz more. At typ this error and the kicked copy on the shared vctl (the entry above)
-  happened to cancel. A first rewrite with the second plateau 2.15 ns after its step read 1.011
-  GHz/V at typ.
-- Fix: each plateau settles 5 ns (f within 0.3 MHz at typ and slow) and is read over 0.35 ns
-  ending 50 ps before a rising clock edge, so the edges' pull is the same on both.
-- Run: signoff sim model at slow and fast before and after (this branch); f against time on the
-  plateaus from each run's osc.dat.
+## model bench: Kvco read on plateaus that had not settled
+- Symptom: the rewritten bench's kvco_lock moved with its plateaus' timing: at typ 1.060 GHz/V
+  with both 5 ns long, 1.046 and 1.030 with other tables before them, 1.011 with the second 2.15
+  ns long; the old bench read 1.0475 / 0.729 / 1.286 at typ / slow / fast.
+- Cause: after a vctl step f settles in two parts, the tail mirror's gate within about 2 ns and
+  the amplitude loop over 5 to 10 ns. Hand runs with 20 ns plateaus: at typ f at vx + 50 mV read
+  6459.6, 6453.3, 6450.6, 6450.3 MHz at 2.9, 5.3, 7.8, 10.3 ns and then held within 0.2 MHz; at
+  vx - 50 mV 6347.0 at 5 ns, 6348.0 from 7.5 ns on; settled Kvco 1.023 GHz/V. At fast, on 0.620
+  V, 1.329. The old bench read its plateaus 2.2 to 3.0 ns after their steps, and at typ beside a
+  kicked copy on the shared vctl (the entry above).
+- Fix: the first plateau 7.65 ns after the table's last point, the second 7.5 ns after it, each
+  read over 0.35 ns late in a half period: 1.0213 / 0.7156 / 1.3282 GHz/V (-2.5, -1.9, +3.3 %
+  against the old bench), bandwidth 5.511 / 3.884 / 5.833 MHz against 5.720 / 4.045 / 5.781.
+  The loop bench's closed runs read 1.03 / 0.72 / 1.07 (README): typ and slow agree; fast does
+  not (design review E2).
+- Run: signoff sim model at three corners (this branch, last runs); hand runs of the osc deck
+  with 20 ns plateaus at typ and fast.
 
-## model bench: at fast the table's lock point lies 25 mV from the clocked 6.4 GHz point
-- Symptom: fast: band 5 reaches 6.4 GHz at 0.5948 V by the table; the clocked plateaus put it at
-  0.620 V (the old bench 0.617). Slow 0.566 against 0.561; typ within 0.4 mV.
+## model bench: at fast the table's lock point lies 28 mV from the clocked 6.4 GHz point
+- Symptom: fast: band 5 reaches 6.4 GHz at 0.592 V by the table; the clocked plateaus put it at
+  0.620 V (the old bench's table 0.617). Slow 0.558 against 0.560; typ within 0.6 mV.
 - Cause: the table's 0.6 V column at fast is read 1 to 5 ns after the step from 0.3 V, and the
-  amplitude loop at -40 C moves f by tens of MHz over tens of ns: band 5 at 0.6 V read 6404.6 MHz
+  amplitude loop at -40 C moves f by tens of MHz over tens of ns: band 5 at 0.6 V read 6407 MHz
   where the plateaus, a hand sweep of vctl in 20 mV steps and a held run at 0.61 V give 6374.
-- Fix: the lock point stays the table's (as before) and Kvco's secant spans the clocked point:
-  centred on 0.620 V the pair read 1.358 against 1.340 GHz/V (1.3 %); at slow Kvco falls 0.36 %
-  a mV near 0.56 V (0.787 at 0.556, 0.759 at 0.566 V), 1.7 % for slow's 4.6 mV. A second pair
-  (10 ns) follows only past 30 mV. Not made: a longer settle after the 0.3 to 0.6 V step, about
-  10 ns a step at fast.
-- Run: signoff sim model --corner fast with the second pair past 10 and 25 mV (it ran: 1.358
-  GHz/V) and past 30 mV (1.340); hand runs at fast, band 5.
+- Fix: none needed for Kvco, which is flat there (1.328 centred on 0.592 V, 1.329 settled on 0.620
+  V); a second pair of plateaus (15 ns) follows when the two points lie over 30 mV apart. vctl_lock
+  is still the table's, and the bench prints the clocked point as vctl_6g4. Not made: a longer
+  settle after the 0.3 to 0.6 V step, about 10 ns a step at fast.
+- Run: signoff sim model --corner fast (this branch); hand runs at fast, band 5.
 
-## model bench: iq_dvctl is now the lock point's slope (+19..62 %)
-- Symptom: iq_dvctl 13.6 / 11.2 / 18.1 degrees a volt against 10.8 / 9.4 / 11.2 (typ / slow /
-  fast); iq_raw -0.83 / -0.01 / -1.14 against -0.79 / -0.51 / -1.13 degrees.
+## model bench: iq_dvctl is now the lock point's slope (+19..56 %)
+- Symptom: iq_dvctl 13.6 / 11.2 / 17.5 degrees a volt against 10.8 / 9.4 / 11.2 (typ / slow /
+  fast); iq_raw -0.82 / -0.04 / -1.18 against -0.79 / -0.51 / -1.13 degrees.
 - Cause: the new table reads a point 0.8 to 2.5 ns after its step, where the buffers' duty loops
   still move the I/Q spacing by up to 1 degree from one window to the next (typ, band 4, 0.3 V:
   -1.96 read, -4.24 settled); a line through three such points gave 7.1 and 14.4 degrees a volt in
@@ -674,24 +674,27 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Run: signoff sim model at three corners (after); a settled table at typ (hand run, every point
   held 7 ns).
 
-## model bench: d4's amplitude 1.2..2.7 % lower
-- Symptom: d4_amp 252.3 / 279.0 / 251.3 mV against 255.4 / 283.4 / 258.2; ad -0.9 / -1.3 /
-  -2.4 %, Kpd 1.159 against 1.169 uA/rad at typ.
+## model bench: d4's amplitude 1.3..2.6 % lower
+- Symptom: d4_amp 252.0 / 276.5 / 251.6 mV against 255.4 / 283.4 / 258.2; ad -1.1 / -2.0 /
+  -2.3 %, Kpd 1.158 against 1.169 uA/rad at typ.
 - Cause: the old bench took max - min of d4p over 2 ns that held a sampler edge, whose
   common-mode step adds to the swing: in the old typ run's own record, 1.2 ns windows clear of
-  edges read 252.2..253.0 mV against its 255.4.
+  edges read 252.2..253.0 mV against its 255.4. The new reading is the mean of vx +/- 50 mV, where
+  the swing moves about 0.8 % a 50 mV.
 - Fix: none: the edge-free reading is the sine the det and div decks stand in for.
 - Run: the old bench's typ lock record re-read; signoff sim model at three corners.
 
 ## model bench: 5.0..5.7 minutes at typ with every core busy
-- Symptom: the rewritten bench took 5.02, 5.14, 5.26 and 5.73 minutes of one core at typ in four
-  runs while seven other ngspice runs shared the eight cores, and 3.60 and 4.09 in runs with three
-  to five; the budget is 5, the aim about 4.
-- Cause: the oscillator run is 68 ns at 3 ps on about 220 transistors (86 % of its time in device
-  evaluation), 2.2 to 3.6 s of one core a ns with the machine's load; a deck's CPU time grows by
-  up to 1.6x when the other cores are busy.
-- Fix: none more here. What is left: the kicks (16 ns at typ), the table (35 ns, settle set by
-  the amplitude loop's tail) and the lock plateaus (10 ns). The quad_buf loads are 18 % of a
+- Symptom: versions of the rewritten bench took 5.02, 5.14, 5.26 and 5.73 minutes of one core at
+  typ while seven other ngspice runs shared the eight cores, and 3.45 to 4.09 with one to five;
+  the budget is 5, the aim about 4. Within one quiet hour the old bench took 10.30 and the new
+  4.01.
+- Cause: the oscillator run is 60 to 70 ns at 3 ps on about 220 transistors (86 % of its time in
+  device evaluation), 2.2 to 3.6 s of one core a ns with the machine's load; a deck's CPU time
+  grows by up to 1.6x when the other cores are busy.
+- Fix: none more here. What is left: the kicks (16 ns at typ), the table (32 ns, settle set by
+  the amplitude loop's tail) and the lock plateaus (15.5 ns, set by Kvco's settling, the entry
+  above). The quad_buf loads are 18 % of a
   nanosecond (a hand run with dvco_lines' dummy tap stage in their place: 71.7 against 87.4 s for
   28 ns, f 5.1..5.9 MHz lower), but the I/Q error needs the buffers settled, which sine-driven
   copies are not within 12 ns.

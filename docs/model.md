@@ -186,7 +186,7 @@ noise and in_inband (the architecture's jitter budget) and pn_osc_corner (a plac
 
 | deck | circuit | fits | step, length |
 |---|---|---|---|
-| osc | bias_gen, dvco, sampler and dummy (logic clock), div2_cml into 5 fF, quad_buf I and Q into 110 fF | f_band0..7, kvco_lock, iq_raw, iq_dvctl, v_pre; d4 and g1 amplitude and level for the decks below; at typ the kicks (docs/noise.md) | 3 ps; 68 ns at typ, 59 ns at slow and fast |
+| osc | bias_gen, dvco, sampler and dummy (logic clock), div2_cml into 5 fF, quad_buf I and Q into 110 fF | f_band0..7, kvco_lock, iq_raw, iq_dvctl, v_pre; d4 and g1 amplitude and level for the decks below; at typ the kicks (docs/noise.md) | 3 ps; 69.9 ns at typ, 60.4 ns at slow and fast |
 | det | bias_gen, ref_buf, sampler, dummy, ss_pump; d4 a sine 25 MHz off 6.4 GHz | ad, gm_ss, hold_frac, q_ss0 (pump_q0_fc), ref_slew, held_cm | 8 ps; 53 ns |
 | filt | loop_filter | r_lf, c1_lf, c2_lf (.ac fit), rail and inner trips (.dc) | |
 | pump | fll_pump at vctl = vref | i_fll_up, i_fll_dn (.op) | |
@@ -205,28 +205,30 @@ One transient, stopped twice for decisions (`stop`, `shell python3 benches/model
 |---|---|---|
 | start | band 4 at 0.6 V (KICK_AT, this bench's lock point); the sampler's clock stops low at 3.65 ns; 20 kicks from 6.35 ns, one every 0.8 ns, to 22.5 ns | band 4 at 0.9 V; the clock stops low at 3.65 ns; the first point at 13 ns |
 | table | from band 4 at 0.6 V: 0.6 V on bands 4, 5, 7, 6, then 0.3 V, then 0.3 V on 0, 1, 3, 2, 0.6 V, 0.9 V, then bands 6, 7, 5, 4 at 0.9 V | the same order reversed, so the 0.6 V points, which set the lock point, come last |
-| settle before a point | bank bit 0, 1, 2: 0.8, 1.0, 2.0 ns; a 0.3 V vctl step: 2.5 ns; f over the next 0.35 ns (one or two whole periods, both edges) | the same |
+| settle before a point | bank bit 0, 1, 2: 0.6, 0.8, 2.0 ns; a 0.3 V vctl step: 2.5 ns; f over the next 0.35 ns (one or two whole periods, both edges) | the same |
 | first stop | the band that holds 6.4 GHz nearest 0.6 V and its vctl from the table (vx); vctl goes to vx + 50 mV and the clock runs again | the same |
-| lock plateaus | f 5 ns later at vx + 50 mV, and 5 ns after that at vx - 50 mV, each over 0.35 ns ending 50 ps before a rising clock edge | the same |
+| lock plateaus | f 7.65 ns later at vx + 50 mV, and 7.5 ns after that at vx - 50 mV, each over 0.35 ns ending 50 ps before a clock edge | the same |
 | second stop | the clocked 6.4 GHz point from the two plateaus; further than 30 mV from vx, a second pair there (not needed at any corner so far) | the same |
 
 The table is the oscillator with the samplers held (their edges' kick on it is a term of its
 own, design review E24: at fast, band 5, 0.61 V, held and clocked agree within 0.5 MHz between
-edges). The two plateaus are clocked and alike in their place against the edges, which pull f by
-1.4 MHz over a half period, and each has settled: at typ f at vx - 50 mV reads 6348.6 MHz from
-3.3 ns after its step on, within 0.2 MHz. kvco_lock is their secant; iq_raw and iq_dvctl come
-from the I/Q error on the same plateaus (the buffers' duty loops are still moving 1 to 5 ns after
-a table point's step), and d4 and g1's amplitude and level from their last 1.2 ns, where no clock
-edge falls.
+edges). The two plateaus are clocked and read late in a half period, where the edges' pull on f
+(1.4 MHz over a half period) is alike within 0.2 MHz. After a vctl step f settles in two parts,
+the tail mirror's gate within about 2 ns and the amplitude loop over 5 to 10 ns: hand runs with
+20 ns plateaus read at typ 6459.6, 6453.3, 6450.6 and 6450.3 MHz at 2.9, 5.3, 7.8 and 10.3 ns at
+vx + 50 mV (then within 0.2 MHz), and 6347.0 at 5 ns against 6348.0 from 7.5 ns on at vx - 50 mV;
+settled, Kvco is 1.023 GHz/V at typ and 1.329 at fast (at 0.620 V). The bench reads 1.0213 and
+1.328. kvco_lock is the plateaus' secant; iq_raw and iq_dvctl come from the I/Q error on the same
+plateaus (the buffers' duty loops still move the I/Q spacing 1 to 5 ns after a table point's
+step), and d4 and g1's amplitude and level from their last 1.2 ns, where no clock edge falls.
 
 Against a settled table at typ (a hand run of this issue on the osc deck's circuit, every point
-held 7 ns after a 20 ns start, read between edges), the new table is within 9.4 MHz rms and
-17.4 MHz at worst; the old one within 11.2 and 41.1 (its first point, read 5 ns after the start's
+held 7 ns after a 20 ns start, read between edges), the new table is within 9.6 MHz rms and 18.3
+MHz at worst; the old one within 11.2 and 41.1 (its first point, read 5 ns after the start's
 amplitude overshoot). At fast the table's 0.6 V column reads up to 30 MHz high after the step from
 0.3 V: the amplitude loop settles over tens of ns at -40 C. The lock point read from the table
-then lies 25 mV below the clocked 6.4 GHz point (0.595 against 0.620 V), and Kvco's secant is
-taken there: 1.340 GHz/V, against 1.358 with the pair centred on 0.620 V (fast, first runs of
-this design), 1.3 % (docs/failures.md).
+then lies 28 mV below the clocked 6.4 GHz point (0.592 against 0.620 V); Kvco is flat there (the
+bench's 1.328 centred on 0.592 V, 1.329 settled on 0.620 V).
 
 The block decks' shorter steps and runs, each checked against the old deck at typ (hand runs of
 the bench's functions with the old run's d4 and g1):
@@ -243,34 +245,36 @@ the bench's functions with the old run's d4 and g1):
 
 ### Minutes and parameters before and after
 
-Minutes of one core (the bench's `minutes_*` lines: before, wall time of each step; after, the
-CPU time of ngspice and what it called). Before: typ from the issue's own run, slow and fast
-from runs on this branch before the change; after: this branch's last runs (model bench at each
-corner). Four to eight of the machine's eight cores ran other work in every run; the new bench
-took 4.1 to 5.7 minutes at typ in runs of the same decks as the machine's load changed, so
-compare within a row.
+Minutes of one core, the bench's `minutes_*` lines (before: wall time of each step of a
+single-thread run; after: CPU time of ngspice and what it called). Before: typ from this issue's
+start run, slow and fast from runs on this branch before the change; after: this branch's last
+runs (`signoff sim signoff/fortiq.toml model --corner C`, three to four of the eight cores busy
+with other runs). The CPU time of one deck moves by up to 1.6x with the machine's load: the
+old bench took 10.30 minutes at typ and the new one 4.01 within the same hour on a quiet machine,
+and the new one 5.0 to 5.7 in earlier runs with every core busy, so compare within a row.
 
 | deck | typ before | typ after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|
-| table / osc | 4.31 | 2.90 | 4.68 | 2.59 | 4.34 | 2.83 |
+| table / osc | 4.31 | 2.53 | 4.68 | 2.30 | 4.34 | 2.94 |
 | lock (two copies at typ) | 5.01 | - | 2.01 | - | 2.13 | - |
-| det | 1.13 | 0.38 | 1.03 | 0.33 | 1.11 | 0.35 |
-| filt | 0.04 | 0.05 | 0.04 | 0.04 | 0.05 | 0.03 |
+| det | 1.13 | 0.26 | 1.03 | 0.35 | 1.11 | 0.33 |
+| filt | 0.04 | 0.03 | 0.04 | 0.04 | 0.05 | 0.03 |
 | pump | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
-| pfd | 1.25 | 0.22 | 1.20 | 0.27 | 1.05 | 0.34 |
-| div | 0.40 | 0.10 | 0.36 | 0.12 | 0.36 | 0.12 |
-| quad / trim and cmp | 1.66 | 0.06 + 0.33 | 1.54 | 0.08 + 0.39 | 1.38 | 0.05 + 0.35 |
-| noise | 0.04 | 0.03 | - | - | - | - |
-| total | 13.85 | 4.09 | 10.88 | 3.82 | 10.42 | 4.08 |
+| pfd | 1.25 | 0.19 | 1.20 | 0.29 | 1.05 | 0.21 |
+| div | 0.40 | 0.08 | 0.36 | 0.10 | 0.36 | 0.12 |
+| quad / trim and cmp | 1.66 | 0.05 + 0.28 | 1.54 | 0.06 + 0.44 | 1.38 | 0.07 + 0.30 |
+| noise | 0.04 | 0.02 | - | - | - | - |
+| total | 13.85 | 3.45 | 10.88 | 3.59 | 10.42 | 4.00 |
 
 | key | unit | typ before | typ after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|---|
-| kvco_lock | GHz/V | 1.0475 | 1.0456 | 0.7291 | 0.7591 | 1.2863 | 1.3397 |
-| vctl_lock | V | 0.6003 | 0.6044 | 0.5661 | 0.5660 | 0.6170 | 0.5948 |
-| ad | V | 0.3394 | 0.3362 | 0.3137 | 0.3096 | 0.3685 | 0.3595 |
-| gm_ss | uS | 13.679 | 13.693 | 13.644 | 13.636 | 11.638 | 11.640 |
+| kvco_lock | GHz/V | 1.0475 | 1.0213 | 0.7291 | 0.7156 | 1.2863 | 1.3282 |
+| vctl_lock | V | 0.6003 | 0.6044 | 0.5661 | 0.5582 | 0.6170 | 0.5919 |
+| vctl_6g4 (clocked 6.4 GHz point) | V | - | 0.6049 | - | 0.5602 | - | 0.6196 |
+| ad | V | 0.3394 | 0.3358 | 0.3137 | 0.3073 | 0.3685 | 0.3599 |
+| gm_ss | uS | 13.679 | 13.695 | 13.644 | 13.644 | 11.638 | 11.641 |
 | hold_frac |  | 0.5036 | 0.5035 | 0.5031 | 0.5031 | 0.5027 | 0.5027 |
-| pump_q0_fc | fC | 0.891 | 0.863 | 0.729 | 0.705 | 1.248 | 1.208 |
+| pump_q0_fc | fC | 0.891 | 0.862 | 0.729 | 0.703 | 1.248 | 1.209 |
 | i_fll_up | uA | 99.25 | 99.23 | 106.93 | 106.87 | 98.08 | 98.07 |
 | i_fll_dn | uA | 101.14 | 101.18 | 112.76 | 112.81 | 96.86 | 96.90 |
 | dead_zone | ps | 232.7 | 232.5 | 249.6 | 249.5 | 147.5 | 147.5 |
@@ -278,7 +282,7 @@ compare within a row.
 | r_lf | kohm | 3.505 | 3.505 | 3.925 | 3.925 | 3.132 | 3.132 |
 | c1_lf | pF | 80.03 | 80.03 | 88.05 | 88.05 | 72.02 | 72.02 |
 | c2_lf | pF | 1.507 | 1.507 | 1.657 | 1.657 | 1.357 | 1.357 |
-| v_pre | V | 0.5962 | 0.6002 | 0.5648 | 0.5700 | 0.6273 | 0.6300 |
+| v_pre | V | 0.5962 | 0.6003 | 0.5648 | 0.5699 | 0.6273 | 0.6300 |
 | rail_hi | V | 0.9245 | 0.9245 | 0.8825 | 0.8825 | 0.9669 | 0.9669 |
 | rail_lo | V | 0.2758 | 0.2758 | 0.2632 | 0.2632 | 0.2914 | 0.2914 |
 | inner_hi | V | 0.7497 | 0.7497 | 0.7155 | 0.7155 | 0.7845 | 0.7845 |
@@ -286,36 +290,36 @@ compare within a row.
 | cmp_slope | mV/deg | 122.58 | 121.94 | 62.94 | 62.39 | 126.66 | 126.52 |
 | cmp_offset | mV | -8.17 | -8.51 | -7.72 | -8.14 | -7.41 | -7.45 |
 | dac_step | mV | 5.237 | 5.229 | 4.280 | 4.277 | 5.545 | 5.544 |
-| iq_raw | deg | -0.79 | -0.83 | -0.51 | -0.01 | -1.13 | -1.14 |
-| iq_dvctl | deg/V | 10.8 | 13.6 | 9.4 | 11.2 | 11.2 | 18.1 |
+| iq_raw | deg | -0.79 | -0.82 | -0.51 | -0.04 | -1.13 | -1.18 |
+| iq_dvctl | deg/V | 10.8 | 13.6 | 9.4 | 11.2 | 11.2 | 17.5 |
 | trim_step | deg | 0.627 | 0.627 | 0.595 | 0.594 | 0.602 | 0.602 |
-| pn_osc_1m | dBc/Hz | -105.17 | -105.62 | - | - | - | - |
-| pn_osc_corner | MHz | 1.28 | 2.45 | - | - | - | - |
+| pn_osc_1m | dBc/Hz | -105.17 | -105.60 | - | - | - | - |
+| pn_osc_corner | MHz | 1.28 | 2.47 | - | - | - | - |
 | in_inband | 1e-24 A^2/Hz | 5.261 | 5.258 | - | - | - | - |
-| d4_amp | mV | 255.4 | 252.3 | 283.4 | 279.0 | 258.2 | 251.3 |
-| d4_dc | V | 1.0720 | 1.0779 | 0.9929 | 0.9880 | 1.1306 | 1.1304 |
-| g1_amp | mV | 227.4 | 225.1 | 252.0 | 248.8 | 229.1 | 225.7 |
-| g1_dc | V | 0.9452 | 0.9398 | 0.8990 | 0.9221 | 0.9955 | 0.9954 |
+| d4_amp | mV | 255.4 | 252.0 | 283.4 | 276.5 | 258.2 | 251.6 |
+| d4_dc | V | 1.0720 | 1.0716 | 0.9929 | 0.9908 | 1.1306 | 1.1342 |
+| g1_amp | mV | 227.4 | 224.8 | 252.0 | 246.5 | 229.1 | 226.2 |
+| g1_dc | V | 0.9452 | 0.9461 | 0.8990 | 0.9158 | 0.9955 | 0.9928 |
 
 | figure | unit | typ before | typ after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|---|
-| bw_mhz | MHz | 5.720 | 5.657 | 4.045 | 4.158 | 5.781 | 5.879 |
-| peaking_db | dB | 0.847 | 0.854 | 0.926 | 0.907 | 0.995 | 0.983 |
+| bw_mhz | MHz | 5.720 | 5.511 | 4.045 | 3.884 | 5.781 | 5.833 |
+| peaking_db | dB | 0.847 | 0.870 | 0.926 | 0.954 | 0.995 | 0.989 |
 | lock_us | us | 5.992 | 5.992 | 5.992 | 5.992 | 5.992 | 5.992 |
-| rj_ps | ps | 0.2399 | 0.2487 | - | - | - | - |
-| kpd_avg_ua_rad | uA/rad | 1.169 | 1.159 | 1.077 | 1.062 | 1.078 | 1.052 |
-| crossover_mhz | MHz | 4.212 | 4.171 | 3.036 | 3.115 | 4.294 | 4.361 |
-| phase_margin_deg | deg | 72.58 | 72.60 | 73.04 | 73.04 | 72.26 | 72.27 |
+| rj_ps | ps | 0.2399 | 0.2494 | - | - | - | - |
+| kpd_avg_ua_rad | uA/rad | 1.169 | 1.158 | 1.077 | 1.055 | 1.078 | 1.053 |
+| crossover_mhz | MHz | 4.212 | 4.073 | 3.036 | 2.923 | 4.294 | 4.330 |
+| phase_margin_deg | deg | 72.58 | 72.64 | 73.04 | 73.02 | 72.26 | 72.27 |
 
-The f_band rows move by 10.1 / 9.2 / 14.0 MHz rms and 24 / 19 / 33 MHz at worst (typ / slow /
+The f_band rows move by 10.1 / 12.0 / 14.6 MHz rms and 24 / 30 / 31 MHz at worst (typ / slow /
 fast), the old and new tables' own errors added (above). Rows that move more than their fit's
-accuracy, and why, are in docs/failures.md ("model bench: ..."): kvco_lock at slow and fast
-(+4.1 %, +4.2 %), iq_raw and iq_dvctl (now the lock point's own slope), and d4_amp with ad at fast
-(-2.7 %, -2.4 %). The others stay within theirs: q_ss0 (-3.2 %) against its fit's 10 % standard
-error; cmp_offset (0.3 to 0.4 mV) against the 0.9 mV it moves when the comparator's clock starts
-1.5 ns earlier; pn_osc_1m (0.4 dB) and pn_osc_corner (x1.9) against docs/noise.md's; dead_zone
-and div_delay within 2 ps; v_pre (+4..5 mV), read after the table at 48 to 58 ns instead of at 6
-to 8 ns during the start.
+accuracy, and why, are in docs/failures.md ("model bench: ..."): kvco_lock (-2.5 / -1.9 / +3.3 %)
+and with it the bandwidth (-3.7 / -4.0 / +0.9 %), vctl_lock at fast, iq_raw and iq_dvctl (now
+the lock point's own slope), and d4_amp with ad at slow and fast (-2.4 and -2.6 %; ad -2.0 and -2.3 %). The others stay within
+theirs: q_ss0 (-3.2 %) against its fit's 10 % standard error; cmp_offset (0.3 to 0.4 mV) against
+the 0.9 mV it moves when the comparator's clock starts 1.5 ns earlier; pn_osc_1m (0.4 dB) and
+pn_osc_corner (x1.9) against docs/noise.md's; dead_zone and div_delay within 2 ps; v_pre (+3..5
+mV), read after the table instead of at 6 to 8 ns during the start.
 
 ## Library (model/pll.hpp)
 
