@@ -60,21 +60,21 @@ this branch's last run (one copy, kicks at band 4, 0.6 V; lock point 0.6044 V).
 
 | figure | before | after |
 |---|---|---|
-| pn_osc_1m | -105.18 dBc/Hz | -105.62 dBc/Hz |
-| pn_osc_corner (1/f^3) | 1.28 MHz | 2.45 MHz |
+| pn_osc_1m | -105.18 dBc/Hz | -105.60 dBc/Hz |
+| pn_osc_corner (1/f^3) | 1.28 MHz | 2.47 MHz |
 | h rms: gain-pair drains, tails, drain termination, gate termination | 6.82, 6.13, 1.54, 2.36 x 10^11 rad/C | 6.72, 4.91, 5.18, 1.26 x 10^11 rad/C |
 | spline fit's residual | | 3.1 fs rms a crossing |
 | held kT/C noise (difference) | 0.61 mV rms | 0.61 mV rms |
 | ref_buf edge noise | 21.5 fs rms | 20.5 fs rms |
 | in_inband: kT/C, ref_buf, ss_pump | 4.38 x 10^-26, 1.02 x 10^-26, 5.21 x 10^-24 A^2/Hz | 4.38 x 10^-26, 0.92 x 10^-26, 5.21 x 10^-24 A^2/Hz |
 | in_inband | 5.26 x 10^-24 A^2/Hz | 5.26 x 10^-24 A^2/Hz |
-| rj, 10 kHz to 100 MHz (loop model) | 0.240 ps | 0.249 ps |
+| rj, 10 kHz to 100 MHz (loop model) | 0.240 ps | 0.249 ps (kvco_lock 1.021 against 1.048 GHz/V) |
 
 The white level moves 0.4 dB and the corner doubles; with only two kicks a class, the
 terminations' h moves most (the kicks now fall at other phases of the cycle). The corner rests on
 the mean of six tail kicks, whose signs vary with the stage and the phase, so it is known to
 within an order of magnitude only. The in-band current sets the total up to about 5 MHz; rj
-moves 3.7 %, mostly with the corner.
+moves 4 %, with the corner and the lower bandwidth (5.51 against 5.72 MHz).
 
 The kicks still fall while the amplitude loop settles from its start-up overshoot (d4 1.7 V
 pk-pk differential at 6 ns, 1.0 V from about 17 ns), as they did on two copies: the pair kicks
