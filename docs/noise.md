@@ -81,4 +81,8 @@ pk-pk differential at 6 ns, 1.0 V from about 17 ns), as they did on two copies: 
 before 17 ns see a larger swing and read a smaller h. Kicks after the settling would cost about
 10 ns more at typ.
 
+Plot: docs/plots/noise_typ.png, phase noise by source from that run's `--noise-csv`, drawn by
+`benches/plot_noise.py`: loop model, not a noisy simulation. The in-band current sets the total
+up to about 5 MHz; the oscillator takes over near 1 MHz and outside the band.
+
 Fits at every corner, before and after: docs/model.md, "Model bench".
