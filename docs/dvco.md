@@ -3,8 +3,8 @@
 Schematic figures from `signoff sim signoff/fortiq.toml osc --corner C` (benches/osc.py), one
 corner at a time. The bench runs one transient: the start from osc_en at 0.3 ns with no initial
 conditions (band 3, vctl 0.6 V, 20 ns), then the eight bands with vctl rising 0.3, 0.5, 0.7,
-0.9 V in each (4 ns for the first point of a band, 2.2 ns for the others, frequency over the last
-1 ns). Then the loop broken at the coupler in .ac at band 3, vctl 0.6 V and the start bias (no
+0.9 V in each (3.8 ns for the first point of a band, 2.0 ns for the others, frequency over the
+last 1 ns; 4 and 2.2 ns until this issue, see "Bench time"). Then the loop broken at the coupler in .ac at band 3, vctl 0.6 V and the start bias (no
 swing, so the amplitude loop adds its whole share). Loads are the cells: ss_sampler and its dummy,
 div2_cml on d4, quad_buf on g1 and g3 at trim code 8. Biases are bias_gen's measured currents for
 the corner (49.4 / 58.1 / 45.0 uA) through PMOS copies, vref = vdd/2.
@@ -66,6 +66,31 @@ tuning path's lag (about 1 ns at the low end of the range, where the branch curr
 smallest). The 0.5..0.7 and 0.7..0.9 V slopes carry equal lags and are unbiased. Fine range and
 overlap take the 0.3 and 0.9 V points. The start-up drift is the frequency from 15 to 20 ns less
 that from 10 to 15 ns.
+
+### Bench time
+
+The sweep's points were 4 ns after a band change and 2.2 ns after a 0.2 V step until this issue,
+now 3.8 and 2.0 ns (frequency over the last 1 ns as before): the transient falls from 104.8 to
+98.4 ns; the .ac takes 3 s. Before: the CI run of the logic, model and corners issue (the bench
+unchanged since), and at typ a rerun of the old bench this issue; after: `signoff sim
+signoff/fortiq.toml osc --corner C` on this issue's branch. Schematic.
+
+| figure | typ before | typ after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| f_lo_ghz (cover_low) | 5.8568 | 5.8618 | 5.790 | 5.7944 | 5.987 | 5.9915 |
+| f_hi_ghz (cover_high) | 7.1308 | 7.1245 | 7.009 | 7.0075 | 7.219 | 7.2136 |
+| overlap_frac (band_overlap) | 0.7779 | 0.7748 | 0.711 | 0.7075 | 0.801 | 0.7944 |
+| gain_mode2 (second_mode) | 0.5782 | 0.5782 | 0.370 | 0.3697 | 0.809 | 0.8090 |
+| local Kvco 0.5..0.7 V, least / most band, GHz/V | 1.138 / 1.324 | 1.121 / 1.321 | | 0.705 / 0.887 | | 1.454 / 1.660 |
+| minutes of one core | 6.4 (CI), 6.27 | 4.72 | 5.7 (CI) | 4.64 | 6.0 (CI) | 5.10 |
+
+The rows move by 6.3 MHz at most and the overlap by 0.007. A point read 0.2 ns earlier after its
+step reads that much less settled: the 0.9 V point still moves by about 40 MHz a ns at 1.6 ns
+after the step from 0.7 V (typ), so each reading carries a settling error of tens of MHz, old or
+new, against margins of 440 MHz (cover_low), 510 MHz (cover_high) and 0.37 (overlap). The
+minutes after are CPU time of the bench's runs with three to five of the eight cores busy
+(typ: one of them a rerun of the old model bench); the old bench took 6.27 at typ in the same
+hour.
 
 ## For the loop
 
