@@ -249,9 +249,10 @@ Minutes of one core, the bench's `minutes_*` lines (before: wall time of each st
 single-thread run; after: CPU time of ngspice and what it called). Before: typ from this issue's
 start run, slow and fast from runs on this branch before the change; after: this branch's last
 runs (`signoff sim signoff/fortiq.toml model --corner C`, three to four of the eight cores busy
-with other runs). The CPU time of one deck moves by up to 1.6x with the machine's load: the
-old bench took 10.30 minutes at typ and the new one 4.01 within the same hour on a quiet machine,
-and the new one 5.0 to 5.7 in earlier runs with every core busy, so compare within a row.
+with other runs). The CPU time of one deck moves by up to 1.6x with the machine's load: within
+one quiet hour the old bench took 10.30 minutes at typ and a version of the new one with 1.5 ns
+less of lock plateaus 4.01; versions of the new one took 5.0 to 5.7 with every core busy. Compare
+within a row.
 
 | deck | typ before | typ after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|
