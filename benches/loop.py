@@ -289,11 +289,9 @@ def model_error(c, band, v0, f_v0, kvco, amp, cm, v_pre, record):
 
 
 def kvco_block(c, band, v):
-    """Kvco at v from the model bench's lock deck: the oscillator with its loads and bias, held
-    30 ns, then v +/- 50 mV."""
-    out = {}
-    fit.lock(c, band, v, False, out)
-    return out["kvco_lock"]
+    """Kvco at v from the model bench's oscillator deck: the oscillator with its loads and bias,
+    started at v, then v +/- 50 mV with the samplers clocked."""
+    return fit.kvco_at(c, band, v)
 
 
 def d4_shape(data, stable, t_from, t_to):

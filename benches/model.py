@@ -158,7 +158,7 @@ def kick_times():
     return [T_KICK0 + n * T_KICK + (n * 0.618034 % 1) / F_LOCK for n in range(len(KICKS))]
 
 
-def plan(corner, start=None, table=True):
+def plan(corner, start=None, table=True, order=None):
     """Times of one oscillator run. The sampler's clock stops low at its fall at 3.65 ns and
     starts again after the table: the table is the oscillator with the samplers held (their
     edges' kick on it is a term of its own, design review E24). With kicks (start given), they
@@ -167,7 +167,7 @@ def plan(corner, start=None, table=True):
     and the lock segment's windows: vx + 50 mV and vx - 50 mV, twice if the second pair runs."""
     kicks = kick_times() if start else []
     t_run = kicks[-1] + T_KICK if kicks else 0.0
-    order = ORDER if kicks else ORDER[::-1]
+    order = order or (ORDER if kicks else ORDER[::-1])
     state, t, pts = (start or order[0]), t_run, []
     for band, v in (order if table else []):
         if not pts and (band, v) == state:
@@ -201,16 +201,18 @@ def clock(c, p):
     return f"vrf rfs 0 pwl({on})\nrrf rfs ref 100\nvrb rbs 0 pwl({off})\nrrb rbs refb 100\n"
 
 
-def osc_deck(c, p, pick=True):
+def osc_deck(c, p, pick=True, hold=None):
     """One oscillator run: the kicks (if any) during the start-up, the table, then a stop at the
     table's end where `model.py --pick` reads the table and sets the lock point (vcl, vbl0..2) for
-    the lock segment: vx + 50 mV, then vx - 50 mV."""
+    the lock segment: vx + 50 mV, then vx - 50 mV. With hold = (band, vx) there is no pick: vcl
+    and vbl0..2 hold that point from the start."""
     vdd = c["vdd"]
-    vc, bp, t0 = [(0, p["start"][1])], [(0, p["start"][0])], p["t_run"]
+    v0 = hold[1] if hold else 0.0
+    vc, bp, t0 = [(0, p["start"][1] - v0)], [(0, None if hold else p["start"][0])], p["t_run"]
     for band, v, _, b in p["table"]:
         if t0 > 0:
-            vc.append((t0, v))
-            bp.append((t0, band))
+            vc.append((t0, v - v0))
+            bp.append((t0, None if hold else band))
         t0 = b
     if p["table"]:
         # from here vctl is vcl plus these offsets, and the bits are vbl0..2
@@ -243,9 +245,9 @@ source pick.ngs"""
 .option method=trap rshunt=1e8
 vsup vdd 0 {vdd}
 vc vc0 vcl pwl({pwl_steps(vc)})
-vcl vcl 0 dc 0
+vcl vcl 0 dc {v0:.6f}
 rc vc0 vctl 100
-{chr(10).join(f"vb{k} band{k} vbl{k} pwl({pwl_steps(bit[k])}){chr(10)}vbl{k} vbl{k} 0 dc 0" for k in range(3))}
+{chr(10).join(f"vb{k} band{k} vbl{k} pwl({pwl_steps(bit[k])}){chr(10)}vbl{k} vbl{k} 0 dc {bits(hold[0])[k] * vdd if hold else 0:g}" for k in range(3))}
 vos osc_en 0 pwl(0 0 {T_EN - 0.1e-9:.4g} 0 {T_EN:.4g} {vdd})
 {clock(c, p)}{SURROUND}{kicks}
 .control
@@ -292,6 +294,15 @@ def refine(p, w, vx):
     f_hi, f_lo = (freq(w["time"], w["d4"], a, b) for a, b in p)
     k = (f_hi - f_lo) / (2 * DV_KVCO)
     return k, vx - DV_KVCO + (F_LOCK - f_lo) / k
+
+
+def kvco_at(c, band, v):
+    """Kvco at band and v alone (the loop bench's block run): the oscillator run's start and its
+    first pair of lock plateaus, vx + 50 mV and vx - 50 mV, with the samplers clocked."""
+    p = plan(c["name"], order=[(band, v)])
+    p["t_end"] = p["t_mid"]
+    bl.run(c, "kvco", osc_deck(c, p, pick=False, hold=(band, v)), minutes=10)
+    return refine(p["lock"][:2], read(c["dir"] / "osc.dat"), v)[0]
 
 
 def pick(corner, stage):
