@@ -10,6 +10,8 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib  # noqa: E402
 from benchlib import BenchError  # noqa: E402
@@ -29,12 +31,15 @@ F_CHECK = 14e-9      # one frequency correction, on the 2 ns before it
 F_DRIFT = 0.005      # the start still drifts down after F_CHECK
 T_CLK = 10e-9        # the product's 100 MHz: at 200 MHz the comparator lost its slope at slow
 T_FIRST = 45e-9      # first decision, a falling clk edge (clk rises at 0, 10, 20 ns ...): the duty loops settle by 40 ns
+T_READ = 1e-9        # pe read after a decision; the latch has it within 0.6 ns
+PE_SURE = 0.1        # pe within this fraction of vdd from a rail is held to the logic's read
 W_MEAS = 5e-9        # one reference period, so a window holds one rising and one falling sampler kick
 T_SETTLE = 2e-9      # final code to its window
-T_OSC = 25e-9        # the cut's oscillator start: its taps settle by 20 ns
+T_OSC = 22.5e-9      # the cut's oscillator start, and the replay's handover: mid clk's float half
+TRIALS = [(0, 8), (0, 4), (0, 2), (0, 1), (1, 8), (1, 4), (1, 2), (1, 1)]   # (chopped, bit)
 P_WIN = 32           # cycles of the start's end that the replay repeats: one reference period
 R_TAP = 16           # the lines' impedance at a tap (ohm): |Z| at 6.4 GHz, .ac of the oscillator at its operating point
-STEP = {"start": 3e-12, "replay": 5e-12, "full": 3e-12}   # the oscillator at 5 ps moved its taps 0.3 degree
+STEP = {"start": 3e-12, "replay": 7.5e-12, "full": 3e-12}   # the oscillator at 5 ps moved its taps 0.3 degree
 CORNERS = {
     "typ": ("tt", "typ", 27, 1.2),
     "slow": ("ss", "wcs", 125, 1.14),
@@ -71,15 +76,28 @@ def hand_corner(name, seed, folder):
             "seed": str(seed)}
 
 
-def clock(vdd):
-    """100 MHz from t = 0, starting at its mean level on a rising edge; falling edges (decisions) at
-    5 ns + k x 10 ns."""
+def clock(vdd, t0=0.0, t_end=0.0):
+    """100 MHz, rising through its mean level at 0, 10, 20 ns ...; falling edges (decisions) at
+    5 ns + k x 10 ns. The sample's clock starts at t = 0 at its mean level; a deck that takes over at
+    t0 gets the same edges, t0 earlier."""
     e, h = 25e-12, T_CLK / 2
-    pts = [(0, vdd / 2), (e, vdd), (h - e, vdd), (h + e, 0), (T_CLK - e, 0), (T_CLK + e, vdd)]
-    return "vclk sclk 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in pts) + f") r={e:g}\nrclk sclk clk 100"
+    if t0 == 0:
+        pts = [(0, vdd / 2), (e, vdd), (h - e, vdd), (h + e, 0), (T_CLK - e, 0), (T_CLK + e, vdd)]
+        return "vclk sclk 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in pts) + f") r={e:g}\nrclk sclk clk 100"
+    phase = t0 % T_CLK
+    if min(phase, abs(phase - h), T_CLK - phase) < 2 * e:
+        raise BenchError(f"the replay's start {t0 * 1e9:g} ns falls on a clock edge")
+    pts = [(0, vdd if phase < h else 0)]
+    k = int(t0 // T_CLK)
+    while k * T_CLK < t0 + t_end + T_CLK:
+        for t, v in ((h - e, vdd), (h + e, 0), (T_CLK - e, 0), (T_CLK + e, vdd)):
+            if k * T_CLK + t > t0:
+                pts.append((k * T_CLK + t - t0, v))
+        k += 1
+    return "vclk sclk 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in pts) + ")\nrclk sclk clk 100"
 
 
-def quad_path(vdd):
+def quad_path(vdd, t0=0.0, t_end=0.0):
     return f"""* the quad path first: its mismatch draws stay put when the oscillator or its loads change
 xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
 xqi t1p t1n ib_qi vdd ti0 ti1 ti2 ti3 ip in vddi 0 quad_buf
@@ -107,7 +125,7 @@ vdac1 dac1 0 0
 vdac2 dac2 0 0
 vdac3 dac3 0 0
 vdac4 dac4 0 {vdd}
-{clock(vdd)}
+{clock(vdd, t0, t_end)}
 """
 
 
@@ -145,13 +163,14 @@ ilc slc 0 200u
 
 
 def source(name, node, start, v):
-    """A B-source through the recorded points that repeats the start's last P_WIN cycles after it.
-    A PWL voltage source puts a breakpoint on every point and cut the step to about 1 ps."""
-    t, tr = start["t"], start["t_rep"]
+    """A B-source through the recorded points of the start's last P_WIN cycles, repeated from the
+    deck's start at t0 of the sample. A PWL voltage source puts a breakpoint on every point and cut
+    the step to about 1 ps."""
+    t, tr, t0 = start["t"], start["t_rep"], start["t0"]
     p = t[-1] - tr
     pairs = [f"{a:.7e}, {b:.6e}" for a, b in zip(t, v)]
     body = ",\n".join("+ " + ", ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
-    u = f"(time < {tr:.7e} ? time : time - {p:.7e} * floor((time - {tr:.7e}) / {p:.7e}))"
+    u = f"(time + {t0:.7e} - {p:.7e} * floor((time + {t0 - tr:.7e}) / {p:.7e}))"
     return f"{name} {node} 0 v = pwl({u},\n{body})"
 
 
@@ -168,6 +187,51 @@ def replay_block(start):
     return "\n".join(lines) + "\n"
 
 
+def elements(text):
+    """The element lines of a netlist as token lists, comments cut, and its subcircuits as
+    name -> (ports, element lines)."""
+    top, defs, cur = [], {}, None
+    for line in text.lower().splitlines():
+        p = [x for x in re.split(r"[$;]", line)[0].split() if "=" not in x]
+        if not p or p[0][0] in "*+":
+            continue
+        if p[0] == ".subckt":
+            cur = defs[p[1]] = (p[2:], [])
+        elif p[0] == ".ends":
+            cur = None
+        elif p[0][0] != ".":
+            (cur[1] if cur else top).append(p)
+    return top, defs
+
+
+def quad_nets(c, text):
+    """The nets of the quad path's deck text: its own, then those inside bias_gen, the buffers,
+    phase_cmp and the kit cells as ngspice names them (the kit's devices are not entered)."""
+    lib = Path(c["netlist"]).read_text() + Path(os.path.expandvars(benchlib.STDCELLS)).read_text()
+    defs = elements(lib)[1]
+    found = []
+
+    def walk(lines, prefix, ports):
+        for p in lines:
+            nodes = p[1:-1] if p[0][0] == "x" else p[1:3]
+            found.extend(prefix + n for n in nodes if n not in ports and n != "0" and prefix + n not in found)
+            if p[0][0] == "x" and p[-1] in defs:
+                walk(defs[p[-1]][1], f"{prefix}{p[0]}.", defs[p[-1]][0])
+
+    walk(elements(text)[0], "", ())
+    return found
+
+
+def handover(start, nets):
+    """.ic lines that take the quad path on from the start's last point, at every net no source
+    drives. Without uic the operating point holds these and solves the rest (the devices'
+    internal nodes)."""
+    driven = {"vdd", "sclk", "vddi", "vddq", "inv", "ib_osc", "ib_div"} | {f"t{t}" for t in TAPS}
+    keep = [n for n in nets if n not in driven and n[:2] not in ("ti", "tq", "da")]
+    pairs = [f"v({n})={start['last'][n]:.9g}" for n in keep]
+    return "".join(".ic " + " ".join(pairs[k:k + 6]) + "\n" for k in range(0, len(pairs), 6)), {n: start["last"][n] for n in keep}
+
+
 def set_code(src, var, vdd, bits=4):
     """Control lines that drive a code held in var onto sources src0, src1, ..."""
     lines = []
@@ -179,12 +243,13 @@ def set_code(src, var, vdd, bits=4):
 
 def run_to(t):
     return f"""delete all
-stop when time > {t:g}
+stop when time > {t}
 resume"""
 
 
 def op_headroom():
-    """Control lines printing each listed device's Vds - Vdsat (and a pair's Vds) at the operating point."""
+    """Control lines printing each listed device's Vds - Vdsat (and a pair's Vds); run where a
+    transient has stopped after its operating point, they give the operating point's."""
     lines = []
     for name, kind in BIAS_DEVICES + BUF_DEVICES:
         v = f"@n.{name}.nsg13_lv_{'pmos' if kind == 'p' else 'nmos'}"
@@ -198,27 +263,12 @@ def op_headroom():
     return "\n".join(lines)
 
 
-def schedule():
-    """(stage, bit, decision, pe read) of each trial, and the final code's time. The code changes
-    where pe is read, on clk's rising edge, as the logic's flops do; a trial is decided one and a
-    half periods later, after a whole reset and float half on its code. The first trial of each
-    search waits one period more (E18): the plain one from the start with Q at code 8 until the
-    first decision, the chopped one after inv changes with its first code."""
-    trials, t_set = [], 0.0
-    for stage in (0, 1):
-        for j, bit in enumerate((8, 4, 2, 1)):
-            t_dec = T_FIRST if (stage, j) == (0, 0) else t_set + (2.5 if j == 0 else 1.5) * T_CLK
-            trials.append((stage, bit, t_dec, t_dec + T_CLK / 2))
-            t_set = t_dec + T_CLK / 2
-    return trials, t_set
-
-
 def fcheck(vdd, band0, vctl0, k0):
     t = F_CHECK
-    return f"""let band = {band0}
+    return f"""{run_to(f'{t:g}')}
+let band = {band0}
 let vc = {vctl0}
 let kv = {k0:g}
-{run_to(t)}
 let vd = v(g1p) - v(g1n)
 meas tran ta when vd=0 rise=1 from={t - 2e-9:g}
 meas tran tb when vd=0 rise=9 from={t - 2e-9:g}
@@ -259,34 +309,52 @@ echo band = $&band
 echo vctl = $&vc"""
 
 
-def search(vdd):
-    trials, t_fin = schedule()
-    lines = ["let code = 0"]
-    for n, (stage, bit, t_dec, t_read) in enumerate(trials):
-        if (stage, bit) == (1, 8):
-            lines += ["let code_plain = code", "let code = 0", f"alter vinv dc={vdd}"]
-        lines.append(f"let trial = code + {bit}")
-        if n > 0:
-            lines.append(set_code("vtq", "trial", vdd))
-        lines += [run_to(t_read),
-                  "let pe_now = pe[length(pe) - 1]",
-                  "let dcds = v(xpc.la) - v(xpc.lb)",
-                  f"meas tran dk avg dcds from={t_dec - 0.3e-9:g} to={t_dec - 0.05e-9:g}",
-                  f"let late = pe_now gt {vdd / 2}"]
+def search(vdd, t0=0.0, periods=1):
+    """Control lines of the plain and the chopped search as the logic runs them, in the deck's time
+    (the sample's, less t0). A trial is decided on a falling clk edge and pe read 1 ns later; when
+    pe is then within PE_SURE of a rail, the NOR latch holds it to the logic's read on the next
+    rising edge, so the next code goes on at once and the next falling edge decides it: one period
+    a trial, its reset half seeing about 4 ns of the code. An unresolved pe is read on that rising
+    edge, as the logic's flops do, and the next trial takes two periods. The first trial of each
+    search waits one period more (E18): the plain one with Q at code 8 from the start, the chopped
+    one after inv changes with its first code. periods=2 reads every trial on the rising edge."""
+    lo, hi = PE_SURE * vdd, (1 - PE_SURE) * vdd
+    lines = ["let code = 0", "let trial = 8", f"let tdec = {T_FIRST - t0:g}"]
+    for n, (stage, bit) in enumerate(TRIALS):
+        if periods == 1:
+            lines += [f"let tread = tdec + {T_READ:g}", run_to("$&tread"), "let pe_now = pe[length(pe) - 1]",
+                      f"let sure = (pe_now lt {lo:g}) + (pe_now gt {hi:g})", "if sure eq 0",
+                      f"  let tread = tdec + {T_CLK / 2:g}", run_to("$&tread"), "  let pe_now = pe[length(pe) - 1]",
+                      "end"]
+        else:
+            lines += ["let sure = 0", f"let tread = tdec + {T_CLK / 2:g}", run_to("$&tread"),
+                      "let pe_now = pe[length(pe) - 1]"]
+        lines += ["let dcds = v(xpc.la) - v(xpc.lb)", "let ta = tdec - 0.3e-9", "let tb = tdec - 0.05e-9",
+                  "meas tran dk avg dcds from=$&ta to=$&tb", f"let late = pe_now gt {vdd / 2}"]
         if stage == 1:
             lines.append("let late = 1 - late")
-        lines += [f"echo dec {n} stage {stage} trial $&trial pe $&pe_now t {t_dec:g} d $&dk",
+        lines += [f"echo dec {n} stage {stage} trial $&trial pe $&pe_now t $&tdec d $&dk read $&tread",
                   "if late eq 0", "  let code = trial", "end"]
+        if n == 3:
+            lines += ["let code_plain = code", "let code = 0", f"alter vinv dc={vdd}"]
+        if n < len(TRIALS) - 1:
+            extra = T_CLK if n == 3 else 0
+            lines += [f"let trial = code + {TRIALS[n + 1][1]}", set_code("vtq", "trial", vdd),
+                      f"let tdec = tdec + {T_CLK:g} * (2 - sure) + {extra:g}"]
     lines += ["let code_chop = code",
               "let code_final = floor((code_plain + code_chop + 1) / 2)",
               "let railed = (code_plain eq 0) + (code_plain eq 15) + (code_chop eq 0) + (code_chop eq 15)",
               "if railed gt 0", "  let code_final = 8", "end",
-              set_code("vtq", "code_final", vdd), "alter vinv dc=0"]
-    return "\n".join(lines), t_fin + T_SETTLE + W_MEAS
+              set_code("vtq", "code_final", vdd), "alter vinv dc=0",
+              f"let t_fin = tread + {T_SETTLE:g}", f"let t_stop = t_fin + {W_MEAS:g}", run_to("$&t_stop"),
+              "echo t_fin = $&t_fin"]
+    # the longest search: every pe unresolved
+    t_end = T_FIRST + (2 * len(TRIALS) - 1) * T_CLK + T_CLK / 2 + T_SETTLE + W_MEAS - t0
+    return "\n".join(lines), t_end
 
 
-def measures():
-    a, b = T_FIRST - W_MEAS, T_FIRST
+def measures(t0=0.0):
+    a, b = T_FIRST - W_MEAS - t0, T_FIRST - t0
     return f"""echo code_plain = $&code_plain
 echo code_chop = $&code_chop
 echo code_final = $&code_final
@@ -317,11 +385,11 @@ def includes(c, osc=True):
                              stdcells=".subckt sg13g2_inv_2" not in cells)
 
 
-def deck_full(c, step):
+def deck_full(c, step, periods=1):
     """The whole deck in one transient: oscillator start, search and final code."""
     vdd = c["vdd"]
     band0, vctl0, k0 = corner_preset(c)
-    text, t_end = search(vdd)
+    text, t_end = search(vdd, periods=periods)
     return f"""* quad bench, whole deck ({c['name']}, seed {c['seed']})
 {includes(c)}
 vdd vdd 0 {{vdd}}
@@ -330,89 +398,118 @@ vdd vdd 0 {{vdd}}
 .control
 set num_threads=1
 option method=trap
-op
-{op_headroom()}
 save ip in qp qn pe t1p t1n t3p t3n g1p g1n xpc.la xpc.lb i(vddi) i(vddq)
-stop when time > {F_CHECK - 3e-9:g}
+stop after 1
 tran 1p {t_end:g} 0 {step:g}
+{op_headroom()}
 {fcheck(vdd, band0, vctl0, k0)}
 {text}
-delete all
-resume
 {measures()}
-.endc
-.end
-""", t_end
-
-
-def deck_start(c, step):
-    """The cut's first deck: the whole deck, as short as the taps settle; writes the taps, the
-    currents into the buffers and bias_gen's oscillator and divider outputs."""
-    vdd = c["vdd"]
-    band0, vctl0, k0 = corner_preset(c)
-    vecs = " ".join([f"g{t}" for t in TAPS] + [f"i(vs{t})" for t in TAPS] + ["ib_osc", "ib_div"])
-    return f"""* quad bench, oscillator start ({c['name']}, seed {c['seed']})
-{includes(c)}
-vdd vdd 0 {{vdd}}
-{quad_path(vdd)}
-{osc_block(vdd, band0, vctl0)}
-.control
-set num_threads=1
-option method=trap
-op
-save {vecs}
-stop when time > {F_CHECK - 3e-9:g}
-tran 1p {T_OSC:g} 0 {step:g}
-{fcheck(vdd, band0, vctl0, k0)}
-delete all
-resume
-rusage all
-set wr_singlescale
-set wr_vecnames
-wrdata start.wrdata {vecs}
 .endc
 .end
 """
 
 
-def deck_replay(c, start, step):
-    """The cut's second deck: the quad path alone, the same instances first, on the start's taps."""
+def deck_start(c, step):
+    """The cut's first deck: the whole deck, as short as the taps settle. It keeps the taps, the
+    currents into the buffers and every net of the quad path for the replay's handover, and
+    prints the quad path's headroom at the operating point."""
     vdd = c["vdd"]
-    text, t_end = search(vdd)
-    return f"""* quad bench, quad path on the start's taps ({c['name']}, seed {c['seed']})
-{includes(c, osc=False)}
+    band0, vctl0, k0 = corner_preset(c)
+    path = quad_path(vdd)
+    vecs = [f"g{t}" for t in TAPS] + [f"i(vs{t})" for t in TAPS] + quad_nets(c, path)
+    save = "".join("save " + " ".join(vecs[k:k + 12]) + "\n" for k in range(0, len(vecs), 12))
+    return f"""* quad bench, oscillator start ({c['name']}, seed {c['seed']})
+{includes(c)}
 vdd vdd 0 {{vdd}}
-{quad_path(vdd)}
-{replay_block(start)}
+{path}
+{osc_block(vdd, band0, vctl0)}
 .control
 set num_threads=1
 option method=trap
-op
+{save}stop after 1
+tran 1p {T_OSC:g} 0 {step:g}
 {op_headroom()}
-save ip in qp qn pe t1p t1n t3p t3n xpc.la xpc.lb i(vddi) i(vddq)
-stop when time > {T_FIRST - W_MEAS:g}
-tran 1p {t_end:g} 0 {step:g}
-{text}
+{fcheck(vdd, band0, vctl0, k0)}
 delete all
 resume
-{measures()}
+rusage all
+unlet vd ta tb f vnew band vc kv v0 v1 v2
+set filetype=binary
+write start.raw
 .endc
 .end
-""", t_end
+"""
 
 
-def read_start(path):
-    """The start's record: time, taps, currents and bias nodes, and the repeat point P_WIN cycles of
-    g1 before the last rising zero crossing, which ends the record."""
-    rows = [line.split() for line in path.read_text().splitlines()]
-    names, data = rows[0], [[float(x) for x in r] for r in rows[1:] if r]
-    col = {n.lower(): k for k, n in enumerate(names)}
-    t = [r[0] for r in data]
+def deck_replay(c, start, step, periods=1):
+    """The cut's second deck: the quad path alone, the same instances first, taken on at the
+    start's end on its repeated taps."""
+    vdd = c["vdd"]
+    t0 = start["t0"]
+    text, t_end = search(vdd, t0, periods)
+    path = quad_path(vdd, t0, t_end)
+    ic, held = handover(start, quad_nets(c, path))
+    return f"""* quad bench, quad path on the start's taps from {t0 * 1e9:g} ns ({c['name']}, seed {c['seed']})
+{includes(c, osc=False)}
+vdd vdd 0 {{vdd}}
+{path}
+{replay_block(start)}
+{ic}
+.control
+set num_threads=1
+option method=trap
+save ip in qp qn pe t1p t1n t3p t3n xpc.la xpc.lb i(vddi) i(vddq)
+stop when time > {T_FIRST - W_MEAS - t0:g}
+tran 1p {t_end:g} 0 {step:g}
+{text}
+{measures(t0)}
+.endc
+.end
+""", held
+
+
+def read_raw(path):
+    """An ngspice binary rawfile of one real plot: vector names (lower case, node voltages bare,
+    source currents as i(name)) and its rows, a repeated time keeping its last row."""
+    blob = path.read_bytes()
+    at = blob.index(b"Binary:\n")
+    head = blob[:at].decode().splitlines()
+    nvar = int(next(x for x in head if x.startswith("No. Variables:")).split(":")[1])
+    npts = int(next(x for x in head if x.startswith("No. Points:")).split(":")[1])
+    first = head.index("Variables:") + 1
+    names = []
+    for line in head[first:first + nvar]:
+        if "dims=" in line:
+            raise BenchError(f"{path.name} holds a vector of another length: {line.strip()}")
+        name = line.split()[1].lower()
+        if name.endswith("#branch"):
+            name = f"i({name[:-7]})"
+        elif name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append(name)
+    data = numpy.frombuffer(blob, dtype="<f8", count=nvar * npts, offset=at + 8).reshape(npts, nvar)
+    t = data[:, 0]
+    data = data[numpy.append(t[1:] > t[:-1], True)]
+    return names, data
+
+
+def read_start(path, t0):
+    """The start's record: the repeat window, P_WIN cycles of g1 before its last rising zero
+    crossing, of the taps, the currents into the buffers and the bias nodes, and every node at the
+    start's end t0, where the replay takes over."""
+    names, data = read_raw(path)
+    col = {n: k for k, n in enumerate(names)}
+    t = list(data[:, 0])
+    if abs(t[-1] - t0) > 1e-13:
+        raise BenchError(f"the start ended at {t[-1] * 1e9:g} ns, not {t0 * 1e9:g}")
 
     def vec(name):
-        return [r[col[name]] for r in data]
+        if name not in col:
+            raise BenchError(f"the start wrote no {name}")
+        return list(data[:, col[name]])
 
-    out = {"t": t}
+    out = {}
     for tap in TAPS:
         out[f"g{tap}"] = vec(f"g{tap}")
         out[f"i{tap}"] = vec(f"i(vs{tap})")
@@ -424,20 +521,19 @@ def read_start(path):
     if len(rises) < P_WIN + 2:
         raise BenchError(f"the start's taps cross zero {len(rises)} times: no oscillation to replay")
     t_end, t_rep = rises[-1], rises[-1 - P_WIN]
-    keep = [k for k, x in enumerate(t) if x < t_end]
-    for key in out:
-        if key == "t":
-            continue
+    if t_rep < F_CHECK:
+        raise BenchError(f"the repeat window starts at {t_rep * 1e9:.2f} ns, before vctl's correction")
+    keep = [k for k, x in enumerate(t) if t_rep < x < t_end]
+    for key in list(out):
         v = out[key]
-        out[key] = [v[k] for k in keep] + [interp(t, v, t_end)]
-        # the repeat starts exactly on its crossing: that point goes in too
-        at = next(n for n, k in enumerate(keep) if t[k] >= t_rep)
-        out[key].insert(at, interp(t, v, t_rep))
-    tt = [t[k] for k in keep] + [t_end]
-    tt.insert(next(n for n, k in enumerate(keep) if t[k] >= t_rep), t_rep)
-    out["t"] = tt
+        out[key] = [interp(t, v, t_rep)] + [v[k] for k in keep] + [interp(t, v, t_end)]
+    out["t"] = [t_rep] + [t[k] for k in keep] + [t_end]
+    rows = zip(out["t"], *(out[f"g{tap}"] for tap in TAPS))
+    (path.parent / "window.wrdata").write_text("time " + " ".join(f"g{tap}" for tap in TAPS) + "\n" +
+                                                "".join(" ".join(f"{x:.9e}" for x in r) + "\n" for r in rows))
     out["t_rep"] = t_rep
-    out["period"] = (t_end - t_rep) / P_WIN
+    out["t0"] = t0
+    out["last"] = {n: float(data[-1, k]) for n, k in col.items() if n != "time"}
     return out
 
 
@@ -487,32 +583,63 @@ def increasing(path):
     path.write_text("".join(keep))
 
 
-def figures(c, log, t_end, extra):
+def initial(log):
+    """The node voltages ngspice printed as its initial transient solution."""
+    text = log[log.index("Initial Transient Solution"):]
+    lines = text.splitlines()
+    found = {}
+    for line in lines[next(k for k, x in enumerate(lines) if x.split()[:1] == ["----"]) + 1:]:
+        p = line.split()
+        if len(p) != 2:
+            break
+        found[p[0].lower()] = float(p[1])
+    return found
+
+
+def check_handover(log, held):
+    """The replay must start where the start ended: an operating point that failed and fell back
+    to a transient one ignores .ic."""
+    got = initial(log)
+    worst = max((abs(got.get(n, float("inf")) - v), n) for n, v in held.items())
+    if worst[0] > 1e-3:
+        raise BenchError(f"the replay started {worst[0] * 1e3:.3g} mV off the start's end at {worst[1]}")
+    return worst[0]
+
+
+def figures(c, log, log_op, t0, extra, taps=None):
+    """The sample's figures from the deck that ran the search (time less t0), the log that printed
+    the headroom at the operating point and the oscillator's taps: (file, from, to), else the
+    buffers' inputs in the raw window."""
     code_plain = int(benchlib.measured(log, "code_plain"))
     code_chop = int(benchlib.measured(log, "code_chop"))
     code_final = int(benchlib.measured(log, "code_final"))
+    t_fin = benchlib.measured(log, "t_fin")
     ibuf = [abs(benchlib.measured(log, n)) * 1e3 for n in ("ibuf_i", "ibuf_q")]
     data = c["dir"] / "quad.wrdata"
     increasing(data)
-    a, b = T_FIRST - W_MEAS, T_FIRST
+    a, b = T_FIRST - W_MEAS - t0, T_FIRST - t0
     raw = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", a, "--to", b)
-    fin = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t_end - W_MEAS, "--to", t_end)
-    per = benchlib.edges("period", data, "t1p-t1n", "--from", a, "--to", b)
-    taps = benchlib.edges("iq", data, "t1p-t1n", "t3p-t3n", "--from", a, "--to", b)
-    decisions = [(int(k), int(s), float(tt), float(d)) for k, s, tt, d in
-                 re.findall(r"(?m)^dec (\d+) stage (\d+) trial \S+ pe \S+ t (\S+) d (\S+)", log)]
+    fin = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t_fin, "--to", t_fin + W_MEAS)
+    if taps:
+        per = benchlib.edges("period", taps[0], "g1p-g1n", "--from", taps[1], "--to", taps[2])
+        taps = benchlib.edges("iq", taps[0], "g1p-g1n", "g3p-g3n", "--from", taps[1], "--to", taps[2])
+    else:
+        per = benchlib.edges("period", data, "t1p-t1n", "--from", a, "--to", b)
+        taps = benchlib.edges("iq", data, "t1p-t1n", "t3p-t3n", "--from", a, "--to", b)
+    decisions = [(int(k), int(s), float(tt), float(d), float(r)) for k, s, tt, d, r in
+                 re.findall(r"(?m)^dec (\d+) stage (\d+) trial \S+ pe \S+ t (\S+) d (\S+) read (\S+)", log)]
     if len(decisions) != 8:
         raise BenchError(f"ngspice printed {len(decisions)} decisions, not 8")
     # the comparator's slope: plate voltage against the spacing over the plain search
     xs, ys = [], []
-    for k, stage, t, d in [x for x in decisions if x[1] == 0]:
+    for k, stage, t, d, r in [x for x in decisions if x[1] == 0]:
         w = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t - W_MEAS, "--to", t)
         xs.append((w["iq_rise_deg"] + w["iq_fall_deg"]) / 2)
         ys.append(d * 1e3)
     mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
     sxx = sum((x - mx) ** 2 for x in xs)
     slope = abs(sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx) if sxx > 0 else 0.0
-    hr_bias, hr_buf, hr_cmp, vds_cmp = headroom(log)
+    hr_bias, hr_buf, hr_cmp, vds_cmp = headroom(log_op)
     duties = [raw["duty_i_pct"], raw["duty_q_pct"]]
     out = {
         "iq_raw_deg": raw["iq_err_deg"],
@@ -533,6 +660,7 @@ def figures(c, log, t_end, extra):
         "iq_rise_deg": fin["iq_rise_deg"],
         "iq_fall_deg": fin["iq_fall_deg"],
         "slope_mv_deg": slope,
+        "late_reads": sum(r - t > T_READ * 1.5 for k, s, t, d, r in decisions),
         "hr_bias_mv": hr_bias * 1e3,
         "hr_buf_mv": hr_buf * 1e3,
         "hr_cmp_mv": hr_cmp * 1e3,
@@ -547,32 +675,33 @@ def figures(c, log, t_end, extra):
     return out
 
 
+def stats(*logs):
+    return {"tran_points": sum(benchlib.measured(x, "Transient timepoints") for x in logs),
+            "tran_iterations": sum(benchlib.measured(x, "Transient iterations") for x in logs),
+            "tran_cpu_s": sum(benchlib.measured(x, "Transient analysis time") for x in logs)}
+
+
 def bench(args):
     if args.hand:
         c = hand_corner(args.hand[0], int(args.hand[1]), Path(args.dir or f"/tmp/run/quad/{args.hand[0]}_{args.hand[1]}"))
     else:
         c = benchlib.corner()
+    periods = 2 if args.two_periods else 1
     if args.full:
-        step = args.step or STEP["full"]
-        text, t_end = deck_full(c, step)
-        log, m = run_timed(c, "quad", text, 60)
-        extra = {"band": benchlib.measured(log, "band"), "vctl_v": benchlib.measured(log, "vctl"),
-                 "tran_points": benchlib.measured(log, "Transient timepoints"),
-                 "tran_iterations": benchlib.measured(log, "Transient iterations"),
-                 "tran_cpu_s": benchlib.measured(log, "Transient analysis time"), "cpu_min": m}
-        return figures(c, log, t_end, extra)
-    step = args.step or STEP["replay"]
+        log, m = run_timed(c, "quad", deck_full(c, args.step or STEP["full"], periods), 60)
+        extra = {"band": benchlib.measured(log, "band"), "vctl_v": benchlib.measured(log, "vctl"), **stats(log),
+                 "cpu_min": m}
+        return figures(c, log, log, 0.0, extra)
     log0, m0 = run_timed(c, "start", deck_start(c, args.start_step or STEP["start"]), 20)
-    start = read_start(c["dir"] / "start.wrdata")
-    text, t_end = deck_replay(c, start, step)
+    raw = c["dir"] / "start.raw"
+    start = read_start(raw, T_OSC)
+    raw.unlink()
+    text, held = deck_replay(c, start, args.step or STEP["replay"], periods)
     log, m1 = run_timed(c, "quad", text, 20)
     extra = {"band": benchlib.measured(log0, "band"), "vctl_v": benchlib.measured(log0, "vctl"),
-             "f_start_ghz": 1e-9 / start["period"],
-             "tran_points": benchlib.measured(log0, "Transient timepoints") + benchlib.measured(log, "Transient timepoints"),
-             "tran_iterations": benchlib.measured(log0, "Transient iterations") + benchlib.measured(log, "Transient iterations"),
-             "tran_cpu_s": benchlib.measured(log0, "Transient analysis time") + benchlib.measured(log, "Transient analysis time"),
-             "start_cpu_min": m0, "replay_cpu_min": m1, "cpu_min": m0 + m1}
-    return figures(c, log, t_end, extra)
+             "handover_mv": check_handover(log, held) * 1e3,
+             **stats(log0, log), "start_cpu_min": m0, "replay_cpu_min": m1, "cpu_min": m0 + m1}
+    return figures(c, log, log0, T_OSC, extra, (c["dir"] / "window.wrdata", start["t_rep"], start["t"][-1]))
 
 
 if __name__ == "__main__":
@@ -580,6 +709,7 @@ if __name__ == "__main__":
     p.add_argument("--hand", nargs=2, metavar=("CORNER", "SEED"), help="hand run: build the corner's header here")
     p.add_argument("--dir", help="hand run folder (default /tmp/run/quad/CORNER_SEED)")
     p.add_argument("--full", action="store_true", help="the whole deck in one transient at 3 ps (not used by signoff)")
+    p.add_argument("--two-periods", action="store_true", help="every trial read on clk's rising edge, two periods a trial")
     p.add_argument("--step", type=float, help="largest time step (s) of the replay or the full deck")
     p.add_argument("--start-step", type=float, help="largest time step (s) of the oscillator start")
     a = p.parse_args()
