@@ -660,7 +660,7 @@ def figures(c, log, log_op, t0, extra, taps=None):
         "iq_rise_deg": fin["iq_rise_deg"],
         "iq_fall_deg": fin["iq_fall_deg"],
         "slope_mv_deg": slope,
-        "late_reads": sum(r - t > T_READ * 1.5 for k, s, t, d, r in decisions),
+        "pe_unresolved": sum(r - t > T_READ * 1.5 for k, s, t, d, r in decisions),
         "hr_bias_mv": hr_bias * 1e3,
         "hr_buf_mv": hr_buf * 1e3,
         "hr_cmp_mv": hr_cmp * 1e3,
