@@ -35,7 +35,7 @@ T_READ = 1e-9        # pe read after a decision; the latch has it within 0.6 ns
 PE_SURE = 0.1        # pe within this fraction of vdd from a rail is held to the logic's read
 W_MEAS = 5e-9        # one reference period, so a window holds one rising and one falling sampler kick
 T_SETTLE = 2e-9      # final code to its window
-T_OSC = 22.5e-9      # the cut's oscillator start, and the replay's handover: mid clk's float half
+T_OSC = 26e-9        # the cut's oscillator start and the replay's handover, 1 ns after a decision: at fast the taps settle by 20 ns
 TRIALS = [(0, 8), (0, 4), (0, 2), (0, 1), (1, 8), (1, 4), (1, 2), (1, 1)]   # (chopped, bit)
 P_WIN = 32           # cycles of the start's end that the replay repeats: one reference period
 R_TAP = 16           # the lines' impedance at a tap (ohm): |Z| at 6.4 GHz, .ac of the oscillator at its operating point
@@ -324,8 +324,8 @@ def search(vdd, t0=0.0, periods=1):
         if periods == 1:
             lines += [f"let tread = tdec + {T_READ:g}", run_to("$&tread"), "let pe_now = pe[length(pe) - 1]",
                       f"let sure = (pe_now lt {lo:g}) + (pe_now gt {hi:g})", "if sure eq 0",
-                      f"  let tread = tdec + {T_CLK / 2:g}", run_to("$&tread"), "  let pe_now = pe[length(pe) - 1]",
-                      "end"]
+                      f"  let tread = tdec + {T_CLK / 2:g}", "  " + run_to("$&tread").replace("\n", "\n  "),
+                      "  let pe_now = pe[length(pe) - 1]", "end"]
         else:
             lines += ["let sure = 0", f"let tread = tdec + {T_CLK / 2:g}", run_to("$&tread"),
                       "let pe_now = pe[length(pe) - 1]"]
@@ -338,9 +338,8 @@ def search(vdd, t0=0.0, periods=1):
         if n == 3:
             lines += ["let code_plain = code", "let code = 0", f"alter vinv dc={vdd}"]
         if n < len(TRIALS) - 1:
-            extra = T_CLK if n == 3 else 0
             lines += [f"let trial = code + {TRIALS[n + 1][1]}", set_code("vtq", "trial", vdd),
-                      f"let tdec = tdec + {T_CLK:g} * (2 - sure) + {extra:g}"]
+                      f"let tdec = tdec + {T_CLK:g} * (2 - sure)" + (f" + {T_CLK:g}" if n == 3 else "")]
     lines += ["let code_chop = code",
               "let code_final = floor((code_plain + code_chop + 1) / 2)",
               "let railed = (code_plain eq 0) + (code_plain eq 15) + (code_chop eq 0) + (code_chop eq 15)",
@@ -562,25 +561,43 @@ def headroom(log):
 
 
 def run_timed(c, name, text, minutes):
-    """benchlib.run, and the minutes of one core its ngspice took (user and system time)."""
+    """benchlib.run, and the minutes of one core its ngspice took (user and system time). The
+    headroom is read at the transient's operating point: gmin stepping may fail there, source
+    stepping may not."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = benchlib.run(c, name, text, minutes=minutes)
+    if "source stepping failed" in log.lower():
+        raise BenchError(f"{name}: no operating point (source stepping failed); see {c['dir'] / name}.log")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return log, (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime) / 60
 
 
-def increasing(path):
-    """Keep the last of rows that repeat a time: ngspice can write a stop's time point up to three
-    times when a source is altered there, and the edge measurement needs time to increase."""
-    lines = path.read_text().splitlines(keepends=True)
-    keep, last = [lines[0]], None
-    for line in lines[1:]:
-        t = float(line.split(None, 1)[0])
-        if last is not None and t <= last:
-            keep.pop()
-        keep.append(line)
-        last = t
-    path.write_text("".join(keep))
+FINE = 0.5e-12       # the edge measurement's resampling step
+
+
+def record(path):
+    """A wrdata file as its header line and rows, a repeated time keeping its last row: ngspice
+    can write a stop's time point up to three times when a source is altered there."""
+    d = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    return path, path.open().readline(), d[numpy.append(d[1:, 0] - d[:-1, 0] > 1e-16, True)]
+
+
+def edges(rec, kind, *sigs, a, b):
+    """benchlib.edges on the window a..b of a record, resampled to FINE by a quadratic through each
+    three neighbouring points. edges interpolates crossings linearly, which reads the taps' spacing
+    0.15 degree wide on 7.5 ps points at fast and 0.02 on 3 ps points."""
+    path, names, d = rec
+    t = d[:, 0]
+    tf = numpy.arange(a, b, FINE)
+    k = numpy.clip(numpy.searchsorted(t, tf) - 1, 1, len(t) - 2)
+    t0, t1, t2 = t[k - 1], t[k], t[k + 1]
+    w0 = (tf - t1) * (tf - t2) / ((t0 - t1) * (t0 - t2))
+    w1 = (tf - t0) * (tf - t2) / ((t1 - t0) * (t1 - t2))
+    w2 = (tf - t0) * (tf - t1) / ((t2 - t0) * (t2 - t1))
+    cols = [tf] + [d[k - 1, j] * w0 + d[k, j] * w1 + d[k + 1, j] * w2 for j in range(1, d.shape[1])]
+    out = path.with_name("fine.wrdata")
+    numpy.savetxt(out, numpy.column_stack(cols), fmt="%.9e", header=names.strip(), comments="")
+    return benchlib.edges(kind, out, *sigs)
 
 
 def initial(log):
@@ -615,17 +632,17 @@ def figures(c, log, log_op, t0, extra, taps=None):
     code_final = int(benchlib.measured(log, "code_final"))
     t_fin = benchlib.measured(log, "t_fin")
     ibuf = [abs(benchlib.measured(log, n)) * 1e3 for n in ("ibuf_i", "ibuf_q")]
-    data = c["dir"] / "quad.wrdata"
-    increasing(data)
+    data = record(c["dir"] / "quad.wrdata")
     a, b = T_FIRST - W_MEAS - t0, T_FIRST - t0
-    raw = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", a, "--to", b)
-    fin = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t_fin, "--to", t_fin + W_MEAS)
+    raw = edges(data, "iq", "ip-in", "qp-qn", a=a, b=b)
+    fin = edges(data, "iq", "ip-in", "qp-qn", a=t_fin, b=t_fin + W_MEAS)
     if taps:
-        per = benchlib.edges("period", taps[0], "g1p-g1n", "--from", taps[1], "--to", taps[2])
-        taps = benchlib.edges("iq", taps[0], "g1p-g1n", "g3p-g3n", "--from", taps[1], "--to", taps[2])
+        w = record(taps[0])
+        per = edges(w, "period", "g1p-g1n", a=taps[1], b=taps[2])
+        taps = edges(w, "iq", "g1p-g1n", "g3p-g3n", a=taps[1], b=taps[2])
     else:
-        per = benchlib.edges("period", data, "t1p-t1n", "--from", a, "--to", b)
-        taps = benchlib.edges("iq", data, "t1p-t1n", "t3p-t3n", "--from", a, "--to", b)
+        per = edges(data, "period", "t1p-t1n", a=a, b=b)
+        taps = edges(data, "iq", "t1p-t1n", "t3p-t3n", a=a, b=b)
     decisions = [(int(k), int(s), float(tt), float(d), float(r)) for k, s, tt, d, r in
                  re.findall(r"(?m)^dec (\d+) stage (\d+) trial \S+ pe \S+ t (\S+) d (\S+) read (\S+)", log)]
     if len(decisions) != 8:
@@ -633,7 +650,7 @@ def figures(c, log, log_op, t0, extra, taps=None):
     # the comparator's slope: plate voltage against the spacing over the plain search
     xs, ys = [], []
     for k, stage, t, d, r in [x for x in decisions if x[1] == 0]:
-        w = benchlib.edges("iq", data, "ip-in", "qp-qn", "--from", t - W_MEAS, "--to", t)
+        w = edges(data, "iq", "ip-in", "qp-qn", a=t - W_MEAS, b=t)
         xs.append((w["iq_rise_deg"] + w["iq_fall_deg"]) / 2)
         ys.append(d * 1e3)
     mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
