@@ -1452,3 +1452,58 @@ the deck); its slow samples 1 and 2 by signoff sim read 1.00 and 1.34 degrees.
 - Fix: none in the bench; the comparison keeps both samples as misses. A longer start narrows the
   drift at about 0.09 minute of one core a nanosecond of the whole deck.
 - Run: build/exp/full_typ2, cut_typ2, full_fast3, cut_fast3 (quad.log, dec lines).
+
+## Quad bench, second round of the sample's cost (issue 13)
+
+### quad bench: a preset amplitude loop does not shorten the start
+- Symptom: with the amplitude loop's slow node (dvco_core's ns, 1.9 pF) started at its settled
+  0.62 V by .ic, or held there through a switch for the first 3 or 6 ns, the oscillator still
+  overshoots (g1 1.70 and 1.22 V pk-pk differential against 0.885 settled) and settles by 22.5 ns,
+  as from the operating point (typ seed 1, phase_cmp with the kit chop drive).
+- Cause: while there is no swing the loop pulls ns back to full current within about 2 ns (0.62
+  to 0.49 V), so the start-up is the loop's own. The .ic run also moved vctl's correction (0.5845
+  against 0.5936 V), because the frequency read at 14 ns depends on the start.
+- Fix: none; the start keeps the operating point and the preset vctl, and is cut by the replay's
+  handover instead.
+- Run: build/exp/settle_typ1, settle_typ1_ns, settle_typ1_nspk, hold3_typ1, hold6_typ1.
+
+### quad bench: a 22.5 ns start carries the taps 4.6% large at fast
+- Symptom: with the replay taken over at 22.5 ns, fast seed 1 read the raw spacings 0.137 and
+  0.102 degree above the full deck and its plates 7.5 mV apart at the first decision, before any
+  code changed; with Q held at 8 the spacings stayed 0.10..0.15 degree off from 30 to 60 ns. Typ
+  seed 1 read within 0.024 degree; a handover at 19.5 ns read typ 0.04..0.08 degree off.
+- Cause: the repeated window, 17.5..22.5 ns, is still in the start: at fast the taps' amplitude
+  reads 0.974 V pk-pk differential at g1 against the full deck's 0.931 from 20 ns on, and their
+  common mode 10 mV high; at typ and slow the amplitude is 1.4% and 1.1% low.
+- Fix: the handover at 26 ns, 1 ns after a decision, so the window lies at about 21..26 ns. It
+  costs 3.5 ns more of the whole deck at 3 ps.
+- Run: build/exp/cut_fast1 and full_fast1 (dec lines); e_fast1 (hold5, hold7.5) against fh_fast1;
+  h20_typ1 and h225m_typ1 against fh_typ1 (the full deck held, 3 ps).
+
+### quad bench: linear crossings read the taps 0.15 degree wide on 7.5 ps points
+- Symptom: the replay at 7.5 ps (fast seed 1) read g1 -> g3 at the buffers' inputs as 91.12 /
+  91.05 degrees (rising / falling) against the start's window, 90.98 / 90.91; at 5 ps 91.04 /
+  90.98.
+- Cause: the measurement. edges interpolates a crossing linearly between points; the window's
+  own 3 ps record, resampled on a uniform grid, reads 91.00, 91.04, 91.12 and 91.22 degrees at 3,
+  5, 7.5 and 10 ps. The replay's taps are the window.
+- Fix: the bench resamples each measured window to 0.5 ps by a quadratic through each three
+  neighbouring points before edges: the same record then reads 90.974, 90.988 and 91.024 at 5,
+  7.5 and 10 ps. With it the replay at 7.5 ps reads the raw and final spacings within 0.02 degree
+  of a 5 ps replay on the same start and the plates within 0.83 mV; at 10 ps within 0.054 degree
+  and 2.0 mV, so the replay stays at 7.5 ps. The full deck's figures move by under 0.005 degree.
+- Run: build/exp/e_fast1 (window.wrdata; p1@5e-12, p1@1e-11), cut_fast1, full_fast1.
+
+### phase_cmp with the sized chop drive: `op` finds no operating point
+- Symptom: after the merge of the sized chop drive, `op` on the start deck (typ seed 1) failed in
+  dynamic gmin, true gmin and source stepping. The transient's own operating point converged by
+  source stepping (typ, slow seed 2) or by gmin stepping (slow seed 1, fast seed 1). The bench
+  before this round printed its headroom after `op`.
+- Cause: not isolated. The clock starts at its mean level (design review E18), so the operating
+  point holds clk, the reset delay line and the driver's cross-coupled pairs at mid supply.
+- Fix: the start deck (and `--full`) stops its transient after the operating point (`stop after
+  1`) and prints the headroom there; a log with "source stepping failed" fails the sample. On the
+  cell before the merge this gave `op`'s figures to the printed digits (typ seed 1: xqi.xmt2
+  197.559 mV, xpc.xmla1 82.6677 mV). ngspice then prints "Too many iterations without
+  convergence" at that pause, a message left from the failed stepping; the transient runs on.
+- Run: build/exp/opq (o_def, o_noop, o_src); m_typ1, cut_*/start.log; h20_typ1 against base_typ1.
