@@ -1497,13 +1497,15 @@ the deck); its slow samples 1 and 2 by signoff sim read 1.00 and 1.34 degrees.
 ### phase_cmp with the sized chop drive: `op` finds no operating point
 - Symptom: after the merge of the sized chop drive, `op` on the start deck (typ seed 1) failed in
   dynamic gmin, true gmin and source stepping. The transient's own operating point converged by
-  source stepping (typ, slow seed 2) or by gmin stepping (slow seed 1, fast seed 1). The bench
+  source stepping (typ seeds 1 and 2, slow seed 2) or by gmin stepping (the other six of the
+  nine samples). The bench
   before this round printed its headroom after `op`.
 - Cause: not isolated. The clock starts at its mean level (design review E18), so the operating
   point holds clk, the reset delay line and the driver's cross-coupled pairs at mid supply.
 - Fix: the start deck (and `--full`) stops its transient after the operating point (`stop after
   1`) and prints the headroom there; a log with "source stepping failed" fails the sample. On the
-  cell before the merge this gave `op`'s figures to the printed digits (typ seed 1: xqi.xmt2
-  197.559 mV, xpc.xmla1 82.6677 mV). ngspice then prints "Too many iterations without
-  convergence" at that pause, a message left from the failed stepping; the transient runs on.
-- Run: build/exp/opq (o_def, o_noop, o_src); m_typ1, cut_*/start.log; h20_typ1 against base_typ1.
+  cell before the merge the 38 headroom lines read there equal `op`'s to the printed digits (typ
+  seed 1). ngspice then prints "Too many iterations without convergence" at that pause, a message
+  left from the failed stepping; the transient runs on.
+- Run: build/exp/opq (o_def, o_noop, o_src), on the merged cell; opold (a_op, b_tran), on the cell
+  before it; the operating points of cut26_* and full1_* (start.log, quad.log).
