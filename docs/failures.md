@@ -1477,7 +1477,7 @@ the deck); its slow samples 1 and 2 by signoff sim read 1.00 and 1.34 degrees.
   common mode 10 mV high; at typ and slow the amplitude is 1.4% and 1.1% low.
 - Fix: the handover at 26 ns, 1 ns after a decision, so the window lies at about 21..26 ns. It
   costs 3.5 ns more of the whole deck at 3 ps.
-- Run: build/exp/cut_fast1 and full_fast1 (dec lines); e_fast1 (hold5, hold7.5) against fh_fast1;
+- Run: build/exp/cut225_fast1 and full1_fast1 (dec lines); e_fast1 (hold5, hold7.5) against fh_fast1;
   h20_typ1 and h225m_typ1 against fh_typ1 (the full deck held, 3 ps).
 
 ### quad bench: linear crossings read the taps 0.15 degree wide on 7.5 ps points
@@ -1492,7 +1492,7 @@ the deck); its slow samples 1 and 2 by signoff sim read 1.00 and 1.34 degrees.
   7.5 and 10 ps. With it the replay at 7.5 ps reads the raw and final spacings within 0.02 degree
   of a 5 ps replay on the same start and the plates within 0.83 mV; at 10 ps within 0.054 degree
   and 2.0 mV, so the replay stays at 7.5 ps. The full deck's figures move by under 0.005 degree.
-- Run: build/exp/e_fast1 (window.wrdata; p1@5e-12, p1@1e-11), cut_fast1, full_fast1.
+- Run: build/exp/e_fast1 (window.wrdata; p1@5e-12, p1@1e-11), cut225_fast1, full1_fast1.
 
 ### phase_cmp with the sized chop drive: `op` finds no operating point
 - Symptom: after the merge of the sized chop drive, `op` on the start deck (typ seed 1) failed in
@@ -1509,3 +1509,42 @@ the deck); its slow samples 1 and 2 by signoff sim read 1.00 and 1.34 degrees.
   left from the failed stepping; the transient runs on.
 - Run: build/exp/opq (o_def, o_noop, o_src), on the merged cell; opold (a_op, b_tran), on the cell
   before it; the operating points of cut26_* and full1_* (start.log, quad.log).
+
+### quad bench: the first decision after a code change reads past the settled plates
+- Symptom: one period a trial against two, on the same starts (nine samples): codes differ in 2
+  of the 18 searches (slow seed 1's chopped search 2 against 3, slow seed 3's plain 9 against 8,
+  both with the same final code), the final spacings lie within 0.037 degree, but the plates at
+  one trial code differ by up to 3.2..7.6 mV at typ, 2.0..2.4 at slow and 6.7..10.5 at fast.
+- Cause: a code set 1 ns after a decision is decided 9 ns later, and that first decision reads
+  past the settled plates. Q held 40 ns each at 4, 6 and 7 after code 8 (typ seed 1): the first
+  decision reads 2.2, 2.6 and 1.6 mV beyond the mean of the later ones (5..13% of the step), the
+  second within 0.3 mV. Averaged over the first reset half, preamplifier 1b's output reads 17 mV
+  past its settled value (code 8 to 4, the cell before the merge); the XOR's input nodes drift by
+  1..2 mV over 40 ns after each change. Not isolated further. The logic decides after 32 periods.
+  At slow's 5..11 mV a degree the 2 mV is 0.2..0.4 degree at a decision near the flip point.
+- Fix: none in the bench, to keep the sample's cost: one period a trial when pe is resolved, and
+  the comparison with two periods kept in docs/quad.md with its two differing searches.
+- Run: build/exp/two26_* against cut26_* (dec lines); h26_typ1 (stepb); e_typ1 (step, stepb),
+  the cell before the merge.
+
+### quad bench: a sample costs 3.7..4.9 minutes, not 3.3
+- Symptom: the nine cut samples took 3.74..4.86 minutes of one core (start 2.24..2.89, replay
+  1.42..2.07; 39.6 for the nine, about 132 for thirty) with 3 of these runs and 2..3 other ngspice
+  jobs on the machine's 8 cores, against the budget's 3.5 a sample (aim 3.3). The previous cut
+  took 5.1..7.7 with 7..8 jobs, and 6.52 (2.37 + 4.16) at typ seed 1 on the cell before the merge
+  at a load average of about 5.
+- Cause: the start, now 60% of the sample: 26 ns of the whole deck at 3 ps, 8,770 points at 3.2..3.5
+  Newton iterations and 4.1..5.6 ms of one core an iteration under this load, with an operating
+  point of 355..2,917 iterations. It cannot end earlier: at fast the taps settle by 20 ns and the
+  window needs 5 ns after that. The replay's 107 ns are the duty loops' settling to 40 ns (at slow
+  the raw window still reads 0.05 degree off the later mean) and the searches' 88 ns.
+  What the round cut, in replay points on one start (typ seed 1, the cell before the merge): two
+  periods from t = 0 at 5 ps 41,737; taken over at the start's end 36,204; one period a trial
+  21,315 (1.64 against 3.46 minutes); at 7.5 ps 14,291 (1.19 minutes).
+- Fix: partial. Tried and dropped: the amplitude loop preset (no shorter start), a 19.5 or
+  22.5 ns handover (0.05..0.14 degree off), the replay at 10 ps (0.054 degree at fast), KLU
+  (no faster), looser Newton tolerances (vntol 1e-5: 4% fewer iterations, not taken). Not tried:
+  phase_cmp in the start replaced by devices that take its mismatch draws and nothing else (about
+  a quarter of the start), which changes the buffers' load and the handover of phase_cmp's state.
+- Run: build/exp/cut26_* (cpu_min, start_cpu_min, replay_cpu_min, their logs); base_typ1; e_typ1;
+  opt (tolerances, KLU).

@@ -27,11 +27,12 @@ phase_cmp: `ip in qp qn inv clk ib dac0 dac1 dac2 dac3 dac4 pe vdd vss`
 | dac4..0 | in | CMOS | offset DAC for the tracking trim, 1.0 mV a code at the plates (typ); 16 is mid-scale |
 | pe | out | CMOS | high: I-to-Q spacing above 90 degrees with inv low; valid 1 ns after clk falls |
 
-Timing: the decision is taken on clk's falling edge and reaches pe within 0.6 ns. The comparison
-covers one whole clk period before that edge (reset half, then float half), so a trim code that
-changes more than about 1 ns after a falling edge is read one period late. The logic reads pe and
-changes the code on clk's rising edge, in the middle of a float half, so the first decision after a
-change is a mixture of two codes and the next one is clean: a trial takes two periods at least.
+Timing: the decision is taken on clk's falling edge and reaches pe within 0.6 ns; the NOR latch
+holds it to the next falling edge. The comparison covers one whole clk period before that edge
+(reset half, then float half). The logic reads pe and changes the code on clk's rising edge, in
+the middle of a float half, and holds each trial 32 periods. A code set 1 ns after a decision is
+decided at the next falling edge, its reset half seeing 4 ns of it: that first decision reads
+1.6..2.6 mV past the settled plates at typ, the second within 0.3 mV (docs/failures.md).
 
 ## How it works
 
@@ -62,150 +63,209 @@ change is a mixture of two codes and the next one is clean: a trial takes two pe
   code, row `trim_end_codes`, max 0) with every other figure. There is no retry with another I
   code: the logic (`fortiq_ctrl`) has none.
 - Trial timing: the logic holds each trial code for T_CMP = 32 comparator periods and reads pe at
-  the end; the bench holds each for two (see Quad bench).
+  the end; the bench holds each for one, or two when pe is not resolved 1 ns after the decision
+  (see Quad bench).
 
 ## Quad bench
 
-Two decks a sample, both with the quad path first in the deck; `benches/quad.py --full` runs the
-same sample as one transient of the whole deck (not used by signoff).
+Two decks a sample, both with the quad path first in the deck. `benches/quad.py --full` runs the
+same sample as one transient of the whole deck, and `--two-periods` reads every trial on clk's
+rising edge, as the bench before this one did; signoff uses neither.
 
 | deck | instances, in deck order | simulated | step |
 |---|---|---|---|
-| start | bias_gen, I and Q buffers with 100 fF a side, phase_cmp; the oscillator; d4's loads (sampler, its dummy, div2_cml) on a 200 MHz reference | 0..25 ns | 3 ps |
-| replay | bias_gen, I and Q buffers with 100 fF a side, phase_cmp; the start's taps and bias nodes | 0..207 ns | 5 ps |
-| full (`--full`) | as the start | 0..207 ns | 3 ps |
+| start | bias_gen, I and Q buffers with 100 fF a side, phase_cmp; the oscillator; d4's loads (sampler, its dummy, div2_cml) on a 200 MHz reference | 0..26 ns | 3 ps |
+| replay | bias_gen, I and Q buffers with 100 fF a side, phase_cmp, taken over at the start's end; the start's taps and bias nodes | 26..133 ns | 7.5 ps |
+| full (`--full`) | as the start | 0..133 ns | 3 ps |
+
+The search ends at 133 ns when every pe is resolved; each trial read on a rising edge adds 10 ns.
 
 Mismatch draws follow deck order (each sg13_lv instance takes 24, rppd and rhigh 3, cap_cmim 2), so
 with the quad path first a sample keeps its comparator and buffers when the oscillator or its loads
-are edited (design review E21). Checked at slow seed 2: delvto of xpc.xmla1, xpc.xmq1, xpc.xmc1,
-xqq.xm3, xqi.xma1, xbias.xmo7 and xpc.xxm.xn0 (a device of the chop XOR) printed equal to the last
-digit with a device added to d4's loads and a load resized, and in the replay deck; with the
-oscillator first, all seven moved. Sample N of this bench is a different chip from sample N of the
-previous bench.
+are edited (design review E21), and the replay's quad path draws what the start's did: its text is
+the same. Checked on the bench before this one at slow seed 2: delvto of seven quad devices
+printed equal to the last digit with a device added to d4's loads and a load resized, and in the
+replay deck; with the oscillator first, all seven moved. The sized chop drive adds devices to
+phase_cmp, so every sample's oscillator, and the comparator's devices after the driver, are other
+chips than before it.
 
 Start: the oscillator starts from osc_en at its corner's preset (band 4 / 3 / 5, vctl 0.585 /
-0.554 / 0.620 V at typ / slow / fast), and vctl is corrected once, on the 12..14 ns window. The deck
-writes g1, g3, the current into each buffer input (a 0 V source each) and bias_gen's ib_osc and
-ib_div. The taps have settled by 20 ns: after 20..25 ns their frequency moves by under 3 MHz,
-their amplitude by 0.8%, their common mode by 6 mV and g1 -> g3 by 0.02 degree (full deck with Q
-held at code 8 for 100 ns, seed 1 at each corner; fast moves most).
+0.554 / 0.620 V at typ / slow / fast), and vctl is corrected once, on the 12..14 ns window. The
+deck keeps the taps, the current into each buffer input (a 0 V source each), bias_gen's ib_osc and
+ib_div and every net of the quad path, and prints the headroom where its transient stops after the
+operating point (`op` finds none with the sized chop drive: docs/failures.md). Its last 32 cycles
+of g1, about 21..26 ns, are the replay's window. At fast the taps' amplitude settles by 20 ns; a
+22.5 ns start carried it 4.6% large and read the spacings 0.14 degree off (docs/failures.md).
 
-Replay: each tap node is a source behind 16 ohm whose voltage is the recorded tap voltage plus
-16 ohm times the recorded current into the buffer, so the tap is the start's under the start's load
-and moves through the lines' impedance when the load changes. 16 ohm is |Z| of the lines at 6.4 GHz
-(.ac of the oscillator at its operating point, osc_en high, typ: 16.7 ohm at g1, 15.3 at g3). After
-25 ns the start's last 32 cycles repeat: one reference period, with one rising and one falling
-sampler kick. ib_osc and ib_div keep their recorded voltages (bias_gen's outputs share one gate
-line). The sources are B-sources of time: a PWL source puts a breakpoint on every point and cut the
-step to about 1 ps.
+Replay: the quad path goes on from the start's last point. Every net of bias_gen, the buffers and
+phase_cmp and the nets between them that no source drives get an .ic of their value there;
+without uic the operating point holds them and solves the devices' internal nodes, so the duty
+loops, coupling caps, averagers and plates carry on where the start left them. The bench fails the
+sample when ngspice's initial solution misses a held net by over 1 mV (an operating point that
+falls back to a transient one ignores .ic); handover_mv prints the largest miss (0.005 mV in the
+runs below). Each tap node is a source behind 16 ohm whose voltage is the recorded tap voltage plus
+16 ohm times the recorded current into the buffer, so the tap is the start's under the start's
+load and moves through the lines' impedance when the load changes. 16 ohm is |Z| of the lines at
+6.4 GHz (.ac of the oscillator at its operating point, osc_en high, typ: 16.7 ohm at g1, 15.3 at
+g3). The window repeats from 26 ns: one reference period, with one rising and one falling sampler
+kick. ib_osc and ib_div keep their recorded voltages (bias_gen's outputs share one gate line). The
+sources are B-sources of time: a PWL source puts a breakpoint on every point and cut the step to
+about 1 ps. The clock is the start's, its edges given from 26 ns on.
 
 All decks: the comparator's clock runs from t = 0, starting at its mean level on a rising edge, so
 its falling edges (decisions) fall at 5 + 10k ns. Q stays at code 8 until the first decision at
-45 ns; by then the duty loops have settled: in 40..45 ns the spacings lie within 0.04 degree and
-the duties within 0.012% of their 55..100 ns means, against 0.19 degree and 0.066% in 30..35 ns
-(the same runs). A trial code changes where pe is read, on clk's rising edge, as the logic's flops
-do, and is decided on the falling edge 1.5 periods later, after a whole reset and float half on it:
-two periods a trial. The first trial of each search waits one period more (design review E18).
+45 ns, when the duty loops lie within 0.055 degree and 0.015% of their later mean (below). A trial
+is decided on a falling edge and pe read
+1 ns later. When pe is then within 10% of a rail, the NOR latch holds it to the logic's read on
+the next rising edge, so the bench sets the next code at once and the next falling edge decides
+it: one period a trial, its reset half seeing 4 ns of the code. A pe still between is read on the
+rising edge, as the logic's flops do, and the next trial takes two periods (pe_unresolved counts
+them; none in the runs below). The first trial of each search waits one period more (design
+review E18). The logic itself holds each trial 32 periods; a first decision after a code change
+reads 1.6..2.6 mV past the settled plates at typ ("One period a trial against two" below).
 
 | event | time (ns) |
 |---|---|
 | clk rises, from its mean level | 0, then every 10 |
 | vctl correction (start, full) | 14 |
-| start ends; the replay repeats its last 32 cycles | 25 |
+| start ends; the replay takes over and repeats the start's last 32 cycles | 26 |
 | raw window, Q at 8: iq_raw_deg, raw spacings, duties, swing, supply | 40..45 |
-| plain search decisions (Q 8, then each lower bit); pe read and code changed 5 ns after each | 45, 65, 85, 105 |
-| inv high and Q at 8; chopped search decisions | 110; 135, 155, 175, 195 |
-| final code, inv low | 200 |
-| final window: iq_err_deg, final spacings, split after trim | 202..207 |
+| plain search decisions (Q 8, then each lower bit); pe read and the next code set 1 ns after each | 45, 55, 65, 75 |
+| inv high and Q at 8 | 76 |
+| chopped search decisions | 95, 105, 115, 125 |
+| final code, inv low | 126 |
+| final window: iq_err_deg, final spacings, split after trim | 128..133 |
 
 Figures: iq_raw_deg and the signed raw spacings, duties, swing and supply in the raw window;
-tap_g1g3_deg, g1 -> g3 at the buffers' inputs there; iq_err_deg (worse of the rising and falling
-spacing errors) in the final window; trim_end_codes; codes; duty split before and after trim; the
+tap_g1g3_deg and f_ghz, g1 -> g3 and the frequency of the start's window at 3 ps (`--full`: at
+the buffers' inputs in the raw window); iq_err_deg (worse of the rising and falling spacing
+errors) in the final window; trim_end_codes; codes; duty split before and after trim; the
 comparator's slope (plate voltage against the spacing of the 5 ns before each plain decision); the
 least Vds - Vdsat of bias_gen's quad outputs, the buffers' tails, pairs and loop devices, the
 comparator's pairs and tails, and the comparator pairs' least Vds, at the operating point
-(oscillator off); frequency, band and vctl; f_start_ghz, the repeated window's frequency; cpu_min,
-the minutes of one core of all the sample's ngspice runs (user and system time of the child
-processes), as start_cpu_min plus replay_cpu_min; tran_points, tran_iterations and tran_cpu_s over
-both decks. Windows are 5 ns, one reference period. A simulation error fails the sample; a trim
-failure is a figure.
+(oscillator off); band and vctl; pe_unresolved; handover_mv; cpu_min, the minutes of one core of
+all the sample's ngspice runs (user and system time of the child processes), as start_cpu_min
+plus replay_cpu_min; tran_points, tran_iterations and tran_cpu_s over both decks. Windows are 5
+ns, one reference period, resampled to 0.5 ps by a quadratic through each three neighbouring
+points before the edge measurement, which interpolates crossings linearly (on 7.5 ps points it
+read the taps 0.15 degree wide at fast: docs/failures.md). A simulation error fails the sample; a
+trim failure is a figure.
 
-What the replay carries was measured on the full deck with Q held at code 8 for 100 ns at 3 ps
-(typ seed 1), replayed at 3 ps: the largest difference over the 5 ns windows from 25 to 100 ns, and
-at the plates before the seven decisions from 35 to 95 ns.
+What the replay carries: the full deck and the replay with Q held at code 8 (seed 1 at each
+corner; full deck at 3 ps to 60 ns, replay taken over at 26 ns at 7.5 ps to 100 ns). Largest
+difference of the replay from the full deck over the 5 ns windows from 30 to 60 ns, and the
+replay's raw window (40..45 ns) against the mean of its windows from 55 to 100 ns (design review
+E19). Runs: build/exp/fh_CORNER1 (full deck) and h26_CORNER1 (replay).
 
-| replay | rising / falling spacing (degree) | duty I / Q (%) | plates (mV) |
-|---|---|---|---|
-| the whole 100 ns record | 0.001 / 0.003 | 0.0005 / 0.0004 | 0.03 |
-| 25 ns, then its last 32 cycles (the bench) | 0.037 / 0.029 | 0.012 / 0.003 | 0.81 |
-| 20 ns, then its last 32 cycles | 0.026 / 0.079 | 0.025 / 0.003 | 0.44 |
-| 25 ns, the window as seven harmonics (no sampler kicks) | 0.023 / 0.026 | 0.004 / 0.002 | 0.56 |
-| 25 ns, the taps as ideal sources (0 ohm) | 0.067 / 0.180 | 0.040 / 0.004 | 1.66 |
+| corner | replay against full deck, rising / falling spacing (degree) | duty I / Q (%) | replay's raw window against its 55..100 ns mean, rising / falling (degree) | duty I / Q (%) | the same for 30..35 ns, rising / falling (degree) |
+|---|---|---|---|---|---|
+| typ | 0.030 / 0.042 | 0.0099 / 0.0062 | +0.017 / -0.007 | +0.0017 / -0.0062 | -0.151 / +0.159 |
+| slow | 0.041 / 0.062 | 0.0071 / 0.0103 | -0.045 / +0.055 | -0.0138 / +0.0144 | -0.164 / +0.169 |
+| fast | 0.017 / 0.007 | 0.0058 / 0.0057 | +0.018 / -0.009 | +0.0065 / -0.0017 | -0.077 / +0.086 |
 
-The sources and their impedance reproduce the full deck (first row). A repeated window leaves out
-the full deck's own drift after the start: over 25..100 ns the taps' common mode moves by 2 mV and
-their duty by 0.02%, and the plates by 1.2 mV over 45..95 ns (typ); a 20 ns start adds its own
-unsettled end. The sampler's kicks are worth under 0.03 degree at typ (not measured at slow or
-fast); the repeated window keeps them. Without the impedance, trap rings on the buffer's gate
-current (75 uA rms of error against the signal's 42) and the spacings move by up to 0.18 degree.
-
-Step: the replay at 5 ps against 3 ps (typ seed 1, start at 3 ps in both) gave the same codes, the
-spacings within 0.004 degree, the duties within 0.002% and the plates within 0.34 mV, in 4.05
-against 6.80 minutes. The start stays at 3 ps: at 5 ps the oscillator moved g1 -> g3 by 0.30 degree
-and iq_raw_deg by 0.19 (docs/failures.md).
+Step: on one start (fast seed 1, 22.5 ns; build/exp/e_fast1), the replay at 7.5 ps against 5 ps
+gave the same codes, the spacings within 0.02 degree and the plates within 0.83 mV; 10 ps gave
+0.054 degree and 2.0 mV.
+The start stays at 3 ps: at 5 ps the oscillator moved g1 -> g3 by 0.30 degree and
+iq_raw_deg by 0.19 (docs/failures.md).
 
 ## Sample cost
 
 | item | start | replay | full (`--full`) |
 |---|---|---|---|
-| simulated, step | 25 ns, 3 ps | 207 ns, 5 ps | 207 ns, 3 ps |
-| time points, all at the step limit | 8,442..8,450 | 41,734..41,746 | 69,807..69,823 |
-| Newton iterations a point | 3.2..3.5 | 3.0..3.1 | 3.2..3.3 |
-| minutes of one core, nine samples | 1.7..2.6 | 3.5..5.1 | 15.8..19.5 |
+| simulated, step | 0..26 ns, 3 ps | 26..133 ns, 7.5 ps | 0..133 ns, 3 ps |
+| time points | 8,767..8,780 | 14,492..14,499 | 44,876..44,892 |
+| Newton iterations a point | 3.23..3.46 | 3.14..3.39 | 3.20..3.34 |
+| Newton iterations of the operating point | 355..2,917 | 4 (held by .ic) | 355..2,917 |
+| minutes of one core, nine samples | 2.24..2.89 | 1.42..2.07 | 10.0..12.0 |
 
-A sample of the cut takes 5.1..7.7 minutes of one core (the nine samples below, by hand) and
-5.9..6.7 (slow samples 1..3 by `signoff sim`), about 190 for thirty, with 7..8 ngspice jobs on the
-machine's 8 cores. That is over the budget's 3.5 a sample (100 for thirty, architecture "Benches
-and figures"), under the previous bench's 5.6..9.9 for a shorter and earlier-read measurement,
-and a third of the same sample in one transient. The replay's 207 ns follow from two periods a
-trial, the two extra periods and the duty loops' 45 ns, at about 1.15 s of one core a nanosecond
-of the quad path; the start is 25 ns of the whole deck at 3 ps (docs/failures.md, "a sample costs
-six minutes, not 3.5").
+A sample of the cut takes 3.74..4.86 minutes of one core (the nine samples below, by hand; 39.6
+for the nine, about 132 for thirty), with 3 of these runs and 2..3 other ngspice jobs on the
+machine's 8 cores: over the budget's 3.5 a sample (100 for thirty, architecture "Benches and
+figures") and the aim of 3.3. The previous cut took 5.1..7.7 with 7..8 jobs, and 6.52 (2.37 +
+4.16) at typ seed 1 rerun here on the cell before the sized chop drive. The start ran 3.3..5.6 ms
+of one core a Newton iteration over these runs and the replay 1.8..2.6, as the machine's load
+moved, so a sample's minutes move by a third with it. The start is now 60% of a sample and cannot
+end earlier (at fast the taps settle by
+20 ns); the replay is the duty loops' settling to 40 ns and the searches' 88 ns
+(docs/failures.md, "a sample costs 3.7..4.9 minutes, not 3.3").
+
+What each change took off the replay, on one start (typ seed 1, the cell before the sized chop
+drive, handover at 27.5 ns), in time points and minutes of one core:
+
+| replay | time points | minutes |
+|---|---|---|
+| two periods a trial from t = 0, 5 ps (the previous cut) | 41,737 | 4.16 |
+| two periods a trial, taken over at the start's end, 5 ps | 36,204 | 3.46 |
+| one period a trial, taken over, 5 ps | 21,315 | 1.64 |
+| one period a trial, taken over, 7.5 ps (this bench) | 14,291 | 1.19 |
 
 ## Cut deck against full deck
 
 Three samples a corner (seeds 1..3), each run twice by hand: `benches/quad.py --hand CORNER SEED
---dir build/exp/cut_CORNERSEED` and the same with `--full` into build/exp/full_CORNERSEED. The hand
-header gives signoff's figures: `signoff sim signoff/fortiq.toml quad --corner slow --samples 3 -j 2`
-(build/signoff/quad_slow3) matched the hand runs of slow seeds 1..3 to five digits. Schematic; phase_cmp as in
-this branch (chop drive by the kit xor2 and inv). Each cell reads full / cut; a bold code differs.
+--dir build/exp/cut26_CORNERSEED` and the same with `--full` into build/exp/full1_CORNERSEED, both
+one period a trial. Schematic; phase_cmp with the sized chop drive. Each cell reads full / cut; a
+bold code differs. Minutes are of one core, the cut's as start + replay. The full decks' figures
+are the bench's reading of their logs and data with the quadratic windows: five of the nine ran
+before that change (their linear readings differ by under 0.005 degree in the spacings and 0.025
+in tap_g1g3_deg).
 
 | corner, seed | codes, full | codes, cut | iq_err_deg | iq_raw_deg | raw rise (deg) | raw fall (deg) | final rise (deg) | final fall (deg) | duty_min_pct | duty_max_pct | split (%) | minutes, full / cut (start + replay) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ 1 | 6/7/7 | 6/7/7 | 0.155 / 0.166 | 0.606 / 0.634 | 90.606 / 90.634 | 90.464 / 90.464 | 90.155 / 90.166 | 90.059 / 90.064 | 50.100 / 50.101 | 50.139 / 50.148 | 0.039 / 0.048 | 16.1 / 6.23 (2.18 + 4.05) |
-| typ 2 | 9/7/8 | **8/7/8** | 0.283 / 0.309 | 0.286 / 0.319 | 90.286 / 90.319 | 90.107 / 90.109 | 90.283 / 90.309 | 90.125 / 90.127 | 50.108 / 50.109 | 50.157 / 50.167 | 0.049 / 0.058 | 15.8 / 6.39 (2.26 + 4.13) |
-| typ 3 | 7/8/8 | 7/8/8 | 0.213 / 0.225 | 0.168 / 0.175 | 90.080 / 90.110 | 90.168 / 90.175 | 90.011 / 90.026 | 90.213 / 90.225 | 49.699 / 49.704 | 49.724 / 49.723 | 0.025 / 0.019 | 16.5 / 7.33 (2.45 + 4.88) |
-| slow 1 | 2/5/4 | 2/5/4 | 0.710 / 0.705 | 1.416 / 1.406 | 91.137 / 91.173 | 91.416 / 91.406 | 89.290 / 89.295 | 89.469 / 89.473 | 50.092 / 50.107 | 50.169 / 50.169 | 0.077 / 0.062 | 16.1 / 6.29 (2.09 + 4.19) |
-| slow 2 | 10/3/7 | 10/3/7 | 0.632 / 0.641 | 1.072 / 1.115 | 91.072 / 91.115 | 90.746 / 90.735 | 90.632 / 90.641 | 90.277 / 90.281 | 50.095 / 50.094 | 50.185 / 50.199 | 0.091 / 0.105 | 15.9 (wall) / 5.11 (1.66 + 3.45) |
-| slow 3 | 4/3/4 | 4/3/4 | 0.965 / 0.962 | 1.038 / 1.027 | 90.891 / 90.926 | 91.038 / 91.027 | 89.035 / 89.038 | 89.140 / 89.148 | 49.555 / 49.561 | 49.595 / 49.586 | 0.040 / 0.026 | 19.5 / 6.95 (2.45 + 4.50) |
-| fast 1 | 9/10/10 | 9/10/10 | 0.583 / 0.595 | 0.708 / 0.728 | 89.650 / 89.664 | 89.292 / 89.272 | 90.582 / 90.595 | 90.270 / 90.244 | 50.053 / 50.050 | 50.152 / 50.160 | 0.099 / 0.109 | 16.1 / 6.64 (2.29 + 4.35) |
-| fast 2 | 11/10/11 | 11/10/11 | 0.585 / 0.582 | 0.984 / 1.008 | 89.180 / 89.183 | 89.016 / 88.992 | 90.585 / 90.582 | 90.463 / 90.445 | 50.104 / 50.107 | 50.149 / 50.158 | 0.045 / 0.052 | 17.3 / 7.69 (2.58 + 5.10) |
-| fast 3 | 11/11/11 | **10/11/11** | 0.421 / 0.450 | 1.120 / 1.128 | 89.022 / 89.041 | 88.880 / 88.872 | 90.421 / 90.451 | 90.337 / 90.321 | 49.757 / 49.753 | 49.796 / 49.800 | 0.039 / 0.046 | 18.8 / 7.39 (2.59 + 4.80) |
+| typ 1 | 6/6/6 | 6/6/6 | 0.110 / 0.074 | 0.968 / 0.981 | 90.968 / 90.981 | 90.809 / 90.839 | 90.012 / 90.033 | 89.890 / 89.926 | 50.083 / 50.084 | 50.127 / 50.124 | 0.044 / 0.039 | 10.7 / 3.89 (2.24 + 1.65) |
+| typ 2 | 8/6/7 | 8/6/7 | 0.185 / 0.213 | 0.604 / 0.615 | 90.604 / 90.615 | 90.444 / 90.482 | 90.185 / 90.213 | 90.061 / 90.058 | 50.135 / 50.145 | 50.180 / 50.183 | 0.044 / 0.038 | 11.8 / 4.72 (2.78 + 1.94) |
+| typ 3 | 10/9/10 | 10/9/10 | 0.524 / 0.534 | 0.524 / 0.500 | 89.476 / 89.524 | 89.498 / 89.500 | 90.376 / 90.400 | 90.524 / 90.534 | 49.723 / 49.717 | 49.730 / 49.723 | 0.006 / 0.007 | 10.4 / 4.71 (2.64 + 2.07) |
+| slow 1 | 5/2/4 | 5/2/4 | 0.234 / 0.183 | 1.861 / 1.904 | 91.592 / 91.617 | 91.861 / 91.904 | 89.766 / 89.817 | 89.950 / 89.987 | 50.095 / 50.091 | 50.170 / 50.171 | 0.075 / 0.080 | 10.8 / 3.74 (2.32 + 1.42) |
+| slow 2 | 7/2/5 | **8**/2/5 | 0.305 / 0.256 | 1.473 / 1.527 | 91.473 / 91.527 | 91.120 / 91.158 | 90.147 / 90.194 | 89.695 / 89.744 | 50.106 / 50.112 | 50.204 / 50.218 | 0.098 / 0.105 | 12.0 / 4.39 (2.70 + 1.69) |
+| slow 3 | 9/5/7 | 9/5/7 | 0.063 / 0.026 | 0.414 / 0.465 | 90.293 / 90.311 | 90.414 / 90.465 | 89.949 / 89.974 | 89.937 / 89.983 | 49.574 / 49.561 | 49.608 / 49.604 | 0.034 / 0.043 | 10.0 / 4.66 (2.71 + 1.95) |
+| fast 1 | 9/9/9 | 9/9/9 | 0.497 / 0.517 | 0.352 / 0.354 | 90.035 / 90.043 | 89.648 / 89.646 | 90.497 / 90.517 | 90.166 / 90.149 | 50.037 / 50.039 | 50.144 / 50.150 | 0.107 / 0.111 | 11.7 / 3.96 (2.24 + 1.72) |
+| fast 2 | 10/10/10 | 10/10/10 | 0.288 / 0.269 | 0.766 / 0.746 | 89.338 / 89.330 | 89.234 / 89.254 | 90.288 / 90.269 | 90.185 / 90.219 | 50.136 / 50.145 | 50.165 / 50.163 | 0.029 / 0.018 | 10.4 / 4.86 (2.89 + 1.97) |
+| fast 3 | 12/12/12 | 12/12/12 | 0.349 / 0.342 | 1.638 / 1.656 | 88.538 / 88.574 | 88.362 / 88.344 | 90.349 / 90.342 | 90.191 / 90.195 | 49.770 / 49.760 | 49.819 / 49.824 | 0.049 / 0.064 | 10.0 / 4.69 (2.83 + 1.86) |
 
-Largest difference over the nine: iq_err_deg 0.030 degree, iq_raw_deg 0.044, raw spacings 0.044
-(rising) and 0.025 (falling), final spacings 0.030 and 0.026, duty min and max 0.015 and 0.014%,
-split 0.015%. Seven of the nine end at the full deck's codes. typ 2 and fast 3 end their plain
-searches one code apart (9 against 8, 11 against 10), with the same chopped and final codes: a
-decision with the plates within 1..2.5 mV of the latch's flip point, where the cut and the full
-deck differ by that much at typ and fast (docs/failures.md, "cut and full deck decide one trial
-apart"). Both stay misses. typ 1's cut is build/exp/cut35_typ1, run with `--start-step 3e-12`
-before 3 ps became the default; its decks are the same text. slow 2's full run stopped on a repeated time point in its
-written data before printing (fixed since); its figures are the fixed bench's reading of its log
-and data, and its minutes are its wall time.
+Largest difference over the nine: iq_err_deg 0.051 degree, iq_raw_deg 0.054, raw spacings 0.054
+(rising) and 0.051 (falling), final spacings 0.051 and 0.049, duty min and max 0.013 and 0.014%,
+split 0.015%. Eight of the nine end at the full deck's codes; slow 2 ends its plain search one code
+apart (7 in the full deck, 8 in the cut) with the same chopped and final codes, and stays a miss:
+its first decision, at code 8 before any code changed, read the plates at 6.83 mV in the full
+deck and 6.60 in the cut, and the latch took the first as high and the second as low (at slow the
+flip point lies several mV off zero: the offset after the plates). Over the nine the plates differ
+by up to 3.5 mV at typ, 0.95 at slow and 13.5 at fast, the largest at the first chopped trial, far
+from the
+flip point (fast seed 3: 116 against 103 mV). No pe was unresolved at 1 ns.
 
-## Ten samples a corner, previous bench
+## One period a trial against two
 
-These figures are from the previous bench: one 96 ns transient with the oscillator first in the
+The same nine samples with `--two-periods` (build/exp/two26_CORNERSEED): every code set on clk's
+rising edge and decided 1.5 periods later, on the same start. The raw figures are the same run to
+the raw window. Each cell reads two periods / one; plates: the largest difference at a trial code
+both decided (mV, and how many such trials); minutes: the replay's.
+
+| corner, seed | codes, two | codes, one | iq_err_deg | final rise (deg) | final fall (deg) | split after trim (%) | plates (mV) | replay minutes |
+|---|---|---|---|---|---|---|---|---|
+| typ 1 | 6/6/6 | 6/6/6 | 0.080 / 0.074 | 90.045 / 90.033 | 89.920 / 89.926 | 0.035 / 0.029 | 3.2 (8) | 2.89 / 1.65 |
+| typ 2 | 8/6/7 | 8/6/7 | 0.211 / 0.213 | 90.210 / 90.213 | 90.071 / 90.058 | 0.039 / 0.043 | 6.2 (8) | 2.67 / 1.94 |
+| typ 3 | 10/9/10 | 10/9/10 | 0.540 / 0.534 | 90.386 / 90.400 | 90.540 / 90.534 | 0.042 / 0.037 | 7.6 (8) | 2.51 / 2.07 |
+| slow 1 | 5/3/4 | 5/**2**/4 | 0.167 / 0.183 | 89.833 / 89.817 | 89.976 / 89.987 | 0.040 / 0.047 | 2.0 (8) | 3.02 / 1.42 |
+| slow 2 | 8/2/5 | 8/2/5 | 0.246 / 0.256 | 90.173 / 90.194 | 89.754 / 89.744 | 0.116 / 0.124 | 2.1 (8) | 2.49 / 1.69 |
+| slow 3 | 8/5/7 | **9**/5/7 | 0.027 / 0.026 | 89.973 / 89.974 | 89.978 / 89.983 | 0.002 / 0.003 | 2.4 (8) | 2.46 / 1.95 |
+| fast 1 | 9/9/9 | 9/9/9 | 0.494 / 0.517 | 90.494 / 90.517 | 90.157 / 90.149 | 0.097 / 0.103 | 6.7 (8) | 3.17 / 1.72 |
+| fast 2 | 10/10/10 | 10/10/10 | 0.271 / 0.269 | 90.272 / 90.269 | 90.182 / 90.219 | 0.031 / 0.013 | 9.0 (8) | 2.32 / 1.97 |
+| fast 3 | 12/12/12 | 12/12/12 | 0.330 / 0.342 | 90.331 / 90.342 | 90.189 / 90.195 | 0.038 / 0.041 | 10.5 (8) | 2.75 / 1.86 |
+
+Largest difference over the nine: iq_err_deg 0.024 degree, final spacings 0.024 and 0.037, split
+after trim 0.018%. Sixteen of the eighteen searches end at the same code; slow 1's chopped search
+(3 against 2) and slow 3's plain one (8 against 9) differ by one code, with the same final codes;
+each differing decision read the plates on either side of the latch's flip point, 3.05 against
+2.24 mV and 5.49 against 4.38 mV. The plates differ by up to 7.6 mV at typ, 2.4 at slow and 10.5
+at fast: the first decision after a code change reads 1.6..2.6 mV past the settled plates at typ,
+the second within 0.3 mV (Q held 40
+ns at each code, docs/failures.md). At slow's 5..11 mV a degree that is 0.2..0.4 degree at a
+decision near the flip point; the logic decides after 32 periods.
+
+## Ten samples a corner, the one-transient bench
+
+These figures are from the bench before the cut: one 96 ns transient with the oscillator first in
+the
 deck, one period a trial with pe read 1 ns after the decision, and the raw figures read at
 15..19 ns. Its samples are other chips than this bench's (deck order), and the thirty samples of
 this bench come from the CI run. Runs (schematic, fixed-seed mismatch):
@@ -369,11 +429,11 @@ typ, 40 at slow. Each fault run took 9.3..11.1 minutes of one core.
 |---|---|
 | iq_spacing and trim_end_codes at slow (C17) | missed in the kit cells' runs: 3 of 10 slow samples over 2 degrees (2.43, 2.18, 2.23), 2 with end codes (samples 6, 8). Cause: the chop drive (design review E17). With the sized driver, hand runs on the same chips: samples 2, 6, 8 and 10 at 0.89, 0.80, 0.32 and 0.92 degrees, no end code; the product file's samples 1 and 2 at 1.00 and 1.34 ("Chop drive"). Samples 1, 3..5, 7, 9 and the CI run not run |
 | planted comparator fault (R10) | built: tests/faults/cmp_upper_half.patch. With the sized driver it moves typ sample 1 and slow sample 2 by 1.1 and 0.9 degrees (two codes), under the 2 degree row, no end code; it drops the slope to a third and puts XMO1 into triode at the operating point ("Chop drive"). No [[fault]] entry yet |
-| trial timing | the bench decides in the first comparator period after a code change; the logic holds each trial 32 periods. Slow sample 8 with two periods a trial: the second period within 0.2..1.3 mV of the first, but -24.9 against -7.9 mV at the first chopped trial, just after inv changed. A bench that holds that one trial two periods costs 10 ns more; holding every trial two periods costs 80 ns |
+| trial timing | the bench decides a trial in the first comparator period after its code when pe is resolved 1 ns after the decision (every trial in the runs here); the logic holds each trial 32 periods. Against two periods a trial on the same nine starts: 2 of 18 searches end one code apart with the same final codes, final spacings within 0.037 degree; the first decision after a change reads 1.6..2.6 mV past the settled plates at typ, the second within 0.3 mV, which is 0.2..0.4 degree at slow's slope near the flip point ("One period a trial against two") |
 | comparator headroom (C10) | at the operating point preamplifier 1's pair is the comparator's least at slow: -28..+51 mV of Vds - Vdsat and 147..237 mV of Vds over the ten samples (negative in samples 3, 4, 8), against the aim of 200 mV; at fast sample 4 preamplifier 1b's pair: -6 mV, 115 mV of Vds |
 | trim reach (C15, C17) | untrimmed error -0.5..+1.9 degrees (Q late, edge mean) over the three corners in the product's band; the trim reaches 5.2 degrees below code 8 and 3.5..3.9 above |
 | duty split (C11, C16) | 0.43..1.00% before trim at slow against 0.5% (sample 5: 1.00); each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
 | buffer tail at slow (C8) | 23..32 mV of Vds - Vdsat against 50; bias_gen's outputs keep 300 mV |
 | buffer supply | 3.4..3.6 mA at slow, 3.8..4.0 at typ, 4.4..4.6 at fast, against the budget's 3.5 |
 | tracking trim in lock (C18) | pending: the DAC is in the cell (dac4..0), its range is from one hand run at typ on the fourth cut, and no bench runs the loop in lock with tracking |
-| sample cost | 5.1..7.7 minutes of one core a sample (nine samples of the cut, 7..8 ngspice jobs on 8 cores) against 3.5: 207 ns of the quad path at two periods a trial, and 25 ns of the whole deck (docs/failures.md, "a sample costs six minutes, not 3.5") |
+| sample cost | 3.74..4.86 minutes of one core a sample (nine samples of this bench, 3 of these runs and 2..3 other ngspice jobs on 8 cores) against 3.5 (aim 3.3), from 5.1..7.7: the start, 26 ns of the whole deck at 3 ps, is 60% and cannot end earlier at fast; the replay is 107 ns at 7.5 ps ("Sample cost"; docs/failures.md, "a sample costs 3.7..4.9 minutes, not 3.3") |
