@@ -30,7 +30,7 @@ BAND_STEP = 0.028    # fractional frequency step a band, for the first guess aft
 F_CHECK = 14e-9      # one frequency correction, on the 2 ns before it
 F_DRIFT = 0.005      # the start still drifts down after F_CHECK
 T_CLK = 10e-9        # the product's 100 MHz: at 200 MHz the comparator lost its slope at slow
-T_FIRST = 45e-9      # first decision, a falling clk edge (clk rises at 0, 10, 20 ns ...): the duty loops settle by 40 ns
+T_FIRST = 55e-9      # first decision, a falling clk edge (clk rises at 0, 10, 20 ns ...): the buffers settle from the handover by 50 ns
 T_READ = 1e-9        # pe read after a decision; the latch has it within 0.6 ns
 PE_SURE = 0.1        # pe within this fraction of vdd from a rail is held to the logic's read
 W_MEAS = 5e-9        # one reference period, so a window holds one rising and one falling sampler kick
@@ -79,7 +79,8 @@ def hand_corner(name, seed, folder):
 def clock(vdd, t0=0.0, t_end=0.0):
     """100 MHz, rising through its mean level at 0, 10, 20 ns ...; falling edges (decisions) at
     5 ns + k x 10 ns. The sample's clock starts at t = 0 at its mean level; a deck that takes over at
-    t0 gets the same edges, t0 earlier."""
+    t0 gets the same edges, t0 earlier, and starts at the mean level too, so that the comparator's
+    operating point is the whole deck's."""
     e, h = 25e-12, T_CLK / 2
     if t0 == 0:
         pts = [(0, vdd / 2), (e, vdd), (h - e, vdd), (h + e, 0), (T_CLK - e, 0), (T_CLK + e, vdd)]
@@ -87,7 +88,7 @@ def clock(vdd, t0=0.0, t_end=0.0):
     phase = t0 % T_CLK
     if min(phase, abs(phase - h), T_CLK - phase) < 2 * e:
         raise BenchError(f"the replay's start {t0 * 1e9:g} ns falls on a clock edge")
-    pts = [(0, vdd if phase < h else 0)]
+    pts = [(0, vdd / 2), (e, vdd if phase < h else 0)]
     k = int(t0 // T_CLK)
     while k * T_CLK < t0 + t_end + T_CLK:
         for t, v in ((h - e, vdd), (h + e, 0), (T_CLK - e, 0), (T_CLK + e, vdd)):
@@ -97,13 +98,97 @@ def clock(vdd, t0=0.0, t_end=0.0):
     return "vclk sclk 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in pts) + ")\nrclk sclk clk 100"
 
 
-def quad_path(vdd, t0=0.0, t_end=0.0):
+COMPARATOR = """xpc ip in qp qn inv clk ib_cmp dac0 dac1 dac2 dac3 dac4 pe vdd 0 phase_cmp
+xpl pel pe vdd 0 sg13g2_inv_1"""
+C_CMP_IN = "40f"     # phase_cmp's input at 6.4 GHz, a port (.ac at typ: 39.7 fF and 113 uS)
+DRAWS = {"sg13_lv_nmos": 24, "sg13_lv_pmos": 24, "rppd": 3, "rhigh": 3, "cap_cmim": 2}
+DRAW_CHECK = ("xosc.xcore.xma1p", "xlc2")   # the oscillator's first device and the deck's last
+
+
+def cmp_draws(c):
+    """The mismatch draws the comparator takes in deck order (the kit's: 24 an sg13_lv device, 3 a
+    resistor, 2 a cap_cmim), from the bench's netlist and the kit's cells."""
+    lib = Path(c["netlist"]).read_text() + Path(os.path.expandvars(benchlib.STDCELLS)).read_text()
+    defs = elements(lib)[1]
+
+    def walk(lines):
+        n = 0
+        for p in lines:
+            if p[0][0] != "x":
+                continue
+            if p[-1] in DRAWS:
+                n += DRAWS[p[-1]]
+            elif p[-1] in defs:
+                n += walk(defs[p[-1]][1])
+            else:
+                raise BenchError(f"the comparator holds {p[-1]}, whose mismatch draws the bench does not know")
+        return n
+
+    return walk(elements(COMPARATOR)[0])
+
+
+def cmp_diode(c):
+    """phase_cmp's first device, its bias diode on ib, as a line of the start's deck: bias_gen's
+    ib_cmp output keeps its load, and the diode takes the same draws as in the whole deck."""
+    text = Path(c["netlist"]).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+phase_cmp\s+(.*?)$(.*?)^\.ends", text)
+    if not body:
+        raise BenchError("phase_cmp is not in the bench's cells")
+    ports = body[1].split()
+    first = next(x for x in (re.split(r"[$;]", y)[0].strip() for y in body[2].splitlines())
+                 if x and x[0] not in "*+.")
+    p = first.split()
+    if p[5:6] != ["sg13_lv_nmos"] or p[1] != "ib" or p[2] != "ib" or p[3] != "vss" or "ib" not in ports:
+        raise BenchError(f"phase_cmp's first device is not its bias diode on ib: {first}")
+    return f"xcmpd ib_cmp ib_cmp 0 0 {' '.join(p[5:])}"
+
+
+def cmp_stand_in(draws, diode):
+    """What the start has in the comparator's place: its bias diode, then the rest of its draws,
+    taken by subcircuits of agauss parameters on a 1 fF capacitor (each agauss takes one, as the
+    kit's devices do), so that the oscillator after it is the whole deck's chip; and its input
+    capacitance on each port."""
+    draws -= DRAWS["sg13_lv_nmos"]
+    def sub(name, k):
+        ps = "".join(f".param d{j}='agauss(0,1,1)'\n" for j in range(k))
+        return f".subckt {name} a\n{ps}c1 a 0 c='1f+1e-21*({'+'.join(f'd{j}' for j in range(k))})'\n.ends\n"
+    whole, rest = divmod(draws, 64)
+    text = sub("cmp_draws64", 64) + "".join(f"xcd{k} 0 cmp_draws64\n" for k in range(whole))
+    if rest:
+        text += sub("cmp_draws_rest", rest) + "xcdr 0 cmp_draws_rest\n"
+    caps = "".join(f"ccmp{k} {n} 0 {C_CMP_IN}\n" for k, n in enumerate(("ip", "in", "qp", "qn")))
+    return (f"* the comparator's stand-in in the start: its diode and {draws} more mismatch draws, so that\n"
+            f"* the oscillator after it draws as in the whole deck, and its input\n{diode}\n{text}{caps}")
+
+
+def quad_path(vdd, t0=0.0, t_end=0.0, draws=None, diode=""):
+    """bias_gen, the buffers and the comparator, or in the start (draws given) the comparator's
+    stand-in, which has no clock or controls."""
+    if draws is not None:
+        return f"""* the quad path first: its mismatch draws stay put when the oscillator or its loads change
+xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
+xqi t1p t1n ib_qi vdd ti0 ti1 ti2 ti3 ip in vddi 0 quad_buf
+xqq t3p t3n ib_qq 0 tq0 tq1 tq2 tq3 qp qn vddq 0 quad_buf
+{cmp_stand_in(draws, diode)}cli1 ip 0 100f
+cli2 in 0 100f
+clq1 qp 0 100f
+clq2 qn 0 100f
+vddi vdd vddi 0
+vddq vdd vddq 0
+vti0 ti0 0 {(I_CODE & 1) * vdd}
+vti1 ti1 0 {(I_CODE >> 1 & 1) * vdd}
+vti2 ti2 0 {(I_CODE >> 2 & 1) * vdd}
+vti3 ti3 0 {(I_CODE >> 3 & 1) * vdd}
+vtq0 tq0 0 0
+vtq1 tq1 0 0
+vtq2 tq2 0 0
+vtq3 tq3 0 {vdd}
+"""
     return f"""* the quad path first: its mismatch draws stay put when the oscillator or its loads change
 xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
 xqi t1p t1n ib_qi vdd ti0 ti1 ti2 ti3 ip in vddi 0 quad_buf
 xqq t3p t3n ib_qq 0 tq0 tq1 tq2 tq3 qp qn vddq 0 quad_buf
-xpc ip in qp qn inv clk ib_cmp dac0 dac1 dac2 dac3 dac4 pe vdd 0 phase_cmp
-xpl pel pe vdd 0 sg13g2_inv_1
+{COMPARATOR}
 cli1 ip 0 100f
 cli2 in 0 100f
 clq1 qp 0 100f
@@ -227,7 +312,7 @@ def handover(start, nets):
     drives. Without uic the operating point holds these and solves the rest (the devices'
     internal nodes)."""
     driven = {"vdd", "sclk", "vddi", "vddq", "inv", "ib_osc", "ib_div"} | {f"t{t}" for t in TAPS}
-    keep = [n for n in nets if n not in driven and n[:2] not in ("ti", "tq", "da")]
+    keep = [n for n in nets if n not in driven and n[:2] not in ("ti", "tq", "da") and n in start["last"]]
     pairs = [f"v({n})={start['last'][n]:.9g}" for n in keep]
     return "".join(".ic " + " ".join(pairs[k:k + 6]) + "\n" for k in range(0, len(pairs), 6)), {n: start["last"][n] for n in keep}
 
@@ -247,15 +332,15 @@ stop when time > {t}
 resume"""
 
 
-def op_headroom():
+def op_headroom(path=True, cmp=True):
     """Control lines printing each listed device's Vds - Vdsat (and a pair's Vds); run where a
     transient has stopped after its operating point, they give the operating point's."""
     lines = []
-    for name, kind in BIAS_DEVICES + BUF_DEVICES:
+    for name, kind in (BIAS_DEVICES + BUF_DEVICES if path else []):
         v = f"@n.{name}.nsg13_lv_{'pmos' if kind == 'p' else 'nmos'}"
         lines.append(f"let hr = {v}[vsat]")
         lines.append(f"echo hr {name} $&hr")
-    for name in CMP_PAIRS + CMP_TAILS:
+    for name in (CMP_PAIRS + CMP_TAILS if cmp else []):
         v = f"@n.{name}.nsg13_lv_nmos"
         lines.append(f"let hr = {v}[vsat]")
         lines.append(f"let vds = {v}[vds]")
@@ -415,7 +500,7 @@ def deck_start(c, step):
     prints the quad path's headroom at the operating point."""
     vdd = c["vdd"]
     band0, vctl0, k0 = corner_preset(c)
-    path = quad_path(vdd)
+    path = quad_path(vdd, draws=cmp_draws(c), diode=cmp_diode(c))
     vecs = [f"g{t}" for t in TAPS] + [f"i(vs{t})" for t in TAPS] + quad_nets(c, path)
     save = "".join("save " + " ".join(vecs[k:k + 12]) + "\n" for k in range(0, len(vecs), 12))
     return f"""* quad bench, oscillator start ({c['name']}, seed {c['seed']})
@@ -426,9 +511,10 @@ vdd vdd 0 {{vdd}}
 .control
 set num_threads=1
 option method=trap
+{show_draws()}
 {save}stop after 1
 tran 1p {T_OSC:g} 0 {step:g}
-{op_headroom()}
+{op_headroom(cmp=False)}
 {fcheck(vdd, band0, vctl0, k0)}
 delete all
 resume
@@ -439,6 +525,38 @@ write start.raw
 .endc
 .end
 """
+
+
+def show_draws():
+    return "\n".join(f"echo draws {d}\nshow n.{d}.nsg13_lv_nmos : delvto factuo" for d in DRAW_CHECK)
+
+
+def deck_draws(c):
+    """The whole deck's netlist, loaded only: the oscillator's draws there."""
+    vdd = c["vdd"]
+    band0, vctl0, k0 = corner_preset(c)
+    return f"""* quad bench, the whole deck's draws ({c['name']}, seed {c['seed']})
+{includes(c)}
+vdd vdd 0 {{vdd}}
+{quad_path(vdd)}
+{osc_block(vdd, band0, vctl0)}
+.control
+{show_draws()}
+quit
+.endc
+.end
+"""
+
+
+def draws_shown(log):
+    """delvto and factuo of each DRAW_CHECK device, as `show` printed them."""
+    out = {}
+    for d in DRAW_CHECK:
+        m = re.search(rf"(?ms)^draws {re.escape(d)}\s*$.*?^\s*delvto\s+(\S+).*?^\s*factuo\s+(\S+)", log)
+        if not m:
+            raise BenchError(f"ngspice showed no delvto and factuo of {d}")
+        out[d] = (float(m.group(1)), float(m.group(2)))
+    return out
 
 
 def deck_replay(c, start, step, periods=1):
@@ -459,8 +577,10 @@ vdd vdd 0 {{vdd}}
 set num_threads=1
 option method=trap
 save ip in qp qn pe t1p t1n t3p t3n xpc.la xpc.lb i(vddi) i(vddq)
-stop when time > {T_FIRST - W_MEAS - t0:g}
+stop after 1
 tran 1p {t_end:g} 0 {step:g}
+{op_headroom(path=False)}
+{run_to(f"{T_FIRST - W_MEAS - t0:g}")}
 {text}
 {measures(t0)}
 .endc
@@ -709,7 +829,11 @@ def bench(args):
         extra = {"band": benchlib.measured(log, "band"), "vctl_v": benchlib.measured(log, "vctl"), **stats(log),
                  "cpu_min": m}
         return figures(c, log, log, 0.0, extra)
+    log_d, m_d = run_timed(c, "draws", deck_draws(c), 5)
     log0, m0 = run_timed(c, "start", deck_start(c, args.start_step or STEP["start"]), 20)
+    whole, started = draws_shown(log_d), draws_shown(log0)
+    if whole != started:
+        raise BenchError(f"the start's devices drew other mismatch than the whole deck's: {started} against {whole}")
     raw = c["dir"] / "start.raw"
     start = read_start(raw, T_OSC)
     raw.unlink()
@@ -717,8 +841,8 @@ def bench(args):
     log, m1 = run_timed(c, "quad", text, 20)
     extra = {"band": benchlib.measured(log0, "band"), "vctl_v": benchlib.measured(log0, "vctl"),
              "handover_mv": check_handover(log, held) * 1e3,
-             **stats(log0, log), "start_cpu_min": m0, "replay_cpu_min": m1, "cpu_min": m0 + m1}
-    return figures(c, log, log0, T_OSC, extra, (c["dir"] / "window.wrdata", start["t_rep"], start["t"][-1]))
+             **stats(log0, log), "start_cpu_min": m0, "replay_cpu_min": m1, "cpu_min": m_d + m0 + m1}
+    return figures(c, log, log0 + log, T_OSC, extra, (c["dir"] / "window.wrdata", start["t_rep"], start["t"][-1]))
 
 
 if __name__ == "__main__":
