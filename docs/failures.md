@@ -1410,6 +1410,7 @@ fast was not run again.
 | 3 | preamplifier 1b ahead of the plates (signoff sim, samples 1..2) | 1.71..2.25 degrees, an end code in each |
 | 4 | no I retry, ten samples (build/signoff/quad_slow10) | 0.39..2.43 degrees; 3 of 10 over 2 (2.43, 2.18, 2.23); end codes in 2 |
 | 5 | chop drive of sized transistors (issue 13; hand runs of the quad bench on a copy with the driver at the end of the cell, samples 2, 6, 8, 10) | 0.89, 0.80, 0.32, 0.92 degrees, against 2.43, 2.18, 2.23, 1.61 on the same chips; no end code |
+| 6 | the cut quad bench with the sized chop drive (`signoff sim signoff/fortiq.toml quad`, ten samples a corner) | met: 0.04..0.85 degrees at slow, 0.04..1.27 over the three corners; no end code |
 
 Analysis: the oscillator's untrimmed error at slow is +1.2 degrees (Q late), as at typ and fast,
 and the trim reaches 5.2 degrees below code 8 and 3.5 above, so the buffers can reach 90 degrees.
@@ -1427,6 +1428,8 @@ driver whose m and mb cross together, on the same path for both values of inv, e
 2, 6, 8 and 10 at 0.89, 0.80, 0.32 and 0.92 degrees (docs/quad.md, "Chop drive"). CI has not
 run on it, and the product's samples are other chips than these (the driver sits in XXM's place in
 the deck); its slow samples 1 and 2 by signoff sim read 1.00 and 1.34 degrees.
+Attempt 6: met at all three corners on the cut bench's thirty samples; the row and trim_end_codes
+left the pending list.
 
 ## CI's cost: about 500 minutes of one core, not 200
 - Symptom: the closing CI run of the logic, model and corners issue took about 450 minutes of one
@@ -1618,3 +1621,40 @@ the deck); its slow samples 1 and 2 by signoff sim read 1.00 and 1.34 degrees.
   a quarter of the start), which changes the buffers' load and the handover of phase_cmp's state.
 - Run: build/exp/cut26_* (cpu_min, start_cpu_min, replay_cpu_min, their logs); base_typ1; e_typ1;
   opt (tolerances, KLU).
+
+## Quad bench, third round of the sample's cost (issue 13)
+
+### quad bench: without phase_cmp in the start, the raw window read 0.15 degree off
+- Symptom: with phase_cmp replaced in the start by a stand-in (its bias diode, its mismatch draws
+  and 40 fF a port) and the first decision at 45 ns, the nine samples read iq_raw_deg up to 0.152
+  degree from the full deck's (slow seed 2: 1.625 against 1.473; typ seed 2: 0.722 against 0.604),
+  and typ seed 2's plain search ended one code apart (7 against 8); the final figures lay within
+  0.053 degree and the headroom of bias_gen's outputs read -246 mV (an unloaded ib_cmp) until the
+  diode was added.
+- Cause: the handover from the stand-in to phase_cmp moves the buffers. With Q held at code 8 the
+  spacings swing by up to 0.12 degree from the full deck's between 30 and 45 ns and settle by 50
+  ns (0.052 degree at most at seed 1 of each corner, 0.045 from their own later mean at seeds 1
+  and 2). The stand-in's 40 fF is the comparator's input at 6.4 GHz in the small signal; the
+  comparator's large, clocked input is not.
+- Fix: the raw window at 50..55 ns and the first decision at 55 ns: on the nine samples every code
+  equals the full deck's and the figures lie within 0.068 degree and 0.016% (docs/quad.md, "Cut
+  deck against full deck"). The replay grows by 10 ns.
+- Run: build/exp/nc_* (45 ns), held_* (Q held), c55_* against f55_* (55 ns).
+
+### quad bench: the replay at 10 ps ends two searches a code off
+- Symptom: at 10 ps the nine samples end slow seed 2's plain search at 8 (full deck 7) and fast
+  seed 2's chopped one at 9 (full deck 10), and read the final spacings up to 0.112 degree off.
+- Cause: the replay's step error in the plates near the latch's flip point (2.0 mV at 10 ps on an
+  earlier start, 0.83 at 7.5).
+- Fix: none; the replay stays at 7.5 ps. A sample would have cost 2.87..3.17 minutes.
+- Run: build/exp/s10_* against f55_*.
+
+### quad bench: a sample costs 3.5..3.8 minutes, not 3.3
+- Symptom: the nine samples took 3.46..3.80 minutes of one core with eighteen ngspice runs on the
+  8 cores (start 1.36..1.45, replay 2.05..2.36), about 113 for CI's 31 runs against 100 for 30.
+- Cause: the start is still 26 ns of the oscillator and its loads at 3 ps (8,737 points); the
+  replay is 117 ns at 7.5 ps (15,839 points), 10 ns more than before for the handover.
+- Fix: partial: phase_cmp out of the start took 0.85 minute from the start's 2.24 (typ seed 1) and
+  its 2,900-iteration operating point with it. Not tried: a stand-in with the comparator's input
+  network (coupling caps and gate feeds), which might let the first decision come back to 45 ns.
+- Run: build/exp/c55_* (cpu_min, start_cpu_min, replay_cpu_min).

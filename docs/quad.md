@@ -68,175 +68,167 @@ decided at the next falling edge, its reset half seeing 4 ns of it: that first d
 
 ## Quad bench
 
-Two decks a sample, both with the quad path first in the deck. `benches/quad.py --full` runs the
-same sample as one transient of the whole deck, and `--two-periods` reads every trial on clk's
-rising edge, as the bench before this one did; signoff uses neither.
+Three decks a sample, the quad path first in each. `benches/quad.py --full` runs the same sample
+as one transient of the whole deck, and `--two-periods` reads every trial on clk's rising edge;
+signoff uses neither.
 
 | deck | instances, in deck order | simulated | step |
 |---|---|---|---|
-| start | bias_gen, I and Q buffers with 100 fF a side, phase_cmp; the oscillator; d4's loads (sampler, its dummy, div2_cml) on a 200 MHz reference | 0..26 ns | 3 ps |
-| replay | bias_gen, I and Q buffers with 100 fF a side, phase_cmp, taken over at the start's end; the start's taps and bias nodes | 26..133 ns | 7.5 ps |
-| full (`--full`) | as the start | 0..133 ns | 3 ps |
+| draws | the whole deck's (as full), loaded and not simulated: the mismatch the oscillator and its loads draw there | - | - |
+| start | bias_gen, I and Q buffers with 100 fF a side, the comparator's stand-in; the oscillator; d4's loads (sampler, its dummy, div2_cml) on a 200 MHz reference | 0..26 ns | 3 ps |
+| replay | bias_gen, I and Q buffers with 100 fF a side, phase_cmp, taken over at the start's end; the start's taps and bias nodes | 26..143 ns | 7.5 ps |
+| full (`--full`) | bias_gen, I and Q buffers with 100 fF a side, phase_cmp; the oscillator; d4's loads | 0..143 ns | 3 ps |
 
-The search ends at 133 ns when every pe is resolved; each trial read on a rising edge adds 10 ns.
+The search ends at 143 ns when every pe is resolved; each trial read on a rising edge adds 10 ns.
 
 Mismatch draws follow deck order (each sg13_lv instance takes 24, rppd and rhigh 3, cap_cmim 2), so
 with the quad path first a sample keeps its comparator and buffers when the oscillator or its loads
-are edited (design review E21), and the replay's quad path draws what the start's did: its text is
-the same. Checked on the bench before this one at slow seed 2: delvto of seven quad devices
-printed equal to the last digit with a device added to d4's loads and a load resized, and in the
-replay deck; with the oscillator first, all seven moved. The sized chop drive adds devices to
-phase_cmp, so every sample's oscillator, and the comparator's devices after the driver, are other
-chips than before it.
+are edited (design review E21), and the replay's quad path draws what the whole deck's does: its
+text is the same. The start has no comparator: phase_cmp is 135 of the start's transistors (with
+its output inverter), cost 1.8 of its 4.4 ms of one core a Newton iteration and made its
+operating point take 2,900 iterations (typ seed 1, 3 ns of the start). In its place stands its
+first device, the bias diode on ib_cmp (so bias_gen's output keeps its load and the diode its own
+draws), then subcircuits of agauss parameters on 1 fF that take the comparator's other 3,305
+draws (the bench counts them from the netlist and the kit's cells), then 40 fF on each of ip, in,
+qp and qn: the comparator's input at 6.4 GHz is 39.7 fF and 113 uS a port (.ac at typ). So the
+oscillator after the stand-in is the whole deck's chip. Each sample checks it: the draws deck and
+the start print delvto and factuo of the oscillator's first device and the deck's last (ngspice
+`show`), and the bench fails the sample unless they are equal (they were, to the printed digit,
+in every run below).
 
 Start: the oscillator starts from osc_en at its corner's preset (band 4 / 3 / 5, vctl 0.585 /
 0.554 / 0.620 V at typ / slow / fast), and vctl is corrected once, on the 12..14 ns window. The
 deck keeps the taps, the current into each buffer input (a 0 V source each), bias_gen's ib_osc and
-ib_div and every net of the quad path, and prints the headroom where its transient stops after the
-operating point (`op` finds none with the sized chop drive: docs/failures.md). Its last 32 cycles
-of g1, about 21..26 ns, are the replay's window. At fast the taps' amplitude settles by 20 ns; a
-22.5 ns start carried it 4.6% large and read the spacings 0.14 degree off (docs/failures.md).
+ib_div and every net of the quad path, and prints the headroom of bias_gen's outputs and the
+buffers where its transient stops after the operating point. Its last 32 cycles of g1, about
+21..26 ns, are the replay's window. At fast the taps' amplitude settles by 20 ns; a 22.5 ns start
+carried it 4.6% large and read the spacings 0.14 degree off (docs/failures.md).
 
-Replay: the quad path goes on from the start's last point. Every net of bias_gen, the buffers and
-phase_cmp and the nets between them that no source drives get an .ic of their value there;
-without uic the operating point holds them and solves the devices' internal nodes, so the duty
-loops, coupling caps, averagers and plates carry on where the start left them. The bench fails the
-sample when ngspice's initial solution misses a held net by over 1 mV (an operating point that
-falls back to a transient one ignores .ic); handover_mv prints the largest miss (0.005 mV in the
-runs below). Each tap node is a source behind 16 ohm whose voltage is the recorded tap voltage plus
-16 ohm times the recorded current into the buffer, so the tap is the start's under the start's
-load and moves through the lines' impedance when the load changes. 16 ohm is |Z| of the lines at
-6.4 GHz (.ac of the oscillator at its operating point, osc_en high, typ: 16.7 ohm at g1, 15.3 at
-g3). The window repeats from 26 ns: one reference period, with one rising and one falling sampler
-kick. ib_osc and ib_div keep their recorded voltages (bias_gen's outputs share one gate line). The
-sources are B-sources of time: a PWL source puts a breakpoint on every point and cut the step to
-about 1 ps. The clock is the start's, its edges given from 26 ns on.
+Replay: the quad path goes on from the start's last point. Every net of bias_gen and the buffers,
+and the nets between them and phase_cmp, that no source drives get an .ic of their value there;
+without uic the operating point holds them and solves the rest, phase_cmp among it, so the duty
+loops and coupling caps carry on where the start left them. The bench fails the sample when
+ngspice's initial solution misses a held net by over 1 mV (an operating point that falls back to
+a transient one ignores .ic); handover_mv prints the largest miss (0.005 mV in the runs below).
+The comparator's clock starts at its mean level, as in the whole deck, so the comparator's
+headroom, printed where the transient stops after the operating point, is the whole deck's (within
+0.15 mV on the nine samples below). Each tap node is a source behind 16 ohm whose voltage is the
+recorded tap voltage plus 16 ohm times the recorded current into the buffer, so the tap is the
+start's under the start's load and moves through the lines' impedance when the load changes. 16
+ohm is |Z| of the lines at 6.4 GHz (.ac of the oscillator at its operating point, osc_en high,
+typ: 16.7 ohm at g1, 15.3 at g3). The window repeats from 26 ns: one reference period, with one
+rising and one falling sampler kick. ib_osc and ib_div keep their recorded voltages (bias_gen's
+outputs share one gate line). The sources are B-sources of time: a PWL source puts a breakpoint on
+every point and cut the step to about 1 ps.
 
-All decks: the comparator's clock runs from t = 0, starting at its mean level on a rising edge, so
-its falling edges (decisions) fall at 5 + 10k ns. Q stays at code 8 until the first decision at
-45 ns, when the duty loops lie within 0.055 degree and 0.015% of their later mean (below). A trial
-is decided on a falling edge and pe read
-1 ns later. When pe is then within 10% of a rail, the NOR latch holds it to the logic's read on
-the next rising edge, so the bench sets the next code at once and the next falling edge decides
-it: one period a trial, its reset half seeing 4 ns of the code. A pe still between is read on the
-rising edge, as the logic's flops do, and the next trial takes two periods (pe_unresolved counts
-them; none in the runs below). The first trial of each search waits one period more (design
-review E18). The logic itself holds each trial 32 periods; a first decision after a code change
-reads 1.6..2.6 mV past the settled plates at typ ("One period a trial against two" below).
+The handover from the stand-in to phase_cmp moves the buffers: with Q held at code 8, the spacings
+swing by up to 0.2 degree from 30 to 45 ns and settle by 50 ns (below), so the raw window is
+50..55 ns and the first decision 55 ns.
+
+All decks: the comparator's clock rises through its mean level at 0, 10, 20 ns ..., so its
+falling edges (decisions) fall at 5 + 10k ns. Q stays at code 8 until the first decision at 55
+ns. A trial is decided on a falling edge and pe read 1 ns later. When pe is then within 10% of a
+rail, the NOR latch holds it to the logic's read on the next rising edge, so the bench sets the
+next code at once and the next falling edge decides it: one period a trial, its reset half seeing
+4 ns of the code. A pe still between is read on the rising edge, as the logic's flops do, and the
+next trial takes two periods (pe_unresolved counts them; none in the runs below). The first trial
+of each search waits one period more (design review E18). The logic itself holds each trial 32
+periods; a first decision after a code change reads 1.6..2.6 mV past the settled plates at typ
+("One period a trial against two" below).
 
 | event | time (ns) |
 |---|---|
 | clk rises, from its mean level | 0, then every 10 |
 | vctl correction (start, full) | 14 |
-| start ends; the replay takes over and repeats the start's last 32 cycles | 26 |
-| raw window, Q at 8: iq_raw_deg, raw spacings, duties, swing, supply | 40..45 |
-| plain search decisions (Q 8, then each lower bit); pe read and the next code set 1 ns after each | 45, 55, 65, 75 |
-| inv high and Q at 8 | 76 |
-| chopped search decisions | 95, 105, 115, 125 |
-| final code, inv low | 126 |
-| final window: iq_err_deg, final spacings, split after trim | 128..133 |
+| start ends; the replay takes over, its clock from its mean level, and repeats the start's last 32 cycles | 26 |
+| raw window, Q at 8: iq_raw_deg, raw spacings, duties, swing, supply | 50..55 |
+| plain search decisions (Q 8, then each lower bit); pe read and the next code set 1 ns after each | 55, 65, 75, 85 |
+| inv high and Q at 8 | 86 |
+| chopped search decisions | 105, 115, 125, 135 |
+| final code, inv low | 136 |
+| final window: iq_err_deg, final spacings, split after trim | 138..143 |
 
 Figures: iq_raw_deg and the signed raw spacings, duties, swing and supply in the raw window;
 tap_g1g3_deg and f_ghz, g1 -> g3 and the frequency of the start's window at 3 ps (`--full`: at
 the buffers' inputs in the raw window); iq_err_deg (worse of the rising and falling spacing
 errors) in the final window; trim_end_codes; codes; duty split before and after trim; the
 comparator's slope (plate voltage against the spacing of the 5 ns before each plain decision); the
-least Vds - Vdsat of bias_gen's quad outputs, the buffers' tails, pairs and loop devices, the
-comparator's pairs and tails, and the comparator pairs' least Vds, at the operating point
-(oscillator off); band and vctl; pe_unresolved; handover_mv; cpu_min, the minutes of one core of
-all the sample's ngspice runs (user and system time of the child processes), as start_cpu_min
-plus replay_cpu_min; tran_points, tran_iterations and tran_cpu_s over both decks. Windows are 5
-ns, one reference period, resampled to 0.5 ps by a quadratic through each three neighbouring
-points before the edge measurement, which interpolates crossings linearly (on 7.5 ps points it
-read the taps 0.15 degree wide at fast: docs/failures.md). A simulation error fails the sample; a
-trim failure is a figure.
+least Vds - Vdsat of bias_gen's quad outputs and the buffers' tails, pairs and loop devices at the
+start's operating point, and of the comparator's pairs and tails, with the comparator pairs' least
+Vds, at the replay's (oscillator off in the whole deck; the comparator is AC-coupled, so the
+replay's held buffer outputs do not move it); band and vctl; pe_unresolved; handover_mv; cpu_min,
+the minutes of one core of all the sample's ngspice runs (user and system time of the child
+processes), with start_cpu_min and replay_cpu_min; tran_points, tran_iterations and tran_cpu_s
+over the start and the replay. Windows are 5 ns, one reference period, resampled to 0.5 ps by a
+quadratic through each three neighbouring points before the edge measurement, which interpolates
+crossings linearly (on 7.5 ps points it read the taps 0.15 degree wide at fast: docs/failures.md).
+A simulation error fails the sample; a trim failure is a figure.
 
-What the replay carries: the full deck and the replay with Q held at code 8 (seed 1 at each
-corner; full deck at 3 ps to 60 ns, replay taken over at 26 ns at 7.5 ps to 100 ns). Largest
-difference of the replay from the full deck over the 5 ns windows from 30 to 60 ns, and the
-replay's raw window (40..45 ns) against the mean of its windows from 55 to 100 ns (design review
-E19). Runs: build/exp/fh_CORNER1 (full deck) and h26_CORNER1 (replay).
+What the replay carries: the replay with Q held at code 8 to 100 ns (build/exp/held_CORNERSEED),
+against the full deck with Q held to 60 ns (seed 1 at each corner, build/exp/fh_CORNER1 from the
+bench before this one; the whole deck is the same), and the replay's raw window (50..55 ns)
+against the mean of its windows from 60 to 95 ns (design review E19). Spacings in degrees, duties
+in %.
 
-| corner | replay against full deck, rising / falling spacing (degree) | duty I / Q (%) | replay's raw window against its 55..100 ns mean, rising / falling (degree) | duty I / Q (%) | the same for 30..35 ns, rising / falling (degree) |
+| corner, seed | 35..40 ns, against full, rising / falling | 50..55 ns, against full, rising / falling | duty I / Q | raw window against its 60..95 ns mean, rising / falling | duty I / Q |
 |---|---|---|---|---|---|
-| typ | 0.030 / 0.042 | 0.0099 / 0.0062 | +0.017 / -0.007 | +0.0017 / -0.0062 | -0.151 / +0.159 |
-| slow | 0.041 / 0.062 | 0.0071 / 0.0103 | -0.045 / +0.055 | -0.0138 / +0.0144 | -0.164 / +0.169 |
-| fast | 0.017 / 0.007 | 0.0058 / 0.0057 | +0.018 / -0.009 | +0.0065 / -0.0017 | -0.077 / +0.086 |
+| typ 1 | +0.097 / -0.056 | +0.023 / +0.025 | -0.003 / -0.001 | +0.004 / +0.006 | -0.003 / -0.003 |
+| slow 1 | +0.100 / -0.031 | +0.052 / +0.018 | +0.009 / 0.000 | +0.023 / -0.013 | +0.013 / +0.003 |
+| fast 1 | +0.076 / -0.080 | -0.011 / +0.013 | -0.004 / +0.001 | -0.019 / +0.037 | -0.012 / +0.003 |
+| slow 2 | - | - | - | +0.043 / -0.045 | +0.012 / -0.013 |
+| typ 2 | - | - | - | -0.010 / +0.014 | 0.000 / +0.005 |
 
-Step: on one start (fast seed 1, 22.5 ns; build/exp/e_fast1), the replay at 7.5 ps against 5 ps
-gave the same codes, the spacings within 0.02 degree and the plates within 0.83 mV; 10 ps gave
-0.054 degree and 2.0 mV.
-The start stays at 3 ps: at 5 ps the oscillator moved g1 -> g3 by 0.30 degree and
-iq_raw_deg by 0.19 (docs/failures.md).
+Step: on one start (fast seed 1, the bench before this one), the replay at 7.5 ps against 5 ps gave
+the same codes, the spacings within 0.02 degree and the plates within 0.83 mV. At 10 ps the nine
+samples below end 2 of their 18 searches one code from the full deck's (slow seed 2's plain
+search, fast seed 2's chopped one) and read the final spacings up to 0.112 degree off
+(build/exp/s10_*), so the replay stays at 7.5 ps. The start stays at 3 ps: at 5 ps the oscillator
+moved g1 -> g3 by 0.30 degree and iq_raw_deg by 0.19 (docs/failures.md).
 
 ## Sample cost
 
 | item | start | replay | full (`--full`) |
 |---|---|---|---|
-| simulated, step | 0..26 ns, 3 ps | 26..133 ns, 7.5 ps | 0..133 ns, 3 ps |
-| time points | 8,767..8,780 | 14,492..14,499 | 44,876..44,892 |
-| Newton iterations a point | 3.23..3.46 | 3.14..3.39 | 3.20..3.34 |
-| Newton iterations of the operating point | 355..2,917 | 4 (held by .ic) | 355..2,917 |
-| minutes of one core, nine samples | 2.24..2.89 | 1.42..2.07 | 10.0..12.0 |
+| simulated, step | 0..26 ns, 3 ps | 26..143 ns, 7.5 ps | 0..143 ns, 3 ps |
+| time points (typ seed 1) | 8,737 | 15,839 | 48,255 |
+| minutes of one core, nine samples | 1.36..1.45 | 2.05..2.36 | 12.4..12.9 |
 
-A sample of the cut takes 3.74..4.86 minutes of one core (the nine samples below, by hand; 39.6
-for the nine, about 132 for thirty), with 3 of these runs and 2..3 other ngspice jobs on the
-machine's 8 cores: over the budget's 3.5 a sample (100 for thirty, architecture "Benches and
-figures") and the aim of 3.3. The previous cut took 5.1..7.7 with 7..8 jobs, and 6.52 (2.37 +
-4.16) at typ seed 1 rerun here on the cell before the sized chop drive. The start ran 3.3..5.6 ms
-of one core a Newton iteration over these runs and the replay 1.8..2.6, as the machine's load
-moved, so a sample's minutes move by a third with it. The start is now 60% of a sample and cannot
-end earlier (at fast the taps settle by
-20 ns); the replay is the duty loops' settling to 40 ns and the searches' 88 ns
-(docs/failures.md, "a sample costs 3.7..4.9 minutes, not 3.3").
-
-What each change took off the replay, on one start (typ seed 1, the cell before the sized chop
-drive, handover at 27.5 ns), in time points and minutes of one core:
-
-| replay | time points | minutes |
-|---|---|---|
-| two periods a trial from t = 0, 5 ps (the previous cut) | 41,737 | 4.16 |
-| two periods a trial, taken over at the start's end, 5 ps | 36,204 | 3.46 |
-| one period a trial, taken over, 5 ps | 21,315 | 1.64 |
-| one period a trial, taken over, 7.5 ps (this bench) | 14,291 | 1.19 |
+A sample takes 3.46..3.80 minutes of one core (the nine samples below, by hand, nine at once with
+the nine full decks on the machine's 8 cores; the draws deck adds 2 s): about 113 for the 31 runs
+of CI (30 samples and the nominal chip), against the budget's 100 for 30 (architecture "Benches
+and figures"). The bench before this one took 3.74..4.86 with the comparator in the start (2.24..2.89
+of it), the one before that 5.1..7.7.
 
 ## Cut deck against full deck
 
 Three samples a corner (seeds 1..3), each run twice by hand: `benches/quad.py --hand CORNER SEED
---dir build/exp/cut26_CORNERSEED` and the same with `--full` into build/exp/full1_CORNERSEED, both
-one period a trial. Schematic; phase_cmp with the sized chop drive. Each cell reads full / cut; a
-bold code differs. Minutes are of one core, the cut's as start + replay. The full decks' figures
-are the bench's reading of their logs and data with the quadratic windows: five of the nine ran
-before that change (their linear readings differ by under 0.005 degree in the spacings and 0.025
-in tap_g1g3_deg).
+--dir build/exp/c55_CORNERSEED` and the same with `--full` into build/exp/f55_CORNERSEED, nine of
+each at once on the machine's 8 cores. Schematic. Each cell reads full / cut.
 
-| corner, seed | codes, full | codes, cut | iq_err_deg | iq_raw_deg | raw rise (deg) | raw fall (deg) | final rise (deg) | final fall (deg) | duty_min_pct | duty_max_pct | split (%) | minutes, full / cut (start + replay) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ 1 | 6/6/6 | 6/6/6 | 0.110 / 0.074 | 0.968 / 0.981 | 90.968 / 90.981 | 90.809 / 90.839 | 90.012 / 90.033 | 89.890 / 89.926 | 50.083 / 50.084 | 50.127 / 50.124 | 0.044 / 0.039 | 10.7 / 3.89 (2.24 + 1.65) |
-| typ 2 | 8/6/7 | 8/6/7 | 0.185 / 0.213 | 0.604 / 0.615 | 90.604 / 90.615 | 90.444 / 90.482 | 90.185 / 90.213 | 90.061 / 90.058 | 50.135 / 50.145 | 50.180 / 50.183 | 0.044 / 0.038 | 11.8 / 4.72 (2.78 + 1.94) |
-| typ 3 | 10/9/10 | 10/9/10 | 0.524 / 0.534 | 0.524 / 0.500 | 89.476 / 89.524 | 89.498 / 89.500 | 90.376 / 90.400 | 90.524 / 90.534 | 49.723 / 49.717 | 49.730 / 49.723 | 0.006 / 0.007 | 10.4 / 4.71 (2.64 + 2.07) |
-| slow 1 | 5/2/4 | 5/2/4 | 0.234 / 0.183 | 1.861 / 1.904 | 91.592 / 91.617 | 91.861 / 91.904 | 89.766 / 89.817 | 89.950 / 89.987 | 50.095 / 50.091 | 50.170 / 50.171 | 0.075 / 0.080 | 10.8 / 3.74 (2.32 + 1.42) |
-| slow 2 | 7/2/5 | **8**/2/5 | 0.305 / 0.256 | 1.473 / 1.527 | 91.473 / 91.527 | 91.120 / 91.158 | 90.147 / 90.194 | 89.695 / 89.744 | 50.106 / 50.112 | 50.204 / 50.218 | 0.098 / 0.105 | 12.0 / 4.39 (2.70 + 1.69) |
-| slow 3 | 9/5/7 | 9/5/7 | 0.063 / 0.026 | 0.414 / 0.465 | 90.293 / 90.311 | 90.414 / 90.465 | 89.949 / 89.974 | 89.937 / 89.983 | 49.574 / 49.561 | 49.608 / 49.604 | 0.034 / 0.043 | 10.0 / 4.66 (2.71 + 1.95) |
-| fast 1 | 9/9/9 | 9/9/9 | 0.497 / 0.517 | 0.352 / 0.354 | 90.035 / 90.043 | 89.648 / 89.646 | 90.497 / 90.517 | 90.166 / 90.149 | 50.037 / 50.039 | 50.144 / 50.150 | 0.107 / 0.111 | 11.7 / 3.96 (2.24 + 1.72) |
-| fast 2 | 10/10/10 | 10/10/10 | 0.288 / 0.269 | 0.766 / 0.746 | 89.338 / 89.330 | 89.234 / 89.254 | 90.288 / 90.269 | 90.185 / 90.219 | 50.136 / 50.145 | 50.165 / 50.163 | 0.029 / 0.018 | 10.4 / 4.86 (2.89 + 1.97) |
-| fast 3 | 12/12/12 | 12/12/12 | 0.349 / 0.342 | 1.638 / 1.656 | 88.538 / 88.574 | 88.362 / 88.344 | 90.349 / 90.342 | 90.191 / 90.195 | 49.770 / 49.760 | 49.819 / 49.824 | 0.049 / 0.064 | 10.0 / 4.69 (2.83 + 1.86) |
+| corner, seed | codes, full | codes, cut | iq_err_deg | iq_raw_deg | raw rise (deg) | raw fall (deg) | final rise (deg) | final fall (deg) | duty_min_pct | duty_max_pct | split (%) | split after trim (%) | tap_g1g3_deg | minutes, full / cut (start + replay) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ 1 | 6/6/6 | 6/6/6 | 0.112 / 0.079 | 0.949 / 0.973 | 90.949 / 90.973 | 90.827 / 90.853 | 90.013 / 90.034 | 89.888 / 89.921 | 50.089 / 50.088 | 50.123 / 50.121 | 0.034 / 0.033 | 0.035 / 0.032 | 93.665 / 93.672 | 12.6 / 3.75 (1.38 + 2.35) |
+| typ 2 | 8/6/7 | 8/6/7 | 0.187 / 0.222 | 0.583 / 0.597 | 90.583 / 90.597 | 90.466 / 90.501 | 90.187 / 90.222 | 90.060 / 90.047 | 50.137 / 50.143 | 50.169 / 50.170 | 0.032 / 0.027 | 0.035 / 0.049 | 93.358 / 93.363 | 12.5 / 3.75 (1.37 + 2.36) |
+| typ 3 | 10/9/10 | 10/9/10 | 0.522 / 0.538 | 0.572 / 0.523 | 89.428 / 89.477 | 89.547 / 89.550 | 90.374 / 90.396 | 90.522 / 90.537 | 49.711 / 49.712 | 49.744 / 49.732 | 0.033 / 0.020 | 0.041 / 0.040 | 92.839 / 92.847 | 12.6 / 3.72 (1.38 + 2.32) |
+| slow 1 | 5/2/4 | 5/2/4 | 0.242 / 0.185 | 1.820 / 1.838 | 91.632 / 91.686 | 91.820 / 91.838 | 89.758 / 89.815 | 89.957 / 89.994 | 50.107 / 50.116 | 50.159 / 50.159 | 0.052 / 0.043 | 0.055 / 0.050 | 95.152 / 95.157 | 12.4 / 3.48 (1.36 + 2.11) |
+| slow 2 | 7/2/5 | 7/2/5 | 0.300 / 0.251 | 1.513 / 1.568 | 91.513 / 91.568 | 91.090 / 91.113 | 90.142 / 90.198 | 89.700 / 89.749 | 50.111 / 50.106 | 50.229 / 50.233 | 0.117 / 0.127 | 0.122 / 0.124 | 94.752 / 94.757 | 12.5 / 3.46 (1.39 + 2.05) |
+| slow 3 | 8/5/7 | 8/5/7 | 0.061 / 0.035 | 0.374 / 0.442 | 90.374 / 90.442 | 90.331 / 90.341 | 89.939 / 89.965 | 89.948 / 89.993 | 49.587 / 49.578 | 49.599 / 49.606 | 0.012 / 0.028 | 0.003 / 0.008 | 94.343 / 94.347 | 12.5 / 3.62 (1.38 + 2.22) |
+| fast 1 | 9/9/9 | 9/9/9 | 0.511 / 0.532 | 0.323 / 0.309 | 90.019 / 90.012 | 89.677 / 89.691 | 90.511 / 90.532 | 90.154 / 90.129 | 50.042 / 50.043 | 50.137 / 50.133 | 0.095 / 0.090 | 0.099 / 0.112 | 90.899 / 90.901 | 12.6 / 3.80 (1.44 + 2.34) |
+| fast 2 | 10/10/10 | 10/10/10 | 0.271 / 0.272 | 0.765 / 0.751 | 89.328 / 89.323 | 89.235 / 89.249 | 90.271 / 90.272 | 90.207 / 90.207 | 50.134 / 50.141 | 50.159 / 50.161 | 0.026 / 0.020 | 0.018 / 0.019 | 90.667 / 90.674 | 12.5 / 3.69 (1.45 + 2.22) |
+| fast 3 | 13/12/13 | 13/12/13 | 0.792 / 0.778 | 1.602 / 1.610 | 88.516 / 88.537 | 88.398 / 88.390 | 90.792 / 90.778 | 90.656 / 90.682 | 49.776 / 49.775 | 49.809 / 49.815 | 0.033 / 0.040 | 0.038 / 0.027 | 90.106 / 90.111 | 12.9 / 3.75 (1.44 + 2.29) |
 
-Largest difference over the nine: iq_err_deg 0.051 degree, iq_raw_deg 0.054, raw spacings 0.054
-(rising) and 0.051 (falling), final spacings 0.051 and 0.049, duty min and max 0.013 and 0.014%,
-split 0.015%. Eight of the nine end at the full deck's codes; slow 2 ends its plain search one code
-apart (7 in the full deck, 8 in the cut) with the same chopped and final codes, and stays a miss:
-its first decision, at code 8 before any code changed, read the plates at 6.83 mV in the full
-deck and 6.60 in the cut, and the latch took the first as high and the second as low (at slow the
-flip point lies several mV off zero: the offset after the plates). Over the nine the plates differ
-by up to 3.5 mV at typ, 0.95 at slow and 13.5 at fast, the largest at the first chopped trial, far
-from the
-flip point (fast seed 3: 116 against 103 mV). No pe was unresolved at 1 ns.
+Every search ends at the full deck's code. Largest difference over the nine: iq_err_deg 0.057
+degree, iq_raw_deg 0.068, raw spacings 0.068 (rising) and 0.035 (falling), final spacings 0.057
+and 0.049, duty min and max 0.010 and 0.012%, split 0.016%, split after trim 0.014%, tap_g1g3_deg
+0.008, the comparator's headroom 0.12 mV. With the first decision at 45 ns (build/exp/nc_*) the
+raw window read iq_raw_deg up to 0.152 degree off and typ seed 2's plain search ended one code
+apart (docs/failures.md).
 
 ## One period a trial against two
 
-The same nine samples with `--two-periods` (build/exp/two26_CORNERSEED): every code set on clk's
-rising edge and decided 1.5 periods later, on the same start. The raw figures are the same run to
+On the bench before this one (phase_cmp in the start, first decision at 45 ns), its nine samples
+(build/exp/cut26_CORNERSEED) against the same with `--two-periods` (build/exp/two26_CORNERSEED):
+every code set on clk's rising edge and decided 1.5 periods later, on the same start. The raw figures are the same run to
 the raw window. Each cell reads two periods / one; plates: the largest difference at a trial code
 both decided (mV, and how many such trials); minutes: the replay's.
 
@@ -262,58 +254,46 @@ the second within 0.3 mV (Q held 40
 ns at each code, docs/failures.md). At slow's 5..11 mV a degree that is 0.2..0.4 degree at a
 decision near the flip point; the logic decides after 32 periods.
 
-## Ten samples a corner, the one-transient bench
+## Ten samples a corner
 
-These figures are from the bench before the cut: one 96 ns transient with the oscillator first in
-the
-deck, one period a trial with pe read 1 ns after the decision, and the raw figures read at
-15..19 ns. Its samples are other chips than this bench's (deck order), and the thirty samples of
-this bench come from the CI run. Runs (schematic, fixed-seed mismatch):
-`signoff sim signoff/fortiq.toml quad --corner C --samples N` into build/signoff/quad_typ3 (typ,
-samples 1..3), quad_slow10 (slow, 1..10) and quad_fast10 (fast, 1..10); typ samples 4..10 by
-hand runs of the same bench under signoff's header for each seed (build/signoff/quad_typ_hand:
-`benches/quad.py` with the SIGNOFF_* variables set), as `signoff sim` always starts at sample 1;
-typ seed 1 by hand gave the figures of signoff's typ sample 1 to the last digit. The machine ran
-5..8 other ngspice jobs beside these on its 8 cores; for about 15 minutes five of
-these ran at once (typ 6..10, fast 9 and 10), so their minutes are the most loaded.
+Runs: `signoff sim signoff/fortiq.toml quad -j 8 --out build/signoff/quad30` (schematic,
+fixed-seed mismatch samples 1..10 at each corner and the nominal chip at typ, the 31 runs on the
+machine's 8 cores; 110 minutes of one core in all, 14.8 of wall time). The bench before the cut
+(one 96 ns transient, the oscillator first in the deck, the kit cells' chop drive) read slow
+samples 2, 6 and 8 at 2.43, 2.18 and 2.23 degrees with end codes in 6 and 8; its samples are
+other chips than these (deck order).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| samples | 1, 2, 3, 4, 5, 6, 7, 8, 9, 10 | 1, 2, 3, 4, 5, 6, 7, 8, 9, 10 | 1, 2, 3, 4, 5, 6, 7, 8, 9, 10 |
-| iq_err_deg after trim, worse edge (limit 2) | 0.19..0.84; over 2: none | 0.39..2.43; over 2: s2 2.43, s6 2.18, s8 2.23 | 0.18..1.08; over 2: none |
-| trim_end_codes (max 0) | 0 in all | s6 1, s8 2; 0 in the rest | 0 in all |
-| iq_raw_deg, both codes at 8 | 1.01..2.04 | 2.01..3.09 | 0.37..1.38 |
-| raw spacing, rising / falling edges (degrees) | 89.71..92.01 / 89.03..92.04 | 89.49..92.66 / 89.39..93.09 | 89.48..91.38 / 88.81..91.38 |
-| tap_g1g3_deg, oscillator g1 -> g3 | 92.80..94.05 | 94.27..95.38 | 90.13..91.52 |
-| codes plain / chopped / final | 6/5/6; 6/6/6; 6/6/6; 4/7/6; 6/6/6; 5/6/6; 7/9/8; 5/5/5; 5/7/6; 5/6/6 | 7/2/5; 2/1/2; 3/2/3; 7/7/7; 5/7/6; 0/2/8; 4/8/6; 0/0/8; 3/7/5; 1/3/2 | 7/7/7; 7/10/9; 7/9/8; 6/8/7; 7/8/8; 7/8/8; 10/11/11; 7/8/8; 7/8/8; 7/8/8 |
-| duty before trim, I and Q (limit 48..52%) | 49.57..50.37 | 49.40..50.58 | 49.74..50.33 |
-| duty split before / after trim (aim 0.5%) | 0.23..0.64 / 0.04..0.46 | 0.43..1.00 / 0.09..0.72 | 0.00..0.46 / 0.00..0.35 |
-| comparator slope at the plates (mV a degree) | 19.7..33.8 | 3.3..20.8 | 27.1..64.8 |
-| least Vds - Vdsat, bias_gen's quad outputs (mV) | 464..476 | 300..308 | 603..614 |
-| least Vds - Vdsat, buffers (mV) | 207..221 | 23..32 | 297..304 |
-| least Vds - Vdsat, comparator pairs and tails (mV) | 18..93 | -28..51 | -6..80 |
-| least Vds, comparator pairs (mV, aim 200) | 160..259 | 147..237 | 115..242 |
-| frequency in the raw window (GHz); band; vctl (V) | 6.400..6.409; 4; 0.558..0.642 | 6.411..6.419; 3; 0.526..0.605 | 6.395..6.405; 5; 0.564..0.641 |
-| swing I / Q (mV pk-pk differential) | 277..318 / 254..296 | 194..214 / 177..199 | 345..403 / 322..381 |
-| supply a buffer (mA, budget 3.5) | 3.74..4.02 | 3.40..3.61 | 4.32..4.60 |
-| time points; Newton iterations (thousands) | 32418..32424; 104.0..105.6 | 32414..32429; 103.0..104.8 | 32417..32444; 105.9..108.8 |
-| transient CPU a sample (minutes of one core) | 6.7..9.6 | 5.6..9.9 | 7.8..9.4 |
+| iq_err_deg after trim, worse edge, samples 1..10 (limit 2) | 0.08, 0.22, 0.54, 0.59, 0.57, 1.27, 0.40, 0.56, 0.55, 0.18 | 0.19, 0.25, 0.04, 0.47, 0.75, 0.85, 0.08, 0.61, 0.70, 0.32 | 0.53, 0.27, 0.78, 0.60, 0.45, 1.18, 0.21, 0.74, 0.72, 0.44 |
+| trim_end_codes (max 0) | 0 in all | 0 in all | 0 in all |
+| iq_raw_deg, both codes at 8 | 0.15..1.34 | 0.29..2.34 | 0.31..1.76 |
+| raw spacing, rising / falling edges (degrees) | 89.21..91.09 / 89.37..91.34 | 90.05..91.69 / 89.93..92.34 | 88.24..90.43 / 88.33..90.45 |
+| tap_g1g3_deg, oscillator g1 -> g3 | 92.65..93.67 | 94.08..95.16 | 89.91..90.90 |
+| codes plain / chopped / final | 6/6/6; 8/6/7; 10/9/10; 10/9/10; 5/5/5; 8/9/9; 9/8/9; 8/9/9; 7/8/8; 6/5/6 | 5/2/4; 7/2/5; 8/5/7; 8/6/7; 4/4/4; 5/6/6; 10/4/7; 5/6/6; 5/5/5; 6/2/4 | 9/9/9; 10/10/10; 13/12/13; 12/11/12; 8/8/8; 11/11/11; 10/10/10; 11/12/12; 10/10/10; 8/7/8 |
+| duty before trim, I and Q (limit 48..52%) | 49.71..50.30 | 49.58..50.41 | 49.77..50.33 |
+| duty split before / after trim (aim 0.5%) | 0.00..0.44 / 0.01..0.44 | 0.01..0.42 / 0.01..0.42 | 0.01..0.43 / 0.01..0.43 |
+| comparator slope at the plates (mV a degree) | 20.8..31.0 | 6.6..8.7 | 37.7..51.6 |
+| least Vds - Vdsat, bias_gen's quad outputs (mV) | 460..480 | 296..312 | 599..619 |
+| least Vds - Vdsat, buffers (mV) | 192..232 | 11..42 | 293..311 |
+| least Vds - Vdsat, comparator pairs and tails (mV) | -125..93 | -167..46 | 57..99 |
+| least Vds, comparator pairs (mV, aim 200) | 1..259 | 1..227 | 222..243 |
+| frequency of the start's window (GHz); band; vctl (V) | 6.394..6.412; 4; 0.567..0.648 | 6.408..6.420; 3; 0.531..0.611 | 6.376..6.398; 5; 0.574..0.646 |
+| swing I / Q (mV pk-pk differential) | 262..309 / 240..285 | 190..215 / 174..196 | 317..374 / 293..353 |
+| supply a buffer (mA, budget 3.5) | 3.61..4.03 | 3.36..3.65 | 4.15..4.63 |
+| pe read on the rising edge (pe_unresolved) | 0 trials | 1 trial | 0 trials |
+| minutes of one core a sample (start + replay + draws) | 3.15..3.65 | 3.44..3.80 | 3.30..3.78 |
 
-Operating-point headroom is at DC with the oscillator off. The slope is the fit of the plate
-voltage before each plain decision against the spacing measured in the 4 ns before it.
+The nominal chip (no mismatch, typ; row iq_nominal, max 0.7): iq_err_deg 0.148, codes
+8/8/8, iq_raw_deg 0.160, duty 50.00..50.00%, slope 22.7 mV a degree, 3.65 minutes.
 
-At slow the untrimmed error is +0.8..1.9 degrees (Q late, mean of the edges), against +0.2..1.3 at
-typ and -0.5..+1.0 at fast, though the taps read 94.3..95.4 degrees. What fails at slow is the
-comparator: in samples 2, 6, 8 and 10 both searches end low, because the plates carry the
-difference between the XOR's straight
-and crossed lower pairs' offsets with the signal's sign, and the chopped search (inv) flips it
-with the signal, so the mean code keeps it (docs/failures.md, "the plain and chopped searches
-share one error at slow"). Sample 8 reads its zero near 86.8 degrees, beyond the trim's 5.2
-degrees below code 8; samples 2 and 6 near 88.6 and 88.3. The offset after the plates, which
-gave the end codes before preamplifier 1b, now cancels in the mean as designed.
-Design review E17 found the cause in the chop drive instead: the kit cells' slow and unequal
-edges moved the tail differently in the two searches. With the sized driver samples 2 and 8 trim
-to 0.89 and 0.32 degrees ("Chop drive").
+Operating-point headroom: bias_gen's outputs and the buffers at the start's operating point
+(oscillator off), the comparator at the replay's with clk at its mean level, as in the whole
+deck. The slope is the fit of the plate voltage before each plain decision against the spacing
+measured in the 5 ns before it. At slow the comparator's slope is 6.6..8.7 mV a degree, and both
+searches of every sample end inside the trim's range: the sized chop drive (design review E17)
+holds at slow, and the two rows that slow missed before, iq_spacing and trim_end_codes, are met
+at all three corners (0.04..1.27 degrees, no end code).
 
 Trim curve, quad_buf alone (`RUN_DIR=... benches/run_corners.sh quad_trim`; 0.7 V tap from 25 ohm,
 110 fF a side, lag low; the mean of the rising and falling crossings' shift; `docs/plots/quad_trim.png`):
@@ -427,13 +407,13 @@ typ, 40 at slow. Each fault run took 9.3..11.1 minutes of one core.
 
 | item | state |
 |---|---|
-| iq_spacing and trim_end_codes at slow (C17) | missed in the kit cells' runs: 3 of 10 slow samples over 2 degrees (2.43, 2.18, 2.23), 2 with end codes (samples 6, 8). Cause: the chop drive (design review E17). With the sized driver, hand runs on the same chips: samples 2, 6, 8 and 10 at 0.89, 0.80, 0.32 and 0.92 degrees, no end code; the product file's samples 1 and 2 at 1.00 and 1.34 ("Chop drive"). Samples 1, 3..5, 7, 9 and the CI run not run |
-| planted comparator fault (R10) | built: tests/faults/cmp_upper_half.patch. With the sized driver it moves typ sample 1 and slow sample 2 by 1.1 and 0.9 degrees (two codes), under the 2 degree row, no end code; it drops the slope to a third and puts XMO1 into triode at the operating point ("Chop drive"). No [[fault]] entry yet |
+| iq_spacing and trim_end_codes at slow (C17) | met at all three corners: 0.04..1.27 degrees after trim, no end code in the 30 samples ("Ten samples a corner"); the cause at slow was the kit cells' chop drive (design review E17, "Chop drive") |
+| planted comparator fault (R10) | built: tests/faults/cmp_upper_half.patch, the [[fault]] cmp_upper_half on the project's row iq_nominal (the nominal chip at typ, max 0.7 degree): 1.56 degrees with the fault on the bench before this one, 0.148 without on this one |
 | trial timing | the bench decides a trial in the first comparator period after its code when pe is resolved 1 ns after the decision (every trial in the runs here); the logic holds each trial 32 periods. Against two periods a trial on the same nine starts: 2 of 18 searches end one code apart with the same final codes, final spacings within 0.037 degree; the first decision after a change reads 1.6..2.6 mV past the settled plates at typ, the second within 0.3 mV, which is 0.2..0.4 degree at slow's slope near the flip point ("One period a trial against two") |
-| comparator headroom (C10) | at the operating point preamplifier 1's pair is the comparator's least at slow: -28..+51 mV of Vds - Vdsat and 147..237 mV of Vds over the ten samples (negative in samples 3, 4, 8), against the aim of 200 mV; at fast sample 4 preamplifier 1b's pair: -6 mV, 115 mV of Vds |
+| comparator headroom (C10) | at the replay's operating point with clk at its mean level: least Vds - Vdsat of the pairs and tails -125..93 / -167..46 / 57..99 mV and least pair Vds 1..259 / 1..227 / 222..243 mV at typ / slow / fast. At clk's mean level the chop drive's weak cross-coupled pairs may rest with m and mb apart, so a steered-off pair reads near 0 V: the figure needs a reading in each clk phase (not built) |
 | trim reach (C15, C17) | untrimmed error -0.5..+1.9 degrees (Q late, edge mean) over the three corners in the product's band; the trim reaches 5.2 degrees below code 8 and 3.5..3.9 above |
-| duty split (C11, C16) | 0.43..1.00% before trim at slow against 0.5% (sample 5: 1.00); each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
-| buffer tail at slow (C8) | 23..32 mV of Vds - Vdsat against 50; bias_gen's outputs keep 300 mV |
-| buffer supply | 3.4..3.6 mA at slow, 3.8..4.0 at typ, 4.4..4.6 at fast, against the budget's 3.5 |
+| duty split (C11, C16) | 0.01..0.44% before trim over the three corners (settled window, 50..55 ns) against 0.5%; each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
+| buffer tail at slow (C8) | 11..42 mV of Vds - Vdsat against 50; bias_gen's outputs keep 296 mV |
+| buffer supply | 3.4..3.7 mA at slow, 3.6..4.0 at typ, 4.2..4.6 at fast, against the budget's 3.5 |
 | tracking trim in lock (C18) | pending: the DAC is in the cell (dac4..0), its range is from one hand run at typ on the fourth cut, and no bench runs the loop in lock with tracking |
-| sample cost | 3.74..4.86 minutes of one core a sample (nine samples of this bench, 3 of these runs and 2..3 other ngspice jobs on 8 cores) against 3.5 (aim 3.3), from 5.1..7.7: the start, 26 ns of the whole deck at 3 ps, is 60% and cannot end earlier at fast; the replay is 107 ns at 7.5 ps ("Sample cost"; docs/failures.md, "a sample costs 3.7..4.9 minutes, not 3.3") |
+| sample cost | 3.15..3.80 minutes of one core a sample (the 31 runs of "Ten samples a corner", 8 at once on 8 cores; 110 for the 31) against 3.5 (100 for 30): the start, 26 ns of the oscillator and its loads at 3 ps, is 1.1..1.6 and the replay, 117 ns at 7.5 ps, 1.9..2.4 ("Sample cost"; docs/failures.md, "a sample costs 3.5..3.8 minutes, not 3.3") |
