@@ -16,7 +16,7 @@ PHASE_ERROR_PS = -30.0     # at the first hold, from the stable crossing (whole 
 HOLD = 28e-9               # first hold: the oscillator and its amplitude loop settle by about 20 ns
 OPEN_NS = 10               # open runs: f over the last 10 ns before the first hold
 RUN_NS = 200               # whole run after the first hold: at 170 ns typ still moved 0.1 ps a cycle
-T_CYCLES = 10              # transistor run: reference cycles closed after the first hold
+T_CYCLES = 7               # transistor run: reference cycles closed after the first hold
 START_ERR_PS = -4.0        # transistor run: its start from the lock phase, enough to read the correction
 HOLD_S = 16.275e-9         # settling run: a quarter start (1.275 mod 5 ns) leaves ref_buf's coupling at its mean
 RUN_S_NS = 200
@@ -375,7 +375,8 @@ def split(c):
     target = LOCK_PS[name] + START_ERR_PS
     hold = HOLD + (((OPEN_PS[name] - target) * 1e-12 + T_VCO / 2) % T_VCO - T_VCO / 2)
     tstop = hold + T_CYCLES * T_REF + 0.5e-9
-    log = start(c, "transistor", deck(c, band, v0, hold, tstop, closed=True, idd_ns=T_CYCLES * T_REF * 1e9 - 10),
+    # power over the last 20 ns: two periods of the comparator's 100 MHz clock, four of the reference
+    log = start(c, "transistor", deck(c, band, v0, hold, tstop, closed=True, idd_ns=20),
                 v0, hold, ("vctl_start", "c1_start"))
     m_t = cpu_minutes()
     data = c["dir"] / "transistor.wrdata"
@@ -388,9 +389,10 @@ def split(c):
         raise BenchError(f"transistor run: the stable crossing stood {first:.1f} ps from the first hold, not "
                          f"{target:.1f}: the open phase there is {first + (hold - HOLD) * 1e12:.2f} ps (OPEN_PS)")
     f_open = edges("period", data, "v(xtop.d4p)-v(xtop.d4n)", "--from", HOLD - OPEN_NS * 1e-9, "--to", HOLD - 0.5e-9)
-    # the open cycle before the first hold, then the closed ones: wander over the last ten
-    rec = edges("phase", data, stable, "v(xtop.ref)", "--div", N, "--from", HOLD - T_REF - 1e-9,
-                "--out", c["dir"] / "transistor_phase.csv")
+    # edges phase needs 11 whole cycles: open ones from 7 ns fill the record (the start before
+    # that is too irregular at slow), and only the closed ones are read from it
+    edges("phase", data, stable, "v(xtop.ref)", "--div", N, "--from", hold - (11 - T_CYCLES) * T_REF - 1e-9,
+          "--out", c["dir"] / "transistor_phase.csv")
     w = columns(data)
     w = {k: v[w["time"] > hold - 1e-9] for k, v in w.items()}
     x = w["v(xtop.d4n)"] - w["v(xtop.d4p)"] if stable.startswith("v(xtop.d4n)") else w["v(xtop.d4p)"] - w["v(xtop.d4n)"]
@@ -435,7 +437,7 @@ def split(c):
     m_end = cpu_minutes()
     print("wander_ps, step_ps, model_err_pct (and s_*): the settling run, behavioural oscillator and dividers, "
           "samplers, pump, filter, ref_buf and bias on transistors (schematic); power_mw (and t_*): the transistor "
-          "run, the whole analog top on transistors (schematic), ten reference cycles closed")
+          f"run, the whole analog top on transistors (schematic), {T_CYCLES} reference cycles closed")
     return {**vs_model,
             "step_ps": abs(lock["step_ps"]),
             "wander_ps": lock["wander_ps"],
@@ -457,7 +459,7 @@ def split(c):
             "t_start_ps": first,
             "t_phase_first_ps": ph[0],
             "t_phase_last_ps": ph[-1],
-            "t_wander_ps": rec["wander_ps"],
+            "t_wander_ps": float(np.ptp(ph)),
             "t_open_phase_ps": first + (hold - HOLD) * 1e12,
             "t_f_open_ghz": f_open["f_ghz"],
             "t_f_lock_ghz": f_lock / 1e9,
