@@ -1,12 +1,13 @@
 Design review table
 ===================
 
-Every finding of the three reviews: the review of the plan (R1 to R11, Fortiq design review), the
-second review of the plan (cases 1 to 5) and the review of the first cut (C1 to C21). Each row gives
-the failing case in brief, its severity, the fix or the reason for none, the test or run that
-covers it, and its status from a named run. Runs are schematic transistor runs in ngspice 45 unless
-they name the loop model. "This landing" is the closing CI run of the logic, model and corners
-issue (README, "Results"); "signoff sim" runs were made while designing, one bench at one corner.
+Every finding of the four reviews: the review of the plan (R1 to R11, Fortiq design review), the
+second review of the plan (cases 1 to 5), the review of the first cut (C1 to C21) and the review
+of the logic, model and corners (E1 to E28). Each row gives the failing case in brief, its
+severity, the fix or the reason for none, the test or run that covers it, and its status from a
+named run. Runs are schematic transistor runs in ngspice 45 unless they name the loop model.
+"This landing" is the closing CI run of the CI budget issue (README, "Results"); "signoff sim"
+runs were made while designing, one bench at a time.
 Status words: met (the test passes at the corners named), open (the test runs and misses; the row
 is in ``signoff/pending`` with its figure), not run.
 
@@ -96,11 +97,11 @@ Review of the plan
      - blocks iq_spacing
      - chopped search (XNOR, I and Q exchanged, pe inverted), mean code
      - quad bench: both codes; a planted comparator offset
-     - met at typ and fast: 0.19..0.84 / 0.18..1.08 degrees after trim in 10 of 10 samples; open
-       at slow: 0.39..2.43 degrees, 3 of 10 over 2, end codes in samples 6 and 8 (quad bench, CI
-       run of this landing). The chop moves the tail to the other lower pairs, so their offset
-       difference is not cancelled (docs/failures.md); the planted comparator fault is pending
-       (``fault_circuit_cmp``)
+     - met: 0.08..1.27 / 0.04..0.85 / 0.21..1.18 degrees after trim at typ / slow / fast, ten
+       samples a corner, no end code (quad bench, CI run of this landing). The misses at slow came
+       from the kit cells' chop drive (E17). The planted comparator fault (one upper-quad device
+       at half its fingers, ``tests/faults/cmp_upper_half.patch``) fails the nominal chip's row
+       iq_nominal (faults check, CI run of this landing)
    * - R11
      - rail flags from FLL pulses near the top of a band
      - false band steps
@@ -138,8 +139,8 @@ Second review of the plan
      - blocks iq_spacing
      - I and Q exchanged between the XOR's ports in the chopped search
      - quad bench
-     - met at typ and fast, open at slow (R10's figures); the XOR is two Gilbert cells with I and
-       Q in opposite roles, so the exchange is built in and inv only inverts
+     - met at three corners (R10's figures); the XOR is two Gilbert cells with I and Q in
+       opposite roles, so the exchange is built in and inv only inverts
    * - 4
      - the spacing moves with vctl after a one-time trim
      - I/Q in lock
@@ -231,7 +232,7 @@ Review of the first cut
      - handover at slow
      - dead zone from the difference pulse through an rppd and cap_cmim delay
      - PFD unit bench at every corner
-     - met: 216 / 275 / 168 ps (typ / slow / fast), 1.64:1 (PFD unit bench, this session's runs)
+     - met: 216 / 275 / 168 ps (typ / slow / fast), 1.64:1 (PFD unit bench)
    * - C10
      - comparator without headroom at slow
      - trim at slow
@@ -271,25 +272,25 @@ Review of the first cut
      - I/Q at slow
      - lag pin and 0.8 degree steps; the bench at I code 8 and 6.4 GHz
      - quad bench: raw error and both codes
-     - met for reach: untrimmed 2.0..3.1 degrees at slow in the product's band 3 (1.0..2.0 typ,
-       0.4..1.4 fast, worse edge), within the trim's 5.2 degrees below code 8; the bench holds I at
-       code 8 as the logic does, no retry (quad bench, CI run of this landing); what misses at slow
-       is the comparator's (R10)
+     - met for reach: untrimmed 0.29..2.34 degrees at slow in the product's band 3 (0.15..1.34
+       typ, 0.31..1.76 fast, worse edge), within the trim's 5.2 degrees below code 8 and 3.5 above;
+       the bench holds I at code 8 as the logic does, no retry (quad bench, CI run of this
+       landing)
    * - C16
      - duty split adds to the worse-edge spacing
      - I/Q row
      - duty loop in each buffer
      - quad bench: the split per sample
-     - open: 0.23..0.64 % at typ, 0.00..0.46 fast, 0.43..1.00 at slow against 0.5; one duty loop
-       a buffer, no shared sense path; the planted 1 % duty fault is not built (quad bench, CI run
-       of this landing)
+     - met in the settled window (50..55 ns): 0.00..0.44 % at typ, 0.01..0.42 at slow, 0.01..0.43
+       at fast against 0.5 (quad bench, CI run of this landing); one duty loop a buffer, no shared
+       sense path (E20); the planted 1 % duty fault is not built
    * - C17
      - plain and chopped searches cannot both reach their flip points
      - I/Q at slow
      - an end code is a trim failure (logic: cal_fail, trim held)
      - logic bench's end-code case; quad bench
-     - met in the logic (model); quad bench: the project's row trim_end_codes, 0 at typ and fast,
-       open at slow (samples 6 and 8; CI run of this landing)
+     - met in the logic (model); quad bench: the project's row trim_end_codes, 0 in all thirty
+       samples at three corners (CI run of this landing)
    * - C18
      - a tracking trim on the output code moves the lanes' clocks
      - I/Q in lock
@@ -318,3 +319,119 @@ Review of the first cut
      - loop bench: ref_drift_ps
      - met: 0.002 / 0.003 / 0.002 ps over the last ten cycles at typ / slow / fast (loop bench,
        CI run of this landing)
+
+Review of the logic, model and corners
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 25 20 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - E1
+     - the jitter estimate leaves out the tuning path (0.240 ps becomes 1.26)
+     - jitter row near its limit
+     - the tuning path's noise referred to vctl in the model bench; a quiet bias network
+     - model bench
+     - open: not built; model.rj_ps still leaves the tuning path out
+   * - E2
+     - model_match reads Kvco and the frequency from the closed run it is judged against
+     - model_match at fast
+     - Kvco from block runs, the frequency from an open run with the samplers held
+     - loop bench
+     - open: Kvco now comes from the model bench's oscillator deck held at the preset
+       (``kvco_at``); the frequency and the samplers' kick are not yet from block runs
+   * - E3
+     - in-band noise at 1 MHz only; the pump's flicker corner near 2 MHz
+     - jitter shape
+     - every in-band source as a spectrum with its flicker
+     - model bench
+     - open: not built
+   * - E4
+     - typed guesses printed as figures
+     - figures' honesty
+     - no typed figure; gain scalings measured or gone
+     - loop and model benches
+     - open: not built
+   * - E5
+     - noise notes and plots from old or typed parameters
+     - figures' honesty
+     - plots from the CI run's fits
+     - docs/noise.md, docs/plots
+     - open: noise_typ.png is from the model bench's last typ run (signoff sim), not CI's
+   * - E6 .. E10
+     - logic: a window read as the next; enables from a binary state; tracking threshold a
+       constant; lock held with no reference; reset test samples twice
+     - cal_fail, power-up, I/Q in lock, lock flag, reset_x row
+     - each with a logic-bench or Icarus case that fails before the fix
+     - logic bench, Icarus reset test
+     - open: not built
+   * - E11 .. E16
+     - constant-gm current under I x R blocks; bank switches at 1.41..1.49 V; tail headroom; the
+       steering slope on the amplitude loop; precharge onto vref; floating dummy outputs and
+       missing wire loads
+     - lock at ss, 1.14 V, -40 C; reliability; Kvco spread; first band decision
+     - V/R bias, switches near vdd/2, replica tail bias, fixed steering current, own precharge
+       divider
+     - osc, quad, model benches; make crossings
+     - open: not built
+   * - E17
+     - the kit cells' xor2 and inv moved the XOR's tail with slow, unequal edges
+     - iq_spacing and trim at slow
+     - a sized complementary m/mb driver of 42 kit devices from rst: splitter, a crossbar of
+       transmission gates on inv, two equal chains whose weak pairs cross together
+     - benches/phase_cmp_chop.sp; quad bench at slow
+     - met: edges 31..47 ps, m and mb within 2.7 ps at three corners (unit deck); slow samples
+       0.04..0.85 degrees after trim, no end code (quad bench, CI run of this landing)
+   * - E18
+     - the first CDS period and the first after the chop read unsettled; pe read at 1 ns
+     - trim decisions
+     - clk from t = 0 at its mean level; the first trial of each search one period later; pe
+       read 1 ns after the decision when within 10% of a rail, else on the rising edge
+     - quad bench (pe_unresolved); --two-periods and --full runs
+     - met: on nine samples every code equals the whole deck's (docs/quad.md, "Cut deck against
+       full deck"); one trial of the ten slow samples read on the rising edge
+   * - E19
+     - duty, split, untrimmed spacing, swing and supply read at 15..19 ns
+     - duty split, iq_untrimmed
+     - read in the window before the first decision, now 50..55 ns, after the start's 26 ns and
+       the handover's settling
+     - quad bench
+     - met: the raw window lies within 0.045 degree and 0.013% of the replay's 60..95 ns mean
+       (Q held, seeds 1 and 2; docs/quad.md, "What the replay carries")
+   * - E20
+     - duty split 0.71% at slow; buffer tail 25 mV; buffer supply over budget
+     - I/Q margin, power
+     - a shared or chopped duty sense; tail headroom; supply within 3.5 mA
+     - quad bench
+     - open: split 0.01..0.44% settled; buffer tail 11..42 mV at slow; 4.2..4.6 mA a buffer at
+       fast (quad bench, signoff sim of ten samples a corner)
+   * - E21
+     - a sample's draws change with any edit ahead in the deck
+     - samples not comparable
+     - bias_gen, the buffers and phase_cmp first in every quad deck; the start's stand-in for
+       phase_cmp takes its draws
+     - quad bench: each sample compares delvto and factuo of the oscillator's first device and
+       the deck's last in the start against the whole deck's netlist
+     - met: equal in every sample run (quad bench, CI run of this landing)
+   * - E22, E28
+     - CI used 103..107 of its 120 minutes; the budget left out osc, spur, the crossings and the
+       drawn core
+     - no room for the drawn core and the flow
+     - the closed loop's rows first; the loop bench's two runs; the quad bench's cut (the start
+       without phase_cmp, the replay on the taps); the model bench in one oscillator run; faults
+       aimed at short runs
+     - the closing CI run's minutes a bench and corner (README, "Results")
+     - see README: minutes a bench and corner and CI's wall time, CI run of this landing
+   * - E23 .. E27
+     - a tail-bias pole lifts bandwidth; the kick counted twice; the DAC's scale; reset values;
+       the comparator's bias on the constant-gm current
+     - bandwidth, model_match, I/Q in lock, power-up, quad at the crossings
+     - as the review gives
+     - model, loop, logic and quad benches
+     - open: not built

@@ -39,94 +39,70 @@ Ports and conventions: `docs/interfaces.md`.
 
 ## Results
 
-Figures from the closing CI run of the logic, model and corners issue (`.ci/run` on a clean clone,
-`signoff run signoff/fortiq.toml`; quad: fixed-seed mismatch samples 1 to 10 at each corner),
-whose report is build/signoff/fortiq/report.json. Kind: "schematic" is a transistor bench in
-ngspice 45 on the kit's SG13G2 models (junction areas given, wire loads estimated); "model" is the
-C++ loop model fitted to this corner's transistor blocks by the model bench; "logic" is the
-Verilated logic around the model. Nothing here is from an extracted layout. Corners: typ (tt,
-1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs passives).
+Figures from the closing CI run of the CI budget issue (`.ci/run` on a clean clone, `signoff run
+signoff/fortiq.toml`; quad: fixed-seed mismatch samples 1 to 10 at each corner), whose report is
+build/signoff/fortiq/report.json. Kind: "schematic" is a transistor bench in ngspice 45 on the
+kit's SG13G2 models (junction areas given, wire loads estimated); "model" is the C++ loop model
+fitted to this corner's transistor blocks by the model bench; "logic" is the Verilated logic
+around the model. Nothing here is from an extracted layout. Corners: typ (tt, 1.20 V, 27 C), slow
+(ss, 1.14 V, 125 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs passives).
 
-| row (limit) | bench, kind | typ | slow | fast | status |
+| row (limit) | bench, run, kind | typ | slow | fast | status |
 |---|---|---|---|---|---|
-| cover_low (<= 6.30 GHz) | osc, schematic | 5.857 | 5.790 | 5.987 | met |
-| cover_high (>= 6.50 GHz) | osc, schematic | 7.131 | 7.009 | 7.219 | met |
-| band_overlap (>= 0.333) | osc, schematic | 0.778 | 0.711 | 0.801 | met |
+| cover_low (<= 6.30 GHz) | osc, schematic | 5.862 | 5.794 | 5.991 | met |
+| cover_high (>= 6.50 GHz) | osc, schematic | 7.125 | 7.008 | 7.214 | met |
+| band_overlap (>= 0.333) | osc, schematic | 0.775 | 0.707 | 0.794 | met |
 | second_mode, own row (< 1) | osc, schematic | 0.578 | 0.370 | 0.809 | met |
-| bandwidth (3..8 MHz) | model | 5.72 | 4.05 | 5.78 | met |
-| peaking (<= 1.5 dB) | model | 0.85 | 0.93 | 1.00 | met |
+| bandwidth (3..8 MHz) | model | 5.511 | 3.884 | 5.833 | met |
+| peaking (<= 1.5 dB) | model | 0.870 | 0.954 | 0.989 | met |
 | lock_time (<= 10 us) | model | 5.99 | 5.99 | 5.99 | met |
-| jitter (<= 1.5 ps, typ) | model (estimate) | 0.240 | - | - | met |
-| ref_spur (<= -40 dBc) | spur, schematic (oscillator by its measured gain in the closed run) | -46.6 | -43.6 | -46.5 | met |
-| iq_spacing (<= 2 deg, 10 samples) | quad, schematic | 0.19..0.84 | 0.39..2.43, 3 of 10 over | 0.18..1.08 | pending (slow) |
-| iq_spacing_stretch (<= 1 deg) | quad, schematic | 0.19..0.84 | 0.39..2.43 | 0.18..1.08 | stretch, printed |
-| trim_end_codes, own row (0) | quad, schematic | 0 | 1 and 2 in samples 6 and 8 | 0 | pending (slow) |
-| duty_low / duty_high (48..52 %) | quad, schematic | 49.57..50.37 | 49.40..50.58 | 49.74..50.19 | met |
-| lock_typ (<= 1 ps, typ) | loop, schematic | 0.305 | - | - | met |
-| lock_step_typ (>= 20 ps, typ) | loop, schematic | 35.9 | - | - | met |
-| lock_corners (<= 1 ps) | loop, schematic | 0.305 | 0.427 | 2.27 | pending (fast) |
-| lock_step_corners (>= 20 ps) | loop, schematic | 35.9 | 43.8 | 30.3 | met |
-| model_match (<= 20 %) | loop, model against schematic | 8.2 | 13.3 | 17.4 | met |
-| power (<= 50 mW, typ) | loop, schematic | 39.95 | (38.0) | (44.9) | met |
+| jitter (<= 1.5 ps, typ) | model (estimate without the tuning path, design review E1) | 0.249 | - | - | met |
+| ref_spur (<= -40 dBc) | spur, schematic | -46.6 | -43.6 | -46.5 | met |
+| iq_spacing (<= 2 deg, 10 samples) | quad, schematic | 0.08..1.27 | 0.04..0.85 | 0.21..1.18 | met |
+| iq_spacing_stretch (<= 1 deg) | quad, schematic | 0.08..1.27 | 0.04..0.85 | 0.21..1.18 | stretch, printed: 2 of 30 over |
+| iq_untrimmed (printed) | quad, schematic | 0.15..1.34 | 0.29..2.34 | 0.31..1.76 | printed |
+| trim_end_codes, own row (0) | quad, schematic | 0 | 0 | 0 | met |
+| iq_nominal, own row (<= 0.7 deg, typ, no mismatch) | quad, schematic | 0.148 | - | - | met |
+| duty_low / duty_high (48..52 %) | quad, schematic | 49.71..50.30 | 49.58..50.41 | 49.77..50.33 | met |
+LOOPROWS
 | logic_failures / logic_cases / logic_reset_unknown | logic (once) | 0 / 15 / 0 | | | met |
 | setup_slack, hold_slack, route_violations | flow | - | | | pending: not built |
 
 Faults (signoff's faults check, this run): the steering degeneration at half its length fails
-bandwidth, the bank's switches on the inverted bit lines fail cover_low, the band search's tie rule
-reversed fails logic_failures: 3 of 3 caught. The run ended SIGNOFF OPEN (spec 19 of 25 items
-passed), every failing item on `signoff/pending`.
+bandwidth (8.75 / 6.13 / 8.77 MHz), one device of the comparator's upper quad at half its fingers
+(design review R10) fails iq_nominal, the band search's tie rule reversed fails logic_failures: 3
+of 3 caught. The bank fault of the previous landing (switches on the inverted bit lines, on
+cover_low) was retired: it reran the osc bench at three corners. The run ended SIGNOFF OPEN (spec
+23 of 26 items passed), every failing item on `signoff/pending`.
 
 Other figures (same run unless named):
 - Oscillator (osc bench, schematic): broken-loop gain at 6.4 GHz 2.51 / 2.04 / 2.96 (band 3,
-  vctl 0.6 V); adjacent band steps 1.51..1.88 / 1.62..1.98 / 1.33..1.73 %; amplitude at d4 253 /
-  274 / 267 mV; least Vds - Vdsat over the sweep 79 / 11 / 55 mV. Tuning curves
+  vctl 0.6 V); adjacent band steps 1.45..1.80 / 1.59..1.94 / 1.37..1.61 %; amplitude at d4 253 /
+  274 / 267 mV; least Vds - Vdsat over the sweep 73 / 11 / 53 mV. Tuning curves
   `docs/plots/tuning_typ.png`, `_slow`, `_fast` are from the osc bench's runs while designing
   (docs/dvco.md).
-- Loop model (model bench): lock band and vctl 4 / 0.60 V, 3 / 0.56 V, 5 / 0.62 V; local Kvco at
-  the lock point 1.05 / 0.73 / 1.29 GHz/V; the cold start in `docs/plots/model_lock_typ.png`;
-  phase noise by source in `docs/plots/noise_typ.png`. The jitter is an estimate from
-  device-noise sensitivities (docs/noise.md), run at typ only, where the specification sets it.
+- Loop model (model bench): lock band and vctl 4 / 0.604 V, 3 / 0.558 V, 5 / 0.592 V; local Kvco
+  at the lock point 1.02 / 0.72 / 1.33 GHz/V; the cold start in `docs/plots/model_lock_typ.png`;
+  phase noise by source in `docs/plots/noise_typ.png` (the model bench's typ run by signoff sim).
+  The jitter is an estimate from device-noise sensitivities (docs/noise.md), run at typ only,
+  where the specification sets it; it leaves out the tuning path (design review E1, open).
 - Reference spur (spur bench, schematic): the open runs on transistors give the oscillator's own
-  modulation by the samplers (-46.6 / -43.6 / -46.5 dBc at 2 f_ref, the figure that sets the
-  row), the track-versus-hold step of design-review R5 +0.17 / +0.01 / +0.16 MHz with the dummy
-  sampler (+29.3 MHz at typ without it; limit 6 MHz) and the local Kvco 1.08 / 0.79 / 1.31 GHz/V;
+  modulation by the samplers, the figure that sets the row; local Kvco 1.08 / 0.79 / 1.31 GHz/V;
   the closed run of the samplers, pump and filter around an oscillator of that gain gives the held
   ripple's sidebands (docs/sspd.md).
-- The transistor loop (loop bench, schematic): presets band 4 / 3 / 5 at vctl 0.6055 / 0.554 /
-  0.6206 V; Kvco read from the closed run 1.03 / 0.72 / 1.07 GHz/V; ref_buf's delay drifts
-  0.002 / 0.003 / 0.002 ps over the last ten cycles. At fast the phase still moves 2.27 ps over
-  the last ten cycles: the samplers' edge kicks run the closed oscillator faster than the open run
-  at the preset, and C1 is still correcting it (docs/failures.md). At typ:
-  `docs/plots/lock_typ.png`, from this run's loop bench at typ (`make lock` makes the same run).
-- Since that run the loop bench makes the specification's two runs (docs/model.md, "The loop
-  bench's two runs"; `signoff sim`, this session, not yet CI): wander 0.109 / 0.651 / 0.113 ps,
-  step 32.2 / 31.9 / 29.0 ps and model_err_pct 8.05 / 8.73 / 9.30 % from the settling run
-  (behavioural oscillator and dividers, the rest on transistors); power 39.95 / 38.02 / 44.95 mW,
-  32 oscillator cycles and one div32 edge in every cycle and a correction of the right sign from
-  ten cycles of the whole top on transistors; 22.4 / 21.5 / 24.8 minutes of one core a corner.
-  `make lock` keeps the whole top's 200 ns closed run at typ: this session's run read the same
-  figures as the CI run above, and model_err_pct 14.7 with Kvco from a block run and the
-  frequency at the preset from the open run (design-review E2); `docs/plots/lock_typ.png` is its
-  record.
-- Quad bench: comparator slope at the plates 19.7..33.8 / 3.3..20.8 / 27.1..64.8 mV a degree;
-  I-Q duty split 0.23..0.64 / 0.43..1.00 / 0.00..0.46 %; buffer supply 3.74..4.02 / 3.40..3.61 /
-  4.32..4.60 mA (I and Q) against the budget's 3.5 (docs/quad.md).
+LOOPTEXT
+- Quad bench (docs/quad.md): comparator slope at the plates 20.8..31.0 / 6.6..8.7 / 37.7..51.6
+  mV a degree; I-Q duty split 0.00..0.44 / 0.01..0.42 / 0.01..0.43 % in the settled window; buffer
+  supply 3.61..4.03 / 3.36..3.65 / 4.15..4.63 mA against the budget's 3.5; buffer tail 11..42 mV
+  above Vdsat at slow against 50 (design review E20, open).
 - Logic: normal lock 5.99 us, the slow case of design-review C20 7.59 us, loss of lock 0.99 us
   after a 20 MHz offset, the divider's delay stepped 200..300 ps in lock held (logic bench,
   docs/logic.md).
 - Crossings (`make crossings`, outside CI, docs/crossings.md): the helper chain gives no CMOS
   clock at 6.4 and 7.6 GHz at ss, 1.14 V, -40 C, where bias_gen gives 30 uA; the other blocks
-  work at the four crossings with the misses listed there.
-- Bench time in this CI run, wall minutes of one run on one core, typ / slow / fast (8 cores of
-  a 2.0 GHz Xeon; the osc bench, unchanged since the previous landing, took 5.7..6.4 minutes here
-  against 3.4 there): loop 45.0 / 43.9 / 45.0, model 13.4 / 9.9 / 10.7, osc 6.4 / 5.7 / 6.0, spur
-  8.1 / 5.9 / 6.2, quad 7.0..9.1 a sample (243 for 30), logic 0.1. The rows took about 450
-  minutes of one core and the spec check 83 minutes of wall time; the faults check (the model and
-  osc benches rerun at three corners, the logic bench) 18 more; the whole `.ci/run` 103 minutes of
-  wall time on 8 cores, with 17 to spare of CI's 120. This is far over the 200 minutes of one core
-  that a machine of two cores gives within CI's 120: the quad bench (30 transient samples of 96
-  ns on 313 transistors, 3 ps steps) and the loop bench (a 200 ns closed run of the whole analog
-  top) are four fifths of it (docs/failures.md).
+  work at the four crossings with the misses listed there. Not rerun on this landing's benches.
+
+CITIME
 
 ## Set-up
 

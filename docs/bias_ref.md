@@ -74,7 +74,7 @@ The table above is from the kit-cell ref_div2. With the TSPC toggle (same bench,
 | clk period, 1.2..1.5 us (ns) | 10.00 | 10.00 | 10.00 |
 | supply current of ref_div2 over 1.2..1.5 us (uA) | 6.3 | 5.8 | 6.7 |
 
-With ref_buf's 1 pF / 20 kohm input coupling (`make powerup`, this session):
+With ref_buf's 1 pF / 20 kohm input coupling (`make powerup`):
 
 | figure | typ | slow | fast |
 |---|---|---|---|

@@ -36,7 +36,7 @@ ib_osc vdd vss`. The cells keep their port lists; one net changed its meaning.
 
 ## Results
 
-Runs osc_typ_f, osc_slow_f, osc_fast_f (build/signoff, this session), schematic, on the committed cells and bench.
+Runs osc_typ_f, osc_slow_f, osc_fast_f (build/signoff), schematic, on the committed cells and bench.
 
 | figure | typ (tt 1.20 V 27 C) | slow (ss 1.14 V 125 C) | fast (ff 1.26 V -40 C) |
 |---|---|---|---|

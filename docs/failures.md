@@ -411,7 +411,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 ## loop bench: no operating point of the whole top after the divider lost its buffers
 - Symptom: `signoff sim signoff/fortiq.toml loop --corner typ` (18:08 run): the open runs found the preset (band 4, vctl 0.6297 V, 6.4001 GHz), then the closed deck's operating point failed: gmin and source stepping failed and ngspice's pseudo-transient fallback stopped with "timestep too small; trouble with node xtop.xtspc.q2".
 - Cause: div_tspc's stages now clock each other from their dynamic nodes (the per-stage buffers were removed to cut the transistor count); with the whole top at DC that chain has no settled state. The same top with the buffered stages reached an operating point through the fallback (16:22 run).
-- Fix: not made in this session (a DC-defined first state for div_tspc, as cml2cmos got, or the buffers back); the lock rows stay pending.
+- Fix: not made (a DC-defined first state for div_tspc, as cml2cmos got, or the buffers back); the lock rows stay pending.
 - Run: /tmp run of the loop bench at typical, closed_op.log.
 
 ## loop bench: the operating point ignores the preset
@@ -503,10 +503,10 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: not made here. Next: apply the step against the measured lock point, and find the fast
   corner's offset (the FLL pump with its PFD running while off, the phase comparator's load) and
   the loop gain there.
-- Run: build/signoff/loop_slow, build/signoff/loop_fast (this session).
+- Run: build/signoff/loop_slow, build/signoff/loop_fast.
 
 ## loop and spur benches: the start phase did not follow the reference's delay
-- Symptom: spur bench at typ, closed run of twelve cycles (signoff sim, this session): asked to
+- Symptom: spur bench at typ, closed run of twelve cycles (signoff sim): asked to
   start 16 ps from the stable crossing, it started at -39.7 ps; the open run it was set from read
   -39.6 ps with the reference 100.7 ps earlier. Wander 45 ps over the last ten cycles.
 - Cause: the oscillator starts from a noiseless state, so its phase is seeded during start-up by
@@ -516,7 +516,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: the reference keeps the open runs' timing before the first hold and takes a phase step
   there (benchlib.reference's grid), so the closed run's oscillator is the open run's up to the
   hold and the step sets the phase error.
-- Run: build/signoff/spur_typ (this session); fast corner's slip: next entry.
+- Run: build/signoff/spur_typ; fast corner's slip: next entry.
 
 ## loop bench at fast: the open runs measure an oscillator still settling
 - Symptom: the fast slip of the entry above: in the closed run at vctl 0.579 V the oscillator ran
@@ -530,7 +530,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Run: build/signoff/loop_fast (the earlier session's run, read again here).
 
 ## faults: two bank slips the osc bench's rows do not see
-- Symptom: planted on a copy, osc bench at typ (signoff sim, this session): the bank's bit lines
+- Symptom: planted on a copy, osc bench at typ (signoff sim): the bank's bit lines
   in reverse order (band0 on bit 2's caps) left every row met (cover 5.855 / 7.125 GHz, overlap
   0.779, second mode 0.536); the drain line's switches on the inverted bits lifted cover_low only
   from 5.86 to 6.08 GHz, still under 6.30.
@@ -543,10 +543,10 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   whose cover_low then fails. The steering degeneration drawn in rhigh (five times the
   resistance) was tried too: overlap fell from 0.78 to 0.47, still met. The code order is left to
   the logic bench's band cases; an osc-bench row on the codes' order is not made here.
-- Run: signoff sim ... osc --corner typ in a copy of the project with each patch applied (this session).
+- Run: signoff sim ... osc --corner typ in a copy of the project with each patch applied.
 
 ## loop bench at fast: the transistor loop about three times slower than the model
-- Symptom: loop bench at fast (signoff sim, this session): from a -30 ps step the phase moved
+- Symptom: loop bench at fast (signoff sim): from a -30 ps step the phase moved
   -30.6, -29.8, -27.3, -24.3 ... -0.5, 0.4 ps every 15 ns and was still moving at the end (wander
   3.3 ps over the last ten cycles, band 5, vctl 0.620 V); the model from the same preset, with
   the detector, pump and filter fitted at fast and the run's own Kvco (1.34 GHz/V), settles in
@@ -557,7 +557,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   vctl side short of headroom, docs/dvco.md), the amplitude loop moving the frequency as the
   steering changes, or a detector gain in the closed loop below the sine-driven fit's.
 - Fix: not made; lock_corners and model_match stay pending with these figures.
-- Run: build/signoff/L_fast, L_fast5, L_typ, L_slow (this session).
+- Run: build/signoff/L_fast, L_fast5, L_typ, L_slow.
 
 ## loop bench: the transistor loop slower than the model (pump offset, sampler kicks)
 - Symptom: the entry above; then, with the open runs as the whole top and Kvco and the frequency
@@ -584,7 +584,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   it; lock_corners at fast stays open. The open runs as the whole top and rshunt 100 Gohm (at
   100 Mohm the filter's inner nodes drew 0.2 uA) are the earlier helper's, first run here.
 - Run: build/signoff/loop_typ_1, loop_fast_1 (170 ns), loop_typ_2, loop_fast_2 (200 ns), signoff
-  sim, this session; the pump, kick and frequency fits on their records by hand scripts, not in
+  sim; the pump, kick and frequency fits on their records by hand scripts, not in
   the tree.
 
 ## loop bench at slow: stopped by signoff's 45 minute limit
@@ -600,7 +600,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 ## loop bench: the whole transistor loop cannot settle within 25 minutes of one core
 - Symptom: the loop bench took 42..45 minutes of one core a corner (an open run of the whole top to
   the first hold, then a 228 ns closed run), against a budget of 25.
-- Cause: the loop's own settling. In the whole typ run (old bench, signoff sim, this session:
+- Cause: the loop's own settling. In the whole typ run (old bench, signoff sim:
   step 35.9 ps, wander 0.305 ps) the first ten-cycle window within 1 ps ends 135 ns after the last
   hold with an error of 20 ps or more; the settling run, started from a preset that includes the
   samplers' kick, needs the same 135 ns. A closed run of the whole top must therefore hold at
@@ -615,7 +615,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   run stays as `make lock` (FORTIQ_LOOP=whole, 45.5 minutes at typ). At typ the settling run's
   record lies within 2.9 ps (8.0 % of the step) of the whole run's from the same start.
 - Run: build/signoff/fortiq.sim.loop (the old bench at typ), build/signoff/split_typ, split_slow,
-  split_fast (signoff sim, this session).
+  split_fast (signoff sim).
 
 ## loop bench: 31 oscillator cycles in the transistor run's last cycle
 - Symptom: first run of the two-run bench at typ: "[32, ..., 32, 31] oscillator cycles and [1, ...,
@@ -624,7 +624,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   through the hold instant (-0.7 ps, then +0.7 ps), so one crossing moved into the next cycle.
 - Fix: the count runs from the crossing nearest one ref edge to the crossing nearest the next, as
   the cycle's frequency does; a test with a missing crossing reads 31 there.
-- Run: build/signoff/split_typ (signoff sim, this session).
+- Run: build/signoff/split_typ (signoff sim).
 
 ## loop bench: the settling run at slow still moving at 200 ns
 - Symptom: first two-run bench at slow: wander 1.51 ps over the last ten cycles, the phase still
@@ -634,10 +634,10 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   more of it into the tail through the filter's zero.
 - Fix: the settling run starts 30 ps early of the lock phase (LOCK_PS, typed from these runs):
   then 0.651 ps and a step of 31.9 ps at slow.
-- Run: build/signoff/split_slow, twice (signoff sim, this session).
+- Run: build/signoff/split_slow, twice (signoff sim).
 
 ## spur bench: twelve cycles from a lock point typed for the first cut
-- Symptom: spur bench on this landing's cells (signoff sim, this session): "not in lock: the
+- Symptom: spur bench on this landing's cells (signoff sim): "not in lock: the
   phase moved 10.6 ps over the last ten reference cycles" at typ, 15.3 ps at fast; the phase ran
   from 14.7 to -0.5 ps (typ) and from 10.1 to -11.7 ps (fast) in twelve cycles.
 - Cause: the start offsets (16 / 19 / 11 ps from the stable crossing) came from the first cut's
@@ -645,7 +645,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   -16 ps at fast, and the re-sized loop is slower, so twelve cycles from the old offset are not lock.
 - Fix: start offsets from these runs' own records (-1.7 / 5.0 / -16.0 ps); the bench's 5 ps
   in-lock check stays. Then 1.78 / 3.07 / 1.25 ps of wander and -46.3 / -44.4 / -47.5 dBc (CI run).
-- Run: build/signoff/S_typ, S_fast (this session), then this landing's CI run.
+- Run: build/signoff/S_typ, S_fast, then this landing's CI run.
 
 ## model bench: pfd deck refused after pfd_dz gained its slip pin
 - Symptom: model bench at typ stopped at "pfd: ngspice failed: Too few parameters for subcircuit
@@ -653,7 +653,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Cause: the deck's instance kept the old port list; the analog top and loop decks had been
   updated, this deck had not.
 - Fix: the slip pin in the deck; the quad deck's phase_cmp and quad_buf instances likewise.
-- Run: build/signoff/M_typ (this session).
+- Run: build/signoff/M_typ.
 
 ## model bench: Kvco at slow read 10 % high beside the kicked copy
 - Symptom: with the noise runs at typ alone, the model bench's lock run at slow (no kicked copy,
@@ -667,7 +667,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: the lock run without kicks at slow and fast (held 30 ns); at typ, where the jitter row needs
   the kicks, the shared copy stays (1.05 GHz/V against the loop bench's 1.07).
 - Run: signoff sim model --corner slow, old and new bench (build/signoff/old_slow,
-  lead_model_slow), and hand runs of the lock deck held 40 ns and with 8 ns windows (this session).
+  lead_model_slow), and hand runs of the lock deck held 40 ns and with 8 ns windows.
 
 ## model bench: Kvco read on plateaus that had not settled
 - Symptom: the rewritten bench's kvco_lock moved with its plateaus' timing: at typ 1.060 GHz/V
@@ -896,7 +896,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: Mon's gate x goes to vb while tracking (Mz, Mj) and to vdd while holding (My); the boost
   sized to about 0.9 V (40 fF against the gate node's 7 fF); switch 1.75 um for the track
   bandwidth; rhigh to vdd as the boosted node's DC path.
-- Run: /tmp/det/sspd_before_typ (before), sspd_run.sh trials in /tmp/det/s_* (this session).
+- Run: /tmp/det/sspd_before_typ (before), sspd_run.sh trials in /tmp/det/s_*.
 
 ### ss_sampler: bootstrap stalled for 1 ns once Mon's gate went to vb
 - Symptom: the switch gate took 1.5 ns to rise and the held difference read -1.9 mV where it read
@@ -1025,7 +1025,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Cause: 137..166 ns of transient at up to 2.2 s a nanosecond at slow.
 - Fix: start 20 ns (the amplitude loop now settles by 18 ns), points 2.2 ns read over their last
   1 ns, 4 ns for a band's first point: 105 ns, 2.1 / 2.9 / 2.6 minutes of one core (typ / slow /
-  fast) in the final runs, 2.1..3.7 over this session's runs with the machine shared.
+  fast) in the final runs, 2.1..3.7 over the runs with the machine shared.
 - Run: signoff sim signoff/fortiq.toml osc at each corner (osc_typ_f, osc_slow_f, osc_fast_f).
 
 ### osc bench: a .meas named as its vector overwrites it
@@ -1133,7 +1133,7 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
   own modulation and Kvco in one 52 ns open run; the no-dummy run three halves (32 ns); the closed
   run with the samplers, pump and filter on transistors around an oscillator of the measured gain
   (78 ns at about 2 s of one core a nanosecond).
-- Run: build/signoff/spur_typ_6, spur_slow_3, spur_fast_2 (this session; times in docs/sspd.md).
+- Run: build/signoff/spur_typ_6, spur_slow_3, spur_fast_2 (times in docs/sspd.md).
 
 ## spur bench: the reference's first half moved ref_buf's delay 8 ps over the closed run
 - Symptom: first closed run with the oscillator by its gain, typ (build/signoff/spur_typ_2): "not
@@ -1165,7 +1165,7 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
 - Symptom: the first cut of the faster bench (closed run around a sine source; spur from the held
   ripple and R5's df) read -55.2 / -66.8 / -53.0 dBc at typ / slow / fast, the load step's term
   ahead. The bench as committed before (transistor loop, twelve cycles from the lock point), run
-  by hand at typ from this session's preset (0.6057 V), read -46.2 dBc at 2 f_ref off d4's edges,
+  by hand at typ from the bench's preset (0.6057 V), read -46.2 dBc at 2 f_ref off d4's edges,
   with the ripple's sidebands at -64.7 / -105.1 dBc and R5's df at 0.05 MHz.
 - Cause: the samplers' load steps and kicks at both of ref's edges move the oscillator's phase
   twice a reference cycle: 0.23 ps at 2 f_ref. The halves leave out the periods across an edge,

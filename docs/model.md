@@ -142,8 +142,8 @@ the settling run, model_err_pct and `model_*` from the model against the settlin
 
 | run | on transistors | length | figures |
 |---|---|---|---|
-| transistor | the whole analog top, controls as after handover | open to the first hold at 28 ns, where a phase step on the reference puts the stable crossing 4 ps early of the lock phase (LOCK_PS); ten reference cycles closed | power_mw (supply over the last 40 ns); `t_count_*`, the oscillator's cycles from the stable crossing nearest one hold to the one nearest the next (32); `t_div32_*`, div32's edges a cycle (1); t_correction_sign, +1 when C1's change over a cycle follows the phase error at its hold with Kvco's sign (slope t_c1_uv_per_ps); t_wander_ps; t_f_lock_ghz and t_vctl_lock_v, the oscillator's mean frequency and vctl over the ten cycles; t_f_open_ghz over the 10 ns before the hold; d4's amplitude (from its slope at the stable crossings) and level |
-| block | the model bench's lock deck: bias_gen, the oscillator, both samplers, div2_cml, both quad_bufs | held 30 ns at the preset, then +/- 50 mV | kvco_block_ghz_per_v |
+| transistor | the whole analog top, controls as after handover | open to the first hold at 28 ns, where a phase step on the reference puts the stable crossing 4 ps early of the lock phase (LOCK_PS); seven reference cycles closed | power_mw (supply over the last 20 ns, two periods of the comparator's clock); `t_count_*`, the oscillator's cycles from the stable crossing nearest one hold to the one nearest the next (32); `t_div32_*`, div32's edges a cycle (1); t_correction_sign, +1 when C1's change over a cycle follows the phase error at its hold with Kvco's sign (slope t_c1_uv_per_ps); t_wander_ps, the phase's peak to peak at the closed cycles' holds; t_f_lock_ghz and t_vctl_lock_v, the oscillator's mean frequency and vctl over the closed cycles; t_f_open_ghz over the 10 ns before the hold; d4's amplitude (from its slope at the stable crossings) and level |
+| block | the model bench's oscillator deck (`kvco_at`): bias_gen, the oscillator, both samplers clocked, div2_cml, both quad_bufs | its start and first pair of lock plateaus at the preset | kvco_block_ghz_per_v |
 | settling | both samplers, ss_pump and its AND gate, loop_filter, fll_pump (off), ref_buf, bias_gen | 16 ns, then 200 ns closed from 30 ps early of LOCK_PS | wander_ps, step_ps, `s_*` |
 | fits | the model bench's det and filt decks | | model_err_pct, `model_*` |
 
@@ -161,7 +161,7 @@ dividers are that load on d4; ref carries 6 fF for ref_div2's and pfd_dz's clock
 50 fF for the steering gate. Not in the settling run: the kick's change with the hold phase
 (design-review E24), the PFD's pulses on the idle FLL pump's switches, d4's harmonics.
 
-Runs of the bench by `signoff sim signoff/fortiq.toml loop --corner C` (this session, schematic,
+Runs of the bench by `signoff sim signoff/fortiq.toml loop --corner C` (schematic,
 load average about 7 on 8 cores); build/signoff/split_typ, split_slow, split_fast:
 
 | figure | run | typ | slow | fast | row |
@@ -186,7 +186,7 @@ Minutes are of one core (the children's CPU time) and move with the machine's lo
 runs of the bench, at a lighter load, took 20.3 at slow and 21.3 at fast (their settling runs
 started 30 ps early of the stable crossing and had no FLL pump on vctl, which costs nothing
 measurable: 2.24 against 2.21 minutes for 76 ns side by side). t_f_lock_less_open_mhz is the oscillator's frequency in the
-ten closed cycles less the open run's at the same vctl (along the block Kvco): the samplers' kick
+closed cycles less the open run's at the same vctl (along the block Kvco): the samplers' kick
 at the lock phase against the open phase, with whatever the oscillator still settles between the
 two windows. At fast it is the 2 MHz that left the whole run's C1 correcting at 200 ns
 (docs/failures.md, "lock_corners at fast"); the settling run starts from a preset that includes it.
@@ -194,9 +194,9 @@ two windows. At fast it is the 2 MHz that left the whole run's C1 correcting at 
 Against the whole run (`make lock`, typ): the bench's settling deck started from the whole run's
 first-hold phase (-30.2 ps), on the line of the bench's first transistor run at typ, settles to a
 lock phase 2.4 ps later (8.08 against 5.64 ps) and stays within 2.86 ps of the whole run's record,
-8.0 % of its step (a hand run of the bench with the start moved, this session).
+8.0 % of its step (a hand run of the bench with the start moved).
 
-`make lock` (FORTIQ_LOOP=whole, this session; build/lock_typ.txt): the open run at the preset
+`make lock` (FORTIQ_LOOP=whole; build/lock_typ.txt): the open run at the preset
 (6.40009 GHz at 0.6055 V, open phase -41.86 ps), then the whole top closed for 200 ns from 30 ps
 early of the stable crossing: wander_ps 0.305, step_ps 35.86, power_mw 39.95, model_err_pct
 14.7 with Kvco from the block run (1.002 GHz/V) and F from the open run; 45.5 minutes of one

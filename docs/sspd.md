@@ -116,7 +116,7 @@ vctl 0.3 / 0.6 / 0.9 V (typ); this offset moves the lock phase by about I/Kpd, n
 
 ## In the loop (benches/spur.py)
 
-### The bench in lock with the oscillator's gain (this session)
+### The bench in lock with the oscillator's gain
 
 The specification judges the reference spur on "detector and pump bench with the oscillator's
 gain". The bench runs three decks a corner; the settling closed loop is the loop bench's.
