@@ -165,45 +165,10 @@ def quad_path(vdd, t0=0.0, t_end=0.0, draws=None, diode=""):
     """bias_gen, the buffers and the comparator, or in the start (draws given) the comparator's
     stand-in, which has no clock or controls."""
     if draws is not None:
-        return f"""* the quad path first: its mismatch draws stay put when the oscillator or its loads change
-xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
-xqi t1p t1n ib_qi vdd ti0 ti1 ti2 ti3 ip in vddi 0 quad_buf
-xqq t3p t3n ib_qq 0 tq0 tq1 tq2 tq3 qp qn vddq 0 quad_buf
-{cmp_stand_in(draws, diode)}cli1 ip 0 100f
-cli2 in 0 100f
-clq1 qp 0 100f
-clq2 qn 0 100f
-vddi vdd vddi 0
-vddq vdd vddq 0
-vti0 ti0 0 {(I_CODE & 1) * vdd}
-vti1 ti1 0 {(I_CODE >> 1 & 1) * vdd}
-vti2 ti2 0 {(I_CODE >> 2 & 1) * vdd}
-vti3 ti3 0 {(I_CODE >> 3 & 1) * vdd}
-vtq0 tq0 0 0
-vtq1 tq1 0 0
-vtq2 tq2 0 0
-vtq3 tq3 0 {vdd}
-"""
-    return f"""* the quad path first: its mismatch draws stay put when the oscillator or its loads change
-xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
-xqi t1p t1n ib_qi vdd ti0 ti1 ti2 ti3 ip in vddi 0 quad_buf
-xqq t3p t3n ib_qq 0 tq0 tq1 tq2 tq3 qp qn vddq 0 quad_buf
-{COMPARATOR}
-cli1 ip 0 100f
-cli2 in 0 100f
-clq1 qp 0 100f
-clq2 qn 0 100f
-vddi vdd vddi 0
-vddq vdd vddq 0
-vti0 ti0 0 {(I_CODE & 1) * vdd}
-vti1 ti1 0 {(I_CODE >> 1 & 1) * vdd}
-vti2 ti2 0 {(I_CODE >> 2 & 1) * vdd}
-vti3 ti3 0 {(I_CODE >> 3 & 1) * vdd}
-vtq0 tq0 0 0
-vtq1 tq1 0 0
-vtq2 tq2 0 0
-vtq3 tq3 0 {vdd}
-vinv inv 0 0
+        cmp, controls = cmp_stand_in(draws, diode), ""
+    else:
+        cmp = COMPARATOR + "\n"
+        controls = f"""vinv inv 0 0
 * offset DAC at mid-scale (code 16) while the trim is searched
 vdac0 dac0 0 0
 vdac1 dac1 0 0
@@ -212,6 +177,25 @@ vdac3 dac3 0 0
 vdac4 dac4 0 {vdd}
 {clock(vdd, t0, t_end)}
 """
+    return f"""* the quad path first: its mismatch draws stay put when the oscillator or its loads change
+xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
+xqi t1p t1n ib_qi vdd ti0 ti1 ti2 ti3 ip in vddi 0 quad_buf
+xqq t3p t3n ib_qq 0 tq0 tq1 tq2 tq3 qp qn vddq 0 quad_buf
+{cmp}cli1 ip 0 100f
+cli2 in 0 100f
+clq1 qp 0 100f
+clq2 qn 0 100f
+vddi vdd vddi 0
+vddq vdd vddq 0
+vti0 ti0 0 {(I_CODE & 1) * vdd}
+vti1 ti1 0 {(I_CODE >> 1 & 1) * vdd}
+vti2 ti2 0 {(I_CODE >> 2 & 1) * vdd}
+vti3 ti3 0 {(I_CODE >> 3 & 1) * vdd}
+vtq0 tq0 0 0
+vtq1 tq1 0 0
+vtq2 tq2 0 0
+vtq3 tq3 0 {vdd}
+{controls}"""
 
 
 def osc_block(vdd, band, vctl):

@@ -161,31 +161,33 @@ dividers are that load on d4; ref carries 6 fF for ref_div2's and pfd_dz's clock
 50 fF for the steering gate. Not in the settling run: the kick's change with the hold phase
 (design-review E24), the PFD's pulses on the idle FLL pump's switches, d4's harmonics.
 
-Runs of the bench by `signoff sim signoff/fortiq.toml loop --corner C` (schematic,
-load average about 7 on 8 cores); build/signoff/split_typ, split_slow, split_fast:
+Runs of the bench: `signoff sim signoff/fortiq.toml loop -j 3 --out build/signoff/loop7` (schematic,
+three runs at once on 8 cores); the rows' figures of the same bench with ten closed cycles in a
+clean-clone `.ci/run` before it follow each row in brackets.
 
 | figure | run | typ | slow | fast | row |
 |---|---|---|---|---|---|
-| wander_ps | settling | 0.109 | 0.651 | 0.113 | lock_typ, lock_corners: at most 1 |
-| step_ps | settling | 32.2 | 31.9 | 29.0 | lock_step_typ, lock_step_corners: at least 20 |
-| model_err_pct | model against settling | 8.05 | 8.73 | 9.30 | model_match: at most 20 |
-| power_mw | transistor | 39.95 | 38.02 | 44.95 | power: at most 50, typ |
+| wander_ps | settling | 0.110 (0.111) | 0.667 (0.668) | 0.103 (0.104) | lock_typ, lock_corners: at most 1 |
+| step_ps | settling | 32.16 (32.16) | 31.93 (31.93) | 29.00 (29.00) | lock_step_typ, lock_step_corners: at least 20 |
+| model_err_pct | model against settling | 7.99 (7.99) | 8.66 (8.67) | 9.08 (9.07) | model_match: at most 20 |
+| power_mw | transistor | 40.09 (40.09) | 38.15 (38.15) | 45.10 (45.10) | power: at most 50, typ |
 | t_count_min / max | transistor | 32 / 32 | 32 / 32 | 32 / 32 | |
 | t_div32_min / max | transistor | 1 / 1 | 1 / 1 | 1 / 1 | |
-| t_correction_sign (t_c1_uv_per_ps) | transistor | +1 (4.11) | +1 (2.66) | +1 (3.68) | |
-| t_start_ps, t_phase_last_ps | transistor | 1.75, 3.13 | 7.15, 11.40 | -0.58, -6.44 | |
-| t_wander_ps | transistor | 0.74 | 2.87 | 5.12 | |
-| t_f_open_ghz at vctl_preset_v | transistor | 6.39973 at 0.6055 | 6.39960 at 0.5540 | 6.39956 at 0.6206 | |
-| t_f_lock_ghz at t_vctl_lock_v | transistor | 6.39991 at 0.60437 | 6.39950 at 0.55339 | 6.40064 at 0.61960 | |
-| t_f_lock_less_open_mhz | transistor and block | +0.62 | -0.16 | +2.10 | |
-| kvco_block_ghz_per_v | block | 1.002 | 0.732 | 1.285 | |
-| s_vctl_preset_v | settling | 0.60446 | 0.55407 | 0.61911 | |
-| minutes: transistor, block, settling, fits, total | | 13.0, 1.6, 6.8, 0.9, 22.4 | 11.3, 1.7, 7.3, 1.2, 21.5 | 13.9, 2.3, 7.5, 1.1, 24.8 | budget 25 |
+| t_correction_sign (t_c1_uv_per_ps) | transistor | +1 (9.88) | +1 (2.49) | +1 (3.30) | |
+| t_start_ps, t_phase_last_ps | transistor | 2.42, 2.95 | 7.49, 10.55 | 0.64, -5.35 | |
+| t_wander_ps | transistor | 0.65 | 1.76 | 4.88 |  |
+| t_f_open_ghz at vctl_preset_v | transistor | 6.39965 at 0.6055 | 6.39959 at 0.5540 | 6.39950 at 0.6206 | |
+| t_f_lock_ghz at t_vctl_lock_v | transistor | 6.40003 at 0.60447 | 6.39951 at 0.55334 | 6.40090 at 0.61982 | |
+| t_f_lock_less_open_mhz | transistor and block | +0.67 | -0.11 | +2.11 | |
+| kvco_block_ghz_per_v | block | 1.002 | 0.729 | 1.302 |  |
+| s_vctl_preset_v | settling | 0.60444 | 0.55401 | 0.61913 |  |
+| minutes: transistor, block, settling, fits, total | | 12.5, 1.7, 7.1, 0.5, 21.8 | 12.0, 2.0, 7.1, 0.5, 21.6 | 13.2, 1.7, 7.3, 0.4, 22.6 | budget 25 |
 
-Minutes are of one core (the children's CPU time) and move with the machine's load: the first
-runs of the bench, at a lighter load, took 20.3 at slow and 21.3 at fast (their settling runs
-started 30 ps early of the stable crossing and had no FLL pump on vctl, which costs nothing
-measurable: 2.24 against 2.21 minutes for 76 ns side by side). t_f_lock_less_open_mhz is the oscillator's frequency in the
+Minutes are of one core (the children's CPU time) and move with the machine's speed, which
+moved by a third over the day: the ten-cycle bench took 19.3 / 18.7 / 19.9 minutes a corner in its
+`.ci/run` with eight runs at once (transistor run 12.4 / 11.6 / 13.0), and these runs, with three
+at once, read every step about 35% slower than that (settling 7.1 against 5.2 at typ). The
+transistor run is 63.5 ns long against 78.5 with ten cycles. t_f_lock_less_open_mhz is the oscillator's frequency in the
 closed cycles less the open run's at the same vctl (along the block Kvco): the samplers' kick
 at the lock phase against the open phase, with whatever the oscillator still settles between the
 two windows. At fast it is the 2 MHz that left the whole run's C1 correcting at 200 ns
