@@ -427,7 +427,9 @@ Review of the logic, model and corners
        without phase_cmp, the replay on the taps); the model bench in one oscillator run; faults
        aimed at short runs
      - the closing CI run's minutes a bench and corner (README, "Results")
-     - see README: minutes a bench and corner and CI's wall time, CI run of this landing
+     - open: two clean-clone `.ci/run`: 35.1 minutes of wall time and 217 of one core, then
+       43.3 and 265 on a machine a fifth slower, against 35 and 250; minutes a bench and corner
+       in README, "Results"
    * - E23 .. E27
      - a tail-bias pole lifts bandwidth; the kick counted twice; the DAC's scale; reset values;
        the comparator's bias on the constant-gm current

@@ -64,16 +64,21 @@ around the model. Nothing here is from an extracted layout. Corners: typ (tt, 1.
 | trim_end_codes, own row (0) | quad, schematic | 0 | 0 | 0 | met |
 | iq_nominal, own row (<= 0.7 deg, typ, no mismatch) | quad, schematic | 0.148 | - | - | met |
 | duty_low / duty_high (48..52 %) | quad, schematic | 49.71..50.30 | 49.58..50.41 | 49.77..50.33 | met |
-LOOPROWS
+| lock_typ (<= 1 ps, typ) | loop, settling run, schematic | 0.110 | - | - | met |
+| lock_step_typ (>= 20 ps, typ) | loop, settling run, schematic | 32.2 | - | - | met |
+| lock_corners (<= 1 ps) | loop, settling run, schematic | 0.110 | 0.667 | 0.103 | met |
+| lock_step_corners (>= 20 ps) | loop, settling run, schematic | 32.2 | 31.9 | 29.0 | met |
+| model_match (<= 20 %) | loop, model against the settling run | 7.99 | 8.66 | 9.08 | met |
+| power (<= 50 mW, typ) | loop, transistor run, schematic | 40.09 | (38.15) | (45.10) | met |
 | logic_failures / logic_cases / logic_reset_unknown | logic (once) | 0 / 15 / 0 | | | met |
 | setup_slack, hold_slack, route_violations | flow | - | | | pending: not built |
 
 Faults (signoff's faults check, this run): the steering degeneration at half its length fails
 bandwidth (8.75 / 6.13 / 8.77 MHz), one device of the comparator's upper quad at half its fingers
-(design review R10) fails iq_nominal, the band search's tie rule reversed fails logic_failures: 3
-of 3 caught. The bank fault of the previous landing (switches on the inverted bit lines, on
-cover_low) was retired: it reran the osc bench at three corners. The run ended SIGNOFF OPEN (spec
-23 of 26 items passed), every failing item on `signoff/pending`.
+(design review R10) fails iq_nominal (1.61 degrees), the band search's tie rule reversed fails
+logic_failures (3 failures): 3 of 3 caught. The bank fault of the previous landing (switches on
+the inverted bit lines, on cover_low) was retired: it reran the osc bench at three corners. The
+run ended SIGNOFF OPEN (spec 23 of 26 items passed), every failing item on `signoff/pending`.
 
 Other figures (same run unless named):
 - Oscillator (osc bench, schematic): broken-loop gain at 6.4 GHz 2.51 / 2.04 / 2.96 (band 3,
@@ -90,7 +95,17 @@ Other figures (same run unless named):
   modulation by the samplers, the figure that sets the row; local Kvco 1.08 / 0.79 / 1.31 GHz/V;
   the closed run of the samplers, pump and filter around an oscillator of that gain gives the held
   ripple's sidebands (docs/sspd.md).
-LOOPTEXT
+- The loop bench (docs/model.md, "The loop bench's two runs") makes the specification's two
+  runs: the transistor run, the whole analog top on transistors open to the first hold at 28 ns
+  and closed for seven reference cycles (power_mw; 32 oscillator cycles and one div32 edge in
+  every cycle; a correction of the right sign), and the settling run, a behavioural oscillator
+  (Kvco 1.00 / 0.73 / 1.30 GHz/V from the model bench's oscillator deck held at the preset)
+  behind the samplers, pump, filter, ref_buf and bias on transistors for 200 ns (wander_ps,
+  step_ps, model_err_pct). The closed transistor oscillator runs +0.67 / -0.11 / +2.11 MHz from
+  the open run at the same vctl: the samplers' kick at the lock phase, which the settling run's
+  preset carries. `make lock` keeps the whole top's 200 ns closed run at typ (its last run: 0.305 ps wander,
+  35.9 ps step, 39.95 mW; not rerun on these benches) and
+  `docs/plots/lock_typ.png` is its record.
 - Quad bench (docs/quad.md): comparator slope at the plates 20.8..31.0 / 6.6..8.7 / 37.7..51.6
   mV a degree; I-Q duty split 0.00..0.44 / 0.01..0.42 / 0.01..0.43 % in the settled window; buffer
   supply 3.61..4.03 / 3.36..3.65 / 4.15..4.63 mA against the budget's 3.5; buffer tail 11..42 mV
@@ -102,7 +117,17 @@ LOOPTEXT
   clock at 6.4 and 7.6 GHz at ss, 1.14 V, -40 C, where bias_gen gives 30 uA; the other blocks
   work at the four crossings with the misses listed there. Not rerun on this landing's benches.
 
-CITIME
+Bench time, minutes of one run on one core, typ / slow / fast (8 cores of a 2.0 GHz Xeon; one
+run a core): this CI run (`.ci/run` on a clean clone) and, in brackets, an earlier clean-clone `.ci/run` of
+the same benches with the loop's ten closed cycles, when the machine ran every deck about a fifth
+faster: loop 21.0 / 20.6 / 21.4 (19.3 / 18.7 / 19.9), model 6.0 / 5.3 / 5.5 (5.0 / 4.5 /
+4.4), osc 5.8 / 5.6 / 5.8 (4.3 / 4.2 / 4.5), spur 6.3 / 5.9 / 5.8 (5.4 / 4.7 / 4.8), quad 3.4..4.8
+a sample (2.8..4.0), 131 (110) for its 31 runs, logic 0.1. The spec check took 32.4 (26.6) minutes
+of wall time, the faults check 9.3 (7.1): its three faults share the 8 cores, so the steering
+fault's three model runs go in two waves. The whole `.ci/run` took 43.3 (35.1) minutes of wall
+time and 265 (217) minutes of one core, against CI's aim of 35 and the budget of 250
+(architecture, "Benches and figures"): met in neither run for the wall time, and only in the
+faster one for the core minutes (docs/failures.md, "CI's cost").
 
 ## Set-up
 

@@ -1658,3 +1658,21 @@ left the pending list.
   its 2,900-iteration operating point with it. Not tried: a stand-in with the comparator's input
   network (coupling caps and gate feeds), which might let the first decision come back to 45 ns.
 - Run: build/exp/c55_* (cpu_min, start_cpu_min, replay_cpu_min).
+
+### CI: 35 to 43 minutes of wall time on 8 cores, not 35
+- Symptom: `.ci/run` on a clean clone took 35.1 minutes of wall time and 217 of one core (spec
+  check 26.6, faults 7.1), then, with the loop's transistor run at seven cycles in place of ten,
+  43.3 and 265 (spec check 32.4, faults 9.3). Every deck of the second run was about a fifth
+  slower (quad sample 3.4..4.8 against 2.8..4.0 minutes, model 5.3..6.0 against 4.4..5.0), with
+  the same figures to the printed digit.
+- Cause: the machine's speed moves by a fifth to a third between runs with the same load; the
+  spec check is packed to within a minute of its work over 8 cores, so its wall time follows the
+  work: loop about 60, quad about 110 for 31 runs, osc, spur and model about 13 each, at the faster
+  speed. The faults check gives each fault a share of the cores, so the steering fault's three
+  model runs go in two waves (7..9 minutes).
+- Fix: partial. The quad start without phase_cmp (0.85 minute a sample) and the loop's seven
+  closed cycles (about 2.5 minutes a corner of the transistor run). What would give margin: a quad
+  sample near 2.5 minutes (the stand-in with the comparator's input network, so the first decision
+  can come back to 45 ns; a shorter start at fast), a model bench near 3 minutes (the faults'
+  second wave), or a settling run on a coarser step where its wander allows.
+- Run: `.ci/run` on a clean clone, twice (README, "Results").
