@@ -38,8 +38,8 @@ Review of the plan
      - blocks cover_high at slow
      - sqrt(LC) = 18.9 ps; taps at 0.15 of a section
      - osc bench: fine range, Kvco and band steps per band at every corner
-     - met: fine range 7.87..8.23 / 6.32..6.69 / 8.03..8.47 %, adjacent band steps 1.51..1.88 /
-       1.62..1.98 / 1.33..1.73 % (osc bench, this landing's CI run)
+     - met: fine range 7.92..8.09 / 6.25..6.63 / 8.07..8.29 %, adjacent band steps 1.45..1.80 /
+       1.59..1.94 / 1.37..1.61 % (osc bench, this landing's CI run)
    * - R3
      - 191 mV a side at most, no headroom at 1.14 V
      - blocks slow
@@ -54,16 +54,17 @@ Review of the plan
        measured local Kvco (C19)
      - model bench: bandwidth, peaking, per gain code, at every corner; model unit test on the
        nominal loop
-     - met: 5.72 / 4.05 / 5.78 MHz, 0.85 / 0.93 / 1.00 dB at typ / slow / fast (model bench, CI
+     - met: 5.51 / 3.88 / 5.83 MHz, 0.87 / 0.95 / 0.99 dB at typ / slow / fast (model bench, CI
        run of this landing)
    * - R5
      - 20 fF on d4 while tracking only: a -24 dBc spur
      - blocks ref_spur
      - dummy sampler clocked the other way
      - spur bench: track-versus-hold frequency with and without the dummy
-     - met: +0.17 / +0.01 / +0.16 MHz with the dummy at typ / slow / fast, +29.3 without it at
+     - met: +0.17 / +0.01 / +0.16 MHz with the dummy at typ / slow / fast, +30.0 without it at
        typ (spur bench, vctl held by a source, drift-balanced halves, CI run of this landing; the
-       no-dummy run is at typ alone for CI's cost, +23.9 / +27.8 at slow / fast by signoff sim)
+       no-dummy run is at typ alone for CI's cost, +23.9 / +27.8 at slow / fast by signoff sim of
+       the spur bench before its R5 run was shortened)
    * - R6
      - bias_en gated ref_buf: clk never ran, reset never released
      - deadlock at power-up
@@ -186,26 +187,23 @@ Review of the first cut
      - the loop bench runs at every corner; the phase error set by a reference phase step at the
        first hold (the oscillator takes its start-up phase from the reference)
      - CI's lock_corners and lock_step_corners figures
-     - open: the loop bench runs at every corner in CI; wander 0.31 / 0.43 / 2.27 ps, step 35.9 /
-       43.8 / 30.3 ps at typ / slow / fast, fast still settling; 44..45 minutes of one core a
-       corner against the 30 asked (loop bench, CI run of this landing). Since then the bench
-       makes the specification's two runs: wander 0.109 / 0.651 / 0.113 ps, step 32.2 / 31.9 /
-       29.0 ps from the settling run, 21.5..24.8 minutes a corner (signoff sim, not yet CI;
-       docs/model.md)
+     - met: the loop bench makes the specification's two runs at every corner; wander 0.110 /
+       0.667 / 0.103 ps, step 32.2 / 31.9 / 29.0 ps from the settling run, 20.6..21.4 minutes of
+       one core a corner (loop bench, CI run of this landing; docs/model.md)
    * - C4
      - weak-inversion steering: Kvco peaks at vref
      - blocks bandwidth
      - degenerated steering pair, 7.5 kohm rppd between split tails
      - osc bench: local Kvco per band; model bench
-     - open in part: local Kvco over 0.5..0.7 V 1.14..1.32 / 0.73..0.85 / 1.54..1.74 GHz/V
-       against 0.71..1.07; at fast the frequency barely moves over 0.3..0.5 V (-0.05..0.03 GHz/V)
-       (osc bench, this landing's CI run)
+     - open in part: local Kvco over 0.5..0.7 V 1.12..1.32 / 0.70..0.89 / 1.45..1.66 GHz/V
+       against 0.71..1.07; at fast the frequency barely moves over 0.3..0.5 V (-0.12..-0.01
+       GHz/V) (osc bench, this landing's CI run)
    * - C5
      - tails without headroom at slow; gain 1.22
      - blocks coverage at slow
      - 15 % floors, wider tails, replica bias
      - osc bench at slow
-     - met for coverage (5.790 / 7.009 GHz at slow, gain 2.04); headroom open (11 mV over the
+     - met for coverage (5.794 / 7.008 GHz at slow, gain 2.04); headroom open (11 mV over the
        sweep) (this landing's CI run)
    * - C6
      - railed start-up bias: second mode 1.08 at fast
@@ -238,29 +236,31 @@ Review of the first cut
      - trim at slow
      - lower pairs biased 0.37 V below vdd; preamplifier re-biased
      - quad bench at slow: slope, pe changing sign
-     - met for slope: 3.3..20.8 mV a degree at the plates at slow (19.7..33.8 typ, 27.1..64.8
-       fast) with preamplifier 1b ahead of them; open for headroom: preamplifier 1's pair -28..50 mV
-       over Vdsat at slow, -6 mV in one fast sample; pairs' least Vds 147 / 115 mV at slow / fast
-       against 200 (quad bench, CI run of this landing)
+     - met for slope: 6.6..8.7 mV a degree at the plates at slow (20.8..31.0 typ, 37.7..51.6
+       fast) with preamplifier 1b ahead of them; open for headroom: least Vds - Vdsat of the pairs
+       and tails -125..93 / -167..46 / 57..99 mV and pairs' least Vds 1..259 / 1..227 / 222..243 mV
+       at typ / slow / fast against 200, read at clk's mean level, where a steered-off pair reads
+       near 0 V (quad bench, signoff sim of ten samples a corner; docs/quad.md)
    * - C11
      - no duty correction
      - I/Q and duty rows
      - an always-on duty loop in each buffer
      - quad bench: duty and both edge spacings per sample
-     - met: duty 49.57..50.37 / 49.40..50.58 / 49.74..50.19 % before trim, every sample giving a
+     - met: duty 49.71..50.30 / 49.58..50.41 / 49.77..50.33 % before trim, every sample giving a
        row value (quad bench, CI run of this landing)
    * - C12
      - CDS plates float at the operating point
      - fast samples fail
      - plates reset while clk is low
      - every quad sample completes
-     - met: 30 of 30 runs complete (quad bench, CI run of this landing)
+     - met: 31 of 31 runs complete, 30 samples and the nominal chip (quad bench, CI run of this
+       landing)
    * - C13
      - bank bit 0 nearly idle; sides unequal
      - band step over 2 %
      - bit k is 2^k unit cells, both sides equal
      - osc bench: adjacent band steps, bit ratios
-     - met: steps 1.33..1.98 %, bit ratios 2.01..2.16 (this landing's CI run)
+     - met: steps 1.37..1.94 %, bit ratios 2.01..2.06 (this landing's CI run)
    * - C14
      - slip threshold inside the divider's drift
      - false loss of lock
@@ -303,8 +303,8 @@ Review of the first cut
      - R 3.5 kohm, C1 80 pF, C2 1.5 pF and ss_pump's Gm set by the model over the measured Kvco
        0.80..1.58 GHz/V
      - model bench at every corner
-     - met: 5.72 / 4.05 / 5.78 MHz (model bench at typ / slow / fast, CI run of this landing);
-       local Kvco at the lock point 1.05 / 0.73 / 1.29 GHz/V (model bench's fits)
+     - met: 5.51 / 3.88 / 5.83 MHz (model bench at typ / slow / fast, CI run of this landing);
+       local Kvco at the lock point 1.02 / 0.72 / 1.33 GHz/V (model bench's fits)
    * - C20
      - rail retry and inner step followed two rules
      - cal_fail on a reachable reference
@@ -317,8 +317,8 @@ Review of the first cut
      - ref_buf coupling 20 ns; benches start the reference at its mean level, the spur bench a
        quarter period into a half (docs/failures.md)
      - loop bench: ref_drift_ps
-     - met: 0.002 / 0.003 / 0.002 ps over the last ten cycles at typ / slow / fast (loop bench,
-       CI run of this landing)
+     - met: 0.0002 / 0.0007 / 0.00003 ps over the settling run's last ten cycles at typ / slow /
+       fast (loop bench, s_ref_drift_ps, CI run of this landing)
 
 Review of the logic, model and corners
 --------------------------------------

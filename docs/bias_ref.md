@@ -4,7 +4,7 @@ Cells `bias_gen`, `ref_buf`, `ref_div2` (Fortiq architecture, "Bias, reference p
 start-up"; design-review R6). All figures are schematic simulations in ngspice 45 with the SG13G2
 models, junction areas given, wire loads estimated; corners typ (tt, 1.20 V, 27 C), slow (ss, wcs,
 1.14 V, 125 C), fast (ff, bcs, 1.26 V, -40 C). Runs: `benches/run_corners.sh BENCH typ slow fast`
-(run folders under /tmp/run/BENCH/CORNER).
+(a run folder a bench and corner).
 
 ## Cells
 

@@ -87,13 +87,13 @@ Run: benches/osc.py at typical (hand-set SIGNOFF_* variables); hand .ac of the b
 Symptom: with a tailed NMOS input pair (w=4u l=0.13u ng=4) on a 0.7 V tap, the tail node sat at 0.05 V and stage 1 drew 0.28 of its 0.7 mA; the driver's output swung 65 mV a side.
 Cause: the kit's L=0.13u NMOS carries only 18 uA/um at Vgs 0.6 V and 45 uA/um at 0.7 V (halo devices: L=0.26u carries more at these biases), so a gate line biased at 0.6..0.8 V leaves no room for a tail.
 Fix: the input devices became common-source with sources on vss, AC coupled (cap_cmim) into a driver biased from ib through a 7.5 kohm lift; the driver pair went to l=0.26u.
-Run: hand decks in /tmp/run/quad/t1 (op at tap bias 0.6/0.7/0.8 V, 3 ns transient at 6.4 GHz), typical.
+Run: hand decks t1 (op at tap bias 0.6/0.7/0.8 V, 3 ns transient at 6.4 GHz), typical.
 
 ## quad_buf: duty set by length mismatch
 Symptom: output duty spread 48.7..51.4% over six mismatch seeds with a w=16u l=0.13u driver pair; doubling its width changed nothing.
 Cause: the kit's mismatch has a 2 nm length term that does not shrink with width (1.5% of L at 0.13u); it set the driver's offset.
 Fix: driver pair w=24u l=0.26u: duty 49.07..50.24% over the same seeds (buffer alone, source drive). The larger gate halved the trim range; the trim caps were doubled (range 3.1 ps, 7 degrees, LSB 0.47 degree).
-Run: /tmp/run/quad/t1/duty.sp, seeds 1..6, typical with mismatch.
+Run: hand deck duty.sp, seeds 1..6, typical with mismatch.
 
 ## quad bench: Q buffer not settled at the first window
 Symptom: Q duty 72% (10-15 ns) and 61% (15-20 ns), iq_raw 21 degrees, in the first full bench run.
@@ -105,19 +105,19 @@ Run: benches/quad.py --hand typ 1 --source-iq 0 (hand run, I/Q source in place o
 Symptom: no phase sensitivity at the XOR (averaged output 6 uV at every spacing).
 Cause: the crossbar's sg13_lv_pmos lines were written as d s g b; the kit's port order is d g s b.
 Fix: lines reordered; the XOR then reads -13.8/-11.4/-8.8 mV at 84/90/96 degrees and chopping flips the sign.
-Run: /tmp/run/quad/x/xor.sp, typical, nominal models.
+Run: hand deck xor.sp, typical, nominal models.
 
 ## phase_cmp: stacked XOR's lower input far slower than the upper
 Symptom: at 90 degrees the averaged XOR output is -11.4 mV against a slope of 0.41 mV/degree (28 degrees, about 12 ps of apparent skew), and it flips sign with inv, so chopping keeps it.
 Cause: the lower pair's current enters the upper quad's sources through 1/gm of devices at 50 uA each (about 1 kohm) into about 30 fF; at 6.4 GHz that lags the lower (I) input by tens of degrees against the upper (Q).
 Fix: not done. Proposed: exchange I and Q between the XOR's ports in the chopped search through matched switches (the asymmetry then changes sign and the mean code cancels it), and run the upper quad at more current.
-Run: /tmp/run/quad/x/xor.sp, typical, nominal models, CML sources 0.1 V a side through 200 ohm.
+Run: hand deck xor.sp, typical, nominal models, CML sources 0.1 V a side through 200 ohm.
 
 ## phase_cmp: comparator decides one way
 Symptom: pe high at every spacing and both inv states, with -13.8..+13.8 mV between its inputs.
 Cause: not found in the time given (nominal models, so not mismatch): the StrongARM's on node falls every cycle.
 Fix: open.
-Run: /tmp/run/quad/x/xor3.sp, typical.
+Run: hand deck xor3.sp, typical.
 
 ## div2_cml: output never divides (symmetric start)
 Symptom: in helper_unit (typical, 6.4 GHz) the divider's outputs stayed equal to within 10 uV; the differential output only carried clock feedthrough.
@@ -153,31 +153,31 @@ Run: benches/run_corners.sh ref_buf typ slow fast.
 Symptom: the comparator section alone, its inputs from DC sources through 20 kohm into 0.4 pF at 1.0 V common mode, set pe high for -10..+10 mV and decided the right way only beyond about 20 mV (typical, nominal models).
 Cause: at the XOR's 1.0 V common mode the StrongARM's input pair ran 0.5 V of overdrive and pulled x1/x2 to ground within 50 ps, before on/op had parted; both outputs then hung near 0.6 V for about 200 ps, where unequal loads decided (q drove an inverter that qb did not).
 Fix: a resistively loaded preamplifier (gain about 7, output common mode 0.6 V, its own 1.8 ns pole) ahead of the latch; latch devices doubled; equal inverters on on/op into a NOR latch with equal loads on q and qb. It decides +/-0.5 mV correctly at typ, slow and fast, input common mode 0.9 and 1.05 V.
-Run: /tmp/run/quad2/cmp/t1.sp, t1_ss.sp, t1_ff.sp (comparator section alone, nominal models).
+Run: hand deck t1.sp, t1_ss.sp, t1_ff.sp (comparator section alone, nominal models).
 
 ## phase_cmp: a single Gilbert cell's ports 32 degrees apart
 Symptom: with the I/Q exchange in the mux and 0.5 mA in one Gilbert cell, the averaged output at 90 degrees read -10.9 mV in both the plain and the chopped state (0.30 mV/degree): each search would land about 36 degrees from 90, beyond the trim, though their mean cancels it. A 0..180 degree sweep fitted -A cos(phi - 32 degrees).
 Cause: the lower pair's current reaches the outputs through the upper quad's source nodes (1/gm into their C), a lag of tens of degrees at 6.4 GHz that 2.5x the current did not remove.
 Fix: symmetric XOR: two Gilbert cells at 0.25 mA each, ports exchanged between them, summed on one pair of loads; each port line AC coupled to one lower gate and one upper gate pair. At 90 degrees the output reads -1 uV; 0.26 mV/degree; chopping flips the sign.
-Run: /tmp/run/quad2/x/xor.sp, xor3.sp (phase_cmp alone from CML sources, 0.13 V a side through 200 ohm and 100 fF), typical, nominal models.
+Run: hand deck xor.sp, xor3.sp (phase_cmp alone from CML sources, 0.13 V a side through 200 ohm and 100 fF), typical, nominal models.
 
 ## quad_buf: trim range 7 degrees, 9 with the input caps grown
 Symptom: the trim caps on the driver's gate, grown 1.75x in area, gave only 9.4 degrees from code 0 to 15 (0.53 degree a step near code 8), and the output fell to 0.16 V pk-pk at code 15.
 Cause: stage 1's pole (700 ohm into the coupling cap and the gate node) sits near 1.7 GHz, so added C there mostly attenuates; the coupling cap also divides the trim C by about 2.5.
 Fix: the trim bank moved to the driver's outputs (200 ohm into about 130 fF, a pole near 6.4 GHz): LSB 7.3 fF, 11.5 degrees from code 0 to 15 (-7.0/+4.5 about code 8), steps 1.0 to 0.55 degree, 0.29 V pk-pk at code 8.
-Run: /tmp/run/quad2/b/trim.sp, buffer alone from a 25 ohm source, typical, nominal models.
+Run: hand deck trim.sp, buffer alone from a 25 ohm source, typical, nominal models.
 
 ## quad bench: the trim search never kept a bit
 Symptom: on the oscillator (signoff sim quad, typ, nominal) both searches ended at code 0 although pe changed sign between trial 4 and trial 2 in both; a file named 0.6 appeared in the run folder.
 Cause: in ngspice's control language `>` and `<` redirect output, so `let late = pe_now > 0.6` wrote to a file and left late equal to pe's voltage, which `if late = 0` never matched.
 Fix: the comparisons became `gt` and `lt`.
-Run: signoff sim signoff/fortiq.toml quad --corner typ --samples 0 -j 1 (folder /tmp/run/quad2/sig/typ0).
+Run: signoff sim signoff/fortiq.toml quad --corner typ --samples 0 -j 1 (nominal chip, typ).
 
 ## dvco: the coarse bank does not move the frequency (cause found, fixed)
 Symptom: first cut, osc bench at typical: band 0 and band 7 within 0.1% (see the open entry above).
 Cause: the bank's switch nodes had no DC path. In a bank bench of one bit alone (typical, tap at 1.02 V, .op then .ac at 6.4 GHz) the switch nodes sat at 1.10 V with the gate at 1.2 V: gate leakage pulls a floating node up to the gate, Vgs was 0.1 V, and the switch was off in both states (2.2 fF on, 2.4 fF off for the 69 fF bit).
 Fix: each switch node pulled by a 20 kohm rppd to the inverted bit (one small inverter a bit in dvco_core): on, nodes at 0 V; off, nodes at vdd with the junctions reverse biased. Switches doubled for an on-state Q near 21; caps re-sized (15/29/56 fF); tap padding cut (gate 90 -> 31 fF, drain 120 -> 61 fF) so band 0 sits at the top. Osc bench at typical: bands span 5.92..6.98 GHz, overlap 0.73 of the fine range.
-Run: /tmp/run/dvco/bank (bank bench, typ); signoff sim signoff/fortiq.toml osc --corner typ.
+Run: hand runs bank (bank bench, typ); signoff sim signoff/fortiq.toml osc --corner typ.
 
 ## dvco: bit 0 of the bank moves the frequency by only 0.3%
 Symptom: osc bench at typical: bands pair up (0/1, 2/3, 4/5, 6/7 within 0.2..0.4%) while bit 1 steps 2.5% and bit 2 5.4%; band_step_max_pct 2.55 (limit 2%).
@@ -189,7 +189,7 @@ Run: signoff sim signoff/fortiq.toml osc --corner typ.
 Symptom: osc bench start segment at typical: ns fell from the rail at 8 ns to 0.65 V by 25 ns and rang with a period near 20 ns (d4 swung 140..400 mV a side), so the frequency moved 4 MHz between 20 and 30 ns (closed-loop bench needs under 1 MHz over 400 ns from 20 ns).
 Cause: slew limits on both sides of the loop: the error amplifier's 20 uA into 0.5 pF (40 mV/ns) and the detector's 10 uA droop on its 1 pF hold (10 mV/ns), with no zero in the loop.
 Fix: amplifier tail 60 uA, an 8 kohm rppd in series with the 0.5 pF integrator (zero near 40 MHz), detector and replica at 30 uA on a 0.3 pF hold, roff 4.8 kohm for the same set point. Start segment now: up at 8 ns, ns within 5 mV by 24 ns after osc_en, frequency drift from 20 to 30 ns -0.26 MHz; d4 260 mV a side.
-Run: /tmp/run/dvco/hand/start.py typ (two hand runs), then signoff sim signoff/fortiq.toml osc --corner typ.
+Run: hand script start.py typ (two hand runs), then signoff sim signoff/fortiq.toml osc --corner typ.
 
 ## dvco: loop gain 1.22 and tails out of saturation at slow
 Symptom: osc bench at slow (ss, 1.14 V, 125 C): broken-loop gain 1.22 at 6.4 GHz (limit 2), tails' least Vds - Vdsat -13 mV (limit 50), d4 193 mV a side, settled ns 1.057 V (near the rail); typical gives 1.82.
@@ -201,31 +201,31 @@ Run: signoff sim signoff/fortiq.toml osc --corner slow; hand .op of the ac deck 
 Symptom: the first cut (tail-less latches, 2 um pairs, 1.2 kohm loads) only followed the 6.4 GHz clock, 43 mV a side, at typical.
 Cause: the kit's L=0.13u NMOS has gm/Id of about 10 /V where it carries useful current (16 uA/um at Vgs 0.6 V, 40 at 0.7 V); at 0.35 mA a latch into 1.2 kohm the cross-coupled pair's gm*R was about 0.9, and the 2 um pairs could not carry the clock devices' peak current, which pushed the clock devices into triode.
 Fix: I*R about 0.45 V a side (850 ohm loads), 8 um data and latch pairs, 4 um clock devices at 4x a 1 um diode: divides 5.5..7.6 GHz at typ, slow, fast, ss/-40 C and ff/1.14 V/125 C.
-Run: hand deck /tmp/run/helper2/dv2_new.sp (div2_cml loaded by cml2cmos, 6 ns), each corner at 5.5 and 7.6 GHz.
+Run: hand deck dv2_new.sp (div2_cml loaded by cml2cmos, 6 ns), each corner at 5.5 and 7.6 GHz.
 
 ## div2_cml: tailed latches self-oscillate at slow
 Symptom: with a 0.6 mA tail under each latch the divider divided at typical and fast but at slow (1.14 V, 125 C) ran at about 3.65 GHz against a 5.5 GHz input (periods alternating 243/306 ps).
 Cause: four devices in 1.14 V: with the data pair's source near 0.26 V and the clock gates biased near 0.95 V for the tail's headroom, both clock devices sat in triode and steered the tail current only partly; the latches' own loop won.
 Fix: no tail: the clock devices are the current sources, their sources on vss, so the clock steers by their gate voltage directly.
-Run: hand deck /tmp/run/helper2/dv2_new.sp, slow, 5.5 and 7.6 GHz.
+Run: hand deck dv2_new.sp, slow, 5.5 and 7.6 GHz.
 
 ## Analog top: no operating point with div_tspc on cml2cmos
 Symptom: `op` of the whole analog deck (the loop bench's deck, op only) gave nan on every node at typical (gmin and source stepping failed); without div_tspc it converged.
 Cause: cml2cmos's self-biased inverters rest at their trip point with no input swing, so its output, div_tspc's clock, rested at mid rail.
 Fix: a 10 uA sink on the first inverter's output (cp) holds it about 10 mV below the trip point; the second and third inverters, with the first's P/N ratio and finger widths, amplify that, so out rests high at every corner. A skewed third inverter, tried first, set the DC state too but cost 8% of duty at 3.2 GHz (59% at typical). The chain alone (helper_op) converges by source stepping at typ, slow and fast; the whole top converges at typical by source stepping, and at slow and fast only by ngspice's transient operating point (gmin and source stepping still fail there).
-Run: benches/helper_op.sp via run_helper.sh at typ, slow, fast; /tmp/run/helper2/top/opn_{a,slow,fast}.sp (the loop deck's header, cells and open_a.sp with `op` only), old cells at typical for the nan.
+Run: benches/helper_op.sp via run_helper.sh at typ, slow, fast; hand runs opn_{a,slow,fast}.sp (the loop deck's header, cells and open_a.sp with `op` only), old cells at typical for the nan.
 
 ## cml2cmos: no CMOS clock at slow at 3.8 GHz
 Symptom: at slow with a 7.6 GHz input the first inverter's output swung 0.35..0.78 V and the output never crossed mid rail; ss at -40 C failed likewise at 6.4 and 7.6 GHz.
 Cause: inverters biased at mid rail on 1.14 V with the kit's high thresholds run near weak inversion, so each stage gains little at 3.8 GHz; the preamp's 3 um pair also left its tail in triode (0.29 V a side out of the preamp).
 Fix: preamp pair 6 um, 0.5 mA into 1 kohm; first inverters 8u/4u. Divides 5.5..7.6 GHz at typ, slow, fast and ff/1.14 V/125 C, and at 5.5 GHz at ss/-40 C. Open: ss at -40 C and 7.6 GHz (out stays high); duty at slow and 7.6 GHz is 63%.
-Run: /tmp/run/helper2/dv3_b.sp (div2_cml + cml2cmos), five corners, 5.5 and 7.6 GHz.
+Run: hand deck dv3_b.sp (div2_cml + cml2cmos), five corners, 5.5 and 7.6 GHz.
 
 ## fll_pump: up current at vctl 0.9 V (second round)
 Symptom: up 96/93/69 uA at vctl 0.3/0.6/0.9 V, typical (three PMOS in series above vctl).
 Cause: as noted in the first round: source, enable and switch in 0.3 V.
 Fix: the enable moved to the sources' gates (pass device to the mirror, a small device tying the gate to its rail while en is low): up 102/101/94 uA, dn 95/103/105 uA, typical. Open: at slow up falls to 77 uA at 0.9 V (0.24 V of headroom), and at fast up reads 110 uA at 0.3 V. Off-state leakage at slow is 0.24..0.80 nA between pulses (as before), but 17..27 nA while dn is held high with en low (was 1..2 nA): the source, now the one off device, is 8.4u x 0.5u, and the kit's longer NMOS has the lower threshold. In the loop, dn reaches the pump only when the PFD lead exceeds the dead zone.
-Run: benches/fll_pump_unit.sp (DC) at typ, slow, fast; hand copies in /tmp/run/helper2/pump.
+Run: benches/fll_pump_unit.sp (DC) at typ, slow, fast; hand copies of that deck.
 
 ## ss_pump: Kpd 1.00 uA/rad at typical and 0.69..1.29 over corners (cause found)
 - Symptom: benches/sspd_sweep.sh gave Kpd 1.00 / 0.69 / 1.29 uA/rad (typ / slow / fast) against
@@ -252,26 +252,26 @@ Run: benches/fll_pump_unit.sp (DC) at typ, slow, fast; hand copies in /tmp/run/h
   input's mean rather than above the input: Vgs 1.05 V at the zero crossing where the loop samples;
   Kpd 1.32 / 1.07 / 1.30 uA/rad (was 1.30 at typ before this change); the largest track/hold
   load step over the phases rose from 0.12 to 0.42 fF (0.63 at slow); 0.12 fF or less near the lock zero.
-- Run: benches/sspd_sweep.sh typ / slow / fast (a copy of the tree in /tmp/run/sspd2/tree),
+- Run: benches/sspd_sweep.sh typ / slow / fast (on a copy of the tree),
   schematic.
 
 ## phase_cmp: XOR offset under mismatch near the trim's reach
 Symptom: phase_cmp alone from CML sources at 90 degrees, with mismatch (typical, seeds 1..3): the averaged output read +1.4, -0.6 and +8.2 mV in both the plain and the chopped state (5, 2 and 31 degrees at 0.26 mV/degree). In the quad bench (typ, 2 samples) with the I buffer at code 8 the chopped search railed at code 0 in both samples (plain 5..8); with I at code 13 the codes were plain 10..14, chopped 3..4, and iq_err_deg 1.26..2.10 after trim against 1.12..1.57 before.
 Cause: the XOR runs in its linear region (about 0.11 V differential at its gates), so the upper quads' threshold mismatch (5u x 0.13u devices) reaches the averagers as a DC offset worth several degrees of signal. The mean code cancels it only while both searches stay inside the trim, and the trim's steps shrink from 1.0 to 0.55 degree over the codes, so the mean of two codes far apart is not the mean of their phases (about 0.5..1 degree here). A test copy at half the current density with doubled loads raised the slope to 0.32 mV/degree and left seed 3 at 10 mV.
 Fix: open. In place: the bench holds I at code 13 so the Q optimum sits near the middle of the trim (the oscillator's g1 -> g3 taps read about 4 degrees over 90 at typical). Next: chop the XOR itself inside the averaging window (input inversion with an output swap, at a rate well above the averager's corner), so its offset is modulated away before the comparator; or a larger upper quad behind its own small buffers; and a trim with equal steps in phase.
-Run: /tmp/run/quad2/x/mm_1..3.sp and mmb_1, mmb_3.sp (phase_cmp alone, typical with mismatch); signoff sim signoff/fortiq.toml quad --corner typ --samples 2 -j 1 (/tmp/run/quad2/sig/typ2 with I at code 8, typ3 with I at code 13).
+Run: hand deck mm_1..3.sp and mmb_1, mmb_3.sp (phase_cmp alone, typical with mismatch); signoff sim signoff/fortiq.toml quad --corner typ --samples 2 -j 1 (hand runs typ2 with I at code 8, typ3 with I at code 13).
 
 ## phase_cmp: pe stays low through both searches at slow
 Symptom: quad bench at slow (2 samples, I at code 13): raw pe low at every step of both searches, so the plain search railed at 15 and the chopped one at 0; the final code 8 left 4.8..5.7 degrees.
 Cause: the comparator's own offset under mismatch, against a small signal. Sample 1, first step (a rerun of its deck to 25 ns): +7.0 mV between the averagers, only +3.4 mV after the preamplifier (its input pair's mismatch takes most of it back), and the latch still read it the other way; the trim's whole range moves the averagers by about +/-1.5 mV (0.26 mV/degree at typical, less at slow, where the buffers swing 0.19 V pk-pk).
 Fix: open (see "phase_cmp: XOR offset under mismatch near the trim's reach"): the offsets of XOR, preamplifier and latch must be chopped within the averaging, or the XOR's slope raised towards its full-switching value (about 4 mV/degree), before the two searches can stay inside a +/-6 degree trim.
-Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 -j 1 (/tmp/run/quad2/sig/slow3); /tmp/run/quad2/slowdbg/dbg.sp.
+Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 -j 1 (hand runs slow3); hand deck dbg.sp.
 
 ## quad bench: fast sample 2 rejected for a singular-matrix warning
 Symptom: signoff sim quad --corner fast --samples 2: sample 2 ran its whole search (codes 12 / 9 / 11) but the bench exited 1 on "Warning: singular matrix: check node ib_qq" from the operating point, which gmin stepping then resolved.
 Cause: not isolated. Suspects: the trim switches' drain nodes, which have no DC path while their switch is off (the Q buffer starts at code 8 with three bits off), at -40 C where the off leakage is least.
 Fix: open. A 100 kohm rppd (0.5u x 192u) from each switch node to vss, then to vdd, was tried on the buffer alone: the trim range fell from 5.0 to 3.7 ps and the LSB from 0.44 to 0.17 ps, since the long resistor's own capacitance sits on the node (and at 0 V the off junction is larger), so it was not kept. Next: a small DC path (a minimum off device to vdd, or a short resistor into the switch's gate line), then rerun. The floating node also means the off-state C in these runs is set by the simulator's gmin, not by leakage as in silicon.
-Run: /tmp/run/quad2/sig/fast3/spec/quad/fast_sample_2/quad.log; /tmp/run/quad2/trim_typ/quad_trim.sp with the trial resistors (typical, nominal).
+Run: the run log quad.log; hand deck quad_trim.sp with the trial resistors (typical, nominal).
 
 ## spur bench: slow corner still pulling in at the end of the closed run
 - Symptom: benches/spur.py at slow: the lock phase went from 10 to 45 ps over 150 ns and still
@@ -302,13 +302,13 @@ Run: /tmp/run/quad2/sig/fast3/spec/quad/fast_sample_2/quad.log; /tmp/run/quad2/t
 Symptom: osc bench at fast (ff, 1.26 V, -40 C): the .ac deck's operating point ran through dynamic gmin, true gmin and source stepping, all failed, then either fell back to a transient operating point or ran past 6 minutes (500 s in a hand run); the typical and slow decks converged.
 Cause: floating nodes in the loads, not in the oscillator. With the reference clock at rest, the dummy sampler holds: its outputs are hold capacitors with no load and no DC path at all; the tracking sampler's bootstrap node sits on junctions and leakage only. Each alone converged (2 s); both together did not at -40 C, where leakage is femtoamps. The bench's ideal 50 uA sources into quad_buf, div2_cml and the pump copy also left nodes unbounded during gmin stepping (singular matrix at quad_buf's ib). Nodesets on the bootstrap node (at vb + vdd, then just below vdd) made it worse: the operating point hung past 90 s.
 Fix: in the bench, a 100 Mohm DC path on each of the dummy's unused outputs (2 us with 20 fF: no effect on the transient), and every bias as bias_gen gives it: PMOS 16u x 1u outputs copying one reference (the 200 uA sink an NMOS mirror). The .ac deck's operating point now converges at fast in 2 s with dynamic gmin alone.
-Run: hand op decks from benches/osc.py's ac deck with parts removed (/tmp/run/dvco3/opprobe.py fast ...), then signoff sim signoff/fortiq.toml osc --corner fast.
+Run: hand op decks from benches/osc.py's ac deck with parts removed (hand script opprobe.py fast ...), then signoff sim signoff/fortiq.toml osc --corner fast.
 
 ## dvco: 720-degree mode at 1.05 at fast
 Symptom: once the fast .ac deck converged: broken-loop gain 2.49 at 6.7 GHz and 1.05 at 17.65 GHz (limit 1).
 Cause: the start bias came from the amplifier railed at vdd, so the steering tail's current rose with vdd and the fast devices; with 20 ohm padding resistors the line's loss at 18 GHz was only about 6x that at f0.
 Fix: padding resistors 20 -> 30 ohm (rppd 13u x 1.27u): the loss at 18 GHz grows faster than at f0 as wRC nears 1. Hand .ac of the committed cells: gain at 6.4 GHz / largest 9..20 GHz crossing 1.13 / 0.23 (slow), 1.74 / 0.44 (typ), 2.36 / 0.77 (fast); 44 ohm gave 1.08 at slow and 0.60 at fast. The slow-corner gain falls by 0.09, so the slow gain row is further off (next entry).
-Run: /tmp/run/dvco3/hand.py CORNER ac (the bench's ac deck), slow, typ and fast.
+Run: hand script hand.py CORNER ac (the bench's ac deck), slow, typ and fast.
 
 ## dvco: the ib_osc-set tail maximum and a slow gain of 2 (attempt, not committed)
 Symptom (loop gain): with the steering tail's maximum taken from ib_osc (bias_gen's 58.1 uA at slow) the slow gain barely moved (1.22 -> 1.28, hand .ac): the steering tail sat in triode (cs 0.10..0.15 V) and the stage tails at slow had Vds 0.25 V against Vdsat 0.31 V at DC. More current alone helped little; 56u pairs (padding cut by their extra C), 64u tails on 1.5u diodes (5 mA a tail at the start), an 8u steering pair and 44 ohm padding reached 1.75 (slow), 2.36 (typ), 2.70 (fast), second mode 0.41 / 0.65 / 0.90, but the slow tails' DC headroom was -80 mV, and the amplitude loop then rang (below).
@@ -316,7 +316,7 @@ Symptom (amplitude loop): osc bench start run at slow: d4 swung between 160 and 
 Cause: the steal device started off (a dead zone of 0.45 V before it took any current, 7 ns of full swing), and the throttle's subthreshold knee gave the loop a high incremental gain, with tails now near 5 mA against the old 3.6 mA. A larger integrator (0.45 pF) and a 20 kohm zero alone did not stop it; a 0.5u x 2u throttle limited the start (up at 16 ns, d4 210 mV).
 Tried: throttle 1u x 1u in series with the 20 uA feed (a closed switch at ns near vdd, a follower below), integrator 0.45 pF with 20 kohm, roff 3.6 kohm: at slow d4 came to 246 mV at 30 ns with a residual ring and tails at -17 mV; the full osc bench at typ then read d4 416 mV, ns still moving at 30 ns (drift 33 MHz from 20 ns), pairs at -122 mV.
 Fix: open; the committed cells stay at the previous round's (with 30 ohm padding). The attempt is kept out of the tree. Next: a tail maximum well below 5 mA with the gain from wider pairs at lower current density, the gate bias raised for the slow tails, and the amplitude loop's gain set against the oscillator's envelope pole (its ring period near 12 ns) before the bias change.
-Run: /tmp/run/dvco3/start.py slow 30..40 (the bench's run deck cut short); signoff sim signoff/fortiq.toml osc --corner typ (with the attempt, 242 s).
+Run: hand script start.py slow 30..40 (the bench's run deck cut short); signoff sim signoff/fortiq.toml osc --corner typ (with the attempt, 242 s).
 
 ## dvco: bit 0 still moves the frequency by only 0.4..0.6% with an 8 ns settle
 Symptom: osc bench at typical with the first point after each band change held 8 ns (was 4): the bands still pair up; at vctl 0.6 V the steps 0->1, 2->3, 4->5, 6->7 are 0.59, 0.48, 0.40, 0.37% and 1->2, 3->4, 5->6 are 2.29, 2.21, 2.19%; band_step_max_pct 3.16 (limit 2). Taken as sums, bit 0 moves about 0.5%, bit 1 about 2.8%, bit 2 about 5.5%.
@@ -352,61 +352,61 @@ Run: benches/pfd_unit.sp via benches/run_corners.sh pfd_unit typ slow fast, redu
 Symptom: with the 3.7 / 3.85 um caps the dead zone read 295 / 298 ps at typical, against about 250 ps sought.
 Cause: the caps were chosen for margin at fast (144 ps) from an estimate of 27 ps a um2 of cap.
 Fix: 3.55 / 3.7 um: 265 / 266 ps at typical, 126 / 123 ps at fast, 575 / 590 ps at slow.
-Run: benches/run_corners.sh pfd_unit typ slow fast (RUN_DIR=/tmp/run/pfd2b), benches/pfd_measure.py.
+Run: benches/run_corners.sh pfd_unit typ slow fast , benches/pfd_measure.py.
 
 ## phase_cmp: comparator's mux and coupling caps halved the swing at the XOR
 Symptom: phase_cmp alone from CML sources (0.14 V pk-pk a side at ip), typical, nominal: 0.069 V pk-pk after the mux and 0.062 V at the lower-pair gates; the averaged slope 0.21 mV/degree.
 Cause: the 2u PMOS mux switches (about 1 kohm) into the limiter or coupling-cap load form a pole near 5 GHz, and each 50 fF coupling cap divides against its gates.
 Fix: mux switches 6u; the upper quads DC coupled to the port lines (they sit at the buffers' CM); lower-pair caps 100 fF. Slope 0.45 mV/degree with 800 ohm loads, 0.75 with 1.6 kohm.
-Run: /tmp/run/quad3/x/pc_typ_nom.sp, ac1.sp, v1/v2 (hand runs, typical, nominal).
+Run: hand deck pc_typ_nom.sp, ac1.sp, v1/v2 (hand runs, typical, nominal).
 
 ## phase_cmp: CML limiters before the XOR gave a gain of 1.2 at 6.4 GHz
 Symptom: a 0.5 mA CML stage a port (16u pair, 800 ohm) between the mux and the XOR: 0.084 V pk-pk out for 0.069 in; DC gain 1.9, pole near 3 GHz. With 0.6 mA stages and a smaller XOR (v7) the gain was 1.4 and seed 2 still read 5.4 degrees of offset, for 1.0 mA more supply.
 Cause: about 66 fF on each limiter output (its own drain, the XOR's gates through the coupling caps, wire) against 800 ohm; the pair at 16 uA/um has gm/Id near 9. Full switching of the XOR would take two such stages a port, 2 to 4 mA.
 Fix: not kept. Offsets removed by correlated double sampling instead (next note).
-Run: /tmp/run/quad3/x/v1.sp, v7.sp (phase_cmp alone, typical, seeds nominal and 2).
+Run: hand deck v1.sp, v7.sp (phase_cmp alone, typical, seeds nominal and 2).
 
 ## phase_cmp: XOR offset under mismatch is set by its upper quads and loads, not by its size
 Symptom: at 90 degrees, seeds 1..3 (typical): averaged offsets -0.5, -6.4, +2.6 mV against 0.45 mV/degree (800 ohm loads); 20u devices (v6) halved both the offset and the slope; 10u x 0.26u upper quads (v5) cut the offset by 30% and halved the slope.
 Cause: in its linear region the XOR turns the upper quads' current mismatch (mostly the kit's 2 nm length mismatch at l=0.13u, which does not shrink with width) into DC; the signal needs both ports' swing, the offset none. The 800 ohm loads of 3 um2 added 2.6 mV at seed 3 (1.6 kohm of 25 um2: 0.07 mV).
 Fix: larger load resistors kept; the remaining offset removed by CDS inside each clk period: the mux flips its state with clk, so the signal changes sign between the halves and the offset does not; series caps reset in the first half carry only the difference to a second preamplifier and the latch.
-Run: /tmp/run/quad3/x/v2..v6 (phase_cmp alone, typical, seeds 1..3).
+Run: hand runs v2..v6 (phase_cmp alone, typical, seeds 1..3).
 
 ## phase_cmp: first preamplifier in triode
 Symptom: the preamplifier's gain was 2, not 7, and its offset counted nearly as much as the XOR's.
 Cause: input CM 1.0 V (the XOR's 800 ohm at 0.25 mA) put its tail at 0.55 V under a 0.6 V output CM: Vds 0.05 V.
 Fix: XOR loads 1.6 kohm (CM 0.8 V): gain about 5.
-Run: /tmp/run/quad3/x/v4.sp (typical, nominal).
+Run: hand deck v4.sp (typical, nominal).
 
 ## phase_cmp: CDS with the latch on the floating plates decided by its own kickback
 Symptom: first CDS cut (series caps straight into the StrongARM latch): seed 2 left +13 mV at the latch's inputs at 90 degrees; the preamplifier's output differed by 17 mV between the two halves of the period with its input constant.
 Cause: the latch's precharge lifted both plates by 0.15 V each period; resetting them dumped that step back through the 80 fF caps into the preamplifier's 24 kohm outputs (tau 3.4 ns), and its mismatch turned it into a differential error that had not settled when the plates were held.
 Fix: a second preamplifier (copy of the first) between the plates and the latch; caps 40 fF and no extra C on the first preamplifier (tau about 1.2 ns); PMOS reset switches to vcm = 0.8 V. Seed 3 then settles to -2 mV at the plates (0.7 degree); the first 20 ns after start-up read up to -8 mV, so the quad bench's first decision moved from 20 to 30 ns.
-Run: /tmp/run/quad3/x/v8.sp, v10.sp, v11.sp, dbg9/dbg11/dbg13 (typical, seeds 2 and 3).
+Run: hand deck v8.sp, v10.sp, v11.sp, dbg9/dbg11/dbg13 (typical, seeds 2 and 3).
 
 ## quad bench: rising and falling spacings split by the buffers' duty
 Symptom: signoff sim quad --corner typ --samples 2 -j 1 with the CDS comparator: both searches inside the trim (plain 5..6, chopped 4..6), but sample 2 ended at rising 90.43 / falling 87.98 degrees (iq_err_deg 2.03 against 2.0); sample 1 0.44.
 Cause: the I and Q duties differ by 0.6% (50.22 and 50.86% before trim): the XOR sees the mean of the two spacings, the row takes the worse.
 Fix: open. The buffer driver's offset sets the duty (pair 24u x 0.26u); a longer pair or duty correction would narrow the split.
-Run: /tmp/run/quad3/tree (clone of 067d305), build/signoff/fortiq.sim.quad/spec/quad/typ_sample_2/quad.log.
+Run: hand runs tree (clone of 067d305), build/signoff/fortiq.sim.quad/spec/quad/typ_sample_2/quad.log.
 
 ## phase_cmp: pe fixed through both searches at slow with the CDS comparator
 Symptom: signoff sim quad --corner slow --samples 2 -j 1 (clone of 067d305): pe high at all eight steps of sample 1 and low at all eight of sample 2, whatever the code and inv; codes 0 / 15 and 15 / 0, final 8, iq_err_deg 4.71..5.28.
 Cause: at slow the buffers swing 0.19 V pk-pk and the XOR is linear at 125 C: the signal at the CDS plates is about 0.4 mV a degree (phase_cmp alone, seed 2, 0.065 V a side; 2.7 at typical), under the offset of preamplifier 2 and the latch, which sit after the plates and are not cancelled by the CDS.
 Fix: open. Next: move the plates after preamplifier 2 (a third small stage then isolates the latch), or raise the gain ahead of the plates, then rerun slow.
-Run: /tmp/run/quad3/tree/build/signoff/fortiq.sim.quad/spec/quad/slow_sample_{1,2}/quad.log; /tmp/run/quad3/x/pc_slow_2d.sp.
+Run: the quad bench's slow samples 1 and 2 (their logs); hand deck pc_slow_2d.sp.
 
 ## quad bench: fast sample 2 rejected for a singular-matrix warning (fixed)
 Symptom: see the note of that name above (trim switch nodes floating while their bit is low).
 Cause: no DC path on the off switch nodes.
 Fix: a minimum PMOS (0.15u x 0.5u) from each switch node to vdd, gated by the bit: the node sits at vdd while the bit is low. The trim range grew from 5.02 to 5.32 ps (typical, quad_trim). Fast samples 1 and 2 ran without the warning: iq_err_deg 1.17 and 1.33, codes 9/10/10 and 10/8/9.
-Run: signoff sim signoff/fortiq.toml quad --corner fast --samples 2 -j 1 (/tmp/run/quad3/tree, clone of 067d305); /tmp/run/quad3/trim_typ/quad_trim.sp.
+Run: signoff sim signoff/fortiq.toml quad --corner fast --samples 2 -j 1 (hand runs tree, clone of 067d305); hand deck quad_trim.sp.
 
 ## phase_cmp: a second CDS stage after preamplifier 2 does not rescue slow
 Symptom: trial copy with 40 fF plates also after preamplifier 2 (reset by NMOS to vdd/2, the latch on them): phase_cmp alone at slow, seed 2, 0.065 V a side: the plates moved -1.56 / +1.77 mV at 86 / 94 degrees with inv low (and the reverse with inv high), a residual near +0.1 mV, yet pe stayed low in all four runs.
 Cause: the signal itself is small at slow, 0.42 mV a degree at the first plates against 2.7 at typical; the buffers' smaller swing accounts for a factor of about 2.4 (the XOR is linear, so the signal goes as the square of the swing), and the rest of the loss is not yet isolated. The latch's offset, divided by preamplifier 2's gain, stays above it.
 Fix: open, not committed. Next: find where the slope goes at slow (XOR at 125 C, preamplifier 1 headroom at 1.14 V), then raise the gain ahead of the plates.
-Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
+Run: hand deck v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 
 ## loop bench: no operating point of the whole top after the divider lost its buffers
 - Symptom: `signoff sim signoff/fortiq.toml loop --corner typ` (18:08 run): the open runs found the preset (band 4, vctl 0.6297 V, 6.4001 GHz), then the closed deck's operating point failed: gmin and source stepping failed and ngspice's pseudo-transient fallback stopped with "timestep too small; trouble with node xtop.xtspc.q2".
@@ -446,7 +446,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: 1 pF with 20 kohm (20 ns); the benches' reference starts at its mean level. The delay is
   within 0.1 ps of its final value 116 / 146 / 91 ns after the start at typ / slow / fast; the loop
   bench reads 0.002 ps of drift over its last ten cycles.
-- Run: /tmp/run/rb settle decks (ref_buf with ref_div2 and 30 fF loads) at typ, slow, fast, and the
+- Run: hand runs rb settle decks (ref_buf with ref_div2 and 30 fF loads) at typ, slow, fast, and the
   unit bench benches/ref_buf.sp (duty 50.1..50.2%, skew under 6.3 ps).
 
 ## loop bench: the closed run wandered 14.4 ps (first closed run on the cleared divider)
@@ -459,7 +459,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   and the 250 ns zero of the loop filter turned that into a slow tail.
 - Fix: the entries below (bias_gen after a uic start, the gate-line bias), and the reference from
   t = 0 at its mean level.
-- Run: as above; open-loop probes of 100..200 ns in /tmp/run/amp*, /tmp/run/rs*.
+- Run: as above; open-loop probes of 100..200 ns in hand runs amp*, hand runs rs*.
 
 ## loop bench: a uic start knocks bias_gen off its point for over 100 ns
 - Symptom: the oscillator in its surroundings, started with uic from the operating point's node
@@ -476,7 +476,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   operating point converges by gmin stepping; .ic then holds the filter at the preset and the
   transient starts from that operating point without uic. The leak draws 6 nA from vctl (a
   static 0.1 ps of phase in lock).
-- Run: /tmp/run/vr (bias_gen alone from a uic start), /tmp/run/rs (the open top with rshunt: ns
+- Run: hand runs vr (bias_gen alone from a uic start), hand runs rs (the open top with rshunt: ns
   settled by 15 ns, bias unchanged).
 
 ## dvco: the gate line's bias returns in 100 ns after the oscillation builds
@@ -486,7 +486,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   at the peaks) and comes back through the 9 k / 51 k divider onto the line's 13 pF.
 - Fix: divider 0.9 k / 5.1 k (200 uA, 0.24 mW): vbg settles by 20 ns and the frequency stays
   within 6.4069..6.4075 GHz from 20 to 95 ns.
-- Run: /tmp/run/rs2 (open top, typ, 100 ns).
+- Run: hand runs rs2 (open top, typ, 100 ns).
 
 ## loop bench: slow locks from a 3 ps step; fast slips cycles
 - Symptom: the loop bench at slow and fast (FORTIQ_LOOP_CORNERS=1 signoff sim ... loop, this
@@ -896,7 +896,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: Mon's gate x goes to vb while tracking (Mz, Mj) and to vdd while holding (My); the boost
   sized to about 0.9 V (40 fF against the gate node's 7 fF); switch 1.75 um for the track
   bandwidth; rhigh to vdd as the boosted node's DC path.
-- Run: /tmp/det/sspd_before_typ (before), sspd_run.sh trials in /tmp/det/s_*.
+- Run: hand runs sspd_before_typ (before), sspd_run.sh trials in hand runs s_*.
 
 ### ss_sampler: bootstrap stalled for 1 ns once Mon's gate went to vb
 - Symptom: the switch gate took 1.5 ns to rise and the held difference read -1.9 mV where it read
@@ -905,7 +905,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   fell to -0.3 V as the gate drew charge; the top plate followed it down until Mon, its gate now at
   vb, hardly conducted. The old Mon (gate at vss) had hidden this.
 - Fix: Mb (and Mc2) driven by clk instead of the boosted gate.
-- Run: /tmp/det/s_d, /tmp/det/s_e (typ).
+- Run: hand runs s_d, hand runs s_e (typ).
 
 ### ss_sampler: clock feedthrough pushed Mcs and Mon 0.1 to 0.2 V past the supply
 - Symptom: with every steady level inside the supply, the largest |Vgd| was still 1.43 V (Mon) and
@@ -917,7 +917,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   x. Largest over the 13 runs of the sweep: 1.219 V at typ (Mcs, c at -19 mV), the rest of the
   excess being the 6.4 GHz signal coupled through the switch onto the held-low gate (at zero
   amplitude 1.201 V). Not zero: noted in docs/sspd.md as a residual excess of under 2% of vdd.
-- Run: /tmp/det/s_g to s_j, sweep /tmp/det/fin_typ (typ).
+- Run: hand runs s_g to s_j, sweep hand runs fin_typ (typ).
 
 ### Edge measurement: a record whose period halved read as one period
 - Symptom: found when the first landing was tried as a new user would: `edges period` on a record
@@ -932,7 +932,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   quad, loop and spur calls pass; osc.py's start window 10..15 ns at fast (intervals 128 to
   163 ps, read before as 6.512 GHz) is now refused, as are the slow windows where the oscillator
   had stopped (which osc.py already rejected).
-- Run: `make test` (69 passed, 0 failed); /tmp/det_replay/replay.py on /tmp/ci3.SH5S.
+- Run: `make test` (69 passed, 0 failed); hand script replay.py on a clean-clone CI run's records.
 
 ### pfd_dz: first RC dead zone 529 ps at typ, with runts
 - Symptom: the first cut with the difference pulse (20 kohm rppd, 10 fF cap_cmim, one threshold
@@ -944,7 +944,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: NOR into inv_1 and inv_2 (no runts but at the zone's edge), driver PMOS 2 um, R 5.5 kohm,
   C 4 fF: 216 / 275 / 168 ps (typ / slow / fast). Three inverters in the RC path were tried and
   dropped: 135 ps of gate delay in the dead zone, spreading it over the corners.
-- Run: /tmp/det/rc, /tmp/det/rc2, /tmp/det/pf_* (pfd_unit at typ, slow, fast).
+- Run: hand runs rc, hand runs rc2, hand runs pf_* (pfd_unit at typ, slow, fast).
 
 ### loop_filter: inner_lo tripped 18 mV above 0.45 V
 - Symptom: loop_filter_unit at typ: inner_lo at 0.4676 V and inner_hi at 0.7475 V with the
@@ -952,7 +952,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Cause: the PMOS-input comparator trips about 16 mV above its tap, as rail_lo does (19 mV, entry
   above); the NMOS one 4 mV below.
 - Fix: the ladder's middle rppd split 42.3 / 77.0 / 42.5 um: 0.7500 and 0.4503 V at typ.
-- Run: /tmp/det/final/loop_filter_unit (typ, slow, fast). The bench's first run failed every
+- Run: hand runs loop_filter_unit (typ, slow, fast). The bench's first run failed every
   measurement: a vector made in the op plot is not seen by .meas in the dc plot; it now compares
   against a vdd/2 source.
 
@@ -967,7 +967,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: the tuning tap moved to 0.15 of a section from its start (l_t 0.85 of a section): 9.5%
   between the floors in .ac, 7.9..8.3% fine range in the transient at typical. The broken loop's
   720-degree mode fell from 0.49 to 0.26 at the same bias, which paid for 80u pairs.
-- Run: /tmp/h4/exp1.py, exp2.py (hand .ac decks built from the osc bench's ac deck), typ.
+- Run: hand script exp1.py, exp2.py (hand .ac decks built from the osc bench's ac deck), typ.
 
 ### dvco: bit 0 reads idle because the sweep reads the tuning path while it moves
 - Symptom: first osc bench run of the new cells (typical): the bands paired up again (steps 0.2..0.4%
@@ -980,8 +980,8 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Fix: no bypass on the tail diodes, tail diodes at 140 uA, PMOS mirrors at L 0.13u (0.5 ns at
   the middle of the range); the bench sweeps vctl upward in every band, so every point but the
   first of a band carries the same lag. Steps now 1.50..1.84% (typ), bit ratios 2.10 and 2.03.
-- Run: signoff sim signoff/fortiq.toml osc --corner typ (osc_typ_1, _2, _6); /tmp/h4/b0 (bands 0
-  and 1 held); /tmp/h4/step (the core alone, a vctl step with its RF nodes at DC).
+- Run: signoff sim signoff/fortiq.toml osc --corner typ (osc_typ_1, _2, _6); hand runs b0 (bands 0
+  and 1 held); hand runs step (the core alone, a vctl step with its RF nodes at DC).
 
 ### dvco: the amplitude loop railed at its floor, then rang
 - Symptom: osc bench, typical: with i0 = 50 uA the amplitude sat at 390 mV a side at d4 and the
@@ -994,7 +994,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   detector at 15 uA (pk and rp high enough for the amplifier's tail), a 1.9 pF dominant pole on ns, the common-mode
   filter at 2 ns, set point 5.5 kohm (final): d4 253 / 273 / 266 mV at typ / slow / fast,
   ns within 5 mV by 14..16 ns.
-- Run: /tmp/h4/amp (the bench's run deck cut at 25 ns, typ), then the osc bench at typ.
+- Run: hand runs amp (the bench's run deck cut at 25 ns, typ), then the osc bench at typ.
 
 ### dvco: the bit inverters left bit 2 half on after a band change at slow
 - Symptom: osc bench at slow: band 4 at vctl 0.3 V read 6.54 GHz, above band 4's 0.5 V point.
@@ -1016,7 +1016,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
   amplitude loop scales both branches after the split by the same factor; a PMOS valve on
   common-source mirrors keeps the ratio only in weak inversion and leaves the valve no headroom.
 - Run: signoff sim signoff/fortiq.toml osc --corner typ / slow / fast (osc_typ_f, osc_slow_f,
-  osc_fast_f); /tmp/h4/st, /tmp/h4/step (the steering and the core alone, dc sweeps at each corner
+  osc_fast_f); hand runs st, hand runs step (the steering and the core alone, dc sweeps at each corner
   at the settled ns: at fast x sits at 0.20 from 0.2 to 0.4 V).
 
 ### dvco: osc bench over its 4 minutes
@@ -1034,7 +1034,7 @@ Run: /tmp/run/quad3/x/v12.sp, pc_slow_2e.sp (hand run, slow, seed 2).
 - Cause: `meas tran hr_X min hr_X ...` stores its result as the vector hr_X, so a later measure of
   hr_X over another window reads a scalar, fails, and prints 0.
 - Fix: the difference is the vector vh_X; the results are hr_X (start) and hsN_X (sweep point N).
-- Run: /tmp/h4/hs (the slow run deck cut at 26 ns, three windows).
+- Run: hand runs hs (the slow run deck cut at 26 ns, three windows).
 
 ### dvco: the tails' headroom over the sweep at slow
 - Symptom: osc bench at slow with the headroom read over every sweep point: the A tails fell to
@@ -1074,7 +1074,7 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
 Symptom: quad bench at slow: plate slope 0.45..0.70 mV a degree (4.1..4.4 at typ); plain and chopped searches railed at opposite ends. phase_cmp alone at slow from 0.15 V pk-pk ports: 0.066 V pk-pk at the XOR's upper gates.
 Cause: the eight 6u PMOS mux switches (|Vgs| 0.9 V at slow) into the XOR's gates and coupling caps: an RC near 70 ps at 6.4 GHz. The XOR works in its linear region, so the signal goes as the square of the swing. Widening the lower pairs to 20u for the tails' headroom made it worse (0.45).
 Fix: no mux: each port drives one cell's upper quad and the other cell's lower pairs; the CDS sign flip steers each cell's tail between a straight and a crossed lower pair (DC switches). Plate slope over the final runs: slow 0.78..2.27 mV a degree (under 1.5 in three of four samples), typ 5.1..9.0, fast 9.5..11.6.
-Run: /tmp/pc/u_slow (cell alone), signoff sim ... quad --corner slow --samples 2 (build/signoff/q4_slow, q5_slow).
+Run: hand runs u_slow (cell alone), signoff sim ... quad --corner slow --samples 2 (build/signoff/q4_slow, q5_slow).
 
 ### quad_buf: the oscillator's tap spacing spreads 8.6 degrees over corners, wider than the trim
 Symptom: quad bench, both buffers at code 8 with I's lag: Q late by 1.5..2.1 degrees at typ, late by 4.6..5.4 at slow, early by 3.1..3.6 at fast; the Q search railed at 0 (slow) and at 15 (fast, both searches).
@@ -1086,7 +1086,7 @@ Run: signoff sim ... quad --corner slow / fast --samples 2 (build/signoff/q5_slo
 Symptom: signoff sim quad --samples 2 -j 2: 4.4 (slow, 8 decisions) to 6.7 minutes of wall time a pair, 4.3..6.7 minutes of one core a sample (12 decisions), on a machine with 8..11 other ngspice runs.
 Cause: the oscillator with its loads costs about 1.1 s a simulated ns alone at a 3 ps step (20 ns probe, 6747 steps, 85% in device evaluation); the comparator adds about as much again; the run needs 95..135 ns (start 26 ns, 8 or 12 decisions of 10 ns at the product's 100 MHz clock, 7 ns of final code).
 Fix: open. Not tried: a 4 ps step (39 steps a cycle, against the 50 of the house rule) and a comparator with fewer kit cells.
-Run: /tmp/prof (20 ns probes with and without the comparator).
+Run: hand runs prof (20 ns probes with and without the comparator).
 
 ### quad bench: the frequency search took a negative Kvco
 Symptom: final quad runs: typ sample 5 ran at 6.838 GHz (band 2, vctl 0.95 V) and fast sample 3 at 6.493 GHz; the other samples within 16 MHz of 6.4 GHz.
@@ -1104,19 +1104,19 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 4 -j 2 (build/
 Symptom: quad bench at slow (hand run, seed 1): the XOR's tails at 58 mV of Vds carrying 132 of their 290 uA, preamplifier 1's pair at 0.11..0.13 V of Vds; plate slope 0.62 mV a degree (4.97 at typ); both searches on end codes.
 Cause: the upper quads' gates sat on the buffers' CM and the lower pairs' on vdd less 14.8 kohm x 25 uA; bias_gen's current rises 16% at slow and rppd 10%, so that drop grew to 0.53 V and left the lower pairs' sources at 61 mV.
 Fix: the upper quads AC coupled like the lower pairs, their gates fed from vdd through 20 kohm; the lower pairs' drop 7 kohm (0.27 V at slow); XOR loads 1.2 kohm. Operating point, seed 1: tails 0.22 / 0.33 / 0.44 V of Vds, every pair at 0.21 V or more (slow / typ / fast); slope at slow 1.99..2.24 mV a degree in the quad bench.
-Run: op decks from benches/quad.py's deck (/tmp/qd/op3_*), then signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signoff/quad_slowtry).
+Run: op decks from benches/quad.py's deck (hand runs op3_*), then signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signoff/quad_slowtry).
 
 ### phase_cmp: no slope at slow with a 200 MHz clock
 Symptom: quad bench with the comparator at 200 MHz (5 ns a decision, to halve the run): typ and fast trimmed (0.74 and 0.55 degree, slopes 3.7 and 7.3 mV a degree, seed 1), but at slow the plates read about 1 mV whatever the code (0.07 mV a degree) and both searches railed. With the 2.2 ns averager the slope was 0.1 mV a degree even at typ.
 Cause: not isolated. The averager (1 ns), preamplifier 1's output pole and the reset's delay cell together take a large part of a 2.5 ns half period at slow, and the CDS reads a difference near zero.
 Fix: the bench runs the comparator at the product's 100 MHz; the 1 ns averager is kept.
-Run: benches/quad.py --hand typ|slow|fast 1 (/tmp/qd/n1_typ, n2_typ, n3_*).
+Run: benches/quad.py --hand typ|slow|fast 1 (hand runs n1_typ, n2_typ, n3_*).
 
 ### quad bench: slow's untrimmed 4..5 degrees came from band 4
 Symptom: the first cut's slow samples read 4.0..5.4 degrees untrimmed (Q late) against 0.3..2.0 at typ and fast.
 Cause: the frequency search started every corner in band 4 and at slow reached 6.4 GHz there at vctl 0.70 V; the product locks in band 3 at slow. In band 3 at 0.55 V the untrimmed error at slow is 2.01..2.36 degrees (edge mean +1.2, as at typ and fast), though the taps still read 94.6..95.4 degrees.
 Fix: the bench starts at each corner's preset band and vctl (band 4 / 3 / 5).
-Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signoff/quad_slowtry); benches/quad.py --hand slow 1 on the first cut (/tmp/qd/base_slow).
+Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signoff/quad_slowtry); benches/quad.py --hand slow 1 on the first cut (hand runs base_slow).
 
 ### quad bench: trim failures at slow from the comparator's offset
 Symptom: slow, samples 1 and 2: trim_end_codes 1 in each, after the I retry (codes in docs/quad.md); iq_err_deg 1.71..2.25 at the held code 8.
@@ -1149,7 +1149,7 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
   then read 272.3 to 271.1 ps over 75 ns (279.2 to 271.3 ps before), and the closed run 273.5 ps at
   the first hold and 273.0 ps from 30 ns on. The loop bench's reference still starts on a half's
   edge (benches/loop.py is not changed here).
-- Run: build/signoff/spur_typ_2; /tmp/refq hand decks (ref_buf, 20 fF loads, typ).
+- Run: build/signoff/spur_typ_2; hand runs refq hand decks (ref_buf, 20 fF loads, typ).
 
 ## spur bench: lock phase of the closed run with the oscillator by its gain
 - Symptom: build/signoff/spur_typ_3: "not in lock: the phase moved 5.1 ps over the last ten
@@ -1159,7 +1159,7 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
   same deck: 0.33 ps over its last ten cycles). Where the 7 ps between them come from (the
   oscillator's load and kicks at the hold, or d4's harmonics) was not separated.
 - Fix: start offsets from 150 ns runs of this deck at each corner.
-- Run: build/signoff/spur_typ_3; /tmp/long_typ (hand run of the closed deck, 150 ns).
+- Run: build/signoff/spur_typ_3; hand runs long_typ (hand run of the closed deck, 150 ns).
 
 ## spur bench: a closed run around a source missed the oscillator's own 2 f_ref modulation
 - Symptom: the first cut of the faster bench (closed run around a sine source; spur from the held
@@ -1173,7 +1173,7 @@ Run: signoff sim signoff/fortiq.toml quad --corner slow --samples 2 (build/signo
 - Fix: the open run holds the preset for four reference cycles and reads d4's own modulation with
   `edges spur` (typ -46.6 dBc at 2 f_ref, fast -46.5); spur_dbc adds it to the ripple's at each
   harmonic.
-- Run: the committed bench by hand at typ (/tmp/oldspur, 15.3 minutes of one core);
+- Run: the committed bench by hand at typ (hand runs oldspur, 15.3 minutes of one core);
   build/signoff/spur_typ_4, spur_slow_2, spur_fast_1, then spur_typ_6 and spur_fast_2.
 
 ### quad bench: a sample costs ten minutes, not two
@@ -1641,6 +1641,25 @@ left the pending list.
   deck against full deck"). The replay grows by 10 ns.
 - Run: build/exp/nc_* (45 ns), held_* (Q held), c55_* against f55_* (55 ns).
 
+### quad bench: the replay's search lost its vectors after a stop at the first point
+- Symptom: with the replay stopped after its first point (to print the comparator's headroom at
+  the operating point), ngspice read every trial's code and time as empty ("vector tdec is not
+  available", "&t_fin: no such variable") and the sample failed.
+- Cause: the search's `let` vectors were made while the transient stood at its first point;
+  after `resume` they were gone.
+- Fix: after the headroom lines the replay runs on to the raw window, and the search's vectors
+  are made there, as before.
+- Run: benches/quad.py --hand typ 1 (build/exp/nc_typ1, first attempt).
+
+### CI: quad typ sample 2 failed with an ngspice error on the bench before the cut
+- Symptom: the CI run of the previous submission failed: quad typ sample 2 "ngspice failed (exit
+  0): ['Error', 'Error']"; duty_low and duty_high had no value there, so the spec check failed.
+- Cause: not found; that run's log was not kept, and the bench it ran (the first cut, phase_cmp
+  in the start) has since been replaced.
+- Fix: none aimed at it. The bench that replaced it ran typ samples 1 and 2 by signoff sim, then
+  all 31 runs twice in clean-clone CI runs, without an error.
+- Run: `signoff sim signoff/fortiq.toml quad --corner typ --samples 2`; `.ci/run` twice.
+
 ### quad bench: the replay at 10 ps ends two searches a code off
 - Symptom: at 10 ps the nine samples end slow seed 2's plain search at 8 (full deck 7) and fast
   seed 2's chopped one at 9 (full deck 10), and read the final spacings up to 0.112 degree off.
@@ -1676,3 +1695,13 @@ left the pending list.
   can come back to 45 ns; a shorter start at fast), a model bench near 3 minutes (the faults'
   second wave), or a settling run on a coarser step where its wander allows.
 - Run: `.ci/run` on a clean clone, twice (README, "Results").
+
+### loop bench: five or six closed cycles leave edges phase short of its eleven
+- Symptom: with five closed cycles the transistor run failed at every corner ("edges phase: 7
+  reference rising edges, need at least 12"); with six, and the phase record taken from 2 ns, it
+  failed at slow ("the interval from 2.634 ns is 137.7 ps against a median of 156.3 ps").
+- Cause: the phase record needs eleven whole reference cycles; the run is 28 ns open and then the
+  closed cycles, and before about 3 ns the oscillator's start is too irregular at slow.
+- Fix: seven closed cycles, the record from 7 ns (the open cycles only fill it; the figures read
+  the closed ones). Checked first on the ten-cycle runs' records up to 64 ns at three corners.
+- Run: `signoff sim signoff/fortiq.toml loop` (build/signoff/loop5, loop6, loop7).
