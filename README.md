@@ -127,7 +127,9 @@ of wall time, the faults check 9.3 (7.1): its three faults share the 8 cores, so
 fault's three model runs go in two waves. The whole `.ci/run` took 43.3 (35.1) minutes of wall
 time and 265 (217) minutes of one core, against CI's aim of 35 and the budget of 250
 (architecture, "Benches and figures"): met in neither run for the wall time, and only in the
-faster one for the core minutes (docs/failures.md, "CI's cost").
+faster one for the core minutes (docs/failures.md, "CI's cost"). A third clean-clone run of the
+final tree (CI=true, shared/ beside it) gave the same figures in 47.5 minutes of wall time and 279
+of one core (spec check 35.6, faults 10.4; loop 24.1 / 23.9 / 24.8, quad 4.2..5.6 a sample).
 
 ## Set-up
 
