@@ -30,7 +30,9 @@ LOW, HIGH = (0, 1, 3, 2), (4, 5, 7, 6)
 # which set the lock point, come after the start-up's amplitude tail (25 MHz at 13 ns at fast)
 ORDER = [(b, 0.6) for b in HIGH] + [(b, 0.3) for b in HIGH[::-1]] + [(b, 0.3) for b in LOW] \
     + [(b, 0.6) for b in LOW[::-1]] + [(b, 0.9) for b in LOW] + [(b, 0.9) for b in HIGH[::-1]]
-T_START = 13e-9      # the start-up's amplitude overshoot: f within 30 MHz of its settled value at typ
+# the first table point without kicks: at slow f is within 1.5 MHz of its 13 ns value by 11 ns; at
+# fast the amplitude loop's overshoot still moves it 5 MHz a ns at 13 ns
+T_START = {"slow": 11e-9, "fast": 13e-9, "typ": 13e-9}
 SETTLE = (0.6e-9, 0.8e-9, 2.0e-9)   # after a change of bank bit 0, 1, 2 (20 kohm on 20, 40, 80 fF)
 SETTLE_V = 2.5e-9    # after a 0.3 V vctl step: the tail mirror's gate and the amplitude loop
 W = 0.35e-9          # a whole period or two, both edges
@@ -51,7 +53,7 @@ DET_CYCLES = 8
 DET_T0 = 8e-9         # first hold: bias_gen and ref_buf's coupling settle
 PFD_STEP = 100e-12
 PFD_LEADS = 7        # leads of -0.3..0.3 ns
-PFD_PERIOD = 2.5e-9  # the PFD resets within 1 ns: a 400 MHz cycle reads the 200 MHz dead zone
+PFD_PERIOD = 2e-9    # the PFD resets within 1 ns: a 500 MHz cycle reads the 200 MHz dead zone
 BOLTZ = 1.380649e-23
 
 # kicked nodes of the dvco instance, by class. The tail mirror's gate (nda) is not kicked: a charge there moves the frequency for several ns,
@@ -158,7 +160,7 @@ def kick_times():
     return [T_KICK0 + n * T_KICK + (n * 0.618034 % 1) / F_LOCK for n in range(len(KICKS))]
 
 
-def plan(corner, start=None, table=True, order=None):
+def plan(corner, start=None, table=True, order=None, t_start=None):
     """Times of one oscillator run. The sampler's clock stops low at its fall at 3.65 ns and
     starts again after the table: the table is the oscillator with the samplers held (their
     edges' kick on it is a term of its own, design review E24). With kicks (start given), they
@@ -171,7 +173,7 @@ def plan(corner, start=None, table=True, order=None):
     state, t, pts = (start or order[0]), t_run, []
     for band, v in (order if table else []):
         if not pts and (band, v) == state:
-            settle = 0 if kicks else T_START
+            settle = 0 if kicks else (t_start or T_START[corner])
         else:
             settle = max(SETTLE_V if v != state[1] else 0,
                          SETTLE[(band ^ state[0]).bit_length() - 1] if band != state[0] else 0)
@@ -299,7 +301,7 @@ def refine(p, w, vx):
 def kvco_at(c, band, v):
     """Kvco at band and v alone (the loop bench's block run): the oscillator run's start and its
     first pair of lock plateaus, vx + 50 mV and vx - 50 mV, with the samplers clocked."""
-    p = plan(c["name"], order=[(band, v)])
+    p = plan(c["name"], order=[(band, v)], t_start=13e-9)
     p["t_end"] = p["t_mid"]
     bl.run(c, "kvco", osc_deck(c, p, pick=False, hold=(band, v)), minutes=10)
     return refine(p["lock"][:2], read(c["dir"] / "osc.dat"), v)[0]
@@ -527,8 +529,8 @@ def det(c, out):
     """Sampler, dummy and pump behind ref_buf; d4 a sine at the lock run's amplitude and level,
     DET_DF above 32 f_ref; the pump into vctl held at vref through an ammeter."""
     f = F_LOCK + DET_DF
-    # 8 ps steps: the fits move under their accuracy against 3 ps; ref_slew (ref_buf's noise, 0.2 %
-    # of in_inband) moves 5 %
+    # 10 ps steps: against 8 ps ad moves 0.1 %, q_ss0 2.5 % (its fit's standard error 10 %) and
+    # ref_slew 4 % (ref_buf's noise, 0.2 % of in_inband)
     t1 = DET_T0
     tend = t1 + (DET_CYCLES + 1) * T_REF
     deck = f"""* model bench, det: sampler, dummy and pump, {c['name']} corner
@@ -554,7 +556,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(hp) v(hn) i(vim) v(vref)
-tran 1p {tend:.6g} 0 8p
+tran 1p {tend:.6g} 0 10p
 let dv = v(hp) - v(hn)
 let iv = -i(vim)
 let rf = v(ref) - {c['vdd'] / 2}
@@ -700,7 +702,7 @@ def pfd(c, out):
     +(n-1)/2 to -(n-1)/2 steps; dead zone where up (dn) first reaches vdd/2, mean of the two."""
     vdd = c["vdd"]
     lead0 = (PFD_LEADS - 1) / 2 * PFD_STEP
-    t0 = 2e-9
+    t0 = 1e-9
     tend = t0 + PFD_LEADS * PFD_PERIOD
     deck = f"""* model bench, pfd: pfd_dz into fll_pump, {c['name']} corner
 {include(c, ())}
@@ -730,7 +732,7 @@ wrdata pfd.dat v(up) v(dn)
     for k in range(PFD_LEADS):
         r = t0 + k * PFD_PERIOD
         e = lead0 - k * PFD_STEP
-        s = (t >= r + min(0, e) - 0.2e-9) & (t <= r + max(0, e) + 2e-9)
+        s = (t >= r + min(0, e) - 0.2e-9) & (t <= r + PFD_PERIOD + min(0, e - PFD_STEP) - 0.1e-9)
         lead.append(e)
         pu.append(w["v(up)"][s].max())
         pd.append(w["v(dn)"][s].max())
@@ -863,7 +865,8 @@ def cmp(c, out):
         + " ".join("vdd" if codes[k] >> b & 1 else "0" for b in range(5)) + f" pe{k} vdd 0 phase_cmp"
         for k, d in enumerate(spac))
     tdec = 2e-9 + 5e-9 + 10e-9
-    # 10 ps steps: preamplifier 2's outputs move under 1 mV of their 0.6 V against 3 ps
+    # 12.5 ps steps: against 10 ps the slope moves 0.6 % and the offset 0.8 mV at most. The first
+    # decision (7 ns) reads the offset 70 mV off, and a 2 ns first low phase cuts the slope by 70 %
     deck = f"""* model bench, cmp: the phase comparator's slope, offset and DAC step, {c['name']} corner
 {include(c, ())}
 .option method=trap rshunt=1e8
@@ -873,7 +876,7 @@ vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 {cells}
 .control
 set num_threads=1
-tran 1p {tdec + 0.1e-9:.6g} 0 10p
+tran 1p {tdec + 0.1e-9:.6g} 0 12.5p
 {chr(10).join(f"let l{k} = v(xc{k}.qp2) - v(xc{k}.qn2){chr(10)}meas tran lab{k} find l{k} at={tdec - 0.1e-9:.6g}" for k in range(3))}
 .endc
 .end
