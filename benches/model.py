@@ -39,6 +39,9 @@ W = 0.35e-9          # a whole period or two, both edges
 CLEAR = 0.05e-9      # a lock window ends this long before the clock's rise
 DV_KVCO = 0.05
 T_LOCK = 7.65e-9     # the table's last point (band 4, 0.9 or 0.6 V) to vx + 50 mV: f within 0.3 MHz of settled
+# 2.5 ns less when the step to vx + 50 mV keeps bank bit 2 and moves vctl under 0.1 V: f then lies
+# within 0.05 MHz (fast, bit 0 and 42 mV) and 0.26 MHz (typ, 50 mV) of its value 2.5 ns later
+T_LOCK_SHORT = 5.15e-9
 T_KV = 7.5e-9        # vx + 50 mV to vx - 50 mV: at 5 ns f still sits 1 MHz under its settled value
 KICK_AT = {"typ": (4, 0.6)}     # the lock point of this bench's runs, where the kicks fall during the start
 KICK_TOL = 0.02      # a lock point further than this from KICK_AT, or in another band, gets its own kick run
@@ -217,8 +220,10 @@ def osc_deck(c, p, pick=True, hold=None):
             bp.append((t0, None if hold else band))
         t0 = b
     if p["table"]:
-        # from here vctl is vcl plus these offsets, and the bits are vbl0..2
-        vc += [(t, dv) for t, dv in zip([p["t_tab"]] + [b for _, b in p["lock"][:3]], (DV_KVCO, -DV_KVCO) * 2)]
+        # from here vctl is vcl plus these offsets, and the bits are vbl0..2; with pick the plateaus
+        # are vcl's alters at the stops
+        steps = [p["t_tab"]] + ([] if pick else [b for _, b in p["lock"][:3]])
+        vc += [(t, dv) for t, dv in zip(steps, (DV_KVCO, -DV_KVCO) * 2)]
         bp.append((p["t_tab"], None))
     bit = [[(t, 0 if band is None else bits(band)[k] * vdd) for t, band in bp] for k in range(3)]
     kicks = "".join(f"ik{n} 0 {node.replace('xd.', 'xosc.', 1)} pwl(0 0 {tk:.6e} 0 {tk + KICK_W / 2:.6e} "
@@ -307,10 +312,26 @@ def kvco_at(c, band, v):
     return refine(p["lock"][:2], read(c["dir"] / "osc.dat"), v)[0]
 
 
+def lock_windows(p, band, vx):
+    """The plateaus' windows for the lock point: T_LOCK_SHORT after the table when the step to
+    vx + 50 mV keeps bank bit 2 and moves vctl under 0.1 V. The clock stays as planned: the
+    windows move by a half period."""
+    last, v_last = p["table"][-1][:2]
+    short = bits(last)[2] == bits(band)[2] and abs(vx + DV_KVCO - v_last) < 0.1
+    shift = T_LOCK - T_LOCK_SHORT if short else 0.0
+    return [(a - shift, b - shift) for a, b in p["lock"]]
+
+
+def plateaus(vx, a, b):
+    """ngspice commands: vctl at vx + 50 mV until a, then vx - 50 mV until b."""
+    return (f"alter vcl dc={vx:.6f}\nstop when time > {a:.6e}\nresume\ndelete all\n"
+            f"alter vcl dc={vx - 2 * DV_KVCO:.6f}\nstop when time > {b:.6e}\nresume\n")
+
+
 def pick(corner, stage):
     """At a stop, in the run's folder, as ngspice commands (pick.ngs): at the table's end the lock
-    point; after the first pair of plateaus a second one at the clocked 6.4 GHz point when it lies
-    over KV_TOL away. With no lock point, or no second pair needed, the run ends there."""
+    point and its pair of plateaus; after them a second pair at the clocked 6.4 GHz point when it
+    lies over KV_TOL away. With no lock point, or no second pair needed, the run ends there."""
     p = plan(corner, KICK_AT.get(corner))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     if stage == "1":
@@ -319,21 +340,24 @@ def pick(corner, stage):
         except bl.BenchError as e:
             Path("pick.ngs").write_text(f"*ng_script\necho no lock point: {e}\n")
             return
+        lock = lock_windows(p, band, vx)
         alters = "".join(f"alter vbl{k} dc={bits(band)[k] * vdd}\n" for k in range(3))
-        Path("pick.ngs").write_text(f"*ng_script\necho lock point: band {band}, vctl {vx:.5f} V\n"
-                                    f"alter vcl dc={vx:.6f}\n{alters}stop when time > {p['t_mid']:.6e}\nresume\n")
+        Path("pick.ngs").write_text(f"*ng_script\necho lock point: band {band}, vctl {vx:.5f} V\n{alters}"
+                                    + plateaus(vx, lock[0][1], lock[1][1]))
         Path("pick.txt").write_text(f"{band} {vx}\n")
         return
     if not Path("pick.txt").exists():
         return
     band, vx = Path("pick.txt").read_text().split()
+    lock = lock_windows(p, int(band), float(vx))
     try:
-        _, vx6 = refine(p["lock"][:2], read("lock.dat"), float(vx))
+        _, vx6 = refine(lock[:2], read("lock.dat"), float(vx))
     except bl.BenchError as e:
         Path("pick.ngs").write_text(f"*ng_script\necho no Kvco: {e}\n")
         return
     if abs(vx6 - float(vx)) > KV_TOL:
-        Path("pick.ngs").write_text(f"*ng_script\necho second pair at vctl {vx6:.5f} V\nalter vcl dc={vx6:.6f}\nresume\n")
+        Path("pick.ngs").write_text(f"*ng_script\necho second pair at vctl {vx6:.5f} V\n"
+                                    + plateaus(vx6, lock[2][1], lock[3][1]))
     else:
         Path("pick.ngs").write_text("*ng_script\necho one pair\n")
 
@@ -346,14 +370,16 @@ def osc(c, out, noise):
     w = read(c["dir"] / "osc.dat")
     t = w["time"]
     f, (band, vx) = lock_point(p, {"time": t[t <= p["t_tab"]], "d4": w["d4"][t <= p["t_tab"]]})
-    if t[-1] < p["t_mid"] - 1e-12:
+    lock = lock_windows(p, band, vx)
+    if t[-1] < lock[1][1] - 1e-12:
         raise bl.BenchError(f"osc: the run stopped at {t[-1] * 1e9:.2f} ns; see {c['dir'] / 'osc.log'}")
     out["v_pre"] = bl.measured(log, "vref_v")
     out["vctl_lock_table"] = vx
-    k, vx6 = refine(p["lock"][:2], w, vx)
-    pair = p["lock"][:2]
-    if t[-1] >= p["t_end"] - 1e-12:
-        vx, pair = vx6, p["lock"][2:]
+    out["t_lock_ns"] = 1e9 * (lock[0][0] - p["t_tab"])
+    k, vx6 = refine(lock[:2], w, vx)
+    pair = lock[:2]
+    if t[-1] >= lock[3][1] - 1e-12:
+        vx, pair = vx6, lock[2:]
         k, vx6 = refine(pair, w, vx)
     out["kvco_lock"], out["vctl_6g4"] = k, vx6
     # the I/Q error where the buffers' duty loops have settled: the table's points come 1..5 ns after a step
