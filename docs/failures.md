@@ -1705,3 +1705,57 @@ left the pending list.
 - Fix: seven closed cycles, the record from 7 ns (the open cycles only fill it; the figures read
   the closed ones). Checked first on the ten-cycle runs' records up to 64 ns at three corners.
 - Run: `signoff sim signoff/fortiq.toml loop` (build/signoff/loop5, loop6, loop7).
+
+## Model bench, second round of its cost (issue 13)
+
+### model bench: 0.90..0.98 of its minutes, not 0.6 and 0.5
+- Symptom: same-hour pairs of the old and new bench read 4.29 / 4.01 / 4.32 against 4.21 / 3.61
+  / 3.95 minutes of one core at typ / slow / fast (0.98, 0.90, 0.91); the aim was 0.6 at typ and
+  0.5 at slow and fast. The oscillator run, 2.7..3.0 of them, is unchanged at typ and 3.3 and 4.1 %
+  shorter at slow and fast.
+- Cause: the oscillator run is the oscillator's settling, at 3 ps: steps of 2.94..2.99 ps on
+  average, 3.3 Newton iterations a point, 86 % of the time in the devices. None of its three parts
+  has slack against the figures' tolerances. The table (31.9 ns): its points are read while f
+  still moves; read 0.1 ns sooner, slow's bit 0 points move 22..31 MHz and typ's first points
+  after a vctl step 1.7..1.9 MHz (20..28 MHz a ns), so no shorter settle and no other order keeps the 24
+  points within 0.1 % (6.4 MHz) of today's, which lie 9.6 MHz rms from a settled table. The start:
+  at slow f is within 1.4 MHz of its 13 ns value by 11 ns (taken); at fast it falls 5 MHz a ns at
+  13 ns; at typ it still moves 2.6 MHz between 20 and 21 ns, under kicks that end at 22.5 ns.
+  The plateaus: read 2.5 ns
+  sooner, the first moves 2.0 MHz at typ (after the table's 246 mV step) and 1.3 MHz at slow (bank
+  bit 2), 2 % of Kvco, and 0.04 MHz at fast (bit 0, 42 mV: taken); the second, after its 100 mV
+  step, reads 1.0..1.7 MHz under its 7.5 ns value at 5 ns at every corner (the amplitude loop's
+  undershoot), and a 2.5 ns ramp in place of the step still reads 1.2 MHz under at 7.5 ns.
+- Tried, not kept: the kicks closer together (next entry); cmp's first decision at 7 ns (offset
+  71 mV off, slope 16 % low), a 2 ns first low phase (slope 72 % low), the clock 1.5 ns earlier
+  (offset 10 mV off at slow); det's first hold at 6 ns (held_cm 1.8 %, ref_slew 8 %); reltol 3e-3
+  (8 % fewer iterations). div needs div32's second edge, at 9.25 ns at slow.
+- Fix: partial: det at 10 ps, cmp at 12.5 ps, pfd at 500 MHz from 1 ns, slow's first table point
+  at 11 ns, the first plateau at 5.15 ns where the step to it keeps bank bit 2 and moves vctl
+  under 0.1 V (docs/model.md, "Minutes, second round"). What would reach the aim is a table judged
+  against settled values with fewer or cheaper points, or an oscillator deck with fewer devices;
+  neither is made.
+- Run: `signoff sim signoff/fortiq.toml model --corner C`, old and new at once (o5/n5 pairs);
+  hand runs of the decks' functions; hand runs of the lock plateaus held 15 ns at typ, step and
+  2.5 ns ramp.
+
+### model bench: rj moves 8..10 % with the kicks' timing
+- Symptom: with the kicks every 0.7 ns from 6.35 ns (the table 2.1 ns sooner) rj_ps read 0.2302
+  against 0.2494 ps, pn_osc_corner 1.30 against 2.47 MHz; every 0.64375 ns from 7.44 ns (4.12
+  periods, so each kick falls at its old phase of the 6.4 GHz cycle) 0.2754 ps and 3.48 MHz.
+- Cause: the class means of h from twenty kicks move with the swing at each kick, which is still
+  settling from the start (the gate-line termination's h rms 1.3 against 7.5 x 10^11 rad/C); the
+  corner rests on six tail kicks (docs/noise.md).
+- Fix: the kicks unchanged, one every 0.8 ns from 6.35 ns. rj_ps's tolerance of 0.01 ps is
+  tighter than the estimate repeats under another kick timing.
+- Run: `signoff sim signoff/fortiq.toml model --corner typ` with each timing.
+
+### model bench: the pfd deck read the next lead's pulse at 500 MHz
+- Symptom: with the PFD's cycle cut to 2 ns, each lead's window ran 2 ns past its reference edge,
+  into the next cycle, where the next (larger) dn pulse starts 1.8 ns after the edge. Typ and slow
+  read the same dead zone (their crossings lie between the 0.2 and 0.3 ns leads); fast's, between
+  0.1 and 0.2 ns, would have taken the wrong pulse at -0.1 ns.
+- Cause: the window's end was written for the 2.5 ns cycle.
+- Fix: the window ends 0.1 ns before the next cycle's first edge: dead_zone 232.37 / 249.54 /
+  147.51 ps against 232.46 / 249.54 / 147.51 before.
+- Run: hand runs of the pfd deck at three corners.

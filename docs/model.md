@@ -259,28 +259,28 @@ noise and in_inband (the architecture's jitter budget) and pn_osc_corner (a plac
 
 | deck | circuit | fits | step, length |
 |---|---|---|---|
-| osc | bias_gen, dvco, sampler and dummy (logic clock), div2_cml into 5 fF, quad_buf I and Q into 110 fF | f_band0..7, kvco_lock, iq_raw, iq_dvctl, v_pre; d4 and g1 amplitude and level for the decks below; at typ the kicks (docs/noise.md) | 3 ps; 69.9 ns at typ, 60.4 ns at slow and fast |
-| det | bias_gen, ref_buf, sampler, dummy, ss_pump; d4 a sine 25 MHz off 6.4 GHz | ad, gm_ss, hold_frac, q_ss0 (pump_q0_fc), ref_slew, held_cm | 8 ps; 53 ns |
+| osc | bias_gen, dvco, sampler and dummy (logic clock), div2_cml into 5 fF, quad_buf I and Q into 110 fF | f_band0..7, kvco_lock, iq_raw, iq_dvctl, v_pre; d4 and g1 amplitude and level for the decks below; at typ the kicks (docs/noise.md) | 3 ps; 69.9 ns at typ, 58.4 ns at slow, 57.9 ns at fast |
+| det | bias_gen, ref_buf, sampler, dummy, ss_pump; d4 a sine 25 MHz off 6.4 GHz | ad, gm_ss, hold_frac, q_ss0 (pump_q0_fc), ref_slew, held_cm | 10 ps; 53 ns |
 | filt | loop_filter | r_lf, c1_lf, c2_lf (.ac fit), rail and inner trips (.dc) | |
 | pump | fll_pump at vctl = vref | i_fll_up, i_fll_dn (.op) | |
-| pfd | pfd_dz into fll_pump, leads -0.3..0.3 ns in 0.1 ns steps, 400 MHz | dead_zone | 5 ps; 19.5 ns |
+| pfd | pfd_dz into fll_pump, leads -0.3..0.3 ns in 0.1 ns steps, 500 MHz | dead_zone | 5 ps; 15 ns |
 | div | div2_cml, cml2cmos, div_tspc from a sine at d4 | div_delay | 8 ps; 9.5 ns |
 | trim | two quad_buf at codes 0 and 15 from a sine at g1 | trim_step | 3 ps; 4.1 ns |
-| cmp | three phase_cmp (85 and 95 degrees at DAC code 16, 85 at code 20) | cmp_slope, cmp_offset, dac_step | 10 ps; 17.1 ns |
+| cmp | three phase_cmp (85 and 95 degrees at DAC code 16, 85 at code 20) | cmp_slope, cmp_offset, dac_step | 12.5 ps; 17.1 ns |
 | devnoise, rterm, inband (typ) | one gain and one tail device at 8 bias points; the terminations; sampler, pump, ref_buf | pn_osc_1m, pn_osc_corner, in_inband | .noise, .op |
 
 ### The oscillator run
 
-One transient, stopped twice for decisions (`stop`, `shell python3 benches/model.py --pick`,
-`source pick.ngs`, `resume`):
+One transient, stopped for decisions (`stop`, `shell python3 benches/model.py --pick`,
+`source pick.ngs`, `resume`); the plateaus are `alter`s of vcl at further stops:
 
 | segment | typ | slow, fast |
 |---|---|---|
-| start | band 4 at 0.6 V (KICK_AT, this bench's lock point); the sampler's clock stops low at 3.65 ns; 20 kicks from 6.35 ns, one every 0.8 ns, to 22.5 ns | band 4 at 0.9 V; the clock stops low at 3.65 ns; the first point at 13 ns |
+| start | band 4 at 0.6 V (KICK_AT, this bench's lock point); the sampler's clock stops low at 3.65 ns; 20 kicks from 6.35 ns, one every 0.8 ns, to 22.5 ns | band 4 at 0.9 V; the clock stops low at 3.65 ns; the first point at 11 ns at slow, 13 ns at fast |
 | table | from band 4 at 0.6 V: 0.6 V on bands 4, 5, 7, 6, then 0.3 V, then 0.3 V on 0, 1, 3, 2, 0.6 V, 0.9 V, then bands 6, 7, 5, 4 at 0.9 V | the same order reversed, so the 0.6 V points, which set the lock point, come last |
 | settle before a point | bank bit 0, 1, 2: 0.6, 0.8, 2.0 ns; a 0.3 V vctl step: 2.5 ns; f over the next 0.35 ns (one or two whole periods, both edges) | the same |
 | first stop | the band that holds 6.4 GHz nearest 0.6 V and its vctl from the table (vx); vctl goes to vx + 50 mV and the clock runs again | the same |
-| lock plateaus | f 7.65 ns later at vx + 50 mV, and 7.5 ns after that at vx - 50 mV, each over 0.35 ns ending 50 ps before a clock edge | the same |
+| lock plateaus | f 7.65 ns later at vx + 50 mV, and 7.5 ns after that at vx - 50 mV, each over 0.35 ns ending 50 ps before a clock edge | the same; the first 5.15 ns after the table when the step to it keeps bank bit 2 and moves vctl under 0.1 V (fast: band 4 to 5, 42 mV) |
 | second stop | the clocked 6.4 GHz point from the two plateaus; further than 30 mV from vx, a second pair there (not needed at any corner so far) | the same |
 
 The table is the oscillator with the samplers held (their edges' kick on it is a term of its
@@ -394,6 +394,68 @@ theirs: q_ss0 (-3.2 %) against its fit's 10 % standard error; cmp_offset (0.3 to
 the 0.9 mV it moves when the comparator's clock starts 1.5 ns earlier; pn_osc_1m (0.4 dB) and
 pn_osc_corner (x1.9) against docs/noise.md's; dead_zone and div_delay within 2 ps; v_pre (+3..5
 mV), read after the table instead of at 6 to 8 ns during the start.
+
+### Minutes, second round (CI's wall time)
+
+Changes: det at 10 ps (was 8), cmp at 12.5 ps (was 10), pfd at 500 MHz from 1 ns (was 400 MHz
+from 2 ns; each lead's window now ends 0.1 ns before the next cycle's first edge), the table's
+first point at 11 ns at slow (was 13), and the first lock plateau 5.15 ns after the table (was
+7.65) when the step to it keeps bank bit 2 and moves vctl under 0.1 V, which holds at fast. The
+loop bench's Kvco run (`kvco_at`) keeps its deck to the byte: a 13 ns start and the plateaus as
+PWL steps. It takes the det deck's new step with `det`.
+
+Same-hour pairs: the old bench (the branch's base) and the new one at once, one corner at a time,
+on two of the 8 cores with other workers' runs on the rest (`signoff sim signoff/fortiq.toml
+model --corner C`, schematic). Minutes of one core from the bench's `minutes_*` lines; time points
+from the decks' data files.
+
+| deck | typ old | typ new | slow old | slow new | fast old | fast new |
+|---|---|---|---|---|---|---|
+| osc | 2.91 | 2.98 | 2.68 | 2.47 | 2.79 | 2.77 |
+| det | 0.36 | 0.28 | 0.43 | 0.32 | 0.38 | 0.28 |
+| pfd | 0.29 | 0.20 | 0.29 | 0.22 | 0.31 | 0.20 |
+| cmp | 0.48 | 0.46 | 0.43 | 0.41 | 0.58 | 0.47 |
+| div, trim, filt, pump, noise | 0.25 | 0.29 | 0.18 | 0.19 | 0.26 | 0.23 |
+| total | 4.29 | 4.21 | 4.01 | 3.61 | 4.32 | 3.95 |
+| osc: ns, time points | 69.9, 23782 | 69.9, 23764 | 60.4, 20378 | 58.4, 19705 | 60.4, 20398 | 57.9, 19555 |
+| det, pfd: time points | 6757, 4078 | 5444, 3178 | the same | the same | the same | the same |
+
+New against old: 0.98 / 0.90 / 0.91 at typ / slow / fast, against the aim of 0.6 / 0.5 / 0.5.
+Two copies of the old bench run at once read 4.91 and 4.77 (slow) and 5.26 and 5.21 (fast): a
+deck's minutes move by about 3 % between runs, so the osc rows show the 3.3 and 4.1 % fewer time
+points only within that. An earlier pair in a busier hour read 5.25 / 5.16 / 5.52 old against
+4.98 / 4.61 / 5.42 new (the fast run before the shorter plateau). Why the oscillator run, two
+thirds of the bench, stays near 60 to 70 ns: docs/failures.md, "model bench: 0.90..0.98 of its
+minutes".
+
+| figure | typ old | typ new | slow old | slow new | fast old | fast new |
+|---|---|---|---|---|---|---|
+| kvco_lock, GHz/V | 1.02134 | 1.02126 | 0.71561 | 0.71718 | 1.32816 | 1.32658 |
+| f_band rows, largest move | | 0 | | 3.87 MHz (0.06 %) | | 0 |
+| bw_mhz | 5.511 | 5.507 | 3.884 | 3.897 | 5.833 | 5.879 |
+| peaking_db | 0.8696 | 0.8701 | 0.9541 | 0.9517 | 0.9887 | 0.9831 |
+| lock_us | 5.992 | 5.992 | 5.992 | 5.992 | 5.992 | 5.992 |
+| rj_ps | 0.2494 | 0.2495 | | | | |
+| ad, V | 0.33585 | 0.33554 | 0.30728 | 0.30717 | 0.35989 | 0.36305 |
+| pump_q0_fc | 0.862 | 0.841 | 0.703 | 0.697 | 1.209 | 1.184 |
+| cmp_slope, mV/deg | 127.31 | 126.93 | 75.98 | 75.55 | 126.72 | 126.62 |
+| cmp_offset, mV | -3.93 | -4.67 | -9.79 | -9.95 | -9.16 | -9.41 |
+| dead_zone, ps | 232.46 | 232.37 | 249.54 | 249.54 | 147.51 | 147.51 |
+| vctl_lock (table), V | 0.60439 | 0.60439 | 0.55820 | 0.55445 | 0.59194 | 0.59194 |
+| iq_raw, deg | -0.820 | -0.820 | -0.039 | -0.030 | -1.182 | -1.189 |
+| d4_amp, mV | 252.0 | 252.0 | 276.5 | 276.4 | 251.6 | 252.4 |
+
+Also moved: ref_slew -3.7 / -6.4 / +6.4 % (ref_buf's noise, in_inband -0.003 % at typ), dac_step
+under 0.14 %, gm_ss under 0.15 %, iq_dvctl under 0.4 %. ad at fast moves +0.58 % with det's step
+and +0.3 % with d4's amplitude read 2.5 ns sooner on the plateau; with it the fast bandwidth
++0.8 %. At slow the table's first points move with the earlier start (band 5 at 0.9 V +3.87 MHz,
+band 3 at 0.6 V +3.23), and vctl_lock with them; Kvco, centred there, +0.22 %.
+
+The steering fault (tests/faults/steer_rdeg_half.patch applied to a copy of the branch, `signoff
+sim signoff/fortiq.toml model --corner C`) is still caught by the bandwidth row (at most 8 MHz):
+8.746 MHz at typ (kvco_lock 1.5377 GHz/V, 4.83 minutes) and 8.865 at fast (1.9314 GHz/V, the first
+plateau at 5.15 ns, 4.31 minutes), against 8.747 and 8.772 in the last clean-clone CI run's fault
+stage; slow was not run (6.13 MHz there before, inside the row).
 
 ## Library (model/pll.hpp)
 

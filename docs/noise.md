@@ -79,7 +79,10 @@ moves 4 %, with the corner and the lower bandwidth (5.51 against 5.72 MHz).
 The kicks still fall while the amplitude loop settles from its start-up overshoot (d4 1.7 V
 pk-pk differential at 6 ns, 1.0 V from about 17 ns), as they did on two copies: the pair kicks
 before 17 ns see a larger swing and read a smaller h. Kicks after the settling would cost about
-10 ns more at typ.
+10 ns more at typ. Closer kicks, which would start the table sooner, move the estimate by more
+than the loop's other terms: every 0.7 ns, rj 0.230 ps and corner 1.30 MHz; every 0.644 ns from
+7.44 ns (each kick at its old phase of the cycle), 0.275 ps and 3.48 MHz; against 0.249 ps and
+2.47 MHz (model bench at typ, schematic; docs/failures.md).
 
 Plot: docs/plots/noise_typ.png, phase noise by source from that run's `--noise-csv`, drawn by
 `benches/plot_noise.py`: loop model, not a noisy simulation. The in-band current sets the total
