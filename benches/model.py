@@ -30,13 +30,13 @@ LOW, HIGH = (0, 1, 3, 2), (4, 5, 7, 6)
 # which set the lock point, come after the start-up's amplitude tail (25 MHz at 13 ns at fast)
 ORDER = [(b, 0.6) for b in HIGH] + [(b, 0.3) for b in HIGH[::-1]] + [(b, 0.3) for b in LOW] \
     + [(b, 0.6) for b in LOW[::-1]] + [(b, 0.9) for b in LOW] + [(b, 0.9) for b in HIGH[::-1]]
-# the first table point without kicks: at slow f is within 1.5 MHz of its 13 ns value by 11 ns; at
+# the first table point without kicks: at slow f is within 1.4 MHz of its 13 ns value by 11 ns; at
 # fast the amplitude loop's overshoot still moves it 5 MHz a ns at 13 ns
 T_START = {"slow": 11e-9, "fast": 13e-9, "typ": 13e-9}
 SETTLE = (0.6e-9, 0.8e-9, 2.0e-9)   # after a change of bank bit 0, 1, 2 (20 kohm on 20, 40, 80 fF)
 SETTLE_V = 2.5e-9    # after a 0.3 V vctl step: the tail mirror's gate and the amplitude loop
 W = 0.35e-9          # a whole period or two, both edges
-CLEAR = 0.05e-9      # a lock window ends this long before the clock's rise
+CLEAR = 0.05e-9      # a lock window ends this long before a clock edge
 DV_KVCO = 0.05
 T_LOCK = 7.65e-9     # the table's last point (band 4, 0.9 or 0.6 V) to vx + 50 mV: f within 0.3 MHz of settled
 # 2.5 ns less when the step to vx + 50 mV keeps bank bit 2 and moves vctl under 0.1 V: f then lies
@@ -555,8 +555,8 @@ def det(c, out):
     """Sampler, dummy and pump behind ref_buf; d4 a sine at the lock run's amplitude and level,
     DET_DF above 32 f_ref; the pump into vctl held at vref through an ammeter."""
     f = F_LOCK + DET_DF
-    # 10 ps steps: against 8 ps ad moves 0.1 %, q_ss0 2.5 % (its fit's standard error 10 %) and
-    # ref_slew 4 % (ref_buf's noise, 0.2 % of in_inband)
+    # 10 ps steps: against 8 ps ad moves 0.1..0.6 %, q_ss0 0.9..2.5 % (its fit's standard error
+    # 10 %) and ref_slew 4..6 % (ref_buf's noise, 0.2 % of in_inband)
     t1 = DET_T0
     tend = t1 + (DET_CYCLES + 1) * T_REF
     deck = f"""* model bench, det: sampler, dummy and pump, {c['name']} corner
