@@ -1759,3 +1759,15 @@ left the pending list.
 - Fix: the window ends 0.1 ns before the next cycle's first edge: dead_zone 232.37 / 249.54 /
   147.51 ps against 232.46 / 249.54 / 147.51 before.
 - Run: hand runs of the pfd deck at three corners.
+
+### model bench: a second pair of plateaus reads Kvco 3.4 % higher at slow
+- Symptom: with the second pair forced (KV_TOL 0, on a copy of the branch, to run the new stops'
+  second-pair path), Kvco read 0.7413 GHz/V at slow centred on 0.5604 V against the first pair's
+  0.7172 on 0.5545 V, and 1.3430 at fast on 0.6196 V against 1.3266 on 0.5919 V.
+- Cause: not isolated. The second pair's first plateau follows a 106 mV step read 7.5 ns later;
+  the first pair's follows the table's end read 7.65 ns later (5.15 at fast). A 40 ns hold at slow
+  read 0.728 in an earlier round ("Kvco at slow read 10 % high beside the kicked copy"), between
+  the two, so at slow a pair read 7.5 ns after its steps is settled to about 2 %, not 1 %.
+- Fix: none; the bench's kvco_lock is the first pair's, as before. The stops' second-pair path ran
+  as planned at both corners.
+- Run: `signoff sim signoff/fortiq.toml model --corner slow` and `--corner fast` with KV_TOL 0.
