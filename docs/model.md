@@ -402,7 +402,7 @@ from 2 ns; each lead's window now ends 0.1 ns before the next cycle's first edge
 first point at 11 ns at slow (was 13), and the first lock plateau 5.15 ns after the table (was
 7.65) when the step to it keeps bank bit 2 and moves vctl under 0.1 V, which holds at fast. The
 loop bench's Kvco run (`kvco_at`) keeps its deck to the byte: a 13 ns start and the plateaus as
-PWL steps. It takes the det deck's new step with `det`.
+PWL steps. It takes the det deck's new step with `det`; the loop bench was not run with it.
 
 Same-hour pairs: the old bench (the branch's base) and the new one at once, one corner at a time,
 on two of the 8 cores with other workers' runs on the rest (`signoff sim signoff/fortiq.toml
@@ -427,6 +427,9 @@ points only within that. An earlier pair in a busier hour read 5.25 / 5.16 / 5.5
 4.98 / 4.61 / 5.42 new (the fast run before the shorter plateau). Why the oscillator run, two
 thirds of the bench, stays near 60 to 70 ns: docs/failures.md, "model bench: 0.90..0.98 of its
 minutes".
+
+Figures of the same runs: fits on the schematic; bw_mhz, peaking_db, lock_us and rj_ps from the
+loop model on them.
 
 | figure | typ old | typ new | slow old | slow new | fast old | fast new |
 |---|---|---|---|---|---|---|
