@@ -458,7 +458,8 @@ The steering fault (tests/faults/steer_rdeg_half.patch applied to a copy of the 
 sim signoff/fortiq.toml model --corner C`) is still caught by the bandwidth row (at most 8 MHz):
 8.746 MHz at typ (kvco_lock 1.5377 GHz/V, 4.83 minutes) and 8.865 at fast (1.9314 GHz/V, the first
 plateau at 5.15 ns, 4.31 minutes), against 8.747 and 8.772 in the last clean-clone CI run's fault
-stage; slow was not run (6.13 MHz there before, inside the row).
+stage. At slow it reads 6.134 MHz, inside the row as before (the old bench with the fault, run at
+the same time: 6.133 MHz, 5.41 minutes against the new bench's 5.00).
 
 ## Library (model/pll.hpp)
 
