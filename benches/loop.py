@@ -13,12 +13,17 @@ T_REF = 5e-9
 N = 32
 T_VCO = T_REF / N
 PHASE_ERROR_PS = -30.0     # at the first hold, from the stable crossing (whole run) or LOCK_PS (settling run)
-HOLD = 28e-9               # first hold: the oscillator and its amplitude loop settle by about 20 ns
+HOLD = 28e-9               # first hold of the open and whole runs
 OPEN_NS = 10               # open runs: f over the last 10 ns before the first hold
 RUN_NS = 200               # whole run after the first hold: at 170 ns typ still moved 0.1 ps a cycle
-T_CYCLES = 7               # transistor run: reference cycles closed after the first hold
+# transistor run: its first hold on the same grid as HOLD; by 18 ns the oscillator at fast runs
+# within 2 MHz and its amplitude within 2% of their settled values, 5 MHz off at 16 ns
+HOLD_T = 18e-9
+T_CYCLES = 10              # transistor run: reference cycles closed after the first hold
 START_ERR_PS = -4.0        # transistor run: its start from the lock phase, enough to read the correction
-HOLD_S = 16.275e-9         # settling run: a quarter start (1.275 mod 5 ns) leaves ref_buf's coupling at its mean
+# settling run: a quarter start (1.275 mod 5 ns) leaves ref_buf's coupling at its mean; bias_gen
+# starts at its operating point, and one reference cycle passes before ss_en rises
+HOLD_S = 6.275e-9
 RUN_S_NS = 200
 # d4 in the settling run: the drain line's open end looks back into its 50 ohm termination
 R_D4 = 50
@@ -28,11 +33,11 @@ C_DIV = 15e-15             # div2_cml's input: 54 fF in series with its clock ga
 # open run; a band that can't reach 6.4 GHz within vctl 0.25..0.95 V is replaced by its neighbour
 # toward the target, once.
 PRESET = {"typ": (4, 0.6055), "slow": (3, 0.5540), "fast": (5, 0.6206)}
-# From this bench's own runs at the preset: the stable crossing less ref's rise at the grid's first
-# hold with the loop open (OPEN_PS), and where the loop settles (LOCK_PS: the whole run at typ, the
+# From this bench's own runs at the preset: the stable crossing less ref's rise at HOLD_T with the
+# loop open (OPEN_PS), and where the loop settles (LOCK_PS: the whole run at typ, the
 # settling run at slow and fast). The transistor run starts at LOCK_PS + START_ERR_PS by a
 # reference phase step at the hold, the settling run at LOCK_PS + PHASE_ERROR_PS.
-OPEN_PS = {"typ": -41.86, "slow": -37.31, "fast": 3.49}
+OPEN_PS = {"typ": -40.98, "slow": -36.82, "fast": 4.42}
 LOCK_PS = {"typ": 5.64, "slow": 11.17, "fast": 3.75}
 # The loop's sign: ss_pump pushes current into vctl while its held inp is above inn (pump sign
 # +1) and the sampler passes d4 without inversion. With Kvco > 0 the stable lock point is then
@@ -48,7 +53,7 @@ def cpu_minutes():
     return (r.ru_utime + r.ru_stime) / 60
 
 
-def deck(c, band, vctl, hold, tstop, closed, idd_ns=50):
+def deck(c, band, vctl, hold, tstop, closed, idd_ns=50, grid=HOLD):
     """One run of the whole analog top from its operating point: osc_en low there, then rising at
     0.3 ns; the loop filter held at vctl by .ic. An open run is the closed run with ss_en low, so
     up to the first hold the two are one run. Every node carries a 100 Gohm leak (ngspice's
@@ -64,7 +69,7 @@ def deck(c, band, vctl, hold, tstop, closed, idd_ns=50):
 {includes(c, ('circuits/dvco.sp', 'circuits/fortiq_analog.sp'), stdcells=True)}
 vdd vdd 0 {c['vdd']}
 * reference through 50 ohm and a 100 fF pad
-{reference(hold, T_REF, HOLD)}
+{reference(hold, T_REF, grid)}
 rrs refs refin 50
 crs refin 0 100f
 vosc osc_en 0 pwl(0 0 0.2n 0 0.3n {c['vdd']})
@@ -373,10 +378,10 @@ def split(c):
     name = c["name"]
     band, v0 = PRESET[name]
     target = LOCK_PS[name] + START_ERR_PS
-    hold = HOLD + (((OPEN_PS[name] - target) * 1e-12 + T_VCO / 2) % T_VCO - T_VCO / 2)
+    hold = HOLD_T + (((OPEN_PS[name] - target) * 1e-12 + T_VCO / 2) % T_VCO - T_VCO / 2)
     tstop = hold + T_CYCLES * T_REF + 0.5e-9
     # power over the last 20 ns: two periods of the comparator's 100 MHz clock, four of the reference
-    log = start(c, "transistor", deck(c, band, v0, hold, tstop, closed=True, idd_ns=20),
+    log = start(c, "transistor", deck(c, band, v0, hold, tstop, closed=True, idd_ns=20, grid=HOLD_T),
                 v0, hold, ("vctl_start", "c1_start"))
     m_t = cpu_minutes()
     data = c["dir"] / "transistor.wrdata"
@@ -387,10 +392,9 @@ def split(c):
     first = edges("offset", data, stable, "v(xtop.ref)", "--from", hold - 1e-9)["offset_ps"]
     if abs(first - target) > 10:
         raise BenchError(f"transistor run: the stable crossing stood {first:.1f} ps from the first hold, not "
-                         f"{target:.1f}: the open phase there is {first + (hold - HOLD) * 1e12:.2f} ps (OPEN_PS)")
-    f_open = edges("period", data, "v(xtop.d4p)-v(xtop.d4n)", "--from", HOLD - OPEN_NS * 1e-9, "--to", HOLD - 0.5e-9)
-    # edges phase needs 11 whole cycles: open ones from 7 ns fill the record (the start before
-    # that is too irregular at slow), and only the closed ones are read from it
+                         f"{target:.1f}: the open phase there is {first + (hold - HOLD_T) * 1e12:.2f} ps (OPEN_PS)")
+    # edges phase needs 11 whole cycles: an open one fills the record, and only the closed ones
+    # are read from it
     edges("phase", data, stable, "v(xtop.ref)", "--div", N, "--from", hold - (11 - T_CYCLES) * T_REF - 1e-9,
           "--out", c["dir"] / "transistor_phase.csv")
     w = columns(data)
@@ -460,11 +464,9 @@ def split(c):
             "t_phase_first_ps": ph[0],
             "t_phase_last_ps": ph[-1],
             "t_wander_ps": float(np.ptp(ph)),
-            "t_open_phase_ps": first + (hold - HOLD) * 1e12,
-            "t_f_open_ghz": f_open["f_ghz"],
+            "t_open_phase_ps": first + (hold - HOLD_T) * 1e12,
             "t_f_lock_ghz": f_lock / 1e9,
             "t_vctl_lock_v": v_lock,
-            "t_f_lock_less_open_mhz": (f_lock - f_open["f_ghz"] * 1e9 - kvco * (v_lock - measured(log, "vctl_start"))) / 1e6,
             "t_d4_amp_v": amp,
             "t_d4_cm_v": cm,
             "t_ref_delay_ps": delay * 1e12,
