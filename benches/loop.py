@@ -407,8 +407,9 @@ def split(c):
     _, ph = phase_rows(c["dir"] / "transistor_phase.csv")
     ph = ph[-T_CYCLES:]
     slope = correction(ph[:-1], np.diff([r["c1"] for r in rows]))
-    f_lock = float(np.mean([r["f"] for r in rows]))
-    v_lock = float(np.mean([r["v"] for r in rows]))
+    # the first closed cycle's oscillator still settles from its start, 1.6 to 2.5 MHz low
+    f_lock = float(np.mean([r["f"] for r in rows[1:]]))
+    v_lock = float(np.mean([r["v"] for r in rows[1:]]))
     v_pre = v_lock + (F_TARGET - f_lock) / kvco
     amp, cm = d4_shape(data, stable, hold, tstop)
 

@@ -1705,3 +1705,47 @@ left the pending list.
 - Fix: seven closed cycles, the record from 7 ns (the open cycles only fill it; the figures read
   the closed ones). Checked first on the ten-cycle runs' records up to 64 ns at three corners.
 - Run: `signoff sim signoff/fortiq.toml loop` (build/signoff/loop5, loop6, loop7).
+
+## Loop bench, ten closed cycles (issue 13)
+
+### loop bench: ten closed cycles after 28 ns open cost 2.5 minutes a corner more than seven
+- Symptom: the specification's ten reference cycles after the open part to 28 ns make the
+  transistor run 78.5 ns long against 63.5 with seven, about 2.5 minutes of one core a corner
+  more than the seven-cycle bench (transistor run 12.5 minutes in the last CI).
+- Cause: the open part. The closed cycles read one open cycle only (the phase record's eleventh);
+  the rest waits for the oscillator and its amplitude loop to settle.
+- Fix: the transistor run's first hold at 18 ns (HOLD_T, on the open runs' 28 ns grid), so ten
+  cycles end at 68.5 ns, and the settling run's first hold at 6.275 ns in place of 16.275 (bias_gen
+  starts at its operating point; one reference cycle before ss_en). OPEN_PS at 18 ns read from the
+  seven-cycle bench's transistor records; LOCK_PS kept (the settling runs end within 0.1 ps of
+  the seven-cycle bench's lock phase). The whole run (`make lock`) keeps its 28 ns.
+- Run: `signoff sim signoff/fortiq.toml loop --corner C -j 1`, both benches at typ, slow and fast
+  (docs/model.md, "The loop bench's two runs").
+
+### loop bench: a first hold at 13 ns would close the loop on an oscillator 17 MHz off
+- Symptom: a first hold at 13 ns would keep the ten-cycle run at 63.5 ns. In the seven-cycle
+  bench's transistor records the reference cycle from 13.2 ns ran 6.4176 GHz at fast (6.4004 to
+  6.4014 once settled) with 0.30 V of amplitude at d4 against 0.25; at slow 6.4032 GHz and 0.30 V
+  against 0.28. From 18.2 ns: 6.3988 GHz at fast, 6.3984 at slow, amplitude within 2 %; at fast
+  the frequency over 2 ns windows is still 5 MHz high at 16 ns.
+- Cause: the amplitude loop's start (design-review C6), which the frequency follows.
+- Fix: the first hold at 18 ns, the grid's next point. The first closed cycle there still runs
+  1.6 to 2.5 MHz below the settled frequency: with it in t_f_lock_ghz and t_vctl_lock_v the
+  settling run's v_pre read 0.60466 / 0.55413 / 0.61942 V (typ / slow / fast) against the
+  seven-cycle bench's 0.60444 / 0.55401 / 0.61913; over the later nine cycles 0.60441 / 0.55395 /
+  0.61921 (the same records), so the bench takes those nine.
+- Run: the seven-cycle bench's transistor records at typ, slow and fast, read by hand at each
+  reference cycle and over 2 ns windows.
+
+### loop bench: the settling run starts 1.1 to 1.3 ps earlier with the first hold at 18 ns
+- Symptom: the settling runs started at -26.75 / -23.19 / -28.29 ps (typ / slow / fast) against
+  -25.65 / -22.08 / -26.98 with the seven-cycle bench, asked -24.36 / -18.83 / -26.25; step_ps
+  rose by 1.2 to 1.3 ps, and model_err_pct at fast from 9.08 to 10.28 %.
+- Cause: the bench places the settling oscillator against the transistor run's ref_buf delay at
+  its first hold. That delay grows for about 100 ns from the reference's start (372.5 ps at 18 ns,
+  373.7 at 28 ns at slow; 194.5 and 195.2 at fast), and the settling run's ref_buf, younger at its
+  own hold, differs from the top's by its loads; the asked start was already missed by 1.3 to
+  3.3 ps.
+- Fix: none; every row stays met with its margin. A start set from the settling run's own
+  buffered edge would need a run before it.
+- Run: the two benches at typ, slow and fast, as above.

@@ -142,9 +142,9 @@ the settling run, model_err_pct and `model_*` from the model against the settlin
 
 | run | on transistors | length | figures |
 |---|---|---|---|
-| transistor | the whole analog top, controls as after handover | open to the first hold at 28 ns, where a phase step on the reference puts the stable crossing 4 ps early of the lock phase (LOCK_PS); seven reference cycles closed | power_mw (supply over the last 20 ns, two periods of the comparator's clock); `t_count_*`, the oscillator's cycles from the stable crossing nearest one hold to the one nearest the next (32); `t_div32_*`, div32's edges a cycle (1); t_correction_sign, +1 when C1's change over a cycle follows the phase error at its hold with Kvco's sign (slope t_c1_uv_per_ps); t_wander_ps, the phase's peak to peak at the closed cycles' holds; t_f_lock_ghz and t_vctl_lock_v, the oscillator's mean frequency and vctl over the closed cycles; t_f_open_ghz over the 10 ns before the hold; d4's amplitude (from its slope at the stable crossings) and level |
+| transistor | the whole analog top, controls as after handover | open to the first hold at 18 ns (HOLD_T, on the open runs' grid), where a phase step on the reference puts the stable crossing 4 ps early of the lock phase (LOCK_PS); ten reference cycles closed | power_mw (supply over the last 20 ns, two periods of the comparator's clock); `t_count_*`, the oscillator's cycles from the stable crossing nearest one hold to the one nearest the next (32); `t_div32_*`, div32's edges a cycle (1); t_correction_sign, +1 when C1's change over a cycle follows the phase error at its hold with Kvco's sign (slope t_c1_uv_per_ps); t_wander_ps, the phase's peak to peak at the closed cycles' holds; t_f_lock_ghz and t_vctl_lock_v, the oscillator's mean frequency and vctl over the closed cycles after the first, whose oscillator still settles from its start; d4's amplitude (from its slope at the stable crossings) and level |
 | block | the model bench's oscillator deck (`kvco_at`): bias_gen, the oscillator, both samplers clocked, div2_cml, both quad_bufs | its start and first pair of lock plateaus at the preset | kvco_block_ghz_per_v |
-| settling | both samplers, ss_pump and its AND gate, loop_filter, fll_pump (off), ref_buf, bias_gen | 16 ns, then 200 ns closed from 30 ps early of LOCK_PS | wander_ps, step_ps, `s_*` |
+| settling | both samplers, ss_pump and its AND gate, loop_filter, fll_pump (off), ref_buf, bias_gen | 6 ns, then 200 ns closed from 30 ps early of LOCK_PS | wander_ps, step_ps, `s_*` |
 | fits | the model bench's det and filt decks | | model_err_pct, `model_*` |
 
 The bench stops when a cycle of the transistor run counts other than 32 oscillator cycles or one
