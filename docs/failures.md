@@ -1720,7 +1720,9 @@ left the pending list.
   seven-cycle bench's transistor records; LOCK_PS kept (the settling runs end within 0.1 ps of
   the seven-cycle bench's lock phase). The whole run (`make lock`) keeps its 28 ns.
 - Run: `signoff sim signoff/fortiq.toml loop --corner C -j 1`, both benches at typ, slow and fast
-  (docs/model.md, "The loop bench's two runs").
+  (docs/model.md, "The loop bench's two runs"). Not met: started together at typ, the ten-cycle
+  bench took 18.51 minutes of one core against the seven-cycle bench's 17.24 (transistor run
+  10.27 against 9.47); slow and fast were not run side by side.
 
 ### loop bench: a first hold at 13 ns would close the loop on an oscillator 17 MHz off
 - Symptom: a first hold at 13 ns would keep the ten-cycle run at 63.5 ns. In the seven-cycle

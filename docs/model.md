@@ -161,37 +161,38 @@ dividers are that load on d4; ref carries 6 fF for ref_div2's and pfd_dz's clock
 50 fF for the steering gate. Not in the settling run: the kick's change with the hold phase
 (design-review E24), the PFD's pulses on the idle FLL pump's switches, d4's harmonics.
 
-Runs of the bench: `signoff sim signoff/fortiq.toml loop -j 3 --out build/signoff/loop7` (schematic,
-three runs at once on 8 cores); the rows' figures of the same bench with ten closed cycles in a
-clean-clone `.ci/run` before it follow each row in brackets.
+Runs of the bench (schematic): `signoff sim signoff/fortiq.toml loop --corner C -j 1`, this
+bench (ten closed cycles from 18 ns, settling run from 6.275 ns) and the seven-cycle bench before
+it (in brackets), two runs at once on 8 cores shared with other work (load average 6 to 9). These
+ten-cycle runs took t_f_lock_ghz and t_vctl_lock_v over all ten cycles; the bench now takes the
+later nine, which moves s_vctl_preset_v to 0.60441 / 0.55395 / 0.61921 V on the same records and
+has not been run again.
 
 | figure | run | typ | slow | fast | row |
 |---|---|---|---|---|---|
-| wander_ps | settling | 0.110 (0.111) | 0.667 (0.668) | 0.103 (0.104) | lock_typ, lock_corners: at most 1 |
-| step_ps | settling | 32.16 (32.16) | 31.93 (31.93) | 29.00 (29.00) | lock_step_typ, lock_step_corners: at least 20 |
-| model_err_pct | model against settling | 7.99 (7.99) | 8.66 (8.67) | 9.08 (9.07) | model_match: at most 20 |
+| wander_ps | settling | 0.106 (0.110) | 0.702 (0.667) | 0.106 (0.103) | lock_typ, lock_corners: at most 1 |
+| step_ps | settling | 33.39 (32.16) | 33.08 (31.93) | 30.28 (29.00) | lock_step_typ, lock_step_corners: at least 20 |
+| model_err_pct | model against settling | 8.00 (7.99) | 9.38 (8.66) | 10.28 (9.08) | model_match: at most 20 |
 | power_mw | transistor | 40.09 (40.09) | 38.15 (38.15) | 45.10 (45.10) | power: at most 50, typ |
 | t_count_min / max | transistor | 32 / 32 | 32 / 32 | 32 / 32 | |
 | t_div32_min / max | transistor | 1 / 1 | 1 / 1 | 1 / 1 | |
-| t_correction_sign (t_c1_uv_per_ps) | transistor | +1 (9.88) | +1 (2.49) | +1 (3.30) | |
-| t_start_ps, t_phase_last_ps | transistor | 2.42, 2.95 | 7.49, 10.55 | 0.64, -5.35 | |
-| t_wander_ps | transistor | 0.65 | 1.76 | 4.88 |  |
-| t_f_open_ghz at vctl_preset_v | transistor | 6.39965 at 0.6055 | 6.39959 at 0.5540 | 6.39950 at 0.6206 | |
-| t_f_lock_ghz at t_vctl_lock_v | transistor | 6.40003 at 0.60447 | 6.39951 at 0.55334 | 6.40090 at 0.61982 | |
-| t_f_lock_less_open_mhz | transistor and block | +0.67 | -0.11 | +2.11 | |
-| kvco_block_ghz_per_v | block | 1.002 | 0.729 | 1.302 |  |
-| s_vctl_preset_v | settling | 0.60444 | 0.55401 | 0.61913 |  |
-| minutes: transistor, block, settling, fits, total | | 12.5, 1.7, 7.1, 0.5, 21.8 | 12.0, 2.0, 7.1, 0.5, 21.6 | 13.2, 1.7, 7.3, 0.4, 22.6 | budget 25 |
+| t_correction_sign (t_c1_uv_per_ps) | transistor | +1 (2.23) | +1 (6.61) | +1 (3.30) | |
+| t_start_ps, t_phase_last_ps | transistor | 1.75, 3.18 | 7.14, 11.13 | -0.56, -5.92 | |
+| t_wander_ps | transistor | 1.32 | 1.63 | 5.65 | |
+| t_open_phase_ps (OPEN_PS) | transistor | -40.87 (-40.98) | -36.85 (-36.82) | 4.11 (4.42) | |
+| s_start_ps (asked) | settling | -26.75 (-24.36) | -23.19 (-18.83) | -28.29 (-26.25) | |
+| s_vctl_preset_v | settling | 0.60466 (0.60444) | 0.55413 (0.55401) | 0.61942 (0.61913) | |
 
-Minutes are of one core (the children's CPU time) and move with the machine's speed, which
-moved by a third over the day: the ten-cycle bench took 19.3 / 18.7 / 19.9 minutes a corner in its
-`.ci/run` with eight runs at once (transistor run 12.4 / 11.6 / 13.0), and these runs, with three
-at once, read every step about 35% slower than that (settling 7.1 against 5.2 at typ). The
-transistor run is 63.5 ns long against 78.5 with ten cycles. t_f_lock_less_open_mhz is the oscillator's frequency in the
-closed cycles less the open run's at the same vctl (along the block Kvco): the samplers' kick
-at the lock phase against the open phase, with whatever the oscillator still settles between the
-two windows. At fast it is the 2 MHz that left the whole run's C1 correcting at 200 ns
-(docs/failures.md, "lock_corners at fast"); the settling run starts from a preset that includes it.
+Minutes of one core (the children's CPU time) move with the machine's speed, by a third between
+runs of the same deck (the block run read 1.20 to 1.94): only runs made at the same time compare.
+At typ, both benches started together: 18.51 against 17.24 (transistor 10.27 against 9.47, block
+1.35 / 1.23, settling 6.32 / 6.15, fits 0.57 / 0.39), 7 % more. The transistor run is 68.5 ns
+against 63.5; the settling run 206 against 216. Runs at other times: ten-cycle 21.94 / 20.55 /
+22.63 (transistor 12.63 / 11.84 / 13.33), seven-cycle 20.16 / 20.99 / 21.80. The open part to
+18 ns leaves too little of a settled open oscillator to read t_f_open_ghz: the seven-cycle
+bench's kick against the open phase read +0.67 / -0.11 / +2.11 MHz, the 2 MHz at fast that left
+the whole run's C1 correcting at 200 ns (docs/failures.md, "lock_corners at fast"); the settling
+run starts from a preset that includes it.
 
 Against the whole run (`make lock`, typ): the bench's settling deck started from the whole run's
 first-hold phase (-30.2 ps), on the line of the bench's first transistor run at typ, settles to a
