@@ -96,8 +96,8 @@ Other figures (same run unless named):
   the closed run of the samplers, pump and filter around an oscillator of that gain gives the held
   ripple's sidebands (docs/sspd.md).
 - The loop bench (docs/model.md, "The loop bench's two runs") makes the specification's two
-  runs: the transistor run, the whole analog top on transistors open to the first hold at 28 ns
-  and closed for seven reference cycles (power_mw; 32 oscillator cycles and one div32 edge in
+  runs: the transistor run, the whole analog top on transistors open to the first hold at 18 ns
+  and closed for ten reference cycles (power_mw; 32 oscillator cycles and one div32 edge in
   every cycle; a correction of the right sign), and the settling run, a behavioural oscillator
   (Kvco 1.00 / 0.73 / 1.30 GHz/V from the model bench's oscillator deck held at the preset)
   behind the samplers, pump, filter, ref_buf and bias on transistors for 200 ns (wander_ps,
