@@ -31,12 +31,6 @@ int figures(const std::string& path, const char* noise_csv, const char* trace) {
     std::printf("model.peaking_db = %.4g\n", lf.peaking_db);
     std::printf("model.kpd_avg_ua_rad = %.4g\n", lf.kpd_avg * 1e6);
     std::printf("model.crossover_mhz = %.4g\nmodel.phase_margin_deg = %.4g\n", lf.fc_hz / 1e6, lf.pm_deg);
-    for (int g = 0; g < 4; ++g) {
-        static const double scale[4] = {0.7, 1.0, 1.4, 2.0};
-        LoopFigures lg = loop_figures(p, scale[g]);
-        std::printf("model.bw_mhz_gain%d = %.4g\nmodel.peaking_db_gain%d = %.4g\n", g, lg.bw_hz / 1e6, g,
-                    lg.peaking_db);
-    }
     if (noise_csv && !p.has_noise) {
         std::fprintf(stderr, "fortiq_model: --noise-csv: %s has no noise keys\n", path.c_str());
         return 2;

@@ -50,7 +50,8 @@ Params parse_params(const std::string& text, const std::string& name, bool step_
         {"cmp_offset", &p.cmp_offset}, {"iq_raw", &p.iq_raw},     {"iq_dvctl", &p.iq_dvctl},
         {"trim_step", &p.trim_step}, {"dac_step", &p.dac_step},   {"pn_osc_1m", &p.pn_osc_1m},
         {"pn_osc_corner", &p.pn_osc_corner}, {"in_inband", &p.in_inband}, {"temp", &p.temp},
-        {"q_ss0", &p.q_ss0},
+        {"q_ss0", &p.q_ss0},         {"kick_f0", &p.kick_f0},     {"kick_fc", &p.kick_fc},
+        {"kick_fs", &p.kick_fs},
     };
     std::vector<std::string> order = {"source", "corner", "f_ref", "n_div", "vctl_pts"};
     for (int b = 0; b < 8; ++b) order.push_back("f_band" + std::to_string(b));
@@ -121,6 +122,10 @@ Params parse_params(const std::string& text, const std::string& name, bool step_
         for (const char* k : {"pn_osc_1m", "pn_osc_corner", "in_inband"})
             if (!seen[k]) throw ParamError(name + ": missing key '" + k + "' (the noise keys come all three or none)");
     p.has_noise = noise_keys == 3;
+    int kick_keys = seen["kick_f0"] + seen["kick_fc"] + seen["kick_fs"];
+    if (kick_keys != 0 && kick_keys != 3)
+        for (const char* k : {"kick_f0", "kick_fc", "kick_fs"})
+            if (!seen[k]) throw ParamError(name + ": missing key '" + k + "' (the kick keys come all three or none)");
 
     if (p.vctl_pts.size() < 2) throw ParamError(name + ": vctl_pts: needs 2 points or more");
     for (int b = 0; b < 8; ++b)

@@ -16,6 +16,9 @@ struct Params {
     double kvco_lock = 0;
     double ad = 0, gm_ss = 0, hold_frac = 0;
     double q_ss0 = 0;   // optional: ss_pump's charge into vctl a hold at zero held difference
+    // optional, all three or none: the samplers' edge kick on the oscillator over the reference
+    // cycle after a hold at phase x, Hz: kick_f0 + kick_fc cos(2 pi x/P) + kick_fs sin(2 pi x/P)
+    double kick_f0 = 0, kick_fc = 0, kick_fs = 0;
     double i_fll_up = 0, i_fll_dn = 0;
     double dead_zone = 0, div_delay = 0;
     double r_lf = 0, c1_lf = 0, c2_lf = 0;

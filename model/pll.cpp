@@ -15,7 +15,6 @@ namespace {
 enum Kind { REF_RISE, REF_FALL, HOLD_END, DIV32_RISE, CKCNT_EDGE, UP_PASS, DN_PASS };
 
 constexpr double kPi = 3.14159265358979323846;
-constexpr double kGain[4] = {0.7, 1.0, 1.4, 2.0};
 
 double wrap_half(double x) { return x - std::floor(x + 0.5); }
 
@@ -52,7 +51,7 @@ Pll::~Pll() { ctrl_->final(); }
 double Pll::vctl() const { return forced_ ? v_forced_ : lf_.v2(); }
 double Pll::vc1() const { return forced_ ? v_forced_ : lf_.v1(); }
 bool Pll::osc_on() const { return ctl_.bias_en && ctl_.osc_en; }
-double Pll::f_osc() const { return osc_on() ? tune_.f(vctl()) + f_offset_ : 0.0; }
+double Pll::f_osc() const { return osc_on() ? tune_.f(vctl()) + f_offset_ + kick_ : 0.0; }
 
 double Pll::iq_err_deg() const {
     return p_.iq_raw + p_.iq_dvctl * (vctl() - p_.v_pre) + p_.trim_step * (ctl_.trim - 8);
@@ -80,6 +79,7 @@ void Pll::preset(double v, double phase_err_s) {
     lf_.set(v, v);
     held_on_ = false;
     i_ss_ = 0;
+    kick_ = 0;
     cycle_t_ = -1;
     const double T = 1 / p_.f_ref;
     double t_hold = std::ceil(t_ / T - 1e-12) * T;
@@ -132,7 +132,7 @@ Filter::Path Pll::path(double i) const {
 void Pll::advance_analog(double dt) {
     if (dt <= 0) return;
     double i = i_filter();
-    if (osc_on()) theta_ += tune_.integral(path(i), dt) + f_offset_ * dt;
+    if (osc_on()) theta_ += tune_.integral(path(i), dt) + (f_offset_ + kick_) * dt;
     if (!filter_held()) lf_.advance(i, dt);
 }
 
@@ -140,16 +140,17 @@ void Pll::advance_analog(double dt) {
 double Pll::next_crossing(double t_limit) const {
     if (!osc_on()) return std::numeric_limits<double>::infinity();
     Filter::Path pa = path(i_filter());
-    auto g = [&](double s) { return theta_ + tune_.integral(pa, s) + f_offset_ * s - 1.0; };
+    const double fa = f_offset_ + kick_;
+    auto g = [&](double s) { return theta_ + tune_.integral(pa, s) + fa * s - 1.0; };
     double S = t_limit - t_;
     if (S <= 0 || g(S) < 0) return std::numeric_limits<double>::infinity();
     double lo = 0, hi = S;
-    double f0 = tune_.f(path_v(pa, 0)) + f_offset_;
+    double f0 = tune_.f(path_v(pa, 0)) + fa;
     double s = std::clamp((1.0 - theta_) / std::max(f0, 1.0), lo, hi);
     for (int it = 0; it < 60; ++it) {
         double gs = g(s);
         if (gs < 0) lo = s; else hi = s;
-        double fs = tune_.f(path_v(pa, s)) + f_offset_;
+        double fs = tune_.f(path_v(pa, s)) + fa;
         double sn = s - gs / fs;
         if (!(sn > lo && sn < hi)) sn = (lo + hi) / 2;
         if (std::fabs(sn - s) < 1e-19 || hi - lo < 1e-19) { s = sn; break; }
@@ -231,6 +232,9 @@ void Pll::on_ref_rise() {
     if (osc_on()) {
         t_ref_last_ = t_;
         phase_err_ = -x / f_osc();
+        // the samplers' edges at this hold move the oscillator by a frequency over the cycle
+        const double w = 2 * kPi * phase_err_ * p_.f_ref * p_.n_div;
+        kick_ = p_.kick_f0 + p_.kick_fc * std::cos(w) + p_.kick_fs * std::sin(w);
     }
     cycle_t_ = t_;
     cycle_err_ = phase_err_;
@@ -239,7 +243,8 @@ void Pll::on_ref_rise() {
     if (ctl_.ss_en && osc_on()) {
         double dv = p_.ad * std::sin(2 * kPi * x);
         double sigma = p_.kvco_lock > 0 ? 1.0 : -1.0;
-        i_ss_ = -sigma * kGain[ctl_.gain & 3] * p_.gm_ss * dv / 2 + p_.q_ss0 / (p_.hold_frac * T);
+        // ss_pump has no gain input: the logic's gain code reaches no circuit
+        i_ss_ = -sigma * p_.gm_ss * dv / 2 + p_.q_ss0 / (p_.hold_frac * T);
         held_on_ = true;
         q_.push({t_ + p_.hold_frac * T, HOLD_END, 0});
     }
@@ -405,7 +410,7 @@ std::vector<StepPoint> step_response(const Params& p, int band, double vctl, dou
     // the lock point: where the held difference's current cancels the pump's offset q_ss0; the
     // step is taken from there, as the transistor record's from its final phase
     const double s = (p.kvco_lock > 0 ? 1.0 : -1.0) * 2 * p.q_ss0 / (p.hold_frac * T) /
-                     (kGain[c.gain & 3] * p.gm_ss * p.ad);
+                     (p.gm_ss * p.ad);
     if (std::fabs(s) >= 1) throw std::runtime_error("step: q_ss0 exceeds the detector's reach: no lock point");
     pll.preset(vctl, step_s - std::asin(s) / (2 * kPi) / f0);
 

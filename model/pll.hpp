@@ -110,6 +110,7 @@ private:
     long n_rise_ = 0;           // stable crossings since osc_en
     long div_gen_ = 0, div_phase_ = 0;
     double f_offset_ = 0, div_delay_ = 0;
+    double kick_ = 0;           // the samplers' kick since the last hold, Hz
     bool forced_ = false;
     double v_forced_ = 0;
     bool linear_ = false;

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <cstdio>
@@ -186,6 +187,51 @@ void test_slip(const std::string& root) {
     }
 }
 
+// the samplers' kick: at each hold the oscillator takes f0 + fc cos(2 pi x/P) + fs sin(2 pi x/P)
+// over the next cycle, x the phase error there, so the error moves -f_kick(x) T / f a cycle; the
+// kick keys come all three or none
+void test_kick(const std::string& root) {
+    const std::string text = slurp(root + "/tests/cases/model_params_typ.txt");
+    std::string e = param_error(text + "kick_f0 = 1e6\nkick_fs = 0\n");
+    check(e.find("missing key 'kick_fc'") != std::string::npos, "kick: kick_f0 and kick_fs without kick_fc are refused by name");
+    Params p = parse_params(text + "kick_f0 = 0.5e6\nkick_fc = 0.4e6\nkick_fs = -0.3e6\n", "kick case");
+    const double f = p.f_ref * p.n_div, T = 1 / p.f_ref, P = 1 / f;
+    auto kick = [&](double x) {
+        return p.kick_f0 + p.kick_fc * std::cos(2 * M_PI * x / P) + p.kick_fs * std::sin(2 * M_PI * x / P);
+    };
+    Pll pll(p);
+    Controls c;
+    c.bias_en = c.osc_en = true;
+    c.band = 4;
+    pll.hold_controls(c);
+    pll.force_vctl(0.6);
+    pll.set_f_offset(f - p.f_band[4][1]);
+    pll.run_until(20e-9);
+    double prev = pll.phase_err(), worst = 0, span = 0;
+    for (int k = 0; k < 60; ++k) {
+        pll.run_until(pll.t() + T);
+        double x = pll.phase_err();
+        double got = x - prev + P * std::round((prev - x) / P), want = -kick(prev) * T / f;
+        worst = std::max(worst, std::fabs(got - want));
+        span = std::max(span, std::fabs(want));
+        prev = x;
+    }
+    char what[200];
+    std::snprintf(what, sizeof what, "kick: open loop, the phase error's move a cycle against -f_kick(x) T/f, worst %.2g of its largest (%.3f ps)",
+                  worst / span, span * 1e12);
+    check(worst < 1e-3 * span, what);
+
+    // closed: a constant kick is taken up by vctl, the lock phase stays
+    Params q = parse_params(text + "kick_f0 = 1e6\nkick_fc = 0\nkick_fs = 0\n", "kick case");
+    auto rec = step_response(q, 4, 0.6, 0, 600);
+    std::snprintf(what, sizeof what, "kick: closed, a 1 MHz kick from a zero step, phase %.4f ps after 600 cycles (largest %.3f ps)",
+                  rec.back().phase_hold * 1e12,
+                  std::max_element(rec.begin(), rec.end(), [](const StepPoint& a, const StepPoint& b) {
+                      return std::fabs(a.phase_hold) < std::fabs(b.phase_hold);
+                  })->phase_hold * 1e12);
+    check(std::fabs(rec.back().phase_hold) < 0.01e-12, what);
+}
+
 // the sampled loop: H(1) = 1, and a slow loop matches the continuous-time transfer
 void test_linear(const std::string& root) {
     Params p = read_params(root + "/tests/cases/model_params_typ.txt");
@@ -308,6 +354,7 @@ int main(int argc, char** argv) {
     test_step_f_preset(root);
     test_step_pump_offset(root);
     test_slip(root);
+    test_kick(root);
     test_linear(root);
     test_step_against_linear(root);
     test_cold_start(root);
