@@ -45,6 +45,10 @@ T_LOCK_SHORT = 5.15e-9
 T_KV = 7.5e-9        # vx + 50 mV to vx - 50 mV: at 5 ns f still sits 1 MHz under its settled value
 KICK_AT = {"typ": (4, 0.6)}     # the lock point of this bench's runs, where the kicks fall during the start
 KICK_TOL = 0.02      # a lock point further than this from KICK_AT, or in another band, gets its own kick run
+# the kick run (kick_at): its first group's fall, after the start's overshoot (5 ns means at
+# slow, clocked: 24.3 MHz high at 10 ns, 6.6 at 25 ns, 5.6..5.8 from 30 ns), and its groups
+KICK_T0 = 28.65e-9
+KICK_GROUPS = 5
 KV_TOL = 0.03        # a second pair of plateaus when the clocked 6.4 GHz point lies further from the first's centre
 KICK_Q = 8e-15       # 8 % of a node's charge swing: 0.1..0.4 ps a kick
 KICK_W = 10e-12
@@ -206,7 +210,7 @@ def clock(c, p):
     return f"vrf rfs 0 pwl({on})\nrrf rfs ref 100\nvrb rbs 0 pwl({off})\nrrb rbs refb 100\n"
 
 
-def osc_deck(c, p, pick=True, hold=None):
+def osc_deck(c, p, pick=True, hold=None, extra=()):
     """One oscillator run: the kicks (if any) during the start-up, the table, then a stop at the
     table's end where `model.py --pick` reads the table and sets the lock point (vcl, vbl0..2) for
     the lock segment: vx + 50 mV, then vx - 50 mV. With hold = (band, vx) there is no pick: vcl
@@ -261,13 +265,13 @@ vos osc_en 0 pwl(0 0 {T_EN - 0.1e-9:.4g} 0 {T_EN:.4g} {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(d4p) v(d4n) v(ip) v(in) v(qp) v(qn) v(vref) v(g1p) {' '.join(tap)}
+save v(d4p) v(d4n) v(ip) v(in) v(qp) v(qn) v(vref) v(g1p) {' '.join(tap + list(extra))}
 {run}
 let d4 = v(d4p) - v(d4n)
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let gd = v(xosc.ga1p) - v(xosc.ga1n)
-wrdata osc.dat d4 vi vq v(d4p) v(g1p) gd {' '.join(tap)}
+wrdata osc.dat d4 vi vq v(d4p) v(g1p) gd {' '.join(tap + list(extra))}
 {'meas tran vref_v avg v(vref) from=%.6e to=%.6e' % (p['t_tab'] - 2e-9, p['t_tab']) if p['table'] else ''}
 .endc
 .end
@@ -310,6 +314,74 @@ def kvco_at(c, band, v):
     p["t_end"] = p["t_mid"]
     bl.run(c, "kvco", osc_deck(c, p, pick=False, hold=(band, v)), minutes=10)
     return refine(p["lock"][:2], read(c["dir"] / "osc.dat"), v)[0]
+
+
+def kick_plan(t_f0):
+    """The kick run's clock: 200 MHz from CLK0 as in the closed loop. From the fall at t_f0,
+    KICK_GROUPS groups of three edges, each P/4 later on the oscillator than the one before; a
+    group's window, from a quarter period after its first edge to a quarter period after its
+    third, holds one rise and one fall at its phase and the tail of an edge at the same phase."""
+    per = 1 / F_LOCK
+    rises = [CLK0 + T_EDGE + k * T_REF for k in range(int((t_f0 - CLK0) / T_REF) + 1)]
+    edges = sorted(r for r in rises + [r + T_REF / 2 for r in rises] if r < t_f0 - T_REF / 4)
+    groups = [[t_f0 + (3 * g + j) * T_REF / 2 + g * per / 4 for j in range(3)] for g in range(KICK_GROUPS)]
+    windows = [(e[0] + T_REF / 4, e[2] + T_REF / 4) for e in groups]
+    t_end = windows[-1][1] + 0.3e-9
+    return {"kicks": [], "t_run": 0.0, "edges": edges + [e for g in groups for e in g], "table": [], "t_tab": 0.0,
+            "lock": [], "t_mid": t_end, "t_end": t_end, "windows": windows}
+
+
+def kick_at(c, band, v, falling):
+    """The samplers' edge kick on the oscillator as frequency against hold phase (design review
+    E24), and the frequency at (band, v) with the samplers clocked, its mean over hold phases: one
+    run of the oscillator deck held at that point, its samplers clocked at 200 MHz throughout (as
+    in lock), from KICK_T0 at KICK_GROUPS hold phases a quarter period apart, the last the first's
+    again. A window's frequency is its phase gain over T_REF; its hold phase x is the stable
+    crossing (d4 falling when falling) less ref's rise at vdd/2, as the loop bench counts it. Fit:
+    f = f_c + d (t - t_mid) + fc cos(2 pi x/P) + fs sin(2 pi x/P), d the oscillator's own drift."""
+    p = kick_plan(KICK_T0)
+    p["start"] = (band, v)
+    bl.run(c, "kick", osc_deck(c, p, pick=False, hold=(band, v), extra=("v(ref)",)), minutes=10)
+    return kick_fit(read(c["dir"] / "osc.dat"), p["windows"], c["vdd"], falling)
+
+
+def kick_fit(w, windows, vdd, falling):
+    """kick_at's fit on a record w (time, d4, v(ref)) over the windows."""
+    per = 1 / F_LOCK
+    t, d4 = w["time"], (-w["d4"] if falling else w["d4"])
+    xs = crossings(t, d4)
+    wins = np.array(windows)
+    if wins[0][0] < xs[0] or wins[-1][1] > xs[-1]:
+        raise bl.BenchError("kick run: the oscillator's crossings do not span the windows")
+    k = np.searchsorted(xs, wins.ravel()) - 1
+    ph = k + (wins.ravel() - xs[k]) / (xs[k + 1] - xs[k])
+    f = (ph[1::2] - ph[0::2]) / (wins[:, 1] - wins[:, 0])
+    r = crossings(t, w["v(ref)"] - vdd / 2)
+    x = []
+    for a, b in wins:
+        rr = r[(r > a) & (r < b)]
+        if len(rr) != 1:
+            raise bl.BenchError(f"kick run: {len(rr)} rises of ref in the window {a * 1e9:.2f}..{b * 1e9:.2f} ns")
+        s = xs[np.argmin(np.abs(xs - rr[0]))] - rr[0]
+        x.append(s - per * np.floor(s / per + 0.5))
+    x, tm = np.array(x), wins.mean(axis=1)
+    t_mid = tm.mean()
+    a = np.column_stack([np.ones_like(x), tm - t_mid, np.cos(2 * np.pi * x / per), np.sin(2 * np.pi * x / per)])
+    coef, *_ = np.linalg.lstsq(a, f, rcond=None)
+    return {"f_c": coef[0], "drift": coef[1], "fc": coef[2], "fs": coef[3], "x": x, "f": f, "t": tm,
+            "rms": float(np.sqrt(np.mean((a @ coef - f) ** 2)))}
+
+
+def kick_hz(k, x):
+    """The fitted kick's part that moves with the hold phase x, s: Hz."""
+    w = 2 * np.pi * x * F_LOCK
+    return k["fc"] * np.cos(w) + k["fs"] * np.sin(w)
+
+
+def kick_slope(k, x):
+    """d f_kick / d x at x, Hz a second."""
+    w = 2 * np.pi * F_LOCK
+    return w * (-k["fc"] * np.sin(w * x) + k["fs"] * np.cos(w * x))
 
 
 def lock_windows(p, band, vx):
