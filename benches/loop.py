@@ -113,11 +113,12 @@ meas tran vref_v avg v(xtop.vref) from={tstop - idd_ns * 1e-9:.6e} to={tstop:.6e
 """
 
 
-def settle_deck(c, v_pre, kvco, amp, cm, t_cross, tstop):
+def settle_deck(c, v_pre, kvco, kick, x0, amp, cm, t_cross, tstop):
     """The settling run: the samplers, pumps, filter, ref_buf and bias on transistors, the
     oscillator and dividers behavioural. d4 is a sine of the transistor run's slope and level
-    behind the drain line's impedance, at 6.4 GHz + Kvco (vctl - v_pre): v_pre is where the
-    transistor oscillator runs 6.4 GHz at the lock phase, its samplers' kick included."""
+    behind the drain line's impedance, at 6.4 GHz + Kvco (vctl - v_pre) + the kick's part that
+    moves with the hold phase x = x0 - ph P: v_pre is where the block runs' oscillator runs
+    6.4 GHz with its samplers clocked, over hold phases."""
     # the source's amplitude and delay that put amp at d4 behind R_D4 and its load
     wrc = 2 * np.pi * F_TARGET * R_D4 * (C_D4 + C_DIV)
     src = amp * np.hypot(1, wrc)
@@ -135,9 +136,10 @@ xrbuf refin ref refb vdd 0 ref_buf
 * ref's other loads in the top: ref_div2's and pfd_dz's clock pins (kit flip-flops)
 cwrefl ref 0 6f
 * the oscillator: ph, in periods, integrates the frequency error from the first time step, so the
-* operating point holds no integrator
+* operating point holds no integrator; the samplers' kick as the block run fitted it
 cph ph 0 1
-bph 0 ph i = {kvco:.6e} * (v(vctl) - {v_pre:.6f}) * u(time - 1e-13)
+bph 0 ph i = ({kvco:.6e} * (v(vctl) - {v_pre:.6f}) + {kick['fc']:.6e} * cos(2 * pi * ({x0 * F_TARGET:.6f} - v(ph)))
++ + {kick['fs']:.6e} * sin(2 * pi * ({x0 * F_TARGET:.6f} - v(ph)))) * u(time - 1e-13)
 bsp sp 0 v = {cm:.6f} + {src:.6f} * sin(2 * pi * ({F_TARGET:.6e} * (time - {t_cross - lag:.6e}) + v(ph)))
 bsn sn 0 v = {cm:.6f} - {src:.6f} * sin(2 * pi * ({F_TARGET:.6e} * (time - {t_cross - lag:.6e}) + v(ph)))
 rd4p sp d4p {R_D4}
@@ -260,9 +262,9 @@ def phase_rows(csv):
     return d[:, 0] * 1e-9, d[:, 1]
 
 
-def model_error(c, band, v0, f_v0, kvco, amp, cm, v_pre, record):
-    """The loop model from the preset v0, the frequency f_v0 there and kvco, both from other runs
-    than the record's, against the record (docs/model.md, "Step mode"): both taken from their
+def model_error(c, band, v0, f_v0, kvco, amp, cm, v_pre, record, kick=None):
+    """The loop model from the preset v0, the frequency f_v0 there, kvco and the kick, all from
+    other runs than the record's, against the record (docs/model.md, "Step mode"): both taken from their
     final phase (mean of the last ten edges); the largest difference at the reference edges as a
     percentage of the step. The detector, pump and filter are fitted at the corner by the model
     bench's decks, d4 a sine of amp and cm."""
@@ -276,6 +278,8 @@ def model_error(c, band, v0, f_v0, kvco, amp, cm, v_pre, record):
     keys = {"f_ref": 1 / T_REF, "n_div": N, "kvco_lock": kvco, "ad": out["ad"], "gm_ss": out["gm_ss"],
             "hold_frac": out["hold_frac"], "q_ss0": out["pump_q0_fc"] * 1e-15, "r_lf": out["r_lf"],
             "c1_lf": out["c1_lf"], "c2_lf": out["c2_lf"], "v_pre": v_pre}
+    if kick:
+        keys.update({"kick_f0": 0.0, "kick_fc": kick["fc"], "kick_fs": kick["fs"]})
     params.write_text(f"source = loop bench, {c['name']} corner, block fits (schematic transistors)\n"
                       f"corner = {c['name']}\n" + "".join(f"{k} = {v:.6g}\n" for k, v in keys.items()))
     done = subprocess.run([str(fit.MODEL), "--step", str(params), "--band", str(band), "--vctl", f"{v0:.6f}",
@@ -341,22 +345,20 @@ def whole(c):
     vs_model = model_error(c, band, v0, fstar + kvco * (v0 - vstar), kvco, amp, cm, measured(log, "vref_v"),
                            c["dir"] / "phase.csv")
     m_end = cpu_minutes()
-    print("wander_ps, step_ps, power_mw: the whole analog top closed on transistors (schematic); "
-          "model_err_pct: the model against that run, Kvco from the block run, f at the preset from the open run")
+    print("wander_ps, step_ps, power_mw: the whole analog top closed on transistors (schematic), band "
+          f"{band} at {vstar:.4f} V, {RUN_NS} ns; model_err_pct: the model against that run, Kvco from the block "
+          "run, f at the preset from the open run")
     return {**vs_model,
             "step_ps": abs(lock["step_ps"]),
             "step_signed_ps": lock["step_ps"],
             "wander_ps": lock["wander_ps"],
             "phase_final_ps": lock["phase_final_ps"],
             "power_mw": abs(measured(log, "idd_avg")) * c["vdd"] * 1e3,
-            "band": band,
-            "vctl_preset_v": vstar,
             "f_open_ghz": fstar / 1e9,
             "open_phase_ps": phase_ps,
             "kvco_block_ghz_per_v": kvco / 1e9,
             "c1_less_vctl_mv": (measured(log, "c1_start") - v0) * 1e3,
             "vctl_end_v": measured(log, "vctl_end"),
-            "run_ns": RUN_NS,
             "ref_delay_ps": drift["phase_final_ps"],
             "ref_drift_ps": drift["wander_ps"],
             "minutes_open": m_open - m0,
@@ -371,9 +373,13 @@ def split(c):
     """The specification's two runs. t: the whole analog top on transistors, the grid's reference
     to the first hold, where a phase step puts the oscillator START_ERR_PS from its lock phase,
     then T_CYCLES cycles closed: the count, the correction's sign, its own wander, power, and the
-    oscillator's frequency at the lock phase with its samplers' kick. s: the settling run around
-    a behavioural oscillator whose line passes through that frequency with the block run's Kvco,
-    from a PHASE_ERROR_PS step: wander_ps, step_ps, and the model against it (model_err_pct)."""
+    oscillator's frequency at the lock phase with its samplers' kick. Block runs (the model
+    bench's): its oscillator run for Kvco and the clocked 6.4 GHz point, then the kick run there
+    for the frequency over hold phases and the kick's part that moves with the phase. s: the
+    settling run around a behavioural oscillator of that line and kick, from a PHASE_ERROR_PS
+    step: wander_ps, step_ps, and the model, with the same line and kick, against it
+    (model_err_pct). Nothing in the settling run or the model comes from the transistor run but
+    d4's amplitude and level and ref_buf's delay."""
     m0 = cpu_minutes()
     name = c["name"]
     band, v0 = PRESET[name]
@@ -386,8 +392,16 @@ def split(c):
     m_t = cpu_minutes()
     data = c["dir"] / "transistor.wrdata"
     (c["dir"] / "run.wrdata").replace(data)
-    kvco = kvco_block(c, band, v0)
+    # the model bench's oscillator run, as that bench runs it at the corner: the bandwidth row's Kvco
+    blk = {}
+    fit.osc(c, blk, c["name"] == "typ")
+    kvco, v_k = blk["kvco_lock"], blk["vctl_6g4"]
+    if blk["band_lock"] != band:
+        raise BenchError(f"the model bench's oscillator run locks in band {blk['band_lock']}, the transistor run's "
+                         f"preset is band {band} (PRESET)")
     m_k = cpu_minutes()
+    kick = fit.kick_at(c, band, v_k, PUMP_SIGN * kvco > 0)
+    m_kick = cpu_minutes()
     stable = "v(xtop.d4p)-v(xtop.d4n)" if PUMP_SIGN * kvco < 0 else "v(xtop.d4n)-v(xtop.d4p)"
     first = edges("offset", data, stable, "v(xtop.ref)", "--from", hold - 1e-9)["offset_ps"]
     if abs(first - target) > 10:
@@ -410,7 +424,8 @@ def split(c):
     # the first closed cycle's oscillator still settles from its start, 1.6 to 2.5 MHz low
     f_lock = float(np.mean([r["f"] for r in rows[1:]]))
     v_lock = float(np.mean([r["v"] for r in rows[1:]]))
-    v_pre = v_lock + (F_TARGET - f_lock) / kvco
+    # where the block runs' oscillator runs 6.4 GHz over hold phases
+    v_pre = v_k + (F_TARGET - kick["f_c"]) / kvco
     amp, cm = d4_shape(data, stable, hold, tstop)
 
     tr = rising(w["time"], w["v(xtop.ref)"], c["vdd"] / 2)
@@ -427,7 +442,8 @@ def split(c):
     t_stable = HOLD_S + delay + (LOCK_PS[name] + PHASE_ERROR_PS) * 1e-12
     t_cross = t_stable - (T_VCO / 2 if stable.startswith("v(xtop.d4n)") else 0)
     tstop_s = HOLD_S + RUN_S_NS * 1e-9
-    log_s = start(c, "settling", settle_deck(c, v_pre, kvco, amp, cm, t_cross, tstop_s), v_pre, HOLD_S,
+    x0 = t_stable - HOLD_S - delay
+    log_s = start(c, "settling", settle_deck(c, v_pre, kvco, kick, x0, amp, cm, t_cross, tstop_s), v_pre, HOLD_S,
                   ("vctl_start", "c1_start"))
     m_s = cpu_minutes()
     data_s = c["dir"] / "run.wrdata"
@@ -438,11 +454,16 @@ def split(c):
     drift = edges("phase", data_s, "v(ref)", "v(refin)-vzero", "--div", 1, "--vdd", c["vdd"], "--from", HOLD_S - 1e-9)
     vs = measured(log_s, "vctl_start")
     vs_model = model_error(c, band, vs, F_TARGET + kvco * (vs - v_pre), kvco, amp, cm, measured(log_s, "vref_v"),
-                           c["dir"] / "phase.csv")
+                           c["dir"] / "phase.csv", kick)
     m_end = cpu_minutes()
+    # the block runs' oscillator at the transistor run's closed vctl and lock phase, against it
+    x_t = ph[-1] * 1e-12
+    f_t = kick["f_c"] + kvco * (v_lock - v_k) + fit.kick_hz(kick, x_t)
     print("wander_ps, step_ps, model_err_pct (and s_*): the settling run, behavioural oscillator and dividers, "
           "samplers, pump, filter, ref_buf and bias on transistors (schematic); power_mw (and t_*): the transistor "
-          f"run, the whole analog top on transistors (schematic), {T_CYCLES} reference cycles closed")
+          f"run, the whole analog top on transistors (schematic), {T_CYCLES} reference cycles closed, preset band "
+          f"{band} at {v0:.4f} V; the settling run {RUN_S_NS} ns; kvco_*, kick_*: the block runs (the model bench's "
+          "oscillator run, the kick run), the oscillator with its loads and bias (schematic)")
     return {**vs_model,
             "step_ps": abs(lock["step_ps"]),
             "wander_ps": lock["wander_ps"],
@@ -453,7 +474,6 @@ def split(c):
             "s_vctl_end_v": measured(log_s, "vctl_end"),
             "s_d4_amp_v": (measured(log_s, "d4_max") - measured(log_s, "d4_min")) / 2,
             "s_ref_drift_ps": drift["wander_ps"],
-            "s_run_ns": RUN_S_NS,
             "power_mw": abs(measured(log, "idd_avg")) * c["vdd"] * 1e3,
             "t_count_min": min(counts),
             "t_count_max": max(counts),
@@ -471,12 +491,22 @@ def split(c):
             "t_d4_amp_v": amp,
             "t_d4_cm_v": cm,
             "t_ref_delay_ps": delay * 1e12,
-            "band": band,
-            "vctl_preset_v": v0,
+            "t_f_less_block_mhz": (f_lock - f_t) / 1e6,
             "kvco_block_ghz_per_v": kvco / 1e9,
+            "kvco_vctl_v": v_k,
+            "kick_f_ghz": kick["f_c"] / 1e9,
+            "kick_drift_mhz_per_ns": kick["drift"] / 1e15,
+            "kick_amp_mhz": float(np.hypot(kick["fc"], kick["fs"])) / 1e6,
+            "kick_fc_mhz": kick["fc"] / 1e6,
+            "kick_fs_mhz": kick["fs"] / 1e6,
+            "kick_fit_rms_mhz": kick["rms"] / 1e6,
+            "kick_span_ps": float(np.ptp(kick["x"])) * 1e12,
+            "kick_slope_t_mhz_per_ps": fit.kick_slope(kick, x_t) / 1e18,
+            "kick_slope_s_mhz_per_ps": fit.kick_slope(kick, lock["phase_final_ps"] * 1e-12) / 1e18,
             "minutes_transistor": m_t - m0,
             "minutes_kvco": m_k - m_t,
-            "minutes_settling": m_s - m_k,
+            "minutes_kick": m_kick - m_k,
+            "minutes_settling": m_s - m_kick,
             "minutes_fits": m_end - m_s,
             "minutes": m_end - m0,
             }

@@ -73,5 +73,50 @@ with tempfile.TemporaryDirectory() as d:
     raises("columns: a missing column fails", lambda: loop.columns(short))
     raises("columns: a missing file fails", lambda: loop.columns(Path(d) / "none.wrdata"))
 
+# the kick fit (model.kick_fit) on records of known frequency: the kick run's clock and windows,
+# d4 a sine whose stable (falling) crossing sits 20 ps after ref's first measured rise
+import model  # noqa: E402
+
+p = model.kick_plan(model.KICK_T0)
+t = np.arange(0, p["t_end"], 0.5e-12)
+lvl = np.zeros_like(t)
+for k, e in enumerate(p["edges"]):
+    lvl = np.where(t >= e, 1.0 - k % 2, lvl)
+vref = 1.2 * lvl
+t_mid = np.mean(p["windows"])
+
+
+def kick_record(f_of_t):
+    ph = np.concatenate([[0], np.cumsum(f_of_t(t[1:]) * np.diff(t))])
+    ph -= np.interp(model.KICK_T0 + 2.5e-9 + 20e-12, t, ph) + 0.5
+    return {"time": t, "d4": np.sin(2 * np.pi * ph), "v(ref)": vref}
+
+
+k = model.kick_fit(kick_record(lambda s: 6.402e9 + 0 * s), p["windows"], 1.2, True)
+check(f"kick fit: 6.402 GHz, no kick: f_c within 1 kHz, kick under 1 kHz ({k['f_c'] / 1e9:.7f} GHz, "
+      f"{np.hypot(k['fc'], k['fs']):.0f} Hz)", abs(k["f_c"] - 6.402e9) < 1e3 and np.hypot(k["fc"], k["fs"]) < 1e3)
+k = model.kick_fit(kick_record(lambda s: 6.4e9 + 0 * s), p["windows"], 1.2, True)
+check(f"kick fit: at 6.4 GHz the hold phases 20 ps and a quarter period earlier each group "
+      f"({', '.join(f'{x * 1e12:.2f}' for x in k['x'])} ps)",
+      np.all(np.abs(k["x"] - (20e-12 - 39.0625e-12 * np.arange(len(k["x"])) + 78.125e-12) % 156.25e-12
+                    + 78.125e-12) < 0.5e-12))
+k = model.kick_fit(kick_record(lambda s: 6.402e9 + 0.1e6 * (s - t_mid) / 1e-9), p["windows"], 1.2, True)
+check(f"kick fit: a drift of 0.1 MHz a ns reads {k['drift'] / 1e15:.4f}, kick under 1 kHz",
+      abs(k["drift"] / 1e15 - 0.1) < 1e-3 and np.hypot(k["fc"], k["fs"]) < 1e3)
+# a kick of 0.5 MHz cos(2 pi x/P) in each window, x its group's hold phase as planned
+xg = [20e-12 - g * 39.0625e-12 for g in range(len(p["windows"]))]
+
+
+def kicked(s):
+    f = np.full_like(s, 6.4e9)
+    for (a, b), x in zip(p["windows"], xg):
+        f[(s >= a) & (s < b)] += 0.5e6 * np.cos(2 * np.pi * x * 6.4e9)
+    return f
+
+
+k = model.kick_fit(kick_record(kicked), p["windows"], 1.2, True)
+check(f"kick fit: 0.5 MHz cos(2 pi x/P) reads fc {k['fc'] / 1e6:.4f}, fs {k['fs'] / 1e6:.4f} MHz",
+      abs(k["fc"] - 0.5e6) < 0.01e6 and abs(k["fs"]) < 0.01e6 and abs(k["f_c"] - 6.4e9) < 0.01e6)
+
 print(f"{len(failed)} failed")
 sys.exit(1 if failed else 0)
