@@ -427,9 +427,9 @@ Review of the logic, model and corners
        without phase_cmp, the replay on the taps); the model bench in one oscillator run; faults
        aimed at short runs
      - the closing CI run's minutes a bench and corner (README, "Results")
-     - open: two clean-clone `.ci/run`: 35.1 minutes of wall time and 217 of one core, then
-       43.3 and 265 on a machine a fifth slower, against 35 and 250; minutes a bench and corner
-       in README, "Results"
+     - met on an 8-core AMD EPYC: clean-clone `.ci/run` 20.0 minutes of wall time, about 123
+       of one core, against 35 and 250 (README, "Results"); on a 2.0 GHz Xeon the same benches
+       took 35.1..47.5 and 217..279, and the quad bench's 100 for 30 samples is missed there
    * - E23 .. E27
      - a tail-bias pole lifts bandwidth; the kick counted twice; the DAC's scale; reset values;
        the comparator's bias on the constant-gm current

@@ -1695,6 +1695,11 @@ left the pending list.
   can come back to 45 ns; a shorter start at fast), a model bench near 3 minutes (the faults'
   second wave), or a settling run on a coarser step where its wander allows.
 - Run: `.ci/run` on a clean clone, twice (README, "Results").
+- Since: the landing with the loop's ten closed cycles took 38.5 minutes in CI. On an 8-core AMD
+  EPYC the same tree's clean-clone `.ci/run` took 20.0 minutes of wall time and about 123 of one
+  core (spec check 15.3, faults 3.7; quad 1.65..2.22 a sample), figures equal to the printed
+  digit: the aim is met there with no change to the benches, and missed by the same benches on
+  the slower machine. The quad bench's 100 minutes for 30 samples holds only on the faster one.
 
 ### loop bench: five or six closed cycles leave edges phase short of its eleven
 - Symptom: with five closed cycles the transistor run failed at every corner ("edges phase: 7
