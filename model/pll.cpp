@@ -222,6 +222,7 @@ void Pll::on_osc_rise() {
 void Pll::on_ref_rise() {
     const double T = 1 / p_.f_ref;
     q_.push({t_ + T, REF_RISE, 0});
+    if (!ref_on_) return;
 
     if (on_ref && cycle_t_ >= 0 && cycle_n_ > 0) on_ref(cycle_t_, cycle_err_, cycle_sum_ / cycle_n_);
 
@@ -264,6 +265,7 @@ void Pll::pfd_reset() {
 void Pll::on_ref_fall() {
     const double T = 1 / p_.f_ref;
     q_.push({t_ + T, REF_FALL, 0});
+    if (!ref_on_) return;
     clk_ = !clk_;
     if (clk_) on_clk_rise();
     else {

@@ -56,6 +56,8 @@ public:
     bool pe() const { return pe_; }
 
     void set_f_offset(double hz) { f_offset_ = hz; }
+    // reference stopped: no edges reach the samplers, the PFD or clk (clk rests where it is)
+    void set_ref_on(bool on) { ref_on_ = on; }
     void set_div_delay(double s) { div_delay_ = s; }
     void force_vctl(double v);
     void release_vctl();
@@ -110,6 +112,7 @@ private:
     long n_rise_ = 0;           // stable crossings since osc_en
     long div_gen_ = 0, div_phase_ = 0;
     double f_offset_ = 0, div_delay_ = 0;
+    bool ref_on_ = true;
     bool forced_ = false;
     double v_forced_ = 0;
     bool linear_ = false;
