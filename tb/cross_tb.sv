@@ -75,7 +75,7 @@ module cross_tb;
     if (dut.win_go) begin
       last_edges = e_at[1];
       started = 1'b1;
-    end else if (dut.win_t == 6'd63 && started) begin
+    end else if (dut.win_end && started) begin
       truth = e_at[1] - last_edges;
       last_edges = e_at[1];
       #0.01;
