@@ -4,12 +4,13 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 make -s logic-bench >&2
 
-reset_out=$(vvp -n build/logic/reset_tb)
-reset_x=$(echo "$reset_out" | sed -n 's/^reset_x = \([0-9][0-9]*\)$/\1/p')
+vvp -n build/logic/reset_tb > build/logic/reset_bench.txt
+reset_x=$(sed -n 's/^reset_x = \([0-9][0-9]*\)$/\1/p' build/logic/reset_bench.txt)
 if [ -z "$reset_x" ]; then
     echo "logic: the reset test printed no reset_x" >&2
     exit 1
 fi
 
-build/bin/logic_bench tests/cases
+# the bench counts the reset test's reset values and coverage as a case of its own
+build/bin/logic_bench tests/cases build/logic/reset_bench.txt
 echo "reset_x = $reset_x"

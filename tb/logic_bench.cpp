@@ -23,7 +23,7 @@ enum Reg { OVR = 0, BAND = 1, TRIM = 2, GAIN = 3, ENA = 4, THR = 5, TRIMQ = 6, D
            STATE = 8, STATUS = 9, COUNT = 10, SEARCH = 11, CODES = 12, DACP = 13, DACC = 14,
            ENSEQ = 15 };
 enum State { S_BIAS, S_OSC, S_SETTLE, S_SEARCH, S_STEP, S_FLL, S_SS, S_ACQ, S_TRIM, S_TRACK,
-             S_FAIL };
+             S_FAIL, S_MEAS };
 
 struct Result {
     int checks = 0, misses = 0;
@@ -295,6 +295,164 @@ Result c20(const std::string& dir, double& lock_us) {
     return r;
 }
 
+
+// E6: a restart written at 64 consecutive clk cycles after lock, so that the end of a window
+// that no state started meets every edge where the search or acquisition starts its own
+Result restart_offsets(const std::string& dir, int& bad) {
+    Result r;
+    bad = 0;
+    std::string which;
+    int locked_all = 0;
+    for (int k = 0; k < 64; ++k) {
+        Run run(load(dir, "band7"));
+        if (!run.wait_lock(10 * kUs)) continue;
+        ++locked_all;
+        run.until(run.t() + k * 10 * kNs + 5 * kNs, [] { return false; });
+        run.pll.reg_write(OVR, 0x80);
+        run.until(run.t() + 0.05 * kUs, [] { return false; });
+        bool relock = run.wait_lock(run.t() + 12 * kUs);
+        if (!relock || run.pll.cal_fail() || run.pll.band() != 7) {
+            ++bad;
+            which += fmt(" +%.0f (band %.0f, cal_fail %.0f)", k, run.pll.band(), run.pll.cal_fail());
+        }
+    }
+    r.check(locked_all == 64, fmt("cold lock before each restart (%.0f of 64)", locked_all));
+    r.check(bad == 0, fmt("every restart locks again in band 7 with no cal_fail (%.0f of 64 offsets miss)", bad) +
+                          (which.empty() ? "" : ":" + which));
+    return r;
+}
+
+// E6: a 20 MHz offset applied at 64 consecutive clk cycles after lock; after the loss, lock is
+// declared only after two windows that the acquisition started itself
+Result lol_phases(const std::string& dir, int& bad, double& least_us) {
+    Result r;
+    bad = 0;
+    least_us = 1e9;
+    int dropped_all = 0, relocked_all = 0;
+    std::string which;
+    for (int k = 0; k < 64; ++k) {
+        Run run(load(dir, "typ"));
+        if (!run.wait_lock(10 * kUs)) continue;
+        run.until(run.t() + k * 10 * kNs + 5 * kNs, [] { return false; });
+        run.pll.set_f_offset(20e6);
+        if (!run.until(run.t() + 5 * kUs, [&] { return !run.pll.lock(); })) continue;
+        ++dropped_all;
+        // the clk edge where fll_en last fell: the handover that starts acquisition
+        bool fll = run.pll.controls().fll_en;
+        double t_hand = -1;
+        bool relock = run.until(run.t() + 15 * kUs, [&] { return run.pll.lock() || run.pll.cal_fail(); }, [&] {
+            bool now = run.pll.controls().fll_en;
+            if (fll && !now) t_hand = run.last_edge;
+            fll = now;
+        }) && run.pll.lock();
+        if (!relock || t_hand < 0) continue;
+        ++relocked_all;
+        double gap = (run.pll.t_lock_rise() - t_hand) / kUs;
+        least_us = std::min(least_us, gap);
+        if (gap < (2 * kWin - 5 * kNs) / kUs) {
+            ++bad;
+            which += fmt(" +%.0f (%.3f us)", k, gap);
+        }
+    }
+    r.check(dropped_all == 64, fmt("lock drops after the offset (%.0f of 64)", dropped_all));
+    r.check(relocked_all == 64, fmt("lock again with the offset held (%.0f of 64)", relocked_all));
+    r.check(bad == 0, fmt("lock declared no sooner than two windows after handover (%.0f of 64 sooner; least %.3f us)",
+                          bad, least_us) + which);
+    return r;
+}
+
+// E8: the tracking threshold measured on chip in DAC codes during the cold trim, the register
+// left at reset; warming as trim_warming
+Result trk_corner(const std::string& dir, const char* set, double& worst, bool expect_fail = false) {
+    Result r;
+    Params p = load(dir, set);
+    const double n = p.trim_step * p.cmp_slope / p.dac_step;
+    Run run(p);
+    bool locked = run.wait_lock(10 * kUs);
+    r.check(locked, "lock");
+    bool trimmed = run.until(run.t() + 10 * kUs, [&] {
+        return ((run.status() >> 3) & 1) && !run.pll.controls().cmp_inv; });
+    r.check(trimmed, "cold trim and threshold measurement done");
+    int thr = run.reg(THR);
+    if (expect_fail) {
+        run.until(run.t() + 4 * kUs, [] { return false; });
+        int why = (run.reg(SEARCH) >> 5) & 7, st = run.status(), code = run.pll.trim();
+        r.check(run.pll.cal_fail() && (why == 5 || why == 6),
+                fmt("a DAC search on code 0 or 31 is a failure: cal_fail, why_fail 5 (measurement) or 6"
+                    " (tracking) (why_fail %.0f)", why));
+        r.check(run.pll.lock(), "lock stays");
+        run.until(run.t() + 10 * kUs, [] { return false; });
+        if (why == 5)
+            r.check(((st >> 4) & 1) && run.pll.trim() == code,
+                    fmt("no threshold: trim_fail, the trim holds its cold code (%.0f)", run.pll.trim()));
+        else {
+            int dp = run.reg(DACP), dc = run.reg(DACC);
+            r.check(dp == 0 || dp == 31 || dc == 0 || dc == 31,
+                    fmt("a tracking search reads an end code (plain %.0f, chopped %.0f)", dp, dc));
+        }
+        worst = 0;
+        return r;
+    }
+    r.check(thr >= int(std::floor(n)) + 1 && thr <= int(std::ceil(n)) + 1,
+            fmt("threshold in use one above the measured step, %.2f codes a trim step (register 0x5 reads %.0f)", n, thr));
+    int code0 = run.pll.trim(), moves = 0, back = 0, last = code0, dir_ = 0;
+    double e0 = run.pll.iq_err_deg();
+    worst = std::fabs(e0);
+    double off = 0;
+    auto watch = [&] {
+        worst = std::max(worst, std::fabs(run.pll.iq_err_deg()));
+        int c = run.pll.trim();
+        if (c != last) {
+            int d = c > last ? 1 : -1;
+            ++moves;
+            if (dir_ != 0 && d != dir_) ++back;
+            dir_ = d;
+            last = c;
+        }
+    };
+    auto follow = [&](double v_target, double t_max) {
+        return run.until(t_max, [&] { return run.pll.vctl() >= v_target; }, [&] {
+            off -= 0.2e6;
+            run.pll.set_f_offset(off);
+            watch();
+        });
+    };
+    bool at07 = follow(0.70, run.t() + 30 * kUs);
+    run.until(run.t() + 15 * kUs, [] { return false; }, watch);
+    int code07 = run.pll.trim();
+    bool at09 = follow(0.90, run.t() + 30 * kUs);
+    run.until(run.t() + 15 * kUs, [] { return false; }, watch);
+    r.check(at07 && at09, fmt("vctl moved to 0.70 and 0.90 V (now %.3f V)", run.pll.vctl()));
+    r.check(run.pll.lock() && !run.pll.lol() && !run.pll.cal_fail(), "lock held, no lol, no cal_fail");
+    r.check(worst <= 2.0, fmt("I/Q error within 2 degrees over the run (worst %.2f; cold %.2f)", worst, e0));
+    r.check(back == 0, fmt("the trim never steps back (%.0f moves, %.0f back)", moves, back));
+    r.notes.push_back(fmt("     trim code cold / at 0.7 V / at 0.9 V: %.0f / %.0f / %.0f", code0, code07, run.pll.trim()));
+    return r;
+}
+
+// E9: the reference stops after lock, the oscillator drifts 9% slow; then it returns
+Result clk_stop(const std::string& dir, double& lost_us) {
+    Result r;
+    Run run(load(dir, "typ"));
+    bool locked = run.wait_lock(10 * kUs);
+    r.check(locked, "lock before the reference stops");
+    run.until(run.t() + 2 * kUs, [] { return false; });
+    double t0 = run.t();
+    run.pll.set_ref_on(false);
+    run.pll.set_f_offset(-0.09 * run.p.f_ref * run.p.n_div);
+    bool gone = run.until(t0 + 20 * kUs, [&] { return !run.pll.lock() && run.pll.lol(); });
+    lost_us = gone ? (run.t() - t0) / kUs : -1;
+    run.until(t0 + 20 * kUs, [] { return false; });
+    r.check(gone && lost_us <= 1.0, fmt("lock cleared and lol set within 1 us of the stop (%.3f us)", lost_us));
+    r.check(!run.pll.lock() && run.pll.lol(), "still so 20 us after the stop");
+    run.pll.set_f_offset(0);
+    run.pll.set_ref_on(true);
+    double t1 = run.t();
+    bool relock = run.until(t1 + 12 * kUs, [&] { return run.pll.lock() || run.pll.cal_fail(); }) && run.pll.lock();
+    r.check(relock, fmt("lock again within 12 us of the reference's return (%.2f us)", (run.t() - t1) / kUs));
+    return r;
+}
+
 Result registers(const std::string& dir) {
     Result r;
     Run run(load(dir, "typ"));
@@ -314,8 +472,9 @@ Result registers(const std::string& dir) {
     r.check(locked, "lock with registers written and no override");
     int cnt = run.reg(COUNT);
     r.check(cnt >= 63 && cnt <= 65, fmt("count register reads 64 +/- 1 in lock (%.0f)", cnt));
-    int st = run.reg(STATE);
-    r.check(st == S_TRIM || st == S_TRACK, fmt("state register reads trim or track (%.0f)", st));
+    int st = run.reg(STATE) & 15;
+    r.check(st == S_TRIM || st == S_TRACK || st == S_MEAS,
+            fmt("state register reads trim, threshold measurement or track (%.0f)", st));
     int band = run.pll.band();
     run.pll.reg_write(BAND, (band + 4) & 7);
     run.pll.reg_write(TRIM, 13);
@@ -344,12 +503,41 @@ Result registers(const std::string& dir) {
     return r;
 }
 
+// E7, E10: the Icarus reset test's output (tb/reset_tb.sv): every output after every clk edge
+Result reset_test(const std::string& path) {
+    std::ifstream f(path);
+    if (!f) throw std::runtime_error("no reset test output: " + path);
+    std::map<std::string, std::string> v;
+    std::string line;
+    while (std::getline(f, line)) {
+        auto eq = line.find(" = ");
+        if (eq != std::string::npos) v[line.substr(0, eq)] = line.substr(eq + 3);
+    }
+    for (const char* k : {"reset_edges", "reset_x", "reset_wrong", "reset_cover_missing"})
+        if (!v.count(k)) throw std::runtime_error(std::string("the reset test printed no ") + k);
+    Result r;
+    int edges = std::stoi(v["reset_edges"]);
+    r.check(std::stoi(v["reset_x"]) == 0,
+            "no output unknown after any clk edge (" + v["reset_edges"] + " edges; ports " + v["reset_x_ports"] + ")");
+    r.check(std::stoi(v["reset_wrong"]) == 0,
+            "in reset: enables 0, gain x1, trim 8, DAC 16, band 0, flags and rdata 0 (ports off: " +
+            v["reset_wrong_ports"] + ")");
+    r.check(std::stoi(v["reset_cover_missing"]) == 0 && edges > 0,
+            "the run passed acquisition, cold trim, measurement, tracking and a loss of lock");
+    return r;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     std::string dir = argc > 1 ? argv[1] : "tests/cases";
+    std::string reset_out = argc > 2 ? argv[2] : "build/logic/reset_bench.txt";
     int failures = 0, cases = 0, crashed = 0;
     double lock_us = 0, drop_us = 0, c20_us = 0, worst = 0, worst_big = 0, r9_wander = 0;
+    double relock_least_us = 0, clk_lost_us = 0;
+    int restart_bad = 0, lol_bad = 0;
+    std::map<std::string, double> trk_worst;
+    auto trk = [&](const char* set) { return trk_corner(dir, set, trk_worst[set]); };
     std::vector<std::pair<std::string, std::function<Result()>>> list = {
         {"normal_lock", [&] { return normal_lock(dir, lock_us); }},
         {"unreachable_low", [&] { return unreachable(dir, "unreach_low"); }},
@@ -366,6 +554,20 @@ int main(int argc, char** argv) {
         {"fll_pulses_near_rail_r11", [&] { return r11(dir, "r11_rail", 0.88); }},
         {"c20_rail_retry_slow", [&] { return c20(dir, c20_us); }},
         {"registers", [&] { return registers(dir); }},
+        {"restart_64_offsets_e6", [&] { return restart_offsets(dir, restart_bad); }},
+        {"lol_64_phases_e6", [&] { return lol_phases(dir, lol_bad, relock_least_us); }},
+        {"track_threshold_typ_lo_e8", [&] { return trk("trk_typ_lo"); }},
+        {"track_threshold_typ_hi_e8", [&] { return trk("trk_typ_hi"); }},
+        {"track_threshold_slow_lo_e8", [&] { return trk("trk_slow_lo"); }},
+        {"track_threshold_slow_hi_e8", [&] { return trk("trk_slow_hi"); }},
+        {"track_threshold_fast_lo_e8", [&] { return trk("trk_fast_lo"); }},
+        {"track_threshold_fast_hi_e8", [&] { return trk("trk_fast_hi"); }},
+        {"track_threshold_4_codes_e8", [&] { return trk("trk_n4"); }},
+        {"track_threshold_12_codes_e8", [&] { return trk("trk_n12"); }},
+        {"track_dac_end_code_e8", [&] { return trk_corner(dir, "trk_dac_end", trk_worst["trk_dac_end"], true); }},
+        {"track_measure_end_code_e8", [&] { return trk_corner(dir, "trk_meas_end", trk_worst["trk_meas_end"], true); }},
+        {"clk_stopped_e9", [&] { return clk_stop(dir, clk_lost_us); }},
+        {"reset_test_e7_e10", [&] { return reset_test(reset_out); }},
     };
     for (auto& [name, fn] : list) {
         try {
@@ -387,6 +589,12 @@ int main(int argc, char** argv) {
     std::printf("wander_r9_ps = %.3f\n", r9_wander);
     std::printf("iq_worst_deg_typ = %.3f\n", worst);
     std::printf("iq_worst_deg_10deg_per_v = %.3f\n", worst_big);
+    std::printf("restart_offsets_missed = %d\n", restart_bad);
+    std::printf("lol_phases_early_lock = %d\n", lol_bad);
+    std::printf("relock_least_us = %.3f\n", relock_least_us);
+    std::printf("clk_lost_us = %.3f\n", clk_lost_us);
+    for (auto& [set, w] : trk_worst)
+        if (set != "trk_dac_end" && set != "trk_meas_end") std::printf("iq_worst_deg_%s = %.3f\n", set.c_str(), w);
     std::printf("failures = %d\n", failures + crashed);
     std::printf("cases = %d\n", cases);
     std::printf("logic: figures from the loop model (model/) around the Verilated fortiq_ctrl\n");

@@ -50,6 +50,43 @@ def write(name, source, keys, table=None, **extra):
     (ROOT / "tests/cases" / f"logic_{name}.txt").write_text("\n".join(lines) + "\n")
 
 
+# comparator slope at the plates, quad bench samples (docs/quad.md), mV a degree
+SLOPES = {"typ": (20.8, 31.0), "slow": (6.6, 8.7), "fast": (37.7, 51.6)}
+TRIM_STEP = 0.61   # degrees, quad bench (0.59..0.63 near code 8)
+CODES_MID = 8      # DAC codes a trim step at each corner's mid slope: the design point
+
+
+def trk(k, tsrc):
+    """Tracking-threshold cases (design review E8, E25): the register left at reset."""
+    common = (tsrc + "; slope from the quad bench's samples, trim step 0.61 degree, iq_dvctl 6"
+              " degrees a volt (a placeholder large enough that the tracking trim takes four steps"
+              " from the lock point to 0.90 V)")
+
+    def one(name, slope_mv, dac_mv, off_steps, why):
+        n = slope_mv * TRIM_STEP / dac_mv
+        write(name, common + f"; {why}: {slope_mv} mV a degree, DAC {dac_mv:.4f} mV a code,"
+              f" {n:.2f} codes a trim step; offset {off_steps:+g} trim step",
+              k, cmp_slope=f"{slope_mv * 1e-3:.6g}", dac_step=f"{dac_mv * 1e-3:.6g}",
+              cmp_offset=f"{off_steps * slope_mv * TRIM_STEP * 1e-3:.6g}",
+              trim_step=f"{TRIM_STEP}", iq_dvctl="6")
+
+    for corner, (lo, hi) in SLOPES.items():
+        # the DAC's step scales with the corner's mid slope (injected ahead of the preamplifiers)
+        dac = (lo + hi) / 2 * TRIM_STEP / CODES_MID
+        one(f"trk_{corner}_lo", lo, dac, 0.5, f"{corner}, the lowest slope")
+        one(f"trk_{corner}_hi", hi, dac, -0.5, f"{corner}, the highest slope")
+    one("trk_n4", SLOPES["slow"][0], SLOPES["slow"][0] * TRIM_STEP / 4, 0.5,
+        "slow's lowest slope with a DAC step that gives 4 codes a trim step")
+    one("trk_n12", SLOPES["fast"][1], SLOPES["fast"][1] * TRIM_STEP / 12, 0.5,
+        "fast's highest slope with a DAC step that gives 12 codes a trim step")
+    mid = sum(SLOPES["slow"]) / 2
+    one("trk_dac_end", SLOPES["slow"][0], mid * TRIM_STEP / CODES_MID, 3,
+        "slow, an offset of three trim steps (slow sample 7's plain and chopped codes 10 and 4),"
+        " past the DAC's reach")
+    one("trk_meas_end", SLOPES["slow"][0], mid * TRIM_STEP / CODES_MID, 4,
+        "slow, an offset of four trim steps: the measurement's first search ends on code 0")
+
+
 def main():
     k = base()
     typ = bands(k)
@@ -74,6 +111,10 @@ def main():
               " (design-review R11)", k, [r * s for r in typ])
     write("trim", tsrc + "; iq_dvctl 10 degrees a volt (a placeholder, as typ's 3 is: large enough"
           " that the tracking trim must step as vctl moves)", k, iq_dvctl="10")
+    write("band7", tsrc + "; tuning with 2% band steps and band 7, the slowest, at 6.43 GHz at 0.6 V,"
+          " 0.9 GHz/V: every band reads 64 or more (design review E6)",
+          k, steps(6.43e9, 7, 0.9e9), kvco_lock="0.9e9")
+    trk(k, tsrc)
     write("trim_end", tsrc + "; iq_raw 12 degrees, beyond the trim's reach (review of the first cut,"
           " C17)", k, iq_raw="12")
     return 0
