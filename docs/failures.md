@@ -1817,3 +1817,34 @@ left the pending list.
 - Fix: none; every row stays met with its margin. A start set from the settling run's own
   buffered edge would need a run before it.
 - Run: the two benches at typ, slow and fast, as above.
+
+## Logic: lol's reset and the clock monitor's set on one flop
+
+- Symptom: `make logic-synth`: "multiple asynchronous loads unsupported" at lol's flop, with rsn
+  clearing it and the clock monitor (E9) setting it.
+- Cause: Yosys's slang front end takes one asynchronous control a flop.
+- Fix: one asynchronous load whose value is rsn: the reset loads 0, the monitor (rsn high) loads 1.
+  Yosys maps it to $_ALDFFE_PNP_, a flop with set and reset in the kit (sg13g2_sdfbbp); Verilator's
+  SYNCASYNCNET is waived on it.
+- Run: `make logic-synth`, `make logic-lint`.
+
+## Logic bench: a check compared microseconds with seconds
+
+- Symptom: the case loss of lock at 64 phases (E6) passed on the RTL before the repair, though its
+  least time from handover to lock was 0.660 us, one window.
+- Cause: the bench compared that time in microseconds with two windows in seconds.
+- Fix: both in microseconds; the case then failed at phase +19, as the design review's E6 has it.
+- Run: `bash benches/logic.sh` on the RTL before the repair.
+
+## Logic bench: the tracking search runs out of range at 12 codes a trim step (open)
+
+- Symptom: case track_threshold_12_codes_e8: cal_fail with why_fail 6, a tracking search ended on
+  DAC code 0; the threshold (13), the trim's moves and the I/Q error (0.62 degree at worst) are right.
+- Cause: the DAC's 31 codes span 1.33 trim steps each side of code 16 at 12 codes a step. With half
+  a step of offset the plain search reads 16 - u - 6 for an error of u codes; tracking steps when u
+  passes about 6.5, and the bench's warming moves u about 4 codes in one 3.2 us pass, so the search
+  reaches code 0 first. The logic reports it as designed.
+- Fix: none yet; a listed miss. It falls to the offset DAC's scale and reach (E25): a design point
+  below 12 codes a step at the highest slope, more codes, or less offset. The warming rate is the
+  bench's, not a measured one.
+- Run: `bash benches/logic.sh` (the logic bench, model and Verilated logic).
