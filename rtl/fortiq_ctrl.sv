@@ -86,7 +86,8 @@ module fortiq_ctrl #(
   assign rail_s = hi_s | lo_s;
 
   // clock monitor (E9): clk stops with the reference and freezes the sequencer, so the ckcnt
-  // domain watches a toggle of clk and clears lock and sets lol itself
+  // domain watches a toggle of clk and clears lock and sets lol itself. ckcnt runs at 83..122
+  // MHz over the bands, so while clk runs the sampled toggle changes at least every third edge.
   logic lock_q, lol_q;
   logic ck_tog;
   always_ff @(posedge clk or negedge rsn)
