@@ -32,8 +32,8 @@ Frequency rises with vctl.
 | trim | out | 4 | Q buffer skew trim; a higher code a later Q |
 | cmp_en, cmp_inv | out | 1 | phase comparator on; chopped (XNOR) search |
 | dac | out | 5 | comparator offset DAC, code 16 zero (C18); one trim step spans 4..12 codes (E25) |
-| lock | out | 1 | phase lock declared; cleared at once when clk stops |
-| lol | out | 1 | loss of lock since reset or a clear, sticky; set at once when clk stops in lock |
+| lock | out | 1 | phase lock declared; cleared by the clock monitor when clk stops (E9) |
+| lol | out | 1 | loss of lock since reset or a clear, sticky; set by the clock monitor when clk stops in lock |
 | cal_fail | out | 1 | calibration failed (cause in register 0xB) |
 
 `dac[4:0]` is an interface change against the architecture's port list: phase_cmp needs a 5-bit
@@ -120,7 +120,7 @@ and restarts at the FLL step (the band kept, the trim held). Inner flags are not
 **Timeouts.** ACQ fails after 8 windows without lock; a watchdog fails any calibration that has
 not locked within T_CAL = 1200 cycles (12 us) of reset, restart or loss of lock; the other waits
 are fixed. A failure sets cal_fail and parks in FAIL with pre high (a trim failure, below, sets
-cal_fail and stays in lock).
+cal_fail and stays in lock, as do the DAC's failures).
 
 | why_fail (reg 0xB[7:5]) | cause |
 |---|---|
@@ -153,9 +153,9 @@ reset constant. After the cold trim's two searches the trim is set to their mean
 DAC is searched plain (cmp_inv low) at t, then at the neighbour t + 1 if that search ended at 16
 or above, t - 1 if below, so that the second search moves back toward mid-scale. The comparator's
 offset adds to both and cancels in their difference, which is M, the DAC codes of one trim step.
-The threshold in use is M + 1: each search ends within one code of its true value, and a threshold
-below the true step lets a step and the step back both pass (the trim dithers); one above M always
-lies at or above it. MEAS takes 3.2 us, during which the lanes see the trim at t and then at its
+The threshold in use is M + 1: each search ends within one code of its true value, so M may read
+up to one code under the true step, and a threshold under the true step lets a step and the step
+back both pass (the trim dithers); M + 1 is never under it. MEAS takes 3.2 us, during which the lanes see the trim at t and then at its
 neighbour; trim_done is set at its end. At 8 codes a trim step the DAC's 31 codes span about two
 trim steps each side of code 16.
 
