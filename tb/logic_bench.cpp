@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -527,12 +528,32 @@ Result reset_test(const std::string& path) {
     return r;
 }
 
+// Listed misses: "case reason..." a line; a listed case still runs and prints, and passing it is a
+// failure until its line goes.
+std::map<std::string, std::string> listed_misses(const std::string& path) {
+    std::map<std::string, std::string> out;
+    std::ifstream f(path);
+    if (!f) throw std::runtime_error("can't read " + path);
+    std::string line;
+    while (std::getline(f, line)) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream in(line);
+        std::string name, reason;
+        in >> name;
+        std::getline(in >> std::ws, reason);
+        if (reason.empty()) throw std::runtime_error(path + ": '" + name + "' gives no reason");
+        out[name] = reason;
+    }
+    return out;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     std::string dir = argc > 1 ? argv[1] : "tests/cases";
     std::string reset_out = argc > 2 ? argv[2] : "build/logic/reset_bench.txt";
-    int failures = 0, cases = 0, crashed = 0;
+    int failures = 0, cases = 0, crashed = 0, listed = 0;
+    auto misses = listed_misses(dir + "/logic_misses.txt");
     double lock_us = 0, drop_us = 0, c20_us = 0, worst = 0, worst_big = 0, r9_wander = 0;
     double relock_least_us = 0, clk_lost_us = 0;
     int restart_bad = 0, lol_bad = 0;
@@ -573,9 +594,20 @@ int main(int argc, char** argv) {
         try {
             Result r = fn();
             ++cases;
-            failures += r.misses;
-            std::printf("case %s: %s (%d checks, %d missed)\n", name.c_str(), r.misses ? "MISS" : "pass",
-                        r.checks, r.misses);
+            auto m = misses.find(name);
+            if (m == misses.end()) {
+                failures += r.misses;
+                std::printf("case %s: %s (%d checks, %d missed)\n", name.c_str(), r.misses ? "MISS" : "pass",
+                            r.checks, r.misses);
+            } else if (r.misses) {
+                ++listed;
+                std::printf("case %s: MISS, listed (%d checks, %d missed): %s\n", name.c_str(), r.checks,
+                            r.misses, m->second.c_str());
+            } else {
+                ++failures;
+                std::printf("case %s: pass, but listed as a miss in logic_misses.txt: take its line out\n",
+                            name.c_str());
+            }
             for (auto& n : r.notes) std::printf("  %s\n", n.c_str());
         } catch (const std::exception& e) {
             ++crashed;
@@ -595,6 +627,12 @@ int main(int argc, char** argv) {
     std::printf("clk_lost_us = %.3f\n", clk_lost_us);
     for (auto& [set, w] : trk_worst)
         if (set != "trk_dac_end" && set != "trk_meas_end") std::printf("iq_worst_deg_%s = %.3f\n", set.c_str(), w);
+    for (auto& [name, reason] : misses)
+        if (std::none_of(list.begin(), list.end(), [&](auto& c) { return c.first == name; })) {
+            ++failures;
+            std::printf("logic_misses.txt lists '%s', which is no case\n", name.c_str());
+        }
+    std::printf("listed_misses = %d\n", listed);
     std::printf("failures = %d\n", failures + crashed);
     std::printf("cases = %d\n", cases);
     std::printf("logic: figures from the loop model (model/) around the Verilated fortiq_ctrl\n");

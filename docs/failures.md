@@ -1844,7 +1844,8 @@ left the pending list.
   a step of offset the plain search reads 16 - u - 6 for an error of u codes; tracking steps when u
   passes about 6.5, and the bench's warming moves u about 4 codes in one 3.2 us pass, so the search
   reaches code 0 first. The logic reports it as designed.
-- Fix: none yet; a listed miss. It falls to the offset DAC's scale and reach (E25): a design point
+- Fix: none yet; a listed miss (tests/cases/logic_misses.txt), run and printed, not counted in
+  logic.failures. It falls to the offset DAC's scale and reach (E25): a design point
   below 12 codes a step at the highest slope, more codes, or less offset. The warming rate is the
   bench's, not a measured one.
 - Run: `bash benches/logic.sh` (the logic bench, model and Verilated logic).

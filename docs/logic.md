@@ -221,7 +221,7 @@ All figures here are from the Verilated or Icarus logic and the loop model, not 
 | reset test, Icarus (E7, E10) | `make logic-reset` | 7340 edges checked, reset_x = 0 of 16 ports, reset_wrong = 0, coverage complete |
 | unreset registers (E10) | `make logic-reset-faults` | each of four patches caught, reset_x = 1 |
 | counter crossing, Icarus (R8) | `make logic-cross` | 326 runs, 8150 windows, 0 counts off by more than 1, lock in 5.999 us at worst, no lol |
-| logic bench | `bash benches/logic.sh`, the signoff bench `logic` | 29 cases, 1 failure (the 12-codes case, below), reset_x 0 |
+| logic bench | `bash benches/logic.sh`, the signoff bench `logic` | 29 cases, failures 0, one listed miss (the 12-codes case, below), reset_x 0 |
 
 `make logic-test` runs the first five, 21 s of one core.
 
@@ -304,7 +304,10 @@ With half a step of offset, the plain search reads `16 - u - 6` codes for an err
 tracking steps when |u| passes about 6.5, and the warming moves u by about 4 codes in one 3.2 us
 pass (0.21 degree), so the plain search reaches code 0 before the step and the logic reports
 why_fail 6 as designed. Tracking goes on and the I/Q error stays within 0.62 degree. The warming
-rate is the bench's, not a measured one; the case is kept as a listed miss (docs/failures.md).
+rate is the bench's, not a measured one; the case is kept as a listed miss (docs/failures.md):
+`tests/cases/logic_misses.txt` names it with its reason. A listed case still runs and prints
+`MISS, listed`, and is counted in listed_misses, not in failures; a listed case that passes counts
+as a failure until its line is taken out.
 
 **Before the repairs.** The new cases, run on the RTL before this landing (the same bench without
 the MEAS end-code case and the reset case; model and sets as above):
@@ -330,9 +333,8 @@ hour (about 0.1 minute more).
 
 Fault: `tests/faults/logic_tie_reversed.patch` makes a count of exactly 64 go to the
 higher-frequency half. The bench on a patched copy: 3 failures of its own (band boundary ends in
-band 3; C20 ends the search in band 2 and takes the inner step to band 1) beside the 12-codes miss.
-While that miss stands, logic_failures is above 0 without the fault too, so the signoff fault
-logic_tie_reversed passes whatever the tie rule does.
+band 3; C20 ends the search in band 2 and takes the inner step to band 1) beside the listed
+12-codes miss: failures 3, listed_misses 1.
 
 Not run: the OpenROAD flow (later; lol's flop needs a set and a reset, sg13g2_sdfbbp, and the
 monitor's ckcnt domain its constraints); a gate-level run for enable glitches (E7's test in the
