@@ -27,10 +27,9 @@ Printed lines (`%.4g`):
 
 | line | meaning |
 |---|---|
-| `model.bw_mhz`, `model.peaking_db` | -3 dB bandwidth and peak of the closed-loop phase transfer, sampled loop at gain code 1 (x1) with `kvco_lock` |
+| `model.bw_mhz`, `model.peaking_db` | -3 dB bandwidth and peak of the closed-loop phase transfer, sampled loop with `kvco_lock` (ss_pump has no gain input, so no gain code scales it; design review E4) |
 | `model.kpd_avg_ua_rad` | detector gain averaged over the reference period, `gm_ss*ad/2*hold_frac` |
 | `model.crossover_mhz`, `model.phase_margin_deg` | unity gain of the open loop L = H/(1 - H) and its phase margin, same loop |
-| `model.bw_mhz_gainG`, `model.peaking_db_gainG` | the same at gain codes 0..3 (Gm x0.7, 1, 1.4, 2; design review R4) |
 | `model.rj_ps` | random jitter estimate, 10 kHz to 100 MHz, from the noise parameters (below) |
 | `model.lock_us` | reset release to the rise of lock, in a cold start whose lock then holds for 5 us (band search, FLL, handover included) |
 | `model.lock_band`, `model.lock_vctl_v`, `model.cal_fail` | band, vctl and cal_fail at the end of that run |
@@ -45,9 +44,9 @@ and the state moves in closed form.
 | loop filter | R in series with C1, both across C2 at vctl. With i constant, Q = C1 v1 + C2 v2 grows as i t and u = v2 - v1 relaxes to i R C1/(C1 + C2) with tau = R C1 C2/(C1 + C2); so v2(s) = a + b s + c exp(-s/tau) |
 | oscillator | f = k0 + k1 vctl + k2 vctl^2 + f_offset, the least-squares quadratic through the band's table (exact for three points); its phase is the closed-form integral of f(v2(s)); a rising stable crossing is an event, found by Newton's method on that integral to 1e-19 s |
 | tuning in the cold start | the quadratic's own slope at the lock point, not kvco_lock: with three table points it is close to the 0.3..0.9 V secant, so the cold start's loop is slower than the linear figures when kvco_lock is steeper (typical sample: about 0.9 against 1.81 GHz/V). A finer table brings them together |
-| tuning in step mode | the line through (V, F) with slope kvco_lock, F the oscillator's frequency at the preset (n_div f_ref unless given), so the model starts with the transistor run's frequency error |
+| tuning in step mode | the line through (V, F) with slope kvco_lock, F the oscillator's frequency at the preset (n_div f_ref unless given): the loop bench gives the block runs' frequency with the samplers clocked, over hold phases |
 | reference | rising edges at k/f_ref from t = 0; falling edges half a period later |
-| sampler and ss_pump | at a rising reference edge with ss_en: held dv = ad sin(2 pi x), x the oscillator's phase past its stable crossing in cycles; pump current gm_ss g dv/2 plus q_ss0/(hold_frac T) for hold_frac of the period, g = 0.7, 1, 1.4, 2 by gain. The stable crossing is where the current retards an early oscillator: the sign follows kvco_lock |
+| sampler and ss_pump | at a rising reference edge with ss_en: held dv = ad sin(2 pi x), x the oscillator's phase past its stable crossing in cycles; pump current gm_ss dv/2 plus q_ss0/(hold_frac T) for hold_frac of the period, whatever the gain code (ss_pump has no gain input). The stable crossing is where the current retards an early oscillator: the sign follows kvco_lock |
 | divider | cleared while bias_en or osc_en is low; div32 rises div_delay after stable crossings n_div/2, 3 n_div/2, ...; ckcnt (osc/2 n_div) toggles div_delay after every n_div-th |
 | pfd_dz and fll_pump | tri-state: ref sets up, div32 sets dn, both clear when both are set. A pulse reaches the pump dead_zone after it starts and lasts to the clear, so pulses under dead_zone never do; i_fll_up into vctl, i_fll_dn out of it, while fll_en |
 | pump compliance | no current into vctl above 2 v_pre (vdd) or out of it below 0 |
@@ -56,7 +55,8 @@ and the state moves in closed form.
 | logic | stepped at each clk edge and each ckcnt edge. Before a rising clk edge the model drives rail_hi = v1 > rail_hi, rail_lo = v1 < rail_lo, inner_hi = v1 > inner_hi, inner_lo = v1 < inner_lo, slip = up or dn (the raw PFD states), pe, rst_n and the bus |
 | quadrature error | e = iq_raw + iq_dvctl (vctl - v_pre) + trim_step (trim - 8), degrees: a higher code is a later Q output (quad_buf), so a wider spacing |
 | phase comparator | v = cmp_slope e (-1 when cmp_inv) + cmp_offset + dac_step (dac - 16); pe = v > 0 when cmp_en and bias_en. It decides on a rising clk edge from the trim set after the edge before, and the logic sees the decision at the next edge |
-| start-up | the oscillator runs at full amplitude from osc_en; the sampler's kick, charge imbalance and the pumps' leakage are not modelled |
+| samplers' kick | at each rising reference edge while the oscillator runs, x the phase error there (s): kick_f0 + kick_fc cos(2 pi x/P) + kick_fs sin(2 pi x/P) added to f until the next edge (P = 1/(n_div f_ref)); absent keys give 0 |
+| start-up | the oscillator runs at full amplitude from osc_en; charge imbalance and the pumps' leakage are not modelled |
 
 ## Linear figures
 
@@ -84,7 +84,7 @@ from 10 kHz to 100 MHz) after a first line `# generated by fortiq_model --noise-
 ## Step mode and the comparison with the transistor loop
 
 `--step` reads only the sampled loop's keys: source, corner, f_ref, n_div, kvco_lock, ad, gm_ss,
-hold_frac, r_lf, c1_lf, c2_lf and v_pre (any other key present is checked and set aside), so the
+hold_frac, r_lf, c1_lf, c2_lf and v_pre, and q_ss0 and the kick keys when present (any other key present is checked and set aside), so the
 loop bench can write them from its own runs. It builds the model, releases reset, and writes the registers 0x1 = B, 0x4 = 0x66 (bias,
 osc, ss and the comparator on; pre and fll off) and 0x0 = 0x0d (band and enables overridden,
 sequencer on hold); it refuses to go on if the logic's outputs are not then as asked. It then sets
@@ -93,13 +93,14 @@ the filter to V (v1 = v2 = V, as the transistor run's .ic), takes the tuning lin
 crossing is S ps from the hold instant (negative: early). The records start at that hold.
 
 The loop bench compares the model with its settling run (below, "The loop bench's two runs"). The
-model takes V as that run's vctl before its first hold, kvco_lock from the block run (the model
-bench's lock deck at the preset band and vctl: the oscillator with its loads and bias, held 30 ns,
-then vctl +/- 50 mV), and F on the settling oscillator's line, which passes through the transistor
-run's frequency at its lock phase with that slope: nothing comes from the record it is judged
-against (design-review E2). ad, gm_ss, hold_frac and q_ss0 (the pump fit's charge at zero held
-difference) come from the model bench's det deck with d4 a sine of the settling run's amplitude
-and level, and R, C1 and C2 from its filt deck, both run by the loop bench at its corner.
+model takes V as that run's vctl before its first hold; kvco_lock from the model bench's
+oscillator run, which the loop bench runs as that bench does at the corner (so the bandwidth row
+and the comparison use one Kvco); F on the line through the kick run's frequency with that slope;
+and the kick keys from the kick run (below). Nothing comes from the record it is judged against,
+nor from the transistor run's closed cycles (design review E2, E24). ad, gm_ss, hold_frac and
+q_ss0 (the pump fit's charge at zero held difference) come from the model bench's det deck with d4
+a sine of the transistor run's amplitude and level, and R, C1 and C2 from its filt deck, both run
+by the loop bench at its corner.
 
 `phase_err_ps` is counted as `edges phase` counts the transistor record: the mean over the
 cycle's stable crossings of (t_i - t_hold) modulo 1/(n_div f_ref), unwrapped within the cycle
@@ -107,7 +108,7 @@ against its first crossing; the first cycle is put in [-P/2, P/2), later ones ar
 cycles. `t` is seconds from the first hold.
 
 The model's lock point is where the held difference's current cancels the pump's offset:
-ad sin(2 pi x) = 2 q_ss0/(g gm_ss hold_frac T) (phase error 0 when q_ss0 is 0); the transistor's
+ad sin(2 pi x) = 2 q_ss0/(gm_ss hold_frac T) (phase error 0 when q_ss0 is 0); the transistor's
 sits at the sampler's lock zero, which the same offset moves. S is the transistor's first-hold
 error against its own final phase, and the model starts S from its own lock point; both records
 are compared as differences from their final values (the mean of the last ten edges).
@@ -122,13 +123,42 @@ fit moved model_err_pct from 15.2 to 9.8 % at typ and from 29.4 to 24.5 % at fas
 parameters as the bench gave them. The bench with q_ss0 and 200 ns closed runs
 (build/signoff/loop_typ_2, loop_fast_2) read 8.2 % at typ and 17.4 % at fast.
 
-Not in the model, nor in the settling run: each reference edge advances the transistor
-oscillator by 0.4 to 0.8 ps (the sampler and its dummy switching), more when the phase is early (a
-cycle's frequency falls 0.013 MHz at typ and 0.018 MHz at fast for each ps of phase). Its value at
-the lock phase is in F, through the transistor run; the part that follows the phase is a weak
-positive feedback, about 1 to 1.5 % of the phase error a cycle. Metric: the largest |model -
-record| over the reference edges, as a share of the step (the record's first-cycle value less its
-final one). The specification's model-agreement row holds it within 20%.
+The samplers' edges move the oscillator (design review E24). The kick run (`kick_at` in
+benches/model.py) measures it on the model bench's oscillator deck held at the clocked 6.4 GHz
+point, its samplers clocked at 200 MHz from the start as in lock. From 28.65 ns the clock takes
+five hold phases a quarter period apart (the fifth the first's again), each for three edges; a
+window from a quarter period after a group's first edge to a quarter period after its third holds
+one rise and one fall at that phase and the tail of an edge at the same phase. Each window's
+frequency is its phase gain over T; its hold phase x is the stable crossing less ref's rise, as
+the loop bench counts it. Fit: f = f_c + d (t - t_mid) + fc cos(2 pi x/P) + fs sin(2 pi x/P).
+f_c, the frequency over hold phases with the samplers clocked, carries the mean kick once; the
+model takes kick_f0 = 0, kick_fc = fc, kick_fs = fs, and the settling run's oscillator the same
+term. A held run's frequency is not used: at these lengths a held and a clocked run of the same
+deck settle apart by more than the kick (docs/failures.md, "a held run's frequency against a
+clocked one's").
+
+| kick run | typ | slow | fast |
+|---|---|---|---|
+| f_c - 6.4 GHz, MHz (kick_f_ghz) | 1.79 | 5.53 | 2.62 |
+| at vctl, V (kvco_vctl_v, the model bench's vctl_6g4) | 0.60495 | 0.56037 | 0.61956 |
+| phase part's amplitude, MHz (kick_amp_mhz) | 0.040 | 0.232 | 0.063 |
+| fc, fs, MHz | -0.039, 0.009 | -0.090, 0.214 | -0.043, -0.046 |
+| fit residual, MHz rms | 0.004 | 0.026 | 0.049 |
+| drift d, MHz a ns | 0.003 | -0.018 | 0.008 |
+| slope at the settling run's lock phase, MHz a ps | +0.0008 | +0.0093 | -0.0016 |
+| slope at the transistor run's last phase, MHz a ps | +0.0005 | +0.0093 | -0.0022 |
+| t_f_less_block_mhz | -1.21 | -0.95 | -2.14 |
+
+The phase part is small: 0.04 to 0.23 MHz, its slope at the lock phase under 0.01 MHz a ps, a
+twentieth of the proportional path's 0.153..0.188 (E24 reads -0.013 / -0.018 MHz a ps at typ /
+fast from other runs; docs/failures.md). t_f_less_block_mhz is the transistor run's closed
+frequency over its last nine cycles (t_f_lock_ghz) less the block runs' line and kick at its vctl
+and last phase: the whole top runs 1 to 2 MHz below the oscillator deck, the deck's loads and the
+transistor run's short settle between them; it is printed, and used nowhere.
+
+Metric: the largest |model - record| over the reference edges, as a share of the step (the
+record's first-cycle value less its final one). The specification's model-agreement row holds it
+within 20%.
 
 ## The loop bench's two runs
 
@@ -143,7 +173,8 @@ the settling run, model_err_pct and `model_*` from the model against the settlin
 | run | on transistors | length | figures |
 |---|---|---|---|
 | transistor | the whole analog top, controls as after handover | open to the first hold at 18 ns (HOLD_T, on the open runs' grid), where a phase step on the reference puts the stable crossing 4 ps early of the lock phase (LOCK_PS); ten reference cycles closed | power_mw (supply over the last 20 ns, two periods of the comparator's clock); `t_count_*`, the oscillator's cycles from the stable crossing nearest one hold to the one nearest the next (32); `t_div32_*`, div32's edges a cycle (1); t_correction_sign, +1 when C1's change over a cycle follows the phase error at its hold with Kvco's sign (slope t_c1_uv_per_ps); t_wander_ps, the phase's peak to peak at the closed cycles' holds; t_f_lock_ghz and t_vctl_lock_v, the oscillator's mean frequency and vctl over the closed cycles after the first, whose oscillator still settles from its start; d4's amplitude (from its slope at the stable crossings) and level |
-| block | the model bench's oscillator deck (`kvco_at`): bias_gen, the oscillator, both samplers clocked, div2_cml, both quad_bufs | its start and first pair of lock plateaus at the preset | kvco_block_ghz_per_v |
+| block: oscillator | the model bench's oscillator run (`osc`, with the start's kicks at typ as that bench runs it): bias_gen, the oscillator, both samplers, div2_cml, both quad_bufs | the table, then the lock plateaus at the lock point | kvco_block_ghz_per_v, kvco_vctl_v (the clocked 6.4 GHz point); the lock band must be the preset's |
+| block: kick | the same deck held at kvco_vctl_v (`kick_at`) | 65 ns: five hold phases from 28.65 ns | `kick_*` (above), t_f_less_block_mhz |
 | settling | both samplers, ss_pump and its AND gate, loop_filter, fll_pump (off), ref_buf, bias_gen | 6 ns, then 200 ns closed from 30 ps early of LOCK_PS | wander_ps, step_ps, `s_*` |
 | fits | the model bench's det and filt decks | | model_err_pct, `model_*` |
 
@@ -154,45 +185,53 @@ where it was asked (OPEN_PS, the open phase at the first hold, then needs typing
 The settling run's oscillator is d4 = cm +/- a sin(2 pi (6.4 GHz (t - t0) + phi)), with dphi/dt =
 Kvco (vctl - v_pre), behind 50 ohm (the drain line's open end looks back into its termination)
 with 70 fF at d4 (40 fF padding, 10 fF wire, 5 fF of the line's last section, 15 fF for
-div2_cml's input); a and cm are the transistor run's, Kvco the block run's. v_pre =
-t_vctl_lock_v + (6.4 GHz - t_f_lock)/Kvco is where the transistor oscillator runs 6.4 GHz at its
-lock phase with its samplers' kick, and the settling run starts there (s_vctl_preset_v). The
-dividers are that load on d4; ref carries 6 fF for ref_div2's and pfd_dz's clock pins and vctl
-50 fF for the steering gate. Not in the settling run: the kick's change with the hold phase
-(design-review E24), the PFD's pulses on the idle FLL pump's switches, d4's harmonics.
+div2_cml's input); a and cm are the transistor run's, Kvco the block run's, and dphi/dt carries
+the kick's phase part, fc cos(2 pi x/P) + fs sin(2 pi x/P) with x = x0 - phi P (continuous, where
+the model holds it over each cycle). v_pre = kvco_vctl_v + (6.4 GHz - f_c)/Kvco is where the block
+runs' oscillator runs 6.4 GHz over hold phases, and the settling run starts there
+(s_vctl_preset_v). The dividers are that load on d4; ref carries 6 fF for ref_div2's and pfd_dz's
+clock pins and vctl 50 fF for the steering gate. Not in the settling run: the PFD's pulses on the
+idle FLL pump's switches, d4's harmonics.
 
-Runs of the bench (schematic): `signoff sim signoff/fortiq.toml loop --corner C -j 1`, this
-bench (ten closed cycles from 18 ns, settling run from 6.275 ns) and the seven-cycle bench before
-it (in brackets), two runs at once on 8 cores shared with other work (load average 6 to 9). These
-ten-cycle runs took t_f_lock_ghz and t_vctl_lock_v over all ten cycles; the bench now takes the
-later nine, which moves s_vctl_preset_v to 0.60441 / 0.55395 / 0.61921 V on the same records and
-has not been run again.
+Runs of the bench (schematic): `signoff sim signoff/fortiq.toml loop --corner C`, this bench and
+the bench before it (main before issue 14's model agreement; in brackets), in the same hour, three
+runs at once on 8 cores shared with other work. The transistor run is the same in both.
 
 | figure | run | typ | slow | fast | row |
 |---|---|---|---|---|---|
-| wander_ps | settling | 0.106 (0.110) | 0.702 (0.667) | 0.106 (0.103) | lock_typ, lock_corners: at most 1 |
-| step_ps | settling | 33.39 (32.16) | 33.08 (31.93) | 30.28 (29.00) | lock_step_typ, lock_step_corners: at least 20 |
-| model_err_pct | model against settling | 8.00 (7.99) | 9.38 (8.66) | 10.28 (9.08) | model_match: at most 20 |
-| power_mw | transistor | 40.09 (40.09) | 38.15 (38.15) | 45.10 (45.10) | power: at most 50, typ |
-| t_count_min / max | transistor | 32 / 32 | 32 / 32 | 32 / 32 | |
-| t_div32_min / max | transistor | 1 / 1 | 1 / 1 | 1 / 1 | |
-| t_correction_sign (t_c1_uv_per_ps) | transistor | +1 (2.23) | +1 (6.61) | +1 (3.30) | |
-| t_start_ps, t_phase_last_ps | transistor | 1.75, 3.18 | 7.14, 11.13 | -0.56, -5.92 | |
-| t_wander_ps | transistor | 1.32 | 1.63 | 5.65 | |
-| t_open_phase_ps (OPEN_PS) | transistor | -40.87 (-40.98) | -36.85 (-36.82) | 4.11 (4.42) | |
-| s_start_ps (asked) | settling | -26.75 (-24.36) | -23.19 (-18.83) | -28.29 (-26.25) | |
-| s_vctl_preset_v | settling | 0.60466 (0.60444) | 0.55413 (0.55401) | 0.61942 (0.61913) | |
+| wander_ps | settling | 0.144 (0.106) | 0.554 (0.702) | 0.145 (0.106) | lock_typ, lock_corners: at most 1 |
+| step_ps | settling | 33.39 (33.39) | 32.50 (33.08) | 30.41 (30.27) | lock_step_typ, lock_step_corners: at least 20 |
+| model_err_pct | model against settling | 8.41 (8.00) | 10.22 (9.29) | 10.62 (10.03) | model_match: at most 20 |
+| power_mw | transistor | 40.09 | 38.15 | 45.10 | power: at most 50, typ |
+| kvco_block_ghz_per_v | block | 1.0213 (1.0020) | 0.7172 (0.7294) | 1.3266 (1.3024) | the model bench's kvco_lock: 1.0213 / 0.7172 / 1.3266 |
+| s_vctl_preset_v | settling | 0.60319 (0.60441) | 0.55265 (0.55395) | 0.61759 (0.61921) | |
+| s_start_ps | settling | -26.72 (-26.75) | -22.97 (-23.19) | -28.31 (-28.29) | |
+| s_phase_final_ps | settling | 7.72 (7.67) | 10.42 (10.70) | 3.56 (3.43) | |
+| t_f_lock_ghz, t_vctl_lock_v | transistor | 6.40005, 0.60446 | 6.39961, 0.55342 | 6.40067, 0.61972 | |
+| t_wander_ps, t_open_phase_ps | transistor | 1.32, -40.87 | 1.63, -36.85 | 5.65, 4.11 | |
 
-Minutes of one core (the children's CPU time) move with the machine's speed, by a third between
-runs of the same deck (the block run read 1.20 to 1.94): only runs made at the same time compare.
-At typ, both benches started together: 18.51 against 17.24 (transistor 10.27 against 9.47, block
-1.35 / 1.23, settling 6.32 / 6.15, fits 0.57 / 0.39), 7 % more. The transistor run is 68.5 ns
-against 63.5; the settling run 206 against 216. Runs at other times: ten-cycle 21.94 / 20.55 /
-22.63 (transistor 12.63 / 11.84 / 13.33), seven-cycle 20.16 / 20.99 / 21.80. The open part to
-18 ns leaves too little of a settled open oscillator to read t_f_open_ghz: the seven-cycle
-bench's kick against the open phase read +0.67 / -0.11 / +2.11 MHz, the 2 MHz at fast that left
-the whole run's C1 correcting at 200 ns (docs/failures.md, "lock_corners at fast"); the settling
-run starts from a preset that includes it.
+The bench before took s_vctl_preset_v from the transistor run's closed cycles (t_f_lock_ghz,
+t_vctl_lock_v) and Kvco from a block run at the typed preset; this one from the block runs alone,
+1.2 to 1.6 mV lower, the block runs' oscillator running 1 to 2 MHz above the whole top
+(t_f_less_block_mhz). model_err_pct moves by +0.41 / +0.93 / +0.59 points; the settling run's
+lock phase by 0.06 to 0.28 ps.
+
+Minutes of one core (the bench's `minutes_*`, the children's CPU time):
+
+| part | typ | slow | fast |
+|---|---|---|---|
+| transistor | 5.02 (5.63) | 5.03 (5.75) | 5.31 (6.37) |
+| block: oscillator run (before: `kvco_at`) | 1.50 (0.67) | 1.13 (0.66) | 1.30 (0.68) |
+| block: kick run | 1.38 | 1.49 | 1.35 |
+| settling | 2.63 (3.24) | 2.64 (3.08) | 2.65 (3.01) |
+| fits | 0.15 (0.17) | 0.17 (0.17) | 0.17 (0.17) |
+| total | 10.68 (9.70) | 10.46 (9.65) | 10.77 (10.23) |
+
+The block runs add 2.0 to 2.2 minutes a corner (the oscillator run 0.5 to 0.8 more than
+`kvco_at`, the kick run 1.35 to 1.49); the totals moved less (+0.5 to +1.0) because the same
+transistor and settling decks ran 0.4 to 1.1 minutes faster in the later runs: minutes of one
+deck move by 10 to 20 % with the machine's load. Three corners: 31.9 minutes, within the budget
+table's 75 for the loop on the earlier machine (about 37 on this one).
 
 Against the whole run (`make lock`, typ): the bench's settling deck started from the whole run's
 first-hold phase (-30.2 ps), on the line of the bench's first transistor run at typ, settles to a
@@ -227,6 +266,7 @@ cmp_slope, trim_step or dac_step, and a negative dead_zone, div_delay, in_inband
 | gm_ss | S | pump current gm_ss dv/2 while held |
 | hold_frac | 1 | share of the reference period the pump is on |
 | q_ss0 | C | optional: ss_pump's charge into vctl a hold at zero held difference (the sampled loop's linear figures leave it out) |
+| kick_f0, kick_fc, kick_fs | Hz | optional, all three or none: the samplers' kick on the oscillator over the cycle after a hold at phase x, kick_f0 + kick_fc cos(2 pi x/P) + kick_fs sin(2 pi x/P) (the linear figures leave it out) |
 | i_fll_up, i_fll_dn | A | helper pump currents |
 | dead_zone | s | PFD dead zone |
 | div_delay | s | d4 to div32 and ckcnt |
@@ -504,9 +544,12 @@ Free functions: `cold_start(p, hold, limit, t_release)` (what `model.lock_us` ru
 | step | a 1 ps step in the event model against the sampled recursion x[k+1] = A x[k] + b i[k] at each hold, within 1% of the step; settled within 30 cycles |
 | step, preset frequency | from a zero step with the preset 1 MHz high, the second hold comes df T / f0 (0.781 ps) early, within 0.1% |
 | step, pump offset | with q_ss0 = 0.3 gm_ss ad hold_frac T the lock point sits at -asin(0.6)/(2 pi f0) (-16 ps) within 0.1%, and a zero step from it drifts under 0.01 ps over 30 cycles |
+| kick keys | kick_f0 and kick_fs without kick_fc are refused by name |
+| kick, open loop | vctl forced, f = n_div f_ref, kick 0.5 + 0.4 cos - 0.3 sin MHz: the phase error moves -f_kick(x) T/f a cycle, within 0.1% of its largest move (0.78 ps), over 60 cycles |
+| kick, closed | a constant 1 MHz kick from a zero step: vctl takes it up, the phase returns to its lock point within 0.01 ps after 600 cycles |
 | cold start | the typical sample locks within 10 us and holds 5 us; no cal_fail through lock and trim |
 
-Last run: 27 passed, 0 failed, with the pump-offset case (build/bin/test_model on the loop branch).
+Last run: 30 passed, 0 failed, with the kick cases (`make model-test` on the agree-14 branch).
 
 ## Results (model, typical sample parameters)
 
@@ -520,8 +563,6 @@ figures at typical (above), not the model bench's fits; no other corner has been
 | crossover_mhz, phase_margin_deg | 10.6, 62.8 | |
 | lock_us | 5.99 (band 3, vctl 0.512 V) | at most 10 us |
 | rj_ps | 0.36 (oscillator and in-band noise from the architecture's budgets, not measured) | at most 1.5 ps |
-| bandwidth at gain codes 0 / 1 / 2 / 3, MHz | 11.8 / 17.9 / 25.2 / 34.1 | |
-| peaking at gain codes 0 / 1 / 2 / 3, dB | 0.59 / 0.47 / 0.68 / 1.83 | |
 
 Sweep (`--sweep`, typical sample, 2.8 s): 72 cold starts over 0..70 MHz (band step 75 MHz) and 8
 ckcnt phases, all locked and held, none took the band step, lock at 5.99 us in every run (the
@@ -549,6 +590,7 @@ fit at the corner (model_err_pct).
 The loop bench in the closing CI run of the logic, model and corners issue (the model with the
 pump's offset q_ss0, Kvco and the frequency at the preset from the closed run): model_err_pct 8.2
 / 13.3 / 17.4 % at typ / slow / fast, against the row's 20; Kvco from the closed run 1.03 / 0.72 /
-1.07 GHz/V. The samplers' edge kick on the oscillator is not in the model. Since then the
-comparison is with the settling run, nothing taken from it: 8.05 / 8.73 / 9.30 % (above, "The
+1.07 GHz/V. The samplers' edge kick on the oscillator was not in the model. Since then the
+comparison is with the settling run, and (issue 14) the settling run's oscillator and the model
+take Kvco, the frequency and the kick from block runs alone: 8.41 / 10.22 / 10.62 % (above, "The
 loop bench's two runs").
