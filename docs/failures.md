@@ -1854,3 +1854,47 @@ left the pending list.
   below 12 codes a step at the highest slope, more codes, or less offset. The warming rate is the
   bench's, not a measured one.
 - Run: `bash benches/logic.sh` (the logic bench, model and Verilated logic).
+
+## Loop bench, the model's agreement from block runs (issue 14)
+
+### loop bench: a held run's frequency against a clocked one's is not the kick at these lengths
+- Symptom: two runs of the model bench's oscillator deck held at the preset, alike but for the
+  samplers' clock (one clocked at 200 MHz throughout, with the hold phase a quarter period later
+  every 7.5 ns from 13.65 ns; the other held from 3.65 ns), read the clocked run's frequency less
+  the held one's in four windows from 14.9 to 42.6 ns as +1.01, +0.47, +0.10, -0.46 MHz at typ and
+  +0.88, +0.09, -0.68, -1.42 at fast: it falls 0.5 to 0.8 MHz a window in time order, whatever
+  the hold phase (+3, -40, -86, +29 ps at typ). With a drift term the fit reads a mean kick of
+  +0.28 / -0.28 MHz (typ / fast) and no phase part above 0.1 MHz; design review E24 gives
+  +0.51..1.02.
+- Cause: the two starts part. The held run stops its samplers in the amplitude loop's overshoot
+  (its frequency 72 MHz high at 6 ns, 2 MHz low at 18 ns, then creeping up 0.08 MHz a ns to
+  42 ns); the clocked one keeps them, and up to 43 ns the two still settle apart by more than the
+  kick.
+- Fix: the kick run, one run with the samplers clocked from the start as in lock: its frequency
+  over hold phases (f_c) carries the mean kick once, and the model and the settling run take the
+  kick's phase part as a term (kick_f0 = 0). The issue's frequency from a run with the samplers
+  held is not taken: open. A held and a clocked run long enough to settle (over 60 ns each, about
+  1.5 minutes of one core more a corner) would give the mean kick on its own.
+- Run: both forms at typ and fast by `signoff sim signoff/fortiq.toml loop --corner C`, the bench
+  cut by hand to the block runs (not committed).
+
+### loop bench: the kick run from 23.65 ns read slow's start
+- Symptom: from 23.65 ns slow's first window read 6.48 MHz above 6.4 GHz and the fifth, a period
+  later at the same phase, 5.24; the fit's residual was 0.107 MHz and its phase slope at the lock
+  phase +0.014 MHz a ps. typ's first window read 0.26 MHz above its fifth.
+- Cause: the clocked oscillator's start: at slow 6.57 MHz high over 25..30 ns, 5.6..5.8 from
+  30 ns (5 ns means).
+- Fix: the first group at 28.65 ns (about 0.1 minute of one core). Residual then 0.004 / 0.026 /
+  0.049 MHz (typ / slow / fast).
+- Run: the loop bench at three corners, both starts.
+
+### loop bench: the kick's phase slope in the block runs is a twentieth of E24's
+- Symptom: the kick run's slope at the lock phase is +0.0008 / +0.0093 / -0.0016 MHz a ps (typ /
+  slow / fast), its phase part 0.04 / 0.23 / 0.06 MHz; design review E24 reads -0.013 / -0.018 MHz
+  a ps at typ / fast.
+- Cause: not found. The kick run holds vctl, and its windows read within 0.05 MHz of the fit
+  (typ 0.004); E24's figures came from other runs, which this branch did not repeat.
+- Fix: none; the model and the settling run carry the measured term, so both sides of
+  model_err_pct hold the same kick. model_match is met at every corner (8.41 / 10.22 / 10.62 %).
+- Run: the loop bench at three corners (docs/model.md, "Step mode and the comparison with the
+  transistor loop").
