@@ -1863,8 +1863,8 @@ left the pending list.
   every 7.5 ns from 13.65 ns; the other held from 3.65 ns), read the clocked run's frequency less
   the held one's in four windows from 14.9 to 42.6 ns as +1.01, +0.47, +0.10, -0.46 MHz at typ and
   +0.88, +0.09, -0.68, -1.42 at fast: it falls 0.5 to 0.8 MHz a window in time order, whatever
-  the hold phase (+3, -40, -86, +29 ps at typ). With a drift term the fit reads a mean kick of
-  +0.28 / -0.28 MHz (typ / fast) and no phase part above 0.1 MHz; design review E24 gives
+  the hold phase (+3, -40, +74, +29 ps at typ). With a drift term the fit reads a mean kick of
+  +0.28 / -0.28 MHz (typ / fast) and a phase part of 0.11 / 0.02 MHz; design review E24 gives
   +0.51..1.02.
 - Cause: the two starts part. The held run stops its samplers in the amplitude loop's overshoot
   (its frequency 72 MHz high at 6 ns, 2 MHz low at 18 ns, then creeping up 0.08 MHz a ns to
