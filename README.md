@@ -99,11 +99,12 @@ Other figures (same run unless named):
   runs: the transistor run, the whole analog top on transistors open to the first hold at 18 ns
   and closed for ten reference cycles (power_mw; 32 oscillator cycles and one div32 edge in
   every cycle; a correction of the right sign), and the settling run, a behavioural oscillator
-  (Kvco 1.00 / 0.73 / 1.30 GHz/V from the model bench's oscillator deck held at the preset)
   behind the samplers, pump, filter, ref_buf and bias on transistors for 200 ns (wander_ps,
-  step_ps, model_err_pct). The closed transistor oscillator runs +0.67 / -0.11 / +2.11 MHz from
-  the open run at the same vctl: the samplers' kick at the lock phase, which the settling run's
-  preset carries. `make lock` keeps the whole top's 200 ns closed run at typ (its last run: 0.305 ps wander,
+  step_ps, model_err_pct). Since issue 14 the settling run's oscillator and the model take Kvco
+  (the model bench's kvco_lock, 1.02 / 0.72 / 1.33 GHz/V), the frequency and the samplers' kick
+  from block runs alone, nothing from the transistor run's closed cycles: model_err_pct 8.41 /
+  10.22 / 10.62 % in this branch's loop bench runs (docs/model.md, "Step mode and the comparison
+  with the transistor loop"). `make lock` keeps the whole top's 200 ns closed run at typ (its last run: 0.305 ps wander,
   35.9 ps step, 39.95 mW; not rerun on these benches) and
   `docs/plots/lock_typ.png` is its record.
 - Quad bench (docs/quad.md): comparator slope at the plates 20.8..31.0 / 6.6..8.7 / 37.7..51.6

@@ -242,7 +242,9 @@ lock phase 2.4 ps later (8.08 against 5.64 ps) and stays within 2.86 ps of the w
 (6.40009 GHz at 0.6055 V, open phase -41.86 ps), then the whole top closed for 200 ns from 30 ps
 early of the stable crossing: wander_ps 0.305, step_ps 35.86, power_mw 39.95, model_err_pct
 14.7 with Kvco from the block run (1.002 GHz/V) and F from the open run; 45.5 minutes of one
-core (open 4.8, block 1.8, closed 37.9, fits 1.0). docs/plots/lock_typ.png is its record.
+core (open 4.8, block 1.8, closed 37.9, fits 1.0). docs/plots/lock_typ.png is its record. This
+mode keeps `kvco_at` at the preset and F from the clocked open run, with no kick term in the
+model; it was not brought to the block runs above, nor run in issue 14.
 
 ## Parameter file
 
