@@ -298,11 +298,12 @@ noise and in_inband (the architecture's jitter budget) and pn_osc_corner (a plac
 ## Model bench (benches/model.py)
 
 `signoff sim signoff/fortiq.toml model --corner C` fits every block at the corner, writes
-`model_params.txt` and runs `build/bin/fortiq_model` on it. The loop bench imports `det` and `filt`.
+`model_params.txt` and runs `build/bin/fortiq_model` on it. The loop bench imports `osc`, `kick_at`, `det` and `filt`.
 
 | deck | circuit | fits | step, length |
 |---|---|---|---|
 | osc | bias_gen, dvco, sampler and dummy (logic clock), div2_cml into 5 fF, quad_buf I and Q into 110 fF | f_band0..7, kvco_lock, iq_raw, iq_dvctl, v_pre; d4 and g1 amplitude and level for the decks below; at typ the kicks (docs/noise.md) | 3 ps; 69.9 ns at typ, 58.4 ns at slow, 57.9 ns at fast |
+| kick (loop bench only) | the osc deck held at its clocked 6.4 GHz point, the samplers clocked throughout | the frequency over hold phases and the kick's phase part (`kick_at`, above) | 3 ps; 65 ns |
 | det | bias_gen, ref_buf, sampler, dummy, ss_pump; d4 a sine 25 MHz off 6.4 GHz | ad, gm_ss, hold_frac, q_ss0 (pump_q0_fc), ref_slew, held_cm | 10 ps; 53 ns |
 | filt | loop_filter | r_lf, c1_lf, c2_lf (.ac fit), rail and inner trips (.dc) | |
 | pump | fll_pump at vctl = vref | i_fll_up, i_fll_dn (.op) | |
