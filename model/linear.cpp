@@ -9,7 +9,6 @@ namespace fortiq {
 namespace {
 
 constexpr double kPi = 3.14159265358979323846;
-constexpr double kBoltzmann = 1.380649e-23;
 
 struct State {
     double q, u, theta;
@@ -124,39 +123,66 @@ LoopFigures loop_figures(const Params& p, double gain) {
     return {found ? bw : NAN, 20 * std::log10(peak), kpd_avg, fc, pm};
 }
 
-// out-of-band shaping by 1 - H (oscillator); a current at vctl reaches the phase through
-// G = Z 2 pi Kvco / s and the loop's 1 - H; the filter R's noise voltage through C1/(Ct + s R C1 C2)
+double spectrum_at(const std::vector<double>& fs, const std::vector<double>& s, double f) {
+    if (f <= fs.front()) return s.front();
+    if (f >= fs.back()) return s.back();
+    size_t i = 1;
+    while (fs[i] < f) ++i;
+    double a = s[i - 1], b = s[i];
+    double x = std::log(f / fs[i - 1]) / std::log(fs[i] / fs[i - 1]);
+    if (a <= 0 || b <= 0) return a + (b - a) * x;
+    return a * std::pow(b / a, x);
+}
+
+// the oscillator's own noise and the tuning path's (at vctl, through 2 pi Kvco / s) are shaped
+// by 1 - H; a current at the filter input reaches the phase through G = Z 2 pi Kvco / s and
+// 1 - H; the filter's open-circuit noise at vctl as the tuning path's
 std::vector<NoisePoint> phase_noise(const Params& p, double f_lo, double f_hi, int n) {
     SampledLoop L(p);
     std::vector<NoisePoint> out;
     double ct = p.c1_lf + p.c2_lf, cs = p.c1_lf * p.c2_lf / ct;
     double kvco_rad = 2 * kPi * p.kvco_lock;
-    double en2 = 4 * kBoltzmann * (p.temp + 273.15) * p.r_lf;
     for (int i = 0; i < n; ++i) {
         double f = f_lo * std::pow(f_hi / f_lo, n == 1 ? 0.0 : double(i) / (n - 1));
         cplx s(0, 2 * kPi * f);
         cplx h = L.h(f), e = 1.0 - h;
         cplx z = (1.0 + s * p.r_lf * p.c1_lf) / (s * ct * (1.0 + s * p.r_lf * cs));
-        cplx g = z * kvco_rad / s;
-        cplx he = p.c1_lf / (ct + s * p.r_lf * p.c1_lf * p.c2_lf);
+        double gi = std::norm(z * kvco_rad / s * e), gv = std::norm(kvco_rad / s * e);
         double l_osc = p.pn_osc_1m + 20 * std::log10(1e6 / f);
         double s_osc = 2 * std::pow(10.0, l_osc / 10) * (1 + p.pn_osc_corner / f);
+        auto at = [&](const std::vector<double>& sp) { return spectrum_at(p.noise_f, sp, f); };
         NoisePoint np;
         np.f = f;
         np.osc = std::norm(e) * s_osc;
-        np.inband = std::norm(g * e) * p.in_inband;
-        np.filter_r = std::norm(he * kvco_rad / s * e) * en2;
+        np.tune = gv * at(p.vn_tune);
+        np.kt = gi * at(p.in_kt);
+        np.pump = gi * at(p.in_pump);
+        np.ref = gi * at(p.in_ref);
+        np.filter_r = gv * at(p.vn_filt);
         out.push_back(np);
     }
     return out;
 }
 
-double rj_seconds(const Params& p, double f_lo, double f_hi) {
+// trapezoids on a log grid of 4001 points
+NoisePoint integrated_noise(const Params& p, double f_lo, double f_hi) {
     const int n = 4001;
     auto pts = phase_noise(p, f_lo, f_hi, n);
-    double var = 0;
-    for (int i = 1; i < n; ++i) var += (pts[i].f - pts[i - 1].f) * (pts[i].total() + pts[i - 1].total()) / 2;
-    return std::sqrt(var) / (2 * kPi * p.f_ref * p.n_div);
+    NoisePoint v{0, 0, 0, 0, 0, 0, 0};
+    for (int i = 1; i < n; ++i) {
+        double w = (pts[i].f - pts[i - 1].f) / 2;
+        v.osc += w * (pts[i].osc + pts[i - 1].osc);
+        v.tune += w * (pts[i].tune + pts[i - 1].tune);
+        v.kt += w * (pts[i].kt + pts[i - 1].kt);
+        v.pump += w * (pts[i].pump + pts[i - 1].pump);
+        v.ref += w * (pts[i].ref + pts[i - 1].ref);
+        v.filter_r += w * (pts[i].filter_r + pts[i - 1].filter_r);
+    }
+    return v;
+}
+
+double rj_seconds(const Params& p, double f_lo, double f_hi) {
+    return std::sqrt(integrated_noise(p, f_lo, f_hi).total()) / (2 * kPi * p.f_ref * p.n_div);
 }
 
 }  // namespace fortiq

@@ -28,12 +28,17 @@ struct LoopFigures {
 
 LoopFigures loop_figures(const Params& p, double gain = 1.0);
 
+// each source's phase noise at the output, rad^2/Hz, single sided; integrated, rad^2
 struct NoisePoint {
-    double f, osc, inband, filter_r;   // rad^2/Hz, single sided, at the output
-    double total() const { return osc + inband + filter_r; }
+    double f, osc, tune, kt, pump, ref, filter_r;
+    double inband() const { return kt + pump + ref; }
+    double total() const { return osc + tune + inband() + filter_r; }
 };
 
+// a spectrum given on the grid fs: log-log between points, flat beyond the ends
+double spectrum_at(const std::vector<double>& fs, const std::vector<double>& s, double f);
 std::vector<NoisePoint> phase_noise(const Params& p, double f_lo, double f_hi, int n);
+NoisePoint integrated_noise(const Params& p, double f_lo, double f_hi);
 double rj_seconds(const Params& p, double f_lo, double f_hi);
 
 }  // namespace fortiq

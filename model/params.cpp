@@ -49,9 +49,15 @@ Params parse_params(const std::string& text, const std::string& name, bool step_
         {"inner_hi", &p.inner_hi},   {"inner_lo", &p.inner_lo},   {"cmp_slope", &p.cmp_slope},
         {"cmp_offset", &p.cmp_offset}, {"iq_raw", &p.iq_raw},     {"iq_dvctl", &p.iq_dvctl},
         {"trim_step", &p.trim_step}, {"dac_step", &p.dac_step},   {"pn_osc_1m", &p.pn_osc_1m},
-        {"pn_osc_corner", &p.pn_osc_corner}, {"in_inband", &p.in_inband}, {"temp", &p.temp},
+        {"pn_osc_corner", &p.pn_osc_corner}, {"temp", &p.temp},
         {"q_ss0", &p.q_ss0},
     };
+    std::map<std::string, std::vector<double>*> spectra = {
+        {"noise_f", &p.noise_f}, {"in_kt", &p.in_kt},     {"in_pump", &p.in_pump},
+        {"in_ref", &p.in_ref},   {"vn_filt", &p.vn_filt}, {"vn_tune", &p.vn_tune},
+    };
+    const std::vector<std::string> noise_keys = {"pn_osc_1m", "pn_osc_corner", "noise_f", "in_kt",
+                                                 "in_pump",   "in_ref",        "vn_filt", "vn_tune"};
     std::vector<std::string> order = {"source", "corner", "f_ref", "n_div", "vctl_pts"};
     for (int b = 0; b < 8; ++b) order.push_back("f_band" + std::to_string(b));
     for (const char* k : {"kvco_lock", "ad", "gm_ss", "hold_frac", "i_fll_up", "i_fll_dn", "dead_zone",
@@ -91,6 +97,8 @@ Params parse_params(const std::string& text, const std::string& name, bool step_
             p.vctl_pts = numbers(key, value, where);
         } else if (key.rfind("f_band", 0) == 0 && key.size() == 7 && key[6] >= '0' && key[6] <= '7') {
             p.f_band[key[6] - '0'] = numbers(key, value, where);
+        } else if (spectra.count(key)) {
+            *spectra[key] = numbers(key, value, where);
         } else if (scalars.count(key)) {
             auto v = numbers(key, value, where);
             if (v.size() != 1) throw ParamError(where + ": " + key + ": needs one value, has " + std::to_string(v.size()));
@@ -116,11 +124,26 @@ Params parse_params(const std::string& text, const std::string& name, bool step_
     }
     for (const auto& k : order)
         if (!seen[k]) throw ParamError(name + ": missing key '" + k + "'");
-    int noise_keys = seen["pn_osc_1m"] + seen["pn_osc_corner"] + seen["in_inband"];
-    if (noise_keys != 0 && noise_keys != 3)
-        for (const char* k : {"pn_osc_1m", "pn_osc_corner", "in_inband"})
-            if (!seen[k]) throw ParamError(name + ": missing key '" + k + "' (the noise keys come all three or none)");
-    p.has_noise = noise_keys == 3;
+    size_t n_noise = 0;
+    for (const auto& k : noise_keys) n_noise += seen[k];
+    if (n_noise != 0 && n_noise != noise_keys.size())
+        for (const auto& k : noise_keys)
+            if (!seen[k]) throw ParamError(name + ": missing key '" + k + "' (the noise keys come all or none)");
+    p.has_noise = n_noise == noise_keys.size();
+    if (p.has_noise) {
+        if (p.noise_f.size() < 2) throw ParamError(name + ": noise_f: needs 2 points or more");
+        for (size_t i = 0; i < p.noise_f.size(); ++i)
+            if (!(p.noise_f[i] > 0) || (i > 0 && !(p.noise_f[i] > p.noise_f[i - 1])))
+                throw ParamError(name + ": noise_f: must rise and stay above 0");
+        for (const auto& [k, v] : spectra) {
+            if (k == "noise_f") continue;
+            if (v->size() != p.noise_f.size())
+                throw ParamError(name + ": " + k + ": has " + std::to_string(v->size()) + " values for " +
+                                 std::to_string(p.noise_f.size()) + " noise_f points");
+            for (double x : *v)
+                if (x < 0) throw ParamError(name + ": " + k + ": a density can't be negative");
+        }
+    }
 
     if (p.vctl_pts.size() < 2) throw ParamError(name + ": vctl_pts: needs 2 points or more");
     for (int b = 0; b < 8; ++b)
@@ -141,8 +164,8 @@ Params parse_params(const std::string& text, const std::string& name, bool step_
     positive("dac_step", p.dac_step);
     if (!(p.hold_frac > 0 && p.hold_frac < 1)) throw ParamError(name + ": hold_frac: must lie in (0, 1)");
     if (p.kvco_lock == 0) throw ParamError(name + ": kvco_lock: must not be 0");
-    if (p.dead_zone < 0 || p.div_delay < 0 || p.in_inband < 0 || p.pn_osc_corner < 0)
-        throw ParamError(name + ": dead_zone, div_delay, in_inband and pn_osc_corner can't be negative");
+    if (p.dead_zone < 0 || p.div_delay < 0 || p.pn_osc_corner < 0)
+        throw ParamError(name + ": dead_zone, div_delay and pn_osc_corner can't be negative");
     return p;
 }
 

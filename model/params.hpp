@@ -24,10 +24,14 @@ struct Params {
     double cmp_slope = 0, cmp_offset = 0;
     double iq_raw = 0, iq_dvctl = 0;
     double trim_step = 0, dac_step = 0;
-    // noise keys: all three or none (no rj estimate then)
+    // noise keys: all or none (no rj estimate then). The spectra are one-sided densities on the
+    // grid noise_f, read log-log between its points and flat beyond them.
     bool has_noise = false;
     double pn_osc_1m = 0, pn_osc_corner = 0;
-    double in_inband = 0;
+    std::vector<double> noise_f;                  // Hz, rising
+    std::vector<double> in_kt, in_pump, in_ref;   // A^2/Hz at the filter input
+    std::vector<double> vn_filt;                  // V^2/Hz, the filter's open-circuit noise at vctl
+    std::vector<double> vn_tune;                  // V^2/Hz, the tuning path referred to vctl
     double temp = 0;
 };
 

@@ -114,10 +114,23 @@ void test_params(const std::string& root) {
     check(e.find("missing key 'gm_ss'") != std::string::npos, "params: a missing gm_ss is named (" + e + ")");
     e = param_error(without_key(text, "f_band5"));
     check(e.find("missing key 'f_band5'") != std::string::npos, "params: a missing f_band5 is named (" + e + ")");
-    e = param_error(without_key(text, "in_inband"));
-    check(e.find("missing key 'in_inband'") != std::string::npos, "params: two noise keys of three are refused (" + e + ")");
-    e = param_error(without_key(without_key(without_key(text, "in_inband"), "pn_osc_1m"), "pn_osc_corner"));
-    check(e.empty(), "params: a file without the three noise keys reads (" + e + ")");
+    e = param_error(without_key(text, "vn_tune"));
+    check(e.find("missing key 'vn_tune'") != std::string::npos, "params: a noise set without the tuning path is refused (" + e + ")");
+    e = param_error(without_key(text, "in_pump"));
+    check(e.find("missing key 'in_pump'") != std::string::npos, "params: a noise set without the pump is refused (" + e + ")");
+    std::string quiet = text;
+    for (const char* k : {"pn_osc_1m", "pn_osc_corner", "noise_f", "in_kt", "in_pump", "in_ref", "vn_filt", "vn_tune"})
+        quiet = without_key(quiet, k);
+    e = param_error(quiet);
+    check(e.empty(), "params: a file without the noise keys reads (" + e + ")");
+    e = param_error(without_key(text, "in_kt") + "in_kt = 0 0 0\n");
+    check(e.find("in_kt") != std::string::npos, "params: a spectrum off the noise_f grid is refused (" + e + ")");
+    e = param_error(without_key(text, "noise_f") + "noise_f = 1e4 1e6 1e5 1e7 1e8\n");
+    check(e.find("noise_f") != std::string::npos, "params: a noise_f that does not rise is refused (" + e + ")");
+    e = param_error(without_key(text, "in_ref") + "in_ref = 0 0 -1e-24 0 0\n");
+    check(e.find("in_ref") != std::string::npos, "params: a negative density is refused (" + e + ")");
+    e = param_error(text + "in_inband = 1e-23\n");
+    check(e.find("unknown key 'in_inband'") != std::string::npos, "params: the white in_inband of old files is refused (" + e + ")");
     e = param_error(text + "kvco_typ = 1e9\n");
     check(e.find("unknown key 'kvco_typ'") != std::string::npos, "params: an unknown key is named (" + e + ")");
     e = param_error(without_key(text, "f_band2") + "f_band2 = 6.2e9 6.5e9\n");
@@ -228,15 +241,53 @@ void test_linear(const std::string& root) {
                   af.fc_hz / 1e6, af.bw_hz / 1e6, af.peaking_db);
     check(near(af.fc_hz, 3.8e6, 0.03) && near(af.bw_hz, 4.9e6, 0.05) && std::fabs(af.peaking_db - 1.0) < 0.1, what);
 
-    // in-band current noise well inside the loop: phase noise in / Kpd^2
+    // in-band current noise well inside the loop: phase noise in / Kpd^2, with the three
+    // currents' spectra summed at 10 kHz
     Params n = p;
     n.pn_osc_1m = -300;
-    n.temp = -273.15;
+    n.noise_f = {1e3, 1e5, 1e7};
+    n.in_kt = {1e-24, 2e-25, 1e-25};
+    n.in_pump = {8e-24, 1e-24, 1e-25};
+    n.in_ref = {3e-25, 3e-25, 3e-25};
+    n.vn_filt = n.vn_tune = {0, 0, 0};
     auto pts = phase_noise(n, 1e4, 1e4, 1);
     double kpd = n.gm_ss * n.ad / 2 * n.hold_frac;
-    std::snprintf(what, sizeof what, "noise: in-band current at 10 kHz gives %.4g rad^2/Hz against in/Kpd^2 %.4g",
-                  pts[0].total(), n.in_inband / (kpd * kpd));
-    check(near(pts[0].total(), n.in_inband / (kpd * kpd), 0.01), what);
+    // log-log at 10 kHz, half way (in log f) from 1 kHz to 100 kHz: the geometric mean
+    double in10k = std::sqrt(1e-24 * 2e-25) + std::sqrt(8e-24 * 1e-24) + 3e-25;
+    std::snprintf(what, sizeof what, "noise: in-band currents at 10 kHz give %.4g rad^2/Hz against in/Kpd^2 %.4g",
+                  pts[0].total(), in10k / (kpd * kpd));
+    check(near(pts[0].total(), in10k / (kpd * kpd), 0.01), what);
+
+    // the spectra read flat beyond their grid
+    check(spectrum_at(n.noise_f, n.in_pump, 10) == 8e-24 && spectrum_at(n.noise_f, n.in_pump, 1e9) == 1e-25,
+          "noise: a spectrum reads flat beyond its grid");
+
+    // design review E1: 41 nV/rtHz white with a 6.1 MHz corner at vctl, 1.048 GHz/V: -81.9 dBc/Hz
+    // at 1 MHz free running, the loop's 1 - H taken off
+    Params t = n;
+    t.kvco_lock = 1.048e9;
+    t.noise_f = {1e4, 1e5, 1e6, 1e7, 1e8};
+    t.in_kt = t.in_pump = t.in_ref = {0, 0, 0, 0, 0};
+    t.vn_tune.clear();
+    for (double f : t.noise_f) t.vn_tune.push_back(41e-9 * 41e-9 * (1 + 6.1e6 / f));
+    t.vn_filt = {0, 0, 0, 0, 0};
+    SampledLoop Lt(t);
+    auto tp = phase_noise(t, 1e6, 1e6, 1)[0];
+    double l_free = 10 * std::log10(tp.tune / std::norm(1.0 - Lt.h(1e6)) / 2);
+    std::snprintf(what, sizeof what, "noise: the tuning path of design review E1 gives %.2f dBc/Hz at 1 MHz free running against -81.9",
+                  l_free);
+    check(std::fabs(l_free + 81.9) < 0.08, what);   // the review's figure to one decimal
+
+    // the filter's open-circuit noise at vctl is referred as the tuning path's
+    Params fl = t;
+    fl.vn_filt = fl.vn_tune;
+    fl.vn_tune = {0, 0, 0, 0, 0};
+    auto fp = phase_noise(fl, 3e6, 3e6, 1)[0];
+    check(near(fp.filter_r, phase_noise(t, 3e6, 3e6, 1)[0].tune, 1e-12),
+          "noise: the filter's noise at vctl and the tuning path's take the same path");
+    NoisePoint v = integrated_noise(t, 1e4, 1e8);
+    std::snprintf(what, sizeof what, "noise: rj is the root of the sources' variances (%.4g ps)", rj_seconds(t, 1e4, 1e8) * 1e12);
+    check(near(rj_seconds(t, 1e4, 1e8), std::sqrt(v.total()) / (2 * pi * t.f_ref * t.n_div), 1e-12), what);
 }
 
 // the event model's small step against the sampled loop's recursion from the same state
