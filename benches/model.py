@@ -58,6 +58,8 @@ PFD_STEP = 100e-12
 PFD_LEADS = 7        # leads of -0.3..0.3 ns
 PFD_PERIOD = 2e-9    # the PFD resets within 1 ns: a 500 MHz cycle reads the 200 MHz dead zone
 BOLTZ = 1.380649e-23
+NOISE_DEC = 5        # the noise spectra's grid: 10 kHz to 100 MHz, 5 points a decade
+NOISE_F = 10.0 ** (4 + np.arange(4 * NOISE_DEC + 1) / NOISE_DEC)
 
 # kicked nodes of the dvco instance, by class. The tail mirror's gate (nda) is not kicked: a charge there moves the frequency for several ns,
 # longer than a slot, so its phase shift can't be read between kicks (docs/failures.md).
@@ -229,7 +231,7 @@ def osc_deck(c, p, pick=True, hold=None):
     kicks = "".join(f"ik{n} 0 {node.replace('xd.', 'xosc.', 1)} pwl(0 0 {tk:.6e} 0 {tk + KICK_W / 2:.6e} "
                     f"{2 * KICK_Q / KICK_W:.4g} {tk + KICK_W:.6e} 0)\n"
                     for n, ((_, node), tk) in enumerate(zip(KICKS, p["kicks"])))
-    tap = [f"v(xosc.{n})" for n in ("d1n", "ga1p", "ga1n", "xcore.sa1", "xcore.nda")]
+    tap = [f"v(xosc.{n})" for n in ("d1n", "ga1p", "ga1n", "xcore.sa1", "xcore.nda", "xcore.ndb", "xcore.nt", "ns")]
     run = f"tran 1p {p['t_end']:.6e} 0 3p"
     if pick:
         script = bl.ROOT / "benches" / "model.py"
@@ -395,6 +397,10 @@ def osc(c, out, noise):
             dc.append(w[node][m].mean())
         out[f"{key}_amp"], out[f"{key}_dc"] = float(np.mean(amp)), float(np.mean(dc))
     out["band_lock"], out["vctl_lock"] = band, vx
+    # the tuning path's slow bias at vx, held by its .noise deck
+    for node in ("xcore.nt", "ns", "xcore.nda", "xcore.ndb"):
+        out[f"osc_{node.split('.')[-1]}_v"] = float(np.mean([w[f"v(xosc.{node})"][(t >= b - 1.2e-9) & (t <= b)].mean()
+                                                              for _, b in pair]))
     if noise:
         at = KICK_AT[c["name"]]
         out["kick_vctl_off_mv"] = 1e3 * (at[1] - vx6)
@@ -915,12 +921,30 @@ tran 1p {tdec + 0.1e-9:.6g} 0 12.5p
     return out
 
 
+def spectrum(path, key="onoise_spectrum"):
+    """A .noise spectrum written by wrdata, squared (V^2/Hz or A^2/Hz), on NOISE_F."""
+    w = read(path)
+    f, v = w["frequency"], w[key] ** 2
+    if f[0] > NOISE_F[0] * 1.001 or f[-1] < NOISE_F[-1] * 0.999:
+        raise bl.BenchError(f"{path}: spectrum spans {f[0]:.3g}..{f[-1]:.3g} Hz, not {NOISE_F[0]:.3g}..{NOISE_F[-1]:.3g}")
+    return np.exp(np.interp(np.log(NOISE_F), np.log(f), np.log(np.maximum(v, 1e-300))))
+
+
+def flicker(sp):
+    """The 1/f part K/f of a spectrum on NOISE_F, K from its two lowest points (none if it rises)."""
+    k = max((sp[0] - sp[1]) / (1 / NOISE_F[0] - 1 / NOISE_F[1]), 0.0)
+    return k / NOISE_F
+
+
 def inband(c, out):
-    """The in-band current noise at the filter input (A^2/Hz, white): the held pair's kT/C noise
-    and ref_buf's edge noise, each sampled once a reference period, and the pump's own noise
-    while it is on."""
+    """The in-band sources as spectra on NOISE_F: the held pair's kT/C noise and ref_buf's edge
+    noise, each sampled once a reference period, the pump's own noise while it is on (A^2/Hz at
+    the filter input), and the filter's open-circuit noise at vctl (V^2/Hz)."""
     vdd = c["vdd"]
-    deck = f"""* model bench, in-band noise: sampler tracking, pump on, ref_buf at its trip point, {c['name']} corner
+    f_lf = {"vctl": "fv", "vref": "vref", "pre": "0", "ib": "ib_lf", "vdd": "vdd", "vss": "0"}
+    pins = " ".join(f_lf.get(q, q) for q in ports(c, "loop_filter"))
+    # four noise runs: noise(2k+1) holds run k's spectra, noise(2k+2) its totals
+    deck = f"""* model bench, in-band noise: sampler tracking, pump on, ref_buf at its trip point, loop_filter open at vctl, {c['name']} corner
 {include(c, ())}
 vsup vdd 0 {vdd}
 xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
@@ -938,37 +962,120 @@ xp pi ni en ib_ss vctl vdd 0 ss_pump
 ho io 0 vo 1
 vrin refin 0 dc 0 ac 1
 xrb refin ref refb vdd 0 ref_buf
+xf {pins} loop_filter
+* 1 Tohm sets vctl's DC: its noise at vctl is 1e-21 V^2/Hz at 10 kHz, under 1e-4 of the filter's
+rfv fv fset 1e12
+vfs fset 0 {out['v_pre']:.5f}
+ifv 0 fv dc 0 ac 1
 .control
 set num_threads=1
-noise v(hp,hn) vsp dec 10 1e5 1e11
+set wr_singlescale
+set wr_vecnames
+noise v(hp,hn) vsp dec {NOISE_DEC} {NOISE_F[0]:g} 1e11
 let s = noise2.onoise_total
 echo inb kt $&s
-noise v(io) vip dec 10 1e6 1e7
-let s = noise3.onoise_spectrum[0]
-let s10 = noise3.onoise_spectrum[length(noise3.onoise_spectrum)-1]
-echo inb pump $&s $&s10
-noise v(ref) vrin dec 10 1e5 1e11
+setplot noise1
+wrdata nz_kt.dat onoise_spectrum
+noise v(io) vip dec {NOISE_DEC} {NOISE_F[0]:g} {NOISE_F[-1]:g}
+setplot noise3
+wrdata nz_pump.dat onoise_spectrum
+noise v(ref) vrin dec {NOISE_DEC} {NOISE_F[0]:g} 1e11
 let s = noise6.onoise_total
 echo inb ref $&s
+setplot noise5
+wrdata nz_ref.dat onoise_spectrum
+noise v(fv) ifv dec {NOISE_DEC} {NOISE_F[0]:g} {NOISE_F[-1]:g}
+setplot noise7
+wrdata nz_filt.dat onoise_spectrum
 .endc
 .end
 """
     log = bl.run(c, "inband", deck, minutes=3)
     r = noise_lines(log, "inb")
-    # the pump's noise at 1 MHz, the loop's band, with what flicker it carries there
-    s_kt, s_pump, s_ref = r["kt"][0] ** 2, r["pump"][0] ** 2, r["ref"][0] ** 2
-    out["pump_noise_10m"] = r["pump"][1] ** 2
+    d = c["dir"]
+    s_kt, s_ref = r["kt"][0] ** 2, r["ref"][0] ** 2
+    kt_c, pump, ref_c = (spectrum(d / f"nz_{k}.dat") for k in ("kt", "pump", "ref"))
     k_h = out["hold_frac"] * out["gm_ss"] / 2
     kpd = k_h * out["ad"]
     sigma_t2 = s_ref / out["ref_slew"] ** 2
-    parts = {"kt": 2 * T_REF * k_h ** 2 * s_kt,
-             "ref": 2 * T_REF * (kpd * 2 * math.pi * F_LOCK) ** 2 * sigma_t2,
-             "pump": out["hold_frac"] * s_pump}
-    for k, v in parts.items():
-        out[f"in_{k}"] = v
+    # a value sampled once a period is white at 2 T var below f_ref / 2; its flicker, slow
+    # against the period, passes as it is
+    fl_kt, fl_pump, fl_ref = (flicker(x) for x in (kt_c, pump, ref_c))
+    held = 2 * T_REF * s_kt + fl_kt
+    edge = 2 * T_REF * sigma_t2 + fl_ref / out["ref_slew"] ** 2
+    # the pump is on for hold_frac d of each period: d S_white, and d^2 S_flicker, as the flicker is slow
+    d_on = out["hold_frac"]
+    spectra = {"kt": k_h ** 2 * held,
+               "ref": (kpd * 2 * math.pi * F_LOCK) ** 2 * edge,
+               "pump": d_on * (pump - fl_pump) + d_on ** 2 * fl_pump}
+    out["pump_corner_mhz"] = float(fl_pump[0] * NOISE_F[0] / (pump[-1] - fl_pump[-1]) / 1e6)
+    for k, v in spectra.items():
+        out[f"in_{k}"] = " ".join(f"{x:.5e}" for x in v)
+    out["vn_filt"] = " ".join(f"{x:.5e}" for x in spectrum(d / "nz_filt.dat"))
+    out["pump_noise_1m"] = float(np.interp(6, np.log10(NOISE_F), pump))
     out["held_kt_mv"] = 1e3 * math.sqrt(s_kt)
     out["ref_jitter_fs"] = 1e15 * math.sqrt(sigma_t2)
-    out["in_inband"] = sum(parts.values())
+    return out
+
+
+# the tuning path's devices by group, in dvco_core
+TUNE_GROUPS = {"pdiode": ("xmpda", "xmpdb"), "pmirror": ("xmpma", "xmpmb"), "ndiode": ("xmnda", "xmndb"),
+               "steer": ("xmsc", "xmsr", "xmst1", "xmst2", "xmfa", "xmfb", "xmsw")}
+
+
+def tune_noise(c, out):
+    """The tuning path (steering pair, its mirrors, the tail diodes) referred to vctl: .noise of
+    v(nda) - v(ndb) from vctl, the dvco at the lock point with nt and ns held at their oscillating
+    values (an oscillator's .noise point has no swing, so its amplitude loop would move them), and
+    each group's share at 1 MHz."""
+    vdd = c["vdd"]
+    band, vx = out["band_lock"], out["vctl_lock"]
+    idx = int(np.argmin(np.abs(NOISE_F - 1e6)))
+    shares = []
+    for g, insts in TUNE_GROUPS.items():
+        terms = " + ".join(f"onoise_n.xosc.xcore.{i}.n{device_line(c, 'dvco_core', i).split()[5]}[{idx}]^2"
+                           for i in insts)
+        shares.append(f"let x = ({terms}) / onoise_spectrum[{idx}]^2\necho tn {g} $&x")
+    deck = f"""* model bench, tuning-path noise: dvco at band {band}, vctl {vx:.4f} V, nt and ns held, {c['name']} corner
+{include(c)}
+vsup vdd 0 {vdd}
+xbias vdd ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd 0 bias_gen
+xosc g1p g1n g3p g3n d4p d4n vctl vref band0 band1 band2 osc_en ib_osc vdd 0 dvco
+vct vctl 0 dc {vx:.5f} ac 1
+{chr(10).join(f"vb{k} band{k} 0 {bits(band)[k] * vdd:g}" for k in range(3))}
+vos osc_en 0 {vdd}
+vnt xosc.xcore.nt 0 dc {out['osc_nt_v']:.5f}
+vns xosc.ns 0 dc {out['osc_ns_v']:.5f}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let a = v(xosc.xcore.nda)
+let b = v(xosc.xcore.ndb)
+echo tn nda $&a
+echo tn ndb $&b
+noise v(xosc.xcore.nda, xosc.xcore.ndb) vct dec {NOISE_DEC} {NOISE_F[0]:g} {NOISE_F[-1]:g} 1
+setplot noise1
+wrdata nz_tune.dat inoise_spectrum
+{chr(10).join(shares)}
+.endc
+.end
+"""
+    log = bl.run(c, "tune", deck, minutes=2)
+    r = noise_lines(log, "tn")
+    sv = spectrum(c["dir"] / "nz_tune.dat", "inoise_spectrum")
+    out["vn_tune"] = " ".join(f"{x:.5e}" for x in sv)
+    for g in TUNE_GROUPS:
+        out[f"tune_share_{g}"] = r[g][0]
+    # the held point against the oscillating one: the diodes' gates
+    out["tune_nda_dc_mv"] = 1e3 * (r["nda"][0] - out["osc_nda_v"])
+    out["tune_ndb_dc_mv"] = 1e3 * (r["ndb"][0] - out["osc_ndb_v"])
+    # white level and flicker corner, S = S_w (1 + f_c / f), a least-squares fit on the grid
+    (sw, kf), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(NOISE_F), 1 / NOISE_F]) / sv[:, None], np.ones_like(sv),
+                                   rcond=None)
+    out["tune_white_nv"] = 1e9 * math.sqrt(sw)
+    out["tune_corner_mhz"] = kf / sw / 1e6
     return out
 
 
@@ -976,8 +1083,8 @@ KEYS = ["f_ref", "n_div", "vctl_pts"] + [f"f_band{b}" for b in BANDS] + [
     "kvco_lock", "ad", "gm_ss", "hold_frac", "i_fll_up", "i_fll_dn", "dead_zone", "div_delay",
     "r_lf", "c1_lf", "c2_lf", "v_pre", "rail_hi", "rail_lo", "inner_hi", "inner_lo", "cmp_slope",
     "cmp_offset", "iq_raw", "iq_dvctl", "trim_step", "dac_step", "pn_osc_1m", "pn_osc_corner",
-    "in_inband", "temp"]
-NOISE_KEYS = ("pn_osc_1m", "pn_osc_corner", "in_inband")
+    "noise_f", "in_kt", "in_pump", "in_ref", "vn_filt", "vn_tune", "temp"]
+NOISE_KEYS = ("pn_osc_1m", "pn_osc_corner", "noise_f", "in_kt", "in_pump", "in_ref", "vn_filt", "vn_tune")
 # keys whose circuit is not in the cells yet: the bench fails naming them, never types a value
 ABSENT = {"inner_hi": "loop_filter has no inner window comparator",
           "inner_lo": "loop_filter has no inner window comparator",
@@ -1008,7 +1115,15 @@ def bench():
         t = cpu()
         h, ph = osc_phase_noise(c, w, p, out)
         inband(c, out)
+        tune_noise(c, out)
+        out["noise_f"] = " ".join(f"{x:.6g}" for x in NOISE_F)
         clock["noise"] = cpu() - t
+        # each source's density at 100 kHz, 1 MHz and 10 MHz: A^2/Hz at the filter input, nV/rtHz at vctl
+        for k in ("in_kt", "in_pump", "in_ref", "vn_filt", "vn_tune"):
+            sv = np.array([float(x) for x in out[k].split()])
+            for tag, fx in (("100k", 1e5), ("1m", 1e6), ("10m", 1e7)):
+                x = float(np.exp(np.interp(math.log(fx), np.log(NOISE_F), np.log(sv))))
+                out[f"{k}_{tag}" if k.startswith("in_") else f"{k}_nv_{tag}"] = x if k.startswith("in_") else 1e9 * math.sqrt(x)
         with open(c["dir"] / "isf.csv", "w") as fh:
             fh.write("class,node,phase_rad,h_rad_per_c\n")
             for (cls, node), q, v in zip(KICKS, ph, h):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """plot_noise.py NOISE.csv OUT.png TITLE: phase noise by source from fortiq_model --noise-csv
-(first column the offset in Hz, then one column a source in dBc/Hz, names in the header)."""
+(first column the offset in Hz, then one column a source in dBc/Hz, names in the header, the
+total last)."""
 
 import csv
 import sys
@@ -8,6 +9,9 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+LABELS = {"osc": "oscillator", "tune": "tuning path", "kt": "sampler kT/C", "pump": "ss_pump",
+          "ref": "ref_buf", "filter": "filter"}
 
 
 def main():
@@ -21,11 +25,14 @@ def main():
     off = [r[0] for r in body]
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     for k, name in enumerate(head[1:], 1):
-        label = name.replace("_dbc_hz", "").replace("_", " ")
+        label = name.replace("_dbc_hz", "")
+        label = LABELS.get(label, label.replace("_", " "))
         ax.semilogx(off, [r[k] for r in body], lw=2 if label == "total" else 1, label=label)
+    top = max(r[-1] for r in body)
+    ax.set_ylim(min(r[-1] for r in body) - 40, top + 10)
     ax.set_xlabel("offset from 6.4 GHz, Hz")
     ax.set_ylabel("L(f), dBc/Hz")
-    ax.set_title(sys.argv[3], fontsize=9)
+    ax.set_title(sys.argv[3].replace("\\n", "\n"), fontsize=9)   # a two-character \n breaks the line
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()

@@ -44,8 +44,14 @@ build/bin/test_model: model/tests/test_model.cpp $(MODEL_LIB) $(MODEL_VLIBS)
 model-test: build/bin/test_model build/bin/fortiq_model
 	build/bin/test_model .
 
-# docs/plots/model_lock_typ.png: the model's cold start on the typical sample parameters
-model-plot: build/bin/fortiq_model
-	build/bin/fortiq_model --trace build/model/cold_start_typ.csv tests/cases/model_params_typ.txt
+# docs/plots/model_lock_typ.png and noise_typ.png: the loop model on the model bench's own fits at
+# typ (its model_params.txt, kept with a header in MODEL_FIT); the captions name that run
+MODEL_FIT ?= tests/cases/model_params_fit_typ.txt
+MODEL_FIT_RUN = $(shell sed -n 's/^source = //p' $(MODEL_FIT))
+
+model-plot: build/bin/fortiq_model $(MODEL_FIT)
+	build/bin/fortiq_model --trace build/model/cold_start_typ.csv --noise-csv build/model/noise_typ.csv $(MODEL_FIT)
 	python3 model/plot_cold_start.py build/model/cold_start_typ.csv docs/plots/model_lock_typ.png \
-	  "Fortiq cold start, loop model, typical sample parameters (first landing's schematic figures)"
+	  "Fortiq cold start, the loop model on the model bench's fits at typ\n($(MODEL_FIT_RUN))"
+	python3 benches/plot_noise.py build/model/noise_typ.csv docs/plots/noise_typ.png \
+	  "Phase noise by source, the loop model's estimate on the model bench's fits at typ\n($(MODEL_FIT_RUN))"

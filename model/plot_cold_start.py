@@ -12,6 +12,7 @@ def main():
     if len(sys.argv) != 4:
         sys.exit("usage: plot_cold_start.py TRACE_CSV PNG TITLE")
     src, png, title = sys.argv[1:]
+    title = title.replace("\\n", "\n")   # a two-character \n breaks the line
     with open(src) as f:
         rows = list(csv.DictReader(line for line in f if not line.startswith("#")))
     if not rows:
