@@ -930,6 +930,12 @@ def spectrum(path, key="onoise_spectrum"):
     return np.exp(np.interp(np.log(NOISE_F), np.log(f), np.log(np.maximum(v, 1e-300))))
 
 
+def transient_op(log, name):
+    """A .noise point found by a transient op is not the deck's DC point (known-here, ngspice)."""
+    if "Transient op started" in log:
+        raise bl.BenchError(f"{name}: the operating point fell back to a transient one")
+
+
 def flicker(sp):
     """The 1/f part K/f of a spectrum on NOISE_F, K from its two lowest points (none if it rises)."""
     k = max((sp[0] - sp[1]) / (1 / NOISE_F[0] - 1 / NOISE_F[1]), 0.0)
@@ -963,8 +969,9 @@ ho io 0 vo 1
 vrin refin 0 dc 0 ac 1
 xrb refin ref refb vdd 0 ref_buf
 xf {pins} loop_filter
-* 1 Tohm sets vctl's DC: its noise at vctl is 1e-21 V^2/Hz at 10 kHz, under 1e-4 of the filter's
-rfv fv fset 1e12
+* a noiseless 1 MH sets vctl's DC and loads it by 3e-6 at 10 kHz; with 1 Tohm there every op
+* fell back to a transient one and the deck took 7 s in place of 1
+lfv fv fset 1e6
 vfs fset 0 {out['v_pre']:.5f}
 ifv 0 fv dc 0 ac 1
 .control
@@ -991,6 +998,7 @@ wrdata nz_filt.dat onoise_spectrum
 .end
 """
     log = bl.run(c, "inband", deck, minutes=3)
+    transient_op(log, "inband")
     r = noise_lines(log, "inb")
     d = c["dir"]
     s_kt, s_ref = r["kt"][0] ** 2, r["ref"][0] ** 2
@@ -1063,6 +1071,7 @@ wrdata nz_tune.dat inoise_spectrum
 .end
 """
     log = bl.run(c, "tune", deck, minutes=2)
+    transient_op(log, "tune")
     r = noise_lines(log, "tn")
     sv = spectrum(c["dir"] / "nz_tune.dat", "inoise_spectrum")
     out["vn_tune"] = " ".join(f"{x:.5e}" for x in sv)

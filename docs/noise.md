@@ -2,9 +2,23 @@
 
 The random jitter `model.rj_ps` is an estimate from device-noise sensitivities (architecture, Loop
 model), not a noisy transient. The model bench (`benches/model.py`) measures the noise parameters
-at the typical corner, where the specification sets jitter, and only there; `build/bin/fortiq_model`
-shapes them by the loop and integrates 10 kHz to 100 MHz (docs/model.md, Linear figures). At slow
-and fast the parameter file carries no noise keys and the model prints no rj_ps.
+at the typical corner, where the specification sets jitter, and only there: the noise decks
+(devnoise, rterm, inband, tune) do not run at slow or fast, whose parameter files carry no noise
+keys, so the model prints no rj_ps there. `build/bin/fortiq_model` shapes each source by the loop
+and integrates 10 kHz to 100 MHz (docs/model.md, "Linear figures").
+
+| source | deck | referred to | parameter |
+|---|---|---|---|
+| oscillator (gain pairs, tails, terminations) | osc (kicks), devnoise, rterm | the oscillator's phase | pn_osc_1m, pn_osc_corner |
+| tuning path (steering pair, its mirrors, the tail diodes) | tune | vctl | vn_tune |
+| sampler kT/C | inband | the filter input | in_kt |
+| ss_pump | inband | the filter input | in_pump |
+| ref_buf | inband | the filter input | in_ref |
+| loop_filter | inband | vctl, open circuit | vn_filt |
+
+Every spectrum but the oscillator's is given on `noise_f`, 10 kHz to 100 MHz at 5 points a
+decade, as the deck's .noise gives it. The bench prints each at 100 kHz, 1 MHz and 10 MHz
+(`in_*_100k`, `_1m`, `_10m` in A^2/Hz; `vn_*_nv_100k`, ... in nV/rtHz).
 
 ## Oscillator
 
@@ -19,73 +33,93 @@ and fast the parameter file carries no noise keys and the model prints no rj_ps.
 | white region | L(f) = sum over classes N <h^2 S_w> / (2 (2 pi f)^2); S_w at 100 MHz interpolated at each kick's phase of its own stage (45 degrees a stage); N = 16 gain devices, 8 tails, 2 terminations a line |
 | flicker corner | K = (S(10 kHz) - S_w) x 10 kHz; corner = sum N <h sqrt(K)>^2 / sum N <h^2 S_w> |
 
-Left out: the coils' series resistance, the bank switches, the amplitude loop, the supply, and the
-steering pair and tail mirror, whose noise reaches the tails through the mirror's gate (nda). A
-kick on nda moves the frequency for several nanoseconds, longer than a slot, so its sensitivity
-can't be read between kicks; it needs its own, longer run.
+Left out: the coils' series resistance, the bank switches, the amplitude loop and the supply. A
+kick on the tail mirror's gate (nda) moves the frequency for several nanoseconds, longer than a
+slot, so the steering pair's and the mirrors' noise is not read by kicks: it is the tuning path
+below, a voltage at vctl.
 
-The kicks were read on two copies until this issue (the kicked copy against an equal one in the
-same transient, the sampler clocked). Hand runs of that deck at typ, band 4, 0.6003 V, with the
-same 20 kicks, checked the one-copy reading and the stopped clock (device noise from the issue's
-start run in each row):
+The kicks still fall while the amplitude loop settles from its start-up overshoot (d4 1.7 V
+pk-pk differential at 6 ns, 1.0 V from about 17 ns): the pair kicks before 17 ns see a larger
+swing and read a smaller h. The corner rests on the mean of six tail kicks, whose signs vary with
+the stage and the phase, so it is known to within an order of magnitude only (docs/failures.md).
 
-| kicks read | pn_osc_1m, dBc/Hz | corner, MHz | h rms pair / tail, 10^11 rad/C |
-|---|---|---|---|
-| two copies, clock running (the old bench) | -105.18 | 1.28 | 6.82 / 6.13 |
-| two copies, clock stopped | -105.24 | 1.13 | 6.99 / 5.91 |
-| one copy (the kicked one), clock stopped, 1.25 ns slots | -105.49 | 0.90 | 7.16 / 5.93 |
-| one copy, clock stopped, 0.8 ns slots (crossings after 0.8 ns left out) | -105.66 | 1.27 | 7.04 / 5.77 |
+## Tuning path
 
-The unkicked copy read the same way gives a floor of 0.8 x 10^11 rad/C rms a kick, against
-6 x 10^11 for the kicks. With the clock running the one-copy reading is lost: each sampler edge
-steps the phase by 0.2..0.9 ps and relaxes it over about 1 ns, and the floor rises to 18 x 10^11.
+The `tune` deck is bias_gen and the dvco at the osc run's lock point (band, vctl), osc_en high.
+The oscillator's .noise point has no swing, so its amplitude loop would move the steering current:
+nt (the steering tails' and floors' gate) and ns (the start-up replica) are held by sources at
+their means over the lock plateaus' last 1.2 ns in the osc run (known-here, ".noise of a block
+that oscillates in transient"). `.noise` of v(nda) - v(ndb) from the vctl source gives the path
+referred to vctl (inoise, V^2/Hz) and each group's share of the output at 1 MHz
+(`tune_share_pdiode` xmpda/xmpdb, `_pmirror` xmpma/xmpmb, `_ndiode` xmnda/xmndb, `_steer` the
+steering pair, its tails, floors and gate). `tune_white_nv` and `tune_corner_mhz` fit S_w (1 +
+f_c / f) to the spectrum, least squares on its relative error. `tune_nda_dc_mv` and
+`tune_ndb_dc_mv` give the held point's tail-diode gates less their oscillating means.
+
+The model refers vn_tune to the phase through the model bench's own kvco_lock: S_phi = (2 pi
+Kvco)^2 vn_tune / (2 pi f)^2, shaped by 1 - H like the oscillator's own noise. No pole of the tail
+bias is in the model: dvco_core has none yet (architecture, Oscillator, tuning-path noise; E23).
 
 ## In-band sources
 
-| source | how | referred to the filter input |
+| source | `.noise` in the inband deck | spectrum at the filter input |
 |---|---|---|
-| sampler kT/C | `.noise` of ss_sampler tracking, held pair's difference integrated 0.1 MHz to 100 GHz: var(dv) | 2 T_ref k^2 var(dv), k = hold_frac gm_ss / 2 |
-| ss_pump | `.noise` of its output current with en high, inputs at the held common mode, at 1 MHz | hold_frac S |
-| ref_buf | `.noise` of ref at its self-biased trip point, integrated 0.1 MHz to 100 GHz, over ref's edge slew (det deck): var(t) | 2 T_ref (Kpd 2 pi 6.4 GHz)^2 var(t), Kpd = k ad |
-| filter R | in the model: 4kTR at the corner's temperature | model |
+| sampler kT/C | ss_sampler tracking, v(hp, hn) from d4p; total over 10 kHz to 100 GHz: var(dv) | k^2 (2 T_ref var(dv) + K/f), k = hold_frac gm_ss / 2 |
+| ss_pump | output current with en high, inputs at the held common mode, into vctl held at v_pre: S(f) | d (S(f) - K/f) + d^2 K/f, d = hold_frac |
+| ref_buf | v(ref) at its self-biased trip point; total over 10 kHz to 100 GHz over ref's edge slew (det deck): var(t) | (Kpd 2 pi 6.4 GHz)^2 (2 T_ref var(t) + K/(f slew^2)), Kpd = k ad |
+| loop_filter | v(vctl) of loop_filter alone, its DC set at v_pre through a noiseless 1 MH (3e-6 of the filter's admittance at 10 kHz) | vn_filt at vctl, not a current |
 
-in_inband is the sum of the first three, white. A sampled source is taken as one independent value
-a reference period, held for the period (its one-sided density 2 T_ref var at low offsets).
+A sampled source is one independent value a reference period, held for the period: white at 2
+T_ref var below f_ref / 2. Its flicker K/f, slow against the period, passes as it is. K is read
+from each spectrum's two lowest points (10 and 15.8 kHz), none when they rise. The pump is on for d
+of each period: its white noise counts d, its flicker, slow against the gate, d^2 (the pump's white
+plus K/f meets its spectrum within 1% at 1 MHz, 2% at 10 MHz). The sampler's tracking spectrum falls
+5 dB between 10 and 100 MHz (its own output pole), which the total over 100 GHz holds; an excess
+over the spectrum's top read as flicker put that fall into in_kt, 13% high, in this branch's first
+run.
 
 ## Results at typical
 
 Model bench at typ, `signoff sim signoff/fortiq.toml model --corner typ` (schematic transistors,
-tt 1.20 V 27 C): before, the run at this issue's start (two copies, band 4 at 0.6003 V); after,
-this branch's last run (one copy, kicks at band 4, 0.6 V; lock point 0.6044 V).
+tt 1.20 V 27 C, band 4 at 0.6044 V, kvco_lock 1.021 GHz/V, the same fits in both runs): before,
+the bench at this issue's start, whose model took the in-band current white at 1 MHz and the
+filter as 4kTR, with no tuning path; after, this branch. The figures are the loop model's, not a
+noisy simulation.
+
+| source | at | 100 kHz | 1 MHz | 10 MHz | rj alone, ps |
+|---|---|---|---|---|---|
+| oscillator, L(f) free running | phase | -71.5 dBc/Hz | -100.2 | -124.6 (1/f^2 line -105.6 at 1 MHz, corner 2.47 MHz) | 0.170 |
+| tuning path | vctl | 321 nV/rtHz | 108.9 | 52.1 (41 white, corner 6.1 MHz) | 1.245 |
+| ss_pump (d = 0.504) | filter input | 1.89e-23 A^2/Hz | 3.52e-24 | 1.99e-24 (own corner 1.9 MHz) | 0.109 |
+| sampler kT/C | filter input | 4.36e-26 A^2/Hz | 4.36e-26 | 4.36e-26 | 0.012 |
+| ref_buf | filter input | 9.74e-27 A^2/Hz | 9.74e-27 | 9.74e-27 | 0.006 |
+| loop_filter | vctl | 7.49 nV/rtHz | 7.48 | 7.12 | 0.121 |
+
+The tuning path's shares at 1 MHz: the PMOS diodes xmpda/xmpdb 61%, their mirrors 20%, the tail
+diodes 12%, the steering pair with its tails and floors 6%, design review E1's case to its digits
+(109 and 52 nV/rtHz, 41 white, corner 6.1 MHz, 60 / 19 / 12%). Held at the oscillating nt, the
+tail diodes' gates sit 0.27 and 0.36 mV above their oscillating means. The pump's own spectrum is
+7.1e-23 A^2/Hz at 100 kHz and 1.03e-23 at 1 MHz (E3's figures); white 3.5e-24.
 
 | figure | before | after |
 |---|---|---|
-| pn_osc_1m | -105.18 dBc/Hz | -105.60 dBc/Hz |
-| pn_osc_corner (1/f^3) | 1.28 MHz | 2.47 MHz |
-| h rms: gain-pair drains, tails, drain termination, gate termination | 6.82, 6.13, 1.54, 2.36 x 10^11 rad/C | 6.72, 4.91, 5.18, 1.26 x 10^11 rad/C |
-| spline fit's residual | | 3.1 fs rms a crossing |
-| held kT/C noise (difference) | 0.61 mV rms | 0.61 mV rms |
-| ref_buf edge noise | 21.5 fs rms | 20.5 fs rms |
-| in_inband: kT/C, ref_buf, ss_pump | 4.38 x 10^-26, 1.02 x 10^-26, 5.21 x 10^-24 A^2/Hz | 4.38 x 10^-26, 0.92 x 10^-26, 5.21 x 10^-24 A^2/Hz |
-| in_inband | 5.26 x 10^-24 A^2/Hz | 5.26 x 10^-24 A^2/Hz |
-| rj, 10 kHz to 100 MHz (loop model) | 0.240 ps | 0.249 ps (kvco_lock 1.021 against 1.048 GHz/V) |
+| rj, 10 kHz to 100 MHz | 0.2495 ps | 1.267 ps |
+| rj with the tuning path left out (root of the other sources' squares) | | 0.236 ps |
+| in-band current at 1 MHz: kT/C, ref_buf, ss_pump | 4.39e-26, 0.99e-26, 5.20e-24 A^2/Hz (white) | 4.36e-26, 0.97e-26, 3.52e-24 A^2/Hz |
+| jitter (1.5 ps) | met | met |
+| jitter_stretch (1.0 ps) | met | missed (printed, gates nothing) |
 
-The white level moves 0.4 dB and the corner doubles; with only two kicks a class, the
-terminations' h moves most (the kicks now fall at other phases of the cycle). The corner rests on
-the mean of six tail kicks, whose signs vary with the stage and the phase, so it is known to
-within an order of magnitude only. The in-band current sets the total up to about 5 MHz; rj
-moves 4 %, with the corner and the lower bandwidth (5.51 against 5.72 MHz).
+The tuning path sets the total: 1.245 of the 1.267 ps. At -82.1 dBc/Hz at 1 MHz free running it
+stands 18 dB over the oscillator's own noise (-100.2), and the loop (5.5 MHz) leaves most of it above 2
+MHz. Issue 15 redoes dvco_core's bias network (degeneration and length: the architecture's 15
+nV/rtHz white with its corner under 1 MHz, a 0.25 ps share in its budget); dvco_core is not changed
+here. jitter_stretch is a stretch row, which signoff prints and gates on nothing, so it takes no
+pending row (docs/failures.md, "Jitter: the tuning path").
 
-The kicks still fall while the amplitude loop settles from its start-up overshoot (d4 1.7 V
-pk-pk differential at 6 ns, 1.0 V from about 17 ns), as they did on two copies: the pair kicks
-before 17 ns see a larger swing and read a smaller h. Kicks after the settling would cost about
-10 ns more at typ. Closer kicks, which would start the table sooner, move the estimate by more
-than the loop's other terms: every 0.7 ns, rj 0.230 ps and corner 1.30 MHz; every 0.644 ns from
-7.44 ns (each kick at its old phase of the cycle), 0.275 ps and 3.48 MHz; against 0.249 ps and
-2.47 MHz (model bench at typ, schematic; docs/failures.md).
+Plot: docs/plots/noise_typ.png, phase noise by source, drawn by `make model-plot` from
+tests/cases/model_params_fit_typ.txt (the after run's model_params.txt with a header): the loop
+model's estimate, not a noisy simulation. The pump's flicker lifts the in-band floor below 1 MHz;
+the tuning path takes over from about 1 MHz and sets the total outside the band.
 
-Plot: docs/plots/noise_typ.png, phase noise by source from that run's `--noise-csv`, drawn by
-`benches/plot_noise.py`: loop model, not a noisy simulation. The in-band current sets the total
-up to about 5 MHz; the oscillator takes over near 1 MHz and outside the band.
-
-Fits at every corner, before and after: docs/model.md, "Model bench".
+Oscillator fits before and after the last rework of the kicks: docs/failures.md and docs/model.md,
+"Model bench".
