@@ -34,7 +34,7 @@ def main():
     ax.set_ylabel("L(f), dBc/Hz")
     ax.set_title(sys.argv[3].replace("\\n", "\n"), fontsize=9)   # a two-character \n breaks the line
     ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=7, loc="lower left")
+    ax.legend(fontsize=7, loc="lower left", ncol=2)
     fig.tight_layout()
     fig.savefig(sys.argv[2])
 

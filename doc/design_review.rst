@@ -338,7 +338,9 @@ Review of the logic, model and corners
      - jitter row near its limit
      - the tuning path's noise referred to vctl in the model bench; a quiet bias network
      - model bench
-     - open: not built; model.rj_ps still leaves the tuning path out
+     - model bench's tune deck (nt and ns held): 108.9 nV/rtHz at 1 MHz, 52.1 at 10 MHz, 40.8
+       white, corner 6.1 MHz, 61 / 20 / 12 %; model.rj_ps 1.267 ps at typ (signoff sim):
+       jitter met, jitter_stretch missed; the quiet bias network is issue 15's
    * - E2
      - model_match reads Kvco and the frequency from the closed run it is judged against
      - model_match at fast
@@ -351,7 +353,8 @@ Review of the logic, model and corners
      - jitter shape
      - every in-band source as a spectrum with its flicker
      - model bench
-     - open: not built
+     - built: sampler kT/C, ss_pump, ref_buf and loop_filter as spectra on 10 kHz..100 MHz;
+       ss_pump 7.1e-23 A^2/Hz at 100 kHz, 1.03e-23 at 1 MHz, corner 1.9 MHz (model bench, typ)
    * - E4
      - typed guesses printed as figures
      - figures' honesty
@@ -363,7 +366,9 @@ Review of the logic, model and corners
      - figures' honesty
      - plots from the CI run's fits
      - docs/noise.md, docs/plots
-     - open: noise_typ.png is from the model bench's last typ run (signoff sim), not CI's
+     - open: noise_typ.png and model_lock_typ.png come from ``make model-plot`` on the model
+       bench's typ fits by signoff sim (tests/cases/model_params_fit_typ.txt), not yet CI's;
+       docs/noise.md to date with named runs
    * - E6 .. E10
      - logic: a window read as the next; enables from a binary state; tracking threshold a
        constant; lock held with no reference; reset test samples twice

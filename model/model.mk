@@ -54,4 +54,4 @@ model-plot: build/bin/fortiq_model $(MODEL_FIT)
 	python3 model/plot_cold_start.py build/model/cold_start_typ.csv docs/plots/model_lock_typ.png \
 	  "Fortiq cold start, the loop model on the model bench's fits at typ\n($(MODEL_FIT_RUN))"
 	python3 benches/plot_noise.py build/model/noise_typ.csv docs/plots/noise_typ.png \
-	  "Phase noise by source, the loop model's estimate on the model bench's fits at typ\n($(MODEL_FIT_RUN))"
+	  "Phase noise by source: the loop model's estimate on the model bench's fits\n($(MODEL_FIT_RUN))"

@@ -88,9 +88,12 @@ Other figures (same run unless named):
   (docs/dvco.md).
 - Loop model (model bench): lock band and vctl 4 / 0.604 V, 3 / 0.558 V, 5 / 0.592 V; local Kvco
   at the lock point 1.02 / 0.72 / 1.33 GHz/V; the cold start in `docs/plots/model_lock_typ.png`;
-  phase noise by source in `docs/plots/noise_typ.png` (the model bench's typ run by signoff sim).
-  The jitter is an estimate from device-noise sensitivities (docs/noise.md), run at typ only,
-  where the specification sets it; it leaves out the tuning path (design review E1, open).
+  phase noise by source in `docs/plots/noise_typ.png` (`make model-plot` on the model bench's typ
+  fits). The jitter is an estimate from device-noise sensitivities (docs/noise.md), run at typ
+  only, where the specification sets it. The table's 0.249 ps left out the tuning path (design
+  review E1); with it and every in-band source as a spectrum the model bench gives 1.267 ps at typ
+  (signoff sim, not yet a CI run), 1.245 of it from the tuning path: jitter met, jitter_stretch
+  (1.0 ps, a stretch row) missed until issue 15 quiets the path.
 - Reference spur (spur bench, schematic): the open runs on transistors give the oscillator's own
   modulation by the samplers, the figure that sets the row; local Kvco 1.08 / 0.79 / 1.31 GHz/V;
   the closed run of the samplers, pump and filter around an oscillator of that gain gives the held

@@ -1817,3 +1817,34 @@ left the pending list.
 - Fix: none; every row stays met with its margin. A start set from the settling run's own
   buffered edge would need a run before it.
 - Run: the two benches at typ, slow and fast, as above.
+
+## Jitter with every source (issue 14)
+
+### Jitter: the tuning path
+- Symptom: with the tuning path in the model bench's noise decks, model.rj_ps at typ is 1.267 ps
+  against 0.2495 without it: jitter (1.5 ps) met, jitter_stretch (1.0 ps) missed.
+- Cause: the PMOS diodes xmpda/xmpdb (16u/0.13u, no degeneration) and their mirrors carry their
+  flicker to the tail diodes: 41 nV/rtHz white at vctl with a 6.1 MHz corner, 109 at 1 MHz (61%
+  the diodes, 20% the mirrors, 12% the tail diodes). Through 1.02 GHz/V that is -82.1 dBc/Hz at 1
+  MHz free running, 18 dB over the oscillator's own; 1.245 of the 1.267 ps.
+- Fix: none on this branch: issue 15 redoes dvco_core's bias network (degeneration and length, 15
+  nV/rtHz with the corner under 1 MHz). jitter_stretch is a stretch row, printed and gating
+  nothing, so it takes no pending row.
+- Run: model bench at typ (`signoff sim signoff/fortiq.toml model --corner typ`), schematic.
+
+### model bench: loop_filter's noise deck on a transient operating point
+- Symptom: the inband deck took 7.5 s of one core against about 1 s; its log showed gmin and
+  source stepping failed and a transient op before each of its four .noise runs.
+- Cause: vctl's DC came through 1 Tohm from v_pre, too weak a path for the op's stepping.
+- Fix: a noiseless 1 MH inductor from v_pre (a short at DC, 3e-6 of the filter's admittance at
+  10 kHz): 1.0 s, the filter's spectrum within 0.03 %. A transient op in a noise deck now fails
+  the bench.
+- Run: the inband deck of the model bench at typ, rerun by hand both ways.
+
+### model bench: the sampler's output pole read as flicker
+- Symptom: in_kt 4.93e-26 A^2/Hz against 4.36e-26 from the held noise's total.
+- Cause: the first cut took a sampled source's flicker as its spectrum's excess over the value at
+  100 MHz, where the tracking sampler's spectrum has already fallen 5 dB at its output pole.
+- Fix: flicker as K/f with K from the spectrum's two lowest points (10 and 15.8 kHz), none when
+  they rise; the pump's white plus that K/f meets its spectrum within 1 % at 1 MHz.
+- Run: model bench at typ, the first and second runs of this branch.

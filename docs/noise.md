@@ -81,8 +81,8 @@ run.
 ## Results at typical
 
 Model bench at typ, `signoff sim signoff/fortiq.toml model --corner typ` (schematic transistors,
-tt 1.20 V 27 C, band 4 at 0.6044 V, kvco_lock 1.021 GHz/V, the same fits in both runs): before,
-the bench at this issue's start, whose model took the in-band current white at 1 MHz and the
+tt 1.20 V 27 C, band 4 at 0.6044 V, kvco_lock 1.021 GHz/V, the same fits in both runs, side by side
+in the same hour): before, the bench at this issue's start, whose model took the in-band current white at 1 MHz and the
 filter as 4kTR, with no tuning path; after, this branch. The figures are the loop model's, not a
 noisy simulation.
 
@@ -92,7 +92,7 @@ noisy simulation.
 | tuning path | vctl | 321 nV/rtHz | 108.9 | 52.1 (41 white, corner 6.1 MHz) | 1.245 |
 | ss_pump (d = 0.504) | filter input | 1.89e-23 A^2/Hz | 3.52e-24 | 1.99e-24 (own corner 1.9 MHz) | 0.109 |
 | sampler kT/C | filter input | 4.36e-26 A^2/Hz | 4.36e-26 | 4.36e-26 | 0.012 |
-| ref_buf | filter input | 9.74e-27 A^2/Hz | 9.74e-27 | 9.74e-27 | 0.006 |
+| ref_buf | filter input | 9.81e-27 A^2/Hz | 9.81e-27 | 9.81e-27 | 0.006 |
 | loop_filter | vctl | 7.49 nV/rtHz | 7.48 | 7.12 | 0.121 |
 
 The tuning path's shares at 1 MHz: the PMOS diodes xmpda/xmpdb 61%, their mirrors 20%, the tail
@@ -105,7 +105,7 @@ tail diodes' gates sit 0.27 and 0.36 mV above their oscillating means. The pump'
 |---|---|---|
 | rj, 10 kHz to 100 MHz | 0.2495 ps | 1.267 ps |
 | rj with the tuning path left out (root of the other sources' squares) | | 0.236 ps |
-| in-band current at 1 MHz: kT/C, ref_buf, ss_pump | 4.39e-26, 0.99e-26, 5.20e-24 A^2/Hz (white) | 4.36e-26, 0.97e-26, 3.52e-24 A^2/Hz |
+| in-band current at 1 MHz: kT/C, ref_buf, ss_pump | 4.39e-26, 0.99e-26, 5.20e-24 A^2/Hz (white) | 4.36e-26, 0.98e-26, 3.52e-24 A^2/Hz |
 | jitter (1.5 ps) | met | met |
 | jitter_stretch (1.0 ps) | met | missed (printed, gates nothing) |
 
@@ -118,8 +118,15 @@ pending row (docs/failures.md, "Jitter: the tuning path").
 
 Plot: docs/plots/noise_typ.png, phase noise by source, drawn by `make model-plot` from
 tests/cases/model_params_fit_typ.txt (the after run's model_params.txt with a header): the loop
-model's estimate, not a noisy simulation. The pump's flicker lifts the in-band floor below 1 MHz;
-the tuning path takes over from about 1 MHz and sets the total outside the band.
+model's estimate, not a noisy simulation. The pump sets the total below 27 kHz (-101.9 dBc/Hz at
+10 kHz); the tuning path sets it above, with the total's peak of -94.3 dBc/Hz at 0.7 MHz. The
+pump alone is -114.0 dBc/Hz at 200 kHz (its flicker counted d^2, against E3's -111.5 with d).
 
 Oscillator fits before and after the last rework of the kicks: docs/failures.md and docs/model.md,
 "Model bench".
+
+## Cost
+
+The same two runs side by side on two cores: 2.07 minutes of one core before (noise decks 0.015),
+2.10 after (0.035): the tune deck and the inband deck's spectra and filter run add about 1.2 s. The
+osc deck saves three more nodes (ndb, nt, ns). Slow and fast run no noise deck.
