@@ -274,7 +274,7 @@ sets (tests/cases/logic_*.txt) are made from it by `make logic-cases`.
 
 | deck | circuit | fits | step, length |
 |---|---|---|---|
-| osc | bias_gen, dvco, sampler and dummy (logic clock), div2_cml into 5 fF, quad_buf I and Q into 110 fF | f_band0..7, kvco_lock, iq_raw, iq_dvctl, v_pre; d4 and g1 amplitude and level for the decks below; at typ the kicks (docs/noise.md) | 3 ps; 69.9 ns at typ, 58.4 ns at slow, 57.9 ns at fast |
+| osc | bias_gen, dvco, sampler and dummy (logic clock), div2_cml into 5 fF, quad_buf I and Q into 110 fF | f_band0..7, kvco_lock, iq_raw, iq_dvctl, v_pre; d4 and g1 amplitude and level for the decks below; nt, ns, nda and ndb at the lock point for the tune deck; at typ the kicks (docs/noise.md) | 3 ps; 69.9 ns at typ, 58.4 ns at slow, 57.9 ns at fast |
 | det | bias_gen, ref_buf, sampler, dummy, ss_pump; d4 a sine 25 MHz off 6.4 GHz | ad, gm_ss, hold_frac, q_ss0 (pump_q0_fc), ref_slew, held_cm | 10 ps; 53 ns |
 | filt | loop_filter | r_lf, c1_lf, c2_lf (.ac fit), rail and inner trips (.dc) | |
 | pump | fll_pump at vctl = vref | i_fll_up, i_fll_dn (.op) | |
