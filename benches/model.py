@@ -562,7 +562,7 @@ def det(c, out):
     DET_DF above 32 f_ref; the pump into vctl held at vref through an ammeter."""
     f = F_LOCK + DET_DF
     # 10 ps steps: against 8 ps ad moves 0.1..0.6 %, q_ss0 0.9..2.5 % (its fit's standard error
-    # 10 %) and ref_slew 4..6 % (ref_buf's noise, 0.2 % of in_inband)
+    # 10 %) and ref_slew 4..6 % (ref_buf's noise, 0.2 % of the in-band current)
     t1 = DET_T0
     tend = t1 + (DET_CYCLES + 1) * T_REF
     deck = f"""* model bench, det: sampler, dummy and pump, {c['name']} corner
@@ -1133,6 +1133,10 @@ def bench():
             for tag, fx in (("100k", 1e5), ("1m", 1e6), ("10m", 1e7)):
                 x = float(np.exp(np.interp(math.log(fx), np.log(NOISE_F), np.log(sv))))
                 out[f"{k}_{tag}" if k.startswith("in_") else f"{k}_nv_{tag}"] = x if k.startswith("in_") else 1e9 * math.sqrt(x)
+        # the oscillator's own L(f), free running, flicker included
+        for tag, fx in (("100k", 1e5), ("1m", 1e6), ("10m", 1e7)):
+            out[f"pn_osc_dbc_{tag}"] = (out["pn_osc_1m"] + 20 * math.log10(1e6 / fx)
+                                        + 10 * math.log10(1 + out["pn_osc_corner"] / fx))
         with open(c["dir"] / "isf.csv", "w") as fh:
             fh.write("class,node,phase_rad,h_rad_per_c\n")
             for (cls, node), q, v in zip(KICKS, ph, h):

@@ -18,7 +18,8 @@ and integrates 10 kHz to 100 MHz (docs/model.md, "Linear figures").
 
 Every spectrum but the oscillator's is given on `noise_f`, 10 kHz to 100 MHz at 5 points a
 decade, as the deck's .noise gives it. The bench prints each at 100 kHz, 1 MHz and 10 MHz
-(`in_*_100k`, `_1m`, `_10m` in A^2/Hz; `vn_*_nv_100k`, ... in nV/rtHz).
+(`in_*_100k`, `_1m`, `_10m` in A^2/Hz; `vn_*_nv_100k`, ... in nV/rtHz), and the oscillator's
+own L(f) there, free running with its flicker (`pn_osc_dbc_100k`, ... in dBc/Hz).
 
 ## Oscillator
 
