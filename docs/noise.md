@@ -82,10 +82,10 @@ run.
 ## Results at typical
 
 Model bench at typ, `signoff sim signoff/fortiq.toml model --corner typ` (schematic transistors,
-tt 1.20 V 27 C, band 4 at 0.6044 V, kvco_lock 1.021 GHz/V, the same fits in both runs, side by side
-in the same hour): before, the bench at this issue's start, whose model took the in-band current white at 1 MHz and the
-filter as 4kTR, with no tuning path; after, this branch. The figures are the loop model's, not a
-noisy simulation.
+tt 1.20 V 27 C, band 4 at 0.6044 V, kvco_lock 1.021 GHz/V, the same fits in both runs, side by
+side in the same hour): before, the bench at this issue's start, whose model took the in-band
+current white at 1 MHz and the filter as 4kTR, with no tuning path; after, this branch. The
+figures are the loop model's, not a noisy simulation.
 
 | source | at | 100 kHz | 1 MHz | 10 MHz | rj alone, ps |
 |---|---|---|---|---|---|
@@ -111,8 +111,8 @@ tail diodes' gates sit 0.27 and 0.36 mV above their oscillating means. The pump'
 | jitter_stretch (1.0 ps) | met | missed (printed, gates nothing) |
 
 The tuning path sets the total: 1.245 of the 1.267 ps. At -82.1 dBc/Hz at 1 MHz free running it
-stands 18 dB over the oscillator's own noise (-100.2), and the loop (5.5 MHz) leaves most of it above 2
-MHz. Issue 15 redoes dvco_core's bias network (degeneration and length: the architecture's 15
+stands 18 dB over the oscillator's own noise (-100.2). The loop (5.5 MHz) takes off little of it:
+of its variance, 23% lies below 1 MHz, 45% below 2 MHz and 74% below 5 MHz. Issue 15 redoes dvco_core's bias network (degeneration and length: the architecture's 15
 nV/rtHz white with its corner under 1 MHz, a 0.25 ps share in its budget); dvco_core is not changed
 here. jitter_stretch is a stretch row, which signoff prints and gates on nothing, so it takes no
 pending row (docs/failures.md, "Jitter: the tuning path").
@@ -121,13 +121,16 @@ Plot: docs/plots/noise_typ.png, phase noise by source, drawn by `make model-plot
 tests/cases/model_params_fit_typ.txt (the after run's model_params.txt with a header): the loop
 model's estimate, not a noisy simulation. The pump sets the total below 27 kHz (-101.9 dBc/Hz at
 10 kHz); the tuning path sets it above, with the total's peak of -94.3 dBc/Hz at 0.7 MHz. The
-pump alone is -114.0 dBc/Hz at 200 kHz (its flicker counted d^2, against E3's -111.5 with d).
+pump alone is -114.0 dBc/Hz at 200 kHz, where design review E3 put the in-band floor at -111.5.
 
 Oscillator fits before and after the last rework of the kicks: docs/failures.md and docs/model.md,
 "Model bench".
 
 ## Cost
 
-The same two runs side by side on two cores: 2.07 minutes of one core before (noise decks 0.015),
-2.10 after (0.035): the tune deck and the inband deck's spectra and filter run add about 1.2 s. The
-osc deck saves three more nodes (ndb, nt, ns). Slow and fast run no noise deck.
+Two pairs of typ runs, the bench at this issue's start beside this branch's on two cores in the
+same hour, in minutes of one core by the bench's own count (ngspice's, with the model): 2.07
+against 2.10, then 2.06 against 2.13 (by `time`, 2.08 against 2.11 and 2.07 against 2.14). The
+noise decks take 0.015..0.021 before and 0.027..0.035 after: the tune deck and the inband deck's
+spectra and filter run add about 1 s. The osc deck saves three more nodes (ndb, nt, ns); its
+minutes moved +0.03 and +0.06. Slow and fast run no noise deck.
