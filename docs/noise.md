@@ -129,7 +129,7 @@ Oscillator fits before and after the last rework of the kicks: docs/failures.md 
 ## Cost
 
 Two pairs of typ runs, the bench at this issue's start beside this branch's on two cores in the
-same hour, in minutes of one core by the bench's own count (ngspice's, with the model): 2.07
+same hour, in minutes of one core by the bench's own count (ngspice and what it called): 2.07
 against 2.10, then 2.06 against 2.13 (by `time`, 2.08 against 2.11 and 2.07 against 2.14). The
 noise decks take 0.015..0.021 before and 0.027..0.035 after: the tune deck and the inband deck's
 spectra and filter run add about 1 s. The osc deck saves three more nodes (ndb, nt, ns); its
