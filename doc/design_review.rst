@@ -369,13 +369,43 @@ Review of the logic, model and corners
      - open: noise_typ.png and model_lock_typ.png come from ``make model-plot`` on the model
        bench's typ fits by signoff sim (tests/cases/model_params_fit_typ.txt), not yet CI's;
        docs/noise.md to date with named runs
-   * - E6 .. E10
-     - logic: a window read as the next; enables from a binary state; tracking threshold a
-       constant; lock held with no reference; reset test samples twice
-     - cal_fail, power-up, I/Q in lock, lock flag, reset_x row
-     - each with a logic-bench or Icarus case that fails before the fix
-     - logic bench, Icarus reset test
-     - open: not built
+   * - E6
+     - a window ending on the edge where the state starts a new one is read as the new one
+     - cal_fail on a reachable reference; early lock
+     - a window runs only from a start by the state that reads it
+     - logic bench: restart at 64 offsets, loss of lock at 64 phases
+     - met: 64 of 64 restarts relock in band 7 (before: offset +10 ended in cal_fail); no early
+       lock at 64 phases, least relock 1.290 us (before: lock 0.660 us after handover at +19)
+       (logic bench, model and Verilated logic)
+   * - E7
+     - enables decoded from a binary state glitch at a state change; bias_en 1 in reset
+     - power-up, dividers cleared
+     - every output from a flop, enables reset to 0
+     - ``make logic-synth`` (no port driven by a gate), the Icarus reset test
+     - met: no port driven by a gate (before: 9); reset test 7,340 edges, reset_x 0, reset_wrong
+       0 (``make logic-test``); a gate-level run of the flow's netlist is not made (no flow yet)
+   * - E8
+     - the tracking threshold a reset constant from typical figures
+     - I/Q in lock at slow
+     - the threshold measured on chip as the DAC codes of one trim step after the cold trim; a
+       DAC search on 0 or 31 a failure
+     - logic bench: threshold cases at three corners, at 4 and 12 codes a step, end codes
+     - met in 10 of 11 cases: thresholds 5..13, no trim step back (before: 2 at every step, steps
+       back in 7 of 8); at 12 codes a step the tracking search ends on code 0 (why_fail 6),
+       a listed miss (tests/cases/logic_misses.txt; logic bench)
+   * - E9
+     - lock held with the reference stopped
+     - lock flag
+     - a clock monitor in the ckcnt domain
+     - logic bench: clk stopped after lock, ckcnt 9% slow
+     - met: lock 0 and lol 1 0.11 us after clk stops, relock 3.35 us after it returns (before:
+       lock 1, lol 0 after 20 us) (logic bench)
+   * - E10
+     - the reset test samples twice and never leaves the band search
+     - reset_x row
+     - every output on every edge through lock, trim, tracking, at every address
+     - Icarus reset test; four unreset registers as patches on a copy (``make logic-reset-faults``)
+     - met: each of the four patches fails the test (reset_x 1; before: 0 on all four)
    * - E11 .. E16
      - constant-gm current under I x R blocks; bank switches at 1.41..1.49 V; tail headroom; the
        steering slope on the amplitude loop; precharge onto vref; floating dummy outputs and
