@@ -255,7 +255,8 @@ model; it was not brought to the block runs above, nor run in issue 14.
 Plain text, `key = value`, SI units, several values separated by spaces, `#` starts a comment.
 Every key below is required but q_ss0 (0 when absent) and the eight noise keys (pn_osc_1m,
 pn_osc_corner, noise_f, in_kt, in_pump, in_ref, vn_filt, vn_tune), which come all or none; without
-them the model prints no rj_ps. A missing, unknown, repeated, empty or non-numeric key is refused
+them the model prints no rj_ps, and the three kick keys (kick_f0, kick_fc, kick_fs), which come all
+or none (0 when absent). A missing, unknown, repeated, empty or non-numeric key is refused
 with its name; the white `in_inband` of older files is an unknown key. Also refused: a band row
 whose length differs from `vctl_pts`, fewer than two vctl points, `hold_frac` outside (0, 1),
 kvco_lock of 0, a non-positive f_ref, ad, gm_ss, R, C1, C2, cmp_slope, trim_step or dac_step, a
