@@ -157,8 +157,9 @@ The phase part is small: 0.04 to 0.23 MHz, its slope at the lock phase under 0.0
 twentieth of the proportional path's 0.153..0.188 (E24 reads -0.013 / -0.018 MHz a ps at typ /
 fast from other runs; docs/failures.md). t_f_less_block_mhz is the transistor run's closed
 frequency over its last nine cycles (t_f_lock_ghz) less the block runs' line and kick at its vctl
-and last phase: the whole top runs 1 to 2 MHz below the oscillator deck, the deck's loads and the
-transistor run's short settle between them; it is printed, and used nowhere.
+and last phase: the whole top runs 1 to 2 MHz below the oscillator deck (the deck's loads are not
+the top's, and the transistor run's oscillator is read 23 to 68 ns from its start, the kick run's
+30 to 65 ns); it is printed, and used nowhere.
 
 Metric: the largest |model - record| over the reference edges, as a share of the step (the
 record's first-cycle value less its final one). The specification's model-agreement row holds it
