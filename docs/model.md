@@ -236,7 +236,11 @@ The block runs add 2.0 to 2.2 minutes a corner (the oscillator run 0.5 to 0.8 mo
 `kvco_at`, the kick run 1.35 to 1.49); the totals moved less (+0.5 to +1.0) because the same
 transistor and settling decks ran 0.4 to 1.1 minutes faster in the later runs: minutes of one
 deck move by 10 to 20 % with the machine's load. Three corners: 31.9 minutes, within the budget
-table's 75 for the loop on the earlier machine (about 37 on this one).
+table's 75 for the loop on the earlier machine (about 37 on this one). The bench run again after
+issue 14's noise work was merged (the osc deck saves three more nodes) gave every figure above to
+the printed digit in 11.70 / 11.65 / 12.08 minutes (transistor 5.71 / 5.84 / 6.26, oscillator run
+1.69 / 1.44 / 1.37, kick run 1.41 / 1.40 / 1.37, settling 2.70 / 2.70 / 2.89), 35.4 for three
+corners in a busier hour, with no same-hour run of the bench before it.
 
 Against the whole run (`make lock`, typ): the bench's settling deck started from the whole run's
 first-hold phase (-30.2 ps), on the line of the bench's first transistor run at typ, settles to a
