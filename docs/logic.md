@@ -28,7 +28,7 @@ Frequency rises with vctl.
 | rdata | out | 8 | register at addr, one clk edge later (registered read) |
 | bias_en, osc_en, pre, fll_en, ss_en | out | 1 | enables of the load mirrors, oscillator, precharge, FLL pump, sampler pump |
 | band | out | 3 | coarse band |
-| gain | out | 2 | ss_pump Gm code (x0.7, 1, 1.4, 2), from register 0x3 |
+| gain | out | 2 | ss_pump Gm code (x0.7, 1, 1.4, 2 in the architecture), from register 0x3; ss_pump has no gain input yet, so no block reads it |
 | trim | out | 4 | Q buffer skew trim; a higher code a later Q |
 | cmp_en, cmp_inv | out | 1 | phase comparator on; chopped (XNOR) search |
 | dac | out | 5 | comparator offset DAC, code 16 zero (C18); one trim step spans 4..12 codes (E25) |
