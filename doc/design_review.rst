@@ -346,8 +346,11 @@ Review of the logic, model and corners
      - model_match at fast
      - Kvco from block runs, the frequency from an open run with the samplers held
      - loop bench
-     - open: Kvco now comes from the model bench's oscillator deck held at the preset
-       (``kvco_at``); the frequency and the samplers' kick are not yet from block runs
+     - met in part: Kvco and the clocked 6.4 GHz point from the model bench's oscillator run,
+       the kick's phase part from a kick run at five hold phases; nothing from the transistor
+       run's closed cycles; model_err_pct 8.41 / 10.22 / 10.62 % (loop bench, signoff sim, three
+       corners). Open: the frequency is the clocked run's mean over hold phases, not a held run
+       (held and clocked runs drift apart 0.5..0.8 MHz in 7.5 ns; docs/failures.md)
    * - E3
      - in-band noise at 1 MHz only; the pump's flicker corner near 2 MHz
      - jitter shape
@@ -360,7 +363,9 @@ Review of the logic, model and corners
      - figures' honesty
      - no typed figure; gain scalings measured or gone
      - loop and model benches
-     - open: not built
+     - met: typed settings (band, preset, run lengths) are no longer printed as figures;
+       bw_mhz_gain0..3 and the typed pump gains are gone (ss_pump has no gain input; a pending
+       row says so) (loop and model benches, signoff sim)
    * - E5
      - noise notes and plots from old or typed parameters
      - figures' honesty
