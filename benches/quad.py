@@ -40,6 +40,7 @@ TRIALS = [(0, 8), (0, 4), (0, 2), (0, 1), (1, 8), (1, 4), (1, 2), (1, 1)]   # (c
 P_WIN = 32           # cycles of the start's end that the replay repeats: one reference period
 R_TAP = 16           # the lines' impedance at a tap (ohm): |Z| at 6.4 GHz, .ac of the oscillator at its operating point
 STEP = {"start": 3e-12, "replay": 7.5e-12, "full": 3e-12}   # the oscillator at 5 ps moved its taps 0.3 degree
+DAC_MID, DAC_READ = 16, 24   # FORTIQ_QUAD_DAC=1: the plates at the final trim code with the offset DAC at 16, then 24
 CORNERS = {
     "typ": ("tt", "typ", 27, 1.2),
     "slow": ("ss", "wcs", 125, 1.14),
@@ -378,7 +379,7 @@ echo band = $&band
 echo vctl = $&vc"""
 
 
-def search(vdd, t0=0.0, periods=1):
+def search(vdd, t0=0.0, periods=1, dac=False):
     """Control lines of the plain and the chopped search as the logic runs them, in the deck's time
     (the sample's, less t0). A trial is decided on a falling clk edge and pe read 1 ns later; when
     pe is then within PE_SURE of a rail, the NOR latch holds it to the logic's read on the next
@@ -400,9 +401,13 @@ def search(vdd, t0=0.0, periods=1):
                       "let pe_now = pe[length(pe) - 1]"]
         lines += ["let dcds = v(xpc.la) - v(xpc.lb)", "let ta = tdec - 0.3e-9", "let tb = tdec - 0.05e-9",
                   "meas tran dk avg dcds from=$&ta to=$&tb", f"let late = pe_now gt {vdd / 2}"]
+        q2 = ""
+        if dac:
+            lines += ["let dq2 = v(xpc.qp2) - v(xpc.qn2)", "meas tran dq avg dq2 from=$&ta to=$&tb"]
+            q2 = " q2 $&dq"
         if stage == 1:
             lines.append("let late = 1 - late")
-        lines += [f"echo dec {n} stage {stage} trial $&trial pe $&pe_now t $&tdec d $&dk read $&tread",
+        lines += [f"echo dec {n} stage {stage} trial $&trial pe $&pe_now t $&tdec d $&dk read $&tread{q2}",
                   "if late eq 0", "  let code = trial", "end"]
         if n == 3:
             lines += ["let code_plain = code", "let code = 0", f"alter vinv dc={vdd}"]
@@ -418,7 +423,26 @@ def search(vdd, t0=0.0, periods=1):
               "echo t_fin = $&t_fin"]
     # the longest search: every pe unresolved
     t_end = T_FIRST + (2 * len(TRIALS) - 1) * T_CLK + T_CLK / 2 + T_SETTLE + W_MEAS - t0
+    if dac:
+        lines += dac_read(vdd)
+        t_end = T_FIRST + (2 * len(TRIALS) + 3) * T_CLK + T_CLK / 2 - t0
     return "\n".join(lines), t_end
+
+
+def dac_read(vdd):
+    """The plates and preamplifier 2's output two periods after the final trim code, with the DAC at
+    DAC_MID, then one and two periods after it steps to DAC_READ (the second reading against the
+    first: the step's settling)."""
+    lines = []
+    for n, code in ((2, DAC_MID), (3, DAC_READ), (4, DAC_READ)):
+        lines += [f"let tdac = tdec + {n * T_CLK:g}", run_to("$&tdac"),
+                  "let dcds = v(xpc.la) - v(xpc.lb)", "let ta = tdac - 0.3e-9", "let tb = tdac - 0.05e-9",
+                  "meas tran dk avg dcds from=$&ta to=$&tb", "let dq2 = v(xpc.qp2) - v(xpc.qn2)",
+                  "meas tran dq avg dq2 from=$&ta to=$&tb", f"echo dacread {n} code {code} d $&dk q2 $&dq"]
+        if n == 2:
+            lines += [f"let tdac = tdac + {T_READ:g}", run_to("$&tdac"), f"let dcode = {DAC_READ}",
+                      set_code("vdac", "dcode", vdd, 5)]
+    return lines
 
 
 def measures(t0=0.0):
@@ -453,11 +477,11 @@ def includes(c, osc=True):
                              stdcells=".subckt sg13g2_inv_2" not in cells)
 
 
-def deck_full(c, step, periods=1):
+def deck_full(c, step, periods=1, dac=False):
     """The whole deck in one transient: oscillator start, search and final code."""
     vdd = c["vdd"]
     band0, vctl0, k0 = corner_preset(c)
-    text, t_end = search(vdd, periods=periods)
+    text, t_end = search(vdd, periods=periods, dac=dac)
     return f"""* quad bench, whole deck ({c['name']}, seed {c['seed']})
 {includes(c)}
 vdd vdd 0 {{vdd}}
@@ -466,7 +490,7 @@ vdd vdd 0 {{vdd}}
 .control
 set num_threads=1
 option method=trap
-save ip in qp qn pe t1p t1n t3p t3n g1p g1n xpc.la xpc.lb i(vddi) i(vddq)
+save ip in qp qn pe t1p t1n t3p t3n g1p g1n xpc.la xpc.lb i(vddi) i(vddq){" xpc.qp2 xpc.qn2" if dac else ""}
 stop after 1
 tran 1p {t_end:g} 0 {step:g}
 {op_headroom()}
@@ -543,12 +567,12 @@ def draws_shown(log):
     return out
 
 
-def deck_replay(c, start, step, periods=1):
+def deck_replay(c, start, step, periods=1, dac=False):
     """The cut's second deck: the quad path alone, the same instances first, taken on at the
     start's end on its repeated taps."""
     vdd = c["vdd"]
     t0 = start["t0"]
-    text, t_end = search(vdd, t0, periods)
+    text, t_end = search(vdd, t0, periods, dac)
     path = quad_path(vdd, t0, t_end)
     ic, held = handover(start, quad_nets(c, path))
     return f"""* quad bench, quad path on the start's taps from {t0 * 1e9:g} ns ({c['name']}, seed {c['seed']})
@@ -560,7 +584,7 @@ vdd vdd 0 {{vdd}}
 .control
 set num_threads=1
 option method=trap
-save ip in qp qn pe t1p t1n t3p t3n xpc.la xpc.lb i(vddi) i(vddq)
+save ip in qp qn pe t1p t1n t3p t3n xpc.la xpc.lb i(vddi) i(vddq){" xpc.qp2 xpc.qn2" if dac else ""}
 stop after 1
 tran 1p {t_end:g} 0 {step:g}
 {op_headroom(path=False)}
@@ -760,6 +784,31 @@ def figures(c, log, log_op, t0, extra, taps=None):
     mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
     sxx = sum((x - mx) ** 2 for x in xs)
     slope = abs(sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx) if sxx > 0 else 0.0
+    dac = {}
+    reads = {int(n): (float(d), float(q)) for n, d, q in
+             re.findall(r"(?m)^dacread (\d+) code \S+ d (\S+) q2 (\S+)", log)}
+    if reads:
+        if sorted(reads) != [2, 3, 4]:
+            raise BenchError(f"ngspice printed the DAC's plates at {sorted(reads)}, not 2, 3, 4")
+        # preamplifier 2's gain: its output against the plates where it is not limited, so that a DAC
+        # after the plates reads in their millivolts
+        pts = [(float(d), float(q)) for d, q in re.findall(r"(?m)^dec \d+ .* d (\S+) read \S+ q2 (\S+)", log)]
+        pts = [x for x in pts + [reads[2]] if abs(x[1]) < 0.3]
+        if len(pts) < 3:
+            raise BenchError(f"{len(pts)} readings of preamplifier 2 within 0.3 V: no gain for the DAC")
+        pd, pq = sum(x[0] for x in pts) / len(pts), sum(x[1] for x in pts) / len(pts)
+        gain2 = sum((x[0] - pd) * (x[1] - pq) for x in pts) / sum((x[0] - pd) ** 2 for x in pts)
+        # the trim's degrees a code: the plain trials' spacing against their codes
+        trials = [int(float(x)) for x in re.findall(r"(?m)^dec \d+ stage 0 trial (\S+)", log)]
+        mc = sum(trials) / len(trials)
+        scc = sum((q - mc) ** 2 for q in trials)
+        trim_deg = abs(sum((q - mc) * (x - mx) for q, x in zip(trials, xs)) / scc)
+        mv_code = (reads[4][1] - reads[2][1]) * 1e3 / (DAC_READ - DAC_MID) / gain2
+        deg_code = abs(mv_code) / slope
+        dac = {"dac_mv_code": mv_code, "dac_deg_code": deg_code, "trim_deg_code": trim_deg,
+               "dac_codes_trim_step": trim_deg / deg_code, "gain2": gain2,
+               "dac_plates_mv_code": (reads[4][0] - reads[2][0]) * 1e3 / (DAC_READ - DAC_MID),
+               "dac_settle_mv": (reads[3][1] - reads[4][1]) * 1e3 / gain2}
     hr_bias, hr_buf, hr_cmp, vds_cmp = headroom(log_op)
     duties = [raw["duty_i_pct"], raw["duty_q_pct"]]
     out = {
@@ -792,6 +841,7 @@ def figures(c, log, log_op, t0, extra, taps=None):
         "ibuf_i_ma": ibuf[0],
         "ibuf_q_ma": ibuf[1],
     }
+    out.update(dac)
     out.update(extra)
     return out
 
@@ -808,8 +858,9 @@ def bench(args):
     else:
         c = benchlib.corner()
     periods = 2 if args.two_periods else 1
+    dac = args.dac or os.environ.get("FORTIQ_QUAD_DAC", "0") == "1"
     if args.full:
-        log, m = run_timed(c, "quad", deck_full(c, args.step or STEP["full"], periods), 60)
+        log, m = run_timed(c, "quad", deck_full(c, args.step or STEP["full"], periods, dac), 60)
         extra = {"band": benchlib.measured(log, "band"), "vctl_v": benchlib.measured(log, "vctl"), **stats(log),
                  "cpu_min": m}
         return figures(c, log, log, 0.0, extra)
@@ -821,7 +872,7 @@ def bench(args):
     raw = c["dir"] / "start.raw"
     start = read_start(raw, T_OSC)
     raw.unlink()
-    text, held = deck_replay(c, start, args.step or STEP["replay"], periods)
+    text, held = deck_replay(c, start, args.step or STEP["replay"], periods, dac)
     log, m1 = run_timed(c, "quad", text, 20)
     extra = {"band": benchlib.measured(log0, "band"), "vctl_v": benchlib.measured(log0, "vctl"),
              "handover_mv": check_handover(log, held) * 1e3,
@@ -835,6 +886,8 @@ if __name__ == "__main__":
     p.add_argument("--dir", help="hand run folder (default /tmp/run/quad/CORNER_SEED)")
     p.add_argument("--full", action="store_true", help="the whole deck in one transient at 3 ps (not used by signoff)")
     p.add_argument("--two-periods", action="store_true", help="every trial read on clk's rising edge, two periods a trial")
+    p.add_argument("--dac", action="store_true", help="the offset DAC's step at the plates after the final code, "
+                   "three periods more (also FORTIQ_QUAD_DAC=1)")
     p.add_argument("--step", type=float, help="largest time step (s) of the replay or the full deck")
     p.add_argument("--start-step", type=float, help="largest time step (s) of the oscillator start")
     a = p.parse_args()
