@@ -154,20 +154,29 @@ XMQ2 qp2 lb tq vss sg13_lv_nmos w=8u l=0.26u ng=8 ad=1.2p as=1.5p pd=6.4u ps=8u 
 XRQ1 vdd qn2 vss rppd w=1u l=61.5u    $ 16 kohm: 0.4 V drop, output CM about 0.75 V
 XRQ2 vdd qp2 vss rppd w=1u l=61.5u    $ 16 kohm
 
-* ---- offset DAC for the tracking trim: bit k switches 2^k units (0.26 uA each at typ, a long device
-* ---- at the diode's gate) onto qn2 against a fixed 15.5 units on qp2; code 0..31 moves the flip
-* ---- point by -16..+15 mV at the plates (typ, 1.0 mV a code)
-XDU0 du0 ib vss vss sg13_lv_nmos w=0.3u l=8u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XDU1 du1 ib vss vss sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
-XDU2 du2 ib vss vss sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.4p as=0.4p pd=3.1u ps=3.1u
-XDU3 du3 ib vss vss sg13_lv_nmos w=2.4u l=8u ng=1 ad=0.7p as=0.7p pd=5.5u ps=5.5u
-XDU4 du4 ib vss vss sg13_lv_nmos w=4.8u l=8u ng=2 ad=0.7p as=1.4p pd=5.5u ps=11u
-XDUF qp2 ib vss vss sg13_lv_nmos w=4.65u l=8u ng=1 ad=1.4p as=1.4p pd=10u ps=10u       $ 15.5 units, fixed
-XDS0 qn2 dac0 du0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XDS1 qn2 dac1 du1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XDS2 qn2 dac2 du2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XDS3 qn2 dac3 du3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XDS4 qn2 dac4 du4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+* ---- offset DAC for the tracking trim, on the XOR's loads (design review E25). The XOR's slope goes
+* ---- as its input swing squared, which falls at slow and rises at fast, so the units copy a device
+* ---- in strong inversion on vbl, not ib: 52 / 122 / 244 nA a unit at slow / typ / fast.
+* ---- The CDS removes anything static here: ct and cc swap the two sums between xp and xn each half
+* ---- of clk, on ck's phase and not inv's, so both searches see the DAC with one sign.
+* ---- PMOS bit switches pass the units whose bit is 0: ds carries 31 - code units against 15.5 on df.
+XDRF vdr vbl vss vss sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u      $ 0.80 / 1.75 / 3.21 uA; saturated at fast's 0.64 V
+XDPD vdr vdr vdd vdd sg13_lv_pmos w=5.5u l=8u ng=2 ad=0.8p as=1.7p pd=6.5u ps=13u        $ sets the unit: 6 to 8 codes a trim step
+XDU0 du0 vdr vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u      $ unit; 0.25 V across it at fast, 0.28 at typ
+XDU1 du1 vdr vdd vdd sg13_lv_pmos w=0.6u l=8u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+XDU2 du2 vdr vdd vdd sg13_lv_pmos w=1.2u l=8u ng=1 ad=0.4p as=0.4p pd=3.1u ps=3.1u
+XDU3 du3 vdr vdd vdd sg13_lv_pmos w=2.4u l=8u ng=1 ad=0.7p as=0.7p pd=5.5u ps=5.5u
+XDU4 du4 vdr vdd vdd sg13_lv_pmos w=4.8u l=8u ng=2 ad=0.7p as=1.4p pd=5.5u ps=11u
+XDUF df vdr vdd vdd sg13_lv_pmos w=4.65u l=8u ng=1 ad=1.4p as=1.4p pd=10u ps=10u        $ 15.5 units, fixed
+XDS0 du0 dac0 ds vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XDS1 du1 dac1 ds vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XDS2 du2 dac2 ds vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XDS3 du3 dac3 ds vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XDS4 du4 dac4 ds vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+XDX1 ds cc xp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u       $ crossbar: xp and xn each see one ct and one cc
+XDX2 ds ct xn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u       $ gate, so the edges' charge cancels there
+XDX3 df cc xn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XDX4 df ct xp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * ---- StrongARM latch on ckn: precharged while clk is high, decides on its falling edge
 XBC ck clk vdd vss sg13g2_buf_2
