@@ -875,14 +875,15 @@ wrdata trim.dat o0 o15
 
 
 def cmp(c, out):
-    """cmp_slope, cmp_offset, dac_step: three phase_cmp copies from CML sources (0.1 V a side
-    through 200 ohm), at I/Q spacings 85 and 95 degrees with the offset DAC at code 16 and at 85
-    degrees with code 20; preamplifier 2's output qp2 - qn2, where the DAC acts, just before the
-    second decision (clk's falling edge)."""
+    """cmp_slope, cmp_offset, dac_step: four phase_cmp copies from CML sources (0.1 V a side
+    through 200 ohm), at I/Q spacings 85 and 95 degrees with the offset DAC at code 16 and at 90
+    degrees with codes 20 and 12; preamplifier 2's output qp2 - qn2 just before the second decision
+    (clk's falling edge). The DAC acts on the XOR's loads, ahead of preamplifier 2, whose output is
+    limited 5 degrees off: at 85 degrees it read 1.5 / 4.1 / 2.6 mV a code at fast / typ / slow."""
     vdd = c["vdd"]
-    spac = (85, 95, 85)
-    codes = (16, 16, 20)
-    ibs = ("ib_cmp", "ib_lf", "ib_fll")
+    spac = (85, 95, 90, 90)
+    codes = (16, 16, 20, 12)
+    ibs = ("ib_cmp", "ib_lf", "ib_fll", "ib_div")
     cells = "\n".join(
         f"vi{k}p i{k}p 0 sin(1.0 0.1 {F_LOCK:.6g} 0 0 0)\nvi{k}n i{k}n 0 sin(1.0 -0.1 {F_LOCK:.6g} 0 0 0)\n"
         f"vq{k}p q{k}p 0 sin(1.0 0.1 {F_LOCK:.6g} 0 0 {-d})\nvq{k}n q{k}n 0 sin(1.0 -0.1 {F_LOCK:.6g} 0 0 {-d})\n"
@@ -903,15 +904,15 @@ vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 .control
 set num_threads=1
 tran 1p {tdec + 0.1e-9:.6g} 0 12.5p
-{chr(10).join(f"let l{k} = v(xc{k}.qp2) - v(xc{k}.qn2){chr(10)}meas tran lab{k} find l{k} at={tdec - 0.1e-9:.6g}" for k in range(3))}
+{chr(10).join(f"let l{k} = v(xc{k}.qp2) - v(xc{k}.qn2){chr(10)}meas tran lab{k} find l{k} at={tdec - 0.1e-9:.6g}" for k in range(4))}
 .endc
 .end
 """
     log = bl.run(c, "cmp", deck, minutes=5)
-    lv = [bl.measured(log, f"lab{k}") for k in range(3)]
+    lv = [bl.measured(log, f"lab{k}") for k in range(4)]
     out["cmp_slope"] = float((lv[1] - lv[0]) / (spac[1] - spac[0]))
     out["cmp_offset"] = float((lv[0] + lv[1]) / 2)
-    out["dac_step"] = float((lv[2] - lv[0]) / (codes[2] - codes[0]))
+    out["dac_step"] = float((lv[2] - lv[3]) / (codes[2] - codes[3]))
     return out
 
 

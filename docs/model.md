@@ -267,7 +267,7 @@ noise and in_inband (the architecture's jitter budget) and pn_osc_corner (a plac
 | pfd | pfd_dz into fll_pump, leads -0.3..0.3 ns in 0.1 ns steps, 500 MHz | dead_zone | 5 ps; 15 ns |
 | div | div2_cml, cml2cmos, div_tspc from a sine at d4 | div_delay | 8 ps; 9.5 ns |
 | trim | two quad_buf at codes 0 and 15 from a sine at g1 | trim_step | 3 ps; 4.1 ns |
-| cmp | three phase_cmp (85 and 95 degrees at DAC code 16, 85 at code 20) | cmp_slope, cmp_offset, dac_step | 12.5 ps; 17.1 ns |
+| cmp | four phase_cmp (85 and 95 degrees at DAC code 16; 90 at codes 20 and 12, where preamplifier 2 is not limited) | cmp_slope, cmp_offset, dac_step | 12.5 ps; 17.1 ns |
 | devnoise, rterm, inband (typ) | one gain and one tail device at 8 bias points; the terminations; sampler, pump, ref_buf | pn_osc_1m, pn_osc_corner, in_inband | .noise, .op |
 
 ### The oscillator run
