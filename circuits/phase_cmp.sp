@@ -25,7 +25,7 @@ XDA1 cca cr vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.
 XDE0 cca vdd cc vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u
 XDE1 cca vss cc vdd sg13_lv_pmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=18.4u ps=23u           $ wide: carries the rising edge
 XDB0 cta cr vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 ad=0.69p as=0.69p pd=5.2u ps=5.2u      $ splitter, true: two inverters; these sizes set ct
-XDB1 cta cr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u          $ against cc (m and mb within 2.7 ps at three corners)
+XDB1 cta cr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u          $ against cc (m and mb within 3.0 ps at three corners)
 XDB2 ct cta vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=9.2u ps=13.8u
 XDB3 ct cta vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u
 XDK0 cc ct vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u           $ weak pair: ct and cc cross together

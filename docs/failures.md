@@ -1817,3 +1817,22 @@ left the pending list.
 - Fix: none; every row stays met with its margin. A start set from the settling run's own
   buffered edge would need a run before it.
 - Run: the two benches at typ, slow and fast, as above.
+
+## Offset DAC scaled to the slope (issue 14)
+
+### phase_cmp: a DAC on the XOR's loads with units copied from ib spans 3.3 to 11 codes a step
+- Symptom: the first DAC on the XOR's loads, 31 units copied from ib by long NMOS (0.3u x 44u,
+  80 nA at typ) chopped by ct and cc, moved the plates 1.03 / 1.67 / 2.17 mV a code against 5.7 /
+  19.4 / 40.1 mV a degree: 3.3 / 7.0 / 11.1 codes for 0.6 degree at slow / typ / fast. A step of
+  4..12 codes at every sample leaves room for a ratio of 3 over corners and samples together.
+- Cause: the XOR works as a soft multiplier, so its slope goes as its input swing squared, and the
+  buffers' swing falls at slow and rises at fast. With 0.1 V a side at every corner the same DAC
+  read 0.227 / 0.235 / 0.255 degree a code: with equal swing a copy of ib tracks within 6%.
+- Fix: units copied from a device in strong inversion on vbl (vdd less I x R, 0.85 / 0.97 / 1.06
+  V), through a PMOS diode: 52 / 122 / 244 nA a unit, which the swing's squares follow. The same
+  deck then read 5.4 / 5.9 / 5.6 codes for 0.6 degree, and the quad bench 5.5..9.4 codes a step
+  of 0.59..0.63 degree over its samples 1..3 and the nominal chip at three corners.
+- Run: a hand copy of the model bench's cmp deck (no mismatch; CML sources at 50 / 70 / 85 mV a
+  side, about the quad bench's swings; 85 and 95 degrees at code 16, 90 degrees at codes 8, 16 and
+  24; the plates read before the third decision, at 27 ns), then `FORTIQ_QUAD_DAC=1 signoff sim
+  signoff/fortiq.toml quad --corner C --samples 3 -j 1`.

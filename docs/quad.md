@@ -24,7 +24,7 @@ phase_cmp: `ip in qp qn inv clk ib dac0 dac1 dac2 dac3 dac4 pe vdd vss`
 | inv | in | CMOS | chopped search: inverts the sign of the comparison; the logic inverts pe |
 | clk | in | CMOS, 100 MHz | plates reset while low; the latch decides on the falling edge |
 | ib | in | 50 uA into a diode | bias from bias_gen (ib_cmp) |
-| dac4..0 | in | CMOS | offset DAC for the tracking trim, 1.0 mV a code at the plates (typ); 16 is mid-scale |
+| dac4..0 | in | CMOS | offset DAC for the tracking trim, on the XOR's loads: 0.07..0.11 degree a code at every corner, 5.5..9.4 codes a trim step of 0.59..0.63 degree (quad bench, samples 1..3 and the nominal chip); 16 is half a code off zero |
 | pe | out | CMOS | high: I-to-Q spacing above 90 degrees with inv low; valid 1 ns after clk falls |
 
 Timing: the decision is taken on clk's falling edge and reaches pe within 0.6 ns; the NOR latch
@@ -54,8 +54,10 @@ decided at the next falling edge, its reset half seeing 4 ns of it: that first d
   edge, a NOR latch. The plates carry the float half minus the reset half: twice the signal, no
   offset of the XOR, the averagers or preamplifiers 1 and 1b (correlated double sampling); what
   remains is preamplifier 2's and the latch's offset, which preamplifier 1b divides by its gain
-  in degrees. The offset DAC steers up to 31 units of about 0.4 uA onto preamplifier 2's output
-  against a fixed 15.5.
+  in degrees. The offset DAC adds to the XOR's loads, ahead of the CDS, so ct and cc swap its
+  two sums between xp and xn each half of clk: 31 - code PMOS units against a fixed 15.5, on ck's
+  phase, not inv's. Its units copy a device in strong inversion on vbl (52 / 122 / 244 nA at slow /
+  typ / fast), because the XOR's slope goes as its input swing squared ("Offset DAC").
 - Search (the bench, as the logic does): I held at the product's code 8; plain SAR on the Q code
   (Q at 8 first), then the chopped SAR (inv high, pe inverted); the final code is the mean. A
   search that ends on 0 or 15 is a trim failure (design review C17): nothing is averaged, Q goes
@@ -84,12 +86,13 @@ The search ends at 143 ns when every pe is resolved; each trial read on a rising
 Mismatch draws follow deck order (each sg13_lv instance takes 24, rppd and rhigh 3, cap_cmim 2), so
 with the quad path first a sample keeps its comparator and buffers when the oscillator or its loads
 are edited (design review E21), and the replay's quad path draws what the whole deck's does: its
-text is the same. The start has no comparator: phase_cmp is 135 of the start's transistors (with
-its output inverter), cost 1.8 of its 4.4 ms of one core a Newton iteration and made its
-operating point take 2,900 iterations (typ seed 1, 3 ns of the start). In its place stands its
+text is the same. The start has no comparator: phase_cmp is 141 of the start's transistors (with
+its output inverter; 135 before the DAC of issue 14, when it cost 1.8 of the start's 4.4 ms of one
+core a Newton iteration and made its operating point take 2,900 iterations, typ seed 1, 3 ns of
+the start). In its place stands its
 first device, the bias diode on ib_cmp (so bias_gen's output keeps its load and the diode its own
-draws), then subcircuits of agauss parameters on 1 fF that take the comparator's other 3,305
-draws (the bench counts them from the netlist and the kit's cells), then 40 fF on each of ip, in,
+draws), then subcircuits of agauss parameters on 1 fF that take the comparator's other 3,449
+draws (3,305 before the DAC of issue 14) (the bench counts them from the netlist and the kit's cells), then 40 fF on each of ip, in,
 qp and qn: the comparator's input at 6.4 GHz is 39.7 fF and 113 uS a port (.ac at typ). So the
 oscillator after the stand-in is the whole deck's chip. Each sample checks it: the draws deck and
 the start print delvto and factuo of the oscillator's first device and the deck's last (ngspice
@@ -306,12 +309,114 @@ Trim curve, quad_buf alone (`RUN_DIR=... benches/run_corners.sh quad_trim`; 0.7 
 | smallest step (degrees) | 0.50 | 0.45 | 0.48 |
 | output at code 0 / 15 (V pk-pk differential) | 0.30 / 0.24 | 0.21 / 0.16 | 0.38 / 0.32 |
 
-Offset DAC, phase_cmp alone at typ without mismatch (hand run from CML sources, 0.2 V pk-pk a side
-through 200 ohm into 100 fF): preamplifier 2 gains 4.2 from the plates; codes 0 / 16 / 31 put
--77.6 / -9.0 / +53.9 mV on its output at 90 degrees, so the DAC spans -16..+15 mV at the plates,
-1.0 mV a code: +/-1.7..3 degrees at typ's 5..9 mV a degree, +/-7..20 degrees at slow's 0.78..2.27.
-Not run at slow or fast.
+The offset DAC of these runs (1.0 mV a code on preamplifier 2's output) was replaced in issue 14:
+"Offset DAC" below.
 
+## Offset DAC
+
+The tracking search (design review C18, E25) needs one trim step to span 4..12 DAC codes at every
+corner and sample. The first DAC put 1.0 mV a code on preamplifier 2's output at every corner,
+after the plates, where the slope is 6.6..52.5 mV a degree: 4.0..5.2 codes a step at slow and
+25.8..39.3 at fast (table below). The DAC now adds a current to the XOR's loads xp and xn, ahead of
+the averagers and preamplifiers, so a code is a share of the XOR's own current and moves with it.
+The CDS takes out anything static there, so a crossbar on ct and cc (the chop drive's splitter,
+ahead of inv's crossbar) swaps the DAC's two sums between xp and xn each half of clk: the DAC
+follows ck and not inv, so both searches see it with one sign, as the logic and the model assume.
+The XOR is a soft multiplier: its slope goes as its input swing squared, which falls at slow and
+rises at fast (at 0.1 V a side on every corner a copy of ib read 0.23..0.26 degree a code). The
+units are therefore copies of a device in strong inversion on vbl, whose current follows that
+swing over the corners (docs/failures.md, "a DAC on the XOR's loads with units copied from ib").
+
+| part | devices | sized for |
+|---|---|---|
+| reference | XDRF, NMOS 0.15u x 8u, gate on vbl (0.85 / 0.97 / 1.06 V) | 0.80 / 1.75 / 3.21 uA at slow / typ / fast; saturated at fast's 0.64 V |
+| diode | XDPD, PMOS 5.5u x 8u | a unit of 52 / 122 / 244 nA |
+| units | XDU0..4, PMOS 0.3u..4.8u x 8u (1..16 units); XDUF, 15.5 units | 0.25..0.33 V across them |
+| bit switches | XDS0..4, PMOS 0.3u x 0.13u (0.6u for bit 4) | pass a unit while its bit is 0: ds carries 31 - code units |
+| crossbar | XDX1..4, PMOS 1u x 0.13u | ds on xp and df on xn while ct is high, the reverse while it is low; xp and xn each see one ct and one cc gate |
+
+Code 16 leaves half a unit on the loads. Preamplifier 2's output rises with the code (the model's
+positive dac_step). The DAC draws 3.6..7.4 uA at typ (the reference 1.75, the units 1.9..5.7). Its 17 devices replace the first DAC's 11 in the same place in the netlist.
+
+Mismatch draws (design review E21): every device ahead of the DAC (bias, chop drive, XOR,
+averagers, preamplifiers 1, 1b and 2) keeps its draws; the latch, the NOR latch and the kit cells
+after it, and the oscillator after the comparator in the deck, draw 144 values later, so CI's
+samples are other chips than before. To compare on the same chips, the old product was run with
+six idle devices after its DAC, so that everything after it draws as behind the new DAC ("old"
+below). The old product's own samples 1..3 (CI's chips of "Ten samples a corner") read 0.08 /
+0.22 / 0.54, 0.19 / 0.25 / 0.04 and 0.53 / 0.27 / 0.78 degrees at typ, slow and fast.
+
+Runs: `FORTIQ_QUAD_DAC=1 signoff sim signoff/fortiq.toml quad --corner C --samples 3 -j 1` on the
+branch and on the old product's copy, at typ, slow and fast (schematic; samples 1..3 and the
+nominal chip; the two runs side by side on one core each). FORTIQ_QUAD_DAC=1 (or `--dac` by hand)
+makes the replay run on after the final code: the plates and preamplifier 2's output two periods
+after it at code 16, then one and two periods after the DAC steps to 24. The bench prints
+dac_mv_code (the step at the plates, preamplifier 2's output divided by its gain fitted over the
+search, so a DAC after the plates reads in the same millivolts), dac_deg_code (over the sample's
+slope), trim_deg_code (the plain search's spacings against their codes: the local trim step,
+0.41..0.49 degree near the codes where the searches end) and dac_codes_trim_step (their ratio).
+Codes a step below take the trim step as 0.59..0.63 degree, the mean step of the trim curve.
+
+| run | iq_err_deg old / new | codes old / new | slope (mV a degree) | old: mV a code; codes a step | new: mV a code; degree a code | new: codes a step | new: local step; codes | minutes of one core old / new |
+|---|---|---|---|---|---|---|---|---|
+| typ nominal | 0.148 / 0.149 | 8/8/8 / 8/8/8 | 22.7 | 0.96; 14.0..15.0 | 1.68; 0.074 | 8.0..8.5 | 0.45; 6.1 | 2.13 / 1.94 |
+| typ 1 | 0.364 / 0.364 | 7/6/7 / 7/6/7 | 26.0 | 0.98; 15.5..16.5 | 1.96; 0.075 | 7.8..8.4 | 0.49; 6.5 | 2.20 / 2.11 |
+| typ 2 | 0.284 / 0.284 | 6/5/6 / 6/5/6 | 26.0 | 1.00; 15.3..16.3 | 2.38; 0.092 | 6.4..6.9 | 0.49; 5.4 | 1.76 / 2.10 |
+| typ 3 | 0.482 / 0.482 | 9/8/9 / 9/8/9 | 23.3 | 0.94; 14.7..15.6 | 1.59; 0.068 | 8.7..9.3 | 0.45; 6.6 | 2.00 / 2.04 |
+| slow nominal | 0.158 / 0.157 | 6/5/6 / 6/5/6 | 7.9 | 0.97; 4.8..5.1 | 0.59; 0.075 | 7.9..8.4 | 0.44; 5.9 | 1.78 / 2.00 |
+| slow 1 | 0.071 / 0.077 | 5/4/5 / 5/4/5 | 7.9 | 0.96; 4.9..5.2 | 0.53; 0.067 | 8.8..9.4 | 0.45; 6.6 | 2.23 / 2.37 |
+| slow 2 | 0.170 / 0.170 | 5/2/4 / 5/2/4 | 7.2 | 0.97; 4.4..4.7 | 0.72; 0.099 | 5.9..6.3 | 0.45; 4.5 | 1.73 / 1.97 |
+| slow 3 | 0.195 / 0.193 | 8/4/6 / 8/4/6 | 6.6 | 0.98; 4.0..4.2 | 0.59; 0.090 | 6.6..7.0 | 0.41; 4.5 | 1.75 / 2.03 |
+| fast nominal | 0.243 / 0.734 | 10/10/10 / 11/10/11 | 44.3 | 1.00; 26.1..27.9 | 4.59; 0.103 | 5.7..6.1 | 0.46; 4.4 | 1.78 / 1.76 |
+| fast 1 | 0.860 / 0.859 | 10/9/10 / 10/9/10 | 41.2 | 0.94; 25.8..27.6 | 3.69; 0.090 | 6.6..7.0 | 0.45; 5.1 | 1.83 / 2.02 |
+| fast 2 | 0.495 / 0.495 | 9/8/9 / 9/8/9 | 46.3 | 1.01; 27.2..29.0 | 4.96; 0.107 | 5.5..5.9 | 0.45; 4.2 | 2.01 / 1.94 |
+| fast 3 | 0.540 / 0.551 | 11/12/12 / 12/11/12 | 47.8 (old 52.5) | 0.84; 36.8..39.3 | 3.21; 0.067 | 8.8..9.4 | 0.45; 6.7 | 1.87 / 1.85 |
+
+One trim step spans 5.5..9.4 codes over the twelve runs (4.2..6.7 for the local step); the old DAC
+spanned 4.0..5.2 at slow, 14.0..16.5 at typ and 25.8..39.3 at fast. The rows hold: iq_spacing
+0.08..0.86 degree (limit 2), trim_end_codes 0 in every run, iq_nominal 0.149 (limit 0.7), duty
+49.55..50.23% (48..52). The untrimmed spacings are the old runs' within 0.0012 degree, the duties
+within 0.0005%, the taps to the digit, the comparator's least headroom and pair Vds within 2 mV
+except slow 2 and 3 (-183 / -169 mV of Vds - Vdsat old, -145 / -148 new, on pairs near 0 V of Vds
+in both: "Open", comparator headroom). Ten of the twelve runs end at the same codes. Fast 3's two
+searches swap a code (the same final code), and the fast nominal chip's plain search ends one code
+later (11 against 10) and with it the final code, 0.73 degree against 0.24: the DAC at code 16
+adds to the comparator's offset, which the mean of the two searches keeps to within its rounding.
+In a hand deck without mismatch (CML sources at 85 / 70 / 50 mV a side, 90 degrees) the DAC at
+code 16 moved the plates by -3.7 / -0.6 / +0.4 mV at fast / typ / slow against the old product
+(whose plates read -3.4 / -0.0 / -0.3 mV there): -0.9 / -0.3 / +0.7 code, where its half unit
+alone would be +0.5. Minutes of one core
+a run: 23.1 old and 24.2 new over the twelve, both with the DAC's reading; the reading's own cost
+(33 ns more replay) was not run against a bench without it.
+
+Model bench (`signoff sim signoff/fortiq.toml model --corner C`, no mismatch, CML sources at 0.1 V
+a side; its cmp deck; branch and product before it in the same hour). Its cmp deck read the DAC at
+85 degrees, where preamplifier 2's output is limited once the DAC acts ahead of it (1.5 / 4.1 /
+2.6 mV a code at fast / typ / slow), so it now reads dac_step at 90 degrees between codes 12 and
+20:
+
+| key (preamplifier 2's output) | typ before / after | slow before / after | fast before / after |
+|---|---|---|---|
+| cmp_slope (mV a degree) | 126.9 / 132.1 | 75.6 / 80.7 | 126.6 / 128.5 |
+| cmp_offset (mV) | -4.67 / -0.97 | -9.95 / -4.20 | -9.41 / -3.16 |
+| dac_step (mV a code) | 5.29 / 9.39 | 4.41 / 2.84 | 5.55 / 21.4 |
+| codes a trim step (trim_step x cmp_slope / dac_step) | 15.0 / 8.8 | 10.2 / 16.9 | 13.7 / 3.6 |
+| minutes of one core, cmp deck; whole bench | 0.23 / 0.32; 1.96 / 2.56 | 0.17 / 0.35; 1.90 / 2.34 | 0.20 / 0.33; 2.01 / 1.98 |
+
+dac_step agrees with the quad bench's DAC times preamplifier 2's gain (7.1..11.0 / 2.1..2.9 /
+15..24 mV a code), but cmp_slope does not: its sources swing 0.1 V a side at every corner, against
+the buffers' 0.04..0.05 V at slow and 0.07..0.09 V at fast, and its 85 and 95 degrees limit
+preamplifier 2 (at fast the plates' own slope there is 55.8 mV a degree, times a gain of 4.8). So
+the model's codes a step, 3.6..16.9, are not the chip's; before, they were 10.2..15.0 against the
+quad bench's 4.0..39.3 ("Open"). The bandwidth, peaking, lock time and jitter rows read as before
+(5.507 / 3.897 / 5.879 MHz, 0.870 / 0.952 / 0.983 dB, 5.992 us, 0.2495 ps).
+
+The reading's accuracy: with the old DAC, which acts after the plates, the plates moved by -7.7..
++6.1 mV between the two readings at one code (-0.97..+0.77 mV a code over the step of 8 codes),
+the most at fast; the new DAC's reading carries the same move. Taking each chip's move from its old
+run out of its new one gives 0.56..0.62 / 1.61..1.91 / 3.65..4.20 mV a code at slow / typ / fast
+and 6.4..10.1 codes a step. The first decision after the DAC steps reads -1.0..+6.4 mV past the
+second (dac_settle_mv); the logic holds each trial 32 periods.
 
 ## Chop drive
 
@@ -351,6 +456,12 @@ Delays are from clk's 50 % to the point where m and mb cross; skew is m's 50 % l
 | kit xor2 and inv in the same deck: edges (ps) | 374..1334 | 549..1804 | |
 | kit xor2 and inv: skew (ps) | -744..-403 | -1068..-567 | |
 | kit xor2 and inv: delay with inv high less low, rising / falling (ps) | -246 / +431 | -328 / +594 | |
+
+The offset DAC's crossbar (issue 14) adds two 1u x 0.13u PMOS gates to each of ct and cc. The
+same deck on the branch and on the product before it, in the same hour: delay +2.0 / +2.6 / +1.5
+ps at typ / slow / fast (579 / 809 / 421 ps on clk's rising edge), skew -1.8..+1.9 / -0.8..+0.7 /
+-3.0..+3.0 ps against -1.5..+1.5 / -0.3..+0.4 / -2.7..+2.7, crossing 0.563..0.579 / 0.565..0.580 /
+0.689..0.710 V, edges 31.0..33.5 / 43.2..46.6 / 23.3..25.3 ps, inv high less low within 0.2 ps.
 
 The same deck on the kit's mismatch libraries at slow, seeds 1..5 (by hand): skew -11.4..+8.1
 ps, delay with inv high less low within 2.6 ps, edges 41.9..48.2 ps, crossing 0.50..0.71 V, delay
@@ -415,5 +526,6 @@ typ, 40 at slow. Each fault run took 9.3..11.1 minutes of one core.
 | duty split (C11, C16) | 0.01..0.44% before trim over the three corners (settled window, 50..55 ns) against 0.5%; each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
 | buffer tail at slow (C8) | 11..42 mV of Vds - Vdsat against 50; bias_gen's outputs keep 296 mV |
 | buffer supply | 3.4..3.7 mA at slow, 3.6..4.0 at typ, 4.2..4.6 at fast, against the budget's 3.5 |
-| tracking trim in lock (C18) | pending: the DAC is in the cell (dac4..0), its range is from one hand run at typ on the fourth cut, and no bench runs the loop in lock with tracking |
+| tracking trim in lock (C18) | pending: the DAC on the XOR's loads spans 5.5..9.4 codes a trim step on the quad bench (samples 1..3 and the nominal chip at three corners, "Offset DAC"), not yet on ten samples; no bench runs the loop in lock with tracking |
+| model bench's comparator (E25) | open: its cmp deck drives 0.1 V a side at every corner and reads cmp_slope 5 degrees off, where preamplifier 2 is limited, so the model's codes a trim step (3.6 / 8.8 / 16.9 at fast / typ / slow) are not the quad bench's (5.5..9.4); dac_step agrees with the quad bench ("Offset DAC") |
 | sample cost | 3.15..3.80 minutes of one core a sample (the 31 runs of "Ten samples a corner", 8 at once on 8 cores; 110 for the 31) against 3.5 (100 for 30): the start, 26 ns of the oscillator and its loads at 3 ps, is 1.1..1.6 and the replay, 117 ns at 7.5 ps, 1.9..2.4 ("Sample cost"; docs/failures.md, "a sample costs 3.5..3.8 minutes, not 3.3") |
