@@ -336,7 +336,8 @@ swing over the corners (docs/failures.md, "a DAC on the XOR's loads with units c
 | crossbar | XDX1..4, PMOS 1u x 0.13u | ds on xp and df on xn while ct is high, the reverse while it is low; xp and xn each see one ct and one cc gate |
 
 Code 16 leaves half a unit on the loads. Preamplifier 2's output rises with the code (the model's
-positive dac_step). The DAC draws 3.6..7.4 uA at typ (the reference 1.75, the units 1.9..5.7). Its 17 devices replace the first DAC's 11 in the same place in the netlist.
+positive dac_step). The DAC draws 3.6..7.4 uA at typ (the reference 1.75, the units 1.9..5.7).
+Its 17 devices replace the first DAC's 11 in the same place in the netlist.
 
 Mismatch draws (design review E21): every device ahead of the DAC (bias, chop drive, XOR,
 averagers, preamplifiers 1, 1b and 2) keeps its draws; the latch, the NOR latch and the kit cells
@@ -386,8 +387,12 @@ In a hand deck without mismatch (CML sources at 85 / 70 / 50 mV a side, 90 degre
 code 16 moved the plates by -3.7 / -0.6 / +0.4 mV at fast / typ / slow against the old product
 (whose plates read -3.4 / -0.0 / -0.3 mV there): -0.9 / -0.3 / +0.7 code, where its half unit
 alone would be +0.5. Minutes of one core
-a run: 23.1 old and 24.2 new over the twelve, both with the DAC's reading; the reading's own cost
-(33 ns more replay) was not run against a bench without it.
+a run: 23.1 old and 24.2 new over the twelve, both with the DAC's reading. As CI runs it (reading
+off), `signoff sim signoff/fortiq.toml quad --corner typ --samples 2 -j 1` on the branch and on the
+product before it, side by side: 1.86 / 1.77 / 1.61 minutes (nominal, samples 1 and 2) against
+1.99 / 1.56 / 1.66, 5.25 against 5.22 in all; the product's runs read CI's figures (sample 1
+0.079 degree, 6/6/6). The reading adds 33 ns to the replay: 1.28 / 1.43 / 1.37 minutes of replay
+with it against 1.06 / 1.07 / 0.93 without, in other hours.
 
 Model bench (`signoff sim signoff/fortiq.toml model --corner C`, no mismatch, CML sources at 0.1 V
 a side; its cmp deck; branch and product before it in the same hour). Its cmp deck read the DAC at
