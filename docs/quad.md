@@ -394,6 +394,33 @@ product before it, side by side: 1.86 / 1.77 / 1.61 minutes (nominal, samples 1 
 0.079 degree, 6/6/6). The reading adds 33 ns to the replay: 1.28 / 1.43 / 1.37 minutes of replay
 with it against 1.06 / 1.07 / 0.93 without, in other hours.
 
+Samples 4..10 at each corner, new DAC only: hand runs `benches/quad.py --hand C N --dac` (the seed
+is signoff's sample number: typ seed 1 by hand gave sample 1's figures to the digit), 1.71..2.28
+minutes of one core each:
+
+| figure, samples 4..10 | typ | slow | fast |
+|---|---|---|---|
+| iq_err_deg (limit 2) | 0.04..0.99 | 0.25..1.18 | 0.48..0.95 |
+| trim_end_codes | 0 | 0 | 0 |
+| duty (48..52 %) | 49.73..50.29 | 49.60..50.39 | 49.80..50.31 |
+| slope (mV a degree) | 19.5..27.8 | 5.9..7.5 | 37.5..52.0 |
+| DAC (mV a code at the plates; degree a code) | 1.78..2.05; 0.068..0.098 | 0.60..0.68; 0.081..0.108 | 3.32..4.66; 0.077..0.120 |
+| codes a trim step of 0.59..0.63 degree | 6.0..9.3 | 5.5..7.8 | 4.9..8.2 |
+| codes a local step (0.41..0.49 degree) | 4.6..7.2 | 3.8..5.5 | 3.8..5.8 |
+
+Over the 30 samples and the three nominal chips one trim step spans 4.9..9.4 codes of the mean
+step, and 3.8..7.2 of the local step near the codes where the searches end: slow 7 and fast 6 and
+9 read 3.8, within the reading's accuracy at fast (below) but under 4. Scaling the diode XDPD from
+5.5u to 6.2u would move every figure up by about 13 % (4.3..8.1 codes of the local step, 5.5..10.6
+of the mean); not run.
+
+Room for the comparator's offset: half the difference of the plain and chopped trim codes, taken
+into DAC codes, is 0..3.3 in 25 of the 33 runs, 4.7..7.4 in typ 7 and 10, fast 10, slow 2 and 8,
+and 9.1 / 10.1 / 13.3 in slow 3, 10 and 7. Slow 7 (trim codes 9 and 2) leaves 2.2 codes of the
+DAC's 15.5 on one side, about half a trim step, so its tracking search would end on an end code
+once the spacing drifts by about 0.2 degree. The
+offset is preamplifier 2's and the latch's, after the plates, divided by slow's slope.
+
 Model bench (`signoff sim signoff/fortiq.toml model --corner C`, no mismatch, CML sources at 0.1 V
 a side; its cmp deck; branch and product before it in the same hour). Its cmp deck read the DAC at
 85 degrees, where preamplifier 2's output is limited once the DAC acts ahead of it (1.5 / 4.1 /
