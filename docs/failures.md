@@ -1830,9 +1830,10 @@ left the pending list.
   read 0.227 / 0.235 / 0.255 degree a code: with equal swing a copy of ib tracks within 6%.
 - Fix: units copied from a device in strong inversion on vbl (vdd less I x R, 0.85 / 0.97 / 1.06
   V), through a PMOS diode: 52 / 122 / 244 nA a unit, which the swing's squares follow. The same
-  deck then read 5.4 / 5.9 / 5.6 codes for 0.6 degree, and the quad bench 5.5..9.4 codes a step
-  of 0.59..0.63 degree over its samples 1..3 and the nominal chip at three corners.
+  deck then read 5.4 / 5.9 / 5.6 codes for 0.6 degree, and the quad bench 4.9..9.4 codes a step
+  of 0.59..0.63 degree over its samples 1..10 and the nominal chip at three corners.
 - Run: a hand copy of the model bench's cmp deck (no mismatch; CML sources at 50 / 70 / 85 mV a
   side, about the quad bench's swings; 85 and 95 degrees at code 16, 90 degrees at codes 8, 16 and
   24; the plates read before the third decision, at 27 ns), then `FORTIQ_QUAD_DAC=1 signoff sim
-  signoff/fortiq.toml quad --corner C --samples 3 -j 1`.
+  signoff/fortiq.toml quad --corner C --samples 3 -j 1` and `benches/quad.py --hand C N --dac` for
+  samples 4..10.

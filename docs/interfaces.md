@@ -37,7 +37,7 @@ since a deck includes the leaf cells (signoff's `$SIGNOFF_NETLIST`) and then the
 | pfd_dz | `ref div up dn slip vdd vss` | kit flip-flops, delayed reset; up and dn are the difference pulses less an rppd/cap_cmim dead zone; `slip` is qu or qd, the raw pulses, for fortiq_ctrl to sample with clk 2.5 ns after the reference edge |
 | fll_pump | `up dn en ib vctl vdd vss` | 100 uA into the filter; off while en low |
 | quad_buf | `inp inn ib lag trim0 trim1 trim2 trim3 outp outn vdd vss` | tap buffer then CML driver into 100 fF a side, with an always-on duty loop; trim is switched C on the driver's outputs, a higher code a later output (used on the Q buffer; the I buffer is held at code 8); `lag` high adds about 5.5 degrees of delay: tied high in the I buffer, low in the Q buffer (docs/quad.md) |
-| phase_cmp | `ip in qp qn inv clk ib dac0 dac1 dac2 dac3 dac4 pe vdd vss` | symmetric CML XOR of two Gilbert cells, RC average, CDS plates reset while clk is low, latch deciding on clk's falling edge; pe valid about 1 ns after it. inv inverts the comparison (the logic inverts pe in the chopped search). dac[4:0]: offset DAC for the tracking trim, on the XOR's loads: 0.07..0.11 degree a code at every corner (5.5..9.4 codes a trim step, docs/quad.md), code 16 half a code off zero. pe high: spacing above 90 degrees with inv low |
+| phase_cmp | `ip in qp qn inv clk ib dac0 dac1 dac2 dac3 dac4 pe vdd vss` | symmetric CML XOR of two Gilbert cells, RC average, CDS plates reset while clk is low, latch deciding on clk's falling edge; pe valid about 1 ns after it. inv inverts the comparison (the logic inverts pe in the chopped search). dac[4:0]: offset DAC for the tracking trim, on the XOR's loads: 0.07..0.12 degree a code at every corner (4.9..9.4 codes a trim step, docs/quad.md), code 16 half a code off zero. pe high: spacing above 90 degrees with inv low |
 | bias_gen | `bias_en ib_osc ib_ss ib_fll ib_div ib_qi ib_qq ib_cmp ib_lf ib_c2c vref vdd vss` | beta multiplier on rppd with start-up; always on; bias_en gates only the load mirrors |
 | ref_buf | `refin ref refb vdd vss` | AC-coupled self-biased input from a 50 ohm source; CMOS ref and its inverse |
 | ref_div2 | `ref clk vdd vss` | divides ref by 2 on its falling edge: clk at 100 MHz |

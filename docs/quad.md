@@ -24,7 +24,7 @@ phase_cmp: `ip in qp qn inv clk ib dac0 dac1 dac2 dac3 dac4 pe vdd vss`
 | inv | in | CMOS | chopped search: inverts the sign of the comparison; the logic inverts pe |
 | clk | in | CMOS, 100 MHz | plates reset while low; the latch decides on the falling edge |
 | ib | in | 50 uA into a diode | bias from bias_gen (ib_cmp) |
-| dac4..0 | in | CMOS | offset DAC for the tracking trim, on the XOR's loads: 0.07..0.11 degree a code at every corner, 5.5..9.4 codes a trim step of 0.59..0.63 degree (quad bench, samples 1..3 and the nominal chip); 16 is half a code off zero |
+| dac4..0 | in | CMOS | offset DAC for the tracking trim, on the XOR's loads: 0.07..0.12 degree a code at every corner, 4.9..9.4 codes a trim step of 0.59..0.63 degree (quad bench, samples 1..10 and the nominal chip); 16 is half a code off zero |
 | pe | out | CMOS | high: I-to-Q spacing above 90 degrees with inv low; valid 1 ns after clk falls |
 
 Timing: the decision is taken on clk's falling edge and reaches pe within 0.6 ns; the NOR latch
@@ -558,6 +558,6 @@ typ, 40 at slow. Each fault run took 9.3..11.1 minutes of one core.
 | duty split (C11, C16) | 0.01..0.44% before trim over the three corners (settled window, 50..55 ns) against 0.5%; each buffer has its own loop, not a shared or chopped sense path; the planted 1% duty fault is not built |
 | buffer tail at slow (C8) | 11..42 mV of Vds - Vdsat against 50; bias_gen's outputs keep 296 mV |
 | buffer supply | 3.4..3.7 mA at slow, 3.6..4.0 at typ, 4.2..4.6 at fast, against the budget's 3.5 |
-| tracking trim in lock (C18) | pending: the DAC on the XOR's loads spans 5.5..9.4 codes a trim step on the quad bench (samples 1..3 and the nominal chip at three corners, "Offset DAC"), not yet on ten samples; no bench runs the loop in lock with tracking |
-| model bench's comparator (E25) | open: its cmp deck drives 0.1 V a side at every corner and reads cmp_slope 5 degrees off, where preamplifier 2 is limited, so the model's codes a trim step (3.6 / 8.8 / 16.9 at fast / typ / slow) are not the quad bench's (5.5..9.4); dac_step agrees with the quad bench ("Offset DAC") |
+| tracking trim in lock (C18) | pending: the DAC on the XOR's loads spans 4.9..9.4 codes of the mean trim step and 3.8..7.2 of the local one on the quad bench (samples 1..10 and the nominal chip at three corners, "Offset DAC"); slow 7's comparator offset leaves 2.2 codes of the DAC's range; no bench runs the loop in lock with tracking |
+| model bench's comparator (E25) | open: its cmp deck drives 0.1 V a side at every corner and reads cmp_slope 5 degrees off, where preamplifier 2 is limited, so the model's codes a trim step (3.6 / 8.8 / 16.9 at fast / typ / slow) are not the quad bench's (4.9..9.4); dac_step agrees with the quad bench ("Offset DAC") |
 | sample cost | 3.15..3.80 minutes of one core a sample (the 31 runs of "Ten samples a corner", 8 at once on 8 cores; 110 for the 31) against 3.5 (100 for 30): the start, 26 ns of the oscillator and its loads at 3 ps, is 1.1..1.6 and the replay, 117 ns at 7.5 ps, 1.9..2.4 ("Sample cost"; docs/failures.md, "a sample costs 3.5..3.8 minutes, not 3.3") |
