@@ -330,7 +330,7 @@ sets (tests/cases/logic_*.txt) are made from it by `make logic-cases`.
 | pfd | pfd_dz into fll_pump, leads -0.3..0.3 ns in 0.1 ns steps, 500 MHz | dead_zone | 5 ps; 15 ns |
 | div | div2_cml, cml2cmos, div_tspc from a sine at d4 | div_delay | 8 ps; 9.5 ns |
 | trim | two quad_buf at codes 0 and 15 from a sine at g1 | trim_step | 3 ps; 4.1 ns |
-| cmp | three phase_cmp (85 and 95 degrees at DAC code 16, 85 at code 20) | cmp_slope, cmp_offset, dac_step | 12.5 ps; 17.1 ns |
+| cmp | four phase_cmp (85 and 95 degrees at DAC code 16; 90 at codes 20 and 12, where preamplifier 2 is not limited) | cmp_slope, cmp_offset, dac_step | 12.5 ps; 17.1 ns |
 | devnoise, rterm (typ) | one gain and one tail device at 8 bias points; the terminations | pn_osc_1m, pn_osc_corner | .noise, .op |
 | inband (typ) | sampler tracking, ss_pump on, ref_buf at its trip point, loop_filter open at vctl | in_kt, in_pump, in_ref, vn_filt | .noise, 10 kHz to 100 MHz (kT/C and ref_buf totals to 100 GHz) |
 | tune (typ) | bias_gen and dvco at the lock point, nt and ns held at the osc run's values | vn_tune (v(nda) - v(ndb) referred to vctl) | .op, .noise |
