@@ -411,15 +411,43 @@ Review of the logic, model and corners
      - every output on every edge through lock, trim, tracking, at every address
      - Icarus reset test; four unreset registers as patches on a copy (``make logic-reset-faults``)
      - met: each of the four patches fails the test (reset_x 1; before: 0 on all four)
-   * - E11 .. E16
-     - constant-gm current under I x R blocks; bank switches at 1.41..1.49 V; tail headroom; the
-       steering slope on the amplitude loop; precharge onto vref; floating dummy outputs and
-       missing wire loads
-     - lock at ss, 1.14 V, -40 C; reliability; Kvco spread; first band decision
-     - V/R bias, switches near vdd/2, replica tail bias, fixed steering current, own precharge
-       divider
-     - osc, quad, model benches; make crossings
-     - open: not built
+   * - E11
+     - bias_gen's constant-gm current spreads 30..81 uA over the crossings; d4 113 mV at ss, 1.14 V,
+       -40 C
+     - no lock at a crossing
+     - V/R currents for every I x R block; the amplitude detector against a replica
+     - make crossings; a crossing bench
+     - open: not built (issue 15); docs/crossings.md's last run
+   * - E12
+     - off bank switches see 1.41..1.49 V across gate and drain
+     - reliability
+     - off nodes near vdd/2
+     - osc and quad benches: largest terminal-pair voltage
+     - open: not built (issue 15)
+   * - E13
+     - the tail diode's drain at a fraction of the supply: 11 mV of Vds - Vdsat at slow
+     - headroom at slow and the crossings
+     - a replica of pair and tail sets the drain
+     - osc bench: least Vds - Vdsat
+     - open: 73 / 11 / 53 mV (osc bench, CI run of issue 13's landing); redesign is issue 15's
+   * - E14
+     - the steering slope follows the amplitude loop's current: Kvco 0.73..1.71 GHz/V
+     - bandwidth spread
+     - a fixed V/R steering current
+     - osc and model benches: local Kvco
+     - open: not built (issue 15)
+   * - E15
+     - precharge joins 80 pF at 0 V to vref
+     - first band decision
+     - C1 from its own divider
+     - a precharge bench; the model's timing
+     - open: not built (issue 15)
+   * - E16
+     - the dummy sampler's outputs float; four cells lack wire loads
+     - operating point; wire-load rule
+     - a DC path; wire-load estimates
+     - netlist review in the benches
+     - open: not built (issue 15)
    * - E17
      - the kit cells' xor2 and inv moved the XOR's tail with slow, unequal edges
      - iq_spacing and trim at slow
@@ -470,10 +498,38 @@ Review of the logic, model and corners
      - met on an 8-core AMD EPYC: clean-clone `.ci/run` 20.0 minutes of wall time, about 123
        of one core, against 35 and 250 (README, "Results"); on a 2.0 GHz Xeon the same benches
        took 35.1..47.5 and 217..279, and the quad bench's 100 for 30 samples is missed there
-   * - E23 .. E27
-     - a tail-bias pole lifts bandwidth; the kick counted twice; the DAC's scale; reset values;
-       the comparator's bias on the constant-gm current
-     - bandwidth, model_match, I/Q in lock, power-up, quad at the crossings
-     - as the review gives
-     - model, loop, logic and quad benches
-     - open: not built
+   * - E23
+     - a tail-bias pole that keeps 60 degrees lifts bandwidth and peaking past their rows
+     - bandwidth, peaking
+     - quiet the tuning path by degeneration and length; any pole at 60 MHz or above, in the model
+     - model bench
+     - open: no pole in the design and none in the model; the quiet tuning path is issue 15's
+   * - E24
+     - an open run with the samplers clocked already holds the kick; the kick moves with phase
+     - model_match
+     - the kick as frequency against hold phase from block runs; F from a held run
+     - loop bench: kick run at five hold phases; model's kick term
+     - met in part: the kick's phase part fitted (0.040 / 0.232 / 0.063 MHz amplitude at typ / slow
+       / fast) and carried by the model and the settling run; F is the clocked run's mean over hold
+       phases, which carries the mean kick once; no held run (loop bench, signoff sim)
+   * - E25
+     - at 1 mV a code one trim step spans 10..47 DAC codes; the tracking search clamps
+     - I/Q in lock
+     - the offset DAC on the XOR's loads, its units on a strong-inversion copy, so a code holds its
+       degrees over corners
+     - quad bench with FORTIQ_QUAD_DAC=1; model bench's cmp deck
+     - met in part: 4.9..9.4 codes a mean trim step at three corners, all samples (before
+       4.0..39.3); 3.8..7.2 over the local step, three chips under 4 (pending dac_local_step; quad
+       bench, signoff sim and hand runs)
+   * - E26
+     - outputs reset to 0 would set gain x0.7 and trim to an end code
+     - bandwidth, peaking, lanes' clocks
+     - enables reset to 0, gain to x1, trim to 8
+     - Icarus reset test (reset values in reset)
+     - met: reset_wrong 0 (make logic-test); ss_pump has no gain input yet (pending ss_pump_gain)
+   * - E27
+     - the phase comparator's pairs 86 mV into triode on 80.8 uA at fast, hot, low supply
+     - quad at the crossings
+     - a V/R current or a replica-set level
+     - make crossings
+     - open: not built (issue 15)
