@@ -297,7 +297,9 @@ and 12 codes at slow's lowest and fast's highest slope. The comparator's offset 
 step (plus on the lowest slopes and the two end cases, minus on the highest), three steps in
 trk_dac_end (slow sample 7's plain and chopped codes 10 and 4) and four in trk_meas_end. iq_dvctl
 is 6 degrees a volt, a placeholder that makes the trim take four steps. These are design points,
-not the comparator's measured figures, which replace them when the offset DAC is redrawn (E25).
+not the comparator's measured figures. The redrawn offset DAC (E25, docs/quad.md "Offset DAC")
+gives 4.9..9.4 codes a mean trim step and 3.8..7.2 a local step over the quad bench's samples at
+three corners; the cases' 4 and 12 bound that, and are not yet refitted to it.
 
 **The miss at 12 codes a step.** The DAC's 31 codes span 1.33 trim steps each side of code 16.
 With half a step of offset, the plain search reads `16 - u - 6` codes for an error of u codes;
