@@ -6,7 +6,7 @@ second review of the plan (cases 1 to 5), the review of the first cut (C1 to C21
 of the logic, model and corners (E1 to E28). Each row gives the failing case in brief, its
 severity, the fix or the reason for none, the test or run that covers it, and its status from a
 named run. Runs are schematic transistor runs in ngspice 45 unless they name the loop model.
-"This landing" is the closing CI run of the CI budget issue (README, "Results"); "signoff sim"
+"This landing" is the closing CI run of issue 14's landing (README, "Results"); "signoff sim"
 runs were made while designing, one bench at a time.
 Status words: met (the test passes at the corners named), open (the test runs and misses; the row
 is in ``signoff/pending`` with its figure), not run.
@@ -54,7 +54,7 @@ Review of the plan
        measured local Kvco (C19)
      - model bench: bandwidth, peaking, per gain code, at every corner; model unit test on the
        nominal loop
-     - met: 5.51 / 3.88 / 5.83 MHz, 0.87 / 0.95 / 0.99 dB at typ / slow / fast (model bench, CI
+     - met: 5.51 / 3.90 / 5.88 MHz, 0.87 / 0.95 / 0.98 dB at typ / slow / fast (model bench, CI
        run of this landing)
    * - R5
      - 20 fF on d4 while tracking only: a -24 dBc spur
@@ -98,7 +98,7 @@ Review of the plan
      - blocks iq_spacing
      - chopped search (XNOR, I and Q exchanged, pe inverted), mean code
      - quad bench: both codes; a planted comparator offset
-     - met: 0.08..1.27 / 0.04..0.85 / 0.21..1.18 degrees after trim at typ / slow / fast, ten
+     - met: 0.05..0.99 / 0.08..1.18 / 0.48..0.95 degrees after trim at typ / slow / fast, ten
        samples a corner, no end code (quad bench, CI run of this landing). The misses at slow came
        from the kit cells' chop drive (E17). The planted comparator fault (one upper-quad device
        at half its fingers, ``tests/faults/cmp_upper_half.patch``) fails the nominal chip's row
@@ -246,7 +246,7 @@ Review of the first cut
      - I/Q and duty rows
      - an always-on duty loop in each buffer
      - quad bench: duty and both edge spacings per sample
-     - met: duty 49.71..50.30 / 49.58..50.41 / 49.77..50.33 % before trim, every sample giving a
+     - met: duty 49.68..50.29 / 49.56..50.39 / 49.77..50.31 % before trim, every sample giving a
        row value (quad bench, CI run of this landing)
    * - C12
      - CDS plates float at the operating point
@@ -272,8 +272,8 @@ Review of the first cut
      - I/Q at slow
      - lag pin and 0.8 degree steps; the bench at I code 8 and 6.4 GHz
      - quad bench: raw error and both codes
-     - met for reach: untrimmed 0.29..2.34 degrees at slow in the product's band 3 (0.15..1.34
-       typ, 0.31..1.76 fast, worse edge), within the trim's 5.2 degrees below code 8 and 3.5 above;
+     - met for reach: untrimmed 0.75..2.65 degrees at slow in the product's band 3 (0.23..1.79
+       typ, 0.07..1.99 fast, worse edge), within the trim's 5.2 degrees below code 8 and 3.5 above;
        the bench holds I at code 8 as the logic does, no retry (quad bench, CI run of this
        landing)
    * - C16
@@ -282,7 +282,7 @@ Review of the first cut
      - duty loop in each buffer
      - quad bench: the split per sample
      - met in the settled window (50..55 ns): 0.00..0.44 % at typ, 0.01..0.42 at slow, 0.01..0.43
-       at fast against 0.5 (quad bench, CI run of this landing); one duty loop a buffer, no shared
+       at fast against 0.5 (quad bench, CI run of issue 13's landing); one duty loop a buffer, no shared
        sense path (E20); the planted 1 % duty fault is not built
    * - C17
      - plain and chopped searches cannot both reach their flip points
@@ -303,7 +303,7 @@ Review of the first cut
      - R 3.5 kohm, C1 80 pF, C2 1.5 pF and ss_pump's Gm set by the model over the measured Kvco
        0.80..1.58 GHz/V
      - model bench at every corner
-     - met: 5.51 / 3.88 / 5.83 MHz (model bench at typ / slow / fast, CI run of this landing);
+     - met: 5.51 / 3.90 / 5.88 MHz (model bench at typ / slow / fast, CI run of this landing);
        local Kvco at the lock point 1.02 / 0.72 / 1.33 GHz/V (model bench's fits)
    * - C20
      - rail retry and inner step followed two rules
@@ -371,8 +371,8 @@ Review of the logic, model and corners
      - figures' honesty
      - plots from the CI run's fits
      - docs/noise.md, docs/plots
-     - open: noise_typ.png and model_lock_typ.png come from ``make model-plot`` on the model
-       bench's typ fits by signoff sim (tests/cases/model_params_fit_typ.txt), not yet CI's;
+     - met: noise_typ.png and model_lock_typ.png drawn by ``make model-plot`` from the model
+       bench's typ fits of the CI run of issue 14's landing (tests/cases/model_params_fit_typ.txt);
        docs/noise.md to date with named runs
    * - E6
      - a window ending on the edge where the state starts a new one is read as the new one
@@ -454,8 +454,8 @@ Review of the logic, model and corners
      - a sized complementary m/mb driver of 42 kit devices from rst: splitter, a crossbar of
        transmission gates on inv, two equal chains whose weak pairs cross together
      - benches/phase_cmp_chop.sp; quad bench at slow
-     - met: edges 31..47 ps, m and mb within 2.7 ps at three corners (unit deck); slow samples
-       0.04..0.85 degrees after trim, no end code (quad bench, CI run of this landing)
+     - met: edges 31..47 ps, m and mb within 3.0 ps at three corners (unit deck); slow samples
+       0.08..1.18 degrees after trim, no end code (quad bench, CI run of this landing)
    * - E18
      - the first CDS period and the first after the chop read unsettled; pe read at 1 ns
      - trim decisions

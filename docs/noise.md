@@ -118,8 +118,9 @@ here. jitter_stretch is a stretch row, which signoff prints and gates on nothing
 pending row (docs/failures.md, "Jitter: the tuning path").
 
 Plot: docs/plots/noise_typ.png, phase noise by source, drawn by `make model-plot` from
-tests/cases/model_params_fit_typ.txt (the after run's model_params.txt with a header): the loop
-model's estimate, not a noisy simulation. The pump sets the total below 27 kHz (-101.9 dBc/Hz at
+tests/cases/model_params_fit_typ.txt (the model bench's model_params.txt at typ from the
+clean-clone CI run of issue 14's landing, with a header; its figures equal the after run's to the
+printed digit): the loop model's estimate, not a noisy simulation. The pump sets the total below 27 kHz (-101.9 dBc/Hz at
 10 kHz); the tuning path sets it above, with the total's peak of -94.3 dBc/Hz at 0.7 MHz. The
 pump alone is -114.0 dBc/Hz at 200 kHz, where design review E3 put the in-band floor at -111.5.
 
