@@ -187,8 +187,8 @@ Review of the first cut
      - the loop bench runs at every corner; the phase error set by a reference phase step at the
        first hold (the oscillator takes its start-up phase from the reference)
      - CI's lock_corners and lock_step_corners figures
-     - met: the loop bench makes the specification's two runs at every corner; wander 0.110 /
-       0.667 / 0.103 ps, step 32.2 / 31.9 / 29.0 ps from the settling run, 20.6..21.4 minutes of
+     - met: the loop bench makes the specification's two runs at every corner; wander 0.144 /
+       0.554 / 0.145 ps, step 33.4 / 32.5 / 30.4 ps from the settling run, 11.1..11.5 minutes of
        one core a corner (loop bench, CI run of this landing; docs/model.md)
    * - C4
      - weak-inversion steering: Kvco peaks at vref
