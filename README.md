@@ -39,7 +39,7 @@ Ports and conventions: `docs/interfaces.md`.
 
 ## Results
 
-Figures from the closing CI run of the CI budget issue (`.ci/run` on a clean clone, `signoff run
+Figures from the closing CI run of issue 14's landing (`.ci/run` on a clean clone, `signoff run
 signoff/fortiq.toml`; quad: fixed-seed mismatch samples 1 to 10 at each corner), whose report is
 build/signoff/fortiq/report.json. Kind: "schematic" is a transistor bench in ngspice 45 on the
 kit's SG13G2 models (junction areas given, wire loads estimated); "model" is the C++ loop model
@@ -56,26 +56,27 @@ around the model. Nothing here is from an extracted layout. Corners: typ (tt, 1.
 | bandwidth (3..8 MHz) | model | 5.507 | 3.897 | 5.879 | met |
 | peaking (<= 1.5 dB) | model | 0.870 | 0.952 | 0.983 | met |
 | lock_time (<= 10 us) | model | 5.99 | 5.99 | 5.99 | met |
-| jitter (<= 1.5 ps, typ) | model (estimate without the tuning path, design review E1) | 0.249 | - | - | met |
+| jitter (<= 1.5 ps, typ) | model (estimate from device noise, every source) | 1.267 | - | - | met |
+| jitter_stretch (<= 1.0 ps, typ) | model | 1.267 | - | - | stretch, printed: missed (tuning path, issue 15) |
 | ref_spur (<= -40 dBc) | spur, schematic | -46.6 | -43.6 | -46.5 | met |
-| iq_spacing (<= 2 deg, 10 samples) | quad, schematic | 0.08..1.27 | 0.04..0.85 | 0.21..1.18 | met |
-| iq_spacing_stretch (<= 1 deg) | quad, schematic | 0.08..1.27 | 0.04..0.85 | 0.21..1.18 | stretch, printed: 2 of 30 over |
-| iq_untrimmed (printed) | quad, schematic | 0.15..1.34 | 0.29..2.34 | 0.31..1.76 | printed |
+| iq_spacing (<= 2 deg, 10 samples) | quad, schematic | 0.05..0.99 | 0.08..1.18 | 0.48..0.95 | met |
+| iq_spacing_stretch (<= 1 deg) | quad, schematic | 0.05..0.99 | 0.08..1.18 | 0.48..0.95 | stretch, printed: 1 of 30 over |
+| iq_untrimmed (printed) | quad, schematic | 0.23..1.79 | 0.75..2.65 | 0.07..1.99 | printed |
 | trim_end_codes, own row (0) | quad, schematic | 0 | 0 | 0 | met |
-| iq_nominal, own row (<= 0.7 deg, typ, no mismatch) | quad, schematic | 0.148 | - | - | met |
-| duty_low / duty_high (48..52 %) | quad, schematic | 49.71..50.30 | 49.58..50.41 | 49.77..50.33 | met |
-| lock_typ (<= 1 ps, typ) | loop, settling run, schematic | 0.106 | - | - | met |
+| iq_nominal, own row (<= 0.7 deg, typ, no mismatch) | quad, schematic | 0.149 | - | - | met |
+| duty_low / duty_high (48..52 %) | quad, schematic | 49.68..50.29 | 49.56..50.39 | 49.77..50.31 | met |
+| lock_typ (<= 1 ps, typ) | loop, settling run, schematic | 0.144 | - | - | met |
 | lock_step_typ (>= 20 ps, typ) | loop, settling run, schematic | 33.4 | - | - | met |
-| lock_corners (<= 1 ps) | loop, settling run, schematic | 0.106 | 0.702 | 0.106 | met |
-| lock_step_corners (>= 20 ps) | loop, settling run, schematic | 33.4 | 33.1 | 30.3 | met |
-| model_match (<= 20 %) | loop, model against the settling run | 8.00 | 9.29 | 10.03 | met |
-| power (<= 50 mW, typ) | loop, transistor run, schematic | 40.09 | (38.15) | (45.10) | met |
-| logic_failures / logic_cases / logic_reset_unknown | logic (once) | 0 / 15 / 0 | | | met |
+| lock_corners (<= 1 ps) | loop, settling run, schematic | 0.144 | 0.554 | 0.145 | met |
+| lock_step_corners (>= 20 ps) | loop, settling run, schematic | 33.4 | 32.5 | 30.4 | met |
+| model_match (<= 20 %) | loop, model against the settling run, nothing from a closed transistor run | 8.41 | 10.22 | 10.62 | met |
+| power (<= 50 mW, typ) | loop, transistor run, schematic | 40.08 | (38.14) | (45.09) | met |
+| logic_failures / logic_cases / logic_reset_unknown | logic (once) | 0 / 29 / 0 | | | met (one listed miss, below) |
 | setup_slack, hold_slack, route_violations | flow | - | | | pending: not built |
 
 Faults (signoff's faults check, this run): the steering degeneration at half its length fails
 bandwidth (8.75 / 6.13 / 8.87 MHz), one device of the comparator's upper quad at half its fingers
-(design review R10) fails iq_nominal (1.61 degrees), the band search's tie rule reversed fails
+(design review R10) fails iq_nominal (1.62 degrees), the band search's tie rule reversed fails
 logic_failures (3 failures): 3 of 3 caught. The bank fault of the previous landing (switches on
 the inverted bit lines, on cover_low) was retired: it reran the osc bench at three corners. The
 run ended SIGNOFF OPEN (spec 23 of 26 items passed), every failing item on `signoff/pending`.
@@ -88,12 +89,13 @@ Other figures (same run unless named):
   (docs/dvco.md).
 - Loop model (model bench): lock band and vctl 4 / 0.604 V, 3 / 0.558 V, 5 / 0.592 V; local Kvco
   at the lock point 1.02 / 0.72 / 1.33 GHz/V; the cold start in `docs/plots/model_lock_typ.png`;
-  phase noise by source in `docs/plots/noise_typ.png` (`make model-plot` on the model bench's typ
-  fits). The jitter is an estimate from device-noise sensitivities (docs/noise.md), run at typ
-  only, where the specification sets it. The table's 0.249 ps left out the tuning path (design
-  review E1); with it and every in-band source as a spectrum the model bench gives 1.267 ps at typ
-  (signoff sim, not yet a CI run), 1.245 of it from the tuning path: jitter met, jitter_stretch
-  (1.0 ps, a stretch row) missed until issue 15 quiets the path.
+  phase noise by source in `docs/plots/noise_typ.png` (`make model-plot` on this run's model
+  bench fits at typ). The jitter is an estimate from device-noise sensitivities (docs/noise.md),
+  run at typ only, where the specification sets it: 1.267 ps, 1.245 of it from the tuning path
+  (108.9 nV/rtHz at 1 MHz referred to vctl, 41 white, flicker corner 6.1 MHz; design review E1),
+  0.170 the oscillator, 0.121 the filter, 0.109 ss_pump (its flicker corner 1.9 MHz), 0.012 the
+  sampler's kT/C, 0.006 ref_buf. jitter_stretch (1.0 ps) is missed until issue 15 quiets the
+  tuning path.
 - Reference spur (spur bench, schematic): the open runs on transistors give the oscillator's own
   modulation by the samplers, the figure that sets the row; local Kvco 1.08 / 0.79 / 1.31 GHz/V;
   the closed run of the samplers, pump and filter around an oscillator of that gain gives the held
@@ -104,35 +106,45 @@ Other figures (same run unless named):
   every cycle; a correction of the right sign), and the settling run, a behavioural oscillator
   behind the samplers, pump, filter, ref_buf and bias on transistors for 200 ns (wander_ps,
   step_ps, model_err_pct). Since issue 14 the settling run's oscillator and the model take Kvco
-  (the model bench's kvco_lock, 1.02 / 0.72 / 1.33 GHz/V), the frequency and the samplers' kick
-  from block runs alone, nothing from the transistor run's closed cycles: model_err_pct 8.41 /
-  10.22 / 10.62 % in this branch's loop bench runs (docs/model.md, "Step mode and the comparison
-  with the transistor loop"). `make lock` keeps the whole top's 200 ns closed run at typ (its last run: 0.305 ps wander,
+  and the clocked 6.4 GHz point from the model bench's oscillator run (kvco_lock 1.02 / 0.72 /
+  1.33 GHz/V, the bandwidth row's) and the samplers' kick as frequency against hold phase from a
+  kick run at five hold phases, nothing from the transistor run's closed cycles (design review
+  E2, E24); the frequency is the clocked run's mean over hold phases, not a run with the samplers
+  held (docs/failures.md). The transistor run's closed frequency lies -1.21 / -0.94 / -2.14 MHz
+  from the block runs' (t_f_less_block_mhz, printed only). `make lock` keeps the whole top's 200 ns closed run at typ (its last run: 0.305 ps wander,
   35.9 ps step, 39.95 mW; not rerun on these benches) and
   `docs/plots/lock_typ.png` is its record.
-- Quad bench (docs/quad.md): comparator slope at the plates 20.8..31.0 / 6.6..8.7 / 37.7..51.6
-  mV a degree; I-Q duty split 0.00..0.44 / 0.01..0.42 / 0.01..0.43 % in the settled window; buffer
-  supply 3.61..4.03 / 3.36..3.65 / 4.15..4.63 mA against the budget's 3.5; buffer tail 11..42 mV
-  above Vdsat at slow against 50 (design review E20, open).
-- Logic: normal lock 5.99 us, the slow case of design-review C20 7.59 us, loss of lock 0.99 us
-  after a 20 MHz offset, the divider's delay stepped 200..300 ps in lock held (logic bench,
-  docs/logic.md).
+- Quad bench (docs/quad.md; CI run of issue 13's landing, before the offset DAC moved): comparator
+  slope at the plates 20.8..31.0 / 6.6..8.7 / 37.7..51.6 mV a degree; I-Q duty split 0.00..0.44 /
+  0.01..0.42 / 0.01..0.43 % in the settled window; buffer supply 3.61..4.03 / 3.36..3.65 /
+  4.15..4.63 mA against the budget's 3.5; buffer tail 11..42 mV above Vdsat at slow against 50
+  (design review E20, open).
+- Logic (logic bench, docs/logic.md): normal lock 5.99 us, the slow case of design-review C20
+  7.59 us, loss of lock 0.99 us after a 20 MHz offset; 64 of 64 restarts relock (E6); lock 0 and
+  lol 1 0.11 us after clk stops (E9); tracking thresholds measured on chip at 5..13 codes (E8);
+  the reset test checks every port on 7,340 clk edges and catches four unreset registers planted
+  in copies (E10). One case is a listed miss (tests/cases/logic_misses.txt): at 12 DAC codes a
+  trim step the tracking search ends on code 0 and sets cal_fail while I/Q holds.
+- Offset DAC (quad bench with FORTIQ_QUAD_DAC=1, docs/quad.md "Offset DAC", signoff sim and hand
+  runs of samples 1..10): on the XOR's loads, 4.9..9.4 codes a mean trim step at three corners
+  (3.8..7.2 over the local step; three chips under 4, pending).
 - Crossings (`make crossings`, outside CI, docs/crossings.md): the helper chain gives no CMOS
   clock at 6.4 and 7.6 GHz at ss, 1.14 V, -40 C, where bias_gen gives 30 uA; the other blocks
   work at the four crossings with the misses listed there. Not rerun on this landing's benches.
 
 Bench time, minutes of one run on one core, typ / slow / fast, in this run (8 cores of an AMD EPYC;
-one run a core; from the run folders' first and last file times): loop 11.3 / 10.7 / 11.0
-(transistor run 7.1 / 6.8 / 7.0, settling run 3.3 / 3.1 / 3.1), model 2.6 / 2.1 / 2.1, osc 2.6 /
-2.5 / 2.8, spur 3.1 / 2.7 / 2.5, quad 1.65..2.22 a sample, 58.7 for its 31 runs, logic 0.1. The
-spec check took 15.3 minutes of wall time, the faults check 3.7 (its three faults share the 8
-cores, two each, so the steering fault's three model runs go in two waves); the whole `.ci/run`
-took 20.0 minutes of wall time and about 123 minutes of one core, against CI's aim of 35 and the
-budget of 250 (architecture, "Benches and figures"). The same benches took 35.1 to 47.5 minutes
-of wall time and 217 to 279 of one core in three clean-clone runs on the 8 cores of a 2.0 GHz Xeon
-(loop 19 to 24 a corner, quad 2.8..5.6 a sample): this machine runs every deck about twice as
-fast, and the figures agree to the printed digit. On the slower machine the quad bench's line of
-the budget table (100 for 30 samples) is missed (docs/failures.md, "CI: 35 to 43 minutes").
+one run a core; from the run folders' first and last file times): loop 11.5 / 11.1 / 11.5
+(transistor run 5.6 / 5.4 / 5.8, block oscillator run 1.6 / 1.5 / 1.4, kick run 1.5, settling
+run 2.6), model 2.4 / 1.9 / 2.1, osc 2.1 / 2.0 / 2.1, spur 2.9 / 2.5 / 2.7, quad 1.51..1.89 a
+sample, 52.2 for its 31 runs, logic 0.2. The spec check took 14.4 minutes of wall time, the
+faults check 4.2 (its three faults share the 8 cores, two each, so the steering fault's three
+model runs go in two waves); the whole `.ci/run` took 19.4 minutes of wall time and about 116
+minutes of one core, against CI's aim of 35 and the budget of 250 (architecture, "Benches and
+figures"). The same benches before issue 14 took 35.1 to 47.5 minutes of wall time and 217 to 279
+of one core in three clean-clone runs on the 8 cores of a 2.0 GHz Xeon (loop 19 to 24 a corner,
+quad 2.8..5.6 a sample), and 20.0 minutes here: this machine runs every deck about twice as fast.
+On the slower machine the quad bench's line of the budget table (100 for 30 samples) is missed
+(docs/failures.md, "CI: 35 to 43 minutes").
 
 ## Set-up
 
