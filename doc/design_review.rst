@@ -349,8 +349,10 @@ Review of the logic, model and corners
      - met in part: Kvco and the clocked 6.4 GHz point from the model bench's oscillator run,
        the kick's phase part from a kick run at five hold phases; nothing from the transistor
        run's closed cycles; model_err_pct 8.41 / 10.22 / 10.62 % (loop bench, signoff sim, three
-       corners). Open: the frequency is the clocked run's mean over hold phases, not a held run
-       (held and clocked runs drift apart 0.5..0.8 MHz in 7.5 ns; docs/failures.md)
+       corners; CI run of this landing). Open: the frequency is the clocked run's mean over hold
+       phases, not a held run: a held run's frequency follows the sampler switch's leaking boost,
+       2.6..7.9 MHz off the clocked run (docs/failures.md, "the frequency at the preset from a held
+       run, tried and not kept")
    * - E3
      - in-band noise at 1 MHz only; the pump's flicker corner near 2 MHz
      - jitter shape

@@ -1949,3 +1949,23 @@ left the pending list.
   24; the plates read before the third decision, at 27 ns), then `FORTIQ_QUAD_DAC=1 signoff sim
   signoff/fortiq.toml quad --corner C --samples 3 -j 1` and `benches/quad.py --hand C N --dac` for
   samples 4..10.
+
+### loop bench: the frequency at the preset from a held run, tried and not kept
+- Symptom: a held run of the model bench's oscillator deck (samplers never clocked, 60..95 ns,
+  settled to 0.002..0.005 MHz a ns) runs 6.13 / 7.86 / 2.55 MHz above the clocked kick run at the
+  same vctl and windows (typ / slow / fast); design review E24 gives the edges' kick as
+  +0.51..1.02 MHz the other way. With F from the held run and kick_f0 = clocked - held, the loop
+  bench read model_err_pct 8.01 / 10.72 / 9.79 %, wander 0.125 / 0.864 / 0.120 ps, and took
+  13.3..13.7 minutes of one core a corner (11.1..11.5 without it).
+- Cause: the sampler's bootstrapped switch. Held, its gate keeps what the bootstrap left and leaks
+  away (1.263 V after one cycle, 1.196 V at 57.5 ns, 1.146 V never clocked, typ); the less the
+  boost, the less of the hold capacitor d4 sees and the higher the frequency. The earlier drift
+  between held and clocked runs (0.5..0.8 MHz every 7.5 ns) is this decay. A held run's frequency
+  is the unboosted switch's, so the split between F and the kick is the held state's, not the
+  edges' charge.
+- Fix: not kept. The bench keeps F as the clocked kick run's mean over hold phases (it carries
+  the mean kick once; the model adds the phase part only). The edges' own kick needs a held run
+  with the switch's gate at its clocked mean (open, E24); the kick run from 58.65 ns, which the
+  held comparison needed at slow, raised the fit's residual to 0.04..0.15 MHz.
+- Run: the loop bench at three corners on a branch with the held run (`held_at`), two hand runs
+  at typ with the switch's gate saved (not committed).
