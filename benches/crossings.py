@@ -199,8 +199,8 @@ def run_sspd(corner, run):
     for theta, amp in [(t, 0.25) for t in SSPD_PHASES] + [(0, 0)]:
         tag = "zero" if amp == 0 else str(theta)
         deck = (src.replace(".param theta=0 amp=0.25", f".param theta={theta} amp={amp}")
-                .replace("/tmp/run/sspd/out.txt", f"{run}/out_{tag}.txt")
-                .replace("/tmp/run/sspd/stress.txt", f"{run}/stress_{tag}.txt")
+                .replace("RUN/out.txt", f"{run}/out_{tag}.txt")
+                .replace("RUN/stress.txt", f"{run}/stress_{tag}.txt")
                 .replace("STRESS_NODES", nodes))
         (run / f"sspd_{tag}.sp").write_text(deck)
         ngspice(run, f"sspd_{tag}.sp")

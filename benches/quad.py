@@ -854,7 +854,7 @@ def stats(*logs):
 
 def bench(args):
     if args.hand:
-        c = hand_corner(args.hand[0], int(args.hand[1]), Path(args.dir or f"/tmp/run/quad/{args.hand[0]}_{args.hand[1]}"))
+        c = hand_corner(args.hand[0], int(args.hand[1]), Path(args.dir or ROOT / "build" / "run" / "quad" / f"{args.hand[0]}_{args.hand[1]}"))
     else:
         c = benchlib.corner()
     periods = 2 if args.two_periods else 1
@@ -883,7 +883,7 @@ def bench(args):
 if __name__ == "__main__":
     p = argparse.ArgumentParser(description=__doc__)
     p.add_argument("--hand", nargs=2, metavar=("CORNER", "SEED"), help="hand run: build the corner's header here")
-    p.add_argument("--dir", help="hand run folder (default /tmp/run/quad/CORNER_SEED)")
+    p.add_argument("--dir", help="hand run folder (default build/run/quad/CORNER_SEED)")
     p.add_argument("--full", action="store_true", help="the whole deck in one transient at 3 ps (not used by signoff)")
     p.add_argument("--two-periods", action="store_true", help="every trial read on clk's rising edge, two periods a trial")
     p.add_argument("--dac", action="store_true", help="the offset DAC's step at the plates after the final code, "

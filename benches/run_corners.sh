@@ -1,6 +1,6 @@
 #!/bin/sh
 # run_corners.sh BENCH [CORNER...]: run benches/BENCH.sp in ngspice at each corner (default:
-# typ slow fast), one run at a time, in ${RUN_DIR:-/tmp/run}/BENCH/CORNER; the log is
+# typ slow fast), one run at a time, in ${RUN_DIR:-build/run}/BENCH/CORNER; the log is
 # BENCH.log there. Exits non-zero if ngspice fails or a .meas failed at any corner.
 set -e
 here=$(cd "$(dirname "$0")" && pwd)
@@ -10,7 +10,7 @@ bench=$1; shift
 export PDK=ihp-sg13g2
 status=0
 for c in "$@"; do
-  d=${RUN_DIR:-/tmp/run}/$bench/$c
+  d=${RUN_DIR:-$(cd "$here/.." && pwd)/build/run}/$bench/$c
   "$here/corner.sh" "$c" "$d"
   cp "$here/$bench.sp" "$d/$bench.sp"
   if (cd "$d" && ngspice -b "$bench.sp" > "$bench.log" 2>&1); then :; else

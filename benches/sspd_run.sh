@@ -1,10 +1,11 @@
 #!/bin/sh
 # sspd_run.sh CORNER THETA AMP [RUNDIR]: one run of benches/sspd_unit.sp at one corner and
 # sampling phase; leaves out.txt and stress.txt (the sampler's node voltages for sspd_stress.py)
-# in RUNDIR (default /tmp/run/sspd). ngspice, one thread.
+# in RUNDIR (default build/run/sspd). ngspice, one thread.
 set -e
-corner=$1; theta=$2; amp=$3; run=${4:-/tmp/run/sspd}
+corner=$1; theta=$2; amp=$3
 here=$(cd "$(dirname "$0")/.." && pwd)
+run=${4:-$here/build/run/sspd}
 m=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 case $corner in
   typ)  mos=mos_tt; res=res_typ; cap=cap_typ; t=27;  v=1.2 ;;
@@ -25,7 +26,7 @@ EOC
 for f in ss_sampler ss_pump loop_filter; do cp "$here/circuits/$f.sp" "$run/"; done
 nodes=$(python3 "$here/benches/sspd_stress.py" --nodes "$here/circuits/ss_sampler.sp")
 sed -e "s/^.param theta=0 amp=0.25/.param theta=$theta amp=$amp/" \
-    -e "s#/tmp/run/sspd/out.txt#$run/out.txt#" -e "s#/tmp/run/sspd/stress.txt#$run/stress.txt#" \
+    -e "s#RUN/out.txt#$run/out.txt#" -e "s#RUN/stress.txt#$run/stress.txt#" \
     -e "s#STRESS_NODES#$nodes#" "$here/benches/sspd_unit.sp" > "$run/deck.sp"
 cd "$run" && PDK=ihp-sg13g2 ngspice -b deck.sp > log.txt 2>&1
 grep -qi "error\|abort" log.txt && { grep -i "error\|abort" log.txt >&2; exit 1; }

@@ -3,7 +3,7 @@
 # zero amplitude (kick and pump imbalance); prints per-phase figures, the fit (sspd_fit.py), then
 # the largest Vgs and Vgd of the sampler's devices over all 13 runs (sspd_stress.py).
 set -e
-corner=$1; run=${2:-/tmp/run/sspd/$1}
+corner=$1; run=${2:-$(cd "$(dirname "$0")/.." && pwd)/build/run/sspd/$1}
 b=$(cd "$(dirname "$0")" && pwd)
 case $corner in typ) v=1.2 ;; slow) v=1.14 ;; fast) v=1.26 ;; *) echo "corner: typ, slow or fast" >&2; exit 2 ;; esac
 : > "$run.sweep"

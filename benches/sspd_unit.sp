@@ -40,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.5p 11.2n 0 3p
-wrdata /tmp/run/sspd/out.txt i(Vim) i(Vip) i(Vin) v(hp) v(hn) v(d4p) v(d4n) v(ref) v(xs.gp) v(xs.ap)
-wrdata /tmp/run/sspd/stress.txt STRESS_NODES
+wrdata RUN/out.txt i(Vim) i(Vip) i(Vin) v(hp) v(hn) v(d4p) v(d4n) v(ref) v(xs.gp) v(xs.ap)
+wrdata RUN/stress.txt STRESS_NODES
 .endc
 .end
